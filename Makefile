@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------------
+# Makefile   Netlists, benches, tests and sign-off of customquadclock
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    = $(basename $(notdir $(wildcard xschem/cqc_*.sch)))
+NETLISTS = $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlist install lock test pytest signoff plots tools clean
+
+all: netlist
+
+# ----------------------------------------------------------------------------
+# Tools and kit
+# ----------------------------------------------------------------------------
+
+tools:
+	@for tool in xschem ngspice signoff iverilog; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: PDK_ROOT='$(PDK_ROOT)' has no ihp-sg13g2 kit" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Leaf netlists from xschem
+# ----------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt and .ends, so they are restored.
+build/xschem/%.spice: xschem/%.sch | tools
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $*.sch >/dev/null
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Typical loop
+# ----------------------------------------------------------------------------
+
+install:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+lock: install netlist
+	$(PYTHON) -m cqc.benches.loop --corner tt --dir build/run/lock/tt --plot doc/img/lock_transient.png
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: netlist pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is pending.
+signoff: netlist
+	@echo "---- signoff/pending ----"; cat signoff/pending; echo "-------------------------"
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# ----------------------------------------------------------------------------
+# Plots for the datasheet, from typical runs
+# ----------------------------------------------------------------------------
+
+plots: netlist
+	$(PYTHON) -m cqc.benches.vco --corner tt --dir build/run/plots/vco --plot doc/img/vco_tuning.png
+	$(PYTHON) -m cqc.benches.prescaler --corner tt --dir build/run/plots/prescaler --plot doc/img/prescaler_centring.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,177 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   Review findings against the plan
+.. ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before design work started, from three angles: ordinary
+operation, limits and mode changes, and budgets. Each finding below was worked
+as a concrete case. The table gives the case, its severity, the fix that went
+into the plan, and the test or run that covers it. A run marked *pending* is
+not built yet and stands in the pending list of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One tail shared by both prescaler stages. Stage B switches half an
+       injection period after stage A, so the 2f injection speeds one stage
+       and slows the other. The first-order lock range is zero and the
+       sampler's sign has two lock states.
+     - serious
+     - Each stage has its own tail node. Stage A's injector takes the
+       injecting tap and stage B's its complement, so the locking forces add.
+       The sampler is clocked by stage A.
+     - prescaler bench rows ``prescaler_lock_384`` and
+       ``prescaler_lock_576``; the loop bench locks through the prescaler
+   * - 2
+     - A beta-multiplier pump current goes as 1/(uR^2), so Icp R moves by
+       1/(uR). Crossover reaches 2.2 to 2.4 MHz at ss (125 C) and 1.0 MHz at
+       ff (-40 C), which a Kvco trim cannot correct.
+     - serious
+     - The pump's unit current is a fixed fraction of vdd across an rppd
+       matched to the filter resistor, so Icp R follows vdd alone.
+     - rows ``bandwidth_384`` and ``bandwidth_576`` (model bench, pending)
+   * - 3
+     - Temperature ramp at ss in the 576 MHz mode with the band held. Half a
+       9 % band step plus 10 % drift needs 14.5 % of range, and 240 MHz/V
+       over 0.27 V gives 11.3 %, so vctrl leaves the window near 70 C.
+     - serious
+     - Sixteen bands with steps of at most 5 %, Kvco near 340 MHz/V in every
+       band, drift at a fixed control voltage of at most 6 % (PTAT share in
+       the V-I converter).
+     - row ``temperature_ramp_slips`` (model, pending); the vco bench prints
+       ``drift_pct``
+   * - 4
+     - With the first filter (17 kOhm, 22.5 pF, 1.9 pF) the crossover is
+       1.5 MHz but the jitter-transfer bandwidth is 2.4 to 2.6 MHz, so the
+       bandwidth rows fail when read as the closed-loop -3 dB point.
+     - serious
+     - Bandwidth is the closed-loop -3 dB point of the jitter transfer. The
+       filter is 10 kOhm, 60 pF and 5 pF, giving 1.49 MHz.
+     - rows ``bandwidth_384`` and ``bandwidth_576`` (pending); pytest of
+       ``bandwidth_3db`` on a transfer function with a known -3 dB point
+   * - 5
+     - Centring with injection off. Turning injection on shifts the
+       free-running frequency by 0.8 to 1.6 times the half lock range, so
+       the prescaler never locks at close.
+     - serious
+     - The loop first locks through a TSPC bypass divider, the prescaler is
+       centred with injection on, and only then is it swapped into the loop.
+     - cocotb cold-start cases (pending); the loop bench locks through the
+       prescaler
+   * - 6
+     - One count in 256 is 0.39 % while a 1 % LSB is 2.56 counts, so an exit
+       of one count fails good parts. fb and mon sampled at 48 MHz alias.
+     - serious
+     - Counters run in the fb and mon domains with synchronized start and
+       stop. Searches compare the last code with its neighbour. The current
+       DAC has 7 bits with an LSB of 0.5 to 0.8 %.
+     - cocotb cases with asynchronous fb and mon; flow constraints (pending)
+   * - 7
+     - Tracking on a bare sign dithers the code every 1024 cycles, a 23 kHz
+       square wave of 28 to 42 ps in the feedback.
+     - serious
+     - The sampler has two latches 120 ps apart with a 3-bit delay trim, and
+       tracking steps only outside the window.
+     - cocotb case with constant codes over 100 updates (pending); row
+       ``temperature_ramp_slips`` (pending)
+   * - 8
+     - A band search that fails at an end band rejects good parts at ff in
+       the 384 MHz mode and at ss in the 576 MHz mode.
+     - serious
+     - An end band fails only when its low and high counts do not bracket
+       the target.
+     - cocotb cases with the target in both end bands (pending)
+   * - 9
+     - With 16 kit flip-flops as serializer loads the loop has about
+       1,150 MOS, and 3.5 us takes about 67 minutes a corner.
+     - serious
+     - The serializer input is two kit inverters and 30 fF of wire. The loop
+       runs 2 us. CPU time is recorded at the first closed loop.
+     - the loop bench's ``cpu_s`` at each corner
+   * - 10
+     - A spacing is the difference of two edges, so 5 ps per edge gives
+       7.1 ps per spacing and a low chance that 20 samples pass.
+     - moderate
+     - The figure is the worst deviation of the four adjacent spacings from
+       90 degrees, with 3.5 ps one-sigma of random skew per phase.
+     - rows ``quadrature_error`` and ``duty_cycle`` (buffer bench, pending)
+   * - 11
+     - At 384 MHz the same -95 dBc/Hz at 1 MHz gives 12.4 ps, and pump
+       jitter grows with N, for 14.5 to 15.1 ps against 15 ps.
+     - moderate
+     - VCO limits of -100 dBc/Hz (576 MHz) and -103 dBc/Hz (384 MHz) at
+       1 MHz, and the jitter row takes the worse mode.
+     - rows ``jitter`` and ``jitter_stretch`` (model, pending)
+   * - 12
+     - With the monitor gated off after lock, a prescaler that has lost
+       lock but free-runs near the target still gives about 256 fb counts.
+     - moderate
+     - The monitor stays on, and lock needs both counts.
+     - cocotb case of an unlocked prescaler at the target (pending)
+
+2 Cases from a second reading
+=============================
+
+A second reading of the plan and the specification raised four more cases.
+Each was checked by the shortest run that could show it, where the part
+exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - At ff and 1.26 V in the 384 MHz mode, band 0 can meet ``range_low``
+       at 0.30 V yet give 482 MHz at vdd/2, so the loop locks near the bottom
+       of the window. A drift of 6 % then needs 0.273 V and lock is lost.
+       The ramp row runs only at 576 MHz.
+     - serious
+     - Project rows on the vco bench require, at every corner and at vdd/2,
+       the lowest band at or below 384 MHz and the highest at or above
+       576 MHz. The temperature ramp runs in both modes.
+     - rows ``mid_low_band`` and ``mid_high_band``; ramp in both modes
+       (model, pending)
+   * - 14
+     - An even ring of pseudo-differential stages can settle at 11, 00, 11,
+       00, where every forward inverter agrees with its input. The VCO and
+       the two-stage prescaler then never oscillate, and every bench starts
+       from preset voltages.
+     - serious
+     - pd forces one stage of each ring to a differential state, and the
+       vco and prescaler benches start each ring from the common-mode state
+       at every corner.
+     - rows ``vco_cold_start`` and ``prescaler_cold_start``
+   * - 15
+     - An exact monitor count gives false loss of lock when a monitor edge
+       meets the synchronized start or stop, so a healthy loop counts 255,
+       256 or 257.
+     - serious
+     - Counters keep running and a safe snapshot (Gray code) is taken every
+       256 cycles. The total since lock is compared with its expected value
+       within one count, so boundary errors never accumulate but slips do.
+     - logic and its cocotb bench (pending)
+   * - 16
+     - The 384 MHz loop never runs on transistors, so a TSPC that divides by
+       5 in mode 0 passes every row.
+     - serious
+     - The loop bench adds ten reference cycles on transistors in mode 0,
+       started near lock, checking the count and the sign of the correction.
+     - loop bench figures ``mode0_count_ok`` and ``mode0_sign_ok``
