@@ -6,7 +6,7 @@ import os
 import re
 from pathlib import Path
 
-from . import kit, run
+from . import kit, measure, run
 
 
 class Bench:
@@ -60,13 +60,10 @@ def _leaf(cell):
 
 def read_table(path, names):
     """Columns of an ngspice wrdata file, which repeats the time before each vector."""
-    import numpy as np
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(names):
-        raise run.SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)}")
-    columns = {"time": data[:, 0]}
-    columns.update({name: data[:, 2 * index + 1] for index, name in enumerate(names)})
-    return columns
+    try:
+        return measure.read_wrdata(path, names)
+    except ValueError as error:
+        raise run.SimulationError(str(error)) from None
 
 
 def measures(log):

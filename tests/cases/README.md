@@ -1,0 +1,3 @@
+# Test inputs
+
+The `wrdata_*.dat` files are ngspice wrdata tables (a time column before each vector) written by `make_cases.py` in this folder, which is their generator. Run `python3 tests/cases/make_cases.py` to write them again. Each bad file carries one fault: a file cut mid-line, a short line, a non-numeric field, a NaN, no data, a header naming only one vector, and time columns that disagree.
