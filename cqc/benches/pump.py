@@ -1,0 +1,162 @@
+# ----------------------------------------------------------------------------
+# pump.py   Pump current, force levels and power of the pump
+# ----------------------------------------------------------------------------
+import resource
+import sys
+
+from ..bench import Bench, measures
+from ..run import SimulationError
+
+CELLS = ["cqc_bias", "cqc_cp", "cqc_lf"]
+
+# force1, force0 of each level
+FORCE = {"low": (0, 1), "mid": (1, 0), "high": (1, 1)}
+LEVEL = {"low": "vlo", "mid": "vmid", "high": "vhi"}
+START = {"low": "high", "mid": "low", "high": "low"}
+
+SETTLE_MV = 10
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+
+def _control(net, level, vdd):
+    """A static control input, driven through 1 kOhm like a gate output."""
+    return f"v{net}_source {net}_source 0 {level * vdd:g}\nr{net}_source {net}_source {net} 1k"
+
+
+def _controls(vdd, pd=0, up=0, dn=0, mode=1, trim=4, force=(0, 0)):
+    levels = {
+        "pd": pd, "up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, "mode": mode,
+        "trim0": trim & 1, "trim1": (trim >> 1) & 1, "trim2": (trim >> 2) & 1,
+        "force1": force[0], "force0": force[1],
+    }
+    return "\n".join(_control(net, level, vdd) for net, level in levels.items())
+
+
+# ivco and ipre sink from stand-in diodes on their own supply, so power counts the pump and bias alone.
+CELLS_BODY = """
+vdd  vdd  0 {vdd}
+vload load 0 {vdd}
+xbias vdd 0 pd vlo vmid vhi icp ivco ipre cqc_bias
+xpump vdd 0 pd up upb dn dnb mode trim0 trim1 trim2 force0 force1 icp vlo vmid vhi vctrl cqc_cp
+xivco ivco ivco load load sg13_lv_pmos w=4u l=1u ng=1 m=1
+xipre ipre ipre load load sg13_lv_pmos w=4u l=1u ng=1 m=1
+"""
+
+
+def _value(values, name, log_name):
+    if name not in values:
+        raise SimulationError(f"{log_name}: no value for {name}")
+    return values[name]
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def pump_current(bench, mode, trim=4):
+    """(I_up, I_down) in uA into vctrl held at vdd/2, up or dn held high."""
+    results = []
+    for direction, (up, dn) in (("up", (1, 0)), ("down", (0, 1))):
+        name = f"pump_current_{direction}_{mode}_{trim}"
+        body = "\n".join([
+            _controls(bench.vdd, up=up, dn=dn, mode=mode, trim=trim),
+            CELLS_BODY,
+            "vctrl vctrl 0 {vdd/2}",
+            ".control",
+            "op",
+            "let pump_ua = i(vctrl)*1e6",
+            "print pump_ua",
+            ".endc",
+        ])
+        values = measures(bench.simulate(f"customquadclock pump {direction} current", body, name))
+        current = _value(values, "pump_ua", name)
+        results.append(current if up else -current)
+    return tuple(results)
+
+
+def force_step(bench, code):
+    """Forced vctrl (V) into cqc_lf after 3 us, its error from the bias level (mV), settling time to 10 mV (us)."""
+    target, start = FORCE[code], FORCE[START[code]]
+    name = f"pump_force_{code}"
+    vdd = bench.vdd
+    sources = []
+    for index, net in enumerate(("force1", "force0")):
+        before, after = start[index] * vdd, target[index] * vdd
+        sources.append(f"v{net}_source {net}_source 0 pwl(0 {before:g} 100n {before:g} 100.1n {after:g})")
+        sources.append(f"r{net}_source {net}_source {net} 1k")
+    static = "\n".join(line for line in _controls(vdd).split("\n") if "force" not in line)
+    body = "\n".join([
+        static, *sources, CELLS_BODY,
+        "xfilter vctrl 0 cqc_lf",
+        ".control",
+        "tran 2n 3.1u",
+        "meas tran forced find v(vctrl) at=3.1u",
+        f"meas tran level find v({LEVEL[code]}) at=3.1u",
+        f"let error = abs(v(vctrl) - forced) - {SETTLE_MV}e-3",
+        "meas tran settled when error=0 fall=last",
+        ".endc",
+    ])
+    values = measures(bench.simulate(f"customquadclock force {code}", body, name))
+    forced = _value(values, "forced", name)
+    error = 1e3 * (forced - _value(values, "level", name))
+    settled = _value(values, "settled", name)
+    return forced, error, (settled - 100e-9) * 1e6
+
+
+def force_level(bench, code):
+    """Forced vctrl in V into cqc_lf for code low, mid or high."""
+    return force_step(bench, code)[0]
+
+
+def power(bench, pd=0):
+    """Supply power in uW of cqc_bias and cqc_cp, pump idle at N = 12, vctrl at vdd/2."""
+    body = "\n".join([
+        _controls(bench.vdd, pd=pd, mode=1),
+        CELLS_BODY,
+        "vctrl vctrl 0 {vdd/2}",
+        ".control",
+        "op",
+        "let power_uw = -i(vdd)*{vdd}*1e6".replace("{vdd}", f"{bench.vdd:g}"),
+        "print power_uw",
+        ".endc",
+    ])
+    values = measures(bench.simulate("customquadclock pump and bias power", body, f"pump_power_{pd}"))
+    return _value(values, "power_uw", f"pump_power_{pd}")
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    try:
+        bench = Bench("pump", CELLS, argv)
+        for mode, label in ((0, "384"), (1, "576")):
+            up, down = pump_current(bench, mode)
+            bench.report(f"icp_up_{label}_ua", up, "uA")
+            bench.report(f"icp_dn_{label}_ua", down, "uA")
+            bench.report(f"icp_mismatch_{label}_pct", 200 * (up - down) / (up + down), "%")
+        nominal = (up + down) / 2
+        for trim in (0, 7):
+            bench.report(f"icp_trim{trim}_pct", 100 * sum(pump_current(bench, 1, trim)) / 2 / nominal, "% of code 4")
+        worst_error, worst_settle = 0.0, 0.0
+        for code, label in (("low", "vlo"), ("mid", "vmid"), ("high", "vhi")):
+            forced, error, settle = force_step(bench, code)
+            bench.report(f"{label}_v", forced, "V")
+            worst_error = max(worst_error, abs(error))
+            worst_settle = max(worst_settle, settle)
+        bench.report("force_error_mv", worst_error, "mV from the bias level")
+        bench.report("force_settle_us", worst_settle, f"us to {SETTLE_MV} mV")
+        bench.report("power_uw", power(bench), "uW")
+        bench.report("power_down_uw", power(bench, pd=1), "uW")
+    except SimulationError as error:
+        sys.exit(f"pump: {error}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench.report("cpu_s", usage.ru_utime + usage.ru_stime, "s of ngspice")
+
+
+if __name__ == "__main__":
+    main()
