@@ -1,0 +1,40 @@
+* ----------------------------------------------------------------------------
+* cqc_vco.spice   Four-stage ring VCO with quadrature buffers
+* ----------------------------------------------------------------------------
+
+.subckt cqc_vco vdd vss pd vctrl band0 band1 band2 band3 ivco
++ clk0 clk90 clk180 clk270 inj injb byp
+
+* ----------------------------------------------------------------------------
+* V-I converter
+* ----------------------------------------------------------------------------
+xvi     vdd vss pd vctrl band0 band1 band2 band3 ivco vbp pdb
++       bandb0 bandb1 bandb2 bandb3 cqc_vco_vi
+
+* ----------------------------------------------------------------------------
+* Ring
+* ----------------------------------------------------------------------------
+* Stage 0 closes the ring with its inputs crossed. Only stage 0 takes pd, so
+* power-down leaves it differential; the other stages carry the same force
+* devices, held off, to keep the four loads equal.
+xstage0 vdd vss vbp pd  pdb band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 outn3 outp3 outp0 outn0 cqc_vco_stage
+xstage1 vdd vss vbp vss vdd band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 outp0 outn0 outp1 outn1 cqc_vco_stage
+xstage2 vdd vss vbp vss vdd band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 outp1 outn1 outp2 outn2 cqc_vco_stage
+xstage3 vdd vss vbp vss vdd band0 band1 band2 band3 bandb0 bandb1 bandb2 bandb3 outp2 outn2 outp3 outn3 cqc_vco_stage
+
+* ----------------------------------------------------------------------------
+* Output buffers
+* ----------------------------------------------------------------------------
+xclk0   vdd vss outp0 outn0 clk0   cqc_d2s
+xclk180 vdd vss outn0 outp0 clk180 cqc_d2s
+xclk90  vdd vss outp2 outn2 clk90  cqc_d2s
+xclk270 vdd vss outn2 outp2 clk270 cqc_d2s
+xinj    vdd vss outp1 outn1 inj    cqc_d2s
+xinjb   vdd vss outn1 outp1 injb   cqc_d2s
+xbyp    vdd vss outp3 outn3 byp    cqc_d2s
+xdummy  vdd vss outn3 outp3 dummy  cqc_d2s
+
+* Dummy output load
+xwire   dummy vss cparasitic C=10f
+
+.ends cqc_vco

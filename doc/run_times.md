@@ -1,0 +1,26 @@
+# Run times
+
+CPU times are for one ngspice process on one thread, as ngspice reports them ("Total analysis time"), on the machine that runs CI (8 cores, shared with the other benches of the same run).
+
+## 1 Loop bench
+
+The whole transistor loop (about 820 MOS in the IP, kit cells counted by their transistors, and 2 us at 50 steps per VCO cycle) is the longest run of the project.
+
+| corner | run | CPU | note |
+|--------|-----|-----|------|
+| tt | 2 us loop, 576 MHz (`cqc.benches.loop`, run folder `build/run/loop/tt_loop`) | 3504 s | over the 30 minutes that a corner may take |
+| tt | ten reference cycles, 384 MHz, started near lock | 370 s | development run |
+| ss | ten reference cycles, 576 MHz, started near lock | 382 s | development run |
+| ff | ten reference cycles, 576 MHz, started near lock | 622 s | development run |
+
+The 2 us run takes 58 minutes at tt, so the loop exceeds the 30-minute limit of a corner.
+The specification's two-run alternative therefore applies at every corner and is planned in the pending list: a settling run with behavioural oscillator and dividers fitted to their benches at that corner, and ten reference cycles on transistors alone, started in lock, showing the right count and a correction of the right sign.
+Until it is built, the sign-off keeps the whole 2 us transistor run, with a limit of 100 minutes for the loop bench, and the 384 MHz ten-cycle run shares its wall time in a second ngspice process.
+
+## 2 Block benches
+
+| bench | corner | CPU |
+|-------|--------|-----|
+| vco | tt, ss, ff | 380 s, 308 s, 483 s |
+| buffer, one mismatch sample (both modes) | tt, ss, ff | 143 to 213 s |
+| pump measurements (`cqc.benches.pump`) | tt, ss, ff | 27 s, 25 s, 27 s |
