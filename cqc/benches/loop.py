@@ -256,7 +256,7 @@ def short_runs(bench, blocks):
     # Prescaler lock range at the code the loop runs with
     # ------------------------------------------------------------------------
     from . import prescaler
-    low, high = prescaler.lock_range(bench, 1, blocks["pre_code"], blocks["pre_cap"])
+    (low, _), (high, _) = prescaler.frequency_edges(bench, 1, blocks["pre_code"], blocks["pre_cap"])
     bench.report("prescaler_low_pct", low, "% below 576 MHz")
     bench.report("prescaler_high_pct", high, "% above 576 MHz")
 
@@ -308,18 +308,30 @@ def mode0(bench, blocks):
 
 def block_figures(bench, mode):
     """Band, gain, pump current and prescaler centre of one mode, from the block benches."""
-    from . import prescaler, pump, vco
+    from . import pump, vco
     target = F_REF * N_BY_MODE[mode] / 1e6
     band = vco.band_for(bench, target)
     centre, kvco = vco.kvco_at(bench, band, mode)
     vctrl = min(max(bench.vdd / 2 + (target - centre) / kvco, WINDOW), bench.vdd - WINDOW)
     up, down = pump.pump_current(bench, mode, PUMP_TRIM)
-
-    # The prescaler's helpers keep their state on the bench.
-    bench.has_sampler, bench.runs, bench.code_edges, bench.stdcells = False, 0, {}, ""
-    code, cap = prescaler.centre_code(bench, mode)
+    code, cap = prescaler_preset(bench, mode)
     return {"band": band, "kvco": kvco, "vctrl": vctrl, "icp": (up + down) / 2, "pre_code": code, "pre_cap": cap}
 
 
-if __name__ == "__main__":
-    main()
+def prescaler_preset(bench, mode):
+    """Current and cap codes for the prescaler: the middle of the lock edges that the free-running curve
+    and two end-code runs predict, confirmed by one locked run, else the prescaler bench's full centring."""
+    from . import prescaler
+
+    # The prescaler's helpers keep their state on the bench.
+    bench.has_sampler, bench.runs, bench.code_edges, bench.stdcells = False, 0, {}, ""
+    cap = prescaler.CAP_START
+    fin = prescaler.INPUT_MHZ[mode] * 1e6
+    frequencies = prescaler.free_running(bench, mode, cap)
+    guess = prescaler.predicted_codes(bench, mode, cap, frequencies)
+    if guess is not None:
+        code = min(max(int(round((guess[0] + guess[1]) / 2)), 0), prescaler.CODES - 1)
+        if prescaler.Point(bench, mode, code, cap, fin).locked:
+            return code, cap
+    code, cap, _ = prescaler.centre_code(bench, mode)
+    return code, cap
