@@ -335,3 +335,7 @@ def prescaler_preset(bench, mode):
             return code, cap
     code, cap, _ = prescaler.centre_code(bench, mode)
     return code, cap
+
+
+if __name__ == "__main__":
+    main()
