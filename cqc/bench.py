@@ -35,8 +35,10 @@ class Bench:
             self.netlist = "\n".join(_leaf(cell) for cell in cells)
             entry = kit.corner(self.corner)
             self.vdd, self.temp = float(entry["vdd"]), float(entry["temp"])
-        # Kit cells inside the leaves come from the kit's own netlist, where the cells lack them.
-        if re.search(r"(?m)^x\S*\s.*\ssg13g2_\w+\s*$", self.netlist, re.I) and ".subckt sg13g2_" not in self.netlist.lower():
+        # The kit's cell netlist is always included, since benches load blocks with kit cells that no
+        # leaf uses. Cells that signoff has already written out are then defined twice, and ngspice
+        # keeps the first definition of each.
+        if "sg13g2_stdcell.spice" not in self.netlist:
             stdcells = kit.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
             self.netlist += f"\n.include {stdcells}\n"
         (self.folder / "models.spice").write_text(self.header)
