@@ -52,7 +52,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="run a deck at a corner, with the kit's models")
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--dir", required=True, help="run folder of this worker")
+    parser.add_argument("--dir", required=True, help="run folder")
     args = parser.parse_args(argv)
     folder = prepare(args.dir, args.corner)
     text = Path(args.deck).read_text()

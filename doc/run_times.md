@@ -19,8 +19,11 @@ Until it is built, the sign-off keeps the whole 2 us transistor run, with a limi
 
 ## 2 Block benches
 
-| bench | corner | CPU |
-|-------|--------|-----|
-| vco | tt, ss, ff | 380 s, 308 s, 483 s |
-| buffer, one mismatch sample (both modes) | tt, ss, ff | 143 to 213 s |
-| pump measurements (`cqc.benches.pump`) | tt, ss, ff | 27 s, 25 s, 27 s |
+| bench | CPU at tt / ss / ff | run |
+|-------|---------------------|-----|
+| vco | 426 / 390 / 522 s | `signoff run`, CI |
+| prescaler | 1749 / 1950 / 2166 s (58, 66 and 73 transients) | `signoff run`, CI |
+| buffer, one mismatch sample (both modes) | 113 to 213 s | `cqc.benches.buffer` outside sign-off |
+| pump measurements | 27 / 25 / 27 s | `cqc.benches.pump` |
+
+The prescaler bench exceeds its plan of 5 minutes a corner, because each lock decision is a 200 ns transient; shorter runs gave wrong verdicts at ss, where the locked phase still creeps by 10 ps after 120 ns.
