@@ -66,3 +66,23 @@ The error grows to 2.28 ns at the second reference edge, because the VCO is stil
 The run takes 58 minutes of CPU, so the specification's two-run alternative applies at every corner.
 Ten reference cycles on transistors at ss and ff (`short_ss`, `short_ff`) and at 384 MHz (`mode0`) give exactly N clk0 cycles per fb cycle and a first vctrl step of the right sign.
 At ff the start-up disturbance is larger, and the error jumps from 0.30 to 1.25 ns at the second edge before the loop pulls it back to 0.24 ns by the tenth.
+
+## 4 Loop bench under signoff
+
+With the redesigned D2S and the current prescaler, the loop bench was run through `signoff sim signoff/customquadclock.toml loop --corner tt,ss,ff`.
+The prescaler preset comes from the middle of the lock edges that the free-running curve predicts, confirmed by one locked run.
+
+| figure | tt | ss |
+|--------|----|----|
+| band, Kvco at vdd/2 | 11, 354 MHz/V | 15, 254 MHz/V |
+| pump current at trim 4 | 21.0 uA | 17.7 uA |
+| prescaler code, cap code | 63, 1 | 83, 1 |
+| largest error over the last 20 cycles | 47.8 ps | 196 ps |
+| power at 576 MHz, serializer loads excluded | 2.94 mW | 2.19 mW |
+| reference spur, from vctrl ripple | -80 dBc | -72 dBc |
+| CPU time of the 2 us run | 3775 s | 3127 s |
+
+At ss the overshoot reaches 720 ps and the tail decays slowly, since the loop gain at trim 4 is 0.63 of nominal.
+The gain check would raise the pump trim there, and the bench does not preset it yet.
+The ff run had not finished when these figures were taken.
+In the ten 384 MHz cycles the first fb cycle at tt holds 9 VCO cycles, because the prescaler is still pulling in after the start, and every later cycle holds 8.
