@@ -19,7 +19,7 @@ The whole transistor loop (about 820 MOS in the IP, kit cells counted by their t
 
 The 2 us run takes 52 to 63 minutes, so the loop exceeds the 30-minute limit of a corner.
 The specification's two-run alternative therefore applies at every corner and is planned in the pending list: a settling run with behavioural oscillator and dividers fitted to their benches at that corner, and ten reference cycles on transistors alone, started in lock, showing the right count and a correction of the right sign.
-Until it is built, the sign-off keeps the whole 2 us transistor run, with a limit of 100 minutes for the loop bench, and the 384 MHz ten-cycle run shares its wall time in a second ngspice process.
+Until it is built, the sign-off keeps the whole 2 us transistor run, with a limit of 110 minutes for the loop bench, and the 384 MHz ten-cycle run shares its wall time in a second ngspice process.
 
 ## 2 Block benches
 
