@@ -21,9 +21,18 @@ def pdk_root():
     return kit
 
 
+# Crossings of the specification's ranges, run by hand outside sign-off
+CROSSINGS = {
+    "ss_cold": {"name": "ss_cold", "process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "ff_hot":  {"name": "ff_hot",  "process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "ss_bcs":  {"name": "ss_bcs",  "process": "ss", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "wcs"},
+    "ff_wcs":  {"name": "ff_wcs",  "process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "bcs"},
+}
+
+
 def corners():
     table = tomllib.loads(LIMITS.read_text())
-    return {entry["name"]: entry for entry in table["corner"]}
+    return {entry["name"]: entry for entry in table["corner"]} | CROSSINGS
 
 
 def corner(name):
