@@ -138,7 +138,7 @@ exists.
      - Severity
      - Fix
      - Covered by
-   * - 13
+   * - A
      - At ff and 1.26 V in the 384 MHz mode, band 0 can meet ``range_low``
        at 0.30 V yet give 482 MHz at vdd/2, so the loop locks near the bottom
        of the window. A drift of 6 % then needs 0.273 V and lock is lost.
@@ -149,7 +149,7 @@ exists.
        576 MHz. The temperature ramp runs in both modes.
      - rows ``mid_low_band`` and ``mid_high_band``; ramp in both modes
        (model, pending)
-   * - 14
+   * - B
      - An even ring of pseudo-differential stages can settle at 11, 00, 11,
        00, where every forward inverter agrees with its input. The VCO and
        the two-stage prescaler then never oscillate, and every bench starts
@@ -159,7 +159,7 @@ exists.
        vco and prescaler benches start each ring from the common-mode state
        at every corner.
      - rows ``vco_cold_start`` and ``prescaler_cold_start``
-   * - 15
+   * - C
      - An exact monitor count gives false loss of lock when a monitor edge
        meets the synchronized start or stop, so a healthy loop counts 255,
        256 or 257.
@@ -168,10 +168,82 @@ exists.
        256 cycles. The total since lock is compared with its expected value
        within one count, so boundary errors never accumulate but slips do.
      - logic and its cocotb bench (pending)
-   * - 16
+   * - D
      - The 384 MHz loop never runs on transistors, so a TSPC that divides by
        5 in mode 0 passes every row.
      - serious
      - The loop bench adds ten reference cycles on transistors in mode 0,
        started near lock, checking the count and the sign of the correction.
      - loop bench figures ``mode0_count_ok`` and ``mode0_sign_ok``
+
+3 Review of the revision after the first loop
+=============================================
+
+The plan's sections on the loop, the model and the run times were revised
+after the first transistor loop, and the revision was reviewed against the
+measured block figures. The cases below follow the numbering of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The 3-bit pump trim spans 0.70 to 1.225 of nominal. At ss the gain
+       check counts 62 to 66 against 91 at tt and asks for 1.38 to 1.47, so
+       every ss part fails calibration, and clamped at the top code the
+       bandwidth is 1.21 to 1.29 MHz.
+     - serious
+     - A 4-bit trim from 0.65 to 1.6 of nominal in steps of at most 7 %.
+       The gain-check rule lives in the model and the logic copies it. The
+       model takes R and C at the corner.
+     - rows ``bandwidth_384``, ``bandwidth_576`` and ``lock_corners`` at ss
+       and ff; the cocotb cold-start cases compare the logic's trim with the
+       model's
+   * - 14
+     - Ten transistor cycles started from the operating point let the
+       prescaler pull in, moving fb by 1.25 ns at the second edge (ff). The
+       disturbance is three times the step, so no model comparison can
+       pass and a doubled gain hides in it.
+     - serious
+     - The transistor runs start from the node voltages of a short pre-run
+       with the prescaler locked, hold three quiet cycles within 30 ps, then
+       step the reference by 300 ps. The model starts from the run's vctrl
+       and filter plate.
+     - project rows for the quiet cycles, the count and the sign in both
+       modes; row ``model_agreement``; pytest that a doubled loop gain fails
+       the comparison
+   * - 15
+     - In lock every fb edge lies within 100 ps of ref, so an fb snapshot on
+       ref's rising edge is ambiguous and a one-count slip hides in the
+       tolerance. A prescaler slip of one VCO cycle moves the monitor by an
+       eighth of a count and leaves the sampler's view unchanged.
+     - serious
+     - The fb snapshot is taken on ref's falling edge and compared exactly.
+       A slip detector (a kit flip-flop clocked by the prescaler output,
+       sampling the bypass divider) clears lock when its level changes.
+     - cocotb cases with one loop slip and one prescaler slip; the loop
+       bench prints the detector's setup margin and a constant
+       ``slip_state`` in lock
+   * - 16
+     - With the measured bench times (vco 6.5 to 8.7 min, prescaler 29 to
+       36 min, buffer 2 to 3.5 min a sample) and the transistor cycles, a
+       sign-off run needs about 310 CPU minutes.
+     - serious
+     - The budget table is rebuilt beside the measured times, the prescaler
+       and buffer benches are shortened, and CPU per bench and the wall time
+       of CI are recorded.
+     - the run-time record of the project
+   * - 17
+     - Adler's equation stepped once per reference cycle is unstable for
+       T times the locking rate above 2, and the lock ranges give 2.3 to 8.7,
+       so a centred prescaler appears to slip hundreds of times.
+     - moderate
+     - The prescaler's phase is advanced by Adler's closed-form solution
+       over each cycle.
+     - pytest: lock just inside the range, and the beat frequency
+       f sqrt(D^2 - L^2) just outside it
