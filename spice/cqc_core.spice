@@ -4,8 +4,8 @@
 
 .subckt cqc_core vdd vss ref pd mode band0 band1 band2 band3
 + pre_cap0 pre_cap1 pre_cur0 pre_cur1 pre_cur2 pre_cur3 pre_cur4 pre_cur5 pre_cur6
-+ inj_en pump_trim0 pump_trim1 pump_trim2 force0 force1 fb_sel
-+ samp_trim0 samp_trim1 samp_trim2 clk0 clk90 clk180 clk270 fb mon early late
++ inj_en pump_trim0 pump_trim1 pump_trim2 pump_trim3 force0 force1 fb_sel
++ samp_trim0 samp_trim1 samp_trim2 clk0 clk90 clk180 clk270 fb mon early late slip_state
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -16,7 +16,7 @@ xbias      vdd vss pd vlo vmid vhi icp ivco ipre cqc_bias
 * PFD, pump and filter
 * ----------------------------------------------------------------------------
 xpfd       vdd vss pd ref fb up upb dn dnb cqc_pfd
-xpump      vdd vss pd up upb dn dnb mode pump_trim0 pump_trim1 pump_trim2 force0 force1
+xpump      vdd vss pd up upb dn dnb mode pump_trim0 pump_trim1 pump_trim2 pump_trim3 force0 force1
 +          icp vlo vmid vhi vctrl cqc_cp
 xfilter    vctrl vss cqc_lf
 
@@ -39,7 +39,8 @@ xmonitor   vdd vss pd monitor_in mon cqc_mondiv
 * ----------------------------------------------------------------------------
 * Prescaler phase sampler
 * ----------------------------------------------------------------------------
-xsampler   vdd vss pd pre inj ref samp_trim0 samp_trim1 samp_trim2 early late cqc_sampler
+xsampler   vdd vss pd pre inj ref bypass samp_trim0 samp_trim1 samp_trim2 early late slip_state
++          cqc_sampler
 
 * ----------------------------------------------------------------------------
 * Routes between blocks, estimated

@@ -18,6 +18,7 @@ C {ipin.sym} -200 -140 0 0 {name=p8 lab=mode}
 C {ipin.sym} -200 -120 0 0 {name=p9 lab=trim0}
 C {ipin.sym} -200 -100 0 0 {name=p10 lab=trim1}
 C {ipin.sym} -200 -80 0 0 {name=p11 lab=trim2}
+C {ipin.sym} -400 -80 0 0 {name=p19 lab=trim3}
 C {ipin.sym} -200 -60 0 0 {name=p12 lab=force0}
 C {ipin.sym} -200 -40 0 0 {name=p13 lab=force1}
 C {iopin.sym} -200 -20 0 0 {name=p14 lab=icp}

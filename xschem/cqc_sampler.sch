@@ -13,11 +13,13 @@ C {ipin.sym} -200 -260 0 0 {name=p3 lab=pd}
 C {ipin.sym} -200 -240 0 0 {name=p4 lab=clk}
 C {ipin.sym} -200 -220 0 0 {name=p5 lab=inj}
 C {ipin.sym} -200 -200 0 0 {name=p6 lab=ref}
+C {ipin.sym} -400 -200 0 0 {name=p12 lab=bypass}
 C {ipin.sym} -200 -180 0 0 {name=p7 lab=trim0}
 C {ipin.sym} -200 -160 0 0 {name=p8 lab=trim1}
 C {ipin.sym} -200 -140 0 0 {name=p9 lab=trim2}
 C {opin.sym} -200 -120 0 0 {name=p10 lab=early}
 C {opin.sym} -200 -100 0 0 {name=p11 lab=late}
+C {opin.sym} -400 -100 0 0 {name=p13 lab=slip_state}
 T {early = 1: the rising inj edge comes before the window (latch 1 already sees inj high)} -200 -120 0 0 0.2 0.2 {}
 T {late = 1: it comes after the window (latch 2 still sees inj low)} -200 -100 0 0 0.2 0.2 {}
 T {both 1: a falling inj edge lies in the window, so the trim is on the wrong edge} -200 -80 0 0 0.2 0.2 {}
@@ -435,3 +437,29 @@ C {sg13g2_pr/cap_cpara.sym} 3300 230 0 0 {name=C6 model=cparasitic C=3f spicepre
 C {lab_pin.sym} 3300 200 0 1 {name=l257 lab=late}
 C {lab_pin.sym} 3300 260 0 1 {name=l258 lab=vss}
 T {wire to logic, est.} 3330 220 0 0 0.2 0.2 {}
+T {-------------------
+  Slip detector
+-------------------} 2960 380 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 3100 500 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 3010 480 0 0 {name=l259 lab=clk}
+C {lab_pin.sym} 3010 500 0 0 {name=l260 lab=bypass}
+C {lab_pin.sym} 3010 520 0 0 {name=l261 lab=pd_n}
+C {lab_pin.sym} 3190 480 0 1 {name=l262 lab=slip}
+C {lab_pin.sym} 3190 500 0 1 {name=l263 lab=slip_n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 3100 700 0 0 {name=x4 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 3010 680 0 0 {name=l264 lab=ref}
+C {lab_pin.sym} 3010 700 0 0 {name=l265 lab=slip}
+C {lab_pin.sym} 3010 720 0 0 {name=l266 lab=pd_n}
+C {lab_pin.sym} 3190 680 0 1 {name=l267 lab=slip_meta}
+C {lab_pin.sym} 3190 700 0 1 {name=l268 lab=slip_meta_n}
+T {slip changes asynchronously to ref} 3230 690 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 3100 900 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 3010 880 0 0 {name=l269 lab=ref}
+C {lab_pin.sym} 3010 900 0 0 {name=l270 lab=slip_meta}
+C {lab_pin.sym} 3010 920 0 0 {name=l271 lab=pd_n}
+C {lab_pin.sym} 3190 880 0 1 {name=l272 lab=slip_state}
+C {lab_pin.sym} 3190 900 0 1 {name=l273 lab=slip_state_n}
+C {sg13g2_pr/cap_cpara.sym} 3300 910 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 3300 880 0 1 {name=l274 lab=slip_state}
+C {lab_pin.sym} 3300 940 0 1 {name=l275 lab=vss}
+T {wire to logic, est.} 3330 900 0 0 0.2 0.2 {}

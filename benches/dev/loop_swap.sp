@@ -64,7 +64,7 @@ apfd [up_d upb_d dn_d dnb_d] [up upb dn dnb] to_supply
 * ----------------------------------------------------------------------------
 .if (pump_cells == 1)
 xbias vdd 0 pd vlo vmid vhi icp ivco ipre cqc_bias
-xpump vdd 0 pd up upb dn dnb mode 0 0 vdd 0 0 icp vlo vmid vhi vctrl cqc_cp
+xpump vdd 0 pd up upb dn dnb mode vdd vdd vdd 0 0 0 icp vlo vmid vhi vctrl cqc_cp
 * stand-ins for the VCO's and prescaler's bias diodes
 xivco ivco ivco vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 xipre ipre ipre vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1

@@ -16,9 +16,10 @@ vupb  upb   0 {vdd}
 vdn   dn    0 0
 vdnb  dnb   0 {vdd}
 vmode mode  0 {vdd}
-vt0   trim0 0 0
-vt1   trim1 0 0
+vt0   trim0 0 {vdd}
+vt1   trim1 0 {vdd}
 vt2   trim2 0 {vdd}
+vt3   trim3 0 0
 
 * ----------------------------------------------------------------------------
 * Force sequence: mid, high, low, mid, off (100 ps edges, 1 kOhm source)
@@ -29,7 +30,7 @@ vf1 f1 0 pwl(0 {vdd} 3.5u {vdd} 3.5001u 0 6.5u 0 6.5001u {vdd} 9.5u {vdd} 9.5001
 rf0 f0 force0 1k
 rf1 f1 force1 1k
 xbias vdd 0 pd vlo vmid vhi icp ivco ipre cqc_bias
-xcp   vdd 0 pd up upb dn dnb mode trim0 trim1 trim2 force0 force1 icp vlo vmid vhi vctrl cqc_cp
+xcp   vdd 0 pd up upb dn dnb mode trim0 trim1 trim2 trim3 force0 force1 icp vlo vmid vhi vctrl cqc_cp
 xlf   vctrl 0 cqc_lf
 vload load 0 {vdd}
 xivco ivco ivco load load sg13_lv_pmos w=4u l=1u ng=1 m=1

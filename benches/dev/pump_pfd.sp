@@ -14,9 +14,10 @@ customquadclock PFD, pump and filter with the reference 2 ns ahead
 vdd   vdd   0 {vdd}
 vpd   pd    0 0
 vmode mode  0 {vdd}
-vt0   trim0 0 0
-vt1   trim1 0 0
+vt0   trim0 0 {vdd}
+vt1   trim1 0 {vdd}
 vt2   trim2 0 {vdd}
+vt3   trim3 0 0
 vf0   force0 0 0
 vf1   force1 0 0
 
@@ -30,7 +31,7 @@ rref refsource ref 500
 rfb  fbsource  fb  500
 xpfd  vdd 0 pd ref fb up upb dn dnb cqc_pfd
 xbias vdd 0 pd vlo vmid vhi icp ivco ipre cqc_bias
-xcp   vdd 0 pd up upb dn dnb mode trim0 trim1 trim2 force0 force1 icp vlo vmid vhi vctrl cqc_cp
+xcp   vdd 0 pd up upb dn dnb mode trim0 trim1 trim2 trim3 force0 force1 icp vlo vmid vhi vctrl cqc_cp
 vsense vctrl filter 0
 xlf   filter 0 cqc_lf
 vload load 0 {vdd}

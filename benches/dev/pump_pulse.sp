@@ -13,9 +13,10 @@ customquadclock pump driven by PFD-like pulses into the loop filter
 vdd   vdd   0 {vdd}
 vpd   pd    0 0
 vmode mode  0 {vdd}
-vt0   trim0 0 0
-vt1   trim1 0 0
+vt0   trim0 0 {vdd}
+vt1   trim1 0 {vdd}
 vt2   trim2 0 {vdd}
+vt3   trim3 0 0
 vf0   force0 0 0
 vf1   force1 0 0
 
@@ -30,7 +31,7 @@ xup2 up  upb vdd 0 sg13g2_inv_1
 xdn1 dnb dnn vdd 0 sg13g2_inv_1
 xdn2 dn  dnb vdd 0 sg13g2_inv_1
 xbias vdd 0 pd vlo vmid vhi icp ivco ipre cqc_bias
-xcp   vdd 0 pd up upb dn dnb mode trim0 trim1 trim2 force0 force1 icp vlo vmid vhi vctrl cqc_cp
+xcp   vdd 0 pd up upb dn dnb mode trim0 trim1 trim2 trim3 force0 force1 icp vlo vmid vhi vctrl cqc_cp
 vsense vctrl filter 0
 xlf   filter 0 cqc_lf
 vload load 0 {vdd}

@@ -15,14 +15,15 @@ vupb  upb   0 {vdd}
 vdn   dn    0 0
 vdnb  dnb   0 {vdd}
 vmode mode  0 0
-vt0   trim0 0 0
-vt1   trim1 0 0
+vt0   trim0 0 {vdd}
+vt1   trim1 0 {vdd}
 vt2   trim2 0 {vdd}
+vt3   trim3 0 0
 vf0   force0 0 0
 vf1   force1 0 0
 vctrl vctrl 0 0.6
 xbias vdd 0 pd vlo vmid vhi icp ivco ipre cqc_bias
-xcp   vdd 0 pd up upb dn dnb mode trim0 trim1 trim2 force0 force1 icp vlo vmid vhi vctrl cqc_cp
+xcp   vdd 0 pd up upb dn dnb mode trim0 trim1 trim2 trim3 force0 force1 icp vlo vmid vhi vctrl cqc_cp
 vload load 0 {vdd}
 xivco ivco ivco load load sg13_lv_pmos w=4u l=1u ng=1 m=1
 xipre ipre ipre load load sg13_lv_pmos w=4u l=1u ng=1 m=1

@@ -37,17 +37,17 @@ rfixed  sfixed  fixed_inj  300
 * ----------------------------------------------------------------------------
 * Eight trim codes, then three placements of the inj edge at code 3
 * ----------------------------------------------------------------------------
-x0      vload  0 pd clk fixed_inj ref 0    0    0    early0 late0 cqc_sampler
-x1      vload  0 pd clk fixed_inj ref high 0    0    early1 late1 cqc_sampler
-x2      vload  0 pd clk fixed_inj ref 0    high 0    early2 late2 cqc_sampler
-x3      vload  0 pd clk fixed_inj ref high high 0    early3 late3 cqc_sampler
-x4      vload  0 pd clk fixed_inj ref 0    0    high early4 late4 cqc_sampler
-x5      vload  0 pd clk fixed_inj ref high 0    high early5 late5 cqc_sampler
-x6      vload  0 pd clk fixed_inj ref 0    high high early6 late6 cqc_sampler
-x7      vload  0 pd clk fixed_inj ref high high high early7 late7 cqc_sampler
-xbefore vload  0 pd clk before_inj ref high high 0    before_early before_late cqc_sampler
-xinside vdut   0 pd clk inside_inj ref high high 0    inside_early inside_late cqc_sampler
-xafter  vload  0 pd clk after_inj ref high high 0    after_early after_late cqc_sampler
+x0      vload  0 pd clk fixed_inj ref 0 0    0    0    early0 late0 slip0 cqc_sampler
+x1      vload  0 pd clk fixed_inj ref 0 high 0    0    early1 late1 slip1 cqc_sampler
+x2      vload  0 pd clk fixed_inj ref 0 0    high 0    early2 late2 slip2 cqc_sampler
+x3      vload  0 pd clk fixed_inj ref 0 high high 0    early3 late3 slip3 cqc_sampler
+x4      vload  0 pd clk fixed_inj ref 0 0    0    high early4 late4 slip4 cqc_sampler
+x5      vload  0 pd clk fixed_inj ref 0 high 0    high early5 late5 slip5 cqc_sampler
+x6      vload  0 pd clk fixed_inj ref 0 0    high high early6 late6 slip6 cqc_sampler
+x7      vload  0 pd clk fixed_inj ref 0 high high high early7 late7 slip7 cqc_sampler
+xbefore vload  0 pd clk before_inj ref 0 high high 0    before_early before_late slip_before cqc_sampler
+xinside vdut   0 pd clk inside_inj ref 0 high high 0    inside_early inside_late slip_inside cqc_sampler
+xafter  vload  0 pd clk after_inj ref 0 high high 0    after_early after_late slip_after cqc_sampler
 
 .save v(clk) v(half) v(vdut) i(vdut) v(x0.clock1) v(x0.clock2) v(x1.clock1) v(x1.clock2) v(x2.clock1) v(x2.clock2) v(x3.clock1) v(x3.clock2) v(x4.clock1) v(x4.clock2) v(x5.clock1) v(x5.clock2) v(x6.clock1) v(x6.clock2) v(x7.clock1) v(x7.clock2) v(before_early) v(before_late) v(inside_early) v(inside_late) v(after_early) v(after_late)
 .options method=trap
