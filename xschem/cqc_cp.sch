@@ -130,73 +130,254 @@ C {lab_pin.sym} 460 1280 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 460 1310 0 0 {name=l68 lab=vss}
 T {pd: down sources off} 480 1270 0 0 0.2 0.2 {}
 T {---- Trim ----} 840 -70 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 0 0 0 {name=M18 l=4u w=1u ng=1 m=40 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 860 0 0 0 {name=l70 lab=icp}
-C {lab_pin.sym} 900 0 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 900 30 0 0 {name=l72 lab=icp}
-T {40 units of icp/40, long L: matching} 920 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 160 0 0 {name=M19 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 900 130 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 860 160 0 0 {name=l74 lab=icp}
-C {lab_pin.sym} 900 160 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 900 190 0 0 {name=l76 lab=icp}
-T {half unit: trims out the mirror Vds error} 920 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 0 0 0 {name=M20 l=4u w=1u ng=1 m=28 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1340 -30 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 1300 0 0 0 {name=l78 lab=icp}
-C {lab_pin.sym} 1340 0 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 1340 30 0 0 {name=l80 lab=leg}
-T {28 units: code 0 is 0.70} 1360 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 0 0 0 {name=M21 l=4u w=1u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 -30 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 1740 0 0 0 {name=l82 lab=icp}
-C {lab_pin.sym} 1780 0 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 1780 30 0 0 {name=l84 lab=leg0}
-T {3 units: 7.5 % step} 1800 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=M22 l=4u w=1u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -30 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 2180 0 0 0 {name=l86 lab=icp}
-C {lab_pin.sym} 2220 0 0 0 {name=l87 lab=vdd}
-C {lab_pin.sym} 2220 30 0 0 {name=l88 lab=leg1}
-T {6 units} 2240 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 0 0 0 {name=M23 l=4u w=1u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2660 -30 0 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 2620 0 0 0 {name=l90 lab=icp}
-C {lab_pin.sym} 2660 0 0 0 {name=l91 lab=vdd}
-C {lab_pin.sym} 2660 30 0 0 {name=l92 lab=leg2}
-T {12 units} 2680 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 160 0 0 {name=M24 l=0.13u w=1u ng=1 m=28 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 130 0 0 {name=l93 lab=leg}
-C {lab_pin.sym} 1300 160 0 0 {name=l94 lab=pdb}
-C {lab_pin.sym} 1340 160 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 1340 190 0 0 {name=l96 lab=nbias}
-T {same drop as the trim switches} 1360 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 160 0 0 {name=M25 l=0.13u w=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 130 0 0 {name=l97 lab=leg0}
-C {lab_pin.sym} 1740 160 0 0 {name=l98 lab=trim0}
-C {lab_pin.sym} 1780 160 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 1780 190 0 0 {name=l100 lab=nbias}
-T {one switch a unit} 1800 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 160 0 0 {name=M26 l=0.13u w=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 130 0 0 {name=l101 lab=leg1}
-C {lab_pin.sym} 2180 160 0 0 {name=l102 lab=trim1}
-C {lab_pin.sym} 2220 160 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 2220 190 0 0 {name=l104 lab=nbias}
-T {one switch a unit} 2240 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 160 0 0 {name=M27 l=0.13u w=1u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2660 130 0 0 {name=l105 lab=leg2}
-C {lab_pin.sym} 2620 160 0 0 {name=l106 lab=trim2}
-C {lab_pin.sym} 2660 160 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 2660 190 0 0 {name=l108 lab=nbias}
-T {one switch a unit} 2680 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 0 0 0 {name=M18 l=4u w=1u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 0 {name=l349 lab=vdd}
+C {lab_pin.sym} 860 0 0 0 {name=l350 lab=icp}
+C {lab_pin.sym} 900 0 0 0 {name=l351 lab=vdd}
+C {lab_pin.sym} 900 30 0 0 {name=l352 lab=icp}
+T {20 units: reference at codes 12 to 15, long L: matching} 920 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 0 0 0 {name=M19 l=4u w=1u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 -30 0 0 {name=l353 lab=vdd}
+C {lab_pin.sym} 1300 0 0 0 {name=l354 lab=ref_a}
+C {lab_pin.sym} 1340 0 0 0 {name=l355 lab=vdd}
+C {lab_pin.sym} 1340 30 0 0 {name=l356 lab=icp}
+T {5 units: 25 at codes 8 to 11} 1360 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 0 0 0 {name=M20 l=4u w=1u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -30 0 0 {name=l357 lab=vdd}
+C {lab_pin.sym} 1740 0 0 0 {name=l358 lab=ref_b}
+C {lab_pin.sym} 1780 0 0 0 {name=l359 lab=vdd}
+C {lab_pin.sym} 1780 30 0 0 {name=l360 lab=icp}
+T {7 units: 32 at codes 4 to 7} 1800 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=M21 l=4u w=1u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 0 {name=l361 lab=vdd}
+C {lab_pin.sym} 2180 0 0 0 {name=l362 lab=ref_c}
+C {lab_pin.sym} 2220 0 0 0 {name=l363 lab=vdd}
+C {lab_pin.sym} 2220 30 0 0 {name=l364 lab=icp}
+T {9 units: 41 at codes 0 to 3} 2240 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 160 0 0 {name=M22 l=4u w=1.86u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 130 0 0 {name=l365 lab=vdd}
+C {lab_pin.sym} 860 160 0 0 {name=l366 lab=icp}
+C {lab_pin.sym} 900 160 0 0 {name=l367 lab=vdd}
+C {lab_pin.sym} 900 190 0 0 {name=l368 lab=nbias}
+T {15 legs, 1.86x width: code 7 at 17.5 uA} 920 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 160 0 0 {name=M23 l=4u w=1.86u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 130 0 0 {name=l369 lab=vdd}
+C {lab_pin.sym} 1300 160 0 0 {name=l370 lab=leg_0}
+C {lab_pin.sym} 1340 160 0 0 {name=l371 lab=vdd}
+C {lab_pin.sym} 1340 190 0 0 {name=l372 lab=nbias}
+T {1 leg} 1360 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 160 0 0 {name=M24 l=4u w=1.86u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 130 0 0 {name=l373 lab=vdd}
+C {lab_pin.sym} 1740 160 0 0 {name=l374 lab=leg_1}
+C {lab_pin.sym} 1780 160 0 0 {name=l375 lab=vdd}
+C {lab_pin.sym} 1780 190 0 0 {name=l376 lab=nbias}
+T {2 legs} 1800 150 0 0 0.2 0.2 {}
+T {---- Trim decode ----} 840 -1270 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -1200 0 0 {name=M87 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 -1230 0 0 {name=l377 lab=vdd}
+C {lab_pin.sym} 860 -1200 0 0 {name=l378 lab=trim0}
+C {lab_pin.sym} 900 -1200 0 0 {name=l379 lab=vdd}
+C {lab_pin.sym} 900 -1170 0 0 {name=l380 lab=trim0b}
+T {min: static control} 920 -1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -1200 0 0 {name=M88 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 -1230 0 0 {name=l381 lab=trim0b}
+C {lab_pin.sym} 1300 -1200 0 0 {name=l382 lab=trim0}
+C {lab_pin.sym} 1340 -1200 0 0 {name=l383 lab=vss}
+C {lab_pin.sym} 1340 -1170 0 0 {name=l384 lab=vss}
+T {min: static control} 1360 -1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -1200 0 0 {name=M89 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -1230 0 0 {name=l385 lab=vdd}
+C {lab_pin.sym} 1740 -1200 0 0 {name=l386 lab=trim1}
+C {lab_pin.sym} 1780 -1200 0 0 {name=l387 lab=vdd}
+C {lab_pin.sym} 1780 -1170 0 0 {name=l388 lab=trim1b}
+T {min: static control} 1800 -1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -1200 0 0 {name=M90 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -1230 0 0 {name=l389 lab=trim1b}
+C {lab_pin.sym} 2180 -1200 0 0 {name=l390 lab=trim1}
+C {lab_pin.sym} 2220 -1200 0 0 {name=l391 lab=vss}
+C {lab_pin.sym} 2220 -1170 0 0 {name=l392 lab=vss}
+T {min: static control} 2240 -1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -1200 0 0 {name=M91 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 -1230 0 0 {name=l393 lab=vdd}
+C {lab_pin.sym} 2620 -1200 0 0 {name=l394 lab=trim3}
+C {lab_pin.sym} 2660 -1200 0 0 {name=l395 lab=vdd}
+C {lab_pin.sym} 2660 -1170 0 0 {name=l396 lab=trim3b}
+T {min: static control} 2680 -1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 -1200 0 0 {name=M92 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3100 -1230 0 0 {name=l397 lab=trim3b}
+C {lab_pin.sym} 3060 -1200 0 0 {name=l398 lab=trim3}
+C {lab_pin.sym} 3100 -1200 0 0 {name=l399 lab=vss}
+C {lab_pin.sym} 3100 -1170 0 0 {name=l400 lab=vss}
+T {min: static control} 3120 -1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -1040 0 0 {name=M93 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 -1070 0 0 {name=l401 lab=vdd}
+C {lab_pin.sym} 860 -1040 0 0 {name=l402 lab=trim2}
+C {lab_pin.sym} 900 -1040 0 0 {name=l403 lab=vdd}
+C {lab_pin.sym} 900 -1010 0 0 {name=l404 lab=nand23}
+T {min: static control} 920 -1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -1040 0 0 {name=M94 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 -1070 0 0 {name=l405 lab=vdd}
+C {lab_pin.sym} 1300 -1040 0 0 {name=l406 lab=trim3}
+C {lab_pin.sym} 1340 -1040 0 0 {name=l407 lab=vdd}
+C {lab_pin.sym} 1340 -1010 0 0 {name=l408 lab=nand23}
+T {min: static control} 1360 -1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -1040 0 0 {name=M95 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 -1070 0 0 {name=l409 lab=nand23}
+C {lab_pin.sym} 1740 -1040 0 0 {name=l410 lab=trim2}
+C {lab_pin.sym} 1780 -1040 0 0 {name=l411 lab=vss}
+C {lab_pin.sym} 1780 -1010 0 0 {name=l412 lab=nand23_mid}
+T {2x: series pair} 1800 -1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -1040 0 0 {name=M96 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -1070 0 0 {name=l413 lab=nand23_mid}
+C {lab_pin.sym} 2180 -1040 0 0 {name=l414 lab=trim3}
+C {lab_pin.sym} 2220 -1040 0 0 {name=l415 lab=vss}
+C {lab_pin.sym} 2220 -1010 0 0 {name=l416 lab=vss}
+T {2x: series pair} 2240 -1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -1040 0 0 {name=M97 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 -1070 0 0 {name=l417 lab=vdd}
+C {lab_pin.sym} 2620 -1040 0 0 {name=l418 lab=nand23}
+C {lab_pin.sym} 2660 -1040 0 0 {name=l419 lab=vdd}
+C {lab_pin.sym} 2660 -1010 0 0 {name=l420 lab=and23}
+T {min: static control} 2680 -1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 -1040 0 0 {name=M98 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3100 -1070 0 0 {name=l421 lab=and23}
+C {lab_pin.sym} 3060 -1040 0 0 {name=l422 lab=nand23}
+C {lab_pin.sym} 3100 -1040 0 0 {name=l423 lab=vss}
+C {lab_pin.sym} 3100 -1010 0 0 {name=l424 lab=vss}
+T {min: static control} 3120 -1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -880 0 0 {name=M99 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 -910 0 0 {name=l425 lab=vdd}
+C {lab_pin.sym} 860 -880 0 0 {name=l426 lab=trim2}
+C {lab_pin.sym} 900 -880 0 0 {name=l427 lab=vdd}
+C {lab_pin.sym} 900 -850 0 0 {name=l428 lab=nor23_mid}
+T {2x: series pair} 920 -890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -880 0 0 {name=M100 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 -910 0 0 {name=l429 lab=nor23_mid}
+C {lab_pin.sym} 1300 -880 0 0 {name=l430 lab=trim3}
+C {lab_pin.sym} 1340 -880 0 0 {name=l431 lab=vdd}
+C {lab_pin.sym} 1340 -850 0 0 {name=l432 lab=nor23}
+T {2x: series pair} 1360 -890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -880 0 0 {name=M101 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 -910 0 0 {name=l433 lab=nor23}
+C {lab_pin.sym} 1740 -880 0 0 {name=l434 lab=trim2}
+C {lab_pin.sym} 1780 -880 0 0 {name=l435 lab=vss}
+C {lab_pin.sym} 1780 -850 0 0 {name=l436 lab=vss}
+T {min: static control} 1800 -890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -880 0 0 {name=M102 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -910 0 0 {name=l437 lab=nor23}
+C {lab_pin.sym} 2180 -880 0 0 {name=l438 lab=trim3}
+C {lab_pin.sym} 2220 -880 0 0 {name=l439 lab=vss}
+C {lab_pin.sym} 2220 -850 0 0 {name=l440 lab=vss}
+T {min: static control} 2240 -890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -880 0 0 {name=M103 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 -910 0 0 {name=l441 lab=vdd}
+C {lab_pin.sym} 2620 -880 0 0 {name=l442 lab=nor23}
+C {lab_pin.sym} 2660 -880 0 0 {name=l443 lab=vdd}
+C {lab_pin.sym} 2660 -850 0 0 {name=l444 lab=or23}
+T {min: static control} 2680 -890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 -880 0 0 {name=M104 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3100 -910 0 0 {name=l445 lab=or23}
+C {lab_pin.sym} 3060 -880 0 0 {name=l446 lab=nor23}
+C {lab_pin.sym} 3100 -880 0 0 {name=l447 lab=vss}
+C {lab_pin.sym} 3100 -850 0 0 {name=l448 lab=vss}
+T {min: static control} 3120 -890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -720 0 0 {name=M105 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 -750 0 0 {name=l449 lab=icp}
+C {lab_pin.sym} 860 -720 0 0 {name=l450 lab=nand23}
+C {lab_pin.sym} 900 -720 0 0 {name=l451 lab=vss}
+C {lab_pin.sym} 900 -690 0 0 {name=l452 lab=ref_a}
+T {passes icp, gate load only} 920 -730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -720 0 0 {name=M106 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 -750 0 0 {name=l453 lab=ref_a}
+C {lab_pin.sym} 1300 -720 0 0 {name=l454 lab=and23}
+C {lab_pin.sym} 1340 -720 0 0 {name=l455 lab=vdd}
+C {lab_pin.sym} 1340 -690 0 0 {name=l456 lab=icp}
+T {passes icp, gate load only} 1360 -730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -720 0 0 {name=M107 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -750 0 0 {name=l457 lab=vdd}
+C {lab_pin.sym} 1740 -720 0 0 {name=l458 lab=nand23}
+C {lab_pin.sym} 1780 -720 0 0 {name=l459 lab=vdd}
+C {lab_pin.sym} 1780 -690 0 0 {name=l460 lab=ref_a}
+T {off: gates to vdd} 1800 -730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -720 0 0 {name=M108 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -750 0 0 {name=l461 lab=icp}
+C {lab_pin.sym} 2180 -720 0 0 {name=l462 lab=trim3b}
+C {lab_pin.sym} 2220 -720 0 0 {name=l463 lab=vss}
+C {lab_pin.sym} 2220 -690 0 0 {name=l464 lab=ref_b}
+T {passes icp, gate load only} 2240 -730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -720 0 0 {name=M109 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 -750 0 0 {name=l465 lab=ref_b}
+C {lab_pin.sym} 2620 -720 0 0 {name=l466 lab=trim3}
+C {lab_pin.sym} 2660 -720 0 0 {name=l467 lab=vdd}
+C {lab_pin.sym} 2660 -690 0 0 {name=l468 lab=icp}
+T {passes icp, gate load only} 2680 -730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -720 0 0 {name=M110 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3100 -750 0 0 {name=l469 lab=vdd}
+C {lab_pin.sym} 3060 -720 0 0 {name=l470 lab=trim3b}
+C {lab_pin.sym} 3100 -720 0 0 {name=l471 lab=vdd}
+C {lab_pin.sym} 3100 -690 0 0 {name=l472 lab=ref_b}
+T {off: gates to vdd} 3120 -730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -560 0 0 {name=M111 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 -590 0 0 {name=l473 lab=icp}
+C {lab_pin.sym} 860 -560 0 0 {name=l474 lab=nor23}
+C {lab_pin.sym} 900 -560 0 0 {name=l475 lab=vss}
+C {lab_pin.sym} 900 -530 0 0 {name=l476 lab=ref_c}
+T {passes icp, gate load only} 920 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -560 0 0 {name=M112 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 -590 0 0 {name=l477 lab=ref_c}
+C {lab_pin.sym} 1300 -560 0 0 {name=l478 lab=or23}
+C {lab_pin.sym} 1340 -560 0 0 {name=l479 lab=vdd}
+C {lab_pin.sym} 1340 -530 0 0 {name=l480 lab=icp}
+T {passes icp, gate load only} 1360 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -560 0 0 {name=M113 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -590 0 0 {name=l481 lab=vdd}
+C {lab_pin.sym} 1740 -560 0 0 {name=l482 lab=nor23}
+C {lab_pin.sym} 1780 -560 0 0 {name=l483 lab=vdd}
+C {lab_pin.sym} 1780 -530 0 0 {name=l484 lab=ref_c}
+T {off: gates to vdd} 1800 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -560 0 0 {name=M114 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -590 0 0 {name=l485 lab=icp}
+C {lab_pin.sym} 2180 -560 0 0 {name=l486 lab=trim0}
+C {lab_pin.sym} 2220 -560 0 0 {name=l487 lab=vss}
+C {lab_pin.sym} 2220 -530 0 0 {name=l488 lab=leg_0}
+T {passes icp, gate load only} 2240 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -560 0 0 {name=M115 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 -590 0 0 {name=l489 lab=leg_0}
+C {lab_pin.sym} 2620 -560 0 0 {name=l490 lab=trim0b}
+C {lab_pin.sym} 2660 -560 0 0 {name=l491 lab=vdd}
+C {lab_pin.sym} 2660 -530 0 0 {name=l492 lab=icp}
+T {passes icp, gate load only} 2680 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -560 0 0 {name=M116 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3100 -590 0 0 {name=l493 lab=vdd}
+C {lab_pin.sym} 3060 -560 0 0 {name=l494 lab=trim0}
+C {lab_pin.sym} 3100 -560 0 0 {name=l495 lab=vdd}
+C {lab_pin.sym} 3100 -530 0 0 {name=l496 lab=leg_0}
+T {off: gates to vdd} 3120 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -400 0 0 {name=M117 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 -430 0 0 {name=l497 lab=icp}
+C {lab_pin.sym} 860 -400 0 0 {name=l498 lab=trim1}
+C {lab_pin.sym} 900 -400 0 0 {name=l499 lab=vss}
+C {lab_pin.sym} 900 -370 0 0 {name=l500 lab=leg_1}
+T {passes icp, gate load only} 920 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -400 0 0 {name=M118 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 -430 0 0 {name=l501 lab=leg_1}
+C {lab_pin.sym} 1300 -400 0 0 {name=l502 lab=trim1b}
+C {lab_pin.sym} 1340 -400 0 0 {name=l503 lab=vdd}
+C {lab_pin.sym} 1340 -370 0 0 {name=l504 lab=icp}
+T {passes icp, gate load only} 1360 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -400 0 0 {name=M119 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -430 0 0 {name=l505 lab=vdd}
+C {lab_pin.sym} 1740 -400 0 0 {name=l506 lab=trim1}
+C {lab_pin.sym} 1780 -400 0 0 {name=l507 lab=vdd}
+C {lab_pin.sym} 1780 -370 0 0 {name=l508 lab=leg_1}
+T {off: gates to vdd} 1800 -410 0 0 0.2 0.2 {}
 T {---- Down sources ----} 840 410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3080 0 0 0 {name=M28 l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 0 0 0 {name=M28 l=4u w=1u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3100 -30 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 3060 0 0 0 {name=l110 lab=icp}
 C {lab_pin.sym} 3100 0 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 3100 30 0 0 {name=l112 lab=ncas}
-T {4 units: 1.75 uA for the cascode bias} 3120 -10 0 0 0.2 0.2 {}
+T {3 units: 1.7 uA for the cascode bias at codes 4 to 7} 3120 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3080 160 0 0 {name=M29 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3100 130 0 0 {name=l113 lab=ncas}
 C {lab_pin.sym} 3060 160 0 0 {name=l114 lab=ncas}

@@ -16,6 +16,11 @@ START = {"low": "high", "mid": "low", "high": "low"}
 
 SETTLE_MV = 10
 
+# Trim: bits 0-1 add output legs, bits 2-3 pick the reference size
+NOMINAL   = 7
+LEGS      = (15, 16, 17, 18)
+REFERENCE = (41, 32, 25, 20)
+
 
 # ----------------------------------------------------------------------------
 # Deck pieces
@@ -26,10 +31,10 @@ def _control(net, level, vdd):
     return f"v{net}_source {net}_source 0 {level * vdd:g}\nr{net}_source {net}_source {net} 1k"
 
 
-def _controls(vdd, pd=0, up=0, dn=0, mode=1, trim=4, force=(0, 0)):
+def _controls(vdd, pd=0, up=0, dn=0, mode=1, trim=NOMINAL, force=(0, 0)):
     levels = {
         "pd": pd, "up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, "mode": mode,
-        "trim0": trim & 1, "trim1": (trim >> 1) & 1, "trim2": (trim >> 2) & 1,
+        **{f"trim{bit}": (trim >> bit) & 1 for bit in range(4)},
         "force1": force[0], "force0": force[1],
     }
     return "\n".join(_control(net, level, vdd) for net, level in levels.items())
@@ -40,7 +45,7 @@ CELLS_BODY = """
 vdd  vdd  0 {vdd}
 vload load 0 {vdd}
 xbias vdd 0 pd vlo vmid vhi icp ivco ipre cqc_bias
-xpump vdd 0 pd up upb dn dnb mode trim0 trim1 trim2 force0 force1 icp vlo vmid vhi vctrl cqc_cp
+xpump vdd 0 pd up upb dn dnb mode trim0 trim1 trim2 trim3 force0 force1 icp vlo vmid vhi vctrl cqc_cp
 xivco ivco ivco load load sg13_lv_pmos w=4u l=1u ng=1 m=1
 xipre ipre ipre load load sg13_lv_pmos w=4u l=1u ng=1 m=1
 """
@@ -56,7 +61,7 @@ def _value(values, name, log_name):
 # Measurements
 # ----------------------------------------------------------------------------
 
-def pump_current(bench, mode, trim=4):
+def pump_current(bench, mode, trim=NOMINAL):
     """(I_up, I_down) in uA into vctrl held at vdd/2, up or dn held high."""
     results = []
     for direction, (up, dn) in (("up", (1, 0)), ("down", (0, 1))):
@@ -75,6 +80,43 @@ def pump_current(bench, mode, trim=4):
         current = _value(values, "pump_ua", name)
         results.append(current if up else -current)
     return tuple(results)
+
+
+def design_ratio(trim):
+    """Unit current of a trim code relative to code 7, from the leg and reference unit counts."""
+    if not 0 <= trim <= 15:
+        raise ValueError(f"trim code {trim} is outside 0..15")
+    ratio = LEGS[trim % 4] / REFERENCE[trim // 4]
+    return ratio / (LEGS[NOMINAL % 4] / REFERENCE[NOMINAL // 4])
+
+
+def table_figures(ratios):
+    """(worst step in %, worst deviation from the design ratio in %) of 16 measured ratios."""
+    if len(ratios) != 16:
+        raise ValueError(f"{len(ratios)} ratios, 16 expected")
+    if min(ratios) <= 0:
+        raise ValueError("a trim ratio is not positive")
+    steps = [100 * (ratios[k + 1] / ratios[k] - 1) for k in range(15)]
+    if min(steps) <= 0:
+        raise ValueError(f"the trim is not monotonic (step {min(steps):.3g} %)")
+    errors = [100 * (ratio / design_ratio(k) - 1) for k, ratio in enumerate(ratios)]
+    return max(steps), max(errors, key=abs)
+
+
+def trim_table(bench, mode):
+    """Mean of up and down current at each of the 16 trim codes, relative to code 7, in one deck."""
+    name = f"pump_trim_table_{mode}"
+    lines = [_controls(bench.vdd, mode=mode), CELLS_BODY, "vctrl vctrl 0 {vdd/2}", ".control"]
+    for trim in range(16):
+        for direction, (up, dn) in (("up", (1, 0)), ("down", (0, 1))):
+            levels = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn}
+            levels.update({f"trim{bit}": (trim >> bit) & 1 for bit in range(4)})
+            lines += [f"alter v{net}_source dc = {level * bench.vdd:g}" for net, level in levels.items()]
+            lines += ["op", f"let {direction}{trim} = i(vctrl)*1e6", f"print {direction}{trim}"]
+    lines.append(".endc")
+    values = measures(bench.simulate(f"customquadclock pump trim table, mode {mode}", "\n".join(lines), name))
+    currents = [(_value(values, f"up{k}", name) - _value(values, f"down{k}", name)) / 2 for k in range(16)]
+    return [current / currents[NOMINAL] for current in currents]
 
 
 def force_step(bench, code):
@@ -139,9 +181,13 @@ def main(argv=None):
             bench.report(f"icp_up_{label}_ua", up, "uA")
             bench.report(f"icp_dn_{label}_ua", down, "uA")
             bench.report(f"icp_mismatch_{label}_pct", 200 * (up - down) / (up + down), "%")
-        nominal = (up + down) / 2
-        for trim in (0, 7):
-            bench.report(f"icp_trim{trim}_pct", 100 * sum(pump_current(bench, 1, trim)) / 2 / nominal, "% of code 4")
+        for mode, label in ((0, "384"), (1, "576")):
+            ratios = trim_table(bench, mode)
+            for trim, ratio in enumerate(ratios):
+                bench.report(f"trim_{label}_{trim}", ratio, "of code 7")
+            step, error = table_figures(ratios)
+            bench.report(f"trim_{label}_step_pct", step, "% worst step")
+            bench.report(f"trim_{label}_error_pct", error, "% worst deviation from the table")
         worst_error, worst_settle = 0.0, 0.0
         for code, label in (("low", "vlo"), ("mid", "vmid"), ("high", "vhi")):
             forced, error, settle = force_step(bench, code)
