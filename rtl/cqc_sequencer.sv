@@ -2,7 +2,7 @@
 // cqc_sequencer.sv   Calibration sequencer, lock detection and tracking
 // ----------------------------------------------------------------------------
 module cqc_sequencer #(
-    parameter logic [1:0] CAP_384 = 2'd2,
+    parameter logic [1:0] CAP_384 = 2'd1,
     parameter logic [1:0] CAP_576 = 2'd1
 ) (
     input  logic        clk,
