@@ -41,6 +41,7 @@ module cqc_logic (
     logic        restart;
     logic        boundary;
     logic        valid;
+    logic        fb_single;
     logic [11:0] fb_count;
     logic [11:0] mon_count;
     logic        enable;
@@ -95,6 +96,7 @@ module cqc_logic (
         .mon_gray  (mon_gray),
         .boundary  (boundary),
         .valid     (valid),
+        .fb_single (fb_single),
         .fb_count  (fb_count),
         .mon_count (mon_count)
     );
@@ -112,7 +114,9 @@ module cqc_logic (
         .tracking        (tracking),
         .threshold       (threshold),
         .restart_request (restart_request),
+        .boundary        (boundary),
         .valid           (valid),
+        .fb_single       (fb_single),
         .fb_count        (fb_count),
         .mon_count       (mon_count),
         .early           (early_sync),

@@ -13,7 +13,9 @@ module cqc_sequencer #(
     input  logic        tracking,
     input  logic [5:0]  threshold,
     input  logic        restart_request,
+    input  logic        boundary,
     input  logic        valid,
+    input  logic        fb_single,
     input  logic [11:0] fb_count,
     input  logic [11:0] mon_count,
     input  logic        early,
@@ -111,7 +113,7 @@ module cqc_sequencer #(
     logic signed [13:0] fb_total;
     logic signed [13:0] mon_total;
     logic               slip_reference;
-    logic               slip_moved;
+    logic               disturbed;
     logic [9:0]         track_timer;
     logic [6:0]         early_count;
     logic [6:0]         late_count;
@@ -136,6 +138,7 @@ module cqc_sequencer #(
     logic signed [13:0] fb_total_next;
     logic signed [13:0] mon_total_next;
     logic               totals_good;
+    logic               disturbed_now;
 
     // A window that ends in the cycle after a restart was counted on the old
     // codes, so it is never taken as a result.
@@ -147,6 +150,11 @@ module cqc_sequencer #(
     assign fb_total_next  = fb_total + $signed({2'b00, fb_count}) - $signed({2'b00, FB_TARGET});
     assign mon_total_next = mon_total + $signed({2'b00, mon_count}) - $signed({2'b00, mon_target});
     assign totals_good    = fb_total_next == 14'sd0 && mon_total_next >= -14'sd1 && mon_total_next <= 14'sd1;
+
+    // In lock every reference cycle holds exactly one fb edge, and the slip
+    // detector holds its level. A loop slip that the loop pulls back within
+    // a window leaves the window's total unchanged, so fb is checked each cycle.
+    assign disturbed_now  = slip_state != slip_reference || !fb_single;
 
     // ------------------------------------------------------------------------
     // Band choice
@@ -254,7 +262,7 @@ module cqc_sequencer #(
             fb_total       <= '0;
             mon_total      <= '0;
             slip_reference <= 1'b0;
-            slip_moved     <= 1'b0;
+            disturbed      <= 1'b0;
             track_timer    <= '0;
             early_count    <= '0;
             late_count     <= '0;
@@ -572,7 +580,7 @@ module cqc_sequencer #(
                             fb_total       <= '0;
                             mon_total      <= '0;
                             slip_reference <= slip_state;
-                            slip_moved     <= 1'b0;
+                            disturbed      <= 1'b0;
                         end
                     end
 
@@ -580,12 +588,11 @@ module cqc_sequencer #(
                     // Swap: the prescaler closes the loop
                     // --------------------------------------------------------
                     SWAP: begin
-                        if (slip_state != slip_reference)
-                            slip_moved <= 1'b1;
+                        disturbed <= boundary ? disturbed_now : disturbed || disturbed_now;
 
                         if (result) begin
                             windows <= windows + 1'b1;
-                            if (totals_good && !slip_moved) begin
+                            if (totals_good && !disturbed && !disturbed_now) begin
                                 good      <= good + 1'b1;
                                 fb_total  <= fb_total_next;
                                 mon_total <= mon_total_next;
@@ -602,7 +609,7 @@ module cqc_sequencer #(
                                 fb_total       <= '0;
                                 mon_total      <= '0;
                                 slip_reference <= slip_state;
-                                slip_moved     <= 1'b0;
+                                disturbed      <= 1'b0;
                                 if (windows == WINDOW_LAST) begin
                                     state   <= FAILED;
                                     failure <= SWAP_TIMEOUT;
@@ -638,17 +645,19 @@ module cqc_sequencer #(
                             late_count  <= '0;
                         end
 
-                        if ((valid && !totals_good) || slip_state != slip_reference ||
-                            (track_timer == 10'd0 && early_count > {1'b0, threshold} && pre_cur == 7'd0) ||
-                            (track_timer == 10'd0 && late_count > {1'b0, threshold} && pre_cur == 7'd127)) begin
+                        // A late prescaler edge means it runs fast of the
+                        // injection, so late steps the current down.
+                        if ((valid && !totals_good) || disturbed_now ||
+                            (track_timer == 10'd0 && early_count > {1'b0, threshold} && pre_cur == 7'd127) ||
+                            (track_timer == 10'd0 && late_count > {1'b0, threshold} && pre_cur == 7'd0)) begin
                             state  <= auto_relock ? RESET : LOST;
                             locked <= 1'b0;
                             loss   <= 1'b1;
                             timer  <= '0;
                         end else if (track_timer == 10'd0 && early_count > {1'b0, threshold}) begin
-                            pre_cur <= pre_cur - 7'd1;
-                        end else if (track_timer == 10'd0 && late_count > {1'b0, threshold}) begin
                             pre_cur <= pre_cur + 7'd1;
+                        end else if (track_timer == 10'd0 && late_count > {1'b0, threshold}) begin
+                            pre_cur <= pre_cur - 7'd1;
                         end
                     end
 

@@ -12,6 +12,7 @@ module cqc_window #(
     input  logic [WIDTH-1:0] mon_gray,
     output logic             boundary,
     output logic             valid,
+    output logic             fb_single,
     output logic [WIDTH-1:0] fb_count,
     output logic [WIDTH-1:0] mon_count
 );
@@ -24,6 +25,7 @@ module cqc_window #(
     logic [WIDTH-1:0] mon_snapshot;
     logic [WIDTH-1:0] fb_binary;
     logic [WIDTH-1:0] mon_binary;
+    logic [WIDTH-1:0] fb_previous;
     logic [7:0]       timer;
     logic             clean;
 
@@ -52,6 +54,13 @@ module cqc_window #(
 
     assign fb_binary  = gray_to_binary(fb_sampled);
     assign mon_binary = gray_to_binary(mon_sampled);
+
+    // fb edges between the last two falling edges of ref
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) fb_previous <= '0;
+        else        fb_previous <= fb_binary;
+
+    assign fb_single = fb_binary - fb_previous == WIDTH'(1);
 
     // ------------------------------------------------------------------------
     // Window timer and snapshots

@@ -228,6 +228,10 @@ async def run_case(dut, name, body, params=None, mode=0, control=None, setup=Non
         await FallingEdge(dut.ref_clk)
         dut.rst_n.value = 1
 
+        # The bus is held in reset until the release has passed the synchroniser
+        for _ in range(4):
+            await RisingEdge(dut.ref_clk)
+
         wanted = CONTROL_RESET | (MODE if mode else 0) if control is None else control
         if wanted != CONTROL_RESET:
             await registers.write(CONTROL, wanted)
@@ -362,7 +366,7 @@ async def cold_start_ff_mode1(dut):
 # ----------------------------------------------------------------------------
 
 def end_band(band, placement):
-    """Scale every band so the target sits at placement times the band's frequency at vdd/2."""
+    """Scale every band so that the band's frequency at vdd/2 is the target over placement."""
     def setup(plant):
         params = plant.params
         target = model.N_BY_MODE[plant.mode] * model.F_REF
@@ -377,13 +381,13 @@ def end_band(band, placement):
 
 @cocotb.test()
 async def target_in_lowest_band(dut):
-    setup, body = end_band(0, 1.04)
+    setup, body = end_band(0, 0.96)
     await run_case(dut, "target_in_lowest_band", body, corner("tt"), 0, setup=setup)
 
 
 @cocotb.test()
 async def target_in_highest_band(dut):
-    setup, body = end_band(15, 0.96)
+    setup, body = end_band(15, 1.04)
     await run_case(dut, "target_in_highest_band", body, corner("tt"), 1, setup=setup)
 
 
