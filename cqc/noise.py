@@ -1,0 +1,700 @@
+# ----------------------------------------------------------------------------
+# noise.py   Jitter estimate from sensitivities and device noise
+# ----------------------------------------------------------------------------
+import argparse
+import math
+import re
+import resource
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import measure
+from .bench import Bench, measures, read_table
+from .benches import vco
+from .run import SimulationError
+
+CELLS = ["cqc_bias", "cqc_vco_vi", "cqc_vco_stage", "cqc_d2s", "cqc_cp", "cqc_lf", "cqc_pfd"]
+
+LABEL = "estimate from simulated sensitivities and device noise"
+
+# Loop
+REFERENCE_HZ = 48e6
+DIVIDE       = {0: 8, 1: 12}
+TARGET_HZ    = {mode: DIVIDE[mode] * REFERENCE_HZ for mode in DIVIDE}
+BAND_HZ      = (10e3, 20e6)
+
+# Impulse sensitivity run
+KICKS           = 24
+KICK_SPACING    = 1
+SETTLED         = 0.75
+KICK_CHARGE     = 1e-15
+KICK_STEPS      = (1, 2, 1)
+STEPS_PER_CYCLE = 200
+SETTLE_S        = 4e-9
+
+# Device noise
+BIAS_POINTS     = 16
+NOISE_SWEEP     = "dec 10 100 10e9"
+RING_NODES      = ("outp0", "outn0", "outp1", "outn1", "outp2", "outn2", "outp3", "outn3")
+PLAN_DBC        = {0: -103.0, 1: -100.0}
+PLAN_OFFSET_HZ  = 1e6
+
+SOURCES = ("ring", "vi", "pump", "filter")
+
+NOMINAL_TRIM = 7
+
+
+class NoiseError(ValueError):
+    pass
+
+
+@dataclass
+class Setting:
+    """Where the VCO sits in one mode, and the loop's gain there."""
+    mode: int
+    band: int
+    vctrl: float
+    kvco_hz_per_v: float
+    trim: int
+
+
+# ----------------------------------------------------------------------------
+# Spectra and integration
+# ----------------------------------------------------------------------------
+
+def _spectrum(frequencies, density, name="spectrum"):
+    frequencies = np.asarray(frequencies, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequencies.ndim != 1 or density.shape[-1:] != frequencies.shape:
+        raise NoiseError(f"{name}: {density.shape} densities for {frequencies.shape} frequencies")
+    if frequencies.size < 2:
+        raise NoiseError(f"{name}: {frequencies.size} frequencies, at least 2 are needed")
+    if not np.all(np.isfinite(frequencies)) or not np.all(np.isfinite(density)):
+        raise NoiseError(f"{name}: NaN or infinite values")
+    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise NoiseError(f"{name}: frequencies must be positive and strictly increasing")
+    if np.any(density < 0):
+        raise NoiseError(f"{name}: negative density")
+    return frequencies, density
+
+
+def log_interpolate(frequencies, density, at):
+    """Density at the frequencies `at`, straight lines on log-log axes, never beyond the data."""
+    frequencies, density = _spectrum(frequencies, density)
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if at.min() < frequencies[0] * (1 - 1e-9) or at.max() > frequencies[-1] * (1 + 1e-9):
+        raise NoiseError(f"frequencies {at.min():.4g} to {at.max():.4g} Hz lie outside the data "
+                         f"{frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz")
+    rows = np.log(np.maximum(np.atleast_2d(density), 1e-300))
+    result = np.array([np.exp(np.interp(np.log(at), np.log(frequencies), row)) for row in rows])
+    return result[0] if density.ndim == 1 else result
+
+
+def band_grid(points=2000, band=BAND_HZ):
+    return np.geomspace(band[0], band[1], points)
+
+
+def jitter_s(frequencies, phase_density, carrier_hz, band=BAND_HZ):
+    """RMS jitter (s) of a one-sided phase PSD (rad^2/Hz), integrated over band."""
+    frequencies, phase_density = _spectrum(frequencies, phase_density, "phase spectrum")
+    if frequencies[0] > band[0] * (1 + 1e-9) or frequencies[-1] < band[1] * (1 - 1e-9):
+        raise NoiseError(f"phase spectrum {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz does not cover "
+                         f"{band[0]:.4g} to {band[1]:.4g} Hz")
+    carrier_hz = measure._number(carrier_hz, "carrier", positive=True)
+    inside = (frequencies >= band[0] * (1 - 1e-9)) & (frequencies <= band[1] * (1 + 1e-9))
+    variance = np.trapezoid(phase_density[inside], frequencies[inside])
+    return math.sqrt(variance) / (2 * math.pi * carrier_hz)
+
+
+def dbc(phase_density):
+    """L(f) in dBc/Hz of a one-sided phase PSD."""
+    return 10 * np.log10(np.maximum(np.asarray(phase_density) / 2, 1e-300))
+
+
+# ----------------------------------------------------------------------------
+# Impulse sensitivity
+# ----------------------------------------------------------------------------
+
+def crossings(time, signal):
+    """Zero crossings of signal in both directions, with a cubic through four samples."""
+    time, signal = measure._waveform(time, signal, "time", "signal")
+    index = np.flatnonzero(np.signbit(signal[:-1]) != np.signbit(signal[1:]))
+    index = index[(index >= 1) & (index <= signal.size - 3)]
+    result = []
+    for k in index:
+        window = slice(k - 1, k + 3)
+        t0 = time[k]
+        coefficients = np.polyfit(time[window] - t0, signal[window], 3)
+        roots = np.roots(coefficients)
+        span = time[k + 1] - t0
+        real = [r.real for r in roots if abs(r.imag) <= 1e-6 * span and -1e-9 * span <= r.real <= span * (1 + 1e-9)]
+        if len(real) != 1:
+            fraction = signal[k] / (signal[k] - signal[k + 1])
+            real = [fraction * span]
+        result.append(t0 + real[0])
+    return np.array(result)
+
+
+def rising_crossings(time, signal):
+    time, signal = measure._waveform(time, signal, "time", "signal")
+    all_edges = crossings(time, signal)
+    slope = np.interp(all_edges, time[1:], np.diff(signal) / np.diff(time))
+    return all_edges[slope > 0]
+
+
+def kick_plan(anchors, period, kicks=KICKS, spacing=KICK_SPACING):
+    """Centre times of the kicks: kick k at phase (k + 0.5)/kicks of cycle spacing*k after the first anchor."""
+    anchors = measure._edge_list(anchors, "anchor")
+    period = measure._number(period, "period", positive=True)
+    needed = spacing * (kicks - 1) + 2
+    if anchors.size < needed:
+        raise NoiseError(f"{anchors.size} reference cycles, {needed} are needed for {kicks} kicks")
+    return np.array([anchors[spacing * k] + (k + 0.5) / kicks * period for k in range(kicks)])
+
+
+def isf(reference_edges, kicked_edges, kick_times, charge, period, phase_edges):
+    """Phase shift per charge (rad/C) at the phase of each kick, from the level of
+    the kicked run's edge offsets before and after each kick.
+
+    reference_edges and kicked_edges are the same edges of the unkicked and kicked
+    runs; phase_edges are the rising edges of the kicked node's differential
+    voltage in the reference run, which set phase zero.
+    """
+    reference = measure._edge_list(reference_edges, "reference")
+    kicked = measure._edge_list(kicked_edges, "kicked")
+    kicks = measure._edge_list(kick_times, "kick")
+    phase_edges = measure._edge_list(phase_edges, "phase")
+    charge = measure._number(charge, "charge", positive=True)
+    period = measure._number(period, "period", positive=True)
+    if reference.size != kicked.size:
+        raise NoiseError(f"{kicked.size} edges in the kicked run against {reference.size} in the reference run")
+    offsets = kicked - reference
+    if np.any(np.abs(offsets) > period / 4):
+        raise NoiseError("an edge of the kicked run moved by more than a quarter period; the kick is too large")
+    if kicks.size < 2:
+        raise NoiseError(f"{kicks.size} kicks, at least 2 are needed")
+    if kicks[0] < reference[0] + period or kicks[-1] > reference[-1] - (1 + SETTLED) * period:
+        raise NoiseError("the kicks do not lie inside the edges of the run")
+    if np.any(np.diff(kicks) < (SETTLED + 1 / 8) * period):
+        raise NoiseError("kicks follow each other before the ring has settled")
+
+    # offset level before each kick and after the last
+    starts = np.concatenate([[kicks[0] - period], kicks + SETTLED * period])
+    stops = np.concatenate([kicks, [kicks[-1] + (1 + SETTLED) * period]]) - period / 16
+    levels, spreads = [], []
+    for k, (start, stop) in enumerate(zip(starts, stops)):
+        chosen = offsets[(reference >= start) & (reference < stop)]
+        if chosen.size == 0:
+            raise NoiseError(f"no settled edge before kick {k}" if k < kicks.size else "no settled edge after the last kick")
+        levels.append(chosen.mean())
+        spreads.append(np.ptp(chosen))
+    levels = np.array(levels)
+    shift = -2 * math.pi * np.diff(levels) / period
+
+    # phase of each kick against the rising edge before it
+    before = np.searchsorted(phase_edges, kicks) - 1
+    if np.any(before < 0) or np.any(before + 1 >= phase_edges.size):
+        raise NoiseError("a kick lies outside the phase edges of the reference run")
+    phase = (kicks - phase_edges[before]) / (phase_edges[before + 1] - phase_edges[before])
+    order = np.argsort(phase)
+    return phase[order], shift[order] / charge, float(max(spreads))
+
+
+def periodic(phase, values, grid):
+    """Values on a phase grid in [0, 1), linear between samples and wrapping at 1."""
+    phase = np.asarray(phase, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phase.ndim != 1 or values.shape[0] != phase.size or phase.size < 2:
+        raise NoiseError(f"{phase.size} phases against {values.shape[0] if values.ndim else 0} values")
+    if np.any(phase < 0) or np.any(phase >= 1) or np.any(np.diff(phase) <= 0):
+        raise NoiseError("phases must increase within [0, 1)")
+    wrapped = np.concatenate([phase[-1:] - 1, phase, phase[:1] + 1])
+    stacked = np.concatenate([values[-1:], values, values[:1]])
+    if stacked.ndim == 1:
+        return np.interp(grid, wrapped, stacked)
+    return np.stack([np.interp(grid, wrapped, column) for column in stacked.T], axis=1)
+
+
+# ----------------------------------------------------------------------------
+# Hajimiri-Lee combination
+# ----------------------------------------------------------------------------
+
+def ring_phase_density(isf_phase, isf_values, bias_phase, frequencies, current_density,
+                       carrier_hz, offsets, nodes=len(RING_NODES), grid_points=400):
+    """One-sided phase PSD (rad^2/Hz) of the free-running ring at each offset.
+
+    isf_values are in rad/C at isf_phase; current_density[m, j] is the one-sided
+    short-circuit noise current PSD (A^2/Hz) of one ring node at bias_phase[m] and
+    frequencies[j]. Noise at the offset is weighted by the sensitivity over the
+    cycle (the effective ISF of Hajimiri and Lee), and noise near the harmonics of
+    the carrier is taken as the white level at the carrier. Every node of the ring
+    is taken to behave like the measured one, shifted in phase.
+    """
+    frequencies, current_density = _spectrum(frequencies, current_density, "current density")
+    current_density = np.atleast_2d(current_density)
+    if current_density.shape[0] != np.size(bias_phase):
+        raise NoiseError(f"{current_density.shape[0]} density rows for {np.size(bias_phase)} bias points")
+    offsets = np.atleast_1d(np.asarray(offsets, dtype=float))
+    grid = (np.arange(grid_points) + 0.5) / grid_points
+
+    sensitivity = periodic(isf_phase, isf_values, grid)
+    at_offsets = periodic(bias_phase, np.sqrt(log_interpolate(frequencies, current_density, offsets)), grid)
+    white = periodic(bias_phase, np.sqrt(log_interpolate(frequencies, current_density, [carrier_hz])[:, 0]), grid)
+
+    converted = (sensitivity[:, None] * at_offsets).mean(axis=0) ** 2
+    harmonics = (sensitivity ** 2 * white ** 2).mean() - (sensitivity * white).mean() ** 2
+    return nodes * (converted + harmonics) / (2 * math.pi * offsets) ** 2
+
+
+def control_phase_density(frequencies, voltage_density, kvco_hz_per_v, offsets):
+    """Free-running phase PSD (rad^2/Hz) from a voltage PSD (V^2/Hz) at the control input."""
+    return log_interpolate(frequencies, voltage_density, offsets) * (kvco_hz_per_v / np.asarray(offsets)) ** 2
+
+
+def switched_density(frequencies, density, duty, white_hz):
+    """Pump noise gated by its switches for a fraction duty of each reference cycle.
+
+    The low-frequency part passes as duty squared, and the white part folds down from
+    every harmonic of the reference, which adds duty(1 - duty) of the white level.
+    """
+    frequencies, density = _spectrum(frequencies, density, "pump density")
+    duty = measure._number(duty, "duty", positive=True)
+    if duty > 1:
+        raise NoiseError(f"duty {duty:g} is above 1")
+    white = log_interpolate(frequencies, density, [white_hz])[0]
+    return duty ** 2 * density + duty * (1 - duty) * white
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+
+# The control source carries an AC value, so the V-I converter's noise can be referred to it.
+NOISE_OPTIONS = ".option method=trap rshunt=1e10 sparse"
+
+HOLD_PREFIX = "vhold_"
+
+
+def _loads(bench):
+    """The vco bench's loads, with the control source ready for .noise."""
+    loads = vco.LOADS
+    if "sg13g2_stdcell.spice" not in bench.netlist:
+        raise SimulationError("the bench's netlist holds no kit cell netlist for the VCO's loads")
+    loads = loads.replace(".include {stdcells}\n", "")
+    control = "vctrl    vctrl    0 {vdd/2}"
+    if control not in loads:
+        raise SimulationError("the vco bench's control source has changed; cqc/noise.py cannot set it")
+    return loads.replace(control, "vctrl    vctrl    0 dc {vdd/2} ac 1")
+
+
+def _band_lines(setting, vdd):
+    lines = [f"alter vband{k} dc={vdd if (setting.band >> k) & 1 else 0:g}" for k in range(4)]
+    return lines + [f"alter vctrl dc={setting.vctrl:.6g}"]
+
+
+def _vco_body(bench, extra, control):
+    return "\n".join([
+        ".include $ROOT/spice/cqc_vco.spice", _loads(bench), vco.VCO, vco.DIFFERENTIAL, *extra,
+        ".control", *control, ".endc",
+    ])
+
+
+def subckt_ports(netlist, cell):
+    """Port names of a .subckt in a netlist, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", netlist)
+    found = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text)
+    if not found:
+        raise SimulationError(f"the netlist holds no .subckt {cell}")
+    return [port for port in found.group(1).split() if "=" not in port]
+
+
+def instance(netlist, cell, name, nets):
+    """An instance line of cell connected by port name; every port must be named in nets."""
+    ports = subckt_ports(netlist, cell)
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise SimulationError(f"{cell} has ports {', '.join(missing)} that the noise decks do not drive")
+    return f"{name} " + " ".join(str(nets[port]) for port in ports) + f" {cell}"
+
+
+def _pump(bench, mode, trim, vctrl_net, up=None, dn=None):
+    """Bias and pump. Static controls are driven through 1 kOhm, like gate outputs; with up and dn
+    left None the pump's switch inputs stay on the nets up, upb, dn and dnb for a PFD."""
+    trims = [port for port in subckt_ports(bench.netlist, "cqc_cp") if re.fullmatch(r"trim\d", port)]
+    if len(trims) != 4:
+        raise SimulationError(f"cqc_cp has {len(trims)} trim inputs; the 4-bit pump trim is needed")
+    levels = {"pd": 0, "mode": mode, "force0": 0, "force1": 0}
+    levels.update({f"trim{k}": (trim >> k) & 1 for k in range(4)})
+    nets = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"}
+    if up is not None:
+        levels.update({"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn})
+    lines = []
+    for net, level in levels.items():
+        lines.append(f"vp{net} p{net}_source 0 {level * bench.vdd:g}")
+        lines.append(f"rp{net} p{net}_source p{net} 1k")
+        nets[net] = f"p{net}"
+    nets.update({"vdd": "pvdd", "vss": "0", "icp": "picp", "vlo": "pvlo", "vmid": "pvmid", "vhi": "pvhi",
+                 "vctrl": vctrl_net})
+    lines += [
+        "vpvdd pvdd 0 {vdd}",
+        "xpbias pvdd 0 ppd pvlo pvmid pvhi picp pivco pipre cqc_bias",
+        "xpivco pivco pivco pload pload sg13_lv_pmos w=4u l=1u ng=1 m=1",
+        "xpipre pipre pipre pload pload sg13_lv_pmos w=4u l=1u ng=1 m=1",
+        "vpload pload 0 {vdd}",
+        instance(bench.netlist, "cqc_cp", "xpump", nets),
+    ]
+    return lines
+
+
+def _noise_lines(output, name, vector):
+    """One .noise sweep, its spectrum written to name.dat. The spectrum plot is the one before the
+    integrated plot that ngspice leaves current."""
+    return [f"noise {output} vctrl {NOISE_SWEEP}", "setplot previous", f"wrdata {name}.dat {vector}"]
+
+
+def read_noise(path):
+    """Frequencies and one-sided PSD (squared units) of a noise spectrum written by wrdata."""
+    try:
+        table = measure.read_wrdata(path, ["density"])
+    except measure.MeasureError as error:
+        raise SimulationError(str(error)) from None
+    frequencies, amplitude = table["time"], table["density"]
+    low, high = (float(value) for value in NOISE_SWEEP.split()[2:])
+    if frequencies.size < 2 or abs(frequencies[0] / low - 1) > 1e-6 or abs(frequencies[-1] / high - 1) > 1e-6:
+        raise SimulationError(f"{path}: the noise table does not run from {low:g} to {high:g} Hz")
+    if np.any(amplitude < 0) or np.any(np.diff(frequencies) <= 0):
+        raise SimulationError(f"{path}: negative density or unsorted frequencies")
+    return frequencies, amplitude ** 2
+
+
+def _noise_table(bench, name):
+    return read_noise(bench.folder / f"{name}.dat")
+
+
+# ----------------------------------------------------------------------------
+# Impulse sensitivity run
+# ----------------------------------------------------------------------------
+
+REFERENCE_VECTORS = [f"v(xvco.{node})" for node in RING_NODES] + ["v(xvco.vbp)"]
+KICKED_VECTORS    = [f"v(xvco.{node})" for node in RING_NODES]
+
+
+def _transient(bench, setting, name, vectors, extra=()):
+    period = 1 / TARGET_HZ[setting.mode]
+    step = period / STEPS_PER_CYCLE
+
+    # Five percent more cycles than the plan needs, since the band and vctrl come from the model.
+    cycles = KICK_SPACING * (KICKS + 2) + 3
+    stop = SETTLE_S + 1.05 * cycles * period
+    control = ["save " + " ".join(vectors), *_band_lines(setting, bench.vdd),
+               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {name}.dat " + " ".join(vectors)]
+    bench.simulate(f"customquadclock noise {name}", _vco_body(bench, [*extra, vco.OPTIONS], control), name)
+    return read_table(bench.folder / f"{name}.dat", vectors)
+
+
+def _kick_source(times, step):
+    """Current pulses into outp0, each rising for one step, flat for two and falling for one."""
+    rise, flat, fall = (count * step for count in KICK_STEPS)
+    amplitude = KICK_CHARGE / (flat + (rise + fall) / 2)
+    points = ["0 0"]
+    for centre in times:
+        start = centre - flat / 2 - rise
+        points += [f"{start:.6e} 0", f"{start + rise:.6e} {amplitude:.6e}",
+                   f"{start + rise + flat:.6e} {amplitude:.6e}", f"{start + rise + flat + fall:.6e} 0"]
+    return "ikick 0 xvco.outp0 pwl(" + "\n+ ".join(points) + ")"
+
+
+def sensitivity(bench, setting):
+    """ISF of outp0 (phase, rad/C), the reference run's waveforms and its period."""
+    label = TARGET_HZ[setting.mode] / 1e6
+    reference = _transient(bench, setting, f"noise_reference_{label:.0f}", REFERENCE_VECTORS)
+    time = reference["time"]
+    settled = time >= SETTLE_S
+    anchors = rising_crossings(time[settled], (reference["v(xvco.outp0)"] - reference["v(xvco.outn0)"])[settled])
+    if anchors.size < 3:
+        raise SimulationError(f"the ring did not oscillate in the {label:.0f} MHz reference run")
+    period = float(np.mean(np.diff(anchors)))
+    kicks = kick_plan(anchors[KICK_SPACING:], period)
+
+    step = 1 / TARGET_HZ[setting.mode] / STEPS_PER_CYCLE
+    kicked = _transient(bench, setting, f"noise_kicked_{label:.0f}", KICKED_VECTORS, [_kick_source(kicks, step)])
+    reference_edges = _stage_edges(reference)
+    kicked_edges = _stage_edges(kicked)
+    keep_reference = reference_edges >= SETTLE_S
+    keep_kicked = kicked_edges >= SETTLE_S
+    phase, values, spread = isf(reference_edges[keep_reference], kicked_edges[keep_kicked], kicks,
+                                KICK_CHARGE, period, anchors)
+    return phase, values, spread, reference, anchors
+
+
+def _stage_edges(table):
+    """Zero crossings of every stage's differential output, in time order."""
+    found = [crossings(table["time"], table[f"v(xvco.outp{k})"] - table[f"v(xvco.outn{k})"]) for k in range(4)]
+    return np.sort(np.concatenate(found))
+
+
+def bias_points(reference, anchors, points=BIAS_POINTS):
+    """Node voltages of the last whole cycle of the reference run at evenly spaced phases."""
+    start, stop = anchors[-2], anchors[-1]
+    phase = np.arange(points) / points
+    times = start + phase * (stop - start)
+    voltages = {vector: np.interp(times, reference["time"], reference[vector]) for vector in REFERENCE_VECTORS}
+    return phase, voltages
+
+
+# ----------------------------------------------------------------------------
+# Device noise
+# ----------------------------------------------------------------------------
+
+def _holds(voltages, index, vectors):
+    return [f"{HOLD_PREFIX}{vector[7:-1]} xvco.{vector[7:-1]} 0 {voltages[vector][index]:.6g}" for vector in vectors]
+
+
+def ring_noise(bench, setting, phase, voltages):
+    """Short-circuit noise current PSD (A^2/Hz) into outp0 at each bias point, with every ring node
+    and vbp held at the reference run's voltages, so vbp's own noise is left to bias_noise."""
+    label = f"{TARGET_HZ[setting.mode] / 1e6:.0f}"
+    name = f"noise_ring_{label}"
+    extra = _holds(voltages, 0, REFERENCE_VECTORS)
+    extra += [f"hsense sense 0 {HOLD_PREFIX}outp0 1", NOISE_OPTIONS]
+    control = _band_lines(setting, bench.vdd)
+    for m in range(len(phase)):
+        control += [f"alter {HOLD_PREFIX}{vector[7:-1]} dc={voltages[vector][m]:.6g}" for vector in REFERENCE_VECTORS]
+        control += _noise_lines("v(sense)", f"{name}_{m}", "onoise_spectrum")
+    bench.simulate(f"customquadclock noise ring {label}", _vco_body(bench, extra, control), name)
+    rows = [_noise_table(bench, f"{name}_{m}") for m in range(len(phase))]
+    frequencies = rows[0][0]
+    if any(not np.array_equal(row[0], frequencies) for row in rows):
+        raise SimulationError(f"{name}: the bias points' noise tables have different frequencies")
+    return frequencies, np.array([row[1] for row in rows])
+
+
+def bias_noise(bench, setting, voltages):
+    """Noise PSDs of the V-I converter at vctrl (V^2/Hz), of the pump with both switches on
+    and of the filter into a held vctrl (A^2/Hz), with the pump's unit current (A)."""
+    label = f"{TARGET_HZ[setting.mode] / 1e6:.0f}"
+    name = f"noise_bias_{label}"
+    extra = _holds(voltages, 0, REFERENCE_VECTORS[:-1])
+    extra += _pump(bench, setting.mode, setting.trim, "pctrl", up=1, dn=0)
+    extra += [f"vpctrl pctrl 0 {setting.vctrl:.6g}", "hpsense psense 0 vpctrl 1",
+              "xfilter fctrl 0 cqc_lf", f"vfctrl fctrl 0 {setting.vctrl:.6g}", "hfsense fsense 0 vfctrl 1",
+              NOISE_OPTIONS]
+    control = _band_lines(setting, bench.vdd) + [
+        "op", "let icp_up = i(vpctrl)", "print icp_up",
+        "alter vpup dc=0", f"alter vpupb dc={bench.vdd:g}", f"alter vpdn dc={bench.vdd:g}", "alter vpdnb dc=0",
+        "op", "let icp_dn = -i(vpctrl)", "print icp_dn",
+        f"alter vpup dc={bench.vdd:g}", "alter vpupb dc=0",
+        *_noise_lines("v(xvco.vbp)", f"{name}_vi", "inoise_spectrum"),
+        *_noise_lines("v(psense)", f"{name}_pump", "onoise_spectrum"),
+        *_noise_lines("v(fsense)", f"{name}_filter", "onoise_spectrum"),
+    ]
+    values = measures(bench.simulate(f"customquadclock noise bias {label}", _vco_body(bench, extra, control), name))
+    for key in ("icp_up", "icp_dn"):
+        if key not in values:
+            raise SimulationError(f"{name}: no value for {key}")
+    frequencies, control_density = _noise_table(bench, f"{name}_vi")
+    pump = _noise_table(bench, f"{name}_pump")
+    filter_ = _noise_table(bench, f"{name}_filter")
+    for other in (pump, filter_):
+        if not np.array_equal(other[0], frequencies):
+            raise SimulationError(f"{name}: the noise tables have different frequencies")
+    current = (values["icp_up"] + values["icp_dn"]) / 2
+    if not current > 0:
+        raise SimulationError(f"{name}: pump current {current:g} A is not positive")
+    return frequencies, control_density, pump[1], filter_[1], current
+
+
+def reset_pulse(bench):
+    """Width (s) of the PFD's up and dn pulses when ref and fb rise together, driving the pump."""
+    name = "noise_reset_pulse"
+    half = bench.vdd / 2
+    lines = [
+        "vclk clk 0 pulse(0 {vdd} 2n 100p 100p 10.3n 20.83n)",
+        "xrefbuf ref clk pvdd 0 sg13g2_buf_1",
+        "xfbbuf fb clk pvdd 0 sg13g2_buf_1",
+        "xpfd pvdd 0 ppd ref fb up upb dn dnb cqc_pfd",
+        *_pump(bench, 1, NOMINAL_TRIM, "pctrl"),
+        f"vpctrl pctrl 0 {half:g}",
+        vco.OPTIONS,
+        ".control",
+        "save v(up) v(dn)",
+        "tran 5p 5n 0 5p",
+        f"meas tran up_width trig v(up) val={half:g} rise=1 targ v(up) val={half:g} fall=1",
+        f"meas tran dn_width trig v(dn) val={half:g} rise=1 targ v(dn) val={half:g} fall=1",
+        ".endc",
+    ]
+    values = measures(bench.simulate("customquadclock noise PFD reset pulse", "\n".join(lines), name))
+    for key in ("up_width", "dn_width"):
+        if key not in values:
+            raise SimulationError(f"{name}: no value for {key}")
+    return (values["up_width"] + values["dn_width"]) / 2
+
+
+# ----------------------------------------------------------------------------
+# Shaping and figures
+# ----------------------------------------------------------------------------
+
+def setting(params, mode):
+    """Band, vctrl and Kvco in lock, and the pump trim that the gain check picks."""
+    from . import model
+
+    band, vctrl, kvco = model.operating_point(params, mode)
+    trim = model.model_trim(params, mode)
+    if trim is None:
+        raise NoiseError(f"the gain check fails in mode {mode}, so the loop has no pump trim")
+    return Setting(mode, band, vctrl, kvco, trim)
+
+
+def transfer(closed_loop, frequencies):
+    """Jitter transfer normalised to its value at 1 kHz, checked for a low-pass shape."""
+    values = np.asarray(closed_loop(np.concatenate([[1e3], frequencies])), dtype=complex)
+    if values.shape != (frequencies.size + 1,) or not np.all(np.isfinite(values)):
+        raise NoiseError("the loop's transfer function gave no finite value at every frequency")
+    if abs(values[0]) == 0 or abs(abs(values[0]) - 1) > 0.05:
+        raise NoiseError(f"the jitter transfer is {abs(values[0]):.3g} at 1 kHz, not close to 1")
+    return values[1:] / values[0]
+
+
+def shape(frequencies, closed_loop, divide, pump_current, vco_phase, loop_current):
+    """Closed-loop phase PSDs (rad^2/Hz at the output) by source. vco_phase holds free-running
+    phase PSDs, shaped by the high-pass 1 - H; loop_current holds current PSDs (A^2/Hz) into
+    vctrl, shaped by the low-pass H through the phase detector's gain."""
+    low_pass = transfer(closed_loop, frequencies)
+    high_pass = np.abs(1 - low_pass) ** 2
+    current_to_phase = (2 * math.pi * divide / pump_current) ** 2 * np.abs(low_pass) ** 2
+    shaped = {source: density * high_pass for source, density in vco_phase.items()}
+    shaped.update({source: density * current_to_phase for source, density in loop_current.items()})
+    return shaped
+
+
+def mode_estimate(bench, params, setting_, pulse_s):
+    """Phase PSDs and jitter of one mode, by source."""
+    from . import model
+
+    carrier = TARGET_HZ[setting_.mode]
+    phase, values, spread, reference, anchors = sensitivity(bench, setting_)
+    bias_phase, voltages = bias_points(reference, anchors)
+    frequencies, ring_density = ring_noise(bench, setting_, bias_phase, voltages)
+    noise_frequencies, control_density, pump_on, filter_density, current = bias_noise(bench, setting_, voltages)
+    if not np.array_equal(noise_frequencies, frequencies):
+        raise SimulationError("the ring and bias noise tables have different frequencies")
+
+    grid = band_grid()
+    offsets = np.concatenate([grid, [PLAN_OFFSET_HZ]])
+    ring = ring_phase_density(phase, values, bias_phase, frequencies, ring_density, carrier, offsets)
+    control = control_phase_density(frequencies, control_density, setting_.kvco_hz_per_v, offsets)
+    duty = pulse_s * REFERENCE_HZ
+    pump = switched_density(frequencies, pump_on, duty, 10 * REFERENCE_HZ)
+    free = {"ring": ring[:-1], "vi": control[:-1]}
+    currents = {"pump": log_interpolate(frequencies, pump, grid),
+                "filter": log_interpolate(frequencies, filter_density, grid)}
+    shaped = shape(grid, lambda f: model.closed_loop(params, setting_.mode, setting_.trim, f),
+                   DIVIDE[setting_.mode], current, free, currents)
+    total = sum(shaped[source] for source in SOURCES)
+    return {
+        "setting": setting_, "period_s": float(np.mean(np.diff(anchors))), "spread_s": spread,
+        "isf": (phase, values), "grid": grid, "free": free, "shaped": shaped, "total": total,
+        "free_vco_1mhz": dbc(ring[-1] + control[-1]), "ring_1mhz": dbc(ring[-1]),
+        "jitter_s": {source: jitter_s(grid, shaped[source], carrier) for source in SOURCES},
+        "total_s": jitter_s(grid, total, carrier), "pump_a": current, "duty": duty,
+    }
+
+
+def _cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def jitter(bench, params, plot_path=None):
+    """Integrated jitter (ps rms, 10 kHz to 20 MHz) of the worse mode at the bench's corner, printing
+    the figures of each mode and source."""
+    start = _cpu()
+    unit = f"ps rms, {LABEL}"
+    pulse = reset_pulse(bench)
+    print(f"# PFD up and dn pulse in lock {pulse * 1e12:.0f} ps, pump duty {pulse * REFERENCE_HZ:.4f}", flush=True)
+    results = {}
+    for mode in DIVIDE:
+        label = f"{TARGET_HZ[mode] / 1e6:.0f}"
+        result = mode_estimate(bench, params, setting(params, mode), pulse)
+        results[mode] = result
+        chosen = result["setting"]
+        phase, values = result["isf"]
+        print(f"# {label} MHz: band {chosen.band}, vctrl {chosen.vctrl:.3f} V, ring at "
+              f"{1e-6 / result['period_s']:.1f} MHz, trim {chosen.trim}, pump {result['pump_a'] * 1e6:.2f} uA", flush=True)
+        print(f"# {label} MHz: {values.size} kicks of {KICK_CHARGE * 1e15:g} fC, ISF of outp0 from "
+              f"{values.min():.3g} to {values.max():.3g} rad/C, mean {values.mean():.3g} rad/C, "
+              f"settled edges within {result['spread_s'] * 1e15:.0f} fs", flush=True)
+        bench.report(f"pn_{label}_1mhz_dbc", result["free_vco_1mhz"], f"dBc/Hz free-running VCO, {LABEL}")
+        print(f"# {label} MHz: ring alone {result['ring_1mhz']:.1f} dBc/Hz at 1 MHz, plan {PLAN_DBC[mode]:.0f} dBc/Hz "
+              f"for the VCO", flush=True)
+        for source in SOURCES:
+            bench.report(f"jitter_{label}_{source}_ps", result["jitter_s"][source] * 1e12, unit)
+        bench.report(f"jitter_{label}_ps", result["total_s"] * 1e12, unit)
+    worst = max(result["total_s"] for result in results.values()) * 1e12
+    bench.report("jitter_ps", worst, f"{unit}, worse mode")
+    bench.report("jitter_cpu_s", _cpu() - start, "s of ngspice")
+    if plot_path:
+        plot(results, plot_path)
+    return worst
+
+
+# ----------------------------------------------------------------------------
+# Plot
+# ----------------------------------------------------------------------------
+
+COLOURS = {"ring": "tab:blue", "vi": "tab:orange", "pump": "tab:green", "filter": "tab:red"}
+
+
+def plot(results, path):
+    """Closed-loop phase noise by source in both modes, as a small PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, len(results), figsize=(9, 3.6), sharey=True)
+    for axis, (mode, result) in zip(np.atleast_1d(axes), sorted(results.items())):
+        grid = result["grid"]
+        for source in SOURCES:
+            axis.semilogx(grid, dbc(result["shaped"][source]), color=COLOURS[source], linewidth=1.2,
+                          label=f"{source} {result['jitter_s'][source] * 1e12:.2f} ps")
+        axis.semilogx(grid, dbc(result["total"]), color="black", linewidth=1.6,
+                      label=f"total {result['total_s'] * 1e12:.2f} ps")
+        axis.semilogx(grid, dbc(result["free"]["ring"] + result["free"]["vi"]), color="grey",
+                      linestyle="--", linewidth=1.0, label="VCO free-running")
+        axis.set_title(f"{TARGET_HZ[mode] / 1e6:.0f} MHz (N = {DIVIDE[mode]})", fontsize=10)
+        axis.set_xlabel("offset (Hz)")
+        axis.set_ylim(-170, -60)
+        axis.grid(alpha=0.3, which="both")
+        axis.legend(fontsize=7, loc="lower left")
+    np.atleast_1d(axes)[0].set_ylabel("L(f) (dBc/Hz)")
+    figure.suptitle(f"Phase noise by source, 10 kHz to 20 MHz ({LABEL})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cqc.noise")
+    parser.add_argument("--parameters", help="model parameters as JSON (default: the model's typical figures)")
+    parser.add_argument("--plot", help="write the phase noise by source as a PNG here")
+    args, _ = parser.parse_known_args(argv)
+    from . import model
+
+    try:
+        bench = Bench("noise", CELLS, argv)
+        params = model.Parameters.load(args.parameters) if args.parameters else model.typical()
+        if params.corner != bench.corner:
+            raise NoiseError(f"the parameters are of corner {params.corner}, the bench runs at {bench.corner}")
+        jitter(bench, params, args.plot)
+    except (SimulationError, ValueError, OSError) as error:
+        sys.exit(f"noise: {error}")
+
+
+if __name__ == "__main__":
+    main()
