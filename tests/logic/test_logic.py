@@ -406,6 +406,30 @@ async def injection_shifts_prescaler(dut):
     await run_case(dut, "injection_shifts_prescaler", body, corner("tt"), 1, setup=setup)
 
 
+def next_cap(shift, cap):
+    """A shift that puts the midpoint outside the middle half at the default capacitor code."""
+    def setup(plant):
+        plant.injection_shift = shift
+
+    async def body(case, loop, registers, params, mode):
+        if await locks_and_matches(case, loop, registers, params, mode):
+            chosen = await registers.read(PRE_CAP)
+            case.check(f"capacitor code {cap} chosen", chosen == cap, f"code {chosen}")
+    return setup, body
+
+
+@cocotb.test()
+async def prescaler_next_cap_up(dut):
+    setup, body = next_cap(0.13, 2)
+    await run_case(dut, "prescaler_next_cap_up", body, corner("tt"), 0, setup=setup)
+
+
+@cocotb.test()
+async def prescaler_next_cap_down(dut):
+    setup, body = next_cap(-0.14, 0)
+    await run_case(dut, "prescaler_next_cap_down", body, corner("tt"), 1, setup=setup)
+
+
 # ----------------------------------------------------------------------------
 # Monitor edges on the snapshot edge
 # ----------------------------------------------------------------------------
@@ -524,6 +548,36 @@ async def tracking_steady(dut):
                    f"{loop.pre_cur_changes} changes, code {before} then {after}")
 
     await run_case(dut, "tracking_steady", body, corner("tt"), 1)
+
+
+@cocotb.test()
+async def tracking_follows_temperature(dut):
+    ramp_cycles = 20000
+    hold_cycles = 20 * TRACK_CYCLES
+
+    async def body(case, loop, registers, params, mode):
+        if not await calibrate(case, loop):
+            return
+        before = await registers.read(PRE_CUR)
+        start, cold = loop.cycles, loop.plant.temp
+
+        # About 14 times the specification's ramp rate, then held hot
+        def heat(plant, cycle):
+            if cycle % 64 == 0:
+                plant.temp = min(model.HOT, cold + (model.HOT - cold) * (cycle - start) / ramp_cycles)
+        loop.hook = heat
+
+        lost = await loop.until(lambda value: not is_locked(value), ramp_cycles + hold_cycles)
+        values = await registers.all()
+        case.check("holds lock through the ramp", lost is None and (values[STATUS] >> 5) & 1 == 0,
+                   f"status 0x{values[STATUS]:02x}" + (f", lost after {lost} cycles" if lost is not None else ""))
+        case.check("current code rises as the prescaler slows", values[PRE_CUR] > before,
+                   f"code {before} then {values[PRE_CUR]}")
+        sample, vco_period = loop.plant.sample_position(values[SAMP_TRIM])
+        case.check("sampler window holds the phase when hot", vco_period - params.window_s <= sample < vco_period,
+                   f"sample {sample * 1e12:.0f} ps of {vco_period * 1e12:.0f} ps")
+
+    await run_case(dut, "tracking_follows_temperature", body, corner("tt"), 0)
 
 
 # ----------------------------------------------------------------------------
