@@ -54,11 +54,11 @@ def folder_and_netlist(argv):
     args = parser.parse_args(argv)
 
     if "SIGNOFF_DIR" not in os.environ:
-        folder = Path(args.dir) if args.dir else ROOT / "build" / "run" / "logic"
+        folder = Path(args.dir).resolve() if args.dir else ROOT / "build" / "run" / "logic"
         folder.mkdir(parents=True, exist_ok=True)
         return folder, None
 
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     path = os.environ.get("SIGNOFF_NETLIST")
     if not path or not Path(path).is_file():
         raise BenchError(f"$SIGNOFF_NETLIST is not set or not a file ({path!r})")
