@@ -168,17 +168,26 @@ def isf(reference_edges, kicked_edges, kick_times, charge, period, phase_edges):
     phase_edges = measure._edge_list(phase_edges, "phase")
     charge = measure._number(charge, "charge", positive=True)
     period = measure._number(period, "period", positive=True)
-    if reference.size != kicked.size:
-        raise NoiseError(f"{kicked.size} edges in the kicked run against {reference.size} in the reference run")
-    offsets = kicked - reference
-    if np.any(np.abs(offsets) > period / 4):
-        raise NoiseError("an edge of the kicked run moved by more than a quarter period; the kick is too large")
     if kicks.size < 2:
         raise NoiseError(f"{kicks.size} kicks, at least 2 are needed")
-    if kicks[0] < reference[0] + period or kicks[-1] > reference[-1] - (1 + SETTLED) * period:
-        raise NoiseError("the kicks do not lie inside the edges of the run")
     if np.any(np.diff(kicks) < (SETTLED + 1 / 8) * period):
         raise NoiseError("kicks follow each other before the ring has settled")
+    first, last = kicks[0] - 1.25 * period, kicks[-1] + (1 + SETTLED) * period
+    if reference[0] > first or reference[-1] < last:
+        raise NoiseError("the kicks do not lie inside the edges of the reference run")
+    if kicked[0] > first + period / 16 or kicked[-1] < last - period / 16:
+        raise NoiseError("the kicked run's edges stop short of its kicks (truncated run)")
+
+    # pairs of edges
+    reference = reference[(reference >= first) & (reference <= last)]
+    index = np.clip(np.searchsorted(kicked, reference), 1, kicked.size - 1)
+    nearest = np.where(np.abs(kicked[index] - reference) < np.abs(kicked[index - 1] - reference),
+                       kicked[index], kicked[index - 1])
+    offsets = nearest - reference
+
+    # Edges of the four stages lie an eighth of a period apart, so they pair up only within a sixteenth.
+    if np.any(np.abs(offsets) > period / 16):
+        raise NoiseError("an edge of the kicked run moved by more than a sixteenth of a period; the kicks are too large")
 
     # offset level before each kick and after the last
     starts = np.concatenate([[kicks[0] - period], kicks + SETTLED * period])
