@@ -17,7 +17,7 @@ module logic_harness (
 
     localparam int   SLOTS       = 8;
     localparam int   NO_EDGE     = 16'hFFFF;
-    localparam int   PULSE_PS    = 2000;
+    localparam int   PULSE_PS    = 200;
     localparam int   RETIME_PS   = 100;
     localparam real  HALF_REF_PS = 10416.6667;
 
@@ -83,6 +83,8 @@ module logic_harness (
     // The bench writes stimulus at each reference rising edge, with the edge
     // times of that cycle in ps, eight slots each for fb and mon. Bit 259
     // toggles on every write, so an unchanged cycle still schedules its edges.
+    // Pulses are 200 ps wide, because the plant's slip hooks put an extra edge
+    // within 2 ns of the next one, and the bench refuses edges closer than that.
     initial begin
         fb         = 1'b0;
         mon        = 1'b0;

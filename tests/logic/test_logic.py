@@ -47,6 +47,7 @@ MIDDLE_HALF       = range(32, 96)
 
 SLOTS    = 8
 LAST_PS  = 20833
+PULSE_S  = 200e-12
 EMPTY    = [sum(0xFFFF << (16 * i) for i in range(n, SLOTS)) for n in range(SLOTS + 1)]
 NO_EDGES = EMPTY[0] | EMPTY[0] << 128
 
@@ -58,6 +59,22 @@ def edge_field(edges):
     for i, t in enumerate(edges):
         word |= min(max(round(t * 1e12), 0), LAST_PS) << (16 * i)
     return word
+
+
+class Spacing:
+    """Refuses edges closer than one harness pulse, which the harness would merge."""
+
+    def __init__(self, name):
+        self.name = name
+        self.last = None
+
+    def __call__(self, edges):
+        for t in edges:
+            if self.last is not None and t - self.last < PULSE_S:
+                raise RuntimeError(f"{self.name} edges {(t - self.last) * 1e12:.0f} ps apart")
+            self.last = t
+        if self.last is not None:
+            self.last -= model.PERIOD
 
 
 def decode(value):
@@ -105,6 +122,7 @@ class Loop:
         observed, stimulus = self.dut.observed, self.dut.stimulus
         toggle = 0
         previous = None
+        fb_spacing, mon_spacing = Spacing("fb"), Spacing("mon")
         while True:
             await edge
             value = int(observed.value)
@@ -119,6 +137,8 @@ class Loop:
             if self.hook is not None:
                 self.hook(self.plant, self.cycles)
             out = self.plant.cycle(dict(controls))
+            fb_spacing(out["fb_edges"])
+            mon_spacing(out["mon_edges"])
             toggle ^= 1
             stimulus.value = (edge_field(out["fb_edges"]) | edge_field(out["mon_edges"]) << 128
                               | out["early"] << 256 | out["late"] << 257 | out["slip_state"] << 258
