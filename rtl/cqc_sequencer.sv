@@ -72,7 +72,7 @@ module cqc_sequencer #(
     localparam logic [1:0] FORCE_MID  = 2'd2;
     localparam logic [1:0] FORCE_HIGH = 2'd3;
 
-    // Sub-steps
+    // Sub-steps, with the gain check's own names
     localparam logic [2:0] SEARCH    = 3'd0;
     localparam logic [2:0] ZERO      = 3'd1;
     localparam logic [2:0] LOW_NEXT  = 3'd2;
@@ -81,6 +81,8 @@ module cqc_sequencer #(
     localparam logic [2:0] HIGH_WAIT = 3'd5;
     localparam logic [2:0] MIDPOINT  = 3'd6;
     localparam logic [2:0] FINISH    = 3'd7;
+    localparam logic [2:0] LOW       = 3'd0;
+    localparam logic [2:0] HIGH      = 3'd1;
 
     // Counts and limits
     localparam logic [11:0] FB_TARGET    = 12'd256;
@@ -337,14 +339,14 @@ module cqc_sequencer #(
                                 restart <= 1'b1;
                             end else begin
                                 state       <= GAIN;
-                                step        <= SEARCH;
+                                step        <= LOW;
                                 band        <= band_nearest;
                                 force_level <= FORCE_LOW;
                                 restart     <= 1'b1;
                             end
                         end else begin
                             state       <= GAIN;
-                            step        <= SEARCH;
+                            step        <= LOW;
                             band        <= distance(count_above) < distance(fb_count) ? 4'd1 : 4'd0;
                             force_level <= FORCE_LOW;
                             restart     <= 1'b1;
@@ -355,14 +357,14 @@ module cqc_sequencer #(
                     // Gain check: counts at low and high force
                     // --------------------------------------------------------
                     GAIN: begin
-                        if (step == SEARCH && result) begin
+                        if (step == LOW && result) begin
                             count_low   <= fb_count;
                             force_level <= FORCE_HIGH;
                             restart     <= 1'b1;
-                            step        <= ZERO;
+                            step        <= HIGH;
                         end
 
-                        if (step == ZERO && result) begin
+                        if (step == HIGH && result) begin
                             count_high <= fb_count;
                             waiting    <= 1'b0;
                             trim_start <= 1'b1;
@@ -437,12 +439,12 @@ module cqc_sequencer #(
                                         failure <= CENTRE_NO_LOCK;
                                         waiting <= 1'b0;
                                     end else begin
-                                        pre_cap                   <= cap_faster[1:0];
+                                        pre_cap                    <= cap_faster[1:0];
                                         cap_tried[cap_faster[1:0]] <= 1'b1;
-                                        pre_cur                   <= 7'd64;
-                                        search                    <= '0;
-                                        bit_index                 <= 3'd6;
-                                        restart                   <= 1'b1;
+                                        pre_cur                    <= 7'd64;
+                                        search                     <= '0;
+                                        bit_index                  <= 3'd6;
+                                        restart                    <= 1'b1;
                                     end
                                 end else if (cur_final == 7'd0) begin
                                     step    <= ZERO;
@@ -465,13 +467,13 @@ module cqc_sequencer #(
                                 step      <= LOW_NEXT;
                                 waiting   <= 1'b0;
                             end else if (mon_fast && !cap_slower[2] && !cap_tried[cap_slower[1:0]]) begin
-                                pre_cap                   <= cap_slower[1:0];
+                                pre_cap                    <= cap_slower[1:0];
                                 cap_tried[cap_slower[1:0]] <= 1'b1;
-                                pre_cur                   <= 7'd64;
-                                search                    <= '0;
-                                bit_index                 <= 3'd6;
-                                step                      <= SEARCH;
-                                restart                   <= 1'b1;
+                                pre_cur                    <= 7'd64;
+                                search                     <= '0;
+                                bit_index                  <= 3'd6;
+                                step                       <= SEARCH;
+                                restart                    <= 1'b1;
                             end else begin
                                 state   <= FAILED;
                                 failure <= CENTRE_NO_LOCK;
