@@ -303,6 +303,15 @@ async def check_calibration(case, loop, registers, params, mode):
 
     low, high = counts(values)
     expected = model.pump_trim_for(mode, low, high)
+
+    # fb runs asynchronous to ref through the gain check. The window starts
+    # 2.6 us after the force step, when vctrl is still up to half a count away.
+    scale = WINDOW / (model.N_BY_MODE[mode] * model.F_REF)
+    plant_counts = [scale * plant.vco_scale * model.vco_hz(params, values[BAND], params.force_v[level], plant.temp)
+                    for level in (0, 2)]
+    case.check("gain counts within two of the plant's", all(abs(count - plant) < 2 for count, plant
+                                                            in zip((low, high), plant_counts)),
+               f"logic {low} and {high}, plant {plant_counts[0]:.1f} and {plant_counts[1]:.1f}")
     case.check("pump trim is the model's", values[PUMP_TRIM] == expected,
                f"logic {values[PUMP_TRIM]}, model {expected}, counts {low} and {high}")
 
