@@ -184,7 +184,7 @@ The following table gives each case with its verdict from the logic bench run of
 
 | case                         | what it shows                                                                 | verdict |
 |------------------------------|-------------------------------------------------------------------------------|---------|
-| cold_start_tt_mode0          | lock, the model's pump trim from the counts read back, band, centre, sampler window | pass |
+| cold_start_tt_mode0          | lock, gain counts and the model's pump trim from them, band, centre, sampler window | pass |
 | cold_start_tt_mode1          | the same in mode 1                                                            | pass    |
 | cold_start_ss_mode0          | the same at ss                                                                | pass    |
 | cold_start_ss_mode1          | the same at ss in mode 1, with the target in band 15                          | pass    |
@@ -212,6 +212,6 @@ The following table gives the figures.
 |-----------------|--------|-------------------------------------------------------------------|
 | unknown_outputs | 0      | logic bench, `signoff sim` at tt with a private configuration      |
 | failures        | 0      | the same run, 21 cases, 413742 reference cycles                    |
-| cpu_s           | 59.7 s | the same run, Icarus and cocotb together                           |
+| cpu_s           | 56.8 s | the same run, Icarus and cocotb together                           |
 
 The deliberate test bug `tests/faults/logic-slip-state-ignored.patch` drops the slip_state compare from the lock detector. Applied to a copy of the tree under `build/logic/`, the logic bench printed `failures = 3`, all three in prescaler_slip, where lock stayed reported after the slip.
