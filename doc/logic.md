@@ -28,7 +28,7 @@ Yosys (`read_slang rtl/*.sv --top cqc_logic; synth -top cqc_logic; check -assert
 ## 2 Ports
 
 The logic has the ports below. The register bus is synchronous to ref.
-Two names differ from the plan's signal names because they are SystemVerilog keywords: ref is `ref_clk` and force is `force_level`.
+Two ports are renamed from the plan's signals, because ref and force are SystemVerilog keywords. The reference is `ref_clk` and the force code is `force_level`.
 
 | port             | dir | meaning                                                   |
 |------------------|-----|-----------------------------------------------------------|
@@ -114,10 +114,10 @@ When no trial is kept, band 0 is counted as well.
 The gain check fails the band (code 1) when the low count exceeds 256 or the high count is below it, so an end band fails only when its counts do not bracket the target.
 
 The pump trim is the code k (0 to 15) that minimises |RQ[k]·D − 256·D0|, where D is the high count minus the low count, D0 is 136 for N = 8 and 91 for N = 12, and ties go to the lower code.
-RQ[k] is round(256·r[k]) of the pump trim table: 167, 178, 189, 200, 213, 228, 242, 256, 273, 291, 309, 328, 341, 364, 387 and 410.
+RQ[k] is round(256·r[k]) of the pump trim table, which gives 167, 178, 189, 200, 213, 228, 242, 256, 273, 291, 309, 328, 341, 364, 387 and 410.
 D of zero or less, or a code at either end that is still more than 256·D0/16 away, fails the gain check (code 2). One code is tried each cycle.
 
-Centring classes each monitor count c against 32N: slow below 32N − 1, fast above 32N + 1, and locked otherwise.
+Centring classes each monitor count c against 32N. It is slow below 32N − 1, fast above 32N + 1, and locked otherwise.
 A successive approximation over the 7-bit current code stops at the first locked code. When every code is slow the next capacitor code down (a faster ring) is tried, and when code 1 is fast code 0 is counted, whose fast count moves to the next capacitor code up.
 Each edge is then found by bisection between an unlocked and a locked code, so the last code and its neighbour have both been counted. An end code counts as an edge when it is locked.
 A midpoint below 32 moves to the next capacitor code up and one above 95 to the next code down. Each capacitor code is tried once.
