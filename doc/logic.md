@@ -96,7 +96,7 @@ In lock the windows run back to back without restarts.
 
 ## 5 Sequencer
 
-The sequencer's steps, in order, are given below with the state code that STATUS shows.
+The sequencer's steps, in order, are given below with the state code that STATUS shows. The other states are 0 (disabled), 9 (lost without auto-relock) and 10 (failed).
 
 | state | step         | action                                                                                                   | exit                                                                                   | failure |
 |-------|--------------|----------------------------------------------------------------------------------------------------------|----------------------------------------------------------------------------------------|---------|
@@ -139,7 +139,7 @@ The following table gives the failure codes. A failure stops the sequencer in st
 ## 6 Lock, loss and tracking
 
 Lock is checked from the swap on.
-The fb total since lock must stay exactly zero against 256 a window, and the monitor total within one count of 32N a window.
+The fb total since lock must equal exactly 256 counts a window, and the monitor total must stay within one count of 32N a window.
 Each reference cycle must also hold exactly one fb edge between two falling edges of ref, because a loop slip that the loop pulls back within a window leaves the window's total unchanged.
 A prescaler slip of one VCO cycle moves neither total by a whole count, so any change of slip_state from its level at lock clears lock as well.
 Tracking at a current-code limit clears lock too.
