@@ -36,6 +36,10 @@ PRE_CODES       = 128
 # bench, which this time constant reproduces at the slow end.
 FORCE_TAU_S = 0.55e-6
 
+# A slip from a test hook happens within the last 2 ns of a reference cycle, so its extra fb edge
+# comes just ahead of the reference edge and the PFD leaves the lost cycle in place.
+SLIP_S = 2e-9
+
 
 # ----------------------------------------------------------------------------
 # Parameters
@@ -262,18 +266,17 @@ def closed_loop(params, mode, trim, frequencies_hz):
 
 
 def minus_3db_hz(transfer, low=1e3, high=F_REF / 2, points=4000):
-    """First frequency above the peak where |transfer| falls to 1/sqrt(2) of its value at low."""
+    """First frequency above the peak where |transfer| falls to 1/sqrt(2), for a unity gain at DC."""
     grid = np.logspace(np.log10(low), np.log10(high), points)
-    magnitude = np.abs(transfer(grid)) / abs(transfer(np.array([low]))[0])
+    magnitude = np.abs(transfer(grid))
     peak = int(np.argmax(magnitude))
     below = np.nonzero(magnitude[peak:] < 2 ** -0.5)[0]
     if below.size == 0:
         raise ValueError("no -3 dB point below the upper frequency")
     a, b = grid[peak + below[0] - 1], grid[peak + below[0]]
-    reference = abs(transfer(np.array([low]))[0])
     for _ in range(60):
         middle = math.sqrt(a * b)
-        if abs(transfer(np.array([middle]))[0]) / reference < 2 ** -0.5:
+        if abs(transfer(np.array([middle]))[0]) < 2 ** -0.5:
             b = middle
         else:
             a = middle
@@ -374,6 +377,7 @@ class Plant:
         self._free_override = None
         self._extra_vco = 0.0
         self._extra_theta = 0.0
+        self._silent = False
 
         self._generator = random.Random(seed)
         self.charge = params.vdd / 2 * (params.c1_f + params.c2_f)
@@ -403,11 +407,16 @@ class Plant:
         self._shift = [float(value), float(value)]
 
     def slip_loop(self):
-        """Gain one fb cycle over the next reference cycle, the prescaler staying locked."""
+        """Gain one fb cycle at the end of the next reference cycle, the prescaler staying locked.
+
+        The PFD ignores the extra fb edge, as after a disturbance that held it saturated, so the count
+        stays one ahead and the loop stays in lock.
+        """
         self._extra_vco += N_BY_MODE[self.mode]
+        self._silent = True
 
     def slip_prescaler(self):
-        """The prescaler gains one VCO cycle over the next reference cycle."""
+        """The prescaler gains one VCO cycle at the end of the next reference cycle."""
         self._extra_theta += 2 * math.pi
 
     def unlock_prescaler(self, free_hz):
@@ -489,7 +498,7 @@ class Plant:
 
     # One interval of constant pump current
 
-    def _advance(self, dt, current, remaining):
+    def _advance(self, dt, current, start):
         """(charge, difference, phase, theta) after dt with the pump current held."""
         if dt <= 0:
             return self.charge, self.difference, self.phase, self.theta
@@ -508,7 +517,7 @@ class Plant:
         frequency = c0 + k1 * x + k2 * x * x
         slope = k1 + 2 * k2 * x
         advance = frequency * dt + slope * (area - v0 * dt)
-        share = dt / remaining if remaining > 0 else 1.0
+        share = max(0.0, min(start + dt, PERIOD) - max(start, PERIOD - SLIP_S)) / SLIP_S
         theta = adler_step(self.theta, 2 * math.pi * (2 * self._natural - advance / dt),
                            2 * math.pi * self._lock * (advance / dt), dt)
         theta += self._extra_theta * share
@@ -523,11 +532,8 @@ class Plant:
             charge = low * total - c1 * difference
         return charge, difference, phase, theta
 
-    def _commit(self, state, dt, remaining):
+    def _commit(self, state):
         self.charge, self.difference, self.phase, self.theta = state
-        share = dt / remaining if remaining > 0 else 1.0
-        self._extra_vco -= self._extra_vco * share
-        self._extra_theta -= self._extra_theta * share
 
     def _crossings(self, start, end, t, dt, target, step, edges, below=None):
         """Append the times in (t, t + dt) where a source goes from start to end through target."""
@@ -609,9 +615,12 @@ class Plant:
             self.pfd = IDLE if self.pfd == DOWN else UP
         t = 0.0
         while True:
-            remaining = PERIOD - t
+            # A pending slip starts an interval of its own.
+            slipping = self._extra_vco or self._extra_theta
+            end = PERIOD - SLIP_S if slipping and t < PERIOD - SLIP_S else PERIOD
+            remaining = end - t
             current = self._current * self.pfd if pump else 0.0
-            state = self._advance(remaining, current, remaining)
+            state = self._advance(remaining, current, t)
             fb0, mon0 = self._sources(self.phase, self.theta)
             fb1, mon1 = self._sources(state[2], state[3])
 
@@ -620,17 +629,20 @@ class Plant:
                 edge = remaining * max(self.fb_next - fb0, 0.0) / (fb1 - fb0)
                 rate = (fb1 - fb0) / remaining
                 for _ in range(2):
-                    trial = self._advance(edge, current, remaining)
+                    trial = self._advance(edge, current, t)
                     reached = self._sources(trial[2], trial[3])[0]
                     edge = min(max(edge + (self.fb_next - reached) / rate, 0.0), remaining)
                 if edge < remaining:
-                    state = self._advance(edge, current, remaining)
+                    state = self._advance(edge, current, t)
                     mon1 = self._sources(state[2], state[3])[1]
                     self.mon_next = self._crossings(mon0, mon1, t, edge, self.mon_next, MONITOR, mon_edges)
-                    self._commit(state, edge, remaining)
+                    self._commit(state)
                     fb_edges.append(t + edge)
                     self.fb_next += self._divider
-                    self.pfd = IDLE if self.pfd == UP else DOWN
+                    if self._silent and t + edge >= PERIOD - SLIP_S:
+                        self._silent = False
+                    else:
+                        self.pfd = IDLE if self.pfd == UP else DOWN
                     t += edge
                     continue
             else:
@@ -638,8 +650,11 @@ class Plant:
                                                below=PERIOD)
             self.mon_next = self._crossings(mon0, mon1, t, remaining, self.mon_next, MONITOR, mon_edges,
                                             below=PERIOD)
-            self._commit(state, remaining, remaining)
-            break
+            self._commit(state)
+            t = end
+            if end == PERIOD:
+                self._extra_vco = self._extra_theta = 0.0
+                break
 
     def loop_cycles(self):
         """fb cycles minus reference cycles since the start, continuous in the fb divider's phase."""

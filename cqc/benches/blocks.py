@@ -1,0 +1,483 @@
+# ----------------------------------------------------------------------------
+# blocks.py   Short block runs and figures of the loop model
+# ----------------------------------------------------------------------------
+import argparse
+import copy
+import math
+import re
+import resource
+import shutil
+import sys
+
+import numpy as np
+
+from .. import model
+from ..bench import Bench, measures
+from ..run import SimulationError
+
+CELLS = [
+    "cqc_bias", "cqc_pfd", "cqc_cp", "cqc_lf", "cqc_vco_vi", "cqc_vco_stage", "cqc_d2s",
+    "cqc_prescaler", "cqc_div2", "cqc_fbsel", "cqc_tspc", "cqc_mondiv", "cqc_sampler",
+]
+
+TEMPS        = (-40.0, 27.0, 125.0)
+FREE_CODES   = (0, 64, 127)
+GUIDE_PCT    = (35, 55)
+BEAT_NS      = 40
+BEAT_FROM    = 12e-9
+DETUNING     = 0.6
+FILTER_HZ    = (1e6, 1e9)
+SAMPLER_NS   = 2.2
+TRIM_CODES   = 8
+CLOCK_MHZ    = 288.0
+MARGIN_AIM_V = 0.050
+
+
+# ----------------------------------------------------------------------------
+# VCO
+# ----------------------------------------------------------------------------
+
+def vco_figures(bench):
+    """Band curves at the corner and drift at a fixed control voltage."""
+    from . import vco
+    table = vco.curves(bench)
+    low, mid, high = vco.window(bench.vdd)
+    bands = [[table[(band, v)] for v in (low, mid, high)] for band in range(vco.BANDS)]
+    drift_pct, cold, hot = vco.drift(bench)
+    middle = table[(vco.DRIFT_BAND, mid)]
+    steps = [100 * (bands[b + 1][1] / bands[b][1] - 1) for b in range(vco.BANDS - 1)]
+    bench.report("vco_step_max_pct", max(steps), "%, largest band step at vdd/2")
+    bench.report("vco_kvco_min_mhz_per_v", min((b[2] - b[0]) / (high - low) for b in bands), "MHz/V, window slope")
+    bench.report("vco_drift_pct", drift_pct, f"%, band {vco.DRIFT_BAND} at vdd/2, -40 to 125 C")
+    points = {model.COLD: cold, model.HOT: hot}
+    points[bench.temp] = middle
+    temps = sorted(points)
+    return bands, temps, [points[t] / middle for t in temps]
+
+
+# ----------------------------------------------------------------------------
+# Pump, force levels and filter
+# ----------------------------------------------------------------------------
+
+def pump_figures(bench):
+    """Pump current (uA) at every trim code in both modes.
+
+    The trim table is taken in mode 1 alone and scaled by each mode's current at the reset code,
+    since the mode switches whole unit cells and leaves the trimmed unit current alone.
+    """
+    from . import pump
+    ratios = pump.trim_table(bench, 1)
+    if len(ratios) != len(model.TRIM_RATIO):
+        raise SimulationError(f"the pump trim table has {len(ratios)} codes, the model {len(model.TRIM_RATIO)}")
+    worst = max(abs(ratio / model.TRIM_RATIO[k] - 1) for k, ratio in enumerate(ratios))
+    bench.report("icp_table_error_pct", 100 * worst, "% worst code against the trim table, mode 1")
+    currents = []
+    for mode in (0, 1):
+        up, down = pump.pump_current(bench, mode, model.TRIM_RESET)
+        nominal = (up + down) / 2
+        currents.append([nominal * ratio for ratio in ratios])
+        bench.report(f"icp_{model.N_BY_MODE[mode] * 48}_ua", nominal, f"uA at trim {model.TRIM_RESET}")
+    return currents
+
+
+def force_levels(bench):
+    """Bias levels (V) that the force switches connect to vctrl."""
+    from . import pump
+    body = "\n".join([pump._controls(bench.vdd), pump.CELLS_BODY, "vctrl vctrl 0 {vdd/2}",
+                      ".control", "op", "print v(vlo) v(vmid) v(vhi)", ".endc"])
+    log = bench.simulate("customquadclock force levels", body, "model_force_levels")
+    levels = []
+    for net in ("vlo", "vmid", "vhi"):
+        found = re.search(rf"(?im)^v\({net}\)\s*=\s*([-+0-9.eE]+)", log)
+        if not found:
+            raise SimulationError(f"force levels: no value for v({net})")
+        levels.append(float(found.group(1)))
+    for name, value in zip(("force_low_v", "force_mid_v", "force_high_v"), levels):
+        bench.report(name, value, "V")
+    return levels
+
+
+def filter_figures(bench):
+    """R, C1 and C2 of cqc_lf at the corner, from its admittance at two frequencies."""
+    low, high = FILTER_HZ
+    body = "\n".join([
+        "iprobe 0 vctrl dc 0 ac 1",
+        "xfilter vctrl 0 cqc_lf",
+        ".control",
+        f"ac lin 1 {high:g} {high:g}",
+        "let y_high = 1/v(vctrl)",
+        "print real(y_high) imag(y_high)",
+        f"ac lin 1 {low:g} {low:g}",
+        "let y_low = 1/v(vctrl)",
+        "print real(y_low) imag(y_low)",
+        ".endc",
+    ])
+    log = bench.simulate("customquadclock loop filter", body, "model_filter")
+    values = {}
+    for name in ("y_high", "y_low"):
+        for part in ("real", "imag"):
+            found = re.search(rf"(?im)^{part}\({name}\)\s*=\s*([-+0-9.eE]+)", log)
+            if not found:
+                raise SimulationError(f"filter: no value for {part}({name})")
+            values[f"{part}_{name}"] = float(found.group(1))
+
+    # C2 from the susceptance far above the zero, then R and C1 from what is left at 1 MHz
+    c2 = values["imag_y_high"] / (2 * math.pi * high)
+    omega = 2 * math.pi * low
+    branch = 1 / complex(values["real_y_low"], values["imag_y_low"] - omega * c2)
+    r, c1 = branch.real, -1 / (omega * branch.imag)
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise SimulationError(f"filter: R {r:.4g} Ohm, C1 {c1:.4g} F, C2 {c2:.4g} F is not an R-C filter")
+    bench.report("filter_r_kohm", r / 1e3, "kOhm")
+    bench.report("filter_c1_pf", c1 * 1e12, "pF")
+    bench.report("filter_c2_pf", c2 * 1e12, "pF")
+    return r, c1, c2
+
+
+# ----------------------------------------------------------------------------
+# Sampler
+# ----------------------------------------------------------------------------
+
+def sampler_figures(bench):
+    """(window in s, latch 1 delay after the clock edge at each trim code) from one run."""
+    period = 1e-6 / CLOCK_MHZ
+    lines = [
+        "vsampler vdut 0 {vdd}",
+        "vclock_source clock_source 0 pulse(0 {vdd} 1n 60p 60p %.5gn %.5gn)" % ((period / 2 - 60e-12) * 1e9, period * 1e9),
+        "vinj_source inj_source 0 pulse(0 {vdd} 1.3n 60p 60p %.5gn %.5gn)" % ((period / 4 - 60e-12) * 1e9, period / 2 * 1e9),
+    ]
+    ports = _ports(bench.netlist, "cqc_sampler")
+    for code in range(TRIM_CODES):
+        nets = {"vdd": "vdut", "vss": "0", "pd": "0", "clk": f"clk{code}", "inj": f"inj{code}", "ref": "0",
+                "bypass": "0", "early": f"early{code}", "late": f"late{code}", "slip_state": f"slip{code}"}
+        nets.update({f"trim{bit}": "vdut" if (code >> bit) & 1 else "0" for bit in range(3)})
+        missing = [port for port in ports if port not in nets]
+        if missing:
+            raise SimulationError(f"sampler: no net for ports {', '.join(missing)}")
+        lines += [
+            f"rclock{code} clock_source clk{code} 300",
+            f"rinj{code} inj_source inj{code} 300",
+            f"x{code} " + " ".join(nets[port] for port in ports) + " cqc_sampler",
+        ]
+    lines += [".options method=trap", ".control", f"tran 5p {SAMPLER_NS}n"]
+    half = f"{bench.vdd / 2:g}"
+    for code in range(TRIM_CODES):
+        lines += [
+            f"meas tran delay{code} trig v(clk{code}) val={half} rise=1 targ v(x{code}.clock1) val={half} rise=1",
+            f"meas tran window{code} trig v(x{code}.clock1) val={half} rise=1 targ v(x{code}.clock2) val={half} rise=1",
+        ]
+    lines.append(".endc")
+    values = measures(bench.simulate("customquadclock sampler window", "\n".join(lines), "model_sampler"))
+    for code in range(TRIM_CODES):
+        for name in (f"delay{code}", f"window{code}"):
+            if name not in values:
+                raise SimulationError(f"sampler: no value for {name}")
+    delays = [values[f"delay{code}"] for code in range(TRIM_CODES)]
+    window = float(np.mean([values[f"window{code}"] for code in range(TRIM_CODES)]))
+    bench.report("sampler_window_ps", window * 1e12, "ps, mean over the trim codes")
+    bench.report("sampler_step_ps", (delays[-1] - delays[0]) / (TRIM_CODES - 1) * 1e12, "ps, mean trim step")
+    return window, delays
+
+
+def _ports(netlist, cell):
+    found = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*(?:\n\+.*)*)", netlist)
+    if not found:
+        raise SimulationError(f"no .subckt {cell} in the bench's cells")
+    return [port.lower() for port in found.group(1).replace("\n+", " ").split() if "=" not in port]
+
+
+# ----------------------------------------------------------------------------
+# Prescaler
+# ----------------------------------------------------------------------------
+
+def _prepared(bench):
+    from . import prescaler
+    if hasattr(prescaler, "prepare"):
+        prescaler.prepare(bench)
+    else:
+        bench.has_sampler, bench.runs, bench.code_edges, bench.stdcells = False, 0, {}, ""
+    return prescaler
+
+
+def at_temperature(bench, temp):
+    """A copy of the bench whose runs go to a subfolder at another temperature."""
+    if temp == bench.temp:
+        return bench
+    other = copy.copy(bench)
+    other.folder = bench.folder / f"temp_{'m' if temp < 0 else ''}{abs(temp):.0f}"
+    other.folder.mkdir(parents=True, exist_ok=True)
+    header, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", bench.header)
+    if count == 0:
+        header += f"\n.temp {temp:g}\n"
+    (other.folder / "models.spice").write_text(header)
+    (other.folder / "cells.spice").write_text(bench.netlist)
+    if (bench.folder / ".spiceinit").exists():
+        shutil.copy(bench.folder / ".spiceinit", other.folder / ".spiceinit")
+    other.temp = temp
+    return other
+
+
+def _check_temperature(bench):
+    for log in bench.folder.glob("*.log"):
+        temps = set(re.findall(r"Doing analysis at TEMP = (\S+)", log.read_text()))
+        if not temps or any(abs(float(t) - bench.temp) > 1e-6 for t in temps):
+            raise SimulationError(f"{log}: ran at TEMP {sorted(temps)}, not {bench.temp:g}")
+
+
+def _free(bench, prescaler, mode, cap, codes):
+    frequencies = prescaler.free_frequencies(bench, mode, cap, codes)
+    if np.any(frequencies <= 0):
+        raise SimulationError(f"prescaler mode {mode} cap {cap} at {bench.temp:g} C: no oscillation at a code of {codes}")
+    return frequencies
+
+
+def _beat(session, prescaler, mode, code, cap, fin, top):
+    """Beat (Hz, input cycles gained or lost a second) over whole beats, or None below two beats."""
+    session.start(mode, code, cap, fin, top=top)
+    session.run_to(BEAT_NS)
+    times, slips = prescaler.phase_track(*session.edges())
+    keep = times > BEAT_FROM
+    times, slips = times[keep], slips[keep]
+    if len(slips) < 2:
+        raise SimulationError(f"prescaler mode {mode}: no output at {fin / 1e6:.1f} MHz")
+    sign = 1 if slips[-1] > slips[0] else -1
+    crossings = []
+    for level in range(math.ceil(sign * slips[0]), math.floor(sign * slips[-1]) + 1):
+        index = int(np.argmax(sign * slips >= level))
+        if index == 0:
+            continue
+        a, b = sign * slips[index - 1], sign * slips[index]
+        crossings.append(times[index - 1] + (level - a) / (b - a) * (times[index] - times[index - 1]))
+    if len(crossings) < 3:
+        return None
+    return sign * (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def _beats(bench, prescaler, mode, code, cap, fin):
+    """(inputs, beats) of one unlocked run below and one above the lock range, widening as needed."""
+    inputs, beats = [], []
+    with prescaler.Session(bench, f"model_beat_m{mode}_c{code}_k{cap}") as session:
+        for side in (-1, 1):
+            for percent in GUIDE_PCT:
+                frequency = fin * (1 + side * percent / 100)
+                beat = _beat(session, prescaler, mode, code, cap, frequency, fin * (1 + GUIDE_PCT[-1] / 100))
+                if beat is not None:
+                    break
+            else:
+                raise SimulationError(f"prescaler mode {mode}: fewer than two whole beats at {frequency / 1e6:.1f} MHz")
+            inputs.append(frequency)
+            beats.append(beat)
+    return inputs, beats
+
+
+def adler_fit(inputs, beats):
+    """(twice the natural frequency, half lock range as a fraction) from two unlocked runs.
+
+    Each beat obeys (beat / f)^2 = (2 fn / f - 1)^2 - L^2, with the beat positive when the output
+    runs slow of half the input.
+    """
+    (f1, f2), (b1, b2) = inputs, beats
+    if not (f1 < f2 and b1 < 0 < b2):
+        raise SimulationError("prescaler: the two runs do not lie either side of the lock range")
+    r1, r2 = b1 / f1, b2 / f2
+    a, b, c = 1 / f1 ** 2 - 1 / f2 ** 2, -2 * (1 / f1 - 1 / f2), r2 ** 2 - r1 ** 2
+    roots = [root.real for root in np.roots([a, b, c]) if abs(root.imag) < 1e-9 * abs(root) and f1 < root.real < f2]
+    if len(roots) != 1:
+        raise SimulationError(f"prescaler: {len(roots)} natural frequencies fit the beats")
+    natural = roots[0]
+    square = (natural / f1 - 1) ** 2 - r1 ** 2
+    if square <= 0:
+        raise SimulationError("prescaler: the beats give no lock range")
+    return natural, math.sqrt(square)
+
+
+def prescaler_figures(bench, mode):
+    """Free-running curves, injection shift, lock range and locked phase of one mode."""
+    prescaler = _prepared(bench)
+    label = f"{prescaler.INPUT_MHZ[mode]:.0f}"
+    fin = prescaler.INPUT_MHZ[mode] * 1e6
+    cap = prescaler.CAP_START
+    codes = list(FREE_CODES)
+    centre = _free(bench, prescaler, mode, cap, codes)
+    if np.any(np.diff(centre) <= 0):
+        raise SimulationError(f"prescaler mode {mode}: free-running frequency not rising with code")
+
+    # Natural frequency with injection and lock range at the code that the prescaler bench's
+    # injection factor points to
+    guess = int(round(np.clip(np.interp(fin / 2 / bench.injection, centre, codes), codes[0], codes[-1])))
+    natural, lock = adler_fit(*_beats(bench, prescaler, mode, guess, cap, fin))
+    shift = natural / 2 / float(np.interp(guess, codes, centre)) - 1
+
+    # Centred code and the locked phase about it
+    naturals = [2 * f * (1 + shift) for f in centre]
+    if not naturals[0] <= fin <= naturals[-1]:
+        raise SimulationError(f"prescaler mode {mode}: {fin / 2e6:g} MHz lies outside the current DAC at cap {cap}")
+    code = int(round(np.interp(fin, naturals, codes)))
+    natural_code = float(np.interp(code, codes, naturals))
+    detunings = (-DETUNING, DETUNING)
+    inputs = [natural_code / (1 + x * lock) for x in detunings]
+    states = prescaler.locked_phases(bench, mode, code, cap, [100 * (f / fin - 1) for f in inputs])
+    for x, state in zip(detunings, states):
+        if state is None:
+            raise SimulationError(f"prescaler mode {mode}: not locked at {x:+g} of the fitted lock range "
+                                  f"({100 * lock:.1f} %)")
+
+    # The phase's midpoint is the centre, since Adler's angle is odd in the detuning.
+    period = 1 / fin
+    x = [(natural_code / state.fin - 1) / lock for state in states]
+    offset = (states[1].phase - states[0].phase + period / 2) % period - period / 2
+    arcs = math.asin(x[1]) - math.asin(x[0])
+    slope = abs(offset) / (period / (2 * math.pi) * arcs)
+    gain = min(max(1 + (slope - 1) * arcs / (x[1] - x[0]), 0.2), 1.8)
+    sign = 1 if offset > 0 else -1
+    centre_phase = (states[0].phase + offset / 2) % period
+
+    bench.report(f"pre_code_{label}", code, f"centred current code, cap {cap}")
+    bench.report(f"pre_free_{label}_mhz", float(np.interp(code, codes, centre)) / 1e6, f"MHz at code {code}, injectors held on")
+    bench.report(f"pre_shift_{label}_pct", 100 * shift, "% natural frequency with injection against held on")
+    bench.report(f"pre_lock_{label}_pct", 100 * lock, "% half lock range, Adler fit of two unlocked runs")
+    bench.report(f"pre_phase_{label}_ps", centre_phase * 1e12, "ps, out after the inj rising edge")
+    bench.report(f"pre_phase_slope_{label}", sign * slope, f"of the ideal Adler phase at +-{DETUNING:g} of the lock range")
+
+    # Free-running curves at the other temperatures, as ratios to the corner at the end codes
+    rows = {bench.temp: list(centre)}
+    ends = (codes[0], codes[-1])
+    for temp in TEMPS:
+        if abs(temp - bench.temp) < 1e-6:
+            continue
+        other = at_temperature(bench, temp)
+        measured = _free(other, prescaler, mode, cap, ends)
+        _check_temperature(other)
+        ratios = [measured[0] / centre[0], measured[1] / centre[-1]]
+        rows[temp] = [f * np.interp(c, ends, ratios) for c, f in zip(codes, centre)]
+        name = f"pre_drift_{label}_{'m' if temp < 0 else ''}{abs(temp):.0f}_pct"
+        bench.report(name, 100 * (ratios[0] + ratios[1]) / 2 - 100, f"% at {temp:g} C against {bench.temp:g} C")
+
+    # One cap code up at the middle code, in mode 1 alone as both modes switch the same capacitor
+    middle = codes[len(codes) // 2]
+    if mode == 1:
+        cap_ratio = _free(bench, prescaler, mode, cap + 1, [middle])[0] / centre[len(codes) // 2]
+        bench.report("pre_cap_step_pct", 100 * (cap_ratio - 1), f"% for cap code {cap} to {cap + 1} at code {middle}, mode 1")
+    else:
+        cap_ratio = None
+
+    temps = sorted(rows)
+    return {
+        "cap": cap, "codes": codes, "temps": temps, "free_mhz": [[f / 1e6 for f in rows[t]] for t in temps],
+        "cap_ratio": cap_ratio, "shift": shift, "lock": lock, "phase": centre_phase, "gain": gain, "sign": sign,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Parameters of one corner
+# ----------------------------------------------------------------------------
+
+def parameters(bench):
+    """Model parameters from the short block runs at the bench's corner."""
+    bands, drift_temps, drift_ratio = vco_figures(bench)
+    pump_ua = pump_figures(bench)
+    force_v = force_levels(bench)
+    r, c1, c2 = filter_figures(bench)
+    window, delays = sampler_figures(bench)
+    modes = [prescaler_figures(bench, mode) for mode in (0, 1)]
+    modes[0]["cap_ratio"] = modes[1]["cap_ratio"]
+    if modes[0]["temps"] != modes[1]["temps"]:
+        raise SimulationError("prescaler curves of the two modes are at different temperatures")
+    return model.Parameters(
+        corner=bench.corner, vdd=bench.vdd, temp=bench.temp,
+        band_mhz=bands, drift_temps=drift_temps, drift_ratio=drift_ratio,
+        pump_ua=pump_ua, r_ohm=r, c1_f=c1, c2_f=c2, force_v=force_v,
+        pre_cap=[m["cap"] for m in modes], pre_codes=modes[0]["codes"], pre_temps=modes[0]["temps"],
+        pre_free_mhz=[m["free_mhz"] for m in modes], pre_cap_ratio=[m["cap_ratio"] for m in modes],
+        injection_shift=[m["shift"] for m in modes], lock_half=[m["lock"] for m in modes],
+        phase_centre_s=[m["phase"] for m in modes], phase_gain=[m["gain"] for m in modes],
+        phase_sign=[m["sign"] for m in modes],
+        window_s=window, trim_delay_s=delays,
+    )
+
+
+# ----------------------------------------------------------------------------
+# Model figures
+# ----------------------------------------------------------------------------
+
+def model_figures(bench, params):
+    """Bandwidth of both modes, temperature ramp, and the jitter estimate at tt."""
+    failures = []
+    for mode in (0, 1):
+        label = f"{model.N_BY_MODE[mode] * 48}"
+        band = model.band_for(params, mode)
+        counts = model.gain_counts(params, mode, band)
+        trim = model.pump_trim_for(mode, *counts)
+        if trim is None:
+            failures.append(f"mode {mode}: the gain check fails on counts {counts[0]} and {counts[1]}")
+            continue
+        crossover, margin, peaking = model.margins(model.loop_constant(params, mode, trim), params.r_ohm,
+                                                   params.c1_f, params.c2_f)
+        bench.report(f"trim_{label}", trim, f"pump trim of the gain check on counts {counts[0]} and {counts[1]}, band {band}")
+        bench.report(f"bw_{label}_mhz", model.bandwidth_mhz(params, mode, trim), "MHz, model, closed-loop -3 dB")
+        bench.report(f"crossover_{label}_mhz", crossover / 1e6, "MHz, model")
+        bench.report(f"phase_margin_{label}_deg", margin, "deg, model")
+        bench.report(f"peaking_{label}_db", peaking, "dB, model")
+
+    results = {}
+    for mode in (0, 1):
+        label = f"{model.N_BY_MODE[mode] * 48}"
+        try:
+            result = model.ramp_run(params, mode)
+        except ValueError as error:
+            failures.append(str(error))
+            continue
+        results[mode] = result
+        bench.report(f"ramp_slips_{label}", result.slips, f"cycles, loop {result.loop_slips}, prescaler "
+                     f"{result.prescaler_slips}, model, band {result.band} held, {result.code_steps} tracking steps")
+        bench.report(f"ramp_margin_{label}_mv", result.margin_v * 1e3, "mV, smallest vctrl margin to the window, model")
+    if len(results) == 2:
+        worst = max(results, key=lambda m: (results[m].slips, -results[m].margin_v))
+        margin = min(r.margin_v for r in results.values())
+        bench.report("ramp_slips", results[worst].slips, f"cycles, worse mode {worst}, smallest window margin "
+                     f"{margin * 1e3:.0f} mV, model")
+        bench.report("ramp_margin_mv", margin * 1e3, f"mV, both modes, model (aim {MARGIN_AIM_V * 1e3:.0f} mV)")
+
+    if bench.corner == "tt":
+        try:
+            from .. import noise
+        except ImportError as error:
+            raise SimulationError(f"cqc.noise is missing, so no jitter estimate: {error}") from None
+        noise.jitter(bench, params)
+
+    if failures:
+        raise SimulationError("; ".join(failures))
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cqc.benches.blocks")
+    parser.add_argument("--parameters", help="model parameters as JSON instead of the block runs")
+    args, _ = parser.parse_known_args(argv)
+    try:
+        bench = Bench("model", CELLS, argv)
+        if args.parameters:
+            params = model.Parameters.load(args.parameters)
+        else:
+            params = parameters(bench)
+            params.save(bench.folder / "parameters.json")
+        blocks_cpu = _cpu()
+        bench.report("cpu_blocks_s", blocks_cpu, "s of ngspice, block runs")
+        model_figures(bench, params)
+    except (SimulationError, ValueError, OSError) as error:
+        sys.exit(f"blocks: {error}")
+    bench.report("cpu_s", _cpu(), "s of ngspice")
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    bench.report("cpu_python_s", used.ru_utime + used.ru_stime, "s of Python")
+
+
+def _cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+if __name__ == "__main__":
+    main()

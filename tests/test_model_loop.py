@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------------
+# test_model_loop.py   Bandwidth measurement and the nominal loop
+# ----------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from cqc import model
+
+R, C1, C2 = 10e3, 60e-12, 5e-12
+NOMINAL = 600e-6 * 1e6
+
+
+# ----------------------------------------------------------------------------
+# -3 dB point of transfer functions with a known answer
+# ----------------------------------------------------------------------------
+
+def test_first_order():
+    corner = 1.3e6
+    assert model.minus_3db_hz(lambda f: 1 / (1 + 1j * f / corner)) == pytest.approx(corner, rel=1e-6)
+
+
+@pytest.mark.parametrize("damping", [0.3, 0.5, 1 / math.sqrt(2), 1.2])
+def test_second_order(damping):
+    natural = 1.0e6
+    transfer = lambda f: 1 / (1 - (f / natural) ** 2 + 2j * damping * f / natural)
+    x = 1 - 2 * damping ** 2
+    expected = natural * math.sqrt(x + math.sqrt(x * x + 1))
+    assert model.minus_3db_hz(transfer) == pytest.approx(expected, rel=1e-6)
+
+
+def test_no_corner_below_the_upper_frequency_fails():
+    with pytest.raises(ValueError):
+        model.minus_3db_hz(lambda f: 1 / (1 + 1j * f / 100e6))
+
+
+# ----------------------------------------------------------------------------
+# Nominal tt loop of the plan
+# ----------------------------------------------------------------------------
+
+def closed(k):
+    return lambda f: (lambda g: g / (1 + g))(model.loop_gain(k, R, C1, C2, f))
+
+
+def test_nominal_loop():
+    crossover, margin, peaking = model.margins(NOMINAL, R, C1, C2)
+    assert crossover == pytest.approx(0.89e6, rel=0.02)
+    assert margin == pytest.approx(56, abs=1)
+    assert peaking == pytest.approx(2.0, abs=0.1)
+    assert model.minus_3db_hz(closed(NOMINAL)) == pytest.approx(1.49e6, rel=0.01)
+
+
+# The plan rounds the low end to 1.29 MHz, and this loop gives 1.267 MHz there.
+@pytest.mark.parametrize("gain, expected", [(0.85, 1.267e6), (1.15, 1.713e6)])
+def test_gain_spread(gain, expected):
+    assert model.minus_3db_hz(closed(gain * NOMINAL)) == pytest.approx(expected, rel=0.005)
+
+
+def test_typical_parameters_give_the_nominal_bandwidth():
+    params = model.typical()
+    for mode in (0, 1):
+        trim = model.model_trim(params, mode)
+        assert trim == 7
+        assert model.bandwidth_mhz(params, mode, trim) == pytest.approx(1.49, abs=0.06)
+
+
+def test_open_loop_has_the_half_cycle_delay():
+    params = model.typical()
+    f = np.array([1e6, 5e6])
+    gain = model.open_loop(params, 1, 7, f)
+    k = model.loop_constant(params, 1, 7)
+    undelayed = model.loop_gain(k, params.r_ohm, params.c1_f, params.c2_f, f) * np.exp(1j * np.pi * f * model.PERIOD)
+    assert np.angle(undelayed / gain) == pytest.approx(np.pi * f * model.PERIOD)
