@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import measure
+from . import measure, model
 from .bench import Bench, measures, read_table
 from .benches import vco
 from .run import SimulationError
@@ -43,7 +43,6 @@ PLAN_OFFSET_HZ  = 1e6
 
 SOURCES = ("ring", "vi", "pump", "filter")
 
-NOMINAL_TRIM = 7
 
 
 class NoiseError(ValueError):
@@ -124,16 +123,14 @@ def crossings(time, signal):
     index = index[(index >= 1) & (index <= signal.size - 3)]
     result = []
     for k in index:
-        window = slice(k - 1, k + 3)
-        t0 = time[k]
-        coefficients = np.polyfit(time[window] - t0, signal[window], 3)
-        roots = np.roots(coefficients)
-        span = time[k + 1] - t0
-        real = [r.real for r in roots if abs(r.imag) <= 1e-6 * span and -1e-9 * span <= r.real <= span * (1 + 1e-9)]
-        if len(real) != 1:
-            fraction = signal[k] / (signal[k] - signal[k + 1])
-            real = [fraction * span]
-        result.append(t0 + real[0])
+        span = time[k + 1] - time[k]
+        roots = np.roots(np.polyfit((time[k - 1:k + 3] - time[k]) / span, signal[k - 1:k + 3], 3))
+        inside = [r.real for r in roots if abs(r.imag) <= 1e-6 and -1e-9 <= r.real <= 1 + 1e-9]
+
+        # A cubic that does not cross once inside the step falls back to a straight line.
+        if len(inside) != 1:
+            inside = [signal[k] / (signal[k] - signal[k + 1])]
+        result.append(time[k] + inside[0] * span)
     return np.array(result)
 
 
@@ -172,7 +169,7 @@ def isf(reference_edges, kicked_edges, kick_times, charge, period, phase_edges):
         raise NoiseError(f"{kicks.size} kicks, at least 2 are needed")
     if np.any(np.diff(kicks) < (SETTLED + 1 / 8) * period):
         raise NoiseError("kicks follow each other before the ring has settled")
-    first, last = kicks[0] - 1.25 * period, kicks[-1] + (1 + SETTLED) * period
+    first, last = kicks[0] - period, kicks[-1] + (1 + SETTLED) * period
     if reference[0] > first or reference[-1] < last:
         raise NoiseError("the kicks do not lie inside the edges of the reference run")
     if kicked[0] > first + period / 16 or kicked[-1] < last - period / 16:
@@ -280,14 +277,15 @@ def switched_density(frequencies, density, duty, white_hz):
 # Deck pieces
 # ----------------------------------------------------------------------------
 
-# The control source carries an AC value, so the V-I converter's noise can be referred to it.
+# Noise decks solve with Sparse 1.3, because KLU breaks .noise.
 NOISE_OPTIONS = ".option method=trap rshunt=1e10 sparse"
 
 HOLD_PREFIX = "vhold_"
 
 
 def _loads(bench):
-    """The vco bench's loads, with the control source ready for .noise."""
+    """The vco bench's loads. The control source gets an AC value, so that the V-I converter's
+    noise can be referred to it."""
     loads = vco.LOADS
     if "sg13g2_stdcell.spice" not in bench.netlist:
         raise SimulationError("the bench's netlist holds no kit cell netlist for the VCO's loads")
@@ -349,12 +347,20 @@ def _pump(bench, mode, trim, vctrl_net, up=None, dn=None):
     lines += [
         "vpvdd pvdd 0 {vdd}",
         "xpbias pvdd 0 ppd pvlo pvmid pvhi picp pivco pipre cqc_bias",
+        "* ivco and ipre sink into 4 um / 1 um diodes on their own supply, as in the pump bench",
         "xpivco pivco pivco pload pload sg13_lv_pmos w=4u l=1u ng=1 m=1",
         "xpipre pipre pipre pload pload sg13_lv_pmos w=4u l=1u ng=1 m=1",
         "vpload pload 0 {vdd}",
         instance(bench.netlist, "cqc_cp", "xpump", nets),
     ]
     return lines
+
+
+def _simulate_noise(bench, title, body, name):
+    log = bench.simulate(title, body, name)
+    if "Using SPARSE" not in log or re.search(r"Using KLU", log):
+        raise SimulationError(f"{name}: the noise deck did not run on Sparse 1.3")
+    return log
 
 
 def _noise_lines(output, name, vector):
@@ -472,7 +478,7 @@ def ring_noise(bench, setting, phase, voltages):
     for m in range(len(phase)):
         control += [f"alter {HOLD_PREFIX}{vector[7:-1]} dc={voltages[vector][m]:.6g}" for vector in REFERENCE_VECTORS]
         control += _noise_lines("v(sense)", f"{name}_{m}", "onoise_spectrum")
-    bench.simulate(f"customquadclock noise ring {label}", _vco_body(bench, extra, control), name)
+    _simulate_noise(bench, f"customquadclock noise ring {label}", _vco_body(bench, extra, control), name)
     rows = [_noise_table(bench, f"{name}_{m}") for m in range(len(phase))]
     frequencies = rows[0][0]
     if any(not np.array_equal(row[0], frequencies) for row in rows):
@@ -499,7 +505,7 @@ def bias_noise(bench, setting, voltages):
         *_noise_lines("v(psense)", f"{name}_pump", "onoise_spectrum"),
         *_noise_lines("v(fsense)", f"{name}_filter", "onoise_spectrum"),
     ]
-    values = measures(bench.simulate(f"customquadclock noise bias {label}", _vco_body(bench, extra, control), name))
+    values = measures(_simulate_noise(bench, f"customquadclock noise bias {label}", _vco_body(bench, extra, control), name))
     for key in ("icp_up", "icp_dn"):
         if key not in values:
             raise SimulationError(f"{name}: no value for {key}")
@@ -524,7 +530,7 @@ def reset_pulse(bench):
         "xrefbuf ref clk pvdd 0 sg13g2_buf_1",
         "xfbbuf fb clk pvdd 0 sg13g2_buf_1",
         "xpfd pvdd 0 ppd ref fb up upb dn dnb cqc_pfd",
-        *_pump(bench, 1, NOMINAL_TRIM, "pctrl"),
+        *_pump(bench, 1, model.TRIM_RESET, "pctrl"),
         f"vpctrl pctrl 0 {half:g}",
         vco.OPTIONS,
         ".control",
@@ -547,8 +553,6 @@ def reset_pulse(bench):
 
 def setting(params, mode):
     """Band, vctrl and Kvco in lock, and the pump trim that the gain check picks."""
-    from . import model
-
     band, vctrl, kvco = model.operating_point(params, mode)
     trim = model.model_trim(params, mode)
     if trim is None:
@@ -580,8 +584,6 @@ def shape(frequencies, closed_loop, divide, pump_current, vco_phase, loop_curren
 
 def mode_estimate(bench, params, setting_, pulse_s):
     """Phase PSDs and jitter of one mode, by source."""
-    from . import model
-
     carrier = TARGET_HZ[setting_.mode]
     phase, values, spread, reference, anchors = sensitivity(bench, setting_)
     bias_phase, voltages = bias_points(reference, anchors)
@@ -636,8 +638,8 @@ def jitter(bench, params, plot_path=None):
               f"{values.min():.3g} to {values.max():.3g} rad/C, mean {values.mean():.3g} rad/C, "
               f"settled edges within {result['spread_s'] * 1e15:.0f} fs", flush=True)
         bench.report(f"pn_{label}_1mhz_dbc", result["free_vco_1mhz"], f"dBc/Hz free-running VCO, {LABEL}")
-        print(f"# {label} MHz: ring alone {result['ring_1mhz']:.1f} dBc/Hz at 1 MHz, plan {PLAN_DBC[mode]:.0f} dBc/Hz "
-              f"for the VCO", flush=True)
+        bench.report(f"pn_{label}_ring_1mhz_dbc", result["ring_1mhz"], f"dBc/Hz free-running ring without the V-I "
+                     f"converter (plan {PLAN_DBC[mode]:.0f} dBc/Hz for the VCO), {LABEL}")
         for source in SOURCES:
             bench.report(f"jitter_{label}_{source}_ps", result["jitter_s"][source] * 1e12, unit)
         bench.report(f"jitter_{label}_ps", result["total_s"] * 1e12, unit)
@@ -654,6 +656,7 @@ def jitter(bench, params, plot_path=None):
 # ----------------------------------------------------------------------------
 
 COLOURS = {"ring": "tab:blue", "vi": "tab:orange", "pump": "tab:green", "filter": "tab:red"}
+NAMES   = {"ring": "ring", "vi": "V-I converter", "pump": "pump", "filter": "filter resistor"}
 
 
 def plot(results, path):
@@ -667,8 +670,8 @@ def plot(results, path):
         grid = result["grid"]
         for source in SOURCES:
             axis.semilogx(grid, dbc(result["shaped"][source]), color=COLOURS[source], linewidth=1.2,
-                          label=f"{source} {result['jitter_s'][source] * 1e12:.2f} ps")
-        axis.semilogx(grid, dbc(result["total"]), color="black", linewidth=1.6,
+                          label=f"{NAMES[source]} {result['jitter_s'][source] * 1e12:.2f} ps")
+        axis.semilogx(grid, dbc(result["total"]), color="black", linewidth=1.4, linestyle=":",
                       label=f"total {result['total_s'] * 1e12:.2f} ps")
         axis.semilogx(grid, dbc(result["free"]["ring"] + result["free"]["vi"]), color="grey",
                       linestyle="--", linewidth=1.0, label="VCO free-running")
@@ -693,8 +696,6 @@ def main(argv=None):
     parser.add_argument("--parameters", help="model parameters as JSON (default: the model's typical figures)")
     parser.add_argument("--plot", help="write the phase noise by source as a PNG here")
     args, _ = parser.parse_known_args(argv)
-    from . import model
-
     try:
         bench = Bench("noise", CELLS, argv)
         params = model.Parameters.load(args.parameters) if args.parameters else model.typical()
