@@ -28,28 +28,40 @@ C {opin.sym} -400 310 0 0 {name=p18 lab=out}
 T {---------------
   Current DAC
 ---------------} 0 -360 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MD1 l=1u w=1u ng=1 m=40 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MD1 l=1u w=1u ng=1 m=21 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -170 0 0 {name=l2 lab=ipre}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=ipre}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-T {40 units: 20 uA in, 0.5 uA unit} 60 -220 0 0 0.2 0.2 {}
+T {21 units: 20 uA in, 0.95 uA unit} 60 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -50 0 0 {name=MD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 20 -20 0 0 {name=l6 lab=ipre}
 C {lab_pin.sym} -20 -50 0 0 {name=l7 lab=pdb}
 C {lab_pin.sym} 20 -50 0 0 {name=l8 lab=vdd}
 T {pd: bias to vdd, DAC off} 60 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 450 0 0 {name=MD4 l=1u w=1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 420 0 0 {name=l1001 lab=vdd}
+C {lab_pin.sym} 20 480 0 0 {name=l1002 lab=ipre_mode}
+C {lab_pin.sym} -20 450 0 0 {name=l1003 lab=ipre}
+C {lab_pin.sym} 20 450 0 0 {name=l1004 lab=vdd}
+T {mode 0: 37 units, currents x0.57} 60 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MD5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l1005 lab=ipre_mode}
+C {lab_pin.sym} 20 630 0 0 {name=l1006 lab=ipre}
+C {lab_pin.sym} -20 600 0 0 {name=l1007 lab=mode}
+C {lab_pin.sym} 20 600 0 0 {name=l1008 lab=vdd}
+T {wide: drop << Vsg} 60 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=CD1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 220 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 0 280 0 0 {name=l10 lab=ipre}
 T {150 fF: holds bias against ring kickback} 30 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MD3 l=1u w=1u ng=1 m=72 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MD3 l=1u w=1u ng=1 m=50 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 130 0 0 {name=l12 lab=vring}
 C {lab_pin.sym} -20 100 0 0 {name=l13 lab=ipre}
 C {lab_pin.sym} 20 100 0 0 {name=l14 lab=vdd}
-T {fixed 36 uA: LSB near 0.5 %} 60 80 0 0 0.2 0.2 {}
+T {fixed 48 uA: LSB 0.5 to 0.8 %} 60 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MC0 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 520 -170 0 0 {name=l16 lab=vring}
@@ -452,226 +464,162 @@ T {dummy: balances MFB} 4010 1480 0 0 0.2 0.2 {}
 T {-----------------
   Capacitor DAC
 -----------------} 4600 -360 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 4600 -200 0 0 {name=CF0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4600 -200 0 0 {name=CF0 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4600 -230 0 0 {name=l279 lab=ap}
 C {lab_pin.sym} 4600 -170 0 0 {name=l280 lab=vss}
-T {fixed: 288 MHz with mode 1} 4630 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4600 -50 0 0 {name=CM0 model=cap_cmim w=4.15e-6 l=4.15e-6 m=1 spiceprefix=X}
+T {fixed: sets the fastest cap code} 4630 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4600 -50 0 0 {name=CT01 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4600 -80 0 0 {name=l281 lab=ap}
-C {lab_pin.sym} 4600 -20 0 0 {name=l282 lab=ap_mode}
-T {mode 0: x1.5 total} 4630 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 100 0 0 {name=MM0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 70 0 0 {name=l283 lab=ap_mode}
+C {lab_pin.sym} 4600 -20 0 0 {name=l282 lab=ap_trim1}
+T {cap MSB: 41 fF, 2.3 LSB} 4630 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 100 0 0 {name=MT01 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4620 70 0 0 {name=l283 lab=ap_trim1}
 C {lab_pin.sym} 4620 130 0 0 {name=l284 lab=vss}
-C {lab_pin.sym} 4580 100 0 0 {name=l285 lab=modeb}
+C {lab_pin.sym} 4580 100 0 0 {name=l285 lab=cap1}
 C {lab_pin.sym} 4620 100 0 0 {name=l286 lab=vss}
 T {Ron*C << period} 4660 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5050 100 0 0 {name=MPM0 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5050 100 0 0 {name=MP01 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5070 70 0 0 {name=l287 lab=vring}
-C {lab_pin.sym} 5070 130 0 0 {name=l288 lab=ap_mode}
-C {lab_pin.sym} 5030 100 0 0 {name=l289 lab=modeb}
+C {lab_pin.sym} 5070 130 0 0 {name=l288 lab=ap_trim1}
+C {lab_pin.sym} 5030 100 0 0 {name=l289 lab=cap1}
 C {lab_pin.sym} 5070 100 0 0 {name=l290 lab=vdd}
 T {off: plate to vring, >500k} 5110 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4600 250 0 0 {name=CT00 model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4600 250 0 0 {name=CT00 model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4600 220 0 0 {name=l291 lab=ap}
 C {lab_pin.sym} 4600 280 0 0 {name=l292 lab=ap_trim0}
-T {trim LSB: 9 % at mode 1} 4630 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 400 0 0 {name=MT00 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cap LSB: 18 fF, 1.3x at code 1} 4630 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 400 0 0 {name=MT00 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 370 0 0 {name=l293 lab=ap_trim0}
 C {lab_pin.sym} 4620 430 0 0 {name=l294 lab=vss}
 C {lab_pin.sym} 4580 400 0 0 {name=l295 lab=cap0}
 C {lab_pin.sym} 4620 400 0 0 {name=l296 lab=vss}
-T {min: low off cap} 4660 380 0 0 0.2 0.2 {}
+T {Ron*C << period} 4660 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5050 400 0 0 {name=MP00 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5070 370 0 0 {name=l297 lab=vring}
 C {lab_pin.sym} 5070 430 0 0 {name=l298 lab=ap_trim0}
 C {lab_pin.sym} 5030 400 0 0 {name=l299 lab=cap0}
 C {lab_pin.sym} 5070 400 0 0 {name=l300 lab=vdd}
 T {off: plate to vring, >500k} 5110 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4600 550 0 0 {name=CT01 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4600 520 0 0 {name=l301 lab=ap}
-C {lab_pin.sym} 4600 580 0 0 {name=l302 lab=ap_trim1}
-T {trim MSB: 18 % at mode 1} 4630 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 700 0 0 {name=MT01 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 670 0 0 {name=l303 lab=ap_trim1}
-C {lab_pin.sym} 4620 730 0 0 {name=l304 lab=vss}
-C {lab_pin.sym} 4580 700 0 0 {name=l305 lab=cap1}
-C {lab_pin.sym} 4620 700 0 0 {name=l306 lab=vss}
-T {min: low off cap} 4660 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5050 700 0 0 {name=MP01 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5070 670 0 0 {name=l307 lab=vring}
-C {lab_pin.sym} 5070 730 0 0 {name=l308 lab=ap_trim1}
-C {lab_pin.sym} 5030 700 0 0 {name=l309 lab=cap1}
-C {lab_pin.sym} 5070 700 0 0 {name=l310 lab=vdd}
-T {off: plate to vring, >500k} 5110 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4600 850 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 4600 820 0 0 {name=l311 lab=ap}
 C {lab_pin.sym} 4600 880 0 0 {name=l312 lab=vss}
 T {ring wire, est.} 4630 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5600 -200 0 0 {name=CF1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5600 -200 0 0 {name=CF1 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5600 -230 0 0 {name=l313 lab=an}
 C {lab_pin.sym} 5600 -170 0 0 {name=l314 lab=vss}
-T {fixed: 288 MHz with mode 1} 5630 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5600 -50 0 0 {name=CM1 model=cap_cmim w=4.15e-6 l=4.15e-6 m=1 spiceprefix=X}
+T {fixed: sets the fastest cap code} 5630 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5600 -50 0 0 {name=CT11 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5600 -80 0 0 {name=l315 lab=an}
-C {lab_pin.sym} 5600 -20 0 0 {name=l316 lab=an_mode}
-T {mode 0: x1.5 total} 5630 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 100 0 0 {name=MM1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 70 0 0 {name=l317 lab=an_mode}
+C {lab_pin.sym} 5600 -20 0 0 {name=l316 lab=an_trim1}
+T {cap MSB: 41 fF, 2.3 LSB} 5630 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 100 0 0 {name=MT11 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 70 0 0 {name=l317 lab=an_trim1}
 C {lab_pin.sym} 5620 130 0 0 {name=l318 lab=vss}
-C {lab_pin.sym} 5580 100 0 0 {name=l319 lab=modeb}
+C {lab_pin.sym} 5580 100 0 0 {name=l319 lab=cap1}
 C {lab_pin.sym} 5620 100 0 0 {name=l320 lab=vss}
 T {Ron*C << period} 5660 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6050 100 0 0 {name=MPM1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6050 100 0 0 {name=MP11 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6070 70 0 0 {name=l321 lab=vring}
-C {lab_pin.sym} 6070 130 0 0 {name=l322 lab=an_mode}
-C {lab_pin.sym} 6030 100 0 0 {name=l323 lab=modeb}
+C {lab_pin.sym} 6070 130 0 0 {name=l322 lab=an_trim1}
+C {lab_pin.sym} 6030 100 0 0 {name=l323 lab=cap1}
 C {lab_pin.sym} 6070 100 0 0 {name=l324 lab=vdd}
 T {off: plate to vring, >500k} 6110 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5600 250 0 0 {name=CT10 model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5600 250 0 0 {name=CT10 model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5600 220 0 0 {name=l325 lab=an}
 C {lab_pin.sym} 5600 280 0 0 {name=l326 lab=an_trim0}
-T {trim LSB: 9 % at mode 1} 5630 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 400 0 0 {name=MT10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cap LSB: 18 fF, 1.3x at code 1} 5630 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 400 0 0 {name=MT10 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 370 0 0 {name=l327 lab=an_trim0}
 C {lab_pin.sym} 5620 430 0 0 {name=l328 lab=vss}
 C {lab_pin.sym} 5580 400 0 0 {name=l329 lab=cap0}
 C {lab_pin.sym} 5620 400 0 0 {name=l330 lab=vss}
-T {min: low off cap} 5660 380 0 0 0.2 0.2 {}
+T {Ron*C << period} 5660 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6050 400 0 0 {name=MP10 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6070 370 0 0 {name=l331 lab=vring}
 C {lab_pin.sym} 6070 430 0 0 {name=l332 lab=an_trim0}
 C {lab_pin.sym} 6030 400 0 0 {name=l333 lab=cap0}
 C {lab_pin.sym} 6070 400 0 0 {name=l334 lab=vdd}
 T {off: plate to vring, >500k} 6110 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5600 550 0 0 {name=CT11 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5600 520 0 0 {name=l335 lab=an}
-C {lab_pin.sym} 5600 580 0 0 {name=l336 lab=an_trim1}
-T {trim MSB: 18 % at mode 1} 5630 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 700 0 0 {name=MT11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5620 670 0 0 {name=l337 lab=an_trim1}
-C {lab_pin.sym} 5620 730 0 0 {name=l338 lab=vss}
-C {lab_pin.sym} 5580 700 0 0 {name=l339 lab=cap1}
-C {lab_pin.sym} 5620 700 0 0 {name=l340 lab=vss}
-T {min: low off cap} 5660 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6050 700 0 0 {name=MP11 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6070 670 0 0 {name=l341 lab=vring}
-C {lab_pin.sym} 6070 730 0 0 {name=l342 lab=an_trim1}
-C {lab_pin.sym} 6030 700 0 0 {name=l343 lab=cap1}
-C {lab_pin.sym} 6070 700 0 0 {name=l344 lab=vdd}
-T {off: plate to vring, >500k} 6110 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 5600 850 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 5600 820 0 0 {name=l345 lab=an}
 C {lab_pin.sym} 5600 880 0 0 {name=l346 lab=vss}
 T {ring wire, est.} 5630 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6600 -200 0 0 {name=CF2 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6600 -200 0 0 {name=CF2 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6600 -230 0 0 {name=l347 lab=bp}
 C {lab_pin.sym} 6600 -170 0 0 {name=l348 lab=vss}
-T {fixed: 288 MHz with mode 1} 6630 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6600 -50 0 0 {name=CM2 model=cap_cmim w=4.15e-6 l=4.15e-6 m=1 spiceprefix=X}
+T {fixed: sets the fastest cap code} 6630 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6600 -50 0 0 {name=CT21 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6600 -80 0 0 {name=l349 lab=bp}
-C {lab_pin.sym} 6600 -20 0 0 {name=l350 lab=bp_mode}
-T {mode 0: x1.5 total} 6630 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6600 100 0 0 {name=MM2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6620 70 0 0 {name=l351 lab=bp_mode}
+C {lab_pin.sym} 6600 -20 0 0 {name=l350 lab=bp_trim1}
+T {cap MSB: 41 fF, 2.3 LSB} 6630 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 100 0 0 {name=MT21 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6620 70 0 0 {name=l351 lab=bp_trim1}
 C {lab_pin.sym} 6620 130 0 0 {name=l352 lab=vss}
-C {lab_pin.sym} 6580 100 0 0 {name=l353 lab=modeb}
+C {lab_pin.sym} 6580 100 0 0 {name=l353 lab=cap1}
 C {lab_pin.sym} 6620 100 0 0 {name=l354 lab=vss}
 T {Ron*C << period} 6660 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7050 100 0 0 {name=MPM2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7050 100 0 0 {name=MP21 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7070 70 0 0 {name=l355 lab=vring}
-C {lab_pin.sym} 7070 130 0 0 {name=l356 lab=bp_mode}
-C {lab_pin.sym} 7030 100 0 0 {name=l357 lab=modeb}
+C {lab_pin.sym} 7070 130 0 0 {name=l356 lab=bp_trim1}
+C {lab_pin.sym} 7030 100 0 0 {name=l357 lab=cap1}
 C {lab_pin.sym} 7070 100 0 0 {name=l358 lab=vdd}
 T {off: plate to vring, >500k} 7110 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6600 250 0 0 {name=CT20 model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6600 250 0 0 {name=CT20 model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6600 220 0 0 {name=l359 lab=bp}
 C {lab_pin.sym} 6600 280 0 0 {name=l360 lab=bp_trim0}
-T {trim LSB: 9 % at mode 1} 6630 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6600 400 0 0 {name=MT20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cap LSB: 18 fF, 1.3x at code 1} 6630 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 400 0 0 {name=MT20 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6620 370 0 0 {name=l361 lab=bp_trim0}
 C {lab_pin.sym} 6620 430 0 0 {name=l362 lab=vss}
 C {lab_pin.sym} 6580 400 0 0 {name=l363 lab=cap0}
 C {lab_pin.sym} 6620 400 0 0 {name=l364 lab=vss}
-T {min: low off cap} 6660 380 0 0 0.2 0.2 {}
+T {Ron*C << period} 6660 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7050 400 0 0 {name=MP20 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7070 370 0 0 {name=l365 lab=vring}
 C {lab_pin.sym} 7070 430 0 0 {name=l366 lab=bp_trim0}
 C {lab_pin.sym} 7030 400 0 0 {name=l367 lab=cap0}
 C {lab_pin.sym} 7070 400 0 0 {name=l368 lab=vdd}
 T {off: plate to vring, >500k} 7110 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6600 550 0 0 {name=CT21 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6600 520 0 0 {name=l369 lab=bp}
-C {lab_pin.sym} 6600 580 0 0 {name=l370 lab=bp_trim1}
-T {trim MSB: 18 % at mode 1} 6630 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6600 700 0 0 {name=MT21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6620 670 0 0 {name=l371 lab=bp_trim1}
-C {lab_pin.sym} 6620 730 0 0 {name=l372 lab=vss}
-C {lab_pin.sym} 6580 700 0 0 {name=l373 lab=cap1}
-C {lab_pin.sym} 6620 700 0 0 {name=l374 lab=vss}
-T {min: low off cap} 6660 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7050 700 0 0 {name=MP21 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7070 670 0 0 {name=l375 lab=vring}
-C {lab_pin.sym} 7070 730 0 0 {name=l376 lab=bp_trim1}
-C {lab_pin.sym} 7030 700 0 0 {name=l377 lab=cap1}
-C {lab_pin.sym} 7070 700 0 0 {name=l378 lab=vdd}
-T {off: plate to vring, >500k} 7110 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 6600 850 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 6600 820 0 0 {name=l379 lab=bp}
 C {lab_pin.sym} 6600 880 0 0 {name=l380 lab=vss}
 T {ring wire, est.} 6630 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 7600 -200 0 0 {name=CF3 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7600 -200 0 0 {name=CF3 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 7600 -230 0 0 {name=l381 lab=bn}
 C {lab_pin.sym} 7600 -170 0 0 {name=l382 lab=vss}
-T {fixed: 288 MHz with mode 1} 7630 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 7600 -50 0 0 {name=CM3 model=cap_cmim w=4.15e-6 l=4.15e-6 m=1 spiceprefix=X}
+T {fixed: sets the fastest cap code} 7630 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 7600 -50 0 0 {name=CT31 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 7600 -80 0 0 {name=l383 lab=bn}
-C {lab_pin.sym} 7600 -20 0 0 {name=l384 lab=bn_mode}
-T {mode 0: x1.5 total} 7630 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7600 100 0 0 {name=MM3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7620 70 0 0 {name=l385 lab=bn_mode}
+C {lab_pin.sym} 7600 -20 0 0 {name=l384 lab=bn_trim1}
+T {cap MSB: 41 fF, 2.3 LSB} 7630 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 100 0 0 {name=MT31 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7620 70 0 0 {name=l385 lab=bn_trim1}
 C {lab_pin.sym} 7620 130 0 0 {name=l386 lab=vss}
-C {lab_pin.sym} 7580 100 0 0 {name=l387 lab=modeb}
+C {lab_pin.sym} 7580 100 0 0 {name=l387 lab=cap1}
 C {lab_pin.sym} 7620 100 0 0 {name=l388 lab=vss}
 T {Ron*C << period} 7660 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8050 100 0 0 {name=MPM3 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8050 100 0 0 {name=MP31 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8070 70 0 0 {name=l389 lab=vring}
-C {lab_pin.sym} 8070 130 0 0 {name=l390 lab=bn_mode}
-C {lab_pin.sym} 8030 100 0 0 {name=l391 lab=modeb}
+C {lab_pin.sym} 8070 130 0 0 {name=l390 lab=bn_trim1}
+C {lab_pin.sym} 8030 100 0 0 {name=l391 lab=cap1}
 C {lab_pin.sym} 8070 100 0 0 {name=l392 lab=vdd}
 T {off: plate to vring, >500k} 8110 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 7600 250 0 0 {name=CT30 model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7600 250 0 0 {name=CT30 model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 7600 220 0 0 {name=l393 lab=bn}
 C {lab_pin.sym} 7600 280 0 0 {name=l394 lab=bn_trim0}
-T {trim LSB: 9 % at mode 1} 7630 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7600 400 0 0 {name=MT30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cap LSB: 18 fF, 1.3x at code 1} 7630 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 400 0 0 {name=MT30 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7620 370 0 0 {name=l395 lab=bn_trim0}
 C {lab_pin.sym} 7620 430 0 0 {name=l396 lab=vss}
 C {lab_pin.sym} 7580 400 0 0 {name=l397 lab=cap0}
 C {lab_pin.sym} 7620 400 0 0 {name=l398 lab=vss}
-T {min: low off cap} 7660 380 0 0 0.2 0.2 {}
+T {Ron*C << period} 7660 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8050 400 0 0 {name=MP30 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 8070 370 0 0 {name=l399 lab=vring}
 C {lab_pin.sym} 8070 430 0 0 {name=l400 lab=bn_trim0}
 C {lab_pin.sym} 8030 400 0 0 {name=l401 lab=cap0}
 C {lab_pin.sym} 8070 400 0 0 {name=l402 lab=vdd}
 T {off: plate to vring, >500k} 8110 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 7600 550 0 0 {name=CT31 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7600 520 0 0 {name=l403 lab=bn}
-C {lab_pin.sym} 7600 580 0 0 {name=l404 lab=bn_trim1}
-T {trim MSB: 18 % at mode 1} 7630 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7600 700 0 0 {name=MT31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7620 670 0 0 {name=l405 lab=bn_trim1}
-C {lab_pin.sym} 7620 730 0 0 {name=l406 lab=vss}
-C {lab_pin.sym} 7580 700 0 0 {name=l407 lab=cap1}
-C {lab_pin.sym} 7620 700 0 0 {name=l408 lab=vss}
-T {min: low off cap} 7660 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8050 700 0 0 {name=MP31 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8070 670 0 0 {name=l409 lab=vring}
-C {lab_pin.sym} 8070 730 0 0 {name=l410 lab=bn_trim1}
-C {lab_pin.sym} 8030 700 0 0 {name=l411 lab=cap1}
-C {lab_pin.sym} 8070 700 0 0 {name=l412 lab=vdd}
-T {off: plate to vring, >500k} 8110 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 7600 850 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 7600 820 0 0 {name=l413 lab=bn}
 C {lab_pin.sym} 7600 880 0 0 {name=l414 lab=vss}
@@ -763,18 +711,6 @@ C {lab_pin.sym} 20 2680 0 0 {name=l468 lab=vss}
 C {lab_pin.sym} -20 2650 0 0 {name=l469 lab=pd}
 C {lab_pin.sym} 20 2650 0 0 {name=l470 lab=vss}
 T {static} 60 2630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 2500 0 0 {name=MMOP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 570 2470 0 0 {name=l471 lab=vdd}
-C {lab_pin.sym} 570 2530 0 0 {name=l472 lab=modeb}
-C {lab_pin.sym} 530 2500 0 0 {name=l473 lab=mode}
-C {lab_pin.sym} 570 2500 0 0 {name=l474 lab=vdd}
-T {static} 610 2480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 2650 0 0 {name=MMON l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 570 2620 0 0 {name=l475 lab=modeb}
-C {lab_pin.sym} 570 2680 0 0 {name=l476 lab=vss}
-C {lab_pin.sym} 530 2650 0 0 {name=l477 lab=mode}
-C {lab_pin.sym} 570 2650 0 0 {name=l478 lab=vss}
-T {static} 610 2630 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 1500 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1500 1470 0 0 {name=l479 lab=gate_a}
 C {lab_pin.sym} 1500 1530 0 0 {name=l480 lab=vss}
