@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------------
-# loop.py   Closed loop on transistors from a phase error
+# loop.py   Model and loop benches of the closed loop
 # ----------------------------------------------------------------------------
 import argparse
 import csv
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -19,152 +21,500 @@ CELLS = [
     "cqc_prescaler", "cqc_div2", "cqc_fbsel", "cqc_tspc", "cqc_mondiv", "cqc_sampler",
 ]
 
-F_REF            = 48e6
-N_BY_MODE        = {0: 8, 1: 12}
-LAG              = 2e-9
-EDGE             = 100e-12
-PRE_RUN          = 25e-9
-TIMING_EDGE      = 20e-9
-SETTLED          = 7e-9
-STARTED          = 3e-9
-PRESETS          = 3
-PRESET_TOLERANCE = 2e-3
-STOP             = 2e-6
-STEPS            = 50
-JUDGED           = 20
-WINDOW           = 0.30
-PUMP_TRIM        = 4
-SAMP_TRIM        = 4
-MODE0_LAG        = 300e-12
-MODE0_REFS       = 10
+F_REF          = 48e6
+PERIOD         = 1 / F_REF
+N_BY_MODE      = {0: 8, 1: 12}
+EDGE           = 100e-12
+STEPS          = 50
+SAMP_TRIM      = 4
+JUDGED         = 20
+
+# Settling run
+LAG            = 2e-9
+FIRST_FB       = 5e-9
+SETTLE_STOP    = 2e-6
+SETTLE_STEP    = 50e-12
+FB_EDGE        = 100e-12
+START_ERROR    = 100e-12
+
+# Transistor runs
+PRE_RUN        = 45e-9
+LEAD           = 3e-9
+BUFFER_GUESS   = 40e-12
+TAIL           = 2e-9
+WINDOW_CLK     = 12e-9
+QUIET          = 3
+STEP           = 300e-12
+AFTER          = 10
+QUIET_PS       = 30
+CORRECTION     = 0.10
+KVCO_SPAN      = 5e-3
+PRESCALER_LOCK = 1e-3
+
+# Whole loop
+WHOLE_STOP     = 2e-6
 
 
 # ----------------------------------------------------------------------------
-# Deck
+# Core instance and code levels
 # ----------------------------------------------------------------------------
 
-def _bits(name, code, width):
-    return {f"{name}{k}": (code >> k) & 1 for k in range(width)}
+OUTPUTS  = ("clk0", "clk90", "clk180", "clk270", "fb", "mon", "early", "late", "slip_state")
+CLOCKS   = ("clk0", "clk90", "clk180", "clk270")
+SUPPLIES = {"vdd": "vdd", "vss": "0"}
 
 
-def _codes(mode, band, pre_cap, pre_code):
-    """Static code levels, bit 0 first, as the register block holds them in lock."""
-    levels = {"pd": 0, "mode": mode, "inj_en": 1, "force0": 0, "force1": 0, "fb_sel": 0}
-    levels.update(_bits("band", band, 4))
-    levels.update(_bits("pre_cap", pre_cap, 2))
-    levels.update(_bits("pre_cur", pre_code, 7))
-    levels.update(_bits("pump_trim", PUMP_TRIM, 3))
-    levels.update(_bits("samp_trim", SAMP_TRIM, 3))
+def subckt_ports(text, name):
+    """Port names of .subckt name in a netlist text, continuation lines joined."""
+    found = re.search(rf"(?im)^\.subckt\s+{name}\b([^\n]*(?:\n\+[^\n]*)*)", text)
+    if not found:
+        raise SimulationError(f"no .subckt {name} in the netlist")
+    return re.sub(r"\n\+", " ", found.group(1)).split()
+
+
+def core_ports():
+    path = kit.ROOT / "spice" / "cqc_core.spice"
+    if not path.exists():
+        raise SimulationError(f"{path} is missing")
+    return subckt_ports(path.read_text(), "cqc_core")
+
+
+def bus_widths(ports):
+    widths = {}
+    for port in ports:
+        found = re.fullmatch(r"([a-z_]+?)(\d+)", port)
+        if found and port not in OUTPUTS:
+            widths[found.group(1)] = max(widths.get(found.group(1), 0), int(found.group(2)) + 1)
+    return widths
+
+
+def code_levels(ports, codes):
+    """Logic level (0 or 1) of every code input of the core, from codes by bus name.
+
+    A bus that the core has but codes lacks, a code too wide for its bus, and a port that is
+    neither a code, an output, the reference nor a supply all raise, so a changed core header
+    is never connected by guess.
+    """
+    widths = bus_widths(ports)
+    levels = {}
+    for port in ports:
+        if port in OUTPUTS or port in SUPPLIES or port == "ref":
+            continue
+        found = re.fullmatch(r"([a-z_]+?)(\d+)", port)
+        bus, bit = (found.group(1), int(found.group(2))) if found and found.group(1) in widths else (port, 0)
+        if bus not in codes:
+            raise SimulationError(f"cqc_core port {port} has no code in the loop bench")
+        width = widths.get(bus, 1)
+        if not 0 <= codes[bus] < 2 ** width:
+            raise SimulationError(f"code {bus} = {codes[bus]} does not fit {width} bit(s)")
+        levels[port] = (codes[bus] >> bit) & 1
     return levels
 
 
-CORE_PORTS = ("ref pd mode band0 band1 band2 band3 pre_cap0 pre_cap1 pre_cur0 pre_cur1 pre_cur2 "
-              "pre_cur3 pre_cur4 pre_cur5 pre_cur6 inj_en pump_trim0 pump_trim1 pump_trim2 force0 "
-              "force1 fb_sel samp_trim0 samp_trim1 samp_trim2 clk0 clk90 clk180 clk270 fb mon early late")
+def core_line(ports):
+    nets = [SUPPLIES.get(port, port) for port in ports]
+    return "xcore " + " ".join(nets) + " cqc_core"
 
 
-def deck(vdd, levels, vctrl, start, stop, step, saved, table, single=False):
-    """Body of one loop run with the reference's first edge at start (a single edge if asked)."""
-    period = 1 / F_REF
-    repeat = 1.0 if single else period
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Setting:
+    """Codes and oscillator curve of one mode at the bench's corner, as the model predicts them."""
+    mode: int
+    band: int
+    curve: tuple
+    kvco: float
+    vctrl: float
+    trim: int
+    counts: tuple
+    pre_code: int
+    pre_cap: int
+
+    @property
+    def n(self):
+        return N_BY_MODE[self.mode]
+
+    @property
+    def target(self):
+        return self.n * F_REF
+
+    def codes(self):
+        return {"pd": 0, "mode": self.mode, "inj_en": 1, "force": 0, "fb_sel": 0, "band": self.band,
+                "pre_cap": self.pre_cap, "pre_cur": self.pre_code, "pump_trim": self.trim,
+                "samp_trim": SAMP_TRIM}
+
+
+def setting_from(params, mode):
+    """The band search's band, the gain check's trim and the centred prescaler code of the model."""
+    from .. import model
+    band, vctrl, kvco = model.operating_point(params, mode)
+    counts = model.gain_counts(params, mode, band)
+    trim = model.pump_trim_for(mode, *counts)
+    if trim is None:
+        raise SimulationError(f"mode {mode}: the gain check fails on counts {counts[0]} and {counts[1]}")
+    return Setting(mode=mode, band=band, curve=model.band_curve(params, band), kvco=kvco, vctrl=vctrl,
+                   trim=trim, counts=counts, pre_code=model.centre_code(params, mode, params.temp),
+                   pre_cap=params.pre_cap[mode])
+
+
+def block_runs(bench, saved=None):
+    """Model parameters from short block runs at this corner (or a saved file), and the loop's
+    setting in each mode."""
+    from .. import model
+    from . import blocks
+    if saved:
+        params = model.Parameters.load(saved)
+        print(f"# block figures read from {saved}, not simulated in this run")
+    else:
+        params = blocks.parameters(bench)
+        params.save(bench.folder / "parameters.json")
+    settings = {mode: setting_from(params, mode) for mode in (0, 1)}
+    for setting in settings.values():
+        label = f"{setting.target / 1e6:.0f}"
+        bench.report(f"band_{label}", setting.band)
+        bench.report(f"vctrl_{label}_v", setting.vctrl, "V, model's band curve at the target")
+        bench.report(f"kvco_{label}_mhz_per_v", setting.kvco / 1e6, "MHz/V, model's band curve at the target")
+        bench.report(f"trim_{label}", setting.trim, f"pump trim of the gain check on counts "
+                     f"{setting.counts[0]} and {setting.counts[1]}")
+        bench.report(f"pre_code_{label}", setting.pre_code, f"cap code {setting.pre_cap}, model's centred code")
+    return params, settings
+
+
+# ----------------------------------------------------------------------------
+# Settling run: bias, PFD, pump and filter on transistors
+# ----------------------------------------------------------------------------
+
+def settling_deck(bench, setting, table):
+    vdd = bench.vdd
+    pump_ports = subckt_ports(bench.netlist, "cqc_cp")
+    trims = bus_widths(pump_ports).get("trim", 0)
+    if not 0 <= setting.trim < 2 ** trims:
+        raise SimulationError(f"pump trim {setting.trim} does not fit the pump's {trims} trim bits")
+    pump_nets = [SUPPLIES.get(port, re.sub(r"^trim(\d+)$", r"pump_trim\1", port)) for port in pump_ports]
+    levels = {"pd": 0, "mode": setting.mode, "force0": 0, "force1": 0}
+    levels.update({f"pump_trim{k}": (setting.trim >> k) & 1 for k in range(trims)})
+
+    # The fb edge is sharpened so that its 10-90 % time matches the reference source's.
+    sharpness = 2.2 / (2 * np.pi * F_REF * FB_EDGE)
+    offset = (setting.target * FIRST_FB / setting.n) % 1
+    c0, c1, c2 = setting.curve
+    return "\n".join([
+        ".include $ROOT/spice/loop_behavioural.spice",
+        "",
+        "* supplies: the IP's own, and the bench's for the edge buffers and stand-ins",
+        f"vdd    vdd   0 {vdd:g}",
+        f"vbench bench 0 {vdd:g}",
+        "",
+        "* codes",
+        *[f"v{net:<11} {net:<11} 0 {level * vdd:g}" for net, level in levels.items()],
+        "",
+        "* ----------------------------------------------------------------------------",
+        "* Bias, PFD, pump and filter on transistors",
+        "* ----------------------------------------------------------------------------",
+        "xbias   vdd 0 pd vlo vmid vhi icp ivco ipre cqc_bias",
+        "xpfd    vdd 0 pd ref fb up upb dn dnb cqc_pfd",
+        "xpump   " + " ".join(pump_nets) + " cqc_cp",
+        "xfilter vctrl 0 cqc_lf",
+        "xwire_ref   ref   0 cparasitic C=10f",
+        "xwire_fb    fb    0 cparasitic C=10f",
+        "xwire_vctrl vctrl 0 cparasitic C=10f",
+        "",
+        "* The oscillator's and prescaler's bias inputs are stand-in diodes.",
+        "xivco ivco ivco bench bench sg13_lv_pmos w=4u l=1u ng=1 m=1",
+        "xipre ipre ipre bench bench sg13_lv_pmos w=4u l=1u ng=1 m=1",
+        "",
+        "* ----------------------------------------------------------------------------",
+        "* Behavioural oscillator and dividers, on the model's band curve at this corner",
+        "* ----------------------------------------------------------------------------",
+        f"xoscillator vctrl fb_source cqc_loop_behavioural vdd={vdd:g} vmid={vdd / 2:g} c0={c0:.9e} "
+        f"c1={c1:.9e} c2={c2:.9e} target={setting.target:.9e} n={setting.n} offset={offset:.9f} "
+        f"sharpness={sharpness:.4g}",
+        "",
+        "* reference and fb: 50 ohm sources, kit buffers",
+        f"vref ref_source 0 pulse(0 {vdd:g} {FIRST_FB + LAG - EDGE / 2:.6e} {EDGE:g} {EDGE:g} "
+        f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+        "rref ref_source ref_pad 50",
+        "xref ref ref_pad bench 0 sg13g2_buf_2",
+        "rfb fb_source fb_pad 50",
+        "xfb fb fb_pad bench 0 sg13g2_buf_2",
+        "",
+        f".ic v(vctrl)={setting.vctrl:.6g} v(xfilter.plate)={setting.vctrl:.6g} v(xoscillator.excess)=0",
+        ".options method=trap rshunt=1e12",
+        ".save v(ref) v(fb) v(vctrl)",
+        f".tran {SETTLE_STEP:.4g} {SETTLE_STOP:.6e} 0 {SETTLE_STEP:.4g}",
+        ".control",
+        "run",
+        f"wrdata {table} v(ref) v(fb) v(vctrl)",
+        "rusage time",
+        ".endc",
+    ])
+
+
+def settling_run(bench, setting):
+    """lock_ps of the settling run, its CPU time and the phase error record."""
+    name = "settling"
+    log = bench.simulate(f"customquadclock settling run, {bench.corner}", settling_deck(bench, setting, f"{name}.txt"), name)
+    table = measure.read_wrdata(bench.folder / f"{name}.txt", ["ref", "fb", "vctrl"])
+    ref, fb = judged_edges(table, bench.vdd, SETTLE_STOP)
+    times, errors = measure.phase_error_ps(ref, fb)
+    if abs(errors[0] + LAG * 1e12) > START_ERROR * 1e12:
+        raise MeasureError(f"the settling run starts from {errors[0]:.0f} ps, not {-LAG * 1e12:.0f} ps")
+    lock = measure.lock_error_ps(ref, fb, JUDGED)
+    write_csv(bench.folder / f"{name}.csv", times, errors, table)
+    return lock, cpu_seconds(log, name), settled_time(times, errors)
+
+
+def settled_time(times, errors, band_ps=100.0):
+    """Time of the first reference edge after which every error stays within band_ps."""
+    outside = np.flatnonzero(np.abs(errors) > band_ps)
+    if outside.size == 0:
+        return times[0]
+    if outside[-1] + 1 >= times.size:
+        return float("nan")
+    return times[outside[-1] + 1]
+
+
+# ----------------------------------------------------------------------------
+# Transistor runs: every block on transistors
+# ----------------------------------------------------------------------------
+
+def reference_lines(vdd, reference):
+    """The bench's reference source: a copy of fb (pre-runs) or a list of rising edges at vdd/2."""
+    if reference == "follow":
+        return ["* The reference follows fb during the pre-run, so the PFD stays idle.",
+                "eref ref_source 0 fb 0 1"]
+    points = [(0.0, 0.0)]
+    for rise in reference:
+        if rise - EDGE / 2 <= points[-1][0]:
+            raise SimulationError(f"reference edge at {rise:.4g} s is too close to the one before")
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
+                   (rise + PERIOD / 2 - EDGE / 2, vdd), (rise + PERIOD / 2 + EDGE / 2, 0.0)]
+    body = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return [f"vref ref_source 0 pwl({body})"]
+
+
+def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved, output, start=0.0):
+    """One run of the whole core with its serializer loads; output is a raw file or a wrdata table."""
+    vdd = bench.vdd
+    levels = code_levels(ports, setting.codes())
     lines = [
         ".include $ROOT/spice/cqc_vco.spice",
         ".include $ROOT/spice/cqc_core.spice",
         ".include $ROOT/spice/serializer_load.spice",
         "",
         "* supplies: the IP's own, and the bench's for the reference buffer and loads",
-        "vdd    vdd   0 {vdd}",
-        "vbench bench 0 {vdd}",
+        f"vdd    vdd   0 {vdd:g}",
+        f"vbench bench 0 {vdd:g}",
         "",
         "* The codes are DC sources standing for register outputs. No logic output",
         "* changes within the run, so the logic itself is not simulated.",
-    ]
-    lines += [f"v{net:<11} {net:<11} 0 {level * vdd:g}" for net, level in levels.items()]
-    lines += [
+        *[f"v{net:<11} {net:<11} 0 {level * vdd:g}" for net, level in levels.items()],
         "",
         "* reference: 50 ohm source, 100 ps edges, kit buffer",
-        f"vref ref_source 0 pulse(0 {vdd:g} {start:.6e} {EDGE:g} {EDGE:g} "
-        f"{period / 2 - EDGE:.6e} {repeat:.6e})",
+        *reference_lines(vdd, reference),
         "rref ref_source ref_pad 50",
         "xref ref ref_pad bench 0 sg13g2_buf_2",
         "",
-        f"xcore vdd 0 {CORE_PORTS} cqc_core",
+        core_line(ports),
         "",
         "* serializer inputs",
-        *[f"xload_{clock} {clock} bench 0 cqc_serializer_load" for clock in ("clk0", "clk90", "clk180", "clk270")],
+        *[f"xload_{clock} {clock} bench 0 cqc_serializer_load" for clock in CLOCKS],
         "",
-        "* One ring node is held during the operating point, so the ring starts at once",
-        "* and every run starts from the same state.",
-        f".ic v(xcore.vctrl)={vctrl:.6g} v(xcore.xfilter.plate)={vctrl:.6g}",
-        f".ic v(xcore.xvco.outp0)={vdd:g} v(xcore.xvco.outn0)=0",
+    ]
+    if hold is not None:
+        lines += ["* The pre-run holds vctrl, so the oscillator runs where it is set.",
+                  f"vhold xcore.vctrl 0 {hold:.6g}", ""]
+    lines += initial
+    lines += [
         "* A shunt of 1e12 ohm on every node lets the operating point converge, where",
         "* gmin and source stepping both fail without it.",
         ".options method=trap rshunt=1e12",
-        f".save {' '.join(saved)}",
-        f".tran {step:.4g} {stop:.6e} 0 {step:.4g}",
-        ".control",
-        "run",
-        f"wrdata {table} {' '.join(saved)}",
-        "rusage time",
-        ".endc",
     ]
-    return "\n".join(lines)
+    if saved:
+        lines.append(f".save {' '.join(saved)}")
+    lines += [f".tran {step:.4g} {stop:.6e} {start:.6e} {step:.4g}", ".control", "run"]
+    lines.append(f"wrdata {output} {' '.join(saved)}" if saved else f"write {output}")
+    lines += ["rusage time", ".endc"]
+    return "\n".join(lines), set(levels) | {"vdd", "bench", "ref_source"}
 
 
-def _stdcells(bench):
-    if ".subckt sg13g2_buf_2" in bench.netlist.lower() or "sg13g2_stdcell.spice" in bench.netlist:
-        return ""
-    return f".include {kit.pdk_root() / 'libs.ref' / 'sg13g2_stdcell' / 'spice' / 'sg13g2_stdcell.spice'}\n"
+def fresh_state(setting, vdd):
+    """Operating point with the filter plate set and one ring node held."""
+    return [
+        f".ic v(xcore.xfilter.plate)={setting.vctrl:.6g}",
+        f".ic v(xcore.xvco.outp0)={vdd:g} v(xcore.xvco.outn0)=0",
+    ]
 
 
-def run_loop(bench, name, levels, vctrl, kvco, lag, stop, vco_mhz, saved):
-    """Pre-runs to set vctrl and find the first fb edge, then the run with the reference lagging it."""
-    step = 1 / (vco_mhz * 1e6 * STEPS)
+def read_raw(path):
+    """Vectors of an ngspice binary raw file of one real analysis, by name."""
+    if not path.exists():
+        raise SimulationError(f"{path} is missing")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace")
+    if not re.search(r"(?m)^Flags:\s*real", header):
+        raise SimulationError(f"{path} holds no real analysis")
+    variables = int(re.search(r"(?m)^No\. Variables:\s*(\d+)", header).group(1))
+    points = int(re.search(r"(?m)^No\. Points:\s*(\d+)", header).group(1))
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+\s*$", header.split("Variables:", 1)[1])
+    if len(names) != variables:
+        raise SimulationError(f"{path}: {len(names)} vector names for {variables} variables")
+    values = np.frombuffer(data, dtype="<f8", offset=marker + 8, count=points * variables)
+    values = values.reshape(points, variables)
+    return {name.lower(): values[:, k] for k, name in enumerate(names)}
 
-    # The VCO bench's curve sets vctrl only roughly for the loop's own loads and bias,
-    # so vctrl is corrected from clk0 just before the first fb edge, after which the
-    # PFD holds dn until the timing edge and pulls vctrl away.
-    for attempt in range(PRESETS):
-        pre = f"{name}_pre{attempt}"
-        body = _stdcells(bench) + deck(bench.vdd, levels, vctrl, TIMING_EDGE - EDGE / 2, PRE_RUN, step,
-                                       ["v(ref)", "v(fb)", "v(clk0)"], f"{pre}.txt", single=True)
-        bench.simulate(f"customquadclock loop pre-run, {bench.corner}", body, pre)
-        table = measure.read_wrdata(bench.folder / f"{pre}.txt", ["ref", "fb", "clk0"])
-        first = measure.edges(table["time"], table["fb"], bench.vdd / 2)
-        if first.size == 0 or first[0] > TIMING_EDGE - 1e-9:
-            raise SimulationError(f"{name}: no fb edge in the first {(TIMING_EDGE - 1e-9) * 1e9:g} ns of the pre-run")
-        clock = measure.edges(table["time"], table["clk0"], bench.vdd / 2)
-        late = clock[(clock > max(first[0] - SETTLED, STARTED)) & (clock < first[0])]
-        if late.size < 2:
-            raise SimulationError(f"{name}: {late.size} clk0 edges before the first fb edge at {first[0] * 1e9:.3g} ns")
-        frequency = (late.size - 1) / (late[-1] - late[0]) / 1e6
-        bench.report(f"{name}_preset_{attempt}_mhz", frequency, f"MHz at vctrl {vctrl:.4f} V")
-        if abs(frequency / vco_mhz - 1) < PRESET_TOLERANCE:
-            break
-        vctrl += (vco_mhz - frequency) / kvco
-        if not WINDOW <= vctrl <= bench.vdd - WINDOW:
-            raise SimulationError(f"{name}: vctrl {vctrl:.3f} V for {vco_mhz:g} MHz is outside the window")
-    else:
-        raise SimulationError(f"{name}: clk0 at {frequency:.1f} MHz after {PRESETS} presets, not {vco_mhz:g} MHz")
 
-    # The single reference edge at TIMING_EDGE times the reference buffer.
-    buffered = measure.edges(table["time"], table["ref"], bench.vdd / 2)
-    if buffered.size != 1:
-        raise SimulationError(f"{name}: {buffered.size} buffered reference edges in the pre-run, expected 1")
-    delay = buffered[0] - TIMING_EDGE
+def snapshot(vectors, index, driven):
+    """Node voltages at one time point, without nodes driven by sources and device internals."""
+    state = {}
+    for name, values in vectors.items():
+        found = re.fullmatch(r"v\((.+)\)", name) or (re.fullmatch(r"([^()#]+)", name) if name != "time" else None)
+        if not found or "#" in found.group(1):
+            continue
+        node = found.group(1)
+        if node in driven or node == "0":
+            continue
+        state[node] = float(values[index])
+    return state
 
-    start = first[0] + lag - delay - EDGE / 2
-    body = _stdcells(bench) + deck(bench.vdd, levels, vctrl, start, stop, step, saved, f"{name}.txt")
-    log = bench.simulate(f"customquadclock loop, {bench.corner}", body, name)
-    cpu = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
-    if not cpu:
-        raise SimulationError(f"{name}: ngspice reported no analysis time")
-    labels = [label.replace("v(xcore.", "").replace("v(", "").replace("i(", "i_").rstrip(")") for label in saved]
-    return measure.read_wrdata(bench.folder / f"{name}.txt", labels), float(cpu.group(1))
+
+VCTRL_NODES = re.compile(r"^xcore\.(vctrl$|xfilter\.|xwire_vctrl\.)")
+
+
+def snapshot_lines(state, vctrl, held):
+    """.ic lines for a snapshot, with the filter reset to vctrl, and vctrl too unless a source holds it."""
+    lines = [f".ic v({node})={value:.9g}" for node, value in sorted(state.items()) if not VCTRL_NODES.match(node)]
+    lines.append(f".ic v(xcore.xfilter.plate)={vctrl:.9g}")
+    if not held:
+        lines.append(f".ic v(xcore.vctrl)={vctrl:.9g}")
+    return lines
+
+
+def _edges(vectors, node, vdd, rising=True):
+    return measure.edges(vectors["time"], vectors[node], vdd / 2, rising)
+
+
+def _frequency(clock, start, stop):
+    inside = clock[(clock >= start) & (clock <= stop)]
+    if inside.size < 3:
+        raise MeasureError(f"{inside.size} clock edges between {start:.4g} and {stop:.4g} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def _snapshot_time(vectors, fb, period, stop):
+    """Index of the last time point before an fb edge, LEAD ahead of it, that the run reached."""
+    candidates = [edge + period - LEAD for edge in fb if edge + period - LEAD <= stop]
+    if not candidates:
+        raise MeasureError("no fb edge early enough for a snapshot in the pre-run")
+    index = int(np.searchsorted(vectors["time"], candidates[-1]))
+    return min(index, vectors["time"].size - 1)
+
+
+class TransistorRun:
+    """Pre-runs that bring one mode into lock, then the judged run from their last state."""
+
+    def __init__(self, bench, setting, tag):
+        self.bench, self.setting, self.tag = bench, setting, tag
+        self.ports = core_ports()
+        self.step = 1 / (setting.target * STEPS)
+        self.cpu = 0.0
+
+    def _run(self, name, reference, initial, hold, stop, saved=None, start=0.0):
+        output = f"{name}.txt" if saved else f"{name}.raw"
+        body, driven = core_deck(self.bench, self.ports, self.setting, reference, initial, hold, stop,
+                                 self.step, saved, output, start)
+        log = self.bench.simulate(f"customquadclock transistor loop {name}, {self.bench.corner}", body, name)
+        self.cpu += cpu_seconds(log, name)
+        return driven
+
+    def prepare(self):
+        """Two pre-runs with vctrl held: from the operating point, then from its snapshot at a
+        corrected vctrl. Each takes the oscillator's frequency, and the second gives the core's own
+        Kvco, the snapshot and the reference buffer's delay."""
+        setting, vdd, n = self.setting, self.bench.vdd, self.setting.n
+
+        # from the operating point
+        first = f"{self.tag}_pre1"
+        driven = self._run(first, "follow", fresh_state(setting, vdd), setting.vctrl, PRE_RUN)
+        vectors = read_raw(self.bench.folder / f"{first}.raw")
+        fb, clock = _edges(vectors, "v(fb)", vdd), _edges(vectors, "v(clk0)", vdd)
+        index = _snapshot_time(vectors, fb, n / setting.target, PRE_RUN)
+        moment = vectors["time"][index]
+        held = _frequency(clock, moment - WINDOW_CLK, moment)
+        divided = _frequency(_edges(vectors, "v(xcore.pre)", vdd), moment - WINDOW_CLK, moment)
+        if abs(2 * divided / held - 1) > PRESCALER_LOCK:
+            raise SimulationError(f"mode {setting.mode}: the prescaler runs at {divided / 1e6:.1f} MHz, not half of "
+                                  f"{held / 1e6:.1f} MHz, at the end of the first pre-run (code {setting.pre_code}, "
+                                  f"cap {setting.pre_cap})")
+        corrected = setting.vctrl + (setting.target - held) / setting.kvco
+        state = snapshot(vectors, index, driven)
+
+        # from that snapshot, vctrl corrected
+        second = f"{self.tag}_pre2"
+        ahead = LEAD * held / setting.target
+        source = ahead - BUFFER_GUESS
+        stop = ahead + n / setting.target + 1e-9
+        self._run(second, [source], snapshot_lines(state, corrected, True), corrected, stop)
+        vectors = read_raw(self.bench.folder / f"{second}.raw")
+        fb, clock = _edges(vectors, "v(fb)", vdd), _edges(vectors, "v(clk0)", vdd)
+        buffered = _edges(vectors, "v(ref)", vdd)
+        if fb.size < 1 or buffered.size != 1:
+            raise MeasureError(f"{second}: {fb.size} fb edges and {buffered.size} reference edges")
+        self.delay = buffered[0] - source
+        index = _snapshot_time(vectors, fb, n / setting.target, stop)
+        moment = vectors["time"][index]
+        last = fb[fb < moment][-1]
+        measured = _frequency(clock, last + 1e-9, moment)
+        if abs(corrected - setting.vctrl) > KVCO_SPAN:
+            self.kvco = (measured - held) / (corrected - setting.vctrl)
+        else:
+            self.kvco = setting.kvco
+        self.vctrl = corrected + (setting.target - measured) / self.kvco
+        self.state = snapshot(vectors, index, driven)
+
+        # The next fb edge: the cycles left at the measured rate, then at the target.
+        left = n - measured * (moment - last)
+        self.next_fb = left / setting.target
+        self.start_mhz = (held / 1e6, measured / 1e6)
+
+    def judged(self, name, rises, stop, saved):
+        """The judged run from the last snapshot, with reference edges rises (at the PFD input)."""
+        edges = [rise - self.delay for rise in rises]
+        self._run(name, edges, snapshot_lines(self.state, self.vctrl, False), None, stop, saved)
+        labels = [label_of(node) for node in saved]
+        return measure.read_wrdata(self.bench.folder / f"{name}.txt", labels)
+
+
+def label_of(node):
+    return node.replace("v(xcore.xfilter.", "v(").replace("v(xcore.", "").replace("v(", "").replace("i(", "i_").rstrip(")")
+
+
+STEP_SAVED = ["v(ref)", "v(fb)", "v(clk0)", "v(xcore.vctrl)", "v(xcore.xfilter.plate)", "v(xcore.pre)",
+              "v(xcore.bypass)", "v(slip_state)", "i(vdd)"]
+
+
+def step_rises(next_fb):
+    """Reference edges at the PFD: QUIET in lock, then AFTER + 1 delayed by STEP."""
+    return [next_fb + k * PERIOD + (STEP if k >= QUIET else 0.0) for k in range(QUIET + AFTER + 1)]
+
+
+def step_run(bench, setting):
+    """Transistor run of one mode: quiet cycles, then a reference step; its record."""
+    run = TransistorRun(bench, setting, f"mode{setting.mode}")
+    run.prepare()
+    rises = step_rises(run.next_fb)
+    table = run.judged(f"mode{setting.mode}", rises, rises[-1] + TAIL, STEP_SAVED)
+    return run, table, rises
 
 
 # ----------------------------------------------------------------------------
-# Figures
+# Figures of the runs
 # ----------------------------------------------------------------------------
 
 def judged_edges(table, vdd, stop):
@@ -175,15 +525,128 @@ def judged_edges(table, vdd, stop):
     return ref, fb
 
 
-def write_csv(path, ref, fb, table):
-    times, errors = measure.phase_error_ps(ref, fb)
+def edge_offsets(ref, fb):
+    """fb - ref (s) at each reference edge, nearest fb edge, a slip raising."""
+    ref = np.asarray(ref, dtype=float)
+    fb = np.asarray(fb, dtype=float)
+    if ref.size < 1 or fb.size < ref.size:
+        raise MeasureError(f"{ref.size} reference edges and {fb.size} fb edges")
+    after = np.searchsorted(fb, ref)
+    before = np.clip(after - 1, 0, fb.size - 1)
+    after = np.clip(after, 0, fb.size - 1)
+    nearest = np.where(np.abs(fb[before] - ref) <= np.abs(fb[after] - ref), before, after)
+    if np.any(np.diff(nearest) != 1):
+        raise MeasureError("cycle slip: the reference edges do not each have their own fb edge")
+    offsets = fb[nearest] - ref
+    if np.any(np.abs(offsets) >= PERIOD / 2):
+        raise MeasureError("an fb edge is half a reference period or more from its reference edge")
+    return offsets
+
+
+def cycle_counts(table, vdd):
+    """clk0 rising edges between each pair of successive fb rising edges."""
+    fb = measure.edges(table["time"], table["fb"], vdd / 2)
+    clock = measure.edges(table["time"], table["clk0"], vdd / 2)
+    if fb.size < 3:
+        raise MeasureError(f"{fb.size} fb edges, at least 3 are needed for a count")
+    return [int(np.count_nonzero((clock >= a) & (clock < b))) for a, b in zip(fb[:-1], fb[1:])]
+
+
+def correction_sign_ok(errors, vctrl_before, vctrl_after):
+    """A later reference leaves fb early (negative error): vctrl must fall and the error shrink."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or errors[0] >= 0:
+        raise MeasureError(f"the step record starts at {errors[0] if errors.size else float('nan'):.3g} s, "
+                           f"not with fb early")
+    return bool(vctrl_after < vctrl_before and errors[0] < errors[-1] <= 0.5 * abs(errors[0]))
+
+
+def compare(model_errors, transistor_errors, step):
+    """(largest |model - transistor| as % of the step, transistor correction, model correction, ok).
+
+    The correction is the change of phase error from the first to the last edge, and ok means the
+    transistor's is within CORRECTION of the model's.
+    """
+    model = np.asarray(model_errors, dtype=float)
+    run = np.asarray(transistor_errors, dtype=float)
+    if model.shape != run.shape or model.size < 2:
+        raise MeasureError(f"{model.size} model and {run.size} transistor samples; equal and at least 2")
+    if not np.all(np.isfinite(model)) or not np.all(np.isfinite(run)):
+        raise MeasureError("the model or the transistor record holds NaN")
+    if step <= 0:
+        raise MeasureError("the step must be positive")
+    error_pct = 100 * float(np.max(np.abs(model - run))) / step
+    ours, theirs = run[-1] - run[0], model[-1] - model[0]
+    ok = abs(ours - theirs) <= CORRECTION * abs(theirs)
+    return error_pct, float(ours), float(theirs), bool(ok)
+
+
+def slip_margin(pre, bypass):
+    """(setup, hold) in s: bypass transitions before and after each rising pre edge, worst case."""
+    pre = np.asarray(pre, dtype=float)
+    bypass = np.sort(np.asarray(bypass, dtype=float))
+    inside = pre[(pre > bypass[0]) & (pre < bypass[-1])] if bypass.size else pre[:0]
+    if inside.size == 0:
+        raise MeasureError("no prescaler edge between two bypass transitions")
+    index = np.searchsorted(bypass, inside)
+    return float(np.min(inside - bypass[index - 1])), float(np.min(bypass[index] - inside))
+
+
+def step_figures(bench, setting, table, rises):
+    """Quiet, count and sign figures of one mode's transistor run, and its record after the step."""
+    vdd = bench.vdd
+    ref = measure.edges(table["time"], table["ref"], vdd / 2)
+    fb = measure.edges(table["time"], table["fb"], vdd / 2)
+    if ref.size != len(rises):
+        raise MeasureError(f"mode {setting.mode}: {ref.size} reference edges, {len(rises)} were placed")
+    errors = edge_offsets(ref, fb)
+    quiet = float(np.max(np.abs(errors[:QUIET])))
+    after = errors[QUIET:]
+    counts = cycle_counts(table, vdd)
+    moment = ref[QUIET]
+    before = float(np.interp(moment - 1e-9, table["time"], table["vctrl"]))
+    later = float(np.interp(ref[QUIET + 1] - 1e-9, table["time"], table["vctrl"]))
+    figures = {
+        "quiet": quiet,
+        "counts": counts,
+        "after": after,
+        "sign_ok": correction_sign_ok(after, before, later),
+        "vctrl_step": later - before,
+        "vctrl": float(np.interp(moment, table["time"], table["vctrl"])),
+        "plate": float(np.interp(moment, table["time"], table["plate"])),
+        "lock_vctrl": time_mean(table["time"], table["vctrl"], ref[0], ref[QUIET]),
+        "settled": (ref[0], ref[QUIET]),
+    }
+    pre = measure.edges(table["time"], table["pre"], vdd / 2)
+    bypass = np.sort(np.concatenate([measure.edges(table["time"], table["bypass"], vdd / 2, rising)
+                                     for rising in (True, False)]))
+    figures["setup"], figures["hold"] = slip_margin(pre[pre > ref[0]], bypass)
+    state = table["slip_state"][table["time"] > ref[0]]
+    figures["slip_constant"] = bool(np.all(state > vdd / 2) or np.all(state < vdd / 2))
+    return figures
+
+
+def time_mean(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(times, time, values)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(times)) / 2 / (stop - start))
+
+
+def cpu_seconds(log, name):
+    found = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
+    if not found:
+        raise SimulationError(f"{name}: ngspice reported no analysis time")
+    return float(found.group(1))
+
+
+def write_csv(path, times, errors, table):
     vctrl = np.interp(times, table["time"], table["vctrl"])
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["ref_ns", "fb_ns", "phase_error_ps", "vctrl_v"])
         for time, error, level in zip(times, errors, vctrl):
             writer.writerow([f"{time * 1e9:.4f}", f"{time * 1e9 + error * 1e-3:.4f}", f"{error:.2f}", f"{level:.5f}"])
-    return times, errors
 
 
 def plot(path, times, errors, table, lock_ps):
@@ -208,13 +671,123 @@ def plot(path, times, errors, table, lock_ps):
     plt.close(figure)
 
 
-def cycle_counts(table, vdd):
-    """clk0 rising edges between each pair of successive fb rising edges."""
-    fb = measure.edges(table["time"], table["fb"], vdd / 2)
-    clock = measure.edges(table["time"], table["clk0"], vdd / 2)
-    if fb.size < 3:
-        raise MeasureError(f"{fb.size} fb edges, at least 3 are needed for a count")
-    return [int(np.count_nonzero((clock >= a) & (clock < b))) for a, b in zip(fb[:-1], fb[1:])]
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+# ----------------------------------------------------------------------------
+# Stages
+# ----------------------------------------------------------------------------
+
+def model_stage(bench):
+    from . import blocks
+    start = children_cpu()
+    params = blocks.parameters(bench)
+    middle = children_cpu()
+    blocks.model_figures(bench, params)
+    bench.report("cpu_blocks_s", middle - start, "s, block runs")
+    bench.report("cpu_model_s", children_cpu() - middle, "s, model figures")
+
+
+def loop_stage(bench, saved=None):
+    from .. import model
+
+    start = children_cpu()
+    params, settings = block_runs(bench, saved)
+    bench.report("cpu_blocks_s", children_cpu() - start, "s, block runs")
+
+    # The two transistor runs and the settling run share two ngspice processes.
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {mode: pool.submit(step_run, bench, settings[mode]) for mode in (1, 0)}
+        settling = pool.submit(settling_run, bench, settings[1])
+        results = {mode: jobs[mode].result() for mode in (0, 1)}
+        lock, settling_cpu, settled = settling.result()
+
+    # ------------------------------------------------------------------------
+    # Settling run
+    # ------------------------------------------------------------------------
+    bench.report("lock_ps", lock, f"ps, settling run, 576 MHz, pump trim {settings[1].trim}, "
+                 f"behavioural oscillator and dividers")
+    bench.report("settled_us", settled * 1e6, "us to within 100 ps, settling run")
+    bench.report("cpu_settling_s", settling_cpu, "s, settling run")
+
+    # ------------------------------------------------------------------------
+    # Transistor runs and the model
+    # ------------------------------------------------------------------------
+    worst_model, margins, constant = 0.0, [], True
+    for mode in (0, 1):
+        setting = settings[mode]
+        run, table, rises = results[mode]
+        figures = step_figures(bench, setting, table, rises)
+        source = f"transistor run mode {mode}"
+        counts = figures["counts"]
+        bench.report(f"mode{mode}_start_mhz", run.start_mhz[1], f"MHz, {source}, held pre-run before the "
+                     f"judged run ({run.start_mhz[0]:.2f} MHz before the correction)")
+        bench.report(f"mode{mode}_quiet_ps", figures["quiet"] * 1e12, f"ps, {source}, worst of {QUIET} quiet cycles")
+        bench.report(f"mode{mode}_quiet_ok", int(figures["quiet"] * 1e12 <= QUIET_PS), f"{source}, 1 = within {QUIET_PS} ps")
+        bench.report(f"mode{mode}_count_ok", int(all(c == setting.n for c in counts)),
+                     f"{source}, clk0 cycles per fb cycle {min(counts)} to {max(counts)}")
+        bench.report(f"mode{mode}_sign_ok", int(figures["sign_ok"]),
+                     f"{source}, vctrl step {figures['vctrl_step'] * 1e3:.3g} mV, error "
+                     f"{figures['after'][0] * 1e12:.0f} to {figures['after'][-1] * 1e12:.0f} ps")
+
+        # The core's lock point sits a few mV from the model's, since the VCO bench loads the ring
+        # differently, so the model starts from the run's vctrl and plate relative to each lock point.
+        shift = setting.vctrl - figures["lock_vctrl"]
+        predicted = np.asarray(model.step_response(params, mode, setting.trim, figures["vctrl"] + shift,
+                                                   figures["plate"] + shift, STEP, AFTER + 1), dtype=float)
+        error_pct, ours, theirs, ok = compare(predicted, figures["after"], STEP)
+        worst_model = max(worst_model, error_pct)
+        bench.report(f"mode{mode}_model_error_pct", error_pct, f"% of the step, model against {source}")
+        bench.report(f"mode{mode}_correction_ok", int(ok), f"{source} corrects {ours * 1e12:.1f} ps in "
+                     f"{AFTER} cycles, model {theirs * 1e12:.1f} ps")
+        bench.report(f"mode{mode}_cpu_s", run.cpu, f"s, {source} with its pre-runs")
+        margins.append(min(figures["setup"], figures["hold"]))
+        constant = constant and figures["slip_constant"]
+        print(f"# {source}: slip setup {figures['setup'] * 1e12:.0f} ps, hold {figures['hold'] * 1e12:.0f} ps")
+        if mode == 1:
+            start, stop = figures["settled"]
+            power = measure.power_mw(table["time"], table["i_vdd"], bench.vdd, start, stop)
+            spur = measure.spur_dbc(table["time"], table["vctrl"], F_REF, setting.kvco, start, stop)
+
+    bench.report("model_error_pct", worst_model, "%, model against transistor runs, worse mode")
+    bench.report("slip_margin_ps", min(margins) * 1e12, "ps, transistor runs, worse side and mode")
+    bench.report("slip_state_ok", int(constant), "transistor runs, 1 = slip_state constant in lock")
+    bench.report("power_mw", power, "mW, transistor run mode 1, locked at 576 MHz, serializer loads excluded")
+    bench.report("spur_dbc", spur, "dBc, transistor run mode 1, estimate from vctrl ripple")
+    bench.report("cpu_s", children_cpu() - start, "s, whole bench")
+
+
+def whole_stage(bench, plot_path, saved=None):
+    start = children_cpu()
+    _, settings = block_runs(bench, saved)
+    setting = settings[1]
+    bench.report("cpu_blocks_s", children_cpu() - start, "s, block runs")
+
+    run = TransistorRun(bench, setting, "whole")
+    run.prepare()
+    rises = [run.next_fb + LAG + k * PERIOD for k in range(int((WHOLE_STOP - run.next_fb) / PERIOD) + 1)]
+    saved = ["v(ref)", "v(fb)", "v(xcore.vctrl)", "i(vdd)"]
+    table = run.judged("whole", rises, WHOLE_STOP, saved)
+
+    ref, fb = judged_edges(table, bench.vdd, WHOLE_STOP)
+    times, errors = measure.phase_error_ps(ref, fb)
+    write_csv(bench.folder / "lock.csv", times, errors, table)
+    lock = measure.lock_error_ps(ref, fb, JUDGED)
+    if plot_path:
+        plot(plot_path, times, errors, table, lock)
+    stop = table["time"][-1]
+    begin = stop - JUDGED / F_REF
+    source = f"whole transistor loop, 576 MHz, pump trim {setting.trim}"
+    bench.report("lock_ps", lock, f"ps, {source}")
+    bench.report("settled_us", settled_time(times, errors) * 1e6, f"us to within 100 ps, {source}")
+    bench.report("power_mw", measure.power_mw(table["time"], table["i_vdd"], bench.vdd, begin, stop),
+                 f"mW, {source}, serializer loads excluded")
+    bench.report("spur_dbc", measure.spur_dbc(table["time"], table["vctrl"], F_REF, setting.kvco, begin, stop),
+                 f"dBc, {source}, estimate from vctrl ripple")
+    bench.report("cpu_whole_s", run.cpu, "s, whole loop with its pre-runs")
+    bench.report("cpu_s", children_cpu() - start, "s, whole bench")
 
 
 # ----------------------------------------------------------------------------
@@ -223,118 +796,20 @@ def cycle_counts(table, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cqc.benches.loop")
-    parser.add_argument("--plot", help="write the lock transient as a PNG here")
+    parser.add_argument("--stage", choices=("model", "loop", "whole"), default="loop")
+    parser.add_argument("--plot", help="write the whole loop's lock transient as a PNG here")
+    parser.add_argument("--parameters", help="block figures as JSON from an earlier run, for runs outside sign-off")
     args, _ = parser.parse_known_args(argv)
-    bench = Bench("loop", CELLS, argv)
     try:
-        figures(bench, args.plot)
-    except (SimulationError, MeasureError, ImportError, ValueError) as error:
+        bench = Bench("model" if args.stage == "model" else "loop", CELLS, argv)
+        if args.stage == "model":
+            model_stage(bench)
+        elif args.stage == "loop":
+            loop_stage(bench, args.parameters)
+        else:
+            whole_stage(bench, args.plot, args.parameters)
+    except (SimulationError, MeasureError, ImportError, ValueError, OSError) as error:
         sys.exit(f"loop: {error}")
-
-
-def figures(bench, plot_path):
-    # ------------------------------------------------------------------------
-    # Block figures at this corner
-    # ------------------------------------------------------------------------
-    blocks = block_figures(bench, 1)
-    bench.report("kvco_mhz_per_v", blocks["kvco"], "MHz/V, local slope at vdd/2")
-    bench.report("icp_ua", blocks["icp"], "uA, mean of up and down at trim 4")
-    bench.report("band", blocks["band"])
-    bench.report("pre_code", blocks["pre_code"], f"cap code {blocks['pre_cap']}")
-
-    # The long loop run goes first, and the short runs share its wall time in a
-    # second ngspice process, each on one thread.
-    with ThreadPoolExecutor(2) as pool:
-        loop = pool.submit(lock_figures, bench, blocks, plot_path)
-        side = pool.submit(short_runs, bench, blocks)
-        for job in (side, loop):
-            job.result()
-
-
-def short_runs(bench, blocks):
-    # ------------------------------------------------------------------------
-    # Prescaler lock range at the code the loop runs with
-    # ------------------------------------------------------------------------
-    from . import prescaler
-    (low, _), (high, _) = prescaler.frequency_edges(bench, 1, blocks["pre_code"], blocks["pre_cap"])
-    bench.report("prescaler_low_pct", low, "% below 576 MHz")
-    bench.report("prescaler_high_pct", high, "% above 576 MHz")
-
-    # ------------------------------------------------------------------------
-    # Ten reference cycles at 384 MHz, started near lock
-    # ------------------------------------------------------------------------
-    mode0(bench, block_figures(bench, 0))
-
-
-def lock_figures(bench, blocks, plot_path):
-    """Loop at 576 MHz from a 2 ns phase error: lock, power, spur and CPU time."""
-    levels = _codes(1, blocks["band"], blocks["pre_cap"], blocks["pre_code"])
-    saved = ["v(ref)", "v(fb)", "v(xcore.vctrl)", "i(vdd)"]
-    table, cpu = run_loop(bench, "loop", levels, blocks["vctrl"], blocks["kvco"], LAG, STOP, 576.0, saved)
-    bench.report("cpu_s", cpu, "s, loop run")
-    ref, fb = judged_edges(table, bench.vdd, STOP)
-    times, errors = write_csv(bench.folder / "lock.csv", ref, fb, table)
-    if plot_path:
-        plot(plot_path, times, errors, table, np.max(np.abs(errors[-JUDGED:])))
-    lock = measure.lock_error_ps(ref, fb, JUDGED)
-    stop = table["time"][-1]
-    start = stop - JUDGED / F_REF
-    power = measure.power_mw(table["time"], table["i_vdd"], bench.vdd, start, stop)
-    spur = measure.spur_dbc(table["time"], table["vctrl"], F_REF, blocks["kvco"] * 1e6, start, stop)
-    bench.report("lock_ps", lock, "ps, transistors")
-    bench.report("power_mw", power, "mW, transistors, serializer loads excluded")
-    bench.report("spur_dbc", spur, "dBc, estimate from vctrl ripple")
-
-
-def mode0(bench, blocks):
-    levels = _codes(0, blocks["band"], blocks["pre_cap"], blocks["pre_code"])
-    saved = ["v(ref)", "v(fb)", "v(xcore.vctrl)", "v(clk0)"]
-    stop = (MODE0_REFS + 1.5) / F_REF
-    table, cpu = run_loop(bench, "mode0", levels, blocks["vctrl"], blocks["kvco"], MODE0_LAG, stop, 384.0, saved)
-    counts = cycle_counts(table, bench.vdd)
-    count_ok = all(count == N_BY_MODE[0] for count in counts)
-
-    # The reference lags, so fb is early and the pump must pull vctrl down.
-    ref, fb = judged_edges(table, bench.vdd, stop)
-    times, errors = measure.phase_error_ps(ref, fb)
-    before = np.interp(times[0] - 1e-9, table["time"], table["vctrl"])
-    after = np.interp(times[0] + 2e-9, table["time"], table["vctrl"])
-    sign_ok = after < before and abs(errors[-1]) < abs(errors[0])
-    bench.report("mode0_count_ok", int(count_ok), f"clk0 cycles per fb cycle {min(counts)} to {max(counts)}")
-    bench.report("mode0_sign_ok", int(sign_ok), f"vctrl step {1e3 * (after - before):.3g} mV, "
-                 f"error {errors[0]:.0f} to {errors[-1]:.0f} ps")
-    bench.report("mode0_cpu_s", cpu, "s")
-
-
-def block_figures(bench, mode):
-    """Band, gain, pump current and prescaler centre of one mode, from the block benches."""
-    from . import pump, vco
-    target = F_REF * N_BY_MODE[mode] / 1e6
-    band = vco.band_for(bench, target)
-    centre, kvco = vco.kvco_at(bench, band, mode)
-    vctrl = min(max(bench.vdd / 2 + (target - centre) / kvco, WINDOW), bench.vdd - WINDOW)
-    up, down = pump.pump_current(bench, mode, PUMP_TRIM)
-    code, cap = prescaler_preset(bench, mode)
-    return {"band": band, "kvco": kvco, "vctrl": vctrl, "icp": (up + down) / 2, "pre_code": code, "pre_cap": cap}
-
-
-def prescaler_preset(bench, mode):
-    """Current and cap codes for the prescaler: the middle of the lock edges that the free-running curve
-    and two end-code runs predict, confirmed by one locked run, else the prescaler bench's full centring."""
-    from . import prescaler
-
-    # The prescaler's helpers keep their state on the bench.
-    bench.has_sampler, bench.runs, bench.code_edges, bench.stdcells = False, 0, {}, ""
-    cap = prescaler.CAP_START
-    fin = prescaler.INPUT_MHZ[mode] * 1e6
-    frequencies = prescaler.free_running(bench, mode, cap)
-    guess = prescaler.predicted_codes(bench, mode, cap, frequencies)
-    if guess is not None:
-        code = min(max(int(round((guess[0] + guess[1]) / 2)), 0), prescaler.CODES - 1)
-        if prescaler.Point(bench, mode, code, cap, fin).locked:
-            return code, cap
-    code, cap, _ = prescaler.centre_code(bench, mode)
-    return code, cap
 
 
 if __name__ == "__main__":
