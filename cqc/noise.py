@@ -392,7 +392,8 @@ def _noise_table(bench, name):
 # Impulse sensitivity run
 # ----------------------------------------------------------------------------
 
-REFERENCE_VECTORS = [f"v(xvco.{node})" for node in RING_NODES] + ["v(xvco.vbp)"]
+HELD_NODES        = RING_NODES + ("vbp",)
+REFERENCE_VECTORS = [f"v(xvco.{node})" for node in HELD_NODES]
 KICKED_VECTORS    = [f"v(xvco.{node})" for node in RING_NODES]
 
 
@@ -455,7 +456,7 @@ def bias_points(reference, anchors, points=BIAS_POINTS):
     start, stop = anchors[-2], anchors[-1]
     phase = np.arange(points) / points
     times = start + phase * (stop - start)
-    voltages = {vector: np.interp(times, reference["time"], reference[vector]) for vector in REFERENCE_VECTORS}
+    voltages = {node: np.interp(times, reference["time"], reference[f"v(xvco.{node})"]) for node in HELD_NODES}
     return phase, voltages
 
 
@@ -463,8 +464,8 @@ def bias_points(reference, anchors, points=BIAS_POINTS):
 # Device noise
 # ----------------------------------------------------------------------------
 
-def _holds(voltages, index, vectors):
-    return [f"{HOLD_PREFIX}{vector[7:-1]} xvco.{vector[7:-1]} 0 {voltages[vector][index]:.6g}" for vector in vectors]
+def _holds(voltages, index, nodes):
+    return [f"{HOLD_PREFIX}{node} xvco.{node} 0 {voltages[node][index]:.6g}" for node in nodes]
 
 
 def ring_noise(bench, setting, phase, voltages):
@@ -472,11 +473,11 @@ def ring_noise(bench, setting, phase, voltages):
     and vbp held at the reference run's voltages, so vbp's own noise is left to bias_noise."""
     label = f"{TARGET_HZ[setting.mode] / 1e6:.0f}"
     name = f"noise_ring_{label}"
-    extra = _holds(voltages, 0, REFERENCE_VECTORS)
+    extra = _holds(voltages, 0, HELD_NODES)
     extra += [f"hsense sense 0 {HOLD_PREFIX}outp0 1", NOISE_OPTIONS]
     control = _band_lines(setting, bench.vdd)
     for m in range(len(phase)):
-        control += [f"alter {HOLD_PREFIX}{vector[7:-1]} dc={voltages[vector][m]:.6g}" for vector in REFERENCE_VECTORS]
+        control += [f"alter {HOLD_PREFIX}{node} dc={voltages[node][m]:.6g}" for node in HELD_NODES]
         control += _noise_lines("v(sense)", f"{name}_{m}", "onoise_spectrum")
     _simulate_noise(bench, f"customquadclock noise ring {label}", _vco_body(bench, extra, control), name)
     rows = [_noise_table(bench, f"{name}_{m}") for m in range(len(phase))]
@@ -491,7 +492,7 @@ def bias_noise(bench, setting, voltages):
     and of the filter into a held vctrl (A^2/Hz), with the pump's unit current (A)."""
     label = f"{TARGET_HZ[setting.mode] / 1e6:.0f}"
     name = f"noise_bias_{label}"
-    extra = _holds(voltages, 0, REFERENCE_VECTORS[:-1])
+    extra = _holds(voltages, 0, RING_NODES)
     extra += _pump(bench, setting.mode, setting.trim, "pctrl", up=1, dn=0)
     extra += [f"vpctrl pctrl 0 {setting.vctrl:.6g}", "hpsense psense 0 vpctrl 1",
               "xfilter fctrl 0 cqc_lf", f"vfctrl fctrl 0 {setting.vctrl:.6g}", "hfsense fsense 0 vfctrl 1",
@@ -551,7 +552,7 @@ def reset_pulse(bench):
 # Shaping and figures
 # ----------------------------------------------------------------------------
 
-def setting(params, mode):
+def lock_setting(params, mode):
     """Band, vctrl and Kvco in lock, and the pump trim that the gain check picks."""
     band, vctrl, kvco = model.operating_point(params, mode)
     trim = model.model_trim(params, mode)
@@ -582,30 +583,30 @@ def shape(frequencies, closed_loop, divide, pump_current, vco_phase, loop_curren
     return shaped
 
 
-def mode_estimate(bench, params, setting_, pulse_s):
+def mode_estimate(bench, params, setting, pulse_s):
     """Phase PSDs and jitter of one mode, by source."""
-    carrier = TARGET_HZ[setting_.mode]
-    phase, values, spread, reference, anchors = sensitivity(bench, setting_)
+    carrier = TARGET_HZ[setting.mode]
+    phase, values, spread, reference, anchors = sensitivity(bench, setting)
     bias_phase, voltages = bias_points(reference, anchors)
-    frequencies, ring_density = ring_noise(bench, setting_, bias_phase, voltages)
-    noise_frequencies, control_density, pump_on, filter_density, current = bias_noise(bench, setting_, voltages)
+    frequencies, ring_density = ring_noise(bench, setting, bias_phase, voltages)
+    noise_frequencies, control_density, pump_on, filter_density, current = bias_noise(bench, setting, voltages)
     if not np.array_equal(noise_frequencies, frequencies):
         raise SimulationError("the ring and bias noise tables have different frequencies")
 
     grid = band_grid()
     offsets = np.concatenate([grid, [PLAN_OFFSET_HZ]])
     ring = ring_phase_density(phase, values, bias_phase, frequencies, ring_density, carrier, offsets)
-    control = control_phase_density(frequencies, control_density, setting_.kvco_hz_per_v, offsets)
+    control = control_phase_density(frequencies, control_density, setting.kvco_hz_per_v, offsets)
     duty = pulse_s * REFERENCE_HZ
     pump = switched_density(frequencies, pump_on, duty, 10 * REFERENCE_HZ)
     free = {"ring": ring[:-1], "vi": control[:-1]}
     currents = {"pump": log_interpolate(frequencies, pump, grid),
                 "filter": log_interpolate(frequencies, filter_density, grid)}
-    shaped = shape(grid, lambda f: model.closed_loop(params, setting_.mode, setting_.trim, f),
-                   DIVIDE[setting_.mode], current, free, currents)
+    shaped = shape(grid, lambda f: model.closed_loop(params, setting.mode, setting.trim, f),
+                   DIVIDE[setting.mode], current, free, currents)
     total = sum(shaped[source] for source in SOURCES)
     return {
-        "setting": setting_, "period_s": float(np.mean(np.diff(anchors))), "spread_s": spread,
+        "setting": setting, "period_s": float(np.mean(np.diff(anchors))), "spread_s": spread,
         "isf": (phase, values), "grid": grid, "free": free, "shaped": shaped, "total": total,
         "free_vco_1mhz": dbc(ring[-1] + control[-1]), "ring_1mhz": dbc(ring[-1]),
         "jitter_s": {source: jitter_s(grid, shaped[source], carrier) for source in SOURCES},
@@ -628,7 +629,7 @@ def jitter(bench, params, plot_path=None):
     results = {}
     for mode in DIVIDE:
         label = f"{TARGET_HZ[mode] / 1e6:.0f}"
-        result = mode_estimate(bench, params, setting(params, mode), pulse)
+        result = mode_estimate(bench, params, lock_setting(params, mode), pulse)
         results[mode] = result
         chosen = result["setting"]
         phase, values = result["isf"]
