@@ -41,8 +41,10 @@ RING_NODES      = ("outp0", "outn0", "outp1", "outn1", "outp2", "outn2", "outp3"
 PLAN_DBC        = {0: -103.0, 1: -100.0}
 PLAN_OFFSET_HZ  = 1e6
 
-SOURCES = ("ring", "vi", "pump", "filter")
+# The pump's white level is read far above its flicker corner.
+PUMP_WHITE_HZ   = 480e6
 
+SOURCES = ("ring", "vi", "pump", "filter")
 
 
 class NoiseError(ValueError):
@@ -186,7 +188,7 @@ def isf(reference_edges, kicked_edges, kick_times, charge, period, phase_edges):
     if np.any(np.abs(offsets) > period / 16):
         raise NoiseError("an edge of the kicked run moved by more than a sixteenth of a period; the kicks are too large")
 
-    # offset level before each kick and after the last
+    # offset levels between kicks
     starts = np.concatenate([[kicks[0] - period], kicks + SETTLED * period])
     stops = np.concatenate([kicks, [kicks[-1] + (1 + SETTLED) * period]]) - period / 16
     levels, spreads = [], []
@@ -199,7 +201,7 @@ def isf(reference_edges, kicked_edges, kick_times, charge, period, phase_edges):
     levels = np.array(levels)
     shift = -2 * math.pi * np.diff(levels) / period
 
-    # phase of each kick against the rising edge before it
+    # phase of each kick
     before = np.searchsorted(phase_edges, kicks) - 1
     if np.any(before < 0) or np.any(before + 1 >= phase_edges.size):
         raise NoiseError("a kick lies outside the phase edges of the reference run")
@@ -586,6 +588,8 @@ def shape(frequencies, closed_loop, divide, pump_current, vco_phase, loop_curren
 def mode_estimate(bench, params, setting, pulse_s):
     """Phase PSDs and jitter of one mode, by source."""
     carrier = TARGET_HZ[setting.mode]
+
+    # simulated sensitivity and noise
     phase, values, spread, reference, anchors = sensitivity(bench, setting)
     bias_phase, voltages = bias_points(reference, anchors)
     frequencies, ring_density = ring_noise(bench, setting, bias_phase, voltages)
@@ -593,15 +597,20 @@ def mode_estimate(bench, params, setting, pulse_s):
     if not np.array_equal(noise_frequencies, frequencies):
         raise SimulationError("the ring and bias noise tables have different frequencies")
 
+    # free-running VCO
     grid = band_grid()
     offsets = np.concatenate([grid, [PLAN_OFFSET_HZ]])
     ring = ring_phase_density(phase, values, bias_phase, frequencies, ring_density, carrier, offsets)
     control = control_phase_density(frequencies, control_density, setting.kvco_hz_per_v, offsets)
-    duty = pulse_s * REFERENCE_HZ
-    pump = switched_density(frequencies, pump_on, duty, 10 * REFERENCE_HZ)
     free = {"ring": ring[:-1], "vi": control[:-1]}
+
+    # currents into vctrl
+    duty = pulse_s * REFERENCE_HZ
+    pump = switched_density(frequencies, pump_on, duty, PUMP_WHITE_HZ)
     currents = {"pump": log_interpolate(frequencies, pump, grid),
                 "filter": log_interpolate(frequencies, filter_density, grid)}
+
+    # loop shaping
     shaped = shape(grid, lambda f: model.closed_loop(params, setting.mode, setting.trim, f),
                    DIVIDE[setting.mode], current, free, currents)
     total = sum(shaped[source] for source in SOURCES)
@@ -626,6 +635,8 @@ def jitter(bench, params, plot_path=None):
     unit = f"ps rms, {LABEL}"
     pulse = reset_pulse(bench)
     print(f"# PFD up and dn pulse in lock {pulse * 1e12:.0f} ps, pump duty {pulse * REFERENCE_HZ:.4f}", flush=True)
+
+    # figures by mode and source
     results = {}
     for mode in DIVIDE:
         label = f"{TARGET_HZ[mode] / 1e6:.0f}"
@@ -644,6 +655,8 @@ def jitter(bench, params, plot_path=None):
         for source in SOURCES:
             bench.report(f"jitter_{label}_{source}_ps", result["jitter_s"][source] * 1e12, unit)
         bench.report(f"jitter_{label}_ps", result["total_s"] * 1e12, unit)
+
+    # worse mode
     worst = max(result["total_s"] for result in results.values()) * 1e12
     bench.report("jitter_ps", worst, f"{unit}, worse mode")
     bench.report("jitter_cpu_s", _cpu() - start, "s of ngspice")

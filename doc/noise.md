@@ -73,4 +73,4 @@ The command below makes the same run outside sign-off with the model's typical p
 | `python3 -m cqc.noise --corner tt --dir build/run/noise/tt --plot doc/img/phase_noise.png` | both modes at tt, figures by source, the plot |
 | `python3 -m cqc.noise --corner tt --parameters FILE` | the same with parameters saved by the model bench |
 
-The run takes 143 to 162 s of ngspice CPU at tt on one thread, in nine decks. The four transients of the ISF take about 120 s of it.
+The run takes 143 to 164 s of ngspice CPU at tt on one thread, in nine decks, and 148 s under `signoff sim` with a private configuration. The four transients of the ISF take about 120 s of it.

@@ -5,7 +5,7 @@ The ring itself meets the plan, with -102.8 and -100.1 dBc/Hz at 1 MHz free-runn
 Referred to vctrl, the converter's noise is 0.31 uV/sqrt(Hz) at 1 MHz and 0.22 uV/sqrt(Hz) at 10 MHz (576 MHz, band 11). With Kvco at 341 MHz/V this is -82.5 dBc/Hz at 1 MHz, and the loop passes it whole above its 1.5 MHz bandwidth.
 
 The converter sets vbp for the four headers through a diode 15 times smaller than they are, so its small currents carry the noise of the whole ring's bias.
-vctrl reaches vbp with a gain of only 0.1 V/V, because much of the current comes from the fixed and PTAT legs, which do not follow vctrl.
+vctrl reaches vbp with a gain of only 0.1 V/V, because most of the current comes from the fixed and PTAT legs, which do not follow vctrl. Band 11 still runs at 471 MHz with vctrl at 0.30 V, against 574 MHz at vdd/2 (vco bench, tt).
 No single device dominates. The PTAT mirror (M70), the vbp diode (M28, whose flicker noise is still as large as its thermal noise at 1 MHz), the summing mirror (M26, M27), R2 and the input mirror (M2) each add noise of the same order at vbp (`.noise` with device summary in `build/run/noise/dev/vi_debug.sp`, tt).
 
 The fix belongs to the VCO and is not made yet, so the jitter rows stay open.
