@@ -88,12 +88,9 @@ class Parameters:
 
 
 def typical():
-    """tt figures, typed in.
-
-    The band curves and drift come from the vco bench's runs at tt (schematic). The pump, filter,
-    prescaler and sampler figures are the plan's nominal values until the model bench's tt run
-    replaces them.
-    """
+    """tt figures of the model bench's block runs (cqc.benches.blocks at tt, schematic), typed in."""
+    trim = (0.6528, 0.6964, 0.7401, 0.7839, 0.8336, 0.8890, 0.9445, 1.0000,
+            1.0640, 1.1344, 1.2049, 1.2754, 1.3266, 1.4143, 1.5020, 1.5897)
     return Parameters(
         corner="tt", vdd=1.20, temp=27.0,
         band_mhz=[
@@ -103,22 +100,22 @@ def typical():
             [509.8, 613.3, 716.3], [554.8, 657.9, 760.6], [602.2, 704.4, 805.7], [657.2, 757.5, 858.0],
         ],
         drift_temps=[-40.0, 27.0, 125.0], drift_ratio=[1.0327, 1.0, 0.9480],
-        pump_ua=[[14.0 * r for r in TRIM_RATIO], [21.0 * r for r in TRIM_RATIO]],
-        r_ohm=10.0e3, c1_f=60.0e-12, c2_f=5.0e-12,
-        force_v=[0.30, 0.60, 0.90],
-        pre_cap=[1, 1], pre_codes=[0, 32, 64, 96, 127], pre_temps=[-40.0, 27.0, 125.0],
+        pump_ua=[[13.961 * r for r in trim], [20.925 * r for r in trim]],
+        r_ohm=10.0e3, c1_f=60.13e-12, c2_f=5.007e-12,
+        force_v=[0.3012, 0.5991, 0.8971],
+        pre_cap=[1, 1], pre_codes=[0, 64, 127], pre_temps=[-40.0, 27.0, 125.0],
         pre_free_mhz=[
-            [[159.0, 182.3, 207.8, 234.3, 260.8], [150.0, 172.0, 196.0, 221.0, 246.0], [139.5, 160.0, 182.3, 205.5, 228.8]],
-            [[238.5, 273.5, 311.6, 350.9, 391.1], [225.0, 258.0, 294.0, 331.0, 369.0], [209.2, 239.9, 273.4, 307.8, 343.2]],
+            [[119.2, 233.5, 325.5], [146.9, 281.8, 384.9], [194.3, 358.5, 470.8]],
+            [[184.7, 351.3, 474.9], [224.5, 415.4, 546.8], [288.5, 487.7, 582.1]],
         ],
-        pre_cap_ratio=[0.92, 0.92],
-        injection_shift=[-0.035, -0.035],
-        lock_half=[0.11, 0.12],
-        phase_centre_s=[2149e-12, 1281e-12],
-        phase_gain=[1.0, 1.0],
+        pre_cap_ratio=[0.7230, 0.7230],
+        injection_shift=[-0.0721, -0.1221],
+        lock_half=[0.1672, 0.2279],
+        phase_centre_s=[343.2e-12, 176.8e-12],
+        phase_gain=[0.525, 0.536],
         phase_sign=[-1, -1],
-        window_s=129e-12,
-        trim_delay_s=[150e-12 + 60e-12 * k for k in range(8)],
+        window_s=130.1e-12,
+        trim_delay_s=[169.9e-12, 237.9e-12, 301.2e-12, 362.5e-12, 421.2e-12, 477.9e-12, 533.9e-12, 588.7e-12],
     )
 
 
@@ -704,6 +701,13 @@ class Plant:
             theta + (params.phase_gain[mode] - 1) * math.sin(theta))
         return (delay + params.trim_delay_s[trim]) % vco_period, vco_period
 
+    def sampler_miss(self):
+        """Distance (s) of the inj edge outside the window at the best trim, negative inside it."""
+        trim = self.best_sampler_trim()
+        sample, vco_period = self.sample_position(trim)
+        centre = vco_period - self.params.window_s / 2
+        return abs((sample - centre + vco_period / 2) % vco_period - vco_period / 2) - self.params.window_s / 2
+
     def best_sampler_trim(self):
         """The trim whose window centre lies nearest the inj edge."""
         def distance(trim):
@@ -741,6 +745,14 @@ def step_response(params, mode, trim, vctrl, plate, step_s, cycles):
     return edges[nearest] - references
 
 
+def sampler_miss(params, mode, temp=None):
+    """Distance (s) of the locked phase outside the sampler's window at the best trim, centred prescaler."""
+    temp = params.temp if temp is None else temp
+    plant = Plant(params, mode, temp=temp)
+    plant.start_locked(_lock_controls(params, mode, TRIM_RESET, temp))
+    return plant.sampler_miss()
+
+
 @dataclass
 class RampResult:
     slips:          int
@@ -752,14 +764,19 @@ class RampResult:
     band:           int
 
 
-def ramp_run(params, mode, start_c=COLD, stop_c=HOT, duration_s=10e-3, tracking=True, seed=1):
-    """Temperature ramp in lock with the band and pump trim held and drift tracking on."""
+def ramp_run(params, mode, start_c=COLD, stop_c=HOT, duration_s=10e-3, tracking=True, seed=1, fb_sel=0):
+    """Temperature ramp in lock with the band and pump trim held and drift tracking on.
+
+    With fb_sel 1 the loop closes through the bypass divider, which leaves the VCO's own margin to
+    the window.
+    """
     band = band_for(params, mode, start_c)
     trim = model_trim(params, mode, start_c)
     if trim is None:
         raise ValueError(f"{params.corner} mode {mode}: the gain check fails at {start_c:g} C")
     plant = Plant(params, mode, temp=start_c, seed=seed)
     controls = _lock_controls(params, mode, trim, start_c)
+    controls["fb_sel"] = fb_sel
     plant.start_locked(controls)
     controls["samp_trim"] = plant.best_sampler_trim()
     # Early means the sample comes too late after the prescaler edge, so the prescaler's delay

@@ -1,12 +1,27 @@
 # ----------------------------------------------------------------------------
 # test_model_plant.py   Plant as the logic sees it
 # ----------------------------------------------------------------------------
+import dataclasses
 import json
 
 import numpy as np
 import pytest
 
 from cqc import model
+
+
+def reachable():
+    """typical() with the sampler's delays moved so that the window holds the centred phase.
+
+    The measured window misses the locked phase at tt (the failure note on the sampler's reach),
+    and these cases check the model's tracking, not the sampler.
+    """
+    params = model.typical()
+    period = 1 / (model.N_BY_MODE[1] * model.F_REF)
+    need = (period - params.window_s / 2 - params.phase_centre_s[1]) % period
+    shift = need - params.trim_delay_s[4]
+    delays = [delay + shift for delay in params.trim_delay_s]
+    return dataclasses.replace(params, trim_delay_s=delays)
 
 
 def controls(mode, **changes):
@@ -24,7 +39,7 @@ def run(plant, settings, cycles):
 
 
 def locked(mode, fb_sel=0):
-    plant = model.Plant(model.typical(), mode)
+    plant = model.Plant(reachable(), mode)
     settings = controls(mode, fb_sel=fb_sel)
     plant.start_locked(settings)
     settings["samp_trim"] = plant.best_sampler_trim()
@@ -59,7 +74,19 @@ def test_lock_counts(mode, fb_sel):
     assert abs(mon - 32 * model.N_BY_MODE[mode]) <= 1
     assert all(0 <= t < model.PERIOD for o in outputs for t in o["fb_edges"] + o["mon_edges"])
     assert len({o["slip_state"] for o in outputs}) == 1
+
+
+def test_window_holds_the_locked_phase():
+    plant, settings = locked(1)
+    outputs = run(plant, settings, 64)[2]
     assert not any(o["early"] or o["late"] for o in outputs)
+
+
+def test_sampler_miss_of_the_measured_window():
+    # Centred phase 176.8 ps and trim 0 at 169.9 ps sample 346.7 ps after a tap edge, and the
+    # window's centre wants 1736.1 - 65.05 = 1671.1 ps, so the nearest window misses by 346.7 ps.
+    miss = model.sampler_miss(model.typical(), 1)
+    assert miss == pytest.approx(346.7e-12, abs=5e-12)
 
 
 def test_lock_from_the_forced_mid_level():

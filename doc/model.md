@@ -1,0 +1,92 @@
+# Loop model
+
+The loop model (`cqc/model.py`) is a sampled loop with one update per 48 MHz reference cycle.
+Within each cycle the PFD's events are taken in time order, and between two events the pump current is constant, so the filter, the VCO phase and the prescaler's phase are advanced by their exact solutions.
+Its parameters are the figures of short block runs at one corner, made by `cqc/benches/blocks.py` with the same bench and corner as the figures it feeds.
+
+## 1 Equations
+
+The filter is R in series with C1, with C2 across, all from vctrl to ground.
+With the pump current i held over an interval, the total charge Q = C1·vp + C2·vctrl grows by i·Δt, and the difference d = vctrl − vp relaxes towards i·τ/C2 with τ = R·C1·C2/(C1 + C2).
+The pump cannot drive vctrl beyond the control window of 0.30 V to vdd − 0.30 V, so the charge is held at the window's edge.
+The force levels drive vctrl with a time constant of 0.55 us while the plate follows through R·C1, which settles a 0.3 V step to 10 mV within 2 us.
+
+The VCO runs at f = fb(vctrl)·D(T)·s, where fb is the quadratic through the band's frequencies at 0.30 V, vdd/2 and vdd − 0.30 V, D(T) is the drift at a fixed control voltage against the corner's temperature, and s is the test hook `vco_scale`.
+The VCO phase over an interval is the integral of f, linearised about vctrl at the interval's start.
+
+The prescaler follows Adler's equation in the angle θ between its output and the injecting VCO, counted in VCO radians:
+
+    dθ/dt = 2π(2·fn − fvco) − 2π·L·fvco·sin θ
+
+Here fn is the natural frequency with injection, which is the free-running frequency with both injectors held on times 1 + s_inj, and L is the half lock range as a fraction of the injecting frequency.
+With inj_en low, L is zero and fn is the free-running frequency.
+Lock holds sin θ = (2·fn − fvco)/(L·fvco), and outside the range θ beats at fvco·√(Δ² − L²).
+At the lock ranges measured, L·fvco·T is 2 to 9 over one reference cycle, where an explicit step is unstable, so θ is advanced by the closed-form solution.
+The sin and cos of θ/2 obey a linear equation whose matrix squares to (b² − a²)/4, which gives a cosh or a cos form, and the raw angle is unwrapped from the direction of motion.
+A slip of one VCO cycle moves θ by 2π.
+
+The prescaler's output edge comes p after the injecting tap's rising edge:
+
+    p = p0 + σ·Tvco/(2π)·(θ + (g − 1)·sin θ)
+
+where p0 is the phase at zero detuning, σ is +1 when the delay grows with the natural frequency, and g scales the slope of the ideal Adler phase.
+Latch 1 of the sampler takes the tap at u = (p + D(trim)) mod Tvco after its last rising edge, where D is the clock delay of the trim code.
+Early is u < Tvco/2, late is Tvco/2 ≤ u < Tvco − W, and the phase lies inside the window W otherwise.
+Tracking steps the current DAC by one LSB every 1024 reference cycles when early (or late) holds in more than 48 of the last 64 decisions.
+An early decision moves the code by −σ and a late one by +σ, which at the measured σ = −1 steps the current down on late.
+
+The loop gain for the bandwidth counts the half-cycle sampling delay:
+
+    L(s) = Icp·Kvco·Z(s)/(N·s)·exp(−s·T/2),   Z(s) = (1 + s·R·C1)/(s·(C1 + C2)·(1 + s·τ))
+
+The bandwidth is the first frequency above the peak where |L/(1 + L)| falls to 1/√2.
+Kvco is the local slope at the lock point of the band that the band search picks, and Icp is the pump current at the trim that the gain check picks from the counts that the band curves give.
+With R = 10 kΩ, C1 = 60 pF, C2 = 5 pF and Icp·Kvco/N = 600 uA·MHz/V this gives 1.49 MHz, 0.89 MHz crossover, 55.6 degrees and 2.0 dB of peaking, and ±15 % of gain gives 1.27 to 1.71 MHz.
+The cycle-by-cycle update gives about 1.41 MHz for the same loop, since it holds the exact sampling, while the rows use the definition above.
+
+The gain check's trim is the k that minimises |RQ[k]·D − 256·D0|, with RQ[k] = round(256·r[k]), D the count difference between the high and low force levels over 256 cycles and D0 = 136 (N = 8) or 91 (N = 12).
+The RTL holds the same integer rule.
+
+## 2 Parameters
+
+Each parameter comes from one block run at the corner.
+
+| parameter        | meaning                                                  | run |
+|------------------|----------------------------------------------------------|-----|
+| `band_mhz`       | 16 bands at 0.30 V, vdd/2 and vdd − 0.30 V                | `vco.curves` |
+| `drift_ratio`    | band 8 at vdd/2 at −40 and 125 C against the corner       | `vco.drift` |
+| `pump_ua`        | pump current at each trim code, both modes               | `pump.trim_table` in mode 1, `pump.pump_current` at code 7 in each mode |
+| `r_ohm`, `c1_f`, `c2_f` | the filter at the corner                          | admittance of `cqc_lf` at 1 MHz and 1 GHz |
+| `force_v`        | low, mid and high force levels                           | operating point of `cqc_bias` |
+| `pre_free_mhz`   | free-running output at codes 0, 64 and 127, injectors held on | `prescaler.free_frequencies` at the corner; codes 0 and 127 at the other two of −40, 27 and 125 C, scaled in between |
+| `pre_cap_ratio`  | frequency ratio for one cap code up                      | code 64 at cap 2, mode 1 |
+| `injection_shift`, `lock_half` | natural frequency with injection and half lock range | beats of two unlocked runs either side of the lock range, fitted to Adler's equation |
+| `phase_centre_s`, `phase_gain`, `phase_sign` | locked phase against detuning | `prescaler.locked_phases` at ±0.6 of the lock range |
+| `window_s`, `trim_delay_s` | sampler window and latch 1 delay at each trim    | one run of eight samplers |
+
+The tt parameters are typed into `model.typical()` for the tests and the logic bench.
+
+## 3 Plant
+
+`Plant` is the analog core as the logic sees it.
+Each call to `cycle(controls)` advances one reference cycle and returns the rising edges of fb and mon within it, measured from the reference edge, and the sampler's early, late and slip_state as retimed at that edge.
+fb is the TSPC's output of the prescaler (fb_sel 0) or of the bypass divider (fb_sel 1), and mon is the monitor's divide by 4 of the other one.
+A change of fb_sel keeps the edges that each divider still needs.
+A force level other than 0 drives vctrl and holds the pump off, and pd stops every output.
+
+| hook                    | effect |
+|-------------------------|--------|
+| `temp`                  | temperature in C of the VCO drift and the prescaler curves |
+| `vco_scale`             | multiplies the frequency of every band |
+| `injection_shift`       | shift of the natural frequency when injection turns on, both modes |
+| `slip_loop()`           | fb gains one cycle within the last 2 ns of the next reference cycle, and the PFD ignores the extra edge, as after a disturbance that held it saturated |
+| `slip_prescaler()`      | the prescaler gains one VCO cycle within the last 2 ns of the next reference cycle |
+| `unlock_prescaler(hz)`  | the prescaler runs free at hz without locking, and None restores it |
+| `mon_offset_s`          | delays every mon edge |
+| `start_locked(controls)` | places the loop in lock, with the prescaler at its locked angle |
+
+## 4 Figures
+
+The temperature ramp runs from −40 to 125 C in 10 ms with the band, pump trim and sampler trim held from a calibration at −40 C, and tracking on.
+A loop slip is a whole fb cycle gained or lost against the reference, and a prescaler slip a change of θ by 2π.
+The margin is the smallest distance of vctrl from the window's edges over the ramp.
