@@ -1,35 +1,127 @@
 # ----------------------------------------------------------------------------
 # buffer.py   Quadrature spacing and duty of the loaded clocks
 # ----------------------------------------------------------------------------
+import argparse
 import math
+import os
 import re
 import resource
 import sys
+from pathlib import Path
 
-from .. import measure
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from .. import kit, measure
 from ..bench import Bench, measures, read_table
-from ..kit import pdk_root
 from ..measure import PHASES, MeasureError
 from ..run import SimulationError
+from . import vco
 
 CELLS = ["cqc_bias", "cqc_vco_vi", "cqc_vco_stage", "cqc_d2s", "cqc_div2", "cqc_lf"]
 
+# Band search
 TARGET_MHZ    = {0: 384.0, 1: 576.0}
-BANDS         = 16
-PROBE_BANDS   = (4, 11)
 SLOPE_V       = 0.10
 WINDOW_V      = 0.30
-PROBE_SETTLE  = 2e-9
-PROBE_CYCLES  = 2
-PROBE_STEPS   = 50
-LOW_GUESS     = 220.0
-GUESS_SHARE   = 0.9
 SEARCHES      = 4
+TOLERANCE     = 0.01
 
-SETTLE_CYCLES = 3
-CYCLES        = 20
-STEPS         = 200
-MARGIN        = 1.5
+# Nearest bands of the nominal models, where each corner's search starts
+START_BANDS   = {"tt": (5, 11), "ss": (9, 15), "ff": (1, 7)}
+
+# Probe runs
+PROBE_SETTLE  = 2.5e-9
+PROBE_SHARE   = 0.75
+PROBE_STEP    = 40e-12
+
+# Measured runs. The V-I bias settles about 4 ns after the ring's first edges, so
+# the judged periods start after SETTLE in either mode. Steps of 26 ps put the
+# 384 MHz spacing 0.05 degrees off at ff, and 17 ps holds it within 0.02.
+SETTLE        = 4.5e-9
+CYCLES        = 2
+MARGIN        = 2.25
+STEP          = 17e-12
+REFINE        = 16
+
+MISMATCH_LIBRARIES = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
+
+
+# ----------------------------------------------------------------------------
+# Mismatch sample
+# ----------------------------------------------------------------------------
+
+def sample_seed(argv=None):
+    """The mismatch seed of this run: SIGNOFF_SEED under signoff, --seed outside; None for nominal models."""
+    parser = argparse.ArgumentParser(prog="cqc.benches.buffer")
+    parser.add_argument("--seed", type=int, help="mismatch sample (1 or more); nominal models without it")
+    args, _ = parser.parse_known_args(argv)
+    if "SIGNOFF_DIR" in os.environ:
+        if args.seed is not None:
+            raise SimulationError("--seed is not taken under signoff, whose sample seed is SIGNOFF_SEED")
+        text = os.environ.get("SIGNOFF_SEED", "").strip()
+        if not text:
+            return None
+        if not text.isdigit() or int(text) < 1:
+            raise SimulationError(f"SIGNOFF_SEED = {text!r} is not a seed of 1 or more")
+        return int(text)
+    if args.seed is not None and args.seed < 1:
+        raise SimulationError(f"--seed {args.seed}: a mismatch seed is 1 or more")
+    return args.seed
+
+
+def mismatch_header(header, seed):
+    """A kit header of kit.header's form, turned into one mismatch sample.
+
+    The kit's _mismatch sections give every device agauss draws, which ngspice
+    makes from .option seed when it expands the netlist.
+    """
+    lines, changed, seeded = [], 0, False
+    for line in header.splitlines():
+        found = re.fullmatch(r"\.lib\s+(\S+/corner(\w+)\.lib)\s+(\w+)", line.strip())
+        if found and found[2] in MISMATCH_LIBRARIES:
+            section = f"{found[3]}_mismatch"
+            library = Path(found[1])
+            if not library.is_file():
+                raise SimulationError(f"{library} is missing")
+            if not re.search(rf"(?im)^\.lib\s+{section}\s*$", library.read_text(errors="replace")):
+                raise SimulationError(f"{library} has no section {section}")
+            line = f".lib {library} {section}"
+            changed += 1
+        elif re.fullmatch(r"\.option\s+seed=\d+", line.strip()):
+            line = f".option seed={seed}"
+            seeded = True
+        lines.append(line)
+    if changed != len(MISMATCH_LIBRARIES) or not seeded:
+        raise SimulationError(f"the header has {changed} of {len(MISMATCH_LIBRARIES)} mismatch libraries "
+                              f"and {'a' if seeded else 'no'} seed option, so no sample can be drawn")
+    return "\n".join(lines) + "\n"
+
+
+def check_header(header, seed):
+    """Refuse a header that does not draw the sample it is said to draw."""
+    sections = re.findall(r"(?im)^\.lib\s+\S+\s+(\w+)\s*$", header)
+    mixed = [name for name in sections if name.lower().endswith("_mismatch")]
+    seeds = re.findall(r"(?im)^\.option\s+.*\bseed=(\d+)", header)
+    if seed is None:
+        if mixed:
+            raise SimulationError(f"no seed is given, yet the header loads {', '.join(mixed)}")
+        return
+    if len(mixed) != len(MISMATCH_LIBRARIES):
+        raise SimulationError(f"seed {seed} is given, yet the header loads {len(mixed)} mismatch sections "
+                              f"of {len(MISMATCH_LIBRARIES)}")
+    if seeds != [str(seed)]:
+        raise SimulationError(f"the header sets seed {', '.join(seeds) or 'none'}, not {seed}")
+
+
+def open_bench(argv=None):
+    seed = sample_seed(argv)
+    bench = Bench("buffer", CELLS, argv)
+    if seed is not None and not bench.signoff:
+        bench.header = mismatch_header(bench.header, seed)
+        (bench.folder / "models.spice").write_text(bench.header)
+    check_header(bench.header, seed)
+    return bench, seed
 
 
 # ----------------------------------------------------------------------------
@@ -52,19 +144,12 @@ def _filter_resistor(netlist):
     return found.group(1).strip()
 
 
-def _stdcells(netlist):
-    if re.search(r"(?im)^\.subckt\s+sg13g2_inv_1\b|^\.include\s+\S*sg13g2_stdcell\.spice", netlist):
-        return ""
-    return f".include {pdk_root() / 'libs.ref' / 'sg13g2_stdcell' / 'spice' / 'sg13g2_stdcell.spice'}"
-
-
-# Searches and measured runs share this text line for line, so that a mismatch
+# Probes and measured runs share this text line for line, so that a mismatch
 # sample draws the same devices in both and the tuned band and vctrl fit it.
 def circuit(bench):
     """VCO, bias, filter and every load."""
     levels = {"pd": 0, **{f"band{k}": 0 for k in range(4)}}
     return "\n".join([
-        _stdcells(bench.netlist),
         ".include $ROOT/spice/cqc_vco.spice",
         ".include $ROOT/spice/serializer_load.spice",
         "",
@@ -108,7 +193,10 @@ def circuit(bench):
         "",
         "* ring started differentially",
         ".ic v(xvco.outp0)={vdd} v(xvco.outn0)=0",
-        ".option method=trap",
+        "",
+        "* The 10 GOhm shunt on every node lets the cold operating point converge. Without it",
+        "* the ff mismatch samples fell back to a transient operating point of 48 s a mode.",
+        ".option method=trap rshunt=1e10",
     ])
 
 
@@ -126,76 +214,88 @@ def _deck(bench, control):
 # Band and control voltage
 # ----------------------------------------------------------------------------
 
-def probe(bench, points, name, guesses=None):
-    """clk0 frequency in MHz at each (band, vctrl), from short runs in one deck.
+def probe(bench, points, name):
+    """clk0 frequency in MHz at each (band, vctrl, target MHz), from short runs in one deck.
 
-    Each run is sized from a low guess of its frequency, so a slow corner still
-    gives PROBE_CYCLES whole periods.
+    Each run lasts two periods at PROBE_SHARE of its target after PROBE_SETTLE,
+    so a band that falls short of its target still shows one whole period.
     """
     control = []
-    for index, (band, vctrl) in enumerate(points):
-        guess = 1e6 * (guesses[index] if guesses else LOW_GUESS * 1.05 ** band)
-        step = 1 / (PROBE_STEPS * guess)
-        stop = PROBE_SETTLE + (PROBE_CYCLES + MARGIN) / guess
+    for index, (band, vctrl, target) in enumerate(points):
+        stop = PROBE_SETTLE + 2 / (PROBE_SHARE * target * 1e6)
         control += _setting(band, vctrl, bench.vdd) + [
-            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+            f"tran {PROBE_STEP:.4g} {stop:.4g} 0 {PROBE_STEP:.4g}",
             f"meas tran first{index} when v(clk0)={bench.vdd / 2:g} rise=1 from={PROBE_SETTLE:.4g}",
-            f"meas tran last{index} when v(clk0)={bench.vdd / 2:g} rise={PROBE_CYCLES + 1} from={PROBE_SETTLE:.4g}",
-            f"let probe{index} = {PROBE_CYCLES}/(last{index}-first{index})/1e6",
+            f"meas tran last{index} when v(clk0)={bench.vdd / 2:g} rise=2 from={PROBE_SETTLE:.4g}",
+            f"let probe{index} = 1/(last{index}-first{index})/1e6",
             f"print probe{index}",
             "destroy all",
         ]
-    values = measures(bench.simulate(f"customquadclock buffer {name}", _deck(bench, control), name))
+    log = bench.simulate(f"customquadclock buffer {name}", _deck(bench, control), name)
+    values = measures(log)
     result = {}
-    for index, point in enumerate(points):
+    for index, (band, vctrl, _) in enumerate(points):
         key = f"probe{index}"
         if key not in values or not values[key] > 0:
-            raise SimulationError(f"{name}: no frequency for band {point[0]} at {point[1]:g} V")
-        result[point] = values[key]
+            raise SimulationError(f"{name}: no frequency for band {band} at {vctrl:g} V")
+        result[(band, vctrl)] = values[key]
     return result
 
 
-def tune(bench):
-    """(band, vctrl) of each mode: the band nearest its target at vdd/2, then vctrl on that band's slope."""
+def tune(bench, probe=probe):
+    """(band, vctrl) of each mode, and the targets that the window cannot reach.
+
+    Each mode takes the band nearest its target at vdd/2, as the band search picks it.
+    The 384 MHz band's points at vdd/2 +- SLOPE_V give Kvco, which the V-I converter
+    holds nearly equal in every band, so one more point places each other band.
+    """
     middle = bench.vdd / 2
-    low, high = PROBE_BANDS
-    ends = probe(bench, [(low, middle), (high, middle)], "probe_ends")
-    ratio = (ends[(high, middle)] / ends[(low, middle)]) ** (1 / (high - low))
+    low, high = START_BANDS.get(bench.corner, START_BANDS["tt"])
+
+    # Kvco and the band ladder
+    found = probe(bench, [(low, middle - SLOPE_V, TARGET_MHZ[0]), (low, middle + SLOPE_V, TARGET_MHZ[0]),
+                          (high, middle, TARGET_MHZ[1])], "probe0")
+    kvco = (found[(low, middle + SLOPE_V)] - found[(low, middle - SLOPE_V)]) / (2 * SLOPE_V)
+    if not kvco > 0:
+        raise SimulationError(f"band {low} does not rise with vctrl ({kvco:.4g} MHz/V)")
+    visited = {0: {low: (middle, (found[(low, middle + SLOPE_V)] + found[(low, middle - SLOPE_V)]) / 2)},
+               1: {high: (middle, found[(high, middle)])}}
+    current = {0: low, 1: high}
+
+    def centre(mode, band):
+        vctrl, mhz = visited[mode][band]
+        return mhz - kvco * (vctrl - middle)
+
+    ratio = (centre(1, high) / centre(0, low)) ** (1 / (high - low)) if high > low else 0
     if not ratio > 1:
-        raise SimulationError(f"band {high} is not faster than band {low} at vdd/2")
+        raise SimulationError(f"bands {low} and {high} give {centre(0, low):.1f} and {centre(1, high):.1f} "
+                              f"MHz at vdd/2, so the ladder does not rise")
 
-    # first guess from a geometric band ladder
-    bands = {}
-    for mode, target in TARGET_MHZ.items():
-        guess = low + math.log(target / ends[(low, middle)]) / math.log(ratio)
-        bands[mode] = min(max(round(guess), 0), BANDS - 1)
-
-    # slope of each guessed band, then step to a neighbour while it is nearer
-    settings, seen, moves = {}, {}, {mode: 0 for mode in TARGET_MHZ}
-    for search in range(SEARCHES):
-        wanted = [(bands[m], middle + s) for m in TARGET_MHZ for s in (-SLOPE_V, SLOPE_V)]
-        missing = sorted({p for p in wanted if p not in seen})
-        if missing:
-            guesses = [GUESS_SHARE * ends[(low, middle)] * ratio ** (band - low) for band, _ in missing]
-            seen.update(probe(bench, missing, f"probe_slope{search}", guesses))
-        moved = False
+    # move to the nearest band by the ladder, one point on each new band
+    settings = {}
+    for search in range(1, SEARCHES + 1):
+        points = {}
         for mode, target in TARGET_MHZ.items():
-            band = bands[mode]
-            below, above = seen[(band, middle - SLOPE_V)], seen[(band, middle + SLOPE_V)]
-            slope = (above - below) / (2 * SLOPE_V)
-            centre = (above + below) / 2
-            if slope <= 0:
-                raise SimulationError(f"band {band} does not rise with vctrl")
-            shift = 1 if target > centre * math.sqrt(ratio) else -1 if target < centre / math.sqrt(ratio) else 0
-            if shift and shift != -moves[mode] and 0 <= band + shift < BANDS and mode not in settings:
-                bands[mode], moves[mode] = band + shift, shift
-                moved = True
-            else:
-                settings[mode] = (band, middle + (target - centre) / slope)
-        if not moved:
+            if mode in settings:
+                continue
+            band = current[mode]
+            step = round(math.log(target / centre(mode, band)) / math.log(ratio))
+            nearest = min(max(band + step, 0), vco.BANDS - 1)
+            if nearest not in visited[mode]:
+                points[mode] = (nearest, middle + (target - centre(mode, band) * ratio ** (nearest - band)) / kvco,
+                                target)
+                continue
+            band = min(visited[mode], key=lambda seen: abs(math.log(target / centre(mode, seen))))
+            vctrl, mhz = visited[mode][band]
+            settings[mode] = (band, vctrl + (target - mhz) / kvco)
+        if not points:
             break
-    if len(settings) != len(TARGET_MHZ):
-        raise SimulationError(f"band search did not settle in {SEARCHES} rounds: {bands}")
+        if search == SEARCHES:
+            raise SimulationError(f"band search did not settle in {SEARCHES} runs: bands {current}")
+        found = probe(bench, list(points.values()), f"probe{search}")
+        for mode, (band, vctrl, _) in points.items():
+            current[mode] = band
+            visited[mode][band] = (vctrl, found[(band, vctrl)])
 
     # A target the bands cannot reach is run at the window's edge and then failed.
     unreached = []
@@ -216,11 +316,9 @@ def clocks(bench, settings):
     """The four clock waveforms of each mode, in one deck."""
     control = []
     for mode, (band, vctrl) in settings.items():
-        period = 1 / (TARGET_MHZ[mode] * 1e6)
-        step = period / STEPS
-        stop = (SETTLE_CYCLES + CYCLES + MARGIN) * period
+        stop = SETTLE + (CYCLES + MARGIN) / (TARGET_MHZ[mode] * 1e6)
         control += _setting(band, vctrl, bench.vdd) + [
-            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+            f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
             f"wrdata clocks_mode{mode}.txt v(clk0) v(clk90) v(clk180) v(clk270)",
             "destroy all",
         ]
@@ -228,19 +326,68 @@ def clocks(bench, settings):
     return {mode: read_table(bench.folder / f"clocks_mode{mode}.txt", PHASES) for mode in settings}
 
 
+def refine(table):
+    """The clocks on a grid REFINE times finer, through a cubic spline of each.
+
+    Linear crossings between 17 ps samples put the spacing up to 0.1 degrees off,
+    because the serializer's inputs switch in 30 to 50 ps; the spline brings that
+    within 0.03 degrees of a run at a quarter of the step.
+    """
+    time = np.asarray(table["time"], dtype=float)
+    if time.ndim != 1 or time.size < 4 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must hold at least 4 finite, strictly increasing samples")
+    grid = np.linspace(time[0], time[-1], REFINE * (time.size - 1) + 1)
+    fine = {"time": grid}
+    for name in PHASES:
+        values = np.asarray(table[name], dtype=float)
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise MeasureError(f"{name} must hold one finite sample for each time point")
+        fine[name] = CubicSpline(time, values)(grid)
+    return fine
+
+
 def judge(table, level):
-    """(MHz, worst spacing error in degrees, worst |duty - 50| in %) over the last CYCLES periods."""
-    time = table["time"]
+    """(MHz, worst spacing error in degrees, worst |duty - 50| in %, duties) over CYCLES periods.
+
+    The judged periods end one period before the last clk0 edge, so that every
+    phase has edges on both sides of each place where it is expected.
+    """
     try:
-        period = measure.period(time, table["clk0"], level, CYCLES)
-        start = measure.edges(time, table["clk0"], level)[-1 - CYCLES]
-        trains = [measure.edges(time, table[name], level) for name in PHASES]
-        trains = [train[train >= start - period / 8] for train in trains]
+        fine = refine(table)
+        time = fine["time"]
+        ends = measure.edges(time, fine["clk0"], level)
+        if ends.size < CYCLES + 3:
+            raise MeasureError(f"{ends.size} clk0 rising edges, {CYCLES + 3} are needed")
+        start = ends[-2 - CYCLES]
+        if start < SETTLE:
+            raise MeasureError(f"the judged periods start at {start:.4g} s, before the ring has "
+                               f"settled at {SETTLE:.4g} s, so the run is too short")
+
+        # window of the judged periods
+        inside = time <= ends[-2] + (ends[-1] - ends[-2]) / 2
+        window = {name: values[inside] for name, values in fine.items()}
+        period = measure.period(window["time"], window["clk0"], level, CYCLES)
+        duty = [measure.duty(window["time"], window[name], level, CYCLES) for name in PHASES]
+
+        # spacing from each judged clk0 edge
+        trains = [ends[-2 - CYCLES:-1]] + [measure.edges(time, fine[name], level) for name in PHASES[1:]]
         spacing = measure.spacing_error_deg(trains, period)
-        duty = [measure.duty(time, table[name], level, CYCLES) for name in PHASES]
     except MeasureError as error:
         raise SimulationError(str(error)) from None
     return 1e-6 / period, spacing, max(abs(d - 50) for d in duty), duty
+
+
+def worst(results):
+    """(worst spacing error, worst duty error) over the modes' results."""
+    if not results:
+        raise SimulationError("no mode was judged")
+    return max(result[1] for result in results.values()), max(result[2] for result in results.values())
+
+
+def off_target(results):
+    """Modes whose measured frequency is more than TOLERANCE from the target."""
+    return [f"{TARGET_MHZ[mode]:g} MHz mode runs at {result[0]:.2f} MHz"
+            for mode, result in results.items() if abs(result[0] / TARGET_MHZ[mode] - 1) > TOLERANCE]
 
 
 # ----------------------------------------------------------------------------
@@ -249,13 +396,14 @@ def judge(table, level):
 
 def main(argv=None):
     try:
-        bench = Bench("buffer", CELLS, argv)
-        figures(bench)
-    except (SimulationError, ValueError, OSError) as error:
+        bench, seed = open_bench(argv)
+        figures(bench, seed)
+    except (SimulationError, kit.KitError, ValueError, OSError) as error:
         sys.exit(f"buffer: {error}")
 
 
-def figures(bench):
+def figures(bench, seed):
+    print(f"# {bench.corner}, " + (f"mismatch sample of seed {seed}" if seed else "nominal models, no mismatch"))
     settings, unreached = tune(bench)
     tables = clocks(bench, settings)
     results = {mode: judge(tables[mode], bench.vdd / 2) for mode in settings}
@@ -269,12 +417,14 @@ def figures(bench):
         print(f"# {label} MHz: band {band}, vctrl {vctrl:.4f} V, duty "
               + " ".join(f"{name} {value:.3f}" for name, value in zip(PHASES, duties)) + " %")
 
-    bench.report("phase_error_deg", max(r[1] for r in results.values()), "deg")
-    bench.report("duty_error_pct", max(r[2] for r in results.values()), "%")
+    spacing, duty = worst(results)
+    bench.report("phase_error_deg", spacing, "deg")
+    bench.report("duty_error_pct", duty, "%")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     bench.report("cpu_s", used.ru_utime + used.ru_stime, "s")
-    if unreached:
-        raise SimulationError("; ".join(unreached))
+    problems = unreached + off_target(results)
+    if problems:
+        raise SimulationError("; ".join(problems))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------------
+# test_buffer_tune.py   Band and control-voltage search of the buffer bench
+# ----------------------------------------------------------------------------
+from types import SimpleNamespace
+
+import pytest
+
+from cqc.benches import buffer
+from cqc.run import SimulationError
+
+VDD = 1.2
+MIDDLE = VDD / 2
+
+
+class Ladder:
+    """Bands spaced by a ratio at vdd/2, each linear in vctrl; records every probed point."""
+
+    def __init__(self, start=280.0, ratio=1.066, kvco=340.0, steps=None):
+        self.start, self.ratio, self.kvco = start, ratio, kvco
+        self.steps = steps or {}
+        self.probed = []
+
+    def mhz(self, band, vctrl):
+        centre = self.start * self.ratio ** band * self.steps.get(band, 1.0)
+        return centre + self.kvco * (vctrl - MIDDLE)
+
+    def __call__(self, bench, points, name):
+        self.probed += [(band, vctrl) for band, vctrl, _ in points]
+        return {(band, vctrl): self.mhz(band, vctrl) for band, vctrl, _ in points}
+
+    def nearest(self, target):
+        return min(range(16), key=lambda band: abs(self.mhz(band, MIDDLE) / target - 1))
+
+
+def bench(corner="tt"):
+    return SimpleNamespace(vdd=VDD, corner=corner)
+
+
+def check(ladder, settings):
+    for mode, (band, vctrl) in settings.items():
+        target = buffer.TARGET_MHZ[mode]
+        assert band == ladder.nearest(target)
+        assert ladder.mhz(band, vctrl) == pytest.approx(target, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Known ladders
+# ----------------------------------------------------------------------------
+
+def test_typical_ladder_takes_three_points():
+    ladder = Ladder()
+    settings, unreached = buffer.tune(bench(), ladder)
+    check(ladder, settings)
+    assert not unreached
+    assert len(ladder.probed) == 3
+
+
+@pytest.mark.parametrize("start", [230.0, 250.0, 330.0, 372.0])
+def test_slow_and_fast_ladders_move_to_the_nearest_band(start):
+    ladder = Ladder(start=start, kvco=340.0 * start / 280.0)
+    settings, unreached = buffer.tune(bench("a corner without start bands"), ladder)
+    check(ladder, settings)
+    assert not unreached
+
+
+@pytest.mark.parametrize("corner, start", [("ss", 230.0), ("ff", 372.0)])
+def test_corner_start_bands_save_the_search(corner, start):
+    ladder = Ladder(start=start)
+    settings, _ = buffer.tune(bench(corner), ladder)
+    check(ladder, settings)
+    assert len(ladder.probed) <= 5
+
+
+def test_uneven_step_is_followed():
+    ladder = Ladder(steps={5: 1.03})
+    settings, _ = buffer.tune(bench(), ladder)
+    check(ladder, settings)
+
+
+# ----------------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------------
+
+def test_target_beyond_the_top_band_is_unreached():
+    ladder = Ladder(start=150.0, kvco=200.0)
+    settings, unreached = buffer.tune(bench(), ladder)
+    assert settings[1][0] == 15
+    assert settings[1][1] == pytest.approx(VDD - buffer.WINDOW_V)
+    assert len(unreached) == 1 and "576 MHz" in unreached[0]
+
+
+def test_falling_band_is_refused():
+    with pytest.raises(SimulationError, match="does not rise"):
+        buffer.tune(bench(), Ladder(kvco=-340.0))
+
+
+def test_flat_ladder_is_refused():
+    with pytest.raises(SimulationError, match="ladder does not rise"):
+        buffer.tune(bench(), Ladder(ratio=1.0))
