@@ -187,15 +187,31 @@ def band_for(params, mode, temp=None):
     return min(range(BANDS), key=lambda band: abs(vco_hz(params, band, params.vdd / 2, temp) - target))
 
 
-def lock_vctrl(params, mode, band, temp=None):
-    """Control voltage at which the band runs at N x 48 MHz, held inside the window."""
+def lock_vctrl(params, mode, band, temp=None, held=True):
+    """Control voltage at which the band runs at N x 48 MHz, held inside the window unless asked."""
     target = N_BY_MODE[mode] * F_REF
     low, high = params.window()
     vctrl = params.vdd / 2
     for _ in range(20):
         vctrl -= (vco_hz(params, band, vctrl, temp) - target) / kvco_hz(params, band, vctrl, temp)
-        vctrl = min(max(vctrl, low), high)
+        if held:
+            vctrl = min(max(vctrl, low), high)
     return vctrl
+
+
+def window_margin(params, mode, start_c=COLD, stop_c=HOT, points=34):
+    """Smallest distance (V) of the lock point from the window's edges over temperature, band held.
+
+    The band is the one the band search picks at start_c. A negative margin is the distance beyond
+    the edge that the lock point would need.
+    """
+    band = band_for(params, mode, start_c)
+    low, high = params.window()
+    margin = math.inf
+    for k in range(points + 1):
+        vctrl = lock_vctrl(params, mode, band, start_c + (stop_c - start_c) * k / points, held=False)
+        margin = min(margin, vctrl - low, high - vctrl)
+    return margin
 
 
 def operating_point(params, mode, temp=None):

@@ -48,3 +48,10 @@ def test_prescaler_drift_without_tracking_slips():
 def test_ramp_returns_slips_and_margin():
     slips, margin = model.ramp(reachable(0), 0, duration_s=SHORT)
     assert slips == 0 and margin > 0
+
+
+def test_static_margin_matches_the_ramp_through_the_bypass():
+    params = model.typical()
+    result = model.ramp_run(params, 1, duration_s=SHORT, fb_sel=1)
+    assert result.loop_slips == 0
+    assert model.window_margin(params, 1) == pytest.approx(result.margin_v, abs=2e-3)

@@ -423,13 +423,8 @@ def model_figures(bench, params):
         label = f"{model.N_BY_MODE[mode] * 48}"
         bench.report(f"sampler_miss_{label}_ps", model.sampler_miss(params, mode) * 1e12,
                      "ps of the centred locked phase outside the window at the best trim, model")
-        try:
-            result = model.ramp_run(params, mode, fb_sel=1)
-        except ValueError as error:
-            failures.append(str(error))
-            continue
-        bench.report(f"vco_margin_{label}_mv", result.margin_v * 1e3, f"mV, smallest vctrl margin to the window, "
-                     f"loop through the bypass, {result.loop_slips} loop slips, model")
+        bench.report(f"vco_margin_{label}_mv", model.window_margin(params, mode) * 1e3,
+                     "mV, smallest margin of the lock point to the window, -40 to 125 C, band held, model")
 
     results = {}
     for mode in (0, 1):
