@@ -767,10 +767,23 @@ def whole_stage(bench, plot_path, saved=None):
 
     run = TransistorRun(bench, setting, "whole")
     run.prepare()
-    rises = [run.next_fb + LAG + k * PERIOD for k in range(int((WHOLE_STOP - run.next_fb) / PERIOD) + 1)]
-    saved = ["v(ref)", "v(fb)", "v(xcore.vctrl)", "i(vdd)"]
-    table = run.judged("whole", rises, WHOLE_STOP, saved)
+    rises = whole_rises(run.next_fb)
+    table = run.judged("whole", rises, WHOLE_STOP, WHOLE_SAVED)
+    whole_figures(bench, setting, table, plot_path)
+    bench.report("cpu_whole_s", run.cpu, "s, whole loop with its pre-runs")
+    bench.report("cpu_s", children_cpu() - start, "s, whole bench")
 
+
+WHOLE_SAVED = ["v(ref)", "v(fb)", "v(xcore.vctrl)", "i(vdd)"]
+
+
+def whole_rises(next_fb):
+    """Reference edges at the PFD, LAG behind the fb edges of the locked start, until WHOLE_STOP."""
+    count = int((WHOLE_STOP - next_fb - LAG) / PERIOD) + 1
+    return [next_fb + LAG + k * PERIOD for k in range(count)]
+
+
+def whole_figures(bench, setting, table, plot_path):
     ref, fb = judged_edges(table, bench.vdd, WHOLE_STOP)
     times, errors = measure.phase_error_ps(ref, fb)
     write_csv(bench.folder / "lock.csv", times, errors, table)
@@ -781,13 +794,12 @@ def whole_stage(bench, plot_path, saved=None):
     begin = stop - JUDGED / F_REF
     source = f"whole transistor loop, 576 MHz, pump trim {setting.trim}"
     bench.report("lock_ps", lock, f"ps, {source}")
+    bench.report("start_ps", errors[0], f"ps, {source}, first reference edge")
     bench.report("settled_us", settled_time(times, errors) * 1e6, f"us to within 100 ps, {source}")
     bench.report("power_mw", measure.power_mw(table["time"], table["i_vdd"], bench.vdd, begin, stop),
                  f"mW, {source}, serializer loads excluded")
     bench.report("spur_dbc", measure.spur_dbc(table["time"], table["vctrl"], F_REF, setting.kvco, begin, stop),
                  f"dBc, {source}, estimate from vctrl ripple")
-    bench.report("cpu_whole_s", run.cpu, "s, whole loop with its pre-runs")
-    bench.report("cpu_s", children_cpu() - start, "s, whole bench")
 
 
 # ----------------------------------------------------------------------------
