@@ -31,7 +31,7 @@ TOLERANCE     = 0.01
 START_BANDS   = {"tt": (5, 11), "ss": (9, 15), "ff": (1, 7)}
 
 # Probe runs
-PROBE_SETTLE  = 2.5e-9
+PROBE_SETTLE  = 3.5e-9
 PROBE_SHARE   = 0.75
 PROBE_STEP    = 40e-12
 
