@@ -38,11 +38,12 @@ FB_EDGE        = 100e-12
 START_ERROR    = 100e-12
 
 # Transistor runs
-PRE_RUN        = 45e-9
+PRE_RUN        = 60e-9
 LEAD           = 3e-9
 BUFFER_GUESS   = 40e-12
 TAIL           = 2e-9
 WINDOW_CLK     = 12e-9
+WINDOW_PRE     = 24e-9
 QUIET          = 3
 STEP           = 300e-12
 AFTER          = 10
@@ -447,7 +448,7 @@ class TransistorRun:
         index = _snapshot_time(vectors, fb, n / setting.target, PRE_RUN)
         moment = vectors["time"][index]
         held = _frequency(clock, moment - WINDOW_CLK, moment)
-        divided = _frequency(_edges(vectors, "v(xcore.pre)", vdd), moment - WINDOW_CLK, moment)
+        divided = _frequency(_edges(vectors, "v(xcore.pre)", vdd), moment - WINDOW_PRE, moment)
         if abs(2 * divided / held - 1) > PRESCALER_LOCK:
             raise SimulationError(f"mode {setting.mode}: the prescaler runs at {divided / 1e6:.1f} MHz, not half of "
                                   f"{held / 1e6:.1f} MHz, at the end of the first pre-run (code {setting.pre_code}, "
@@ -601,13 +602,17 @@ def step_figures(bench, setting, table, rises):
         raise MeasureError(f"mode {setting.mode}: {ref.size} reference edges, {len(rises)} were placed")
     errors = edge_offsets(ref, fb)
     quiet = float(np.max(np.abs(errors[:QUIET])))
-    after = errors[QUIET:]
+
+    # The step response is taken from the locked offset, which the model does not hold.
+    offset = float(np.mean(errors[:QUIET]))
+    after = errors[QUIET:] - offset
     counts = cycle_counts(table, vdd)
     moment = ref[QUIET]
     before = float(np.interp(moment - 1e-9, table["time"], table["vctrl"]))
     later = float(np.interp(ref[QUIET + 1] - 1e-9, table["time"], table["vctrl"]))
     figures = {
         "quiet": quiet,
+        "offset": offset,
         "counts": counts,
         "after": after,
         "sign_ok": correction_sign_ok(after, before, later),
@@ -739,7 +744,8 @@ def loop_stage(bench, saved=None):
                                                    figures["plate"] + shift, STEP, AFTER + 1), dtype=float)
         error_pct, ours, theirs, ok = compare(predicted, figures["after"], STEP)
         worst_model = max(worst_model, error_pct)
-        bench.report(f"mode{mode}_model_error_pct", error_pct, f"% of the step, model against {source}")
+        bench.report(f"mode{mode}_model_error_pct", error_pct, f"% of the step, model against {source}, "
+                     f"from its locked offset of {figures['offset'] * 1e12:.1f} ps")
         bench.report(f"mode{mode}_correction_ok", int(ok), f"{source} corrects {ours * 1e12:.1f} ps in "
                      f"{AFTER} cycles, model {theirs * 1e12:.1f} ps")
         bench.report(f"mode{mode}_cpu_s", run.cpu, f"s, {source} with its pre-runs")
