@@ -37,8 +37,9 @@ SETTLE_STEP    = 50e-12
 FB_EDGE        = 100e-12
 START_ERROR    = 100e-12
 
-# Transistor runs
-PRE_RUN        = 60e-9
+# Transistor runs. The 384 MHz prescaler pulls in with a time constant of about
+# 20 ns at tt, so its first pre-run is the longer one.
+PRE_RUN        = {0: 100e-9, 1: 60e-9}
 LEAD           = 3e-9
 BUFFER_GUESS   = 40e-12
 TAIL           = 2e-9
@@ -442,10 +443,10 @@ class TransistorRun:
 
         # from the operating point
         first = f"{self.tag}_pre1"
-        driven = self._run(first, "follow", fresh_state(setting, vdd), setting.vctrl, PRE_RUN)
+        driven = self._run(first, "follow", fresh_state(setting, vdd), setting.vctrl, PRE_RUN[setting.mode])
         vectors = read_raw(self.bench.folder / f"{first}.raw")
         fb, clock = _edges(vectors, "v(fb)", vdd), _edges(vectors, "v(clk0)", vdd)
-        index = _snapshot_time(vectors, fb, n / setting.target, PRE_RUN)
+        index = _snapshot_time(vectors, fb, n / setting.target, PRE_RUN[setting.mode])
         moment = vectors["time"][index]
         held = _frequency(clock, moment - WINDOW_CLK, moment)
         divided = _frequency(_edges(vectors, "v(xcore.pre)", vdd), moment - WINDOW_PRE, moment)

@@ -31,7 +31,7 @@ Each run therefore starts from the node voltages of two short pre-runs, written 
 
 | run | start | vctrl | reference | length |
 |-----|-------|-------|-----------|--------|
-| first pre-run | operating point | held at the model's control voltage | a copy of fb, so the PFD stays idle | 60 ns |
+| first pre-run | operating point | held at the model's control voltage | a copy of fb, so the PFD stays idle | 100 ns (mode 0), 60 ns (mode 1) |
 | second pre-run | snapshot of the first | held, corrected by the measured frequency | one edge on the expected fb edge, which times the reference buffer | one fb cycle |
 | judged run | snapshot of the second | free, corrected again | 14 edges at the PFD, the fourth and later ones 300 ps late | 3 ns + 13 reference cycles |
 
