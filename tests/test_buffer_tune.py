@@ -36,10 +36,13 @@ def bench(corner="tt"):
     return SimpleNamespace(vdd=VDD, corner=corner)
 
 
-def check(ladder, settings):
+def check(ladder, settings, corner="tt"):
+    """Each mode on its target, on the nearest band or on a start band close to vdd/2."""
+    starts = buffer.START_BANDS.get(corner, ())
     for mode, (band, vctrl) in settings.items():
         target = buffer.TARGET_MHZ[mode]
-        assert band == ladder.nearest(target)
+        kept = starts and band == starts[mode] and abs(vctrl - MIDDLE) <= buffer.SLOPE_V
+        assert kept or band == ladder.nearest(target)
         assert ladder.mhz(band, vctrl) == pytest.approx(target, rel=1e-6)
 
 
@@ -63,12 +66,30 @@ def test_slow_and_fast_ladders_move_to_the_nearest_band(start):
     assert not unreached
 
 
-@pytest.mark.parametrize("corner, start", [("ss", 230.0), ("ff", 372.0)])
-def test_corner_start_bands_save_the_search(corner, start):
-    ladder = Ladder(start=start)
+@pytest.mark.parametrize("corner, start, kvco", [("ss", 230.0, 250.0), ("ff", 372.0, 440.0)])
+def test_corner_start_bands_save_the_search(corner, start, kvco):
+    ladder = Ladder(start=start, kvco=kvco)
     settings, _ = buffer.tune(bench(corner), ladder)
+    check(ladder, settings, corner)
+    assert len(ladder.probed) == 3
+
+
+def test_start_band_is_kept_near_the_middle():
+    ladder = Ladder(start=280.0 * 1.025)
+    settings, _ = buffer.tune(bench(), ladder)
+    assert settings[0][0] == 5
+    assert ladder.nearest(384.0) == 5
     check(ladder, settings)
-    assert len(ladder.probed) <= 5
+    assert len(ladder.probed) == 3
+
+
+def test_start_band_far_from_the_middle_is_left():
+    ladder = Ladder(start=280.0 * 1.07, kvco=250.0)
+    settings, _ = buffer.tune(bench(), ladder)
+    assert settings[0][0] == ladder.nearest(384.0) == 4
+    assert settings[1][0] == ladder.nearest(576.0) == 10
+    check(ladder, settings)
+    assert len(ladder.probed) == 5
 
 
 def test_uneven_step_is_followed():

@@ -245,9 +245,11 @@ def probe(bench, points, name):
 def tune(bench, probe=probe):
     """(band, vctrl) of each mode, and the targets that the window cannot reach.
 
-    Each mode takes the band nearest its target at vdd/2, as the band search picks it.
-    The 384 MHz band's points at vdd/2 +- SLOPE_V give Kvco, which the V-I converter
-    holds nearly equal in every band, so one more point places each other band.
+    Each mode keeps its corner's start band while vctrl stays within SLOPE_V of vdd/2,
+    which covers what mismatch moves, and otherwise moves to the band nearest its
+    target at vdd/2, as the band search picks it. The 384 MHz band's points at
+    vdd/2 +- SLOPE_V give Kvco, which the V-I converter holds nearly equal in every
+    band, so one more point places each other band.
     """
     middle = bench.vdd / 2
     low, high = START_BANDS.get(bench.corner, START_BANDS["tt"])
@@ -271,7 +273,7 @@ def tune(bench, probe=probe):
         raise SimulationError(f"bands {low} and {high} give {centre(0, low):.1f} and {centre(1, high):.1f} "
                               f"MHz at vdd/2, so the ladder does not rise")
 
-    # move to the nearest band by the ladder, one point on each new band
+    # keep the start band, or move to the nearest by the ladder with one point on each new band
     settings = {}
     for search in range(1, SEARCHES + 1):
         points = {}
@@ -279,6 +281,10 @@ def tune(bench, probe=probe):
             if mode in settings:
                 continue
             band = current[mode]
+            vctrl, mhz = visited[mode][band]
+            if search == 1 and abs(vctrl + (target - mhz) / kvco - middle) <= SLOPE_V:
+                settings[mode] = (band, vctrl + (target - mhz) / kvco)
+                continue
             step = round(math.log(target / centre(mode, band)) / math.log(ratio))
             nearest = min(max(band + step, 0), vco.BANDS - 1)
             if nearest not in visited[mode]:
