@@ -225,3 +225,27 @@ def test_reference_edges_step_once():
     assert len(rises) == loop.QUIET + loop.AFTER + 1
     assert steps[loop.QUIET - 1] == pytest.approx(PERIOD + STEP)
     assert np.delete(steps, loop.QUIET - 1) == pytest.approx(np.full(steps.size - 1, PERIOD))
+
+
+# ----------------------------------------------------------------------------
+# Comparison on the model's own step response
+# ----------------------------------------------------------------------------
+
+def model_step(pump_scale, mode=1):
+    params = model.typical()
+    params.pump_ua = [[current * pump_scale for current in row] for row in params.pump_ua]
+    setting = loop.setting_from(model.typical(), mode)
+    return model.step_response(params, mode, setting.trim, setting.vctrl, setting.vctrl, STEP, loop.AFTER + 1)
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+def test_the_model_against_itself_agrees(mode):
+    error_pct, _, _, ok = loop.compare(model_step(1.0, mode), model_step(1.0, mode), STEP)
+    assert error_pct < 1 and ok
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+def test_the_model_with_doubled_pump_current_fails(mode):
+    error_pct, ours, theirs, ok = loop.compare(model_step(1.0, mode), model_step(2.0, mode), STEP)
+    assert error_pct > 20
+    assert not ok
