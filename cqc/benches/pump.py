@@ -106,16 +106,23 @@ def table_figures(ratios):
 def trim_table(bench, mode):
     """Mean of up and down current at each of the 16 trim codes, relative to code 7, in one deck."""
     name = f"pump_trim_table_{mode}"
-    lines = [_controls(bench.vdd, mode=mode), CELLS_BODY, "vctrl vctrl 0 {vdd/2}", ".control"]
-    for trim in range(16):
-        for direction, (up, dn) in (("up", (1, 0)), ("down", (0, 1))):
-            levels = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn}
-            levels.update({f"trim{bit}": (trim >> bit) & 1 for bit in range(4)})
-            lines += [f"alter v{net}_source dc = {level * bench.vdd:g}" for net, level in levels.items()]
-            lines += ["op", f"let {direction}{trim} = i(vctrl)*1e6", f"print {direction}{trim}"]
+    controls = [line for line in _controls(bench.vdd, mode=mode).split("\n") if not line.startswith("vtrim")]
+    # The trim bits follow one swept code, so that each dc point starts from the last solution.
+    # The code sits a quarter above each integer to keep floor() clear of rounding.
+    bits = [f"btrim{bit}_source trim{bit}_source 0 v = {bench.vdd:g} * "
+            f"(floor(v(code) / {2 ** bit}) - 2 * floor(v(code) / {2 ** (bit + 1)}))" for bit in range(4)]
+    lines = [*controls, "vcode code 0 0", *bits, CELLS_BODY, "vctrl vctrl 0 {vdd/2}", ".control"]
+    for direction, (up, dn) in (("up", (1, 0)), ("down", (0, 1))):
+        levels = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn}
+        lines += [f"alter v{net}_source dc = {level * bench.vdd:g}" for net, level in levels.items()]
+        lines += ["dc vcode 0.25 15.25 1", f"let {direction} = i(vctrl) * 1e6"]
+        lines += [f"let {direction}{trim} = {direction}[{trim}]" for trim in range(16)]
+        lines += [f"print {direction}{trim}" for trim in range(16)]
     lines.append(".endc")
     values = measures(bench.simulate(f"customquadclock pump trim table, mode {mode}", "\n".join(lines), name))
     currents = [(_value(values, f"up{k}", name) - _value(values, f"down{k}", name)) / 2 for k in range(16)]
+    if min(currents) <= 0:
+        raise SimulationError(f"{name}: a trim code gives no pump current")
     return [current / currents[NOMINAL] for current in currents]
 
 
