@@ -1,0 +1,134 @@
+# Small blocks at the crossings of the corner ranges
+
+## 1 Crossings
+
+The sign-off corners pair slow transistors with heat and low supply (ss) and fast transistors with cold and high supply (ff).
+The crossings below take the combinations that those corners leave out, as defined in `cqc/kit.py`.
+
+| crossing | process | vdd    | temp   | res, cap |
+|----------|---------|--------|--------|----------|
+| ss_cold  | ss      | 1.14 V | -40 C  | wcs      |
+| ff_hot   | ff      | 1.14 V | 125 C  | bcs      |
+| ss_bcs   | ss      | 1.14 V | 125 C  | bcs      |
+| ff_wcs   | ff      | 1.26 V | -40 C  | wcs      |
+
+Each block's shortest development deck was run once at each crossing and once at tt for reference, outside sign-off, on the schematic netlists of `build/xschem`.
+Each run is `python3 -m cqc.run benches/dev/DECK.sp --corner CROSSING --dir build/run/buffer/crossings/DECK_CROSSING`, and its log is `DECK.log` in that folder.
+The pump and sampler decks were not run, because their ports are changing in this round.
+
+All blocks divide, route, start and switch at every crossing.
+Two dividers fail their decks' own speed checks at ss_cold, far above the frequencies that they see in the loop (sections 4 and 5).
+
+## 2 PFD
+
+The following table gives the PFD figures from `benches/dev/pfd_reset.sp`, where the deck requires complement skews within 8 ps and net pulse widths within 5 ps of 20 ps and within 20 ps of 1 ns.
+
+| figure                               | tt     | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|--------------------------------------|--------|---------|--------|--------|--------|
+| ref to up delay (ps)                 | 319    | 439     | 283    | 437    | 234    |
+| reset pulse, up (ps)                 | 575    | 766     | 546    | 811    | 420    |
+| worst complement skew (ps)           | 4.9    | 4.3     | 5.0    | 5.5    | 3.3    |
+| net width, fb 20 ps late (ps)        | 22.4   | 22.5    | 22.3   | 22.5   | 22.1   |
+| net width, fb 20 ps early (ps)       | -19.8  | -20.0   | -19.5  | -19.6  | -19.7  |
+| net width, fb 1 ns late (ps)         | 1005.7 | 1007.9  | 1005.1 | 1007.7 | 1004.1 |
+| power (uW)                           | 18.1   | 16.0    | 17.5   | 16.0   | 20.7   |
+| deck's checks                        | pass   | pass    | pass   | pass   | pass   |
+
+## 3 TSPC loop divider
+
+In `benches/dev/tspc_fmax.sp` the divider counts clocks at 1 and 2 GHz in both modes, and each output period must lie within 0.5 % of N input periods.
+Every ratio came out 1.0000 at every crossing, far above the prescaler's 288 MHz.
+
+| figure                               | tt     | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|--------------------------------------|--------|---------|--------|--------|--------|
+| divide by 6 at 1 and 2 GHz           | right  | right   | right  | right  | right  |
+| divide by 4 at 1 and 2 GHz           | right  | right   | right  | right  | right  |
+
+## 4 Bypass divider
+
+In `benches/dev/div2_speed.sp` six bypass dividers, each loaded by a feedback select, divide clocks from 576 MHz to 5 GHz.
+The deck requires the right count up to 4 GHz and prints the 5 GHz result only.
+
+| figure                               | tt     | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|--------------------------------------|--------|---------|--------|--------|--------|
+| right count up to 3 GHz              | yes    | yes     | yes    | yes    | yes    |
+| right count at 4 GHz                 | yes    | no      | yes    | yes    | yes    |
+| right count at 5 GHz (printed only)  | yes    | no      | yes    | no     | yes    |
+| delay, input to output (ps)          | 158    | 214     | 140    | 213    | 118    |
+| power at 576 MHz (uW)                | 25.8   | 22.9    | 23.9   | 22.7   | 29.3   |
+| deck's checks                        | pass   | fail    | pass   | pass   | pass   |
+
+At ss_cold the divider stops toggling between 3 and 4 GHz.
+Its input is a VCO tap, which reaches at most 1.09 GHz (highest band at vdd - 0.30 V, ff), so it still works in the loop with a margin near 3.
+
+## 5 Monitor divider
+
+In `benches/dev/mondiv_fmax.sp` the monitor divides by 4 at 1, 2 and 3 GHz, within 0.5 %.
+
+| figure                               | tt     | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|--------------------------------------|--------|---------|--------|--------|--------|
+| right count at 1 and 2 GHz           | yes    | yes     | yes    | yes    | yes    |
+| output period at 3 GHz over 4 inputs | 1.0001 | 1.2493  | 1.0001 | 1.0002 | 1.0001 |
+| deck's checks                        | pass   | fail    | pass   | pass   | pass   |
+
+At ss_cold the monitor miscounts at 3 GHz.
+It sees the prescaler output (at most 288 MHz) or the bypass output (half the VCO), so it works in the loop with a margin above 3.
+
+## 6 Feedback select
+
+In `benches/dev/fbsel_route.sp` the select is loaded by the loop divider and the monitor, with the prescaler at 288 MHz and the bypass at 192 MHz.
+
+| figure                               | tt     | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|--------------------------------------|--------|---------|--------|--------|--------|
+| routes with sel low and high         | yes    | yes     | yes    | yes    | yes    |
+| delay, rising (ps)                   | 107    | 142     | 102    | 145    | 83     |
+| delay, falling (ps)                  | 129    | 176     | 113    | 174    | 95     |
+| deck's checks                        | pass   | pass    | pass   | pass   | pass   |
+
+## 7 Bias
+
+`benches/dev/bias_startup.sp` ramps the supply over 1 us, holds pd from 4 to 6 us and measures the currents into diode-connected stand-ins, and `benches/dev/bias_op.sp` gives the operating point.
+The bias starts from the ramp and after pd at every crossing, and the current after pd matches the current after the ramp within 4 %.
+
+| figure                               | tt     | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|--------------------------------------|--------|---------|--------|--------|--------|
+| pump reference after the ramp (uA)   | 17.5   | 15.3    | 18.2   | 18.1   | 16.9   |
+| pump reference after pd (uA)         | 17.5   | 15.4    | 18.2   | 18.1   | 16.8   |
+| pump reference 1.9 us into pd (uA)   | 0.008  | 0.56    | 0.15   | -1.01  | 4.86   |
+| VCO bias after the ramp (uA)         | 20.2   | 12.7    | 31.7   | 28.9   | 15.7   |
+| VCO bias after pd (uA)               | 20.3   | 13.2    | 31.8   | 28.9   | 15.5   |
+| vlo, vmid, vhi (V)                   | 0.301, 0.599, 0.897 | 0.286, 0.569, 0.852 | 0.287, 0.570, 0.853 | 0.287, 0.569, 0.851 | 0.316, 0.630, 0.943 |
+| power (uW)                           | 31.2   | 21.8    | 40.4   | 38.3   | 27.7   |
+| power in pd (uW)                     | 0.010  | 0.000   | 0.887  | 0.122  | 0.001  |
+
+The VCO bias current spans 12.7 to 31.7 uA over the crossings against 20.2 uA at tt. The VCO itself was not run at the crossings here.
+The pump reference has not fallen to zero 1.9 us into pd at ff_wcs (4.86 uA) and runs backwards at ss_bcs (-1.01 uA), although the operating point in pd draws at most 0.9 uW.
+The transient in pd was not examined further.
+
+## 8 D2S
+
+`benches/dev/vco_d2s.sp` drives one D2S with trapezoids at 576 MHz through 1 kOhm and 20 fF, standing in for a ring tap, and loads it with the serializer input.
+
+| figure                               | tt     | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|--------------------------------------|--------|---------|--------|--------|--------|
+| duty (%)                             | 49.11  | 49.73   | 48.70  | 49.15  | 49.06  |
+| delay, input crossing to output (ps) | 236    | 295     | 222    | 303    | 183    |
+| power (mW)                           | 0.163  | 0.127   | 0.164  | 0.125  | 0.224  |
+
+The duty stays within 1.3 % of 50 % on the stand-in tap at every crossing.
+The buffer bench's mismatch samples were run at tt, ss and ff only.
+
+## 9 Run times
+
+The following table gives the CPU time of each run (Python and ngspice, user and system), with other benches sharing the 8 cores.
+
+| deck         | tt     | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|--------------|--------|---------|--------|--------|--------|
+| pfd_reset    | 29.8 s | 37.5 s  | 28.3 s | 29.9 s | 34.6 s |
+| tspc_fmax    | 23.2 s | 20.6 s  | 21.3 s | 21.9 s | 23.2 s |
+| div2_speed   | 57.4 s | 59.3 s  | 63.0 s | 58.0 s | 60.8 s |
+| mondiv_fmax  | 11.3 s | 12.2 s  | 9.9 s  | 10.5 s | 13.0 s |
+| fbsel_route  | 11.5 s | 8.2 s   | 6.4 s  | 8.4 s  | 6.8 s  |
+| bias_startup | 1.1 s  | 1.1 s   | 1.2 s  | 1.1 s  | 1.1 s  |
+| bias_op      | 0.4 s  | 0.5 s   | 0.4 s  | 0.5 s  | 0.4 s  |
+| vco_d2s      | 2.3 s  | 2.0 s   | 2.0 s  | 1.9 s  | 2.0 s  |
