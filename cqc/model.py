@@ -31,6 +31,8 @@ TRACK_CYCLES    = 1024
 TRACK_DECISIONS = 64
 TRACK_MAJORITY  = 48
 PRE_CODES       = 128
+PRE_CAPS        = 4
+MIDDLE          = (32, 96)
 
 # Forced vctrl settles from a 0.3 V step to 10 mV in 1.1 to 1.9 us in the pump
 # bench, which this time constant reproduces at the slow end.
@@ -240,6 +242,17 @@ def prescaler_free_hz(params, mode, cap, code, temp):
     rows = [_interpolate(code, params.pre_codes, row) for row in params.pre_free_mhz[mode]]
     frequency = _interpolate(temp, params.pre_temps, rows) * 1e6
     return frequency * params.pre_cap_ratio[mode] ** (cap - params.pre_cap[mode])
+
+
+def centre_setting(params, mode, temp):
+    """(cap, current code) as centring leaves them: the first cap from the curves' own outwards whose
+    centred code lies in the middle half of the DAC, else the one nearest the middle."""
+    caps = sorted(range(PRE_CAPS), key=lambda cap: (abs(cap - params.pre_cap[mode]), cap))
+    settings = [(cap, centre_code(params, mode, temp, cap)) for cap in caps]
+    for cap, code in settings:
+        if MIDDLE[0] <= code <= MIDDLE[1]:
+            return cap, code
+    return min(settings, key=lambda setting: abs(setting[1] - (PRE_CODES - 1) / 2))
 
 
 def centre_code(params, mode, temp, cap=None, shift=None):
@@ -738,10 +751,10 @@ class Plant:
 # ----------------------------------------------------------------------------
 
 def _lock_controls(params, mode, trim, temp):
+    cap, code = centre_setting(params, mode, temp)
     return {
-        "mode": mode, "band": band_for(params, mode, temp), "pre_cap": params.pre_cap[mode],
-        "pre_cur": centre_code(params, mode, temp), "inj_en": 1, "pump_trim": trim, "force": 0,
-        "fb_sel": 0, "samp_trim": 4, "pd": 0,
+        "mode": mode, "band": band_for(params, mode, temp), "pre_cap": cap, "pre_cur": code, "inj_en": 1,
+        "pump_trim": trim, "force": 0, "fb_sel": 0, "samp_trim": 4, "pd": 0,
     }
 
 

@@ -40,11 +40,14 @@ MARGIN_AIM_V = 0.050
 def vco_figures(bench):
     """Band curves at the corner and drift at a fixed control voltage."""
     from . import vco
-    table = vco.curves(bench)
+    table = vco.band_table(bench)
     low, mid, high = vco.window(bench.vdd)
     bands = [[table[(band, v)] for v in (low, mid, high)] for band in range(vco.BANDS)]
-    drift_pct, cold, hot = vco.drift(bench)
-    middle = table[(vco.DRIFT_BAND, mid)]
+    point = (vco.DRIFT_BAND, mid)
+    cold = vco.sweep(bench, [point], "drift_cold", options=f".temp {model.COLD:g}")[point]
+    hot = vco.sweep(bench, [point], "drift_hot", options=f".temp {model.HOT:g}")[point]
+    drift_pct = 100 * abs(hot - cold) / cold
+    middle = table[point]
     steps = [100 * (bands[b + 1][1] / bands[b][1] - 1) for b in range(vco.BANDS - 1)]
     bench.report("vco_step_max_pct", max(steps), "%, largest band step at vdd/2")
     bench.report("vco_kvco_min_mhz_per_v", min((b[2] - b[0]) / (high - low) for b in bands), "MHz/V, window slope")
@@ -232,25 +235,29 @@ def _free(bench, prescaler, mode, cap, codes):
 
 
 def _beat(session, prescaler, mode, code, cap, fin, top):
-    """Beat (Hz, input cycles gained or lost a second) over whole beats, or None below two beats."""
+    """Beat (Hz, input cycles gained or lost a second) over whole beats, or None below one beat.
+
+    A run that shows less than one whole beat is run on once for as long again.
+    """
     session.start(mode, code, cap, fin, top=top)
-    session.run_to(BEAT_NS)
-    times, slips = prescaler.phase_track(*session.edges())
-    keep = times > BEAT_FROM
-    times, slips = times[keep], slips[keep]
-    if len(slips) < 2:
-        raise SimulationError(f"prescaler mode {mode}: no output at {fin / 1e6:.1f} MHz")
-    sign = 1 if slips[-1] > slips[0] else -1
-    crossings = []
-    for level in range(math.ceil(sign * slips[0]), math.floor(sign * slips[-1]) + 1):
-        index = int(np.argmax(sign * slips >= level))
-        if index == 0:
-            continue
-        a, b = sign * slips[index - 1], sign * slips[index]
-        crossings.append(times[index - 1] + (level - a) / (b - a) * (times[index] - times[index - 1]))
-    if len(crossings) < 3:
-        return None
-    return sign * (len(crossings) - 1) / (crossings[-1] - crossings[0])
+    for stop in (BEAT_NS, 2 * BEAT_NS):
+        session.run_to(stop)
+        times, slips = prescaler.phase_track(*session.edges())
+        keep = times > BEAT_FROM
+        times, slips = times[keep], slips[keep]
+        if len(slips) < 2:
+            raise SimulationError(f"prescaler mode {mode}: no output at {fin / 1e6:.1f} MHz")
+        sign = 1 if slips[-1] > slips[0] else -1
+        crossings = []
+        for level in range(math.ceil(sign * slips[0]), math.floor(sign * slips[-1]) + 1):
+            index = int(np.argmax(sign * slips >= level))
+            if index == 0:
+                continue
+            a, b = sign * slips[index - 1], sign * slips[index]
+            crossings.append(times[index - 1] + (level - a) / (b - a) * (times[index] - times[index - 1]))
+        if len(crossings) >= 2:
+            return sign * (len(crossings) - 1) / (crossings[-1] - crossings[0])
+    return None
 
 
 def _beats(bench, prescaler, mode, code, cap, fin):
@@ -264,7 +271,7 @@ def _beats(bench, prescaler, mode, code, cap, fin):
                 if beat is not None:
                     break
             else:
-                raise SimulationError(f"prescaler mode {mode}: fewer than two whole beats at {frequency / 1e6:.1f} MHz")
+                raise SimulationError(f"prescaler mode {mode}: less than one whole beat at {frequency / 1e6:.1f} MHz")
             inputs.append(frequency)
             beats.append(beat)
     return inputs, beats
@@ -296,46 +303,75 @@ def prescaler_figures(bench, mode):
     prescaler = _prepared(bench)
     label = f"{prescaler.INPUT_MHZ[mode]:.0f}"
     fin = prescaler.INPUT_MHZ[mode] * 1e6
-    cap = prescaler.CAP_START
     codes = list(FREE_CODES)
-    centre = _free(bench, prescaler, mode, cap, codes)
-    if np.any(np.diff(centre) <= 0):
-        raise SimulationError(f"prescaler mode {mode}: free-running frequency not rising with code")
 
-    # Natural frequency with injection and lock range at the code that the prescaler bench's
-    # injection factor points to
-    guess = int(round(np.clip(np.interp(fin / 2 / bench.injection, centre, codes), codes[0], codes[-1])))
-    natural, lock = adler_fit(*_beats(bench, prescaler, mode, guess, cap, fin))
-    shift = natural / 2 / float(np.interp(guess, codes, centre)) - 1
+    # Cap code whose current DAC reaches the centred frequency, first with the prescaler bench's
+    # injection factor and then with the factor that the beats give
+    cap, factor, fitted, curves = prescaler.CAP_START, bench.injection, None, {}
+    while True:
+        if cap not in curves:
+            curves[cap] = _free(bench, prescaler, mode, cap, codes)
+            if np.any(np.diff(curves[cap]) <= 0):
+                raise SimulationError(f"prescaler mode {mode} cap {cap}: free-running frequency not rising with code")
+        centre = curves[cap]
+        wanted = fin / 2 / factor
+        step = -1 if wanted > centre[-1] else 1 if wanted < centre[0] else 0
+        if step:
+            if not 0 <= cap + step < prescaler.CAP_CODES or cap + step in curves:
+                raise SimulationError(f"prescaler mode {mode}: {fin / 2e6:g} MHz lies outside the current DAC "
+                                      f"at every cap code")
+            cap += step
+            continue
+        if fitted != cap:
+            guess = int(round(np.interp(wanted, centre, codes)))
+            natural, lock = adler_fit(*_beats(bench, prescaler, mode, guess, cap, fin))
+            factor = natural / 2 / float(np.interp(guess, codes, centre))
+            fitted = cap
+            continue
+        break
+    shift = factor - 1
 
     # Centred code and the locked phase about it
     naturals = [2 * f * (1 + shift) for f in centre]
-    if not naturals[0] <= fin <= naturals[-1]:
-        raise SimulationError(f"prescaler mode {mode}: {fin / 2e6:g} MHz lies outside the current DAC at cap {cap}")
     code = int(round(np.interp(fin, naturals, codes)))
     natural_code = float(np.interp(code, codes, naturals))
-    detunings = (-DETUNING, DETUNING)
-    inputs = [natural_code / (1 + x * lock) for x in detunings]
-    states = prescaler.locked_phases(bench, mode, code, cap, [100 * (f / fin - 1) for f in inputs])
-    for x, state in zip(detunings, states):
-        if state is None:
-            raise SimulationError(f"prescaler mode {mode}: not locked at {x:+g} of the fitted lock range "
-                                  f"({100 * lock:.1f} %)")
+    # Locked phase at 0.6 of the fitted range each side, or at 0.3 on a side that does not lock there.
+    # Such a side's edge is taken midway, at 0.45, and the range and natural frequency follow.
+    reach = {}
+    for x in (DETUNING, DETUNING / 2):
+        sides = [side for side in (-1, 1) if side not in reach]
+        if not sides:
+            break
+        inputs = [natural_code / (1 + side * x * lock) for side in sides]
+        states = prescaler.locked_phases(bench, mode, code, cap, [100 * (f / fin - 1) for f in inputs])
+        for side, state in zip(sides, states):
+            if state is not None:
+                reach[side] = (x, state)
+    if len(reach) < 2:
+        raise SimulationError(f"prescaler mode {mode}: not locked at {DETUNING / 2:g} of the fitted lock range "
+                              f"({100 * lock:.1f} %)")
+    edges = {side: 1.0 if reach[side][0] == DETUNING else 0.75 * DETUNING for side in (-1, 1)}
+    middle_x = (edges[1] - edges[-1]) / 2
+    natural_code /= 1 + middle_x * lock
+    shift = (1 + shift) / (1 + middle_x * lock) - 1
+    lock *= (edges[1] + edges[-1]) / 2
 
-    # The phase's midpoint is the centre, since Adler's angle is odd in the detuning.
+    # Adler's phase through the two locked points
     period = 1 / fin
-    x = [(natural_code / state.fin - 1) / lock for state in states]
-    offset = (states[1].phase - states[0].phase + period / 2) % period - period / 2
-    arcs = math.asin(x[1]) - math.asin(x[0])
+    (x_low, low), (x_high, high) = [((natural_code / reach[side][1].fin - 1) / lock, reach[side][1]) for side in (-1, 1)]
+    offset = (high.phase - low.phase + period / 2) % period - period / 2
+    arcs = math.asin(x_high) - math.asin(x_low)
     slope = abs(offset) / (period / (2 * math.pi) * arcs)
-    gain = min(max(1 + (slope - 1) * arcs / (x[1] - x[0]), 0.2), 1.8)
+    gain = min(max(1 + (slope - 1) * arcs / (x_high - x_low), 0.2), 1.8)
     sign = 1 if offset > 0 else -1
-    centre_phase = (states[0].phase + offset / 2) % period
+    centre_phase = (low.phase - sign * period / (2 * math.pi) * (math.asin(x_low) + (gain - 1) * x_low)) % period
+    code = int(round(np.interp(fin, [2 * f * (1 + shift) for f in centre], codes)))
 
     bench.report(f"pre_code_{label}", code, f"centred current code, cap {cap}")
     bench.report(f"pre_free_{label}_mhz", float(np.interp(code, codes, centre)) / 1e6, f"MHz at code {code}, injectors held on")
     bench.report(f"pre_shift_{label}_pct", 100 * shift, "% natural frequency with injection against held on")
-    bench.report(f"pre_lock_{label}_pct", 100 * lock, "% half lock range, Adler fit of two unlocked runs")
+    bench.report(f"pre_lock_{label}_pct", 100 * lock, f"% half lock range, Adler fit of two unlocked runs, "
+                 f"checked at {reach[-1][0]:g} and {reach[1][0]:g} of it")
     bench.report(f"pre_phase_{label}_ps", centre_phase * 1e12, "ps, out after the inj rising edge")
     bench.report(f"pre_phase_slope_{label}", sign * slope, f"of the ideal Adler phase at +-{DETUNING:g} of the lock range")
 
@@ -353,13 +389,19 @@ def prescaler_figures(bench, mode):
         name = f"pre_drift_{label}_{'m' if temp < 0 else ''}{abs(temp):.0f}_pct"
         bench.report(name, 100 * (ratios[0] + ratios[1]) / 2 - 100, f"% at {temp:g} C against {bench.temp:g} C")
 
-    # One cap code up at the middle code, in mode 1 alone as both modes switch the same capacitor
+    # Frequency ratio of one cap code up at the middle code, in mode 1 alone, as both modes switch
+    # the same capacitors
     middle = codes[len(codes) // 2]
+    cap_ratio = None
     if mode == 1:
-        cap_ratio = _free(bench, prescaler, mode, cap + 1, [middle])[0] / centre[len(codes) // 2]
-        bench.report("pre_cap_step_pct", 100 * (cap_ratio - 1), f"% for cap code {cap} to {cap + 1} at code {middle}, mode 1")
-    else:
-        cap_ratio = None
+        other = cap + 1 if cap + 1 < prescaler.CAP_CODES else cap - 1
+        if other not in curves:
+            curves[other] = _free(bench, prescaler, mode, other, codes[1:2])
+            frequency = curves[other][0]
+        else:
+            frequency = curves[other][1]
+        cap_ratio = (frequency / centre[1]) ** (1 / (other - cap))
+        bench.report("pre_cap_step_pct", 100 * (cap_ratio - 1), f"% for one cap code up at code {middle}, mode 1")
 
     temps = sorted(rows)
     return {

@@ -59,11 +59,14 @@ Each parameter comes from one block run at the corner.
 | `r_ohm`, `c1_f`, `c2_f` | the filter at the corner                          | admittance of `cqc_lf` at 1 MHz and 1 GHz |
 | `force_v`        | low, mid and high force levels                           | operating point of `cqc_bias` |
 | `pre_free_mhz`   | free-running output at codes 0, 64 and 127, injectors held on | `prescaler.free_frequencies` at the corner; codes 0 and 127 at the other two of −40, 27 and 125 C, scaled in between |
-| `pre_cap_ratio`  | frequency ratio for one cap code up                      | code 64 at cap 2, mode 1 |
-| `injection_shift`, `lock_half` | natural frequency with injection and half lock range | beats of two unlocked runs either side of the lock range, fitted to Adler's equation |
+| `pre_cap`        | cap code of the curves                                   | the first cap code from `prescaler.CAP_START` whose current DAC reaches the centred frequency |
+| `pre_cap_ratio`  | frequency ratio for one cap code up                      | code 64 at the neighbouring cap code, mode 1 |
+| `injection_shift`, `lock_half` | natural frequency with injection and half lock range | beats of two unlocked runs either side of the lock range, fitted to Adler's equation, then checked by locked runs |
 | `phase_centre_s`, `phase_gain`, `phase_sign` | locked phase against detuning | `prescaler.locked_phases` at ±0.6 of the lock range |
 | `window_s`, `trim_delay_s` | sampler window and latch 1 delay at each trim    | one run of eight samplers |
 
+The unlocked runs lie 35 % either side of the input, or 55 % where 35 % gives fewer than two whole beats, and each beat is read over whole cycles of the slip count.
+Far from lock Adler's fit tends to overstate the range, so a side that does not lock at 0.6 of the fitted range is run at 0.3, and its edge is then taken at 0.45, which moves the natural frequency and narrows the range to match.
 The tt parameters are typed into `model.typical()` for the tests and the logic bench.
 
 ## 3 Plant
@@ -88,5 +91,25 @@ A force level other than 0 drives vctrl and holds the pump off, and pd stops eve
 ## 4 Figures
 
 The temperature ramp runs from −40 to 125 C in 10 ms with the band, pump trim and sampler trim held from a calibration at −40 C, and tracking on.
+The calibration takes the cap code whose centred current code lies in the middle half of the DAC.
 A loop slip is a whole fb cycle gained or lost against the reference, and a prescaler slip a change of θ by 2π.
-The margin is the smallest distance of vctrl from the window's edges over the ramp.
+The ramp's margin is the smallest distance of vctrl from the window's edges over the ramp.
+The VCO's own margin is that of the static lock point over the same temperatures with the band held, which the ramp through the bypass divider gives within 0.1 mV at tt.
+
+The following table gives the model bench's figures at each corner (`python3 -m cqc.benches.blocks`, block runs on schematics, figures from the model).
+The ramp with the measured sampler slips because no trim puts the window on the locked phase (the failure note on the sampler's reach), and its margin is then that of a loop driven to the window's edge.
+The last row moves the trim delays in the model so that the window holds the centred phase, which leaves the rest of the ramp.
+
+| figure                                   | tt            | ss            | ff            |
+|------------------------------------------|---------------|---------------|---------------|
+| `bw_384_mhz`, pump trim                  | 1.468, 7      | 1.519, 13     | 1.453, 2      |
+| `bw_576_mhz`, pump trim                  | 1.477, 7      | 1.534, 14     | 1.452, 2      |
+| phase margin, peaking (576 MHz)          | 55.6°, 2.0 dB | 55.3°, 1.7 dB | 54.6°, 2.3 dB |
+| VCO margin to the window, 384 / 576 MHz  | 182 / 202 mV  | 113 / 24 mV   | 272 / 168 mV  |
+| sampler miss, 384 / 576 MHz              | 519 / 345 ps  | 435 / 403 ps  | 406 / 301 ps  |
+| `ramp_slips`, 384 / 576 MHz              | 3.1 M / 3.4 M | 3.0 M / 3.1 M | 0 / 3.9 M     |
+| ramp slips with the window moved         | 0 / 0         | 0 / 0         | 0 / 0         |
+| CPU of the block runs (ngspice)          | 342 s         | 361 s         | 328 s         |
+| CPU of the model figures (Python)        | 37 s          | 40 s          | 39 s          |
+
+The VCO margin at ss in the 576 MHz mode is 24 mV, below the 50 mV that stands in for band steps of 5 % and drift of 6 %, with steps of 7.4 % and drift of 7.8 % at ss.
