@@ -28,24 +28,24 @@ C {opin.sym} -400 310 0 0 {name=p18 lab=out}
 T {---------------
   Current DAC
 ---------------} 0 -360 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MD1 l=1u w=1u ng=1 m=21 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MD1 l=1u w=1u ng=1 m=24 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -170 0 0 {name=l2 lab=ipre}
 C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=ipre}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-T {21 units: 20 uA in, 0.95 uA unit} 60 -220 0 0 0.2 0.2 {}
+T {24 units: 20 uA in, 0.83 uA unit} 60 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -50 0 0 {name=MD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 20 -20 0 0 {name=l6 lab=ipre}
 C {lab_pin.sym} -20 -50 0 0 {name=l7 lab=pdb}
 C {lab_pin.sym} 20 -50 0 0 {name=l8 lab=vdd}
 T {pd: bias to vdd, DAC off} 60 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 450 0 0 {name=MD4 l=1u w=1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 450 0 0 {name=MD4 l=1u w=1u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 420 0 0 {name=l1001 lab=vdd}
 C {lab_pin.sym} 20 480 0 0 {name=l1002 lab=ipre_mode}
 C {lab_pin.sym} -20 450 0 0 {name=l1003 lab=ipre}
 C {lab_pin.sym} 20 450 0 0 {name=l1004 lab=vdd}
-T {mode 0: 37 units, currents x0.57} 60 430 0 0 0.2 0.2 {}
+T {mode 0: 44 units, currents x0.55} 60 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MD5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l1005 lab=ipre_mode}
 C {lab_pin.sym} 20 630 0 0 {name=l1006 lab=ipre}
@@ -56,12 +56,12 @@ C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=CD1 model=cap_cmim w=10e-6 l=10e-6 m=
 C {lab_pin.sym} 0 220 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 0 280 0 0 {name=l10 lab=ipre}
 T {150 fF: holds bias against ring kickback} 30 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MD3 l=1u w=1u ng=1 m=50 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MD3 l=1u w=1u ng=1 m=62 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 130 0 0 {name=l12 lab=vring}
 C {lab_pin.sym} -20 100 0 0 {name=l13 lab=ipre}
 C {lab_pin.sym} 20 100 0 0 {name=l14 lab=vdd}
-T {fixed 48 uA: LSB 0.5 to 0.8 %} 60 80 0 0 0.2 0.2 {}
+T {fixed 52 uA: LSB 0.5 to 0.8 %} 60 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=MC0 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 520 -170 0 0 {name=l16 lab=vring}
@@ -468,11 +468,11 @@ C {sg13g2_pr/cap_cmim.sym} 4600 -200 0 0 {name=CF0 model=cap_cmim w=4.0e-6 l=4.0
 C {lab_pin.sym} 4600 -230 0 0 {name=l279 lab=ap}
 C {lab_pin.sym} 4600 -170 0 0 {name=l280 lab=vss}
 T {fixed: sets the fastest cap code} 4630 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4600 -50 0 0 {name=CT01 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4600 -50 0 0 {name=CT01 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4600 -80 0 0 {name=l281 lab=ap}
 C {lab_pin.sym} 4600 -20 0 0 {name=l282 lab=ap_trim1}
-T {cap MSB: 41 fF, 2.3 LSB} 4630 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 100 0 0 {name=MT01 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cap MSB: 46 fF, x1.3 at code 2} 4630 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 100 0 0 {name=MT01 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 70 0 0 {name=l283 lab=ap_trim1}
 C {lab_pin.sym} 4620 130 0 0 {name=l284 lab=vss}
 C {lab_pin.sym} 4580 100 0 0 {name=l285 lab=cap1}
@@ -484,11 +484,11 @@ C {lab_pin.sym} 5070 130 0 0 {name=l288 lab=ap_trim1}
 C {lab_pin.sym} 5030 100 0 0 {name=l289 lab=cap1}
 C {lab_pin.sym} 5070 100 0 0 {name=l290 lab=vdd}
 T {off: plate to vring, >500k} 5110 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4600 250 0 0 {name=CT00 model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4600 250 0 0 {name=CT00 model=cap_cmim w=3.85e-6 l=3.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4600 220 0 0 {name=l291 lab=ap}
 C {lab_pin.sym} 4600 280 0 0 {name=l292 lab=ap_trim0}
-T {cap LSB: 18 fF, 1.3x at code 1} 4630 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 400 0 0 {name=MT00 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cap LSB: 23 fF, x1.4 at code 1} 4630 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 400 0 0 {name=MT00 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 370 0 0 {name=l293 lab=ap_trim0}
 C {lab_pin.sym} 4620 430 0 0 {name=l294 lab=vss}
 C {lab_pin.sym} 4580 400 0 0 {name=l295 lab=cap0}
@@ -508,11 +508,11 @@ C {sg13g2_pr/cap_cmim.sym} 5600 -200 0 0 {name=CF1 model=cap_cmim w=4.0e-6 l=4.0
 C {lab_pin.sym} 5600 -230 0 0 {name=l313 lab=an}
 C {lab_pin.sym} 5600 -170 0 0 {name=l314 lab=vss}
 T {fixed: sets the fastest cap code} 5630 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5600 -50 0 0 {name=CT11 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5600 -50 0 0 {name=CT11 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5600 -80 0 0 {name=l315 lab=an}
 C {lab_pin.sym} 5600 -20 0 0 {name=l316 lab=an_trim1}
-T {cap MSB: 41 fF, 2.3 LSB} 5630 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 100 0 0 {name=MT11 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cap MSB: 46 fF, x1.3 at code 2} 5630 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 100 0 0 {name=MT11 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 70 0 0 {name=l317 lab=an_trim1}
 C {lab_pin.sym} 5620 130 0 0 {name=l318 lab=vss}
 C {lab_pin.sym} 5580 100 0 0 {name=l319 lab=cap1}
@@ -524,11 +524,11 @@ C {lab_pin.sym} 6070 130 0 0 {name=l322 lab=an_trim1}
 C {lab_pin.sym} 6030 100 0 0 {name=l323 lab=cap1}
 C {lab_pin.sym} 6070 100 0 0 {name=l324 lab=vdd}
 T {off: plate to vring, >500k} 6110 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5600 250 0 0 {name=CT10 model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5600 250 0 0 {name=CT10 model=cap_cmim w=3.85e-6 l=3.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5600 220 0 0 {name=l325 lab=an}
 C {lab_pin.sym} 5600 280 0 0 {name=l326 lab=an_trim0}
-T {cap LSB: 18 fF, 1.3x at code 1} 5630 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 400 0 0 {name=MT10 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cap LSB: 23 fF, x1.4 at code 1} 5630 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 400 0 0 {name=MT10 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 370 0 0 {name=l327 lab=an_trim0}
 C {lab_pin.sym} 5620 430 0 0 {name=l328 lab=vss}
 C {lab_pin.sym} 5580 400 0 0 {name=l329 lab=cap0}
@@ -548,11 +548,11 @@ C {sg13g2_pr/cap_cmim.sym} 6600 -200 0 0 {name=CF2 model=cap_cmim w=4.0e-6 l=4.0
 C {lab_pin.sym} 6600 -230 0 0 {name=l347 lab=bp}
 C {lab_pin.sym} 6600 -170 0 0 {name=l348 lab=vss}
 T {fixed: sets the fastest cap code} 6630 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6600 -50 0 0 {name=CT21 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6600 -50 0 0 {name=CT21 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6600 -80 0 0 {name=l349 lab=bp}
 C {lab_pin.sym} 6600 -20 0 0 {name=l350 lab=bp_trim1}
-T {cap MSB: 41 fF, 2.3 LSB} 6630 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6600 100 0 0 {name=MT21 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cap MSB: 46 fF, x1.3 at code 2} 6630 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 100 0 0 {name=MT21 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6620 70 0 0 {name=l351 lab=bp_trim1}
 C {lab_pin.sym} 6620 130 0 0 {name=l352 lab=vss}
 C {lab_pin.sym} 6580 100 0 0 {name=l353 lab=cap1}
@@ -564,11 +564,11 @@ C {lab_pin.sym} 7070 130 0 0 {name=l356 lab=bp_trim1}
 C {lab_pin.sym} 7030 100 0 0 {name=l357 lab=cap1}
 C {lab_pin.sym} 7070 100 0 0 {name=l358 lab=vdd}
 T {off: plate to vring, >500k} 7110 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6600 250 0 0 {name=CT20 model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6600 250 0 0 {name=CT20 model=cap_cmim w=3.85e-6 l=3.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6600 220 0 0 {name=l359 lab=bp}
 C {lab_pin.sym} 6600 280 0 0 {name=l360 lab=bp_trim0}
-T {cap LSB: 18 fF, 1.3x at code 1} 6630 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6600 400 0 0 {name=MT20 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cap LSB: 23 fF, x1.4 at code 1} 6630 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 400 0 0 {name=MT20 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6620 370 0 0 {name=l361 lab=bp_trim0}
 C {lab_pin.sym} 6620 430 0 0 {name=l362 lab=vss}
 C {lab_pin.sym} 6580 400 0 0 {name=l363 lab=cap0}
@@ -588,11 +588,11 @@ C {sg13g2_pr/cap_cmim.sym} 7600 -200 0 0 {name=CF3 model=cap_cmim w=4.0e-6 l=4.0
 C {lab_pin.sym} 7600 -230 0 0 {name=l381 lab=bn}
 C {lab_pin.sym} 7600 -170 0 0 {name=l382 lab=vss}
 T {fixed: sets the fastest cap code} 7630 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 7600 -50 0 0 {name=CT31 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7600 -50 0 0 {name=CT31 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 7600 -80 0 0 {name=l383 lab=bn}
 C {lab_pin.sym} 7600 -20 0 0 {name=l384 lab=bn_trim1}
-T {cap MSB: 41 fF, 2.3 LSB} 7630 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7600 100 0 0 {name=MT31 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cap MSB: 46 fF, x1.3 at code 2} 7630 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 100 0 0 {name=MT31 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7620 70 0 0 {name=l385 lab=bn_trim1}
 C {lab_pin.sym} 7620 130 0 0 {name=l386 lab=vss}
 C {lab_pin.sym} 7580 100 0 0 {name=l387 lab=cap1}
@@ -604,11 +604,11 @@ C {lab_pin.sym} 8070 130 0 0 {name=l390 lab=bn_trim1}
 C {lab_pin.sym} 8030 100 0 0 {name=l391 lab=cap1}
 C {lab_pin.sym} 8070 100 0 0 {name=l392 lab=vdd}
 T {off: plate to vring, >500k} 8110 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 7600 250 0 0 {name=CT30 model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7600 250 0 0 {name=CT30 model=cap_cmim w=3.85e-6 l=3.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 7600 220 0 0 {name=l393 lab=bn}
 C {lab_pin.sym} 7600 280 0 0 {name=l394 lab=bn_trim0}
-T {cap LSB: 18 fF, 1.3x at code 1} 7630 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7600 400 0 0 {name=MT30 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cap LSB: 23 fF, x1.4 at code 1} 7630 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 400 0 0 {name=MT30 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7620 370 0 0 {name=l395 lab=bn_trim0}
 C {lab_pin.sym} 7620 430 0 0 {name=l396 lab=vss}
 C {lab_pin.sym} 7580 400 0 0 {name=l397 lab=cap0}

@@ -2,16 +2,20 @@
 # prescaler.py   Centring, lock range and start of the prescaler
 # ----------------------------------------------------------------------------
 import argparse
-import re
+import os
 import resource
+import subprocess
 import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
 from .. import kit
 from ..bench import Bench, read_table
 from ..kit import ROOT
-from ..run import SimulationError
+from ..run import ERROR, SimulationError
 
 CELLS = ["cqc_prescaler", "cqc_d2s", "cqc_bias", "cqc_sampler"]
 
@@ -20,31 +24,52 @@ CODES      = 128
 CAP_CODES  = 4
 CAP_START  = 1
 MIDDLE     = (32, 96)
-CODE_STEP  = 2
-FAR_CODES  = (0, 127)
-
-# Lock runs are judged over their second half. At 120 ns the locked phase at ss still crept by
-# about 10 ps over that half, enough to fail the frequency check well inside the lock range.
-LOCK_NS    = 200
-GUIDE_NS   = 60
-GUIDE_FROM = 15e-9
-JUDGE_FROM = 0.5
-EXACT      = 1.5e-4
-STEADY     = 0.02
-NEAR       = 0.03
+SWEEP      = (0, 32, 64, 96, 127)
+LOW_CODE   = 0
+LOW_CAP    = CAP_CODES - 1
 TAP_AMP    = 0.35
 TAP_OHM    = 2e3
+STEPS      = 50
+
+FREE_NS    = 30
+FREE_LIMIT_NS = 150
+FREE_EDGES = 4
+SETTLE_NS  = 15
+JUDGE_NS   = 24
+ACQUIRE_NS = 30
+PULL_NS    = 15
+PULLED_NS  = 20
+CHUNK_NS   = 10
+EXTENSIONS = 2
+STEADY     = 0.008
+JUMP       = 0.02
+SLIP       = 0.5
 FAR_PCT    = 25
 PCT_STEP   = 1
+PCT_GUESS  = {-1: 10, 1: 12}
 PROBES     = 8
+RECENTRE   = 2
+PREDICTED  = 12
+INJECTION  = {0: 0.9, 1: 0.86}
 WINDOW_PS  = 120
-FREE_NS    = 60
-SWEEP      = (0, 32, 64, 96, 127)
+
+# The old fixed-length judgement, kept for Point runs
+JUDGE_FROM = 0.5
+EXACT      = 1.5e-4
+LOCK_STOP  = 200
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
+
+
+
+def _levels(mode, code, cap, inj_en, pd=0):
+    levels = {"pd": pd, "inj_en": inj_en, "mode": mode, "cap0": cap & 1, "cap1": (cap >> 1) & 1}
+    levels.update({f"cur{k}": (code >> k) & 1 for k in range(7)})
+    return levels
+
 
 def _control(net, level):
     """A static control input, driven through 1 kOhm like a gate output."""
@@ -52,19 +77,19 @@ def _control(net, level):
 
 
 def _controls(mode, code, cap, inj_en, pd):
-    levels = {"pd": pd, "inj_en": inj_en, "mode": mode, "cap0": cap & 1, "cap1": (cap >> 1) & 1}
-    levels.update({f"cur{k}": (code >> k) & 1 for k in range(7)})
-    return "\n".join(_control(net, level) for net, level in levels.items())
+    return "\n".join(_control(net, level) for net, level in _levels(mode, code, cap, inj_en, pd).items())
 
 
-def _tap(fin):
-    """Stage-1-like differential sine of the VCO behind a source resistance."""
-    return "\n".join([
-        f"vtap_p tap_p_source 0 sin({{vdd/2}} {TAP_AMP} {fin:.6e} 0 0 0)",
-        f"vtap_n tap_n_source 0 sin({{vdd/2}} {TAP_AMP} {fin:.6e} 0 0 180)",
-        f"rtap_p tap_p_source tap_p {TAP_OHM:g}",
-        f"rtap_n tap_n_source tap_n {TAP_OHM:g}",
-    ])
+# The tap's phase is frequency times time plus an offset, both held on source nodes, so that the
+# input frequency can change during a paused run without a phase step.
+TAP = """
+vtap_frequency tap_frequency 0 {frequency}
+vtap_offset    tap_offset    0 0
+btap_p tap_p_source 0 v = {{vdd/2}} + {amplitude}*sin(2*pi*(v(tap_frequency)*1e6*time + v(tap_offset)))
+btap_n tap_n_source 0 v = {{vdd/2}} - {amplitude}*sin(2*pi*(v(tap_frequency)*1e6*time + v(tap_offset)))
+rtap_p tap_p_source tap_p {ohm:g}
+rtap_n tap_n_source tap_n {ohm:g}
+"""
 
 
 # The prescaler has its own supply so that power counts the prescaler alone. The bias outputs that
@@ -94,22 +119,128 @@ xclock_wire clock_in 0 cparasitic C=2f
 """
 
 
-def _body(mode, code, cap, fin, stop_ns, inj_en=1, initial="", sampler=False):
-    fixed = FIXED if sampler else "\n".join(line for line in FIXED.splitlines() if not line.startswith("xsampler")) + SAMPLER_INPUT
-    controls = _controls(mode, code, cap, inj_en, 0)
-    # Keep 50 steps per input cycle. At 25 a point locked at 361 MHz read as free.
-    step_ps = 1e12 / fin / 50
-    return "\n".join([
-        fixed, controls, _tap(fin), initial,
-        ".save v(out) v(inj) i(vpre)",
-        ".options method=trap",
-        f".tran {step_ps:.3g}p {stop_ns}n",
-        ".control",
-        "run",
-        "wrdata edges.txt v(out) v(inj)",
-        f"meas tran prescaler_current avg i(vpre) from={stop_ns * 0.6:.4g}n to={stop_ns}n",
-        ".endc",
-    ])
+def _fixed(sampler):
+    if sampler:
+        return FIXED
+    return "\n".join(line for line in FIXED.splitlines() if not line.startswith("xsampler")) + SAMPLER_INPUT
+
+
+def _step_ps(fin):
+    return 1e12 / fin / STEPS
+
+
+# ----------------------------------------------------------------------------
+# Session
+# ----------------------------------------------------------------------------
+
+class Session:
+    """One ngspice process holding the prescaler deck, whose transients are paused, changed and resumed.
+
+    Every change of the input is made at a pause, with the tap's phase kept continuous, so a search
+    walks from one locked state to the next instead of starting each probe from the operating point.
+    """
+
+    def __init__(self, bench, name, sampler=False, initial=""):
+        self.bench, self.name = bench, name
+        self.folder = Path(bench.folder)
+        self.sampler = sampler and bench.has_sampler
+        body = "\n".join([
+            _fixed(self.sampler), _controls(0, 0, 0, 1, 0),
+            TAP.format(frequency=INPUT_MHZ[0], amplitude=TAP_AMP, ohm=TAP_OHM), initial,
+            ".save v(out) v(inj) i(vpre)",
+            ".options method=trap",
+        ])
+        title = f"customquadclock prescaler session {name}"
+        deck = "\n".join([title, ".include models.spice", ".include cells.spice", body.strip(), ".end", ""])
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.log_path = self.folder / f"{name}.log"
+        self.log = self.log_path.open("w")
+        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        environment.setdefault("SPICE_USERINIT_DIR", str(self.folder))
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=self.log, stderr=subprocess.STDOUT, text=True)
+        self.commands = 0
+        self.checked = 0
+        self.running = False
+        self.table = None
+        self._send()
+
+    def _send(self, *lines):
+        """Send commands and wait until ngspice has carried them out; an error in the log raises."""
+        self.commands += 1
+        marker = self.folder / f"{self.name}.done{self.commands}"
+        marker.unlink(missing_ok=True)
+        self.process.stdin.write("\n".join([*lines, f"shell touch {marker.name}", ""]))
+        self.process.stdin.flush()
+        while not marker.exists():
+            if self.process.poll() is not None:
+                raise SimulationError(f"ngspice ended during {self.name}; see {self.log_path}")
+            time.sleep(0.02)
+        marker.unlink()
+        self.log.flush()
+        text = self.log_path.read_text()
+        found = ERROR.search(text, self.checked)
+        self.checked = len(text)
+        if found:
+            raise SimulationError(f"ngspice failed in {self.name} ({found.group(0).strip()}); see {self.log_path}")
+
+    def start(self, mode, code, cap, fin, inj_en=1, top=None):
+        """A new transient from the operating point; top is the highest input it will see."""
+        self.levels = _levels(mode, code, cap, inj_en)
+        self.fin, self.offset = fin, 0.0
+        self.step = _step_ps(top or fin)
+        alters = [f"alter v{net}_source dc={level * self.bench.vdd:.6g}" for net, level in self.levels.items()]
+        alters += [f"alter vtap_frequency dc={fin / 1e6:.9g}", "alter vtap_offset dc=0"]
+        if self.running:
+            self._send("delete all", "destroy all")
+        self._send(*alters)
+        self.running = False
+        self.table = None
+
+    def run_to(self, stop_ns):
+        """Advance the transient to stop_ns and read its waveforms so far."""
+        pause = f"stop when time > {stop_ns:.6g}n"
+        if self.running:
+            self._send("delete all", pause, "resume", f"wrdata {self.name}.txt v(out) v(inj) i(vpre)")
+        else:
+            self._send(pause, f"tran {self.step:.4g}p 5u 0 {self.step:.4g}p",
+                       f"wrdata {self.name}.txt v(out) v(inj) i(vpre)")
+            self.running = True
+        self.table = read_table(self.folder / f"{self.name}.txt", ["out", "inj", "current"])
+        if self.table["time"][-1] < stop_ns * 1e-9 * 0.999:
+            raise SimulationError(f"{self.name}: run ended at {self.table['time'][-1]:.3g} s")
+        return self.table
+
+    def now(self):
+        return self.table["time"][-1] if self.table is not None else 0.0
+
+    def set_input(self, fin):
+        """Change the input frequency at the present pause, with no step in the tap's phase."""
+        self.offset += (self.fin - fin) * self.now()
+        self.fin = fin
+        self._send(f"alter vtap_frequency dc={fin / 1e6:.9g}", f"alter vtap_offset dc={self.offset:.12g}")
+
+    def edges(self):
+        threshold = self.bench.vdd / 2
+        return (rising_edges(self.table["time"], self.table["out"], threshold),
+                rising_edges(self.table["time"], self.table["inj"], threshold))
+
+    def close(self, failed=False):
+        if self.process.poll() is None:
+            if failed:
+                self.process.kill()
+            else:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()
+        self.bench.runs += 1
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.close(failed=kind is not None)
 
 
 # ----------------------------------------------------------------------------
@@ -126,6 +257,29 @@ def rising_edges(time, value, threshold):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
+def phase_track(out_edges, inj_edges):
+    """(times, slip) at the out edges, where slip counts input cycles less two per output cycle.
+
+    The slip stays constant in lock, whatever the phase, and moves by one for each input cycle lost.
+    """
+    inside = out_edges[(out_edges > inj_edges[0]) & (out_edges < inj_edges[-1])] if len(inj_edges) > 1 else []
+    if len(inside) < 2:
+        return np.array([]), np.array([])
+    cycles = np.interp(inside, inj_edges, np.arange(len(inj_edges)))
+    return inside, cycles - 2 * np.arange(len(inside))
+
+
+def offsets(out_edges, inj_edges, start, stop):
+    """Delay of each out edge in [start, stop] after the inj edge before it, unwrapped, in s."""
+    late = out_edges[(out_edges > max(start, inj_edges[0])) & (out_edges <= stop)]
+    if len(late) == 0:
+        return late
+    previous = inj_edges[np.searchsorted(inj_edges, late) - 1]
+    period = np.diff(inj_edges[inj_edges > start - 3e-9]).mean()
+    # Unwrap against the input period, so a steady phase near the wrap point is not read as a slip.
+    return np.unwrap((late - previous) / period * 2 * np.pi) / (2 * np.pi) * period
+
+
 def judge(out_edges, inj_edges, stop, judge_from=JUDGE_FROM):
     """(locked, output frequency in Hz, mean phase of out after an inj edge in s) over the late part of a run."""
     start = stop * judge_from
@@ -135,100 +289,84 @@ def judge(out_edges, inj_edges, stop, judge_from=JUDGE_FROM):
     if len(late) < 6 or len(inputs) < 6:
         return False, fout, float("nan")
     period_in = np.diff(inputs).mean()
-    offsets = np.array([edge - inj_edges[inj_edges <= edge][-1] for edge in late])
-    # Unwrap against the input period, so a steady phase near the wrap point is not read as a slip.
-    phases = np.unwrap(offsets / period_in * 2 * np.pi) / (2 * np.pi) * period_in
+    phases = offsets(out_edges, inj_edges, start, stop)
     # The injecting buffers' own bias still settles late in a run, so the output is held against the
     # measured input period rather than the source's.
     exact = abs(2 * period_in * fout - 1) < EXACT
-    steady = np.ptp(phases) < STEADY * period_in
+    steady = np.ptp(phases) < 0.02 * period_in
     return bool(exact and steady), fout, float(np.mean(phases) % period_in)
 
 
-class Point:
-    """One transient of the prescaler with its injecting buffers and loads."""
-
-    def __init__(self, bench, mode, code, cap, fin, stop_ns=LOCK_NS, inj_en=1, **options):
-        self.bench, self.mode, self.code, self.cap, self.fin = bench, mode, code, cap, fin
-        self.stop = stop_ns * 1e-9
-        tag = f"m{mode}_c{code}_k{cap}_f{fin / 1e6:.2f}_e{inj_en}" + "".join(f"_{key}" for key in sorted(options) if options[key])
-        title = f"customquadclock prescaler mode {mode} code {code} cap {cap} input {fin / 1e6:.2f} MHz"
-        options.setdefault("sampler", False)
-        options["sampler"] = options["sampler"] and bench.has_sampler
-        body = _body(mode, code, cap, fin, stop_ns, inj_en=inj_en, **options)
-        body = bench.stdcells + "\n" + body
-        log = bench.simulate(title, body.replace("edges.txt", f"{tag}.txt"), tag)
-        self.current = _measure(log, "prescaler_current")
-        table = read_table(bench.folder / f"{tag}.txt", ["out", "inj"])
-        threshold = bench.vdd / 2
-        self.out_edges = rising_edges(table["time"], table["out"], threshold)
-        self.inj_edges = rising_edges(table["time"], table["inj"], threshold)
-        if table["time"][-1] < self.stop * 0.999:
-            raise SimulationError(f"{tag}: run ended at {table['time'][-1]:.3g} s")
-        self.locked, self.fout, self.phase = judge(self.out_edges, self.inj_edges, self.stop)
-        settled = self.out_edges[self.out_edges > GUIDE_FROM]
-        self.mean_fout = 1.0 / np.diff(settled).mean() if len(settled) > 2 else 0.0
-        bench.runs += 1
-        print(f"# {tag}: {'locked' if self.locked else 'free'} at {self.fout / 1e6:.3f} MHz", file=sys.stderr, flush=True)
-
-    def side(self):
-        """0 when locked, -1 when the output runs slow of fin/2, +1 when fast."""
-        if self.locked:
-            return 0
-        return -1 if self.fout < self.fin / 2 else 1
+@dataclass
+class Locked:
+    """A locked state: input (Hz), output (Hz) and phase of out after the inj rising edge (s)."""
+    fin: float
+    fout: float
+    phase: float
+    current: float
 
 
-def _measure(log, name):
-    if re.search(rf"(?im)^\s*error.*{name}|{name}.*failed", log):
-        raise SimulationError(f"measure {name} failed")
-    found = re.findall(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)", log)
-    if not found:
-        raise SimulationError(f"measure {name} missing")
-    return float(found[-1])
+def hold(session, settle_ns=SETTLE_NS, judge_ns=JUDGE_NS, extensions=EXTENSIONS, acquire=False):
+    """Run on at the present input and judge it: a Locked state, or None when not locked.
 
-
-def make_bench(argv=None):
-    # The sampler's clock input loads out once its schematic exists.
-    sampler = (ROOT / "xschem" / "cqc_sampler.sch").exists()
-    cells = CELLS if sampler else [cell for cell in CELLS if cell != "cqc_sampler"]
-    bench = Bench("prescaler", cells, argv)
-    bench.has_sampler = sampler
-    bench.runs = 0
-    bench.code_edges = {}
-    bench.stdcells = ""
-    if ".subckt sg13g2_mux2_1" not in bench.netlist.lower() and "sg13g2_stdcell.spice" not in bench.netlist:
-        bench.stdcells = f".include {kit.pdk_root() / 'libs.ref' / 'sg13g2_stdcell' / 'spice' / 'sg13g2_stdcell.spice'}"
-    return bench
-
-
-# ----------------------------------------------------------------------------
-# Search guides
-# ----------------------------------------------------------------------------
-
-def adler(span, beat_low, beat_high):
-    """(distance of the low point from the natural frequency, lock half-range) from two unlocked points.
-
-    span is the detuning between the two points and each beat is the distance of the mean output from
-    half the input. With beat**2 = detuning**2 - half_range**2 on both sides, both unknowns follow.
+    From a locked state the slip count before the change is the reference, and a drift of SLIP
+    input cycles from it counts as lost lock at once. While lock is acquired (acquire) the phase may
+    move freely during settle_ns and the reference is taken after it. Lock needs the slip count to
+    stay steady over the last judge_ns, and a run still moving after the extensions is undecided
+    and counts as unlocked.
     """
-    low = (span + (beat_low ** 2 - beat_high ** 2) / span) / 2
-    half_range = np.sqrt(max(low ** 2 - beat_low ** 2, 0.0))
-    return low, half_range
+    start = session.now()
+    reference = None
+    if session.table is not None and not acquire:
+        times, slips = phase_track(*session.edges())
+        if len(slips):
+            reference = slips[-1]
+    free_until = start + settle_ns * 1e-9 if acquire else start
+    stop = start + (settle_ns + judge_ns) * 1e-9
+    for attempt in range(extensions + 1):
+        while session.now() < stop - 1e-12:
+            session.run_to(min(session.now() * 1e9 + CHUNK_NS, stop * 1e9))
+            times, slips = phase_track(*session.edges())
+            late = slips[times > free_until]
+            if not len(late):
+                continue
+            if reference is None:
+                reference = late[0]
+            if np.max(np.abs(late - reference)) >= SLIP:
+                return None
+        inside = times > stop - judge_ns * 1e-9
+        if np.count_nonzero(inside) >= 4 and steady(times[inside], slips[inside], judge_ns):
+            out_edges, inj_edges = session.edges()
+            late = out_edges[out_edges > stop - judge_ns * 1e-9]
+            phase = offsets(out_edges, inj_edges, stop - judge_ns * 1e-9, stop)
+            period = 1 / session.fin
+            table = session.table
+            mask = table["time"] > stop - judge_ns * 1e-9
+            current = np.trapezoid(table["current"][mask], table["time"][mask]) / np.ptp(table["time"][mask])
+            return Locked(session.fin, 1 / np.diff(late).mean(), float(np.mean(phase) % period), float(current))
+        stop += judge_ns * 1e-9
+    return None
 
 
-def _guide(bench, mode, code, cap, fin):
-    """Short unjudged run whose mean output frequency steers the search; None when it may be locked."""
-    point = Point(bench, mode, code, cap, fin, stop_ns=GUIDE_NS)
-    if point.mean_fout <= 0 or abs(2 * point.mean_fout / fin - 1) < NEAR:
-        return None
-    return point
+def steady(times, slips, judge_ns=JUDGE_NS):
+    """True when the slip count neither drifts nor jumps over the judged window.
+
+    The drift is the slope fitted to the means of neighbouring edges, so the few picoseconds by
+    which alternate output edges differ do not count against lock. STEADY over JUDGE_NS is a slip
+    of 0.09 % of a 384 MHz input.
+    """
+    pairs = (slips[1:] + slips[:-1]) / 2
+    middles = (times[1:] + times[:-1]) / 2
+    slope = np.polyfit(middles - middles[0], pairs, 1)[0]
+    return abs(slope) * judge_ns * 1e-9 < STEADY * judge_ns / JUDGE_NS and np.ptp(slips) < JUMP
 
 
-def _code_of(frequencies, frequency):
-    return float(np.interp(frequency, frequencies, SWEEP))
+def acquire(session, extensions=EXTENSIONS + 2):
+    """Settle into lock at the present input from any state; a Locked state or None."""
+    return hold(session, settle_ns=ACQUIRE_NS, extensions=extensions, acquire=True)
 
 
-def edge_search(locked_at, inside, outside, guess, resolution, refine=None):
+def edge_search(locked_at, inside, outside, guess, resolution, refine=None, first_step=None, max_step=None):
     """Bounded search for the lock edge between a locked and an unlocked position.
 
     The first probe goes to the guess, then probes walk towards the edge in doubling steps until the
@@ -236,7 +374,7 @@ def edge_search(locked_at, inside, outside, guess, resolution, refine=None):
     Returns (inside, outside, last locked result), where inside is the last position measured locked.
     """
     direction = 1 if outside > inside else -1
-    best, last, step = None, None, resolution
+    best, last, step = None, None, first_step or resolution
     probe = guess
     for _ in range(PROBES):
         if abs(outside - inside) <= resolution:
@@ -257,7 +395,7 @@ def edge_search(locked_at, inside, outside, guess, resolution, refine=None):
             probe, step, locked = better - direction * resolution / 2, resolution, None
         elif step and last in (None, locked):
             probe = probe + (direction if locked else -direction) * step
-            step *= 2
+            step = min(2 * step, max_step or np.inf)
         else:
             step, probe = 0, None
         last = locked
@@ -266,174 +404,327 @@ def edge_search(locked_at, inside, outside, guess, resolution, refine=None):
     return inside, outside, best
 
 
+def prepare(bench):
+    """Set up any Bench for the helpers of this module: sampler load, run count, measured edges."""
+    bench.has_sampler = (ROOT / "xschem" / "cqc_sampler.sch").exists()
+    bench.runs = 0
+    bench.code_edges = {}
+    bench.injection = dict(INJECTION)
+    bench.lock_guess = None
+    bench.lock_edges = {}
+    bench.centre_states = {}
+    bench.searched_edges = {}
+    return bench
+
+
+def make_bench(argv=None):
+    cells = CELLS if (ROOT / "xschem" / "cqc_sampler.sch").exists() else CELLS[:-1]
+    return prepare(Bench("prescaler", cells, argv))
+
+
 # ----------------------------------------------------------------------------
-# Centring and lock range
+# Free-running frequency
 # ----------------------------------------------------------------------------
+
+def kick(bench):
+    """Stage A and stage B apart, a state on the ring's cycle, so a free run needs no start-up."""
+    high, low = 0.9 * bench.vdd, 0.1 * bench.vdd
+    return f".ic v(xpre.ap)={high:.3f} v(xpre.an)={low:.3f} v(xpre.bp)={high:.3f} v(xpre.bn)={low:.3f}"
+
+
+def _frequency(session):
+    """Mean output frequency over the edges after the first, run on until FREE_EDGES of them."""
+    for stop in range(FREE_NS, FREE_LIMIT_NS + 1, FREE_NS):
+        session.run_to(stop)
+        out_edges, _ = session.edges()
+        if len(out_edges) > FREE_EDGES:
+            return 1.0 / np.diff(out_edges[1:]).mean()
+    return 0.0
+
+
+def free_frequencies(bench, mode, cap, codes):
+    """Output frequency in Hz at each code with both injectors held on (inj_en low); 0 when still."""
+    fin = INPUT_MHZ[mode] * 1e6
+    frequencies = []
+    with Session(bench, f"free_m{mode}_k{cap}", initial=kick(bench)) as session:
+        for code in codes:
+            session.start(mode, code, cap, fin, inj_en=0, top=2 * fin)
+            frequencies.append(_frequency(session))
+            print(f"# free m{mode} k{cap} c{code}: {frequencies[-1] / 1e6:.3f} MHz", file=sys.stderr, flush=True)
+    return np.array(frequencies)
+
 
 def free_running(bench, mode, cap):
     """Output frequency in Hz at each SWEEP code with both injectors held on (inj_en low)."""
-    frequencies = []
-    for code in SWEEP:
-        point = Point(bench, mode, code, cap, INPUT_MHZ[mode] * 1e6, stop_ns=FREE_NS, inj_en=0)
-        if point.fout <= 0:
-            raise SimulationError(f"mode {mode} code {code}: no oscillation with injection held")
-        frequencies.append(point.fout)
-    frequencies = np.array(frequencies)
+    frequencies = free_frequencies(bench, mode, cap, SWEEP)
+    for code, frequency in zip(SWEEP, frequencies):
+        if frequency <= 0:
+            raise SimulationError(f"mode {mode} cap {cap} code {code}: no oscillation with injection held")
     if np.any(np.diff(frequencies) <= 0):
         raise SimulationError(f"mode {mode} cap {cap}: free-running frequency not rising with code")
     return frequencies
 
 
-def predicted_codes(bench, mode, cap, frequencies):
-    """(lower edge, upper edge, offset in Hz) guessed from the end codes, or None when one may lock.
+def low_code(bench):
+    """Free-running output in Hz at the lowest current code with the most capacitance, mode 0."""
+    return float(free_frequencies(bench, 0, LOW_CAP, [LOW_CODE])[0])
 
-    Injection shifts the natural frequency from the free-running curve by a constant offset, which the
-    two end points give along with the lock range.
+
+# ----------------------------------------------------------------------------
+# Lock range and phase
+# ----------------------------------------------------------------------------
+
+def _lock(session, mode, code, cap, fin, top):
+    session.start(mode, code, cap, fin, top=top)
+    state = acquire(session)
+    if state is None:
+        raise SimulationError(f"mode {mode} code {code} cap {cap}: not locked at {fin / 1e6:.2f} MHz")
+    return state
+
+
+def side_edge(bench, mode, code, cap, direction, guess=None, resolution=PCT_STEP):
+    """(edge in % of the mode's input, last locked state) on one side, walking from lock at the input.
+
+    direction is -1 for the low side and +1 for the high side. The edge is the last input measured
+    locked, to resolution. An input of FAR_PCT that still locks is given as FAR_PCT.
     """
     fin = INPUT_MHZ[mode] * 1e6
-    low, high = (_guide(bench, mode, code, cap, fin) for code in FAR_CODES)
-    if low is None or high is None or low.mean_fout > fin / 2 or high.mean_fout < fin / 2:
-        return None
-    span = frequencies[-1] - frequencies[0]
-    distance, half_range = adler(span, fin / 2 - low.mean_fout, high.mean_fout - fin / 2)
-    offset = fin / 2 - distance - frequencies[0]
-    return (_code_of(frequencies, fin / 2 - half_range - offset),
-            _code_of(frequencies, fin / 2 + half_range - offset), offset)
+    top = fin * (1 + FAR_PCT / 100) if direction > 0 else fin
+    side = "high" if direction > 0 else "low"
+    with Session(bench, f"edge_m{mode}_c{code}_k{cap}_{side}", initial=kick(bench)) as session:
+        centre = _lock(session, mode, code, cap, fin, top)
+        bench.centre_states[(mode, code, cap)] = centre
+
+        pulled = [False]
+
+        # After a probe outside the range the input returns to the mode's input for PULL_NS before
+        # the next probe, which pulls the ring back in, and that probe is judged as an acquisition.
+        def locked_at(percent):
+            if pulled[0]:
+                session.set_input(fin)
+                session.run_to(session.now() * 1e9 + PULL_NS)
+            session.set_input(fin * (1 + direction * percent / 100))
+            if pulled[0]:
+                state = hold(session, settle_ns=PULLED_NS, acquire=True)
+            else:
+                state = hold(session)
+            print(f"# m{mode} c{code} k{cap} {direction * percent:+.2f} %: "
+                  f"{'locked' if state else 'free'} at {session.now() * 1e9:.0f} ns", file=sys.stderr, flush=True)
+            pulled[0] = state is None
+            return state is not None, state
+
+        # Probes inside the range cost one step each and probes outside it a new acquisition too,
+        # so the search starts at the expected edge rounded inwards.
+        start = np.floor(guess) if guess is not None else PCT_GUESS[direction]
+        start = min(max(start, resolution), FAR_PCT - resolution)
+        inside, _, best = edge_search(locked_at, 0.0, float(FAR_PCT), start, resolution,
+                                      first_step=resolution, max_step=2 * PCT_STEP)
+        if FAR_PCT - inside <= resolution and inside != FAR_PCT:
+            locked, state = locked_at(FAR_PCT)
+            if locked:
+                inside, best = FAR_PCT, state
+    return inside, best or centre
 
 
-def _locked_code(bench, mode, cap, fin, start=64):
-    """Any locked code, by bisection on the side the output runs; (code, low bound, high bound)."""
-    low, high = 0, CODES - 1
-    code = start
-    while low <= high:
-        side = Point(bench, mode, code, cap, fin).side()
-        if side == 0:
-            return code, low, high
-        if side < 0:
-            low = code + 1
-        else:
-            high = code - 1
-        code = (low + high) // 2
-    return None, low, high
+def frequency_edges(bench, mode, code, cap, guess=None, resolution=PCT_STEP):
+    """((low %, last locked state), (high %, last locked state)) of the input about the mode's input.
+
+    guess is a (low %, high %) pair that starts each side's search. Each state is a Locked record
+    whose phase is the delay of out after the inj rising edge.
+    """
+    guess = guess or (None, None)
+    return [side_edge(bench, mode, code, cap, direction, guess[index], resolution)
+            for index, direction in enumerate((-1, 1))]
 
 
-def code_edges(bench, mode, cap, frequencies):
-    """(lowest, highest) locked code at the mode's input, or None when no code locks."""
+def locked_phase(bench, mode, code, cap, fin):
+    """Locked state at one input in Hz (phase in s after the inj rising edge), or None when unlocked."""
+    with Session(bench, f"phase_m{mode}_c{code}_k{cap}_f{fin / 1e6:.2f}", initial=kick(bench)) as session:
+        session.start(mode, code, cap, fin)
+        return acquire(session)
+
+
+def locked_phases(bench, mode, code, cap, percents):
+    """Locked states at inputs percents (in % about the mode's input), walked in order from the input.
+
+    A step that loses lock gives None, and the walk takes up lock again at the input before the next.
+    """
     fin = INPUT_MHZ[mode] * 1e6
-    guess = predicted_codes(bench, mode, cap, frequencies)
-    start = int(round((guess[0] + guess[1]) / 2)) if guess else 64
-    start = min(max(start, 0), CODES - 1)
-    code, low, high = _locked_code(bench, mode, cap, fin, start)
-    if code is None:
-        return None
+    top = fin * (1 + max(max(percents), 0) / 100)
+    states = []
+    with Session(bench, f"phases_m{mode}_c{code}_k{cap}", initial=kick(bench)) as session:
+        _lock(session, mode, code, cap, fin, top)
+        for percent in percents:
+            session.set_input(fin * (1 + percent / 100))
+            state = hold(session)
+            states.append(state)
+            if state is None:
+                session.set_input(fin)
+                if acquire(session) is None:
+                    raise SimulationError(f"mode {mode} code {code} cap {cap}: lock not regained at the input")
+    return states
 
-    def locked_at(probe):
-        point = Point(bench, mode, probe, cap, fin)
-        return point.locked, point
 
-    def refine(point):
-        # A probe near the edge holds the lock range far better than the end codes do.
-        if guess is None or point.mean_fout <= 0:
-            return None
-        natural = float(np.interp(point.code, SWEEP, frequencies)) + guess[2]
-        beat = abs(point.mean_fout - fin / 2)
-        if beat >= abs(natural - fin / 2):
-            return None
-        half_range = np.sqrt((natural - fin / 2) ** 2 - beat ** 2)
-        target = fin / 2 - half_range if point.mean_fout < fin / 2 else fin / 2 + half_range
-        return _code_of(frequencies, target - guess[2])
+# ----------------------------------------------------------------------------
+# Centring
+# ----------------------------------------------------------------------------
 
-    edges = []
-    for direction, bound, predicted in ((-1, max(low - 1, -1), guess and guess[0]),
-                                        (1, min(high + 1, CODES), guess and guess[1])):
-        inside, _, _ = edge_search(locked_at, code, bound, predicted, CODE_STEP, refine)
-        # An edge that reaches the end of the code range is checked at the end code itself.
-        if abs(inside - bound) <= CODE_STEP and not 0 <= bound < CODES:
-            end = bound - direction
-            if end != inside and Point(bench, mode, end, cap, fin).locked:
-                inside = end
-        edges.append(inside)
-    return tuple(edges)
+def _code_at(frequencies, frequency):
+    """Code whose free-running frequency is frequency, extrapolated past the ends of the sweep."""
+    codes = np.array(SWEEP, dtype=float)
+    if frequency <= frequencies[0]:
+        slope = (frequencies[1] - frequencies[0]) / (codes[1] - codes[0])
+        return codes[0] + (frequency - frequencies[0]) / slope
+    if frequency >= frequencies[-1]:
+        slope = (frequencies[-1] - frequencies[-2]) / (codes[-1] - codes[-2])
+        return codes[-1] + (frequency - frequencies[-1]) / slope
+    return float(np.interp(frequency, frequencies, codes))
+
+
+def code_edges(frequencies, code, low, high):
+    """(lowest, highest) locked code at the input, from the lock range low %, high % at code.
+
+    The lock range is taken to scale with the free-running frequency, so the code whose curve lies
+    a factor 1 + high/100 below code's loses lock at the input from above, and likewise below.
+    A DAC end code counts as an edge when the range reaches past it.
+    """
+    natural = float(np.interp(code, SWEEP, frequencies))
+    lowest = _code_at(frequencies, natural / (1 + high / 100))
+    highest = _code_at(frequencies, natural / (1 - low / 100))
+    return max(int(np.ceil(lowest - 1e-9)), 0), min(int(np.floor(highest + 1e-9)), CODES - 1)
+
+
+def shifted(frequencies, code, edges, new_code):
+    """(low %, high %) expected at new_code from the edges at code, scaled with the free-running curve."""
+    ratio = float(np.interp(new_code, SWEEP, frequencies) / np.interp(code, SWEEP, frequencies))
+    low, high = edges
+    return 100 * (1 - (1 - low / 100) * ratio), 100 * ((1 + high / 100) * ratio - 1)
+
+
+def code_edge(bench, mode, cap, code, bound, direction):
+    """Last code locked at the mode's input going down (direction -1) or up from the locked code.
+
+    Used where the lock range reaches FAR_PCT, so the free-running curve gives only a bound, where
+    the search starts. Each probe acquires lock at a new code from a kick. The result is kept per
+    mode and cap.
+    """
+    key = (mode, cap, direction)
+    if key in bench.searched_edges:
+        return bench.searched_edges[key]
+    fin = INPUT_MHZ[mode] * 1e6
+
+    def locked_at(code):
+        with Session(bench, f"code_m{mode}_c{code}_k{cap}", initial=kick(bench)) as session:
+            session.start(mode, code, cap, fin)
+            state = acquire(session)
+        print(f"# m{mode} c{code} k{cap}: {'locked' if state else 'free'} at the input", file=sys.stderr, flush=True)
+        return state is not None, state
+
+    end = -1 if direction < 0 else CODES
+    inside, _, _ = edge_search(locked_at, code, end, bound, 1, first_step=2, max_step=8)
+    bench.searched_edges[key] = int(inside)
+    return int(inside)
 
 
 def centre_code(bench, mode):
-    """(current code, cap code, free-running curve) whose code lock range is centred on the input."""
+    """(current code, cap code, free-running curve) whose code lock range is centred on the input.
+
+    The first code comes from the free-running curve and the mode's injection factor (half the
+    input over the held frequency at the centre). The lock range there gives the code edges and
+    their midpoint, where it is measured again until the midpoint lies within RECENTRE codes of
+    the code measured. The last edges measured are kept
+    in bench.code_edges[mode] and bench.lock_edges[mode] as (code, cap, edges).
+    """
+    fin = INPUT_MHZ[mode] * 1e6
     cap = CAP_START
     tried = set()
     while True:
         tried.add(cap)
         frequencies = free_running(bench, mode, cap)
-        edges = code_edges(bench, mode, cap, frequencies)
-        if edges is None:
-            # Slow everywhere wants less capacitance, fast everywhere more.
-            step = -1 if frequencies[-1] < INPUT_MHZ[mode] * 1e6 / 2 else 1
-        else:
-            centre = (edges[0] + edges[1] + 1) // 2
-            bench.code_edges[mode] = edges
-            if MIDDLE[0] <= centre <= MIDDLE[1]:
-                return centre, cap, frequencies
-            step = -1 if centre > MIDDLE[1] else 1
+        first = _code_at(frequencies, fin / 2 / bench.injection[mode])
+
+        # A predicted code well outside the middle half moves to the next cap code before any lock
+        # run, since a free-running curve costs far less than a lock range.
+        if not MIDDLE[0] - PREDICTED <= first <= MIDDLE[1] + PREDICTED:
+            step = 1 if first < MIDDLE[0] else -1
+            if 0 <= cap + step < CAP_CODES and cap + step not in tried:
+                cap += step
+                continue
+            if not 0 <= first <= CODES - 1:
+                raise SimulationError(f"mode {mode}: centre code {first:.0f} out of range at every cap code")
+        code = int(round(first))
+        guess = bench.lock_guess
+        resolution = PCT_STEP
+        for _ in range(4):
+            edges = frequency_edges(bench, mode, code, cap, guess, resolution)
+            (low, _), (high, _) = edges
+            bench.lock_guess = (low, high)
+            lowest, highest = code_edges(frequencies, code, low, high)
+            if high >= FAR_PCT:
+                lowest = code_edge(bench, mode, cap, code, lowest, -1)
+            if low >= FAR_PCT:
+                highest = code_edge(bench, mode, cap, code, highest, 1)
+            centre = (lowest + highest + 1) // 2
+            bench.injection[mode] = fin / 2 / float(np.interp((lowest + highest) / 2, SWEEP, frequencies))
+            bench.code_edges[mode] = (lowest, highest)
+            bench.lock_edges[mode] = (code, cap, edges)
+            print(f"# mode {mode} cap {cap} code {code}: lock {-low:+.1f} to {high:+.1f} %, "
+                  f"code edges {lowest} to {highest}", file=sys.stderr, flush=True)
+            if abs(centre - code) <= RECENTRE:
+                break
+            guess = shifted(frequencies, code, (low, high), centre)
+            code = centre
+        if MIDDLE[0] <= code <= MIDDLE[1]:
+            return code, cap, frequencies
+        step = -1 if code > MIDDLE[1] else 1
         if not 0 <= cap + step < CAP_CODES or cap + step in tried:
-            if edges is None:
-                raise SimulationError(f"mode {mode}: no locked code at any cap code")
-            return centre, cap, frequencies
+            return code, cap, frequencies
         cap += step
 
 
-def frequency_edges(bench, mode, code, cap):
-    """((low %, last locked point), (high %, last locked point)) about the mode's input."""
-    fin = INPUT_MHZ[mode] * 1e6
-
-    def input_at(percent, direction):
-        return fin * (1 + direction * percent / 100)
-
-    far = {direction: _guide(bench, mode, code, cap, input_at(FAR_PCT, direction)) for direction in (-1, 1)}
-    guess = {-1: None, 1: None}
-    natural = None
-    if far[-1] is not None and far[1] is not None:
-        low_in, high_in = input_at(FAR_PCT, -1), input_at(FAR_PCT, 1)
-        distance, half_range = adler((high_in - low_in) / 2, far[-1].mean_fout - low_in / 2,
-                                     high_in / 2 - far[1].mean_fout)
-        natural = low_in / 2 + distance
-        guess = {-1: 100 * (1 - 2 * (natural - half_range) / fin), 1: 100 * (2 * (natural + half_range) / fin - 1)}
-
-    results = []
-    for direction in (-1, 1):
-        def locked_at(percent, direction=direction):
-            point = Point(bench, mode, code, cap, input_at(percent, direction))
-            return point.locked, point
-
-        def refine(point, direction=direction):
-            if natural is None or point.mean_fout <= 0:
-                return None
-            beat = abs(point.mean_fout - point.fin / 2)
-            if beat >= abs(natural - point.fin / 2):
-                return None
-            half_range = np.sqrt((natural - point.fin / 2) ** 2 - beat ** 2)
-            return direction * 100 * (2 * (natural + direction * half_range) / fin - 1)
-        outside = FAR_PCT
-        if far[direction] is None:
-            point = Point(bench, mode, code, cap, input_at(FAR_PCT, direction))
-            if point.locked:
-                results.append((FAR_PCT, point))
-                continue
-        inside, _, best = edge_search(locked_at, 0, outside, guess[direction], PCT_STEP, refine)
-        results.append((inside, best))
-    return results
-
-
 # ----------------------------------------------------------------------------
-# Free-running frequency, phase and start
+# Fixed runs
 # ----------------------------------------------------------------------------
 
-def _relative(phase, reference, period):
-    return (phase - reference + period / 2) % period - period / 2
+class Point:
+    """One transient of stop_ns at a fixed input, judged over its second half (the slow reference)."""
+
+    def __init__(self, bench, mode, code, cap, fin, stop_ns=LOCK_STOP, inj_en=1, sampler=False, initial=""):
+        self.bench, self.mode, self.code, self.cap, self.fin = bench, mode, code, cap, fin
+        self.stop = stop_ns * 1e-9
+        tag = f"point_m{mode}_c{code}_k{cap}_f{fin / 1e6:.2f}_e{inj_en}"
+        with Session(bench, tag, sampler=sampler, initial=initial) as session:
+            session.start(mode, code, cap, fin, inj_en=inj_en)
+            session.run_to(stop_ns)
+            self.out_edges, self.inj_edges = session.edges()
+            table = session.table
+        late = table["time"] > self.stop * 0.6
+        self.current = np.trapezoid(table["current"][late], table["time"][late]) / np.ptp(table["time"][late])
+        self.locked, self.fout, self.phase = judge(self.out_edges, self.inj_edges, self.stop)
+        print(f"# {tag}: {'locked' if self.locked else 'free'} at {self.fout / 1e6:.3f} MHz", file=sys.stderr, flush=True)
 
 
 def common_mode_state(bench):
     """Stage A high on both sides and stage B low, the latch state of an even ring."""
     high = 0.8 * bench.vdd
     return f".ic v(xpre.ap)={high:.3f} v(xpre.an)={high:.3f} v(xpre.bp)=0 v(xpre.bn)=0"
+
+
+def centre_run(bench, mode, code, cap, initial=""):
+    """Locked state at the mode's input with the whole sampler on out, or None when not locked."""
+    fin = INPUT_MHZ[mode] * 1e6
+    name = f"centre_m{mode}_c{code}_k{cap}" + ("_cm" if initial else "")
+    with Session(bench, name, sampler=True, initial=initial or kick(bench)) as session:
+        session.start(mode, code, cap, fin)
+        return acquire(session, extensions=EXTENSIONS + 4)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def _relative(phase, reference, period):
+    return (phase - reference + period / 2) % period - period / 2
 
 
 def _plot(path, sweeps):
@@ -451,10 +742,6 @@ def _plot(path, sweeps):
     figure.savefig(path, dpi=100)
 
 
-# ----------------------------------------------------------------------------
-# Bench
-# ----------------------------------------------------------------------------
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cqc.benches.prescaler")
     parser.add_argument("--plot", help="PNG of free-running frequency against code")
@@ -464,29 +751,38 @@ def main(argv=None):
     lsb = []
     start = False
 
+    # Lowest code
+    slowest = low_code(bench)
+    bench.report("low_code_ok", 1 if slowest > 0 else 0,
+                 f"{slowest / 1e6:.1f} MHz at code {LOW_CODE}, cap {LOW_CAP}, mode 0, injection held")
+
     for mode in (0, 1):
         mhz = int(INPUT_MHZ[mode])
-        fin = INPUT_MHZ[mode] * 1e6
-        period = 1 / fin
+        period = 1e-6 / INPUT_MHZ[mode]
         code, cap, frequencies = centre_code(bench, mode)
         sweeps[mode] = (cap, frequencies)
 
-        # The 576 MHz centre run starts from the common-mode latch state, so it also gives the start
-        # figure. When it does not lock from there, the centre is run again from the operating point.
-        initial = common_mode_state(bench) if mode == 1 else ""
-        centre = Point(bench, mode, code, cap, fin, sampler=True, initial=initial)
+        # Lock range at the centred code
+        measured_code, measured_cap, edges = bench.lock_edges[mode]
+        if (measured_code, measured_cap) != (code, cap):
+            edges = frequency_edges(bench, mode, code, cap, bench.lock_guess)
+        (low, low_state), (high, high_state) = edges
+
+        # The 576 MHz centre run carries the whole sampler and starts from the common-mode latch
+        # state, so it also gives the start figure and the power. When it does not lock from there,
+        # the centre is run again from a kick. The 384 MHz centre is the edge runs' own first lock.
         if mode == 1:
-            start = centre.locked
+            centre = centre_run(bench, mode, code, cap, common_mode_state(bench))
+            start = centre is not None
             if not start:
-                centre = Point(bench, mode, code, cap, fin, sampler=True)
-        if not centre.locked:
+                centre = centre_run(bench, mode, code, cap)
+        else:
+            centre = bench.centre_states.get((mode, code, cap))
+        if centre is None:
             raise SimulationError(f"mode {mode}: not locked at the centred code {code}")
-        (low, low_point), (high, high_point) = frequency_edges(bench, mode, code, cap)
-        if low_point is None or high_point is None:
-            raise SimulationError(f"mode {mode}: no locked point between the centre and an edge")
 
         # Phases relative to the centre, so none wraps around the input period
-        edge_phases = [_relative(point.phase, centre.phase, period) for point in (low_point, high_point)]
+        edge_phases = [_relative(state.phase, centre.phase, period) for state in (low_state, high_state)]
         span = max(edge_phases + [0.0]) - min(edge_phases + [0.0])
         middle = (centre.phase + sum(edge_phases) / 2) % period
 
@@ -512,7 +808,7 @@ def main(argv=None):
     if args.plot:
         _plot(args.plot, sweeps)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"# {bench.runs} runs, {cpu:.0f} s CPU", file=sys.stderr)
+    bench.report("cpu_s", cpu, f"s CPU of {bench.runs} ngspice runs")
     return 0
 
 
