@@ -4,6 +4,7 @@
 import argparse
 import os
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -12,7 +13,6 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit
 from ..bench import Bench, read_table
 from ..kit import ROOT
 from ..run import ERROR, SimulationError
@@ -32,13 +32,12 @@ TAP_OHM    = 2e3
 STEPS      = 50
 
 FREE_NS    = 30
-FREE_LIMIT_NS = 150
+FREE_LIMIT = 150
 FREE_EDGES = 4
 SETTLE_NS  = 15
 JUDGE_NS   = 24
 ACQUIRE_NS = 30
-PULL_NS    = 15
-PULLED_NS  = 20
+PULL_NS    = 20
 CHUNK_NS   = 10
 EXTENSIONS = 2
 STEADY     = 0.008
@@ -47,13 +46,13 @@ SLIP       = 0.5
 FAR_PCT    = 25
 PCT_STEP   = 1
 PCT_GUESS  = {-1: 10, 1: 12}
-PROBES     = 8
+PROBES     = 12
 RECENTRE   = 2
 PREDICTED  = 12
 INJECTION  = {0: 0.9, 1: 0.86}
 WINDOW_PS  = 120
 
-# The old fixed-length judgement, kept for Point runs
+# Fixed-length Point runs, judged as the first cut's bench judged them
 JUDGE_FROM = 0.5
 EXACT      = 1.5e-4
 LOCK_STOP  = 200
@@ -62,8 +61,6 @@ LOCK_STOP  = 200
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-
-
 
 def _levels(mode, code, cap, inj_en, pd=0):
     levels = {"pd": pd, "inj_en": inj_en, "mode": mode, "cap0": cap & 1, "cap1": (cap >> 1) & 1}
@@ -141,6 +138,8 @@ class Session:
     """
 
     def __init__(self, bench, name, sampler=False, initial=""):
+        if shutil.which("ngspice") is None:
+            raise SimulationError("ngspice is not on PATH")
         self.bench, self.name = bench, name
         self.folder = Path(bench.folder)
         self.sampler = sampler and bench.has_sampler
@@ -405,11 +404,16 @@ def edge_search(locked_at, inside, outside, guess, resolution, refine=None, firs
 
 
 def prepare(bench):
-    """Set up any Bench for the helpers of this module: sampler load, run count, measured edges."""
+    """Set up any Bench for the helpers of this module: sampler load, run count, measured edges.
+
+    bench.injection is a first guess of half the input over the held frequency at the centred
+    code, and bench.injection_factors holds it for each mode as the centring learns it.
+    """
     bench.has_sampler = (ROOT / "xschem" / "cqc_sampler.sch").exists()
     bench.runs = 0
     bench.code_edges = {}
-    bench.injection = dict(INJECTION)
+    bench.injection = float(np.mean(list(INJECTION.values())))
+    bench.injection_factors = dict(INJECTION)
     bench.lock_guess = None
     bench.lock_edges = {}
     bench.centre_states = {}
@@ -434,7 +438,7 @@ def kick(bench):
 
 def _frequency(session):
     """Mean output frequency over the edges after the first, run on until FREE_EDGES of them."""
-    for stop in range(FREE_NS, FREE_LIMIT_NS + 1, FREE_NS):
+    for stop in range(FREE_NS, FREE_LIMIT + 1, FREE_NS):
         session.run_to(stop)
         out_edges, _ = session.edges()
         if len(out_edges) > FREE_EDGES:
@@ -496,21 +500,26 @@ def side_edge(bench, mode, code, cap, direction, guess=None, resolution=PCT_STEP
         bench.centre_states[(mode, code, cap)] = centre
 
         pulled = [False]
+        inside = [0.0]
 
-        # After a probe outside the range the input returns to the mode's input for PULL_NS before
-        # the next probe, which pulls the ring back in, and that probe is judged as an acquisition.
+        # After a probe outside the range the input returns to the mode's input for PULL_NS, which
+        # pulls the ring back in, and then to the last input locked, so the next probe again steps
+        # from a locked state. A probe near the edge reached straight from the input settles too
+        # slowly to be judged.
         def locked_at(percent):
             if pulled[0]:
                 session.set_input(fin)
                 session.run_to(session.now() * 1e9 + PULL_NS)
+                if inside[0]:
+                    session.set_input(fin * (1 + direction * inside[0] / 100))
+                    session.run_to(session.now() * 1e9 + SETTLE_NS)
             session.set_input(fin * (1 + direction * percent / 100))
-            if pulled[0]:
-                state = hold(session, settle_ns=PULLED_NS, acquire=True)
-            else:
-                state = hold(session)
+            state = hold(session)
             print(f"# m{mode} c{code} k{cap} {direction * percent:+.2f} %: "
                   f"{'locked' if state else 'free'} at {session.now() * 1e9:.0f} ns", file=sys.stderr, flush=True)
             pulled[0] = state is None
+            if state is not None:
+                inside[0] = percent
             return state is not None, state
 
         # Probes inside the range cost one step each and probes outside it a new acquisition too,
@@ -641,7 +650,7 @@ def centre_code(bench, mode):
     while True:
         tried.add(cap)
         frequencies = free_running(bench, mode, cap)
-        first = _code_at(frequencies, fin / 2 / bench.injection[mode])
+        first = _code_at(frequencies, fin / 2 / bench.injection_factors[mode])
 
         # A predicted code well outside the middle half moves to the next cap code before any lock
         # run, since a free-running curve costs far less than a lock range.
@@ -665,7 +674,7 @@ def centre_code(bench, mode):
             if low >= FAR_PCT:
                 highest = code_edge(bench, mode, cap, code, highest, 1)
             centre = (lowest + highest + 1) // 2
-            bench.injection[mode] = fin / 2 / float(np.interp((lowest + highest) / 2, SWEEP, frequencies))
+            bench.injection_factors[mode] = fin / 2 / float(np.interp((lowest + highest) / 2, SWEEP, frequencies))
             bench.code_edges[mode] = (lowest, highest)
             bench.lock_edges[mode] = (code, cap, edges)
             print(f"# mode {mode} cap {cap} code {code}: lock {-low:+.1f} to {high:+.1f} %, "
