@@ -69,3 +69,38 @@ def test_missing_point_raises():
     del rows[(4, low)]
     with pytest.raises(KeyError):
         vco.summary(rows, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Power near 576 MHz and run temperatures
+# ----------------------------------------------------------------------------
+
+def power_rows(step=0.05):
+    """Each point's (MHz, ring mW, D2S mW), with power proportional to frequency."""
+    return {point: (mhz, mhz / 400.0, mhz / 500.0) for point, mhz in table(step=step).items()}
+
+
+def test_power_is_interpolated_at_576_mhz():
+    ring, d2s, band, vctrl = vco.power_at(power_rows(), VDD)
+    low, mid, high = vco.window(VDD)
+    assert band == min(range(vco.BANDS), key=lambda b: abs(300.0 * 1.05 ** b - 576.0))
+    assert ring == pytest.approx(576.0 / 400.0)
+    assert d2s == pytest.approx(576.0 / 500.0)
+    assert vctrl == pytest.approx(mid + (576.0 - 300.0 * 1.05 ** band) / 340.0)
+
+
+def test_power_out_of_reach_raises():
+    with pytest.raises(SimulationError):
+        vco.power_at(power_rows(step=0.01), VDD)
+
+
+@pytest.mark.parametrize("found", [[27.0, 27.0, -40.0], [27.0, 125.0, -40.0], [27.0, 27.0]])
+def test_wrong_run_temperature_raises(found):
+    log = "".join(f"Doing analysis at TEMP = {t:f} and TNOM = 27.000000\n" for t in found)
+    with pytest.raises(SimulationError):
+        vco._check_temperatures(log, [27.0, -40.0, 125.0], "deck")
+
+
+def test_right_run_temperatures_pass():
+    log = "".join(f"Doing analysis at TEMP = {t:f} and TNOM = 27.000000\n" for t in (27.0, -40.0, 125.0))
+    vco._check_temperatures(log, [27.0, -40.0, 125.0], "deck")

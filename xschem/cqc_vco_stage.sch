@@ -119,10 +119,10 @@ C {lab_pin.sym} 2020 -70 0 0 {name=l58 lab=bankp0}
 C {lab_pin.sym} 1980 -100 0 0 {name=l59 lab=band0}
 C {lab_pin.sym} 2020 -100 0 0 {name=l60 lab=vdd}
 T {2x nmos: passes highs} 2040 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2020 30 0 0 {name=C16 model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2020 30 0 0 {name=C16 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 0 0 0 {name=l61 lab=bankp0}
 C {lab_pin.sym} 2020 60 0 0 {name=l62 lab=vss}
-T {1 x 9 fF, binary} 2040 20 0 0 0.2 0.2 {}
+T {1 x 3.6 fF, binary} 2040 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=M17 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 0 {name=l63 lab=outn}
 C {lab_pin.sym} 2020 230 0 0 {name=l64 lab=bankn0}
@@ -135,10 +135,10 @@ C {lab_pin.sym} 2020 330 0 0 {name=l68 lab=bankn0}
 C {lab_pin.sym} 1980 300 0 0 {name=l69 lab=band0}
 C {lab_pin.sym} 2020 300 0 0 {name=l70 lab=vdd}
 T {2x nmos: passes highs} 2040 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2020 430 0 0 {name=C19 model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2020 430 0 0 {name=C19 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 400 0 0 {name=l71 lab=bankn0}
 C {lab_pin.sym} 2020 460 0 0 {name=l72 lab=vss}
-T {1 x 9 fF, binary} 2040 420 0 0 0.2 0.2 {}
+T {1 x 3.6 fF, binary} 2040 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -200 0 0 {name=M20 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -230 0 0 {name=l73 lab=outp}
 C {lab_pin.sym} 2420 -170 0 0 {name=l74 lab=bankp1}
@@ -151,10 +151,10 @@ C {lab_pin.sym} 2420 -70 0 0 {name=l78 lab=bankp1}
 C {lab_pin.sym} 2380 -100 0 0 {name=l79 lab=band1}
 C {lab_pin.sym} 2420 -100 0 0 {name=l80 lab=vdd}
 T {2x nmos: passes highs} 2440 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2420 30 0 0 {name=C22 model=cap_cmim w=2.4e-6 l=2.4e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2420 30 0 0 {name=C22 model=cap_cmim w=1.5e-6 l=1.5e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 2420 0 0 0 {name=l81 lab=bankp1}
 C {lab_pin.sym} 2420 60 0 0 {name=l82 lab=vss}
-T {2 x 9 fF, binary} 2440 20 0 0 0.2 0.2 {}
+T {2 x 3.6 fF, binary} 2440 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=M23 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 0 {name=l83 lab=outn}
 C {lab_pin.sym} 2420 230 0 0 {name=l84 lab=bankn1}
@@ -167,10 +167,10 @@ C {lab_pin.sym} 2420 330 0 0 {name=l88 lab=bankn1}
 C {lab_pin.sym} 2380 300 0 0 {name=l89 lab=band1}
 C {lab_pin.sym} 2420 300 0 0 {name=l90 lab=vdd}
 T {2x nmos: passes highs} 2440 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2420 430 0 0 {name=C25 model=cap_cmim w=2.4e-6 l=2.4e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2420 430 0 0 {name=C25 model=cap_cmim w=1.5e-6 l=1.5e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 2420 400 0 0 {name=l91 lab=bankn1}
 C {lab_pin.sym} 2420 460 0 0 {name=l92 lab=vss}
-T {2 x 9 fF, binary} 2440 420 0 0 0.2 0.2 {}
+T {2 x 3.6 fF, binary} 2440 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -200 0 0 {name=M26 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -230 0 0 {name=l93 lab=outp}
 C {lab_pin.sym} 2820 -170 0 0 {name=l94 lab=bankp2}
@@ -183,10 +183,10 @@ C {lab_pin.sym} 2820 -70 0 0 {name=l98 lab=bankp2}
 C {lab_pin.sym} 2780 -100 0 0 {name=l99 lab=band2}
 C {lab_pin.sym} 2820 -100 0 0 {name=l100 lab=vdd}
 T {2x nmos: passes highs} 2840 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2820 30 0 0 {name=C28 model=cap_cmim w=2.4e-6 l=2.4e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2820 30 0 0 {name=C28 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2820 0 0 0 {name=l101 lab=bankp2}
 C {lab_pin.sym} 2820 60 0 0 {name=l102 lab=vss}
-T {4 x 9 fF, binary} 2840 20 0 0 0.2 0.2 {}
+T {4 x 3.6 fF, binary} 2840 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=M29 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 170 0 0 {name=l103 lab=outn}
 C {lab_pin.sym} 2820 230 0 0 {name=l104 lab=bankn2}
@@ -199,10 +199,10 @@ C {lab_pin.sym} 2820 330 0 0 {name=l108 lab=bankn2}
 C {lab_pin.sym} 2780 300 0 0 {name=l109 lab=band2}
 C {lab_pin.sym} 2820 300 0 0 {name=l110 lab=vdd}
 T {2x nmos: passes highs} 2840 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2820 430 0 0 {name=C31 model=cap_cmim w=2.4e-6 l=2.4e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2820 430 0 0 {name=C31 model=cap_cmim w=1.5e-6 l=1.5e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2820 400 0 0 {name=l111 lab=bankn2}
 C {lab_pin.sym} 2820 460 0 0 {name=l112 lab=vss}
-T {4 x 9 fF, binary} 2840 420 0 0 0.2 0.2 {}
+T {4 x 3.6 fF, binary} 2840 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -200 0 0 {name=M32 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 -230 0 0 {name=l113 lab=outp}
 C {lab_pin.sym} 3220 -170 0 0 {name=l114 lab=bankp3}
@@ -215,10 +215,10 @@ C {lab_pin.sym} 3220 -70 0 0 {name=l118 lab=bankp3}
 C {lab_pin.sym} 3180 -100 0 0 {name=l119 lab=band3}
 C {lab_pin.sym} 3220 -100 0 0 {name=l120 lab=vdd}
 T {2x nmos: passes highs} 3240 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3220 30 0 0 {name=C34 model=cap_cmim w=2.4e-6 l=2.4e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3220 30 0 0 {name=C34 model=cap_cmim w=1.5e-6 l=1.5e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 3220 0 0 0 {name=l121 lab=bankp3}
 C {lab_pin.sym} 3220 60 0 0 {name=l122 lab=vss}
-T {8 x 9 fF, binary} 3240 20 0 0 0.2 0.2 {}
+T {8 x 3.6 fF, binary} 3240 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 200 0 0 {name=M35 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 170 0 0 {name=l123 lab=outn}
 C {lab_pin.sym} 3220 230 0 0 {name=l124 lab=bankn3}
@@ -231,10 +231,10 @@ C {lab_pin.sym} 3220 330 0 0 {name=l128 lab=bankn3}
 C {lab_pin.sym} 3180 300 0 0 {name=l129 lab=band3}
 C {lab_pin.sym} 3220 300 0 0 {name=l130 lab=vdd}
 T {2x nmos: passes highs} 3240 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3220 430 0 0 {name=C37 model=cap_cmim w=2.4e-6 l=2.4e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3220 430 0 0 {name=C37 model=cap_cmim w=1.5e-6 l=1.5e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 3220 400 0 0 {name=l131 lab=bankn3}
 C {lab_pin.sym} 3220 460 0 0 {name=l132 lab=vss}
-T {8 x 9 fF, binary} 3240 420 0 0 0.2 0.2 {}
+T {8 x 3.6 fF, binary} 3240 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 200 0 0 {name=C62 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 0 {name=l133 lab=outp}
 C {lab_pin.sym} 1500 230 0 0 {name=l134 lab=vss}

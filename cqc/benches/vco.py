@@ -7,7 +7,7 @@ import resource
 import sys
 
 from ..bench import Bench, measures
-from ..kit import ROOT, pdk_root
+from ..kit import ROOT
 from ..run import SimulationError
 
 CELLS = ["cqc_bias", "cqc_vco_vi", "cqc_vco_stage", "cqc_d2s"]
@@ -15,19 +15,24 @@ CELLS = ["cqc_bias", "cqc_vco_vi", "cqc_vco_stage", "cqc_d2s"]
 BANDS        = 16
 WINDOW_V     = 0.30
 SETTLE       = 3e-9
-CYCLES       = 2
+CYCLES       = 1
 STEPS        = 50
 EDGE_STEP    = 40e-12
+GUESS        = 0.85
 DRIFT_BAND   = 8
 COLD, HOT    = -40, 125
 POWER_MHZ    = 576.0
 START_OK     = 0.05
-START_SETTLE = 30e-9
+START_SETTLE = 20e-9
+PD_HOLD      = (1e-9, 5e-9)
+PD_SETTLE    = 5e-9
 
-# Typical band 0 and band 15 at 0.3, 0.6 and 0.9 V, which size each run
+# Typical band 0 and band 15 at 0.3, 0.6 and 0.9 V, which size each run. A run
+# lasts long enough for two crossings at GUESS times the typical frequency, so a
+# point slower than 0.74 of typical fails its measure instead of passing unseen.
 TYPICAL_V        = (0.3, 0.6, 0.9)
-TYPICAL_LOW_MHZ  = (170.0, 280.0, 375.0)
-TYPICAL_HIGH_MHZ = (640.0, 740.0, 840.0)
+TYPICAL_LOW_MHZ  = (205.0, 320.0, 425.0)
+TYPICAL_HIGH_MHZ = (580.0, 688.0, 795.0)
 
 
 # ----------------------------------------------------------------------------
@@ -35,14 +40,14 @@ TYPICAL_HIGH_MHZ = (640.0, 740.0, 840.0)
 # ----------------------------------------------------------------------------
 
 # Bias, VCO and loads. cqc_bias sits on its own supply so that the VCO's
-# supply current holds the ring, the V-I converter and the D2S only.
+# supply current holds the ring and the V-I converter, and vd2s feeds the D2S.
 LOADS = """
-.include {stdcells}
 .include $ROOT/spice/serializer_load.spice
 vdd      vdd      0 {vdd}
+vd2s     vddd2s   0 {vdd}
 vbias    vddbias  0 {vdd}
 vload    vddload  0 {vdd}
-vpd      pd       0 0
+vpd      pd       0 pwl(0 0 1 0)
 vctrl    vctrl    0 {vdd/2}
 vband0   band0    0 0
 vband1   band1    0 0
@@ -62,12 +67,14 @@ xbyp     bypout  byp  vddload 0 sg13g2_inv_1
 
 VCO = "xvco vdd 0 pd vctrl band0 band1 band2 band3 ivco clk0 clk90 clk180 clk270 inj injb byp cqc_vco\n"
 
+# The bench's own decks use a copy whose D2S buffers have their own supply pin
+VCO_SPLIT = VCO.replace(" byp cqc_vco", " byp vddd2s cqc_vco_split")
+
 DIFFERENTIAL = ".ic v(xvco.outp0)={vdd} v(xvco.outn0)=0\n"
 
 # Pairs 11, 00, 11, 00: the state a ring of pseudo-differential stages can hold.
 COMMON_MODE = (".ic v(xvco.outp0)={vdd} v(xvco.outn0)={vdd} v(xvco.outp1)=0 v(xvco.outn1)=0\n"
                "+ v(xvco.outp2)={vdd} v(xvco.outn2)={vdd} v(xvco.outp3)=0 v(xvco.outn3)=0\n")
-
 
 # The step is held under the clock edges as well as the period. Steps of
 # 118 ps across 30 ps edges (band 0 at 0.3 V, ff) left the trapezoidal rule
@@ -77,20 +84,24 @@ COMMON_MODE = (".ic v(xvco.outp0)={vdd} v(xvco.outn0)={vdd} v(xvco.outp1)=0 v(xv
 # where the band capacitors cut off by their gates float on leakage alone.
 OPTIONS = ".option method=trap rshunt=1e10"
 
-
-def _loads(bench):
-    """Bench loads, with the kit's cell netlist unless the bench's own cells already hold it."""
-    if "sg13g2_stdcell.spice" in bench.netlist or ".subckt sg13g2_" in bench.netlist.lower():
-        return LOADS.replace(".include {stdcells}\n", "")
-    cells = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    return LOADS.replace("{stdcells}", str(cells))
+SAVE = "save v(clk0) v(xvco.outp0) v(xvco.outn0) i(vdd) i(vd2s)"
 
 
-def _guess_mhz(band, vctrl):
-    """A low estimate of the frequency (0.65 of typical), used only to size the run."""
+def _split_vco(bench):
+    """A copy of cqc_vco whose D2S buffers have their own supply pin, written to the run folder."""
+    source = (ROOT / "spice" / "cqc_vco.spice").read_text()
+    split = re.sub(r"(?m)^(x(?:clk\d+|inj|injb|byp|dummy)\s+)vdd\s", r"\1vddd2s ", source)
+    split = split.replace("+ clk0 clk90 clk180 clk270 inj injb byp", "+ clk0 clk90 clk180 clk270 inj injb byp vddd2s", 1)
+    split = re.sub(r"(?m)^(\.(?:subckt|ends)\s+)cqc_vco\b", r"\1cqc_vco_split", split)
+    if split.count("vddd2s") != 9 or split.count("cqc_vco_split") != 2:
+        raise SimulationError("could not split the D2S supply in cqc_vco.spice")
+    (bench.folder / "cqc_vco_split.spice").write_text(split)
+
+
+def _typical_mhz(band, vctrl):
     low = _linear(vctrl, TYPICAL_V, TYPICAL_LOW_MHZ)
     high = _linear(vctrl, TYPICAL_V, TYPICAL_HIGH_MHZ)
-    return 0.65 * low * (high / low) ** (band / (BANDS - 1))
+    return low * (high / low) ** (band / (BANDS - 1))
 
 
 def _linear(x, xs, ys):
@@ -99,55 +110,66 @@ def _linear(x, xs, ys):
     return ys[1] + (ys[2] - ys[1]) * (x - xs[1]) / (xs[2] - xs[1])
 
 
-def _point(name, band, vctrl, vdd, settle=SETTLE):
-    """Control lines of one run: set the band and vctrl, run, measure clk0."""
-    guess = _guess_mhz(band, vctrl) * 1e6
-    stop = settle + (CYCLES + 1.3) / guess
-    step = min(0.65 / (STEPS * guess), EDGE_STEP)
-    lines = [f"alter vband{k} dc={vdd if (band >> k) & 1 else 0:g}" for k in range(4)]
+def _name(band, vctrl, temp=None):
+    return f"b{band}_{round(vctrl * 1000)}" + ("" if temp is None else f"_t{round(temp) + 100}")
+
+
+def _point(band, vctrl, vdd, temp=None, settle=SETTLE):
+    """Control lines of one run: set the band, vctrl and temperature, run, measure the period and supplies.
+
+    The period is taken at the crossings of stage 0's outputs rather than at clk0,
+    since the 30 ps clock edges fall between time points and moved a measured
+    period by up to 1 % at ff.
+    """
+    name = _name(band, vctrl, temp)
+    typical = _typical_mhz(band, vctrl) * 1e6
+    stop = settle + (CYCLES + 1.3) / (GUESS * typical)
+    step = min(1 / (STEPS * typical), EDGE_STEP)
+    lines = [] if temp is None else [f"option temp={temp:g}"]
+    lines += [f"alter vband{k} dc={vdd if (band >> k) & 1 else 0:g}" for k in range(4)]
     lines += [
         f"alter vctrl dc={vctrl:.6g}",
         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-        f"meas tran {name}_first when v(clk0)={vdd / 2:g} rise=1 from={settle:.4g}",
-        f"meas tran {name}_last when v(clk0)={vdd / 2:g} rise={CYCLES + 1} from={settle:.4g}",
+        "let ring = v(xvco.outp0)-v(xvco.outn0)",
+        f"meas tran {name}_first when ring=0 rise=1 from={settle:.4g}",
+        f"meas tran {name}_last when ring=0 rise={CYCLES + 1} from={settle:.4g}",
+        f"meas tran {name}_ring avg i(vdd) from=$&{name}_first to=$&{name}_last",
+        f"meas tran {name}_d2s avg i(vd2s) from=$&{name}_first to=$&{name}_last",
         f"let {name}_mhz = {CYCLES}/({name}_last-{name}_first)/1e6",
-        f"print {name}_mhz",
+        f"let {name}_ring_mw = -{name}_ring*{vdd:g}*1e3",
+        f"let {name}_d2s_mw = -{name}_d2s*{vdd:g}*1e3",
+        f"print {name}_mhz {name}_ring_mw {name}_d2s_mw",
     ]
     return lines
 
 
-def _name(band, vctrl):
-    return f"b{band}_{round(vctrl * 1000)}"
-
-
-def sweep(bench, points, name, state=DIFFERENTIAL, options="", settle=SETTLE):
-    """Frequency in MHz of clk0 at each (band, vctrl) of points, all in one deck."""
+def _deck(bench, title, name, points, state=DIFFERENTIAL, settle=SETTLE):
+    """Run points (band, vctrl, temp or None) in one deck; {point: (MHz, ring mW, D2S mW)}."""
+    _split_vco(bench)
     control = []
-    for band, vctrl in points:
-        control += _point(_name(band, vctrl), band, vctrl, bench.vdd, settle)
+    for band, vctrl, temp in points:
+        control += _point(band, vctrl, bench.vdd, temp, settle)
     body = "\n".join([
-        ".include $ROOT/spice/cqc_vco.spice", options, _loads(bench), VCO, state,
-        OPTIONS, ".control", "save v(clk0)", *control, ".endc",
+        ".include $ROOT/spice/cqc_vco.spice", ".include cqc_vco_split.spice", LOADS, VCO_SPLIT, state,
+        OPTIONS, ".control", SAVE, *control, ".endc",
     ])
-    log = bench.simulate(f"customquadclock vco {name}", body, name)
-    _check_temperature(log, options, name)
+    log = bench.simulate(title, body, name)
+    _check_temperatures(log, [bench.temp if temp is None else temp for _, _, temp in points], name)
     values = measures(log)
     result = {}
-    for band, vctrl in points:
-        key = f"{_name(band, vctrl)}_mhz".lower()
-        if key not in values:
+    for band, vctrl, temp in points:
+        key = _name(band, vctrl, temp).lower()
+        if any(f"{key}_{field}" not in values for field in ("mhz", "ring_mw", "d2s_mw")):
             raise SimulationError(f"{name}: no frequency for band {band} at {vctrl:g} V")
-        result[(band, vctrl)] = values[key]
+        result[(band, vctrl, temp)] = tuple(values[f"{key}_{field}"] for field in ("mhz", "ring_mw", "d2s_mw"))
     return result
 
 
-def _check_temperature(log, options, name):
-    found = re.search(r"^\.temp\s+(\S+)", options)
-    if not found:
-        return
-    temps = set(re.findall(r"Doing analysis at TEMP = (\S+)", log))
-    if not temps or any(abs(float(t) - float(found.group(1))) > 1e-6 for t in temps):
-        raise SimulationError(f"{name}: ran at TEMP {sorted(temps)}, not {found.group(1)}")
+def _check_temperatures(log, expected, name):
+    """Each analysis must have run at the temperature its point asked for."""
+    found = [float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
+    if len(found) != len(expected) or any(abs(a - b) > 1e-6 for a, b in zip(found, expected)):
+        raise SimulationError(f"{name}: ran at TEMP {found}, not {expected}")
 
 
 def window(vdd):
@@ -157,6 +179,30 @@ def window(vdd):
 # ----------------------------------------------------------------------------
 # Functions for other benches
 # ----------------------------------------------------------------------------
+
+def sweep(bench, points, name, state=DIFFERENTIAL, options="", settle=SETTLE):
+    """Frequency in MHz of clk0 at each (band, vctrl) of points, all in one deck.
+
+    options may hold ".temp T" to run every point at T instead of the corner's temperature.
+    """
+    found = re.search(r"^\.temp\s+(\S+)", options)
+    temp = float(found.group(1)) if found else None
+    rows = _deck(bench, f"customquadclock vco {name}", name, [(b, v, temp) for b, v in points], state, settle)
+    return {(b, v): rows[(b, v, temp)][0] for b, v in points}
+
+
+def band_table(bench):
+    """{(band, vctrl): MHz} of all 16 bands at 0.30 V, vdd/2 and vdd - 0.30 V."""
+    volts = window(bench.vdd)
+    return sweep(bench, [(band, v) for band in range(BANDS) for v in volts], "bands")
+
+
+def drift(bench, band=DRIFT_BAND):
+    """(f_hot - f_cold) / f_cold of one band at vdd/2 between -40 and 125 C, signed."""
+    mid = bench.vdd / 2
+    rows = _deck(bench, "customquadclock vco drift", f"drift_band{band}", [(band, mid, COLD), (band, mid, HOT)])
+    return rows[(band, mid, HOT)][0] / rows[(band, mid, COLD)][0] - 1
+
 
 def kvco_at(bench, band, mode="local"):
     """(f at vdd/2 in MHz, Kvco in MHz/V) of one band from a short run.
@@ -198,12 +244,6 @@ def band_for(bench, target_mhz):
 # Bench figures
 # ----------------------------------------------------------------------------
 
-def curves(bench):
-    """Frequency of every band at the low end, middle and high end of the window."""
-    volts = window(bench.vdd)
-    return sweep(bench, [(band, v) for band in range(BANDS) for v in volts], "bands")
-
-
 def summary(table, vdd):
     low, mid, high = window(vdd)
     kvco = [(table[(b, high)] - table[(b, low)]) / (high - low) for b in range(BANDS)]
@@ -223,29 +263,49 @@ def summary(table, vdd):
     }
 
 
-def drift(bench):
-    """Change in % of the middle band at vdd/2 between -40 and 125 C, as |f_hot - f_cold| / f_cold."""
-    mid = bench.vdd / 2
-    point = (DRIFT_BAND, mid)
-    cold = sweep(bench, [point], "drift_cold", options=f".temp {COLD}")[point]
-    hot = sweep(bench, [point], "drift_hot", options=f".temp {HOT}")[point]
-    return 100 * abs(hot - cold) / cold, cold, hot
+def power_at(rows, vdd, target_mhz=POWER_MHZ):
+    """(ring mW, D2S mW, band, vctrl) at target_mhz, interpolated along the band nearest to it at vdd/2."""
+    low, mid, high = window(vdd)
+    band = min(range(BANDS), key=lambda b: abs(rows[(b, mid)][0] - target_mhz))
+    curve = sorted(rows[(band, v)] + (v,) for v in (low, mid, high))
+    for below, above in zip(curve[:-1], curve[1:]):
+        if below[0] <= target_mhz <= above[0]:
+            share = (target_mhz - below[0]) / (above[0] - below[0])
+            ring, d2s, vctrl = (b + share * (a - b) for a, b in zip(above[1:], below[1:]))
+            return ring, d2s, band, vctrl
+    raise SimulationError(f"power: band {band} does not reach {target_mhz:g} MHz inside the window")
 
 
 def start_check(bench, table):
     """1 when the ring starts from the common-mode state at both ends of its range, and after pd."""
     low, mid, high = window(bench.vdd)
-    points = [(0, low), (BANDS - 1, high)]
-    common = _unless_stopped(lambda: sweep(bench, points, "start_common_mode", state=COMMON_MODE,
-                                           settle=START_SETTLE))
-    released = _unless_stopped(lambda: sweep_after_pd(bench, (BANDS // 2, mid)))
-    if common is None or released is None:
+    points = [(0, low, None), (BANDS - 1, high, None)]
+    released = (DRIFT_BAND, mid, None)
+
+    hold, end = PD_HOLD
+    pulse = f"alter @vpd[pwl] = [ 0 0 {hold:g} 0 {hold + 0.1e-9:g} {bench.vdd:g} {end:g} {bench.vdd:g} {end + 0.1e-9:g} 0 ]"
+    common = []
+    for band, vctrl, temp in points:
+        common += _point(band, vctrl, bench.vdd, temp, START_SETTLE)
+    control = common + [pulse] + _point(DRIFT_BAND, mid, bench.vdd, settle=end + PD_SETTLE)
+    _split_vco(bench)
+    body = "\n".join([
+        ".include $ROOT/spice/cqc_vco.spice", ".include cqc_vco_split.spice", LOADS, VCO_SPLIT, COMMON_MODE,
+        OPTIONS, ".control", SAVE, *control, ".endc",
+    ])
+    log = _unless_stopped(lambda: bench.simulate("customquadclock vco start", body, "start"))
+    if log is None:
         return False
-    return all(abs(common[p] / table[p] - 1) < START_OK for p in points) and released > 0
+    values = measures(log)
+    keys = [_name(b, v).lower() + "_mhz" for b, v, _ in points + [released]]
+    if any(key not in values for key in keys):
+        raise SimulationError("start: a frequency is missing from the log")
+    started = all(abs(values[key] / table[(b, v)] - 1) < START_OK for key, (b, v, _) in zip(keys, points))
+    return started and values[keys[-1]] > 0
 
 
 def _unless_stopped(run):
-    """The run's result, or None when its only errors are clk0 measures that found no edge."""
+    """The run's log, or None when its only errors are measures that found no crossing."""
     try:
         return run()
     except SimulationError as error:
@@ -253,71 +313,10 @@ def _unless_stopped(run):
         if not log:
             raise
         errors = re.findall(r"(?m)^\s*Error\b.*$", open(log.group(1)).read())
-        if errors and all(re.search(r"measure\s+\w+_(first|last)\b.*out of interval|RHS|Can't evaluate", e)
+        if errors and all(re.search(r"measure\s+\w+_(first|last|ring|d2s)\b.*out of interval|RHS|Can't evaluate", e)
                           for e in errors):
             return None
         raise
-
-
-def sweep_after_pd(bench, point):
-    """Frequency in MHz after pd is held from 1 ns to 5 ns."""
-    band, vctrl = point
-    name = _name(band, vctrl)
-    lines = _point(name, band, vctrl, bench.vdd, settle=5e-9 + START_SETTLE)
-    body = "\n".join([
-        ".include $ROOT/spice/cqc_vco.spice", _loads(bench).replace("vpd      pd       0 0",
-        "vpd      pd       0 pwl(0 0 1n 0 1.1n {vdd} 5n {vdd} 5.1n 0)"), VCO, DIFFERENTIAL,
-        OPTIONS, ".control", "save v(clk0)", *lines, ".endc",
-    ])
-    values = measures(bench.simulate("customquadclock vco start after pd", body, "start_pd"))
-    key = f"{name}_mhz".lower()
-    if key not in values:
-        raise SimulationError("start_pd: no frequency after pd")
-    return values[key]
-
-
-def power(bench, table):
-    """Power in mW of ring with V-I and of the eight D2S, near 576 MHz."""
-    low, mid, high = window(bench.vdd)
-    band = min(range(BANDS), key=lambda b: abs(table[(b, mid)] - POWER_MHZ))
-    curve = sorted((table[(band, v)], v) for v in (low, mid, high))
-    vctrl = _interpolate(curve, POWER_MHZ, low, high)
-
-    # D2S supply split out in a copy of the VCO level
-    source = (ROOT / "spice" / "cqc_vco.spice").read_text()
-    split = re.sub(r"(?m)^(x(?:clk\d+|inj|injb|byp|dummy)\s+)vdd\s", r"\1vddd2s ", source)
-    split = split.replace("+ clk0 clk90 clk180 clk270 inj injb byp", "+ clk0 clk90 clk180 clk270 inj injb byp vddd2s", 1)
-    if split.count("vddd2s") != 9:
-        raise SimulationError("power: could not split the D2S supply in cqc_vco.spice")
-    (bench.folder / "cqc_vco_split.spice").write_text(split)
-
-    name = _name(band, vctrl)
-    lines = _point(name, band, vctrl, bench.vdd)
-    lines += [
-        f"meas tran ring_current avg i(vdd) from=$&{name}_first to=$&{name}_last",
-        f"meas tran d2s_current avg i(vd2s) from=$&{name}_first to=$&{name}_last",
-        f"let ring_mw = -ring_current*{bench.vdd:g}*1e3",
-        f"let d2s_mw = -d2s_current*{bench.vdd:g}*1e3",
-        "print ring_mw d2s_mw",
-    ]
-    body = "\n".join([
-        ".include cqc_vco_split.spice", _loads(bench), "vd2s vddd2s 0 {vdd}",
-        VCO.replace(" cqc_vco", " vddd2s cqc_vco"), DIFFERENTIAL,
-        OPTIONS, ".control", "save v(clk0) i(vdd) i(vd2s)", *lines, ".endc",
-    ])
-    values = measures(bench.simulate("customquadclock vco power", body, "power"))
-    for key in (f"{name}_mhz".lower(), "ring_mw", "d2s_mw"):
-        if key not in values:
-            raise SimulationError(f"power: no value for {key}")
-    return values["ring_mw"], values["d2s_mw"], values[f"{name}_mhz".lower()], band, vctrl
-
-
-def _interpolate(curve, target, low, high):
-    """vctrl giving target on a piecewise-linear curve of (f, v), held inside the window."""
-    for (f0, v0), (f1, v1) in zip(curve[:-1], curve[1:]):
-        if f0 <= target <= f1:
-            return v0 + (v1 - v0) * (target - f0) / (f1 - f0)
-    return low if target < curve[0][0] else high
 
 
 def plot(table, vdd, path):
@@ -357,25 +356,33 @@ def main(argv=None):
 
 
 def figures(bench, plot_path):
-    table = curves(bench)
+    low, mid, high = volts = window(bench.vdd)
+
+    # Band table and drift, one deck
+    points = [(band, v, None) for band in range(BANDS) for v in volts]
+    points += [(DRIFT_BAND, mid, COLD), (DRIFT_BAND, mid, HOT)]
+    rows = _deck(bench, "customquadclock vco bands and drift", "bands", points)
+    table = {(b, v): rows[(b, v, None)][0] for b in range(BANDS) for v in volts}
+
     for name, value in summary(table, bench.vdd).items():
         bench.report(name, value)
-    low, mid, high = window(bench.vdd)
     for band in range(BANDS):
-        print(f"# band {band:2d}: " + "  ".join(f"{table[(band, v)]:7.1f}" for v in (low, mid, high)) + "  MHz")
+        print(f"# band {band:2d}: " + "  ".join(f"{table[(band, v)]:7.1f}" for v in volts) + "  MHz")
 
-    drift_pct, cold, hot = drift(bench)
-    bench.report("drift_pct", drift_pct)
+    cold, hot = rows[(DRIFT_BAND, mid, COLD)][0], rows[(DRIFT_BAND, mid, HOT)][0]
+    bench.report("drift_pct", 100 * abs(hot - cold) / cold)
     bench.report("f_cold_mhz", cold)
     bench.report("f_hot_mhz", hot)
 
+    # Start-up, second deck
     bench.report("start_cm_ok", 1 if start_check(bench, table) else 0)
 
-    ring_mw, d2s_mw, f_power, band, vctrl = power(bench, table)
+    ring_mw, d2s_mw, band, vctrl = power_at({(b, v): rows[(b, v, None)] for b in range(BANDS) for v in volts},
+                                            bench.vdd)
     bench.report("power_ring_mw", ring_mw)
     bench.report("power_d2s_mw", d2s_mw)
-    bench.report("f_power_mhz", f_power)
-    print(f"# power at band {band}, vctrl {vctrl:.3f} V")
+    bench.report("f_power_mhz", POWER_MHZ)
+    print(f"# power at band {band}, vctrl {vctrl:.3f} V, interpolated between the band's points")
 
     if plot_path:
         plot(table, bench.vdd, plot_path)
