@@ -26,13 +26,13 @@ TRIM_RESET   = 7
 GAIN_CYCLES  = 256
 GAIN_NOMINAL = {0: 136, 1: 91}
 
-# Tracking
-TRACK_CYCLES    = 1024
-TRACK_DECISIONS = 64
-TRACK_MAJORITY  = 48
+# Prescaler DACs and tracking
 PRE_CODES       = 128
 PRE_CAPS        = 4
 MIDDLE          = (32, 96)
+TRACK_CYCLES    = 1024
+TRACK_DECISIONS = 64
+TRACK_MAJORITY  = 48
 
 # Forced vctrl settles from a 0.3 V step to 10 mV in 1.1 to 1.9 us in the pump
 # bench, which this time constant reproduces at the slow end.
@@ -255,10 +255,10 @@ def centre_setting(params, mode, temp):
     return min(settings, key=lambda setting: abs(setting[1] - (PRE_CODES - 1) / 2))
 
 
-def centre_code(params, mode, temp, cap=None, shift=None):
+def centre_code(params, mode, temp, cap=None):
     """Current code whose natural frequency with injection lies nearest half the VCO frequency."""
     cap = params.pre_cap[mode] if cap is None else cap
-    shift = params.injection_shift[mode] if shift is None else shift
+    shift = params.injection_shift[mode]
     target = N_BY_MODE[mode] * F_REF / 2
     return min(range(PRE_CODES),
                key=lambda code: abs(prescaler_free_hz(params, mode, cap, code, temp) * (1 + shift) - target))
@@ -847,6 +847,8 @@ def ramp_run(params, mode, start_c=COLD, stop_c=HOT, duration_s=10e-3, tracking=
                 controls["pre_cur"] = min(max(controls["pre_cur"] - direction, 0), PRE_CODES - 1)
                 steps += 1
             early = late = 0
+    # A loop held at the window's edge leaves a margin of a few 1e-14 V either side of zero.
+    margin = round(margin, 9) + 0.0
     return RampResult(loop_slips + prescaler_slips, loop_slips, prescaler_slips, margin, steps, trim, band)
 
 
