@@ -6,7 +6,7 @@ import csv
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -55,6 +55,12 @@ PRESCALER_LOCK = 1e-3
 
 # Whole loop
 WHOLE_STOP     = 2e-6
+
+
+# The trapezoidal rule rang step to step on ref_pad, 50 ohm into a buffer's gate,
+# until the whole loop stopped at ff with "Timestep too small". A little backward
+# Euler (xmu below 0.5) damps that ringing.
+TRAP = ".options method=trap xmu=0.45 rshunt=1e12"
 
 
 # ----------------------------------------------------------------------------
@@ -244,21 +250,20 @@ def settling_deck(bench, setting, table):
         "xfb fb fb_pad bench 0 sg13g2_buf_2",
         "",
         f".ic v(vctrl)={setting.vctrl:.6g} v(xfilter.plate)={setting.vctrl:.6g} v(xoscillator.excess)=0",
-        ".options method=trap rshunt=1e12",
+        TRAP,
         ".save v(ref) v(fb) v(vctrl)",
         f".tran {SETTLE_STEP:.4g} {SETTLE_STOP:.6e} 0 {SETTLE_STEP:.4g}",
         ".control",
         "run",
         f"wrdata {table} v(ref) v(fb) v(vctrl)",
-        "rusage time",
         ".endc",
     ])
 
 
 def settling_run(bench, setting):
-    """lock_ps of the settling run, its CPU time and the phase error record."""
+    """lock_ps of the settling run and the time it settles to within 100 ps."""
     name = "settling"
-    log = bench.simulate(f"customquadclock settling run, {bench.corner}", settling_deck(bench, setting, f"{name}.txt"), name)
+    bench.simulate(f"customquadclock settling run, {bench.corner}", settling_deck(bench, setting, f"{name}.txt"), name)
     table = measure.read_wrdata(bench.folder / f"{name}.txt", ["ref", "fb", "vctrl"])
     ref, fb = judged_edges(table, bench.vdd, SETTLE_STOP)
     times, errors = measure.phase_error_ps(ref, fb)
@@ -266,7 +271,7 @@ def settling_run(bench, setting):
         raise MeasureError(f"the settling run starts from {errors[0]:.0f} ps, not {-LAG * 1e12:.0f} ps")
     lock = measure.lock_error_ps(ref, fb, JUDGED)
     write_csv(bench.folder / f"{name}.csv", times, errors, table)
-    return lock, cpu_seconds(log, name), settled_time(times, errors)
+    return lock, settled_time(times, errors)
 
 
 def settled_time(times, errors, band_ps=100.0):
@@ -333,13 +338,13 @@ def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved
     lines += [
         "* A shunt of 1e12 ohm on every node lets the operating point converge, where",
         "* gmin and source stepping both fail without it.",
-        ".options method=trap rshunt=1e12",
+        TRAP,
     ]
     if saved:
         lines.append(f".save {' '.join(saved)}")
     lines += [f".tran {step:.4g} {stop:.6e} {start:.6e} {step:.4g}", ".control", "run"]
     lines.append(f"wrdata {output} {' '.join(saved)}" if saved else f"write {output}")
-    lines += ["rusage time", ".endc"]
+    lines.append(".endc")
     return "\n".join(lines), set(levels) | {"vdd", "bench", "ref_source"}
 
 
@@ -425,14 +430,12 @@ class TransistorRun:
         self.bench, self.setting, self.tag = bench, setting, tag
         self.ports = core_ports()
         self.step = 1 / (setting.target * STEPS)
-        self.cpu = 0.0
 
     def _run(self, name, reference, initial, hold, stop, saved=None, start=0.0):
         output = f"{name}.txt" if saved else f"{name}.raw"
         body, driven = core_deck(self.bench, self.ports, self.setting, reference, initial, hold, stop,
                                  self.step, saved, output, start)
-        log = self.bench.simulate(f"customquadclock transistor loop {name}, {self.bench.corner}", body, name)
-        self.cpu += cpu_seconds(log, name)
+        self.bench.simulate(f"customquadclock transistor loop {name}, {self.bench.corner}", body, name)
         return driven
 
     def prepare(self):
@@ -639,13 +642,6 @@ def time_mean(time, values, start, stop):
     return float(np.sum((samples[1:] + samples[:-1]) * np.diff(times)) / 2 / (stop - start))
 
 
-def cpu_seconds(log, name):
-    found = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
-    if not found:
-        raise SimulationError(f"{name}: ngspice reported no analysis time")
-    return float(found.group(1))
-
-
 def write_csv(path, times, errors, table):
     vctrl = np.interp(times, table["time"], table["vctrl"])
     with open(path, "w", newline="") as handle:
@@ -682,6 +678,13 @@ def children_cpu():
     return used.ru_utime + used.ru_stime
 
 
+def timed(function, *args):
+    """function(*args) and the CPU seconds of the ngspice runs it made, in a worker process of its own."""
+    start = children_cpu()
+    result = function(*args)
+    return result, children_cpu() - start
+
+
 # ----------------------------------------------------------------------------
 # Stages
 # ----------------------------------------------------------------------------
@@ -703,12 +706,13 @@ def loop_stage(bench, saved=None):
     params, settings = block_runs(bench, saved)
     bench.report("cpu_blocks_s", children_cpu() - start, "s, block runs")
 
-    # The two transistor runs and the settling run share two ngspice processes.
-    with ThreadPoolExecutor(2) as pool:
-        jobs = {mode: pool.submit(step_run, bench, settings[mode]) for mode in (1, 0)}
-        settling = pool.submit(settling_run, bench, settings[1])
+    # The two transistor runs and the settling run share two worker processes, each
+    # running one ngspice at a time, so that each part's CPU time is its own.
+    with ProcessPoolExecutor(2) as pool:
+        jobs = {mode: pool.submit(timed, step_run, bench, settings[mode]) for mode in (1, 0)}
+        settling = pool.submit(timed, settling_run, bench, settings[1])
         results = {mode: jobs[mode].result() for mode in (0, 1)}
-        lock, settling_cpu, settled = settling.result()
+        (lock, settled), settling_cpu = settling.result()
 
     # ------------------------------------------------------------------------
     # Settling run
@@ -724,7 +728,7 @@ def loop_stage(bench, saved=None):
     worst_model, margins, constant = 0.0, [], True
     for mode in (0, 1):
         setting = settings[mode]
-        run, table, rises = results[mode]
+        (run, table, rises), cpu = results[mode]
         figures = step_figures(bench, setting, table, rises)
         source = f"transistor run mode {mode}"
         counts = figures["counts"]
@@ -749,7 +753,7 @@ def loop_stage(bench, saved=None):
                      f"from its locked offset of {figures['offset'] * 1e12:.1f} ps")
         bench.report(f"mode{mode}_correction_ok", int(ok), f"{source} corrects {ours * 1e12:.1f} ps in "
                      f"{AFTER} cycles, model {theirs * 1e12:.1f} ps")
-        bench.report(f"mode{mode}_cpu_s", run.cpu, f"s, {source} with its pre-runs")
+        bench.report(f"mode{mode}_cpu_s", cpu, f"s, {source} with its pre-runs")
         margins.append(min(figures["setup"], figures["hold"]))
         constant = constant and figures["slip_constant"]
         print(f"# {source}: slip setup {figures['setup'] * 1e12:.0f} ps, hold {figures['hold'] * 1e12:.0f} ps")
@@ -772,12 +776,13 @@ def whole_stage(bench, plot_path, saved=None):
     setting = settings[1]
     bench.report("cpu_blocks_s", children_cpu() - start, "s, block runs")
 
+    middle = children_cpu()
     run = TransistorRun(bench, setting, "whole")
     run.prepare()
     rises = whole_rises(run.next_fb)
     table = run.judged("whole", rises, WHOLE_STOP, WHOLE_SAVED)
     whole_figures(bench, setting, table, plot_path)
-    bench.report("cpu_whole_s", run.cpu, "s, whole loop with its pre-runs")
+    bench.report("cpu_whole_s", children_cpu() - middle, "s, whole loop with its pre-runs")
     bench.report("cpu_s", children_cpu() - start, "s, whole bench")
 
 
