@@ -1,0 +1,5 @@
+# Loop bench: timestep too small at ff in the whole loop
+
+The whole 2 us loop at ff stopped at 14.99 ns with "Timestep too small" and node ref_pad named (`cqc.benches.loop --stage whole`, ff, `build/run/lock/ff_failed`), while the same deck ran through at tt.
+The node is the bench's 50 ohm reference source into the gate of the kit buffer, a time constant far below the 35 ps step, where the trapezoidal rule has no damping and rang step to step in the cold until Newton failed.
+The first 20 ns of the same deck run clean with `xmu=0.45`, which mixes a little backward Euler into the rule, and every deck of the loop bench now uses it.
