@@ -50,15 +50,24 @@ def check(ladder, settings, corner="tt"):
 # Known ladders
 # ----------------------------------------------------------------------------
 
-def test_typical_ladder_takes_three_points():
-    ladder = Ladder()
-    settings, unreached = buffer.tune(bench(), ladder)
-    check(ladder, settings)
+def placed(corner, offset=1.01, kvco=340.0):
+    """A ladder whose start bands sit at offset times their targets at vdd/2."""
+    low, high = buffer.START_BANDS[corner]
+    ratio = 1.5 ** (1 / (high - low))
+    return Ladder(start=384.0 * offset / ratio ** low, ratio=ratio, kvco=kvco)
+
+
+@pytest.mark.parametrize("corner", sorted(buffer.START_BANDS))
+def test_start_bands_take_four_points(corner):
+    ladder = placed(corner)
+    settings, unreached = buffer.tune(bench(corner), ladder)
+    check(ladder, settings, corner)
+    assert [settings[mode][0] for mode in (0, 1)] == list(buffer.START_BANDS[corner])
     assert not unreached
-    assert len(ladder.probed) == 3
+    assert len(ladder.probed) == 4
 
 
-@pytest.mark.parametrize("start", [230.0, 250.0, 330.0, 372.0])
+@pytest.mark.parametrize("start", [230.0, 250.0, 280.0, 330.0, 372.0])
 def test_slow_and_fast_ladders_move_to_the_nearest_band(start):
     ladder = Ladder(start=start, kvco=340.0 * start / 280.0)
     settings, unreached = buffer.tune(bench("a corner without start bands"), ladder)
@@ -66,36 +75,28 @@ def test_slow_and_fast_ladders_move_to_the_nearest_band(start):
     assert not unreached
 
 
-@pytest.mark.parametrize("corner, start, kvco", [("ss", 230.0, 250.0), ("ff", 372.0, 440.0)])
-def test_corner_start_bands_save_the_search(corner, start, kvco):
-    ladder = Ladder(start=start, kvco=kvco)
-    settings, _ = buffer.tune(bench(corner), ladder)
-    check(ladder, settings, corner)
-    assert len(ladder.probed) == 3
+def test_uneven_step_is_followed():
+    ladder = Ladder(steps={4: 1.03})
+    settings, _ = buffer.tune(bench(), ladder)
+    check(ladder, settings)
 
 
 def test_start_band_is_kept_near_the_middle():
-    ladder = Ladder(start=280.0 * 1.025)
+    ladder = placed("tt", offset=1.04)
     settings, _ = buffer.tune(bench(), ladder)
-    assert settings[0][0] == 5
-    assert ladder.nearest(384.0) == 5
+    assert settings[0][0] == 4
+    assert ladder.nearest(384.0) == 3
     check(ladder, settings)
-    assert len(ladder.probed) == 3
+    assert len(ladder.probed) == 4
 
 
 def test_start_band_far_from_the_middle_is_left():
-    ladder = Ladder(start=280.0 * 1.07, kvco=250.0)
+    ladder = placed("tt", offset=1.12)
     settings, _ = buffer.tune(bench(), ladder)
-    assert settings[0][0] == ladder.nearest(384.0) == 4
-    assert settings[1][0] == ladder.nearest(576.0) == 10
+    assert settings[0][0] == ladder.nearest(384.0) == 2
+    assert settings[1][0] == ladder.nearest(576.0) == 9
     check(ladder, settings)
-    assert len(ladder.probed) == 5
-
-
-def test_uneven_step_is_followed():
-    ladder = Ladder(steps={5: 1.03})
-    settings, _ = buffer.tune(bench(), ladder)
-    check(ladder, settings)
+    assert len(ladder.probed) == 6
 
 
 # ----------------------------------------------------------------------------

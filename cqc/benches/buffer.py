@@ -28,7 +28,7 @@ SEARCHES      = 4
 TOLERANCE     = 0.01
 
 # Nearest bands of the nominal models, where each corner's search starts
-START_BANDS   = {"tt": (5, 11), "ss": (9, 15), "ff": (1, 7)}
+START_BANDS   = {"tt": (4, 11), "ss": (7, 15), "ff": (0, 8)}
 
 # Probe runs
 PROBE_SETTLE  = 3.5e-9
@@ -245,33 +245,35 @@ def probe(bench, points, name):
 def tune(bench, probe=probe):
     """(band, vctrl) of each mode, and the targets that the window cannot reach.
 
-    Each mode keeps its corner's start band while vctrl stays within SLOPE_V of vdd/2,
-    which covers what mismatch moves, and otherwise moves to the band nearest its
-    target at vdd/2, as the band search picks it. The 384 MHz band's points at
-    vdd/2 +- SLOPE_V give Kvco, which the V-I converter holds nearly equal in every
-    band, so one more point places each other band.
+    Two points at vdd/2 +- SLOPE_V on each mode's start band give its Kvco and its
+    frequency at vdd/2. A mode keeps its start band while vctrl stays within SLOPE_V
+    of vdd/2, which covers what mismatch moves, and otherwise moves to the band
+    nearest its target at vdd/2, as the band search picks it, with one more point.
     """
     middle = bench.vdd / 2
-    low, high = START_BANDS.get(bench.corner, START_BANDS["tt"])
+    starts = dict(zip(TARGET_MHZ, START_BANDS.get(bench.corner, START_BANDS["tt"])))
 
     # Kvco and the band ladder
-    found = probe(bench, [(low, middle - SLOPE_V, TARGET_MHZ[0]), (low, middle + SLOPE_V, TARGET_MHZ[0]),
-                          (high, middle, TARGET_MHZ[1])], "probe0")
-    kvco = (found[(low, middle + SLOPE_V)] - found[(low, middle - SLOPE_V)]) / (2 * SLOPE_V)
-    if not kvco > 0:
-        raise SimulationError(f"band {low} does not rise with vctrl ({kvco:.4g} MHz/V)")
-    visited = {0: {low: (middle, (found[(low, middle + SLOPE_V)] + found[(low, middle - SLOPE_V)]) / 2)},
-               1: {high: (middle, found[(high, middle)])}}
-    current = {0: low, 1: high}
+    found = probe(bench, [(starts[mode], middle + side, target) for mode, target in TARGET_MHZ.items()
+                          for side in (-SLOPE_V, SLOPE_V)], "probe0")
+    kvco, visited = {}, {}
+    for mode, band in starts.items():
+        low, high = found[(band, middle - SLOPE_V)], found[(band, middle + SLOPE_V)]
+        kvco[mode] = (high - low) / (2 * SLOPE_V)
+        if not kvco[mode] > 0:
+            raise SimulationError(f"band {band} does not rise with vctrl ({kvco[mode]:.4g} MHz/V)")
+        visited[mode] = {band: (middle, (low + high) / 2)}
+    current = dict(starts)
 
     def centre(mode, band):
         vctrl, mhz = visited[mode][band]
-        return mhz - kvco * (vctrl - middle)
+        return mhz - kvco[mode] * (vctrl - middle)
 
-    ratio = (centre(1, high) / centre(0, low)) ** (1 / (high - low)) if high > low else 0
+    ratio = (centre(1, starts[1]) / centre(0, starts[0])) ** (1 / (starts[1] - starts[0])) \
+        if starts[1] > starts[0] else 0
     if not ratio > 1:
-        raise SimulationError(f"bands {low} and {high} give {centre(0, low):.1f} and {centre(1, high):.1f} "
-                              f"MHz at vdd/2, so the ladder does not rise")
+        raise SimulationError(f"bands {starts[0]} and {starts[1]} give {centre(0, starts[0]):.1f} and "
+                              f"{centre(1, starts[1]):.1f} MHz at vdd/2, so the ladder does not rise")
 
     # keep the start band, or move to the nearest by the ladder with one point on each new band
     settings = {}
@@ -282,18 +284,18 @@ def tune(bench, probe=probe):
                 continue
             band = current[mode]
             vctrl, mhz = visited[mode][band]
-            if search == 1 and abs(vctrl + (target - mhz) / kvco - middle) <= SLOPE_V:
-                settings[mode] = (band, vctrl + (target - mhz) / kvco)
+            if search == 1 and abs(vctrl + (target - mhz) / kvco[mode] - middle) <= SLOPE_V:
+                settings[mode] = (band, vctrl + (target - mhz) / kvco[mode])
                 continue
             step = round(math.log(target / centre(mode, band)) / math.log(ratio))
             nearest = min(max(band + step, 0), vco.BANDS - 1)
             if nearest not in visited[mode]:
-                points[mode] = (nearest, middle + (target - centre(mode, band) * ratio ** (nearest - band)) / kvco,
-                                target)
+                guess = centre(mode, band) * ratio ** (nearest - band)
+                points[mode] = (nearest, middle + (target - guess) / kvco[mode], target)
                 continue
             band = min(visited[mode], key=lambda seen: abs(math.log(target / centre(mode, seen))))
             vctrl, mhz = visited[mode][band]
-            settings[mode] = (band, vctrl + (target - mhz) / kvco)
+            settings[mode] = (band, vctrl + (target - mhz) / kvco[mode])
         if not points:
             break
         if search == SEARCHES:
