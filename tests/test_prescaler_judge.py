@@ -198,3 +198,18 @@ def test_acquire_allows_pull_in():
     session = Recorded(out, inj)
     assert hold(session) is None
     assert acquire(Recorded(out, inj)) is not None
+
+
+def test_hold_waits_for_a_settling_phase():
+    inj = _edges(1 / FIN, 0.0, 1e-6)
+    out = _edges(2 / FIN, 0.5e-9, 1e-6)
+    out = out + 60e-12 * np.exp(-out / 25e-9)
+    assert hold(Recorded(out, inj)) is not None
+
+
+def test_hold_gives_up_on_a_steady_drift():
+    inj = _edges(1 / FIN, 0.0, 1e-6)
+    fout = FIN / 2 * (1 - 1.5e-3)
+    session = Recorded(_edges(1 / fout, 0.5e-9, 1e-6), inj)
+    assert hold(session) is None
+    assert session.now() < 70e-9

@@ -38,8 +38,10 @@ SETTLE_NS  = 15
 JUDGE_NS   = 24
 ACQUIRE_NS = 30
 PULL_NS    = 20
+RETURN_NS  = 25
 CHUNK_NS   = 10
-EXTENSIONS = 2
+EXTENSIONS = 4
+SETTLING   = 0.8
 STEADY     = 0.008
 JUMP       = 0.02
 SLIP       = 0.5
@@ -48,6 +50,7 @@ PCT_STEP   = 1
 PCT_GUESS  = {-1: 10, 1: 12}
 PROBES     = 12
 RECENTRE   = 2
+RETRIES    = 5
 PREDICTED  = 12
 INJECTION  = {0: 0.9, 1: 0.86}
 WINDOW_PS  = 120
@@ -124,6 +127,32 @@ def _fixed(sampler):
 
 def _step_ps(fin):
     return 1e12 / fin / STEPS
+
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+def prepare(bench):
+    """Set up any Bench for the helpers of this module: sampler load, run count, measured edges.
+
+    bench.injection is a first guess of half the input over the held frequency at the centred
+    code, and bench.injection_factors holds it for each mode as the centring learns it.
+    """
+    bench.has_sampler = (ROOT / "xschem" / "cqc_sampler.sch").exists()
+    bench.runs = 0
+    bench.code_edges = {}
+    bench.injection = float(np.mean(list(INJECTION.values())))
+    bench.injection_factors = dict(INJECTION)
+    bench.lock_guess = None
+    bench.lock_edges = {}
+    bench.centre_states = {}
+    return bench
+
+
+def make_bench(argv=None):
+    cells = CELLS if (ROOT / "xschem" / "cqc_sampler.sch").exists() else CELLS[:-1]
+    return prepare(Bench("prescaler", cells, argv))
 
 
 # ----------------------------------------------------------------------------
@@ -311,8 +340,9 @@ def hold(session, settle_ns=SETTLE_NS, judge_ns=JUDGE_NS, extensions=EXTENSIONS,
     From a locked state the slip count before the change is the reference, and a drift of SLIP
     input cycles from it counts as lost lock at once. While lock is acquired (acquire) the phase may
     move freely during settle_ns and the reference is taken after it. Lock needs the slip count to
-    stay steady over the last judge_ns, and a run still moving after the extensions is undecided
-    and counts as unlocked.
+    stay steady over the last judge_ns. From a locked state, a window whose drift has not fallen to
+    SETTLING of the window before counts as unlocked, and so does a run still moving after the
+    extensions.
     """
     start = session.now()
     reference = None
@@ -322,6 +352,7 @@ def hold(session, settle_ns=SETTLE_NS, judge_ns=JUDGE_NS, extensions=EXTENSIONS,
             reference = slips[-1]
     free_until = start + settle_ns * 1e-9 if acquire else start
     stop = start + (settle_ns + judge_ns) * 1e-9
+    previous = np.inf
     for attempt in range(extensions + 1):
         while session.now() < stop - 1e-12:
             session.run_to(min(session.now() * 1e9 + CHUNK_NS, stop * 1e9))
@@ -334,7 +365,14 @@ def hold(session, settle_ns=SETTLE_NS, judge_ns=JUDGE_NS, extensions=EXTENSIONS,
             if np.max(np.abs(late - reference)) >= SLIP:
                 return None
         inside = times > stop - judge_ns * 1e-9
-        if np.count_nonzero(inside) >= 4 and steady(times[inside], slips[inside], judge_ns):
+        if np.count_nonzero(inside) < 4:
+            stop += judge_ns * 1e-9
+            continue
+        drift = abs(_drift(times[inside], slips[inside]))
+        if drift >= SETTLING * previous and not acquire:
+            return None
+        previous = drift
+        if steady(times[inside], slips[inside], judge_ns):
             out_edges, inj_edges = session.edges()
             late = out_edges[out_edges > stop - judge_ns * 1e-9]
             phase = offsets(out_edges, inj_edges, stop - judge_ns * 1e-9, stop)
@@ -354,10 +392,14 @@ def steady(times, slips, judge_ns=JUDGE_NS):
     which alternate output edges differ do not count against lock. STEADY over JUDGE_NS is a slip
     of 0.09 % of a 384 MHz input.
     """
+    return abs(_drift(times, slips)) * judge_ns * 1e-9 < STEADY * judge_ns / JUDGE_NS and np.ptp(slips) < JUMP
+
+
+def _drift(times, slips):
+    """Slope of the slip count in cycles a second, fitted to the means of neighbouring edges."""
     pairs = (slips[1:] + slips[:-1]) / 2
     middles = (times[1:] + times[:-1]) / 2
-    slope = np.polyfit(middles - middles[0], pairs, 1)[0]
-    return abs(slope) * judge_ns * 1e-9 < STEADY * judge_ns / JUDGE_NS and np.ptp(slips) < JUMP
+    return np.polyfit(middles - middles[0], pairs, 1)[0]
 
 
 def acquire(session, extensions=EXTENSIONS + 2):
@@ -401,29 +443,6 @@ def edge_search(locked_at, inside, outside, guess, resolution, refine=None, firs
     if abs(outside - inside) > resolution:
         print(f"# edge left between {inside} and {outside} after {PROBES} probes", file=sys.stderr)
     return inside, outside, best
-
-
-def prepare(bench):
-    """Set up any Bench for the helpers of this module: sampler load, run count, measured edges.
-
-    bench.injection is a first guess of half the input over the held frequency at the centred
-    code, and bench.injection_factors holds it for each mode as the centring learns it.
-    """
-    bench.has_sampler = (ROOT / "xschem" / "cqc_sampler.sch").exists()
-    bench.runs = 0
-    bench.code_edges = {}
-    bench.injection = float(np.mean(list(INJECTION.values())))
-    bench.injection_factors = dict(INJECTION)
-    bench.lock_guess = None
-    bench.lock_edges = {}
-    bench.centre_states = {}
-    bench.searched_edges = {}
-    return bench
-
-
-def make_bench(argv=None):
-    cells = CELLS if (ROOT / "xschem" / "cqc_sampler.sch").exists() else CELLS[:-1]
-    return prepare(Bench("prescaler", cells, argv))
 
 
 # ----------------------------------------------------------------------------
@@ -478,11 +497,22 @@ def low_code(bench):
 # Lock range and phase
 # ----------------------------------------------------------------------------
 
+class NotLocked(SimulationError):
+    """No lock at the mode's input; fout is the output's mean frequency (Hz) at the end of the run."""
+
+    def __init__(self, message, fout):
+        super().__init__(message)
+        self.fout = fout
+
+
 def _lock(session, mode, code, cap, fin, top):
     session.start(mode, code, cap, fin, top=top)
     state = acquire(session)
     if state is None:
-        raise SimulationError(f"mode {mode} code {code} cap {cap}: not locked at {fin / 1e6:.2f} MHz")
+        out_edges, _ = session.edges()
+        late = out_edges[out_edges > session.now() - JUDGE_NS * 1e-9]
+        fout = 1 / np.diff(late).mean() if len(late) > 2 else 0.0
+        raise NotLocked(f"mode {mode} code {code} cap {cap}: not locked at {fin / 1e6:.2f} MHz", fout)
     return state
 
 
@@ -500,7 +530,7 @@ def side_edge(bench, mode, code, cap, direction, guess=None, resolution=PCT_STEP
         bench.centre_states[(mode, code, cap)] = centre
 
         pulled = [False]
-        inside = [0.0]
+        last_locked = [0.0]
 
         # After a probe outside the range the input returns to the mode's input for PULL_NS, which
         # pulls the ring back in, and then to the last input locked, so the next probe again steps
@@ -510,19 +540,19 @@ def side_edge(bench, mode, code, cap, direction, guess=None, resolution=PCT_STEP
             if pulled[0]:
                 session.set_input(fin)
                 session.run_to(session.now() * 1e9 + PULL_NS)
-                if inside[0]:
-                    session.set_input(fin * (1 + direction * inside[0] / 100))
-                    session.run_to(session.now() * 1e9 + SETTLE_NS)
+                if last_locked[0]:
+                    session.set_input(fin * (1 + direction * last_locked[0] / 100))
+                    session.run_to(session.now() * 1e9 + RETURN_NS)
             session.set_input(fin * (1 + direction * percent / 100))
             state = hold(session)
             print(f"# m{mode} c{code} k{cap} {direction * percent:+.2f} %: "
                   f"{'locked' if state else 'free'} at {session.now() * 1e9:.0f} ns", file=sys.stderr, flush=True)
             pulled[0] = state is None
             if state is not None:
-                inside[0] = percent
+                last_locked[0] = percent
             return state is not None, state
 
-        # Probes inside the range cost one step each and probes outside it a new acquisition too,
+        # Probes inside the range cost one step each and probes outside it a pull back as well,
         # so the search starts at the expected edge rounded inwards.
         start = np.floor(guess) if guess is not None else PCT_GUESS[direction]
         start = min(max(start, resolution), FAR_PCT - resolution)
@@ -539,7 +569,8 @@ def frequency_edges(bench, mode, code, cap, guess=None, resolution=PCT_STEP):
     """((low %, last locked state), (high %, last locked state)) of the input about the mode's input.
 
     guess is a (low %, high %) pair that starts each side's search. Each state is a Locked record
-    whose phase is the delay of out after the inj rising edge.
+    whose phase is the delay of out after the inj rising edge. NotLocked is raised when the input
+    itself does not lock.
     """
     guess = guess or (None, None)
     return [side_edge(bench, mode, code, cap, direction, guess[index], resolution)
@@ -595,7 +626,8 @@ def code_edges(frequencies, code, low, high):
 
     The lock range is taken to scale with the free-running frequency, so the code whose curve lies
     a factor 1 + high/100 below code's loses lock at the input from above, and likewise below.
-    A DAC end code counts as an edge when the range reaches past it.
+    A DAC end code counts as an edge when the range reaches past it, and a side that locks at
+    FAR_PCT counts as ending there.
     """
     natural = float(np.interp(code, SWEEP, frequencies))
     lowest = _code_at(frequencies, natural / (1 + high / 100))
@@ -610,39 +642,14 @@ def shifted(frequencies, code, edges, new_code):
     return 100 * (1 - (1 - low / 100) * ratio), 100 * ((1 + high / 100) * ratio - 1)
 
 
-def code_edge(bench, mode, cap, code, bound, direction):
-    """Last code locked at the mode's input going down (direction -1) or up from the locked code.
-
-    Used where the lock range reaches FAR_PCT, so the free-running curve gives only a bound, where
-    the search starts. Each probe acquires lock at a new code from a kick. The result is kept per
-    mode and cap.
-    """
-    key = (mode, cap, direction)
-    if key in bench.searched_edges:
-        return bench.searched_edges[key]
-    fin = INPUT_MHZ[mode] * 1e6
-
-    def locked_at(code):
-        with Session(bench, f"code_m{mode}_c{code}_k{cap}", initial=kick(bench)) as session:
-            session.start(mode, code, cap, fin)
-            state = acquire(session)
-        print(f"# m{mode} c{code} k{cap}: {'locked' if state else 'free'} at the input", file=sys.stderr, flush=True)
-        return state is not None, state
-
-    end = -1 if direction < 0 else CODES
-    inside, _, _ = edge_search(locked_at, code, end, bound, 1, first_step=2, max_step=8)
-    bench.searched_edges[key] = int(inside)
-    return int(inside)
-
-
 def centre_code(bench, mode):
     """(current code, cap code, free-running curve) whose code lock range is centred on the input.
 
     The first code comes from the free-running curve and the mode's injection factor (half the
     input over the held frequency at the centre). The lock range there gives the code edges and
     their midpoint, where it is measured again until the midpoint lies within RECENTRE codes of
-    the code measured. The last edges measured are kept
-    in bench.code_edges[mode] and bench.lock_edges[mode] as (code, cap, edges).
+    the code measured. The last edges measured are kept in bench.code_edges[mode] and
+    bench.lock_edges[mode] as (code, cap, edges).
     """
     fin = INPUT_MHZ[mode] * 1e6
     cap = CAP_START
@@ -662,27 +669,32 @@ def centre_code(bench, mode):
             if not 0 <= first <= CODES - 1:
                 raise SimulationError(f"mode {mode}: centre code {first:.0f} out of range at every cap code")
         code = int(round(first))
-        guess = bench.lock_guess
-        resolution = PCT_STEP
-        for _ in range(4):
-            edges = frequency_edges(bench, mode, code, cap, guess, resolution)
+        guess, recentred = None, False
+        for _ in range(RETRIES):
+            try:
+                edges = frequency_edges(bench, mode, code, cap, guess)
+            except NotLocked as error:
+                # Off the lock range altogether: move the code by a quarter of the DAC towards it.
+                code = min(max(code + (CODES // 4 if error.fout < fin / 2 else -CODES // 4), 0), CODES - 1)
+                print(f"# {error}, trying code {code}", file=sys.stderr, flush=True)
+                continue
             (low, _), (high, _) = edges
             bench.lock_guess = (low, high)
             lowest, highest = code_edges(frequencies, code, low, high)
-            if high >= FAR_PCT:
-                lowest = code_edge(bench, mode, cap, code, lowest, -1)
-            if low >= FAR_PCT:
-                highest = code_edge(bench, mode, cap, code, highest, 1)
             centre = (lowest + highest + 1) // 2
             bench.injection_factors[mode] = fin / 2 / float(np.interp((lowest + highest) / 2, SWEEP, frequencies))
             bench.code_edges[mode] = (lowest, highest)
             bench.lock_edges[mode] = (code, cap, edges)
             print(f"# mode {mode} cap {cap} code {code}: lock {-low:+.1f} to {high:+.1f} %, "
                   f"code edges {lowest} to {highest}", file=sys.stderr, flush=True)
-            if abs(centre - code) <= RECENTRE:
+            # A side that still locks at FAR_PCT gives only a bound on its code edge, and that bound
+            # follows the code measured, so such a midpoint is taken once and not chased.
+            if abs(centre - code) <= RECENTRE or (recentred and max(low, high) >= FAR_PCT):
                 break
             guess = shifted(frequencies, code, (low, high), centre)
-            code = centre
+            code, recentred = centre, True
+        if bench.lock_edges.get(mode, (None, None))[1] != cap:
+            raise SimulationError(f"mode {mode} cap {cap}: no code locks at the input")
         if MIDDLE[0] <= code <= MIDDLE[1]:
             return code, cap, frequencies
         step = -1 if code > MIDDLE[1] else 1
