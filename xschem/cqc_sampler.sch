@@ -440,14 +440,10 @@ T {wire to logic, est.} 3330 220 0 0 0.2 0.2 {}
 T {-------------------
   Slip detector
 -------------------} 2960 380 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 2600 480 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 2560 480 0 0 {name=l276 lab=clk}
-C {lab_pin.sym} 2640 480 0 1 {name=l277 lab=slip_delay}
-T {light load on clk} 2500 520 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2800 480 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 2760 480 0 0 {name=l278 lab=slip_delay}
-C {lab_pin.sym} 2840 480 0 1 {name=l279 lab=slip_clock}
-T {with x6 0.49 ns at tt: balances the lock edges of both modes} 2700 560 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2800 480 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 2760 480 0 0 {name=l276 lab=clk}
+C {lab_pin.sym} 2840 480 0 1 {name=l277 lab=slip_clock}
+T {0.37 ns at tt: balances the lock edges of both modes} 2700 520 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 3100 500 0 0 {name=x3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 3010 480 0 0 {name=l259 lab=slip_clock}
 C {lab_pin.sym} 3010 500 0 0 {name=l260 lab=bypass}
