@@ -120,49 +120,49 @@ C {lab_pin.sym} 2420 -50 0 0 {name=l60 lab=sum}
 C {lab_pin.sym} 2380 -80 0 0 {name=l61 lab=pd}
 C {lab_pin.sym} 2420 -80 0 0 {name=l62 lab=vdd}
 T {switch} 2440 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -200 0 0 {name=M18 l=3u w=2.355u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -200 0 0 {name=M18 l=3u w=2.43u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -230 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 2720 -170 0 0 {name=l64 lab=legband0}
 C {lab_pin.sym} 2680 -200 0 0 {name=l65 lab=fixed}
 C {lab_pin.sym} 2720 -200 0 0 {name=l66 lab=vdd}
 T {unit fingers: evens band steps} 2740 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -80 0 0 {name=M19 l=0.13u w=0.785u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -80 0 0 {name=M19 l=0.13u w=0.81u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -110 0 0 {name=l67 lab=legband0}
 C {lab_pin.sym} 2720 -50 0 0 {name=l68 lab=sum}
 C {lab_pin.sym} 2680 -80 0 0 {name=l69 lab=bandb0}
 C {lab_pin.sym} 2720 -80 0 0 {name=l70 lab=vdd}
 T {switch} 2740 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -200 0 0 {name=M20 l=3u w=4.71u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -200 0 0 {name=M20 l=3u w=4.86u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -230 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 3020 -170 0 0 {name=l72 lab=legband1}
 C {lab_pin.sym} 2980 -200 0 0 {name=l73 lab=fixed}
 C {lab_pin.sym} 3020 -200 0 0 {name=l74 lab=vdd}
 T {unit fingers: evens band steps} 3040 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -80 0 0 {name=M21 l=0.13u w=1.57u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -80 0 0 {name=M21 l=0.13u w=1.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -110 0 0 {name=l75 lab=legband1}
 C {lab_pin.sym} 3020 -50 0 0 {name=l76 lab=sum}
 C {lab_pin.sym} 2980 -80 0 0 {name=l77 lab=bandb1}
 C {lab_pin.sym} 3020 -80 0 0 {name=l78 lab=vdd}
 T {switch} 3040 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -200 0 0 {name=M22 l=3u w=9.42u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -200 0 0 {name=M22 l=3u w=9.72u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 -230 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 3320 -170 0 0 {name=l80 lab=legband2}
 C {lab_pin.sym} 3280 -200 0 0 {name=l81 lab=fixed}
 C {lab_pin.sym} 3320 -200 0 0 {name=l82 lab=vdd}
 T {unit fingers: evens band steps} 3340 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -80 0 0 {name=M23 l=0.13u w=3.14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -80 0 0 {name=M23 l=0.13u w=3.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 -110 0 0 {name=l83 lab=legband2}
 C {lab_pin.sym} 3320 -50 0 0 {name=l84 lab=sum}
 C {lab_pin.sym} 3280 -80 0 0 {name=l85 lab=bandb2}
 C {lab_pin.sym} 3320 -80 0 0 {name=l86 lab=vdd}
 T {switch} 3340 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -200 0 0 {name=M24 l=3u w=18.84u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -200 0 0 {name=M24 l=3u w=19.44u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -230 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 3620 -170 0 0 {name=l88 lab=legband3}
 C {lab_pin.sym} 3580 -200 0 0 {name=l89 lab=fixed}
 C {lab_pin.sym} 3620 -200 0 0 {name=l90 lab=vdd}
 T {unit fingers: evens band steps} 3640 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -80 0 0 {name=M25 l=0.13u w=6.28u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -80 0 0 {name=M25 l=0.13u w=6.48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -110 0 0 {name=l91 lab=legband3}
 C {lab_pin.sym} 3620 -50 0 0 {name=l92 lab=sum}
 C {lab_pin.sym} 3580 -80 0 0 {name=l93 lab=bandb3}

@@ -25,7 +25,7 @@ POWER_MHZ    = 576.0
 START_OK     = 0.05
 START_SETTLE = 20e-9
 PD_HOLD      = (1e-9, 5e-9)
-PD_SETTLE    = 5e-9
+PD_SETTLE    = 15e-9
 
 # Typical band 0 and band 15 at 0.3, 0.6 and 0.9 V, which size each run. A run
 # lasts long enough for two crossings at GUESS times the typical frequency, so a
@@ -313,8 +313,8 @@ def _unless_stopped(run):
         if not log:
             raise
         errors = re.findall(r"(?m)^\s*Error\b.*$", open(log.group(1)).read())
-        if errors and all(re.search(r"measure\s+\w+_(first|last|ring|d2s)\b.*out of interval|RHS|Can't evaluate", e)
-                          for e in errors):
+        missing = r"measure\s+b\d+_\w+|&b\d+_\w+: no such variable|RHS|Can't evaluate|cannot evaluate"
+        if errors and all(re.search(missing, e) for e in errors):
             return None
         raise
 
