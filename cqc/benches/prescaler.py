@@ -39,7 +39,7 @@ JUDGE_NS   = 24
 ACQUIRE_NS = 30
 PULL_NS    = 20
 RETURN_NS  = 25
-CHUNK_NS   = 10
+CHUNK_NS   = 13
 EXTENSIONS = 4
 SETTLING   = 0.8
 STEADY     = 0.008
@@ -557,7 +557,7 @@ def side_edge(bench, mode, code, cap, direction, guess=None, resolution=PCT_STEP
         start = np.floor(guess) if guess is not None else PCT_GUESS[direction]
         start = min(max(start, resolution), FAR_PCT - resolution)
         inside, _, best = edge_search(locked_at, 0.0, float(FAR_PCT), start, resolution,
-                                      first_step=resolution, max_step=2 * PCT_STEP)
+                                      first_step=resolution, max_step=4 * PCT_STEP)
         if FAR_PCT - inside <= resolution and inside != FAR_PCT:
             locked, state = locked_at(FAR_PCT)
             if locked:
@@ -688,8 +688,13 @@ def centre_code(bench, mode):
             print(f"# mode {mode} cap {cap} code {code}: lock {-low:+.1f} to {high:+.1f} %, "
                   f"code edges {lowest} to {highest}", file=sys.stderr, flush=True)
             # A side that still locks at FAR_PCT gives only a bound on its code edge, and that bound
-            # follows the code measured, so such a midpoint is taken once and not chased.
+            # follows the code measured, so such a midpoint is taken once and not chased. A midpoint
+            # outside the middle half goes straight to the next cap code.
             if abs(centre - code) <= RECENTRE or (recentred and max(low, high) >= FAR_PCT):
+                break
+            step = -1 if centre > MIDDLE[1] else 1
+            if not MIDDLE[0] <= centre <= MIDDLE[1] and 0 <= cap + step < CAP_CODES and cap + step not in tried:
+                code = centre
                 break
             guess = shifted(frequencies, code, (low, high), centre)
             code, recentred = centre, True
