@@ -41,7 +41,7 @@ def check(ladder, settings, corner="tt"):
     starts = buffer.START_BANDS.get(corner, ())
     for mode, (band, vctrl) in settings.items():
         target = buffer.TARGET_MHZ[mode]
-        kept = starts and band == starts[mode] and abs(vctrl - MIDDLE) <= buffer.SLOPE_V
+        kept = starts and band == starts[mode] and abs(vctrl - MIDDLE) <= buffer.KEEP_V
         assert kept or band == ladder.nearest(target)
         assert ladder.mhz(band, vctrl) == pytest.approx(target, rel=1e-6)
 
@@ -91,10 +91,10 @@ def test_start_band_is_kept_near_the_middle():
 
 
 def test_start_band_far_from_the_middle_is_left():
-    ladder = placed("tt", offset=1.12)
+    ladder = placed("tt", offset=1.2)
     settings, _ = buffer.tune(bench(), ladder)
-    assert settings[0][0] == ladder.nearest(384.0) == 2
-    assert settings[1][0] == ladder.nearest(576.0) == 9
+    assert settings[0][0] == ladder.nearest(384.0) == 1
+    assert settings[1][0] == ladder.nearest(576.0) == 8
     check(ladder, settings)
     assert len(ladder.probed) == 6
 

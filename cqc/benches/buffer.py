@@ -23,6 +23,7 @@ CELLS = ["cqc_bias", "cqc_vco_vi", "cqc_vco_stage", "cqc_d2s", "cqc_div2", "cqc_
 # Band search
 TARGET_MHZ    = {0: 384.0, 1: 576.0}
 SLOPE_V       = 0.10
+KEEP_V        = 0.15
 WINDOW_V      = 0.30
 SEARCHES      = 4
 TOLERANCE     = 0.01
@@ -246,7 +247,7 @@ def tune(bench, probe=probe):
     """(band, vctrl) of each mode, and the targets that the window cannot reach.
 
     Two points at vdd/2 +- SLOPE_V on each mode's start band give its Kvco and its
-    frequency at vdd/2. A mode keeps its start band while vctrl stays within SLOPE_V
+    frequency at vdd/2. A mode keeps its start band while vctrl stays within KEEP_V
     of vdd/2, which covers what mismatch moves, and otherwise moves to the band
     nearest its target at vdd/2, as the band search picks it, with one more point.
     """
@@ -284,7 +285,7 @@ def tune(bench, probe=probe):
                 continue
             band = current[mode]
             vctrl, mhz = visited[mode][band]
-            if search == 1 and abs(vctrl + (target - mhz) / kvco[mode] - middle) <= SLOPE_V:
+            if search == 1 and abs(vctrl + (target - mhz) / kvco[mode] - middle) <= KEEP_V:
                 settings[mode] = (band, vctrl + (target - mhz) / kvco[mode])
                 continue
             step = round(math.log(target / centre(mode, band)) / math.log(ratio))
