@@ -147,6 +147,7 @@ def prepare(bench):
     bench.lock_guess = None
     bench.lock_edges = {}
     bench.centre_states = {}
+    bench.start_cap = CAP_START
     return bench
 
 
@@ -648,14 +649,15 @@ def centre_code(bench, mode):
     The first code comes from the free-running curve and the mode's injection factor (half the
     input over the held frequency at the centre). The lock range there gives the code edges and
     their midpoint, where it is measured again until the midpoint lies within RECENTRE codes of
-    the code measured. The last edges measured are kept in bench.code_edges[mode] and
-    bench.lock_edges[mode] as (code, cap, edges).
+    the code measured. The search starts at the cap code where the last one ended. The last edges
+    measured are kept in bench.code_edges[mode] and bench.lock_edges[mode] as (code, cap, edges).
     """
     fin = INPUT_MHZ[mode] * 1e6
-    cap = CAP_START
+    cap = bench.start_cap
     tried = set()
     while True:
         tried.add(cap)
+        bench.start_cap = cap
         frequencies = free_running(bench, mode, cap)
         first = _code_at(frequencies, fin / 2 / bench.injection_factors[mode])
 
