@@ -187,7 +187,8 @@ def block_runs(bench, saved=None):
         bench.report(f"kvco_{label}_mhz_per_v", setting.kvco / 1e6, "MHz/V, model's band curve at the target")
         bench.report(f"trim_{label}", setting.trim, f"pump trim of the gain check on counts "
                      f"{setting.counts[0]} and {setting.counts[1]}")
-        bench.report(f"pre_code_{label}", setting.pre_code, f"cap code {setting.pre_cap}, model's centred code")
+        bench.report(f"loop_code_{label}", setting.pre_code, f"prescaler current code of the runs, cap code "
+                     f"{setting.pre_cap}, model's centred code")
     return params, settings
 
 
@@ -303,7 +304,7 @@ def reference_lines(vdd, reference):
     return [f"vref ref_source 0 pwl({body})"]
 
 
-def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved, output, start=0.0):
+def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved, output):
     """One run of the whole core with its serializer loads; output is a raw file or a wrdata table."""
     vdd = bench.vdd
     levels = code_levels(ports, setting.codes())
@@ -342,7 +343,7 @@ def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved
     ]
     if saved:
         lines.append(f".save {' '.join(saved)}")
-    lines += [f".tran {step:.4g} {stop:.6e} {start:.6e} {step:.4g}", ".control", "run"]
+    lines += [f".tran {step:.4g} {stop:.6e} 0 {step:.4g}", ".control", "run"]
     lines.append(f"wrdata {output} {' '.join(saved)}" if saved else f"write {output}")
     lines.append(".endc")
     return "\n".join(lines), set(levels) | {"vdd", "bench", "ref_source"}
@@ -431,10 +432,10 @@ class TransistorRun:
         self.ports = core_ports()
         self.step = 1 / (setting.target * STEPS)
 
-    def _run(self, name, reference, initial, hold, stop, saved=None, start=0.0):
+    def _run(self, name, reference, initial, hold, stop, saved=None):
         output = f"{name}.txt" if saved else f"{name}.raw"
         body, driven = core_deck(self.bench, self.ports, self.setting, reference, initial, hold, stop,
-                                 self.step, saved, output, start)
+                                 self.step, saved, output)
         self.bench.simulate(f"customquadclock transistor loop {name}, {self.bench.corner}", body, name)
         return driven
 
