@@ -3,5 +3,7 @@
 The first slip detector clocked its flip-flop from the prescaler output through one kit delay gate (sg13g2_dlygate4sd1_1).
 At tt it sampled bypass 438 ps after a bypass edge at 576 MHz and 645 ps after one at 384 MHz, out of 1736 and 2604 ps between edges (benches/dev/sampler_slip.py, tt, schematic, prescaler revision before the mode-scaled DAC).
 Moved by a quarter of the VCO period, as the locked phase moves at a lock edge, that left 40 ps and 4 ps, less than the flip-flop's setup time.
-A second delay gate (sg13g2_dlygate4sd3_1) now follows the first, which adds about 350 ps at tt, and the sampling instant lies near the middle between bypass edges in the 576 MHz mode and 310 ps late of it in the 384 MHz mode.
-One fixed delay cannot centre both modes, because the space between bypass edges scales with the period while the delays do not, so the delay balances the worst lock edge of the two modes.
+Two gates in series (sg13g2_dlygate4sd1_1 and sg13g2_dlygate4sd3_1) then balanced the modes at tt, but with the prescaler's later revision they sampled 10 ps before the next bypass edge at the late lock edge at ss in the 576 MHz mode (same script, ss).
+A single sg13g2_dlygate4sd3_1 (0.37 ns at tt, 0.51 ns at ss, 0.28 ns at ff) is now used, which leaves 143 to 147 ps at the worst lock edge of tt, ss and ff.
+One fixed delay cannot centre both modes, because the space between bypass edges scales with the period while the delays do not, and the delay gates spread with the corner more than the prescaler's phase does.
+The delay is therefore set where the early lock edge at tt and ff and the late lock edge at ss have equal margin. The figures follow the prescaler's locked phase, so they must be rerun when the prescaler changes.
