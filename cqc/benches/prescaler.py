@@ -37,8 +37,8 @@ FREE_EDGES = 4
 SETTLE_NS  = 15
 JUDGE_NS   = 24
 ACQUIRE_NS = 30
-PULL_NS    = 20
-RETURN_NS  = 25
+PULL_NS    = 15
+RETURN_NS  = 20
 CHUNK_NS   = 13
 EXTENSIONS = 4
 SETTLING   = 0.8
@@ -472,7 +472,7 @@ def free_frequencies(bench, mode, cap, codes):
     frequencies = []
     with Session(bench, f"free_m{mode}_k{cap}", initial=kick(bench)) as session:
         for code in codes:
-            session.start(mode, code, cap, fin, inj_en=0, top=2 * fin)
+            session.start(mode, code, cap, fin, inj_en=0)
             frequencies.append(_frequency(session))
             print(f"# free m{mode} k{cap} c{code}: {frequencies[-1] / 1e6:.3f} MHz", file=sys.stderr, flush=True)
     return np.array(frequencies)
