@@ -1,0 +1,58 @@
+# VCO band steps and drift
+
+## 1 Design
+
+The V-I converter of cqc_vco sets the ring's current from two parts.
+The transconductor (M3 and R1) follows vctrl, and a replica of it (M43 and R5), driven from an rppd divider at vdd/2, takes its own current back out of the transconductor's diode, so at vdd/2 the gain legs carry only a fixed offset current.
+Every current that sets a band's frequency at vdd/2 therefore comes from one band reference, which mixes a share that rises with temperature (mirrored from ivco) with a share that falls with it (the Vgs/R reference).
+The mix is chosen so that the ring's frequency at a fixed control voltage stays flat from -40 to 125 C, since at a fixed current the starved ring runs about 21 % faster at 125 C than at -40 C (estimated from the first cut's drift and converter currents at tt).
+The gain legs fall with the band code like the capacitors they follow, so Kvco stays near 340 MHz/V, and the band legs rise with it, which makes the steps even.
+The binary legs are drawn as 1, 2, 4 and 8 equal fingers, and the band capacitors are 3.6 fF units (1.5 um square cap_cmim).
+The mirrors are 3 um long with fingers of at most 8 um, and the band reference's NMOS mirror is cascoded.
+
+## 2 What the steps need
+
+With 16 bands the highest band at vdd/2 is the lowest times R, the product of the 15 steps.
+The mid_low_band row holds band 0 at or below 384 MHz at ff, and mid_high_band holds band 15 at or above 576 MHz at ss, so R at tt must be at least 576/384 times the spread, where the spread is f(ff)/f(tt) of band 0 times f(tt)/f(ss) of band 15, all at vdd/2.
+Steps of at most 5 % allow R = 1.05^15 = 2.079 if every step is exactly 5 %, which needs a spread of at most 1.386, about 1.18 at each end.
+
+The first cut's spread was 1.289 (ff) times 1.285 (ss), or 1.656, so R had to be at least 2.485 and no step plan could come below 6.3 %.
+Most of that spread came from the V-I converter's current rather than from the ring.
+At vdd/2 the first cut's current fell to 0.815 of tt at ss and rose to 1.248 at ff, because the transconductor's current there follows its threshold voltage and R1 and the short mirrors followed their drain voltages, and the frequency goes as the current to the power 1.6.
+At a fixed current the ring itself ran about 10 % faster at ss and 9 % slower at ff than at tt, mostly through the temperatures of those corners, which partly offsets the current.
+A converter current whose value at vdd/2 does not follow process therefore shrinks the spread. The replica removes the transconductor's part, and what remains is the band reference's own process spread (0.91 at ss and 1.09 at ff) and the ring's.
+
+## 3 Attempts
+
+Each attempt was run on the schematic with the vco bench's sweeps at tt, ss and ff.
+The table gives band 0 and band 15 at vdd/2, the ratio R that the two mid-band rows would need with that spread, the largest step and the drift of band 8 at vdd/2 (tt) over -40 to 125 C.
+Attempts 1 to 3 sampled bands 0, 1, 7, 8, 14 and 15 only, so their largest step is of those samples.
+
+| attempt   | change                                                                                    | band 0, MHz (tt / ss / ff) | band 15, MHz (tt / ss / ff) | R needed | largest step         | drift  |
+| --------- | ----------------------------------------------------------------------------------------- | -------------------------- | --------------------------- | -------- | -------------------- | ------ |
+| first cut |                                                                                           | 288.9 / 229.8 / 372.5      | 757.5 / 589.6 / 943.5       | 2.49     | 7.55 / 7.36 / 7.6 %  | 8.2 %  |
+| 1         | replica at vdd/2, one band reference mixing both shares, 1.7 um capacitor units           | 393.2 / 320.2 / 490.3      | 785.8 / 642.7 / 968.5       | 2.29     | 5.31 % (tt)          | 0.04 % |
+| 2         | mirrors 3 um long, fingers of at most 8 um                                                | 357.1 / 300.1 / 433.3      | 718.4 / 607.4 / 859.4       | 2.15     | 5.26 % (tt)          | 3.1 %  |
+| 3         | band and header references cascoded                                                       | 309.6 / 269.1 / 356.5      | 633.7 / 541.0 / 721.6       | 2.02     | 5.38 % (tt)          | 5.4 %  |
+| 4         | only the band reference cascoded, unit fingers in the binary legs, 1.5 um capacitor units | 331.3 / 281.9 / 393.8      | 698.3 / 592.6 / 820.6       | 2.10     | 5.19 / 5.42 / 5.25 % | 0.54 % |
+
+Attempt 3 had the smallest spread, but at ss band 15 reached only 581 MHz at vdd - 0.30 V, below range_high, because the cascoded header reference left the legs too little headroom at 1.14 V.
+
+## 4 Result
+
+The band currents of attempt 4 were then placed (band-leg base and unit) so that both mid-band rows keep at least 1 % of margin at every corner and crossing.
+Steps of 5 % are not reached. With the spread of attempt 4 the mid-band rows need R of at least 2.10, above the 2.079 that 5 % steps allow even when every step is equal, and the steps at ss and ff are not exactly those of tt.
+The largest step is therefore 5.5 to 5.7 % at the three corners and 5.1 to 5.7 % at the crossings, while the drift at a fixed control voltage falls from 7.8 to 8.6 % to at most 1.25 % at every corner.
+Half a step and the drift together take at most 4.0 % of frequency, against the 8.5 % (2.5 % and 6 %) that the plan's temperature ramp assumes, and the ramp's window margin is the model's figure.
+
+The following table gives the vco bench's figures on the schematic at each corner and at the crossings of the corner ranges (`python3 -m cqc.benches.vco --corner NAME`). Power is that of the ring with the V-I converter and of the eight D2S buffers near 576 MHz, and CPU is that of the whole bench with other benches sharing the machine.
+
+| corner  | f_min, MHz | f_max, MHz | overlap | band 0 at vdd/2, MHz | band 15 at vdd/2, MHz | largest step | drift  | Kvco, MHz/V | power, mW     | cold start | CPU   |
+| ------- | ---------- | ---------- | ------- | -------------------- | --------------------- | ------------ | ------ | ----------- | ------------- | ---------- | ----- |
+| tt      | 208.8      | 798.3      | 28.2 %  | 319.3                | 695.9                 | 5.53 %       | 0.31 % | 338 to 364  | 1.21 and 1.21 | yes        | 149 s |
+| ss      | 196.8      | 653.0      | 18.6 %  | 272.2                | 590.6                 | 5.67 %       | 0.18 % | 234 to 272  | 0.94 and 0.90 | yes        | 130 s |
+| ff      | 219.1      | 964.1      | 37.1 %  | 379.6                | 817.0                 | 5.53 %       | 1.25 % | 440 to 475  | 1.46 and 1.70 | yes        | 167 s |
+| ss_cold | 202.8      | 655.1      | 20.8 %  | 271.8                | 582.4                 | 5.70 %       | 0.18 % | 250 to 275  | 0.95 and 0.93 | yes        | 156 s |
+| ff_hot  | 248.6      | 892.1      | 24.7 %  | 373.0                | 790.5                 | 5.38 %       | 0.32 % | 386 to 438  | 1.15 and 1.19 | yes        | 125 s |
+| ss_bcs  | 266.3      | 771.9      | 13.7 %  | 351.7                | 714.2                 | 5.10 %       | 0.13 % | 222 to 302  | 1.09 and 0.87 | yes        | 126 s |
+| ff_wcs  | 161.7      | 787.6      | 41.6 %  | 293.1                | 659.0                 | 5.73 %       | 0.91 % | 385 to 390  | 1.30 and 1.75 | yes        | 130 s |
