@@ -381,8 +381,7 @@ def figures(bench, plot_path):
                                             bench.vdd)
     bench.report("power_ring_mw", ring_mw)
     bench.report("power_d2s_mw", d2s_mw)
-    bench.report("f_power_mhz", POWER_MHZ)
-    print(f"# power at band {band}, vctrl {vctrl:.3f} V, interpolated between the band's points")
+    print(f"# power at {POWER_MHZ:g} MHz: band {band}, vctrl {vctrl:.3f} V, interpolated between the band's points")
 
     if plot_path:
         plot(table, bench.vdd, plot_path)
