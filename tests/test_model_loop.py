@@ -57,12 +57,11 @@ def test_gain_spread(gain, expected):
     assert model.minus_3db_hz(closed(gain * NOMINAL)) == pytest.approx(expected, rel=0.005)
 
 
-def test_typical_parameters_give_the_nominal_bandwidth():
+@pytest.mark.parametrize("mode, trim", [(0, 6), (1, 7)])
+def test_typical_parameters_give_the_nominal_bandwidth(mode, trim):
     params = model.typical()
-    for mode in (0, 1):
-        trim = model.model_trim(params, mode)
-        assert trim == 7
-        assert model.bandwidth_mhz(params, mode, trim) == pytest.approx(1.49, abs=0.06)
+    assert model.model_trim(params, mode) == trim
+    assert model.bandwidth_mhz(params, mode, trim) == pytest.approx(1.49, abs=0.06)
 
 
 def test_open_loop_has_the_half_cycle_delay():

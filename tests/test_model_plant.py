@@ -62,7 +62,7 @@ def test_gain_check_counts(mode):
         counts.append(run(plant, settings, 256)[0])
     expected = model.gain_counts(params, mode, model.band_for(params, mode))
     assert all(abs(c - e) <= 1 for c, e in zip(counts, expected))
-    assert model.pump_trim_for(mode, *counts) == 7
+    assert model.pump_trim_for(mode, *counts) == model.model_trim(params, mode)
 
 
 @pytest.mark.parametrize("mode", [0, 1])
@@ -83,10 +83,10 @@ def test_window_holds_the_locked_phase():
 
 
 def test_sampler_miss_of_the_measured_window():
-    # Centred phase 176.8 ps and trim 0 at 169.9 ps sample 346.7 ps after a tap edge, and the
-    # window's centre wants 1736.1 - 65.05 = 1671.1 ps, so the nearest window misses by 346.7 ps.
+    # Centred phase 165.4 ps and trim 0 at 169.8 ps sample 335.2 ps after a tap edge, and the
+    # window's centre wants 1736.1 - 65.05 = 1671.1 ps, so the nearest window misses by 335.2 ps.
     miss = model.sampler_miss(model.typical(), 1)
-    assert miss == pytest.approx(346.7e-12, abs=5e-12)
+    assert miss == pytest.approx(335.2e-12, abs=5e-12)
 
 
 def test_lock_from_the_forced_mid_level():
@@ -139,14 +139,17 @@ def test_injection_shift_moves_the_natural_frequency():
 
 
 def test_mon_offset_delays_every_edge():
+    def absolute(outputs):
+        return np.array([n * model.PERIOD + t for n, o in enumerate(outputs) for t in o["mon_edges"]])
+
     plant, settings = locked(1)
-    reference = run(plant, settings, 10)[2]
+    reference = absolute(run(plant, settings, 10)[2])
     other, _ = locked(1)
     other.mon_offset_s = 1e-9
-    shifted = run(other, settings, 10)[2]
-    first = [t for o in reference for t in o["mon_edges"]]
-    second = [t for o in shifted for t in o["mon_edges"]]
-    assert np.allclose(np.array(second[:len(first) - 1]) - 1e-9, first[:len(first) - 1], atol=1e-15)
+    shifted = absolute(run(other, settings, 10)[2])
+    count = min(len(reference), len(shifted))
+    assert count >= 14
+    assert np.allclose(shifted[:count] - 1e-9, reference[:count], atol=1e-15)
 
 
 def test_power_down_stops_the_outputs():

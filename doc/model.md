@@ -96,20 +96,21 @@ A loop slip is a whole fb cycle gained or lost against the reference, and a pres
 The ramp's margin is the smallest distance of vctrl from the window's edges over the ramp.
 The VCO's own margin is that of the static lock point over the same temperatures with the band held, which the ramp through the bypass divider gives within 0.1 mV at tt.
 
-The following table gives the model bench's figures at each corner (`python3 -m cqc.benches.blocks`, block runs on schematics, figures from the model).
+The following table gives the model bench's figures at each corner (`python3 -m cqc.benches.blocks`, block runs on the schematics committed by 05:46, figures from the model).
 The ramp with the measured sampler slips because no trim puts the window on the locked phase (the failure note on the sampler's reach), and its margin is then that of a loop driven to the window's edge.
 The last row moves the trim delays in the model so that the window holds the centred phase, which leaves the rest of the ramp.
 
 | figure                                   | tt            | ss            | ff            |
 |------------------------------------------|---------------|---------------|---------------|
-| `bw_384_mhz`, pump trim                  | 1.468, 7      | 1.519, 13     | 1.453, 2      |
-| `bw_576_mhz`, pump trim                  | 1.477, 7      | 1.534, 14     | 1.452, 2      |
-| phase margin, peaking (576 MHz)          | 55.6°, 2.0 dB | 55.3°, 1.7 dB | 54.6°, 2.3 dB |
-| VCO margin to the window, 384 / 576 MHz  | 182 / 202 mV  | 113 / 24 mV   | 272 / 168 mV  |
-| sampler miss, 384 / 576 MHz              | 519 / 345 ps  | 435 / 403 ps  | 406 / 301 ps  |
-| `ramp_slips`, 384 / 576 MHz              | 3.1 M / 3.4 M | 3.0 M / 3.1 M | 0 / 3.9 M     |
+| `bw_384_mhz`, pump trim                  | 1.468, 6      | 1.494, 13     | 1.498, 1      |
+| `bw_576_mhz`, pump trim                  | 1.479, 7      | 1.466, 14     | 1.447, 1      |
+| phase margin, peaking (576 MHz)          | 55.6°, 2.0 dB | 55.6°, 1.8 dB | 54.6°, 2.3 dB |
+| VCO margin to the window, 384 / 576 MHz  | 272 / 270 mV  | 247 / 230 mV  | 321 / 318 mV  |
+| sampler miss, 384 / 576 MHz              | 425 / 337 ps  | 458 / 412 ps  | 535 / 295 ps  |
+| `ramp_slips`, 384 / 576 MHz              | 2.8 M / 3.2 M | 2.6 M / 2.5 M | 3.1 M / 3.5 M |
 | ramp slips with the window moved         | 0 / 0         | 0 / 0         | 0 / 0         |
-| CPU of the block runs (ngspice)          | 342 s         | 361 s         | 328 s         |
-| CPU of the model figures (Python)        | 37 s          | 40 s          | 39 s          |
+| CPU of the block runs (ngspice)          | 251 s         | 299 s         | 328 s         |
+| CPU of the model figures (Python)        | 32 s          | 40 s          | 39 s          |
 
-The VCO margin at ss in the 576 MHz mode is 24 mV, below the 50 mV that stands in for band steps of 5 % and drift of 6 %, with steps of 7.4 % and drift of 7.8 % at ss.
+The VCO of these runs has band steps of at most 5.5 to 5.6 % and drifts by 0.2 to 1.3 % from −40 to 125 C, and its lock point keeps at least 230 mV from the window's edges at every corner in both modes.
+At tt the jitter estimate of `cqc.noise` adds 164 s of ngspice to the bench.
