@@ -21,7 +21,7 @@ The prescaler follows Adler's equation in the angle θ between its output and th
 Here fn is the natural frequency with injection, which is the free-running frequency with both injectors held on times 1 + s_inj, and L is the half lock range as a fraction of the injecting frequency.
 With inj_en low, L is zero and fn is the free-running frequency.
 Lock holds sin θ = (2·fn − fvco)/(L·fvco), and outside the range θ beats at fvco·√(Δ² − L²).
-At the lock ranges measured, L·fvco·T is 2 to 9 over one reference cycle, where an explicit step is unstable, so θ is advanced by the closed-form solution.
+At the lock ranges measured, 2π·L·fvco·T is 6 to 20 over one reference cycle, where an explicit step is unstable, so θ is advanced by the closed-form solution.
 The sin and cos of θ/2 obey a linear equation whose matrix squares to (b² − a²)/4, which gives a cosh or a cos form, and the raw angle is unwrapped from the direction of motion.
 A slip of one VCO cycle moves θ by 2π.
 
