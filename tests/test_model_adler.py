@@ -43,9 +43,9 @@ def test_no_injection_runs_at_the_detuning():
 # Lock just inside the range, beat just outside it
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("lock", [0.0183, 0.0693])
+@pytest.mark.parametrize("lock", [0.0183, 0.0693, 0.265])
 def test_holds_lock_just_inside_the_range(lock):
-    # b T of 2.3 and 8.7, the ends of the corners' range, where an explicit step is unstable
+    # b T of 2.3, 8.7 and 20 over a reference cycle, where an explicit step is unstable
     b = 2 * math.pi * F_INJECT * lock
     a = 0.98 * b
     theta = -2.5
