@@ -738,11 +738,19 @@ def common_mode_state(bench):
     return f".ic v(xpre.ap)={high:.3f} v(xpre.an)={high:.3f} v(xpre.bp)=0 v(xpre.bn)=0"
 
 
-def centre_run(bench, mode, code, cap, initial=""):
-    """Locked state at the mode's input with the whole sampler on out, or None when not locked."""
+def centre_run(bench, mode, code, cap, sampler=False):
+    """Locked state at the mode's input from a kick, or None when not locked."""
     fin = INPUT_MHZ[mode] * 1e6
-    name = f"centre_m{mode}_c{code}_k{cap}" + ("_cm" if initial else "")
-    with Session(bench, name, sampler=True, initial=initial or kick(bench)) as session:
+    name = f"centre_m{mode}_c{code}_k{cap}" + ("_sampler" if sampler else "")
+    with Session(bench, name, sampler=sampler, initial=kick(bench)) as session:
+        session.start(mode, code, cap, fin)
+        return acquire(session, extensions=EXTENSIONS + 4)
+
+
+def start_run(bench, mode, code, cap):
+    """Locked state at the mode's input from the common-mode latch state, or None when not locked."""
+    fin = INPUT_MHZ[mode] * 1e6
+    with Session(bench, f"start_m{mode}_c{code}_k{cap}", initial=common_mode_state(bench)) as session:
         session.start(mode, code, cap, fin)
         return acquire(session, extensions=EXTENSIONS + 4)
 
@@ -796,14 +804,13 @@ def main(argv=None):
             edges = frequency_edges(bench, mode, code, cap, bench.lock_guess)
         (low, low_state), (high, high_state) = edges
 
-        # The 576 MHz centre run carries the whole sampler and starts from the common-mode latch
-        # state, so it also gives the start figure and the power. When it does not lock from there,
-        # the centre is run again from a kick. The 384 MHz centre is the edge runs' own first lock.
+        # The 576 MHz centre carries the whole sampler and gives the power. The start from the
+        # common-mode latch state is a run of its own with the sampler's input stage as the load,
+        # because with the whole sampler the operating point from that state does not converge at
+        # ss_cold. The 384 MHz centre is the edge runs' own first lock.
         if mode == 1:
-            centre = centre_run(bench, mode, code, cap, common_mode_state(bench))
-            start = centre is not None
-            if not start:
-                centre = centre_run(bench, mode, code, cap)
+            centre = centre_run(bench, mode, code, cap, sampler=True)
+            start = start_run(bench, mode, code, cap) is not None
         else:
             centre = bench.centre_states.get((mode, code, cap))
         if centre is None:
