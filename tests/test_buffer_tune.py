@@ -60,7 +60,7 @@ def placed(corner, offset=1.01, kvco=340.0):
 @pytest.mark.parametrize("corner", sorted(buffer.START_BANDS))
 def test_start_bands_take_four_points(corner):
     ladder = placed(corner)
-    settings, unreached = buffer.tune(bench(corner), ladder)
+    settings, unreached, _ = buffer.tune(bench(corner), ladder)
     check(ladder, settings, corner)
     assert [settings[mode][0] for mode in (0, 1)] == list(buffer.START_BANDS[corner])
     assert not unreached
@@ -70,20 +70,20 @@ def test_start_bands_take_four_points(corner):
 @pytest.mark.parametrize("start", [230.0, 250.0, 280.0, 330.0, 372.0])
 def test_slow_and_fast_ladders_move_to_the_nearest_band(start):
     ladder = Ladder(start=start, kvco=340.0 * start / 280.0)
-    settings, unreached = buffer.tune(bench("a corner without start bands"), ladder)
+    settings, unreached, _ = buffer.tune(bench("a corner without start bands"), ladder)
     check(ladder, settings)
     assert not unreached
 
 
 def test_uneven_step_is_followed():
     ladder = Ladder(steps={4: 1.03})
-    settings, _ = buffer.tune(bench(), ladder)
+    settings, _, _ = buffer.tune(bench(), ladder)
     check(ladder, settings)
 
 
 def test_start_band_is_kept_near_the_middle():
     ladder = placed("tt", offset=1.04)
-    settings, _ = buffer.tune(bench(), ladder)
+    settings, _, _ = buffer.tune(bench(), ladder)
     assert settings[0][0] == 4
     assert ladder.nearest(384.0) == 3
     check(ladder, settings)
@@ -92,7 +92,7 @@ def test_start_band_is_kept_near_the_middle():
 
 def test_start_band_far_from_the_middle_is_left():
     ladder = placed("tt", offset=1.2)
-    settings, _ = buffer.tune(bench(), ladder)
+    settings, _, _ = buffer.tune(bench(), ladder)
     assert settings[0][0] == ladder.nearest(384.0) == 1
     assert settings[1][0] == ladder.nearest(576.0) == 8
     check(ladder, settings)
@@ -105,7 +105,7 @@ def test_start_band_far_from_the_middle_is_left():
 
 def test_target_beyond_the_top_band_is_unreached():
     ladder = Ladder(start=150.0, kvco=200.0)
-    settings, unreached = buffer.tune(bench(), ladder)
+    settings, unreached, _ = buffer.tune(bench(), ladder)
     assert settings[1][0] == 15
     assert settings[1][1] == pytest.approx(VDD - buffer.WINDOW_V)
     assert len(unreached) == 1 and "576 MHz" in unreached[0]

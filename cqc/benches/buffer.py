@@ -26,6 +26,7 @@ SLOPE_V       = 0.10
 KEEP_V        = 0.15
 WINDOW_V      = 0.30
 SEARCHES      = 4
+RETUNE        = 0.005
 TOLERANCE     = 0.01
 
 # Nearest bands of the nominal models, where each corner's search starts
@@ -244,7 +245,7 @@ def probe(bench, points, name):
 
 
 def tune(bench, probe=probe):
-    """(band, vctrl) of each mode, and the targets that the window cannot reach.
+    """(band, vctrl) of each mode, the targets that the window cannot reach, and Kvco in MHz/V.
 
     Two points at vdd/2 +- SLOPE_V on each mode's start band give its Kvco and its
     frequency at vdd/2. A mode keeps its start band while vctrl stays within KEEP_V
@@ -314,14 +315,14 @@ def tune(bench, probe=probe):
             unreached.append(f"{TARGET_MHZ[mode]:g} MHz needs vctrl = {vctrl:.3f} V on band {band}, "
                              f"outside the control window")
             settings[mode] = (band, held)
-    return {mode: settings[mode] for mode in TARGET_MHZ}, unreached
+    return {mode: settings[mode] for mode in TARGET_MHZ}, unreached, kvco
 
 
 # ----------------------------------------------------------------------------
 # Measured runs
 # ----------------------------------------------------------------------------
 
-def clocks(bench, settings):
+def clocks(bench, settings, name="clocks"):
     """The four clock waveforms of each mode, in one deck."""
     control = []
     for mode, (band, vctrl) in settings.items():
@@ -331,7 +332,7 @@ def clocks(bench, settings):
             f"wrdata clocks_mode{mode}.txt v(clk0) v(clk90) v(clk180) v(clk270)",
             "destroy all",
         ]
-    bench.simulate("customquadclock buffer clocks", _deck(bench, control), "clocks")
+    bench.simulate(f"customquadclock buffer {name}", _deck(bench, control), name)
     return {mode: read_table(bench.folder / f"clocks_mode{mode}.txt", PHASES) for mode in settings}
 
 
@@ -413,9 +414,22 @@ def main(argv=None):
 
 def figures(bench, seed):
     print(f"# {bench.corner}, " + (f"mismatch sample of seed {seed}" if seed else "nominal models, no mismatch"))
-    settings, unreached = tune(bench)
+    settings, unreached, kvco = tune(bench)
     tables = clocks(bench, settings)
     results = {mode: judge(tables[mode], bench.vdd / 2) for mode in settings}
+
+    # A mode more than RETUNE off its target is moved along its Kvco and run again, because
+    # the line through the probes bent by 1.2 % near the V-I converter's knee (ff, seed 10).
+    again = {}
+    for mode, (band, vctrl) in settings.items():
+        moved = vctrl + (TARGET_MHZ[mode] - results[mode][0]) / kvco[mode]
+        moved = min(max(moved, WINDOW_V), bench.vdd - WINDOW_V)
+        if abs(results[mode][0] / TARGET_MHZ[mode] - 1) > RETUNE and moved != vctrl:
+            again[mode] = (band, moved)
+    if again:
+        tables = clocks(bench, again, "clocks_again")
+        results.update({mode: judge(tables[mode], bench.vdd / 2) for mode in again})
+        settings.update(again)
 
     for mode, (band, vctrl) in settings.items():
         mhz, spacing, duty, duties = results[mode]
