@@ -418,8 +418,8 @@ def figures(bench, seed):
     tables = clocks(bench, settings)
     results = {mode: judge(tables[mode], bench.vdd / 2) for mode in settings}
 
-    # A mode more than RETUNE off its target is moved along its Kvco and run again, because
-    # the line through the probes bent by 1.2 % near the V-I converter's knee (ff, seed 10).
+    # A mode more than RETUNE off its target is moved along its Kvco and run again. The line
+    # through the probes put the ff sample of seed 10 1.2 % off, past the tolerance.
     again = {}
     for mode, (band, vctrl) in settings.items():
         moved = vctrl + (TARGET_MHZ[mode] - results[mode][0]) / kvco[mode]
