@@ -196,9 +196,11 @@ def test_snapshot_leaves_out_sources_and_device_internals():
 
 
 @pytest.mark.parametrize("mode", [0, 1])
-def test_typical_setting_is_nominal(mode):
-    setting = loop.setting_from(model.typical(), mode)
-    assert setting.trim == model.TRIM_RESET
+def test_typical_setting_follows_the_model(mode):
+    params = model.typical()
+    setting = loop.setting_from(params, mode)
+    assert setting.trim == model.model_trim(params, mode)
+    assert abs(setting.trim - model.TRIM_RESET) <= 2
     assert 0.30 < setting.vctrl < 0.90
     c0, c1, c2 = setting.curve
     x = setting.vctrl - 0.60

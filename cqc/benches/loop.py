@@ -50,7 +50,7 @@ STEP           = 300e-12
 AFTER          = 10
 QUIET_PS       = 30
 CORRECTION     = 0.10
-KVCO_SPAN      = 5e-3
+SECOND_CYCLES  = 3
 PRESCALER_LOCK = 1e-3
 
 # Whole loop
@@ -440,9 +440,9 @@ class TransistorRun:
         return driven
 
     def prepare(self):
-        """Two pre-runs with vctrl held: from the operating point, then from its snapshot at a
-        corrected vctrl. Each takes the oscillator's frequency, and the second gives the core's own
-        Kvco, the snapshot and the reference buffer's delay."""
+        """Two pre-runs with vctrl held, from the operating point and then from its snapshot at a
+        corrected vctrl, each giving the oscillator's frequency; the second also gives the snapshot
+        of the judged run and the reference buffer's delay."""
         setting, vdd, n = self.setting, self.bench.vdd, self.setting.n
 
         # from the operating point
@@ -461,27 +461,24 @@ class TransistorRun:
         corrected = setting.vctrl + (setting.target - held) / setting.kvco
         state = snapshot(vectors, index, driven)
 
-        # from that snapshot, vctrl corrected
+        # From that snapshot, vctrl corrected. At ss the oscillator takes tens of ns to follow a
+        # step of vctrl, so this pre-run lasts SECOND_CYCLES fb cycles and its last one is measured.
         second = f"{self.tag}_pre2"
         ahead = LEAD * held / setting.target
         source = ahead - BUFFER_GUESS
-        stop = ahead + n / setting.target + 1e-9
+        stop = ahead + SECOND_CYCLES * n / setting.target + 1e-9
         self._run(second, [source], snapshot_lines(state, corrected, True), corrected, stop)
         vectors = read_raw(self.bench.folder / f"{second}.raw")
         fb, clock = _edges(vectors, "v(fb)", vdd), _edges(vectors, "v(clk0)", vdd)
         buffered = _edges(vectors, "v(ref)", vdd)
-        if fb.size < 1 or buffered.size != 1:
+        if fb.size < SECOND_CYCLES or buffered.size != 1:
             raise MeasureError(f"{second}: {fb.size} fb edges and {buffered.size} reference edges")
         self.delay = buffered[0] - source
         index = _snapshot_time(vectors, fb, n / setting.target, stop)
         moment = vectors["time"][index]
         last = fb[fb < moment][-1]
-        measured = _frequency(clock, last + 1e-9, moment)
-        if abs(corrected - setting.vctrl) > KVCO_SPAN:
-            self.kvco = (measured - held) / (corrected - setting.vctrl)
-        else:
-            self.kvco = setting.kvco
-        self.vctrl = corrected + (setting.target - measured) / self.kvco
+        measured = n / (last - fb[fb < moment][-2])
+        self.vctrl = corrected + (setting.target - measured) / setting.kvco
         self.state = snapshot(vectors, index, driven)
 
         # The next fb edge: the cycles left at the measured rate, then at the target.
