@@ -734,25 +734,25 @@ T {ring supply wire, est.} 1530 2740 0 0 0.2 0.2 {}
 T {-----------------
   Output buffer
 -----------------} 3400 1740 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 1900 0 0 {name=MOAP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 1900 0 0 {name=MOAP l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 1870 0 0 {name=l489 lab=vdd}
 C {lab_pin.sym} 3420 1930 0 0 {name=l490 lab=out_b}
 C {lab_pin.sym} 3380 1900 0 0 {name=l491 lab=ap}
 C {lab_pin.sym} 3420 1900 0 0 {name=l492 lab=vdd}
-T {small: ring load} 3460 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 2050 0 0 {name=MOAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak: low threshold} 3460 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 2050 0 0 {name=MOAN l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 2020 0 0 {name=l493 lab=out_b}
 C {lab_pin.sym} 3420 2080 0 0 {name=l494 lab=vss}
 C {lab_pin.sym} 3380 2050 0 0 {name=l495 lab=ap}
 C {lab_pin.sym} 3420 2050 0 0 {name=l496 lab=vss}
-T {small: ring load} 3460 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3950 1900 0 0 {name=MODP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4x: reads a 0.6 V ring swing} 3460 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3950 1900 0 0 {name=MODP l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3970 1870 0 0 {name=l497 lab=vdd}
 C {lab_pin.sym} 3970 1930 0 0 {name=l498 lab=dummy}
 C {lab_pin.sym} 3930 1900 0 0 {name=l499 lab=an}
 C {lab_pin.sym} 3970 1900 0 0 {name=l500 lab=vdd}
 T {dummy: balances an} 4010 1880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3950 2050 0 0 {name=MODN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3950 2050 0 0 {name=MODN l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3970 2020 0 0 {name=l501 lab=dummy}
 C {lab_pin.sym} 3970 2080 0 0 {name=l502 lab=vss}
 C {lab_pin.sym} 3930 2050 0 0 {name=l503 lab=an}

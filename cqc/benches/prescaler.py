@@ -26,7 +26,6 @@ CAP_START  = 1
 MIDDLE     = (32, 96)
 SWEEP      = (0, 32, 64, 96, 127)
 LOW_CODE   = 0
-LOW_CAP    = CAP_CODES - 1
 TAP_AMP    = 0.35
 TAP_OHM    = 2e3
 STEPS      = 50
@@ -490,8 +489,14 @@ def free_running(bench, mode, cap):
 
 
 def low_code(bench):
-    """Free-running output in Hz at the lowest current code with the most capacitance, mode 0."""
-    return float(free_frequencies(bench, 0, LOW_CAP, [LOW_CODE])[0])
+    """(slowest output in Hz, its cap code) at the lowest current code over every cap code, mode 0.
+
+    Mode 0 takes the smaller DAC currents. The output must toggle, not only the ring, since the
+    monitor counts out. An output that stays still gives 0 Hz.
+    """
+    frequencies = [free_frequencies(bench, 0, cap, [LOW_CODE])[0] for cap in range(CAP_CODES)]
+    cap = int(np.argmin(frequencies))
+    return float(frequencies[cap]), cap
 
 
 # ----------------------------------------------------------------------------
@@ -788,9 +793,9 @@ def main(argv=None):
     start = False
 
     # Lowest code
-    slowest = low_code(bench)
+    slowest, slowest_cap = low_code(bench)
     bench.report("low_code_ok", 1 if slowest > 0 else 0,
-                 f"{slowest / 1e6:.1f} MHz at code {LOW_CODE}, cap {LOW_CAP}, mode 0, injection held")
+                 f"slowest {slowest / 1e6:.1f} MHz at code {LOW_CODE}, cap {slowest_cap}, mode 0, injection held")
 
     for mode in (0, 1):
         mhz = int(INPUT_MHZ[mode])
