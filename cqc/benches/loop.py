@@ -58,9 +58,9 @@ WHOLE_STOP     = 2e-6
 
 
 # The trapezoidal rule rang step to step on ref_pad, 50 ohm into a buffer's gate,
-# until the whole loop stopped at ff with "Timestep too small". A little backward
-# Euler (xmu below 0.5) damps that ringing.
-TRAP = ".options method=trap xmu=0.45 rshunt=1e12"
+# until the whole loop stopped at ff with "Timestep too small", and xmu=0.45 only
+# moved the stop from 15 ns to 660 ns. Gear's second order damps that ringing.
+INTEGRATION = ".options method=gear maxord=2 rshunt=1e12"
 
 
 # ----------------------------------------------------------------------------
@@ -251,7 +251,7 @@ def settling_deck(bench, setting, table):
         "xfb fb fb_pad bench 0 sg13g2_buf_2",
         "",
         f".ic v(vctrl)={setting.vctrl:.6g} v(xfilter.plate)={setting.vctrl:.6g} v(xoscillator.excess)=0",
-        TRAP,
+        INTEGRATION,
         ".save v(ref) v(fb) v(vctrl)",
         f".tran {SETTLE_STEP:.4g} {SETTLE_STOP:.6e} 0 {SETTLE_STEP:.4g}",
         ".control",
@@ -339,7 +339,7 @@ def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved
     lines += [
         "* A shunt of 1e12 ohm on every node lets the operating point converge, where",
         "* gmin and source stepping both fail without it.",
-        TRAP,
+        INTEGRATION,
     ]
     if saved:
         lines.append(f".save {' '.join(saved)}")
