@@ -2,4 +2,5 @@
 
 The whole 2 us loop at ff stopped at 14.99 ns with "Timestep too small" and node ref_pad named (`cqc.benches.loop --stage whole`, ff, `build/run/lock/ff_failed`), while the same deck ran through at tt.
 The node is the bench's 50 ohm reference source into the gate of the kit buffer, a time constant far below the 35 ps step, where the trapezoidal rule has no damping and rang step to step in the cold until Newton failed.
-The first 20 ns of the same deck run clean with `xmu=0.45`, which mixes a little backward Euler into the rule, and every deck of the loop bench now uses it.
+With `xmu=0.45`, which mixes a little backward Euler into the rule, the same run went on to 660 ns and stopped there in the same way (`build/run/lock/ff_xmu`).
+Every deck of the loop bench now uses Gear integration of second order, which damps such a node at any step.
