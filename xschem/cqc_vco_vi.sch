@@ -111,7 +111,7 @@ T {Band legs, rising with the band code} 2100 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -200 0 0 {name=M16 l=3u w=17.34u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -230 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 2420 -170 0 0 {name=l56 lab=legbandbase}
-C {lab_pin.sym} 2380 -200 0 0 {name=l57 lab=fixed}
+C {lab_pin.sym} 2380 -200 0 0 {name=l57 lab=filtered_fixed}
 C {lab_pin.sym} 2420 -200 0 0 {name=l58 lab=vdd}
 T {sets band 0 with M4} 2440 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -80 0 0 {name=M17 l=0.13u w=5.78u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -123,7 +123,7 @@ T {switch} 2440 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -200 0 0 {name=M18 l=3u w=2.43u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -230 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 2720 -170 0 0 {name=l64 lab=legband0}
-C {lab_pin.sym} 2680 -200 0 0 {name=l65 lab=fixed}
+C {lab_pin.sym} 2680 -200 0 0 {name=l65 lab=filtered_fixed}
 C {lab_pin.sym} 2720 -200 0 0 {name=l66 lab=vdd}
 T {unit fingers: evens band steps} 2740 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -80 0 0 {name=M19 l=0.13u w=0.81u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -135,7 +135,7 @@ T {switch} 2740 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -200 0 0 {name=M20 l=3u w=4.86u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -230 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 3020 -170 0 0 {name=l72 lab=legband1}
-C {lab_pin.sym} 2980 -200 0 0 {name=l73 lab=fixed}
+C {lab_pin.sym} 2980 -200 0 0 {name=l73 lab=filtered_fixed}
 C {lab_pin.sym} 3020 -200 0 0 {name=l74 lab=vdd}
 T {unit fingers: evens band steps} 3040 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -80 0 0 {name=M21 l=0.13u w=1.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -147,7 +147,7 @@ T {switch} 3040 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -200 0 0 {name=M22 l=3u w=9.72u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 -230 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 3320 -170 0 0 {name=l80 lab=legband2}
-C {lab_pin.sym} 3280 -200 0 0 {name=l81 lab=fixed}
+C {lab_pin.sym} 3280 -200 0 0 {name=l81 lab=filtered_fixed}
 C {lab_pin.sym} 3320 -200 0 0 {name=l82 lab=vdd}
 T {unit fingers: evens band steps} 3340 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -80 0 0 {name=M23 l=0.13u w=3.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -159,7 +159,7 @@ T {switch} 3340 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -200 0 0 {name=M24 l=3u w=19.44u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -230 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 3620 -170 0 0 {name=l88 lab=legband3}
-C {lab_pin.sym} 3580 -200 0 0 {name=l89 lab=fixed}
+C {lab_pin.sym} 3580 -200 0 0 {name=l89 lab=filtered_fixed}
 C {lab_pin.sym} 3620 -200 0 0 {name=l90 lab=vdd}
 T {unit fingers: evens band steps} 3640 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -80 0 0 {name=M25 l=0.13u w=6.48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -175,18 +175,18 @@ C {lab_pin.sym} 3920 70 0 0 {name=l96 lab=vss}
 C {lab_pin.sym} 3880 40 0 0 {name=l97 lab=sum}
 C {lab_pin.sym} 3920 40 0 0 {name=l98 lab=vss}
 T {diode: sums the legs} 3940 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 40 0 0 {name=M27 l=3u w=25.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 40 0 0 {name=M27 l=3u w=51.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 10 0 0 {name=l99 lab=vbp}
 C {lab_pin.sym} 4220 70 0 0 {name=l100 lab=vss}
 C {lab_pin.sym} 4180 40 0 0 {name=l101 lab=sum}
 C {lab_pin.sym} 4220 40 0 0 {name=l102 lab=vss}
-T {2.15x: sets band centres} 4240 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -200 0 0 {name=M28 l=0.26u w=10.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4.3x: sets band centres} 4240 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -200 0 0 {name=M28 l=0.26u w=20.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 -230 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 4220 -170 0 0 {name=l104 lab=vbp}
 C {lab_pin.sym} 4180 -200 0 0 {name=l105 lab=vbp}
 C {lab_pin.sym} 4220 -200 0 0 {name=l106 lab=vdd}
-T {1/3.85 of one header} 4240 -210 0 0 0.2 0.2 {}
+T {1/1.92 of one header: noise} 4240 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -200 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 -230 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 4520 -170 0 0 {name=l108 lab=vbp}
@@ -335,9 +335,9 @@ T {cascode: matches M49 drain} 1440 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=M51 l=3u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 490 0 0 {name=l201 lab=fixedc}
 C {lab_pin.sym} 1420 550 0 0 {name=l202 lab=vss}
-C {lab_pin.sym} 1380 520 0 0 {name=l203 lab=mixb}
+C {lab_pin.sym} 1380 520 0 0 {name=l203 lab=filtered_mixb}
 C {lab_pin.sym} 1420 520 0 0 {name=l204 lab=vss}
-T {matches M49} 1440 510 0 0 0.2 0.2 {}
+T {matches M49, filtered gate} 1440 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 280 0 0 {name=M52 l=3u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 250 0 0 {name=l205 lab=vdd}
 C {lab_pin.sym} 1720 310 0 0 {name=l206 lab=fixed}
@@ -378,9 +378,9 @@ T {matches M2} 2440 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 280 0 0 {name=M45 l=3u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 250 0 0 {name=l227 lab=vdd}
 C {lab_pin.sym} 2720 310 0 0 {name=l228 lab=gate}
-C {lab_pin.sym} 2680 280 0 0 {name=l229 lab=rep}
+C {lab_pin.sym} 2680 280 0 0 {name=l229 lab=filtered_rep}
 C {lab_pin.sym} 2720 280 0 0 {name=l230 lab=vdd}
-T {cancels M3 at vdd/2} 2740 270 0 0 0.2 0.2 {}
+T {cancels M3 at vdd/2, filtered} 2740 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=M46 l=3u w=12.36u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 370 0 0 {name=l231 lab=gate}
 C {lab_pin.sym} 3020 430 0 0 {name=l232 lab=offc}
@@ -390,6 +390,31 @@ T {cascode: matches M49 drain} 3040 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 520 0 0 {name=M53 l=3u w=12.36u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 490 0 0 {name=l235 lab=offc}
 C {lab_pin.sym} 3020 550 0 0 {name=l236 lab=vss}
-C {lab_pin.sym} 2980 520 0 0 {name=l237 lab=mixb}
+C {lab_pin.sym} 2980 520 0 0 {name=l237 lab=filtered_mixb}
 C {lab_pin.sym} 3020 520 0 0 {name=l238 lab=vss}
-T {offset: gain legs at vdd/2} 3040 510 0 0 0.2 0.2 {}
+T {offset: filtered gate} 3040 510 0 0 0.2 0.2 {}
+T {Bias filters} 3400 160 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 3420 280 0 0 {name=R6 w=0.5e-6 l=500e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3420 250 0 0 {name=l300 lab=mixb}
+C {lab_pin.sym} 3420 310 0 0 {name=l301 lab=filtered_mixb}
+T {260 kOhm: corner at 41 kHz} 3440 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3420 400 0 0 {name=C1 model=cap_cmim w=50e-6 l=50e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 3420 370 0 0 {name=l302 lab=filtered_mixb}
+C {lab_pin.sym} 3420 430 0 0 {name=l303 lab=vss}
+T {15 pF: settles in 20 us} 3440 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3720 280 0 0 {name=R7 w=0.5e-6 l=500e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3720 250 0 0 {name=l304 lab=fixed}
+C {lab_pin.sym} 3720 310 0 0 {name=l305 lab=filtered_fixed}
+T {260 kOhm: corner at 41 kHz} 3740 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3720 400 0 0 {name=C2 model=cap_cmim w=50e-6 l=50e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 3720 370 0 0 {name=l306 lab=filtered_fixed}
+C {lab_pin.sym} 3720 430 0 0 {name=l307 lab=vdd}
+T {15 pF: settles in 20 us} 3740 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4020 280 0 0 {name=R8 w=0.5e-6 l=500e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4020 250 0 0 {name=l308 lab=rep}
+C {lab_pin.sym} 4020 310 0 0 {name=l309 lab=filtered_rep}
+T {260 kOhm: corner at 41 kHz} 4040 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4020 400 0 0 {name=C3 model=cap_cmim w=50e-6 l=50e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 4020 370 0 0 {name=l310 lab=filtered_rep}
+C {lab_pin.sym} 4020 430 0 0 {name=l311 lab=vdd}
+T {15 pF: settles in 20 us} 4040 390 0 0 0.2 0.2 {}
