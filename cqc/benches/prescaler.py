@@ -50,7 +50,7 @@ PCT_GUESS  = {-1: 10, 1: 12}
 PROBES     = 12
 RECENTRE   = 2
 RETRIES    = 5
-PREDICTED  = 12
+PREDICTED  = 0
 INJECTION  = {0: 0.9, 1: 0.86}
 WINDOW_PS  = 120
 
@@ -106,7 +106,7 @@ xinjb     vdd 0 tap_n tap_p injb cqc_d2s
 xpre      vpre 0 pd inj injb inj_en mode cap0 cap1 cur0 cur1 cur2 cur3 cur4 cur5 cur6 ipre out cqc_prescaler
 xmux0     mux0_out out 0 0 vdd 0 sg13g2_mux2_1
 xmux1     mux1_out 0 out 0 vdd 0 sg13g2_mux2_1
-xsampler  vdd 0 0 out inj 0 0 0 0 0 early late slip_state cqc_sampler $ bypass held low, its D pin loads the bypass net in the core, not out
+xsampler  vdd 0 0 out inj 0 0 mode 0 0 0 early late slip_state cqc_sampler $ bypass held low, its D pin loads the bypass net in the core, not out
 """
 
 # Search runs load out with a copy of the sampler's clock input stage instead of the whole sampler,
@@ -666,8 +666,8 @@ def centre_code(bench, mode):
         frequencies = free_running(bench, mode, cap)
         first = _code_at(frequencies, fin / 2 / bench.injection_factors[mode])
 
-        # A predicted code well outside the middle half moves to the next cap code before any lock
-        # run, since a free-running curve costs far less than a lock range.
+        # A predicted code outside the middle half moves to the next cap code before any lock run,
+        # since a free-running curve costs far less than a lock range.
         if not MIDDLE[0] - PREDICTED <= first <= MIDDLE[1] + PREDICTED:
             step = 1 if first < MIDDLE[0] else -1
             if 0 <= cap + step < CAP_CODES and cap + step not in tried:
@@ -744,10 +744,15 @@ def common_mode_state(bench):
 
 
 def centre_run(bench, mode, code, cap, sampler=False):
-    """Locked state at the mode's input from a kick, or None when not locked."""
+    """Locked state at the mode's input, or None when not locked.
+
+    With the whole sampler the run starts from the operating point, since under any initial
+    condition on the ring its operating point does not converge at ss_cold. Without it the run
+    starts from a kick.
+    """
     fin = INPUT_MHZ[mode] * 1e6
     name = f"centre_m{mode}_c{code}_k{cap}" + ("_sampler" if sampler else "")
-    with Session(bench, name, sampler=sampler, initial=kick(bench)) as session:
+    with Session(bench, name, sampler=sampler, initial="" if sampler else kick(bench)) as session:
         session.start(mode, code, cap, fin)
         return acquire(session, extensions=EXTENSIONS + 4)
 
@@ -811,8 +816,8 @@ def main(argv=None):
 
         # The 576 MHz centre carries the whole sampler and gives the power. The start from the
         # common-mode latch state is a run of its own with the sampler's input stage as the load,
-        # because with the whole sampler the operating point from that state does not converge at
-        # ss_cold. The 384 MHz centre is the edge runs' own first lock.
+        # because with the whole sampler an operating point under that state does not converge
+        # at ss_cold. The 384 MHz centre is the edge runs' own first lock.
         if mode == 1:
             centre = centre_run(bench, mode, code, cap, sampler=True)
             start = start_run(bench, mode, code, cap) is not None

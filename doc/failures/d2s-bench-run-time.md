@@ -7,10 +7,11 @@ Linear crossings also made the spacing wander by 0.04 degrees from cycle to cycl
 The old judgement also dropped a judged period whenever an edge of another phase fell just outside its trimmed edge list. With 20 periods this went unseen, and with 2 periods it left none.
 
 The bench now places edges on a cubic spline, runs each mode for 4.5 ns of settling and 4.25 periods at a 17 ps step, and judges the two periods that end one period before the last clk0 edge. Every phase keeps all its edges.
-The search starts from each corner's nominal bands and takes three probe runs (two on the 384 MHz band for Kvco, one on the 576 MHz band), and one more for each mode whose band moves.
-Against the old bench on the same seeds the new one reads within 0.05 degrees and 0.01 % (see the table), and a sample now takes 19 to 27 s of CPU at tt under signoff (`signoff sim build/buffer/config.toml buffer --corner tt --samples 20`, schematic).
+The search takes four probe runs, two on each mode's start band (the corner's nominal nearest band), and one more for each mode whose band moves. A mode that lands more than 0.5 % off its target is run once more along its Kvco. The decks also gained a 10 GOhm shunt (see the note on the ff operating point).
+Against the old bench on the same seeds, the measured run and judgement read within 0.05 degrees and 0.02 % (see the table, made with the VCO before its revised V-I converter).
+A sample now takes CPU_FIGURES of CPU under signoff (`signoff sim build/buffer/config.toml buffer --corner tt,ss,ff --samples 20`, schematic).
 
-The following table compares the worst spacing and duty error of the two modes on the same seeds (schematic, 8 other runs sharing the 8 cores).
+The following table compares the worst spacing and duty error of the two modes on the same seeds (schematic, with other benches loading the 8 cores to 9 to 12 processes).
 
 | corner | seed | old bench, deg / % | new bench, deg / % | old CPU | new CPU |
 |--------|------|--------------------|--------------------|---------|---------|

@@ -1,13 +1,28 @@
 # cqc_vco_vi: converter noise sets the jitter
 
-The jitter estimate is 52.2 ps rms at 384 MHz and 49.6 ps rms at 576 MHz against the limit of 15 ps, and the V-I converter alone gives 51.6 and 49.1 ps of it (`python3 -m cqc.noise`, tt, schematic, an estimate from simulated sensitivities and device noise).
-The ring itself meets the plan, with -102.8 and -100.1 dBc/Hz at 1 MHz free-running and 7.2 and 6.6 ps after the loop.
-Referred to vctrl, the converter's noise is 0.31 uV/sqrt(Hz) at 1 MHz and 0.22 uV/sqrt(Hz) at 10 MHz (576 MHz, band 11). With Kvco at 341 MHz/V this is -82.5 dBc/Hz at 1 MHz, and the loop passes it whole above its 1.5 MHz bandwidth.
+On the first cut of the V-I converter the jitter estimate was 52.2 ps rms, and on the redesigned converter (replica at vdd/2, one band reference, 3 um mirrors) it rose to 85.5 ps rms at 384 MHz and 78.1 ps rms at 576 MHz, against the limit of 15 ps (`python3 -m cqc.noise`, tt, schematic, an estimate from simulated sensitivities and device noise, run `build/run/vconoise/tt`).
+The converter alone gave 85.1 and 77.8 ps of it, while the ring gave 7.9 and 6.9 ps.
 
-The converter sets vbp for the four headers through a diode 15 times smaller than they are, so its small currents carry the noise of the whole ring's bias.
-vctrl reaches vbp with a gain of only 0.1 V/V, because most of the current comes from the fixed and PTAT legs, which do not follow vctrl. Band 11 still runs at 471 MHz with vctrl at 0.30 V, against 574 MHz at vdd/2 (vco bench, tt).
-No single device dominates. The PTAT mirror (M70), the vbp diode (M28, whose flicker noise is still as large as its thermal noise at 1 MHz), the summing mirror (M26, M27), R2 and the input mirror (M2) each add noise of the same order at vbp (`.noise` with device summary in `build/run/noise/dev/vi_debug.sp`, tt).
+The cause is that every current on the way to vbp adds its device noise to a small controlled share.
+A `.noise` run with per-device contributions at the 384 MHz lock setting, weighted by the loop's high-pass and integrated like the estimate, split the converter's 85 ps as follows (tt, schematic).
 
-The fix belongs to the VCO and is not made yet, so the jitter rows stay open.
-Beside the ring's 7.2 ps, the pump's 1.2 ps and the filter's 2.4 ps, the converter may add at most 12.9 ps, which needs its noise at vctrl about 12 dB lower from 1 to 20 MHz.
-The means at hand are a larger share of the ring current through the converter (a smaller header-to-diode ratio), a larger share of that current set by vctrl, and longer mirror and diode devices against flicker noise.
+| devices                                                    | share of the converter's noise power |
+| ---------------------------------------------------------- | ------------------------------------ |
+| ivco from cqc_bias and the band reference (M1, M14, M47 to M49, M70 to M73, R2) | 61 %        |
+| vbp diode M28, flicker noise mostly                        | 15 %                                 |
+| gain path (M2, M45, M53, M44, R1)                          | 12 %                                 |
+| legs and summing mirror (M4, M16, M26, M27, M52, M51)      | 11 %                                 |
+
+The fix filters what carries no control signal and widens what does.
+The gates of the band legs, of the band reference's bottom mirror devices (M51, M53) and of the replica mirror (M45) now hang on rppd and cap_cmim low-pass filters of 65 kOhm and 15 pF (160 kHz), which removes most of the band reference, ivco and the replica from the estimate.
+The transconductor, its replica, the offset and the gain diode carry four times their current at the same current density, so the same mirror output comes with half the relative noise, and the legs with the summing diode carry twice their current.
+The vbp diode and its mirror are twice as wide.
+The estimate then fell to 36.6 ps at 384 MHz, with every row of the vco bench holding at tt, ss and ff (see the attempts in Jitter estimate).
+
+The filters first had 260 kOhm (41 kHz), which gave 34.2 ps, but their capacitors discharge during pd and recharge slowly afterwards.
+After a 20 us pd, vbp came back within 1 mV of its final value only 29.5 us after release, while the sequencer's reset step waits 1024 reference cycles (21.3 us) before the band search (a transient of the noise deck with the ring nodes held, 384 MHz setting, tt, `build/run/vconoise/dev/pd384.sp`).
+With 65 kOhm vbp is within 1 mV after 8.4 us and within 0.3 mV after 10.1 us (same deck). The vco bench's pd pulse of 4 ns is too short to show this.
+
+The jitter rows stay open.
+The vbp diode M28 is now about half of the converter's noise power, and its noise is flicker noise of a 0.26 um device on the header gate, which no filter can reach without filtering vctrl.
+A diode of twice the length was tried in operating-point runs with the ring nodes held (tt process at -40 and 125 C, `build/run/vconoise/dev`) and changed the header-to-diode current ratio by 17 % between -40 and 125 C (against 4 % at 0.26 um), which would break the drift row, so its length stays matched to the headers.

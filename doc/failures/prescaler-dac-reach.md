@@ -5,7 +5,7 @@ Its free-running frequency with injection held, at mode 1, code 64 and cap code 
 The capacitor DAC moved the frequency by only 1.21 end to end, and the mode capacitor took its share of the node in mode 0, so the DAC reached even less there.
 Most of the spread comes from the bias current, which rises with temperature and falls with the resistor corner, and the prescaler has to absorb it.
 
-Mode now scales every DAC current instead of switching a capacitor, because the reference diode takes 18 more units in mode 0 (currents times 0.54).
+Mode now scales every DAC current instead of switching a capacitor, because the reference diode takes 20 more units in mode 0 (currents times 0.55).
 The capacitor DAC then has the whole node in both modes.
 It is binary, 23 fF and 46 fF on 24 fF fixed per node, and spans 2.3 in frequency with steps of 1.4, 1.3 and 1.2, the largest step at the slow end where the current DAC reaches furthest.
-The fixed current is 50 units of 0.95 uA, so the LSB stays between 0.5 and 0.8 % of frequency over the codes where the centring lands.
+The fixed current is 62 units of 0.83 uA, so the LSB stays between 0.5 and 0.8 % of frequency over the codes where the centring lands.

@@ -2,5 +2,6 @@
 
 The 576 MHz centre run started from the common-mode latch state (stage A high on both sides, stage B low) and carried the whole sampler on out.
 At ss_cold its operating point did not converge (source stepping failed, then "Transient op failed, timestep too small"), so the bench stopped before the start figure (prescaler bench, ss_cold, schematic).
-The same state converged and locked at 576 MHz with the sampler's input stage as the load, and the whole sampler converged from a kick (development runs of the same sessions, ss_cold).
-The start from the common-mode state is therefore a run of its own with the sampler's input stage on out, and the centre run that gives the power carries the whole sampler and starts from a kick.
+The same state converged and locked at 576 MHz with the sampler's input stage as the load (development session, ss_cold).
+With the whole sampler the operating point failed under any initial condition on the ring, a kick of stage A against stage B too, and converged without one (prescaler bench and development sessions, ss_cold).
+The start from the common-mode state is therefore a run of its own with the sampler's input stage on out, and the centre run that gives the power carries the whole sampler and starts from the operating point.
