@@ -9,7 +9,7 @@ The old judgement also dropped a judged period whenever an edge of another phase
 The bench now places edges on a cubic spline, runs each mode for 4.5 ns of settling and 4.25 periods at a 17 ps step, and judges the two periods that end one period before the last clk0 edge. Every phase keeps all its edges.
 The search takes four probe runs, two on each mode's start band (the corner's nominal nearest band), and one more for each mode whose band moves. A mode that lands more than 0.5 % off its target is run once more along its Kvco. The decks also gained a 10 GOhm shunt (see the note on the ff operating point).
 Against the old bench on the same seeds, the measured run and judgement read within 0.05 degrees and 0.02 % (see the table, made with the VCO before its revised V-I converter).
-A sample now takes CPU_FIGURES of CPU under signoff (`signoff sim build/buffer/config.toml buffer --corner tt,ss,ff --samples 20`, schematic).
+A sample now takes 21 to 27 s of CPU at tt (median 22 s), 22 to 32 s at ss (median 24 s) and 23 to 33 s at ff (median 27 s), with 9 to 12 processes sharing the 8 cores, under signoff (`signoff sim build/buffer/config.toml buffer --corner tt,ss,ff --samples 20`, schematic).
 
 The following table compares the worst spacing and duty error of the two modes on the same seeds (schematic, with other benches loading the 8 cores to 9 to 12 processes).
 
