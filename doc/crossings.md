@@ -17,7 +17,7 @@ Each run is `python3 -m cqc.run benches/dev/DECK.sp --corner CROSSING --dir buil
 The pump and sampler decks were not run, because their ports are changing in this round.
 
 All blocks divide, route, start and switch at every crossing.
-Two dividers fail their decks' own speed checks at ss_cold, far above the frequencies that they see in the loop (sections 4 and 5).
+Two dividers fail their decks' own speed checks at ss_cold, far above the frequencies that they see in the loop (sections 4 and 5), and the bias leaves the pump reference partly on in pd at two crossings (section 7).
 
 ## 2 PFD
 
@@ -102,8 +102,8 @@ The bias starts from the ramp and after pd at every crossing, and the current af
 | power in pd (uW)                     | 0.010  | 0.000   | 0.887  | 0.122  | 0.001  |
 
 The VCO bias current spans 12.7 to 31.7 uA over the crossings against 20.2 uA at tt. The VCO itself was not run at the crossings here.
-The pump reference has not fallen to zero 1.9 us into pd at ff_wcs (4.86 uA) and runs backwards at ss_bcs (-1.01 uA), although the operating point in pd draws at most 0.9 uW.
-The transient in pd was not examined further.
+In pd the pump reference does not fall to zero at ff_wcs (4.87 uA) and runs backwards at ss_bcs (-1.01 uA), although the operating point with pd high draws at most 0.9 uW at every crossing.
+The same deck with the currents written out shows both levels held from 50 ns after pd rises until pd falls, so the bias settles into a different state in the transient than at its operating point.
 
 ## 8 D2S
 
