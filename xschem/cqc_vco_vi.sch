@@ -394,27 +394,27 @@ C {lab_pin.sym} 2980 520 0 0 {name=l237 lab=filtered_mixb}
 C {lab_pin.sym} 3020 520 0 0 {name=l238 lab=vss}
 T {offset: filtered gate} 3040 510 0 0 0.2 0.2 {}
 T {Bias filters} 3400 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 3420 280 0 0 {name=R6 w=0.5e-6 l=500e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3420 280 0 0 {name=R6 w=0.5e-6 l=125e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3420 250 0 0 {name=l300 lab=mixb}
 C {lab_pin.sym} 3420 310 0 0 {name=l301 lab=filtered_mixb}
-T {260 kOhm: 41 kHz corner with 15 pF} 3440 270 0 0 0.2 0.2 {}
+T {65 kOhm: 160 kHz corner with 15 pF} 3440 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3420 400 0 0 {name=C1 model=cap_cmim w=50e-6 l=50e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 3420 370 0 0 {name=l302 lab=filtered_mixb}
 C {lab_pin.sym} 3420 430 0 0 {name=l303 lab=vss}
-T {15 pF: 3.9 us time constant} 3440 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3720 280 0 0 {name=R7 w=0.5e-6 l=500e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {15 pF: settles within the reset wait} 3440 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3720 280 0 0 {name=R7 w=0.5e-6 l=125e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3720 250 0 0 {name=l304 lab=fixed}
 C {lab_pin.sym} 3720 310 0 0 {name=l305 lab=filtered_fixed}
-T {260 kOhm: 41 kHz corner with 15 pF} 3740 270 0 0 0.2 0.2 {}
+T {65 kOhm: 160 kHz corner with 15 pF} 3740 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3720 400 0 0 {name=C2 model=cap_cmim w=50e-6 l=50e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 3720 370 0 0 {name=l306 lab=filtered_fixed}
 C {lab_pin.sym} 3720 430 0 0 {name=l307 lab=vdd}
-T {15 pF: 3.9 us time constant} 3740 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4020 280 0 0 {name=R8 w=0.5e-6 l=500e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {15 pF: settles within the reset wait} 3740 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4020 280 0 0 {name=R8 w=0.5e-6 l=125e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4020 250 0 0 {name=l308 lab=rep}
 C {lab_pin.sym} 4020 310 0 0 {name=l309 lab=filtered_rep}
-T {260 kOhm: 41 kHz corner with 15 pF} 4040 270 0 0 0.2 0.2 {}
+T {65 kOhm: 160 kHz corner with 15 pF} 4040 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4020 400 0 0 {name=C3 model=cap_cmim w=50e-6 l=50e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 4020 370 0 0 {name=l310 lab=filtered_rep}
 C {lab_pin.sym} 4020 430 0 0 {name=l311 lab=vdd}
-T {15 pF: 3.9 us time constant} 4040 390 0 0 0.2 0.2 {}
+T {15 pF: settles within the reset wait} 4040 390 0 0 0.2 0.2 {}
