@@ -1,27 +1,12 @@
 # ----------------------------------------------------------------------------
 # test_model_plant.py   Plant as the logic sees it
 # ----------------------------------------------------------------------------
-import dataclasses
 import json
 
 import numpy as np
 import pytest
 
 from cqc import model
-
-
-def reachable():
-    """typical() with the sampler's delays moved so that the window holds the centred phase.
-
-    The measured window misses the locked phase at tt (the failure note on the sampler's reach),
-    and these cases check the model's tracking, not the sampler.
-    """
-    params = model.typical()
-    period = 1 / (model.N_BY_MODE[1] * model.F_REF)
-    need = (period - params.window_s / 2 - params.phase_centre_s[1]) % period
-    shift = need - params.trim_delay_s[4]
-    delays = [delay + shift for delay in params.trim_delay_s]
-    return dataclasses.replace(params, trim_delay_s=delays)
 
 
 def controls(mode, **changes):
@@ -39,7 +24,7 @@ def run(plant, settings, cycles):
 
 
 def locked(mode, fb_sel=0):
-    plant = model.Plant(reachable(), mode)
+    plant = model.Plant(model.typical(), mode)
     settings = controls(mode, fb_sel=fb_sel)
     plant.start_locked(settings)
     settings["samp_trim"] = plant.best_sampler_trim()
@@ -83,10 +68,11 @@ def test_window_holds_the_locked_phase():
 
 
 def test_sampler_miss_of_the_measured_window():
-    # Centred phase 165.4 ps and trim 0 at 169.8 ps sample 335.2 ps after a tap edge, and the
-    # window's centre wants 1736.1 - 65.05 = 1671.1 ps, so the nearest window misses by 335.2 ps.
+    # Centred phase 165.4 ps and trim 2 at 620.8 ps sample 81.9 ps before a falling tap edge, and
+    # the window's centre wants 65.0 ps before it, so the edge lies 48.1 ps inside the window. The
+    # centred code's residual detuning moves the phase by about 2 ps.
     miss = model.sampler_miss(model.typical(), 1)
-    assert miss == pytest.approx(335.2e-12, abs=5e-12)
+    assert miss == pytest.approx(-48.1e-12, abs=5e-12)
 
 
 def test_lock_from_the_forced_mid_level():

@@ -14,30 +14,57 @@ C {ipin.sym} -200 -240 0 0 {name=p4 lab=clk}
 C {ipin.sym} -200 -220 0 0 {name=p5 lab=inj}
 C {ipin.sym} -200 -200 0 0 {name=p6 lab=ref}
 C {ipin.sym} -400 -200 0 0 {name=p12 lab=bypass}
+C {ipin.sym} -400 -180 0 0 {name=p14 lab=mode}
 C {ipin.sym} -200 -180 0 0 {name=p7 lab=trim0}
 C {ipin.sym} -200 -160 0 0 {name=p8 lab=trim1}
 C {ipin.sym} -200 -140 0 0 {name=p9 lab=trim2}
 C {opin.sym} -200 -120 0 0 {name=p10 lab=early}
 C {opin.sym} -200 -100 0 0 {name=p11 lab=late}
 C {opin.sym} -400 -100 0 0 {name=p13 lab=slip_state}
-T {early = 1: the rising inj edge comes before the window (latch 1 already sees inj high)} -200 -120 0 0 0.2 0.2 {}
-T {late = 1: it comes after the window (latch 2 still sees inj low)} -200 -100 0 0 0.2 0.2 {}
-T {both 1: a falling inj edge lies in the window, so the trim is on the wrong edge} -200 -80 0 0 0.2 0.2 {}
+T {early = 1: the falling inj edge comes before the window (latch 1 already sees inj low)} -200 -120 0 0 0.2 0.2 {}
+T {late = 1: it comes after the window (latch 2 still sees inj high)} -200 -100 0 0 0.2 0.2 {}
+T {both 1: a rising inj edge lies in the window, so the trim is on the wrong edge} -200 -80 0 0 0.2 0.2 {}
+T {--------------
+  Mode delay
+--------------} -40 -360 0 0 0.25 0.25 {}
+T {The latches read the falling tap edge, which follows the prescaler edge 0.34 ns later at 384 MHz than at 576 MHz (tt).} -40 -320 0 0 0.2 0.2 {}
+T {Kit delay gates set the offset, since the trim's reach of 0.26 ns at ff leaves no room for the difference.} -40 -300 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 100 -240 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 60 -240 0 0 {name=l278 lab=clk}
+C {lab_pin.sym} 140 -240 0 1 {name=l279 lab=clock_first}
+T {one gate input on clk} 60 -210 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 300 -240 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 260 -240 0 0 {name=l280 lab=clock_first}
+C {lab_pin.sym} 340 -240 0 1 {name=l281 lab=clock_short}
+T {576 MHz: 0.32 ns with the mux} 260 -210 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 500 -240 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 460 -240 0 0 {name=l282 lab=clock_short}
+C {lab_pin.sym} 540 -240 0 1 {name=l283 lab=clock_middle}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 700 -240 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 660 -240 0 0 {name=l284 lab=clock_middle}
+C {lab_pin.sym} 740 -240 0 1 {name=l285 lab=clock_long}
+T {384 MHz: 0.27 ns more} 660 -210 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_mux2_1.sym} 900 -240 0 0 {name=x11 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 860 -260 0 0 {name=l286 lab=clock_long}
+C {lab_pin.sym} 860 -220 0 0 {name=l287 lab=clock_short}
+C {lab_pin.sym} 860 -180 0 0 {name=l288 lab=mode}
+C {lab_pin.sym} 940 -240 0 1 {name=l289 lab=clock_delayed}
+T {mode 1 takes the short path} 860 -150 0 0 0.2 0.2 {}
 T {--------------------
   Clock delay trim
 --------------------} -40 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 120 0 0 {name=l1 lab=clk}
+C {lab_pin.sym} -20 120 0 0 {name=l1 lab=clock_delayed}
 C {lab_pin.sym} 20 150 0 1 {name=l2 lab=trim_in}
 C {lab_pin.sym} 20 90 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 120 0 1 {name=l4 lab=vdd}
 T {2x nmos: equal edges} 50 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 220 0 0 {name=l5 lab=clk}
+C {lab_pin.sym} -20 220 0 0 {name=l5 lab=clock_delayed}
 C {lab_pin.sym} 20 190 0 1 {name=l6 lab=trim_in}
 C {lab_pin.sym} 20 250 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 220 0 1 {name=l8 lab=vss}
-T {light load on clk} 50 210 0 0 0.2 0.2 {}
+T {light load on the mux} 50 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 120 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 230 120 0 0 {name=l9 lab=trim_in}
 C {lab_pin.sym} 270 150 0 1 {name=l10 lab=trim_node}
@@ -184,13 +211,13 @@ C {lab_pin.sym} 2070 430 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 2070 400 0 1 {name=l96 lab=vss}
 T {tail: fast decision} 2100 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 300 0 0 {name=l97 lab=inj}
+C {lab_pin.sym} 1780 300 0 0 {name=l97 lab=inj_n}
 C {lab_pin.sym} 1820 270 0 1 {name=l98 lab=one_x}
 C {lab_pin.sym} 1820 330 0 1 {name=l99 lab=one_tail}
 C {lab_pin.sym} 1820 300 0 1 {name=l100 lab=vss}
-T {full-swing input} 1850 290 0 0 0.2 0.2 {}
+T {falling inj edge: full swing} 1850 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 300 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 300 0 0 {name=l101 lab=inj_n}
+C {lab_pin.sym} 2280 300 0 0 {name=l101 lab=inj}
 C {lab_pin.sym} 2320 270 0 1 {name=l102 lab=one_y}
 C {lab_pin.sym} 2320 330 0 1 {name=l103 lab=one_tail}
 C {lab_pin.sym} 2320 300 0 1 {name=l104 lab=vss}
@@ -304,13 +331,13 @@ C {lab_pin.sym} 2070 1130 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 2070 1100 0 1 {name=l172 lab=vss}
 T {tail: fast decision} 2100 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=M42 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 1000 0 0 {name=l173 lab=inj}
+C {lab_pin.sym} 1780 1000 0 0 {name=l173 lab=inj_n}
 C {lab_pin.sym} 1820 970 0 1 {name=l174 lab=two_x}
 C {lab_pin.sym} 1820 1030 0 1 {name=l175 lab=two_tail}
 C {lab_pin.sym} 1820 1000 0 1 {name=l176 lab=vss}
-T {full-swing input} 1850 990 0 0 0.2 0.2 {}
+T {falling inj edge: full swing} 1850 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1000 0 0 {name=M43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 1000 0 0 {name=l177 lab=inj_n}
+C {lab_pin.sym} 2280 1000 0 0 {name=l177 lab=inj}
 C {lab_pin.sym} 2320 970 0 1 {name=l178 lab=two_y}
 C {lab_pin.sym} 2320 1030 0 1 {name=l179 lab=two_tail}
 C {lab_pin.sym} 2320 1000 0 1 {name=l180 lab=vss}
