@@ -35,35 +35,70 @@ Both currents become output phase through 2 pi N / Icp, with Icp measured in the
 
 ## 2 Results
 
-The following table gives the estimate at tt by source and mode (`python3 -m cqc.noise --corner tt`, schematic, typical model parameters).
-The worse mode is 384 MHz, so `jitter_ps` is 52.2 ps rms against the limit of 15 ps and the stretch goal of 12 ps.
+The following table gives the estimate at tt by source and mode on the converter as it now stands (`python3 -m cqc.noise --corner tt --dir build/run/vconoise/plot3`, schematic, typical model parameters).
+The worse mode is 384 MHz, so `jitter_ps` is 37.5 ps rms against the limit of 15 ps and the stretch goal of 12 ps, and the jitter rows stay open.
 
-| source | 384 MHz (ps rms) | 576 MHz (ps rms) |
-|--------|------------------|------------------|
-| ring | 7.21 | 6.59 |
-| V-I converter and its bias | 51.58 | 49.09 |
-| pump | 1.23 | 0.94 |
-| filter resistor | 2.44 | 1.63 |
-| total | 52.16 | 49.56 |
+| source                     | 384 MHz (ps rms) | 576 MHz (ps rms) |
+| -------------------------- | ---------------- | ---------------- |
+| ring                       | 7.96             | 6.94             |
+| V-I converter and its bias | 36.51            | 30.25            |
+| pump                       | 1.30             | 0.94             |
+| filter resistor            | 2.58             | 1.63             |
+| total                      | 37.48            | 31.09            |
 
 The free-running figures at 1 MHz offset come from the same run and are compared with the plan in the next table.
 
-| figure | 384 MHz | 576 MHz |
-|--------|---------|---------|
-| lock setting (band, vctrl) | 5, 0.583 V | 11, 0.606 V |
-| ring frequency in the reference run | 383.5 MHz | 575.9 MHz |
-| ring alone, L(1 MHz) | -102.8 dBc/Hz | -100.1 dBc/Hz |
-| VCO with V-I converter, L(1 MHz) | -85.7 dBc/Hz | -82.5 dBc/Hz |
-| plan for the VCO, L(1 MHz) | -103 dBc/Hz | -100 dBc/Hz |
-| pump current at trim 7 | 13.96 uA | 20.93 uA |
+| figure                              | 384 MHz        | 576 MHz        |
+| ----------------------------------- | -------------- | -------------- |
+| lock setting (band, vctrl)          | 3, 0.626 V     | 11, 0.628 V    |
+| ring frequency in the reference run | 383.4 MHz      | 575.7 MHz      |
+| ring alone, L(1 MHz)                | -101.9 dBc/Hz  | -99.6 dBc/Hz   |
+| VCO with V-I converter, L(1 MHz)    | -89.3 dBc/Hz   | -87.5 dBc/Hz   |
+| plan for the VCO, L(1 MHz)          | -103 dBc/Hz    | -100 dBc/Hz    |
+| pump current at the trim in lock    | 13.18 uA (6)   | 20.92 uA (7)   |
 
-The ring meets the plan's phase noise and its 6.7 ps share of the budget, but the V-I converter adds about 17 dB at 1 MHz and sets the total.
-The cause and the fix are in `doc/failures/noise-vi-converter.md`.
+The ring alone comes within 1.1 dB of the plan's phase noise, but the V-I converter still adds about 12 dB at 1 MHz and sets the total.
+The vbp diode M28 gives 42 % of the converter's remaining noise power, mostly as flicker noise, and the rest is spread over the gain path, the legs and the filter resistors (a `.noise` run with per-device contributions at the 384 MHz setting, `build/run/vconoise/dev`, tt).
+The cause and the changes made so far are in the failure note on the converter's noise (cqc_vco_vi: converter noise sets the jitter).
 `doc/img/phase_noise.png` shows the closed-loop phase noise by source in both modes.
+
+The converter's control path from vctrl to vbp has a gain of 0.132 V/V at the 384 MHz setting and 0.097 V/V at the 576 MHz setting, and its first pole lies at the gain mirror's gate node.
+An AC run of the noise deck (tt, schematic) puts the -3 dB point at 16.2 MHz and 16.0 MHz, against 10.8 MHz and 10.4 MHz before the changes, and the phase lag at 1.5 MHz is 8 degrees (11 degrees before).
+The pole is still below the 30 MHz that would leave the loop's phase margin untouched, and the model's open loop has no term for it.
 
 Not counted are the D2S buffers, the dividers and prescaler, the PFD's own timing noise and the reference.
 
-## 3 Runs
+## 3 Attempts
+
+Each attempt was run on the schematic at tt for the estimate and with the vco bench at tt, ss and ff.
+The jitter columns give ring, V-I converter, pump, filter and total in ps rms, and every row of the vco bench (range, overlap, mid-band, step, drift, cold start, power) held at all three corners in every attempt.
+
+| attempt | change                                                                                                                                  | 384 MHz, ps rms                    | 576 MHz, ps rms                    | run                        |
+| ------- | --------------------------------------------------------------------------------------------------------------------------------------- | ---------------------------------- | ---------------------------------- | -------------------------- |
+| start   | redesigned converter (replica at vdd/2, one band reference, 3 um mirrors)                                                               | 7.95 / 85.11 / 1.30 / 2.58 / 85.53 | 6.88 / 77.81 / 0.94 / 1.63 / 78.14 | `build/run/vconoise/tt`    |
+| 1       | rppd and cap_cmim low-pass filters (41 kHz) on the gates of the band legs, M51 and M53, and M45, vbp diode and its mirror twice as wide | 7.97 / 43.08 / 1.30 / 2.58 / 43.91 | 6.95 / 33.50 / 0.94 / 1.63 / 34.26 | `build/run/vconoise/tt_a1` |
+| 2       | as 1, with the transconductor, replica, offset and gain diode at four times their current and the legs and summing diode at twice       | 7.97 / 33.09 / 1.30 / 2.58 / 34.16 | 6.96 / 27.22 / 0.94 / 1.63 / 28.16 | `build/run/vconoise/plot`  |
+| 3       | as 2, with the filter resistors at 65 kOhm (160 kHz), so that vbp settles after pd within the sequencer's reset wait                    | 7.96 / 36.51 / 1.30 / 2.58 / 37.48 | 6.94 / 30.25 / 0.94 / 1.63 / 31.09 | `build/run/vconoise/plot3` |
+
+The vco bench's figures of the three attempts follow (`python3 -m cqc.benches.vco --corner NAME`, schematic). Power is that of the ring with the V-I converter near 576 MHz, and CPU is that of the whole bench.
+
+| attempt | corner | f_min, MHz | f_max, MHz | overlap | band 0 at vdd/2, MHz | band 15 at vdd/2, MHz | largest step | drift  | Kvco, MHz/V | power, mW | cold start | CPU   |
+| ------- | ------ | ---------- | ---------- | ------- | -------------------- | --------------------- | ------------ | ------ | ----------- | --------- | ---------- | ----- |
+| 1       | tt     | 208.4      | 797.5      | 28.3 %  | 318.7                | 694.9                 | 5.52 %       | 0.44 % | 338 to 364  | 1.31      | yes        | 131 s |
+| 1       | ss     | 196.5      | 652.5      | 18.7 %  | 271.8                | 590.1                 | 5.64 %       | 0.09 % | 234 to 272  | 1.02      | yes        | 123 s |
+| 1       | ff     | 218.6      | 964.0      | 37.3 %  | 378.6                | 817.2                 | 5.45 %       | 1.13 % | 442 to 475  | 1.58      | yes        | 154 s |
+| 2       | tt     | 209.3      | 796.6      | 28.0 %  | 318.7                | 694.8                 | 5.52 %       | 0.46 % | 336 to 361  | 1.48      | yes        | 162 s |
+| 2       | ss     | 197.1      | 652.0      | 18.5 %  | 271.8                | 590.1                 | 5.64 %       | 0.09 % | 233 to 270  | 1.15      | yes        | 134 s |
+| 2       | ff     | 220.0      | 962.1      | 37.0 %  | 378.7                | 817.0                 | 5.43 %       | 1.14 % | 438 to 471  | 1.77      | yes        | 174 s |
+| 3       | tt     | 209.5      | 796.8      | 28.0 %  | 318.9                | 694.9                 | 5.51 %       | 0.43 % | 336 to 361  | 1.48      | yes        | 131 s |
+| 3       | ss     | 197.2      | 652.0      | 18.5 %  | 271.9                | 590.1                 | 5.62 %       | 0.05 % | 233 to 270  | 1.15      | yes        | 116 s |
+| 3       | ff     | 220.2      | 962.5      | 36.9 %  | 378.9                | 816.8                 | 5.47 %       | 1.13 % | 438 to 471  | 1.77      | yes        | 150 s |
+
+Attempt 3 is the committed design.
+After a 20 us pd its vbp is back within 1 mV of its final value 8.4 us after release, where attempt 2 took 29.5 us, longer than the 21.3 us that the sequencer waits before the band search (a transient of the noise deck with the ring nodes held, 384 MHz setting, tt, `build/run/vconoise/dev/pd_a3.sp`).
+Its power at ff leaves 0.13 mW of the 1.9 mW budget, which is not enough to widen the vbp diode again, and a longer diode would break the drift row (see the failure note).
+
+## 4 Runs
 
 Under sign-off the model bench calls `cqc.noise.jitter` at tt and prints the figures above, each labelled as an estimate.
 The command below makes the same run outside sign-off with the model's typical parameters and writes the figure.
@@ -73,4 +108,4 @@ The command below makes the same run outside sign-off with the model's typical p
 | `python3 -m cqc.noise --corner tt --dir build/run/noise/tt --plot doc/img/phase_noise.png` | both modes at tt, figures by source, the plot |
 | `python3 -m cqc.noise --corner tt --parameters FILE` | the same with parameters saved by the model bench |
 
-The run takes 143 to 164 s of ngspice CPU at tt on one thread, in nine decks, and 148 s under `signoff sim` with a private configuration. The four transients of the ISF take about 120 s of it.
+The run takes 143 to 172 s of ngspice CPU at tt on one thread, in nine decks, and 148 s under `signoff sim` with a private configuration. The four transients of the ISF take about 120 s of it.
