@@ -463,17 +463,19 @@ class TransistorRun:
 
         # From that snapshot, vctrl corrected. At ss the oscillator takes tens of ns to follow a
         # step of vctrl, so this pre-run lasts SECOND_CYCLES fb cycles and its last one is measured.
+        # Each fb edge gets a reference edge, so the PFD is idle at the snapshot, and the first
+        # one times the reference buffer.
         second = f"{self.tag}_pre2"
         ahead = LEAD * held / setting.target
-        source = ahead - BUFFER_GUESS
+        sources = [ahead - BUFFER_GUESS + k * PERIOD for k in range(SECOND_CYCLES)]
         stop = ahead + SECOND_CYCLES * n / setting.target + 1e-9
-        self._run(second, [source], snapshot_lines(state, corrected, True), corrected, stop)
+        self._run(second, sources, snapshot_lines(state, corrected, True), corrected, stop)
         vectors = read_raw(self.bench.folder / f"{second}.raw")
         fb, clock = _edges(vectors, "v(fb)", vdd), _edges(vectors, "v(clk0)", vdd)
         buffered = _edges(vectors, "v(ref)", vdd)
-        if fb.size < SECOND_CYCLES or buffered.size != 1:
+        if fb.size < SECOND_CYCLES or buffered.size != SECOND_CYCLES:
             raise MeasureError(f"{second}: {fb.size} fb edges and {buffered.size} reference edges")
-        self.delay = buffered[0] - source
+        self.delay = buffered[0] - sources[0]
         index = _snapshot_time(vectors, fb, n / setting.target, stop)
         moment = vectors["time"][index]
         last = fb[fb < moment][-1]
