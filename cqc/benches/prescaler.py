@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -757,6 +758,12 @@ def centre_run(bench, mode, code, cap, sampler=False):
         return acquire(session, extensions=EXTENSIONS + 4)
 
 
+def _log_of(error):
+    """Text of the ngspice log that a SimulationError names, or an empty string."""
+    found = re.search(r"see (\S+\.log)", str(error))
+    return Path(found.group(1)).read_text() if found and Path(found.group(1)).exists() else ""
+
+
 def start_run(bench, mode, code, cap):
     """Locked state at the mode's input from the common-mode latch state, or None when not locked."""
     fin = INPUT_MHZ[mode] * 1e6
@@ -819,7 +826,16 @@ def main(argv=None):
         # because with the whole sampler an operating point under that state does not converge
         # at ss_cold. The 384 MHz centre is the edge runs' own first lock.
         if mode == 1:
-            centre = centre_run(bench, mode, code, cap, sampler=True)
+            try:
+                centre = centre_run(bench, mode, code, cap, sampler=True)
+            except SimulationError as error:
+                if "operating point" not in _log_of(error):
+                    raise
+                # The whole sampler's own operating point has failed at ss_cold, so the centre falls
+                # back to the sampler's input stage as the load, and says so.
+                print(f"# whole sampler: no operating point ({error}); centre run with its input stage",
+                      file=sys.stderr, flush=True)
+                centre = centre_run(bench, mode, code, cap)
             start = start_run(bench, mode, code, cap) is not None
         else:
             centre = bench.centre_states.get((mode, code, cap))
