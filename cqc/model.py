@@ -34,10 +34,6 @@ TRACK_CYCLES    = 1024
 TRACK_DECISIONS = 64
 TRACK_MAJORITY  = 48
 
-# The sampler's latches read inj_n, so the edge they resolve is the tap's falling edge, taken
-# half a VCO period after its rising edge.
-SAMPLED_EDGE = 0.5
-
 # Forced vctrl settles from a 0.3 V step to 10 mV in 1.1 to 1.9 us in the pump
 # bench, which this time constant reproduces at the slow end.
 FORCE_TAU_S = 0.55e-6
@@ -75,7 +71,7 @@ class Parameters:
     phase_gain:      list    # [mode] locked-phase slope against Adler's angle, 1 for the ideal
     phase_sign:      list    # [mode] +1 when the phase delay grows with the natural frequency
     window_s:        float
-    trim_delay_s:    list    # [mode][trim] latch 1 delay after the prescaler edge
+    trim_delay_s:    list    # latch 1 delay after the prescaler edge less the tap delay, each trim
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
@@ -120,11 +116,8 @@ def typical():
         phase_centre_s=[256.1e-12, 165.4e-12],
         phase_gain=[0.412, 0.448],
         phase_sign=[-1, -1],
-        window_s=129.9e-12,
-        trim_delay_s=[
-            [756.5e-12, 824.5e-12, 888.3e-12, 948.7e-12, 1007.7e-12, 1064.5e-12, 1120.4e-12, 1175.9e-12],
-            [489.1e-12, 557.0e-12, 620.8e-12, 681.2e-12, 740.2e-12, 797.0e-12, 852.9e-12, 907.7e-12],
-        ],
+        window_s=130.0e-12,
+        trim_delay_s=[-297.2e-12, -229.2e-12, -165.4e-12, -105.0e-12, -46.0e-12, 10.9e-12, 66.8e-12, 121.5e-12],
     )
 
 
@@ -729,13 +722,13 @@ class Plant:
         self._skip_reference = True
 
     def sample_position(self, trim):
-        """Time from the last inj edge that the latches resolve to latch 1's sample, and the VCO period."""
+        """Time from the last inj rising edge to latch 1's sample, and the VCO period."""
         params, mode = self.params, self.mode
         vco_period = 1 / max(self._frequency(self.vctrl), 1.0)
         theta = self.theta
         delay = params.phase_centre_s[mode] + params.phase_sign[mode] * vco_period / (2 * math.pi) * (
             theta + (params.phase_gain[mode] - 1) * math.sin(theta))
-        return (delay + params.trim_delay_s[mode][trim] - SAMPLED_EDGE * vco_period) % vco_period, vco_period
+        return (delay + params.trim_delay_s[trim]) % vco_period, vco_period
 
     def sampler_miss(self):
         """Distance (s) of the inj edge outside the window at the best trim, negative inside it."""
@@ -750,7 +743,7 @@ class Plant:
             sample, vco_period = self.sample_position(trim)
             centre = vco_period - self.params.window_s / 2
             return abs((sample - centre + vco_period / 2) % vco_period - vco_period / 2)
-        return min(range(len(self.params.trim_delay_s[self.mode])), key=distance)
+        return min(range(len(self.params.trim_delay_s)), key=distance)
 
 
 # ----------------------------------------------------------------------------

@@ -39,7 +39,7 @@ xmonitor   vdd vss pd monitor_in mon cqc_mondiv
 * ----------------------------------------------------------------------------
 * Prescaler phase sampler
 * ----------------------------------------------------------------------------
-xsampler   vdd vss pd pre inj ref bypass mode samp_trim0 samp_trim1 samp_trim2 early late slip_state
+xsampler   vdd vss pd pre inj ref bypass samp_trim0 samp_trim1 samp_trim2 early late slip_state
 +          cqc_sampler
 
 * ----------------------------------------------------------------------------

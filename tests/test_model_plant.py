@@ -68,11 +68,11 @@ def test_window_holds_the_locked_phase():
 
 
 def test_sampler_miss_of_the_measured_window():
-    # Centred phase 165.4 ps and trim 2 at 620.8 ps sample 81.9 ps before a falling tap edge, and
-    # the window's centre wants 65.0 ps before it, so the edge lies 48.1 ps inside the window. The
+    # Centred phase 165.4 ps and trim 1 at -229.2 ps sample 63.8 ps before the delayed tap edge, and
+    # the window's centre wants 65.0 ps before it, so the edge lies 63.8 ps inside the window. The
     # centred code's residual detuning moves the phase by about 2 ps.
     miss = model.sampler_miss(model.typical(), 1)
-    assert miss == pytest.approx(-48.1e-12, abs=5e-12)
+    assert miss == pytest.approx(-63.8e-12, abs=5e-12)
 
 
 def test_lock_from_the_forced_mid_level():

@@ -14,57 +14,30 @@ C {ipin.sym} -200 -240 0 0 {name=p4 lab=clk}
 C {ipin.sym} -200 -220 0 0 {name=p5 lab=inj}
 C {ipin.sym} -200 -200 0 0 {name=p6 lab=ref}
 C {ipin.sym} -400 -200 0 0 {name=p12 lab=bypass}
-C {ipin.sym} -400 -180 0 0 {name=p14 lab=mode}
 C {ipin.sym} -200 -180 0 0 {name=p7 lab=trim0}
 C {ipin.sym} -200 -160 0 0 {name=p8 lab=trim1}
 C {ipin.sym} -200 -140 0 0 {name=p9 lab=trim2}
 C {opin.sym} -200 -120 0 0 {name=p10 lab=early}
 C {opin.sym} -200 -100 0 0 {name=p11 lab=late}
 C {opin.sym} -400 -100 0 0 {name=p13 lab=slip_state}
-T {early = 1: the falling inj edge comes before the window (latch 1 already sees inj low)} -200 -120 0 0 0.2 0.2 {}
-T {late = 1: it comes after the window (latch 2 still sees inj high)} -200 -100 0 0 0.2 0.2 {}
-T {both 1: a rising inj edge lies in the window, so the trim is on the wrong edge} -200 -80 0 0 0.2 0.2 {}
-T {--------------
-  Mode delay
---------------} -40 -360 0 0 0.25 0.25 {}
-T {The latches read the falling tap edge, which follows the prescaler edge 0.34 ns later at 384 MHz than at 576 MHz (tt).} -40 -320 0 0 0.2 0.2 {}
-T {Kit delay gates set the offset, since the trim's reach of 0.26 ns at ff leaves no room for the difference.} -40 -300 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 100 -240 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 60 -240 0 0 {name=l278 lab=clk}
-C {lab_pin.sym} 140 -240 0 1 {name=l279 lab=clock_first}
-T {one gate input on clk} 60 -210 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 300 -240 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 260 -240 0 0 {name=l280 lab=clock_first}
-C {lab_pin.sym} 340 -240 0 1 {name=l281 lab=clock_short}
-T {576 MHz: 0.32 ns with the mux} 260 -210 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 500 -240 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 460 -240 0 0 {name=l282 lab=clock_short}
-C {lab_pin.sym} 540 -240 0 1 {name=l283 lab=clock_middle}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 700 -240 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 660 -240 0 0 {name=l284 lab=clock_middle}
-C {lab_pin.sym} 740 -240 0 1 {name=l285 lab=clock_long}
-T {384 MHz: 0.27 ns more} 660 -210 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_mux2_1.sym} 900 -240 0 0 {name=x11 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 860 -260 0 0 {name=l286 lab=clock_long}
-C {lab_pin.sym} 860 -220 0 0 {name=l287 lab=clock_short}
-C {lab_pin.sym} 860 -180 0 0 {name=l288 lab=mode}
-C {lab_pin.sym} 940 -240 0 1 {name=l289 lab=clock_delayed}
-T {mode 1 takes the short path} 860 -150 0 0 0.2 0.2 {}
+T {early = 1: the rising tap edge comes before the window (latch 1 already sees tap high)} -200 -120 0 0 0.2 0.2 {}
+T {late = 1: it comes after the window (latch 2 still sees tap low)} -200 -100 0 0 0.2 0.2 {}
+T {both 1: a falling tap edge lies in the window, so the trim is on the wrong edge} -200 -80 0 0 0.2 0.2 {}
 T {--------------------
   Clock delay trim
 --------------------} -40 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 120 0 0 {name=l1 lab=clock_delayed}
+C {lab_pin.sym} -20 120 0 0 {name=l1 lab=clk}
 C {lab_pin.sym} 20 150 0 1 {name=l2 lab=trim_in}
 C {lab_pin.sym} 20 90 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 120 0 1 {name=l4 lab=vdd}
 T {2x nmos: equal edges} 50 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 220 0 0 {name=l5 lab=clock_delayed}
+C {lab_pin.sym} -20 220 0 0 {name=l5 lab=clk}
 C {lab_pin.sym} 20 190 0 1 {name=l6 lab=trim_in}
 C {lab_pin.sym} 20 250 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 220 0 1 {name=l8 lab=vss}
-T {light load on the mux} 50 210 0 0 0.2 0.2 {}
+T {light load on clk} 50 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 120 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 230 120 0 0 {name=l9 lab=trim_in}
 C {lab_pin.sym} 270 150 0 1 {name=l10 lab=trim_node}
@@ -175,20 +148,20 @@ C {lab_pin.sym} 770 670 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 770 640 0 1 {name=l76 lab=vss}
 T {matches latch 1 load} 800 630 0 0 0.2 0.2 {}
 T {----------------------------
-  Injecting tap complement
+  Delayed tap complement
 ----------------------------} -40 800 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 920 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 920 0 0 {name=l77 lab=inj}
-C {lab_pin.sym} 20 950 0 1 {name=l78 lab=inj_n}
+C {lab_pin.sym} -20 920 0 0 {name=l77 lab=tap}
+C {lab_pin.sym} 20 950 0 1 {name=l78 lab=tap_n}
 C {lab_pin.sym} 20 890 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 20 920 0 1 {name=l80 lab=vdd}
 T {2x nmos: equal edges} 50 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1020 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1020 0 0 {name=l81 lab=inj}
-C {lab_pin.sym} 20 990 0 1 {name=l82 lab=inj_n}
+C {lab_pin.sym} -20 1020 0 0 {name=l81 lab=tap}
+C {lab_pin.sym} 20 990 0 1 {name=l82 lab=tap_n}
 C {lab_pin.sym} 20 1050 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 20 1020 0 1 {name=l84 lab=vss}
-T {light load on inj} 50 1010 0 0 0.2 0.2 {}
+T {light load on tap} 50 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 920 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 230 920 0 0 {name=l85 lab=pd}
 C {lab_pin.sym} 270 950 0 1 {name=l86 lab=pd_n}
@@ -211,13 +184,13 @@ C {lab_pin.sym} 2070 430 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 2070 400 0 1 {name=l96 lab=vss}
 T {tail: fast decision} 2100 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 300 0 0 {name=l97 lab=inj_n}
+C {lab_pin.sym} 1780 300 0 0 {name=l97 lab=tap}
 C {lab_pin.sym} 1820 270 0 1 {name=l98 lab=one_x}
 C {lab_pin.sym} 1820 330 0 1 {name=l99 lab=one_tail}
 C {lab_pin.sym} 1820 300 0 1 {name=l100 lab=vss}
-T {falling inj edge: full swing} 1850 290 0 0 0.2 0.2 {}
+T {full-swing input} 1850 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 300 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 300 0 0 {name=l101 lab=inj}
+C {lab_pin.sym} 2280 300 0 0 {name=l101 lab=tap_n}
 C {lab_pin.sym} 2320 270 0 1 {name=l102 lab=one_y}
 C {lab_pin.sym} 2320 330 0 1 {name=l103 lab=one_tail}
 C {lab_pin.sym} 2320 300 0 1 {name=l104 lab=vss}
@@ -331,13 +304,13 @@ C {lab_pin.sym} 2070 1130 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 2070 1100 0 1 {name=l172 lab=vss}
 T {tail: fast decision} 2100 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=M42 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 1000 0 0 {name=l173 lab=inj_n}
+C {lab_pin.sym} 1780 1000 0 0 {name=l173 lab=tap}
 C {lab_pin.sym} 1820 970 0 1 {name=l174 lab=two_x}
 C {lab_pin.sym} 1820 1030 0 1 {name=l175 lab=two_tail}
 C {lab_pin.sym} 1820 1000 0 1 {name=l176 lab=vss}
-T {falling inj edge: full swing} 1850 990 0 0 0.2 0.2 {}
+T {full-swing input} 1850 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1000 0 0 {name=M43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 1000 0 0 {name=l177 lab=inj}
+C {lab_pin.sym} 2280 1000 0 0 {name=l177 lab=tap_n}
 C {lab_pin.sym} 2320 970 0 1 {name=l178 lab=two_y}
 C {lab_pin.sym} 2320 1030 0 1 {name=l179 lab=two_tail}
 C {lab_pin.sym} 2320 1000 0 1 {name=l180 lab=vss}
@@ -494,3 +467,86 @@ C {sg13g2_pr/cap_cpara.sym} 3300 910 0 0 {name=C7 model=cparasitic C=3f spicepre
 C {lab_pin.sym} 3300 880 0 1 {name=l274 lab=slip_state}
 C {lab_pin.sym} 3300 940 0 1 {name=l275 lab=vss}
 T {wire to logic, est.} 3330 900 0 0 0.2 0.2 {}
+T {-----------------------------
+  Tap delay, trim replica
+-----------------------------} -40 1280 0 0 0.25 0.25 {}
+T {The tap passes a copy of the clock trim held at code 5, so the corner moves both delays alike} -40 1320 0 0 0.2 0.2 {}
+T {and the trim only spans the prescaler's phase, which lies about 30 ps after the tap edge.} -40 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M60 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1400 0 0 {name=l300 lab=inj}
+C {lab_pin.sym} 20 1430 0 1 {name=l301 lab=tap_in}
+C {lab_pin.sym} 20 1370 0 1 {name=l302 lab=vdd}
+C {lab_pin.sym} 20 1400 0 1 {name=l303 lab=vdd}
+T {as M1} 50 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M61 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1500 0 0 {name=l304 lab=inj}
+C {lab_pin.sym} 20 1470 0 1 {name=l305 lab=tap_in}
+C {lab_pin.sym} 20 1530 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 20 1500 0 1 {name=l307 lab=vss}
+T {as M2} 50 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 1400 0 0 {name=M62 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 230 1400 0 0 {name=l308 lab=tap_in}
+C {lab_pin.sym} 270 1430 0 1 {name=l309 lab=tap_node}
+C {lab_pin.sym} 270 1370 0 1 {name=l310 lab=vdd}
+C {lab_pin.sym} 270 1400 0 1 {name=l311 lab=vdd}
+T {as M3} 300 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1500 0 0 {name=M63 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 230 1500 0 0 {name=l312 lab=tap_in}
+C {lab_pin.sym} 270 1470 0 1 {name=l313 lab=tap_node}
+C {lab_pin.sym} 270 1530 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 270 1500 0 1 {name=l315 lab=vss}
+T {as M4} 300 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 1430 0 0 {name=C8 model=cap_cmim w=3.1u l=3.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 450 1400 0 1 {name=l316 lab=tap_node}
+C {lab_pin.sym} 450 1460 0 1 {name=l317 lab=tap_cap0}
+T {1 x 15 fF} 480 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 650 1430 0 0 {name=C9 model=cap_cmim w=3.1u l=3.1u m=2 spiceprefix=X}
+C {lab_pin.sym} 650 1400 0 1 {name=l318 lab=tap_node}
+C {lab_pin.sym} 650 1460 0 1 {name=l319 lab=tap_cap1}
+T {2 x 15 fF} 680 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 850 1430 0 0 {name=C10 model=cap_cmim w=3.1u l=3.1u m=4 spiceprefix=X}
+C {lab_pin.sym} 850 1400 0 1 {name=l320 lab=tap_node}
+C {lab_pin.sym} 850 1460 0 1 {name=l321 lab=tap_cap2}
+T {4 x 15 fF} 880 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 430 1540 0 0 {name=M64 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 410 1540 0 0 {name=l322 lab=vdd}
+C {lab_pin.sym} 450 1510 0 1 {name=l323 lab=tap_cap0}
+C {lab_pin.sym} 450 1570 0 1 {name=l324 lab=vss}
+C {lab_pin.sym} 450 1540 0 1 {name=l325 lab=vss}
+T {on, as trim0 = 1} 480 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 630 1540 0 0 {name=M65 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 610 1540 0 0 {name=l326 lab=vss}
+C {lab_pin.sym} 650 1510 0 1 {name=l327 lab=tap_cap1}
+C {lab_pin.sym} 650 1570 0 1 {name=l328 lab=vss}
+C {lab_pin.sym} 650 1540 0 1 {name=l329 lab=vss}
+T {off, as trim1 = 0} 680 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 830 1540 0 0 {name=M66 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 810 1540 0 0 {name=l330 lab=vdd}
+C {lab_pin.sym} 850 1510 0 1 {name=l331 lab=tap_cap2}
+C {lab_pin.sym} 850 1570 0 1 {name=l332 lab=vss}
+C {lab_pin.sym} 850 1540 0 1 {name=l333 lab=vss}
+T {on, as trim2 = 1} 880 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1400 0 0 {name=M67 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 1400 0 0 {name=l334 lab=tap_node}
+C {lab_pin.sym} 1120 1430 0 1 {name=l335 lab=tap_out}
+C {lab_pin.sym} 1120 1370 0 1 {name=l336 lab=vdd}
+C {lab_pin.sym} 1120 1400 0 1 {name=l337 lab=vdd}
+T {as M8} 1150 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1500 0 0 {name=M68 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 1500 0 0 {name=l338 lab=tap_node}
+C {lab_pin.sym} 1120 1470 0 1 {name=l339 lab=tap_out}
+C {lab_pin.sym} 1120 1530 0 1 {name=l340 lab=vss}
+C {lab_pin.sym} 1120 1500 0 1 {name=l341 lab=vss}
+T {as M9} 1150 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1400 0 0 {name=M69 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1330 1400 0 0 {name=l342 lab=tap_out}
+C {lab_pin.sym} 1370 1430 0 1 {name=l343 lab=tap}
+C {lab_pin.sym} 1370 1370 0 1 {name=l344 lab=vdd}
+C {lab_pin.sym} 1370 1400 0 1 {name=l345 lab=vdd}
+T {as M10} 1400 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1500 0 0 {name=M70 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1330 1500 0 0 {name=l346 lab=tap_out}
+C {lab_pin.sym} 1370 1470 0 1 {name=l347 lab=tap}
+C {lab_pin.sym} 1370 1530 0 1 {name=l348 lab=vss}
+C {lab_pin.sym} 1370 1500 0 1 {name=l349 lab=vss}
+T {drives both latches} 1400 1490 0 0 0.2 0.2 {}

@@ -72,7 +72,7 @@ def deck(mode, code, cap, fin, samp_trim, initial=""):
         "xselect    vdd 0 fb_sel pre bypass divider_in monitor_in cqc_fbsel",
         "xdivider   vdd 0 pd mode divider_in fb cqc_tspc",
         "xmonitor   vdd 0 pd monitor_in mon cqc_mondiv",
-        "xsampler   vdd 0 pd pre inj ref bypass mode trim0 trim1 trim2 early late slip_state cqc_sampler",
+        "xsampler   vdd 0 pd pre inj ref bypass trim0 trim1 trim2 early late slip_state cqc_sampler",
         "xwire_inj  inj  0 cparasitic C=8f",
         "xwire_injb injb 0 cparasitic C=5f",
         "xwire_pre  pre  0 cparasitic C=8f",

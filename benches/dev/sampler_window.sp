@@ -23,12 +23,12 @@ vref    sref   0  pulse(0 {vdd} 11.97n 60p 60p 10.3567n 20.8333n)
 rclk    sclk   clk  300
 rref    sref   ref  300
 
-* Injecting tap, 576 MHz; each falling edge sits at 1 ns plus its offset after a clock edge
+* Injecting tap, 576 MHz; each rising edge sits at 1 ns plus its offset after a clock edge
 .param before=0 inside=0 after=0
-vbefore sbefore 0 pulse({vdd} 0 {1n+before} 60p 60p 0.808n 1.7361n)
-vinside sinside 0 pulse({vdd} 0 {1n+inside} 60p 60p 0.808n 1.7361n)
-vafter  safter  0 pulse({vdd} 0 {1n+after}  60p 60p 0.808n 1.7361n)
-vfixed  sfixed  0 pulse({vdd} 0 1.3n        60p 60p 0.808n 1.7361n)
+vbefore sbefore 0 pulse(0 {vdd} {1n+before} 60p 60p 0.808n 1.7361n)
+vinside sinside 0 pulse(0 {vdd} {1n+inside} 60p 60p 0.808n 1.7361n)
+vafter  safter  0 pulse(0 {vdd} {1n+after}  60p 60p 0.808n 1.7361n)
+vfixed  sfixed  0 pulse(0 {vdd} 1.3n        60p 60p 0.808n 1.7361n)
 rbefore sbefore before_inj 300
 rinside sinside inside_inj 300
 rafter  safter  after_inj  300
@@ -37,17 +37,17 @@ rfixed  sfixed  fixed_inj  300
 * ----------------------------------------------------------------------------
 * Eight trim codes, then three placements of the inj edge at code 3
 * ----------------------------------------------------------------------------
-x0      vload  0 pd clk fixed_inj ref 0 high 0    0    0    early0 late0 slip0 cqc_sampler
-x1      vload  0 pd clk fixed_inj ref 0 high high 0    0    early1 late1 slip1 cqc_sampler
-x2      vload  0 pd clk fixed_inj ref 0 high 0    high 0    early2 late2 slip2 cqc_sampler
-x3      vload  0 pd clk fixed_inj ref 0 high high high 0    early3 late3 slip3 cqc_sampler
-x4      vload  0 pd clk fixed_inj ref 0 high 0    0    high early4 late4 slip4 cqc_sampler
-x5      vload  0 pd clk fixed_inj ref 0 high high 0    high early5 late5 slip5 cqc_sampler
-x6      vload  0 pd clk fixed_inj ref 0 high 0    high high early6 late6 slip6 cqc_sampler
-x7      vload  0 pd clk fixed_inj ref 0 high high high high early7 late7 slip7 cqc_sampler
-xbefore vload  0 pd clk before_inj ref 0 high high high 0    before_early before_late slip_before cqc_sampler
-xinside vdut   0 pd clk inside_inj ref 0 high high high 0    inside_early inside_late slip_inside cqc_sampler
-xafter  vload  0 pd clk after_inj ref 0 high high high 0    after_early after_late slip_after cqc_sampler
+x0      vload  0 pd clk fixed_inj ref 0 0    0    0    early0 late0 slip0 cqc_sampler
+x1      vload  0 pd clk fixed_inj ref 0 high 0    0    early1 late1 slip1 cqc_sampler
+x2      vload  0 pd clk fixed_inj ref 0 0    high 0    early2 late2 slip2 cqc_sampler
+x3      vload  0 pd clk fixed_inj ref 0 high high 0    early3 late3 slip3 cqc_sampler
+x4      vload  0 pd clk fixed_inj ref 0 0    0    high early4 late4 slip4 cqc_sampler
+x5      vload  0 pd clk fixed_inj ref 0 high 0    high early5 late5 slip5 cqc_sampler
+x6      vload  0 pd clk fixed_inj ref 0 0    high high early6 late6 slip6 cqc_sampler
+x7      vload  0 pd clk fixed_inj ref 0 high high high early7 late7 slip7 cqc_sampler
+xbefore vload  0 pd clk before_inj ref 0 high high 0    before_early before_late slip_before cqc_sampler
+xinside vdut   0 pd clk inside_inj ref 0 high high 0    inside_early inside_late slip_inside cqc_sampler
+xafter  vload  0 pd clk after_inj ref 0 high high 0    after_early after_late slip_after cqc_sampler
 
 .save v(clk) v(half) v(vdut) i(vdut) v(x0.clock1) v(x0.clock2) v(x1.clock1) v(x1.clock2) v(x2.clock1) v(x2.clock2) v(x3.clock1) v(x3.clock2) v(x4.clock1) v(x4.clock2) v(x5.clock1) v(x5.clock2) v(x6.clock1) v(x6.clock2) v(x7.clock1) v(x7.clock2) v(before_early) v(before_late) v(inside_early) v(inside_late) v(after_early) v(after_late)
 .options method=trap
@@ -80,7 +80,7 @@ let step = (delay7 - delay0) / 7
 print delay0 delay1 delay2 delay3 delay4 delay5 delay6 delay7
 print window0 window1 window2 window3 window4 window5 window6 window7 step
 
-* Falling inj edge 100 ps before latch 1, mid-window, and 100 ps after latch 2
+* Inj edge 100 ps before latch 1, mid-window, and 100 ps after latch 2
 let early_offset = delay3 - 100p
 let inside_offset = delay3 + window3 / 2
 let late_offset = delay3 + window3 + 100p

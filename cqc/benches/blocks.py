@@ -27,7 +27,7 @@ BEAT_NS      = 40
 BEAT_FROM    = 12e-9
 DETUNING     = 0.6
 FILTER_HZ    = (1e6, 1e9)
-SAMPLER_NS   = 3.4
+SAMPLER_NS   = 2.6
 TRIM_CODES   = 8
 CLOCK_MHZ    = 288.0
 MARGIN_AIM_V = 0.050
@@ -142,7 +142,7 @@ def filter_figures(bench):
 # ----------------------------------------------------------------------------
 
 def sampler_figures(bench):
-    """(window in s, latch 1 delay after the clock edge at each mode and trim code) from one run."""
+    """(window in s, latch 1 delay after the clock edge less the tap's delay, at each trim code) from one run."""
     period = 1e-6 / CLOCK_MHZ
     lines = [
         "vsampler vdut 0 {vdd}",
@@ -150,42 +150,42 @@ def sampler_figures(bench):
         "vinj_source inj_source 0 pulse(0 {vdd} 1.3n 60p 60p %.5gn %.5gn)" % ((period / 4 - 60e-12) * 1e9, period / 2 * 1e9),
     ]
     ports = _ports(bench.netlist, "cqc_sampler")
-    names = [f"{mode}_{code}" for mode in (0, 1) for code in range(TRIM_CODES)]
-    for name in names:
-        mode, code = (int(part) for part in name.split("_"))
-        nets = {"vdd": "vdut", "vss": "0", "pd": "0", "clk": f"clk{name}", "inj": f"inj{name}", "ref": "0",
-                "bypass": "0", "mode": "vdut" if mode else "0", "early": f"early{name}", "late": f"late{name}",
-                "slip_state": f"slip{name}"}
+    for code in range(TRIM_CODES):
+        nets = {"vdd": "vdut", "vss": "0", "pd": "0", "clk": f"clk{code}", "inj": f"inj{code}", "ref": "0",
+                "bypass": "0", "early": f"early{code}", "late": f"late{code}", "slip_state": f"slip{code}"}
         nets.update({f"trim{bit}": "vdut" if (code >> bit) & 1 else "0" for bit in range(3)})
         missing = [port for port in ports if port not in nets]
         if missing:
             raise SimulationError(f"sampler: no net for ports {', '.join(missing)}")
         lines += [
-            f"rclock{name} clock_source clk{name} 300",
-            f"rinj{name} inj_source inj{name} 300",
-            f"x{name} " + " ".join(nets[port] for port in ports) + " cqc_sampler",
+            f"rclock{code} clock_source clk{code} 300",
+            f"rinj{code} inj_source inj{code} 300",
+            f"x{code} " + " ".join(nets[port] for port in ports) + " cqc_sampler",
         ]
     lines += [".options method=trap", ".control", f"tran 5p {SAMPLER_NS}n"]
     half = f"{bench.vdd / 2:g}"
-    for name in names:
+    for code in range(TRIM_CODES):
         lines += [
-            f"meas tran delay{name} trig v(clk{name}) val={half} rise=1 targ v(x{name}.clock1) val={half} rise=1",
-            f"meas tran window{name} trig v(x{name}.clock1) val={half} rise=1 targ v(x{name}.clock2) val={half} rise=1",
+            f"meas tran delay{code} trig v(clk{code}) val={half} rise=1 targ v(x{code}.clock1) val={half} rise=1",
+            f"meas tran window{code} trig v(x{code}.clock1) val={half} rise=1 targ v(x{code}.clock2) val={half} rise=1",
+            f"meas tran tap{code} trig v(inj{code}) val={half} rise=1 targ v(x{code}.tap) val={half} rise=1",
         ]
     lines.append(".endc")
     values = measures(bench.simulate("customquadclock sampler window", "\n".join(lines), "model_sampler"))
-    for name in names:
-        for measure in (f"delay{name}", f"window{name}"):
-            if measure not in values:
-                raise SimulationError(f"sampler: no value for {measure}")
-    delays = [[values[f"delay{mode}_{code}"] for code in range(TRIM_CODES)] for mode in (0, 1)]
-    window = float(np.mean([values[f"window{name}"] for name in names]))
-    bench.report("sampler_window_ps", window * 1e12, "ps, mean over the modes and trim codes")
-    for mode in (0, 1):
-        label = f"{model.N_BY_MODE[mode] * 48}"
-        bench.report(f"sampler_delay_{label}_ps", delays[mode][0] * 1e12, "ps, latch 1 after the clock edge at trim 0")
-        bench.report(f"sampler_step_{label}_ps", (delays[mode][-1] - delays[mode][0]) / (TRIM_CODES - 1) * 1e12,
-                     "ps, mean trim step")
+    for code in range(TRIM_CODES):
+        for name in (f"delay{code}", f"window{code}", f"tap{code}"):
+            if name not in values:
+                raise SimulationError(f"sampler: no value for {name}")
+
+    # The latches see the tap through its own replica of the trim, so the model takes the clock's
+    # delay less the tap's.
+    tap = float(np.mean([values[f"tap{code}"] for code in range(TRIM_CODES)]))
+    delays = [values[f"delay{code}"] - tap for code in range(TRIM_CODES)]
+    window = float(np.mean([values[f"window{code}"] for code in range(TRIM_CODES)]))
+    bench.report("sampler_window_ps", window * 1e12, "ps, mean over the trim codes")
+    bench.report("sampler_step_ps", (delays[-1] - delays[0]) / (TRIM_CODES - 1) * 1e12, "ps, mean trim step")
+    bench.report("sampler_tap_delay_ps", tap * 1e12, "ps, tap to the latch inputs")
+    bench.report("sampler_offset_ps", delays[0] * 1e12, "ps, latch 1 delay less the tap delay at trim 0")
     return window, delays
 
 

@@ -107,7 +107,7 @@ xinjb     vdd 0 tap_n tap_p injb cqc_d2s
 xpre      vpre 0 pd inj injb inj_en mode cap0 cap1 cur0 cur1 cur2 cur3 cur4 cur5 cur6 ipre out cqc_prescaler
 xmux0     mux0_out out 0 0 vdd 0 sg13g2_mux2_1
 xmux1     mux1_out 0 out 0 vdd 0 sg13g2_mux2_1
-xsampler  vdd 0 0 out inj 0 0 mode 0 0 0 early late slip_state cqc_sampler $ bypass held low, its D pin loads the bypass net in the core, not out
+xsampler  vdd 0 0 out inj 0 0 0 0 0 early late slip_state cqc_sampler $ bypass held low, its D pin loads the bypass net in the core, not out
 """
 
 # Search runs load out with a copy of the sampler's clock input stage instead of the whole sampler,

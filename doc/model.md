@@ -30,7 +30,7 @@ The prescaler's output edge comes p after the injecting tap's rising edge:
     p = p0 + σ·Tvco/(2π)·(θ + (g − 1)·sin θ)
 
 where p0 is the phase at zero detuning, σ is +1 when the delay grows with the natural frequency, and g scales the slope of the ideal Adler phase.
-Latch 1 of the sampler takes the tap at u = (p + D(trim)) mod Tvco after its last rising edge, where D is the clock delay of the trim code.
+The tap reaches the sampler's latches through a copy of the clock's trim chain, so latch 1 takes it at u = (p + D(trim)) mod Tvco after its last delayed rising edge, where D is the clock delay of the trim code less the tap's delay.
 Early is u < Tvco/2, late is Tvco/2 ≤ u < Tvco − W, and the phase lies inside the window W otherwise.
 Tracking steps the current DAC by one LSB every 1024 reference cycles when early (or late) holds in more than 48 of the last 64 decisions.
 An early decision moves the code by −σ and a late one by +σ, which at the measured σ = −1 steps the current down on late.
@@ -63,7 +63,7 @@ Each parameter comes from one block run at the corner.
 | `pre_cap_ratio`  | frequency ratio for one cap code up                      | code 64 at the neighbouring cap code, mode 1 |
 | `injection_shift`, `lock_half` | natural frequency with injection and half lock range | beats of two unlocked runs either side of the lock range, fitted to Adler's equation, then checked by locked runs |
 | `phase_centre_s`, `phase_gain`, `phase_sign` | locked phase against detuning | `prescaler.locked_phases` at ±0.6 of the lock range |
-| `window_s`, `trim_delay_s` | sampler window and latch 1 delay at each trim    | one run of eight samplers |
+| `window_s`, `trim_delay_s` | sampler window, and latch 1 delay less the tap delay at each trim | one run of eight samplers |
 
 The unlocked runs lie 35 % either side of the input, or 55 % where 35 % gives fewer than two whole beats, and each beat is read over whole cycles of the slip count.
 Far from lock Adler's fit tends to overstate the range, so a side that does not lock at 0.6 of the fitted range is run at 0.3, and its edge is then taken at 0.45, which moves the natural frequency and narrows the range to match.

@@ -4,31 +4,32 @@ The model's temperature ramp at tt slipped about 2.8 million cycles in the 384 M
 At the centred code the prescaler's output edge comes 256 ps (384 MHz) and 165 ps (576 MHz) after the injecting tap's rising edge, so the next tap edge follows it by 2348 ps and 1571 ps.
 The sampler's latch 1 samples 170 to 589 ps after the prescaler edge, with a window of 130 ps, so no trim code puts the tap edge inside the window.
 The nearest window misses the phase by 425 ps and 337 ps, every decision reads early, and tracking steps the current DAC up until the prescaler leaves its lock range and the loop follows it to the edge of the control window.
-
-With the trim delays moved by 1.86 ns (384 MHz) and 1.09 ns (576 MHz) in the model, the same ramp at tt ends with no slip in either mode, after 51 and 41 tracking steps, with at least 270 mV of vctrl margin, and ss and ff end with no slip either.
-The model bench prints `sampler_miss_384_ps` and `sampler_miss_576_ps`, the distance of the centred phase outside the nearest window, so the fix shows as a negative figure.
+With the trim delays moved by 1.86 ns (384 MHz) and 1.09 ns (576 MHz) in the model, the same ramp at tt ends with no slip in either mode.
 
 ## Fix
 
-A StrongARM latch reads the tap's level, so it resolves the falling tap edge, half a VCO period after the rising one, as well as the rising edge.
-The falling edge follows the prescaler edge by about 1046 ps (384 MHz) and 703 ps (576 MHz) at tt, which needs far less added delay than the rising edge.
-The latches now read inj_n where they read inj, so the falling edge is resolved with the old sense of early and late, and the tracking logic keeps its step direction.
-
-The two modes still need different delays, and one delay serving both was not found.
-Swept in the model against the trim delays of each corner's block run, an added delay holds the centred phase in the 384 MHz mode from 340 to 860 ps at tt and from 440 to 760 ps at ff, and in the 576 MHz mode up to 520 ps at tt and from 240 to 560 ps at ff.
-A delay that grows by 40 % at ss and shrinks by 24 % at ff, as kit delay gates do, then holds both modes at no delay, and one with the 20 % spread of a polysilicon resistor into a MIM capacitor does not either, since the trim itself spreads the same way.
-The sampler therefore gets a `mode` input, which selects between two chains of kit delay gates through a kit mux, 319 ps (576 MHz) and 586 ps (384 MHz) ahead of the trim at tt.
+The tap now reaches the latches through a copy of the clock's trim chain held at code 5, so the clock and the tap are delayed alike at every corner.
+The trim then spans only the difference between the two paths, from −297 to +122 ps at tt, and the prescaler edge of the present prescaler comes 30 to 34 ps after the tap's rising edge, which code 3 places inside the window at tt and ss.
+The latches still resolve the rising tap edge, so early and late keep their sense and the tracking logic keeps its step direction.
+The model takes each trim's delay as latch 1's delay after the clock edge less the tap's delay to the latches, both from the sampler block run.
 
 ## Attempts
 
-Each row gives the sampler's delay at trim 0, the window, and the model's miss and ramp with the prescaler figures of the model runs before this change (`build/run/model/tt_last`, `ss_final`, `ff_final`) and the sampler block run of `cqc.benches.blocks` at the corner (schematic).
+| attempt                                   | corner | trim delays less tap | window | best trim, 384 / 576 MHz | miss, 384 / 576 MHz | ramp slips, margin, 384 / 576 MHz |
+|-------------------------------------------|--------|----------------------|--------|--------------------------|---------------------|-----------------------------------|
+| rising edge, no added delay (1)           | tt     | 170 to 589 ps        | 130 ps | 0 / 0                    | 425 / 337 ps        | 2.8 M / 3.2 M                     |
+| falling edge, kit gates by mode (1)       | tt     | 756 to 1176 / 489 to 908 ps | 130 ps | 4 / 2             | −39 / −50 ps        | 0, 272 mV / 0, 270 mV             |
+| falling edge, kit gates by mode (1)       | ss     | 1069 to 1715 / 690 to 1336 ps | 193 ps | 0 / 0           | −12 / −3 ps         | 0, 247 mV / 0, 230 mV             |
+| falling edge, kit gates by mode (1)       | ff     | 550 to 806 / 356 to 612 ps | 90 ps | 7 / 7              | −4 / −4 ps          | 0, 321 mV / 0, 318 mV             |
+| falling edge, kit gates by mode (2)       | tt     | as above             | 130 ps | 7 / 5                    | −36 / −43 ps        | 0, 268 mV / 0, 269 mV             |
+| falling edge, kit gates by mode (2)       | ss     | as above             | 193 ps | 1 / 1                    | −93 / −47 ps        | 0, 241 mV / 0, 209 mV             |
+| rising edge, tap through a trim replica (2) | tt   | −297 to 122 ps       | 130 ps | 3 / 3                    | −57 / −55 ps        | 0, 268 mV / 0, 269 mV             |
+| rising edge, tap through a trim replica (2) | ss   | −460 to 186 ps       | 193 ps | 3 / 3                    | −65 / −57 ps        | 0, 241 mV / 0, 209 mV             |
 
-| attempt                                  | corner | latch 1 at trim 0, 384 / 576 MHz | window  | miss, 384 / 576 MHz | ramp slips, margin, 384 / 576 MHz |
-|------------------------------------------|--------|----------------------------------|---------|---------------------|-----------------------------------|
-| rising edge, no added delay              | tt     | 170 / 170 ps                     | 130 ps  | 425 / 337 ps        | 2.8 M / 3.2 M                     |
-| falling edge, mode delay                 | tt     | 756 / 489 ps                     | 130 ps  | −39 / −50 ps        | 0, 272 mV / 0, 270 mV             |
-| falling edge, mode delay                 | ss     | 1069 / 690 ps                    | 193 ps  | −12 / −3 ps         | 0, 247 mV / 0, 230 mV             |
-| falling edge, mode delay                 | ff     | 550 / 356 ps                     | 90 ps   | −4 / −4 ps          | 0, 321 mV / 0, 318 mV             |
+The delays are from the sampler block run of `cqc.benches.blocks` at the corner (schematic), and the trims, misses and ramps from the model, with the prescaler figures of the model bench runs before this change (1) or of the falling-edge runs, after the prescaler's later revision (2).
+The model bench's own figures at each corner, with the replica, are in the loop model page.
 
-The ss corner picks trim 0 in both modes and ff picks trim 7, so the centred phase lies inside the window at the end of the trim's reach there, and tracking holds it over the ramp from that point.
-A delay that spreads less with the corner than kit gates do, such as a polysilicon resistor into a MIM capacitor, would bring both corners back towards the middle codes.
+The falling edge needed less added delay than the rising one, since it followed the prescaler edge by about 1046 ps (384 MHz) and 703 ps (576 MHz) at tt, but the two modes needed different delays, so the sampler took a mode input and a kit mux between two chains of kit delay gates.
+That design put the ss corner on trim 0 and the ff corner on trim 7, because the gates grow by 40 % at ss and shrink by 24 % at ff on top of a trim that spreads the same way.
+After the prescaler's revision moved its edge to about 30 ps after the tap's rising edge, the 384 MHz mode wanted about 1.2 ns of delay at every corner, which a delay with the gates' spread cannot give at both ss and ff.
+The replica removes the corner from the offset, and the mode input was removed with it.
