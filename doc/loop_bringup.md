@@ -22,6 +22,7 @@ It integrates the excess phase against the target from the band's quadratic, so 
 Reference and fb each drive the PFD through 50 ohm and a kit buffer (`sg13g2_buf_2`), so the PFD sees real gate edges on both inputs.
 The run starts with vctrl and the filter plate at the control voltage, and the reference's first edge 2 ns after fb's.
 It lasts 2 us with steps of at most 50 ps, and `lock_ps` is the largest |ref - fb| offset over the last 20 reference cycles.
+Every deck of the bench uses Gear integration of second order, because the trapezoidal rule rang on the reference input at ff.
 
 ## 3 Transistor runs
 
@@ -32,12 +33,12 @@ Each run therefore starts from the node voltages of two short pre-runs, written 
 | run | start | vctrl | reference | length |
 |-----|-------|-------|-----------|--------|
 | first pre-run | operating point | held at the model's control voltage | a copy of fb, so the PFD stays idle | 100 ns (mode 0), 60 ns (mode 1) |
-| second pre-run | snapshot of the first | held, corrected by the measured frequency | one edge on the expected fb edge, which times the reference buffer | one fb cycle |
+| second pre-run | snapshot of the first | held, corrected by the measured frequency | one edge on the expected fb edge, which times the reference buffer | three fb cycles |
 | judged run | snapshot of the second | free, corrected again | 14 edges at the PFD, the fourth and later ones 300 ps late | 3 ns + 13 reference cycles |
 
 A snapshot is taken 3 ns before an fb edge, where the PFD is idle and the reference is low, and the device models' internal nodes are left to the operating point.
 The first pre-run checks that the prescaler output runs at exactly half the VCO frequency, within 0.1 %, before the snapshot.
-The correction to vctrl uses the band curve's Kvco, and the core's own Kvco from the two pre-runs when they are more than 5 mV apart.
+Both corrections to vctrl use the band curve's Kvco, and the second one takes the frequency over the last fb cycle of the second pre-run, since at ss the oscillator follows a step of vctrl over tens of nanoseconds.
 The judged run places its first reference edge on the fb edge predicted from the second pre-run, less the buffer's delay measured there.
 
 The judged run gives the following figures.
@@ -67,7 +68,47 @@ A test (`tests/test_loop_figures.py`) shows that a doubled or halved loop gain f
 It starts from the same two pre-runs as the transistor runs, with every reference edge 2 ns after the predicted fb edge, and lasts 2 us in mode 1.
 It prints `lock_ps`, `power_mw` and `spur_dbc` over the last 20 reference cycles.
 
-## 6 Bring-up
+## 6 Results
+
+The following table gives the loop bench's figures at tt and ss, each from the schematics.
+The tt column is `signoff sim` of the bench at 05:25 UTC, before the second pre-run was lengthened and before Gear integration, with the leaves of that time.
+The ss column is `cqc.benches.loop --stage loop --corner ss` with the final bench and the leaves of 06:03 UTC (`build/run/loop/ss`).
+
+| figure | run | tt | ss |
+|--------|-----|----|----|
+| pump trim, mode 0 / mode 1 | gain check on the model's band curve | 7 / 7 | 13 / 14 |
+| lock_ps | settling run, 576 MHz | 57.3 ps | 87.4 ps |
+| settled to 100 ps | settling run | 1.34 us | 1.53 us |
+| worst quiet cycle, mode 0 / mode 1 | transistor runs | 2.4 / 3.5 ps | 6.5 / 7.5 ps |
+| clk0 cycles per fb cycle, mode 0 / mode 1 | transistor runs | 8 / 12 | 8 / 12 |
+| error over the ten cycles, mode 0 | transistor run mode 0 | -293 to -27 ps | -293 to -11 ps |
+| error over the ten cycles, mode 1 | transistor run mode 1 | -296 to -36 ps | -287 to -100 ps |
+| correction, transistors / model, mode 0 | transistor run mode 0, model | 266 / 229 ps | 282 / 218 ps |
+| correction, transistors / model, mode 1 | transistor run mode 1, model | 259 / 228 ps | 187 / 212 ps |
+| model_error_pct, mode 0 / mode 1 | model against transistor runs | 15.0 / 11.9 % | 23.8 / 13.2 % |
+| slip_margin_ps (setup side) | transistor runs | 242 ps | 148 ps |
+| slip_state constant | transistor runs | yes | yes |
+| power_mw | transistor run mode 1 | 2.99 mW | 2.29 mW |
+| spur_dbc, estimate from vctrl ripple | transistor run mode 1 | -84 dBc | -82 dBc |
+
+The transistors correct 13 to 30 % more than the model at tt and in mode 0 at ss, and 12 % less in mode 1 at ss, so the correction rows are missed.
+At tt the first cycle after the step agrees within 3 %, and the charge of the first pump pulse agrees with the pump current of the block runs within 3 %.
+The difference grows over the later cycles, partly because the run drifts by about 1.2 ps a cycle before the step (mode 1, tt) as it settles to its locked offset, which the model does not hold.
+At ss in mode 1 the transistor error first grows by 2 ps before it falls, as the oscillator follows vctrl over tens of nanoseconds, which neither the model nor the settling run's oscillator holds.
+
+The whole 2 us loop gives the following figures (`--stage whole`, 576 MHz, runs in `build/run/lock`).
+
+| figure | tt | ss |
+|--------|----|----|
+| pump trim | 7 | 14 |
+| first reference edge | -1998 ps | -1994 ps |
+| settled to 100 ps | 1.34 us | 1.21 us |
+| lock_ps, last 20 cycles | 55.9 ps | 25.6 ps |
+| power, serializer loads excluded | 3.04 mW | 2.29 mW |
+| reference spur, estimate from vctrl ripple | -79 dBc | -76 dBc |
+| CPU, block runs and whole loop | 2928 s | 2365 s |
+
+## 7 Bring-up
 
 The loop was first closed with every block behavioural, and the blocks were then replaced by their transistor leaves one group at a time, keeping the loop locking at tt after each step.
 `benches/dev/loop_behavioural.sp` holds the behavioural loop and `benches/dev/loop_swap.sp` the mixed loop, with one switch per block group.
