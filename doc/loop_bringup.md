@@ -92,7 +92,7 @@ The ss column is `cqc.benches.loop --stage loop --corner ss` with the final benc
 | spur_dbc, estimate from vctrl ripple | transistor run mode 1 | -84 dBc | -82 dBc |
 
 The transistors correct 13 to 30 % more than the model at tt and in mode 0 at ss, and 12 % less in mode 1 at ss, so the correction rows are missed.
-At tt the first cycle after the step agrees within 3 %, and the charge of the first pump pulse agrees with the pump current of the block runs within 3 %.
+At tt in mode 1 the first cycle after the step agrees within 1 % (11.0 against 11.1 ps), and in both modes the charge of the first pump pulse agrees with the block runs' pump current within 5 %.
 The difference grows over the later cycles, partly because the run drifts by about 1.2 ps a cycle before the step (mode 1, tt) as it settles to its locked offset, which the model does not hold.
 At ss in mode 1 the transistor error first grows by 2 ps before it falls, as the oscillator follows vctrl over tens of nanoseconds, which neither the model nor the settling run's oscillator holds.
 
