@@ -49,7 +49,7 @@ xbefore vload  0 pd clk before_inj ref 0 high high 0    before_early before_late
 xinside vdut   0 pd clk inside_inj ref 0 high high 0    inside_early inside_late slip_inside cqc_sampler
 xafter  vload  0 pd clk after_inj ref 0 high high 0    after_early after_late slip_after cqc_sampler
 
-.save v(clk) v(half) v(vdut) i(vdut) v(x0.clock1) v(x0.clock2) v(x1.clock1) v(x1.clock2) v(x2.clock1) v(x2.clock2) v(x3.clock1) v(x3.clock2) v(x4.clock1) v(x4.clock2) v(x5.clock1) v(x5.clock2) v(x6.clock1) v(x6.clock2) v(x7.clock1) v(x7.clock2) v(before_early) v(before_late) v(inside_early) v(inside_late) v(after_early) v(after_late)
+.save v(clk) v(half) v(fixed_inj) v(x0.tap) v(vdut) i(vdut) v(x0.clock1) v(x0.clock2) v(x1.clock1) v(x1.clock2) v(x2.clock1) v(x2.clock2) v(x3.clock1) v(x3.clock2) v(x4.clock1) v(x4.clock2) v(x5.clock1) v(x5.clock2) v(x6.clock1) v(x6.clock2) v(x7.clock1) v(x7.clock2) v(before_early) v(before_late) v(inside_early) v(inside_late) v(after_early) v(after_late)
 .options method=trap
 
 * ----------------------------------------------------------------------------
@@ -76,14 +76,15 @@ meas tran delay6 trig v(clk) val=$&half rise=1 targ v(x6.clock1) val=$&half rise
 meas tran window6 trig v(x6.clock1) val=$&half rise=1 targ v(x6.clock2) val=$&half rise=1
 meas tran delay7 trig v(clk) val=$&half rise=1 targ v(x7.clock1) val=$&half rise=1
 meas tran window7 trig v(x7.clock1) val=$&half rise=1 targ v(x7.clock2) val=$&half rise=1
+meas tran tap trig v(fixed_inj) val=$&half rise=1 targ v(x0.tap) val=$&half rise=1
 let step = (delay7 - delay0) / 7
 print delay0 delay1 delay2 delay3 delay4 delay5 delay6 delay7
-print window0 window1 window2 window3 window4 window5 window6 window7 step
+print window0 window1 window2 window3 window4 window5 window6 window7 step tap
 
-* Inj edge 100 ps before latch 1, mid-window, and 100 ps after latch 2
-let early_offset = delay3 - 100p
-let inside_offset = delay3 + window3 / 2
-let late_offset = delay3 + window3 + 100p
+* Delayed inj edge 100 ps before latch 1, mid-window, and 100 ps after latch 2
+let early_offset = delay3 - tap - 100p
+let inside_offset = delay3 - tap + window3 / 2
+let late_offset = delay3 - tap + window3 + 100p
 alterparam before = $&early_offset
 alterparam inside = $&inside_offset
 alterparam after = $&late_offset
