@@ -96,21 +96,22 @@ A loop slip is a whole fb cycle gained or lost against the reference, and a pres
 The ramp's margin is the smallest distance of vctrl from the window's edges over the ramp.
 The VCO's own margin is that of the static lock point over the same temperatures with the band held, which the ramp through the bypass divider gives within 0.1 mV at tt.
 
-The following table gives the model bench's figures at each corner (`python3 -m cqc.benches.blocks`, block runs on the schematics committed by 05:46, figures from the model).
-The ramp with the measured sampler slips because no trim puts the window on the locked phase (the failure note on the sampler's reach), and its margin is then that of a loop driven to the window's edge.
-The last row moves the trim delays in the model so that the window holds the centred phase, which leaves the rest of the ramp.
+The following table gives the model bench's figures at each corner (`python3 -m cqc.benches.blocks`, block runs on the schematics in the tree from 06:54 to 07:01, with the sampler's tap replica, figures from the model).
+The sampler's best trim is the one that the calibration at −40 C picks.
 
 | figure                                   | tt            | ss            | ff            |
 |------------------------------------------|---------------|---------------|---------------|
-| `bw_384_mhz`, pump trim                  | 1.468, 6      | 1.494, 13     | 1.498, 1      |
-| `bw_576_mhz`, pump trim                  | 1.479, 7      | 1.466, 14     | 1.447, 1      |
-| phase margin, peaking (576 MHz)          | 55.6°, 2.0 dB | 55.6°, 1.8 dB | 54.6°, 2.3 dB |
-| VCO margin to the window, 384 / 576 MHz  | 272 / 270 mV  | 247 / 230 mV  | 321 / 318 mV  |
-| sampler miss, 384 / 576 MHz              | 425 / 337 ps  | 458 / 412 ps  | 535 / 295 ps  |
-| `ramp_slips`, 384 / 576 MHz              | 2.8 M / 3.2 M | 2.6 M / 2.5 M | 3.1 M / 3.5 M |
-| ramp slips with the window moved         | 0 / 0         | 0 / 0         | 0 / 0         |
-| CPU of the block runs (ngspice)          | 251 s         | 299 s         | 328 s         |
-| CPU of the model figures (Python)        | 32 s          | 40 s          | 39 s          |
+| `bw_384_mhz`, pump trim                  | 1.455, 6      | 1.475, 13     | 1.485, 1      |
+| `bw_576_mhz`, pump trim                  | 1.476, 7      | 1.524, 15     | 1.440, 1      |
+| phase margin, peaking (576 MHz)          | 55.6°, 2.0 dB | 55.4°, 1.7 dB | 54.6°, 2.4 dB |
+| VCO margin to the window, 384 / 576 MHz  | 268 / 269 mV  | 241 / 209 mV  | 319 / 320 mV  |
+| sampler trim, 384 / 576 MHz              | 3 / 3         | 3 / 3         | 0 / 3         |
+| sampler miss, 384 / 576 MHz              | −57 / −53 ps  | −64 / −57 ps  | −40 / −27 ps  |
+| `ramp_slips`, 384 / 576 MHz              | 0 / 0         | 0 / 0         | 0 / 0         |
+| ramp margin, 384 / 576 MHz               | 268 / 269 mV  | 241 / 209 mV  | 319 / 320 mV  |
+| CPU of the block runs (ngspice)          | 248 s         | 301 s         | 254 s         |
+| CPU of the model figures (Python)        | 41 s          | 39 s          | 37 s          |
 
-The VCO of these runs has band steps of at most 5.5 to 5.6 % and drifts by 0.2 to 1.3 % from −40 to 125 C, and its lock point keeps at least 230 mV from the window's edges at every corner in both modes.
-At tt the jitter estimate of `cqc.noise` adds 164 s of ngspice to the bench.
+The ramp's margin equals the VCO's own margin at every corner, so the VCO's drift alone sets it.
+At ff the 384 MHz mode uses trim 0, since its prescaler edge comes 143 ps after the tap's rising edge against 34 to 38 ps elsewhere.
+At tt the jitter estimate of `cqc.noise` adds 160 s of ngspice to the bench.

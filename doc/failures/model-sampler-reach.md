@@ -9,7 +9,7 @@ With the trim delays moved by 1.86 ns (384 MHz) and 1.09 ns (576 MHz) in the mod
 ## Fix
 
 The tap now reaches the latches through a copy of the clock's trim chain held at code 5, so the clock and the tap are delayed alike at every corner.
-The trim then spans only the difference between the two paths, from −297 to +122 ps at tt, and the prescaler edge of the present prescaler comes 30 to 34 ps after the tap's rising edge, which code 3 places inside the window at tt and ss.
+The trim then spans only the difference between the two paths, from −297 to +122 ps at tt, and the present prescaler's edge comes 26 to 38 ps after the tap's rising edge (143 ps in the 384 MHz mode at ff), which code 3 places inside the window at tt and ss.
 The latches still resolve the rising tap edge, so early and late keep their sense and the tracking logic keeps its step direction.
 The model takes each trim's delay as latch 1's delay after the clock edge less the tap's delay to the latches, both from the sampler block run.
 
@@ -23,11 +23,12 @@ The model takes each trim's delay as latch 1's delay after the clock edge less t
 | falling edge, kit gates by mode (1)       | ff     | 550 to 806 / 356 to 612 ps | 90 ps | 7 / 7              | −4 / −4 ps          | 0, 321 mV / 0, 318 mV             |
 | falling edge, kit gates by mode (2)       | tt     | as above             | 130 ps | 7 / 5                    | −36 / −43 ps        | 0, 268 mV / 0, 269 mV             |
 | falling edge, kit gates by mode (2)       | ss     | as above             | 193 ps | 1 / 1                    | −93 / −47 ps        | 0, 241 mV / 0, 209 mV             |
-| rising edge, tap through a trim replica (2) | tt   | −297 to 122 ps       | 130 ps | 3 / 3                    | −57 / −55 ps        | 0, 268 mV / 0, 269 mV             |
-| rising edge, tap through a trim replica (2) | ss   | −460 to 186 ps       | 193 ps | 3 / 3                    | −65 / −57 ps        | 0, 241 mV / 0, 209 mV             |
+| rising edge, tap through a trim replica (3) | tt   | −297 to 122 ps       | 130 ps | 3 / 3                    | −57 / −53 ps        | 0, 268 mV / 0, 269 mV             |
+| rising edge, tap through a trim replica (3) | ss   | −460 to 186 ps       | 193 ps | 3 / 3                    | −64 / −57 ps        | 0, 241 mV / 0, 209 mV             |
+| rising edge, tap through a trim replica (3) | ff   | −180 to 76 ps        | 90 ps  | 0 / 3                    | −40 / −27 ps        | 0, 319 mV / 0, 320 mV             |
 
-The delays are from the sampler block run of `cqc.benches.blocks` at the corner (schematic), and the trims, misses and ramps from the model, with the prescaler figures of the model bench runs before this change (1) or of the falling-edge runs, after the prescaler's later revision (2).
-The model bench's own figures at each corner, with the replica, are in the loop model page.
+The delays are from the sampler block run of `cqc.benches.blocks` at the corner (schematic), and the trims, misses and ramps from the model, with the prescaler figures of the model bench runs before this change (1), of the falling-edge runs after the prescaler's later revision (2), or of the model bench runs with the replica (3).
+The ff corner puts the 384 MHz mode on trim 0, because its prescaler edge there comes 143 ps after the tap edge against 34 to 38 ps elsewhere, and holding the replica at code 6 instead would, by the trim table, move every corner one code up (not run).
 
 The falling edge needed less added delay than the rising one, since it followed the prescaler edge by about 1046 ps (384 MHz) and 703 ps (576 MHz) at tt, but the two modes needed different delays, so the sampler took a mode input and a kit mux between two chains of kit delay gates.
 That design put the ss corner on trim 0 and the ff corner on trim 7, because the gates grow by 40 % at ss and shrink by 24 % at ff on top of a trim that spreads the same way.
