@@ -455,7 +455,9 @@ async def prescaler_next_cap_up(dut):
 
 @cocotb.test()
 async def prescaler_next_cap_down(dut):
-    setup, body = next_cap(-0.14, 0)
+    # The typical shift in mode 1 is already -12 %, so the step must go well beyond it before the
+    # locked range at code 1 reaches 127 and its midpoint passes 95 (84 to 127 at -44 %).
+    setup, body = next_cap(-0.44, 0)
     await run_case(dut, "prescaler_next_cap_down", body, corner("tt"), 1, setup=setup)
 
 
@@ -588,7 +590,13 @@ async def tracking_follows_temperature(dut):
         if not await calibrate(case, loop):
             return
         before = await registers.read(PRE_CUR)
+        cap = await registers.read(PRE_CAP)
         start, cold = loop.cycles, loop.plant.temp
+
+        # Tracking holds the prescaler's frequency, so the code moves against its drift
+        drift = (model.prescaler_free_hz(params, mode, cap, before, model.HOT)
+                 - model.prescaler_free_hz(params, mode, cap, before, cold))
+        direction = "falls" if drift > 0 else "rises"
 
         # About 14 times the specification's ramp rate, then held hot
         def heat(plant, cycle):
@@ -600,8 +608,9 @@ async def tracking_follows_temperature(dut):
         values = await registers.all()
         case.check("holds lock through the ramp", lost is None and (values[STATUS] >> 5) & 1 == 0,
                    f"status 0x{values[STATUS]:02x}" + (f", lost after {lost} cycles" if lost is not None else ""))
-        case.check("current code rises as the prescaler slows", values[PRE_CUR] > before,
-                   f"code {before} then {values[PRE_CUR]}")
+        case.check(f"current code {direction} against the prescaler's drift",
+                   drift != 0 and (values[PRE_CUR] - before) * drift < 0,
+                   f"code {before} then {values[PRE_CUR]}, free-running drift {drift / 1e6:+.1f} MHz when hot")
         sample, vco_period = loop.plant.sample_position(values[SAMP_TRIM])
         case.check("sampler window holds the phase when hot", vco_period - params.window_s <= sample < vco_period,
                    f"sample {sample * 1e12:.0f} ps of {vco_period * 1e12:.0f} ps")

@@ -160,7 +160,7 @@ The following table gives the sequencer's timing at 48 MHz.
 | reset step                                       | 1024            | 21.3 us         |
 | one measurement after a code change              | 384             | 8.0 us          |
 | delay from a code change to its counted window   | 127             | 2.6 us          |
-| calibration to lock in the logic bench           | 10324 to 15746  | 215 to 328 us   |
+| calibration to lock in the logic bench           | 10325 to 15746  | 215 to 328 us   |
 | loss after a slip of either kind (logic bench)   | 5 to 6          | 0.1 us          |
 | loss on a wrong window total                     | at most 259     | 5.4 us          |
 | tracking update                                  | 1024            | 21.3 us         |
@@ -180,38 +180,43 @@ The cocotb bench (`tests/logic/test_logic.py`, Icarus with cocotb 2.1) closes th
 At each rising edge of ref it reads the logic's controls, advances the plant by one reference cycle, and drives the returned fb and monitor edges at their times and the sampler outputs.
 The ss and ff cases use `tests/cases/logic_ss.json` and `logic_ff.json`, written by `tests/cases/make_logic_corners.py` from the model's typical parameters moved by the vco and prescaler benches' recorded corner figures (schematic). The filter, the prescaler's free-running curves, the sampler and the injection shift keep their typical values there, since no corner run of them is recorded.
 
-The following table gives each case with its verdict from the logic bench run of `signoff sim` at tt with a private configuration (model and RTL).
+The following table gives each case with its verdict from the logic bench run `python3 -m cqc.benches.logic --dir build/run/logic2` (model and RTL).
 
-| case                         | what it shows                                                                 | verdict |
-|------------------------------|-------------------------------------------------------------------------------|---------|
-| cold_start_tt_mode0          | lock, gain counts and the model's pump trim from them, band, centre, sampler window | pass |
-| cold_start_tt_mode1          | the same in mode 1                                                            | pass    |
-| cold_start_ss_mode0          | the same at ss                                                                | pass    |
-| cold_start_ss_mode1          | the same at ss in mode 1, with the target in band 15                          | pass    |
-| cold_start_ff_mode0          | the same at ff                                                                | pass    |
-| cold_start_ff_mode1          | the same at ff in mode 1                                                      | pass    |
-| target_in_lowest_band        | band 0 chosen and locked                                                      | pass    |
-| target_in_highest_band       | band 15 chosen and locked                                                     | pass    |
-| injection_shifts_prescaler   | lock with the prescaler moved 5 % up when injection is on                     | pass    |
-| prescaler_next_cap_up        | a 13 % shift moves centring to capacitor code 2                               | pass    |
-| prescaler_next_cap_down      | a −14 % shift moves centring to capacitor code 0                              | pass    |
-| monitor_on_snapshot_edge     | monitor edges 1 ps either side of the snapshot for 40 windows keep lock       | pass    |
-| loop_slip                    | loss within one window, sticky bit, relock, clear on request                  | pass    |
-| prescaler_slip               | loss within one window, state 9 without auto-relock                           | pass    |
-| prescaler_free_near_target   | an unlocked prescaler free-running 0.05 % from the target clears lock         | pass    |
-| tracking_steady              | codes constant for 100 tracking updates at a fixed temperature                | pass    |
-| tracking_follows_temperature | the current code rises as a ramp to 125 C slows the prescaler, lock held      | pass    |
-| registers_and_bad_addresses  | reset values, writes, read-only and unused addresses, enable                  | pass    |
-| mode_change_in_lock          | lock cleared at once, reset, lock again in mode 1                             | pass    |
-| vco_cannot_reach_target      | a VCO at half its frequency ends in failure code 1 without lock               | pass    |
-| prescaler_cannot_lock        | a prescaler running 20 % slow at every code ends in failure code 4            | pass    |
+| case                         | what it shows                                                                       | verdict |
+|------------------------------|-------------------------------------------------------------------------------------|---------|
+| cold_start_tt_mode0          | lock, gain counts and the model's pump trim from them, band, centre, sampler window | pass    |
+| cold_start_tt_mode1          | the same in mode 1                                                                  | pass    |
+| cold_start_ss_mode0          | the same at ss                                                                      | pass    |
+| cold_start_ss_mode1          | the same at ss in mode 1, with the target in band 15                                | pass    |
+| cold_start_ff_mode0          | the same at ff                                                                      | pass    |
+| cold_start_ff_mode1          | the same at ff in mode 1                                                            | pass    |
+| target_in_lowest_band        | band 0 chosen and locked                                                            | pass    |
+| target_in_highest_band       | band 15 chosen and locked                                                           | miss    |
+| injection_shifts_prescaler   | lock with the prescaler moved 5 % up when injection is on                           | pass    |
+| prescaler_next_cap_up        | a 13 % shift moves centring to capacitor code 2                                     | pass    |
+| prescaler_next_cap_down      | a −44 % shift moves centring to capacitor code 0                                    | pass    |
+| monitor_on_snapshot_edge     | monitor edges 1 ps either side of the snapshot for 40 windows keep lock             | pass    |
+| loop_slip                    | loss within one window, sticky bit, relock, clear on request                        | pass    |
+| prescaler_slip               | loss within one window, state 9 without auto-relock                                 | pass    |
+| prescaler_free_near_target   | an unlocked prescaler free-running 0.05 % from the target clears lock               | pass    |
+| tracking_steady              | codes constant for 100 tracking updates at a fixed temperature                      | pass    |
+| tracking_follows_temperature | the current code moves against the prescaler's drift in a ramp to 125 C, lock held  | pass    |
+| registers_and_bad_addresses  | reset values, writes, read-only and unused addresses, enable                        | pass    |
+| mode_change_in_lock          | lock cleared at once, reset, lock again in mode 1                                   | pass    |
+| vco_cannot_reach_target      | a VCO at half its frequency ends in failure code 1 without lock                     | pass    |
+| prescaler_cannot_lock        | a prescaler running 20 % slow at every code ends in failure code 4                  | pass    |
 
 The following table gives the figures.
 
-| figure          | value  | run                                                               |
-|-----------------|--------|-------------------------------------------------------------------|
-| unknown_outputs | 0      | logic bench, `signoff sim` at tt with a private configuration      |
-| failures        | 0      | the same run, 21 cases, 413742 reference cycles                    |
-| cpu_s           | 56.8 s | the same run, Icarus and cocotb together                           |
+| figure          | value  | run                                                                |
+|-----------------|--------|--------------------------------------------------------------------|
+| unknown_outputs | 0      | logic bench, `python3 -m cqc.benches.logic --dir build/run/logic2` |
+| failures        | 2      | the same run, 21 cases, 431194 reference cycles                    |
+| cpu_s           | 60.3 s | the same run, Icarus and cocotb together                           |
 
-The deliberate test bug `tests/faults/logic-slip-state-ignored.patch` drops the slip_state compare from the lock detector. Applied to a copy of the tree under `build/logic/`, the logic bench printed `failures = 3`, all three in prescaler_slip, where lock stayed reported after the slip.
+Both failures are in target_in_highest_band, which stays in as a listed miss.
+The logic locks there in band 15 with every calibration check met, and then clears lock because the plant's prescaler angle steps by one whole turn from a rounding in the model's Adler step, which slip_state reports (failure note "lock lost in the highest band on a plant step of one turn").
+The tracking case takes the direction of the drift from the parameters. At tt the prescaler runs 60.6 MHz faster at 125 C, and the code fell from 43 to 21 in the same run.
+
+The deliberate test bug `tests/faults/logic-slip-state-ignored.patch` drops the slip_state compare from the lock detector. Applied to a copy of the tree under `build/logic2/fault`, the logic bench printed `failures = 3`, all three in prescaler_slip, where lock stayed reported after the slip.
+target_in_highest_band passed in that copy, as the plant's step reaches the logic only through slip_state.
