@@ -354,6 +354,11 @@ def adler_step(theta, a, b, dt):
         if rate == 0.0:
             return theta
         turn = (theta - stable) / (2 * math.pi)
+
+        # An angle within rounding of the stable one stays there. Left to ceil or floor, a
+        # turn count of 12114.000000000002 moved it one whole turn on.
+        if abs(turn - round(turn)) < 1e-9:
+            return stable + 2 * math.pi * round(turn)
         target = stable + 2 * math.pi * (math.ceil(turn) if rate > 0 else math.floor(turn))
         k = math.sqrt(k2)
         if k * dt > 80:

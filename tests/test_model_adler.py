@@ -69,3 +69,10 @@ def test_beats_just_outside_the_range(lock, detuning):
     turns = (theta - 0.3) / (2 * math.pi)
     assert abs(turns) == pytest.approx(beat_hz * cycles * PERIOD, abs=1.0)
     assert math.copysign(1, turns) == math.copysign(1, detuning)
+
+
+def test_stable_angle_stays_put_at_a_large_turn_count():
+    # Recorded in the logic bench's highest-band case, where rounding once added a whole turn
+    theta = 76114.56520293294
+    after = adler_step(theta, 43276192.960143045, 741556609.5622746, 2.0833333333333335e-08)
+    assert abs(after - theta) < 1e-6

@@ -180,7 +180,7 @@ The cocotb bench (`tests/logic/test_logic.py`, Icarus with cocotb 2.1) closes th
 At each rising edge of ref it reads the logic's controls, advances the plant by one reference cycle, and drives the returned fb and monitor edges at their times and the sampler outputs.
 The ss and ff cases use `tests/cases/logic_ss.json` and `logic_ff.json`, written by `tests/cases/make_logic_corners.py` from the model's typical parameters moved by the vco and prescaler benches' recorded corner figures (schematic). The filter, the prescaler's free-running curves, the sampler and the injection shift keep their typical values there, since no corner run of them is recorded.
 
-The following table gives each case with its verdict from the logic bench run `python3 -m cqc.benches.logic --dir build/run/logic2` (model and RTL).
+The following table gives each case with its verdict from the logic bench run `python3 -m cqc.benches.logic --dir build/run/integrate/logic3` (model and RTL), made after the model's Adler step was mended.
 
 | case                         | what it shows                                                                       | verdict |
 |------------------------------|-------------------------------------------------------------------------------------|---------|
@@ -191,7 +191,7 @@ The following table gives each case with its verdict from the logic bench run `p
 | cold_start_ff_mode0          | the same at ff                                                                      | pass    |
 | cold_start_ff_mode1          | the same at ff in mode 1                                                            | pass    |
 | target_in_lowest_band        | band 0 chosen and locked                                                            | pass    |
-| target_in_highest_band       | band 15 chosen and locked                                                           | miss    |
+| target_in_highest_band       | band 15 chosen and locked                                                           | pass    |
 | injection_shifts_prescaler   | lock with the prescaler moved 5 % up when injection is on                           | pass    |
 | prescaler_next_cap_up        | a 13 % shift moves centring to capacitor code 2                                     | pass    |
 | prescaler_next_cap_down      | a −44 % shift moves centring to capacitor code 0                                    | pass    |
@@ -210,12 +210,11 @@ The following table gives the figures.
 
 | figure          | value  | run                                                                |
 |-----------------|--------|--------------------------------------------------------------------|
-| unknown_outputs | 0      | logic bench, `python3 -m cqc.benches.logic --dir build/run/logic2` |
-| failures        | 2      | the same run, 21 cases, 431194 reference cycles                    |
-| cpu_s           | 60.3 s | the same run, Icarus and cocotb together                           |
+| unknown_outputs | 0      | logic bench, `python3 -m cqc.benches.logic --dir build/run/integrate/logic3` |
+| failures        | 0      | the same run, 21 cases                                             |
+| cpu_s           | 60.3 s | the earlier run `build/run/logic2`, Icarus and cocotb together     |
 
-Both failures are in target_in_highest_band, which stays in as a listed miss.
-The logic locks there in band 15 with every calibration check met, and then clears lock because the plant's prescaler angle steps by one whole turn from a rounding in the model's Adler step, which slip_state reports (failure note "lock lost in the highest band on a plant step of one turn").
+The earlier run `build/run/logic2` failed target_in_highest_band twice. The logic locked there in band 15 with every calibration check met, and then cleared lock because the plant's prescaler angle stepped by one whole turn from a rounding in the model's Adler step, which slip_state reported (failure note "lock lost in the highest band on a plant step of one turn"). The Adler step now holds an angle within rounding of its stable value, and the case passes.
 The tracking case takes the direction of the drift from the parameters. At tt the prescaler runs 60.6 MHz faster at 125 C, and the code fell from 43 to 21 in the same run.
 
 The deliberate test bug `tests/faults/logic-slip-state-ignored.patch` drops the slip_state compare from the lock detector. Applied to a copy of the tree under `build/logic2/fault`, the logic bench printed `failures = 3`, all three in prescaler_slip, where lock stayed reported after the slip.

@@ -11,4 +11,4 @@ The same rounding in the plant's fb edge search at cycle 10506 moved vctrl by 9 
 
 The logic read the change of slip_state as a prescaler slip and cleared lock, which is its specified behaviour, so the RTL is unchanged.
 With the slip_state compare removed (the logic fault copy) the case passed, which confirms that the loss came from slip_state.
-The case stays in as a listed miss until `adler_step` treats an angle within rounding of a stable value as already there.
+`adler_step` now returns an angle within 1e-9 of a turn from its stable value unchanged, with a pytest on the recorded call, and the case passes (`python3 -m cqc.benches.logic --dir build/run/integrate/logic3`, `failures = 0`).
