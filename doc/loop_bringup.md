@@ -70,30 +70,31 @@ It prints `lock_ps`, `power_mw` and `spur_dbc` over the last 20 reference cycles
 
 ## 6 Results
 
-The following table gives the loop bench's figures at tt and ss, each from the schematics.
+The following table gives the loop bench's figures at each corner, all from the schematics.
 The tt column is `signoff sim` of the bench at 05:25 UTC, before the second pre-run was lengthened and before Gear integration, with the leaves of that time.
-The ss column is `cqc.benches.loop --stage loop --corner ss` with the final bench and the leaves of 06:03 UTC (`build/run/loop/ss`).
+The ss and ff columns are `cqc.benches.loop --stage loop` with the final bench and the leaves of 06:03 UTC (`build/run/loop/ss`, `build/run/loop/ff`).
 
-| figure | run | tt | ss |
-|--------|-----|----|----|
-| pump trim, mode 0 / mode 1 | gain check on the model's band curve | 7 / 7 | 13 / 14 |
-| lock_ps | settling run, 576 MHz | 57.3 ps | 87.4 ps |
-| settled to 100 ps | settling run | 1.34 us | 1.53 us |
-| worst quiet cycle, mode 0 / mode 1 | transistor runs | 2.4 / 3.5 ps | 6.5 / 7.5 ps |
-| clk0 cycles per fb cycle, mode 0 / mode 1 | transistor runs | 8 / 12 | 8 / 12 |
-| error over the ten cycles, mode 0 | transistor run mode 0 | -293 to -27 ps | -293 to -11 ps |
-| error over the ten cycles, mode 1 | transistor run mode 1 | -296 to -36 ps | -287 to -100 ps |
-| correction, transistors / model, mode 0 | transistor run mode 0, model | 266 / 229 ps | 282 / 218 ps |
-| correction, transistors / model, mode 1 | transistor run mode 1, model | 259 / 228 ps | 187 / 212 ps |
-| model_error_pct, mode 0 / mode 1 | model against transistor runs | 15.0 / 11.9 % | 23.8 / 13.2 % |
-| slip_margin_ps (setup side) | transistor runs | 242 ps | 148 ps |
-| slip_state constant | transistor runs | yes | yes |
-| power_mw | transistor run mode 1 | 2.99 mW | 2.29 mW |
-| spur_dbc, estimate from vctrl ripple | transistor run mode 1 | -84 dBc | -82 dBc |
+| figure | run | tt | ss | ff |
+|--------|-----|----|----|----|
+| pump trim, mode 0 / mode 1 | gain check on the model's band curve | 7 / 7 | 13 / 14 | 1 / 1 |
+| lock_ps | settling run, 576 MHz | 57.3 ps | 87.4 ps | 6.1 ps |
+| settled to 100 ps | settling run | 1.34 us | 1.53 us | 1.19 us |
+| worst quiet cycle, mode 0 / mode 1 | transistor runs | 2.4 / 3.5 ps | 6.5 / 7.5 ps | 92 / 52 ps |
+| clk0 cycles per fb cycle, mode 0 / mode 1 | transistor runs | 8 / 12 | 8 / 12 | 8 / 12 |
+| error over the ten cycles, mode 0 | transistor run mode 0 | -293 to -27 ps | -293 to -11 ps | -368 to -378 ps |
+| error over the ten cycles, mode 1 | transistor run mode 1 | -296 to -36 ps | -287 to -100 ps | -339 to -227 ps |
+| correction, transistors / model, mode 0 | transistor run mode 0, model | 266 / 229 ps | 282 / 218 ps | -10 / 237 ps |
+| correction, transistors / model, mode 1 | transistor run mode 1, model | 259 / 228 ps | 187 / 212 ps | 112 / 234 ps |
+| model_error_pct, mode 0 / mode 1 | model against transistor runs | 15.0 / 11.9 % | 23.8 / 13.2 % | 106 / 53 % |
+| slip_margin_ps (setup side) | transistor runs | 242 ps | 148 ps | 332 ps |
+| slip_state constant | transistor runs | yes | yes | yes |
+| power_mw | transistor run mode 1 | 2.99 mW | 2.29 mW | 3.66 mW |
+| spur_dbc, estimate from vctrl ripple | transistor run mode 1 | -84 dBc | -82 dBc | -79 dBc |
 
 The transistors correct 13 to 30 % more than the model at tt and in mode 0 at ss, and 12 % less in mode 1 at ss, so the correction rows are missed.
 At tt in mode 1 the first cycle after the step agrees within 1 % (11.0 against 11.1 ps), and in both modes the charge of the first pump pulse agrees with the block runs' pump current within 5 %.
 The difference grows over the later cycles, partly because the run drifts by about 1.2 ps a cycle before the step (mode 1, tt) as it settles to its locked offset, which the model does not hold.
+At ff neither transistor run starts in lock (see the failure note on the ff start frequency), so its step figures say nothing about the loop.
 At ss in mode 1 the transistor error first grows by 2 ps before it falls, as the oscillator follows vctrl over tens of nanoseconds, which neither the model nor the settling run's oscillator holds.
 
 The whole 2 us loop gives the following figures (`--stage whole`, 576 MHz, runs in `build/run/lock`).
