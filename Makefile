@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    = $(basename $(notdir $(wildcard xschem/cqc_*.sch)))
 NETLISTS = $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist install lock test pytest signoff plots tools clean
+.PHONY: all netlist install lock lock-corners test pytest signoff plots tools clean
 
 all: netlist
 
@@ -35,14 +35,19 @@ build/xschem/%.spice: xschem/%.sch | tools
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
-# Typical loop
+# Whole transistor loop
 # ----------------------------------------------------------------------------
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 lock: install netlist
-	$(PYTHON) -m cqc.benches.loop --corner tt --dir build/run/lock/tt --plot doc/img/lock_transient.png
+	$(PYTHON) -m cqc.benches.loop --stage whole --corner tt --dir build/run/lock/tt --plot doc/img/lock_transient.png
+
+# About an hour of CPU a corner
+lock-corners: install netlist
+	for corner in tt ss ff; do \
+	  $(PYTHON) -m cqc.benches.loop --stage whole --corner $$corner --dir build/run/lock/$$corner || exit 1; done
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -68,6 +73,7 @@ signoff: netlist
 plots: netlist
 	$(PYTHON) -m cqc.benches.vco --corner tt --dir build/run/plots/vco --plot doc/img/vco_tuning.png
 	$(PYTHON) -m cqc.benches.prescaler --corner tt --dir build/run/plots/prescaler --plot doc/img/prescaler_centring.png
+	$(PYTHON) -m cqc.noise --corner tt --dir build/run/plots/noise --plot doc/img/phase_noise.png
 
 clean:
 	rm -rf build

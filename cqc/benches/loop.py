@@ -501,7 +501,7 @@ def label_of(node):
 
 
 STEP_SAVED = ["v(ref)", "v(fb)", "v(clk0)", "v(xcore.vctrl)", "v(xcore.xfilter.plate)", "v(xcore.pre)",
-              "v(xcore.bypass)", "v(slip_state)", "i(vdd)"]
+              "v(xcore.xsampler.slip_clock)", "v(xcore.bypass)", "v(slip_state)", "i(vdd)"]
 
 
 def step_rises(next_fb):
@@ -626,10 +626,11 @@ def step_figures(bench, setting, table, rises):
         "lock_vctrl": time_mean(table["time"], table["vctrl"], ref[0], ref[QUIET]),
         "settled": (ref[0], ref[QUIET]),
     }
-    pre = measure.edges(table["time"], table["pre"], vdd / 2)
+    # The slip flip-flop is clocked through a kit delay gate after the prescaler output
+    clock = measure.edges(table["time"], table["xsampler.slip_clock"], vdd / 2)
     bypass = np.sort(np.concatenate([measure.edges(table["time"], table["bypass"], vdd / 2, rising)
                                      for rising in (True, False)]))
-    figures["setup"], figures["hold"] = slip_margin(pre[pre > ref[0]], bypass)
+    figures["setup"], figures["hold"] = slip_margin(clock[clock > ref[0]], bypass)
     state = table["slip_state"][table["time"] > ref[0]]
     figures["slip_constant"] = bool(np.all(state > vdd / 2) or np.all(state < vdd / 2))
     return figures

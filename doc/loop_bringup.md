@@ -48,7 +48,7 @@ The judged run gives the following figures.
 | `modeM_quiet_ok` | largest \|fb - ref\| over the three quiet edges at most 30 ps |
 | `modeM_count_ok` | exactly N clk0 cycles in every fb cycle of the run |
 | `modeM_sign_ok` | after the step, vctrl falls and the error shrinks to at most half |
-| `slip_margin_ps` | smallest time between a rising edge of the prescaler output (the slip flip-flop's clock) and a transition of the bypass divider, worse side and mode |
+| `slip_margin_ps` | smallest time between a rising edge of the slip flip-flop's clock (the prescaler output after a kit delay gate, `xsampler.slip_clock`) and a transition of the bypass divider, worse side and mode |
 | `slip_state_ok` | slip_state keeps one level through both runs |
 | `power_mw` | supply power of the core over the quiet cycles at 576 MHz, serializer loads excluded |
 | `spur_dbc` | reference spur estimated from the vctrl ripple over the quiet cycles (stretch row) |
