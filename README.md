@@ -21,48 +21,57 @@ Benches are Python command benches in `cqc/benches/`, which write plain ngspice 
 
 ## 2 Results
 
-The following table gives each row of the specification with its figure, the run that made it and the corners (tt / ss / ff).
-No block is drawn yet, so every figure comes from schematics.
-Rows that are not met or not measured yet stand in `signoff/pending`, which CI prints.
+The following table gives each row of the specification and the project's own rows with their figures (tt / ss / ff), each with the run that made it.
+No block is drawn yet, so every transistor figure comes from schematics, and the model's figures come from block runs on schematics at the same corner.
+The figures are from the runs of the last development round named in the table. The sign-off run of CI prints the figures of record, and rows that it does not meet stand in `signoff/pending`, which CI prints.
 
 | row | limit | figure (tt / ss / ff) | run |
 |-----|-------|-----------------------|-----|
-| lock_typical, lock error over the last 20 reference cycles | at most 100 ps | 47.8 ps (tt) | `signoff sim ... loop`, schematic |
-| lock_corners, the same at every corner | at most 100 ps | 47.8 / 196 ps / ff not finished | `signoff sim ... loop`, schematic |
-| power, locked at 576 MHz, serializer loads excluded | at most 10 mW | 2.94 mW (tt) | `signoff sim ... loop`, schematic |
-| reference_spur (stretch), from vctrl ripple | at most -40 dBc | -80 dBc (tt) | `signoff sim ... loop`, schematic, an estimate |
-| range_low, lowest band at 0.30 V | at most 370 MHz | 184.7 / 160.3 / 223.3 MHz | `signoff run`, vco bench, schematic |
-| range_high, highest band at vdd - 0.30 V | at least 590 MHz | 858.0 / 655.1 / 1086.9 MHz | `signoff run`, vco bench, schematic |
-| band_overlap | at least 3 % | 22.6 / 18.0 / 27.7 % | `signoff run`, vco bench, schematic |
-| mid_low_band, lowest band at vdd/2 (project row) | at most 384 MHz | 288.9 / 229.8 / 372.5 MHz | `signoff run`, vco bench, schematic |
-| mid_high_band, highest band at vdd/2 (project row) | at least 576 MHz | 757.5 / 589.6 / 943.5 MHz | `signoff run`, vco bench, schematic |
-| prescaler_lock_384, smaller side | at least 5 % | 11 / 22 / 9 % | `signoff run`, prescaler bench, schematic |
-| prescaler_lock_576, smaller side | at least 5 % | 12 / 23 / 9 % | `signoff run`, prescaler bench, schematic |
-| vco_cold_start, prescaler_cold_start (project rows) | oscillates | yes at every corner | `signoff run`, vco and prescaler benches, schematic |
-| mode0_count, ten 384 MHz cycles (project row) | 8 VCO cycles per fb cycle | 9 in the first cycle, then 8 / 8 / 8 | `signoff sim ... loop`, schematic |
-| mode0_sign (project row) | correction of the right sign | right at every corner | `signoff sim ... loop`, schematic |
-| quadrature_error, five mismatch seeds at tt | at most 4 deg | 1.1 to 1.8 deg | buffer bench outside sign-off, schematic |
-| duty_cycle, the same seeds | at most 2.5 % | at most 1.25 % | buffer bench outside sign-off, schematic |
-| bandwidth_384, bandwidth_576, jitter, temperature_ramp_slips, model_agreement | see the specification | not measured | the model is not built yet |
-| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | see the specification | not measured | the logic is not built yet |
+| lock_typical, lock_corners, lock error over the last 20 reference cycles | at most 100 ps | 57.3 / 87.4 / 6.1 ps | loop bench, settling run (behavioural oscillator and dividers, the rest on transistors) |
+| the same on the whole 2 us transistor loop | at most 100 ps | 55.9 / 25.6 ps / ff not finished | `make lock`, `make lock-corners`, schematic |
+| power, locked at 576 MHz, serializer loads excluded | at most 10 mW | 2.99 / 2.29 / 3.66 mW | loop bench, transistor run of mode 1 |
+| reference_spur (stretch), from vctrl ripple | at most -40 dBc | -84 / -82 / -79 dBc | loop bench, transistor run of mode 1, an estimate |
+| model_agreement, largest model error after a 300 ps step | at most 20 % | 15.0 / 23.8 / 106 % (unmet at ss and ff) | loop bench, transistor runs against the model |
+| mode0_quiet, mode1_quiet (project rows) | three cycles within 30 ps | 2.4 and 3.5 / 6.5 and 7.5 / 92 and 52 ps (unmet at ff) | loop bench, transistor runs |
+| mode0_count, mode1_count (project rows) | exactly N VCO cycles per fb cycle | yes at every corner | loop bench, transistor runs |
+| mode0_sign, mode1_sign (project rows) | correction of the right sign | yes, except mode 0 at ff | loop bench, transistor runs |
+| mode0_correction, mode1_correction (project rows) | ten-cycle correction within 10 % of the model's | unmet at every corner (-12 to +30 %) | loop bench, transistor runs against the model |
+| slip_state_constant (project row) | slip_state constant in lock | yes at every corner | loop bench, transistor runs |
+| range_low, lowest band at 0.30 V | at most 370 MHz | 209.5 / 197.2 / 220.2 MHz | vco bench, schematic |
+| range_high, highest band at vdd - 0.30 V | at least 590 MHz | 796.8 / 652.0 / 962.5 MHz | vco bench, schematic |
+| band_overlap | at least 3 % | 28.0 / 18.5 / 36.9 % | vco bench, schematic |
+| mid_low_band, mid_high_band, bands at vdd/2 (project rows) | at most 384, at least 576 MHz | 318.9 and 694.9 / 271.9 and 590.1 / 378.9 and 816.8 MHz | vco bench, schematic |
+| prescaler_lock_384, smaller side | at least 5 % | 12 / 17 / 11 % | prescaler bench, schematic |
+| prescaler_lock_576, smaller side | at least 5 % | 15 / 15 / 12 % | prescaler bench, schematic |
+| vco_cold_start, prescaler_cold_start, prescaler_low_code (project rows) | oscillates | yes at every corner and crossing | vco and prescaler benches, schematic |
+| quadrature_error, 20 mismatch samples, both modes | at most 4 deg | 2.74 / 3.12 / 2.57 deg | buffer bench under `signoff sim`, schematic |
+| duty_cycle, the same samples | at most 2.5 % | 1.50 / 1.35 / 1.58 % | buffer bench under `signoff sim`, schematic |
+| bandwidth_384 (pump trim picked) | 1.2 to 1.8 MHz | 1.468 (6) / 1.494 (13) / 1.498 (1) MHz | model bench, model |
+| bandwidth_576 (pump trim picked) | 1.2 to 1.8 MHz | 1.479 (7) / 1.466 (14) / 1.447 (1) MHz | model bench, model |
+| temperature_ramp_slips, both modes, with the smallest window margin | no slip | 0 (268 mV) / 0 (209 mV) / 0 (319 mV) | model bench, model |
+| jitter, 10 kHz to 20 MHz, worse mode | at most 15 ps rms (stretch 12) | 37.5 ps at tt (unmet) | model bench through `cqc.noise`, an estimate from simulated sensitivities and device noise |
+| logic_bench, logic_reset | no failure, no unknown output | 0 failures in 21 cases, 0 unknown outputs | logic bench (`python3 -m cqc.benches.logic`), RTL against the model |
+| flow_routing, flow_setup, flow_hold | see the specification | not measured | the logic has not been through the OpenROAD flow yet |
 
 Other figures of the same runs follow.
 
 | figure | value (tt / ss / ff) | run |
 |--------|----------------------|-----|
-| Kvco, local slope at vdd/2 | 332 to 347 / 243 to 259 / 430 to 449 MHz/V | vco bench |
-| VCO drift at a fixed control voltage, -40 to 125 C | 8.2 / 7.8 / 8.6 % (plan: at most 6 %) | vco bench |
-| largest band step at vdd/2 | 7.6 / 7.4 / 7.6 % (plan: at most 5 %) | vco bench |
-| ring and V-I power, eight D2S power, near 576 MHz | 1.30 and 1.19 / 0.87 and 0.90 / 1.75 and 1.66 mW | vco bench |
-| prescaler power, locked at 576 MHz | 141 / 145 / 139 uW | prescaler bench |
-| prescaler current DAC step | 0.59 / 0.43 / 0.68 % | prescaler bench |
-| pump current at trim 4, 576 MHz mode (up / down) | 20.99 / 20.98 uA at tt | `cqc.benches.pump`, tt |
-| CPU time of the 2 us loop run | 3775 s at tt, 3127 s at ss | `signoff sim ... loop` |
+| Kvco, slope over the window | 336 to 361 / 233 to 270 / 438 to 471 MHz/V | vco bench |
+| VCO drift at a fixed control voltage, -40 to 125 C | 0.43 / 0.05 / 1.13 % | vco bench |
+| largest band step at vdd/2 | 5.51 / 5.62 / 5.47 % (plan: at most 5 %) | vco bench |
+| ring and V-I power near 576 MHz | 1.48 / 1.15 / 1.77 mW | vco bench |
+| prescaler power, locked at 576 MHz | 169 / 162 / 212 uW | prescaler bench |
+| prescaler current DAC step | 0.75 / 0.52 / 0.57 % | prescaler bench |
+| pump current at trim 7, 576 MHz mode (up / down) | 20.93 and 20.92 / 17.96 and 17.97 / 24.28 and 24.19 uA | `cqc.benches.pump` |
+| pump trim, worst step and worst error against the trim table | 6.68 and -0.65 / 6.63 and -0.92 / 6.70 and -0.32 % | `cqc.benches.pump` |
+| jitter by source at tt, 384 MHz (ring, V-I converter, pump, filter) | 8.0, 36.5, 1.3, 2.6 ps rms | `cqc.noise`, an estimate |
+| CPU of the whole 2 us loop, block runs included | 2928 s at tt, 2365 s at ss | `make lock`, `make lock-corners` |
 
-The `signoff run` figures come from the sign-off run of CI on the same leaves and benches, and the loop figures from `signoff sim signoff/customquadclock.toml loop --corner tt,ss,ff`.
-At ss the loop is still settling at 2 us (196 ps over the last 20 cycles), because its gain at pump trim 4 is about 0.63 of nominal (Kvco 254 MHz/V, Icp 17.7 uA) and the trim that the gain check would pick is not preset yet.
-The lock transient at tt is `doc/img/lock_transient.png`.
-Random jitter and phase noise are not estimated yet, and no figure here is a jitter.
+The ff transistor runs of the loop bench start off lock, because the band curve's control voltage misses the target by 1.3 % there and the oscillator still follows the correction when the judged run starts, so the ff quiet, sign and agreement figures describe that start rather than the loop.
+The transistor runs correct a 300 ps step within 1 % of the model in the first cycle, and the difference over ten cycles grows to -12 to +30 %, partly from a drift of about 1.2 ps a cycle before the step and from the oscillator's slow response to vctrl, which the model lacks.
+The jitter estimate is dominated by the V-I converter's noise on the ring's header bias, and the attempts on it are recorded in `doc/noise.md`.
+Runs of the blocks at the crossings of the specification's ranges are recorded in `doc/crossings.md`, `doc/vco_attempts.md` and the prescaler's failure notes.
 
 ## 3 Set-up
 
@@ -70,10 +79,10 @@ Two commands on a fresh machine, from the repository's root:
 
 | command | what it does |
 |---------|--------------|
-| `make lock` | installs the Python packages, netlists every leaf from its schematic, runs the whole transistor loop at the typical corner, prints its figures and writes `doc/img/lock_transient.png` |
+| `make lock` | installs the Python packages, netlists every leaf from its schematic, runs the whole 2 us transistor loop at the typical corner, prints its figures and writes `doc/img/lock_transient.png` (`make lock-corners` runs it at tt, ss and ff) |
 | `make test` | netlists every leaf, runs pytest, then `signoff run` whole on each configuration in `signoff/` (what `.ci/run` calls) |
 
-The project needs these tools on the machine: the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the sign-off command of this workplace.
+The project needs these tools on the machine: the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Icarus Verilog, Python 3.11 with the packages of `requirements.txt` (cocotb among them), and `signoff`, the sign-off command of this workplace.
 `signoff run` prints one verdict on its last line, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failed item is listed in `signoff/pending`, which `make test` prints.
 A missing tool or kit stops `make` with an error.
@@ -84,4 +93,10 @@ A missing tool or kit stops `make` with an error.
 |----------|----------|
 | `doc/design_review.rst` | the review of the plan: failing cases, fixes and the runs that cover them |
 | `doc/loop_bringup.md` | the order in which behavioural blocks were replaced by transistors |
+| `doc/logic.md` | the calibration logic: ports, registers, sequencer steps, failure codes and the cocotb cases |
+| `doc/model.md` | the sampled z-domain model, its parameters from block runs and its figures |
+| `doc/noise.md` | the jitter estimate by source, with its attempts |
+| `doc/crossings.md` | the small blocks at the crossings of the corner ranges |
+| `doc/vco_attempts.md` | the VCO's band steps and drift, attempt by attempt |
+| `doc/run_times.md` | CPU of each bench and the wall time of CI |
 | `doc/failures/` | one note for each design failure met, with its cause and fix |
