@@ -60,7 +60,10 @@ WHOLE_STOP     = 2e-6
 # The trapezoidal rule rang step to step on ref_pad, 50 ohm into a buffer's gate,
 # until the whole loop stopped at ff with "Timestep too small", and xmu=0.45 only
 # moved the stop from 15 ns to 660 ns. Gear's second order damps that ringing.
-INTEGRATION = ".options method=gear maxord=2 rshunt=1e12"
+# With a 1e12 ohm shunt the operating point of the whole core failed at tt after the
+# sampler's tap replica and the V-I converter's bias filters went in; 1e10 ohm, as in
+# the vco bench, lets source stepping finish.
+INTEGRATION = ".options method=gear maxord=2 rshunt=1e10"
 
 
 # ----------------------------------------------------------------------------
