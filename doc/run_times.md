@@ -1,33 +1,46 @@
 # Run times
 
-CPU times are for one ngspice process on one thread, as ngspice reports them ("Total analysis time"), on the machine that runs CI (8 cores, shared with the other benches of the same run).
+CPU times are for one ngspice process on one thread, as the benches print them (`cpu_s`), and wall times are those of the whole command.
+The sign-off run of CI runs every bench at every corner side by side on the 8 cores, with more processes than cores, so its CPU figures are higher than those of the same bench on a quiet machine.
 
-## 1 Loop bench
+## 1 Sign-off run of CI
 
-The whole transistor loop (about 820 MOS in the IP, kit cells counted by their transistors, and 2 us at 50 steps per VCO cycle) is the longest run of the project.
+The first `.ci/run` of this revision on a clean clone took about 80 minutes of wall time and ended in SIGNOFF FAIL.
+Its spec group took 4202 s and its two faults 593 s.
+The loop bench gave no figure at any corner, because the operating point of the whole core failed at tt and the failed search used up its 60-minute time-out under that load (failure note "no operating point of the whole core at tt").
+The bench now carries a 1e10 ohm shunt and a time-out of 80 minutes, and the second `.ci/run` is recorded below once it has finished.
 
-| corner | run | CPU | note |
-|--------|-----|-----|------|
-| tt | 2 us loop, 576 MHz, `signoff sim ... loop` | 3775 s | over the 30 minutes that a corner may take |
-| ss | the same | 3127 s | over the 30 minutes |
-| ff | the same | more than 3700 s | over the 30 minutes, run not finished in that session |
-| tt, ss, ff | ten reference cycles at 384 MHz in the same bench | 451 s, 300 s, 497 s | |
-| tt | 2 us loop with the first prescaler and D2S (`build/run/loop/tt_loop`) | 3504 s | development run |
-| tt | ten reference cycles, 384 MHz, started near lock | 370 s | development run |
-| ss | ten reference cycles, 576 MHz, started near lock | 382 s | development run |
-| ff | ten reference cycles, 576 MHz, started near lock | 622 s | development run |
+The following table gives the CPU of each bench a corner in that run.
 
-The 2 us run takes 52 to 63 minutes, so the loop exceeds the 30-minute limit of a corner.
-The specification's two-run alternative therefore applies at every corner and is planned in the pending list: a settling run with behavioural oscillator and dividers fitted to their benches at that corner, and ten reference cycles on transistors alone, started in lock, showing the right count and a correction of the right sign.
-Until it is built, the sign-off keeps the whole 2 us transistor run, with a limit of 110 minutes for the loop bench, and the 384 MHz ten-cycle run shares its wall time in a second ngspice process.
+| bench | budget a corner | tt | ss | ff |
+|-------|-----------------|----|----|----|
+| vco | 5 min | 246 s | 218 s | 305 s |
+| prescaler | 5 min | 347 s | 478 s | 379 s |
+| buffer, one mismatch sample, both modes | 30 s | 34 to 53 s, median 45 s | 37 to 51 s, median 44 s | 38 to 52 s, median 45 s |
+| model, block runs | 6 min with the model | 412 s | 487 s | 431 s |
+| model, jitter estimate (tt only) | | 287 s | | |
+| logic, no corner | 5 min | 82 s | | |
 
-## 2 Block benches
+## 2 Runs outside sign-off
 
-| bench | CPU at tt / ss / ff | run |
-|-------|---------------------|-----|
-| vco | 426 / 390 / 522 s | `signoff run`, CI |
-| prescaler | 1749 / 1950 / 2166 s (58, 66 and 73 transients) | `signoff run`, CI |
-| buffer, one mismatch sample (both modes) | 113 to 213 s | `cqc.benches.buffer` outside sign-off |
-| pump measurements | 27 / 25 / 27 s | `cqc.benches.pump` |
+The following table gives the same benches on a less loaded machine, from the development runs named.
 
-The prescaler bench exceeds its plan of 5 minutes a corner, because each lock decision is a 200 ns transient; shorter runs gave wrong verdicts at ss, where the locked phase still creeps by 10 ps after 120 ns.
+| bench | tt | ss | ff | run |
+|-------|----|----|----|-----|
+| vco | 131 s | 116 s | 150 s | `cqc.benches.vco`, final V-I converter |
+| prescaler | 203 s | 251 s | 223 s | `cqc.benches.prescaler` (first cut: 1749 / 1950 / 2166 s) |
+| buffer, one sample | 21 to 27 s | 22 to 32 s | 23 to 33 s | `signoff sim ... buffer --samples 20` (first cut: 113 to 213 s) |
+| model, block runs and model | 248 + 41 s | 301 + 39 s | 254 + 37 s | `cqc.benches.blocks` |
+| jitter estimate | 151 s | | | `cqc.noise` |
+| logic | 60 s | | | `cqc.benches.logic` |
+| pump trim table | 29 s | 35 s | 42 s | `cqc.benches.pump` |
+
+## 3 Loop
+
+| run | tt | ss | ff |
+|-----|----|----|----|
+| loop bench, block runs + settling run + both transistor runs (two-run alternative) | 1452 s | 1625 s | 2068 s |
+| whole 2 us transistor loop, block runs included (`make lock`, `make lock-corners`) | 2928 s | 2365 s | not finished |
+
+The loop bench exceeds its 20-minute budget at every corner, since each transistor run needs two pre-runs of the whole core before its 13 judged reference cycles.
+The vco bench at ff, the prescaler and the buffer exceed their budgets under the load of the sign-off run, though not on a quieter machine, and the prescaler also at three crossings (303 to 360 s).
