@@ -60,10 +60,21 @@ WHOLE_STOP     = 2e-6
 # The trapezoidal rule rang step to step on ref_pad, 50 ohm into a buffer's gate,
 # until the whole loop stopped at ff with "Timestep too small", and xmu=0.45 only
 # moved the stop from 15 ns to 660 ns. Gear's second order damps that ringing.
-# With a 1e12 ohm shunt the operating point of the whole core failed at tt after the
-# sampler's tap replica and the V-I converter's bias filters went in; 1e10 ohm, as in
-# the vco bench, lets source stepping finish.
-INTEGRATION = ".options method=gear maxord=2 rshunt=1e10"
+# The reference pad also carries 200 fF of pad and trace capacitance (10 ps with the
+# 50 ohm source); with the buffer's gate alone the step still collapsed there at ff.
+# The whole core's operating point and first steps are fragile: every setting below has
+# failed in at least one of the first pre-runs tried (tt, ss, ff, both modes, with and
+# without the pad capacitance) where another went through.
+# A transistor run that stops on convergence is run again with the next setting. The
+# shunt leaks at most 1.2 nA a node, about 1 ps of static offset against the 12 uA pump.
+INTEGRATION = ".options method=gear maxord=2 rshunt=1e9 gmin=1e-11"
+SOLVER_LADDER = (
+    ".options method=gear maxord=2 rshunt=1e9 gmin=1e-11",
+    ".options method=gear maxord=2 rshunt=1e10",
+    ".options method=gear maxord=2 rshunt=1e9",
+    ".options method=gear maxord=2 rshunt=3e9",
+)
+CONVERGENCE = re.compile(r"Timestep too small|stepping failed|operating point could not")
 
 
 # ----------------------------------------------------------------------------
@@ -249,6 +260,7 @@ def settling_deck(bench, setting, table):
         f"vref ref_source 0 pulse(0 {vdd:g} {FIRST_FB + LAG - EDGE / 2:.6e} {EDGE:g} {EDGE:g} "
         f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
         "rref ref_source ref_pad 50",
+        "cpad ref_pad 0 200f",
         "xref ref ref_pad bench 0 sg13g2_buf_2",
         "rfb fb_source fb_pad 50",
         "xfb fb fb_pad bench 0 sg13g2_buf_2",
@@ -307,7 +319,7 @@ def reference_lines(vdd, reference):
     return [f"vref ref_source 0 pwl({body})"]
 
 
-def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved, output):
+def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved, output, options=INTEGRATION):
     """One run of the whole core with its serializer loads; output is a raw file or a wrdata table."""
     vdd = bench.vdd
     levels = code_levels(ports, setting.codes())
@@ -327,6 +339,7 @@ def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved
         "* reference: 50 ohm source, 100 ps edges, kit buffer",
         *reference_lines(vdd, reference),
         "rref ref_source ref_pad 50",
+        "cpad ref_pad 0 200f",
         "xref ref ref_pad bench 0 sg13g2_buf_2",
         "",
         core_line(ports),
@@ -340,9 +353,8 @@ def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved
                   f"vhold xcore.vctrl 0 {hold:.6g}", ""]
     lines += initial
     lines += [
-        "* A shunt of 1e12 ohm on every node lets the operating point converge, where",
-        "* gmin and source stepping both fail without it.",
-        INTEGRATION,
+        "* solver setting, with a shunt on every node for the operating point",
+        options,
     ]
     if saved:
         lines.append(f".save {' '.join(saved)}")
@@ -436,11 +448,24 @@ class TransistorRun:
         self.step = 1 / (setting.target * STEPS)
 
     def _run(self, name, reference, initial, hold, stop, saved=None):
-        output = f"{name}.txt" if saved else f"{name}.raw"
-        body, driven = core_deck(self.bench, self.ports, self.setting, reference, initial, hold, stop,
-                                 self.step, saved, output)
-        self.bench.simulate(f"customquadclock transistor loop {name}, {self.bench.corner}", body, name)
-        return driven
+        """One run, repeated with the next solver setting while it stops on convergence; the
+        name of the run that finished, whose output is NAME.raw or NAME.txt."""
+        for attempt, options in enumerate(SOLVER_LADDER):
+            label = name if attempt == 0 else f"{name}_s{attempt}"
+            output = f"{label}.txt" if saved else f"{label}.raw"
+            body, driven = core_deck(self.bench, self.ports, self.setting, reference, initial, hold, stop,
+                                     self.step, saved, output, options)
+            try:
+                self.bench.simulate(f"customquadclock transistor loop {label}, {self.bench.corner}", body, label)
+            except SimulationError:
+                log = self.bench.folder / f"{label}.log"
+                if not (log.exists() and CONVERGENCE.search(log.read_text())) or attempt + 1 == len(SOLVER_LADDER):
+                    raise
+                continue
+            if attempt:
+                print(f"# {name}: converged with setting {attempt + 1} of the solver ladder ({options[9:]})")
+            return driven, label
+        raise SimulationError(f"{name}: no solver setting left")
 
     def prepare(self):
         """Two pre-runs with vctrl held, from the operating point and then from its snapshot at a
@@ -450,8 +475,8 @@ class TransistorRun:
 
         # from the operating point
         first = f"{self.tag}_pre1"
-        driven = self._run(first, "follow", fresh_state(setting, vdd), setting.vctrl, PRE_RUN[setting.mode])
-        vectors = read_raw(self.bench.folder / f"{first}.raw")
+        driven, label = self._run(first, "follow", fresh_state(setting, vdd), setting.vctrl, PRE_RUN[setting.mode])
+        vectors = read_raw(self.bench.folder / f"{label}.raw")
         fb, clock = _edges(vectors, "v(fb)", vdd), _edges(vectors, "v(clk0)", vdd)
         index = _snapshot_time(vectors, fb, n / setting.target, PRE_RUN[setting.mode])
         moment = vectors["time"][index]
@@ -472,8 +497,8 @@ class TransistorRun:
         ahead = LEAD * held / setting.target
         sources = [ahead - BUFFER_GUESS + k * PERIOD for k in range(SECOND_CYCLES)]
         stop = ahead + SECOND_CYCLES * n / setting.target + 1e-9
-        self._run(second, sources, snapshot_lines(state, corrected, True), corrected, stop)
-        vectors = read_raw(self.bench.folder / f"{second}.raw")
+        _, label = self._run(second, sources, snapshot_lines(state, corrected, True), corrected, stop)
+        vectors = read_raw(self.bench.folder / f"{label}.raw")
         fb, clock = _edges(vectors, "v(fb)", vdd), _edges(vectors, "v(clk0)", vdd)
         buffered = _edges(vectors, "v(ref)", vdd)
         if fb.size < SECOND_CYCLES or buffered.size != SECOND_CYCLES:
@@ -494,9 +519,9 @@ class TransistorRun:
     def judged(self, name, rises, stop, saved):
         """The judged run from the last snapshot, with reference edges rises (at the PFD input)."""
         edges = [rise - self.delay for rise in rises]
-        self._run(name, edges, snapshot_lines(self.state, self.vctrl, False), None, stop, saved)
+        _, label = self._run(name, edges, snapshot_lines(self.state, self.vctrl, False), None, stop, saved)
         labels = [label_of(node) for node in saved]
-        return measure.read_wrdata(self.bench.folder / f"{name}.txt", labels)
+        return measure.read_wrdata(self.bench.folder / f"{label}.txt", labels)
 
 
 def label_of(node):

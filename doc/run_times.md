@@ -8,7 +8,11 @@ The sign-off run of CI runs every bench at every corner side by side on the 8 co
 The first `.ci/run` of this revision on a clean clone took about 80 minutes of wall time and ended in SIGNOFF FAIL.
 Its spec group took 4202 s and its two faults 593 s.
 The loop bench gave no figure at any corner, because the operating point of the whole core failed at tt and the failed search used up its 60-minute time-out under that load (failure note "no operating point of the whole core at tt").
-The bench now carries a 1e10 ohm shunt and a time-out of 80 minutes, and the second `.ci/run` is recorded below once it has finished.
+The bench then got a 1e10 ohm shunt and a time-out of 80 minutes.
+
+The second `.ci/run` took 1728 s of wall time and ended in SIGNOFF FAIL, with its two faults passing in 456 s.
+Its loop bench ran at tt but stopped at ss and ff in the first pre-run of one mode, where the operating point of the whole core failed again within a minute, so the loop's ss and ff figures were missing.
+The loop bench now runs a transistor run again with the next setting of a short solver ladder when it stops on convergence (failure note "no operating point of the whole core at tt"), and the third `.ci/run` is recorded in section 4.
 
 The following table gives the CPU of each bench a corner in that run.
 
@@ -40,6 +44,7 @@ The following table gives the same benches on a less loaded machine, from the de
 | run | tt | ss | ff |
 |-----|----|----|----|
 | loop bench, block runs + settling run + both transistor runs (two-run alternative) | 1452 s | 1625 s | 2068 s |
+| the same with the solver ladder, settling and transistor runs only (block figures read from an earlier run) | 1476 s | 1230 s | 1578 s |
 | whole 2 us transistor loop, block runs included (`make lock`, `make lock-corners`) | 2928 s | 2365 s | not finished |
 
 The loop bench exceeds its 20-minute budget at every corner, since each transistor run needs two pre-runs of the whole core before its 13 judged reference cycles.
