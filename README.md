@@ -23,20 +23,20 @@ Benches are Python command benches in `cqc/benches/`, which write plain ngspice 
 
 The following table gives each row of the specification and the project's own rows with their figures (tt / ss / ff), each with the run that made it.
 No block is drawn yet, so every transistor figure comes from schematics, and the model's figures come from block runs on schematics at the same corner.
-The figures are from the runs of the last development round named in the table. The sign-off run of CI prints the figures of record, and rows that it does not meet stand in `signoff/pending`, which CI prints.
+The figures are from the runs named in the table, the third sign-off run of CI (commit 7d28a5a) or the last development round. The sign-off run of CI prints the figures of record, and rows that it does not meet stand in `signoff/pending`, which CI prints.
 
 | row | limit | figure (tt / ss / ff) | run |
 |-----|-------|-----------------------|-----|
-| lock_typical, lock_corners, lock error over the last 20 reference cycles | at most 100 ps | 65.2 / 86.6 / 9.4 ps | loop bench (development run with the solver ladder), settling run (behavioural oscillator and dividers, the rest on transistors) |
+| lock_typical, lock_corners, lock error over the last 20 reference cycles | at most 100 ps | 65.2 / 86.6 / 9.4 ps | loop bench in the third sign-off run of CI, settling run (behavioural oscillator and dividers, the rest on transistors) |
 | the same on the whole 2 us transistor loop | at most 100 ps | 55.9 / 25.6 ps / ff not finished | `make lock`, `make lock-corners`, schematic |
-| power, locked at 576 MHz, serializer loads excluded | at most 10 mW | 3.24 / 2.58 / 4.05 mW | loop bench (the same run), transistor run of mode 1 |
-| reference_spur (stretch), from vctrl ripple | at most -40 dBc | -93 / -84 / -92 dBc | loop bench (the same run), transistor run of mode 1, an estimate |
-| model_agreement, largest model error after a 300 ps step | at most 20 % | 31.9 / 37.6 / 30.9 % (unmet) | loop bench (the same run), transistor runs against the model |
-| mode0_quiet, mode1_quiet (project rows) | three cycles within 30 ps | 17.2 and 31.1 / 17.7 and 1.2 / 45.2 and 18.6 ps (unmet for mode 1 at tt and mode 0 at ff) | loop bench (the same run), transistor runs |
-| mode0_count, mode1_count (project rows) | exactly N VCO cycles per fb cycle | yes at every corner | loop bench (the same run), transistor runs |
-| mode0_sign, mode1_sign (project rows) | correction of the right sign | yes at every corner | loop bench (the same run), transistor runs |
-| mode0_correction, mode1_correction (project rows) | ten-cycle correction within 10 % of the model's | met at ff, unmet for mode 1 at tt (+29 %) and both modes at ss (+42 and +12 %) | loop bench (the same run), transistor runs against the model |
-| slip_state_constant (project row) | slip_state constant in lock | yes at every corner | loop bench (the same run), transistor runs |
+| power, locked at 576 MHz, serializer loads excluded | at most 10 mW | 3.24 / 2.58 / 4.05 mW | loop bench, the same run, transistor run of mode 1 |
+| reference_spur (stretch), from vctrl ripple | at most -40 dBc | -93 / -84 / -92 dBc | loop bench, the same run, transistor run of mode 1, an estimate |
+| model_agreement, largest model error after a 300 ps step | at most 20 % | 31.9 / 37.6 / 30.9 % (unmet) | loop bench, the same run, transistor runs against the model |
+| mode0_quiet, mode1_quiet (project rows) | three cycles within 30 ps | 17.2 and 31.1 / 17.7 and 1.2 / 45.2 and 18.6 ps (unmet for mode 1 at tt and mode 0 at ff) | loop bench, the same run, transistor runs |
+| mode0_count, mode1_count (project rows) | exactly N VCO cycles per fb cycle | yes at every corner | loop bench, the same run, transistor runs |
+| mode0_sign, mode1_sign (project rows) | correction of the right sign | yes at every corner | loop bench, the same run, transistor runs |
+| mode0_correction, mode1_correction (project rows) | ten-cycle correction within 10 % of the model's | met at ff, unmet for mode 1 at tt (+29 %) and both modes at ss (+42 and +12 %) | loop bench, the same run, transistor runs against the model |
+| slip_state_constant (project row) | slip_state constant in lock | yes at every corner | loop bench, the same run, transistor runs |
 | range_low, lowest band at 0.30 V | at most 370 MHz | 209.5 / 197.2 / 220.2 MHz | vco bench, schematic |
 | range_high, highest band at vdd - 0.30 V | at least 590 MHz | 796.8 / 652.0 / 962.5 MHz | vco bench, schematic |
 | band_overlap | at least 3 % | 28.0 / 18.5 / 36.9 % | vco bench, schematic |

@@ -49,3 +49,23 @@ The following table gives the same benches on a less loaded machine, from the de
 
 The loop bench exceeds its 20-minute budget at every corner, since each transistor run needs two pre-runs of the whole core before its 13 judged reference cycles.
 The vco bench at ff, the prescaler and the buffer exceed their budgets under the load of the sign-off run, though not on a quieter machine, and the prescaler also at three crossings (303 to 360 s).
+
+## 4 Third sign-off run of CI
+
+The third `.ci/run` on a clean clone (commit 7d28a5a, solver ladder in the loop bench) took 1984 s of wall time and ended in SIGNOFF OPEN.
+Its spec group took 1516 s and its two faults 444 s, and every row that it missed stands in `signoff/pending`.
+At tt both first pre-runs of the loop bench needed the second setting of the solver ladder, and every other run went through with the first.
+
+The following table gives the CPU of each bench a corner in that run, as the benches printed it.
+
+| bench | budget a corner | tt | ss | ff |
+|-------|-----------------|----|----|----|
+| vco | 5 min | 132 s | 117 s | 155 s |
+| prescaler | 5 min | 191 s | 254 s | 204 s |
+| buffer, one mismatch sample, both modes | 30 s | 21 to 24 s, median 22 s | 19 to 23 s, median 21 s | 22 to 29 s, median 22 s |
+| model, block runs and model (jitter estimate at tt only) | 6 min | 232 + 147 s | 276 s | 252 s |
+| loop, block runs, settling run and both transistor runs | 20 min | 1766 s | 1508 s | 1891 s |
+| logic, no corner | 5 min | 50 s | | |
+
+The benches' own CPU adds up to 8500 s for the spec group and 979 s for the faults' reruns, about 158 CPU minutes in all, without the Python processes that drive them.
+The loop bench exceeds its budget at every corner and the model bench at tt by 19 s, and both stand in `signoff/pending`.
