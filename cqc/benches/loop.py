@@ -39,6 +39,7 @@ START_ERROR    = 100e-12
 
 # Transistor runs. The 384 MHz prescaler pulls in with a time constant of about
 # 20 ns at tt, so its first pre-run is the longer one.
+PRE_ZERO       = 20e-9
 PRE_RUN        = {0: 100e-9, 1: 60e-9}
 LEAD           = 3e-9
 BUFFER_GUESS   = 40e-12
@@ -364,10 +365,10 @@ def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved
     return "\n".join(lines), set(levels) | {"vdd", "bench", "ref_source"}
 
 
-def fresh_state(setting, vdd):
+def fresh_state(vctrl, vdd):
     """Operating point with the filter plate set and one ring node held."""
     return [
-        f".ic v(xcore.xfilter.plate)={setting.vctrl:.6g}",
+        f".ic v(xcore.xfilter.plate)={vctrl:.6g}",
         f".ic v(xcore.xvco.outp0)={vdd:g} v(xcore.xvco.outn0)=0",
     ]
 
@@ -468,14 +469,24 @@ class TransistorRun:
         raise SimulationError(f"{name}: no solver setting left")
 
     def prepare(self):
-        """Two pre-runs with vctrl held, from the operating point and then from its snapshot at a
-        corrected vctrl, each giving the oscillator's frequency; the second also gives the snapshot
-        of the judged run and the reference buffer's delay."""
+        """A short run from the operating point at the band curve's vctrl for the oscillator's
+        frequency, then two pre-runs with vctrl held, from the operating point at the corrected
+        vctrl and then from its snapshot at a vctrl corrected again, each giving the oscillator's
+        frequency; the last also gives the snapshot of the judged run and the reference buffer's delay."""
         setting, vdd, n = self.setting, self.bench.vdd, self.setting.n
+
+        # Frequency at the band curve's vctrl. The long pre-run then starts from the operating
+        # point at the corrected vctrl, because a step of vctrl held in a pre-run is followed over
+        # tens of ns by the V-I converter, which left the judged runs at ff off lock.
+        zero = f"{self.tag}_pre0"
+        _, label = self._run(zero, "follow", fresh_state(setting.vctrl, vdd), setting.vctrl, PRE_ZERO, ["v(clk0)"])
+        table = measure.read_wrdata(self.bench.folder / f"{label}.txt", ["clk0"])
+        free = _frequency(measure.edges(table["time"], table["clk0"], vdd / 2, True), PRE_ZERO - WINDOW_CLK, PRE_ZERO)
+        start = setting.vctrl + (setting.target - free) / setting.kvco
 
         # from the operating point
         first = f"{self.tag}_pre1"
-        driven, label = self._run(first, "follow", fresh_state(setting, vdd), setting.vctrl, PRE_RUN[setting.mode])
+        driven, label = self._run(first, "follow", fresh_state(start, vdd), start, PRE_RUN[setting.mode])
         vectors = read_raw(self.bench.folder / f"{label}.raw")
         fb, clock = _edges(vectors, "v(fb)", vdd), _edges(vectors, "v(clk0)", vdd)
         index = _snapshot_time(vectors, fb, n / setting.target, PRE_RUN[setting.mode])
@@ -486,7 +497,7 @@ class TransistorRun:
             raise SimulationError(f"mode {setting.mode}: the prescaler runs at {divided / 1e6:.1f} MHz, not half of "
                                   f"{held / 1e6:.1f} MHz, at the end of the first pre-run (code {setting.pre_code}, "
                                   f"cap {setting.pre_cap})")
-        corrected = setting.vctrl + (setting.target - held) / setting.kvco
+        corrected = start + (setting.target - held) / setting.kvco
         state = snapshot(vectors, index, driven)
 
         # From that snapshot, vctrl corrected. At ss the oscillator takes tens of ns to follow a
@@ -514,7 +525,7 @@ class TransistorRun:
         # The next fb edge: the cycles left at the measured rate, then at the target.
         left = n - measured * (moment - last)
         self.next_fb = left / setting.target
-        self.start_mhz = (held / 1e6, measured / 1e6)
+        self.start_mhz = (free / 1e6, held / 1e6, measured / 1e6)
 
     def judged(self, name, rises, stop, saved):
         """The judged run from the last snapshot, with reference edges rises (at the PFD input)."""
@@ -761,8 +772,9 @@ def loop_stage(bench, saved=None):
         figures = step_figures(bench, setting, table, rises)
         source = f"transistor run mode {mode}"
         counts = figures["counts"]
-        bench.report(f"mode{mode}_start_mhz", run.start_mhz[1], f"MHz, {source}, held pre-run before the "
-                     f"judged run ({run.start_mhz[0]:.2f} MHz before the correction)")
+        bench.report(f"mode{mode}_start_mhz", run.start_mhz[2], f"MHz, {source}, held pre-run before the "
+                     f"judged run ({run.start_mhz[0]:.2f} MHz at the band curve's vctrl, "
+                     f"{run.start_mhz[1]:.2f} MHz after the first correction)")
         bench.report(f"mode{mode}_quiet_ps", figures["quiet"] * 1e12, f"ps, {source}, worst of {QUIET} quiet cycles")
         bench.report(f"mode{mode}_quiet_ok", int(figures["quiet"] * 1e12 <= QUIET_PS), f"{source}, 1 = within {QUIET_PS} ps")
         bench.report(f"mode{mode}_count_ok", int(all(c == setting.n for c in counts)),

@@ -23,19 +23,19 @@ Benches are Python command benches in `cqc/benches/`, which write plain ngspice 
 
 The following table gives each row of the specification and the project's own rows with their figures (tt / ss / ff), each with the run that made it.
 No block is drawn yet, so every transistor figure comes from schematics, and the model's figures come from block runs on schematics at the same corner.
-The figures are from the runs named in the table, the third sign-off run of CI (commit 7d28a5a) or the last development round. The sign-off run of CI prints the figures of record, and rows that it does not meet stand in `signoff/pending`, which CI prints.
+The figures are from the runs named in the table. The sign-off run of CI prints the figures of record, and rows that it does not meet stand in `signoff/pending`, which CI prints.
 
 | row | limit | figure (tt / ss / ff) | run |
 |-----|-------|-----------------------|-----|
-| lock_typical, lock_corners, lock error over the last 20 reference cycles | at most 100 ps | 65.2 / 86.6 / 9.4 ps | loop bench in the third sign-off run of CI, settling run (behavioural oscillator and dividers, the rest on transistors) |
+| lock_typical, lock_corners, lock error over the last 20 reference cycles | at most 100 ps | 65.2 / 86.6 / 9.4 ps | loop bench, development run with the frequency run (loop notes, section 6.1), settling run (behavioural oscillator and dividers, the rest on transistors) |
 | the same on the whole 2 us transistor loop | at most 100 ps | 55.9 / 25.6 ps / ff not finished | `make lock`, `make lock-corners`, schematic |
 | power, locked at 576 MHz, serializer loads excluded | at most 10 mW | 3.24 / 2.58 / 4.05 mW | loop bench, the same run, transistor run of mode 1 |
-| reference_spur (stretch), from vctrl ripple | at most -40 dBc | -93 / -84 / -92 dBc | loop bench, the same run, transistor run of mode 1, an estimate |
-| model_agreement, largest model error after a 300 ps step | at most 20 % | 31.9 / 37.6 / 30.9 % (unmet) | loop bench, the same run, transistor runs against the model |
-| mode0_quiet, mode1_quiet (project rows) | three cycles within 30 ps | 17.2 and 31.1 / 17.7 and 1.2 / 45.2 and 18.6 ps (unmet for mode 1 at tt and mode 0 at ff) | loop bench, the same run, transistor runs |
+| reference_spur (stretch), from vctrl ripple | at most -40 dBc | -88 / -85 / -90 dBc | loop bench, the same run, transistor run of mode 1, an estimate |
+| model_agreement, largest model error after a 300 ps step | at most 20 % | 17.1 / 7.7 / 7.2 % | loop bench, the same run, transistor runs against the model |
+| mode0_quiet, mode1_quiet (project rows) | three cycles within 30 ps | 4.5 and 8.9 / 5.1 and 3.8 / 2.9 and 2.6 ps | loop bench, the same run, transistor runs |
 | mode0_count, mode1_count (project rows) | exactly N VCO cycles per fb cycle | yes at every corner | loop bench, the same run, transistor runs |
 | mode0_sign, mode1_sign (project rows) | correction of the right sign | yes at every corner | loop bench, the same run, transistor runs |
-| mode0_correction, mode1_correction (project rows) | ten-cycle correction within 10 % of the model's | met at ff, unmet for mode 1 at tt (+29 %) and both modes at ss (+42 and +12 %) | loop bench, the same run, transistor runs against the model |
+| mode0_correction, mode1_correction (project rows) | ten-cycle correction within 10 % of the model's | met, except mode 1 at tt (+17 %) | loop bench, the same run, transistor runs against the model |
 | slip_state_constant (project row) | slip_state constant in lock | yes at every corner | loop bench, the same run, transistor runs |
 | range_low, lowest band at 0.30 V | at most 370 MHz | 209.5 / 197.2 / 220.2 MHz | vco bench, schematic |
 | range_high, highest band at vdd - 0.30 V | at least 590 MHz | 796.8 / 652.0 / 962.5 MHz | vco bench, schematic |
@@ -68,8 +68,8 @@ Other figures of the same runs follow.
 | jitter by source at tt, 384 MHz (ring, V-I converter, pump, filter) | 8.0, 36.5, 1.3, 2.6 ps rms | `cqc.noise`, an estimate |
 | CPU of the whole 2 us loop, block runs included | 2928 s at tt, 2365 s at ss | `make lock`, `make lock-corners` |
 
-The transistor runs of the loop bench start 10 to 35 ps from their lock point, since the pre-runs set vctrl from the band curve and one measured cycle, so the quiet and agreement figures partly describe that start rather than the loop.
-The transistor runs correct a 300 ps step within 1 % of the model in the first cycle, and the difference over ten cycles grows to -10 to +42 %, partly from a drift before the step and from the oscillator's slow response to vctrl, which the model lacks.
+The transistor runs of the loop bench start within 5 ps of their lock point, since a short frequency run sets the first pre-run's control voltage before its operating point is found.
+They correct a 300 ps step 5 to 17 % more than the model over ten cycles, partly from the oscillator's slow response to vctrl, which the model lacks.
 The jitter estimate is dominated by the V-I converter's noise on the ring's header bias, and the attempts on it are recorded in `doc/noise.md`.
 Runs of the blocks at the crossings of the specification's ranges are recorded in `doc/crossings.md`, `doc/vco_attempts.md` and the prescaler's failure notes.
 

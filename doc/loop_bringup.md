@@ -28,17 +28,19 @@ Every deck of the bench uses Gear integration of second order, because the trape
 
 The transistor runs hold the core as in `spice/cqc_core.spice`, its instance built from the `.subckt cqc_core` header, with the serializer loads on the four clocks.
 A start from the operating point lets the prescaler pull in, which moved fb by 1.25 ns in the first cycles at ff.
-Each run therefore starts from the node voltages of two short pre-runs, written as `.ic` lines.
+Each run therefore starts from the node voltages of two short pre-runs, written as `.ic` lines, after a frequency run that sets the first pre-run's control voltage.
 
 | run | start | vctrl | reference | length |
 |-----|-------|-------|-----------|--------|
-| first pre-run | operating point | held at the model's control voltage | a copy of fb, so the PFD stays idle | 100 ns (mode 0), 60 ns (mode 1) |
+| frequency run | operating point | held at the model's control voltage | a copy of fb | 20 ns, clk0 frequency over the last 12 ns |
+| first pre-run | operating point | held, corrected by the frequency run | a copy of fb, so the PFD stays idle | 100 ns (mode 0), 60 ns (mode 1) |
 | second pre-run | snapshot of the first | held, corrected by the measured frequency | one edge on the expected fb edge, which times the reference buffer | three fb cycles |
 | judged run | snapshot of the second | free, corrected again | 14 edges at the PFD, the fourth and later ones 300 ps late | 3 ns + 13 reference cycles |
 
 A snapshot is taken 3 ns before an fb edge, where the PFD is idle and the reference is low, and the device models' internal nodes are left to the operating point.
 The first pre-run checks that the prescaler output runs at exactly half the VCO frequency, within 0.1 %, before the snapshot.
-Both corrections to vctrl use the band curve's Kvco, and the second one takes the frequency over the last fb cycle of the second pre-run, since at ss the oscillator follows a step of vctrl over tens of nanoseconds.
+The first pre-run starts from its own operating point rather than from a step of vctrl, because the V-I converter follows such a step over tens of nanoseconds.
+Every correction to vctrl uses the band curve's Kvco, and the last one takes the frequency over the last fb cycle of the second pre-run, since at ss the oscillator follows a step of vctrl over tens of nanoseconds.
 The judged run places its first reference edge on the fb edge predicted from the second pre-run, less the buffer's delay measured there.
 
 The judged run gives the following figures.
@@ -108,6 +110,35 @@ The whole 2 us loop gives the following figures (`--stage whole`, 576 MHz, runs 
 | power, serializer loads excluded | 3.04 mW | 2.29 mW |
 | reference spur, estimate from vctrl ripple | -79 dBc | -76 dBc |
 | CPU, block runs and whole loop | 2928 s | 2365 s |
+
+### 6.1 With the frequency run
+
+The following table gives the loop bench's figures after the frequency run went in ahead of the first pre-run (`cqc.benches.loop --stage loop` at 15:37 UTC, block figures read from the runs of 12:51 UTC at ss and ff and 13:20 UTC at tt, runs in `build/run/loop6`).
+Every figure comes from the schematics.
+
+| figure | run | tt | ss | ff |
+|--------|-----|----|----|----|
+| clk0 at the band curve's vctrl, mode 0 / mode 1 | frequency run | 381.94 / 580.38 MHz | 384.99 / 575.74 MHz | 379.01 / 572.08 MHz |
+| worst quiet cycle, mode 0 / mode 1 | transistor runs | 4.5 / 8.9 ps | 5.1 / 3.8 ps | 2.9 / 2.6 ps |
+| correction, transistors / model, mode 0 | transistor run mode 0, model | 243.1 / 228.4 ps | 236.0 / 216.5 ps | 257.4 / 240.7 ps |
+| correction, transistors / model, mode 1 | transistor run mode 1, model | 268.6 / 228.9 ps | 243.4 / 223.5 ps | 250.1 / 239.0 ps |
+| model_error_pct, mode 0 / mode 1 | model against transistor runs | 7.9 / 17.1 % | 7.7 / 6.4 % | 7.2 / 5.1 % |
+| slip_margin_ps | transistor runs | 548 ps | 677 ps | 472 ps |
+| power_mw | transistor run mode 1 | 3.24 mW | 2.58 mW | 4.05 mW |
+| CPU, settling and transistor runs | whole bench less block runs | 1730 s | 1368 s | 1746 s |
+
+Every transistor run now starts within 5 ps of its lock point, and the quiet, count, sign and agreement rows are met at every corner.
+Only the 576 MHz correction at tt stays 17 % above the model's, against 10 %.
+
+### 6.2 Attempts on the step rows
+
+The following table gives the three rounds of the transistor runs' start and what each left.
+
+| round | change | model_error_pct (tt / ss / ff) | rows missed |
+|-------|--------|--------------------------------|-------------|
+| 1 | second pre-run of three fb cycles, both corrections on the band curve's Kvco, model started from the run's vctrl and plate relative to its lock point | 15.0 / 23.8 / 106 % | agreement at ss and ff, quiet and sign at ff, corrections at every corner |
+| 2 | solver ladder and 200 fF on the reference pad (third sign-off run of CI) | 31.9 / 37.6 / 30.9 % | agreement at every corner, quiet at tt (576 MHz) and ff (384 MHz), corrections at tt and ss |
+| 3 | frequency run at the band curve's vctrl, first pre-run from the operating point at the corrected vctrl | 17.1 / 7.7 / 7.2 % | correction at tt (576 MHz), +17 % |
 
 ## 7 Bring-up
 
