@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    = $(basename $(notdir $(wildcard xschem/cqc_*.sch)))
 NETLISTS = $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist install lock lock-corners test pytest signoff plots tools clean
+.PHONY: all netlist layout layout-png install lock lock-corners test pytest signoff plots tools clean
 
 all: netlist
 
@@ -33,6 +33,32 @@ build/xschem/%.spice: xschem/%.sch | tools
 	  -o $(CURDIR)/build/xschem -N $*.spice $*.sch >/dev/null
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Prescaler layout
+# ----------------------------------------------------------------------------
+
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/layout/cqc_prescaler.gds build/layout/cqc_prescaler.spice
+
+build/layout/cqc_prescaler.gds: layout/cqc_prescaler.py | tools
+	@mkdir -p build/layout
+	$(KLAYOUT) -r layout/cqc_prescaler.py -rd gds=$@
+
+# The extraction gives the wiring that the wire-load capacitors stand for, so
+# LVS compares the layout with the netlist less those capacitors.
+build/layout/cqc_prescaler.spice: build/xschem/cqc_prescaler.spice
+	@mkdir -p build/layout
+	grep -v ' cparasitic ' $< > $@
+	@! grep -q cparasitic $@ || { echo "error: $@ still holds wire-load capacitors" >&2; exit 1; }
+
+# Committed picture, drawn by KLayout from the built GDS
+layout-png: doc/img/prescaler_layout.png
+
+doc/img/prescaler_layout.png: layout/cqc_prescaler.py
+	@mkdir -p build/layout
+	$(KLAYOUT) -r layout/cqc_prescaler.py -rd gds=build/layout/cqc_prescaler.gds -rd png=$@
 
 # ----------------------------------------------------------------------------
 # Whole transistor loop
