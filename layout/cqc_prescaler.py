@@ -65,6 +65,7 @@ def via1(x, y, m1=TRACK, m2=TRACK):
 
 
 _landings = {}
+stubs = []
 
 
 def landing(net, x, y):
@@ -400,6 +401,7 @@ class Row:
             depth = (y - self.y) * self.direction
             rect("Metal1", *self.local(x - 0.08, contact, x + 0.08, depth))
             landing(gate, x, y)
+            stubs.append((name, gate, x, *sorted((self.y + self.direction * contact, y))))
 
         # Wells and implant
         lows = [self.x(name, "left") for name in self.devices]
@@ -511,25 +513,25 @@ vdd_rails.append(bits_rail_p)
 
 # Gating, power-down, output buffer and capacitor switches. Stage A's switches
 # lie under stage A's capacitors, stage B's under stage B's.
-logic_n = Row("n", ["MT01", 1.6, "MT00", 4.0, "MT11", 1.6, "MT10", ("at", 41.0),
-                    "MGA4", "MGA3", "MXAN", 0.6, "MPDN", "MFA", "MFC", 0.6,
-                    "MOAN", "MODN", "MOBN", 0.6, "MXBN", "~MGB3", "MGB4", ("at", 66.0),
-                    "MT21", 1.6, "MT20", 4.0, "MT31", 1.6, "MT30"])
-logic_p = Row("p", ["MP01", "MP00", 0.5, "MP11", "MP10", ("at", 41.0),
-                    "MGA2", "MGA1", "MXAP", 0.6, "MPDP", "MFD", "MFB", 0.6,
-                    "MOAP", "MODP", "MOBP", 0.6, "MXBP", "MGB1", "MGB2", ("at", 70.0),
-                    "MP21", "MP20", 0.5, "MP31", "MP30"])
+logic_n = Row("n", [("at", 5.0), "MT20", ("at", 11.5), "MT21", ("at", 23.5), "MT00", ("at", 30.0), "MT01",
+                    ("at", 41.0), "MGA4", "MGA3", "MXAN", 0.6, "MPDN", "MFA", "MFC", 0.6,
+                    "MOAN", "MODN", "MOBN", 0.6, "MXBN", "~MGB3", "MGB4",
+                    ("at", 66.5), "MT11", ("at", 73.0), "MT10", ("at", 85.0), "MT31", ("at", 91.5), "MT30"])
+logic_p = Row("p", [("at", 5.0), "MP20", "MP21", ("at", 21.5), "MP00", "MP01",
+                    ("at", 41.0), "MGA2", "MGA1", "MXAP", 0.25, "MPDP", "MFD", "MFB", 0.6,
+                    "MOAP", "MODP", "MOBP", 0.6, "MXBP", "MGB1", "MGB2",
+                    ("at", 66.5), "MP11", "MP10", ("at", 83.5), "MP31", "MP30"])
 logic_rail_n = Rail("vss", "ptap")
-logic_low = Channel("logic_low", ["ap_trim1|ga_mid|pdb|out_b|gb_mid|bp_trim1",
-                                  "ap_trim0|gate_a|ap|dummy|gate_b|bp_trim0",
-                                  "an_trim1|inj_a|an|out|inj_b|bn_trim1",
-                                  "an_trim0|bn_trim0"])
-logic_gates = Channel("logic_gates", ["cap1", "cap0", "inj_en", "inj_a|pd|ap|inj_b", "inj|an",
-                                      "pdb|injb", "vss|out_b", "vdd"])
-logic_high = Channel("logic_high", ["ap_trim1|gate_a|pdb|out_b|gate_b|bp_trim1",
-                                    "ap_trim0|inj_a|ap|dummy|bp_trim0",
-                                    "an_trim1|an|out|bn_trim1",
-                                    "an_trim0|inj_b|bn_trim0", "vring"])
+logic_low = Channel("logic_low", ["ap_trim1|ga_mid|pdb|out_b|gb_mid|an_trim1",
+                                  "ap_trim0|gate_a|ap|dummy|gate_b|an_trim0",
+                                  "bp_trim1|inj_a|an|out|inj_b|bn_trim1",
+                                  "bp_trim0|bn_trim0"])
+logic_gates = Channel("logic_gates", ["cap1", "cap0", "inj_en", "inj_a|pd|ap|inj_b", "pdb|injb",
+                                      "inj|an", "vss|out_b", "vdd"])
+logic_high = Channel("logic_high", ["ap_trim1|gate_a|pdb|out_b|gate_b|an_trim1",
+                                    "ap_trim0|inj_a|ap|dummy|an_trim0",
+                                    "bp_trim1|an|out|bn_trim1",
+                                    "bp_trim0|inj_b|bn_trim0", "vring"])
 logic_rail_p = Rail("vdd", "ntap")
 vss_rails.append(logic_rail_n)
 vdd_rails.append(logic_rail_p)
@@ -541,9 +543,9 @@ ring_n = Row("n", ["MTA", 0.3, "MA2", "MA6", "MIA", "MA8", "MA4", 0.4,
 ring_p = Row("p", [ring_n.x("MA2", "left") - RING_X, "MA1", "MA5", 1.31, "MA7", "MA3", 0.4,
                    "~MB3", "~MB7", 1.31, "~MB5", "~MB1"], x0=RING_X)
 ring_rail_n = Rail("vss", "ptap")
-ring_low = Channel("ring_low", ["tail_a|tail_b", "", "an|bn", "ap|bp"])
-ring_gates = Channel("ring_gates", ["gate_a|gate_b", "an", "ap", "bn", "bp", "vdd"])
-ring_high = Channel("ring_high", ["an", "ap", "bn", "bp"])
+ring_low = Channel("ring_low", ["tail_a|tail_b", "", "an|bn", "", "ap|bp"])
+ring_gates = Channel("ring_gates", ["gate_a|gate_b", "an", "", "ap", "bn", "", "bp", "vdd"])
+ring_high = Channel("ring_high", ["ap", "an", "", "bp", "bn"])
 ring_rail_p = Rail("vring", "ntap")
 vss_top = Channel("vss_top", ["vss"])
 vss_rails.append(ring_rail_n)
@@ -613,7 +615,7 @@ bias_x = bits_p.x("MD5", "right") + 1.2
 vertical("ipre", bias_x, gates_bc, drains_c, gates_d, bits_low, bits_high)
 vertical("ipre_mode", bias_x + 0.5, drains_d, bits_high)
 port("ipre", bits_low, bias_x)
-vertical("pdb", bits_p.x("MD2", "centre") - 0.6, bits_gates, logic_low, logic_gates, logic_high)
+vertical("pdb", bits_p.x("MD2", "centre") - 1.1, bits_gates, logic_low, logic_gates, logic_high)
 
 # Ring supply from the mirror drains to the ring's well
 vring_x = 64.0
@@ -639,7 +641,7 @@ port("cap0", logic_gates, X_LEFT - 0.5)
 
 # Ring nodes: stage A's pair left of the centre, stage B's mirrored
 centre = (ring_n.x("MA4", "right") + ring_n.x("MB4", "left")) / 2
-for net, offset in (("an", -1.2), ("ap", -0.7), ("bn", 1.2), ("bp", 0.7)):
+for net, offset in (("an", -1.7), ("ap", -0.7), ("bn", 1.7), ("bp", 0.7)):
     stops = [ring_low, ring_gates, ring_high]
     if net in ("an", "ap"):
         stops += [logic_low, logic_gates, logic_high]
@@ -652,14 +654,17 @@ vertical("vdd", ring_n.x("MTB", "right") + 0.6, ring_gates, logic_rail_p)
 # Capacitors
 # ----------------------------------------------------------------------------
 
-x = X_LEFT
+# Each node's capacitors on the side its track leaves the ring: stage A's
+# pair apart, so that ap and an never run side by side, and stage B likewise
 stacks = []
-for group, x0 in ((["CF0", "CT01", "CT00", "CF1", "CT11", "CT10"], X_LEFT),
-                  (["CF2", "CT21", "CT20", "CF3", "CT31", "CT30"], 60.0)):
-    x = x0
+for group, start, step in ((["CF0", "CT01", "CT00", "CF2", "CT21", "CT20"], 40.2, -1),
+                           (["CF1", "CT11", "CT10", "CF3", "CT31", "CT30"], 59.8, 1)):
+    x = start
     for name in group:
-        stacks += capacitor(name, x, cap_y)
-        x += CAPACITORS[name][0] + 1.7
+        side = CAPACITORS[name][0]
+        left = x if step > 0 else x - side
+        stacks += capacitor(name, left, cap_y)
+        x += step * (side + 1.7)
 cap_top = cap_y + 10.0
 
 for x, y, net in stacks:
@@ -709,6 +714,12 @@ rect("NWell", X_VDD - 0.7, gates_a.y0 + GATE_GAP, max(row.right for row in rows[
 for row, rail in ((bits_p, bits_rail_p), (logic_p, logic_rail_p), (ring_p, ring_rail_p)):
     low = rail.low - 0.3 if rail.net == "vdd" else rail.low - 0.3
     rect("NWell", low, row.y - row.height - 0.31, rail.high + 0.3, rail.y + RAIL / 2 + 0.3)
+
+# Gate stubs from the two rows of a shared channel must clear each other's landings
+for index, (name, net, x, low, high) in enumerate(stubs):
+    for other, other_net, other_x, other_low, other_high in stubs[index + 1:]:
+        if net != other_net and abs(x - other_x) < 0.41 and low < other_high + 0.33 and other_low < high + 0.33:
+            fail(f"gate stubs of {name} and {other} at x={x:.2f} and {other_x:.2f} meet")
 
 # Metal3 wires must not meet another net's
 for index, (net, x, low, high) in enumerate(verticals):

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..bench import Bench, read_table
+from ..bench import Bench, _leaf, read_table
 from ..kit import ROOT
 from ..run import ERROR, SimulationError
 
@@ -154,6 +154,23 @@ def prepare(bench):
 def make_bench(argv=None):
     cells = CELLS if (ROOT / "xschem" / "cqc_sampler.sch").exists() else CELLS[:-1]
     return prepare(Bench("prescaler", cells, argv))
+
+
+def make_drawn_bench(argv=None):
+    """The bench on the extracted prescaler that signoff hands over, with the other leaves' schematics.
+
+    Only the sampler's input stage loads out here, so the sampler's netlist is left out.
+    """
+    bench = Bench("prescaler_drawn", CELLS[:1], argv)
+    if not bench.signoff:
+        raise SimulationError("the drawn bench runs under signoff, which hands it the extracted netlist")
+    if ".subckt cqc_prescaler " not in bench.netlist.lower():
+        raise SimulationError("$SIGNOFF_NETLIST holds no cqc_prescaler")
+    bench.netlist += "\n" + "\n".join(_leaf(cell) for cell in CELLS[1:3])
+    (bench.folder / "cells.spice").write_text(bench.netlist)
+    bench = prepare(bench)
+    bench.has_sampler = False
+    return bench
 
 
 # ----------------------------------------------------------------------------
@@ -795,10 +812,35 @@ def _plot(path, sweeps):
     figure.savefig(path, dpi=100)
 
 
+def drawn(argv=None):
+    """Lock range of the extracted layout about the centred input, in both modes."""
+    bench = make_drawn_bench(argv)
+    sides = []
+    for mode in (0, 1):
+        mhz = int(INPUT_MHZ[mode])
+        code, cap, _ = centre_code(bench, mode)
+        measured_code, measured_cap, edges = bench.lock_edges[mode]
+        if (measured_code, measured_cap) != (code, cap):
+            edges = frequency_edges(bench, mode, code, cap, bench.lock_guess)
+        (low, _), (high, _) = edges
+        bench.report(f"code_{mhz}", code)
+        bench.report(f"cap_{mhz}", cap)
+        bench.report(f"lock_{mhz}_low_pct", low, "%")
+        bench.report(f"lock_{mhz}_high_pct", high, "%")
+        sides += [low, high]
+    bench.report("lock_min_pct", min(sides), "%, the smaller side of the worse mode")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    bench.report("cpu_s", cpu, f"s CPU of {bench.runs} ngspice runs")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cqc.benches.prescaler")
     parser.add_argument("--plot", help="PNG of free-running frequency against code")
+    parser.add_argument("--drawn", action="store_true", help="lock range of the extracted layout only")
     args, _ = parser.parse_known_args(argv)
+    if args.drawn:
+        return drawn(argv)
     bench = make_bench(argv)
     sweeps = {}
     lsb = []
