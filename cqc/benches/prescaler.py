@@ -119,10 +119,15 @@ xclock_wire clock_in 0 cparasitic C=2f
 """
 
 
-def _fixed(sampler):
-    if sampler:
-        return FIXED
-    return "\n".join(line for line in FIXED.splitlines() if not line.startswith("xsampler")) + SAMPLER_INPUT
+# The schematic's estimate of the wire from out to the feedback select and the sampler, which lies
+# outside the drawn block and so is not in its extraction
+OUT_WIRE = "xout_wire out 0 cparasitic C=10f\n"
+
+
+def _fixed(sampler, out_wire=False):
+    deck = FIXED if sampler else (
+        "\n".join(line for line in FIXED.splitlines() if not line.startswith("xsampler")) + SAMPLER_INPUT)
+    return deck + (OUT_WIRE if out_wire else "")
 
 
 def _step_ps(fin):
@@ -148,6 +153,7 @@ def prepare(bench):
     bench.lock_edges = {}
     bench.centre_states = {}
     bench.start_cap = CAP_START
+    bench.out_wire = False
     return bench
 
 
@@ -170,6 +176,7 @@ def make_drawn_bench(argv=None):
     (bench.folder / "cells.spice").write_text(bench.netlist)
     bench = prepare(bench)
     bench.has_sampler = False
+    bench.out_wire = True
     return bench
 
 
@@ -191,7 +198,7 @@ class Session:
         self.folder = Path(bench.folder)
         self.sampler = sampler and bench.has_sampler
         body = "\n".join([
-            _fixed(self.sampler), _controls(0, 0, 0, 1, 0),
+            _fixed(self.sampler, getattr(bench, "out_wire", False)), _controls(0, 0, 0, 1, 0),
             TAP.format(frequency=INPUT_MHZ[0], amplitude=TAP_AMP, ohm=TAP_OHM), initial,
             ".save v(out) v(inj) i(vpre)",
             ".options method=trap",
