@@ -1,10 +1,9 @@
 # ----------------------------------------------------------------------------
 # cqc_prescaler.py   Layout of the injection-locked prescaler
 # ----------------------------------------------------------------------------
-# Run with the kit's KLayout:
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cqc_prescaler.py \
-#     -rd gds=build/layout/cqc_prescaler.gds [-rd png=doc/img/prescaler_layout.png]
+import os
 import sys
+from pathlib import Path
 
 import pya
 
@@ -226,15 +225,13 @@ def device_cell(kind, width, length, fingers):
                 box = shape.shape().box.transformed(shape.trans())
                 found.add((box.left / UNIT, box.bottom / UNIT, box.right / UNIT, box.top / UNIT))
             boxes[name] = sorted(found)
-        stripes = [box for box in boxes["Metal1"]]
-        gates = [box for box in boxes["GatPoly"]]
+        stripes, gates = boxes["Metal1"], boxes["GatPoly"]
         if len(stripes) != fingers + 1 or len(gates) != fingers:
             fail(f"PCell {key} drew {len(stripes)} contact stripes and {len(gates)} gates")
         _cells[key] = {
             "cell": cell, "stripes": stripes, "gates": gates,
             "left": min(box[0] for box in boxes["Activ"]), "right": max(box[2] for box in boxes["Activ"]),
             "activ_top": max(box[3] for box in boxes["Activ"]), "metal_top": max(box[3] for box in stripes),
-            "metal_bottom": min(box[1] for box in stripes),
         }
     return _cells[key]
 
@@ -416,6 +413,7 @@ class Row:
 # ----------------------------------------------------------------------------
 
 verticals = []
+rails_stacks = []
 
 
 def vertical(net, x, *stops):
@@ -437,9 +435,6 @@ def vertical(net, x, *stops):
     low, high = min(ys), max(ys)
     verticals.append((net, x, low, high))
     rect("Metal3", x - TRACK / 2, low - TRACK / 2, x + TRACK / 2, high + TRACK / 2)
-
-
-rails_stacks = []
 
 
 def capacitor(name, x, y):
@@ -665,7 +660,6 @@ for group, start, step in ((["CF0", "CT01", "CT00", "CF2", "CT21", "CT20"], 40.2
         left = x if step > 0 else x - side
         stacks += capacitor(name, left, cap_y)
         x += step * (side + 1.7)
-cap_top = cap_y + 10.0
 
 for x, y, net in stacks:
     if net == "vss":
@@ -694,7 +688,6 @@ for rail in vdd_rails:
     rails_stacks.append((rail, X_VDD))
 vss_top.add("vss", X_VSS)
 via2(X_VSS, vss_top.y0)
-height = cap_top + 2.0
 for net, x in (("vss", X_VSS), ("vdd", X_VDD)):
     ys = [rail.y for rail in rails if rail.net == net] + ([vss_top.y0] if net == "vss" else [])
     rect("Metal3", x - TRACK / 2, min(ys) - TRACK / 2, x + TRACK / 2, max(ys) + TRACK / 2)
@@ -712,8 +705,7 @@ for channel in channels:
 rect("NWell", X_VDD - 0.7, gates_a.y0 + GATE_GAP, max(row.right for row in rows[:4]) + 0.8,
      gates_d.y0 - GATE_GAP + 0.2)
 for row, rail in ((bits_p, bits_rail_p), (logic_p, logic_rail_p), (ring_p, ring_rail_p)):
-    low = rail.low - 0.3 if rail.net == "vdd" else rail.low - 0.3
-    rect("NWell", low, row.y - row.height - 0.31, rail.high + 0.3, rail.y + RAIL / 2 + 0.3)
+    rect("NWell", rail.low - 0.3, row.y - row.height - 0.31, rail.high + 0.3, rail.y + RAIL / 2 + 0.3)
 
 # Gate stubs from the two rows of a shared channel must clear each other's landings
 for index, (name, net, x, low, high) in enumerate(stubs):
@@ -741,8 +733,7 @@ png = globals().get("png")
 if png:
     view = pya.LayoutView()
     view.load_layout(gds, "sg13g2")
-    view.load_layer_props(str(__import__("pathlib").Path(
-        __import__("os").environ["KLAYOUT_PATH"]) / "tech" / "sg13g2.lyp"))
+    view.load_layer_props(str(Path(os.environ["KLAYOUT_PATH"]) / "tech" / "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, 900, 900)
