@@ -16,7 +16,7 @@ all: netlist
 # ----------------------------------------------------------------------------
 
 tools:
-	@for tool in xschem ngspice signoff iverilog; do \
+	@for tool in xschem ngspice signoff iverilog klayout; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: PDK_ROOT='$(PDK_ROOT)' has no ihp-sg13g2 kit" >&2; exit 1; }
 
@@ -81,13 +81,13 @@ lock-corners: install netlist
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlist pytest signoff
+test: netlist layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is pending.
-signoff: netlist
+signoff: netlist layout
 	@echo "---- signoff/pending ----"; cat signoff/pending; echo "-------------------------"
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; done
