@@ -22,7 +22,7 @@ Benches are Python command benches in `cqc/benches/`, which write plain ngspice 
 ## 2 Results
 
 The following table gives each row of the specification and the project's own rows with their figures (tt / ss / ff), each with the run that made it.
-No block is drawn yet, so every transistor figure comes from schematics, and the model's figures come from block runs on schematics at the same corner.
+Only the prescaler is drawn, and its row on the extracted layout comes from the prescaler's own configuration. Every other transistor figure comes from schematics, and the model's figures come from block runs on schematics at the same corner.
 The figures are from the runs of the last development round named in the table. The sign-off run of CI prints the figures of record, and rows that it does not meet stand in `signoff/pending`, which CI prints.
 
 | row | limit | figure (tt / ss / ff) | run |
@@ -43,6 +43,7 @@ The figures are from the runs of the last development round named in the table. 
 | mid_low_band, mid_high_band, bands at vdd/2 (project rows) | at most 384, at least 576 MHz | 318.9 and 694.9 / 271.9 and 590.1 / 378.9 and 816.8 MHz | vco bench, schematic |
 | prescaler_lock_384, smaller side | at least 5 % | 12 / 17 / 11 % | prescaler bench, schematic |
 | prescaler_lock_576, smaller side | at least 5 % | 15 / 15 / 12 % | prescaler bench, schematic |
+| prescaler_lock_drawn, smaller side of the worse mode | at least 5 % | 12 / 14 / 11 % | prescaler_drawn bench, extracted layout |
 | vco_cold_start, prescaler_cold_start, prescaler_low_code (project rows) | oscillates | yes at every corner and crossing | vco and prescaler benches, schematic |
 | quadrature_error, 20 mismatch samples, both modes | at most 4 deg | 2.74 / 3.12 / 2.57 deg | buffer bench under `signoff sim`, schematic |
 | duty_cycle, the same samples | at most 2.5 % | 1.50 / 1.35 / 1.58 % | buffer bench under `signoff sim`, schematic |
@@ -63,6 +64,8 @@ Other figures of the same runs follow.
 | ring and V-I power near 576 MHz | 1.48 / 1.15 / 1.77 mW | vco bench |
 | prescaler power, locked at 576 MHz | 169 / 162 / 212 uW | prescaler bench |
 | prescaler current DAC step | 0.75 / 0.52 / 0.57 % | prescaler bench |
+| prescaler area, bounding box | 6423 um2 | extracted layout |
+| prescaler tail wiring, tail_a and tail_b | 2.33 and 2.30 fF | extracted layout |
 | pump current at trim 7, 576 MHz mode (up / down) | 20.93 and 20.92 / 17.96 and 17.97 / 24.28 and 24.19 uA | `cqc.benches.pump` |
 | pump trim, worst step and worst error against the trim table | 6.68 and -0.65 / 6.63 and -0.92 / 6.70 and -0.32 % | `cqc.benches.pump` |
 | jitter by source at tt, 384 MHz (ring, V-I converter, pump, filter) | 8.0, 36.5, 1.3, 2.6 ps rms | `cqc.noise`, an estimate |
@@ -80,9 +83,9 @@ Two commands on a fresh machine, from the repository's root:
 | command | what it does |
 |---------|--------------|
 | `make lock` | installs the Python packages, netlists every leaf from its schematic, runs the whole 2 us transistor loop at the typical corner, prints its figures and writes `doc/img/lock_transient.png` (`make lock-corners` runs it at tt, ss and ff) |
-| `make test` | netlists every leaf, runs pytest, then `signoff run` whole on each configuration in `signoff/` (what `.ci/run` calls) |
+| `make test` | netlists every leaf, builds the prescaler's GDS, runs pytest, then `signoff run` whole on each configuration in `signoff/` (what `.ci/run` calls) |
 
-The project needs these tools on the machine: the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Icarus Verilog, Python 3.11 with the packages of `requirements.txt` (cocotb among them), and `signoff`, the sign-off command of this workplace.
+The project needs these tools on the machine: the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, KLayout, Icarus Verilog, Python 3.11 with the packages of `requirements.txt` (cocotb among them), and `signoff`, the sign-off command of this workplace.
 `signoff run` prints one verdict on its last line, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failed item is listed in `signoff/pending`, which `make test` prints.
 A missing tool or kit stops `make` with an error.
@@ -96,6 +99,7 @@ A missing tool or kit stops `make` with an error.
 | `doc/logic.md` | the calibration logic: ports, registers, sequencer steps, failure codes and the cocotb cases |
 | `doc/model.md` | the sampled z-domain model, its parameters from block runs and its figures |
 | `doc/noise.md` | the jitter estimate by source, with its attempts |
+| `doc/prescaler_layout.md` | the prescaler's layout: floorplan, ports, checks, extracted figures and lock range |
 | `doc/crossings.md` | the small blocks at the crossings of the corner ranges |
 | `doc/vco_attempts.md` | the VCO's band steps and drift, attempt by attempt |
 | `doc/run_times.md` | CPU of each bench and the wall time of CI |
