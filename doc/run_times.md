@@ -44,3 +44,13 @@ The following table gives the same benches on a less loaded machine, from the de
 
 The loop bench exceeds its 20-minute budget at every corner, since each transistor run needs two pre-runs of the whole core before its 13 judged reference cycles.
 The vco bench at ff, the prescaler and the buffer exceed their budgets under the load of the sign-off run, though not on a quieter machine, and the prescaler also at three crossings (303 to 360 s).
+
+## 4 Drawn prescaler
+
+The prescaler's own configuration ran whole in 14 min 24 s of wall time with two cores (`signoff run signoff/prescaler.toml -j 2`, commit ba60919), and its bench on the extracted layout took the CPU below.
+
+| bench | tt | ss | ff | run |
+|-------|----|----|----|-----|
+| prescaler_drawn, centring and lock range in both modes | 621 s | 492 s | 341 s | that sign-off run |
+
+DRC, LVS, extraction and the layout fault take 6 s, 1 s, 1 s and 4 s of it.
