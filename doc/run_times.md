@@ -53,4 +53,4 @@ The prescaler's own configuration ran whole in 14 min 24 s of wall time with two
 |-------|----|----|----|-----|
 | prescaler_drawn, centring and lock range in both modes | 621 s | 492 s | 341 s | that sign-off run |
 
-DRC, LVS, extraction and the layout fault take 6 s, 1 s, 1 s and 4 s of it.
+DRC, LVS, extraction and the layout fault took 9 s, 1 s, 1 s and 4 s of it.
