@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    = $(basename $(notdir $(wildcard xschem/cqc_*.sch)))
 NETLISTS = $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist install lock lock-corners test pytest signoff plots tools clean
+.PHONY: all netlist layout layout-png install lock lock-corners test pytest signoff plots tools clean
 
 all: netlist
 
@@ -16,7 +16,7 @@ all: netlist
 # ----------------------------------------------------------------------------
 
 tools:
-	@for tool in xschem ngspice signoff iverilog; do \
+	@for tool in xschem ngspice signoff iverilog klayout; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: PDK_ROOT='$(PDK_ROOT)' has no ihp-sg13g2 kit" >&2; exit 1; }
 
@@ -33,6 +33,32 @@ build/xschem/%.spice: xschem/%.sch | tools
 	  -o $(CURDIR)/build/xschem -N $*.spice $*.sch >/dev/null
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Prescaler layout
+# ----------------------------------------------------------------------------
+
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/layout/cqc_prescaler.gds build/layout/cqc_prescaler.spice
+
+build/layout/cqc_prescaler.gds: layout/cqc_prescaler.py | tools
+	@mkdir -p build/layout
+	$(KLAYOUT) -r layout/cqc_prescaler.py -rd gds=$@
+
+# The extraction gives the wiring that the wire-load capacitors stand for, so
+# LVS compares the layout with the netlist less those capacitors.
+build/layout/cqc_prescaler.spice: build/xschem/cqc_prescaler.spice
+	@mkdir -p build/layout
+	grep -v ' cparasitic ' $< > $@
+	@! grep -q cparasitic $@ || { echo "error: $@ still holds wire-load capacitors" >&2; exit 1; }
+
+# Committed picture, drawn by KLayout from the built GDS
+layout-png: doc/img/prescaler_layout.png
+
+doc/img/prescaler_layout.png: layout/cqc_prescaler.py
+	@mkdir -p build/layout
+	$(KLAYOUT) -r layout/cqc_prescaler.py -rd gds=build/layout/cqc_prescaler.gds -rd png=$@
 
 # ----------------------------------------------------------------------------
 # Whole transistor loop
@@ -55,13 +81,13 @@ lock-corners: install netlist
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlist pytest signoff
+test: netlist layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is pending.
-signoff: netlist
+signoff: netlist layout
 	@echo "---- signoff/pending ----"; cat signoff/pending; echo "-------------------------"
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; done

@@ -69,3 +69,13 @@ The following table gives the CPU of each bench a corner in that run, as the ben
 
 The benches' own CPU adds up to 8500 s for the spec group and 979 s for the faults' reruns, about 158 CPU minutes in all, without the Python processes that drive them.
 The loop bench exceeds its budget at every corner and the model bench at tt by 19 s, and both stand in `signoff/pending`.
+
+## 5 Drawn prescaler
+
+The prescaler's own configuration ran whole in 14 min 24 s of wall time with two cores (`signoff run signoff/prescaler.toml -j 2`, commit ba60919), and its bench on the extracted layout took the CPU below.
+
+| bench | tt | ss | ff | run |
+|-------|----|----|----|-----|
+| prescaler_drawn, centring and lock range in both modes | 621 s | 492 s | 341 s | that sign-off run |
+
+DRC, LVS, extraction and the layout fault took 9 s, 1 s, 1 s and 4 s of it.
