@@ -79,3 +79,22 @@ The prescaler's own configuration ran whole in 14 min 24 s of wall time with two
 | prescaler_drawn, centring and lock range in both modes | 621 s | 492 s | 341 s | that sign-off run |
 
 DRC, LVS, extraction and the layout fault took 9 s, 1 s, 1 s and 4 s of it.
+
+## 6 Fourth sign-off run of CI
+
+The fourth `.ci/run` on a clean clone (commit 87aa7df, frequency run in the loop bench and the drawn prescaler) took 2786 s of wall time.
+The loop's configuration ended in SIGNOFF OPEN (spec group 1559 s, faults 483 s), with every row that it missed in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS (spec group 713 s).
+
+The following table gives the CPU of each bench a corner in that run, as the benches printed it.
+
+| bench | budget a corner | tt | ss | ff |
+|-------|-----------------|----|----|----|
+| vco | 5 min | 140 s | 121 s | 160 s |
+| prescaler | 5 min | 202 s | 270 s | 214 s |
+| buffer, one mismatch sample, both modes | 30 s | 21 to 27 s, median 23 s | 21 to 25 s, median 22 s | 22 to 29 s, median 26 s |
+| model, block runs and model (jitter estimate at tt only) | 6 min | 235 + 180 s | 280 s | 259 s |
+| loop, block runs, settling run and both transistor runs | 20 min | 2030 s | 1628 s | 2016 s |
+| logic, no corner | 5 min | 50 s | | |
+| prescaler_drawn, extracted layout | | 699 s | 548 s | 370 s |
+
+The benches' own CPU adds up to 9202 s for the loop's spec group, 1102 s for its faults' reruns and 1617 s for the drawn prescaler, about 199 CPU minutes in all, without the Python processes that drive them.
