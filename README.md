@@ -27,7 +27,7 @@ The figures are from the runs named in the table. The sign-off run of CI prints 
 
 | row | limit | figure (tt / ss / ff) | run |
 |-----|-------|-----------------------|-----|
-| lock_typical, lock_corners, lock error over the last 20 reference cycles | at most 100 ps | 65.2 / 86.6 / 9.4 ps | loop bench, development run with the frequency run (loop notes, section 6.1), settling run (behavioural oscillator and dividers, the rest on transistors) |
+| lock_typical, lock_corners, lock error over the last 20 reference cycles | at most 100 ps | 65.2 / 86.6 / 9.4 ps | loop bench in the fourth sign-off run of CI (commit 87aa7df, the same figures as the development run in the loop notes, section 6.1), settling run (behavioural oscillator and dividers, the rest on transistors) |
 | the same on the whole 2 us transistor loop | at most 100 ps | 55.9 / 25.6 ps / ff not finished | `make lock`, `make lock-corners`, schematic |
 | power, locked at 576 MHz, serializer loads excluded | at most 10 mW | 3.24 / 2.58 / 4.05 mW | loop bench, the same run, transistor run of mode 1 |
 | reference_spur (stretch), from vctrl ripple | at most -40 dBc | -88 / -85 / -90 dBc | loop bench, the same run, transistor run of mode 1, an estimate |
