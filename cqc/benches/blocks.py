@@ -202,10 +202,7 @@ def _ports(netlist, cell):
 
 def _prepared(bench):
     from . import prescaler
-    if hasattr(prescaler, "prepare"):
-        prescaler.prepare(bench)
-    else:
-        bench.has_sampler, bench.runs, bench.code_edges, bench.stdcells = False, 0, {}, ""
+    prescaler.prepare(bench)
     return prescaler
 
 

@@ -68,13 +68,13 @@ WHOLE_STOP     = 2e-6
 # without the pad capacitance) where another went through.
 # A transistor run that stops on convergence is run again with the next setting. The
 # shunt leaks at most 1.2 nA a node, about 1 ps of static offset against the 12 uA pump.
-INTEGRATION = ".options method=gear maxord=2 rshunt=1e9 gmin=1e-11"
 SOLVER_LADDER = (
     ".options method=gear maxord=2 rshunt=1e9 gmin=1e-11",
     ".options method=gear maxord=2 rshunt=1e10",
     ".options method=gear maxord=2 rshunt=1e9",
     ".options method=gear maxord=2 rshunt=3e9",
 )
+INTEGRATION = SOLVER_LADDER[0]
 CONVERGENCE = re.compile(r"Timestep too small|stepping failed|operating point could not")
 
 
@@ -464,9 +464,8 @@ class TransistorRun:
                     raise
                 continue
             if attempt:
-                print(f"# {name}: converged with setting {attempt + 1} of the solver ladder ({options[9:]})")
+                print(f"# {name}: converged with setting {attempt + 1} of the solver ladder ({options.removeprefix('.options ')})")
             return driven, label
-        raise SimulationError(f"{name}: no solver setting left")
 
     def prepare(self):
         """A short run from the operating point at the band curve's vctrl for the oscillator's
@@ -481,7 +480,7 @@ class TransistorRun:
         zero = f"{self.tag}_pre0"
         _, label = self._run(zero, "follow", fresh_state(setting.vctrl, vdd), setting.vctrl, PRE_ZERO, ["v(clk0)"])
         table = measure.read_wrdata(self.bench.folder / f"{label}.txt", ["clk0"])
-        free = _frequency(measure.edges(table["time"], table["clk0"], vdd / 2, True), PRE_ZERO - WINDOW_CLK, PRE_ZERO)
+        free = _frequency(_edges(table, "clk0", vdd), PRE_ZERO - WINDOW_CLK, PRE_ZERO)
         start = setting.vctrl + (setting.target - free) / setting.kvco
 
         # from the operating point

@@ -198,7 +198,7 @@ class Session:
         self.folder = Path(bench.folder)
         self.sampler = sampler and bench.has_sampler
         body = "\n".join([
-            _fixed(self.sampler, getattr(bench, "out_wire", False)), _controls(0, 0, 0, 1, 0),
+            _fixed(self.sampler, bench.out_wire), _controls(0, 0, 0, 1, 0),
             TAP.format(frequency=INPUT_MHZ[0], amplitude=TAP_AMP, ohm=TAP_OHM), initial,
             ".save v(out) v(inj) i(vpre)",
             ".options method=trap",
