@@ -98,3 +98,8 @@ The following table gives the CPU of each bench a corner in that run, as the ben
 | prescaler_drawn, extracted layout | | 699 s | 548 s | 370 s |
 
 The benches' own CPU adds up to 9202 s for the loop's spec group, 1102 s for its faults' reruns and 1617 s for the drawn prescaler, about 199 CPU minutes in all, without the Python processes that drive them.
+
+## 7 Final sign-off run of CI
+
+The last `.ci/run` on a fresh clone of main (commit 9f51814) took 2697 s of wall time, against CI's limit of 120 minutes and the aim of 30.
+The loop's configuration ended in SIGNOFF OPEN (spec group 1446 s, faults 452 s), with the same misses as the fourth run, all in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS.
