@@ -40,18 +40,11 @@ build/xschem/%.spice: xschem/%.sch | tools
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-layout: build/layout/cqc_prescaler.gds build/layout/cqc_prescaler.spice
+layout: build/layout/cqc_prescaler.gds
 
 build/layout/cqc_prescaler.gds: layout/cqc_prescaler.py | tools
 	@mkdir -p build/layout
 	$(KLAYOUT) -r layout/cqc_prescaler.py -rd gds=$@
-
-# The extraction gives the wiring that the wire-load capacitors stand for, so
-# LVS compares the layout with the netlist less those capacitors.
-build/layout/cqc_prescaler.spice: build/xschem/cqc_prescaler.spice
-	@mkdir -p build/layout
-	grep -v ' cparasitic ' $< > $@
-	@! grep -q cparasitic $@ || { echo "error: $@ still holds wire-load capacitors" >&2; exit 1; }
 
 # Committed picture, drawn by KLayout from the built GDS
 layout-png: doc/img/prescaler_layout.png

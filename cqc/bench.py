@@ -32,7 +32,7 @@ class Bench:
             self.folder.mkdir(parents=True, exist_ok=True)
             (self.folder / ".spiceinit").write_text(kit.spiceinit())
             self.header = kit.header(self.corner)
-            self.netlist = "\n".join(_leaf(cell) for cell in cells)
+            self.netlist = "\n".join(leaf(cell) for cell in cells)
             entry = kit.corner(self.corner)
             self.vdd, self.temp = float(entry["vdd"]), float(entry["temp"])
         # The kit's cell netlist is always included, since benches load blocks with kit cells that no
@@ -53,7 +53,8 @@ class Bench:
         print(f"{name} = {value:.6g}" + (f"   $ {unit}" if unit else ""), flush=True)
 
 
-def _leaf(cell):
+def leaf(cell):
+    """The xschem netlist of one leaf cell, built by make netlist."""
     path = kit.ROOT / "build" / "xschem" / f"{cell}.spice"
     if not path.exists():
         raise run.SimulationError(f"{path} is missing; run 'make netlist' first")

@@ -194,7 +194,6 @@ for bit in range(7):
 # MIM capacitors: side, top plate, bottom plate
 CAPACITORS = {"CD1": (10, "vdd", "ipre")}
 for index, node in enumerate(["ap", "an", "bp", "bn"]):
-    CAPACITORS[f"CF{index}"] = (4.0, node, "vss")
     CAPACITORS[f"CT{index}1"] = (5.5, node, f"{node}_trim1")
     CAPACITORS[f"CT{index}0"] = (3.85, node, f"{node}_trim0")
 
@@ -542,7 +541,6 @@ ring_low = Channel("ring_low", ["tail_a|tail_b", "", "an|bn", "", "ap|bp"])
 ring_gates = Channel("ring_gates", ["gate_a|gate_b", "an", "", "ap", "bn", "", "bp", "vdd"])
 ring_high = Channel("ring_high", ["ap", "an", "", "bp", "bn"])
 ring_rail_p = Rail("vring", "ntap")
-vss_top = Channel("vss_top", ["vss"])
 vss_rails.append(ring_rail_n)
 
 
@@ -579,12 +577,11 @@ mirror_top = mirror_rows(0.0)
 bits_top = pair(mirror_top, bits_rail_n, bits_low, bits_n, bits_gates, bits_p, bits_high, bits_rail_p)
 logic_top = pair(bits_top + 0.6, logic_rail_n, logic_low, logic_n, logic_gates, logic_p, logic_high, logic_rail_p)
 ring_top = pair(logic_top + 0.6, ring_rail_n, ring_low, ring_n, ring_gates, ring_p, ring_high, ring_rail_p)
-vss_top.place(ring_top + 0.6, 1)
-cap_y = vss_top.y0 + 2.5
+cap_y = ring_top + 3.1
 
 rows = [mirror_a, mirror_b, mirror_c, mirror_d, bits_n, bits_p, logic_n, logic_p, ring_n, ring_p]
 channels = [gates_a, drains_a, drains_b, gates_bc, drains_c, drains_d, gates_d, bits_low, bits_gates,
-            bits_high, logic_low, logic_gates, logic_high, ring_low, ring_gates, ring_high, vss_top]
+            bits_high, logic_low, logic_gates, logic_high, ring_low, ring_gates, ring_high]
 rails = [rail_ab, rail_cd, bits_rail_n, bits_rail_p, logic_rail_n, logic_rail_p, ring_rail_n, ring_rail_p]
 
 for row in rows:
@@ -652,8 +649,8 @@ vertical("vdd", ring_n.x("MTB", "right") + 0.6, ring_gates, logic_rail_p)
 # Each node's capacitors on the side its track leaves the ring: stage A's
 # pair apart, so that ap and an never run side by side, and stage B likewise
 stacks = []
-for group, start, step in ((["CF0", "CT01", "CT00", "CF2", "CT21", "CT20"], 40.2, -1),
-                           (["CF1", "CT11", "CT10", "CF3", "CT31", "CT30"], 59.8, 1)):
+for group, start, step in ((["CT01", "CT00", "CT21", "CT20"], 40.2, -1),
+                           (["CT11", "CT10", "CT31", "CT30"], 59.8, 1)):
     x = start
     for name in group:
         side = CAPACITORS[name][0]
@@ -662,9 +659,7 @@ for group, start, step in ((["CF0", "CT01", "CT00", "CF2", "CT21", "CT20"], 40.2
         x += step * (side + 1.7)
 
 for x, y, net in stacks:
-    if net == "vss":
-        vertical(net, x, vss_top, y)
-    elif net in ("ap", "an", "bp", "bn"):
+    if net in ("ap", "an", "bp", "bn"):
         vertical(net, x, ring_high, y)
     else:
         vertical(net, x, logic_low, logic_high, y)
@@ -686,10 +681,8 @@ for rail in vss_rails:
 for rail in vdd_rails:
     rail.cover(X_VDD - 0.4, rail.high)
     rails_stacks.append((rail, X_VDD))
-vss_top.add("vss", X_VSS)
-via2(X_VSS, vss_top.y0)
 for net, x in (("vss", X_VSS), ("vdd", X_VDD)):
-    ys = [rail.y for rail in rails if rail.net == net] + ([vss_top.y0] if net == "vss" else [])
+    ys = [rail.y for rail in rails if rail.net == net]
     rect("Metal3", x - TRACK / 2, min(ys) - TRACK / 2, x + TRACK / 2, max(ys) + TRACK / 2)
     label(net, x, max(ys), "Metal3")
     verticals.append((net, x, min(ys), max(ys)))

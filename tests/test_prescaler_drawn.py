@@ -25,7 +25,7 @@ def test_drawn_bench_refuses_a_netlist_without_the_prescaler(monkeypatch, tmp_pa
         make_drawn_bench([])
 
 
-def test_out_wire_only_where_asked():
-    assert OUT_WIRE not in _fixed(False)
-    assert _fixed(False, out_wire=True).endswith(OUT_WIRE)
-    assert _fixed(True, out_wire=True).endswith(OUT_WIRE)
+def test_out_wire_in_every_deck():
+    # The block's extraction ends at its out pin, so every deck loads out with the wire beyond it
+    assert _fixed(False).endswith(OUT_WIRE)
+    assert _fixed(True).endswith(OUT_WIRE)

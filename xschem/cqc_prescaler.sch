@@ -464,10 +464,8 @@ T {dummy: balances MFB} 4010 1480 0 0 0.2 0.2 {}
 T {-----------------
   Capacitor DAC
 -----------------} 4600 -360 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 4600 -200 0 0 {name=CF0 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4600 -230 0 0 {name=l279 lab=ap}
-C {lab_pin.sym} 4600 -170 0 0 {name=l280 lab=vss}
-T {fixed: sets the fastest cap code} 4630 -210 0 0 0.2 0.2 {}
+T {No fixed capacitor: the drawn ring's own wiring, about 20 fF a node in the extraction,
+sets the fastest cap code. Wire loads are the extraction's, not estimated here.} 4600 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4600 -50 0 0 {name=CT01 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4600 -80 0 0 {name=l281 lab=ap}
 C {lab_pin.sym} 4600 -20 0 0 {name=l282 lab=ap_trim1}
@@ -500,14 +498,6 @@ C {lab_pin.sym} 5070 430 0 0 {name=l298 lab=ap_trim0}
 C {lab_pin.sym} 5030 400 0 0 {name=l299 lab=cap0}
 C {lab_pin.sym} 5070 400 0 0 {name=l300 lab=vdd}
 T {off: plate to vring, >500k} 5110 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4600 850 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4600 820 0 0 {name=l311 lab=ap}
-C {lab_pin.sym} 4600 880 0 0 {name=l312 lab=vss}
-T {ring wire, est.} 4630 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5600 -200 0 0 {name=CF1 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 5600 -230 0 0 {name=l313 lab=an}
-C {lab_pin.sym} 5600 -170 0 0 {name=l314 lab=vss}
-T {fixed: sets the fastest cap code} 5630 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5600 -50 0 0 {name=CT11 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5600 -80 0 0 {name=l315 lab=an}
 C {lab_pin.sym} 5600 -20 0 0 {name=l316 lab=an_trim1}
@@ -540,14 +530,6 @@ C {lab_pin.sym} 6070 430 0 0 {name=l332 lab=an_trim0}
 C {lab_pin.sym} 6030 400 0 0 {name=l333 lab=cap0}
 C {lab_pin.sym} 6070 400 0 0 {name=l334 lab=vdd}
 T {off: plate to vring, >500k} 6110 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5600 850 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 5600 820 0 0 {name=l345 lab=an}
-C {lab_pin.sym} 5600 880 0 0 {name=l346 lab=vss}
-T {ring wire, est.} 5630 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6600 -200 0 0 {name=CF2 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6600 -230 0 0 {name=l347 lab=bp}
-C {lab_pin.sym} 6600 -170 0 0 {name=l348 lab=vss}
-T {fixed: sets the fastest cap code} 6630 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6600 -50 0 0 {name=CT21 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 6600 -80 0 0 {name=l349 lab=bp}
 C {lab_pin.sym} 6600 -20 0 0 {name=l350 lab=bp_trim1}
@@ -580,14 +562,6 @@ C {lab_pin.sym} 7070 430 0 0 {name=l366 lab=bp_trim0}
 C {lab_pin.sym} 7030 400 0 0 {name=l367 lab=cap0}
 C {lab_pin.sym} 7070 400 0 0 {name=l368 lab=vdd}
 T {off: plate to vring, >500k} 7110 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 6600 850 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 6600 820 0 0 {name=l379 lab=bp}
-C {lab_pin.sym} 6600 880 0 0 {name=l380 lab=vss}
-T {ring wire, est.} 6630 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 7600 -200 0 0 {name=CF3 model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 7600 -230 0 0 {name=l381 lab=bn}
-C {lab_pin.sym} 7600 -170 0 0 {name=l382 lab=vss}
-T {fixed: sets the fastest cap code} 7630 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 7600 -50 0 0 {name=CT31 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 7600 -80 0 0 {name=l383 lab=bn}
 C {lab_pin.sym} 7600 -20 0 0 {name=l384 lab=bn_trim1}
@@ -620,10 +594,6 @@ C {lab_pin.sym} 8070 430 0 0 {name=l400 lab=bn_trim0}
 C {lab_pin.sym} 8030 400 0 0 {name=l401 lab=cap0}
 C {lab_pin.sym} 8070 400 0 0 {name=l402 lab=vdd}
 T {off: plate to vring, >500k} 8110 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 7600 850 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 7600 820 0 0 {name=l413 lab=bn}
-C {lab_pin.sym} 7600 880 0 0 {name=l414 lab=vss}
-T {ring wire, est.} 7630 840 0 0 0.2 0.2 {}
 T {---------------------------------
   Injection gating and controls
 ---------------------------------} 0 1340 0 0 0.4 0.4 {}
@@ -711,26 +681,6 @@ C {lab_pin.sym} 20 2680 0 0 {name=l468 lab=vss}
 C {lab_pin.sym} -20 2650 0 0 {name=l469 lab=pd}
 C {lab_pin.sym} 20 2650 0 0 {name=l470 lab=vss}
 T {static} 60 2630 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 1500 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 1470 0 0 {name=l479 lab=gate_a}
-C {lab_pin.sym} 1500 1530 0 0 {name=l480 lab=vss}
-T {injector gate wire, est.} 1530 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 2000 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 1970 0 0 {name=l481 lab=gate_b}
-C {lab_pin.sym} 1500 2030 0 0 {name=l482 lab=vss}
-T {injector gate wire, est.} 1530 1990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 2500 0 0 {name=CW6 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1500 2470 0 0 {name=l483 lab=tail_a}
-C {lab_pin.sym} 1500 2530 0 0 {name=l484 lab=vss}
-T {tail wire, est.} 1530 2490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 2500 0 0 {name=CW7 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1900 2470 0 0 {name=l485 lab=tail_b}
-C {lab_pin.sym} 1900 2530 0 0 {name=l486 lab=vss}
-T {tail wire, est.} 1930 2490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 2750 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 2720 0 0 {name=l487 lab=vring}
-C {lab_pin.sym} 1500 2780 0 0 {name=l488 lab=vss}
-T {ring supply wire, est.} 1530 2740 0 0 0.2 0.2 {}
 T {-----------------
   Output buffer
 -----------------} 3400 1740 0 0 0.4 0.4 {}
@@ -770,7 +720,3 @@ C {lab_pin.sym} 4520 2080 0 0 {name=l510 lab=vss}
 C {lab_pin.sym} 4480 2050 0 0 {name=l511 lab=out_b}
 C {lab_pin.sym} 4520 2050 0 0 {name=l512 lab=vss}
 T {drives 2 mux2 + sampler} 4560 2030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5050 1900 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5050 1870 0 0 {name=l513 lab=out}
-C {lab_pin.sym} 5050 1930 0 0 {name=l514 lab=vss}
-T {wire to fbsel, sampler, est.} 5080 1890 0 0 0.2 0.2 {}

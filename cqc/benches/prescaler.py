@@ -2,6 +2,7 @@
 # prescaler.py   Centring, lock range and start of the prescaler
 # ----------------------------------------------------------------------------
 import argparse
+import copy
 import os
 import re
 import resource
@@ -14,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..bench import Bench, _leaf, read_table
+from ..bench import Bench, leaf, read_table
 from ..kit import ROOT
 from ..run import ERROR, SimulationError
 
@@ -119,15 +120,19 @@ xclock_wire clock_in 0 cparasitic C=2f
 """
 
 
-# The schematic's estimate of the wire from out to the feedback select and the sampler, which lies
-# outside the drawn block and so is not in its extraction
+# The wire from out to the feedback select and the sampler, which lies outside the drawn block and so
+# is not in its extraction (the core's own estimate of that wire is 8 fF)
 OUT_WIRE = "xout_wire out 0 cparasitic C=10f\n"
 
+# Nets whose extracted wiring sets the injection efficiency: the two tails that the injectors pull,
+# and the injectors' gates, which are the injecting input
+INJECTION_NETS = ("tail_a", "tail_b", "gate_a", "gate_b")
 
-def _fixed(sampler, out_wire=False):
+
+def _fixed(sampler):
     deck = FIXED if sampler else (
         "\n".join(line for line in FIXED.splitlines() if not line.startswith("xsampler")) + SAMPLER_INPUT)
-    return deck + (OUT_WIRE if out_wire else "")
+    return deck + OUT_WIRE
 
 
 def _step_ps(fin):
@@ -153,7 +158,6 @@ def prepare(bench):
     bench.lock_edges = {}
     bench.centre_states = {}
     bench.start_cap = CAP_START
-    bench.out_wire = False
     return bench
 
 
@@ -172,12 +176,70 @@ def make_drawn_bench(argv=None):
         raise SimulationError("the drawn bench runs under signoff, which hands it the extracted netlist")
     if ".subckt cqc_prescaler " not in bench.netlist.lower():
         raise SimulationError("$SIGNOFF_NETLIST holds no cqc_prescaler")
-    bench.netlist += "\n" + "\n".join(_leaf(cell) for cell in CELLS[1:3])
+    bench.netlist += "\n" + "\n".join(leaf(cell) for cell in CELLS[1:3])
     (bench.folder / "cells.spice").write_text(bench.netlist)
     bench = prepare(bench)
     bench.has_sampler = False
-    bench.out_wire = True
     return bench
+
+
+def _subckt(netlist, cell):
+    """The text of one .subckt in a netlist, from its .subckt line to its .ends."""
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*", netlist)
+    if not found:
+        raise SimulationError(f"the netlist holds no .subckt {cell}")
+    return found.group(0)
+
+
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def _farads(text):
+    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnu]?)f?", text.lower())
+    if not found:
+        raise SimulationError(f"unparsed capacitance '{text}' in the extraction")
+    return float(found.group(1)) * SCALES[found.group(2)]
+
+
+def wiring_ff(netlist, nets):
+    """Extracted wiring capacitance of each net of cqc_prescaler, to ground and to other nets, in fF.
+
+    Device capacitance is the models' and not included. A net that no capacitor touches raises.
+    """
+    totals = dict.fromkeys(nets, 0.0)
+    for line in _subckt(netlist, "cqc_prescaler").splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].lower().startswith("c"):
+            continue
+        for net in {fields[1], fields[2]} & set(nets):
+            totals[net] += _farads(fields[3]) * 1e15
+    missing = [net for net, value in totals.items() if value == 0.0]
+    if missing:
+        raise SimulationError(f"the extraction gives no capacitance on {', '.join(missing)}")
+    return totals
+
+
+def is_extracted(netlist):
+    """True when the netlist's cqc_prescaler carries extracted capacitors (the schematic has none)."""
+    return any(line.split()[0].lower().startswith("c")
+               for line in _subckt(netlist, "cqc_prescaler").splitlines()[1:] if line.split())
+
+
+def schematic_twin(bench):
+    """The same bench in its own folder with the prescaler's schematic in place of its extraction."""
+    twin = copy.copy(bench)
+    twin.folder = Path(bench.folder) / "schematic"
+    twin.folder.mkdir(parents=True, exist_ok=True)
+    init = Path(bench.folder) / ".spiceinit"
+    if init.exists():
+        (twin.folder / ".spiceinit").write_text(init.read_text())
+    twin.netlist = bench.netlist.replace(_subckt(bench.netlist, "cqc_prescaler"),
+                                         _subckt(leaf("cqc_prescaler"), "cqc_prescaler"))
+    (twin.folder / "models.spice").write_text(bench.header)
+    (twin.folder / "cells.spice").write_text(twin.netlist)
+    twin = prepare(twin)
+    twin.has_sampler = bench.has_sampler
+    return twin
 
 
 # ----------------------------------------------------------------------------
@@ -198,7 +260,7 @@ class Session:
         self.folder = Path(bench.folder)
         self.sampler = sampler and bench.has_sampler
         body = "\n".join([
-            _fixed(self.sampler, bench.out_wire), _controls(0, 0, 0, 1, 0),
+            _fixed(self.sampler), _controls(0, 0, 0, 1, 0),
             TAP.format(frequency=INPUT_MHZ[0], amplitude=TAP_AMP, ohm=TAP_OHM), initial,
             ".save v(out) v(inj) i(vpre)",
             ".options method=trap",
@@ -819,17 +881,42 @@ def _plot(path, sweeps):
     figure.savefig(path, dpi=100)
 
 
+def centred_edges(bench, mode):
+    """Centred current and cap codes of a mode, the sweep at that cap, and the lock edges there."""
+    code, cap, frequencies = centre_code(bench, mode)
+    measured_code, measured_cap, edges = bench.lock_edges[mode]
+    if (measured_code, measured_cap) != (code, cap):
+        edges = frequency_edges(bench, mode, code, cap, bench.lock_guess)
+    return code, cap, frequencies, edges
+
+
+def injection_figures(bench):
+    """Extracted wiring of the tails and the injecting input, and at tt the schematic's lock range."""
+    if not is_extracted(bench.netlist):
+        print("# the prescaler is its schematic here: no extracted capacitance, no second run",
+              file=sys.stderr, flush=True)
+        return
+    for net, value in wiring_ff(bench.netlist, INJECTION_NETS).items():
+        bench.report(f"wiring_{net}_ff", value, "fF of extracted wiring to ground and other nets")
+    if bench.corner != "tt":
+        return
+    twin = schematic_twin(bench)
+    for mode in (0, 1):
+        mhz = int(INPUT_MHZ[mode])
+        code, cap, _, ((low, _), (high, _)) = centred_edges(twin, mode)
+        bench.report(f"schematic_code_{mhz}", code)
+        bench.report(f"schematic_cap_{mhz}", cap)
+        bench.report(f"schematic_lock_{mhz}_pct", min(low, high),
+                     f"% on the schematic (-{low:g} / +{high:g} %), beside lock_{mhz}_pct on the extraction")
+
+
 def drawn(argv=None):
     """Lock range of the extracted layout about the centred input, in both modes."""
     bench = make_drawn_bench(argv)
     sides = []
     for mode in (0, 1):
         mhz = int(INPUT_MHZ[mode])
-        code, cap, _ = centre_code(bench, mode)
-        measured_code, measured_cap, edges = bench.lock_edges[mode]
-        if (measured_code, measured_cap) != (code, cap):
-            edges = frequency_edges(bench, mode, code, cap, bench.lock_guess)
-        (low, _), (high, _) = edges
+        code, cap, _, ((low, _), (high, _)) = centred_edges(bench, mode)
         bench.report(f"code_{mhz}", code)
         bench.report(f"cap_{mhz}", cap)
         bench.report(f"lock_{mhz}_low_pct", low, "%")
@@ -861,14 +948,9 @@ def main(argv=None):
     for mode in (0, 1):
         mhz = int(INPUT_MHZ[mode])
         period = 1e-6 / INPUT_MHZ[mode]
-        code, cap, frequencies = centre_code(bench, mode)
-        sweeps[mode] = (cap, frequencies)
-
         # Lock range at the centred code
-        measured_code, measured_cap, edges = bench.lock_edges[mode]
-        if (measured_code, measured_cap) != (code, cap):
-            edges = frequency_edges(bench, mode, code, cap, bench.lock_guess)
-        (low, low_state), (high, high_state) = edges
+        code, cap, frequencies, ((low, low_state), (high, high_state)) = centred_edges(bench, mode)
+        sweeps[mode] = (cap, frequencies)
 
         # The 576 MHz centre carries the whole sampler and gives the power. The start from the
         # common-mode latch state is a run of its own with the sampler's input stage as the load,
@@ -914,6 +996,7 @@ def main(argv=None):
 
     bench.report("lsb_pct", max(lsb), "%")
     bench.report("start_cm_ok", 1 if start else 0)
+    injection_figures(bench)
 
     if args.plot:
         _plot(args.plot, sweeps)
