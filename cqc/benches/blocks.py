@@ -310,8 +310,9 @@ def prescaler_figures(bench, mode):
     codes = list(FREE_CODES)
 
     # Cap code whose current DAC reaches the centred frequency, first with the prescaler bench's
-    # injection factor and then with the factor that the beats give
-    cap, factor, fitted, curves = prescaler.CAP_START, bench.injection, None, {}
+    # injection factor and then with the factor that the beats give. As the centring does, a cap whose
+    # code would lie outside the middle half of the DAC gives way once to its neighbour towards it.
+    cap, factor, fitted, curves, left = prescaler.CAP_START, bench.injection, None, {}, None
     while True:
         if cap not in curves:
             curves[cap] = _free(bench, prescaler, mode, cap, codes)
@@ -321,11 +322,24 @@ def prescaler_figures(bench, mode):
         wanted = fin / 2 / factor
         step = -1 if wanted > centre[-1] else 1 if wanted < centre[0] else 0
         if step:
+            if cap + step == left:
+                # The neighbour does not reach the frequency: back to the cap that was left
+                cap, left = left, -1
+                continue
             if not 0 <= cap + step < prescaler.CAP_CODES or cap + step in curves:
                 raise SimulationError(f"prescaler mode {mode}: {fin / 2e6:g} MHz lies outside the current DAC "
                                       f"at every cap code")
             cap += step
             continue
+        if fitted is None and left is None:
+            guess = float(np.interp(wanted, centre, codes))
+            low, high = prescaler.MIDDLE
+            step = 1 if guess < low else -1 if guess > high else 0
+            if step and 0 <= cap + step < prescaler.CAP_CODES and cap + step not in curves:
+                print(f"# prescaler mode {mode} cap {cap}: code {guess:.0f} outside the middle half, "
+                      f"trying cap {cap + step}", file=sys.stderr, flush=True)
+                left, cap = cap, cap + step
+                continue
         if fitted != cap:
             guess = int(round(np.interp(wanted, centre, codes)))
             natural, lock = adler_fit(*_beats(bench, prescaler, mode, guess, cap, fin))

@@ -77,6 +77,14 @@ SOLVER_LADDER = (
 INTEGRATION = SOLVER_LADDER[0]
 CONVERGENCE = re.compile(r"Timestep too small|stepping failed|operating point could not")
 
+# Where Newton, gmin and source stepping all fail, ngspice falls back to an operating point by
+# transient, by default 10 us in 100 ns steps, which on the core with the extracted prescaler ran
+# for over 45 minutes of CPU. It is cut to 1 ns, and a run that needed it counts as one that stopped
+# on convergence, so the ladder goes on to its next setting and every run starts from a true
+# operating point.
+OPTRAN = "optran 1 1 1 100p 1n 0"
+OPTRAN_USED = re.compile(r"Transient op started")
+
 
 # ----------------------------------------------------------------------------
 # Core instance and code levels
@@ -359,7 +367,7 @@ def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved
     ]
     if saved:
         lines.append(f".save {' '.join(saved)}")
-    lines += [f".tran {step:.4g} {stop:.6e} 0 {step:.4g}", ".control", "run"]
+    lines += [f".tran {step:.4g} {stop:.6e} 0 {step:.4g}", ".control", OPTRAN, "run"]
     lines.append(f"wrdata {output} {' '.join(saved)}" if saved else f"write {output}")
     lines.append(".endc")
     return "\n".join(lines), set(levels) | {"vdd", "bench", "ref_source"}
@@ -457,11 +465,17 @@ class TransistorRun:
             body, driven = core_deck(self.bench, self.ports, self.setting, reference, initial, hold, stop,
                                      self.step, saved, output, options)
             try:
-                self.bench.simulate(f"customquadclock transistor loop {label}, {self.bench.corner}", body, label)
+                log = self.bench.simulate(f"customquadclock transistor loop {label}, {self.bench.corner}", body, label)
             except SimulationError:
                 log = self.bench.folder / f"{label}.log"
                 if not (log.exists() and CONVERGENCE.search(log.read_text())) or attempt + 1 == len(SOLVER_LADDER):
                     raise
+                continue
+            if OPTRAN_USED.search(log):
+                if attempt + 1 == len(SOLVER_LADDER):
+                    raise SimulationError(f"{name}: no operating point at any setting of the solver ladder; "
+                                          f"see {self.bench.folder / (label + '.log')}")
+                print(f"# {label}: operating point only by transient, next setting", flush=True)
                 continue
             if attempt:
                 print(f"# {name}: converged with setting {attempt + 1} of the solver ladder ({options.removeprefix('.options ')})")

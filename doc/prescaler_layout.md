@@ -41,77 +41,93 @@ Every port of the schematic's subcircuit carries a label on metal in the top cel
 
 ## 3 Checks
 
-The prescaler's configuration gave the results below in its whole sign-off run (`signoff run signoff/prescaler.toml -j 2` at commit ba60919, verdict SIGNOFF PASS), and its drawn checks gave the same after the script's clean-up (`--only drawn,faults,lock` at commit 63257c7, whose GDS has the same geometry).
+The prescaler's configuration gave the results below in its whole sign-off run (`signoff run signoff/prescaler.toml -j 2` at commit bb15046, verdict SIGNOFF PASS).
 
 | check | result as printed |
 |-------|-------------------|
 | drc | PASS, 1 of 1 items passed, no violation in the kit's KLayout deck (density and antenna rules not run) |
-| lvs | PASS, 120 devices and 18 ports match |
-| pex | PASS, 505.8 fF and 0 resistors of wiring |
+| lvs | PASS, 116 devices and 18 ports match |
+| pex | PASS, 506.4 fF and 0 resistors of wiring |
 | lef | N/A, no block is handed over with a LEF |
-| spec | PASS, prescaler_lock_drawn 11 % (at least 5) at ff, 3 values from 11 to 14 |
+| spec | PASS, prescaler_lock_drawn 10 % (at least 5) at ff, 3 values from 10 to 16 |
 | faults | PASS, 1 of 1 items passed |
 
-The schematic for LVS is the xschem netlist without its ten wire-load capacitors (CW0 to CW9, the kit's cparasitic), which `make layout` writes next to the GDS.
-The extraction gives the wiring that those capacitors stood for, and LVS would otherwise find ten devices that the layout does not hold.
-The xschem schematic keeps them, because the loop's configuration still simulates the schematic.
+LVS compares the layout with the xschem netlist as it is, since the schematic holds no wire-load capacitors: the extraction gives the wiring.
 
-The layout fault draws each node's 46 fF capacitor on the cap0 switch and its 23 fF capacitor on the cap1 switch, and LVS catches it by the capacitors' sizes (`signoff run signoff/prescaler.toml --only faults`).
+The layout fault draws each node's 46 fF capacitor on the cap0 switch and its 23 fF capacitor on the cap1 switch, and LVS catches it by the capacitors' sizes (the same run).
 
 ## 4 Extracted figures
 
-All figures of this section are from the extracted layout of commit bce7673 (`signoff extract signoff/prescaler.toml cqc_prescaler`), with capacitance only, and the layout of later commits has the same geometry.
-The block's bounding box is 95.03 um by 67.58 um, 6423 um2, which the lvs check also gives as cqc_prescaler.area_um2 (6422.6 um2).
+All figures of this section are from the extracted layout of commit bb15046 (the netlist that `signoff sim signoff/customquadclock.toml prescaler` extracted), with capacitance only.
+The block's bounding box is 94.65 um by 67.58 um, 6397 um2, which the lvs check also gives as cqc_prescaler.area_um2 (6396.9 um2).
 
-The two tails, whose capacitance sets the injection efficiency, carry the wiring and diffusion below.
+The two tails and the injectors' gates, the injecting input, set the injection efficiency.
+Their wiring, which the prescaler bench prints at every corner as wiring_NET_ff, and the tails' diffusion are listed below.
 Wiring is the sum of the extracted capacitors on the net, to every other net, and the diffusion is what the devices' source and drain areas add through the models.
 
 | net | wiring | diffusion area | diffusion perimeter |
 |-----|--------|----------------|---------------------|
 | tail_a | 2.33 fF | 1.80 um2 | 14.74 um |
 | tail_b | 2.30 fF | 1.80 um2 | 14.74 um |
+| gate_a | 3.46 fF | | |
+| gate_b | 3.98 fF | | |
 
 Of each tail's wiring, 0.83 to 0.85 fF couples to the stage's node whose track runs nearest (an or bn), 0.71 fF goes to vss and 0.51 to 0.53 fF to the stage's other node.
 
-## 5 Wire loads of the schematic
+## 5 The schematic's wire loads and fixed capacitors
 
-The schematic's wire-load estimates and the wiring that the extraction gives on the same nets compare as follows.
+The first schematic carried ten wire-load estimates (CW0 to CW9, the kit's cparasitic) and a fixed 4 um by 4 um MIM capacitor on each ring node (CF0 to CF3).
+The extraction gives much more wiring on the ring than was estimated, as listed below (the extracted layout of commit bb15046).
 
-| capacitor | net | schematic estimate | extracted wiring |
-|-----------|-----|--------------------|------------------|
-| CW0 | ap | 2 fF | 24.41 fF |
-| CW1 | an | 2 fF | 25.39 fF |
-| CW2 | bp | 2 fF | 18.31 fF |
-| CW3 | bn | 2 fF | 19.04 fF |
-| CW4 | gate_a | 1 fF | 3.53 fF |
-| CW5 | gate_b | 1 fF | 4.02 fF |
+| capacitor | net | first schematic's estimate | extracted wiring |
+|-----------|-----|----------------------------|------------------|
+| CW0 | ap | 2 fF | 21.67 fF |
+| CW1 | an | 2 fF | 22.39 fF |
+| CW2 | bp | 2 fF | 15.39 fF |
+| CW3 | bn | 2 fF | 16.00 fF |
+| CW4 | gate_a | 1 fF | 3.46 fF |
+| CW5 | gate_b | 1 fF | 3.98 fF |
 | CW6 | tail_a | 0.5 fF | 2.33 fF |
 | CW7 | tail_b | 0.5 fF | 2.30 fF |
-| CW8 | vring | 5 fF | 81.17 fF |
-| CW9 | out | 10 fF | 3.62 fF inside the block |
+| CW8 | vring | 5 fF | 84.15 fF |
+| CW9 | out | 10 fF | 3.42 fF inside the block |
 
-The ring's nodes carry ten times the estimate, mostly the tracks to their capacitors and the Metal3 wires down to the buffer and the force devices, and ap and an carry more than bp and bn because only stage A drives the buffer and its dummy.
-CW9 stands for the wire from out to the feedback select and the sampler, outside this block, so the drawn bench loads out with the same 10 fF next to the extracted netlist.
+The ring's nodes carry eight to eleven times the estimate, mostly the tracks to their capacitors and the Metal3 wires down to the buffer and the force devices, and ap and an carry more than bp and bn because only stage A drives the buffer and its dummy.
+With the fixed capacitors still drawn, that wiring slowed the extracted ring by about one step of the capacitor DAC, so that it centred at the fastest capacitor code at tt and ss (failure note "the extracted ring took the fastest capacitor code").
+The fixed capacitors and the wire-load estimates are now gone from the schematic and the layout, and the ring's own wiring takes the fixed capacitors' place.
+CW9 stood for the wire from out to the feedback select and the sampler, outside this block, so the prescaler benches load out with 10 fF next to the extracted netlist, and the core keeps its own 8 fF estimate on that net.
 
 ## 6 Lock range
 
-The bench prescaler_drawn centres the extracted prescaler at each mode's input and measures the lock range about it, with the schematics of the bias and the D2S buffers around it.
-The figures below are from the extracted layout in the whole sign-off run at commit ba60919 (`signoff run signoff/prescaler.toml -j 2`), where the specification's limit is at least 5 % on the smaller side of the worse mode.
+Both configurations simulate the extraction: prescaler_drawn in the prescaler's own, and the prescaler bench, the model bench's and the loop bench's block runs and the loop bench's transistor runs in the loop's.
+The figures below are from the extracted layout, where the specification's limit is at least 5 % on the smaller side of each mode.
 
-| corner | 384 MHz centre (cap, code) | 384 MHz lock, low / high | 576 MHz centre (cap, code) | 576 MHz lock, low / high | lock_min_pct | CPU |
-|--------|----------------------------|--------------------------|----------------------------|--------------------------|--------------|-----|
-| tt | 0, 52 | 12 / 18 % | 0, 58 | 15 / 24 % | 12 % | 621 s |
-| ss | 0, 67 | 18 / 25 % | 0, 87 | 25 / 14 % | 14 % | 492 s |
-| ff | 1, 70 | 11 / 14 % | 1, 75 | 13 / 21 % | 11 % | 341 s |
+| corner | 384 MHz centre (cap, code) | 384 MHz lock, low / high | 576 MHz centre (cap, code) | 576 MHz lock, low / high | prescaler power at 576 MHz | DAC step (LSB) | CPU of prescaler_drawn / prescaler |
+|--------|----------------------------|--------------------------|----------------------------|--------------------------|----------------------------|----------------|------------------------------------|
+| tt | 1, 36 | 12 / 15 % | 1, 39 | 14 / 21 % | 175 uW | 0.79 % | 400 s / 591 s |
+| ss | 1, 48 | 16 / 25 % | 1, 76 | 25 / 23 % | 170 uW | 0.68 % | 583 s / 575 s |
+| ff | 2, 64 | 10 / 15 % | 2, 68 | 12 / 21 % | 223 uW | 0.59 % | 402 s / 423 s |
 
+The centres and lock ranges are from prescaler_drawn in the sign-off run of section 3, and the prescaler bench's development runs under `signoff sim signoff/customquadclock.toml prescaler` at commit bb15046 gave the same codes and edges, with the power and the DAC step.
 The edges are found in steps of 1 %, and an edge that still locks at 25 % is given as 25 %.
-Every centre lies in the middle half of the current DAC (codes 32 to 96).
-At tt and ss the centre takes the fastest capacitor code, which leaves no faster one in reserve there.
-At tt the bench takes 621 s of CPU, since each mode's centring needs two lock searches on the extracted netlist.
+Every centre lies in the middle half of the current DAC (codes 32 to 96), and every corner keeps a capacitor code in reserve on each side of its centre.
+At tt the prescaler bench's CPU holds its second run on the schematic (section 7).
 
-## 7 Build
+## 7 Schematic against extraction
 
-`make layout` writes the GDS and the LVS netlist under build/layout, and `make layout-png` redraws the picture below from the GDS with KLayout and the kit's layer colours.
+At tt the prescaler bench also centres the schematic netlist, which now holds no wire loads, and measures its lock range, so that the two stand side by side (the prescaler bench's development run under `signoff sim` at commit bb15046).
+
+| netlist | 384 MHz centre (cap, code) | 384 MHz lock, low / high | 576 MHz centre (cap, code) | 576 MHz lock, low / high |
+|---------|----------------------------|--------------------------|----------------------------|--------------------------|
+| schematic | 2, 38 | 11 / 16 % | 2, 41 | 13 / 22 % |
+| extracted layout | 1, 36 | 12 / 15 % | 1, 39 | 14 / 21 % |
+
+The extraction's ring wiring, 15 to 22 fF a node, takes the place of one capacitor step (23 fF), so the extracted ring centres one capacitor code faster at nearly the same current code.
+The lock range moves by at most 1 % on either side, since the centring puts nearly the same capacitance on each ring node in both netlists, and each tail's extracted wiring (2.3 fF) comes on top of its devices' diffusion (1.80 um2 and 14.74 um).
+
+## 8 Build
+
+`make layout` writes the GDS under build/layout, and `make layout-png` redraws the picture below from the GDS with KLayout and the kit's layer colours.
 The script stops with an error when two nets would share a track, when a track has a single connection, when two gate stubs of facing rows come too close and when two Metal3 wires of different nets would meet.
 
 ![Prescaler layout](img/prescaler_layout.png)
