@@ -140,6 +140,35 @@ The following table gives the three rounds of the transistor runs' start and wha
 | 2 | solver ladder and 200 fF on the reference pad (third sign-off run of CI) | 31.9 / 37.6 / 30.9 % | agreement at every corner, quiet at tt (576 MHz) and ff (384 MHz), corrections at tt and ss |
 | 3 | frequency run at the band curve's vctrl, first pre-run from the operating point at the corrected vctrl | 17.1 / 7.7 / 7.2 % | correction at tt (576 MHz), +17 % |
 
+### 6.3 With the extracted prescaler
+
+The following table gives the loop bench with the prescaler's extracted layout in the core, and in its block runs (`signoff sim signoff/customquadclock.toml loop`, ss at commit bb15046, ff and tt at commit cb21029, development runs).
+Every other block is simulated from its schematic.
+
+| figure | run | tt | ss | ff |
+|--------|-----|----|----|----|
+| prescaler setting, mode 0 / mode 1 (cap, code) | block runs | 1, 37 / 1, 35 | 1, 42 / 1, 87 | 2, 66 / 2, 63 |
+| lock_ps | settling run, 576 MHz | 65.2 ps | 86.6 ps | 9.4 ps |
+| worst quiet cycle, mode 0 / mode 1 | transistor runs | 15.3 / 3.2 ps | 13.8 / 4.1 ps | 4.1 / 14.6 ps |
+| correction, transistors / model, mode 0 | transistor run mode 0, model | 268.2 / 226.8 ps | 267.0 / 221.1 ps | 195.8 / 242.8 ps |
+| correction, transistors / model, mode 1 | transistor run mode 1, model | 255.3 / 229.4 ps | 260.4 / 221.1 ps | 240.4 / 233.8 ps |
+| model_error_pct, mode 0 / mode 1 | model against transistor runs | 20.8 / 6.4 % | 19.2 / 12.8 % | 13.5 / 11.5 % |
+| slip_margin_ps | transistor runs | 567 ps | 742 ps | 465 ps |
+| power_mw | transistor run mode 1 | 3.24 mW | 2.62 mW | 4.11 mW |
+| spur_dbc, estimate from vctrl ripple | transistor run mode 1 | -90 dBc | -83 dBc | -89 dBc |
+| CPU, whole bench | | 2338 s | 1993 s | 2322 s |
+
+Counts, signs, quiet cycles and slip_state hold at every corner.
+The corrections move away from the model's: 18 % and 11 % over it at tt, 21 % and 18 % at ss, and 19 % under it in mode 0 at ff, against the 10 % allowed, and model_agreement misses at tt by 0.8 % (20.8 % against 20 %).
+With the extraction the centred prescaler's locked phase moved from 26 to 311 ps after the injecting edge at ss in mode 1 and from 143 to 293 ps at ff in mode 0 (block runs of the fourth sign-off run of CI against these runs), so the prescaler's phase response to the oscillator's change of frequency during the correction, which the model takes from a static slope, now weighs more.
+
+The rounds on the step rows with the extracted prescaler follow, numbered on from section 6.2.
+
+| round | change | model_error_pct (tt / ss / ff) | rows missed |
+|-------|--------|--------------------------------|-------------|
+| 4 | extracted prescaler, block runs at the cap code that the first reaching cap gives (ff: cap 1, codes 19 and 22, outside the middle half) | not finished at tt (its pre-runs crawled, failure note "tt runs crawled in ngspice's transient operating point") / 19.2 / 25.0 % | agreement at ff, corrections at ss (both modes) and ff (mode 0, 29 % under) |
+| 5 | block runs take the cap code whose current code lies in the middle half, as centring and the logic do (ff: cap 2); transient operating point cut to 1 ns | 20.8 / 19.2 / 13.5 % | agreement at tt (by 0.8 %), corrections at tt and ss (both modes) and ff (mode 0) |
+
 ## 7 Bring-up
 
 The loop was first closed with every block behavioural, and the blocks were then replaced by their transistor leaves one group at a time, keeping the loop locking at tt after each step.

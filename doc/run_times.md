@@ -103,3 +103,18 @@ The benches' own CPU adds up to 9202 s for the loop's spec group, 1102 s for its
 
 The last `.ci/run` on a fresh clone of main (commit 9f51814) took 2697 s of wall time, against CI's limit of 120 minutes and the aim of 30.
 The loop's configuration ended in SIGNOFF OPEN (spec group 1446 s, faults 452 s), with the same misses as the fourth run, all in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS.
+
+## 8 Extracted prescaler in every bench
+
+From commit bb15046 the prescaler, model and loop benches simulate the prescaler's extracted layout.
+The following table gives their CPU in the development runs under `signoff sim signoff/customquadclock.toml BENCH` (three corners side by side with other runs on the 8 cores; ss at commit bb15046, tt and ff of the model and loop benches at cb21029), and the drawn bench's in the whole run of `signoff run signoff/prescaler.toml -j 2` at commit bb15046.
+
+| bench | budget a corner | tt | ss | ff |
+|-------|-----------------|----|----|----|
+| prescaler, extracted layout (tt with the schematic's second run) | 5 min | 591 s | 575 s | 423 s |
+| model, block runs and model (jitter estimate at tt only) | 6 min | 378 + 165 s | 376 s | 414 s |
+| loop, block runs, settling run and both transistor runs | 20 min | 2338 s | 1993 s | 2322 s |
+| prescaler_drawn, extracted layout | | 400 s | 583 s | 402 s |
+
+The prescaler bench now exceeds its budget at every corner, and the loop and model benches exceed theirs as before; all stand in `signoff/pending`.
+At tt two of the loop bench's pre-runs now reach the second setting of the solver ladder after a 1 ns transient operating point under the first, which adds about a minute each.
