@@ -117,4 +117,4 @@ The following table gives their CPU in the development runs under `signoff sim s
 | prescaler_drawn, extracted layout | | 400 s | 583 s | 402 s |
 
 The prescaler bench now exceeds its budget at every corner, and the loop and model benches exceed theirs as before; all stand in `signoff/pending`.
-At tt two of the loop bench's pre-runs now reach the second setting of the solver ladder after a 1 ns transient operating point under the first, which adds about a minute each.
+At tt two of the loop bench's pre-runs found their operating point under the first setting of the solver ladder only by a 1 ns transient, so each ran once more under the second setting, and its CPU holds both runs.
