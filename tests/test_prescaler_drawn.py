@@ -1,8 +1,11 @@
 # ----------------------------------------------------------------------------
 # test_prescaler_drawn.py   Set-up of the drawn prescaler bench
 # ----------------------------------------------------------------------------
+from types import SimpleNamespace
+
 import pytest
 
+from cqc.benches import prescaler
 from cqc.benches.prescaler import OUT_WIRE, _fixed, make_drawn_bench
 from cqc.run import SimulationError
 
@@ -29,3 +32,56 @@ def test_out_wire_in_every_deck():
     # The block's extraction ends at its out pin, so every deck loads out with the wire beyond it
     assert _fixed(False).endswith(OUT_WIRE)
     assert _fixed(True).endswith(OUT_WIRE)
+
+
+# ----------------------------------------------------------------------------
+# Extracted wiring and the schematic's second run
+# ----------------------------------------------------------------------------
+
+EXTRACTED = """* cqc_prescaler, extracted by Magic
+.subckt cqc_prescaler vdd vss tail_a tail_b gate_a gate_b
+X0 tail_a gate_a vss vss sg13_lv_nmos w=1u l=0.13u
+Cw0 tail_a vss 1.5e-15
+Cw1 tail_a gate_a 0.5f
+Cw2 tail_b vss 2.25e-15
+Cw3 gate_b vdd 4e-15
+.ends
+"""
+
+SCHEMATIC = """.subckt cqc_prescaler vdd vss tail_a tail_b gate_a gate_b
+XMIA tail_a gate_a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_wiring_sums_every_capacitor_on_the_net():
+    wiring = prescaler.wiring_ff(EXTRACTED, prescaler.INJECTION_NETS)
+    assert wiring == pytest.approx({"tail_a": 2.0, "tail_b": 2.25, "gate_a": 0.5, "gate_b": 4.0})
+
+
+def test_wiring_refuses_a_net_with_no_capacitor():
+    with pytest.raises(SimulationError, match="no capacitance on gate_b"):
+        prescaler.wiring_ff(EXTRACTED.replace("Cw3 gate_b vdd 4e-15\n", ""), prescaler.INJECTION_NETS)
+
+
+def test_wiring_refuses_an_unparsed_value():
+    with pytest.raises(SimulationError, match="unparsed capacitance"):
+        prescaler.wiring_ff(EXTRACTED.replace("4e-15", "4e-15x"), prescaler.INJECTION_NETS)
+
+
+def test_extraction_is_told_from_the_schematic():
+    assert prescaler.is_extracted(EXTRACTED)
+    assert not prescaler.is_extracted(SCHEMATIC)
+    with pytest.raises(SimulationError, match="no .subckt cqc_prescaler"):
+        prescaler.is_extracted(".subckt cqc_d2s a b\n.ends\n")
+
+
+def test_schematic_twin_swaps_only_the_prescaler(tmp_path, monkeypatch):
+    monkeypatch.setattr(prescaler, "leaf", lambda cell: SCHEMATIC)
+    bench = SimpleNamespace(folder=tmp_path, header="* models\n", has_sampler=False,
+                            netlist=".subckt cqc_d2s a b\n.ends\n" + EXTRACTED)
+    twin = prescaler.schematic_twin(bench)
+    assert twin.folder == tmp_path / "schematic"
+    assert "XMIA" in twin.netlist and "Cw0" not in twin.netlist and "cqc_d2s" in twin.netlist
+    assert (twin.folder / "cells.spice").read_text() == twin.netlist
+    assert bench.netlist.count("Cw0") == 1

@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------------
+# test_loop_ladder.py   Solver ladder of the loop bench's transistor runs
+# ----------------------------------------------------------------------------
+import pytest
+
+from cqc.benches import loop
+from cqc.run import SimulationError
+
+SETTING = loop.Setting(mode=1, band=8, curve=((0.3, 500e6), (0.9, 650e6)), kvco=300e6, vctrl=0.6, trim=7,
+                       counts=(200, 300), pre_code=40, pre_cap=1)
+
+
+class FakeBench:
+    """Stands in for a Bench: hands back one log a run, in order, and records the decks."""
+
+    def __init__(self, tmp_path, logs):
+        self.folder, self.corner, self.vdd = tmp_path, "tt", 1.2
+        self.logs, self.decks = list(logs), []
+
+    def simulate(self, title, body, name):
+        self.decks.append(body)
+        log = self.logs.pop(0)
+        (self.folder / f"{name}.log").write_text(log)
+        if log.startswith("Error"):
+            raise SimulationError(f"ngspice failed; see {self.folder / (name + '.log')}")
+        return log
+
+
+def transistor_run(bench):
+    return loop.TransistorRun(bench, SETTING, "mode1")
+
+
+def run_once(bench):
+    return transistor_run(bench)._run("mode1_pre0", [], [], 0.6, 20e-9, saved=["v(clk0)"])
+
+
+def test_every_transistor_deck_bounds_the_transient_operating_point(tmp_path):
+    bench = FakeBench(tmp_path, ["Note: Simulation executed"])
+    run_once(bench)
+    assert loop.OPTRAN in bench.decks[0]
+    assert bench.decks[0].index(loop.OPTRAN) < bench.decks[0].index("\nrun")
+
+
+def test_a_transient_operating_point_moves_to_the_next_setting(tmp_path):
+    bench = FakeBench(tmp_path, ["Warning: source stepping failed\nNote: Transient op started\n",
+                                 "Note: Simulation executed"])
+    _, label = run_once(bench)
+    assert label == "mode1_pre0_s1"
+    assert loop.SOLVER_LADDER[1] in bench.decks[1]
+
+
+def test_a_transient_operating_point_at_every_setting_fails(tmp_path):
+    bench = FakeBench(tmp_path, ["Note: Transient op started\n"] * len(loop.SOLVER_LADDER))
+    with pytest.raises(SimulationError, match="no operating point at any setting"):
+        run_once(bench)
+
+
+def test_an_error_other_than_convergence_is_not_retried(tmp_path):
+    bench = FakeBench(tmp_path, ["Error: unknown subckt cqc_core\n", "Note: Simulation executed"])
+    with pytest.raises(SimulationError):
+        run_once(bench)
+    assert len(bench.decks) == 1
