@@ -118,3 +118,23 @@ The following table gives their CPU in the development runs under `signoff sim s
 
 The prescaler bench now exceeds its budget at every corner, and the loop and model benches exceed theirs as before; all stand in `signoff/pending`.
 At tt two of the loop bench's pre-runs found their operating point under the first setting of the solver ladder only by a 1 ns transient, so each ran once more under the second setting, and its CPU holds both runs.
+
+## 9 Sign-off run of CI with the extracted prescaler
+
+The `.ci/run` on a fresh clone of main (commit e4583eb) took 3032 s of wall time, against CI's limit of 120 minutes and the aim of 30.
+The loop's configuration ended in SIGNOFF OPEN (spec group 1898 s, faults 554 s), with every miss in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS (spec group 549 s).
+Its loop, model and prescaler figures equal those of the development runs in section 8.
+
+The following table gives the CPU of each bench a corner in that run, as the benches printed it.
+
+| bench | budget a corner | tt | ss | ff |
+|-------|-----------------|----|----|----|
+| vco | 5 min | 138 s | 129 s | 160 s |
+| prescaler, extracted layout (tt with the schematic's second run) | 5 min | 608 s | 590 s | 426 s |
+| buffer, one mismatch sample, both modes | 30 s | 19 to 31 s | 19 to 31 s | 19 to 31 s |
+| model, block runs and model (jitter estimate at tt only) | 6 min | 344 + 151 s | 350 s | 417 s |
+| loop, block runs, settling run and both transistor runs | 20 min | 2446 s | 1885 s | 2462 s |
+| logic, no corner | 5 min | 50 s | | |
+| prescaler_drawn, extracted layout | | 391 s | 538 s | 380 s |
+
+The wall time grew by 335 s over the run of section 7, since the loop bench's tt and ff runs and the prescaler bench now take longer on the extracted layout.
