@@ -131,7 +131,7 @@ The following table gives the CPU of each bench a corner in that run, as the ben
 |-------|-----------------|----|----|----|
 | vco | 5 min | 138 s | 129 s | 160 s |
 | prescaler, extracted layout (tt with the schematic's second run) | 5 min | 608 s | 590 s | 426 s |
-| buffer, one mismatch sample, both modes | 30 s | 19 to 31 s | 19 to 31 s | 19 to 31 s |
+| buffer, one mismatch sample, both modes | 30 s | 20 to 31 s, median 21 s | 19 to 21 s, median 20 s | 21 to 27 s, median 21 s |
 | model, block runs and model (jitter estimate at tt only) | 6 min | 344 + 151 s | 350 s | 417 s |
 | loop, block runs, settling run and both transistor runs | 20 min | 2446 s | 1885 s | 2462 s |
 | logic, no corner | 5 min | 50 s | | |
