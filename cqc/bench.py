@@ -41,6 +41,10 @@ class Bench:
         if "sg13g2_stdcell.spice" not in self.netlist:
             stdcells = kit.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
             self.netlist += f"\n.include {stdcells}\n"
+        self.write()
+
+    def write(self):
+        """The models and cells that every deck of the run folder includes."""
         (self.folder / "models.spice").write_text(self.header)
         (self.folder / "cells.spice").write_text(self.netlist)
 

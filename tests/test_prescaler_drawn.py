@@ -1,10 +1,9 @@
 # ----------------------------------------------------------------------------
 # test_prescaler_drawn.py   Set-up of the drawn prescaler bench
 # ----------------------------------------------------------------------------
-from types import SimpleNamespace
-
 import pytest
 
+from cqc.bench import Bench
 from cqc.benches import prescaler
 from cqc.benches.prescaler import OUT_WIRE, _fixed, make_drawn_bench
 from cqc.run import SimulationError
@@ -78,8 +77,15 @@ def test_extraction_is_told_from_the_schematic():
 
 def test_schematic_twin_swaps_only_the_prescaler(tmp_path, monkeypatch):
     monkeypatch.setattr(prescaler, "leaf", lambda cell: SCHEMATIC)
-    bench = SimpleNamespace(folder=tmp_path, header="* models\n", has_sampler=False,
-                            netlist=".subckt cqc_d2s a b\n.ends\n" + EXTRACTED)
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt cqc_d2s a b\n.ends\n" + EXTRACTED)
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": header,
+                        "SIGNOFF_NETLIST": netlist, "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}.items():
+        monkeypatch.setenv(name, str(value))
+    bench = Bench("prescaler", [], [])
+    bench.has_sampler = False
     twin = prescaler.schematic_twin(bench)
     assert twin.folder == tmp_path / "schematic"
     assert "XMIA" in twin.netlist and "Cw0" not in twin.netlist and "cqc_d2s" in twin.netlist

@@ -177,7 +177,7 @@ def make_drawn_bench(argv=None):
     if ".subckt cqc_prescaler " not in bench.netlist.lower():
         raise SimulationError("$SIGNOFF_NETLIST holds no cqc_prescaler")
     bench.netlist += "\n" + "\n".join(leaf(cell) for cell in CELLS[1:3])
-    (bench.folder / "cells.spice").write_text(bench.netlist)
+    bench.write()
     bench = prepare(bench)
     bench.has_sampler = False
     return bench
@@ -235,8 +235,7 @@ def schematic_twin(bench):
         (twin.folder / ".spiceinit").write_text(init.read_text())
     twin.netlist = bench.netlist.replace(_subckt(bench.netlist, "cqc_prescaler"),
                                          _subckt(leaf("cqc_prescaler"), "cqc_prescaler"))
-    (twin.folder / "models.spice").write_text(bench.header)
-    (twin.folder / "cells.spice").write_text(twin.netlist)
+    twin.write()
     twin = prepare(twin)
     twin.has_sampler = bench.has_sampler
     return twin
