@@ -23,59 +23,59 @@ Benches are Python command benches in `cqc/benches/`, which write plain ngspice 
 
 The following table gives each row of the specification and the project's own rows with their figures (tt / ss / ff), each with the run that made it.
 Only the prescaler is drawn, and every bench that holds it (prescaler, model and loop, and prescaler_drawn in the prescaler's own configuration) simulates its extracted layout. Every other block is simulated from its schematic, and the model's figures come from block runs at the same corner with the extracted prescaler.
-The figures are from the runs named in the table. The sign-off run of CI prints the figures of record, and rows that it does not meet stand in `signoff/pending`, which CI prints.
+CI run e4583eb below is the sign-off run of CI (`.ci/run` on a fresh clone of main at commit e4583eb), which prints the figures of record; rows that it does not meet stand in `signoff/pending`, which CI prints. Rows that name another run come from that run.
 
 | row | limit | figure (tt / ss / ff) | run |
 |-----|-------|-----------------------|-----|
-| lock_typical, lock_corners, lock error over the last 20 reference cycles | at most 100 ps | 65.2 / 86.6 / 9.4 ps | loop bench under `signoff sim` with the extracted prescaler (tt and ff at commit cb21029, ss at bb15046; loop notes, section 6.3), settling run (behavioural oscillator and dividers, the rest on transistors) |
+| lock_typical, lock_corners, lock error over the last 20 reference cycles | at most 100 ps | 65.2 / 86.6 / 9.4 ps | loop bench in CI run e4583eb, with the extracted prescaler (the same figures as the development runs of the loop notes, section 6.3), settling run (behavioural oscillator and dividers, the rest on transistors) |
 | the same on the whole 2 us transistor loop | at most 100 ps | 55.9 / 25.6 ps / ff not finished | `make lock`, `make lock-corners`, schematic |
-| power, locked at 576 MHz, serializer loads excluded | at most 10 mW | 3.24 / 2.62 / 4.11 mW | loop bench, the same runs, transistor run of mode 1 |
-| reference_spur (stretch), from vctrl ripple | at most -40 dBc | -90 / -83 / -89 dBc | loop bench, the same runs, transistor run of mode 1, an estimate |
-| model_agreement, largest model error after a 300 ps step | at most 20 % | 20.8 (unmet) / 19.2 / 13.5 % | loop bench, the same runs, transistor runs against the model |
-| mode0_quiet, mode1_quiet (project rows) | three cycles within 30 ps | 15.3 and 3.2 / 13.8 and 4.1 / 4.1 and 14.6 ps | loop bench, the same runs, transistor runs |
-| mode0_count, mode1_count (project rows) | exactly N VCO cycles per fb cycle | yes at every corner | loop bench, the same runs, transistor runs |
-| mode0_sign, mode1_sign (project rows) | correction of the right sign | yes at every corner | loop bench, the same runs, transistor runs |
-| mode0_correction, mode1_correction (project rows) | ten-cycle correction within 10 % of the model's | unmet: mode 0 +18 / +21 / -19 %, mode 1 +11 / +18 / +3 % | loop bench, the same runs, transistor runs against the model |
-| slip_state_constant (project row) | slip_state constant in lock | yes at every corner | loop bench, the same runs, transistor runs |
-| range_low, lowest band at 0.30 V | at most 370 MHz | 209.5 / 197.2 / 220.2 MHz | vco bench, schematic |
-| range_high, highest band at vdd - 0.30 V | at least 590 MHz | 796.8 / 652.0 / 962.5 MHz | vco bench, schematic |
-| band_overlap | at least 3 % | 28.0 / 18.5 / 36.9 % | vco bench, schematic |
-| mid_low_band, mid_high_band, bands at vdd/2 (project rows) | at most 384, at least 576 MHz | 318.9 and 694.9 / 271.9 and 590.1 / 378.9 and 816.8 MHz | vco bench, schematic |
-| prescaler_lock_384, smaller side | at least 5 % | 12 / 16 / 10 % | prescaler bench under `signoff sim` at commit bb15046, extracted layout |
-| prescaler_lock_576, smaller side | at least 5 % | 14 / 23 / 12 % | the same run, extracted layout |
-| prescaler_lock_drawn, smaller side of the worse mode | at least 5 % | 12 / 16 / 10 % | prescaler_drawn bench in `signoff run signoff/prescaler.toml` at commit bb15046 (SIGNOFF PASS), extracted layout |
-| vco_cold_start, prescaler_cold_start, prescaler_low_code (project rows) | oscillates | yes at every corner | vco bench (schematic) and prescaler bench (extracted layout, `signoff sim` at commit bb15046) |
-| quadrature_error, 20 mismatch samples, both modes | at most 4 deg | 2.74 / 3.12 / 2.57 deg | buffer bench under `signoff sim`, schematic |
-| duty_cycle, the same samples | at most 2.5 % | 1.50 / 1.35 / 1.58 % | buffer bench under `signoff sim`, schematic |
-| bandwidth_384 (pump trim picked) | 1.2 to 1.8 MHz | 1.455 (6) / 1.475 (13) / 1.485 (1) MHz | model bench under `signoff sim` (tt and ss at commit bb15046, ff at cb21029), model from block runs with the extracted prescaler |
-| bandwidth_576 (pump trim picked) | 1.2 to 1.8 MHz | 1.476 (7) / 1.524 (15) / 1.440 (1) MHz | the same runs, model |
-| temperature_ramp_slips, both modes, with the smallest window margin | no slip | 0 (268 mV) / 0 (209 mV) / 0 (319 mV) | the same runs, model |
-| jitter, 10 kHz to 20 MHz, worse mode | at most 15 ps rms (stretch 12) | 37.4 ps at tt (unmet) | model bench through `cqc.noise` under `signoff sim` at commit bb15046, an estimate from simulated sensitivities and device noise |
-| logic_bench, logic_reset | no failure, no unknown output | 0 failures in 21 cases, 0 unknown outputs | logic bench (`python3 -m cqc.benches.logic`), RTL against the model |
+| power, locked at 576 MHz, serializer loads excluded | at most 10 mW | 3.24 / 2.62 / 4.11 mW | loop bench in CI run e4583eb, transistor run of mode 1 |
+| reference_spur (stretch), from vctrl ripple | at most -40 dBc | -90 / -83 / -89 dBc | loop bench in CI run e4583eb, transistor run of mode 1, an estimate |
+| model_agreement, largest model error after a 300 ps step | at most 20 % | 20.8 (unmet) / 19.2 / 13.5 % | loop bench in CI run e4583eb, transistor runs against the model |
+| mode0_quiet, mode1_quiet (project rows) | three cycles within 30 ps | 15.3 and 3.2 / 13.8 and 4.1 / 4.1 and 14.6 ps | loop bench in CI run e4583eb, transistor runs |
+| mode0_count, mode1_count (project rows) | exactly N VCO cycles per fb cycle | yes at every corner | loop bench in CI run e4583eb, transistor runs |
+| mode0_sign, mode1_sign (project rows) | correction of the right sign | yes at every corner | loop bench in CI run e4583eb, transistor runs |
+| mode0_correction, mode1_correction (project rows) | ten-cycle correction within 10 % of the model's | unmet: mode 0 +18 / +21 / -19 %, mode 1 +11 / +18 / +3 % | loop bench in CI run e4583eb, transistor runs against the model |
+| slip_state_constant (project row) | slip_state constant in lock | yes at every corner | loop bench in CI run e4583eb, transistor runs |
+| range_low, lowest band at 0.30 V | at most 370 MHz | 209.5 / 197.2 / 220.2 MHz | vco bench in CI run e4583eb, schematic |
+| range_high, highest band at vdd - 0.30 V | at least 590 MHz | 796.8 / 652.0 / 962.5 MHz | vco bench in CI run e4583eb, schematic |
+| band_overlap | at least 3 % | 28.0 / 18.5 / 36.9 % | vco bench in CI run e4583eb, schematic |
+| mid_low_band, mid_high_band, bands at vdd/2 (project rows) | at most 384, at least 576 MHz | 318.9 and 694.9 / 271.9 and 590.1 / 378.9 and 816.8 MHz | vco bench in CI run e4583eb, schematic |
+| prescaler_lock_384, smaller side | at least 5 % | 12 / 16 / 10 % | prescaler bench in CI run e4583eb, extracted layout |
+| prescaler_lock_576, smaller side | at least 5 % | 14 / 23 / 12 % | prescaler bench in CI run e4583eb, extracted layout |
+| prescaler_lock_drawn, smaller side of the worse mode | at least 5 % | 12 / 16 / 10 % | prescaler_drawn bench in CI run e4583eb (signoff/prescaler.toml, SIGNOFF PASS), extracted layout |
+| vco_cold_start, prescaler_cold_start, prescaler_low_code (project rows) | oscillates | yes at every corner | vco bench (schematic) and prescaler bench (extracted layout) in CI run e4583eb |
+| quadrature_error, 20 mismatch samples, both modes | at most 4 deg | 2.77 / 3.13 / 2.60 deg | buffer bench in CI run e4583eb, schematic |
+| duty_cycle, the same samples | at most 2.5 % | 1.51 / 1.36 / 1.58 % | buffer bench in CI run e4583eb, schematic |
+| bandwidth_384 (pump trim picked) | 1.2 to 1.8 MHz | 1.455 (6) / 1.475 (13) / 1.485 (1) MHz | model bench in CI run e4583eb, model from block runs with the extracted prescaler |
+| bandwidth_576 (pump trim picked) | 1.2 to 1.8 MHz | 1.476 (7) / 1.524 (15) / 1.440 (1) MHz | model bench in CI run e4583eb, model |
+| temperature_ramp_slips, both modes, with the smallest window margin | no slip | 0 (268 mV) / 0 (209 mV) / 0 (319 mV) | model bench in CI run e4583eb, model |
+| jitter, 10 kHz to 20 MHz, worse mode | at most 15 ps rms (stretch 12) | 37.4 ps at tt (unmet) | model bench through `cqc.noise` in CI run e4583eb, an estimate from simulated sensitivities and device noise |
+| logic_bench, logic_reset | no failure, no unknown output | 0 failures in 21 cases, 0 unknown outputs | logic bench in CI run e4583eb, RTL against the model |
 | flow_routing, flow_setup, flow_hold | see the specification | not measured | the logic has not been through the OpenROAD flow yet |
 
-Other figures of the same runs follow.
+Other figures follow, from CI run e4583eb unless another run is named.
 
 | figure | value (tt / ss / ff) | run |
 |--------|----------------------|-----|
-| Kvco, slope over the window | 336 to 361 / 233 to 270 / 438 to 471 MHz/V | vco bench |
-| VCO drift at a fixed control voltage, -40 to 125 C | 0.43 / 0.05 / 1.13 % | vco bench |
-| largest band step at vdd/2 | 5.51 / 5.62 / 5.47 % (plan: at most 5 %) | vco bench |
-| ring and V-I power near 576 MHz | 1.48 / 1.15 / 1.77 mW | vco bench |
-| prescaler power, locked at 576 MHz | 175 / 170 / 223 uW | prescaler bench, extracted layout, the same run |
-| prescaler current DAC step | 0.79 / 0.68 / 0.59 % | prescaler bench, extracted layout, the same run |
-| prescaler area, bounding box | 6397 um2 | lvs check of `signoff run signoff/prescaler.toml` at commit bb15046, layout |
-| prescaler wiring of the tails (tail_a, tail_b) and injector gates (gate_a, gate_b) | 2.33, 2.30, 3.46 and 3.98 fF | prescaler bench, extracted layout, the same run |
-| prescaler lock range at tt, schematic against extraction (smaller side, 384 / 576 MHz) | 11 / 13 % against 12 / 14 % | prescaler bench at tt, the same run, its second run on the schematic |
+| Kvco, slope over the window | 336 to 361 / 233 to 270 / 438 to 471 MHz/V | vco bench, schematic |
+| VCO drift at a fixed control voltage, -40 to 125 C | 0.43 / 0.05 / 1.13 % | vco bench, schematic |
+| largest band step at vdd/2 | 5.51 / 5.62 / 5.47 % (plan: at most 5 %) | vco bench, schematic |
+| ring and V-I power near 576 MHz | 1.48 / 1.15 / 1.77 mW | vco bench, schematic |
+| prescaler power, locked at 576 MHz | 175 / 170 / 223 uW | prescaler bench, extracted layout |
+| prescaler current DAC step | 0.79 / 0.68 / 0.59 % | prescaler bench, extracted layout |
+| prescaler area, bounding box | 6397 um2 | lvs check of signoff/prescaler.toml in CI run e4583eb, layout |
+| prescaler wiring of the tails (tail_a, tail_b) and injector gates (gate_a, gate_b) | 2.33, 2.30, 3.46 and 3.98 fF | prescaler bench, extracted layout |
+| prescaler lock range at tt, schematic against extraction (smaller side, 384 / 576 MHz) | 11 / 13 % against 12 / 14 % | prescaler bench at tt, its second run on the schematic |
 | pump current at trim 7, 576 MHz mode (up / down) | 20.93 and 20.92 / 17.96 and 17.97 / 24.28 and 24.19 uA | `cqc.benches.pump` |
 | pump trim, worst step and worst error against the trim table | 6.68 and -0.65 / 6.63 and -0.92 / 6.70 and -0.32 % | `cqc.benches.pump` |
-| jitter by source at tt, 384 MHz (ring, V-I converter, pump, filter) | 8.0, 36.4, 1.3, 2.6 ps rms | `cqc.noise` in the same run, an estimate |
+| jitter by source at tt, 384 MHz (ring, V-I converter, pump, filter) | 8.0, 36.4, 1.3, 2.6 ps rms | `cqc.noise` in the model bench, an estimate |
 | CPU of the whole 2 us loop, block runs included | 2928 s at tt, 2365 s at ss | `make lock`, `make lock-corners` |
 
-The transistor runs of the loop bench start within 5 ps of their lock point, since a short frequency run sets the first pre-run's control voltage before its operating point is found.
+A short frequency run sets each transistor run's first control voltage before its operating point is found; with the extracted prescaler the quiet cycles before the step still drift by up to 15.3 ps (tt, 384 MHz).
 With the extracted prescaler they correct a 300 ps step 11 to 21 % more than the model over ten cycles at tt and ss, and 19 % less in mode 0 at ff; the prescaler's locked phase moved with the extraction, and its phase response during the correction, which the model takes from a static slope, weighs more (loop notes, section 6.3).
 The jitter estimate is dominated by the V-I converter's noise on the ring's header bias, and the attempts on it are recorded in `doc/noise.md`.
-Runs of the blocks at the crossings of the specification's ranges are recorded in `doc/crossings.md`, `doc/vco_attempts.md` and the prescaler's failure notes.
+Runs of the blocks at the crossings of the specification's ranges, all on schematics and for the prescaler before its extraction, are recorded in `doc/crossings.md`, `doc/vco_attempts.md` and the prescaler's failure notes.
 
 ## 3 Set-up
 
