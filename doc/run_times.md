@@ -138,3 +138,9 @@ The following table gives the CPU of each bench a corner in that run, as the ben
 | prescaler_drawn, extracted layout | | 391 s | 538 s | 380 s |
 
 The wall time grew by 335 s over the run of section 7, since the loop bench's tt and ff runs and the prescaler bench now take longer on the extracted layout.
+
+## 10 Final sign-off run of CI
+
+The last `.ci/run` on a fresh clone of main (commit df6f643, after a refactor of the run folder's files with behaviour unchanged, and documents) took 3056 s of wall time, against CI's limit of 120 minutes and the aim of 30.
+The loop's configuration ended in SIGNOFF OPEN (spec group 1988 s, faults 530 s) with the same figures and misses as the run of section 9, all in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS (spec group 510 s).
+Its benches took 2603 / 2021 / 2570 s of CPU for the loop, 629 / 611 / 449 s for the prescaler, 360 + 149 / 352 / 435 s for the model and 342 / 500 / 347 s for prescaler_drawn, at tt / ss / ff.
