@@ -2,6 +2,7 @@
 # Makefile   Netlists, benches, tests and sign-off of customquadclock
 # ----------------------------------------------------------------------------
 
+SHELL   := /bin/bash
 PYTHON  ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    = $(basename $(notdir $(wildcard xschem/cqc_*.sch)))
@@ -79,11 +80,26 @@ test: netlist layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is pending.
+# The configurations run side by side on their shares of the cores, each line marked
+# with its configuration, and their verdicts are repeated at the end. Only SIGNOFF PASS
+# is signed off; SIGNOFF OPEN means every miss is pending.
+CORES_customquadclock = 7
+CORES_prescaler       = 2
+
 signoff: netlist layout
 	@echo "---- signoff/pending ----"; cat signoff/pending; echo "-------------------------"
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  case $$name in customquadclock) cores=$(CORES_customquadclock);; prescaler) cores=$(CORES_prescaler);; \
+	    *) echo "error: no core share for $$config" >&2; exit 1;; esac; \
+	  echo "signoff run $$config -j $$cores"; \
+	  ( set -o pipefail; signoff run $$config -j $$cores 2>&1 | tee build/logs/signoff-$$name.log | sed -u "s/^/[$$name] /" ) & \
+	  pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  echo "signoff run $$config: $$(tail -n 1 build/logs/signoff-$$name.log)"; done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Plots for the datasheet, from typical runs

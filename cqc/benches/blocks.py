@@ -2,16 +2,23 @@
 # blocks.py   Short block runs and figures of the loop model
 # ----------------------------------------------------------------------------
 import argparse
+import contextlib
 import copy
+import fcntl
+import hashlib
+import io
+import json
 import math
+import os
 import re
 import resource
-import shutil
 import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import asdict
 
 import numpy as np
 
-from .. import model
+from .. import kit, model
 from ..bench import Bench, measures
 from ..run import SimulationError
 
@@ -216,12 +223,19 @@ def at_temperature(bench, temp):
     header, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", bench.header)
     if count == 0:
         header += f"\n.temp {temp:g}\n"
-    (other.folder / "models.spice").write_text(header)
-    (other.folder / "cells.spice").write_text(bench.netlist)
+    # Both prescaler modes run here side by side, so each file is replaced whole.
+    _write(other.folder / "models.spice", header)
+    _write(other.folder / "cells.spice", bench.netlist)
     if (bench.folder / ".spiceinit").exists():
-        shutil.copy(bench.folder / ".spiceinit", other.folder / ".spiceinit")
+        _write(other.folder / ".spiceinit", (bench.folder / ".spiceinit").read_text())
     other.temp = temp
     return other
+
+
+def _write(path, text):
+    partial = path.with_name(f"{path.name}.{os.getpid()}.part")
+    partial.write_text(text)
+    os.replace(partial, path)
 
 
 def _check_temperature(bench):
@@ -432,21 +446,42 @@ def prescaler_figures(bench, mode):
 # Parameters of one corner
 # ----------------------------------------------------------------------------
 
-def parameters(bench):
-    """Model parameters from the short block runs at the bench's corner."""
-    bands, drift_temps, drift_ratio = vco_figures(bench)
-    pump_ua = pump_figures(bench)
-    force_v = force_levels(bench)
-    r, c1, c2 = filter_figures(bench)
-    window, delays = sampler_figures(bench)
-    modes = [prescaler_figures(bench, mode) for mode in (0, 1)]
+BLOCK_WORKERS = 4
+SOURCES = ["cqc/*.py", "cqc/benches/*.py", "spice/*.spice"]
+
+
+def _block_job(name, bench, *args):
+    """One block's figures, its printed lines and the CPU of its ngspice runs, in a worker."""
+    function = {"vco": vco_figures, "pump": pump_figures, "force": force_levels, "filter": filter_figures,
+                "sampler": sampler_figures, "prescaler": prescaler_figures}[name]
+    start = _cpu()
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        result = function(bench, *args)
+    return result, printed.getvalue(), _cpu() - start
+
+
+def _simulated(bench):
+    """Figures of every block, run side by side; (parameters, printed lines, CPU s of ngspice)."""
+    jobs = [("prescaler", 1), ("vco",), ("prescaler", 0), ("sampler",), ("pump",), ("force",), ("filter",)]
+    with ProcessPoolExecutor(BLOCK_WORKERS) as pool:
+        futures = [pool.submit(_block_job, *job[:1], bench, *job[1:]) for job in jobs]
+        done = [future.result() for future in futures]
+    results = {job: result for job, (result, _, _) in zip(jobs, done)}
+    printed = "".join(text for _, text, _ in done)
+    cpu = sum(seconds for _, _, seconds in done)
+
+    bands, drift_temps, drift_ratio = results[("vco",)]
+    r, c1, c2 = results[("filter",)]
+    window, delays = results[("sampler",)]
+    modes = [results[("prescaler", mode)] for mode in (0, 1)]
     modes[0]["cap_ratio"] = modes[1]["cap_ratio"]
     if modes[0]["temps"] != modes[1]["temps"]:
         raise SimulationError("prescaler curves of the two modes are at different temperatures")
-    return model.Parameters(
+    params = model.Parameters(
         corner=bench.corner, vdd=bench.vdd, temp=bench.temp,
         band_mhz=bands, drift_temps=drift_temps, drift_ratio=drift_ratio,
-        pump_ua=pump_ua, r_ohm=r, c1_f=c1, c2_f=c2, force_v=force_v,
+        pump_ua=results[("pump",)], r_ohm=r, c1_f=c1, c2_f=c2, force_v=results[("force",)],
         pre_cap=[m["cap"] for m in modes], pre_codes=modes[0]["codes"], pre_temps=modes[0]["temps"],
         pre_free_mhz=[m["free_mhz"] for m in modes], pre_cap_ratio=[m["cap_ratio"] for m in modes],
         injection_shift=[m["shift"] for m in modes], lock_half=[m["lock"] for m in modes],
@@ -454,6 +489,54 @@ def parameters(bench):
         phase_sign=[m["sign"] for m in modes],
         window_s=window, trim_delay_s=delays,
     )
+    return params, printed, cpu
+
+
+def _store_key(bench):
+    """Digest of all that the block runs depend on: corner, models, cells and the scripts."""
+    digest = hashlib.sha256()
+    # signoff titles each bench's cells with the bench's name, so comment lines are left out
+    cells = "\n".join(line for line in bench.netlist.splitlines() if not line.lstrip().startswith("*"))
+    for text in (bench.corner, repr((bench.vdd, bench.temp)), bench.header, cells):
+        digest.update(text.encode())
+    for pattern in SOURCES:
+        for path in sorted(kit.ROOT.glob(pattern)):
+            digest.update(path.name.encode())
+            digest.update(path.read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def parameters(bench):
+    """Model parameters from the short block runs at the bench's corner.
+
+    The model and loop benches need the same block runs at each corner. The first bench to get
+    the store's lock runs them and leaves its results under build/blocks, keyed by a digest of
+    the corner, the models, the cells and the scripts, and the other bench reads them there.
+    bench.blocks_cpu_s is the CPU of the ngspice runs that this bench made.
+    """
+    store = kit.ROOT / "build" / "blocks"
+    store.mkdir(parents=True, exist_ok=True)
+    key = _store_key(bench)
+    result = store / f"{key}.json"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.exists():
+            saved = json.loads(result.read_text())
+            print(f"# block runs read from {saved['folder']}, which ran them on the same corner, models, "
+                  f"cells and scripts (store {key})", flush=True)
+            sys.stdout.write(saved["printed"])
+            sys.stdout.flush()
+            bench.blocks_cpu_s = 0.0
+            return model.Parameters(**saved["parameters"])
+        params, printed, cpu = _simulated(bench)
+        sys.stdout.write(printed)
+        sys.stdout.flush()
+        partial = store / f"{key}.{os.getpid()}.part"
+        partial.write_text(json.dumps({"folder": str(bench.folder), "printed": printed,
+                                       "parameters": asdict(params)}) + "\n")
+        os.replace(partial, result)
+        bench.blocks_cpu_s = cpu
+        return params
 
 
 # ----------------------------------------------------------------------------
@@ -531,12 +614,13 @@ def main(argv=None):
         else:
             params = parameters(bench)
             params.save(bench.folder / "parameters.json")
-        blocks_cpu = _cpu()
+        blocks_cpu = getattr(bench, "blocks_cpu_s", 0.0)
         bench.report("cpu_blocks_s", blocks_cpu, "s of ngspice, block runs")
+        before = _cpu()
         model_figures(bench, params)
     except (SimulationError, ValueError, OSError) as error:
         sys.exit(f"blocks: {error}")
-    bench.report("cpu_s", _cpu(), "s of ngspice")
+    bench.report("cpu_s", blocks_cpu + _cpu() - before, "s of ngspice")
     used = resource.getrusage(resource.RUSAGE_SELF)
     bench.report("cpu_python_s", used.ru_utime + used.ru_stime, "s of Python")
 

@@ -744,20 +744,19 @@ def timed(function, *args):
 
 def model_stage(bench):
     from . import blocks
-    start = children_cpu()
     params = blocks.parameters(bench)
     middle = children_cpu()
     blocks.model_figures(bench, params)
-    bench.report("cpu_blocks_s", middle - start, "s, block runs")
+    bench.report("cpu_blocks_s", bench.blocks_cpu_s, "s, block runs")
     bench.report("cpu_model_s", children_cpu() - middle, "s, model figures")
 
 
 def loop_stage(bench, saved=None):
     from .. import model
 
-    start = children_cpu()
     params, settings = block_runs(bench, saved)
-    bench.report("cpu_blocks_s", children_cpu() - start, "s, block runs")
+    bench.report("cpu_blocks_s", getattr(bench, "blocks_cpu_s", 0.0), "s, block runs")
+    start = children_cpu()
 
     # The two transistor runs and the settling run share two worker processes, each
     # running one ngspice at a time, so that each part's CPU time is its own.
@@ -821,14 +820,15 @@ def loop_stage(bench, saved=None):
     bench.report("slip_state_ok", int(constant), "transistor runs, 1 = slip_state constant in lock")
     bench.report("power_mw", power, "mW, transistor run mode 1, locked at 576 MHz, serializer loads excluded")
     bench.report("spur_dbc", spur, "dBc, transistor run mode 1, estimate from vctrl ripple")
-    bench.report("cpu_s", children_cpu() - start, "s, whole bench")
+    bench.report("cpu_s", getattr(bench, "blocks_cpu_s", 0.0) + children_cpu() - start,
+                 "s, whole bench, Python workers of the transistor runs included")
 
 
 def whole_stage(bench, plot_path, saved=None):
-    start = children_cpu()
     _, settings = block_runs(bench, saved)
     setting = settings[1]
-    bench.report("cpu_blocks_s", children_cpu() - start, "s, block runs")
+    bench.report("cpu_blocks_s", getattr(bench, "blocks_cpu_s", 0.0), "s, block runs")
+    start = children_cpu()
 
     middle = children_cpu()
     run = TransistorRun(bench, setting, "whole")
@@ -837,7 +837,8 @@ def whole_stage(bench, plot_path, saved=None):
     table = run.judged("whole", rises, WHOLE_STOP, WHOLE_SAVED)
     whole_figures(bench, setting, table, plot_path)
     bench.report("cpu_whole_s", children_cpu() - middle, "s, whole loop with its pre-runs")
-    bench.report("cpu_s", children_cpu() - start, "s, whole bench")
+    bench.report("cpu_s", getattr(bench, "blocks_cpu_s", 0.0) + children_cpu() - start,
+                 "s, whole bench, Python workers of the transistor runs included")
 
 
 WHOLE_SAVED = ["v(ref)", "v(fb)", "v(xcore.vctrl)", "i(vdd)"]
