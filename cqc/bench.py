@@ -48,10 +48,10 @@ class Bench:
         (self.folder / "models.spice").write_text(self.header)
         (self.folder / "cells.spice").write_text(self.netlist)
 
-    def simulate(self, title, body, name):
+    def simulate(self, title, body, name, stop_on=None):
         """Run one deck: title line, models, cells, the project's hand levels, then body."""
         deck = "\n".join([title, ".include models.spice", ".include cells.spice", body.strip(), ".end", ""])
-        return run.ngspice(deck, self.folder, name)
+        return run.ngspice(deck, self.folder, name, stop_on=stop_on)
 
     def report(self, name, value, unit=""):
         print(f"{name} = {value:.6g}" + (f"   $ {unit}" if unit else ""), flush=True)

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from . import kit
@@ -29,8 +30,16 @@ def prepare(folder, corner):
     return folder
 
 
-def ngspice(deck_text, folder, name="deck", timeout=None):
-    """Run deck_text in batch mode inside folder and return its log; any error raises."""
+class SimulationStopped(SimulationError):
+    """A run stopped early because its standard error showed a line that voids it."""
+
+
+def ngspice(deck_text, folder, name="deck", timeout=None, stop_on=None):
+    """Run deck_text in batch mode inside folder and return its log; any error raises.
+
+    With stop_on, a pattern, the run is stopped as soon as a line of its standard error
+    matches, and SimulationStopped is raised.
+    """
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
@@ -38,14 +47,41 @@ def ngspice(deck_text, folder, name="deck", timeout=None):
     deck.write_text(deck_text.replace("$ROOT", str(kit.ROOT)))
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     environment.setdefault("SPICE_USERINIT_DIR", str(folder))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=timeout)
-    log = done.stdout + done.stderr
+    if stop_on is None:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=timeout)
+        returncode, log = done.returncode, done.stdout + done.stderr
+    else:
+        returncode, log, stopped = _watched(deck, folder, environment, timeout, stop_on)
+        if stopped:
+            (folder / f"{name}.log").write_text(log)
+            raise SimulationStopped(f"{deck} stopped on '{stopped}'; see {folder / (name + '.log')}")
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
+    if returncode != 0 or ERROR.search(log):
         found = ERROR.search(log)
-        raise SimulationError(f"ngspice failed on {deck} ({found.group(0).strip() if found else f'exit {done.returncode}'}); see {folder / (name + '.log')}")
+        raise SimulationError(f"ngspice failed on {deck} ({found.group(0).strip() if found else f'exit {returncode}'}); see {folder / (name + '.log')}")
     return log
+
+
+def _watched(deck, folder, environment, timeout, stop_on):
+    """(exit code, log, matching line or None) of a run whose standard error is read as it comes.
+
+    Standard output goes to a file, so that neither pipe can fill while the other is read.
+    """
+    if timeout is not None:
+        raise ValueError("a watched run takes no time-out")
+    with tempfile.TemporaryFile("w+", dir=folder) as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                   stdout=output, stderr=subprocess.PIPE, text=True)
+        errors, stopped = [], None
+        for line in process.stderr:
+            errors.append(line)
+            if stopped is None and stop_on.search(line):
+                stopped = line.strip()
+                process.kill()
+        returncode = process.wait()
+        output.seek(0)
+        return returncode, output.read() + "".join(errors), stopped
 
 
 def main(argv=None):

@@ -4,7 +4,8 @@
 import pytest
 
 from cqc.benches import loop
-from cqc.run import SimulationError
+from cqc import run
+from cqc.run import SimulationError, SimulationStopped
 
 SETTING = loop.Setting(mode=1, band=8, curve=((0.3, 500e6), (0.9, 650e6)), kvco=300e6, vctrl=0.6, trim=7,
                        counts=(200, 300), pre_code=40, pre_cap=1)
@@ -17,10 +18,12 @@ class FakeBench:
         self.folder, self.corner, self.vdd = tmp_path, "tt", 1.2
         self.logs, self.decks = list(logs), []
 
-    def simulate(self, title, body, name):
+    def simulate(self, title, body, name, stop_on=None):
         self.decks.append(body)
         log = self.logs.pop(0)
         (self.folder / f"{name}.log").write_text(log)
+        if stop_on is not None and stop_on.search(log):
+            raise SimulationStopped(f"stopped; see {self.folder / (name + '.log')}")
         if log.startswith("Error"):
             raise SimulationError(f"ngspice failed; see {self.folder / (name + '.log')}")
         return log
@@ -60,3 +63,40 @@ def test_an_error_other_than_convergence_is_not_retried(tmp_path):
     with pytest.raises(SimulationError):
         run_once(bench)
     assert len(bench.decks) == 1
+
+
+# ----------------------------------------------------------------------------
+# Watched runs
+# ----------------------------------------------------------------------------
+
+FAKE_NGSPICE = """#!/bin/sh
+echo "Circuit: fake"
+echo "Warning: source stepping failed" >&2
+echo "Note: Transient op started" >&2
+sleep 3
+echo "Note: Transient op finished successfully" >&2
+"""
+
+
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+
+
+def test_a_watched_run_stops_at_the_transient_operating_point(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    with pytest.raises(SimulationStopped, match="Transient op started"):
+        run.ngspice("fake deck\n.end\n", tmp_path, "watched", stop_on=loop.OPTRAN_USED)
+    log = (tmp_path / "watched.log").read_text()
+    assert "Circuit: fake" in log and "source stepping failed" in log
+    assert "finished successfully" not in log
+
+
+def test_an_unwatched_run_goes_to_its_end(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch)
+    log = run.ngspice("fake deck\n.end\n", tmp_path, "whole")
+    assert "finished successfully" in log

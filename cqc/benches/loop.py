@@ -14,7 +14,7 @@ import numpy as np
 from .. import kit, measure
 from ..bench import Bench
 from ..measure import MeasureError
-from ..run import SimulationError
+from ..run import SimulationError, SimulationStopped
 
 CELLS = [
     "cqc_bias", "cqc_pfd", "cqc_cp", "cqc_lf", "cqc_vco_vi", "cqc_vco_stage", "cqc_d2s",
@@ -79,9 +79,8 @@ CONVERGENCE = re.compile(r"Timestep too small|stepping failed|operating point co
 
 # Where Newton, gmin and source stepping all fail, ngspice falls back to an operating point by
 # transient, by default 10 us in 100 ns steps, which on the core with the extracted prescaler ran
-# for over 45 minutes of CPU. It is cut to 1 ns, and a run that needed it counts as one that stopped
-# on convergence, so the ladder goes on to its next setting and every run starts from a true
-# operating point.
+# for over 45 minutes of CPU. It is cut to 1 ns, and a run is stopped as soon as its log shows that
+# fallback, so the ladder goes on to its next setting and every run starts from a true operating point.
 OPTRAN = "optran 1 1 1 100p 1n 0"
 OPTRAN_USED = re.compile(r"Transient op started")
 
@@ -465,17 +464,18 @@ class TransistorRun:
             body, driven = core_deck(self.bench, self.ports, self.setting, reference, initial, hold, stop,
                                      self.step, saved, output, options)
             try:
-                log = self.bench.simulate(f"customquadclock transistor loop {label}, {self.bench.corner}", body, label)
+                self.bench.simulate(f"customquadclock transistor loop {label}, {self.bench.corner}", body, label,
+                                    stop_on=OPTRAN_USED)
+            except SimulationStopped:
+                if attempt + 1 == len(SOLVER_LADDER):
+                    raise SimulationError(f"{name}: no operating point at any setting of the solver ladder; "
+                                          f"see {self.bench.folder / (label + '.log')}") from None
+                print(f"# {label}: operating point only by transient, stopped there, next setting", flush=True)
+                continue
             except SimulationError:
                 log = self.bench.folder / f"{label}.log"
                 if not (log.exists() and CONVERGENCE.search(log.read_text())) or attempt + 1 == len(SOLVER_LADDER):
                     raise
-                continue
-            if OPTRAN_USED.search(log):
-                if attempt + 1 == len(SOLVER_LADDER):
-                    raise SimulationError(f"{name}: no operating point at any setting of the solver ladder; "
-                                          f"see {self.bench.folder / (label + '.log')}")
-                print(f"# {label}: operating point only by transient, next setting", flush=True)
                 continue
             if attempt:
                 print(f"# {name}: converged with setting {attempt + 1} of the solver ladder ({options.removeprefix('.options ')})")
