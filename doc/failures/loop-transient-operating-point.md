@@ -7,3 +7,6 @@ The same deck, cut to 2 ns, ran in 21 s under the second setting (1e10 ohm shunt
 
 The loop bench's transistor decks now set `optran 1 1 1 100p 1n 0`, so that fallback lasts 1 ns of simulated time, and a run whose log shows that it was used counts as a convergence stop: the ladder runs it again with its next setting, and every run still starts from a true operating point.
 If no setting gives one, the bench fails with that message.
+
+Such a run used to go on to its end before the ladder discarded it, which cost about 200 s of CPU at tt in each sign-off run.
+Its standard error is now read while it runs, and the run is stopped at the line 'Transient op started', so the next setting starts within seconds.
