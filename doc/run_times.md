@@ -38,6 +38,7 @@ The following table gives the same benches on a less loaded machine, from the de
 | jitter estimate | 151 s | | | `cqc.noise` |
 | logic | 60 s | | | `cqc.benches.logic` |
 | pump trim table | 29 s | 35 s | 42 s | `cqc.benches.pump` |
+| pfd, ten cycles near zero error | 19.1 s | 19.2 s | 21.9 s | `signoff sim signoff/customquadclock.toml pfd` |
 
 ## 3 Loop
 

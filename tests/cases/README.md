@@ -3,3 +3,5 @@
 The `wrdata_*.dat` files are ngspice wrdata tables (a time column before each vector) written by `make_cases.py` in this folder, which is their generator. Run `python3 tests/cases/make_cases.py` to write them again. Each bad file carries one fault: a file cut mid-line, a short line, a non-numeric field, a NaN, no data, a header naming only one vector, and time columns that disagree.
 
 The `logic_ss.json` and `logic_ff.json` files are model parameters of the slow and fast corners for the logic's cocotb bench, written by `make_logic_corners.py` in this folder from the model's typical parameters and the recorded corner figures of the VCO and the prescaler. Run `python3 tests/cases/make_logic_corners.py` to write them again.
+
+The `pfd_sweep_*.log` files are the measure lines of one ngspice log of the PFD bench (`cqc.benches.pfd` at tt), copied by hand. The good file is that log's excerpt, the missing file drops the lines of cycle 4, and the failed file replaces cycle 6's end with a failed measure and the errors that follow it in ngspice.
