@@ -758,9 +758,9 @@ def loop_stage(bench, saved=None):
     bench.report("cpu_blocks_s", getattr(bench, "blocks_cpu_s", 0.0), "s, block runs")
     start = children_cpu()
 
-    # The two transistor runs and the settling run share two worker processes, each
-    # running one ngspice at a time, so that each part's CPU time is its own.
-    with ProcessPoolExecutor(2) as pool:
+    # The two transistor runs and the settling run each have a worker process running one
+    # ngspice at a time, so that each part's CPU time is its own.
+    with ProcessPoolExecutor(3) as pool:
         jobs = {mode: pool.submit(timed, step_run, bench, settings[mode]) for mode in (1, 0)}
         settling = pool.submit(timed, settling_run, bench, settings[1])
         results = {mode: jobs[mode].result() for mode in (0, 1)}
