@@ -91,3 +91,65 @@ def test_schematic_twin_swaps_only_the_prescaler(tmp_path, monkeypatch):
     assert "XMIA" in twin.netlist and "Cw0" not in twin.netlist and "cqc_d2s" in twin.netlist
     assert (twin.folder / "cells.spice").read_text() == twin.netlist
     assert bench.netlist.count("Cw0") == 1
+
+
+# ----------------------------------------------------------------------------
+# Parallel devices of the extraction
+# ----------------------------------------------------------------------------
+
+FINGERS = """.subckt cqc_d2s vdd vss inp
+X0 vdd inp vdd vdd sg13_lv_pmos w=1u l=1u
+X1 vdd inp vdd vdd sg13_lv_pmos w=1u l=1u
+.ends
+.subckt cqc_prescaler vdd vss ipre vring gate6
+X0 vdd ipre vring vdd sg13_lv_pmos ad=0.19p as=0.19p w=1u l=1u
+X1 vring gate6 vdd vdd sg13_lv_pmos ad=0.19p as=0.19p w=1u l=1u
+X2 vdd ipre vring vdd sg13_lv_pmos ad=0.19p as=0.19p w=1u l=1u
+X3 vdd ipre vring vdd sg13_lv_pmos ad=0.34p as=0.19p w=1u l=1u
+X4 vring gate6 vdd vdd sg13_lv_pmos ad=0.19p as=0.19p w=1u l=1u m=2
+X5 vring gate6 vdd vdd sg13_lv_pmos ad=0.19p as=0.19p w=1u l=1u m=2
+X6 vdd ipre vring vdd sg13_lv_pmos ad=0.19p as=0.19p
++ w=1u l=1u
+X7 vdd ipre vring vdd sg13_lv_pmos ad=0.19p as=0.19p w=1u l=1u
+C0 vring vss 1f
+C1 vring vss 1f
+.ends
+"""
+
+
+def test_fold_counts_identical_parallel_devices():
+    folded = prescaler._subckt(prescaler.fold_parallel(FINGERS), "cqc_prescaler").splitlines()
+    assert "X0 vdd ipre vring vdd sg13_lv_pmos ad=0.19p as=0.19p w=1u l=1u m=3" in folded
+    assert not any(line.startswith(("X2 ", "X7 ")) for line in folded)
+    # Other geometry, an m already given and a continued line stay as drawn
+    assert "X1 vring gate6 vdd vdd sg13_lv_pmos ad=0.19p as=0.19p w=1u l=1u" in folded
+    assert "X3 vdd ipre vring vdd sg13_lv_pmos ad=0.34p as=0.19p w=1u l=1u" in folded
+    assert sum(line.startswith(("X4 ", "X5 ")) for line in folded) == 2
+    assert "X6 vdd ipre vring vdd sg13_lv_pmos ad=0.19p as=0.19p" in folded and "+ w=1u l=1u" in folded
+    assert sum(line.startswith("C") for line in folded) == 2
+
+
+def test_fold_leaves_other_cells_alone():
+    folded = prescaler.fold_parallel(FINGERS)
+    assert prescaler._subckt(folded, "cqc_d2s") == prescaler._subckt(FINGERS, "cqc_d2s")
+    assert prescaler.fold_parallel(SCHEMATIC) == SCHEMATIC
+
+
+def test_extracted_option_refused_under_signoff(monkeypatch, tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(EXTRACTED)
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": header,
+                        "SIGNOFF_NETLIST": netlist, "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}.items():
+        monkeypatch.setenv(name, str(value))
+    with pytest.raises(SimulationError, match="outside signoff"):
+        prescaler.make_bench(["--extracted", str(netlist)])
+
+
+def test_extracted_option_refuses_a_schematic(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC)
+    with pytest.raises(SimulationError, match="no extracted capacitance"):
+        prescaler.make_bench(["--dir", str(tmp_path / "run"), "--extracted", str(schematic)])

@@ -158,12 +158,32 @@ def prepare(bench):
     bench.lock_edges = {}
     bench.centre_states = {}
     bench.start_cap = CAP_START
+    bench.free_seen = {}
     return bench
 
 
 def make_bench(argv=None):
+    """The prescaler bench; outside signoff --extracted puts an extraction in place of the schematic."""
+    parser = argparse.ArgumentParser(prog="cqc.benches.prescaler")
+    parser.add_argument("--extracted", help="netlist holding the extracted cqc_prescaler (signoff extract)")
+    args, _ = parser.parse_known_args(argv)
+    extracted = None
+    if args.extracted:
+        if "SIGNOFF_DIR" in os.environ:
+            raise SimulationError("--extracted is for runs outside signoff, which hands over its own netlist")
+        path = Path(args.extracted)
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+        extracted = _subckt(path.read_text(), "cqc_prescaler")
+        if not is_extracted(extracted):
+            raise SimulationError(f"the cqc_prescaler of {path} holds no extracted capacitance")
     cells = CELLS if (ROOT / "xschem" / "cqc_sampler.sch").exists() else CELLS[:-1]
-    return prepare(Bench("prescaler", cells, argv))
+    bench = Bench("prescaler", cells, argv)
+    if extracted:
+        bench.netlist = bench.netlist.replace(_subckt(bench.netlist, "cqc_prescaler"), extracted)
+    bench.netlist = fold_parallel(bench.netlist)
+    bench.write()
+    return prepare(bench)
 
 
 def make_drawn_bench(argv=None):
@@ -176,7 +196,7 @@ def make_drawn_bench(argv=None):
         raise SimulationError("the drawn bench runs under signoff, which hands it the extracted netlist")
     if ".subckt cqc_prescaler " not in bench.netlist.lower():
         raise SimulationError("$SIGNOFF_NETLIST holds no cqc_prescaler")
-    bench.netlist += "\n" + "\n".join(leaf(cell) for cell in CELLS[1:3])
+    bench.netlist = fold_parallel(bench.netlist) + "\n" + "\n".join(leaf(cell) for cell in CELLS[1:3])
     bench.write()
     bench = prepare(bench)
     bench.has_sampler = False
@@ -217,6 +237,36 @@ def wiring_ff(netlist, nets):
     if missing:
         raise SimulationError(f"the extraction gives no capacitance on {', '.join(missing)}")
     return totals
+
+
+def fold_parallel(netlist, cell="cqc_prescaler"):
+    """The netlist with each set of identical parallel devices of cell's extraction as one device.
+
+    Magic writes every finger of the DAC and mirror arrays as its own device, all on the same four
+    nets with the same geometry. Such a set is written once with m set to its count, which gives the
+    same equations with less than half the device evaluations. Lines already carrying m, and lines
+    continued on the next line, are left as they are.
+    """
+    body = _subckt(netlist, cell)
+    lines = body.splitlines()
+    counts, names, kept = {}, {}, []
+    for index, line in enumerate(lines):
+        fields = line.split()
+        continued = index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+")
+        foldable = (index > 0 and fields and fields[0][0] in "xX" and not continued
+                    and not any(field.lower().startswith("m=") for field in fields))
+        if not foldable:
+            kept.append(line)
+            continue
+        key = tuple(fields[1:])
+        if key not in counts:
+            counts[key], names[key] = 0, fields[0]
+            kept.append(key)
+        counts[key] += 1
+    folded = [item if isinstance(item, str) else
+              " ".join((names[item],) + item + ((f"m={counts[item]}",) if counts[item] > 1 else ()))
+              for item in kept]
+    return netlist.replace(body, "\n".join(folded))
 
 
 def is_extracted(netlist):
@@ -277,6 +327,7 @@ class Session:
         self.checked = 0
         self.running = False
         self.table = None
+        self.simulated = 0.0
         self._send()
 
     def _send(self, *lines):
@@ -307,6 +358,7 @@ class Session:
         alters += [f"alter vtap_frequency dc={fin / 1e6:.9g}", "alter vtap_offset dc=0"]
         if self.running:
             self._send("delete all", "destroy all")
+        self.simulated += self.now()
         self._send(*alters)
         self.running = False
         self.table = None
@@ -340,15 +392,18 @@ class Session:
                 rising_edges(self.table["time"], self.table["inj"], threshold))
 
     def close(self, failed=False):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         if self.process.poll() is None:
             if failed:
                 self.process.kill()
             else:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.flush()
-            self.process.wait()
+        self.process.wait()
         self.log.close()
         self.bench.runs += 1
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        print(f"# {self.name}: {cpu:.1f} s CPU, {(self.simulated + self.now()) * 1e9:.0f} ns", file=sys.stderr, flush=True)
 
     def __enter__(self):
         return self
@@ -551,21 +606,37 @@ def _frequency(session):
     return 0.0
 
 
-def free_frequencies(bench, mode, cap, codes):
-    """Output frequency in Hz at each code with both injectors held on (inj_en low); 0 when still."""
+def _free_runs(bench, mode, points, name):
+    """Output frequency in Hz at each (cap, code) point of one session, injectors held on; 0 when still.
+
+    Each point is a transient of its own from the kick, so a point gives the same frequency in
+    any session. Every result is kept in bench.free_seen.
+    """
     fin = INPUT_MHZ[mode] * 1e6
     frequencies = []
-    with Session(bench, f"free_m{mode}_k{cap}", initial=kick(bench)) as session:
-        for code in codes:
+    with Session(bench, name, initial=kick(bench)) as session:
+        for cap, code in points:
             session.start(mode, code, cap, fin, inj_en=0)
             frequencies.append(_frequency(session))
+            bench.free_seen[(mode, cap, code)] = frequencies[-1]
             print(f"# free m{mode} k{cap} c{code}: {frequencies[-1] / 1e6:.3f} MHz", file=sys.stderr, flush=True)
     return np.array(frequencies)
 
 
+def free_frequencies(bench, mode, cap, codes):
+    """Output frequency in Hz at each code with both injectors held on (inj_en low); 0 when still."""
+    return _free_runs(bench, mode, [(cap, code) for code in codes], f"free_m{mode}_k{cap}")
+
+
 def free_running(bench, mode, cap):
-    """Output frequency in Hz at each SWEEP code with both injectors held on (inj_en low)."""
-    frequencies = free_frequencies(bench, mode, cap, SWEEP)
+    """Output frequency in Hz at each SWEEP code with both injectors held on (inj_en low).
+
+    A code already run at this cap code, such as the low-code check's, is not run again.
+    """
+    wanted = [code for code in SWEEP if (mode, cap, code) not in bench.free_seen]
+    if wanted:
+        free_frequencies(bench, mode, cap, wanted)
+    frequencies = np.array([bench.free_seen[(mode, cap, code)] for code in SWEEP])
     for code, frequency in zip(SWEEP, frequencies):
         if frequency <= 0:
             raise SimulationError(f"mode {mode} cap {cap} code {code}: no oscillation with injection held")
@@ -580,7 +651,7 @@ def low_code(bench):
     Mode 0 takes the smaller DAC currents. The output must toggle, not only the ring, since the
     monitor counts out. An output that stays still gives 0 Hz.
     """
-    frequencies = [free_frequencies(bench, 0, cap, [LOW_CODE])[0] for cap in range(CAP_CODES)]
+    frequencies = _free_runs(bench, 0, [(cap, LOW_CODE) for cap in range(CAP_CODES)], "free_m0_low")
     cap = int(np.argmin(frequencies))
     return float(frequencies[cap]), cap
 
@@ -608,52 +679,51 @@ def _lock(session, mode, code, cap, fin, top):
     return state
 
 
-def side_edge(bench, mode, code, cap, direction, guess=None, resolution=PCT_STEP):
+def side_edge(bench, session, mode, code, cap, direction, guess=None, resolution=PCT_STEP):
     """(edge in % of the mode's input, last locked state) on one side, walking from lock at the input.
 
-    direction is -1 for the low side and +1 for the high side. The edge is the last input measured
-    locked, to resolution. An input of FAR_PCT that still locks is given as FAR_PCT.
+    direction is -1 for the low side and +1 for the high side. The side starts a transient of its
+    own in the session. The edge is the last input measured locked, to resolution. An input of
+    FAR_PCT that still locks is given as FAR_PCT.
     """
     fin = INPUT_MHZ[mode] * 1e6
     top = fin * (1 + FAR_PCT / 100) if direction > 0 else fin
-    side = "high" if direction > 0 else "low"
-    with Session(bench, f"edge_m{mode}_c{code}_k{cap}_{side}", initial=kick(bench)) as session:
-        centre = _lock(session, mode, code, cap, fin, top)
-        bench.centre_states[(mode, code, cap)] = centre
+    centre = _lock(session, mode, code, cap, fin, top)
+    bench.centre_states[(mode, code, cap)] = centre
 
-        pulled = [False]
-        last_locked = [0.0]
+    pulled = [False]
+    last_locked = [0.0]
 
-        # After a probe outside the range the input returns to the mode's input for PULL_NS, which
-        # pulls the ring back in, and then to the last input locked, so the next probe again steps
-        # from a locked state. A probe near the edge reached straight from the input settles too
-        # slowly to be judged.
-        def locked_at(percent):
-            if pulled[0]:
-                session.set_input(fin)
-                session.run_to(session.now() * 1e9 + PULL_NS)
-                if last_locked[0]:
-                    session.set_input(fin * (1 + direction * last_locked[0] / 100))
-                    session.run_to(session.now() * 1e9 + RETURN_NS)
-            session.set_input(fin * (1 + direction * percent / 100))
-            state = hold(session)
-            print(f"# m{mode} c{code} k{cap} {direction * percent:+.2f} %: "
-                  f"{'locked' if state else 'free'} at {session.now() * 1e9:.0f} ns", file=sys.stderr, flush=True)
-            pulled[0] = state is None
-            if state is not None:
-                last_locked[0] = percent
-            return state is not None, state
+    # After a probe outside the range the input returns to the mode's input for PULL_NS, which
+    # pulls the ring back in, and then to the last input locked, so the next probe again steps
+    # from a locked state. A probe near the edge reached straight from the input settles too
+    # slowly to be judged.
+    def locked_at(percent):
+        if pulled[0]:
+            session.set_input(fin)
+            session.run_to(session.now() * 1e9 + PULL_NS)
+            if last_locked[0]:
+                session.set_input(fin * (1 + direction * last_locked[0] / 100))
+                session.run_to(session.now() * 1e9 + RETURN_NS)
+        session.set_input(fin * (1 + direction * percent / 100))
+        state = hold(session)
+        print(f"# m{mode} c{code} k{cap} {direction * percent:+.2f} %: "
+              f"{'locked' if state else 'free'} at {session.now() * 1e9:.0f} ns", file=sys.stderr, flush=True)
+        pulled[0] = state is None
+        if state is not None:
+            last_locked[0] = percent
+        return state is not None, state
 
-        # Probes inside the range cost one step each and probes outside it a pull back as well,
-        # so the search starts at the expected edge rounded inwards.
-        start = np.floor(guess) if guess is not None else PCT_GUESS[direction]
-        start = min(max(start, resolution), FAR_PCT - resolution)
-        inside, _, best = edge_search(locked_at, 0.0, float(FAR_PCT), start, resolution,
-                                      first_step=resolution, max_step=4 * PCT_STEP)
-        if FAR_PCT - inside <= resolution and inside != FAR_PCT:
-            locked, state = locked_at(FAR_PCT)
-            if locked:
-                inside, best = FAR_PCT, state
+    # Probes inside the range cost one step each and probes outside it a pull back as well,
+    # so the search starts at the expected edge rounded inwards.
+    start = np.floor(guess) if guess is not None else PCT_GUESS[direction]
+    start = min(max(start, resolution), FAR_PCT - resolution)
+    inside, _, best = edge_search(locked_at, 0.0, float(FAR_PCT), start, resolution,
+                                  first_step=resolution, max_step=4 * PCT_STEP)
+    if FAR_PCT - inside <= resolution and inside != FAR_PCT:
+        locked, state = locked_at(FAR_PCT)
+        if locked:
+            inside, best = FAR_PCT, state
     return inside, best or centre
 
 
@@ -665,8 +735,9 @@ def frequency_edges(bench, mode, code, cap, guess=None, resolution=PCT_STEP):
     itself does not lock.
     """
     guess = guess or (None, None)
-    return [side_edge(bench, mode, code, cap, direction, guess[index], resolution)
-            for index, direction in enumerate((-1, 1))]
+    with Session(bench, f"edge_m{mode}_c{code}_k{cap}", initial=kick(bench)) as session:
+        return [side_edge(bench, session, mode, code, cap, direction, guess[index], resolution)
+                for index, direction in enumerate((-1, 1))]
 
 
 def locked_phase(bench, mode, code, cap, fin):
@@ -889,15 +960,15 @@ def centred_edges(bench, mode):
     return code, cap, frequencies, edges
 
 
-def injection_figures(bench):
-    """Extracted wiring of the tails and the injecting input, and at tt the schematic's lock range."""
+def injection_figures(bench, twin=False):
+    """Extracted wiring of the tails and the injecting input, and with twin at tt the schematic's lock range."""
     if not is_extracted(bench.netlist):
         print("# the prescaler is its schematic here: no extracted capacitance, no second run",
               file=sys.stderr, flush=True)
         return
     for net, value in wiring_ff(bench.netlist, INJECTION_NETS).items():
         bench.report(f"wiring_{net}_ff", value, "fF of extracted wiring to ground and other nets")
-    if bench.corner != "tt":
+    if not twin or bench.corner != "tt":
         return
     twin = schematic_twin(bench)
     for mode in (0, 1):
@@ -931,6 +1002,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="cqc.benches.prescaler")
     parser.add_argument("--plot", help="PNG of free-running frequency against code")
     parser.add_argument("--drawn", action="store_true", help="lock range of the extracted layout only")
+    parser.add_argument("--twin", action="store_true", help="at tt also centre the schematic beside the extraction")
     args, _ = parser.parse_known_args(argv)
     if args.drawn:
         return drawn(argv)
@@ -995,7 +1067,7 @@ def main(argv=None):
 
     bench.report("lsb_pct", max(lsb), "%")
     bench.report("start_cm_ok", 1 if start else 0)
-    injection_figures(bench)
+    injection_figures(bench, args.twin)
 
     if args.plot:
         _plot(args.plot, sweeps)
