@@ -66,7 +66,7 @@ Other figures follow, from CI run e4583eb unless another run is named.
 | prescaler current DAC step | 0.79 / 0.68 / 0.59 % | prescaler bench, extracted layout |
 | prescaler area, bounding box | 6397 um2 | lvs check of signoff/prescaler.toml in CI run e4583eb, layout |
 | prescaler wiring of the tails (tail_a, tail_b) and injector gates (gate_a, gate_b) | 2.33, 2.30, 3.46 and 3.98 fF | prescaler bench, extracted layout |
-| prescaler lock range at tt, schematic against extraction (smaller side, 384 / 576 MHz) | 11 / 13 % against 12 / 14 % | prescaler bench at tt, its second run on the schematic |
+| prescaler lock range at tt, schematic against extraction (smaller side, 384 / 576 MHz) | 11 / 13 % against 12 / 14 % | prescaler bench at tt, its second run on the schematic (now by hand with `--twin`) |
 | pump current at trim 7, 576 MHz mode (up / down) | 20.93 and 20.92 / 17.96 and 17.97 / 24.28 and 24.19 uA | `cqc.benches.pump` |
 | pump trim, worst step and worst error against the trim table | 6.68 and -0.65 / 6.63 and -0.92 / 6.70 and -0.32 % | `cqc.benches.pump` |
 | jitter by source at tt, 384 MHz (ring, V-I converter, pump, filter) | 8.0, 36.4, 1.3, 2.6 ps rms | `cqc.noise` in the model bench, an estimate |
@@ -75,7 +75,7 @@ Other figures follow, from CI run e4583eb unless another run is named.
 A short frequency run sets each transistor run's first control voltage before its operating point is found; with the extracted prescaler the quiet cycles before the step still drift by up to 15.3 ps (tt, 384 MHz).
 With the extracted prescaler they correct a 300 ps step 11 to 21 % more than the model over ten cycles at tt and ss, and 19 % less in mode 0 at ff; the prescaler's locked phase moved with the extraction, and its phase response during the correction, which the model takes from a static slope, weighs more (loop notes, section 6.3).
 The jitter estimate is dominated by the V-I converter's noise on the ring's header bias, and the attempts on it are recorded in `doc/noise.md`.
-Runs of the blocks at the crossings of the specification's ranges, all on schematics and for the prescaler before its extraction, are recorded in `doc/crossings.md`, `doc/vco_attempts.md` and the prescaler's failure notes.
+Runs of the blocks at the crossings of the specification's ranges, on schematics except the prescaler bench's runs on the extraction at ff_hot and ss_bcs, are recorded in `doc/crossings.md`, `doc/vco_attempts.md` and the prescaler's failure notes.
 
 ## 3 Set-up
 

@@ -118,7 +118,28 @@ The same deck with the currents written out shows both levels held from 50 ns af
 The duty stays within 1.3 % of 50 % on the stand-in tap at every crossing.
 The buffer bench's mismatch samples were run at tt, ss and ff only.
 
-## 9 Run times
+## 9 Prescaler on the extracted layout
+
+The prescaler bench was run at two crossings on the prescaler's extraction, with the other leaves on their schematics, as `python3 -m cqc.benches.prescaler --corner CROSSING --dir DIR --extracted NETLIST`, where NETLIST is the cell's netlist written by `signoff extract signoff/prescaler.toml cqc_prescaler`.
+ss_cold and ff_wcs were not run on the extraction.
+The following table gives its figures, where the DAC step of each mode is taken at its centred code from the free-running curve.
+
+| figure                               | ff_hot | ss_bcs |
+|--------------------------------------|--------|--------|
+| 384 MHz centre (cap, code)           | 3, 43  | 2, 64  |
+| 384 MHz lock, low / high             | 15 / 24 % | 20 / 25 % |
+| 576 MHz centre (cap, code)           | 3, 74  | 1, 58  |
+| 576 MHz lock, low / high             | 23 / 25 % | 24 / 25 % |
+| DAC step, 384 / 576 MHz (%)          | 0.66 / 0.29 | 0.45 / 0.31 |
+| power locked at 576 MHz (uW)         | 240    | 175    |
+| low-code and start checks            | pass   | pass   |
+| CPU                                  | 357 s  | 385 s  |
+
+Every centre lies in the middle half of the current DAC and every lock range is at least 15 % on its smaller side.
+The current DAC still compresses at the hot crossings on the extraction, to 0.45 % a code in mode 0 and 0.31 % in mode 1 at ss_bcs and to 0.29 % in mode 1 at ff_hot, though less than the schematic's 0.15 % in mode 1 at ss_bcs (failure note on the prescaler's header headroom).
+At both crossings the first code of each mode lay more than two codes from the centre of its lock range, so each mode measured its edges twice, and the bench took 357 to 385 s of CPU against 5 minutes with other runs loading the machine.
+
+## 10 Run times
 
 The following table gives the CPU time of each run (Python and ngspice, user and system), with other benches sharing the 8 cores.
 

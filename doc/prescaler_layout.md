@@ -111,11 +111,12 @@ The figures below are from the extracted layout, where the specification's limit
 The centres and lock ranges are from prescaler_drawn in the sign-off run of section 3, and the prescaler bench's development runs under `signoff sim signoff/customquadclock.toml prescaler` at commit bb15046 gave the same codes and edges, with the power and the DAC step.
 The edges are found in steps of 1 %, and an edge that still locks at 25 % is given as 25 %.
 Every centre lies in the middle half of the current DAC (codes 32 to 96), and every corner keeps a capacitor code in reserve on each side of its centre.
-At tt the prescaler bench's CPU holds its second run on the schematic (section 7).
+At tt the prescaler bench's CPU in this table holds its second run on the schematic (section 7), which the bench now makes only with `--twin`.
 
 ## 7 Schematic against extraction
 
-At tt the prescaler bench also centres the schematic netlist, which now holds no wire loads, and measures its lock range, so that the two stand side by side (the prescaler bench's development run under `signoff sim` at commit bb15046).
+With `--twin` the prescaler bench at tt also centres the schematic netlist, which now holds no wire loads, and measures its lock range, so that the two stand side by side (the prescaler bench's development run under `signoff sim` at commit bb15046).
+CI runs the bench without it, and the comparison is run by hand with `python3 -m cqc.benches.prescaler --corner tt --extracted NETLIST --twin`, where NETLIST is the cell's netlist written by `signoff extract signoff/prescaler.toml cqc_prescaler`.
 
 | netlist | 384 MHz centre (cap, code) | 384 MHz lock, low / high | 576 MHz centre (cap, code) | 576 MHz lock, low / high |
 |---------|----------------------------|--------------------------|----------------------------|--------------------------|

@@ -144,3 +144,31 @@ The wall time grew by 335 s over the run of section 7, since the loop bench's tt
 The last `.ci/run` on a fresh clone of main (commit df6f643, after a refactor of the run folder's files with behaviour unchanged, and documents) took 3056 s of wall time, against CI's limit of 120 minutes and the aim of 30.
 The loop's configuration ended in SIGNOFF OPEN (spec group 1988 s, faults 530 s) with the same figures and misses as the run of section 9, all in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS (spec group 510 s).
 Its benches took 2603 / 2021 / 2570 s of CPU for the loop, 629 / 611 / 449 s for the prescaler, 360 + 149 / 352 / 435 s for the model and 342 / 500 / 347 s for prescaler_drawn, at tt / ss / ff.
+
+## 11 Prescaler benches on the folded extraction
+
+Magic writes every finger of the prescaler's current DAC and mirrors as a device of its own, so the extraction holds 339 devices against the schematic's 116.
+Both prescaler benches now write each set of identical parallel devices (same four nets, same geometry and area) once, with m set to the count, which leaves 141 devices and every extracted capacitor.
+The equations are the same, and a 100 ns run of one deck took the same 7623 Newton iterations at the same 1935 time points, with 7.8 s of analysis against 17.8 s unfolded.
+Matrix load, that is device evaluation, took 92 % of the analysis time.
+The low-code runs now share one ngspice session, the sweep at the start cap code reuses their code 0, and both sides of a lock range share one session, which saves about 1.5 s of start-up for each process left out.
+The schematic's second run at tt (about 185 s) runs only with `--twin`, outside CI, so the bench at tt no longer holds it.
+
+The runs below are `signoff sim signoff/customquadclock.toml prescaler --corner NAME` on this revision, with other benches loading the machine.
+Every figure equals that of the CI run of section 10 to the last printed digit (codes, lock edges, power, DAC step and the low-code and start checks), and the phases to 0.001 ps.
+
+| bench | tt | ss | ff | run |
+|-------|----|----|----|-----|
+| prescaler, before (CI run of section 10) | 629 s (with the schematic's second run) | 611 s | 449 s | CI |
+| prescaler, folded extraction only | 406 s (with the schematic's second run) | 316 s | | development runs |
+| prescaler, this revision | 235 s | 311 s | 243 s | development runs |
+| prescaler_drawn, before (CI run of section 10) | 342 s | 500 s | 347 s | CI |
+| prescaler_drawn, this revision, sum of the same runs of the prescaler bench | about 198 s | about 277 s | about 202 s | not run itself |
+
+The drawn bench was not run on this revision.
+It makes the same free-running sweeps and lock-range runs as the prescaler bench without the low-code, centre and start runs, so its figure is the sum of those runs of the prescaler bench, with about 2 s for its own code 0 run.
+At ss both benches measure the lock range of each mode twice, since the first code lies far from the centre, and the prescaler bench stays above 5 minutes there on a loaded machine.
+
+A coarser time step was tried and dropped.
+With 25 points a period of the input in place of 50 the ss run lost lock at -11 % at the first 384 MHz code where it had locked down to -21 %, so the centring stopped at another code (the 384 MHz lock range came out 10 % against 16 %).
+The time step therefore stays at 50 points a period of the highest input a run sees.
