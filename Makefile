@@ -8,7 +8,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    = $(basename $(notdir $(wildcard xschem/cqc_*.sch)))
 NETLISTS = $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout layout-png install lock lock-corners test pytest signoff plots tools clean
+.PHONY: all netlist layout layout-png install lock lock-corners test pytest signoff prescaler-twin plots tools clean
 
 all: netlist
 
@@ -104,6 +104,11 @@ signoff: netlist layout
 # ----------------------------------------------------------------------------
 # Plots for the datasheet, from typical runs
 # ----------------------------------------------------------------------------
+
+# The prescaler bench at tt with a second run on the schematic, beside the extraction
+prescaler-twin: netlist layout
+	signoff extract signoff/prescaler.toml cqc_prescaler --out build/run/prescaler_twin/extract --to build/extracted
+	$(PYTHON) -m cqc.benches.prescaler --corner tt --extracted build/extracted/cqc_prescaler.spice --twin --dir build/run/prescaler_twin/tt
 
 plots: netlist
 	$(PYTHON) -m cqc.benches.vco --corner tt --dir build/run/plots/vco --plot doc/img/vco_tuning.png

@@ -881,6 +881,9 @@ def main(argv=None):
     args, _ = parser.parse_known_args(argv)
     try:
         bench = Bench("model" if args.stage == "model" else "loop", CELLS, argv)
+        from .prescaler import fold_parallel
+        bench.netlist = fold_parallel(bench.netlist)
+        bench.write()
         if args.stage == "model":
             model_stage(bench)
         elif args.stage == "loop":
