@@ -147,7 +147,7 @@ DEVICES = {
 
     # Power-down force
     "MFA":  ("n", 0.3, 0.13, 1, "ap", "pd", "vss"),
-    "MFB":  ("p", 0.15, 2, 1, "an", "pdb", "vdd"),
+    "MFB":  ("p", 0.15, 2, 1, "an", "vdd", "vdd"),
     "MFC":  ("n", 0.3, 0.13, 1, "an", "vss", "vss"),
     "MFD":  ("p", 0.15, 2, 1, "ap", "vdd", "vdd"),
 
@@ -520,7 +520,7 @@ logic_low = Channel("logic_low", ["ap_trim1|ga_mid|pdb|out_b|gb_mid|an_trim1",
                                   "ap_trim0|gate_a|ap|dummy|gate_b|an_trim0",
                                   "bp_trim1|inj_a|an|out|inj_b|bn_trim1",
                                   "bp_trim0|bn_trim0"])
-logic_gates = Channel("logic_gates", ["cap1", "cap0", "inj_en", "inj_a|pd|ap|inj_b", "pdb|injb",
+logic_gates = Channel("logic_gates", ["cap1", "cap0", "inj_en", "inj_a|pd|ap|inj_b", "injb",
                                       "inj|an", "vss|out_b", "vdd"])
 logic_high = Channel("logic_high", ["ap_trim1|gate_a|pdb|out_b|gate_b|an_trim1",
                                     "ap_trim0|inj_a|ap|dummy|an_trim0",
@@ -607,7 +607,7 @@ bias_x = bits_p.x("MD5", "right") + 1.2
 vertical("ipre", bias_x, gates_bc, drains_c, gates_d, bits_low, bits_high)
 vertical("ipre_mode", bias_x + 0.5, drains_d, bits_high)
 port("ipre", bits_low, bias_x)
-vertical("pdb", bits_p.x("MD2", "centre") - 1.1, bits_gates, logic_low, logic_gates, logic_high)
+vertical("pdb", bits_p.x("MD2", "centre") - 1.1, bits_gates, logic_low, logic_high)
 
 # Ring supply from the mirror drains to the ring's well
 vring_x = 64.0

@@ -17,7 +17,7 @@ def test_drawn_bench_refuses_to_run_outside_signoff(monkeypatch, tmp_path):
 
 def test_drawn_bench_refuses_a_netlist_without_the_prescaler(monkeypatch, tmp_path):
     netlist = tmp_path / "netlist.spice"
-    netlist.write_text(".subckt cqc_d2s vdd vss inp inn out\n.ends\n")
+    netlist.write_text(".subckt cqc_d2s vdd vss pd inp inn out\n.ends\n")
     header = tmp_path / "header.spice"
     header.write_text("* models\n")
     for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": header,

@@ -9,18 +9,19 @@ T {--------------------------------------------------------
 --------------------------------------------------------} -200 -400 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -280 0 0 {name=p2 lab=vss}
-C {ipin.sym} -200 -260 0 0 {name=p3 lab=inp}
-C {ipin.sym} -200 -240 0 0 {name=p4 lab=inn}
-C {opin.sym} -200 -220 0 0 {name=p5 lab=out}
+C {ipin.sym} -200 -260 0 0 {name=p6 lab=pd}
+C {ipin.sym} -200 -240 0 0 {name=p3 lab=inp}
+C {ipin.sym} -200 -220 0 0 {name=p4 lab=inn}
+C {opin.sym} -200 -200 0 0 {name=p5 lab=out}
 T {PMOS pair, mirror load} 0 -320 0 0 0.3 0.3 {}
 T {The ring taps cross near 0.4 V, where only a PMOS pair has gain.
-The tail gate is tied to vss because the cell has no bias input.} 0 -290 0 0 0.2 0.2 {}
+The tail gate is pd, so the tail is fully on in operation and off in power-down.} 0 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 220 -170 0 0 {name=l2 lab=tail}
-C {lab_pin.sym} 180 -200 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 180 -200 0 0 {name=l3 lab=pd}
 C {lab_pin.sym} 220 -200 0 0 {name=l4 lab=vdd}
-T {always on: sets the slew of y} 240 -210 0 0 0.2 0.2 {}
+T {on unless pd: sets the slew of y} 240 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -80 0 0 {name=M2 l=0.2u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -110 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 120 -50 0 0 {name=l6 lab=mirror}
@@ -45,6 +46,12 @@ C {lab_pin.sym} 420 70 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 380 40 0 0 {name=l19 lab=mirror}
 C {lab_pin.sym} 420 40 0 0 {name=l20 lab=vss}
 T {matches M4} 440 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 180 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 150 0 0 {name=l41 lab=y}
+C {lab_pin.sym} 420 210 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 380 180 0 0 {name=l43 lab=pd}
+C {lab_pin.sym} 420 180 0 0 {name=l44 lab=vss}
+T {min: holds y low in pd, light on y} 440 170 0 0 0.2 0.2 {}
 T {Inverter chain} 700 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -80 0 0 {name=M6 l=0.13u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -110 0 0 {name=l21 lab=vdd}

@@ -446,9 +446,9 @@ T {pd: ap low} 3460 1330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3950 1350 0 0 {name=MFB l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3970 1320 0 0 {name=l267 lab=vdd}
 C {lab_pin.sym} 3970 1380 0 0 {name=l268 lab=an}
-C {lab_pin.sym} 3930 1350 0 0 {name=l269 lab=pdb}
+C {lab_pin.sym} 3930 1350 0 0 {name=l269 lab=vdd}
 C {lab_pin.sym} 3970 1350 0 0 {name=l270 lab=vdd}
-T {pd: an high, weak (uA)} 4010 1330 0 0 0.2 0.2 {}
+T {held off: forcing an high drew 12 uA in pd} 4010 1330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1500 0 0 {name=MFC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 1470 0 0 {name=l271 lab=an}
 C {lab_pin.sym} 3420 1530 0 0 {name=l272 lab=vss}

@@ -199,6 +199,12 @@ C {lab_pin.sym} 4520 70 0 0 {name=l112 lab=vss}
 C {lab_pin.sym} 4480 40 0 0 {name=l113 lab=pd}
 C {lab_pin.sym} 4520 40 0 0 {name=l114 lab=vss}
 T {pd: legs off} 4540 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 160 0 0 {name=M76 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 130 0 0 {name=l312 lab=vctrl}
+C {lab_pin.sym} 4520 190 0 0 {name=l313 lab=vss}
+C {lab_pin.sym} 4480 160 0 0 {name=l314 lab=pd}
+C {lab_pin.sym} 4520 160 0 0 {name=l315 lab=vss}
+T {pd: vctrl low, M3 off; long: no leak} 4540 150 0 0 0.2 0.2 {}
 T {Control inverters} 4800 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -200 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4820 -230 0 0 {name=l115 lab=vdd}
@@ -292,9 +298,9 @@ T {Vgs/R share} 140 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 280 0 0 {name=M74 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 250 0 0 {name=l173 lab=vdd}
 C {lab_pin.sym} 720 310 0 0 {name=l174 lab=drain}
-C {lab_pin.sym} 680 280 0 0 {name=l175 lab=vss}
+C {lab_pin.sym} 680 280 0 0 {name=l175 lab=pd}
 C {lab_pin.sym} 720 280 0 0 {name=l176 lab=vdd}
-T {weak: start-up} 740 270 0 0 0.2 0.2 {}
+T {weak: start-up, off in pd} 740 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=M75 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 370 0 0 {name=l177 lab=drain}
 C {lab_pin.sym} 720 430 0 0 {name=l178 lab=vss}

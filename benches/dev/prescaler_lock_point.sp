@@ -34,8 +34,8 @@ vtap_p    tap_p_source 0 sin({vdd/2} 0.35 {fin} 0 0 0)
 vtap_n    tap_n_source 0 sin({vdd/2} 0.35 {fin} 0 0 180)
 rtap_p    tap_p_source tap_p 2k
 rtap_n    tap_n_source tap_n 2k
-xinj      vdd 0 tap_p tap_n inj  cqc_d2s
-xinjb     vdd 0 tap_n tap_p injb cqc_d2s
+xinj      vdd 0 pd tap_p tap_n inj  cqc_d2s
+xinjb     vdd 0 pd tap_n tap_p injb cqc_d2s
 
 * ----------------------------------------------------------------------------
 * Prescaler and its load

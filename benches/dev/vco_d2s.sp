@@ -22,7 +22,7 @@ cneg   inn   0  20f
 * ----------------------------------------------------------------------------
 * Buffer and serializer load
 * ----------------------------------------------------------------------------
-xd2s   vdd 0 inp inn out cqc_d2s
+xd2s   vdd 0 0 inp inn out cqc_d2s
 xload1 ser out vddl 0 sg13g2_inv_2
 xload2 ser out vddl 0 sg13g2_inv_2
 cwire  out 0  30f

@@ -103,8 +103,8 @@ vload     load 0 {vdd}
 xbias     vdd 0 pd vlo vmid vhi icp ivco ipre cqc_bias
 xicp      icp  icp  load load sg13_lv_pmos w=4u l=1u ng=1 m=1
 xivco     ivco ivco load load sg13_lv_pmos w=4u l=1u ng=1 m=1
-xinj      vdd 0 tap_p tap_n inj  cqc_d2s
-xinjb     vdd 0 tap_n tap_p injb cqc_d2s
+xinj      vdd 0 pd tap_p tap_n inj  cqc_d2s
+xinjb     vdd 0 pd tap_n tap_p injb cqc_d2s
 xpre      vpre 0 pd inj injb inj_en mode cap0 cap1 cur0 cur1 cur2 cur3 cur4 cur5 cur6 ipre out cqc_prescaler
 xmux0     mux0_out out 0 0 vdd 0 sg13g2_mux2_1
 xmux1     mux1_out 0 out 0 vdd 0 sg13g2_mux2_1
