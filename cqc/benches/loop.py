@@ -758,6 +758,8 @@ def loop_stage(bench, saved=None):
     start = children_cpu()
     params, settings = block_runs(bench, saved)
     bench.report("cpu_blocks_s", children_cpu() - start, "s, block runs")
+    from .standby import standby_figures
+    standby_figures(bench)
 
     # The two transistor runs and the settling run share two worker processes, each
     # running one ngspice at a time, so that each part's CPU time is its own.

@@ -37,6 +37,7 @@ CI run e4583eb below is the sign-off run of CI (`.ci/run` on a fresh clone of ma
 | mode0_sign, mode1_sign (project rows) | correction of the right sign | yes at every corner | loop bench in CI run e4583eb, transistor runs |
 | mode0_correction, mode1_correction (project rows) | ten-cycle correction within 10 % of the model's | unmet: mode 0 +18 / +21 / -19 %, mode 1 +11 / +18 / +3 % | loop bench in CI run e4583eb, transistor runs against the model |
 | slip_state_constant (project row) | slip_state constant in lock | yes at every corner | loop bench in CI run e4583eb, transistor runs |
+| standby (project row), supply current with pd set | at most 10 uA | 0.23 / 2.86 / 0.36 uA | `python3 -m cqc.benches.standby`, operating point, schematic (the loop bench prints the same figure with the extracted prescaler; 19.1 uA at the ff_hot crossing) |
 | range_low, lowest band at 0.30 V | at most 370 MHz | 209.5 / 197.2 / 220.2 MHz | vco bench in CI run e4583eb, schematic |
 | range_high, highest band at vdd - 0.30 V | at least 590 MHz | 796.8 / 652.0 / 962.5 MHz | vco bench in CI run e4583eb, schematic |
 | band_overlap | at least 3 % | 28.0 / 18.5 / 36.9 % | vco bench in CI run e4583eb, schematic |
