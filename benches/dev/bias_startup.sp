@@ -18,6 +18,10 @@ xicp  icp  icp  sicp  sicp  sg13_lv_pmos w=4u l=1u ng=1 m=1
 xivco ivco ivco sivco sivco sg13_lv_pmos w=4u l=1u ng=1 m=1
 xipre ipre ipre load load sg13_lv_pmos w=4u l=1u ng=1 m=1
 
+* The trapezoidal rule rang step to step on the stand-ins' gate charge while
+* pd held them off, and read 4.86 uA at ff_wcs where the devices carried nA.
+.options method=gear
+
 .control
 tran 5n 10u
 meas tran icp_ramp_a  find i(vsicp) at=3.9u
