@@ -757,6 +757,8 @@ def loop_stage(bench, saved=None):
     params, settings = block_runs(bench, saved)
     bench.report("cpu_blocks_s", getattr(bench, "blocks_cpu_s", 0.0), "s, block runs")
     start = children_cpu()
+    from .standby import standby_figures
+    standby_figures(bench)
 
     # The two transistor runs and the settling run each have a worker process running one
     # ngspice at a time, so that each part's CPU time is its own.

@@ -61,6 +61,7 @@ A row judged at tt alone leaves ss and ff empty, and a figure printed at a corne
 | mode0_correction (project row)                                          | within 10 % of the model's        | +18 %, missed                  | +21 %, missed      | -19 %, missed     | loop bench, transistor run against the model, CI run df6f643                                                          |
 | mode1_correction (project row)                                          | within 10 % of the model's        | +11 %, missed                  | +18 %, missed      | +3 %              | loop bench, transistor run against the model, CI run df6f643                                                          |
 | slip_state_constant (project row)                                       | constant in lock                  | yes                            | yes                | yes               | loop bench, transistor runs, CI run df6f643                                                                           |
+| standby (project row), supply current with pd set                      | at most 10 uA                     | 0.23 uA                        | 2.86 uA            | 0.36 uA           | `python3 -m cqc.benches.standby`, operating point, schematic, development runs (the loop bench prints the same figure in CI) |
 
 The jitter estimate is dominated by the V-I converter's noise on the ring's header bias.
 With the extracted prescaler the transistor runs correct a 300 ps step more than the model at tt and ss and less in mode 0 at ff, since the prescaler's phase response during the correction, which the model takes from a static slope, now weighs more.
