@@ -38,12 +38,16 @@ C {lab_pin.sym} 20 190 0 1 {name=l6 lab=trim_in}
 C {lab_pin.sym} 20 250 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 220 0 1 {name=l8 lab=vss}
 T {light load on clk} 50 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 120 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 120 0 0 {name=M3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 230 120 0 0 {name=l9 lab=trim_in}
-C {lab_pin.sym} 270 150 0 1 {name=l10 lab=trim_node}
+C {lab_pin.sym} 270 150 0 1 {name=l10 lab=trim_charge}
 C {lab_pin.sym} 270 90 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 270 120 0 1 {name=l12 lab=vdd}
-T {weak: sets 60 ps/unit} 300 110 0 0 0.2 0.2 {}
+T {wide: R2 sets the step} 300 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 350 60 0 0 {name=R2 w=1e-6 l=2.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 350 30 0 0 {name=l350 lab=trim_charge}
+C {lab_pin.sym} 350 90 0 0 {name=l351 lab=trim_node}
+T {rhigh: 60 ps a 15 fF unit} 380 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 220 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 230 220 0 0 {name=l13 lab=trim_in}
 C {lab_pin.sym} 270 190 0 1 {name=l14 lab=trim_node}
@@ -80,13 +84,13 @@ C {lab_pin.sym} 850 230 0 1 {name=l32 lab=trim_cap2}
 C {lab_pin.sym} 850 290 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 850 260 0 1 {name=l34 lab=vss}
 T {bottom-plate switch} 880 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 120 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 120 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 120 0 0 {name=l35 lab=trim_node}
 C {lab_pin.sym} 1120 150 0 1 {name=l36 lab=trim_out}
 C {lab_pin.sym} 1120 90 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1120 120 0 1 {name=l38 lab=vdd}
 T {2x nmos: equal edges} 1150 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 220 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 220 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 220 0 0 {name=l39 lab=trim_node}
 C {lab_pin.sym} 1120 190 0 1 {name=l40 lab=trim_out}
 C {lab_pin.sym} 1120 250 0 1 {name=l41 lab=vss}
@@ -107,46 +111,30 @@ T {drives latch 1} 1400 210 0 0 0.2 0.2 {}
 T {----------------
   Window delay
 ----------------} -40 420 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=M12 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 540 0 0 {name=l51 lab=clock1}
-C {lab_pin.sym} 20 570 0 1 {name=l52 lab=window_node}
-C {lab_pin.sym} 20 510 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 20 540 0 1 {name=l54 lab=vdd}
-T {2x nmos: equal edges} 50 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=M13 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 640 0 0 {name=l55 lab=clock1}
-C {lab_pin.sym} 20 610 0 1 {name=l56 lab=window_node}
-C {lab_pin.sym} 20 670 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 20 640 0 1 {name=l58 lab=vss}
-T {weak: window 120 ps} 50 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 250 570 0 0 {name=C4 model=cap_cmim w=3.1u l=3.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 250 540 0 1 {name=l59 lab=window_node}
-C {lab_pin.sym} 250 600 0 1 {name=l60 lab=vss}
-T {15 fF: window 120 ps} 280 560 0 0 0.2 0.2 {}
+T {The window is an RC delay, because gate delays spread by -24 to +40 % over the corners.} -40 460 0 0 0.2 0.2 {}
+T {A MOS gate capacitor is used, since its spread runs against the resistor's where a MIM's adds to it.} -40 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 570 0 0 {name=R1 w=1e-6 l=3.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 540 0 0 {name=l51 lab=trim_out}
+C {lab_pin.sym} 0 600 0 0 {name=l52 lab=window_node}
+T {rhigh: window 120 ps} 50 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 570 0 0 {name=M12 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 230 570 0 0 {name=l59 lab=window_node}
+C {lab_pin.sym} 270 540 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 270 600 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 270 570 0 1 {name=l57 lab=vss}
+T {gate cap, see below} 300 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 540 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 540 0 0 {name=l61 lab=window_node}
 C {lab_pin.sym} 520 570 0 1 {name=l62 lab=clock2}
 C {lab_pin.sym} 520 510 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 520 540 0 1 {name=l64 lab=vdd}
-T {2x nmos: equal edges} 550 530 0 0 0.2 0.2 {}
+T {as M10} 550 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 640 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 640 0 0 {name=l65 lab=window_node}
 C {lab_pin.sym} 520 610 0 1 {name=l66 lab=clock2}
 C {lab_pin.sym} 520 670 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 520 640 0 1 {name=l68 lab=vss}
 T {drives latch 2} 550 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 540 0 0 {name=M16 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 730 540 0 0 {name=l69 lab=clock2}
-C {lab_pin.sym} 770 570 0 1 {name=l70 lab=dummy}
-C {lab_pin.sym} 770 510 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 770 540 0 1 {name=l72 lab=vdd}
-T {2x nmos: equal edges} 800 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 640 0 0 {name=M17 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 730 640 0 0 {name=l73 lab=clock2}
-C {lab_pin.sym} 770 610 0 1 {name=l74 lab=dummy}
-C {lab_pin.sym} 770 670 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 770 640 0 1 {name=l76 lab=vss}
-T {matches latch 1 load} 800 630 0 0 0.2 0.2 {}
 T {----------------------------
   Delayed tap complement
 ----------------------------} -40 800 0 0 0.25 0.25 {}
@@ -470,8 +458,8 @@ T {wire to logic, est.} 3330 900 0 0 0.2 0.2 {}
 T {-----------------------------
   Tap delay, trim replica
 -----------------------------} -40 1280 0 0 0.25 0.25 {}
-T {The tap passes a copy of the clock trim held at code 5, so the corner moves both delays alike} -40 1320 0 0 0.2 0.2 {}
-T {and the trim only spans the prescaler's phase, which lies about 30 ps after the tap edge.} -40 1340 0 0 0.2 0.2 {}
+T {The tap passes a copy of the clock trim held at code 7, so the corner moves both delays alike} -40 1320 0 0 0.2 0.2 {}
+T {and the trim only spans the prescaler's phase, which lies 70 to 310 ps after the tap edge.} -40 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M60 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1400 0 0 {name=l300 lab=inj}
 C {lab_pin.sym} 20 1430 0 1 {name=l301 lab=tap_in}
@@ -484,12 +472,16 @@ C {lab_pin.sym} 20 1470 0 1 {name=l305 lab=tap_in}
 C {lab_pin.sym} 20 1530 0 1 {name=l306 lab=vss}
 C {lab_pin.sym} 20 1500 0 1 {name=l307 lab=vss}
 T {as M2} 50 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 1400 0 0 {name=M62 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 1400 0 0 {name=M62 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 230 1400 0 0 {name=l308 lab=tap_in}
-C {lab_pin.sym} 270 1430 0 1 {name=l309 lab=tap_node}
+C {lab_pin.sym} 270 1430 0 1 {name=l309 lab=tap_charge}
 C {lab_pin.sym} 270 1370 0 1 {name=l310 lab=vdd}
 C {lab_pin.sym} 270 1400 0 1 {name=l311 lab=vdd}
 T {as M3} 300 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 350 1340 0 0 {name=R3 w=1e-6 l=2.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 350 1310 0 0 {name=l352 lab=tap_charge}
+C {lab_pin.sym} 350 1370 0 0 {name=l353 lab=tap_node}
+T {as R2} 380 1330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 1500 0 0 {name=M63 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 230 1500 0 0 {name=l312 lab=tap_in}
 C {lab_pin.sym} 270 1470 0 1 {name=l313 lab=tap_node}
@@ -515,24 +507,24 @@ C {lab_pin.sym} 450 1570 0 1 {name=l324 lab=vss}
 C {lab_pin.sym} 450 1540 0 1 {name=l325 lab=vss}
 T {on, as trim0 = 1} 480 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 630 1540 0 0 {name=M65 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 610 1540 0 0 {name=l326 lab=vss}
+C {lab_pin.sym} 610 1540 0 0 {name=l326 lab=vdd}
 C {lab_pin.sym} 650 1510 0 1 {name=l327 lab=tap_cap1}
 C {lab_pin.sym} 650 1570 0 1 {name=l328 lab=vss}
 C {lab_pin.sym} 650 1540 0 1 {name=l329 lab=vss}
-T {off, as trim1 = 0} 680 1530 0 0 0.2 0.2 {}
+T {on, as trim1 = 1} 680 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 830 1540 0 0 {name=M66 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 810 1540 0 0 {name=l330 lab=vdd}
 C {lab_pin.sym} 850 1510 0 1 {name=l331 lab=tap_cap2}
 C {lab_pin.sym} 850 1570 0 1 {name=l332 lab=vss}
 C {lab_pin.sym} 850 1540 0 1 {name=l333 lab=vss}
 T {on, as trim2 = 1} 880 1530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1400 0 0 {name=M67 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1400 0 0 {name=M67 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 1400 0 0 {name=l334 lab=tap_node}
 C {lab_pin.sym} 1120 1430 0 1 {name=l335 lab=tap_out}
 C {lab_pin.sym} 1120 1370 0 1 {name=l336 lab=vdd}
 C {lab_pin.sym} 1120 1400 0 1 {name=l337 lab=vdd}
 T {as M8} 1150 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1500 0 0 {name=M68 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1500 0 0 {name=M68 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 1500 0 0 {name=l338 lab=tap_node}
 C {lab_pin.sym} 1120 1470 0 1 {name=l339 lab=tap_out}
 C {lab_pin.sym} 1120 1530 0 1 {name=l340 lab=vss}
@@ -550,3 +542,25 @@ C {lab_pin.sym} 1370 1470 0 1 {name=l347 lab=tap}
 C {lab_pin.sym} 1370 1530 0 1 {name=l348 lab=vss}
 C {lab_pin.sym} 1370 1500 0 1 {name=l349 lab=vss}
 T {drives both latches} 1400 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1100 1700 0 0 {name=R4 w=1e-6 l=3.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 1670 0 0 {name=l354 lab=tap_out}
+C {lab_pin.sym} 1100 1730 0 0 {name=l355 lab=tap_window}
+T {as R1: tap_out sees trim_out's load} 1150 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1700 0 0 {name=M71 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1330 1700 0 0 {name=l356 lab=tap_window}
+C {lab_pin.sym} 1370 1670 0 1 {name=l357 lab=vss}
+C {lab_pin.sym} 1370 1730 0 1 {name=l358 lab=vss}
+C {lab_pin.sym} 1370 1700 0 1 {name=l359 lab=vss}
+T {as M12} 1400 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1700 0 0 {name=M72 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1700 0 0 {name=l360 lab=tap_window}
+C {lab_pin.sym} 1620 1730 0 1 {name=l361 lab=tap_dummy}
+C {lab_pin.sym} 1620 1670 0 1 {name=l362 lab=vdd}
+C {lab_pin.sym} 1620 1700 0 1 {name=l363 lab=vdd}
+T {as M14} 1650 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=M73 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1800 0 0 {name=l364 lab=tap_window}
+C {lab_pin.sym} 1620 1770 0 1 {name=l365 lab=tap_dummy}
+C {lab_pin.sym} 1620 1830 0 1 {name=l366 lab=vss}
+C {lab_pin.sym} 1620 1800 0 1 {name=l367 lab=vss}
+T {as M15} 1650 1790 0 0 0.2 0.2 {}

@@ -34,3 +34,17 @@ The falling edge needed less added delay than the rising one, since it followed 
 That design put the ss corner on trim 0 and the ff corner on trim 7, because the gates grow by 40 % at ss and shrink by 24 % at ff on top of a trim that spreads the same way.
 After the prescaler's revision moved its edge to about 30 ps after the tap's rising edge, the 384 MHz mode wanted about 1.2 ns of delay at every corner, which a delay with the gates' spread cannot give at both ss and ff.
 The replica removes the corner from the offset, and the mode input was removed with it.
+
+## Replica at code 7
+
+With the extracted prescaler the locked edge comes 183 / 136 ps after the tap's rising edge at tt, 187 / 311 ps at ss and 99 / 71 ps at ff, in the 384 / 576 MHz modes (sign-off run of CI at commit e4583eb, model bench).
+With the replica at code 5 the best trims were then 0 to 2, and the ss corner in the 576 MHz mode sat on code 0 at the end of the range.
+The replica is now held at code 7, so the trim reaches phases from one window before the tap edge to seven steps after it (−127 to 420 ps at tt, −122 to 507 ps at ss and −115 to 312 ps at ff).
+The window's RC delay and the trim's resistor came in at the same time (see the failure note on the window's spread).
+The following table gives the best trims and misses from the model with the parameters of that CI run and the new sampler's block figures at each corner (`cqc.benches.blocks.sampler_figures`, schematic).
+
+| corner | trim delays less tap | window   | best trim, 384 / 576 MHz | miss, 384 / 576 MHz |
+|--------|----------------------|----------|--------------------------|---------------------|
+| tt     | −416 to 4 ps         | 127.1 ps | 2 / 3                    | −35 / −46 ps        |
+| ss     | −502 to 5 ps         | 122.2 ps | 3 / 1                    | −50 / −23 ps        |
+| ff     | −309 to 3 ps         | 115.3 ps | 3 / 4                    | −48 / −50 ps        |
