@@ -129,8 +129,13 @@ OUT_WIRE = "xout_wire out 0 cparasitic C=10f\n"
 INJECTION_NETS = ("tail_a", "tail_b", "gate_a", "gate_b")
 
 
+# The whole sampler's slip flip-flop, clocked through a delay gate from out at its mid-rail rest
+# level, has no operating point at ss_cold without a shunt on every node (as in the loop bench).
+SAMPLER_SHUNT = ".options rshunt=1e12\n"
+
+
 def _fixed(sampler):
-    deck = FIXED if sampler else (
+    deck = FIXED + SAMPLER_SHUNT if sampler else (
         "\n".join(line for line in FIXED.splitlines() if not line.startswith("xsampler")) + SAMPLER_INPUT)
     return deck + OUT_WIRE
 

@@ -45,3 +45,4 @@ The following table gives each attempt, from `cqc.benches.blocks.sampler_figures
 
 The resistor into the MIM capacitor spread by +9 and −19 %, because both elements fall at ff.
 In the last design the window lies between 113.0 and 135.6 ps at every code and corner, and is widest at code 0, where trim_out's edge is fastest.
+The slow edge into latch 2's clock driver and the wider trim PMOS raise the sampler's supply current, which `benches/dev/sampler_window.sp` at tt (schematic) gives as 224 uW against 171 uW before, with the early, inside and late cases still decided correctly.
