@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    = $(basename $(notdir $(wildcard xschem/cqc_*.sch)))
 NETLISTS = $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout layout-png install lock lock-corners test pytest signoff plots tools clean
+.PHONY: all netlist layout layout-png install lock lock-corners flow test pytest signoff plots tools clean
 
 all: netlist
 
@@ -67,6 +67,14 @@ lock: install netlist
 lock-corners: install netlist
 	for corner in tt ss ff; do \
 	  $(PYTHON) -m cqc.benches.loop --stage whole --corner $$corner --dir build/run/lock/$$corner || exit 1; done
+
+# ----------------------------------------------------------------------------
+# OpenROAD flow of the logic
+# ----------------------------------------------------------------------------
+
+# About ten minutes; work folder build/flow
+flow:
+	$(PYTHON) -m cqc.benches.flow
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
