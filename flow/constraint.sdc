@@ -5,7 +5,7 @@
 current_design cqc_logic
 
 set ref_period 20.833
-set fb_period  8.0
+set fb_period  5.0
 set mon_period 5.0
 
 # ----------------------------------------------------------------------------
@@ -14,10 +14,10 @@ set mon_period 5.0
 
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 
-# fb and mon are timed at the fastest they can run, not at their 48 MHz in
-# lock. fb reaches the VCO's top (964 MHz at ff) over 8 during the gain
-# check, mon the prescaler's fastest free run (754 MHz) over 4 during
-# centring.
+# fb and mon are timed at 200 MHz, above the fastest they can run, not at
+# their 48 MHz in lock. Through the bypass fb reaches the VCO's top (964 MHz
+# at ff) over 8, and mon the prescaler's fastest free run (754 MHz) over 4
+# during centring.
 create_clock -name fb  -period $fb_period  [get_ports fb]
 create_clock -name mon -period $mon_period [get_ports mon]
 
