@@ -1,0 +1,100 @@
+# customquadclock logic flow
+
+The logic (`cqc_logic`, `rtl/`) is taken from RTL to a routed, filled layout by the stock OpenROAD flow scripts on the ihp-sg13g2 platform.
+Synthesis reads the SystemVerilog with Yosys's slang front end and maps it against the slow Liberty corner. Floorplan, placement, clock tree, global and detailed routing and the final report follow the flow's own steps.
+Every step times the slow corner (1.08 V, 125 C) and the fast corner (1.32 V, -40 C) together, so timing repair sees both, and the constraints derate every cell and net delay by 5 % late and early.
+The project's part is in `flow/`: the configuration, the constraints, the routing tracks and three hooks. `flow/run.sh` runs the flow into a work folder outside the source tree (`build/flow` by default), and `make flow` runs it through the flow bench.
+
+## 1 Clocks
+
+The logic has three clocks. fb and mon are divided from the VCO and have no phase relation to ref outside lock, so they are asynchronous to ref.
+Their periods are set above the fastest rate they can reach in any step of the calibration, not at their 48 MHz in lock.
+The following table gives the clocks.
+
+| clock   | port    | period   | rate in lock | fastest rate it can reach                                                         |
+|---------|---------|----------|--------------|-----------------------------------------------------------------------------------|
+| ref_clk | ref_clk | 20.833 ns | 48 MHz      | 48 MHz                                                                            |
+| fb      | fb      | 5.0 ns   | 48 MHz       | 120 MHz, the VCO's highest band at vdd - 0.30 V at ff (964 MHz) over 8 through the bypass |
+| mon     | mon     | 5.0 ns   | 48 or 72 MHz | 188 MHz, the prescaler's fastest free run (754 MHz, code 127 at ff) over 4 during centring |
+
+The VCO and prescaler figures are those of the vco bench (schematic) and of the model bench's block runs on the extracted prescaler.
+Clock uncertainty is 0.10 ns for setup and 0.05 ns for hold.
+
+## 2 Crossings and ports
+
+Only the fb and mon Gray codes cross into the ref domain.
+Each bit's path is held to one period of the counting clock (5 ns) by `set_max_delay -ignore_clock_latency`, so the first stage never sees two bits change at once, and hold is not checked across the crossing.
+The three clocks are declared asynchronous with `set_clock_groups -asynchronous -allow_paths`. OpenSTA drops a `set_max_delay` between clocks of plain asynchronous groups, so `-allow_paths` keeps the Gray bound in force.
+False paths start only at rst_n, which reaches only the clears of the reset synchronisers, and at early, late and slip_state, which reach only the first stage of their synchroniser.
+OpenSTA's `check_setup` on the final layout lists exactly those three first stages as unconstrained and those four inputs without an input delay, and nothing else.
+
+The register bus comes from a host clocked by ref at 48 MHz, which keeps 30 % of the cycle at each end. The analog controls are static codes and must settle within half a cycle of ref.
+Every input is driven by an sg13g2_buf_4 and every output carries 10 fF.
+The following table gives the port constraints.
+
+| ports                                                   | delay, max | delay, min |
+|---------------------------------------------------------|------------|------------|
+| reg_addr, reg_wdata, reg_we (input)                     | 6.25 ns    | 0 ns       |
+| reg_rdata, locked (output)                              | 6.25 ns    | 0 ns       |
+| mode, band, pre_cap, pre_cur, inj_en, pump_trim, force_level, fb_sel, samp_trim, pd (output) | 10.42 ns | 0 ns |
+| rst_n, early, late, slip_state (input)                  | false path | false path |
+
+## 3 Flow settings
+
+The following table gives the settings that differ from the platform's defaults, with the reason for each.
+
+| setting                                   | value                        | reason                                                                 |
+|-------------------------------------------|------------------------------|------------------------------------------------------------------------|
+| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES   | slow fast, the kit's stdcell Liberty | the flow repairs both corners, not the typical one                |
+| SYNTH_HDL_FRONTEND                        | slang                        | the RTL is SystemVerilog                                               |
+| ABC_CLOCK_PERIOD_IN_PS, ABC_AREA          | 5000, 1                      | mapping aimed at the fastest clock, for area                           |
+| CORE_UTILIZATION, PLACE_DENSITY           | 40 %, 0.55                   | room for pin access on Metal2                                          |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1, 1             | one free site beside each cell eases pin access on Metal2              |
+| MAKE_TRACKS                               | pitch 0.48 um in x, 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' pin grid            |
+| FASTROUTE_TCL                             | layer adjustment 0.3, Metal2 to Metal5 | fewer violations for the detailed router to repair            |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE        | 8, 100 um                    | Liberty's fanout limit of 8 holds on the clock tree too                |
+| HOLD_SLACK_MARGIN                         | 0.1 ns                       | hold repaired with margin at the fast corner                           |
+| FILL_CELLS                                | sg13g2_fill_1, _2, _4, _8    | no decap cells; placed before detailed routing (`flow/fill.tcl`)       |
+
+The final hook (`flow/final_corners.tcl`) writes the worst setup and hold slack of each corner with its worst paths, the power in lock and the cell count and area.
+Power is computed with fb and mon redefined at their rates in lock (48 and 72 MHz), after every slack has been written, with OpenSTA's default switching activity and no simulation vectors.
+The flow's `make lvs` fails as installed, so layout DRC and LVS of the logic are not run.
+
+## 4 Results
+
+The flow bench (`python3 -m cqc.benches.flow`) runs `flow/run.sh` and reads the final reports.
+It fails with a message and a non-zero exit when a report is missing or a line it expects cannot be read, and its parsers are tested on good and damaged excerpts (`tests/test_flow_reports.py`).
+Route violations come from the last iteration of detailed routing and must agree with the number that the final DRC report lists.
+
+The following table gives the figures of the run `signoff sim signoff/customquadclock.toml flow --out /work/runs/flow-1` at commit 86db02e (run flow-1), from the routed layout with parasitics extracted by the flow (OpenRCX).
+The bench has no simulation corner, and signoff files its rows under tt.
+
+| figure                                  | value              | limit        |
+|-----------------------------------------|--------------------|--------------|
+| route_violations, after detailed routing | 0                 | at most 0    |
+| setup_slack_ns, worse corner            | 1.175 ns (slow)    | at least 0   |
+| hold_slack_ns, worse corner             | 0.109 ns (fast)    | at least 0   |
+| setup slack at the fast corner          | 3.804 ns           |              |
+| hold slack at the slow corner           | 0.340 ns           |              |
+| cells, fillers excluded                 | 4942               |              |
+| area of those cells                     | 66138 um2          |              |
+| power in lock, slow / fast corner       | 3.50 / 5.37 mW     |              |
+
+The power is a vectorless estimate and lies far above the plan's 0.3 mW. The clock tree takes about 40 % of it, and the flip-flops' internal power most of the rest.
+
+## 5 Run time
+
+The flow bench records its CPU (`cpu_s`), which counts every tool of the flow. Detailed routing takes most of it.
+Run flow-1 used 680 s of CPU against the plan's 10 minutes, with the machine loaded to about 16 processes on 8 cores, and detailed routing alone took 551 s.
+Ten of its iterations repaired one last spacing violation at about 40 s each, so the figure moves by minutes from run to run.
+
+The following table gives the development runs of `flow/run.sh` that set the flow's settings. Each changed one group of settings, and fb was still timed at 8 ns in all three.
+
+| run       | change                                                  | CPU of the flow | of it, detailed routing | cells | slack, setup / hold |
+|-----------|---------------------------------------------------------|-----------------|-------------------------|-------|---------------------|
+| flow-dev1 | first settings (utilisation 45 %, ABC for speed)        | 1033 s          | 831 s                   | 5063  | 1.121 / 0.109 ns    |
+| flow-dev2 | ABC for area                                            | 698 s           | 540 s                   | 4919  | 1.264 / 0.106 ns    |
+| flow-dev3 | utilisation 40 %, density 0.55, one site of padding     | 624 s           | 455 s                   | 4826  | 1.439 / 0.082 ns    |
+| flow-1    | fb timed at 5 ns (the sign-off bench run above)          | 680 s           | 551 s                   | 4942  | 1.175 / 0.109 ns    |
+
+All four ended with no routing violation and positive slack at both corners.
