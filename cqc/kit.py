@@ -21,7 +21,7 @@ def pdk_root():
     return kit
 
 
-# Crossings of the specification's ranges, run by hand outside sign-off
+# Crossings of the specification's ranges, run outside sign-off
 CROSSINGS = {
     "ss_cold": {"name": "ss_cold", "process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
     "ff_hot":  {"name": "ff_hot",  "process": "ff", "vdd": 1.14, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},

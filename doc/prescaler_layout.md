@@ -116,7 +116,7 @@ At tt the prescaler bench's CPU in this table holds its second run on the schema
 ## 7 Schematic against extraction
 
 With `--twin` the prescaler bench at tt also centres the schematic netlist, which now holds no wire loads, and measures its lock range, so that the two stand side by side (the prescaler bench's development run under `signoff sim` at commit bb15046).
-CI runs the bench without it, and the comparison is run by hand with `python3 -m cqc.benches.prescaler --corner tt --extracted NETLIST --twin`, where NETLIST is the cell's netlist written by `signoff extract signoff/prescaler.toml cqc_prescaler`.
+CI runs the bench without it, and `make prescaler-twin` runs the comparison, as `python3 -m cqc.benches.prescaler --corner tt --extracted NETLIST --twin` with NETLIST the cell's netlist written by `signoff extract signoff/prescaler.toml cqc_prescaler`.
 
 | netlist | 384 MHz centre (cap, code) | 384 MHz lock, low / high | 576 MHz centre (cap, code) | 576 MHz lock, low / high |
 |---------|----------------------------|--------------------------|----------------------------|--------------------------|

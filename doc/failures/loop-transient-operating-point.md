@@ -1,6 +1,6 @@
 # Loop bench: tt runs crawled in ngspice's transient operating point
 
-With the extracted prescaler in the core, two pre-runs of the loop bench at tt (mode 1's frequency run and mode 0's first pre-run) ran for over 45 minutes of CPU each without an end (`signoff sim signoff/customquadclock.toml loop --corner tt` at commit bb15046, stopped by hand).
+With the extracted prescaler in the core, two pre-runs of the loop bench at tt (mode 1's frequency run and mode 0's first pre-run) ran for over 45 minutes of CPU each without an end (`signoff sim signoff/customquadclock.toml loop --corner tt` at commit bb15046, stopped before its end).
 Under the first solver setting the whole core's operating point failed in Newton, gmin stepping and source stepping, as it had on the schematic.
 ngspice 45 then falls back to an operating point by transient, by default 10 us in 100 ns steps. On the schematic that fallback failed at once with 'Transient op failed, timestep too small' (the fourth sign-off run of CI, mode0_pre0 at tt), so the solver ladder went on to its next setting; with the extracted prescaler it kept running.
 The same deck, cut to 2 ns, ran in 21 s under the second setting (1e10 ohm shunt) with an operating point found by source stepping.
