@@ -457,19 +457,19 @@ C {lab_pin.sym} 2220 800 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 2220 830 0 0 {name=l164 lab=vss}
 T {one switch a unit} 2240 790 0 0 0.2 0.2 {}
 T {---- Up sources ----} 840 1050 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1280 0 0 {name=M42 l=4u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1280 0 0 {name=M42 l=4u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 1250 0 0 {name=l165 lab=phead}
 C {lab_pin.sym} 1300 1280 0 0 {name=l166 lab=pbias}
 C {lab_pin.sym} 1340 1280 0 0 {name=l167 lab=vdd}
 C {lab_pin.sym} 1340 1310 0 0 {name=l168 lab=pbias}
-T {2 units, diode of the up side} 1360 1270 0 0 0.2 0.2 {}
+T {2 units, diode of the up side, W/L 2: headroom at code 15} 1360 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1120 0 0 {name=M43 l=0.13u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 1090 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 1300 1120 0 0 {name=l170 lab=pd}
 C {lab_pin.sym} 1340 1120 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 1340 1150 0 0 {name=l172 lab=phead}
 T {matches the unit switches} 1360 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1280 0 0 {name=M44 l=4u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1280 0 0 {name=M44 l=4u w=8u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 1250 0 0 {name=l173 lab=pheada}
 C {lab_pin.sym} 1740 1280 0 0 {name=l174 lab=pbias}
 C {lab_pin.sym} 1780 1280 0 0 {name=l175 lab=vdd}
@@ -481,7 +481,7 @@ C {lab_pin.sym} 1740 1120 0 0 {name=l178 lab=pd}
 C {lab_pin.sym} 1780 1120 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 1780 1150 0 0 {name=l180 lab=pheada}
 T {one switch a unit} 1800 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1280 0 0 {name=M46 l=4u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1280 0 0 {name=M46 l=4u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1250 0 0 {name=l181 lab=pheadb}
 C {lab_pin.sym} 2180 1280 0 0 {name=l182 lab=pbias}
 C {lab_pin.sym} 2220 1280 0 0 {name=l183 lab=vdd}
@@ -494,25 +494,25 @@ C {lab_pin.sym} 2220 1120 0 0 {name=l187 lab=vdd}
 C {lab_pin.sym} 2220 1150 0 0 {name=l188 lab=pheadb}
 T {one switch a unit} 2240 1110 0 0 0.2 0.2 {}
 T {---- Steering ----} 3040 410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3080 480 0 0 {name=M48 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 480 0 0 {name=M48 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3100 450 0 0 {name=l189 lab=pdrain}
 C {lab_pin.sym} 3060 480 0 0 {name=l190 lab=upb}
 C {lab_pin.sym} 3100 480 0 0 {name=l191 lab=vdd}
 C {lab_pin.sym} 3100 510 0 0 {name=l192 lab=vctrl}
-T {min L: short edges} 3120 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3520 480 0 0 {name=M49 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {min L: short edges, 6u: 10 mV at code 15} 3120 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3520 480 0 0 {name=M49 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3540 450 0 0 {name=l193 lab=pdrain}
 C {lab_pin.sym} 3500 480 0 0 {name=l194 lab=up}
 C {lab_pin.sym} 3540 480 0 0 {name=l195 lab=vdd}
 C {lab_pin.sym} 3540 510 0 0 {name=l196 lab=dump}
 T {matches M48} 3560 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3080 640 0 0 {name=M50 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 640 0 0 {name=M50 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3100 610 0 0 {name=l197 lab=vctrl}
 C {lab_pin.sym} 3060 640 0 0 {name=l198 lab=dn}
 C {lab_pin.sym} 3100 640 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 3100 670 0 0 {name=l200 lab=ndrain}
-T {min L: short edges} 3120 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3520 640 0 0 {name=M51 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min L: short edges, 6u: matches M48} 3120 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 640 0 0 {name=M51 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3540 610 0 0 {name=l201 lab=dump}
 C {lab_pin.sym} 3500 640 0 0 {name=l202 lab=dnb}
 C {lab_pin.sym} 3540 640 0 0 {name=l203 lab=vss}
@@ -551,19 +551,19 @@ C {lab_pin.sym} 4820 1120 0 0 {name=l222 lab=forced}
 C {lab_pin.sym} 4860 1120 0 0 {name=l223 lab=vss}
 C {lab_pin.sym} 4860 1150 0 0 {name=l224 lab=vss}
 T {boost only when forced} 4880 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 800 0 0 {name=M56 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 800 0 0 {name=M56 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 770 0 0 {name=l225 lab=wing}
 C {lab_pin.sym} 4380 800 0 0 {name=l226 lab=dump}
 C {lab_pin.sym} 4420 800 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} 4420 830 0 0 {name=l228 lab=ntail}
-T {wide: offset, gm} 4440 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4840 800 0 0 {name=M57 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide: weak inversion, gm} 4440 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4840 800 0 0 {name=M57 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4860 770 0 0 {name=l229 lab=source}
 C {lab_pin.sym} 4820 800 0 0 {name=l230 lab=buffer}
 C {lab_pin.sym} 4860 800 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 4860 830 0 0 {name=l232 lab=ntail}
 T {matches M56} 4880 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5280 -160 0 0 {name=M58 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5280 -160 0 0 {name=M58 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5300 -190 0 0 {name=l233 lab=pheadc}
 C {lab_pin.sym} 5260 -160 0 0 {name=l234 lab=pbias}
 C {lab_pin.sym} 5300 -160 0 0 {name=l235 lab=vdd}
@@ -575,7 +575,7 @@ C {lab_pin.sym} 5260 -320 0 0 {name=l238 lab=pd}
 C {lab_pin.sym} 5300 -320 0 0 {name=l239 lab=vdd}
 C {lab_pin.sym} 5300 -290 0 0 {name=l240 lab=pheadc}
 T {one switch a unit} 5320 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5720 -160 0 0 {name=M60 l=4u w=4u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5720 -160 0 0 {name=M60 l=4u w=8u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5740 -190 0 0 {name=l241 lab=pheadd}
 C {lab_pin.sym} 5700 -160 0 0 {name=l242 lab=pbias}
 C {lab_pin.sym} 5740 -160 0 0 {name=l243 lab=vdd}
@@ -587,72 +587,90 @@ C {lab_pin.sym} 5700 -320 0 0 {name=l246 lab=forcedb}
 C {lab_pin.sym} 5740 -320 0 0 {name=l247 lab=vdd}
 C {lab_pin.sym} 5740 -290 0 0 {name=l248 lab=pheadd}
 T {boost only when forced} 5760 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5280 0 0 0 {name=M62 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5280 0 0 0 {name=M62 l=0.5u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5300 -30 0 0 {name=l249 lab=ptail}
 C {lab_pin.sym} 5260 0 0 0 {name=l250 lab=buffer}
 C {lab_pin.sym} 5300 0 0 0 {name=l251 lab=ptail}
 C {lab_pin.sym} 5300 30 0 0 {name=l252 lab=sink}
-T {wide: offset, gm} 5320 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5720 0 0 0 {name=M63 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide: weak inversion, gm} 5320 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5720 0 0 0 {name=M63 l=0.5u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5740 -30 0 0 {name=l253 lab=ptail}
 C {lab_pin.sym} 5700 0 0 0 {name=l254 lab=dump}
 C {lab_pin.sym} 5740 0 0 0 {name=l255 lab=ptail}
 C {lab_pin.sym} 5740 30 0 0 {name=l256 lab=fold}
 T {matches M62} 5760 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 160 0 0 {name=M64 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 160 0 0 {name=M64 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 130 0 0 {name=l257 lab=vdd}
 C {lab_pin.sym} 4380 160 0 0 {name=l258 lab=wing}
 C {lab_pin.sym} 4420 160 0 0 {name=l259 lab=vdd}
 C {lab_pin.sym} 4420 190 0 0 {name=l260 lab=wing}
-T {wide diode: input up to vdd - 0.3 V, long L: gain} 4440 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4840 160 0 0 {name=M65 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 16: n-pair out of triode at vdd - 0.3 V} 4440 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4840 160 0 0 {name=M65 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4860 130 0 0 {name=l261 lab=vdd}
 C {lab_pin.sym} 4820 160 0 0 {name=l262 lab=source}
 C {lab_pin.sym} 4860 160 0 0 {name=l263 lab=vdd}
 C {lab_pin.sym} 4860 190 0 0 {name=l264 lab=source}
 T {matches M64} 4880 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5280 320 0 0 {name=M66 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5280 320 0 0 {name=M66 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5300 290 0 0 {name=l265 lab=vdd}
 C {lab_pin.sym} 5260 320 0 0 {name=l266 lab=wing}
 C {lab_pin.sym} 5300 320 0 0 {name=l267 lab=vdd}
 C {lab_pin.sym} 5300 350 0 0 {name=l268 lab=sink}
 T {1:1, folds the n-pair left side} 5320 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5720 320 0 0 {name=M67 l=2u w=16u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5720 320 0 0 {name=M67 l=1u w=16u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5740 290 0 0 {name=l269 lab=vdd}
 C {lab_pin.sym} 5700 320 0 0 {name=l270 lab=source}
 C {lab_pin.sym} 5740 320 0 0 {name=l271 lab=vdd}
 C {lab_pin.sym} 5740 350 0 0 {name=l272 lab=dump}
-T {4x output: Gm and drive} 5760 310 0 0 0.2 0.2 {}
+T {6x output: Gm and drive} 5760 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5280 640 0 0 {name=M68 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5300 610 0 0 {name=l273 lab=sink}
+C {lab_pin.sym} 5300 610 0 0 {name=l273 lab=sinkdiode}
 C {lab_pin.sym} 5260 640 0 0 {name=l274 lab=sink}
 C {lab_pin.sym} 5300 640 0 0 {name=l275 lab=vss}
 C {lab_pin.sym} 5300 670 0 0 {name=l276 lab=vss}
-T {wide diode: input down to 0.3 V, long L: gain} 5320 630 0 0 0.2 0.2 {}
+T {diode under M120, input down to 0.3 V} 5320 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4840 640 0 0 {name=M69 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4860 610 0 0 {name=l277 lab=fold}
+C {lab_pin.sym} 4860 610 0 0 {name=l277 lab=folddiode}
 C {lab_pin.sym} 4820 640 0 0 {name=l278 lab=fold}
 C {lab_pin.sym} 4860 640 0 0 {name=l279 lab=vss}
 C {lab_pin.sym} 4860 670 0 0 {name=l280 lab=vss}
 T {matches M68} 4880 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 640 0 0 {name=M70 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4420 610 0 0 {name=l281 lab=source}
+C {lab_pin.sym} 4420 610 0 0 {name=l281 lab=foldmid}
 C {lab_pin.sym} 4380 640 0 0 {name=l282 lab=fold}
 C {lab_pin.sym} 4420 640 0 0 {name=l283 lab=vss}
 C {lab_pin.sym} 4420 670 0 0 {name=l284 lab=vss}
 T {1:1, folds the p-pair right side} 4440 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5720 480 0 0 {name=M71 l=1u w=16u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5720 480 0 0 {name=M71 l=1u w=16u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5740 450 0 0 {name=l285 lab=dump}
 C {lab_pin.sym} 5700 480 0 0 {name=l286 lab=ncas}
 C {lab_pin.sym} 5740 480 0 0 {name=l287 lab=vss}
 C {lab_pin.sym} 5740 510 0 0 {name=l288 lab=sinkmid}
-T {cascode: keeps the 4x mirror balanced} 5760 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5720 640 0 0 {name=M72 l=2u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {cascode: matches M120 under M68} 5760 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5720 640 0 0 {name=M72 l=2u w=8u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5740 610 0 0 {name=l289 lab=sinkmid}
 C {lab_pin.sym} 5700 640 0 0 {name=l290 lab=sink}
 C {lab_pin.sym} 5740 640 0 0 {name=l291 lab=vss}
 C {lab_pin.sym} 5740 670 0 0 {name=l292 lab=vss}
-T {4x output: Gm and drive} 5760 630 0 0 0.2 0.2 {}
+T {6x output: Gm and drive} 5760 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5280 480 0 0 {name=M120 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5300 450 0 0 {name=l509 lab=sink}
+C {lab_pin.sym} 5260 480 0 0 {name=l510 lab=ncas}
+C {lab_pin.sym} 5300 480 0 0 {name=l511 lab=vss}
+C {lab_pin.sym} 5300 510 0 0 {name=l512 lab=sinkdiode}
+T {cascode: M68 at the Vds of M72} 5320 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4840 480 0 0 {name=M121 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4860 450 0 0 {name=l513 lab=fold}
+C {lab_pin.sym} 4820 480 0 0 {name=l514 lab=ncas}
+C {lab_pin.sym} 4860 480 0 0 {name=l515 lab=vss}
+C {lab_pin.sym} 4860 510 0 0 {name=l516 lab=folddiode}
+T {cascode: M69 at the Vds of M70} 4880 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 480 0 0 {name=M122 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 450 0 0 {name=l517 lab=source}
+C {lab_pin.sym} 4380 480 0 0 {name=l518 lab=ncas}
+C {lab_pin.sym} 4420 480 0 0 {name=l519 lab=vss}
+C {lab_pin.sym} 4420 510 0 0 {name=l520 lab=foldmid}
+T {matches M121} 4440 470 0 0 0.2 0.2 {}
 T {---- Force ----} 6120 -70 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6160 0 0 0 {name=M73 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6180 -30 0 0 {name=l293 lab=low}
@@ -726,15 +744,15 @@ C {lab_pin.sym} 6580 800 0 0 {name=l338 lab=force1b}
 C {lab_pin.sym} 6620 800 0 0 {name=l339 lab=vdd}
 C {lab_pin.sym} 6620 830 0 0 {name=l340 lab=buffer}
 T {gate load only} 6640 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7040 0 0 0 {name=M85 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7040 0 0 0 {name=M85 l=0.13u w=12u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7060 -30 0 0 {name=l341 lab=vctrl}
 C {lab_pin.sym} 7020 0 0 0 {name=l342 lab=forced}
 C {lab_pin.sym} 7060 0 0 0 {name=l343 lab=vss}
 C {lab_pin.sym} 7060 30 0 0 {name=l344 lab=dump}
-T {wide: 90 uA of force current} 7080 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7480 0 0 0 {name=M86 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide: 136 uA of force current, low R at vmid} 7080 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7480 0 0 0 {name=M86 l=0.13u w=24u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7500 -30 0 0 {name=l345 lab=dump}
 C {lab_pin.sym} 7460 0 0 0 {name=l346 lab=forcedb}
 C {lab_pin.sym} 7500 0 0 0 {name=l347 lab=vdd}
 C {lab_pin.sym} 7500 30 0 0 {name=l348 lab=vctrl}
-T {wide: 90 uA of force current} 7520 -10 0 0 0.2 0.2 {}
+T {wide: 136 uA of force current, low R at vmid} 7520 -10 0 0 0.2 0.2 {}

@@ -16,6 +16,9 @@ START = {"low": "high", "mid": "low", "high": "low"}
 
 SETTLE_MV = 10
 
+# The gain check's first counted window ends 384 reference cycles (8 us) after a force change.
+FORCE_END_US = 8.0
+
 # Trim: bits 0-1 add output legs, bits 2-3 pick the reference size
 NOMINAL   = 7
 LEGS      = (15, 16, 17, 18)
@@ -127,7 +130,8 @@ def trim_table(bench, mode):
 
 
 def force_step(bench, code):
-    """Forced vctrl (V) into cqc_lf after 3 us, its error from the bias level (mV), settling time to 10 mV (us)."""
+    """Forced vctrl (V) into cqc_lf at the end of the gain check's first window, its error from the bias
+    level (mV), and the settling times (us) to 10 mV of that final value and to 10 mV of the bias level."""
     target, start = FORCE[code], FORCE[START[code]]
     name = f"pump_force_{code}"
     vdd = bench.vdd
@@ -137,22 +141,26 @@ def force_step(bench, code):
         sources.append(f"v{net}_source {net}_source 0 pwl(0 {before:g} 100n {before:g} 100.1n {after:g})")
         sources.append(f"r{net}_source {net}_source {net} 1k")
     static = "\n".join(line for line in _controls(vdd).split("\n") if "force" not in line)
+    end = f"{FORCE_END_US + 0.1:g}u"
     body = "\n".join([
         static, *sources, CELLS_BODY,
         "xfilter vctrl 0 cqc_lf",
         ".control",
-        "tran 2n 3.1u",
-        "meas tran forced find v(vctrl) at=3.1u",
-        f"meas tran level find v({LEVEL[code]}) at=3.1u",
+        f"tran 2n {end}",
+        f"meas tran forced find v(vctrl) at={end}",
+        f"meas tran level find v({LEVEL[code]}) at={end}",
         f"let error = abs(v(vctrl) - forced) - {SETTLE_MV}e-3",
         "meas tran settled when error=0 fall=last",
+        f"let reach = abs(v(vctrl) - v({LEVEL[code]})) - {SETTLE_MV}e-3",
+        "meas tran reached when reach=0 fall=last",
         ".endc",
     ])
     values = measures(bench.simulate(f"customquadclock force {code}", body, name))
     forced = _value(values, "forced", name)
     error = 1e3 * (forced - _value(values, "level", name))
     settled = _value(values, "settled", name)
-    return forced, error, (settled - 100e-9) * 1e6
+    reached = _value(values, "reached", name)
+    return forced, error, (settled - 100e-9) * 1e6, (reached - 100e-9) * 1e6
 
 
 def force_level(bench, code):
@@ -195,14 +203,18 @@ def main(argv=None):
             step, error = table_figures(ratios)
             bench.report(f"trim_{label}_step_pct", step, "% worst step")
             bench.report(f"trim_{label}_error_pct", error, "% worst deviation from the table")
-        worst_error, worst_settle = 0.0, 0.0
+        worst_error, worst_settle, worst_reach = 0.0, 0.0, 0.0
         for code, label in (("low", "vlo"), ("mid", "vmid"), ("high", "vhi")):
-            forced, error, settle = force_step(bench, code)
+            forced, error, settle, reach = force_step(bench, code)
             bench.report(f"{label}_v", forced, "V")
+            bench.report(f"{label}_error_mv", error, "mV from the bias level")
+            bench.report(f"{label}_settle_us", settle, f"us to {SETTLE_MV} mV of the final value")
             worst_error = max(worst_error, abs(error))
             worst_settle = max(worst_settle, settle)
+            worst_reach = max(worst_reach, reach)
         bench.report("force_error_mv", worst_error, "mV from the bias level")
-        bench.report("force_settle_us", worst_settle, f"us to {SETTLE_MV} mV")
+        bench.report("force_settle_us", worst_settle, f"us to {SETTLE_MV} mV of the final value")
+        bench.report("force_reach_us", worst_reach, f"us to {SETTLE_MV} mV of the bias level")
         bench.report("power_uw", power(bench), "uW")
         bench.report("power_down_uw", power(bench, pd=1), "uW")
     except SimulationError as error:

@@ -67,8 +67,9 @@ Other figures follow, from CI run e4583eb unless another run is named.
 | prescaler area, bounding box | 6397 um2 | lvs check of signoff/prescaler.toml in CI run e4583eb, layout |
 | prescaler wiring of the tails (tail_a, tail_b) and injector gates (gate_a, gate_b) | 2.33, 2.30, 3.46 and 3.98 fF | prescaler bench, extracted layout |
 | prescaler lock range at tt, schematic against extraction (smaller side, 384 / 576 MHz) | 11 / 13 % against 12 / 14 % | prescaler bench at tt, its second run on the schematic |
-| pump current at trim 7, 576 MHz mode (up / down) | 20.93 and 20.92 / 17.96 and 17.97 / 24.28 and 24.19 uA | `cqc.benches.pump` |
-| pump trim, worst step and worst error against the trim table | 6.68 and -0.65 / 6.63 and -0.92 / 6.70 and -0.32 % | `cqc.benches.pump` |
+| pump current at trim 7, 576 MHz mode (up / down) | 21.05 and 20.94 / 18.07 and 17.99 / 24.42 and 24.21 uA | `cqc.benches.pump` on the schematic (run folders /work/runs/pump-CORNER, branch pump) |
+| pump trim, worst step and worst error against the trim table | 6.69 and -0.60 / 6.64 and -0.82 / 6.71 and -0.28 % | the same runs |
+| forced vctrl, worst settling to 10 mV of its final value and worst final error | 0.80 us and 3.1 mV / 1.27 us and 4.0 mV / 0.55 us and 3.0 mV | the same runs |
 | jitter by source at tt, 384 MHz (ring, V-I converter, pump, filter) | 8.0, 36.4, 1.3, 2.6 ps rms | `cqc.noise` in the model bench, an estimate |
 | CPU of the whole 2 us loop, block runs included | 2928 s at tt, 2365 s at ss | `make lock`, `make lock-corners` |
 
@@ -101,6 +102,7 @@ A missing tool or kit stops `make` with an error.
 | `doc/model.md` | the sampled z-domain model, its parameters from block runs and its figures |
 | `doc/noise.md` | the jitter estimate by source, with its attempts |
 | `doc/prescaler_layout.md` | the prescaler's layout: floorplan, ports, checks, extracted figures and lock range |
+| `doc/pump.md` | the charge pump: unit cells, trim, force path and its settling, matching over the window |
 | `doc/crossings.md` | the small blocks at the crossings of the corner ranges |
 | `doc/vco_attempts.md` | the VCO's band steps and drift, attempt by attempt |
 | `doc/run_times.md` | CPU of each bench and the wall time of CI |

@@ -1,6 +1,14 @@
-# cqc_cp: forced vctrl settles slowly at ss and -40 C
+# cqc_cp: forced vctrl settled slowly at ss and -40 C
 
-At the crossing of ss devices, 1.14 V and -40 C (res and cap wcs), the forced vctrl took 2.10 us to come within 10 mV of its final value, and the final value sat 16 mV from the bias level (cqc.benches.pump, ss_cold, schematic).
-The gain check takes its counts at least 2 us after a force change, so at this crossing its first counts can still see vctrl moving by about 10 mV, which is 0.6 % of the count difference.
-At the three sign-off corners the settling takes 1.10 to 1.87 us and the error is 10.8 to 11.6 mV.
-The force buffer and its tails were not changed with the 4-bit trim (code 7 carries the same current as the old code 4), so the figure describes the existing buffer. It is not fixed yet.
+At the crossing of ss devices, 1.14 V and -40 C (res and cap wcs), the forced vctrl took 2.10 us to come within 10 mV of its value at 3.1 us, and low sat 16 mV above vlo (cqc.benches.pump, ss_cold, schematic).
+Run to 8 us, the step from vlo to vmid still moved 10 mV/us at 3.1 us and came within 10 mV of its final value only after 3.07 us (development copy of the pump bench's force deck, ss_cold).
+Three causes were found.
+
+- The force switch M85/M86 (4 um / 8 um) had 4 to 7.6 kOhm at vmid with 1.14 V and -40 C. The current into the filter's 60 pF through its 10 kOhm resistor dropped across it, and the switch also lengthened that time constant.
+- At ss (125 C) and vhi the n-pair's drains sat 50 mV above its tail node, so the pair was in triode and the buffer's gain fell, leaving 3.3 kOhm at its output.
+- Low was 13 to 16 mV high because three mirrors of the up path (M70, M67) and the down path (M72 under its cascode) ran at drain voltages far from their diodes.
+
+The switch is now four 12 um / 24 um pairs, the input pairs are four times wider (weak inversion), the PMOS mirror diodes have L = 1 um (lower Vsg, so the n-pair keeps 0.1 V across it at ss and vhi), and both output mirrors are 6x.
+The diodes M68 and M69 and the fold output M70 sit under cascodes (M120 to M122) on the pump's ncas line, so the diode and output sides of both NMOS mirrors see the same drain voltage.
+With the new bench, which runs each step to the end of the gain check's first counted window (8 us) and times the settling against that final value, the worst settling is 1.27 us (vhi at ss) and the worst final error is 4.8 mV (vhi at ff_hot) over tt, ss, ff and the four crossings (cqc.benches.pump, run folders /work/runs/pump-CORNER, schematic).
+Every level comes within 10 mV of its bias level within 1.68 us.

@@ -1,7 +1,9 @@
-# cqc_cp: up current droops at the top trim codes
+# cqc_cp: up current drooped at the top trim codes
 
-At trim code 15 in the 576 MHz mode the up current falls as vctrl approaches vdd - 0.30 V, while the down current holds.
-At ss it is 3.9 % below its mid-window value at 0.84 V, so up and down differ by 4.6 % there, against 1.7 % at code 7 (benches/dev/pump_trim_window.sp, ss, schematic).
-At tt and ff they differ by 2.7 % and 2.0 % at vdd - 0.30 V.
-The up sources carry 1.6 times the nominal current at code 15 with the same PMOS mirror and head switches, so their drain runs out of headroom first.
-The droop is not fixed yet. It affects only the top codes near the upper edge of the window, where the gain check puts ss parts (codes 12 to 14), and it changes the loop gain by less than the trim step.
+At trim code 15 in the 576 MHz mode the up current fell as vctrl approached vdd - 0.30 V, while the down current held.
+At ss it was 3.9 % below its mid-window value at 0.84 V, so up and down differed by 4.6 % there (benches/dev/pump_trim_window.sp, ss, schematic), and at the ss_bcs crossing by 7.6 %.
+The up sources carried 1.6 times the nominal current through 4 um / 4 um units and a single 2 um steering switch, which dropped 63 mV, so the sources left saturation at 0.23 V across them.
+The up units (and the up diode and force-buffer tails on pbias) are now 8 um / 4 um, and the four steering switches are 6 um wide.
+At code 15 up and down now differ by at most 1.85 % over 0.30 V to vdd - 0.30 V at tt, ss and ff (1.85 % at ss and 0.30 V), and by at most 1.58 % at vdd - 0.30 V at the crossings (same deck, run folders /work/runs/pump-window-CORNER).
+The low end of the window got worse with this revision and its cause was not isolated.
+At 0.30 V codes 0 and 7 now differ by 1.6 to 2.3 % at tt, ss and ff (code 7 was at 1.06 to 1.47 % before) and by up to 3.2 % at ss_cold (code 7), and code 15 by 2.7 % at ff_hot, where the down cascodes run short of headroom at 125 C.
