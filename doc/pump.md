@@ -42,9 +42,12 @@ The following table gives the difference of up and down current, (up - down) ove
 
 | code | tt                  | ss                  | ff                  | ss_cold             | ff_hot              | ss_bcs              | ff_wcs              |
 |------|---------------------|---------------------|---------------------|---------------------|---------------------|---------------------|---------------------|
-| 0    | 1.82, 0.75, -0.73 % | 1.89, 0.75, -0.46 % | 2.29, 1.10, -0.80 % | 2.40, 0.18, -1.09 % | 2.27, 1.02, -0.35 % | 1.71, 0.60, -0.60 % | 2.63, 1.25, -0.71 % |
-| 7    | 1.60, 0.52, -0.93 % | 1.73, 0.48, -0.75 % | 2.05, 0.85, -0.97 % | 3.16, -0.02, -1.22 % | 2.20, 0.78, -0.60 % | 1.65, 0.31, -0.93 % | 2.45, 1.03, -0.87 % |
+| 0    | 1.82, 0.75, -0.73 % | 1.89, 0.75, -0.46 % | 2.29, 1.10, -0.80 % | (2.40), 0.18, -1.09 % | 2.27, 1.02, -0.35 % | 1.71, 0.60, -0.60 % | 2.63, 1.25, -0.71 % |
+| 7    | 1.60, 0.52, -0.93 % | 1.73, 0.48, -0.75 % | 2.05, 0.85, -0.97 % | 1.24, -0.02, -1.22 % | 2.20, 0.78, -0.60 % | 1.65, 0.31, -0.93 % | 2.45, 1.03, -0.87 % |
 | 15   | 1.04, 0.17, -1.24 % | 1.85, 0.09, -1.24 % | 1.34, 0.48, -1.22 % | -0.07, -0.41, -1.50 % | 2.70, 0.43, -1.08 % | 2.30, -0.07, -1.58 % | 1.61, 0.63, -1.11 % |
 
+At ss_cold the deck's first operating point falls back to a transient operating point, and its 0.30 V figures disagreed with a DC sweep of vctrl from 0.2 V to 1.0 V. The table gives the sweep's figure for code 7 at 0.30 V, and the deck's figure for code 0 at 0.30 V is in parentheses because it was not checked.
 At code 15 the difference stays below 2 % at tt, ss and ff over the whole window.
-At 0.30 V codes 0 and 7 reach 2.0 to 2.3 % at ff and up to 3.2 % at the crossings, above the 0.7 to 1.5 % of the revision before the wider up sources.
+At 0.30 V codes 0 and 7 reach 2.0 to 2.3 % at ff and up to 2.6 % at ff_wcs, above the 1.1 to 1.5 % of the revision before the wider up sources, because the wider units raise the up current at low vctrl.
+
+The same runs give the loop's bandwidth at tt as 1.459 MHz in the 384 MHz mode (trim 6) and 1.481 MHz in the 576 MHz mode (trim 7), and the pump's share of the jitter estimate as 1.69 ps (model bench, `signoff sim signoff/customquadclock.toml model --corner tt --out /work/runs/pump-model-tt`, 607 s of CPU).
