@@ -34,6 +34,7 @@ Each run is `python3 -m cqc.benches.pump --corner CORNER --dir /work/runs/pump-C
 | power of pump and bias, idle at N = 12 (uW) | 128 | 110 | 152 | 101 | 137 | 135 | 124 |
 | CPU of the bench (s)                     | 57    | 50    | 64    | 48      | 47     | 48     | 58     |
 
+At ff_wcs vctrl overshoots the new level by 67 to 100 mV for 20 to 40 ns after the change, where the earlier buffer did not, because the wide switch puts C2 directly on the faster buffer before the filter current builds up through the resistor. The overshoot is gone 0.2 us after the change (development copy of the bench's force deck, ff_wcs).
 The gain check takes its counts at least 2 us after a force change, which leaves 0.3 us of margin on the slowest case (vhi at ss, 1.68 us to the bias level).
 
 ## 3 Matching over the window
