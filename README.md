@@ -93,6 +93,9 @@ A missing tool or kit stops `make` with an error.
 | `doc/model.md`            | the sampled z-domain model, its parameters from block runs and its figures                                                        |
 | `doc/noise.md`            | the jitter estimate by source, with its attempts                                                                                  |
 | `doc/prescaler_layout.md` | the prescaler's layout: floorplan, ports, checks, extracted figures and lock range                                                |
+| `doc/pump.md`             | the charge pump: unit cells, trim, force path and its settling, matching over the window                                          |
+| `doc/pfd.md`              | the PFD and pump near lock: reset pulse, dead zone row, static offset and the fault                                              |
+| `doc/flow.md`             | the OpenROAD flow of the logic: clocks, crossings, settings, figures and run times                                                |
 | `doc/crossings.md`        | the small blocks at the crossings of the corner ranges                                                                            |
 | `doc/vco_attempts.md`     | the VCO's band steps and drift, attempt by attempt                                                                                |
 | `doc/run_times.md`        | CPU of each bench and the wall time of CI                                                                                         |
