@@ -7,15 +7,19 @@ import re
 import resource
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from . import measure, model
+from . import kit, measure, model
 from .bench import Bench, measures, read_table
 from .benches import vco
 from .run import SimulationError
 
 CELLS = ["cqc_bias", "cqc_vco_vi", "cqc_vco_stage", "cqc_d2s", "cqc_cp", "cqc_lf", "cqc_pfd"]
+
+# Outside signoff, written by signoff extract from the GDS of make layout
+EXTRACTED = kit.ROOT / "build" / "extracted" / "cqc_prescaler.spice"
 
 LABEL = "estimate from simulated sensitivities and device noise"
 
@@ -44,7 +48,7 @@ PLAN_OFFSET_HZ  = 1e6
 # The pump's white level is read far above its flicker corner.
 PUMP_WHITE_HZ   = 480e6
 
-SOURCES = ("ring", "vi", "pump", "filter")
+SOURCES = ("ring", "vi", "pump", "filter", "prescaler")
 
 
 class NoiseError(ValueError):
@@ -153,13 +157,14 @@ def kick_plan(anchors, period, kicks=KICKS, spacing=KICK_SPACING):
     return np.array([anchors[spacing * k] + (k + 0.5) / kicks * period for k in range(kicks)])
 
 
-def isf(reference_edges, kicked_edges, kick_times, charge, period, phase_edges):
+def isf(reference_edges, kicked_edges, kick_times, charge, period, phase_edges, stages=4, settled=SETTLED):
     """Phase shift per charge (rad/C) at the phase of each kick, from the level of
     the kicked run's edge offsets before and after each kick.
 
     reference_edges and kicked_edges are the same edges of the unkicked and kicked
-    runs; phase_edges are the rising edges of the kicked node's differential
-    voltage in the reference run, which set phase zero.
+    runs, those of all stages of a differential ring; phase_edges are the rising
+    edges of the kicked node's differential voltage in the reference run, which set
+    phase zero. The offsets are read from settled periods after each kick.
     """
     reference = measure._edge_list(reference_edges, "reference")
     kicked = measure._edge_list(kicked_edges, "kicked")
@@ -169,12 +174,17 @@ def isf(reference_edges, kicked_edges, kick_times, charge, period, phase_edges):
     period = measure._number(period, "period", positive=True)
     if kicks.size < 2:
         raise NoiseError(f"{kicks.size} kicks, at least 2 are needed")
-    if np.any(np.diff(kicks) < (SETTLED + 1 / 8) * period):
+    if stages < 1 or settled <= 0:
+        raise NoiseError(f"{stages} stages and {settled:g} periods of settling")
+
+    # The stages' edges lie half a period over the stages apart, so they pair up only within half that.
+    pairing = period / (4 * stages)
+    if np.any(np.diff(kicks) < settled * period + 2 * pairing):
         raise NoiseError("kicks follow each other before the ring has settled")
-    first, last = kicks[0] - period, kicks[-1] + (1 + SETTLED) * period
+    first, last = kicks[0] - period, kicks[-1] + (1 + settled) * period
     if reference[0] > first or reference[-1] < last:
         raise NoiseError("the kicks do not lie inside the edges of the reference run")
-    if kicked[0] > first + period / 16 or kicked[-1] < last - period / 16:
+    if kicked[0] > first + pairing or kicked[-1] < last - pairing:
         raise NoiseError("the kicked run's edges stop short of its kicks (truncated run)")
 
     # pairs of edges
@@ -184,13 +194,13 @@ def isf(reference_edges, kicked_edges, kick_times, charge, period, phase_edges):
                        kicked[index], kicked[index - 1])
     offsets = nearest - reference
 
-    # Edges of the four stages lie an eighth of a period apart, so they pair up only within a sixteenth.
-    if np.any(np.abs(offsets) > period / 16):
-        raise NoiseError("an edge of the kicked run moved by more than a sixteenth of a period; the kicks are too large")
+    if np.any(np.abs(offsets) > pairing):
+        raise NoiseError(f"an edge of the kicked run moved by more than 1/{4 * stages} of a period; "
+                         f"the kicks are too large")
 
     # offset levels between kicks
-    starts = np.concatenate([[kicks[0] - period], kicks + SETTLED * period])
-    stops = np.concatenate([kicks, [kicks[-1] + (1 + SETTLED) * period]]) - period / 16
+    starts = np.concatenate([[kicks[0] - period], kicks + settled * period])
+    stops = np.concatenate([kicks, [kicks[-1] + (1 + settled) * period]]) - pairing
     levels, spreads = [], []
     for k, (start, stop) in enumerate(zip(starts, stops)):
         chosen = offsets[(reference >= start) & (reference < stop)]
@@ -273,6 +283,52 @@ def switched_density(frequencies, density, duty, white_hz):
         raise NoiseError(f"duty {duty:g} is above 1")
     white = log_interpolate(frequencies, density, [white_hz])[0]
     return duty ** 2 * density + duty * (1 - duty) * white
+
+
+# ----------------------------------------------------------------------------
+# Injection-locked prescaler
+# ----------------------------------------------------------------------------
+
+def injection_corner_hz(input_hz, lock_half, detuning=0.0):
+    """Corner (Hz) above which a divide-by-2 injection-locked oscillator keeps its own phase noise.
+
+    lock_half is the half lock range and detuning is 2 f_natural / f_in - 1, both as fractions of
+    the input. In the input's phase units, theta = 2 phi_out - phi_in, Adler's equation reads
+    d(theta)/dt = 2 pi (2 f_natural - f_in) - 2 pi lock_half f_in sin(theta), so a small error decays
+    at 2 pi lock_half f_in cos(theta). The corner is the half lock range in input hertz, which is
+    twice the half lock range seen at the output.
+    """
+    input_hz = measure._number(input_hz, "input frequency", positive=True)
+    lock_half = measure._number(lock_half, "half lock range", positive=True)
+    detuning = measure._number(detuning, "detuning")
+    if lock_half >= 1:
+        raise NoiseError(f"half lock range {lock_half:g} is not a fraction of the input")
+    if abs(detuning) >= lock_half:
+        raise NoiseError(f"detuning {100 * detuning:+.1f} % lies outside the half lock range of "
+                         f"{100 * lock_half:.1f} %")
+    return lock_half * input_hz * math.sqrt(1 - (detuning / lock_half) ** 2)
+
+
+def injection_shaped(frequencies, free_density, corner_hz):
+    """Own phase PSD of a locked oscillator: the free-running PSD high-passed to first order at corner_hz."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    free_density = np.asarray(free_density, dtype=float)
+    if frequencies.shape != free_density.shape:
+        raise NoiseError(f"{free_density.shape} densities for {frequencies.shape} frequencies")
+    if not np.all(np.isfinite(frequencies)) or not np.all(np.isfinite(free_density)):
+        raise NoiseError("free-running spectrum: NaN or infinite values")
+    if np.any(frequencies <= 0) or np.any(free_density < 0):
+        raise NoiseError("free-running spectrum: frequencies must be positive and densities not negative")
+    corner_hz = measure._number(corner_hz, "corner", positive=True)
+    return free_density * frequencies ** 2 / (frequencies ** 2 + corner_hz ** 2)
+
+
+def output_referred(density, divider_hz, output_hz):
+    """Phase PSD of a divider's output as phase at the VCO's output, the same timing noise at a
+    higher carrier. Phase at fb times N is the same as phase at the prescaler times its ratio."""
+    divider_hz = measure._number(divider_hz, "divider frequency", positive=True)
+    output_hz = measure._number(output_hz, "output frequency", positive=True)
+    return np.asarray(density, dtype=float) * (output_hz / divider_hz) ** 2
 
 
 # ----------------------------------------------------------------------------
@@ -365,10 +421,10 @@ def _simulate_noise(bench, title, body, name):
     return log
 
 
-def _noise_lines(output, name, vector):
+def _noise_lines(output, name, vector, source="vctrl"):
     """One .noise sweep, its spectrum written to name.dat. The spectrum plot is the one before the
     integrated plot that ngspice leaves current."""
-    return [f"noise {output} vctrl {NOISE_SWEEP}", "setplot previous", f"wrdata {name}.dat {vector}"]
+    return [f"noise {output} {source} {NOISE_SWEEP}", "setplot previous", f"wrdata {name}.dat {vector}"]
 
 
 def read_noise(path):
@@ -412,16 +468,16 @@ def _transient(bench, setting, name, vectors, extra=()):
     return read_table(bench.folder / f"{name}.dat", vectors)
 
 
-def _kick_source(times, step):
-    """Current pulses into outp0, each rising for one step, flat for two and falling for one."""
+def _kick_source(times, step, node="xvco.outp0", charge=KICK_CHARGE):
+    """Current pulses into node, each rising for one step, flat for two and falling for one."""
     rise, flat, fall = (count * step for count in KICK_STEPS)
-    amplitude = KICK_CHARGE / (flat + (rise + fall) / 2)
+    amplitude = charge / (flat + (rise + fall) / 2)
     points = ["0 0"]
     for centre in times:
         start = centre - flat / 2 - rise
         points += [f"{start:.6e} 0", f"{start + rise:.6e} {amplitude:.6e}",
                    f"{start + rise + flat:.6e} {amplitude:.6e}", f"{start + rise + flat + fall:.6e} 0"]
-    return "ikick 0 xvco.outp0 pwl(" + "\n+ ".join(points) + ")"
+    return f"ikick 0 {node} pwl(" + "\n+ ".join(points) + ")"
 
 
 def sensitivity(bench, setting):
@@ -453,12 +509,12 @@ def _stage_edges(table):
     return np.sort(np.concatenate(found))
 
 
-def bias_points(reference, anchors, points=BIAS_POINTS):
+def bias_points(reference, anchors, points=BIAS_POINTS, nodes=HELD_NODES, instance="xvco"):
     """Node voltages of the last whole cycle of the reference run at evenly spaced phases."""
     start, stop = anchors[-2], anchors[-1]
     phase = np.arange(points) / points
     times = start + phase * (stop - start)
-    voltages = {node: np.interp(times, reference["time"], reference[f"v(xvco.{node})"]) for node in HELD_NODES}
+    voltages = {node: np.interp(times, reference["time"], reference[f"v({instance}.{node})"]) for node in nodes}
     return phase, voltages
 
 
@@ -573,15 +629,17 @@ def transfer(closed_loop, frequencies):
     return values[1:] / values[0]
 
 
-def shape(frequencies, closed_loop, divide, pump_current, vco_phase, loop_current):
+def shape(frequencies, closed_loop, divide, pump_current, vco_phase, loop_current, feedback_phase=None):
     """Closed-loop phase PSDs (rad^2/Hz at the output) by source. vco_phase holds free-running
     phase PSDs, shaped by the high-pass 1 - H; loop_current holds current PSDs (A^2/Hz) into
-    vctrl, shaped by the low-pass H through the phase detector's gain."""
+    vctrl, shaped by the low-pass H through the phase detector's gain; feedback_phase holds phase
+    PSDs of the feedback path already referred to the output, shaped by the low-pass H."""
     low_pass = transfer(closed_loop, frequencies)
     high_pass = np.abs(1 - low_pass) ** 2
     current_to_phase = (2 * math.pi * divide / pump_current) ** 2 * np.abs(low_pass) ** 2
     shaped = {source: density * high_pass for source, density in vco_phase.items()}
     shaped.update({source: density * current_to_phase for source, density in loop_current.items()})
+    shaped.update({source: density * np.abs(low_pass) ** 2 for source, density in (feedback_phase or {}).items()})
     return shaped
 
 
@@ -610,16 +668,25 @@ def mode_estimate(bench, params, setting, pulse_s):
     currents = {"pump": log_interpolate(frequencies, pump, grid),
                 "filter": log_interpolate(frequencies, filter_density, grid)}
 
+    # prescaler, locked, in the feedback path
+    from . import prescaler_noise
+    start = _cpu()
+    divider = prescaler_noise.estimate(bench, params, setting.mode, offsets)
+    divider["cpu_s"] = _cpu() - start
+    divider_hz = carrier / 2
+    divider["own_s"] = jitter_s(grid, divider["own"][:-1], divider_hz)
+    feedback = {"prescaler": output_referred(divider["own"][:-1], divider_hz, carrier)}
+
     # loop shaping
     shaped = shape(grid, lambda f: model.closed_loop(params, setting.mode, setting.trim, f),
-                   DIVIDE[setting.mode], current, free, currents)
+                   DIVIDE[setting.mode], current, free, currents, feedback)
     total = sum(shaped[source] for source in SOURCES)
     return {
         "setting": setting, "period_s": float(np.mean(np.diff(anchors))), "spread_s": spread,
         "isf": (phase, values), "grid": grid, "free": free, "shaped": shaped, "total": total,
         "free_vco_1mhz": dbc(ring[-1] + control[-1]), "ring_1mhz": dbc(ring[-1]),
         "jitter_s": {source: jitter_s(grid, shaped[source], carrier) for source in SOURCES},
-        "total_s": jitter_s(grid, total, carrier), "pump_a": current, "duty": duty,
+        "total_s": jitter_s(grid, total, carrier), "pump_a": current, "duty": duty, "prescaler": divider,
     }
 
 
@@ -631,8 +698,10 @@ def _cpu():
 def jitter(bench, params, plot_path=None):
     """Integrated jitter (ps rms, 10 kHz to 20 MHz) of the worse mode at the bench's corner, printing
     the figures of each mode and source."""
+    from . import prescaler_noise
     start = _cpu()
     unit = f"ps rms, {LABEL}"
+    divider_unit = f"ps rms, {LABEL} on the {prescaler_noise.source_name(bench)}"
     pulse = reset_pulse(bench)
     print(f"# PFD up and dn pulse in lock {pulse * 1e12:.0f} ps, pump duty {pulse * REFERENCE_HZ:.4f}", flush=True)
 
@@ -652,13 +721,37 @@ def jitter(bench, params, plot_path=None):
         bench.report(f"pn_{label}_1mhz_dbc", result["free_vco_1mhz"], f"dBc/Hz free-running VCO, {LABEL}")
         bench.report(f"pn_{label}_ring_1mhz_dbc", result["ring_1mhz"], f"dBc/Hz free-running ring without the V-I "
                      f"converter (plan {PLAN_DBC[mode]:.0f} dBc/Hz for the VCO), {LABEL}")
+
+        divider = result["prescaler"]
+        placed = divider["setting"]
+        phase, values = divider["isf"]
+        print(f"# {label} MHz prescaler: cap {placed.cap}, code {placed.code}, {divider['free_hz'] / 1e6:.1f} MHz with "
+              f"the injectors held on (model {placed.expected_hz / 1e6:.1f} MHz), detuning "
+              f"{100 * divider['detuning']:+.2f} % of the input", flush=True)
+        print(f"# {label} MHz prescaler: {values.size} kicks of {prescaler_noise.KICK_CHARGE * 1e15:g} fC, ISF of ap "
+              f"from {values.min():.3g} to {values.max():.3g} rad/C, mean {values.mean():.3g} rad/C, settled edges "
+              f"within {divider['spread_s'] * 1e15:.0f} fs; vring {divider['vring_v']:.3f} V, "
+              f"{divider['supply_hz_per_a'] * 1e-12:.3f} MHz/uA", flush=True)
+        print(f"# {label} MHz prescaler: locking corner {divider['corner_hz'] / 1e6:.1f} MHz from the half lock range "
+              f"of {100 * placed.lock_half:.1f} %, {divider['cpu_s']:.0f} s of ngspice", flush=True)
+        bench.report(f"pn_{label}_prescaler_1mhz_dbc", dbc(divider["free"][-1]),
+                     f"dBc/Hz free-running prescaler at its output, {LABEL} on the {prescaler_noise.source_name(bench)}")
+        bench.report(f"prescaler_own_{label}_ps", divider["own_s"] * 1e12,
+                     f"{divider_unit}, locked prescaler's additive jitter at its output")
+
         for source in SOURCES:
-            bench.report(f"jitter_{label}_{source}_ps", result["jitter_s"][source] * 1e12, unit)
+            bench.report(f"jitter_{label}_{source}_ps", result["jitter_s"][source] * 1e12,
+                         divider_unit if source == "prescaler" else unit)
         bench.report(f"jitter_{label}_ps", result["total_s"] * 1e12, unit)
 
     # worse mode
     worst = max(result["total_s"] for result in results.values()) * 1e12
     bench.report("jitter_ps", worst, f"{unit}, worse mode")
+    bench.report("prescaler_jitter_ps", max(r["jitter_s"]["prescaler"] for r in results.values()) * 1e12,
+                 f"{divider_unit}, at the output, worse mode")
+    bench.report("prescaler_own_jitter_ps", max(r["prescaler"]["own_s"] for r in results.values()) * 1e12,
+                 f"{divider_unit}, at the prescaler's output, worse mode")
+    bench.report("jitter_prescaler_cpu_s", sum(r["prescaler"]["cpu_s"] for r in results.values()), "s of ngspice")
     bench.report("jitter_cpu_s", _cpu() - start, "s of ngspice")
     if plot_path:
         plot(results, plot_path)
@@ -669,8 +762,8 @@ def jitter(bench, params, plot_path=None):
 # Plot
 # ----------------------------------------------------------------------------
 
-COLOURS = {"ring": "tab:blue", "vi": "tab:orange", "pump": "tab:green", "filter": "tab:red"}
-NAMES   = {"ring": "ring", "vi": "V-I converter", "pump": "pump", "filter": "filter resistor"}
+COLOURS = {"ring": "tab:blue", "vi": "tab:orange", "pump": "tab:green", "filter": "tab:red", "prescaler": "tab:purple"}
+NAMES   = {"ring": "ring", "vi": "V-I converter", "pump": "pump", "filter": "filter resistor", "prescaler": "prescaler"}
 
 
 def plot(results, path):
@@ -705,13 +798,26 @@ def plot(results, path):
 # Command
 # ----------------------------------------------------------------------------
 
+def add_prescaler(bench, path):
+    """The prescaler's netlist beside the other cells, as signoff hands the model bench its extraction."""
+    if not path.exists():
+        raise NoiseError(f"{path} is missing; run 'make layout' and "
+                         f"'signoff extract signoff/customquadclock.toml cqc_prescaler' first")
+    bench.netlist = path.read_text() + "\n" + bench.netlist
+    bench.write()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cqc.noise")
     parser.add_argument("--parameters", help="model parameters as JSON (default: the model's typical figures)")
     parser.add_argument("--plot", help="write the phase noise by source as a PNG here")
+    parser.add_argument("--prescaler", default=str(EXTRACTED),
+                        help="netlist of cqc_prescaler outside signoff (default: its extraction)")
     args, _ = parser.parse_known_args(argv)
     try:
         bench = Bench("noise", CELLS, argv)
+        if not bench.signoff:
+            add_prescaler(bench, Path(args.prescaler))
         params = model.Parameters.load(args.parameters) if args.parameters else model.typical()
         if params.corner != bench.corner:
             raise NoiseError(f"the parameters are of corner {params.corner}, the bench runs at {bench.corner}")

@@ -17,16 +17,16 @@ def known_isf(phase):
     return 6e12 * np.cos(2 * math.pi * phase) + 1e12
 
 
-def stage_signals(time, excess):
-    """Differential outputs of a four-stage ring, one eighth of a period apart."""
-    return {k: np.sin(2 * math.pi * time / PERIOD - 2 * math.pi * k / 8 + excess) for k in range(4)}
+def stage_signals(time, excess, stages=4):
+    """Differential outputs of a ring, half a period over the stages apart."""
+    return {k: np.sin(2 * math.pi * time / PERIOD - math.pi * k / stages + excess) for k in range(stages)}
 
 
 def edges_of(time, signals):
-    return np.sort(np.concatenate([noise.crossings(time, signals[k]) for k in range(4)]))
+    return np.sort(np.concatenate([noise.crossings(time, signal) for signal in signals.values()]))
 
 
-def runs(kicks=24, cycles=32, scale=1.0, settle=0.3):
+def runs(kicks=24, cycles=32, scale=1.0, settle=0.3, stages=4):
     """Reference and kicked edges of a ring whose phase steps by the known ISF at each kick.
 
     Each step is spread over `settle` periods after its kick, as a ring's
@@ -41,8 +41,8 @@ def runs(kicks=24, cycles=32, scale=1.0, settle=0.3):
     for when, size in zip(plan, steps):
         progress = np.clip((time - when) / (settle * PERIOD), 0, 1)
         excess += size * (1 - np.cos(math.pi * progress)) / 2
-    reference = edges_of(time, stage_signals(time, 0))
-    kicked = edges_of(time, stage_signals(time, excess))
+    reference = edges_of(time, stage_signals(time, 0, stages))
+    kicked = edges_of(time, stage_signals(time, excess, stages))
     return reference, kicked, plan, anchors, phases
 
 
@@ -82,6 +82,13 @@ def test_known_phase_steps_give_the_known_isf():
     assert phase == pytest.approx(np.sort(phases), abs=1e-9)
     assert values == pytest.approx(known_isf(phase), abs=1e-3 * 7e12)
     assert spread < 1e-16
+
+
+def test_two_stage_ring_read_half_a_period_after_each_kick_gives_the_known_isf():
+    reference, kicked, plan, anchors, phases = runs(kicks=8, cycles=16, stages=2)
+    phase, values, spread = noise.isf(reference, kicked, plan, CHARGE, PERIOD, anchors, stages=2, settled=0.5)
+    assert phase == pytest.approx(np.sort(phases), abs=1e-9)
+    assert values == pytest.approx(known_isf(phase), abs=1e-3 * 7e12)
 
 
 def test_kick_plan_steps_through_the_cycle():
