@@ -64,7 +64,7 @@ A row judged at tt alone leaves ss and ff empty, and a figure printed at a corne
 
 The jitter estimate is dominated by the V-I converter's noise on the ring's header bias.
 With the extracted prescaler the transistor runs correct a 300 ps step more than the model at tt and ss and less in mode 0 at ff, since the prescaler's phase response during the correction, which the model takes from a static slope, now weighs more.
-The *customquadclock datasheet* gives the pins, registers, operating conditions and calibration sequence, every figure with its source, the prescaler's power, lock range and area, and the unmet rows with their attempts. The prescaler's own jitter is not estimated yet.
+The *customquadclock datasheet* gives the pins, registers, operating conditions and calibration sequence, every figure with its source, the prescaler's power, lock range, jitter and area, and the unmet rows with their attempts.
 
 ## 3 Set-up
 

@@ -353,27 +353,29 @@ The following table gives the loop's settings and dynamics at each corner, from 
 
 ### 5.8 Jitter and phase noise
 
-The jitter is an estimate from simulated sensitivities and device noise, made on the schematic at tt.
+The jitter is an estimate from simulated sensitivities and device noise, made at tt on the schematics and, for the prescaler, on its extracted layout.
 The ring's impulse sensitivity comes from charge kicks in one transient, and the device noise from `.noise` at the cycle's bias points (Jitter estimate, section 1).
-The two VCO sources are shaped by the loop's high-pass and the pump and filter by its low-pass, and the spectra are integrated from 10 kHz to 20 MHz.
-The following table gives the estimate by source in both modes.
+The two VCO sources are shaped by the loop's high-pass, the pump, the filter and the prescaler by its low-pass, and the spectra are integrated from 10 kHz to 20 MHz.
+The following table gives the estimate by source in both modes from the model bench run alone at tt under `signoff sim` at commit 2e3860a.
+The four sources that CI run df6f643 counted came out the same there, to the digits given.
 
-| source                            | 384 MHz       | 576 MHz      | source and run                                                                                                                         |
-|-----------------------------------|---------------|--------------|----------------------------------------------------------------------------------------------------------------------------------------|
-| ring                              | 8.00 ps rms   | 6.96 ps rms  | model bench (`cqc.noise`), model on schematic sensitivities, CI run df6f643, an estimate from simulated sensitivities and device noise |
-| V-I converter and its bias        | 36.42 ps rms  | 30.23 ps rms | the same                                                                                                                               |
-| pump                              | 1.29 ps rms   | 0.93 ps rms  | the same                                                                                                                               |
-| filter resistor                   | 2.56 ps rms   | 1.63 ps rms  | the same                                                                                                                               |
-| total                             | 37.40 ps rms  | 31.08 ps rms | the same                                                                                                                               |
-| free-running VCO, L(1 MHz)        | -89.3 dBc/Hz  | -87.5 dBc/Hz | the same                                                                                                                               |
-| free-running ring alone, L(1 MHz) | -101.9 dBc/Hz | -99.6 dBc/Hz | the same                                                                                                                               |
+| source                            | 384 MHz       | 576 MHz      | source and run                                                                                                                                                |
+|-----------------------------------|---------------|--------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| ring                              | 8.00 ps rms   | 6.96 ps rms  | model bench (`cqc.noise`), model on schematic sensitivities, `signoff sim` at tt at commit 2e3860a, an estimate from simulated sensitivities and device noise |
+| V-I converter and its bias        | 36.42 ps rms  | 30.23 ps rms | the same                                                                                                                                                      |
+| pump                              | 1.29 ps rms   | 0.93 ps rms  | the same                                                                                                                                                      |
+| filter resistor                   | 2.56 ps rms   | 1.63 ps rms  | the same                                                                                                                                                      |
+| prescaler, at the output          | 3.11 ps rms   | 1.86 ps rms  | the same run, model on the sensitivities of the prescaler's extracted layout, an estimate from simulated sensitivities and device noise (section 6.3)         |
+| total                             | 37.52 ps rms  | 31.13 ps rms | the same run, an estimate from simulated sensitivities and device noise                                                                                       |
+| free-running VCO, L(1 MHz)        | -89.3 dBc/Hz  | -87.5 dBc/Hz | the same run, schematic                                                                                                                                       |
+| free-running ring alone, L(1 MHz) | -101.9 dBc/Hz | -99.6 dBc/Hz | the same run, schematic                                                                                                                                       |
 
-The estimate leaves out the D2S buffers, the dividers, the prescaler, the PFD's own timing noise and the reference.
+The estimate leaves out the D2S buffers, the TSPC and monitor dividers, the prescaler's injecting and output inverters, the PFD's own timing noise and the reference.
 The V-I converter sets the total, and most of its noise is flicker noise of the vbp diode (Jitter estimate, section 2).
 
 ![Phase noise by source at tt](img/phase_noise.png)
 
-The plot shows the closed-loop phase noise by source in both modes, an estimate from simulated sensitivities and device noise (run `python3 -m cqc.noise --corner tt` with the model's typical parameters, schematic, Jitter estimate, section 2). Its totals of 37.48 and 31.09 ps rms differ from those of CI run df6f643 by the model's parameters, which CI takes from its own block runs.
+The plot shows the closed-loop phase noise by source in both modes, an estimate from simulated sensitivities and device noise (run `python3 -m cqc.noise --corner tt` at commit 2e3860a with the model's typical parameters, schematics and the prescaler's extracted layout, Jitter estimate, section 2). Its totals of 37.67 and 31.14 ps rms differ from those of the table by the model's parameters, which the model bench takes from its own block runs. With the typical parameters the prescaler is centred on its schematic's curves and runs detuned by about 4 % on its extraction.
 
 ## 6 Prescaler
 
@@ -408,9 +410,22 @@ The following table gives the prescaler's supply power, locked at 576 MHz.
 
 ### 6.3 Jitter
 
-No jitter figure of the prescaler exists.
-The jitter estimate of section 5.8 counts the ring, the V-I converter, the pump and the filter resistor only, and the prescaler's own noise is not simulated.
-This is listed in section 8.
+The prescaler's jitter is an estimate from simulated sensitivities and device noise on its extracted layout, made with the method of the VCO's ring (Jitter estimate, section 1.3).
+Its impulse sensitivity comes from charge kicks into the free-running ring at the centred codes, and its device noise from `.noise` at the cycle's bias points and from the current that feeds the ring.
+The lock high-passes this noise to first order at the Adler corner of the block runs' half lock range, and the loop passes it to the output through its low-pass as noise of the feedback path.
+The following table gives the figures at tt.
+
+| figure                                                         | 384 MHz      | 576 MHz      | source and run                                                                                                                                |
+|----------------------------------------------------------------|--------------|--------------|-----------------------------------------------------------------------------------------------------------------------------------------------|
+| additive jitter at the prescaler's output, 10 kHz to 20 MHz    | 4.84 ps rms  | 2.90 ps rms  | model bench (`cqc.noise`), extracted layout, `signoff sim` at tt at commit 2e3860a, an estimate from simulated sensitivities and device noise |
+| jitter at the VCO's output through the loop, 10 kHz to 20 MHz  | 3.11 ps rms  | 1.86 ps rms  | the same                                                                                                                                      |
+| free-running L(1 MHz) at its output, injectors held on         | -80.2 dBc/Hz | -77.4 dBc/Hz | the same                                                                                                                                      |
+| locking corner, from a half lock range of 18.5 % in both modes | 70.8 MHz     | 106.5 MHz    | the same, half lock range from the block runs on the extracted layout                                                                         |
+
+The worse mode is 384 MHz, where `prescaler_jitter_ps` is 3.11 ps rms at the output and `prescaler_own_jitter_ps` 4.84 ps rms at the prescaler's output.
+Most of it is flicker noise of the current that feeds the ring's supply node, from the current DAC, its mirror and the bias.
+The block runs' locked phase moves about half as far with detuning as Adler's equation predicts, which points to a stiffer lock and would halve these figures, so the Adler corner gives the larger estimate.
+Only tt was run.
 
 ### 6.4 Layout, checks and area
 
@@ -478,16 +493,16 @@ Only the prescaler is drawn, so the IP's area is not known yet.
 
 The rows below are not met. Each stands in `signoff/pending` with its best figure, and each still runs and prints in CI.
 
-| row              | limit                      | best figure                                                                                                           | source and run                                                              | attempts recorded in                                            |
-|------------------|----------------------------|-----------------------------------------------------------------------------------------------------------------------|-----------------------------------------------------------------------------|-----------------------------------------------------------------|
-| jitter           | at most 15 ps rms at tt    | 37.4 ps rms at 384 MHz, of which the V-I converter 36.4 ps, an estimate from simulated sensitivities and device noise | model bench (`cqc.noise`), model on schematic sensitivities, CI run df6f643 | Jitter estimate, section 3                                      |
-| jitter_stretch   | at most 12 ps rms at tt    | the same (stretch row)                                                                                                | the same                                                                    | the same                                                        |
-| model_agreement  | at most 20 %               | 20.8 % at tt, mode 0 (met at ss with 19.2 % and at ff with 13.5 %)                                                    | loop bench, model against transistor runs, CI run df6f643                   | Closed loop on transistors, sections 6.2 and 6.3, rounds 1 to 5 |
-| mode0_correction | within 10 % of the model's | +18 / +21 / -19 % at tt / ss / ff                                                                                     | loop bench, transistor run of mode 0 against the model, CI run df6f643      | the same                                                        |
-| mode1_correction | within 10 % of the model's | +11 / +18 % at tt / ss (met at ff with +3 %)                                                                          | loop bench, transistor run of mode 1 against the model, CI run df6f643      | the same                                                        |
-| flow_routing     | 0 violations               | not measured in CI run df6f643                                                                                        | stock OpenROAD flow of the logic                                            |                                                                 |
-| flow_setup       | at least 0 ns              | not measured in CI run df6f643                                                                                        | stock OpenROAD flow of the logic                                            |                                                                 |
-| flow_hold        | at least 0 ns              | not measured in CI run df6f643                                                                                        | stock OpenROAD flow of the logic                                            |                                                                 |
+| row              | limit                      | best figure                                                                                                                                    | source and run                                                                                                           | attempts recorded in                                            |
+|------------------|----------------------------|------------------------------------------------------------------------------------------------------------------------------------------------|--------------------------------------------------------------------------------------------------------------------------|-----------------------------------------------------------------|
+| jitter           | at most 15 ps rms at tt    | 37.5 ps rms at 384 MHz, of which the V-I converter 36.4 ps and the prescaler 3.1 ps, an estimate from simulated sensitivities and device noise | model bench (`cqc.noise`) at tt at commit 2e3860a, model on schematic sensitivities and the prescaler's extracted layout | Jitter estimate, section 3                                      |
+| jitter_stretch   | at most 12 ps rms at tt    | the same (stretch row)                                                                                                                         | the same                                                                                                                 | the same                                                        |
+| model_agreement  | at most 20 %               | 20.8 % at tt, mode 0 (met at ss with 19.2 % and at ff with 13.5 %)                                                                             | loop bench, model against transistor runs, CI run df6f643                                                                | Closed loop on transistors, sections 6.2 and 6.3, rounds 1 to 5 |
+| mode0_correction | within 10 % of the model's | +18 / +21 / -19 % at tt / ss / ff                                                                                                              | loop bench, transistor run of mode 0 against the model, CI run df6f643                                                   | the same                                                        |
+| mode1_correction | within 10 % of the model's | +11 / +18 % at tt / ss (met at ff with +3 %)                                                                                                   | loop bench, transistor run of mode 1 against the model, CI run df6f643                                                   | the same                                                        |
+| flow_routing     | 0 violations               | not measured in CI run df6f643                                                                                                                 | stock OpenROAD flow of the logic                                                                                         |                                                                 |
+| flow_setup       | at least 0 ns              | not measured in CI run df6f643                                                                                                                 | stock OpenROAD flow of the logic                                                                                         |                                                                 |
+| flow_hold        | at least 0 ns              | not measured in CI run df6f643                                                                                                                 | stock OpenROAD flow of the logic                                                                                         |                                                                 |
 
 The jitter's best recorded figure on a converter that was not kept is 34.16 ps rms at 384 MHz (attempt 2, Jitter estimate, section 3), whose vbp settled too slowly after pd for the sequencer's reset wait.
 With the prescaler's schematic before its extraction the agreement row was met at every corner (17.1, 7.7 and 7.2 %, round 3), and with the extraction the prescaler's locked phase moved, so its phase response during the correction, which the model takes from a static slope, weighs more.
@@ -498,7 +513,6 @@ The following parts are not done yet.
 |----------------------|--------------------------------------------------------------------------------------------------|
 | OpenROAD flow        | the logic has not been through the stock flow, so it has no routing, slack, cells, area or power |
 | second circuit fault | not written                                                                                      |
-| prescaler jitter     | not estimated (section 6.3)                                                                      |
 
 ### 8.2 Open findings
 
@@ -517,6 +531,6 @@ The findings below do not break a row of the specification but bear on the figur
 | D2S in power-down              | the D2S input tail stays on under pd, so the eight buffers still draw current                                                    | open finding of the sign-off's pending list, no figure                                                            |
 | slip detector margin           | 86 ps at the early lock edge at tt, 384 MHz, after the prescaler's revision, ss and ff not rerun                                 | slip script at tt, schematics before the extraction (failure note "slip detector sampling next to a bypass edge") |
 | loop bench time                | 2603 / 2021 / 2570 s of CPU at tt / ss / ff against 20 minutes                                                                   | loop bench, CI run df6f643                                                                                        |
-| model bench time               | 360 s of block runs and 149 s of jitter estimate at tt against 6 minutes                                                         | model bench, CI run df6f643                                                                                       |
+| model bench time               | 360 s of block runs and 149 s of jitter estimate at tt against 6 minutes, and the prescaler's part of the estimate adds 93 s     | model bench, CI run df6f643, and for the prescaler's part the model bench at tt at commit 2e3860a                 |
 | prescaler bench times          | 629 / 611 / 449 s (prescaler, tt with the schematic's second run) and 342 / 500 / 347 s (prescaler_drawn) against 5 minutes      | CI run df6f643                                                                                                    |
 | crossings                      | the slip script and the buffer's mismatch samples were not run at the crossings, nor the prescaler bench on its extracted layout | section 3.3                                                                                                       |
