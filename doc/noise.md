@@ -45,7 +45,7 @@ Two transients at 100 steps per cycle start from the bench's kicked state, and t
 The kicked run adds 8 current pulses of 1 fC into ap, one a cycle, at phases that step by 1/8 of the cycle, and phase zero is the rising zero crossing of ap - an.
 The two stages' edges lie a quarter of a cycle apart, so the offsets are read from half a cycle after each kick.
 After a kick the supply node vring relaxes over several cycles, so the offsets settle only to within about 1 ps, against the ring's 10 fs, and a small part of each step is counted to the next kick.
-A development run with 12 kicks two cycles apart, read 1.5 cycles after each kick, at 200 steps per cycle and with 16 bias points gave L(1 MHz) 0.6 dB higher and the same own jitter within 1 % (384 MHz, tt, extracted layout, centred codes of the model bench).
+A development run with 12 kicks two cycles apart, read 1.5 cycles after each kick, at 200 steps per cycle and with 16 bias points gave the ring devices' L(1 MHz) 0.6 dB higher and the same own jitter within 1 % (384 MHz, tt, extracted layout, centred codes of the model bench).
 
 At 8 phases of the reference run's last cycle, ap, an, bp, bn and vring are held and `.noise` gives the short-circuit noise current into ap.
 One more sweep holds vring at its mean and gives the noise current into it, which is that of the current DAC, its mirror and the bias's ipre output.
