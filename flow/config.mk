@@ -44,6 +44,10 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Liberty's fanout limit of 8 holds on the tree too
 export CTS_CLUSTER_SIZE  = 8
+
+# Left to itself the tree is built of sg13g2_buf_16, whose input and
+# internal power dominate a tree of eight sinks a buffer
+export CTS_BUF_LIST      = sg13g2_buf_4
 export CTS_BUF_DISTANCE  = 100
 export HOLD_SLACK_MARGIN = 0.1
 

@@ -47,12 +47,21 @@ module cqc_registers (
     localparam logic [3:0] COUNT_UPPER = 4'hE;
 
     logic sticky_loss;
+    logic write_clk;
 
     // ------------------------------------------------------------------------
     // Writes
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_n)
+    // Clocked only when a write, a pending restart request or a loss can
+    // change a register
+    cqc_clock_gate write_gate (
+        .clk       (clk),
+        .enable    (reg_we || restart_request || loss),
+        .gated_clk (write_clk)
+    );
+
+    always_ff @(posedge write_clk or negedge rst_n)
         if (!rst_n) begin
             enable          <= 1'b1;
             mode            <= 1'b0;

@@ -127,6 +127,7 @@ module cqc_sequencer #(
     logic               trim_done;
     logic               trim_ok;
     logic [3:0]         trim_code;
+    logic               sequencer_clk;
 
     // ------------------------------------------------------------------------
     // Window results
@@ -225,10 +226,53 @@ module cqc_sequencer #(
     );
 
     // ------------------------------------------------------------------------
+    // Tracking counts
+    // ------------------------------------------------------------------------
+
+    // Read only in LOCKED, so they are held at zero in every other state,
+    // which also starts them from zero at the entry into lock.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            track_timer <= '0;
+            early_count <= '0;
+            late_count  <= '0;
+        end else if (state != LOCKED) begin
+            track_timer <= '0;
+            early_count <= '0;
+            late_count  <= '0;
+        end else if (enable && !restart_request) begin
+            if (tracking) begin
+                track_timer <= track_timer + 1'b1;
+                if (track_timer[9:6] == 4'hF) begin
+                    early_count <= early_count + {6'd0, early};
+                    late_count  <= late_count + {6'd0, late};
+                end
+            end else begin
+                track_timer <= '0;
+                early_count <= '0;
+                late_count  <= '0;
+            end
+
+            if (track_timer == 10'd0) begin
+                early_count <= '0;
+                late_count  <= '0;
+            end
+        end
+
+    // ------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_n)
+    // In lock the sequencer's registers change only at a window's end, at a
+    // tracking step or on a disturbance, so its clock stops in between.
+    cqc_clock_gate sequencer_gate (
+        .clk       (clk),
+        .enable    (state != LOCKED || !enable || restart_request || restart || loss || trim_start ||
+                    valid || disturbed_now || track_timer == 10'd0),
+        .gated_clk (sequencer_clk)
+    );
+
+    always_ff @(posedge sequencer_clk or negedge rst_n)
         if (!rst_n) begin
             state          <= RESET;
             failure        <= NONE;
@@ -265,9 +309,6 @@ module cqc_sequencer #(
             mon_total      <= '0;
             slip_reference <= 1'b0;
             disturbed      <= 1'b0;
-            track_timer    <= '0;
-            early_count    <= '0;
-            late_count     <= '0;
             inside_count   <= '0;
             found          <= 1'b0;
             first          <= '0;
@@ -602,9 +643,6 @@ module cqc_sequencer #(
                                     state       <= LOCKED;
                                     locked      <= 1'b1;
                                     waiting     <= 1'b0;
-                                    track_timer <= '0;
-                                    early_count <= '0;
-                                    late_count  <= '0;
                                 end
                             end else begin
                                 good           <= '0;
@@ -628,23 +666,6 @@ module cqc_sequencer #(
                         if (valid) begin
                             fb_total  <= fb_total_next;
                             mon_total <= mon_total_next;
-                        end
-
-                        if (tracking) begin
-                            track_timer <= track_timer + 1'b1;
-                            if (track_timer[9:6] == 4'hF) begin
-                                early_count <= early_count + {6'd0, early};
-                                late_count  <= late_count + {6'd0, late};
-                            end
-                        end else begin
-                            track_timer <= '0;
-                            early_count <= '0;
-                            late_count  <= '0;
-                        end
-
-                        if (track_timer == 10'd0) begin
-                            early_count <= '0;
-                            late_count  <= '0;
                         end
 
                         // A late prescaler edge means it runs fast of the

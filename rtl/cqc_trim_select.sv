@@ -48,6 +48,7 @@ module cqc_trim_select (
     logic [22:0]        error;
     logic [22:0]        best_error;
     logic [3:0]         best_index;
+    logic               search_clk;
 
     assign difference = $signed({1'b0, count_high}) - $signed({1'b0, count_low});
     assign target     = mode ? TARGET_576 : TARGET_384;
@@ -58,7 +59,14 @@ module cqc_trim_select (
     // One code a cycle, ties to the lower code
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_n)
+    // Idle outside the gain check, so its clock stops
+    cqc_clock_gate search_gate (
+        .clk       (clk),
+        .enable    (start || busy || finish || done),
+        .gated_clk (search_clk)
+    );
+
+    always_ff @(posedge search_clk or negedge rst_n)
         if (!rst_n) begin
             busy       <= 1'b0;
             finish     <= 1'b0;

@@ -28,6 +28,8 @@ module cqc_window #(
     logic [WIDTH-1:0] fb_previous;
     logic [7:0]       timer;
     logic             clean;
+    logic             mon_clk;
+    logic             snapshot_clk;
 
     function automatic logic [WIDTH-1:0] gray_to_binary(input logic [WIDTH-1:0] gray);
         logic [WIDTH-1:0] binary;
@@ -48,7 +50,15 @@ module cqc_window #(
         if (!rst_n) {fb_sampled, fb_stage} <= '0;
         else        {fb_sampled, fb_stage} <= {fb_stage, fb_gray};
 
-    always_ff @(posedge clk or negedge rst_n)
+    // mon is read only by the snapshot, so its stages are clocked in the two
+    // cycles before it and hold the same value they would hold running free.
+    cqc_clock_gate mon_gate (
+        .clk       (clk),
+        .enable    (timer == 8'hFD || timer == 8'hFE),
+        .gated_clk (mon_clk)
+    );
+
+    always_ff @(posedge mon_clk or negedge rst_n)
         if (!rst_n) {mon_sampled, mon_stage} <= '0;
         else        {mon_sampled, mon_stage} <= {mon_stage, mon_gray};
 
@@ -71,14 +81,10 @@ module cqc_window #(
     // the analog core has settled on the new codes.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            timer        <= '0;
-            clean        <= 1'b0;
-            boundary     <= 1'b0;
-            valid        <= 1'b0;
-            fb_snapshot  <= '0;
-            mon_snapshot <= '0;
-            fb_count     <= '0;
-            mon_count    <= '0;
+            timer    <= '0;
+            clean    <= 1'b0;
+            boundary <= 1'b0;
+            valid    <= 1'b0;
         end else if (restart) begin
             timer    <= 8'(RESTART);
             clean    <= 1'b0;
@@ -88,13 +94,27 @@ module cqc_window #(
             timer    <= timer + 1'b1;
             boundary <= timer == 8'hFF;
             valid    <= timer == 8'hFF && clean;
-            if (timer == 8'hFF) begin
-                clean        <= 1'b1;
-                fb_snapshot  <= fb_binary;
-                mon_snapshot <= mon_binary;
-                fb_count     <= fb_binary - fb_snapshot;
-                mon_count    <= mon_binary - mon_snapshot;
-            end
+            if (timer == 8'hFF)
+                clean <= 1'b1;
+        end
+
+    cqc_clock_gate snapshot_gate (
+        .clk       (clk),
+        .enable    (timer == 8'hFF),
+        .gated_clk (snapshot_clk)
+    );
+
+    always_ff @(posedge snapshot_clk or negedge rst_n)
+        if (!rst_n) begin
+            fb_snapshot  <= '0;
+            mon_snapshot <= '0;
+            fb_count     <= '0;
+            mon_count    <= '0;
+        end else if (!restart && timer == 8'hFF) begin
+            fb_snapshot  <= fb_binary;
+            mon_snapshot <= mon_binary;
+            fb_count     <= fb_binary - fb_snapshot;
+            mon_count    <= mon_binary - mon_snapshot;
         end
 
 endmodule

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from cqc import activity
 from cqc.benches import flow
 
 CASES = Path(__file__).parent / "cases" / "flow"
@@ -91,3 +92,31 @@ def test_cells_good():
 def test_cells_garbled():
     with pytest.raises(flow.FlowReportError, match="not a number"):
         flow.cells_and_area(CASES / "cells_garbled.rpt")
+
+
+# ----------------------------------------------------------------------------
+# Power in lock and the simulated window
+# ----------------------------------------------------------------------------
+
+def test_power_good():
+    assert flow.power_report(CASES / "power_good.rpt") == pytest.approx(2.695483)
+
+
+def test_power_no_flops():
+    with pytest.raises(flow.FlowReportError, match="no flop"):
+        flow.power_report(CASES / "power_no_flops.rpt")
+
+
+def test_window_activity():
+    table, seconds = activity.read_window(CASES / "window.vcd", "logic_harness.logic_under_test")
+    assert seconds == pytest.approx(1e-9)
+    assert table["fb"] == pytest.approx((2e9, 0.25))
+    assert table["window.timer[0]"] == pytest.approx((2e9, 0.25))
+    assert table["window.timer[1]"] == pytest.approx((1e9, 0.5))
+
+
+def test_window_never_closed(tmp_path):
+    path = tmp_path / "open.vcd"
+    path.write_text((CASES / "window.vcd").read_text().rsplit("#2000", 1)[0])
+    with pytest.raises(activity.ActivityError, match="no closed"):
+        activity.read_window(path, "logic_harness.logic_under_test")

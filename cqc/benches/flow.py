@@ -2,6 +2,7 @@
 # flow.py   OpenROAD flow of the logic and its final figures
 # ----------------------------------------------------------------------------
 import argparse
+import json
 import math
 import os
 import re
@@ -11,14 +12,30 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .. import activity
 from ..kit import ROOT
 
-RUN_SCRIPT = ROOT / "flow" / "run.sh"
-PLATFORM   = "ihp-sg13g2"
-DESIGN     = "cqc_logic"
-VARIANT    = "base"
-CORNERS    = ("slow", "fast")
-TOOLS      = ("bash", "make", "openroad", "yosys", "klayout")
+RUN_SCRIPT   = ROOT / "flow" / "run.sh"
+POWER_SCRIPT = ROOT / "flow" / "power.tcl"
+PLATFORM     = "ihp-sg13g2"
+DESIGN       = "cqc_logic"
+VARIANT      = "base"
+CORNERS      = ("slow", "fast")
+TOOLS        = ("bash", "make", "openroad", "yosys", "klayout", "iverilog", "vvp")
+
+# Power corners: the flow's two and the typical one of the plan's budget
+POWER_CORNERS = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "typ":  "sg13g2_stdcell_typ_1p20V_25C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
+
+# Logic bench sources of the lock window
+RTL       = sorted((ROOT / "rtl").glob("*.sv"))
+TESTS     = ROOT / "tests" / "logic"
+HARNESS   = TESTS / "logic_harness.sv"
+WINDOW_SV = TESTS / "power_window.sv"
+SCOPE     = "logic_harness.logic_under_test"
 
 
 class FlowReportError(RuntimeError):
@@ -162,6 +179,92 @@ def run_flow(work):
         raise FlowReportError(f"flow/run.sh failed (exit {done.returncode}); see {log}:\n{tail}")
 
 
+# ----------------------------------------------------------------------------
+# Power from a simulated window in lock
+# ----------------------------------------------------------------------------
+
+def lock_window(folder):
+    """VCD of the logic's lock window from the logic bench's harness, and its activity table."""
+    from cocotb_tools.runner import Icarus
+
+    # The stock runner passes -none without waves, which suppresses the
+    # window's own $dumpvars, so the dump is switched back on.
+    class DumpingIcarus(Icarus):
+        def _test_command(self):
+            return [["-vcd" if arg == "-none" else arg for arg in command] for command in super()._test_command()]
+
+    for path in (*RTL, HARNESS, WINDOW_SV, TESTS / "test_power.py"):
+        if not path.is_file():
+            raise FlowReportError(f"{path} is missing")
+    work = folder / "cocotb"
+    vcd = folder / "lock_window.vcd"
+    results = work / "cases.jsonl"
+    work.mkdir(parents=True, exist_ok=True)
+    results.unlink(missing_ok=True)
+    vcd.unlink(missing_ok=True)
+    for path in (ROOT, TESTS):
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
+
+    runner = DumpingIcarus()
+    try:
+        runner.build(sources=[*RTL, HARNESS, WINDOW_SV], hdl_toplevel="logic_harness", build_dir=work / "build",
+                     build_args=["-s", "power_window"], timescale=("1ps", "1fs"), always=True,
+                     log_file=work / "build.log")
+        runner.test(test_module="test_power", hdl_toplevel="logic_harness", build_dir=work / "build",
+                    test_dir=work, results_xml=str(work / "results.xml"), log_file=work / "sim.log",
+                    plusargs=[f"+power_vcd={vcd}"], extra_env={"CQC_LOGIC_RESULTS": str(results)})
+    except Exception as error:
+        raise FlowReportError(f"the lock window's simulation failed ({error}); see {work}") from None
+
+    records = [json.loads(line) for line in results.read_text().splitlines()] if results.is_file() else []
+    if len(records) != 1 or records[0]["verdict"] != "PASS":
+        raise FlowReportError(f"the lock window's case did not pass; see {work / 'sim.log'}")
+    try:
+        table, seconds = activity.read_window(vcd, SCOPE)
+    except activity.ActivityError as error:
+        raise FlowReportError(str(error)) from None
+    path = folder / "lock_window.activity"
+    activity.write_table(table, path)
+    return path, seconds
+
+
+def power_report(path):
+    """Total power (mW) and the annotated flop count of one corner's power report."""
+    text = read_text(path)
+    flops = number(one_line(r"^activity flops (\S+) inputs \S+ unmatched \S+\s*$", text, path, "'activity flops'"),
+                   path, "annotated flops")
+    if flops <= 0:
+        raise FlowReportError(f"{path}: no flop carries simulated activity")
+    total = one_line(r"^Total\s+(.*)$", text, path, "'Total'")
+    fields = total.split()
+    if len(fields) != 5 or not fields[4].endswith("%"):
+        raise FlowReportError(f"{path}: the 'Total' line cannot be read ({total!r})")
+    return 1e3 * number(fields[3], path, "total power")
+
+
+def lock_power_simulated(work, table):
+    """Power in lock (mW) at each power corner, with the window's activity on the routed layout."""
+    results = work / "results" / PLATFORM / DESIGN / VARIANT
+    home = os.environ.get("FLOW_HOME", "")
+    power = {}
+    for corner, lib in POWER_CORNERS.items():
+        liberty = Path(home) / "platforms" / PLATFORM / "lib" / lib
+        if not liberty.is_file():
+            raise FlowReportError(f"{liberty} is missing")
+        report = work / f"power_{corner}.rpt"
+        env = dict(os.environ, POWER_LIB=str(liberty), POWER_RESULTS=str(results),
+                   POWER_ACTIVITY=str(table), POWER_REPORT=str(report))
+        with open(work / f"power_{corner}.log", "w") as out:
+            done = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(POWER_SCRIPT)],
+                                  env=env, stdout=out, stderr=subprocess.STDOUT)
+        if done.returncode != 0:
+            raise FlowReportError(f"flow/power.tcl failed at {corner} (exit {done.returncode}); "
+                                  f"see {work / f'power_{corner}.log'}")
+        power[corner] = power_report(report)
+    return power
+
+
 def figures(work):
     reports = work / "reports" / PLATFORM / DESIGN / VARIANT
     logs = work / "logs" / PLATFORM / DESIGN / VARIANT
@@ -180,6 +283,9 @@ def main(argv=None):
         run_flow(work)
         cpu = children_cpu() - start
         violations, slacks, power, cells, area = figures(work)
+        table, seconds = lock_window(work / "lock_window")
+        simulated = lock_power_simulated(work, table)
+        cpu = children_cpu() - start
     except FlowReportError as error:
         fail(str(error))
 
@@ -192,10 +298,12 @@ def main(argv=None):
     report("hold_slack_ns", min(hold for _, hold in slacks.values()), "ns, worse corner")
     report("cells", cells, "placed cells, fillers excluded")
     report("area_um2", area, "um2, cells without fillers")
-    for corner in CORNERS:
-        report(f"power_{corner}_mw", power[corner], "mW in lock")
-    report("power_mw", max(power.values()), "mW in lock, worse corner")
-    report("cpu_s", cpu, "s, whole flow")
+    window = f"activity of a {seconds * 1e6:.1f} us window in lock simulated in RTL (576 MHz mode, tt plant)"
+    for corner in POWER_CORNERS:
+        report(f"power_{corner}_mw", simulated[corner], f"mW in lock, {window}")
+    report("power_mw", max(simulated.values()), "mW in lock, worst power corner, simulated activity")
+    report("power_vectorless_mw", max(power.values()), "mW in lock, worse flow corner, OpenSTA's default activity")
+    report("cpu_s", cpu, "s, whole flow, lock window and power")
 
 
 if __name__ == "__main__":

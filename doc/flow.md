@@ -53,11 +53,12 @@ The following table gives the settings that differ from the platform's defaults,
 | MAKE_TRACKS                               | pitch 0.48 um in x, 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' pin grid            |
 | FASTROUTE_TCL                             | layer adjustment 0.3, Metal2 to Metal5 | fewer violations for the detailed router to repair            |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE        | 8, 100 um                    | Liberty's fanout limit of 8 holds on the clock tree too                |
+| CTS_BUF_LIST                              | sg13g2_buf_4                 | the tree's own choice, sg13g2_buf_16, took half the power in lock      |
 | HOLD_SLACK_MARGIN                         | 0.1 ns                       | hold repaired with margin at the fast corner                           |
 | FILL_CELLS                                | sg13g2_fill_1, _2, _4, _8    | no decap cells; placed before detailed routing (`flow/fill.tcl`)       |
 
-The final hook (`flow/final_corners.tcl`) writes the worst setup and hold slack of each corner with its worst paths, the power in lock and the cell count and area.
-Power is computed with fb and mon redefined at their rates in lock (48 and 72 MHz), after every slack has been written, with OpenSTA's default switching activity and no simulation vectors.
+The final hook (`flow/final_corners.tcl`) writes the worst setup and hold slack of each corner with its worst paths, a vectorless power in lock and the cell count and area.
+The vectorless power uses fb and mon redefined at their rates in lock (48 and 72 MHz), after every slack has been written, and OpenSTA's default switching activity. The power figure of the flow comes from simulated activity instead (section 5).
 The flow's `make lvs` fails as installed, so layout DRC and LVS of the logic are not run.
 
 ## 4 Results
@@ -80,9 +81,63 @@ The bench has no simulation corner, and signoff files its rows under tt.
 | area of those cells                     | 66138 um2          |              |
 | power in lock, slow / fast corner       | 3.50 / 5.37 mW     |              |
 
-The power is a vectorless estimate and lies far above the plan's 0.3 mW. The clock tree takes about 40 % of it, and the flip-flops' internal power most of the rest.
+The power of run flow-1 is a vectorless estimate. Section 5 gives the figures from simulated activity.
 
-## 5 Run time
+## 5 Power in lock
+
+### 5.1 Activity source
+
+The flow bench simulates the logic in lock and reads the activity onto the routed layout.
+The logic bench's harness closes the RTL around the model's plant at tt in the 576 MHz mode (case `lock_window_tt_mode1`), and a second root (`tests/logic/power_window.sv`) dumps a VCD of the 4096 reference cycles (85.3 us) that start 256 cycles after lock, which covers four tracking periods and sixteen counting windows. The case fails if lock is lost before the window ends.
+The transitions and high time of every register bit and data input over that window are set on the Q pin of the matching flip-flop and on the input ports (`flow/power.tcl`), and OpenSTA propagates them through the gates and the clock gates.
+OpenSTA's `read_vcd` is not used, because it matches VCD names to pins of the netlist, and the RTL's names are nets of the flattened layout. Each flip-flop keeps its register's name with a suffix, so the match is made by that name.
+Synthesis re-encodes the sequencer's step register one-hot, and its five extra bits keep the propagated activity. The script stops with an error if more than 2 % of the flip-flops find no register.
+Power is reported at the slow, typical and fast Liberty corners, with fb at 48 MHz and mon at 72 MHz. The plan's budget of 0.3 mW is set at typical.
+
+### 5.2 Where the power goes
+
+The following table gives the power of run flow-1's layout (commit 86db02e) with the simulated activity, from the extracted layout of the flow, by group at typical.
+
+| group                                  | power at typical |
+|----------------------------------------|------------------|
+| clock tree buffers                     | 1.335 mW         |
+| sequencer flip-flops                   | 0.719 mW         |
+| window flip-flops                      | 0.343 mW         |
+| mon counter (72 MHz)                   | 0.118 mW         |
+| fb counter                             | 0.078 mW         |
+| register block, synchronisers, resets  | 0.055 mW         |
+| gates                                  | 0.048 mW         |
+| total                                  | 2.70 mW          |
+
+The slow and fast corners give 2.16 and 3.35 mW. In lock almost every register holds its value, so the data switching is small and the power is that of the clock. A flip-flop (sg13g2_dfrbpq_1) takes about 2.4 uW at 48 MHz from its clock pin alone, and the clock tree was built of sg13g2_buf_16 cells, so 454 flip-flops clocked every cycle cannot meet 0.3 mW.
+
+### 5.3 Changes
+
+The following changes leave every register's value unchanged in every cycle, and the logic bench passes after them (run logicpower-logic1).
+
+| change                                                                   | flip-flops off the free clock |
+|--------------------------------------------------------------------------|-------------------------------|
+| sequencer clocked through a gate (`cqc_clock_gate`, the kit's sg13g2_lgcp_1) that opens outside lock, at a window's end, at a tracking step, on a disturbance or on a control change | 204 |
+| tracking timer and counts moved to their own block, held at zero outside lock | none, they run every cycle in lock |
+| gain-check trim search clocked only from its start to its result          | 38                            |
+| register block clocked only on a write, a restart request or a loss      | 12                            |
+| window snapshots and counts clocked only at the window's end             | 48                            |
+| mon Gray synchroniser clocked only in the two cycles before the snapshot, the only reader of mon | 24 |
+| clock tree of sg13g2_buf_4 in place of sg13g2_buf_16                     |                               |
+
+The enable of each gate covers every condition under which its block assigns a new value, and each block keeps its own conditions, so the gate only removes clock edges that would load the same value.
+The mon synchroniser still gives its two stages a full reference cycle each, and the snapshot reads the same sample as before.
+
+### 5.4 Attempts
+
+The following table gives the power in lock from the simulated window.
+
+| run                 | layout                                   | slow    | typical | fast    |
+|---------------------|------------------------------------------|---------|---------|---------|
+| flow-1              | before the changes, vectorless           | 3.50 mW |         | 5.37 mW |
+| flow-1              | before the changes, simulated activity   | 2.16 mW | 2.70 mW | 3.35 mW |
+
+## 6 Run time
 
 The flow bench records its CPU (`cpu_s`), which counts every tool of the flow. Detailed routing takes most of it.
 Run flow-1 used 680 s of CPU against the plan's 10 minutes, with the machine loaded to about 16 processes on 8 cores, and detailed routing alone took 551 s.
