@@ -98,13 +98,13 @@ def test_cells_garbled():
 # Power in lock and the simulated window
 # ----------------------------------------------------------------------------
 
-def test_power_good():
-    assert flow.power_report(CASES / "power_good.rpt") == pytest.approx(2.695483)
+def test_lock_power_simulated_good():
+    assert flow.power_report(CASES / "lock_power_good.rpt") == pytest.approx(2.695483)
 
 
-def test_power_no_flops():
+def test_lock_power_simulated_no_flops():
     with pytest.raises(flow.FlowReportError, match="no flop"):
-        flow.power_report(CASES / "power_no_flops.rpt")
+        flow.power_report(CASES / "lock_power_no_flops.rpt")
 
 
 def test_window_activity():
