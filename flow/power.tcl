@@ -52,6 +52,22 @@ foreach inst [get_cells *] {
     -density $density -duty $duty
   incr flops
 }
+# A gate passes the clock when its latch holds the enable, a function of
+# correlated bits that the propagation would treat as independent, so the
+# GATE pin takes the activity of the latch in the window.
+set gates 0
+foreach inst [get_cells -filter "ref_name==sg13g2_lgcp_1"] {
+  set name "[string range [get_full_name $inst] 0 end-5].latched"
+  if { [string range [get_full_name $inst] end-4 end] != ".gate" || ![dict exists $table $name] } {
+    puts stderr "error: no simulated enable for clock gate [get_full_name $inst]"
+    exit 1
+  }
+  lassign [dict get $table $name] density duty
+  set_power_activity -pins [get_pins -of_objects $inst -filter "lib_pin_name==GATE"] \
+    -density $density -duty $duty
+  incr gates
+}
+
 # Synthesis re-encodes a few state registers (one-hot step bits), which
 # keep the activity propagated from their inputs. More than 2 % of the
 # flops without a register of the window means the names no longer match.
@@ -107,6 +123,7 @@ foreach inst [get_cells *] {
 
 set out [open $::env(POWER_REPORT) w]
 puts $out "activity flops $flops inputs $inputs unmatched [llength $missing]"
+puts $out "clock gates $gates"
 puts $out "unmatched $missing"
 foreach group [lsort [dict keys $groups]] {
   puts $out "group $group [format %.6e [dict get $groups $group]]"

@@ -136,6 +136,11 @@ The following table gives the power in lock from the simulated window.
 |---------------------|------------------------------------------|---------|---------|---------|
 | flow-1              | before the changes, vectorless           | 3.50 mW |         | 5.37 mW |
 | flow-1              | before the changes, simulated activity   | 2.16 mW | 2.70 mW | 3.35 mW |
+| logicpower-dev1     | after the changes, clock tree placed, placement parasitics, not routed | | 0.66 mW | |
+
+Run logicpower-dev1 (`flow/run.sh` at commit 7d79a96 with one thread) was still in detailed routing when this page was written, so its routing, slack and extracted power are not recorded, and the flow bench has not been run on the changes.
+Its figure at typical splits into clock tree 0.147 mW, window flip-flops 0.147 mW (the fb synchroniser and fb_previous, which the per-cycle slip check reads), mon counter 0.117 mW, fb counter 0.078 mW, gates 0.074 mW and sequencer 0.071 mW (mostly the tracking block).
+It still exceeds the plan's 0.3 mW. The counters and the fb synchroniser run in every cycle of lock by design, so a further cut needs fewer of their bits or a slip check that does not sample fb every cycle.
 
 ## 6 Run time
 
