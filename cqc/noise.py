@@ -6,6 +6,7 @@ import math
 import re
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -695,6 +696,13 @@ def _cpu():
     return used.ru_utime + used.ru_stime
 
 
+def _mode_job(bench, params, mode, pulse):
+    """One mode's estimate and the CPU of its ngspice runs, in a worker of its own."""
+    start = _cpu()
+    result = mode_estimate(bench, params, lock_setting(params, mode), pulse)
+    return result, _cpu() - start
+
+
 def jitter(bench, params, plot_path=None):
     """Integrated jitter (ps rms, 10 kHz to 20 MHz) of the worse mode at the bench's corner, printing
     the figures of each mode and source."""
@@ -703,14 +711,18 @@ def jitter(bench, params, plot_path=None):
     unit = f"ps rms, {LABEL}"
     divider_unit = f"ps rms, {LABEL} on the {prescaler_noise.source_name(bench)}"
     pulse = reset_pulse(bench)
+    start_cpu = _cpu() - start
     print(f"# PFD up and dn pulse in lock {pulse * 1e12:.0f} ps, pump duty {pulse * REFERENCE_HZ:.4f}", flush=True)
 
-    # figures by mode and source
-    results = {}
+    # figures by mode and source, both modes side by side
+    with ProcessPoolExecutor(len(DIVIDE)) as pool:
+        jobs = {mode: pool.submit(_mode_job, bench, params, mode, pulse) for mode in DIVIDE}
+        done = {mode: job.result() for mode, job in jobs.items()}
+    results = {mode: result for mode, (result, _) in done.items()}
+    mode_cpu = sum(cpu for _, cpu in done.values())
     for mode in DIVIDE:
         label = f"{TARGET_HZ[mode] / 1e6:.0f}"
-        result = mode_estimate(bench, params, lock_setting(params, mode), pulse)
-        results[mode] = result
+        result = results[mode]
         chosen = result["setting"]
         phase, values = result["isf"]
         print(f"# {label} MHz: band {chosen.band}, vctrl {chosen.vctrl:.3f} V, ring at "
@@ -752,7 +764,7 @@ def jitter(bench, params, plot_path=None):
     bench.report("prescaler_own_jitter_ps", max(r["prescaler"]["own_s"] for r in results.values()) * 1e12,
                  f"{divider_unit}, at the prescaler's output, worse mode")
     bench.report("jitter_prescaler_cpu_s", sum(r["prescaler"]["cpu_s"] for r in results.values()), "s of ngspice")
-    bench.report("jitter_cpu_s", _cpu() - start, "s of ngspice")
+    bench.report("jitter_cpu_s", start_cpu + mode_cpu, "s of ngspice")
     if plot_path:
         plot(results, plot_path)
     return worst
