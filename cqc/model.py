@@ -55,7 +55,9 @@ class Parameters:
     band_mhz:        list    # [band] frequency at 0.30 V, vdd/2 and vdd - 0.30 V
     drift_temps:     list    # C
     drift_ratio:     list    # frequency at a fixed vctrl against the corner temperature
+    vco_lag_s:       list    # [mode] time constant of vctrl to the ring's bias at the loop's band
     pump_ua:         list    # [mode][trim] mean of up and down
+    pump_offset_s:   list    # [mode] net charge of one PFD reset in lock over the pump current, + up
     r_ohm:           float
     c1_f:            float
     c2_f:            float
@@ -102,7 +104,9 @@ def typical():
             [494.2, 596.5, 699.8], [526.8, 628.2, 730.9], [560.0, 660.9, 763.4], [595.5, 695.9, 798.3],
         ],
         drift_temps=[-40.0, 27.0, 125.0], drift_ratio=[0.9986, 1.0, 1.0017],
+        vco_lag_s=[15.4e-9, 15.3e-9],
         pump_ua=[[13.961 * r for r in trim], [20.925 * r for r in trim]],
+        pump_offset_s=[-25.2e-12, -30.3e-12],
         r_ohm=10.0e3, c1_f=60.13e-12, c2_f=5.007e-12,
         force_v=[0.3012, 0.5991, 0.8971],
         pre_cap=[1, 1], pre_codes=[0, 64, 127], pre_temps=[-40.0, 27.0, 125.0],
@@ -268,12 +272,13 @@ def centre_code(params, mode, temp, cap=None):
 # Loop transfer functions
 # ----------------------------------------------------------------------------
 
-def loop_gain(k, r, c1, c2, frequencies_hz):
-    """Icp Kvco Z(s) / (N s) with the half-cycle sampling delay; k = Icp Kvco / N in A/(V s)."""
+def loop_gain(k, r, c1, c2, frequencies_hz, lag_s=0.0):
+    """Icp Kvco Z(s) / (N s) with the half-cycle sampling delay and the VCO's control lag;
+    k = Icp Kvco / N in A/(V s)."""
     s = 2j * np.pi * np.asarray(frequencies_hz, dtype=float)
     series = c1 * c2 / (c1 + c2)
     impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
-    return k * impedance / s * np.exp(-s * PERIOD / 2)
+    return k * impedance / s * np.exp(-s * PERIOD / 2) / (1 + s * lag_s)
 
 
 def loop_constant(params, mode, trim, temp=None):
@@ -283,7 +288,7 @@ def loop_constant(params, mode, trim, temp=None):
 
 def open_loop(params, mode, trim, frequencies_hz):
     k = loop_constant(params, mode, trim)
-    return loop_gain(k, params.r_ohm, params.c1_f, params.c2_f, frequencies_hz)
+    return loop_gain(k, params.r_ohm, params.c1_f, params.c2_f, frequencies_hz, params.vco_lag_s[mode])
 
 
 def closed_loop(params, mode, trim, frequencies_hz):
@@ -313,20 +318,20 @@ def bandwidth_mhz(params, mode, trim):
     return minus_3db_hz(lambda f: closed_loop(params, mode, trim, f)) / 1e6
 
 
-def margins(k, r, c1, c2):
+def margins(k, r, c1, c2, lag_s=0.0):
     """(crossover Hz, phase margin deg, peaking dB) of the loop."""
     grid = np.logspace(3, np.log10(F_REF / 2), 4000)
-    gain = loop_gain(k, r, c1, c2, grid)
+    gain = loop_gain(k, r, c1, c2, grid, lag_s)
     index = int(np.nonzero(np.abs(gain) < 1)[0][0])
     a, b = grid[index - 1], grid[index]
     for _ in range(60):
         middle = math.sqrt(a * b)
-        if abs(loop_gain(k, r, c1, c2, [middle])[0]) < 1:
+        if abs(loop_gain(k, r, c1, c2, [middle], lag_s)[0]) < 1:
             b = middle
         else:
             a = middle
     crossover = math.sqrt(a * b)
-    margin = 180 + math.degrees(np.angle(loop_gain(k, r, c1, c2, [crossover])[0]))
+    margin = 180 + math.degrees(np.angle(loop_gain(k, r, c1, c2, [crossover], lag_s)[0]))
     peaking = 20 * math.log10(np.max(np.abs(gain / (1 + gain))))
     return crossover, margin, peaking
 
@@ -413,6 +418,7 @@ class Plant:
         self._generator = random.Random(seed)
         self.charge = params.vdd / 2 * (params.c1_f + params.c2_f)
         self.difference = 0.0
+        self.control = params.vdd / 2
         self.phase = self._generator.random() * 1000
         self.theta = self._generator.uniform(-math.pi, math.pi)
         self.bypass_state = self._generator.randrange(2)
@@ -463,8 +469,10 @@ class Plant:
         return self.vctrl - self.difference
 
     def set_filter(self, vctrl, plate):
+        """Filter state, with the ring's control settled at vctrl."""
         self.difference = vctrl - plate
         self.charge = self.params.c1_f * plate + self.params.c2_f * vctrl
+        self.control = vctrl
 
     # Divider inputs
 
@@ -486,6 +494,7 @@ class Plant:
         c0, c1, c2 = band_curve(params, band)
         self._curve = (c0 * scale, c1 * scale, c2 * scale)
         self._current = params.pump_ua[mode][trim] * 1e-6
+        self._lag = params.vco_lag_s[mode]
         free = prescaler_free_hz(params, mode, cap, code, self.temp)
         if self._free_override is not None:
             self._natural, self._lock = self._free_override, 0.0
@@ -530,9 +539,13 @@ class Plant:
     # One interval of constant pump current
 
     def _advance(self, dt, current, start):
-        """(charge, difference, phase, theta) after dt with the pump current held."""
+        """(charge, difference, phase, theta, control) after dt with the pump current held.
+
+        Over the interval vctrl = a + b t + c exp(-t / tau), and the ring's control follows it
+        through the V-I converter's lag, which has a closed form of the same kind.
+        """
         if dt <= 0:
-            return self.charge, self.difference, self.phase, self.theta
+            return self.charge, self.difference, self.phase, self.theta, self.control
         params = self.params
         c1, c2 = params.c1_f, params.c2_f
         total = c1 + c2
@@ -541,8 +554,25 @@ class Plant:
         final = current * tau / c2
         charge = self.charge + current * dt
         difference = final + (self.difference - final) * decay
-        v0 = (self.charge + c1 * self.difference) / total
-        area = (self.charge * dt + current * dt * dt / 2 + c1 * (final * dt + (self.difference - final) * tau * (1 - decay))) / total
+        a = (self.charge + c1 * final) / total
+        b = current / total
+        c = c1 * (self.difference - final) / total
+
+        # The lag is kept clear of the filter's own time constant, where the closed form divides by zero.
+        lag = self._lag
+        if abs(lag - tau) < 1e-3 * tau:
+            lag = tau * (1 - 1e-3)
+        if lag > 0:
+            follow = c * tau / (tau - lag)
+            rest = self.control - (a - b * lag + follow)
+            fade = math.exp(-dt / lag)
+            area = a * dt + b * (dt * dt / 2 - lag * dt) + follow * tau * (1 - decay) + rest * lag * (1 - fade)
+            control = a + b * (dt - lag) + follow * decay + rest * fade
+        else:
+            area = a * dt + b * dt * dt / 2 + c * tau * (1 - decay)
+            control = a + b * dt + c * decay
+
+        v0 = self.control
         c0, k1, k2 = self._curve
         x = v0 - params.vdd / 2
         frequency = c0 + k1 * x + k2 * x * x
@@ -561,10 +591,18 @@ class Plant:
             charge = high * total - c1 * difference
         elif vctrl < low and current < 0:
             charge = low * total - c1 * difference
-        return charge, difference, phase, theta
+        return charge, difference, phase, theta, control
+
+    def _reset(self, pump):
+        """The net charge that the pump leaves on vctrl as the PFD resets, as an impulse into C2."""
+        if not pump:
+            return
+        charge = self.params.pump_offset_s[self.mode] * self._current
+        self.charge += charge
+        self.difference += charge / self.params.c2_f
 
     def _commit(self, state):
-        self.charge, self.difference, self.phase, self.theta = state
+        self.charge, self.difference, self.phase, self.theta, self.control = state
 
     def _crossings(self, start, end, t, dt, target, step, edges, below=None):
         """Append the times in (t, t + dt) where a source goes from start to end through target."""
@@ -642,8 +680,11 @@ class Plant:
         self.ref_count += 1
         if self._skip_reference:
             self._skip_reference = False
+        elif self.pfd == DOWN:
+            self.pfd = IDLE
+            self._reset(pump)
         else:
-            self.pfd = IDLE if self.pfd == DOWN else UP
+            self.pfd = UP
         t = 0.0
         while True:
             # A pending slip starts an interval of its own.
@@ -672,8 +713,11 @@ class Plant:
                     self.fb_next += self._divider
                     if self._silent and t + edge >= PERIOD - SLIP_S:
                         self._silent = False
+                    elif self.pfd == UP:
+                        self.pfd = IDLE
+                        self._reset(pump)
                     else:
-                        self.pfd = IDLE if self.pfd == UP else DOWN
+                        self.pfd = DOWN
                     t += edge
                     continue
             else:

@@ -57,10 +57,14 @@ def test_gain_spread(gain, expected):
     assert model.minus_3db_hz(closed(gain * NOMINAL)) == pytest.approx(expected, rel=0.005)
 
 
+# The VCO's control lag of about 15 ns takes 5 degrees of phase margin and raises the bandwidth
+# from 1.49 to 1.59 MHz.
 @pytest.mark.parametrize("mode, trim", [(0, 6), (1, 7)])
 def test_typical_parameters_give_the_nominal_bandwidth(mode, trim):
     params = model.typical()
     assert model.model_trim(params, mode) == trim
+    assert model.bandwidth_mhz(params, mode, trim) == pytest.approx(1.59, abs=0.06)
+    params.vco_lag_s = [0.0, 0.0]
     assert model.bandwidth_mhz(params, mode, trim) == pytest.approx(1.49, abs=0.06)
 
 
@@ -69,5 +73,16 @@ def test_open_loop_has_the_half_cycle_delay():
     f = np.array([1e6, 5e6])
     gain = model.open_loop(params, 1, 7, f)
     k = model.loop_constant(params, 1, 7)
-    undelayed = model.loop_gain(k, params.r_ohm, params.c1_f, params.c2_f, f) * np.exp(1j * np.pi * f * model.PERIOD)
+    lag = params.vco_lag_s[1]
+    undelayed = model.loop_gain(k, params.r_ohm, params.c1_f, params.c2_f, f, lag) * np.exp(1j * np.pi * f * model.PERIOD)
     assert np.angle(undelayed / gain) == pytest.approx(np.pi * f * model.PERIOD)
+
+
+def test_open_loop_has_the_vco_lag():
+    params = model.typical()
+    f = np.array([0.5e6, 1.5e6, 5e6])
+    k = model.loop_constant(params, 1, 7)
+    lagged = model.loop_gain(k, params.r_ohm, params.c1_f, params.c2_f, f, 15e-9)
+    plain = model.loop_gain(k, params.r_ohm, params.c1_f, params.c2_f, f)
+    assert np.angle(plain / lagged) == pytest.approx(np.arctan(2 * np.pi * f * 15e-9))
+    assert np.abs(plain / lagged) == pytest.approx(np.hypot(1, 2 * np.pi * f * 15e-9))

@@ -75,16 +75,21 @@ def test_sampler_miss_of_the_measured_window():
     assert miss == pytest.approx(-63.8e-12, abs=5e-12)
 
 
-def test_lock_from_the_forced_mid_level():
-    plant = model.Plant(model.typical(), 1)
+@pytest.mark.parametrize("offset", [0.0, -30e-12, 20e-12])
+def test_lock_from_the_forced_mid_level(offset):
+    # The loop settles where the pump's pulse takes back the charge that each PFD reset leaves,
+    # so fb ends late by the reset charge over the pump current when that charge is down.
+    params = model.typical()
+    params.pump_offset_s = [offset, offset]
+    plant = model.Plant(params, 1)
     settings = controls(1, force=2)
     run(plant, settings, 120)
     settings["force"] = 0
     run(plant, settings, 3000)
     fb, _, outputs = run(plant, settings, 256)
     assert fb == 256
-    errors = [min(t, model.PERIOD - t) for o in outputs[-20:] for t in o["fb_edges"]]
-    assert max(errors) < 5e-12
+    errors = [(t + model.PERIOD / 2) % model.PERIOD - model.PERIOD / 2 for o in outputs[-20:] for t in o["fb_edges"]]
+    assert np.max(np.abs(np.array(errors) + offset)) < 5e-12
 
 
 # ----------------------------------------------------------------------------
@@ -167,4 +172,62 @@ def test_step_response_corrects(mode):
     errors = model.step_response(params, mode, 7, vctrl, vctrl, 300e-12, 120)
     assert errors[0] == pytest.approx(-300e-12, abs=1e-15)
     assert abs(errors[10]) < 0.5 * 300e-12
-    assert abs(errors[-1]) < 3e-12
+    # The error settles at the static offset that the PFD's reset charge leaves.
+    assert abs(errors[-1] + params.pump_offset_s[mode]) < 3e-12
+
+
+# ----------------------------------------------------------------------------
+# VCO control lag and PFD reset charge
+# ----------------------------------------------------------------------------
+
+def numerical_advance(plant, dt, current, points=200000):
+    """Phase advance over dt by small steps of the filter and of the lagged control."""
+    params = plant.params
+    c1, c2, r = params.c1_f, params.c2_f, params.r_ohm
+    vctrl, plate, control = plant.vctrl, plant.plate, plant.control
+    step = dt / points
+    advance = 0.0
+    for _ in range(points):
+        through = (vctrl - plate) / r
+        vctrl += (current - through) / c2 * step
+        plate += through / c1 * step
+        control += (vctrl - control) / plant._lag * step
+        advance += plant._frequency(control) * step
+    return advance, vctrl, control
+
+
+@pytest.mark.parametrize("current", [0.0, -20e-6, 15e-6])
+def test_lagged_control_has_the_closed_form(current):
+    params = model.typical()
+    plant = model.Plant(params, 1)
+    plant.start_locked(controls(1, pump_trim=7), 0.6, 0.6015)
+    plant.control = 0.5985
+    dt = 3e-9
+    charge, difference, phase, _, control = plant._advance(dt, current, 0.0)
+    advance, vctrl, expected = numerical_advance(plant, dt, current, 20000)
+    assert (charge + params.c1_f * difference) / (params.c1_f + params.c2_f) == pytest.approx(vctrl, abs=2e-7)
+    assert control == pytest.approx(expected, abs=2e-7)
+    # The closed form is linearised about the control at the interval's start.
+    assert (phase - plant.phase) == pytest.approx(advance, abs=2e-3)
+
+
+def test_a_lag_slows_the_first_correction():
+    params = model.typical()
+    _, vctrl, _ = model.operating_point(params, 1)
+    lagged = model.step_response(params, 1, 7, vctrl, vctrl, 300e-12, 3)
+    params.vco_lag_s = [0.0, 0.0]
+    prompt = model.step_response(params, 1, 7, vctrl, vctrl, 300e-12, 3)
+    assert lagged[1] - lagged[0] < prompt[1] - prompt[0]
+
+
+def test_a_down_reset_charge_lowers_vctrl():
+    params = model.typical()
+    params.pump_offset_s = [-40e-12, -40e-12]
+    plant = model.Plant(params, 1)
+    settings = controls(1, pump_trim=7)
+    plant.start_locked(settings)
+    before = plant.charge
+    plant.cycle(settings)
+    plant.cycle(settings)
+    expected = -40e-12 * params.pump_ua[1][7] * 1e-6
+    assert plant.charge - before == pytest.approx(expected, rel=0.05)

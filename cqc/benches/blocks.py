@@ -15,6 +15,7 @@ import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -38,6 +39,12 @@ SAMPLER_NS   = 2.6
 TRIM_CODES   = 8
 CLOCK_MHZ    = 288.0
 MARGIN_AIM_V = 0.050
+RESET_START  = 6e-9
+RESET_EDGE   = 100e-12
+RESET_STEP   = 5e-12
+RESET_LEAD   = 5e-9
+LAG_HZ       = 1.5e6
+LAG_DC_HZ    = 1e4
 
 
 # ----------------------------------------------------------------------------
@@ -142,6 +149,124 @@ def filter_figures(bench):
     bench.report("filter_c1_pf", c1 * 1e12, "pF")
     bench.report("filter_c2_pf", c2 * 1e12, "pF")
     return r, c1, c2
+
+
+# ----------------------------------------------------------------------------
+# PFD reset charge and the VCO's control lag
+# ----------------------------------------------------------------------------
+
+def reset_charge(bench, mode, trim, vctrl):
+    """Net charge (C) into vctrl over one reference cycle with ref and fb edges together, vctrl held.
+
+    Both edges reach the PFD through a kit buffer from 50 ohm, as in the settling run, and the
+    charge is taken from 5 ns before the edge to 5 ns before the next one.
+    """
+    vdd = bench.vdd
+    period = 1 / model.F_REF
+    rise = RESET_START
+    points = [(0.0, 0.0), (rise - RESET_EDGE / 2, 0.0), (rise + RESET_EDGE / 2, vdd),
+              (rise + period / 2 - RESET_EDGE / 2, vdd), (rise + period / 2 + RESET_EDGE / 2, 0.0)]
+    source = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    start, stop = rise - RESET_LEAD, rise - RESET_LEAD + period
+    levels = {"pd": 0, "mode": mode, "force0": 0, "force1": 0, **{f"trim{bit}": (trim >> bit) & 1 for bit in range(4)}}
+    lines = [
+        f"vdd    vdd   0 {vdd:g}",
+        f"vbench bench 0 {vdd:g}",
+        *[f"v{net:<6} {net:<6} 0 {level * vdd:g}" for net, level in levels.items()],
+        "xbias   vdd 0 pd vlo vmid vhi icp ivco ipre cqc_bias",
+        "xpfd    vdd 0 pd ref fb up upb dn dnb cqc_pfd",
+        "xpump   vdd 0 pd up upb dn dnb mode trim0 trim1 trim2 trim3 force0 force1 icp vlo vmid vhi vctrl cqc_cp",
+        f"vhold   vctrl 0 {vctrl:.6g}",
+        "xwire_ref   ref   0 cparasitic C=10f",
+        "xwire_fb    fb    0 cparasitic C=10f",
+        "xwire_vctrl vctrl 0 cparasitic C=10f",
+        "xivco ivco ivco bench bench sg13_lv_pmos w=4u l=1u ng=1 m=1",
+        "xipre ipre ipre bench bench sg13_lv_pmos w=4u l=1u ng=1 m=1",
+        f"vref ref_source 0 pwl({source})",
+        "rref ref_source ref_pad 50",
+        "cpad ref_pad 0 200f",
+        "xref ref ref_pad bench 0 sg13g2_buf_2",
+        f"vfb fb_source 0 pwl({source})",
+        "rfb fb_source fb_pad 50",
+        "xfb fb fb_pad bench 0 sg13g2_buf_2",
+        ".options method=gear maxord=2",
+        # Steps of 20 ps missed the switching spikes at ff and gave 0.22 fC of the wrong sign,
+        # while 5 ps agrees with 2 ps within 2 %.
+        f".tran {RESET_STEP:g} {stop + 0.5e-9:.6e} 0 {RESET_STEP:g}",
+        ".control",
+        "run",
+        f"meas tran charge integ i(vhold) from={start:.6e} to={stop:.6e}",
+        ".endc",
+    ]
+    name = f"model_reset_{mode}_{trim}"
+    values = measures(bench.simulate(f"customquadclock pump reset charge, mode {mode}", "\n".join(lines), name))
+    if "charge" not in values:
+        raise SimulationError(f"{name}: no value for charge")
+    # The source takes what the pump delivers into vctrl, so its current is the charge into vctrl.
+    return values["charge"]
+
+
+def lag_from_response(dc, response, frequency):
+    """Time constant (s) of one pole with the phase lag of response at frequency.
+
+    The low-frequency point gives only the sign of the gain, since vbp falls as vctrl rises.
+    """
+    reference = math.pi if dc.real < 0 else 0.0
+    lag = -((np.angle(response) - reference + np.pi) % (2 * np.pi) - np.pi)
+    if not 0 < lag < math.radians(60) or abs(response) > 1.1 * abs(dc):
+        raise SimulationError(f"VCO lag: {math.degrees(lag):.1f} degrees and gain {abs(response / dc):.3g} "
+                              f"at {frequency / 1e6:g} MHz is not a low-pass")
+    return math.tan(lag) / (2 * math.pi * frequency)
+
+
+def vco_lag(bench, band, vctrl):
+    """Time constant (s) of vctrl to the ring's bias vbp, from AC at the ring's operating point."""
+    from . import vco
+    loads, count = re.subn(r"(?m)^vctrl\s+vctrl\s+0\s+\S+$", f"vctrl vctrl 0 dc {vctrl:.6g} ac 1", vco.LOADS)
+    for bit in range(4):
+        loads, found = re.subn(rf"(?m)^vband{bit}\s+band{bit}\s+0\s+\S+$",
+                               f"vband{bit} band{bit} 0 {bench.vdd if (band >> bit) & 1 else 0:g}", loads)
+        count += found
+    if count != 5:
+        raise SimulationError("VCO lag: the vco bench's control and band sources were not found")
+    body = "\n".join([
+        ".include $ROOT/spice/cqc_vco.spice", loads, vco.VCO, vco.OPTIONS, ".control",
+        f"ac lin 1 {LAG_DC_HZ:g} {LAG_DC_HZ:g}",
+        "let dc = v(xvco.vbp)",
+        "print real(dc) imag(dc)",
+        f"ac lin 1 {LAG_HZ:g} {LAG_HZ:g}",
+        "let lag = v(xvco.vbp)",
+        "print real(lag) imag(lag)",
+        ".endc",
+    ])
+    name = f"model_lag_b{band}"
+    log = bench.simulate(f"customquadclock vco control lag, band {band}", body, name)
+    values = {}
+    for vector in ("dc", "lag"):
+        for part in ("real", "imag"):
+            found = re.search(rf"(?im)^{part}\({vector}\)\s*=\s*([-+0-9.eE]+)", log)
+            if not found:
+                raise SimulationError(f"{name}: no value for {part}({vector})")
+            values[f"{part}_{vector}"] = float(found.group(1))
+    return lag_from_response(complex(values["real_dc"], values["imag_dc"]),
+                             complex(values["real_lag"], values["imag_lag"]), LAG_HZ)
+
+
+def lock_points(bench, bands, drift_temps, drift_ratio, levels):
+    """{mode: (band, vctrl, trim)} that the band search, the lock and the gain check give on the band curves."""
+    # The model's functions of the band curves read only these fields.
+    curves = SimpleNamespace(vdd=bench.vdd, temp=bench.temp, band_mhz=bands, drift_temps=drift_temps,
+                             drift_ratio=drift_ratio, force_v=levels,
+                             window=lambda: (model.WINDOW_V, bench.vdd - model.WINDOW_V))
+    points = {}
+    for mode in (0, 1):
+        band, vctrl, _ = model.operating_point(curves, mode)
+        counts = model.gain_counts(curves, mode, band)
+        trim = model.pump_trim_for(mode, *counts)
+        if trim is None:
+            raise SimulationError(f"mode {mode}: the gain check fails on counts {counts[0]} and {counts[1]}")
+        points[mode] = (band, vctrl, trim)
+    return points
 
 
 # ----------------------------------------------------------------------------
@@ -453,7 +578,8 @@ SOURCES = ["cqc/*.py", "cqc/benches/*.py", "spice/*.spice"]
 def _block_job(name, bench, *args):
     """One block's figures, its printed lines and the CPU of its ngspice runs, in a worker."""
     function = {"vco": vco_figures, "pump": pump_figures, "force": force_levels, "filter": filter_figures,
-                "sampler": sampler_figures, "prescaler": prescaler_figures}[name]
+                "sampler": sampler_figures, "prescaler": prescaler_figures, "reset": reset_charge,
+                "lag": vco_lag}[name]
     start = _cpu()
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
@@ -466,12 +592,32 @@ def _simulated(bench):
     jobs = [("prescaler", 1), ("vco",), ("prescaler", 0), ("sampler",), ("pump",), ("force",), ("filter",)]
     with ProcessPoolExecutor(BLOCK_WORKERS) as pool:
         futures = [pool.submit(_block_job, *job[:1], bench, *job[1:]) for job in jobs]
+
+        # The reset charge and the lag are taken at each mode's lock point, which needs the band
+        # curves and the force levels first.
+        bands, drift_temps, drift_ratio = futures[jobs.index(("vco",))].result()[0]
+        levels = futures[jobs.index(("force",))].result()[0]
+        points = lock_points(bench, bands, drift_temps, drift_ratio, levels)
+        later = [job for mode in (0, 1) for job in (("reset", mode, points[mode][2], points[mode][1]),
+                                                   ("lag", points[mode][0], points[mode][1]))]
+        futures += [pool.submit(_block_job, *job[:1], bench, *job[1:]) for job in later]
+        jobs += later
         done = [future.result() for future in futures]
     results = {job: result for job, (result, _, _) in zip(jobs, done)}
     printed = "".join(text for _, text, _ in done)
     cpu = sum(seconds for _, _, seconds in done)
 
-    bands, drift_temps, drift_ratio = results[("vco",)]
+    currents = results[("pump",)]
+    offsets, lags = [], []
+    for mode in (0, 1):
+        band, vctrl, trim = points[mode]
+        label = f"{model.N_BY_MODE[mode] * 48}"
+        offsets.append(results[("reset", mode, trim, vctrl)] / (currents[mode][trim] * 1e-6))
+        lags.append(results[("lag", band, vctrl)])
+        printed += (f"pump_reset_{label}_ps = {offsets[-1] * 1e12:.6g}   $ ps of the pump current at trim {trim}, "
+                    f"net charge of one PFD reset at {vctrl:.4f} V, + up\n")
+        printed += (f"vco_lag_{label}_ns = {lags[-1] * 1e9:.6g}   $ ns, vctrl to vbp at band {band}, "
+                    f"one pole with the phase lag at {LAG_HZ / 1e6:g} MHz\n")
     r, c1, c2 = results[("filter",)]
     window, delays = results[("sampler",)]
     modes = [results[("prescaler", mode)] for mode in (0, 1)]
@@ -481,7 +627,7 @@ def _simulated(bench):
     params = model.Parameters(
         corner=bench.corner, vdd=bench.vdd, temp=bench.temp,
         band_mhz=bands, drift_temps=drift_temps, drift_ratio=drift_ratio,
-        pump_ua=results[("pump",)], r_ohm=r, c1_f=c1, c2_f=c2, force_v=results[("force",)],
+        vco_lag_s=lags, pump_ua=currents, pump_offset_s=offsets, r_ohm=r, c1_f=c1, c2_f=c2, force_v=levels,
         pre_cap=[m["cap"] for m in modes], pre_codes=modes[0]["codes"], pre_temps=modes[0]["temps"],
         pre_free_mhz=[m["free_mhz"] for m in modes], pre_cap_ratio=[m["cap_ratio"] for m in modes],
         injection_shift=[m["shift"] for m in modes], lock_half=[m["lock"] for m in modes],
@@ -555,7 +701,7 @@ def model_figures(bench, params):
             failures.append(f"mode {mode}: the gain check fails on counts {counts[0]} and {counts[1]}")
             continue
         crossover, margin, peaking = model.margins(model.loop_constant(params, mode, trim), params.r_ohm,
-                                                   params.c1_f, params.c2_f)
+                                                   params.c1_f, params.c2_f, params.vco_lag_s[mode])
         bench.report(f"trim_{label}", trim, f"pump trim of the gain check on counts {counts[0]} and {counts[1]}, band {band}")
         bench.report(f"bw_{label}_mhz", model.bandwidth_mhz(params, mode, trim), "MHz, model, closed-loop -3 dB")
         bench.report(f"crossover_{label}_mhz", crossover / 1e6, "MHz, model")
