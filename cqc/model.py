@@ -92,7 +92,11 @@ class Parameters:
 
 
 def typical():
-    """tt figures of the model bench's block runs (cqc.benches.blocks at tt, schematic), typed in."""
+    """tt figures of the model bench's block runs (cqc.benches.blocks at tt, schematic), typed in.
+
+    The lag and the reset charge were taken at the lock points of the sign-off run of CI at commit
+    df6f643, which lie within 1.5 mV of these curves' lock points, at the same bands and trims.
+    """
     trim = (0.6528, 0.6964, 0.7401, 0.7839, 0.8336, 0.8890, 0.9445, 1.0000,
             1.0640, 1.1344, 1.2049, 1.2754, 1.3266, 1.4143, 1.5020, 1.5897)
     return Parameters(
@@ -104,9 +108,9 @@ def typical():
             [494.2, 596.5, 699.8], [526.8, 628.2, 730.9], [560.0, 660.9, 763.4], [595.5, 695.9, 798.3],
         ],
         drift_temps=[-40.0, 27.0, 125.0], drift_ratio=[0.9986, 1.0, 1.0017],
-        vco_lag_s=[15.4e-9, 15.3e-9],
+        vco_lag_s=[15.5e-9, 15.4e-9],
         pump_ua=[[13.961 * r for r in trim], [20.925 * r for r in trim]],
-        pump_offset_s=[-25.2e-12, -30.3e-12],
+        pump_offset_s=[-24.8e-12, -30.3e-12],
         r_ohm=10.0e3, c1_f=60.13e-12, c2_f=5.007e-12,
         force_v=[0.3012, 0.5991, 0.8971],
         pre_cap=[1, 1], pre_codes=[0, 64, 127], pre_temps=[-40.0, 27.0, 125.0],

@@ -169,6 +169,48 @@ The rounds on the step rows with the extracted prescaler follow, numbered on fro
 | 4 | extracted prescaler, block runs at the cap code that the first reaching cap gives (ff: cap 1, codes 19 and 22, outside the middle half) | not finished at tt (its pre-runs crawled, failure note "tt runs crawled in ngspice's transient operating point") / 19.2 / 25.0 % | agreement at ff, corrections at ss (both modes) and ff (mode 0, 29 % under) |
 | 5 | block runs take the cap code whose current code lies in the middle half, as centring and the logic do (ff: cap 2); transient operating point cut to 1 ns | 20.8 / 19.2 / 13.5 % | agreement at tt (by 0.8 %), corrections at tt and ss (both modes) and ff (mode 0) |
 
+### 6.4 Model rounds on the recorded runs
+
+The following rounds changed the model alone and were checked by replaying the comparison of `loop_stage` on the judged runs' tables of the sign-off run of CI at commit df6f643 (`build/signoff/customquadclock/spec/loop/{tt,ss,ff}`), so no transistor run was repeated.
+Each replay starts the model from the run's vctrl and plate as the bench does, and its figures for the unchanged model equal that run's printed figures.
+The new block figures come from the block runs of `cqc.benches.blocks` at the lock points of that run's parameters (development runs on the schematics of the PFD, pump, bias and VCO, 92 s of CPU for the three corners).
+
+The charge that the filter holds over each cycle of the runs is Icp times the phase error plus a constant, and that constant is a net down charge of 28 to 43 ps of pump current at tt and ss.
+It is the PFD's reset: while up and down overlap, the pump's switches leave a net charge on vctrl.
+The settling run, whose oscillator is behavioural, settles with fb 48 to 54 ps late at tt and ss and within 2 ps at ff, as such a charge would leave it.
+A block run of the PFD and pump with vctrl held at the lock point and both edges together measures it, and the model adds it to C2 at each reset.
+The V-I converter's lag is the open finding on the control pole, and an AC run of the VCO at the lock point measures it.
+
+The following table gives the block figures at the lock points.
+
+| figure | tt | ss | ff |
+|--------|----|----|----|
+| reset charge over the pump current, mode 0 / mode 1 | −24.8 / −30.3 ps | −46.9 / −47.5 ps | +1.8 / −8.7 ps |
+| VCO lag, mode 0 / mode 1 | 15.5 / 15.4 ns | 20.5 / 21.1 ns | 13.3 / 13.3 ns |
+
+The following table gives each round by corner, with the difference of the corrections as a share of the model's (mode 0 / mode 1).
+
+| round | change | model_error_pct (tt / ss / ff) | correction tt | correction ss | correction ff |
+|-------|--------|--------------------------------|---------------|---------------|---------------|
+| 5 | the model of the sign-off run | 20.8 / 19.2 / 13.5 % | +18 / +11 % | +21 / +18 % | −19 / +3 % |
+| 6 | reset charge of the PFD and pump | 14.3 / 7.3 / 13.1 % | +8.9 / +0.8 % | +4.0 / +0.9 % | −18.9 / −0.1 % |
+| 7 | reset charge and the VCO lag (kept) | 17.8 / 11.0 / 11.9 % | +11.3 / +2.8 % | +8.8 / +5.2 % | −17.9 / +1.1 % |
+| 8 | as 7, with the prescaler's measured Adler phase slope in the fb edge | 17.4 / 10.7 / 12.0 % | +11.1 / +2.6 % | +8.4 / +5.1 % | −18.0 / +1.0 % |
+
+Round 7 meets the agreement row at every corner and the 576 MHz correction at every corner, and the 384 MHz correction misses at tt (+11.3 %) and ff (−17.9 %).
+The lag slows the first cycles, which brings the 576 MHz records closer, and takes 2 to 5 % off the model's 384 MHz correction at tt and ss.
+Round 8 moves no edge by more than 0.5 ps, since the runs' prescaler output moves by at most 6 ps against clk0 during a correction, so it was not kept.
+
+At tt the 384 MHz run is not in lock at the step: its error grows by 6, 9 and 12 ps a cycle over the quiet cycles and the stepped edge, so the oscillator runs about 0.2 MHz below 384 MHz.
+vctrl falls by only 0.1 mV over those cycles, so the drift is the oscillator's own settling after the snapshot, which the model cannot hold, and it adds to the first cycles of the correction.
+At ff the 384 MHz run corrects 196 ps against the model's 239 ps, although the filter follows the model: from the first pump pulse on, the run's vctrl lies within 0.2 mV and its plate within 0.04 mV of the model's.
+The oscillator is what differs, since clk0 moves by only 0.71 of what the band curve's 470 MHz/V and the 13.3 ns lag give on the run's own vctrl (186 against 260 ps over the ten cycles), where the other five runs give 0.99 to 1.11.
+The vco bench gives 479 MHz/V at that band and vctrl over ±10 mV, and the core with the prescaler locked and vctrl held, stepped by −10 mV, runs 4.65 MHz slower within 25 ns of the step, which is 465 MHz/V (the first pre-run's deck of that run, 130 ns, development run).
+So neither the band curve nor the lag accounts for it.
+A replay of the run's own vctrl into the core from the same snapshot, with vctrl driven by a source and the reference edges as in the run, moves clk0 by 265 ps over the ten cycles, which is what the model gives (development run, 276 ns).
+That replay's oscillator runs at 389.2 MHz at the run's lock vctrl, as the vco bench does there, while the judged run and its pre-runs run 1.3 % slower at the same vctrl.
+The judged run's oscillator is therefore not set by vctrl alone, and the cause of that state is not found.
+
 ## 7 Bring-up
 
 The loop was first closed with every block behavioural, and the blocks were then replaced by their transistor leaves one group at a time, keeping the loop locking at tt after each step.

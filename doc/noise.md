@@ -64,7 +64,8 @@ The cause and the changes made so far are in the failure note on the converter's
 
 The converter's control path from vctrl to vbp has a gain of 0.132 V/V at the 384 MHz setting and 0.097 V/V at the 576 MHz setting, and its first pole lies at the gain mirror's gate node.
 An AC run of the noise deck (tt, schematic) puts the -3 dB point at 16.2 MHz and 16.0 MHz, against 10.8 MHz and 10.4 MHz before the changes, and the phase lag at 1.5 MHz is 8 degrees (11 degrees before).
-The pole is still below the 30 MHz that would leave the loop's phase margin untouched, and the model's open loop has no term for it.
+The pole is still below the 30 MHz that would leave the loop's phase margin untouched.
+The model's open loop and its plant hold it as one pole with the same phase lag at 1.5 MHz, which the model's block runs measure at every corner (loop model, section 1).
 
 Not counted are the D2S buffers, the dividers and prescaler, the PFD's own timing noise and the reference.
 
