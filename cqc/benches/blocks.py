@@ -161,6 +161,11 @@ def reset_charge(bench, mode, trim, vctrl):
     Both edges reach the PFD through a kit buffer from 50 ohm, as in the settling run, and the
     charge is taken from 5 ns before the edge to 5 ns before the next one.
     """
+    pump = "vdd vss pd up upb dn dnb mode trim0 trim1 trim2 trim3 force0 force1 icp vlo vmid vhi vctrl"
+    pfd = "vdd vss pd ref fb up upb dn dnb"
+    for cell, ports in (("cqc_cp", pump), ("cqc_pfd", pfd)):
+        if _ports(bench.netlist, cell) != ports.split():
+            raise SimulationError(f"reset charge: {cell} has ports {' '.join(_ports(bench.netlist, cell))}, not {ports}")
     vdd = bench.vdd
     period = 1 / model.F_REF
     rise = RESET_START
