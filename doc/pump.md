@@ -50,5 +50,8 @@ The following table gives the difference of up and down current, (up - down) ove
 At ss_cold the deck's first operating point falls back to a transient operating point, and its 0.30 V figures disagreed with a DC sweep of vctrl from 0.2 V to 1.0 V. The table gives the sweep's figure for code 7 at 0.30 V, and the deck's figure for code 0 at 0.30 V is in parentheses because it was not checked.
 At code 15 the difference stays below 2 % at tt, ss and ff over the whole window.
 At 0.30 V codes 0 and 7 reach 2.0 to 2.3 % at ff and up to 2.6 % at ff_wcs, above the 1.1 to 1.5 % of the revision before the wider up sources, because the wider units raise the up current at low vctrl.
+Two tries at lowering the down cascodes' bias (fewer bias units, then a wider bias diode) made the 0.30 V figures worse, and a third, narrower up units, would bring back the droop at the top code that the wider ones removed.
+In lock a difference of up and down current acts only while both are on, during the PFD's reset overlap (575 ps at tt, 812 ps at ss, 418 ps at ff in the PFD bench), so 2.6 % of the pump current is a static phase offset of at most 21 ps. That is far inside the lock rows' 100 ps, and the model's reset-charge block run measures the net charge of the overlap at each corner's lock point, so the offset is held in the model too.
+No row of the specification or budget of the plan sets a matching limit, and the figure is therefore given here rather than listed as open.
 
 The same runs give the loop's bandwidth at tt as 1.459 MHz in the 384 MHz mode (trim 6) and 1.481 MHz in the 576 MHz mode (trim 7), and the pump's share of the jitter estimate as 1.69 ps (model bench, `signoff sim signoff/customquadclock.toml model --corner tt --out /work/runs/pump-model-tt`, 607 s of CPU).
