@@ -343,29 +343,26 @@ def _prepared(bench):
     return prescaler
 
 
-def at_temperature(bench, temp):
-    """A copy of the bench whose runs go to a subfolder at another temperature."""
+def at_temperature(bench, temp, tag=""):
+    """A copy of the bench whose runs go to a subfolder at another temperature.
+
+    Jobs that run side by side pass their own tag, so that each has a folder of its own, whose
+    logs the temperature check then reads alone.
+    """
     if temp == bench.temp:
         return bench
     other = copy.copy(bench)
-    other.folder = bench.folder / f"temp_{'m' if temp < 0 else ''}{abs(temp):.0f}"
+    other.folder = bench.folder / f"temp_{'m' if temp < 0 else ''}{abs(temp):.0f}{tag}"
     other.folder.mkdir(parents=True, exist_ok=True)
     header, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", bench.header)
     if count == 0:
         header += f"\n.temp {temp:g}\n"
-    # Both prescaler modes run here side by side, so each file is replaced whole.
-    _write(other.folder / "models.spice", header)
-    _write(other.folder / "cells.spice", bench.netlist)
+    (other.folder / "models.spice").write_text(header)
+    (other.folder / "cells.spice").write_text(bench.netlist)
     if (bench.folder / ".spiceinit").exists():
-        _write(other.folder / ".spiceinit", (bench.folder / ".spiceinit").read_text())
+        (other.folder / ".spiceinit").write_text((bench.folder / ".spiceinit").read_text())
     other.temp = temp
     return other
-
-
-def _write(path, text):
-    partial = path.with_name(f"{path.name}.{os.getpid()}.part")
-    partial.write_text(text)
-    os.replace(partial, path)
 
 
 def _check_temperature(bench):
@@ -543,7 +540,7 @@ def prescaler_figures(bench, mode):
     for temp in TEMPS:
         if abs(temp - bench.temp) < 1e-6:
             continue
-        other = at_temperature(bench, temp)
+        other = at_temperature(bench, temp, f"_m{mode}")
         measured = _free(other, prescaler, mode, cap, ends)
         _check_temperature(other)
         ratios = [measured[0] / centre[0], measured[1] / centre[-1]]
