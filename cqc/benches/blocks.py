@@ -159,7 +159,7 @@ def reset_charge(bench, mode, trim, vctrl):
     """Net charge (C) into vctrl over one reference cycle with ref and fb edges together, vctrl held.
 
     Both edges reach the PFD through a kit buffer from 50 ohm, as in the settling run, and the
-    charge is taken from 5 ns before the edge to 5 ns before the next one.
+    charge is taken from 5 ns before the second pair of edges to 5 ns before the next one.
     """
     pump = "vdd vss pd up upb dn dnb mode trim0 trim1 trim2 trim3 force0 force1 icp vlo vmid vhi vctrl"
     pfd = "vdd vss pd ref fb up upb dn dnb"
@@ -168,11 +168,16 @@ def reset_charge(bench, mode, trim, vctrl):
             raise SimulationError(f"reset charge: {cell} has ports {' '.join(_ports(bench.netlist, cell))}, not {ports}")
     vdd = bench.vdd
     period = 1 / model.F_REF
-    rise = RESET_START
-    points = [(0.0, 0.0), (rise - RESET_EDGE / 2, 0.0), (rise + RESET_EDGE / 2, vdd),
-              (rise + period / 2 - RESET_EDGE / 2, vdd), (rise + period / 2 + RESET_EDGE / 2, 0.0)]
+    # The PFD's flip-flops take any state at the operating point (dn held on at ss in the
+    # 576 MHz mode), so a first pair of edges clears them and the charge is taken over the
+    # cycle of the second pair.
+    points = [(0.0, 0.0)]
+    for rise in (RESET_START, RESET_START + period):
+        points += [(rise - RESET_EDGE / 2, 0.0), (rise + RESET_EDGE / 2, vdd),
+                   (rise + period / 2 - RESET_EDGE / 2, vdd), (rise + period / 2 + RESET_EDGE / 2, 0.0)]
     source = " ".join(f"{t:.6e} {v:g}" for t, v in points)
-    start, stop = rise - RESET_LEAD, rise - RESET_LEAD + period
+    start = RESET_START + period - RESET_LEAD
+    stop = start + period
     levels = {"pd": 0, "mode": mode, "force0": 0, "force1": 0, **{f"trim{bit}": (trim >> bit) & 1 for bit in range(4)}}
     lines = [
         f"vdd    vdd   0 {vdd:g}",
