@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from cqc import measure                                   # noqa: E402
 from cqc.bench import Bench                               # noqa: E402
+from cqc.benches import prescaler                         # noqa: E402
 from cqc.run import SimulationError                       # noqa: E402
 
 CELLS = ["cqc_bias", "cqc_d2s", "cqc_div2", "cqc_prescaler", "cqc_fbsel", "cqc_tspc", "cqc_mondiv",
@@ -177,6 +178,25 @@ def adler_fit(detunes, phases, period):
 # Command
 # ----------------------------------------------------------------------------
 
+def extracted_prescaler(bench, path):
+    """Put the extraction's cqc_prescaler in place of the schematic, folded as the prescaler bench folds it.
+
+    The extraction stops at the cell's pins, so the deck keeps its own estimate of the wire on pre.
+    """
+    if path is None:
+        print("# prescaler: schematic", flush=True)
+        return
+    if not Path(path).is_file():
+        raise SimulationError(f"{path} is missing")
+    cell = prescaler._subckt(Path(path).read_text(), "cqc_prescaler")
+    if not prescaler.is_extracted(cell):
+        raise SimulationError(f"the cqc_prescaler of {path} holds no extracted capacitance")
+    bench.netlist = prescaler.fold_parallel(
+        bench.netlist.replace(prescaler._subckt(bench.netlist, "cqc_prescaler"), cell))
+    bench.write()
+    print(f"# prescaler: extraction of {path}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="slip detector timing at one corner")
     parser.add_argument("--corner", default="tt")
@@ -184,22 +204,30 @@ def main(argv=None):
     parser.add_argument("--samp-trim", type=int, default=4)
     parser.add_argument("--modes", default="0,1")
     parser.add_argument("--detunes", default="-3,0,3", help="input detuning in % of each run")
-    parser.add_argument("--codes", required=True, help="locked prescaler current codes as mode:code,...")
+    parser.add_argument("--codes", required=True,
+                        help=f"locked prescaler codes as mode:code or mode:code:cap,... (cap {CAP} if left out)")
+    parser.add_argument("--extracted", help="netlist holding the extracted cqc_prescaler (signoff extract)")
     args = parser.parse_args(argv)
     bench = Bench("slip", CELLS, ["--corner", args.corner, "--dir", args.dir])
-    known = dict(item.split(":") for item in args.codes.split(",") if item)
+    extracted_prescaler(bench, args.extracted)
+    known = {}
+    for item in filter(None, args.codes.split(",")):
+        fields = item.split(":")
+        if len(fields) not in (2, 3) or not all(field.isdigit() for field in fields):
+            raise SimulationError(f"--codes item {item!r} is not mode:code or mode:code:cap")
+        known[fields[0]] = (int(fields[1]), int(fields[2]) if len(fields) == 3 else CAP)
     for mode in (int(text) for text in args.modes.split(",")):
         label = int(INPUT_MHZ[mode])
         fin = INPUT_MHZ[mode] * 1e6
         if str(mode) not in known:
             raise SimulationError(f"no prescaler code given for mode {mode}")
-        code = int(known[str(mode)])
-        print(f"code_{label} = {code}   $ cap code {CAP}", flush=True)
+        code, cap = known[str(mode)]
+        print(f"code_{label} = {code}   $ cap code {cap}", flush=True)
         period = 1 / fin
         points = []
         detunes = [float(text) / 100 for text in args.detunes.split(",")]
         for detune in detunes:
-            point = run_point(bench, mode, code, CAP, fin * (1 + detune), args.samp_trim)
+            point = run_point(bench, mode, code, cap, fin * (1 + detune), args.samp_trim)
             points.append(point)
             print(f"# {label} MHz {100 * detune:+.0f} %: locked {point['locked']}, phase {point['phase'] * 1e12:.0f} ps, "
                   f"from last bypass transition {point['before'] * 1e12:.0f} ps, to next {point['after'] * 1e12:.0f} ps, "
