@@ -119,8 +119,13 @@ def run_point(bench, mode, code, cap, fin, samp_trim):
     title = f"customquadclock slip detector, mode {mode}, {fin / 1e6:.2f} MHz"
     try:
         log = bench.simulate(title, deck(mode, code, cap, fin, samp_trim).replace("slip.txt", f"{tag}.txt"), tag)
-    except SimulationError:
+    except SimulationError as error:
         # Where the operating point fails, the ring is started apart as the prescaler bench does.
+        # The failed run's log is kept beside the restart's, and the restart is printed.
+        failed = bench.folder / f"{tag}.log"
+        if failed.exists():
+            failed.replace(bench.folder / f"{tag}_plain.log")
+        print(f"# {tag}: plain start failed ({str(error).split(';')[0]}), ring started apart", flush=True)
         high, low = 0.9 * bench.vdd, 0.1 * bench.vdd
         kick = (f".ic v(xprescaler.ap)={high:.3f} v(xprescaler.an)={low:.3f} "
                 f"v(xprescaler.bp)={high:.3f} v(xprescaler.bn)={low:.3f}")
