@@ -117,19 +117,30 @@ def margins(time, clock, bypass, level, start):
 def run_point(bench, mode, code, cap, fin, samp_trim):
     tag = f"slip_m{mode}_f{fin / 1e6:.2f}"
     title = f"customquadclock slip detector, mode {mode}, {fin / 1e6:.2f} MHz"
-    try:
-        log = bench.simulate(title, deck(mode, code, cap, fin, samp_trim).replace("slip.txt", f"{tag}.txt"), tag)
-    except SimulationError as error:
-        # Where the operating point fails, the ring is started apart as the prescaler bench does.
-        # The failed run's log is kept beside the restart's, and the restart is printed.
-        failed = bench.folder / f"{tag}.log"
-        if failed.exists():
-            failed.replace(bench.folder / f"{tag}_plain.log")
-        print(f"# {tag}: plain start failed ({str(error).split(';')[0]}), ring started apart", flush=True)
-        high, low = 0.9 * bench.vdd, 0.1 * bench.vdd
-        kick = (f".ic v(xprescaler.ap)={high:.3f} v(xprescaler.an)={low:.3f} "
-                f"v(xprescaler.bp)={high:.3f} v(xprescaler.bn)={low:.3f}")
-        log = bench.simulate(title, deck(mode, code, cap, fin, samp_trim, kick).replace("slip.txt", f"{tag}.txt"), tag)
+    high, low = 0.9 * bench.vdd, 0.1 * bench.vdd
+    kick = (f".ic v(xprescaler.ap)={high:.3f} v(xprescaler.an)={low:.3f} "
+            f"v(xprescaler.bp)={high:.3f} v(xprescaler.bn)={low:.3f}")
+
+    # Start ladder. Where the operating point fails, the ring is started apart as the prescaler
+    # bench does. At ff_hot the trapezoidal run then still stopped on a too-small timestep at pd
+    # 180 ns in, and Gear's method ran through, so it is the last step. Every failed step is
+    # printed and its log kept.
+    ladder = [("plain", "", "trap"), ("ring apart", kick, "trap"), ("ring apart, Gear", kick, "gear")]
+    for step, (label, initial, method) in enumerate(ladder):
+        text = deck(mode, code, cap, fin, samp_trim, initial).replace("slip.txt", f"{tag}.txt")
+        text = text.replace("method=trap", f"method={method}")
+        try:
+            log = bench.simulate(title, text, tag)
+            break
+        except SimulationError as error:
+            if step == len(ladder) - 1:
+                raise
+            failed = bench.folder / f"{tag}.log"
+            if failed.exists():
+                failed.replace(bench.folder / f"{tag}_{step}.log")
+            print(f"# {tag}: {label} failed ({str(error).split(';')[0]}), next {ladder[step + 1][0]}",
+                  flush=True)
+
     names = [net.replace(".", "_") for net in SAVED]
     table = measure.read_wrdata(bench.folder / f"{tag}.txt", names)
     level = bench.vdd / 2

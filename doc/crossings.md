@@ -15,9 +15,11 @@ The crossings below take the combinations that those corners leave out, as defin
 Each block's shortest development deck was run once at each crossing and once at tt for reference, outside sign-off, on the schematic netlists of `build/xschem`.
 Each run is `python3 -m cqc.run benches/dev/DECK.sp --corner CROSSING --dir build/run/buffer/crossings/DECK_CROSSING`, and its log is `DECK.log` in that folder.
 The pump and sampler decks were not run, because their ports are changing in this round.
+The prescaler bench on the extracted layout, the buffer bench's mismatch samples and the slip detector's script were run as well, and sections 9 to 11 give their commands, run folders and commits.
 
 All blocks divide, route, start and switch at every crossing.
 Two dividers fail their decks' own speed checks at ss_cold, far above the frequencies that they see in the loop (sections 4 and 5).
+The prescaler locks, the whole sampler finds its operating point and the buffer meets its quadrature and duty rows at every crossing (sections 9 and 10).
 
 ## 2 PFD
 
@@ -117,30 +119,59 @@ The figures are from the cell with its pd input (runs `build/run/buffer/crossing
 | power (mW)                           | 0.163  | 0.127   | 0.164  | 0.125  | 0.224  |
 
 The duty stays within 1.3 % of 50 % on the stand-in tap at every crossing.
-The buffer bench's mismatch samples were run at tt, ss and ff only.
+The buffer bench's mismatch samples at the crossings are in section 10.
 
 ## 9 Prescaler on the extracted layout
 
-The prescaler bench was run at two crossings on the prescaler's extraction, with the other leaves on their schematics, as `python3 -m cqc.benches.prescaler --corner CROSSING --dir DIR --extracted NETLIST`, where NETLIST is the cell's netlist written by `signoff extract signoff/prescaler.toml cqc_prescaler`.
-ss_cold and ff_wcs were not run on the extraction.
+The prescaler bench was run at the four crossings on the prescaler's extraction, with the other leaves on their schematics, as `python3 -m cqc.benches.prescaler --corner CROSSING --dir DIR --extracted NETLIST`, where NETLIST is the cell's netlist written by `signoff extract signoff/prescaler.toml cqc_prescaler`.
+ff_hot and ss_bcs were run at commit 7eef6fc.
+ss_cold and ff_wcs were run at commit adbfda1, which holds the sampler with its RC window and the shunt of the whole-sampler run, in `/work/runs/crossings-pre-ss_cold` and `/work/runs/crossings-pre-ff_wcs` on the netlist of `signoff extract signoff/prescaler.toml cqc_prescaler --out /work/runs/crossings-extract --to /work/runs/crossings-extracted`.
 The following table gives its figures, where the DAC step of each mode is taken at its centred code from the free-running curve.
 
-| figure                               | ff_hot | ss_bcs |
-|--------------------------------------|--------|--------|
-| 384 MHz centre (cap, code)           | 3, 43  | 2, 64  |
-| 384 MHz lock, low / high             | 15 / 24 % | 20 / 25 % |
-| 576 MHz centre (cap, code)           | 3, 74  | 1, 58  |
-| 576 MHz lock, low / high             | 23 / 25 % | 24 / 25 % |
-| DAC step, 384 / 576 MHz (%)          | 0.66 / 0.29 | 0.45 / 0.31 |
-| power locked at 576 MHz (uW)         | 240    | 175    |
-| low-code and start checks            | pass   | pass   |
-| CPU                                  | 357 s  | 385 s  |
+| figure                               | ss_cold     | ff_hot      | ss_bcs      | ff_wcs      |
+|--------------------------------------|-------------|-------------|-------------|-------------|
+| 384 MHz centre (cap, code)           | 0, 46       | 3, 43       | 2, 64       | 1, 56       |
+| 384 MHz lock, low / high             | 11 / 14 %   | 15 / 24 %   | 20 / 25 %   | 10 / 12 %   |
+| 576 MHz centre (cap, code)           | 0, 48       | 3, 74       | 1, 58       | 1, 58       |
+| 576 MHz lock, low / high             | 14 / 21 %   | 23 / 25 %   | 24 / 25 %   | 11 / 19 %   |
+| DAC step, 384 / 576 MHz (%)          | 0.80 / 0.71 | 0.66 / 0.29 | 0.45 / 0.31 | 0.70 / 0.66 |
+| power locked at 576 MHz (uW)         | 123         | 240         | 175         | 182         |
+| 576 MHz centre run's load            | whole sampler | whole sampler | whole sampler | whole sampler |
+| low-code and start checks            | pass        | pass        | pass        | pass        |
+| CPU                                  | 380 s       | 357 s       | 385 s       | 209 s       |
 
-Every centre lies in the middle half of the current DAC and every lock range is at least 15 % on its smaller side.
+Every centre lies in the middle half of the current DAC and every lock range is at least 10 % on its smaller side, against 5 %.
+At ss_cold both modes centre at the fastest capacitor code, so no capacitor code is left in reserve on the fast side there, and the current DAC keeps its upper half.
 The current DAC still compresses at the hot crossings on the extraction, to 0.45 % a code in mode 0 and 0.31 % in mode 1 at ss_bcs and to 0.29 % in mode 1 at ff_hot, though less than the schematic's 0.15 % in mode 1 at ss_bcs (failure note on the prescaler's header headroom).
-At both crossings the first code of each mode lay more than two codes from the centre of its lock range, so each mode measured its edges twice, and the bench took 357 to 385 s of CPU against 5 minutes with other runs loading the machine.
+The cold crossings keep 0.66 to 0.80 % a code.
 
-## 10 Run times
+The whole sampler now finds its operating point at ss_cold in the 576 MHz centre run, with the shunt on every node that the sampler's cold operating point note describes (run `centre_m1_c48_k0_sampler` in `/work/runs/crossings-pre-ss_cold`, 44 s of CPU), so the bench no longer falls back to the sampler's input stage there.
+It did so at ff_wcs as well.
+At ss_cold, ff_hot and ss_bcs the first code of each mode lay more than two codes from the centre of its lock range, so each mode measured its edges twice, and the bench took 357 to 385 s of CPU against 5 minutes with other runs loading the machine.
+At ff_wcs each mode measured its edges once, in 209 s.
+
+## 10 Buffer mismatch samples
+
+The buffer bench tunes the VCO to each mode and measures the four loaded clocks, one mismatch sample a run.
+It was run at each crossing with seeds 1 to 5, as `python3 -m cqc.benches.buffer --corner CROSSING --seed SEED --dir /work/runs/crossings-buffer-CROSSING-sSEED` at commit 3dd5be2, on the schematic.
+The following table gives the worst of the five samples in each mode, against 4 degrees of quadrature error and 2.5 % of duty error, with the seed that gave it.
+
+| figure                                  | ss_cold      | ff_hot       | ss_bcs       | ff_wcs       |
+|-----------------------------------------|--------------|--------------|--------------|--------------|
+| quadrature error, 384 MHz (deg, seed)   | 2.91, 2      | 2.61, 3      | 2.59, 2      | 2.87, 3      |
+| quadrature error, 576 MHz (deg, seed)   | 2.99, 2      | 2.47, 2      | 2.87, 2      | 2.52, 3      |
+| duty error, 384 MHz (%, seed)           | 1.17, 3      | 1.65, 4      | 1.21, 4      | 1.47, 4      |
+| duty error, 576 MHz (%, seed)           | 1.87, 3      | 1.59, 4      | 1.22, 3      | 1.52, 4      |
+| 384 MHz band over the seeds             | 6 to 7       | 1 to 4       | 2 to 4       | 4            |
+| 576 MHz band over the seeds             | 15           | 9 to 11      | 11           | 11 to 13     |
+| frequency, 384 MHz (MHz)                | 383.7 to 383.9 | 383.4 to 384.0 | 383.6 to 384.4 | 384.1 to 384.5 |
+| frequency, 576 MHz (MHz)                | 577.1 to 577.4 | 575.2 to 575.9 | 577.8 to 578.1 | 573.1 to 574.3 |
+
+Every sample meets both rows in both modes at every crossing, with 1.0 degree and 0.6 % of margin at the worst.
+The worst samples lie near those of the corners in the sign-off run of CI at commit df6f643 (2.60 to 3.13 degrees and 1.36 to 1.58 % over 20 samples), and ss_cold gives the largest duty error, 1.87 % in the 576 MHz mode.
+Every run found both targets within 1 % in its band search and needed no second run.
+
+## 12 Run times
 
 The following table gives the CPU time of each run (Python and ngspice, user and system), with other benches sharing the 8 cores.
 
