@@ -171,6 +171,52 @@ Every sample meets both rows in both modes at every crossing, with 1.0 degree an
 The worst samples lie near those of the corners in the sign-off run of CI at commit df6f643 (2.60 to 3.13 degrees and 1.36 to 1.58 % over 20 samples), and ss_cold gives the largest duty error, 1.87 % in the 576 MHz mode.
 Every run found both targets within 1 % in its band search and needed no second run.
 
+## 11 Slip detector
+
+The slip flip-flop samples the bypass divider's output on the prescaler output delayed by one kit delay gate, and it must sample away from every bypass transition anywhere in the lock range.
+`benches/dev/sampler_slip.py` drives the D2S buffers with sine taps, places the bias, the core's feedback blocks and the whole sampler around the prescaler, and measures over the second half of a 200 ns run the least time from a bypass transition to a rising slip clock edge (early side) and from that edge to the next transition (late side).
+It was run on the extracted prescaler with `--extracted`, which puts the cell's extraction in place of its schematic and folds its parallel devices as the prescaler bench does, with the other leaves on their schematics.
+Each mode ran at its centred codes from the prescaler bench on the extraction (prescaler layout page, section 6, for tt, ss and ff, and section 9 here for the crossings).
+
+The runs are `python3 benches/dev/sampler_slip.py --corner CORNER --modes MODE --codes 0:CODE:CAP,1:CODE:CAP --detunes=LIST --extracted /work/runs/crossings-extracted/cqc_prescaler.spice --dir DIR` at commits 0e8a422 to e00019f, which differ only in the start ladder.
+The undetuned point and the points at -3 and +3 % are in `/work/runs/crossings-slip-tt` and `/work/runs/crossings-slip-CORNER-mMODE`, the points about 2 % inside the prescaler bench's low lock edge in `/work/runs/crossings-slip-edges-CORNER-mMODE`, and those inside its high lock edge in `/work/runs/crossings-slip-late-CORNER-mMODE` (ss_cold at +16 % in `/work/runs/crossings-slip-late2-ss_cold-m1`).
+Every point given in the tables locked and held slip and slip_state constant.
+
+The following table gives the 384 MHz mode, where the CPU is the ngspice analysis time of all the corner's points.
+
+| corner  | cap, code | early, centre | early, low edge   | late, centre | late, high edge   | quarter-period estimate, early / late | CPU    |
+|---------|-----------|---------------|-------------------|--------------|-------------------|---------------------------------------|--------|
+| tt      | 1, 36     | 811 ps        | 665 ps at -10 %   | 1728 ps      | 1060 ps at +13 %  | 166 / 1071 ps                         | 390 s  |
+| ss      | 1, 48     | 778 ps        | 718 ps at -14 %   | 1727 ps      | 710 ps at +23 %   | 126 / 1076 ps                         | 369 s  |
+| ff      | 2, 64     | 775 ps        | 580 ps at -8 %    | 1862 ps      | 1157 ps at +13 %  | 126 / 1209 ps                         | 451 s  |
+| ss_cold | 0, 46     | 940 ps        | 821 ps at -9 %    | 1570 ps      | 886 ps at +12 %   | 100 / 1108 ps                         | 324 s  |
+| ff_hot  | 3, 43     | 637 ps        | 439 ps at -13 %   | 1898 ps      | 873 ps at +22 %   | -11 / 1244 ps                         | 392 s  |
+| ss_bcs  | 2, 64     | 744 ps        | 525 ps at -18 %   | 1761 ps      | 896 ps at +23 %   | 94 / 1109 ps                          | 327 s  |
+| ff_wcs  | 1, 56     | 883 ps        | 670 ps at -8 %    | 1751 ps      | 1156 ps at +10 %  | 30 / 1302 ps                          | 422 s  |
+
+The following table gives the 576 MHz mode in the same way.
+
+| corner  | cap, code | early, centre | early, low edge   | late, centre | late, high edge   | quarter-period estimate, early / late | CPU    |
+|---------|-----------|---------------|-------------------|--------------|-------------------|---------------------------------------|--------|
+| tt      | 1, 39     | 554 ps        | 455 ps at -12 %   | 1115 ps      | 517 ps at +19 %   | 122 / 679 ps                          | 514 s  |
+| ss      | 1, 76     | 781 ps        | 559 ps at -23 %   | 865 ps       | 247 ps at +21 %   | 254 / 523 ps                          | 447 s  |
+| ff      | 2, 68     | 505 ps        | 359 ps at -10 %   | 1268 ps      | 618 ps at +19 %   | 72 / 833 ps                           | 528 s  |
+| ss_cold | 0, 48     | 734 ps        | 546 ps at -12 %   | 1071 ps      | not locked        | 145 / 792 ps                          | 540 s  |
+| ff_hot  | 3, 74     | 538 ps        | 385 ps at -21 %   | 1137 ps      | 569 ps at +23 %   | 106 / 702 ps                          | 443 s  |
+| ss_bcs  | 1, 58     | 693 ps        | 509 ps at -22 %   | 954 ps       | 407 ps at +23 %   | 268 / 511 ps                          | 390 s  |
+| ff_wcs  | 1, 58     | 565 ps        | 425 ps at -9 %    | 1210 ps      | 564 ps at +17 %   | 132 / 774 ps                          | 538 s  |
+
+The early side keeps at least 359 ps (ff, 576 MHz, at -10 %) and the late side at least 247 ps (ss, 576 MHz, at +21 %) at every corner and crossing.
+At ss_cold the 576 MHz mode did not lock in this deck at +16 or +19 %, although the prescaler bench locks there to +21 %, so its late side is known only up to +3 % (1000 ps).
+
+The script's own edge estimate moves the undetuned point by a quarter of the VCO period, corrected by an Adler fit through the -3, 0 and +3 % points.
+Those points lie too close together for the fit, which mostly ends on its 40 % bound, and a quarter period (651 ps at 384 MHz) is far more than the locked phase moves across the lock range (the prescaler bench's phase span is 500 to 680 ps from edge to edge).
+The estimate therefore gives -11 ps at ff_hot in the 384 MHz mode, where the run 2 % inside the low edge leaves 439 ps, and the earlier figure of 86 ps at tt on the schematics came from the same estimate.
+The figures at the edges are taken from the edge runs for that reason.
+
+At ff_hot the undetuned 384 MHz run stopped on a too-small timestep under the trapezoidal rule, with and without the ring's start, and ran through under Gear's method (failure note on the slip script's timestep).
+The plain start also failed on a too-small timestep at ff 576 MHz at +3 %, at ff_hot 384 MHz at -13 % and at ss_bcs 384 MHz at -18 %, and the ring's start ran through, while at tt the plain start failed once at 384 MHz without its log being kept.
+
 ## 12 Run times
 
 The following table gives the CPU time of each run (Python and ngspice, user and system), with other benches sharing the 8 cores.
@@ -185,3 +231,8 @@ The following table gives the CPU time of each run (Python and ngspice, user and
 | bias_startup | 1.1 s  | 1.1 s   | 1.2 s  | 1.1 s  | 1.1 s  |
 | bias_op      | 0.4 s  | 0.5 s   | 0.4 s  | 0.5 s  | 0.4 s  |
 | vco_d2s      | 2.3 s  | 2.0 s   | 2.0 s  | 1.9 s  | 2.0 s  |
+| buffer, one sample | not run | 31.4 to 38.9 s | 27.5 to 35.5 s | 26.7 to 30.6 s | 26.0 to 31.6 s |
+| prescaler, extracted | not run | 387 s | 357 s | 385 s | 214 s |
+
+The buffer's row gives the range over its five samples at each crossing, and the prescaler's at ss_cold and ff_wcs is that of the whole command (`/usr/bin/time`), where the bench itself reports 380 and 209 s for its ngspice runs.
+The slip script's CPU is given in section 11.

@@ -8,3 +8,4 @@ A single sg13g2_dlygate4sd3_1 (0.37 ns at tt, 0.51 ns at ss, 0.28 ns at ff) is n
 One fixed delay cannot centre both modes, because the space between bypass edges scales with the period while the delays do not, and the delay gates spread with the corner more than the prescaler's phase does.
 The delay is therefore set where the early lock edge at tt and ff and the late lock edge at ss have equal margin. The figures follow the prescaler's locked phase, so they must be rerun when the prescaler changes.
 With the prescaler's later revision and the sampler's tap replica (the tap's load is now one inverter), the same script at tt leaves 86 ps at the early lock edge in the 384 MHz mode and 139 ps in the 576 MHz mode, with the slip flip-flop's clock unchanged. The ss and ff corners were not rerun.
+That estimate moves the point by a quarter of the VCO period, far more than the prescaler's locked phase moves across its lock range. Runs 2 % inside the lock edges of the extracted prescaler leave at least 359 ps on the early side at tt, ss, ff and the four crossings (Small blocks at the crossings of the corner ranges, section 11).
