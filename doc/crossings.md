@@ -144,6 +144,9 @@ Every centre lies in the middle half of the current DAC and every lock range is 
 At ss_cold both modes centre at the fastest capacitor code, so no capacitor code is left in reserve on the fast side there, and the current DAC keeps its upper half.
 The current DAC still compresses at the hot crossings on the extraction, to 0.45 % a code in mode 0 and 0.31 % in mode 1 at ss_bcs and to 0.29 % in mode 1 at ff_hot, though less than the schematic's 0.15 % in mode 1 at ss_bcs (failure note on the prescaler's header headroom).
 The cold crossings keep 0.66 to 0.80 % a code.
+A smaller step is finer, not coarser, and the compressed DAC still centres both modes in the middle half at those crossings.
+Tracking moves one code every 1024 reference cycles (21.3 us), so 0.29 % a code still follows 13.6 % a millisecond, against the prescaler's drift of at most 1.5 % a millisecond during the temperature ramp, and the sampler's window is then wider still than one code's phase step.
+The compression therefore costs neither reach nor tracking, and it is described here rather than listed as open.
 
 The whole sampler now finds its operating point at ss_cold in the 576 MHz centre run, with the shunt on every node that the sampler's cold operating point note describes (run `centre_m1_c48_k0_sampler` in `/work/runs/crossings-pre-ss_cold`, 44 s of CPU), so the bench no longer falls back to the sampler's input stage there.
 It did so at ff_wcs as well.
