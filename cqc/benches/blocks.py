@@ -43,6 +43,9 @@ RESET_START  = 6e-9
 RESET_EDGE   = 100e-12
 RESET_STEP   = 5e-12
 RESET_LEAD   = 5e-9
+RESET_CYCLES = 3
+RESET_AGREE  = 0.1
+RESET_FLOOR  = 0.05e-15
 LAG_HZ       = 1.5e6
 LAG_DC_HZ    = 1e4
 
@@ -158,8 +161,8 @@ def filter_figures(bench):
 def reset_charge(bench, mode, trim, vctrl):
     """Net charge (C) into vctrl over one reference cycle with ref and fb edges together, vctrl held.
 
-    Both edges reach the PFD through a kit buffer from 50 ohm, as in the settling run, and the
-    charge is taken from 5 ns before the second pair of edges to 5 ns before the next one.
+    Both edges reach the PFD through a kit buffer from 50 ohm, as in the settling run, and each
+    cycle's charge is taken from 5 ns before its pair of edges to 5 ns before the next pair.
     """
     pump = "vdd vss pd up upb dn dnb mode trim0 trim1 trim2 trim3 force0 force1 icp vlo vmid vhi vctrl"
     pfd = "vdd vss pd ref fb up upb dn dnb"
@@ -168,16 +171,18 @@ def reset_charge(bench, mode, trim, vctrl):
             raise SimulationError(f"reset charge: {cell} has ports {' '.join(_ports(bench.netlist, cell))}, not {ports}")
     vdd = bench.vdd
     period = 1 / model.F_REF
-    # The PFD's flip-flops take any state at the operating point (dn held on at ss in the
-    # 576 MHz mode), so a first pair of edges clears them and the charge is taken over the
-    # cycle of the second pair.
+    # The PFD's flip-flops take any state at the operating point. At ss in the 576 MHz mode dn
+    # started on, and the pump's charge then swung from -8.4 to +4.9 fC over the next four
+    # cycles, so both flip-flops start cleared, as in lock. The charges of the cycles after the
+    # first pair of edges must then agree, and the last is taken.
     points = [(0.0, 0.0)]
-    for rise in (RESET_START, RESET_START + period):
+    rises = [RESET_START + k * period for k in range(RESET_CYCLES + 1)]
+    for rise in rises:
         points += [(rise - RESET_EDGE / 2, 0.0), (rise + RESET_EDGE / 2, vdd),
                    (rise + period / 2 - RESET_EDGE / 2, vdd), (rise + period / 2 + RESET_EDGE / 2, 0.0)]
     source = " ".join(f"{t:.6e} {v:g}" for t, v in points)
-    start = RESET_START + period - RESET_LEAD
-    stop = start + period
+    windows = [(rise - RESET_LEAD, rise - RESET_LEAD + period) for rise in rises[1:]]
+    stop = windows[-1][1]
     levels = {"pd": 0, "mode": mode, "force0": 0, "force1": 0, **{f"trim{bit}": (trim >> bit) & 1 for bit in range(4)}}
     lines = [
         f"vdd    vdd   0 {vdd:g}",
@@ -187,6 +192,7 @@ def reset_charge(bench, mode, trim, vctrl):
         "xpfd    vdd 0 pd ref fb up upb dn dnb cqc_pfd",
         "xpump   vdd 0 pd up upb dn dnb mode trim0 trim1 trim2 trim3 force0 force1 icp vlo vmid vhi vctrl cqc_cp",
         f"vhold   vctrl 0 {vctrl:.6g}",
+        f".ic v(xpfd.up_q)=0 v(xpfd.dn_q)=0 v(xpfd.up_q_n)={vdd:g} v(xpfd.dn_q_n)={vdd:g}",
         "xwire_ref   ref   0 cparasitic C=10f",
         "xwire_fb    fb    0 cparasitic C=10f",
         "xwire_vctrl vctrl 0 cparasitic C=10f",
@@ -205,15 +211,21 @@ def reset_charge(bench, mode, trim, vctrl):
         f".tran {RESET_STEP:g} {stop + 0.5e-9:.6e} 0 {RESET_STEP:g}",
         ".control",
         "run",
-        f"meas tran charge integ i(vhold) from={start:.6e} to={stop:.6e}",
+        *[f"meas tran charge{k} integ i(vhold) from={start:.6e} to={end:.6e}" for k, (start, end) in enumerate(windows)],
         ".endc",
     ]
     name = f"model_reset_{mode}_{trim}"
     values = measures(bench.simulate(f"customquadclock pump reset charge, mode {mode}", "\n".join(lines), name))
-    if "charge" not in values:
-        raise SimulationError(f"{name}: no value for charge")
+    charges = []
+    for k in range(len(windows)):
+        if f"charge{k}" not in values:
+            raise SimulationError(f"{name}: no value for charge{k}")
+        charges.append(values[f"charge{k}"])
+    last, before = charges[-1], charges[-2]
+    if abs(last - before) > max(RESET_AGREE * abs(last), RESET_FLOOR):
+        raise SimulationError(f"{name}: the last two cycles give {before:.4g} and {last:.4g} C, not settled")
     # The source takes what the pump delivers into vctrl, so its current is the charge into vctrl.
-    return values["charge"]
+    return last
 
 
 def lag_from_response(dc, response, frequency):
