@@ -216,4 +216,4 @@ The model bench stays above its 6 minutes at tt and ff after three attempts:
 At tt the jitter estimate (325 s with the prescaler's own part) comes on top of the block runs, and at ff the block runs alone reach 425 s.
 
 The prescaler benches' attempts are in section 11, and they stay above 5 minutes at ss and at three crossings, where each mode measures its lock range twice.
-The flow bench took 634 s against 10 minutes in that run, where a development run of the same logic on a quieter machine took 501 s (`signoff sim signoff/customquadclock.toml flow`); its attempts are in the flow page, section 5.
+The flow bench took 634 s against 10 minutes in that run, where a development run of the same logic on a quieter machine took 501 s (`signoff sim signoff/customquadclock.toml flow`); its attempts are in the flow page, section 6.
