@@ -217,3 +217,24 @@ At tt the jitter estimate (325 s with the prescaler's own part) comes on top of 
 
 The prescaler benches' attempts are in section 11, and they stay above 5 minutes at ss and at three crossings, where each mode measures its lock range twice.
 The flow bench took 634 s against 10 minutes in that run, where a development run of the same logic on a quieter machine took 501 s (`signoff sim signoff/customquadclock.toml flow`); its attempts are in the flow page, section 6.
+
+## 13 Final sign-off run of CI
+
+The `.ci/run` on a fresh clone of main at commit c3e87fa (the reset charge's fix) took 2281 s of wall time, against CI's limit of 120 minutes and the aim of 30 minutes, which it misses.
+The loop's configuration ended in SIGNOFF OPEN (spec group 1744 s, faults 508 s), with its three misses (jitter, mode0_correction, mode1_correction) in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS (spec group 452 s), side by side.
+The machine carried no other load, so the CPU figures below lie under those of section 12.
+
+| bench | budget a corner | tt | ss | ff |
+|-------|-----------------|----|----|----|
+| vco | 5 min | 130 s | 114 s | 151 s |
+| prescaler, folded extraction | 5 min | 214 s | 324 s | 213 s |
+| buffer, one mismatch sample, both modes | 30 s | 21 to 27 s, median 21 s | 20 to 24 s, median 22 s | 22 to 28 s, median 23 s |
+| model, block runs and model (jitter estimate at tt only) | 6 min | 349 + 220 s | 341 s | 407 s |
+| loop, settling run and both transistor runs (block runs read from the model bench) | 20 min | 1840 s | 1559 s | 2065 s |
+| pfd | | 21 s | 21 s | 25 s |
+| logic, no corner | 5 min | 51 s | | |
+| flow, no corner (two threads) | 10 min | 483 s | | |
+| prescaler_drawn, folded extraction | 5 min | 178 s | 297 s | 181 s |
+
+The wall time is set by the loop bench, which signoff starts only after the vco, prescaler and buffer benches have taken their slots, and by the faults that follow the spec group, where the filter fault reruns the model bench with its block runs and the jitter estimate at every corner.
+The loop bench's own wall time, about 25 minutes at tt and ff, already comes near the aim of 30 minutes, so the aim stays out of reach as long as the transistor runs are those of section 12.1.
