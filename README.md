@@ -17,56 +17,59 @@ A sampler compares the prescaler's phase with the injecting edge, so that backgr
 ```
 
 The leaves are xschem schematics in `xschem/`, and the levels above them are hand SPICE in `spice/` (`cqc_vco`, `cqc_core`).
+The logic is SystemVerilog in `rtl/`, taken to a routed layout by the stock OpenROAD flow with the settings in `flow/`.
 Benches are Python command benches in `cqc/benches/`, which write plain ngspice decks, and development decks in `benches/dev/`.
 
 ## 2 Results
 
 The following table gives every row of the specification, binding and stretch, and the project's own rows, with their limits and their figures at tt, ss and ff.
-CI run df6f643 is the sign-off run of CI (`.ci/run` on a fresh clone of main at commit df6f643). In it the loop's configuration ended in SIGNOFF OPEN, with every missed row in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS.
-Only the prescaler is drawn, and every bench that holds it simulates its extracted layout. Every other block is simulated from its schematic, and the model takes its parameters from block runs at the same corner in the same run.
+CI run c3e87fa is the sign-off run of CI (`.ci/run` on a fresh clone of main at commit c3e87fa). In it the loop's configuration ended in SIGNOFF OPEN, with every missed row in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS.
+Only the prescaler is drawn among the analog blocks, and every bench that holds it simulates its extracted layout. Every other block is simulated from its schematic, the model takes its parameters from block runs at the same corner in the same run, and the flow's figures come from the logic's routed layout.
 A row judged at tt alone leaves ss and ff empty, and a figure printed at a corner where the row is not judged stands in parentheses.
 
-| row                                                                     | limit                             | tt                             | ss                 | ff                | source and run                                                                                                        |
-|-------------------------------------------------------------------------|-----------------------------------|--------------------------------|--------------------|-------------------|-----------------------------------------------------------------------------------------------------------------------|
-| range_low, lowest band at 0.30 V                                        | at most 370 MHz                   | 209.5 MHz                      | 197.2 MHz          | 220.2 MHz         | vco bench, schematic, CI run df6f643                                                                                  |
-| range_high, highest band at vdd - 0.30 V                                | at least 590 MHz                  | 796.8 MHz                      | 652.0 MHz          | 962.5 MHz         | vco bench, schematic, CI run df6f643                                                                                  |
-| band_overlap                                                            | at least 3 %                      | 28.0 %                         | 18.5 %             | 36.9 %            | vco bench, schematic, CI run df6f643                                                                                  |
-| prescaler_lock_384, smaller side                                        | at least 5 %                      | 12 %                           | 16 %               | 10 %              | prescaler bench, extracted layout, CI run df6f643                                                                     |
-| prescaler_lock_576, smaller side                                        | at least 5 %                      | 14 %                           | 23 %               | 12 %              | prescaler bench, extracted layout, CI run df6f643                                                                     |
-| prescaler_lock_drawn, smaller side of the worse mode                    | at least 5 %                      | 12 %                           | 16 %               | 10 %              | prescaler_drawn bench (signoff/prescaler.toml), extracted layout, CI run df6f643                                      |
-| temperature_ramp_slips, -40 to 125 C in 10 ms                           | 0 cycles                          | 0                              | 0                  | 0                 | model bench, model, CI run df6f643                                                                                    |
-| quadrature_error, 20 mismatch samples, both modes                       | at most 4 deg                     | 2.77 deg                       | 3.13 deg           | 2.60 deg          | buffer bench, schematic, CI run df6f643                                                                               |
-| duty_cycle, the same samples                                            | at most 2.5 % from 50 %           | 1.51 %                         | 1.36 %             | 1.58 %            | buffer bench, schematic, CI run df6f643                                                                               |
-| jitter, 10 kHz to 20 MHz, worse mode                                    | at most 15 ps rms at tt           | 37.4 ps rms, missed            |                    |                   | model bench (`cqc.noise`), model, CI run df6f643, an estimate from simulated sensitivities and device noise           |
-| power, locked at 576 MHz, outputs loaded                                | at most 10 mW at tt               | 3.24 mW                        | (2.62 mW)          | (4.11 mW)         | loop bench, transistor run of mode 1 (extracted prescaler, schematics), CI run df6f643                                |
-| bandwidth_384, with the pump trim picked                                | 1.2 to 1.8 MHz                    | 1.455 MHz, trim 6              | 1.475 MHz, trim 13 | 1.485 MHz, trim 1 | model bench, model, CI run df6f643                                                                                    |
-| bandwidth_576, with the pump trim picked                                | 1.2 to 1.8 MHz                    | 1.476 MHz, trim 7              | 1.524 MHz, trim 15 | 1.440 MHz, trim 1 | model bench, model, CI run df6f643                                                                                    |
-| model_agreement, after a 300 ps step                                    | at most 20 %                      | 20.8 %, missed                 | 19.2 %             | 13.5 %            | loop bench, model against transistor runs, CI run df6f643                                                             |
-| lock_typical, lock error over the last 20 cycles                        | at most 100 ps at tt              | 65.2 ps                        |                    |                   | loop bench, settling run (behavioural oscillator and dividers, the rest on schematics), CI run df6f643                |
-| lock_corners, the same                                                  | at most 100 ps                    | 65.2 ps                        | 86.6 ps            | 9.4 ps            | the same                                                                                                              |
-| the same on the whole 2 us transistor loop                              | at most 100 ps                    | 55.9 ps                        | 25.6 ps            | not finished      | `make lock`, `make lock-corners`, development runs on schematics before the prescaler's extraction                    |
-| reference_spur (stretch)                                                | at most -40 dBc                   | -89.5 dBc                      | -82.7 dBc          | -88.8 dBc         | loop bench, transistor run of mode 1 (extracted prescaler, schematics), CI run df6f643, an estimate from vctrl ripple |
-| jitter_stretch (stretch)                                                | at most 12 ps rms at tt           | 37.4 ps rms, missed            |                    |                   | model bench (`cqc.noise`), model, CI run df6f643, an estimate from simulated sensitivities and device noise           |
-| logic_bench, failed checks                                              | 0                                 | 0 in 21 cases                  |                    |                   | logic bench, RTL against the model, CI run df6f643                                                                    |
-| logic_reset, unknown outputs after reset                                | 0                                 | 0                              |                    |                   | logic bench, RTL in Icarus, CI run df6f643                                                                            |
-| flow_routing, violations after routing                                  | 0                                 | not measured in CI run df6f643 |                    |                   | stock OpenROAD flow of the logic                                                                                      |
-| flow_setup, worst slack, slow and fast, 5 % derate                      | at least 0 ns                     | not measured in CI run df6f643 |                    |                   | stock OpenROAD flow of the logic                                                                                      |
-| flow_hold, worst slack, slow and fast, 5 % derate                       | at least 0 ns                     | not measured in CI run df6f643 |                    |                   | stock OpenROAD flow of the logic                                                                                      |
-| mid_low_band, band 0 at vdd/2 (project row)                             | at most 384 MHz                   | 318.9 MHz                      | 271.9 MHz          | 378.9 MHz         | vco bench, schematic, CI run df6f643                                                                                  |
-| mid_high_band, band 15 at vdd/2 (project row)                           | at least 576 MHz                  | 694.9 MHz                      | 590.1 MHz          | 816.8 MHz         | vco bench, schematic, CI run df6f643                                                                                  |
-| vco_cold_start, prescaler_cold_start, prescaler_low_code (project rows) | oscillates                        | yes                            | yes                | yes               | vco bench (schematic) and prescaler bench (extracted layout), CI run df6f643                                          |
-| mode0_quiet, mode1_quiet (project rows)                                 | three cycles within 30 ps         | 15.3 and 3.2 ps                | 13.8 and 4.1 ps    | 4.1 and 14.6 ps   | loop bench, transistor runs, CI run df6f643                                                                           |
-| mode0_count, mode1_count (project rows)                                 | exactly N VCO cycles per fb cycle | yes                            | yes                | yes               | loop bench, transistor runs, CI run df6f643                                                                           |
-| mode0_sign, mode1_sign (project rows)                                   | correction of the right sign      | yes                            | yes                | yes               | loop bench, transistor runs, CI run df6f643                                                                           |
-| mode0_correction (project row)                                          | within 10 % of the model's        | +18 %, missed                  | +21 %, missed      | -19 %, missed     | loop bench, transistor run against the model, CI run df6f643                                                          |
-| mode1_correction (project row)                                          | within 10 % of the model's        | +11 %, missed                  | +18 %, missed      | +3 %              | loop bench, transistor run against the model, CI run df6f643                                                          |
-| slip_state_constant (project row)                                       | constant in lock                  | yes                            | yes                | yes               | loop bench, transistor runs, CI run df6f643                                                                           |
-| standby (project row), supply current with pd set                      | at most 10 uA                     | 0.23 uA                        | 2.86 uA            | 0.36 uA           | `python3 -m cqc.benches.standby`, operating point, schematic, development runs (the loop bench prints the same figure in CI) |
+| row                                                                     | limit                             | tt                  | ss                 | ff                | source and run                                                                                                        |
+|-------------------------------------------------------------------------|-----------------------------------|---------------------|--------------------|-------------------|-----------------------------------------------------------------------------------------------------------------------|
+| range_low, lowest band at 0.30 V                                        | at most 370 MHz                   | 209.5 MHz           | 197.2 MHz          | 220.2 MHz         | vco bench, schematic, CI run c3e87fa                                                                                  |
+| range_high, highest band at vdd - 0.30 V                                | at least 590 MHz                  | 796.8 MHz           | 652.1 MHz          | 962.3 MHz         | vco bench, schematic, CI run c3e87fa                                                                                  |
+| band_overlap                                                            | at least 3 %                      | 28.0 %              | 18.5 %             | 36.9 %            | vco bench, schematic, CI run c3e87fa                                                                                  |
+| prescaler_lock_384, smaller side                                        | at least 5 %                      | 12 %                | 15 %               | 11 %              | prescaler bench, extracted layout, CI run c3e87fa                                                                     |
+| prescaler_lock_576, smaller side                                        | at least 5 %                      | 14 %                | 24 %               | 12 %              | prescaler bench, extracted layout, CI run c3e87fa                                                                     |
+| prescaler_lock_drawn, smaller side of the worse mode                    | at least 5 %                      | 12 %                | 15 %               | 11 %              | prescaler_drawn bench (signoff/prescaler.toml), extracted layout, CI run c3e87fa                                      |
+| temperature_ramp_slips, -40 to 125 C in 10 ms                           | 0 cycles                          | 0                   | 0                  | 0                 | model bench, model, CI run c3e87fa                                                                                    |
+| quadrature_error, 20 mismatch samples, both modes                       | at most 4 deg                     | 2.53 deg            | 2.82 deg           | 2.76 deg          | buffer bench, schematic, CI run c3e87fa                                                                               |
+| duty_cycle, the same samples                                            | at most 2.5 % from 50 %           | 1.37 %              | 1.87 %             | 1.47 %            | buffer bench, schematic, CI run c3e87fa                                                                               |
+| jitter, 10 kHz to 20 MHz, worse mode                                    | at most 15 ps rms at tt           | 39.2 ps rms, missed |                    |                   | model bench (`cqc.noise`), model, CI run c3e87fa, an estimate from simulated sensitivities and device noise           |
+| power, locked at 576 MHz, outputs loaded                                | at most 10 mW at tt               | 3.30 mW             | (2.66 mW)          | (4.18 mW)         | loop bench, transistor run of mode 1 (extracted prescaler, schematics), CI run c3e87fa                                |
+| bandwidth_384, with the pump trim picked                                | 1.2 to 1.8 MHz                    | 1.577 MHz, trim 6   | 1.610 MHz, trim 13 | 1.600 MHz, trim 1 | model bench, model, CI run c3e87fa                                                                                    |
+| bandwidth_576, with the pump trim picked                                | 1.2 to 1.8 MHz                    | 1.600 MHz, trim 7   | 1.665 MHz, trim 15 | 1.551 MHz, trim 1 | model bench, model, CI run c3e87fa                                                                                    |
+| model_agreement, after a 300 ps step                                    | at most 20 %                      | 18.0 %              | 10.7 %             | 16.3 %            | loop bench, model against transistor runs, CI run c3e87fa                                                             |
+| lock_typical, lock error over the last 20 cycles                        | at most 100 ps at tt              | 57.7 ps             |                    |                   | loop bench, settling run (behavioural oscillator and dividers, the rest on schematics), CI run c3e87fa                |
+| lock_corners, the same                                                  | at most 100 ps                    | 57.7 ps             | 68.0 ps            | 10.0 ps           | the same                                                                                                              |
+| the same on the whole 2 us transistor loop                              | at most 100 ps                    | 55.9 ps             | 25.6 ps            | not finished      | `make lock`, `make lock-corners`, development runs on schematics before the prescaler's extraction                    |
+| reference_spur (stretch)                                                | at most -40 dBc                   | -88.3 dBc           | -85.6 dBc          | -86.2 dBc         | loop bench, transistor run of mode 1 (extracted prescaler, schematics), CI run c3e87fa, an estimate from vctrl ripple |
+| jitter_stretch (stretch)                                                | at most 12 ps rms at tt           | 39.2 ps rms, missed |                    |                   | model bench (`cqc.noise`), model, CI run c3e87fa, an estimate from simulated sensitivities and device noise           |
+| logic_bench, failed checks                                              | 0                                 | 0 in 21 cases       |                    |                   | logic bench, RTL against the model, CI run c3e87fa                                                                    |
+| logic_reset, unknown outputs after reset                                | 0                                 | 0                   |                    |                   | logic bench, RTL in Icarus, CI run c3e87fa                                                                            |
+| flow_routing, violations after routing                                  | 0                                 | 0                   |                    |                   | flow bench, the flow's routed layout, CI run c3e87fa                                                                  |
+| flow_setup, worst slack, slow and fast, 5 % derate                      | at least 0 ns                     | 1.405 ns            |                    |                   | the same                                                                                                              |
+| flow_hold, worst slack, slow and fast, 5 % derate                       | at least 0 ns                     | 0.104 ns            |                    |                   | the same                                                                                                              |
+| mid_low_band, band 0 at vdd/2 (project row)                             | at most 384 MHz                   | 318.8 MHz           | 271.9 MHz          | 378.9 MHz         | vco bench, schematic, CI run c3e87fa                                                                                  |
+| mid_high_band, band 15 at vdd/2 (project row)                           | at least 576 MHz                  | 694.9 MHz           | 590.2 MHz          | 816.9 MHz         | vco bench, schematic, CI run c3e87fa                                                                                  |
+| vco_cold_start, prescaler_cold_start, prescaler_low_code (project rows) | oscillates                        | yes                 | yes                | yes               | vco bench (schematic) and prescaler bench (extracted layout), CI run c3e87fa                                          |
+| mode0_quiet, mode1_quiet (project rows)                                 | three cycles within 30 ps         | 7.3 and 5.1 ps      | 10.0 and 0.8 ps    | 3.7 and 1.4 ps    | loop bench, transistor runs, CI run c3e87fa                                                                           |
+| mode0_count, mode1_count (project rows)                                 | exactly N VCO cycles per fb cycle | 8 and 12            | 8 and 12           | 8 and 12          | loop bench, transistor runs, CI run c3e87fa                                                                           |
+| mode0_sign, mode1_sign (project rows)                                   | correction of the right sign      | yes                 | yes                | yes               | loop bench, transistor runs, CI run c3e87fa                                                                           |
+| mode0_correction (project row)                                          | within 10 % of the model's        | +18.1 %, missed     | +9.6 %             | +17.3 %, missed   | loop bench, transistor run against the model, CI run c3e87fa                                                          |
+| mode1_correction (project row)                                          | within 10 % of the model's        | -3.7 %              | -3.5 %             | +21.8 %, missed   | loop bench, transistor run against the model, CI run c3e87fa                                                          |
+| slip_state_constant (project row)                                       | constant in lock                  | yes                 | yes                | yes               | loop bench, transistor runs, CI run c3e87fa                                                                           |
+| pfd_dead_zone (project row), largest lag not followed                   | at most 10 ps                     | 0 ps                | 0 ps               | 0 ps              | pfd bench, schematic, CI run c3e87fa                                                                                  |
+| standby (project row), supply current with pd set                       | at most 10 uA                     | 0.24 uA             | 3.11 uA            | 0.07 uA           | loop bench, operating point of the core (extracted prescaler, schematics), CI run c3e87fa                             |
 
+At tt the IP draws 3.95 mW in lock at 576 MHz. That is the sum of the core's 3.30 mW from the loop bench's transistor run and the logic's 0.65 mW at the typical Liberty corner from the flow bench, with activity simulated in RTL over a window in lock, both in CI run c3e87fa.
 The jitter estimate is dominated by the V-I converter's noise on the ring's header bias.
-With the extracted prescaler the transistor runs correct a 300 ps step more than the model at tt and ss and less in mode 0 at ff, since the prescaler's phase response during the correction, which the model takes from a static slope, now weighs more.
-The *customquadclock datasheet* gives the pins, registers, operating conditions and calibration sequence, every figure with its source, the prescaler's power, lock range, jitter and area, and the unmet rows with their attempts.
-Runs of the blocks at the crossings of the specification's ranges, on schematics except the prescaler bench's runs on the extraction at ff_hot and ss_bcs, are recorded in `doc/crossings.md`, `doc/vco_attempts.md` and the prescaler's failure notes.
+With the PFD's reset charge and the VCO's control lag in the model, the model agrees with the transistor runs within 20 % at every corner, and the ten-cycle corrections miss in the 384 MHz mode at tt and ff (+18.1 and +17.3 %) and in the 576 MHz mode at ff (+21.8 %).
+The *customquadclock datasheet* gives the pins, registers, operating conditions and calibration sequence, every figure with its source, the loop's settings, the PFD near lock, the prescaler's power, lock range, jitter and area, the logic's power and area, and the unmet rows and open findings.
+Runs at the crossings of the specification's ranges are recorded in *Small blocks at the crossings of the corner ranges*, *PFD and pump near lock*, *Charge pump* and *VCO band steps and drift*: the small blocks' decks and the pfd, pump, vco and buffer benches on schematics, and the prescaler bench and the slip script on the prescaler's extraction.
 
 ## 3 Set-up
 
@@ -77,26 +80,26 @@ Two commands on a fresh machine, from the repository's root:
 | `make lock` | installs the Python packages, netlists every leaf from its schematic, runs the whole 2 us transistor loop at the typical corner, prints its figures and writes `doc/img/lock_transient.png` (`make lock-corners` runs it at tt, ss and ff) |
 | `make test` | netlists every leaf, builds the prescaler's GDS, runs pytest, then `signoff run` whole on each configuration in `signoff/` (what `.ci/run` calls)                                                                                          |
 
-The project needs these tools on the machine: the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, KLayout, Icarus Verilog, Python 3.11 with the packages of `requirements.txt` (cocotb among them), and `signoff`, the sign-off command of this workplace.
+The project needs these tools on the machine: the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, KLayout, Icarus Verilog, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 with the packages of `requirements.txt` (cocotb among them), and `signoff`, the sign-off command of this workplace.
 `signoff run` prints one verdict on its last line, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failed item is listed in `signoff/pending`, which `make test` prints.
 A missing tool or kit stops `make` with an error.
 
 ## 4 Documents
 
-| document                  | contents                                                                                                                          |
-|---------------------------|-----------------------------------------------------------------------------------------------------------------------------------|
-| `doc/datasheet.md`        | the customquadclock datasheet: pins, registers, conditions, calibration, figures by source, prescaler, power and area, unmet rows |
-| `doc/design_review.rst`   | the review of the plan: failing cases, fixes and the runs that cover them                                                         |
-| `doc/loop_bringup.md`     | the order in which behavioural blocks were replaced by transistors                                                                |
-| `doc/logic.md`            | the calibration logic: ports, registers, sequencer steps, failure codes and the cocotb cases                                      |
-| `doc/model.md`            | the sampled z-domain model, its parameters from block runs and its figures                                                        |
-| `doc/noise.md`            | the jitter estimate by source, with its attempts                                                                                  |
-| `doc/prescaler_layout.md` | the prescaler's layout: floorplan, ports, checks, extracted figures and lock range                                                |
-| `doc/pump.md`             | the charge pump: unit cells, trim, force path and its settling, matching over the window                                          |
-| `doc/pfd.md`              | the PFD and pump near lock: reset pulse, dead zone row, static offset and the fault                                              |
-| `doc/flow.md`             | the OpenROAD flow of the logic: clocks, crossings, settings, figures and run times                                                |
-| `doc/crossings.md`        | the small blocks at the crossings of the corner ranges                                                                            |
-| `doc/vco_attempts.md`     | the VCO's band steps and drift, attempt by attempt                                                                                |
-| `doc/run_times.md`        | CPU of each bench and the wall time of CI                                                                                         |
-| `doc/failures/`           | one note for each design failure met, with its cause and fix                                                                      |
+| document                  | contents                                                                                                                                            |
+|---------------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------|
+| `doc/datasheet.md`        | the customquadclock datasheet: pins, registers, conditions, calibration, figures by source, prescaler, power and area, unmet rows and open findings |
+| `doc/design_review.rst`   | the review of the plan: failing cases, fixes and the runs that cover them                                                                           |
+| `doc/loop_bringup.md`     | the loop bench's settling and transistor runs, the rounds on the step rows and the order of the bring-up                                            |
+| `doc/logic.md`            | the calibration logic: ports, registers, sequencer steps, failure codes and the cocotb cases                                                        |
+| `doc/model.md`            | the sampled z-domain model, its parameters from block runs and its figures                                                                          |
+| `doc/noise.md`            | the jitter estimate by source, with its attempts                                                                                                    |
+| `doc/prescaler_layout.md` | the prescaler's layout: floorplan, ports, checks, extracted figures and lock range                                                                  |
+| `doc/pump.md`             | the charge pump: unit cells, trim, force path and its settling, matching over the window                                                            |
+| `doc/pfd.md`              | the PFD and pump near lock: reset pulse, dead zone row, static offset and the fault                                                                 |
+| `doc/flow.md`             | the OpenROAD flow of the logic: clocks, crossings, settings, figures and run times                                                                  |
+| `doc/crossings.md`        | the small blocks at the crossings of the corner ranges                                                                                              |
+| `doc/vco_attempts.md`     | the VCO's band steps and drift, attempt by attempt                                                                                                  |
+| `doc/run_times.md`        | CPU of each bench and the wall time of CI                                                                                                           |
+| `doc/failures/`           | one note for each design failure met, with its cause and fix                                                                                        |

@@ -211,6 +211,21 @@ A replay of the run's own vctrl into the core from the same snapshot, with vctrl
 That replay's oscillator runs at 389.2 MHz at the run's lock vctrl, as the vco bench does there, while the judged run and its pre-runs run 1.3 % slower at the same vctrl.
 The judged run's oscillator is therefore not set by vctrl alone, and the cause of that state is not found.
 
+### 6.5 In the final sign-off run
+
+The sign-off run of CI at commit c3e87fa holds round 7 with its block runs at each corner, on the revised pump, sampler and power-down devices, and with the reset charge's fix (failure note "the reset charge took the PFD's start state").
+The following table gives its figures by corner (mode 0 / mode 1 where two are given).
+
+| figure | tt | ss | ff |
+|--------|----|----|----|
+| model_error_pct | 18.0 / 7.0 % | 10.7 / 3.3 % | 14.5 / 16.3 % |
+| transistor correction over ten cycles | 279.6 / 232.4 ps | 254.5 / 228.8 ps | 240.3 / 257.3 ps |
+| model's correction | 236.7 / 241.3 ps | 232.3 / 237.2 ps | 204.8 / 211.2 ps |
+| reset charge over the pump current | -17.5 / -21.9 ps | -26.5 / -25.4 ps | +18.1 / +6.5 ps |
+
+model_agreement is met at every corner.
+The 384 MHz correction misses at tt and ff, as in the replays of section 6.4, and the 576 MHz correction now misses at ff (+21.8 %), where the replay of section 6.4 on the judged run before the revised blocks met it (+1.1 %). The judged runs with the revised blocks were not examined further.
+
 ## 7 Bring-up
 
 The loop was first closed with every block behavioural, and the blocks were then replaced by their transistor leaves one group at a time, keeping the loop locking at tt after each step.

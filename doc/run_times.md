@@ -237,4 +237,4 @@ The machine carried no other load, so the CPU figures below lie under those of s
 | prescaler_drawn, folded extraction | 5 min | 178 s | 297 s | 181 s |
 
 The wall time is set by the loop bench, which signoff starts only after the vco, prescaler and buffer benches have taken their slots, and by the faults that follow the spec group, where the filter fault reruns the model bench with its block runs and the jitter estimate at every corner.
-The loop bench's own wall time, about 25 minutes at tt and ff, already comes near the aim of 30 minutes, so the aim stays out of reach as long as the transistor runs are those of section 12.1.
+The loop bench's own wall time, 20 to 22 minutes at each corner, starting 7 minutes into the run, already comes near the aim of 30 minutes, so the aim stays out of reach as long as the transistor runs are those of section 12.1.
