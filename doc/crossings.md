@@ -125,7 +125,7 @@ The buffer bench's mismatch samples at the crossings are in section 10.
 
 The prescaler bench was run at the four crossings on the prescaler's extraction, with the other leaves on their schematics, as `python3 -m cqc.benches.prescaler --corner CROSSING --dir DIR --extracted NETLIST`, where NETLIST is the cell's netlist written by `signoff extract signoff/prescaler.toml cqc_prescaler`.
 ff_hot and ss_bcs were run at commit 7eef6fc.
-ss_cold and ff_wcs were run at commit adbfda1, which holds the sampler with its RC window and the shunt of the whole-sampler run, in `/work/runs/crossings-pre-ss_cold` and `/work/runs/crossings-pre-ff_wcs` on the netlist of `signoff extract signoff/prescaler.toml cqc_prescaler --out /work/runs/crossings-extract --to /work/runs/crossings-extracted`.
+ss_cold and ff_wcs were run at commit adbfda1, which holds the sampler with its RC window and the shunt of the whole-sampler run, in `crossings-pre-ss_cold` and `crossings-pre-ff_wcs` on the netlist of `signoff extract signoff/prescaler.toml cqc_prescaler --out crossings-extract --to crossings-extracted`.
 The following table gives its figures, where the DAC step of each mode is taken at its centred code from the free-running curve.
 
 | figure                               | ss_cold     | ff_hot      | ss_bcs      | ff_wcs      |
@@ -148,7 +148,7 @@ A smaller step is finer, not coarser, and the compressed DAC still centres both 
 Tracking moves one code every 1024 reference cycles (21.3 us), so 0.29 % a code still follows 13.6 % a millisecond, against the prescaler's drift of at most 1.5 % a millisecond during the temperature ramp, and the sampler's window is then wider still than one code's phase step.
 The compression therefore costs neither reach nor tracking, and it is described here rather than listed as open.
 
-The whole sampler now finds its operating point at ss_cold in the 576 MHz centre run, with the shunt on every node that the sampler's cold operating point note describes (run `centre_m1_c48_k0_sampler` in `/work/runs/crossings-pre-ss_cold`, 44 s of CPU), so the bench no longer falls back to the sampler's input stage there.
+The whole sampler now finds its operating point at ss_cold in the 576 MHz centre run, with the shunt on every node that the sampler's cold operating point note describes (run `centre_m1_c48_k0_sampler` in `crossings-pre-ss_cold`, 44 s of CPU), so the bench no longer falls back to the sampler's input stage there.
 It did so at ff_wcs as well.
 At ss_cold, ff_hot and ss_bcs the first code of each mode lay more than two codes from the centre of its lock range, so each mode measured its edges twice, and the bench took 357 to 385 s of CPU against 5 minutes with other runs loading the machine.
 At ff_wcs each mode measured its edges once, in 209 s.
@@ -156,7 +156,7 @@ At ff_wcs each mode measured its edges once, in 209 s.
 ## 10 Buffer mismatch samples
 
 The buffer bench tunes the VCO to each mode and measures the four loaded clocks, one mismatch sample a run.
-It was run at each crossing with seeds 1 to 5, as `python3 -m cqc.benches.buffer --corner CROSSING --seed SEED --dir /work/runs/crossings-buffer-CROSSING-sSEED` at commit 3dd5be2, on the schematic.
+It was run at each crossing with seeds 1 to 5, as `python3 -m cqc.benches.buffer --corner CROSSING --seed SEED --dir crossings-buffer-CROSSING-sSEED` at commit 3dd5be2, on the schematic.
 The following table gives the worst of the five samples in each mode, against 4 degrees of quadrature error and 2.5 % of duty error, with the seed that gave it.
 
 | figure                                  | ss_cold      | ff_hot       | ss_bcs       | ff_wcs       |
@@ -181,8 +181,8 @@ The slip flip-flop samples the bypass divider's output on the prescaler output d
 It was run on the extracted prescaler with `--extracted`, which puts the cell's extraction in place of its schematic and folds its parallel devices as the prescaler bench does, with the other leaves on their schematics.
 Each mode ran at its centred codes from the prescaler bench on the extraction (prescaler layout page, section 6, for tt, ss and ff, and section 9 here for the crossings).
 
-The runs are `python3 benches/dev/sampler_slip.py --corner CORNER --modes MODE --codes 0:CODE:CAP,1:CODE:CAP --detunes=LIST --extracted /work/runs/crossings-extracted/cqc_prescaler.spice --dir DIR` at commits 0e8a422 to e00019f, which differ only in the start ladder.
-The undetuned point and the points at -3 and +3 % are in `/work/runs/crossings-slip-tt` and `/work/runs/crossings-slip-CORNER-mMODE`, the points about 2 % inside the prescaler bench's low lock edge in `/work/runs/crossings-slip-edges-CORNER-mMODE`, and those inside its high lock edge in `/work/runs/crossings-slip-late-CORNER-mMODE` (ss_cold at +16 % in `/work/runs/crossings-slip-late2-ss_cold-m1`).
+The runs are `python3 benches/dev/sampler_slip.py --corner CORNER --modes MODE --codes 0:CODE:CAP,1:CODE:CAP --detunes=LIST --extracted crossings-extracted/cqc_prescaler.spice --dir DIR` at commits 0e8a422 to e00019f, which differ only in the start ladder.
+The undetuned point and the points at -3 and +3 % are in `crossings-slip-tt` and `crossings-slip-CORNER-mMODE`, the points about 2 % inside the prescaler bench's low lock edge in `crossings-slip-edges-CORNER-mMODE`, and those inside its high lock edge in `crossings-slip-late-CORNER-mMODE` (ss_cold at +16 % in `crossings-slip-late2-ss_cold-m1`).
 Every point given in the tables locked and held slip and slip_state constant.
 
 The following table gives the 384 MHz mode, where the CPU is the ngspice analysis time of all the corner's points.

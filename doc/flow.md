@@ -67,7 +67,7 @@ The flow bench (`python3 -m cqc.benches.flow`) runs `flow/run.sh` and reads the 
 It fails with a message and a non-zero exit when a report is missing or a line it expects cannot be read, and its parsers are tested on good and damaged excerpts (`tests/test_flow_reports.py`).
 Route violations come from the last iteration of detailed routing and must agree with the number that the final DRC report lists.
 
-The following table gives the figures of the run `signoff sim signoff/customquadclock.toml flow --out /work/runs/flow-1` at commit 86db02e (run flow-1), from the routed layout with parasitics extracted by the flow (OpenRCX).
+The following table gives the figures of the run `signoff sim signoff/customquadclock.toml flow --out flow-1` at commit 86db02e (run flow-1), from the routed layout with parasitics extracted by the flow (OpenRCX).
 The bench has no simulation corner, and signoff files its rows under tt.
 
 | figure                                  | value              | limit        |

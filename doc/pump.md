@@ -22,7 +22,7 @@ The input pairs run in weak inversion for their gm, the PMOS mirror diodes are s
 
 The following table gives the force figures of `cqc.benches.pump` on the schematic.
 Each step runs to 8 us after the force change, the end of the gain check's first counted window, and the settling is timed to 10 mV of that final value and of the bias level.
-Each run is `python3 -m cqc.benches.pump --corner CORNER --dir /work/runs/pump-CORNER`.
+Each run is `python3 -m cqc.benches.pump --corner CORNER --dir pump-CORNER`.
 
 | figure                                   | tt    | ss    | ff    | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |------------------------------------------|-------|-------|-------|---------|--------|--------|--------|
@@ -39,7 +39,7 @@ The gain check takes its counts at least 2 us after a force change, which leaves
 
 ## 3 Matching over the window
 
-The following table gives the difference of up and down current, (up - down) over their mean, at 0.30 V, vdd/2 and vdd - 0.30 V in the 576 MHz mode, from `benches/dev/pump_trim_window.sp` (run as `python3 -m cqc.run benches/dev/pump_trim_window.sp --corner CORNER --dir /work/runs/pump-window-CORNER`, schematic).
+The following table gives the difference of up and down current, (up - down) over their mean, at 0.30 V, vdd/2 and vdd - 0.30 V in the 576 MHz mode, from `benches/dev/pump_trim_window.sp` (run as `python3 -m cqc.run benches/dev/pump_trim_window.sp --corner CORNER --dir pump-window-CORNER`, schematic).
 
 | code | tt                  | ss                  | ff                  | ss_cold             | ff_hot              | ss_bcs              | ff_wcs              |
 |------|---------------------|---------------------|---------------------|---------------------|---------------------|---------------------|---------------------|
@@ -54,4 +54,4 @@ Two tries at lowering the down cascodes' bias (fewer bias units, then a wider bi
 In lock a difference of up and down current acts only while both are on, during the PFD's reset overlap (575 ps at tt, 812 ps at ss, 418 ps at ff in the PFD bench), so 2.6 % of the pump current is a static phase offset of at most 21 ps. That is far inside the lock rows' 100 ps, and the model's reset-charge block run measures the net charge of the overlap at each corner's lock point, so the offset is held in the model too.
 No row of the specification or budget of the plan sets a matching limit, and the figure is therefore given here rather than listed as open.
 
-The same runs give the loop's bandwidth at tt as 1.459 MHz in the 384 MHz mode (trim 6) and 1.481 MHz in the 576 MHz mode (trim 7), and the pump's share of the jitter estimate as 1.69 ps (model bench, `signoff sim signoff/customquadclock.toml model --corner tt --out /work/runs/pump-model-tt`, 607 s of CPU).
+The same runs give the loop's bandwidth at tt as 1.459 MHz in the 384 MHz mode (trim 6) and 1.481 MHz in the 576 MHz mode (trim 7), and the pump's share of the jitter estimate as 1.69 ps (model bench, `signoff sim signoff/customquadclock.toml model --corner tt --out pump-model-tt`, 607 s of CPU).

@@ -10,6 +10,6 @@ Three causes were found.
 
 The switch is now four 12 um / 24 um pairs, the input pairs are four times wider (weak inversion), the PMOS mirror diodes have L = 1 um (lower Vsg, so the n-pair keeps 0.1 V across it at ss and vhi), and both output mirrors are 6x.
 The diodes M68 and M69 and the fold output M70 sit under cascodes (M120 to M122) on the pump's ncas line, so the diode and output sides of both NMOS mirrors see the same drain voltage.
-With the new bench, which runs each step to the end of the gain check's first counted window (8 us) and times the settling against that final value, the worst settling is 1.27 us (vhi at ss) and the worst final error is 4.8 mV (vhi at ff_hot) over tt, ss, ff and the four crossings (cqc.benches.pump, run folders /work/runs/pump-CORNER, schematic).
+With the new bench, which runs each step to the end of the gain check's first counted window (8 us) and times the settling against that final value, the worst settling is 1.27 us (vhi at ss) and the worst final error is 4.8 mV (vhi at ff_hot) over tt, ss, ff and the four crossings (cqc.benches.pump, run folders pump-CORNER, schematic).
 Every level comes within 10 mV of its bias level within 1.68 us.
 A short overshoot of 67 to 100 mV, over within 0.2 us of the change, appeared at ff_wcs with the new buffer (development copy of the force deck).
