@@ -107,8 +107,53 @@ def test_lock_power_simulated_no_flops():
         flow.power_report(CASES / "lock_power_no_flops.rpt")
 
 
-def test_window_activity():
-    table, seconds = activity.read_window(CASES / "window.vcd", "logic_harness.logic_under_test")
+# fb and a two-bit timer, dumped from 1 ns to 2 ns with edges at 1.25 and 1.5 ns
+WINDOW = """$timescale 1ps $end
+$scope module logic_harness $end
+$scope module logic_under_test $end
+$var wire 1 ! fb $end
+$scope module window $end
+$var reg 2 " timer [1:0] $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+$dumpvars
+0!
+b0 "
+$end
+$dumpoff
+x!
+bx "
+$end
+#1000
+$dumpon
+0!
+b0 "
+$end
+#1250
+1!
+b1 "
+#1500
+0!
+b10 "
+#2000
+$dumpoff
+x!
+bx "
+$end
+"""
+
+
+def window_file(folder, text=WINDOW):
+    path = folder / "window.vcd"
+    path.write_text(text)
+    return path
+
+
+def test_window_activity(tmp_path):
+    table, seconds = activity.read_window(window_file(tmp_path), "logic_harness.logic_under_test")
     assert seconds == pytest.approx(1e-9)
     assert table["fb"] == pytest.approx((2e9, 0.25))
     assert table["window.timer[0]"] == pytest.approx((2e9, 0.25))
@@ -116,7 +161,6 @@ def test_window_activity():
 
 
 def test_window_never_closed(tmp_path):
-    path = tmp_path / "open.vcd"
-    path.write_text((CASES / "window.vcd").read_text().rsplit("#2000", 1)[0])
+    path = window_file(tmp_path, WINDOW.rsplit("#2000", 1)[0])
     with pytest.raises(activity.ActivityError, match="no closed"):
         activity.read_window(path, "logic_harness.logic_under_test")
