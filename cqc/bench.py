@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 from pathlib import Path
 
 from . import kit, measure, run
@@ -54,7 +55,18 @@ class Bench:
         return run.ngspice(deck, self.folder, name, stop_on=stop_on)
 
     def report(self, name, value, unit=""):
-        print(f"{name} = {value:.6g}" + (f"   $ {unit}" if unit else ""), flush=True)
+        report(name, value, unit)
+
+
+def report(name, value, unit=""):
+    """One figure as signoff reads it: name = number, then its unit after a $."""
+    print(f"{name} = {value:.6g}" + (f"   $ {unit}" if unit else ""), flush=True)
+
+
+def children_cpu():
+    """CPU seconds of the child processes waited for so far."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def leaf(cell):

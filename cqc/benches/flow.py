@@ -6,13 +6,13 @@ import json
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 from .. import activity
+from ..bench import children_cpu, report
 from ..kit import ROOT
 
 RUN_SCRIPT   = ROOT / "flow" / "run.sh"
@@ -45,15 +45,6 @@ class FlowReportError(RuntimeError):
 def fail(message):
     print(f"flow bench: {message}", file=sys.stderr, flush=True)
     sys.exit(1)
-
-
-def report(name, value, unit=""):
-    print(f"{name} = {value:.6g}" + (f"   $ {unit}" if unit else ""), flush=True)
-
-
-def children_cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 def read_text(path):

@@ -5,12 +5,12 @@ import argparse
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+from ..bench import children_cpu, report
 from ..kit import ROOT
 
 RTL      = sorted((ROOT / "rtl").glob("*.sv"))
@@ -32,15 +32,6 @@ class BenchError(RuntimeError):
 def fail(message):
     print(f"logic bench: {message}", file=sys.stderr, flush=True)
     sys.exit(1)
-
-
-def report(name, value, unit=""):
-    print(f"{name} = {value:.6g}" + (f"   $ {unit}" if unit else ""), flush=True)
-
-
-def children_cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 # ----------------------------------------------------------------------------

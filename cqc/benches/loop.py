@@ -327,11 +327,10 @@ def reference_lines(vdd, reference):
     return [f"vref ref_source 0 pwl({body})"]
 
 
-def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved, output, options=INTEGRATION):
-    """One run of the whole core with its serializer loads; output is a raw file or a wrdata table."""
-    vdd = bench.vdd
-    levels = code_levels(ports, setting.codes())
-    lines = [
+def core_supplies(vdd):
+    """The hand levels and both supplies of a deck of the whole core: the IP's own, and the bench's
+    for the reference buffer and the loads."""
+    return [
         ".include $ROOT/spice/cqc_vco.spice",
         ".include $ROOT/spice/cqc_core.spice",
         ".include $ROOT/spice/serializer_load.spice",
@@ -340,6 +339,19 @@ def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved
         f"vdd    vdd   0 {vdd:g}",
         f"vbench bench 0 {vdd:g}",
         "",
+    ]
+
+
+def serializer_loads():
+    return ["* serializer inputs", *[f"xload_{clock} {clock} bench 0 cqc_serializer_load" for clock in CLOCKS], ""]
+
+
+def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved, output, options=INTEGRATION):
+    """One run of the whole core with its serializer loads; output is a raw file or a wrdata table."""
+    vdd = bench.vdd
+    levels = code_levels(ports, setting.codes())
+    lines = [
+        *core_supplies(vdd),
         "* The codes are DC sources standing for register outputs. No logic output",
         "* changes within the run, so the logic itself is not simulated.",
         *[f"v{net:<11} {net:<11} 0 {level * vdd:g}" for net, level in levels.items()],
@@ -352,9 +364,7 @@ def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved
         "",
         core_line(ports),
         "",
-        "* serializer inputs",
-        *[f"xload_{clock} {clock} bench 0 cqc_serializer_load" for clock in CLOCKS],
-        "",
+        *serializer_loads(),
     ]
     if hold is not None:
         lines += ["* The pre-run holds vctrl, so the oscillator runs where it is set.",

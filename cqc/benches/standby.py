@@ -7,7 +7,7 @@ import sys
 
 from ..bench import Bench, measures
 from ..run import SimulationError
-from .loop import CELLS, CLOCKS, OPTRAN, OPTRAN_USED, code_levels, core_line, core_ports
+from .loop import CELLS, OPTRAN, OPTRAN_USED, code_levels, core_line, core_ports, core_supplies, serializer_loads
 
 # The logic's reset codes, which hold while enable is clear and pd is set
 STANDBY_CODES = {
@@ -28,14 +28,7 @@ def standby_deck(bench, shunt):
     ports = core_ports()
     levels = code_levels(ports, STANDBY_CODES)
     return "\n".join([
-        ".include $ROOT/spice/cqc_vco.spice",
-        ".include $ROOT/spice/cqc_core.spice",
-        ".include $ROOT/spice/serializer_load.spice",
-        "",
-        "* supplies: the IP's own, and the bench's for the reference buffer and loads",
-        f"vdd    vdd   0 {vdd:g}",
-        f"vbench bench 0 {vdd:g}",
-        "",
+        *core_supplies(vdd),
         "* register outputs",
         *[f"v{net:<11} {net:<11} 0 {level * vdd:g}" for net, level in levels.items()],
         "",
@@ -45,9 +38,7 @@ def standby_deck(bench, shunt):
         "",
         core_line(ports),
         "",
-        "* serializer inputs",
-        *[f"xload_{clock} {clock} bench 0 cqc_serializer_load" for clock in CLOCKS],
-        "",
+        *serializer_loads(),
         f".options rshunt={shunt:g}",
         ".control",
         OPTRAN,
