@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from cqc import model
+from cqc import core, model
 from cqc.benches import loop
 from cqc.measure import MeasureError
 from cqc.run import SimulationError
@@ -145,32 +145,32 @@ CODES = {"pd": 0, "mode": 1, "inj_en": 1, "force": 0, "fb_sel": 0, "band": 11, "
 
 @pytest.mark.parametrize("header", [HEADER_OLD, HEADER_NEW])
 def test_instance_follows_the_header(header):
-    ports = loop.subckt_ports(header, "cqc_core")
-    line = loop.core_line(ports)
+    ports = core.subckt_ports(header, "cqc_core")
+    line = core.core_line(ports)
     assert line.split()[1:3] == ["vdd", "0"] and line.endswith(" cqc_core")
     assert len(line.split()) == len(ports) + 2
-    levels = loop.code_levels(ports, CODES)
+    levels = core.code_levels(ports, CODES)
     assert [levels[f"band{k}"] for k in range(4)] == [1, 1, 0, 1]
     assert [levels[f"pre_cur{k}"] for k in range(7)] == [1, 1, 1, 1, 1, 1, 0]
     assert [levels[f"pump_trim{k}"] for k in range(3)] == [1, 1, 1]
 
 
 def test_four_trim_bits_carry_codes_above_seven():
-    ports = loop.subckt_ports(HEADER_NEW, "cqc_core")
-    levels = loop.code_levels(ports, dict(CODES, pump_trim=12))
+    ports = core.subckt_ports(HEADER_NEW, "cqc_core")
+    levels = core.code_levels(ports, dict(CODES, pump_trim=12))
     assert [levels[f"pump_trim{k}"] for k in range(4)] == [0, 0, 1, 1]
 
 
 def test_a_code_too_wide_for_its_bus_is_refused():
-    ports = loop.subckt_ports(HEADER_OLD, "cqc_core")
+    ports = core.subckt_ports(HEADER_OLD, "cqc_core")
     with pytest.raises(SimulationError):
-        loop.code_levels(ports, dict(CODES, pump_trim=12))
+        core.code_levels(ports, dict(CODES, pump_trim=12))
 
 
 def test_an_unknown_port_is_refused():
-    ports = loop.subckt_ports(HEADER_NEW.replace("fb_sel", "fb_sel spare"), "cqc_core")
+    ports = core.subckt_ports(HEADER_NEW.replace("fb_sel", "fb_sel spare"), "cqc_core")
     with pytest.raises(SimulationError):
-        loop.code_levels(ports, CODES)
+        core.code_levels(ports, CODES)
 
 
 # ----------------------------------------------------------------------------

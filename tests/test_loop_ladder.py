@@ -4,7 +4,7 @@
 import pytest
 
 from cqc.benches import loop
-from cqc import run
+from cqc import core, run
 from cqc.run import SimulationError, SimulationStopped
 
 SETTING = loop.Setting(mode=1, band=8, curve=((0.3, 500e6), (0.9, 650e6)), kvco=300e6, vctrl=0.6, trim=7,
@@ -40,8 +40,8 @@ def run_once(bench):
 def test_every_transistor_deck_bounds_the_transient_operating_point(tmp_path):
     bench = FakeBench(tmp_path, ["Note: Simulation executed"])
     run_once(bench)
-    assert loop.OPTRAN in bench.decks[0]
-    assert bench.decks[0].index(loop.OPTRAN) < bench.decks[0].index("\nrun")
+    assert core.OPTRAN in bench.decks[0]
+    assert bench.decks[0].index(core.OPTRAN) < bench.decks[0].index("\nrun")
 
 
 def test_a_transient_operating_point_moves_to_the_next_setting(tmp_path):
@@ -90,7 +90,7 @@ def fake_ngspice(tmp_path, monkeypatch):
 def test_a_watched_run_stops_at_the_transient_operating_point(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch)
     with pytest.raises(SimulationStopped, match="Transient op started"):
-        run.ngspice("fake deck\n.end\n", tmp_path, "watched", stop_on=loop.OPTRAN_USED)
+        run.ngspice("fake deck\n.end\n", tmp_path, "watched", stop_on=core.OPTRAN_USED)
     log = (tmp_path / "watched.log").read_text()
     assert "Circuit: fake" in log and "source stepping failed" in log
     assert "finished successfully" not in log

@@ -6,8 +6,8 @@ import resource
 import sys
 
 from ..bench import Bench, measures
+from ..core import CELLS, OPTRAN, OPTRAN_USED, code_levels, core_line, core_ports, core_supplies, serializer_loads
 from ..run import SimulationError
-from .loop import CELLS, OPTRAN, OPTRAN_USED, code_levels, core_line, core_ports, core_supplies, serializer_loads
 
 # The logic's reset codes, which hold while enable is clear and pd is set
 STANDBY_CODES = {
