@@ -17,7 +17,8 @@ class MeasureError(ValueError):
 # Input checks
 # ----------------------------------------------------------------------------
 
-def _waveform(scale, values, scale_name="time", value_name="values"):
+def waveform(scale, values, scale_name="time", value_name="values"):
+    """Scale and values as float arrays, checked for length, finite samples and a rising scale."""
     scale = np.asarray(scale, dtype=float)
     values = np.asarray(values, dtype=float)
     if scale.ndim != 1 or values.ndim != 1:
@@ -34,7 +35,8 @@ def _waveform(scale, values, scale_name="time", value_name="values"):
     return scale, values
 
 
-def _edge_list(times, name):
+def edge_list(times, name):
+    """Edge times as a float array, checked to be finite and strictly increasing."""
     times = np.asarray(times, dtype=float)
     if times.ndim != 1:
         raise MeasureError(f"{name} edges must be a one-dimensional array")
@@ -45,7 +47,8 @@ def _edge_list(times, name):
     return times
 
 
-def _number(value, name, positive=False):
+def number(value, name, positive=False):
+    """value as a finite float, positive if asked."""
     try:
         value = float(value)
     except (TypeError, ValueError):
@@ -85,8 +88,8 @@ def _regular(rising, count):
 
 
 def _window(scale, start, stop):
-    start = _number(start, "start")
-    stop = _number(stop, "stop")
+    start = number(start, "start")
+    stop = number(stop, "stop")
     if not stop > start:
         raise MeasureError(f"window [{start:.6g}, {stop:.6g}] s is empty")
     if start < scale[0] or stop > scale[-1]:
@@ -101,8 +104,8 @@ def _window(scale, start, stop):
 
 def edges(time, volts, level, rising=True):
     """Times where volts crosses level upwards (or downwards), linearly interpolated."""
-    time, volts = _waveform(time, volts, "time", "volts")
-    level = _number(level, "level")
+    time, volts = waveform(time, volts, "time", "volts")
+    level = number(level, "level")
 
     # A sample exactly on the level counts as low, so a wave that only touches it gives no edge.
     above = volts > level
@@ -162,8 +165,8 @@ def spacing_error_deg(times_by_phase, period):
     """
     if len(times_by_phase) != len(PHASES):
         raise MeasureError(f"{len(times_by_phase)} phases given, expected 4 ({', '.join(PHASES)})")
-    trains = [_edge_list(times, name) for name, times in zip(PHASES, times_by_phase)]
-    period = _number(period, "period", positive=True)
+    trains = [edge_list(times, name) for name, times in zip(PHASES, times_by_phase)]
+    period = number(period, "period", positive=True)
     for name, train in zip(PHASES, trains):
         if train.size < 2:
             raise MeasureError(f"{name} has {train.size} edges, at least 2 are needed")
@@ -249,8 +252,8 @@ def phase_error_ps(ref_edges, fb_edges):
     lags, the PFD asserts up). Only reference edges within half a reference period of the
     span of feedback edges are paired.
     """
-    ref = _edge_list(ref_edges, "reference")
-    fb = _edge_list(fb_edges, "feedback")
+    ref = edge_list(ref_edges, "reference")
+    fb = edge_list(fb_edges, "feedback")
     ref_period = _reference_period(ref)
     if fb.size == 0:
         raise MeasureError("no feedback edges")
@@ -268,8 +271,8 @@ def lock_error_ps(ref_edges, fb_edges, cycles=20):
     Every judged reference edge needs its feedback partner, so the run must go on for
     half a reference period past the last reference edge.
     """
-    ref = _edge_list(ref_edges, "reference")
-    fb = _edge_list(fb_edges, "feedback")
+    ref = edge_list(ref_edges, "reference")
+    fb = edge_list(fb_edges, "feedback")
     cycles = _count(cycles)
     if ref.size < cycles:
         raise MeasureError(f"{ref.size} reference edges, {cycles} are needed")
@@ -301,12 +304,12 @@ def power_mw(time, current, volts, start, stop):
     voltage, a number or a waveform on the same time points. A mean that is not positive
     raises, because it means the current was already negated or the wrong source was read.
     """
-    time, current = _waveform(time, current, "time", "current")
+    time, current = waveform(time, current, "time", "current")
     volts = np.asarray(volts, dtype=float)
     if volts.ndim == 0:
-        volts = np.full_like(time, _number(volts, "volts"))
+        volts = np.full_like(time, number(volts, "volts"))
     else:
-        time, volts = _waveform(time, volts, "time", "volts")
+        time, volts = waveform(time, volts, "time", "volts")
     start, stop = _window(time, start, stop)
 
     # trapezoids on the native grid
@@ -327,9 +330,9 @@ def spur_dbc(time, vctrl, f_ref, kvco_hz_per_v, start, stop):
     The ripple amplitude A is correlated over the whole reference periods that end at stop,
     and the spur is 20 log10(Kvco A / (2 f_ref)).
     """
-    time, vctrl = _waveform(time, vctrl, "time", "vctrl")
-    f_ref = _number(f_ref, "f_ref", positive=True)
-    kvco = _number(kvco_hz_per_v, "kvco_hz_per_v", positive=True)
+    time, vctrl = waveform(time, vctrl, "time", "vctrl")
+    f_ref = number(f_ref, "f_ref", positive=True)
+    kvco = number(kvco_hz_per_v, "kvco_hz_per_v", positive=True)
     start, stop = _window(time, start, stop)
 
     # Round up by a part in 1e9 so that a window of exactly n periods is not cut to n - 1.
@@ -368,7 +371,7 @@ def bandwidth_3db(freqs, magnitude):
 
     The crossing is interpolated in log frequency and dB, and peaking before it is allowed.
     """
-    freqs, magnitude = _waveform(freqs, magnitude, "freqs", "magnitude")
+    freqs, magnitude = waveform(freqs, magnitude, "freqs", "magnitude")
     if freqs[0] <= 0:
         raise MeasureError("frequencies must be positive")
     if np.any(magnitude <= 0):
@@ -437,19 +440,19 @@ def read_wrdata(path, names):
 
     # rows
     fields = []
-    for number, line in enumerate(lines[first:], first + 1):
+    for line_number, line in enumerate(lines[first:], first + 1):
         row = line.split()
         if len(row) != columns:
-            raise MeasureError(f"{path}:{number}: {len(row)} fields, expected {columns}")
+            raise MeasureError(f"{path}:{line_number}: {len(row)} fields, expected {columns}")
         fields.append(row)
     try:
         data = np.array(fields, dtype=float)
     except ValueError:
-        number = next(n for n, row in enumerate(fields, first + 1) if not all(map(_is_number, row)))
-        raise MeasureError(f"{path}:{number}: non-numeric field") from None
+        line_number = next(n for n, row in enumerate(fields, first + 1) if not all(map(_is_number, row)))
+        raise MeasureError(f"{path}:{line_number}: non-numeric field") from None
     if not np.all(np.isfinite(data)):
-        number = int(np.flatnonzero(~np.all(np.isfinite(data), axis=1))[0]) + first + 1
-        raise MeasureError(f"{path}:{number}: NaN or infinite field")
+        line_number = int(np.flatnonzero(~np.all(np.isfinite(data), axis=1))[0]) + first + 1
+        raise MeasureError(f"{path}:{line_number}: NaN or infinite field")
 
     # scale columns agree
     scale = data[:, 0]

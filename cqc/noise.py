@@ -108,7 +108,7 @@ def jitter_s(frequencies, phase_density, carrier_hz, band=BAND_HZ):
     if frequencies[0] > band[0] * (1 + 1e-9) or frequencies[-1] < band[1] * (1 - 1e-9):
         raise NoiseError(f"phase spectrum {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz does not cover "
                          f"{band[0]:.4g} to {band[1]:.4g} Hz")
-    carrier_hz = measure._number(carrier_hz, "carrier", positive=True)
+    carrier_hz = measure.number(carrier_hz, "carrier", positive=True)
     inside = (frequencies >= band[0] * (1 - 1e-9)) & (frequencies <= band[1] * (1 + 1e-9))
     variance = np.trapezoid(phase_density[inside], frequencies[inside])
     return math.sqrt(variance) / (2 * math.pi * carrier_hz)
@@ -125,7 +125,7 @@ def dbc(phase_density):
 
 def crossings(time, signal):
     """Zero crossings of signal in both directions, with a cubic through four samples."""
-    time, signal = measure._waveform(time, signal, "time", "signal")
+    time, signal = measure.waveform(time, signal, "time", "signal")
     index = np.flatnonzero(np.signbit(signal[:-1]) != np.signbit(signal[1:]))
     index = index[(index >= 1) & (index <= signal.size - 3)]
     result = []
@@ -142,7 +142,7 @@ def crossings(time, signal):
 
 
 def rising_crossings(time, signal):
-    time, signal = measure._waveform(time, signal, "time", "signal")
+    time, signal = measure.waveform(time, signal, "time", "signal")
     all_edges = crossings(time, signal)
     slope = np.interp(all_edges, time[1:], np.diff(signal) / np.diff(time))
     return all_edges[slope > 0]
@@ -150,8 +150,8 @@ def rising_crossings(time, signal):
 
 def kick_plan(anchors, period, kicks=KICKS, spacing=KICK_SPACING):
     """Centre times of the kicks: kick k at phase (k + 0.5)/kicks of cycle spacing*k after the first anchor."""
-    anchors = measure._edge_list(anchors, "anchor")
-    period = measure._number(period, "period", positive=True)
+    anchors = measure.edge_list(anchors, "anchor")
+    period = measure.number(period, "period", positive=True)
     needed = spacing * (kicks - 1) + 2
     if anchors.size < needed:
         raise NoiseError(f"{anchors.size} reference cycles, {needed} are needed for {kicks} kicks")
@@ -167,12 +167,12 @@ def isf(reference_edges, kicked_edges, kick_times, charge, period, phase_edges, 
     edges of the kicked node's differential voltage in the reference run, which set
     phase zero. The offsets are read from settled periods after each kick.
     """
-    reference = measure._edge_list(reference_edges, "reference")
-    kicked = measure._edge_list(kicked_edges, "kicked")
-    kicks = measure._edge_list(kick_times, "kick")
-    phase_edges = measure._edge_list(phase_edges, "phase")
-    charge = measure._number(charge, "charge", positive=True)
-    period = measure._number(period, "period", positive=True)
+    reference = measure.edge_list(reference_edges, "reference")
+    kicked = measure.edge_list(kicked_edges, "kicked")
+    kicks = measure.edge_list(kick_times, "kick")
+    phase_edges = measure.edge_list(phase_edges, "phase")
+    charge = measure.number(charge, "charge", positive=True)
+    period = measure.number(period, "period", positive=True)
     if kicks.size < 2:
         raise NoiseError(f"{kicks.size} kicks, at least 2 are needed")
     if stages < 1 or settled <= 0:
@@ -279,7 +279,7 @@ def switched_density(frequencies, density, duty, white_hz):
     every harmonic of the reference, which adds duty(1 - duty) of the white level.
     """
     frequencies, density = _spectrum(frequencies, density, "pump density")
-    duty = measure._number(duty, "duty", positive=True)
+    duty = measure.number(duty, "duty", positive=True)
     if duty > 1:
         raise NoiseError(f"duty {duty:g} is above 1")
     white = log_interpolate(frequencies, density, [white_hz])[0]
@@ -299,9 +299,9 @@ def injection_corner_hz(input_hz, lock_half, detuning=0.0):
     at 2 pi lock_half f_in cos(theta). The corner is the half lock range in input hertz, which is
     twice the half lock range seen at the output.
     """
-    input_hz = measure._number(input_hz, "input frequency", positive=True)
-    lock_half = measure._number(lock_half, "half lock range", positive=True)
-    detuning = measure._number(detuning, "detuning")
+    input_hz = measure.number(input_hz, "input frequency", positive=True)
+    lock_half = measure.number(lock_half, "half lock range", positive=True)
+    detuning = measure.number(detuning, "detuning")
     if lock_half >= 1:
         raise NoiseError(f"half lock range {lock_half:g} is not a fraction of the input")
     if abs(detuning) >= lock_half:
@@ -320,15 +320,15 @@ def injection_shaped(frequencies, free_density, corner_hz):
         raise NoiseError("free-running spectrum: NaN or infinite values")
     if np.any(frequencies <= 0) or np.any(free_density < 0):
         raise NoiseError("free-running spectrum: frequencies must be positive and densities not negative")
-    corner_hz = measure._number(corner_hz, "corner", positive=True)
+    corner_hz = measure.number(corner_hz, "corner", positive=True)
     return free_density * frequencies ** 2 / (frequencies ** 2 + corner_hz ** 2)
 
 
 def output_referred(density, divider_hz, output_hz):
     """Phase PSD of a divider's output as phase at the VCO's output, the same timing noise at a
     higher carrier. Phase at fb times N is the same as phase at the prescaler times its ratio."""
-    divider_hz = measure._number(divider_hz, "divider frequency", positive=True)
-    output_hz = measure._number(output_hz, "output frequency", positive=True)
+    divider_hz = measure.number(divider_hz, "divider frequency", positive=True)
+    output_hz = measure.number(output_hz, "output frequency", positive=True)
     return np.asarray(density, dtype=float) * (output_hz / divider_hz) ** 2
 
 
@@ -385,9 +385,9 @@ def instance(netlist, cell, name, nets):
     return f"{name} " + " ".join(str(nets[port]) for port in ports) + f" {cell}"
 
 
-def _pump(bench, mode, trim, vctrl_net, up=None, dn=None):
-    """Bias and pump. Static controls are driven through 1 kOhm, like gate outputs; with up and dn
-    left None the pump's switch inputs stay on the nets up, upb, dn and dnb for a PFD."""
+def pump_lines(bench, mode, trim, vctrl_net, up=None, dn=None):
+    """Bias and pump, static controls driven through 1 kOhm like gate outputs."""
+    # With up and dn left None the pump's switch inputs stay on the nets up, upb, dn and dnb for a PFD.
     trims = [port for port in subckt_ports(bench.netlist, "cqc_cp") if re.fullmatch(r"trim\d", port)]
     if len(trims) != 4:
         raise SimulationError(f"cqc_cp has {len(trims)} trim inputs; the 4-bit pump trim is needed")
@@ -415,16 +415,17 @@ def _pump(bench, mode, trim, vctrl_net, up=None, dn=None):
     return lines
 
 
-def _simulate_noise(bench, title, body, name):
+def simulate_noise(bench, title, body, name):
+    """Run a noise deck and its log; a deck that did not run on Sparse 1.3 raises."""
     log = bench.simulate(title, body, name)
     if "Using SPARSE" not in log or re.search(r"Using KLU", log):
         raise SimulationError(f"{name}: the noise deck did not run on Sparse 1.3")
     return log
 
 
-def _noise_lines(output, name, vector, source="vctrl"):
-    """One .noise sweep, its spectrum written to name.dat. The spectrum plot is the one before the
-    integrated plot that ngspice leaves current."""
+def noise_lines(output, name, vector, source="vctrl"):
+    """One .noise sweep, its spectrum written to name.dat."""
+    # The spectrum plot is the one before the integrated plot that ngspice leaves current.
     return [f"noise {output} {source} {NOISE_SWEEP}", "setplot previous", f"wrdata {name}.dat {vector}"]
 
 
@@ -443,7 +444,8 @@ def read_noise(path):
     return frequencies, amplitude ** 2
 
 
-def _noise_table(bench, name):
+def noise_table(bench, name):
+    """Frequencies and PSD of the spectrum NAME.dat in the bench's folder."""
     return read_noise(bench.folder / f"{name}.dat")
 
 
@@ -469,7 +471,7 @@ def _transient(bench, setting, name, vectors, extra=()):
     return read_table(bench.folder / f"{name}.dat", vectors)
 
 
-def _kick_source(times, step, node="xvco.outp0", charge=KICK_CHARGE):
+def kick_source(times, step, node="xvco.outp0", charge=KICK_CHARGE):
     """Current pulses into node, each rising for one step, flat for two and falling for one."""
     rise, flat, fall = (count * step for count in KICK_STEPS)
     amplitude = charge / (flat + (rise + fall) / 2)
@@ -494,7 +496,7 @@ def sensitivity(bench, setting):
     kicks = kick_plan(anchors[KICK_SPACING:], period)
 
     step = 1 / TARGET_HZ[setting.mode] / STEPS_PER_CYCLE
-    kicked = _transient(bench, setting, f"noise_kicked_{label:.0f}", KICKED_VECTORS, [_kick_source(kicks, step)])
+    kicked = _transient(bench, setting, f"noise_kicked_{label:.0f}", KICKED_VECTORS, [kick_source(kicks, step)])
     reference_edges = _stage_edges(reference)
     kicked_edges = _stage_edges(kicked)
     keep_reference = reference_edges >= SETTLE_S
@@ -537,9 +539,9 @@ def ring_noise(bench, setting, phase, voltages):
     control = _band_lines(setting, bench.vdd)
     for m in range(len(phase)):
         control += [f"alter {HOLD_PREFIX}{node} dc={voltages[node][m]:.6g}" for node in HELD_NODES]
-        control += _noise_lines("v(sense)", f"{name}_{m}", "onoise_spectrum")
-    _simulate_noise(bench, f"customquadclock noise ring {label}", _vco_body(bench, extra, control), name)
-    rows = [_noise_table(bench, f"{name}_{m}") for m in range(len(phase))]
+        control += noise_lines("v(sense)", f"{name}_{m}", "onoise_spectrum")
+    simulate_noise(bench, f"customquadclock noise ring {label}", _vco_body(bench, extra, control), name)
+    rows = [noise_table(bench, f"{name}_{m}") for m in range(len(phase))]
     frequencies = rows[0][0]
     if any(not np.array_equal(row[0], frequencies) for row in rows):
         raise SimulationError(f"{name}: the bias points' noise tables have different frequencies")
@@ -552,7 +554,7 @@ def bias_noise(bench, setting, voltages):
     label = f"{TARGET_HZ[setting.mode] / 1e6:.0f}"
     name = f"noise_bias_{label}"
     extra = _holds(voltages, 0, RING_NODES)
-    extra += _pump(bench, setting.mode, setting.trim, "pctrl", up=1, dn=0)
+    extra += pump_lines(bench, setting.mode, setting.trim, "pctrl", up=1, dn=0)
     extra += [f"vpctrl pctrl 0 {setting.vctrl:.6g}", "hpsense psense 0 vpctrl 1",
               "xfilter fctrl 0 cqc_lf", f"vfctrl fctrl 0 {setting.vctrl:.6g}", "hfsense fsense 0 vfctrl 1",
               NOISE_OPTIONS]
@@ -561,17 +563,17 @@ def bias_noise(bench, setting, voltages):
         "alter vpup dc=0", f"alter vpupb dc={bench.vdd:g}", f"alter vpdn dc={bench.vdd:g}", "alter vpdnb dc=0",
         "op", "let icp_dn = -i(vpctrl)", "print icp_dn",
         f"alter vpup dc={bench.vdd:g}", "alter vpupb dc=0",
-        *_noise_lines("v(xvco.vbp)", f"{name}_vi", "inoise_spectrum"),
-        *_noise_lines("v(psense)", f"{name}_pump", "onoise_spectrum"),
-        *_noise_lines("v(fsense)", f"{name}_filter", "onoise_spectrum"),
+        *noise_lines("v(xvco.vbp)", f"{name}_vi", "inoise_spectrum"),
+        *noise_lines("v(psense)", f"{name}pump_lines", "onoise_spectrum"),
+        *noise_lines("v(fsense)", f"{name}_filter", "onoise_spectrum"),
     ]
-    values = measures(_simulate_noise(bench, f"customquadclock noise bias {label}", _vco_body(bench, extra, control), name))
+    values = measures(simulate_noise(bench, f"customquadclock noise bias {label}", _vco_body(bench, extra, control), name))
     for key in ("icp_up", "icp_dn"):
         if key not in values:
             raise SimulationError(f"{name}: no value for {key}")
-    frequencies, control_density = _noise_table(bench, f"{name}_vi")
-    pump = _noise_table(bench, f"{name}_pump")
-    filter_ = _noise_table(bench, f"{name}_filter")
+    frequencies, control_density = noise_table(bench, f"{name}_vi")
+    pump = noise_table(bench, f"{name}pump_lines")
+    filter_ = noise_table(bench, f"{name}_filter")
     for other in (pump, filter_):
         if not np.array_equal(other[0], frequencies):
             raise SimulationError(f"{name}: the noise tables have different frequencies")
@@ -590,7 +592,7 @@ def reset_pulse(bench):
         "xrefbuf ref clk pvdd 0 sg13g2_buf_1",
         "xfbbuf fb clk pvdd 0 sg13g2_buf_1",
         "xpfd pvdd 0 ppd ref fb up upb dn dnb cqc_pfd",
-        *_pump(bench, 1, model.TRIM_RESET, "pctrl"),
+        *pump_lines(bench, 1, model.TRIM_RESET, "pctrl"),
         f"vpctrl pctrl 0 {half:g}",
         vco.OPTIONS,
         ".control",

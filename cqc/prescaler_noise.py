@@ -76,7 +76,7 @@ def _body(bench, setting, extra, control, initial=""):
     """
     tap = prescaler.TAP.format(frequency=0, amplitude=prescaler.TAP_AMP, ohm=prescaler.TAP_OHM)
     return "\n".join([
-        prescaler._fixed(False), prescaler._controls(setting.mode, setting.code, setting.cap, 0, 0), tap,
+        prescaler.fixed(False), prescaler.controls(setting.mode, setting.code, setting.cap, 0, 0), tap,
         initial, *extra, ".control", "alter vtap_offset dc=0.25", *control, ".endc",
     ])
 
@@ -143,7 +143,7 @@ def sensitivity(bench, setting):
     period = float(np.mean(np.diff(anchors)))
     kicks = noise.kick_plan(anchors[SKIPPED + KICK_SPACING:], period, kicks=KICKS, spacing=KICK_SPACING)
 
-    source = noise._kick_source(kicks, _step(setting), f"{INSTANCE}.ap", KICK_CHARGE)
+    source = noise.kick_source(kicks, _step(setting), f"{INSTANCE}.ap", KICK_CHARGE)
     kicked = _transient(bench, setting, f"prenoise_kicked_{label}", RING_NODES, cycles, [source])
     phase, values, spread = noise.isf(_stage_edges(reference), _stage_edges(kicked), kicks, KICK_CHARGE,
                                       period, anchors, stages=STAGES, settled=SETTLED)
@@ -186,14 +186,14 @@ def device_noise(bench, setting, phase, voltages):
     control = []
     for m in range(len(phase)):
         control += [f"alter {noise.HOLD_PREFIX}{node} dc={voltages[node][m]:.6g}" for node in HELD_NODES]
-        control += noise._noise_lines("v(sense)", f"{name}_{m}", "onoise_spectrum", "vnoise_input")
+        control += noise.noise_lines("v(sense)", f"{name}_{m}", "onoise_spectrum", "vnoise_input")
     control += [f"alter {noise.HOLD_PREFIX}vring dc={np.mean(voltages['vring']):.6g}"]
-    control += noise._noise_lines("v(supply)", f"{name}_supply", "onoise_spectrum", "vnoise_input")
-    noise._simulate_noise(bench, f"customquadclock prescaler noise devices {_label(setting)}",
+    control += noise.noise_lines("v(supply)", f"{name}_supply", "onoise_spectrum", "vnoise_input")
+    noise.simulate_noise(bench, f"customquadclock prescaler noise devices {_label(setting)}",
                           _body(bench, setting, extra, control), name)
 
-    rows = [noise._noise_table(bench, f"{name}_{m}") for m in range(len(phase))]
-    frequencies, supply = noise._noise_table(bench, f"{name}_supply")
+    rows = [noise.noise_table(bench, f"{name}_{m}") for m in range(len(phase))]
+    frequencies, supply = noise.noise_table(bench, f"{name}_supply")
     if any(not np.array_equal(row[0], frequencies) for row in rows):
         raise PrescalerNoiseError(f"{name}: the noise tables have different frequencies")
     return frequencies, np.array([row[1] for row in rows]), supply

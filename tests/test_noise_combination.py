@@ -150,7 +150,7 @@ def test_pump_with_a_three_bit_trim_is_refused():
     header = PUMP_HEADER.replace(" trim3", "")
     bench = SimpleNamespace(netlist=header, vdd=1.2)
     with pytest.raises(SimulationError, match="4-bit"):
-        noise._pump(bench, 1, 7, "vctrl", up=1, dn=1)
+        noise.pump_lines(bench, 1, 7, "vctrl", up=1, dn=1)
 
 
 def test_missing_subckt_is_refused():

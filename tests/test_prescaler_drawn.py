@@ -5,7 +5,7 @@ import pytest
 
 from cqc.bench import Bench
 from cqc.benches import prescaler
-from cqc.benches.prescaler import OUT_WIRE, _fixed, make_drawn_bench
+from cqc.benches.prescaler import OUT_WIRE, fixed, make_drawn_bench
 from cqc.run import SimulationError
 
 
@@ -29,8 +29,8 @@ def test_drawn_bench_refuses_a_netlist_without_the_prescaler(monkeypatch, tmp_pa
 
 def test_out_wire_in_every_deck():
     # The block's extraction ends at its out pin, so every deck loads out with the wire beyond it
-    assert _fixed(False).endswith(OUT_WIRE)
-    assert _fixed(True).endswith(OUT_WIRE)
+    assert fixed(False).endswith(OUT_WIRE)
+    assert fixed(True).endswith(OUT_WIRE)
 
 
 # ----------------------------------------------------------------------------
@@ -118,7 +118,7 @@ C1 vring vss 1f
 
 
 def test_fold_counts_identical_parallel_devices():
-    folded = prescaler._subckt(prescaler.fold_parallel(FINGERS), "cqc_prescaler").splitlines()
+    folded = prescaler.subckt(prescaler.fold_parallel(FINGERS), "cqc_prescaler").splitlines()
     assert "X0 vdd ipre vring vdd sg13_lv_pmos ad=0.19p as=0.19p w=1u l=1u m=3" in folded
     assert not any(line.startswith(("X2 ", "X7 ")) for line in folded)
     # Other geometry, an m already given and a continued line stay as drawn
@@ -131,7 +131,7 @@ def test_fold_counts_identical_parallel_devices():
 
 def test_fold_leaves_other_cells_alone():
     folded = prescaler.fold_parallel(FINGERS)
-    assert prescaler._subckt(folded, "cqc_d2s") == prescaler._subckt(FINGERS, "cqc_d2s")
+    assert prescaler.subckt(folded, "cqc_d2s") == prescaler.subckt(FINGERS, "cqc_d2s")
     assert prescaler.fold_parallel(SCHEMATIC) == SCHEMATIC
 
 

@@ -98,9 +98,9 @@ def test_power_out_of_reach_raises():
 def test_wrong_run_temperature_raises(found):
     log = "".join(f"Doing analysis at TEMP = {t:f} and TNOM = 27.000000\n" for t in found)
     with pytest.raises(SimulationError):
-        vco._check_temperatures(log, [27.0, -40.0, 125.0], "deck")
+        vco.check_temperatures(log, [27.0, -40.0, 125.0], "deck")
 
 
 def test_right_run_temperatures_pass():
     log = "".join(f"Doing analysis at TEMP = {t:f} and TNOM = 27.000000\n" for t in (27.0, -40.0, 125.0))
-    vco._check_temperatures(log, [27.0, -40.0, 125.0], "deck")
+    vco.check_temperatures(log, [27.0, -40.0, 125.0], "deck")

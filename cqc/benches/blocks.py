@@ -103,7 +103,7 @@ def pump_figures(bench):
 def force_levels(bench):
     """Bias levels (V) that the force switches connect to vctrl."""
     from . import pump
-    body = "\n".join([pump._controls(bench.vdd), pump.CELLS_BODY, "vctrl vctrl 0 {vdd/2}",
+    body = "\n".join([pump.controls(bench.vdd), pump.CELLS_BODY, "vctrl vctrl 0 {vdd/2}",
                       ".control", "op", "print v(vlo) v(vmid) v(vhi)", ".endc"])
     log = bench.simulate("customquadclock force levels", body, "model_force_levels")
     levels = []

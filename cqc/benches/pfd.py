@@ -106,7 +106,7 @@ def deck(vdd, offsets_ps=OFFSETS_PS):
               **{f"trim{bit}": (pump.NOMINAL >> bit) & 1 for bit in range(4)}}
     lines = [
         "* codes",
-        *[pump._control(net, level, vdd) for net, level in levels.items()],
+        *[pump.control(net, level, vdd) for net, level in levels.items()],
         pump.CELLS_BODY,
         "* reference and fb: 50 ohm sources, kit buffers",
         f"vref ref_source 0 {_edges(refs, vdd)}",

@@ -77,7 +77,8 @@ def _control(net, level):
     return f"v{net}_source {net}_source 0 {{{level}*vdd}}\nr{net}_source {net}_source {net} 1k"
 
 
-def _controls(mode, code, cap, inj_en, pd):
+def controls(mode, code, cap, inj_en, pd):
+    """Every static control input of the prescaler bench."""
     return "\n".join(_control(net, level) for net, level in _levels(mode, code, cap, inj_en, pd).items())
 
 
@@ -134,7 +135,8 @@ INJECTION_NETS = ("tail_a", "tail_b", "gate_a", "gate_b")
 SAMPLER_SHUNT = ".options rshunt=1e12\n"
 
 
-def _fixed(sampler):
+def fixed(sampler):
+    """Supplies, bias, injectors and prescaler, out loaded by the sampler or its clock input stage."""
     deck = FIXED + SAMPLER_SHUNT if sampler else (
         "\n".join(line for line in FIXED.splitlines() if not line.startswith("xsampler")) + SAMPLER_INPUT)
     return deck + OUT_WIRE
@@ -179,13 +181,13 @@ def make_bench(argv=None):
         path = Path(args.extracted)
         if not path.is_file():
             raise SimulationError(f"{path} is missing")
-        extracted = _subckt(path.read_text(), "cqc_prescaler")
+        extracted = subckt(path.read_text(), "cqc_prescaler")
         if not is_extracted(extracted):
             raise SimulationError(f"the cqc_prescaler of {path} holds no extracted capacitance")
     cells = CELLS if (ROOT / "xschem" / "cqc_sampler.sch").exists() else CELLS[:-1]
     bench = Bench("prescaler", cells, argv)
     if extracted:
-        bench.netlist = bench.netlist.replace(_subckt(bench.netlist, "cqc_prescaler"), extracted)
+        bench.netlist = bench.netlist.replace(subckt(bench.netlist, "cqc_prescaler"), extracted)
     bench.netlist = fold_parallel(bench.netlist)
     bench.write()
     return prepare(bench)
@@ -208,7 +210,7 @@ def make_drawn_bench(argv=None):
     return bench
 
 
-def _subckt(netlist, cell):
+def subckt(netlist, cell):
     """The text of one .subckt in a netlist, from its .subckt line to its .ends."""
     found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*", netlist)
     if not found:
@@ -232,7 +234,7 @@ def wiring_ff(netlist, nets):
     Device capacitance is the models' and not included. A net that no capacitor touches raises.
     """
     totals = dict.fromkeys(nets, 0.0)
-    for line in _subckt(netlist, "cqc_prescaler").splitlines():
+    for line in subckt(netlist, "cqc_prescaler").splitlines():
         fields = line.split()
         if len(fields) < 4 or not fields[0].lower().startswith("c"):
             continue
@@ -252,7 +254,7 @@ def fold_parallel(netlist, cell="cqc_prescaler"):
     same equations with less than half the device evaluations. Lines already carrying m, and lines
     continued on the next line, are left as they are.
     """
-    body = _subckt(netlist, cell)
+    body = subckt(netlist, cell)
     lines = body.splitlines()
     counts, names, kept = {}, {}, []
     for index, line in enumerate(lines):
@@ -277,7 +279,7 @@ def fold_parallel(netlist, cell="cqc_prescaler"):
 def is_extracted(netlist):
     """True when the netlist's cqc_prescaler carries extracted capacitors (the schematic has none)."""
     return any(line.split()[0].lower().startswith("c")
-               for line in _subckt(netlist, "cqc_prescaler").splitlines()[1:] if line.split())
+               for line in subckt(netlist, "cqc_prescaler").splitlines()[1:] if line.split())
 
 
 def schematic_twin(bench):
@@ -288,8 +290,8 @@ def schematic_twin(bench):
     init = Path(bench.folder) / ".spiceinit"
     if init.exists():
         (twin.folder / ".spiceinit").write_text(init.read_text())
-    twin.netlist = bench.netlist.replace(_subckt(bench.netlist, "cqc_prescaler"),
-                                         _subckt(leaf("cqc_prescaler"), "cqc_prescaler"))
+    twin.netlist = bench.netlist.replace(subckt(bench.netlist, "cqc_prescaler"),
+                                         subckt(leaf("cqc_prescaler"), "cqc_prescaler"))
     twin.write()
     twin = prepare(twin)
     twin.has_sampler = bench.has_sampler
@@ -314,7 +316,7 @@ class Session:
         self.folder = Path(bench.folder)
         self.sampler = sampler and bench.has_sampler
         body = "\n".join([
-            _fixed(self.sampler), _controls(0, 0, 0, 1, 0),
+            fixed(self.sampler), controls(0, 0, 0, 1, 0),
             TAP.format(frequency=INPUT_MHZ[0], amplitude=TAP_AMP, ohm=TAP_OHM), initial,
             ".save v(out) v(inj) i(vpre)",
             ".options method=trap",

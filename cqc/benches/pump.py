@@ -29,18 +29,19 @@ REFERENCE = (41, 32, 25, 20)
 # Deck pieces
 # ----------------------------------------------------------------------------
 
-def _control(net, level, vdd):
+def control(net, level, vdd):
     """A static control input, driven through 1 kOhm like a gate output."""
     return f"v{net}_source {net}_source 0 {level * vdd:g}\nr{net}_source {net}_source {net} 1k"
 
 
-def _controls(vdd, pd=0, up=0, dn=0, mode=1, trim=NOMINAL, force=(0, 0)):
+def controls(vdd, pd=0, up=0, dn=0, mode=1, trim=NOMINAL, force=(0, 0)):
+    """Every static control input of the bias and pump."""
     levels = {
         "pd": pd, "up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, "mode": mode,
         **{f"trim{bit}": (trim >> bit) & 1 for bit in range(4)},
         "force1": force[0], "force0": force[1],
     }
-    return "\n".join(_control(net, level, vdd) for net, level in levels.items())
+    return "\n".join(control(net, level, vdd) for net, level in levels.items())
 
 
 # ivco and ipre sink from stand-in diodes on their own supply, so power counts the pump and bias alone.
@@ -70,7 +71,7 @@ def pump_current(bench, mode, trim=NOMINAL):
     for direction, (up, dn) in (("up", (1, 0)), ("down", (0, 1))):
         name = f"pump_current_{direction}_{mode}_{trim}"
         body = "\n".join([
-            _controls(bench.vdd, up=up, dn=dn, mode=mode, trim=trim),
+            controls(bench.vdd, up=up, dn=dn, mode=mode, trim=trim),
             CELLS_BODY,
             "vctrl vctrl 0 {vdd/2}",
             ".control",
@@ -109,12 +110,12 @@ def table_figures(ratios):
 def trim_table(bench, mode):
     """Mean of up and down current at each of the 16 trim codes, relative to code 7, in one deck."""
     name = f"pump_trim_table_{mode}"
-    controls = [line for line in _controls(bench.vdd, mode=mode).split("\n") if not line.startswith("vtrim")]
+    static = [line for line in controls(bench.vdd, mode=mode).split("\n") if not line.startswith("vtrim")]
     # The trim bits follow one swept code, so that each dc point starts from the last solution.
     # The code sits a quarter above each integer to keep floor() clear of rounding.
     bits = [f"btrim{bit}_source trim{bit}_source 0 v = {bench.vdd:g} * "
             f"(floor(v(code) / {2 ** bit}) - 2 * floor(v(code) / {2 ** (bit + 1)}))" for bit in range(4)]
-    lines = [*controls, "vcode code 0 0", *bits, CELLS_BODY, "vctrl vctrl 0 {vdd/2}", ".control"]
+    lines = [*static, "vcode code 0 0", *bits, CELLS_BODY, "vctrl vctrl 0 {vdd/2}", ".control"]
     for direction, (up, dn) in (("up", (1, 0)), ("down", (0, 1))):
         levels = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn}
         lines += [f"alter v{net}_source dc = {level * bench.vdd:g}" for net, level in levels.items()]
@@ -140,7 +141,7 @@ def force_step(bench, code):
         before, after = start[index] * vdd, target[index] * vdd
         sources.append(f"v{net}_source {net}_source 0 pwl(0 {before:g} 100n {before:g} 100.1n {after:g})")
         sources.append(f"r{net}_source {net}_source {net} 1k")
-    static = "\n".join(line for line in _controls(vdd).split("\n") if "force" not in line)
+    static = "\n".join(line for line in controls(vdd).split("\n") if "force" not in line)
     end = f"{FORCE_END_US + 0.1:g}u"
     body = "\n".join([
         static, *sources, CELLS_BODY,
@@ -171,7 +172,7 @@ def force_level(bench, code):
 def power(bench, pd=0):
     """Supply power in uW of cqc_bias and cqc_cp, pump idle at N = 12, vctrl at vdd/2."""
     body = "\n".join([
-        _controls(bench.vdd, pd=pd, mode=1),
+        controls(bench.vdd, pd=pd, mode=1),
         CELLS_BODY,
         "vctrl vctrl 0 {vdd/2}",
         ".control",

@@ -154,7 +154,7 @@ def _deck(bench, title, name, points, state=DIFFERENTIAL, settle=SETTLE):
         OPTIONS, ".control", SAVE, *control, ".endc",
     ])
     log = bench.simulate(title, body, name)
-    _check_temperatures(log, [bench.temp if temp is None else temp for _, _, temp in points], name)
+    check_temperatures(log, [bench.temp if temp is None else temp for _, _, temp in points], name)
     values = measures(log)
     result = {}
     for band, vctrl, temp in points:
@@ -165,7 +165,7 @@ def _deck(bench, title, name, points, state=DIFFERENTIAL, settle=SETTLE):
     return result
 
 
-def _check_temperatures(log, expected, name):
+def check_temperatures(log, expected, name):
     """Each analysis must have run at the temperature its point asked for."""
     found = [float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
     if len(found) != len(expected) or any(abs(a - b) > 1e-6 for a, b in zip(found, expected)):
