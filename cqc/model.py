@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .benches.prescaler import cap_step
+
 F_REF        = 48e6
 PERIOD       = 1 / F_REF
 N_BY_MODE    = {0: 8, 1: 12}
@@ -29,7 +31,6 @@ GAIN_NOMINAL = {0: 136, 1: 91}
 # Prescaler DACs and tracking
 PRE_CODES       = 128
 PRE_CAPS        = 4
-MIDDLE          = (32, 96)
 TRACK_CYCLES    = 1024
 TRACK_DECISIONS = 64
 TRACK_MAJORITY  = 48
@@ -258,7 +259,7 @@ def centre_setting(params, mode, temp):
     caps = sorted(range(PRE_CAPS), key=lambda cap: (abs(cap - params.pre_cap[mode]), cap))
     settings = [(cap, centre_code(params, mode, temp, cap)) for cap in caps]
     for cap, code in settings:
-        if MIDDLE[0] <= code <= MIDDLE[1]:
+        if not cap_step(code):
             return cap, code
     return min(settings, key=lambda setting: abs(setting[1] - (PRE_CODES - 1) / 2))
 

@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from cqc.benches.prescaler import (SWEEP, acquire, code_edges, edge_search, hold, judge, phase_track,
-                                   rising_edges)
+from cqc.benches.prescaler import (SWEEP, acquire, cap_step, code_edges, edge_search, hold, judge,
+                                   phase_track, rising_edges)
 
 FIN  = 384e6
 STOP = 200e-9
@@ -213,3 +213,17 @@ def test_hold_gives_up_on_a_steady_drift():
     session = Recorded(_edges(1 / fout, 0.5e-9, 1e-6), inj)
     assert hold(session) is None
     assert session.now() < 70e-9
+
+
+# ----------------------------------------------------------------------------
+# Centring
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code, step", [(0, 1), (31, 1), (31.9, 1), (32, 0), (64, 0), (96, 0), (96.1, -1), (127, -1)])
+def test_cap_step_points_towards_the_middle_half(code, step):
+    assert cap_step(code) == step
+
+
+def test_cap_step_slack_widens_the_middle_half():
+    assert cap_step(30, slack=2) == 0 and cap_step(98, slack=2) == 0
+    assert cap_step(29, slack=2) == 1 and cap_step(99, slack=2) == -1

@@ -491,8 +491,7 @@ def prescaler_figures(bench, mode):
             continue
         if fitted is None and left is None:
             guess = float(np.interp(wanted, centre, codes))
-            low, high = prescaler.MIDDLE
-            step = 1 if guess < low else -1 if guess > high else 0
+            step = prescaler.cap_step(guess)
             if step and 0 <= cap + step < prescaler.CAP_CODES and cap + step not in curves:
                 print(f"# prescaler mode {mode} cap {cap}: code {guess:.0f} outside the middle half, "
                       f"trying cap {cap + step}", file=sys.stderr, flush=True)

@@ -779,6 +779,13 @@ def locked_phases(bench, mode, code, cap, percents):
 # Centring
 # ----------------------------------------------------------------------------
 
+def cap_step(code, slack=0):
+    """Cap code step (+1 or -1) towards a current code in the middle half of the DAC, 0 inside it."""
+    if MIDDLE[0] - slack <= code <= MIDDLE[1] + slack:
+        return 0
+    return 1 if code < MIDDLE[0] else -1
+
+
 def _code_at(frequencies, frequency):
     """Code whose free-running frequency is frequency, extrapolated past the ends of the sweep."""
     codes = np.array(SWEEP, dtype=float)
@@ -832,8 +839,8 @@ def centre_code(bench, mode):
 
         # A predicted code outside the middle half moves to the next cap code before any lock run,
         # since a free-running curve costs far less than a lock range.
-        if not MIDDLE[0] - PREDICTED <= first <= MIDDLE[1] + PREDICTED:
-            step = 1 if first < MIDDLE[0] else -1
+        step = cap_step(first, PREDICTED)
+        if step:
             if 0 <= cap + step < CAP_CODES and cap + step not in tried:
                 cap += step
                 continue
@@ -863,17 +870,17 @@ def centre_code(bench, mode):
             # outside the middle half goes straight to the next cap code.
             if abs(centre - code) <= RECENTRE or (recentred and max(low, high) >= FAR_PCT):
                 break
-            step = -1 if centre > MIDDLE[1] else 1
-            if not MIDDLE[0] <= centre <= MIDDLE[1] and 0 <= cap + step < CAP_CODES and cap + step not in tried:
+            step = cap_step(centre)
+            if step and 0 <= cap + step < CAP_CODES and cap + step not in tried:
                 code = centre
                 break
             guess = shifted(frequencies, code, (low, high), centre)
             code, recentred = centre, True
         if bench.lock_edges.get(mode, (None, None))[1] != cap:
             raise SimulationError(f"mode {mode} cap {cap}: no code locks at the input")
-        if MIDDLE[0] <= code <= MIDDLE[1]:
+        step = cap_step(code)
+        if not step:
             return code, cap, frequencies
-        step = -1 if code > MIDDLE[1] else 1
         if not 0 <= cap + step < CAP_CODES or cap + step in tried:
             return code, cap, frequencies
         cap += step
