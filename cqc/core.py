@@ -76,8 +76,8 @@ def code_levels(ports, codes):
     return levels
 
 
-def core_line(ports):
-    nets = [SUPPLIES.get(port, port) for port in ports]
+def core_line(ports, supplies=SUPPLIES):
+    nets = [supplies.get(port, port) for port in ports]
     return "xcore " + " ".join(nets) + " cqc_core"
 
 
@@ -100,5 +100,5 @@ def core_supplies(vdd):
     ]
 
 
-def serializer_loads():
-    return ["* serializer inputs", *[f"xload_{clock} {clock} bench 0 cqc_serializer_load" for clock in CLOCKS], ""]
+def serializer_loads(ground="0"):
+    return ["* serializer inputs", *[f"xload_{clock} {clock} bench {ground} cqc_serializer_load" for clock in CLOCKS], ""]

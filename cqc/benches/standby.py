@@ -20,61 +20,151 @@ STANDBY_CODES = {
 # since its capacitor currents would count as supply current.
 SHUNTS = (1e11, 1e10)
 
-NODES = "standby_nodes.txt"
+# Checks of the operating point. At the true points found, every node lies within microvolts of
+# the rails and the supply currents balance to within a picoampere.
+RAIL_TOL    = 10e-3
+BALANCE_TOL = 1e-9
+
+# The core's ground return and the bench's run through vvss, so that every current into ground
+# passes a source or a solver shunt.
+SUPPLIES = {"vdd": "vdd", "vss": "vss"}
 
 
-def standby_deck(bench, shunt):
+class FalsePoint(SimulationError):
+    """An operating point that ngspice accepted but that is not a solution."""
+
+
+def standby_deck(bench, shunt, nodes, nodeset=None):
     vdd = bench.vdd
     ports = core_ports()
     levels = code_levels(ports, STANDBY_CODES)
-    return "\n".join([
+    lines = [
         *core_supplies(vdd),
+        "* metered ground return of the core and the bench",
+        "vvss   vss   0 0",
+        "",
         "* register outputs",
         *[f"v{net:<11} {net:<11} 0 {level * vdd:g}" for net, level in levels.items()],
         "",
         "* reference held low through the kit buffer",
         "vref ref_pad 0 0",
-        "xref ref ref_pad bench 0 sg13g2_buf_2",
+        "xref ref ref_pad bench vss sg13g2_buf_2",
         "",
-        core_line(ports),
+        core_line(ports, SUPPLIES),
         "",
-        *serializer_loads(),
+        *serializer_loads("vss"),
+    ]
+    if nodeset:
+        lines += ["* the rejected point, every node inside the rails",
+                  *[f".nodeset v({node})={value:.9g}" for node, value in nodeset.items()], ""]
+    lines += [
         f".options rshunt={shunt:g}",
         ".control",
         OPTRAN,
         "op",
+        "set width=200",
+        f"print all > {nodes}",
         "let standby_ua = -i(vdd) * 1e6",
         "print standby_ua",
-        "set width=200",
-        f"print all > {NODES}",
         ".endc",
-    ])
+    ]
+    return "\n".join(lines)
 
 
-def shunt_bound_ua(text, shunt):
+# ----------------------------------------------------------------------------
+# Operating point checks
+# ----------------------------------------------------------------------------
+
+POINT_LINE = re.compile(r"^\s*(\S+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def read_point(path):
+    """(node voltages, source currents) by name from ngspice's print all of an operating point."""
+    if not path.exists():
+        raise SimulationError(f"{path} is missing")
+    # The resistors' internal branch currents (#flow) are neither node voltages nor supplies.
+    voltages, currents = {}, {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        found = POINT_LINE.match(line)
+        if not found:
+            raise SimulationError(f"{path}:{number}: not a 'name = value' line: {line.strip()[:60]}")
+        name, value = found.group(1).lower(), float(found.group(2))
+        if name.endswith("#branch"):
+            currents[name.removesuffix("#branch")] = value
+        elif "#flow(" not in name:
+            voltages[name] = value
+    for source in ("vdd", "vvss"):
+        if source not in currents:
+            raise SimulationError(f"{path}: no current of {source}")
+    if not voltages:
+        raise SimulationError(f"{path}: no node voltages")
+    return voltages, currents
+
+
+def outside_rails(voltages, vdd):
+    """Nodes below vss or above vdd by more than RAIL_TOL, with their voltages."""
+    return {node: value for node, value in voltages.items() if not -RAIL_TOL <= value <= vdd + RAIL_TOL}
+
+
+def check_point(voltages, currents, vdd, shunt, name="standby"):
+    """Raise FalsePoint unless every node lies within the rails and vdd's current is returned."""
+    outside = outside_rails(voltages, vdd)
+    if outside:
+        node, value = max(outside.items(), key=lambda item: max(-item[1], item[1] - vdd))
+        raise FalsePoint(f"{name}: node {node} at {value:.4g} V lies outside the rails 0 to {vdd:g} V "
+                         f"({len(outside)} node(s) beyond {RAIL_TOL * 1e3:g} mV); not a solution")
+
+    # Every current into ground passes a source or a shunt, so at a solution the other sources, the
+    # vss return and the shunts carry vdd's current back (KCL at ground).
+    returned = sum(current for source, current in currents.items() if source != "vdd")
+    returned += sum(voltages.values()) / shunt
+    imbalance = currents["vdd"] + returned
+    if abs(imbalance) > BALANCE_TOL:
+        raise FalsePoint(f"{name}: vdd supplies {-currents['vdd'] * 1e6:.4g} uA but the other sources, vss and "
+                         f"the shunts return {returned * 1e6:.4g} uA ({abs(imbalance) * 1e9:.4g} nA apart); "
+                         f"not a solution")
+
+
+def inside_rails(voltages, vdd):
+    """Every circuit node of a point, clamped to the rails, for .nodeset."""
+    return {node: min(max(value, 0.0), vdd) for node, value in sorted(voltages.items()) if "#" not in node}
+
+
+def shunt_bound_ua(voltages, shunt):
     """Current in uA that the shunts carry at most: every node voltage over the shunt."""
-    total = 0.0
-    for name, value in re.findall(r"(?m)^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", text):
-        if not name.endswith("#branch"):
-            total += abs(float(value))
-    return total / shunt * 1e6
+    return sum(abs(value) for value in voltages.values()) / shunt * 1e6
 
 
 def standby_current(bench):
     """(supply current in uA of the IP's vdd with pd set, shunt in ohm, shunt bound in uA)."""
     for attempt, shunt in enumerate(SHUNTS):
-        name = "standby" if attempt == 0 else f"standby_s{attempt}"
-        log = bench.simulate(f"customquadclock core in power-down, {bench.corner}", standby_deck(bench, shunt), name)
-        if OPTRAN_USED.search(log):
-            print(f"# {name}: operating point only by transient with a {shunt:g} ohm shunt", flush=True)
-            continue
-        values = measures(log)
-        if "standby_ua" not in values:
-            raise SimulationError(f"{name}: no value for standby_ua")
-        nodes = bench.folder / NODES
-        if not nodes.exists():
-            raise SimulationError(f"{name}: {nodes} is missing")
-        return values["standby_ua"], shunt, shunt_bound_ua(nodes.read_text(), shunt)
+        nodeset = None
+        for again in (False, True):
+            name = ("standby" if attempt == 0 else f"standby_s{attempt}") + ("_nodeset" if again else "")
+            nodes = bench.folder / f"{name}_nodes.txt"
+            nodes.unlink(missing_ok=True)
+            log = bench.simulate(f"customquadclock core in power-down, {bench.corner}",
+                                 standby_deck(bench, shunt, nodes.name, nodeset), name)
+            if OPTRAN_USED.search(log):
+                print(f"# {name}: operating point only by transient with a {shunt:g} ohm shunt", flush=True)
+                break
+            values = measures(log)
+            if "standby_ua" not in values:
+                raise SimulationError(f"{name}: no value for standby_ua")
+            voltages, currents = read_point(nodes)
+            try:
+                check_point(voltages, currents, bench.vdd, shunt, name)
+            except FalsePoint as error:
+                # Gmin stepping has ended on such points, each with a node above vdd. Newton from the
+                # same point, every node clamped to the rails, found the solution beside it.
+                if again:
+                    raise
+                print(f"# {error}; solved again from it, every node set inside the rails", flush=True)
+                nodeset = inside_rails(voltages, bench.vdd)
+                continue
+            return values["standby_ua"], shunt, shunt_bound_ua(voltages, shunt)
     raise SimulationError(f"standby: no operating point with any shunt; see {bench.folder / name}.log")
 
 
