@@ -362,6 +362,9 @@ The 576 MHz correction is met at tt and ss and the 384 MHz one at ss, and the mi
 The loop notes examine them on the judged runs of CI run df6f643, where the 384 MHz run at tt drifted by 6 to 12 ps a cycle before the step and the 384 MHz run at ff moved its oscillator by only 0.71 of what the band curve and the lag give on its own vctrl (Closed loop on transistors, section 6.4).
 The slip detector's smallest timing margin in those runs was 558, 746 and 466 ps.
 The standby current is taken at the logic's reset codes with the reference low, and at most 8.8 nA of it flows through the solver's shunts.
+After CI run c3e87fa the bench was changed to take an operating point only with every node within 10 mV of the rails and with vdd's current returned by the other sources, the metered ground and the shunts.
+A point that fails is solved again from itself with every node set inside the rails (failure note "false operating points of the core in power-down").
+On the prescaler's schematic outside signoff, the checked points give 0.242, 3.112 and 0.0704 uA at tt, ss and ff.
 
 ### 5.6 VCO
 
@@ -606,6 +609,5 @@ The items below stand in `signoff/pending` as parts not built yet or open findin
 | model_bench_time        | the model bench takes 568 / 341 / 407 s of CPU at tt / ss / ff against 6 minutes, with block runs of 349 s and model figures of 220 s at tt, 219 s of them the jitter estimate                                                                                                                                                                                             | CI run c3e87fa, three recorded attempts in Run times, section 12                                                                                        |
 | prescaler_crossing_time | on the extracted layout the prescaler bench took 380 s at ss_cold, 357 s at ff_hot and 385 s at ss_bcs against 300 s, each mode measuring its lock range twice, and 209 s at ff_wcs                                                                                                                                                                                        | runs with `--extracted` outside sign-off at commits 7eef6fc and adbfda1 (Small blocks at the crossings of the corner ranges, section 9)                 |
 | slip_margin_corners     | on the extracted prescaler the slip flip-flop keeps at least 359 ps on the early side (ff, 576 MHz, -10 %) and 247 ps on the late side (ss, 576 MHz, +21 %) about 2 % inside the lock edges at tt, ss, ff and the four crossings, and at ss_cold in the 576 MHz mode the slip deck did not lock at +16 or +19 %, so the late side there is known only up to +3 % (1000 ps) | slip script with `--extracted` at commits 0e8a422 to e00019f (the same page, section 11)                                                                |
-| standby_schematic       | outside signoff, on the prescaler's schematic, the standby operating point at tt gives -11.8 uA, carried by the vdd source's branch alone and so not physical, where the loop bench in CI run c3e87fa gives 0.24 uA on the extraction; the cause is not found | `python3 -m cqc.benches.standby --corner tt`, schematic, development run |
 
 In the transistor runs of the loop bench, which hold the prescaler at its centred code, the slip detector kept 466 ps or more at every corner (section 5.5).
