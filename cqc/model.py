@@ -26,7 +26,7 @@ TRIM_RATIO   = tuple((15 + k % 4) / NIN[k // 4] / (18 / 32) for k in range(16))
 TRIM_QUANT   = tuple(round(256 * ratio) for ratio in TRIM_RATIO)
 TRIM_RESET   = 7
 GAIN_CYCLES  = 256
-GAIN_NOMINAL = {0: 136, 1: 91}
+GAIN_NOMINAL = {0: 105, 1: 70}
 
 # Prescaler DACs and tracking
 PRE_CODES       = 128
@@ -95,24 +95,25 @@ class Parameters:
 def typical():
     """tt figures of the model bench's block runs (cqc.benches.blocks at tt, schematic), typed in.
 
-    The lag and the reset charge were taken at the lock points of the sign-off run of CI at commit
-    df6f643, which lie within 1.5 mV of these curves' lock points, at the same bands and trims.
+    The VCO, pump, filter, lag and reset-charge figures come from the block runs on the split-header
+    V-I converter, and the prescaler's and sampler's from the block runs before it, which that
+    change does not touch.
     """
-    trim = (0.6528, 0.6964, 0.7401, 0.7839, 0.8336, 0.8890, 0.9445, 1.0000,
-            1.0640, 1.1344, 1.2049, 1.2754, 1.3266, 1.4143, 1.5020, 1.5897)
+    trim = (0.6524, 0.6961, 0.7398, 0.7837, 0.8333, 0.8888, 0.9443, 1.0000,
+            1.0638, 1.1343, 1.2050, 1.2757, 1.3267, 1.4146, 1.5025, 1.5904)
     return Parameters(
         corner="tt", vdd=1.20, temp=27.0,
         band_mhz=[
-            [208.8, 319.3, 427.5], [227.2, 336.9, 444.9], [246.1, 355.2, 462.9], [266.0, 374.5, 481.6],
-            [286.8, 395.0, 500.9], [308.6, 416.3, 521.6], [331.3, 438.3, 542.7], [355.2, 461.9, 565.6],
-            [381.6, 487.1, 590.9], [408.0, 511.9, 615.9], [436.0, 538.3, 642.0], [465.4, 566.4, 670.0],
-            [494.2, 596.5, 699.8], [526.8, 628.2, 730.9], [560.0, 660.9, 763.4], [595.5, 695.9, 798.3],
+            [240.3, 310.7, 391.6], [255.3, 326.7, 408.3], [271.2, 343.7, 426.0], [288.6, 362.0, 444.9],
+            [307.5, 382.0, 465.6], [327.8, 403.4, 487.1], [349.5, 425.7, 509.8], [373.3, 450.2, 531.6],
+            [400.6, 478.0, 559.5], [428.3, 506.1, 587.4], [458.4, 533.0, 616.8], [491.0, 565.3, 648.7],
+            [524.9, 600.8, 683.6], [563.2, 638.5, 720.5], [603.9, 678.5, 759.5], [648.5, 722.8, 801.6],
         ],
-        drift_temps=[-40.0, 27.0, 125.0], drift_ratio=[0.9986, 1.0, 1.0017],
-        vco_lag_s=[15.5e-9, 15.4e-9],
-        pump_ua=[[13.961 * r for r in trim], [20.925 * r for r in trim]],
-        pump_offset_s=[-24.8e-12, -30.3e-12],
-        r_ohm=10.0e3, c1_f=60.13e-12, c2_f=5.007e-12,
+        drift_temps=[-40.0, 27.0, 125.0], drift_ratio=[0.9808, 1.0, 0.9873],
+        vco_lag_s=[1.99e-9, 2.20e-9],
+        pump_ua=[[14.002 * r for r in trim], [20.995 * r for r in trim]],
+        pump_offset_s=[-13.5e-12, -23.7e-12],
+        r_ohm=12.98e3, c1_f=46.18e-12, c2_f=3.852e-12,
         force_v=[0.3012, 0.5991, 0.8971],
         pre_cap=[1, 1], pre_codes=[0, 64, 127], pre_temps=[-40.0, 27.0, 125.0],
         pre_free_mhz=[

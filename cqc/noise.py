@@ -453,7 +453,8 @@ def noise_table(bench, name):
 # Impulse sensitivity run
 # ----------------------------------------------------------------------------
 
-HELD_NODES        = RING_NODES + ("vbp",)
+HEADER_GATES      = ("vbf", "vbc")
+HELD_NODES        = RING_NODES + HEADER_GATES
 REFERENCE_VECTORS = [f"v(xvco.{node})" for node in HELD_NODES]
 KICKED_VECTORS    = [f"v(xvco.{node})" for node in RING_NODES]
 
@@ -531,7 +532,8 @@ def _holds(voltages, index, nodes):
 
 def ring_noise(bench, setting, phase, voltages):
     """Short-circuit noise current PSD (A^2/Hz) into outp0 at each bias point, with every ring node
-    and vbp held at the reference run's voltages, so vbp's own noise is left to bias_noise."""
+    and both header gates held at the reference run's voltages, so the gates' own noise is left to
+    bias_noise."""
     label = f"{TARGET_HZ[setting.mode] / 1e6:.0f}"
     name = f"noise_ring_{label}"
     extra = _holds(voltages, 0, HELD_NODES)
@@ -548,12 +550,40 @@ def ring_noise(bench, setting, phase, voltages):
     return frequencies, np.array([row[1] for row in rows])
 
 
+# Header devices of one stage, by the gate that drives them
+HEADERS = {"vbf": "xvco.xstage0.xm1", "vbc": "xvco.xstage0.xm38"}
+STAGES  = 4
+
+
+def header_gains(bench, setting, voltages):
+    """Transconductance (S) of all four stages' headers on each gate, at the first bias point."""
+    name = f"noise_headers_{TARGET_HZ[setting.mode] / 1e6:.0f}"
+    extra = _holds(voltages, 0, RING_NODES) + [vco.OPTIONS]
+    control = _band_lines(setting, bench.vdd) + ["op"]
+    for gate, device in HEADERS.items():
+        control += [f"let gm_{gate} = {STAGES} * @n.{device}.nsg13_lv_pmos[gm]", f"print gm_{gate}"]
+    values = measures(bench.simulate(f"customquadclock noise header gains", _vco_body(bench, extra, control), name))
+    gains = {}
+    for gate in HEADERS:
+        gain = values.get(f"gm_{gate}")
+        if gain is None or not gain > 0:
+            raise SimulationError(f"{name}: no positive transconductance for the headers on {gate}")
+        gains[gate] = gain
+    return gains
+
+
 def bias_noise(bench, setting, voltages):
     """Noise PSDs of the V-I converter at vctrl (V^2/Hz), of the pump with both switches on
-    and of the filter into a held vctrl (A^2/Hz), with the pump's unit current (A)."""
+    and of the filter into a held vctrl (A^2/Hz), with the pump's unit current (A).
+
+    The converter's noise is read as the ring current that its two gates move, each through the
+    headers' transconductance, and referred to vctrl through the controlled gate's gain.
+    """
     label = f"{TARGET_HZ[setting.mode] / 1e6:.0f}"
     name = f"noise_bias_{label}"
-    extra = _holds(voltages, 0, RING_NODES)
+    gains = header_gains(bench, setting, voltages)
+    current = " + ".join(f"{gains[gate]:.6g} * v(xvco.{gate})" for gate in HEADER_GATES)
+    extra = _holds(voltages, 0, RING_NODES) + [f"bheaders headers 0 v = {current}"]
     extra += pump_lines(bench, setting.mode, setting.trim, "pctrl", up=1, dn=0)
     extra += [f"vpctrl pctrl 0 {setting.vctrl:.6g}", "hpsense psense 0 vpctrl 1",
               "xfilter fctrl 0 cqc_lf", f"vfctrl fctrl 0 {setting.vctrl:.6g}", "hfsense fsense 0 vfctrl 1",
@@ -563,8 +593,8 @@ def bias_noise(bench, setting, voltages):
         "alter vpup dc=0", f"alter vpupb dc={bench.vdd:g}", f"alter vpdn dc={bench.vdd:g}", "alter vpdnb dc=0",
         "op", "let icp_dn = -i(vpctrl)", "print icp_dn",
         f"alter vpup dc={bench.vdd:g}", "alter vpupb dc=0",
-        *noise_lines("v(xvco.vbp)", f"{name}_vi", "inoise_spectrum"),
-        *noise_lines("v(psense)", f"{name}pump_lines", "onoise_spectrum"),
+        *noise_lines("v(headers)", f"{name}_vi", "inoise_spectrum"),
+        *noise_lines("v(psense)", f"{name}_pump", "onoise_spectrum"),
         *noise_lines("v(fsense)", f"{name}_filter", "onoise_spectrum"),
     ]
     values = measures(simulate_noise(bench, f"customquadclock noise bias {label}", _vco_body(bench, extra, control), name))
@@ -572,7 +602,7 @@ def bias_noise(bench, setting, voltages):
         if key not in values:
             raise SimulationError(f"{name}: no value for {key}")
     frequencies, control_density = noise_table(bench, f"{name}_vi")
-    pump = noise_table(bench, f"{name}pump_lines")
+    pump = noise_table(bench, f"{name}_pump")
     filter_ = noise_table(bench, f"{name}_filter")
     for other in (pump, filter_):
         if not np.array_equal(other[0], frequencies):

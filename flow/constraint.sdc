@@ -60,7 +60,7 @@ set_false_path -from $async_inputs
 set host_inputs  [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
 set host_outputs [get_ports {reg_rdata[*] locked}]
 set core_outputs [get_ports {mode band[*] pre_cap[*] pre_cur[*] inj_en pump_trim[*] \
-                             force_level[*] fb_sel samp_trim[*] pd}]
+                             force_level[*] fb_sel samp_trim[*] pd settle}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]

@@ -23,6 +23,7 @@ module cqc_logic (
     output logic       fb_sel,
     output logic [2:0] samp_trim,
     output logic       pd,
+    output logic       settle,
 
     // Analog core outputs
     input  logic       fb,
@@ -132,6 +133,7 @@ module cqc_logic (
         .fb_sel          (fb_sel),
         .samp_trim       (samp_trim),
         .pd              (pd),
+        .settle          (settle),
         .state           (state),
         .failure         (failure),
         .locked          (locked),

@@ -31,6 +31,7 @@ module cqc_sequencer #(
     output logic        fb_sel,
     output logic [2:0]  samp_trim,
     output logic        pd,
+    output logic        settle,
     output logic [3:0]  state,
     output logic [3:0]  failure,
     output logic        locked,
@@ -258,6 +259,19 @@ module cqc_sequencer #(
                 late_count  <= '0;
             end
         end
+
+    // ------------------------------------------------------------------------
+    // VCO bias filter bypass
+    // ------------------------------------------------------------------------
+
+    // The band code moves the VCO's filtered bias, whose filter settles in
+    // hundreds of microseconds, so it is bypassed until the band and trim
+    // are final. It runs on the free clock, one cycle behind the state.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            settle <= 1'b1;
+        else
+            settle <= state == RESET || state == BAND || state == GAIN;
 
     // ------------------------------------------------------------------------
     // Sequencer

@@ -35,9 +35,9 @@ module cqc_trim_select (
         endcase
     endfunction
 
-    // 256 * D0, with D0 = 136 (N = 8) and 91 (N = 12)
-    localparam logic [22:0] TARGET_384 = 23'd34816;
-    localparam logic [22:0] TARGET_576 = 23'd23296;
+    // 256 * D0, with D0 = 105 (N = 8) and 70 (N = 12)
+    localparam logic [22:0] TARGET_384 = 23'd26880;
+    localparam logic [22:0] TARGET_576 = 23'd17920;
 
     logic               busy;
     logic               finish;

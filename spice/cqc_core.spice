@@ -2,7 +2,7 @@
 * cqc_core.spice   Analog core of customquadclock
 * ----------------------------------------------------------------------------
 
-.subckt cqc_core vdd vss ref pd mode band0 band1 band2 band3
+.subckt cqc_core vdd vss ref pd settle mode band0 band1 band2 band3
 + pre_cap0 pre_cap1 pre_cur0 pre_cur1 pre_cur2 pre_cur3 pre_cur4 pre_cur5 pre_cur6
 + inj_en pump_trim0 pump_trim1 pump_trim2 pump_trim3 force0 force1 fb_sel
 + samp_trim0 samp_trim1 samp_trim2 clk0 clk90 clk180 clk270 fb mon early late slip_state
@@ -23,7 +23,7 @@ xfilter    vctrl vss cqc_lf
 * ----------------------------------------------------------------------------
 * Oscillator
 * ----------------------------------------------------------------------------
-xvco       vdd vss pd vctrl band0 band1 band2 band3 ivco clk0 clk90 clk180 clk270
+xvco       vdd vss pd settle vctrl band0 band1 band2 band3 ivco clk0 clk90 clk180 clk270
 +          inj injb byp cqc_vco
 
 * ----------------------------------------------------------------------------

@@ -57,15 +57,15 @@ def test_gain_spread(gain, expected):
     assert model.minus_3db_hz(closed(gain * NOMINAL)) == pytest.approx(expected, rel=0.005)
 
 
-# The VCO's control lag of about 15 ns takes 5 degrees of phase margin and raises the bandwidth
-# from 1.49 to 1.59 MHz.
-@pytest.mark.parametrize("mode, trim", [(0, 6), (1, 7)])
-def test_typical_parameters_give_the_nominal_bandwidth(mode, trim):
+# The VCO's control lag of about 2 ns raises the bandwidth from 1.49 to 1.51 MHz (384 MHz) and
+# from 1.50 to 1.52 MHz (576 MHz).
+@pytest.mark.parametrize("mode, trim, lagged, prompt", [(0, 7, 1.51, 1.49), (1, 7, 1.52, 1.50)])
+def test_typical_parameters_give_the_nominal_bandwidth(mode, trim, lagged, prompt):
     params = model.typical()
     assert model.model_trim(params, mode) == trim
-    assert model.bandwidth_mhz(params, mode, trim) == pytest.approx(1.59, abs=0.06)
+    assert model.bandwidth_mhz(params, mode, trim) == pytest.approx(lagged, abs=0.01)
     params.vco_lag_s = [0.0, 0.0]
-    assert model.bandwidth_mhz(params, mode, trim) == pytest.approx(1.49, abs=0.06)
+    assert model.bandwidth_mhz(params, mode, trim) == pytest.approx(prompt, abs=0.01)
 
 
 def test_open_loop_has_the_half_cycle_delay():

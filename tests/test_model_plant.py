@@ -204,7 +204,7 @@ def test_lagged_control_has_the_closed_form(current):
     plant.control = 0.5985
     dt = 3e-9
     charge, difference, phase, _, control = plant._advance(dt, current, 0.0)
-    advance, vctrl, expected = numerical_advance(plant, dt, current, 20000)
+    advance, vctrl, expected = numerical_advance(plant, dt, current, 100000)
     assert (charge + params.c1_f * difference) / (params.c1_f + params.c2_f) == pytest.approx(vctrl, abs=2e-7)
     assert control == pytest.approx(expected, abs=2e-7)
     # The closed form is linearised about the control at the interval's start.

@@ -9,28 +9,42 @@ T {--------------------------------------------------------
 --------------------------------------------------------} -200 -400 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -280 0 0 {name=p2 lab=vss}
-C {ipin.sym} -200 -260 0 0 {name=p3 lab=vbp}
-C {ipin.sym} -200 -240 0 0 {name=p4 lab=pd}
-C {ipin.sym} -200 -220 0 0 {name=p5 lab=pdb}
-C {ipin.sym} -200 -200 0 0 {name=p6 lab=band0}
-C {ipin.sym} -200 -180 0 0 {name=p7 lab=band1}
-C {ipin.sym} -200 -160 0 0 {name=p8 lab=band2}
-C {ipin.sym} -200 -140 0 0 {name=p9 lab=band3}
-C {ipin.sym} -200 -120 0 0 {name=p10 lab=bandb0}
-C {ipin.sym} -200 -100 0 0 {name=p11 lab=bandb1}
-C {ipin.sym} -200 -80 0 0 {name=p12 lab=bandb2}
-C {ipin.sym} -200 -60 0 0 {name=p13 lab=bandb3}
-C {ipin.sym} -200 -40 0 0 {name=p14 lab=inp}
-C {ipin.sym} -200 -20 0 0 {name=p15 lab=inn}
-C {opin.sym} -200 0 0 0 {name=p16 lab=outp}
-C {opin.sym} -200 20 0 0 {name=p17 lab=outn}
-T {Header} 0 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=M1 l=0.26u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {ipin.sym} -200 -260 0 0 {name=p3 lab=vbf}
+C {ipin.sym} -200 -240 0 0 {name=p4 lab=vbc}
+C {ipin.sym} -200 -220 0 0 {name=p5 lab=sleep}
+C {ipin.sym} -200 -200 0 0 {name=p6 lab=pd}
+C {ipin.sym} -200 -180 0 0 {name=p7 lab=pdb}
+C {ipin.sym} -200 -160 0 0 {name=p8 lab=band0}
+C {ipin.sym} -200 -140 0 0 {name=p9 lab=band1}
+C {ipin.sym} -200 -120 0 0 {name=p10 lab=band2}
+C {ipin.sym} -200 -100 0 0 {name=p11 lab=band3}
+C {ipin.sym} -200 -80 0 0 {name=p12 lab=bandb0}
+C {ipin.sym} -200 -60 0 0 {name=p13 lab=bandb1}
+C {ipin.sym} -200 -40 0 0 {name=p14 lab=bandb2}
+C {ipin.sym} -200 -20 0 0 {name=p15 lab=bandb3}
+C {ipin.sym} -200 0 0 0 {name=p16 lab=inp}
+C {ipin.sym} -200 20 0 0 {name=p17 lab=inn}
+C {opin.sym} -200 40 0 0 {name=p18 lab=outp}
+C {opin.sym} -200 60 0 0 {name=p19 lab=outn}
+T {Split header and power switch} 0 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=M1 l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 120 -170 0 0 {name=l2 lab=vring}
-C {lab_pin.sym} 80 -200 0 0 {name=l3 lab=vbp}
+C {lab_pin.sym} 120 -170 0 0 {name=l2 lab=vhead}
+C {lab_pin.sym} 80 -200 0 0 {name=l3 lab=vbf}
 C {lab_pin.sym} 120 -200 0 0 {name=l4 lab=vdd}
-T {3.85x V-I diode, short: fast bias} 140 -210 0 0 0.2 0.2 {}
+T {fixed share: 8x its diode, 2x L for flicker} 140 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -40 0 0 {name=M38 l=1u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -70 0 0 {name=l901 lab=vdd}
+C {lab_pin.sym} 120 -10 0 0 {name=l902 lab=vhead}
+C {lab_pin.sym} 80 -40 0 0 {name=l903 lab=vbc}
+C {lab_pin.sym} 120 -40 0 0 {name=l904 lab=vdd}
+T {controlled share: long, matches its diode} 140 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 120 0 0 {name=M39 l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 90 0 0 {name=l905 lab=vhead}
+C {lab_pin.sym} 120 150 0 0 {name=l906 lab=vring}
+C {lab_pin.sym} 80 120 0 0 {name=l907 lab=sleep}
+C {lab_pin.sym} 120 120 0 0 {name=l908 lab=vdd}
+T {ring off in pd while vbf holds its charge} 140 110 0 0 0.2 0.2 {}
 T {Input inverters} 300 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -80 0 0 {name=M2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -110 0 0 {name=l5 lab=vring}

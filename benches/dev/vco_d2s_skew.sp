@@ -26,7 +26,7 @@ vband3   band3    0 {vdd}
 xbias    bench 0 pd vlo vmid vhi icp ivco ipre cqc_bias
 xicp     icp  icp  bench bench sg13_lv_pmos w=4u l=1u ng=1 m=1
 xipre    ipre ipre bench bench sg13_lv_pmos w=4u l=1u ng=1 m=1
-xvco     vdd 0 pd vctrl band0 band1 band2 band3 ivco clk0 clk90 clk180 clk270 inj injb byp cqc_vco
+xvco     vdd 0 pd 0 vctrl band0 band1 band2 band3 ivco clk0 clk90 clk180 clk270 inj injb byp cqc_vco
 xload0   clk0    bench 0 cqc_serializer_load
 xload90  clk90   bench 0 cqc_serializer_load
 xload180 clk180  bench 0 cqc_serializer_load

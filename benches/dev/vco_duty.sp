@@ -23,7 +23,7 @@ vband1   band1    0 {vdd}
 vband2   band2    0 0
 vband3   band3    0 {vdd}
 xbias    vddbias 0 pd vlo vmid vhi icp ivco ipre cqc_bias
-xvco     vdd 0 pd vctrl band0 band1 band2 band3 ivco clk0 clk90 clk180 clk270 inj injb byp cqc_vco
+xvco     vdd 0 pd 0 vctrl band0 band1 band2 band3 ivco clk0 clk90 clk180 clk270 inj injb byp cqc_vco
 xload0   clk0    vddload 0 cqc_serializer_load
 xload90  clk90   vddload 0 cqc_serializer_load
 xload180 clk180  vddload 0 cqc_serializer_load

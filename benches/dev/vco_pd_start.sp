@@ -28,7 +28,7 @@ rpd      pdsource pd 1k
 xbias    vddload 0 pd vlo vmid vhi icp ivco ipre cqc_bias
 xicp     icp  icp  vddload vddload sg13_lv_pmos w=4u l=1u ng=1 m=1
 xipre    ipre ipre vddload vddload sg13_lv_pmos w=4u l=1u ng=1 m=1
-xvco     vdd 0 pd vctrl band0 band1 band2 band3 ivco clk0 clk90 clk180 clk270 inj injb byp cqc_vco
+xvco     vdd 0 pd 0 vctrl band0 band1 band2 band3 ivco clk0 clk90 clk180 clk270 inj injb byp cqc_vco
 xload0   clk0    vddload 0 cqc_serializer_load
 xload90  clk90   vddload 0 cqc_serializer_load
 xload180 clk180  vddload 0 cqc_serializer_load

@@ -231,7 +231,7 @@ def reset_charge(bench, mode, trim, vctrl):
 def lag_from_response(dc, response, frequency):
     """Time constant (s) of one pole with the phase lag of response at frequency.
 
-    The low-frequency point gives only the sign of the gain, since vbp falls as vctrl rises.
+    The low-frequency point gives only the sign of the gain, since vbc falls as vctrl rises.
     """
     reference = math.pi if dc.real < 0 else 0.0
     lag = -((np.angle(response) - reference + np.pi) % (2 * np.pi) - np.pi)
@@ -242,7 +242,7 @@ def lag_from_response(dc, response, frequency):
 
 
 def vco_lag(bench, band, vctrl):
-    """Time constant (s) of vctrl to the ring's bias vbp, from AC at the ring's operating point."""
+    """Time constant (s) of vctrl to the controlled header gate vbc, from AC at the ring's operating point."""
     from . import vco
     loads, count = re.subn(r"(?m)^vctrl\s+vctrl\s+0\s+\S+$", f"vctrl vctrl 0 dc {vctrl:.6g} ac 1", vco.LOADS)
     for bit in range(4):
@@ -254,10 +254,10 @@ def vco_lag(bench, band, vctrl):
     body = "\n".join([
         ".include $ROOT/spice/cqc_vco.spice", loads, vco.VCO, vco.OPTIONS, ".control",
         f"ac lin 1 {LAG_DC_HZ:g} {LAG_DC_HZ:g}",
-        "let dc = v(xvco.vbp)",
+        "let dc = v(xvco.vbc)",
         "print real(dc) imag(dc)",
         f"ac lin 1 {LAG_HZ:g} {LAG_HZ:g}",
-        "let lag = v(xvco.vbp)",
+        "let lag = v(xvco.vbc)",
         "print real(lag) imag(lag)",
         ".endc",
     ])
@@ -634,7 +634,7 @@ def _simulated(bench):
         lags.append(results[("lag", band, vctrl)])
         printed += (f"pump_reset_{label}_ps = {offsets[-1] * 1e12:.6g}   $ ps of the pump current at trim {trim}, "
                     f"net charge of one PFD reset at {vctrl:.4f} V, + up\n")
-        printed += (f"vco_lag_{label}_ns = {lags[-1] * 1e9:.6g}   $ ns, vctrl to vbp at band {band}, "
+        printed += (f"vco_lag_{label}_ns = {lags[-1] * 1e9:.6g}   $ ns, vctrl to vbc at band {band}, "
                     f"one pole with the phase lag at {LAG_HZ / 1e6:g} MHz\n")
     r, c1, c2 = results[("filter",)]
     window, delays = results[("sampler",)]
@@ -708,7 +708,7 @@ def parameters(bench):
 # ----------------------------------------------------------------------------
 
 def model_figures(bench, params):
-    """Bandwidth of both modes, temperature ramp, and the jitter estimate at tt."""
+    """Bandwidth of both modes, temperature ramp, and the jitter estimate."""
     failures = []
     for mode in (0, 1):
         label = f"{model.N_BY_MODE[mode] * 48}"
@@ -752,12 +752,12 @@ def model_figures(bench, params):
                      f"{margin * 1e3:.0f} mV, model")
         bench.report("ramp_margin_mv", margin * 1e3, f"mV, both modes, model (aim {MARGIN_AIM_V * 1e3:.0f} mV)")
 
-    if bench.corner == "tt":
-        try:
-            from .. import noise
-        except ImportError as error:
-            raise SimulationError(f"cqc.noise is missing, so no jitter estimate: {error}") from None
-        noise.jitter(bench, params)
+    # The jitter rows are judged at tt alone, and the other corners' figures go to the datasheet.
+    try:
+        from .. import noise
+    except ImportError as error:
+        raise SimulationError(f"cqc.noise is missing, so no jitter estimate: {error}") from None
+    noise.jitter(bench, params)
 
     if failures:
         raise SimulationError("; ".join(failures))

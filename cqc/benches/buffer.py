@@ -150,7 +150,7 @@ def _filter_resistor(netlist):
 # sample draws the same devices in both and the tuned band and vctrl fit it.
 def circuit(bench):
     """VCO, bias, filter and every load."""
-    levels = {"pd": 0, **{f"band{k}": 0 for k in range(4)}}
+    levels = {"pd": 0, "settle": 0, **{f"band{k}": 0 for k in range(4)}}
     return "\n".join([
         ".include $ROOT/spice/cqc_vco.spice",
         ".include $ROOT/spice/serializer_load.spice",
@@ -173,7 +173,7 @@ def circuit(bench):
         "xipre    ipre ipre vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1",
         "",
         "* oscillator",
-        "xvco     vdd 0 pd vctrl band0 band1 band2 band3 ivco clk0 clk90 clk180 clk270 inj injb byp cqc_vco",
+        "xvco     vdd 0 pd settle vctrl band0 band1 band2 band3 ivco clk0 clk90 clk180 clk270 inj injb byp cqc_vco",
         "",
         "* serializer inputs",
         "xload0   clk0   bench 0 cqc_serializer_load",

@@ -102,7 +102,7 @@ class Setting:
         return self.n * F_REF
 
     def codes(self):
-        return {"pd": 0, "mode": self.mode, "inj_en": 1, "force": 0, "fb_sel": 0, "band": self.band,
+        return {"pd": 0, "settle": 0, "mode": self.mode, "inj_en": 1, "force": 0, "fb_sel": 0, "band": self.band,
                 "pre_cap": self.pre_cap, "pre_cur": self.pre_code, "pump_trim": self.trim,
                 "samp_trim": SAMP_TRIM}
 

@@ -11,7 +11,7 @@ from ..run import SimulationError
 
 # The logic's reset codes, which hold while enable is clear and pd is set
 STANDBY_CODES = {
-    "pd": 1, "mode": 0, "inj_en": 1, "force": 2, "fb_sel": 1, "band": 8,
+    "pd": 1, "settle": 0, "mode": 0, "inj_en": 1, "force": 2, "fb_sel": 1, "band": 8,
     "pre_cap": 1, "pre_cur": 64, "pump_trim": 7, "samp_trim": 4,
 }
 

@@ -48,6 +48,7 @@ vd2s     vddd2s   0 {vdd}
 vbias    vddbias  0 {vdd}
 vload    vddload  0 {vdd}
 vpd      pd       0 pwl(0 0 1 0)
+vsettle  settle   0 0
 vctrl    vctrl    0 {vdd/2}
 vband0   band0    0 0
 vband1   band1    0 0
@@ -65,7 +66,7 @@ xinjbwire injb   0 cparasitic C=10f
 xbyp     bypout  byp  vddload 0 sg13g2_inv_1
 """
 
-VCO = "xvco vdd 0 pd vctrl band0 band1 band2 band3 ivco clk0 clk90 clk180 clk270 inj injb byp cqc_vco\n"
+VCO = "xvco vdd 0 pd settle vctrl band0 band1 band2 band3 ivco clk0 clk90 clk180 clk270 inj injb byp cqc_vco\n"
 
 # The bench's own decks use a copy whose D2S buffers have their own supply pin
 VCO_SPLIT = VCO.replace(" byp cqc_vco", " byp vddd2s cqc_vco_split")

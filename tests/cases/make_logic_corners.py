@@ -10,11 +10,11 @@ sys.path.insert(0, str(HERE.parent.parent))
 
 from cqc import model  # noqa: E402
 
-# VCO figures of the vco bench at each corner (schematic), against tt: the
-# lowest and highest band at vdd/2, and the local Kvco at vdd/2.
-MID_LOW_MHZ  = {"tt": 288.9, "ss": 229.8, "ff": 372.5}
-MID_HIGH_MHZ = {"tt": 757.5, "ss": 589.6, "ff": 943.5}
-KVCO_SCALE   = {"ss": 251.0 / 339.5, "ff": 439.5 / 339.5}
+# VCO figures of the vco bench at each corner (schematic, split-header converter), against tt:
+# the lowest and highest band at vdd/2, and the midpoint of the smallest and largest window Kvco.
+MID_LOW_MHZ  = {"tt": 310.7, "ss": 265.3, "ff": 371.9}
+MID_HIGH_MHZ = {"tt": 722.8, "ss": 597.0, "ff": 842.6}
+KVCO_SCALE   = {"ss": 201.7 / 259.7, "ff": 284.7 / 259.7}
 
 # Smaller side of the prescaler's lock range (prescaler bench, schematic), both modes
 LOCK_HALF = {"ss": [0.22, 0.23], "ff": [0.09, 0.09]}

@@ -11,7 +11,7 @@ module logic_harness (
     output logic [7:0]   reg_rdata,
     output logic         locked,
     output logic         ref_clk,
-    output logic [30:0]  observed,
+    output logic [31:0]  observed,
     input  logic [259:0] stimulus
 );
 
@@ -31,6 +31,7 @@ module logic_harness (
     logic       fb_sel;
     logic [2:0] samp_trim;
     logic       pd;
+    logic       settle;
     logic       fb;
     logic       mon;
     logic       early;
@@ -55,6 +56,7 @@ module logic_harness (
         .fb_sel      (fb_sel),
         .samp_trim   (samp_trim),
         .pd          (pd),
+        .settle      (settle),
         .fb          (fb),
         .mon         (mon),
         .early       (early),
@@ -73,7 +75,7 @@ module logic_harness (
     // Controls read by the bench once a cycle
     // ------------------------------------------------------------------------
 
-    assign observed = {logic_under_test.sequencer.state, locked, pd, samp_trim, fb_sel, force_level,
+    assign observed = {settle, logic_under_test.sequencer.state, locked, pd, samp_trim, fb_sel, force_level,
                        pump_trim, inj_en, pre_cur, pre_cap, band, mode};
 
     // ------------------------------------------------------------------------

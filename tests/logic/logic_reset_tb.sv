@@ -12,7 +12,7 @@ module logic_reset_tb;
     localparam int  HELD        = 5;
     localparam int  SETTLE      = 3;
     localparam int  WATCH       = 3000;
-    localparam int  OUTPUTS     = 12;
+    localparam int  OUTPUTS     = 13;
     localparam int  ADDRESSES   = 16;
 
     logic       ref_clk = 1'b0;
@@ -37,6 +37,7 @@ module logic_reset_tb;
     logic       fb_sel;
     logic [2:0] samp_trim;
     logic       pd;
+    logic       settle;
 
     cqc_logic logic_under_test (
         .ref_clk     (ref_clk),
@@ -56,6 +57,7 @@ module logic_reset_tb;
         .fb_sel      (fb_sel),
         .samp_trim   (samp_trim),
         .pd          (pd),
+        .settle      (settle),
         .fb          (fb),
         .mon         (mon),
         .early       (early),
@@ -115,7 +117,7 @@ module logic_reset_tb;
         repeat (WATCH) begin
             @(posedge ref_clk);
             #(1000.0);
-            output_unknown |= {has_unknown({7'd0, locked}), has_unknown({7'd0, mode}), has_unknown({4'd0, band}),
+            output_unknown |= {has_unknown({7'd0, settle}), has_unknown({7'd0, locked}), has_unknown({7'd0, mode}), has_unknown({4'd0, band}),
                                has_unknown({6'd0, pre_cap}), has_unknown({1'd0, pre_cur}),
                                has_unknown({7'd0, inj_en}), has_unknown({4'd0, pump_trim}),
                                has_unknown({6'd0, force_level}), has_unknown({7'd0, fb_sel}),
@@ -126,6 +128,7 @@ module logic_reset_tb;
         end
 
         unknown = $countones(output_unknown[OUTPUTS-1:1]) + $countones(read_unknown);
+        if (output_unknown[12]) $display("unknown output: settle");
         if (output_unknown[11]) $display("unknown output: locked");
         if (output_unknown[10]) $display("unknown output: mode");
         if (output_unknown[9])  $display("unknown output: band");

@@ -31,6 +31,7 @@ CONTROL_RESET = ENABLE | AUTO_RELOCK | TRACKING
 TRACK_RESET   = 48
 
 OFF, RESET, LOCKED, LOST, FAILED = 0, 1, 8, 9, 10
+SETTLING = (1, 2, 3)
 BAND_RANGE, CENTRE_NO_LOCK = 1, 4
 
 # Cycle limits
@@ -86,6 +87,10 @@ def decode(value):
     }
 
 
+def settle_of(value):
+    return (value >> 31) & 1
+
+
 def is_locked(value):
     return (value >> 26) & 1
 
@@ -105,6 +110,7 @@ class Loop:
         self.last = None
         self.hook = None
         self.ever_locked = False
+        self.settle_errors = 0
         self.pre_cur_changes = 0
         self._waiters = []
         self._decoded = {}
@@ -144,6 +150,9 @@ class Loop:
                               | out["early"] << 256 | out["late"] << 257 | out["slip_state"] << 258
                               | toggle << 259)
 
+            # settle follows the state one cycle later
+            if self.cycles and settle_of(value) != (state_of(self.observed) in SETTLING):
+                self.settle_errors += 1
             self.cycles += 1
             self.observed = value
             self.last = out
@@ -358,6 +367,8 @@ async def locks_and_matches(case, loop, registers, params, mode):
 
 async def cold_start(case, loop, registers, params, mode):
     await locks_and_matches(case, loop, registers, params, mode)
+    case.check("VCO bias filter bypassed from reset through the gain check alone", loop.settle_errors == 0
+               and settle_of(loop.observed) == 0, f"{loop.settle_errors} cycles out of step")
 
 
 @cocotb.test()
