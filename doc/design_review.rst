@@ -247,3 +247,91 @@ measured block figures. The cases below follow the numbering of that review.
        over each cycle.
      - pytest: lock just inside the range, and the beat frequency
        f sqrt(D^2 - L^2) just outside it
+
+4 Review of the calibrated loop
+===============================
+
+The calibrated loop was read as a designer would: the V-I converter device by
+device with its noise decks rerun at the 384 MHz lock setting, the loop
+bench's runs and the model's parameters against the loop notes, and the
+standby deck's operating point node by node. A covering run marked *pending*
+is not built yet and stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Jitter at tt, 384 MHz, is 39.2 ps against 15 ps, 38.1 ps of it from
+       the V-I converter. Only 2.2 uA of the 60.9 uA it sums is controlled,
+       two currents near 40 uA cancel, and the whole current passes the
+       summing mirrors and the 5.4 um2 header diode unfiltered, which moves
+       the frequency by 2.72 GHz/V. The small changes together reach only
+       about 23 ps.
+     - serious
+     - Split header. A fixed share of about 80 % comes from its own diode
+       behind a 2.6 kHz rhigh and cap_cmim gate filter, bypassed while the
+       sequencer settles and isolated in power-down, and a controlled share
+       is mirrored 1 to 1 from a diode that the transconductor drives
+       directly. Kvco is lowered to about 260 MHz/V and the loop filter
+       scaled with it.
+     - rows ``jitter`` and ``jitter_stretch``; the converter's table by
+       device in the jitter estimate's page
+   * - 19
+     - ``lock_typical`` and ``lock_corners`` come from a settling run whose
+       VCO, prescaler and dividers are behavioural, in the 576 MHz mode only
+       and with no frequency error. Every transistor run starts in lock, and
+       the whole 2 us transistor loop never finished at ff and predates the
+       extraction.
+     - serious
+     - One transistor transient a mode and corner on the whole core with
+       the extracted prescaler, started 1.5 % off in frequency and 2 ns off
+       in phase, judges the lock and transistor rows.
+     - rows ``lock_typical``, ``lock_corners`` and the mode rows from the
+       acquisition runs (*pending*)
+   * - 20
+     - The standby operating point on the prescaler's schematic at tt reads
+       -11.8 uA. The solver accepted a point with a node inside the PFD's
+       delay gate at 1.25 V and 12.0 uA flowing into vdd through one device,
+       and the row had only a maximum, so the false point passed.
+     - moderate
+     - The standby bench refuses a point with a node more than 10 mV outside
+       the rails or a supply current that does not balance, and solves it
+       again from itself with every node clamped to the rails. The row gets
+       a minimum of zero.
+     - row ``standby``; pytest of the operating-point checks on written
+       cases
+   * - 21
+     - The model's reset-charge term and control lag were kept in rounds
+       scored on the judged tables of one CI run, so its 18.0 % at tt
+       against 20 % shows fit, not prediction.
+     - moderate
+     - A second step of the other sign and a different size in the same
+       transient is compared with the model left unchanged, a comparison
+       never used to choose the model.
+     - row ``model_agreement`` on both steps (*pending*)
+   * - 22
+     - The oscillator in the core at ff runs 1.3 % slow against the vco
+       bench's curve at the same vctrl, so the model's band curve is not the
+       core's there.
+     - moderate
+     - The cause is found and the vco bench loads and supplies the VCO as
+       the core does.
+     - failure note and ``model_agreement`` at ff (*pending*)
+   * - 23
+     - The reference spur is read from vctrl ripple through Kvco, which
+       leaves out the VCO's control lag and the output path.
+     - minor
+     - The spur is read from the spectrum of a differential output over
+       the locked cycles.
+     - row ``reference_spur`` (*pending*)
+
+Checked and found consistent: the jitter estimate's chain from input-referred
+noise through Kvco, the loop's high-pass and the integration; every model
+parameter comes from block runs at the same corner; the four planted faults
+and their first lines.

@@ -28,23 +28,23 @@ C {opin.sym} -200 40 0 0 {name=p18 lab=outp}
 C {opin.sym} -200 60 0 0 {name=p19 lab=outn}
 T {Split header and power switch} 0 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=M1 l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -230 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 120 -170 0 0 {name=l2 lab=vhead}
+C {lab_pin.sym} 120 -230 0 0 {name=l1 lab=vsource}
+C {lab_pin.sym} 120 -170 0 0 {name=l2 lab=vring}
 C {lab_pin.sym} 80 -200 0 0 {name=l3 lab=vbf}
 C {lab_pin.sym} 120 -200 0 0 {name=l4 lab=vdd}
 T {fixed share: 8x its diode, 2x L for flicker} 140 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -40 0 0 {name=M38 l=1u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -70 0 0 {name=l901 lab=vdd}
-C {lab_pin.sym} 120 -10 0 0 {name=l902 lab=vhead}
+C {lab_pin.sym} 120 -70 0 0 {name=l901 lab=vsource}
+C {lab_pin.sym} 120 -10 0 0 {name=l902 lab=vring}
 C {lab_pin.sym} 80 -40 0 0 {name=l903 lab=vbc}
 C {lab_pin.sym} 120 -40 0 0 {name=l904 lab=vdd}
 T {controlled share: long, matches its diode} 140 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 120 0 0 {name=M39 l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 90 0 0 {name=l905 lab=vhead}
-C {lab_pin.sym} 120 150 0 0 {name=l906 lab=vring}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 120 0 0 {name=M39 l=0.13u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 90 0 0 {name=l905 lab=vdd}
+C {lab_pin.sym} 120 150 0 0 {name=l906 lab=vsource}
 C {lab_pin.sym} 80 120 0 0 {name=l907 lab=sleep}
 C {lab_pin.sym} 120 120 0 0 {name=l908 lab=vdd}
-T {ring off in pd while vbf holds its charge} 140 110 0 0 0.2 0.2 {}
+T {ring off in pd, vbf keeps its charge; at the sources, so the headers' drains still decouple vring} 140 110 0 0 0.2 0.2 {}
 T {Input inverters} 300 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -80 0 0 {name=M2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -110 0 0 {name=l5 lab=vring}

@@ -104,7 +104,8 @@ The rows from `bias_startup.sp` come from its revision with Gear's method (runs 
 | power (uW)                           | 31.2   | 21.8    | 40.4   | 38.3   | 27.7   |
 | power in pd (uW)                     | 0.010  | 0.000   | 0.887  | 0.122  | 0.001  |
 
-The VCO bias current spans 12.7 to 31.7 uA over the crossings against 20.2 uA at tt. The VCO itself was not run at the crossings here.
+The VCO bias current spans 12.7 to 31.7 uA over the crossings against 20.2 uA at tt.
+The VCO's own bench at the crossings is in VCO band steps and drift, section 5, where the split-header converter holds every vco row at all four crossings.
 In pd the pump reference carries leakage alone, and the operating point with pd high draws at most 0.9 uW at every crossing.
 
 ## 8 D2S

@@ -77,6 +77,7 @@ The core takes each bus as single bits (band0 to band3), and the logic names the
 | fb_sel      | 1     | logic | feedback select       | 0 prescaler to the loop divider, 1 bypass divider           |
 | samp_trim   | 3     | logic | sampler               | clock-delay trim of the sampler                             |
 | pd          | 1     | logic | every block           | power-down, 1 while the logic is disabled                   |
+| settle      | 1     | logic | V-I converter         | bypass of the VCO bias filter, 1 in states 1 to 3           |
 | fb          | 1     | core  | PFD, logic            | loop divider output                                         |
 | mon         | 1     | core  | logic                 | monitor divider output                                      |
 | early, late | 2     | core  | logic                 | sampler decisions, retimed to ref                           |
@@ -206,10 +207,11 @@ The other states are 0 (disabled), 9 (lost without auto-relock) and 10 (failed).
 | 8     | locked       | lock checks every cycle and every window, tracking every 1024 cycles                                           | a loss of lock                                                    |         |
 
 The band search keeps a trial band whose count is 256 or less. Its last rejected trial is always the kept band plus one, so both neighbours of the crossing have been counted and the nearer wins, ties going to the lower band.
-The gain check picks the pump trim k (0 to 15) that minimises |RQ[k]·D - 256·D0|, where D is the high count less the low count, D0 is 136 for N = 8 and 91 for N = 12, and RQ[k] is 167, 178, 189, 200, 213, 228, 242, 256, 273, 291, 309, 328, 341, 364, 387 and 410.
+The gain check picks the pump trim k (0 to 15) that minimises |RQ[k]·D - 256·D0|, where D is the high count less the low count, D0 is 105 for N = 8 and 70 for N = 12 (Kvco of 261.5 MHz/V over the 0.6 V between the force levels), and RQ[k] is 167, 178, 189, 200, 213, 228, 242, 256, 273, 291, 309, 328, 341, 364, 387 and 410.
 Centring counts the monitor, now fed by the prescaler divided by 4, and classes each count against 32N within one count.
 A capacitor code is tried once, and a centre below code 32 or above code 95 moves to the next capacitor code.
 A sampler trim holds the phase when more than the TRACK threshold of its 64 decisions are neither early nor late.
+The settle output is high one cycle after the sequencer enters the reset step, the band search or the gain check, and low otherwise, so the VCO's filtered bias follows each band change at once and is filtered from the close step on.
 
 A step that cannot meet its exit stops the sequencer in state 10 with the code below in FAILURE, and lock is never reported.
 The failed state is left by a mode change or by clearing and setting enable.

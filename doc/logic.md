@@ -49,6 +49,7 @@ Two ports are renamed from the plan's signals, because ref and force are SystemV
 | fb_sel           | out | 0 normal, 1 bypass                                        |
 | samp_trim[2:0]   | out | sampler delay trim                                        |
 | pd               | out | power-down of the core, 1 while the logic is disabled     |
+| settle           | out | VCO bias filter bypass, 1 in reset, band search, gain check |
 | fb               | in  | loop divider output, a clock of its own                   |
 | mon              | in  | monitor divider output, a clock of its own                |
 | early, late      | in  | sampler decisions, retimed to ref by the core             |
@@ -113,7 +114,7 @@ The last rejected trial of the band search is always the kept band plus one, so 
 When no trial is kept, band 0 is counted as well.
 The gain check fails the band (code 1) when the low count exceeds 256 or the high count is below it, so an end band fails only when its counts do not bracket the target.
 
-The pump trim is the code k (0 to 15) that minimises |RQ[k]·D − 256·D0|, where D is the high count minus the low count, D0 is 136 for N = 8 and 91 for N = 12, and ties go to the lower code.
+The pump trim is the code k (0 to 15) that minimises |RQ[k]·D − 256·D0|, where D is the high count minus the low count, D0 is 105 for N = 8 and 70 for N = 12, and ties go to the lower code.
 RQ[k] is round(256·r[k]) of the pump trim table, which gives 167, 178, 189, 200, 213, 228, 242, 256, 273, 291, 309, 328, 341, 364, 387 and 410.
 D of zero or less, or a code at either end that is still more than 256·D0/16 away, fails the gain check (code 2). One code is tried each cycle.
 
@@ -184,10 +185,10 @@ The following table gives each case with its verdict from the logic bench run `p
 
 | case                         | what it shows                                                                       | verdict |
 |------------------------------|-------------------------------------------------------------------------------------|---------|
-| cold_start_tt_mode0          | lock, gain counts and the model's pump trim from them, band, centre, sampler window | pass    |
+| cold_start_tt_mode0          | lock, gain counts and the model's pump trim from them, band, centre, sampler window, settle high in states 1 to 3 alone | pass    |
 | cold_start_tt_mode1          | the same in mode 1                                                                  | pass    |
 | cold_start_ss_mode0          | the same at ss                                                                      | pass    |
-| cold_start_ss_mode1          | the same at ss in mode 1, with the target in band 15                                | pass    |
+| cold_start_ss_mode1          | the same at ss in mode 1, with the target in band 14                                | pass    |
 | cold_start_ff_mode0          | the same at ff                                                                      | pass    |
 | cold_start_ff_mode1          | the same at ff in mode 1                                                            | pass    |
 | target_in_lowest_band        | band 0 chosen and locked                                                            | pass    |

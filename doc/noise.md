@@ -21,7 +21,7 @@ The offsets settle within 10 to 12 fs between kicks, and a development run with 
 
 The reference run's last cycle gives the eight ring node voltages and vbp at 16 phases.
 At each phase these nodes are held by voltage sources, and `.noise` from 100 Hz to 10 GHz gives the short-circuit noise current into outp0, thermal and flicker noise of the kit's PSP models included.
-vbp is held as well, so that the converter's noise stays out of the ring's figure.
+Both header gates (vbf and vbc) are held as well, so that the converter's noise stays out of the ring's figure.
 The noise decks run on Sparse 1.3, since KLU breaks `.noise`.
 
 The ISF and the densities are combined as Hajimiri and Lee's effective ISF.
@@ -29,7 +29,8 @@ Noise at the offset frequency is weighted by the cycle's average of the ISF time
 The eight ring nodes are taken to behave alike, shifted in phase, and their noise is taken as uncorrelated.
 A rerun with 32 bias points moved L(1 MHz) by 0.02 dB, and the ISF of a development run with 20 kicks two cycles apart (band 11 at 0.62 V) moved it by 0.2 dB (576 MHz, tt).
 
-The V-I converter's noise is `.noise` of vbp referred to vctrl, turned into phase by the model's Kvco.
+The V-I converter's noise is `.noise` of the ring current that its two header gates set, each gate's voltage times the four stages' header transconductance on it (from an operating point at the first bias point), referred to vctrl through the controlled gate's gain and turned into phase by the model's Kvco.
+The headers' own channel noise stays in the ring's figure, since the sum is formed by a noiseless source from the gate voltages.
 The pump's noise is its output current noise into a held vctrl with up and dn both on. It reaches vctrl only during the PFD's reset pulse, which a short PFD transient driving the pump measures at 580 ps (a duty of 0.028 of the reference cycle). Its low-frequency part is therefore scaled by the duty squared, and the white part folded down from the reference harmonics adds the duty times one minus the duty of the white level.
 The filter's noise is the short-circuit current of cqc_lf into a held vctrl, which is the resistor's noise through C1.
 Both currents become output phase through 2 pi N / Icp, with Icp measured in the same deck.
@@ -66,70 +67,73 @@ The injecting inverters and gate drivers, whose timing noise the lock passes to 
 
 ## 2 Results
 
-The following table gives the estimate at tt by source and mode from the model bench at commit 2e3860a (`signoff sim signoff/customquadclock.toml model --corner tt`, model parameters from its own block runs).
+The following table gives the estimate at tt by source and mode from the model bench at commit 50538d2 (`signoff sim signoff/customquadclock.toml model --corner tt`, model parameters from its own block runs).
 The VCO, pump and filter are simulated from their schematics and the prescaler from its extraction.
-The worse mode is 384 MHz, so `jitter_ps` is 37.5 ps rms against the limit of 15 ps and the stretch goal of 12 ps, and the jitter rows stay open.
+The worse mode is 384 MHz, so `jitter_ps` is 11.10 ps rms against the limit of 15 ps and the stretch row of 12 ps, and the V-I converter gives 3.75 ps of it against its budget of 7.9 ps.
 
 | source                                   | 384 MHz (ps rms) | 576 MHz (ps rms) |
 | ---------------------------------------- | ---------------- | ---------------- |
-| ring                                     | 8.00             | 6.96             |
-| V-I converter and its bias               | 36.42            | 30.23            |
-| pump                                     | 1.29             | 0.93             |
-| filter resistor                          | 2.56             | 1.63             |
-| prescaler, at the output (feedback path) | 3.11             | 1.86             |
-| total                                    | 37.52            | 31.13            |
+| ring                                     | 9.60             | 8.12             |
+| V-I converter and its bias               | 3.75             | 3.19             |
+| pump                                     | 1.62             | 1.21             |
+| filter resistor                          | 2.16             | 1.45             |
+| prescaler, at the output (feedback path) | 3.11             | 1.77             |
+| total                                    | 11.10            | 9.10             |
 
 The free-running figures at 1 MHz offset come from the same run and are compared with the plan in the next table.
 
 | figure                              | 384 MHz        | 576 MHz        |
 | ----------------------------------- | -------------- | -------------- |
-| lock setting (band, vctrl)          | 3, 0.628 V     | 11, 0.629 V    |
-| ring frequency in the reference run | 384.0 MHz      | 576.1 MHz      |
-| ring alone, L(1 MHz)                | -101.9 dBc/Hz  | -99.6 dBc/Hz   |
-| VCO with V-I converter, L(1 MHz)    | -89.3 dBc/Hz   | -87.5 dBc/Hz   |
+| lock setting (band, vctrl)          | 4, 0.607 V     | 11, 0.640 V    |
+| ring frequency in the reference run | 382.2 MHz      | 575.4 MHz      |
+| ring alone, L(1 MHz)                | -100.0 dBc/Hz  | -98.0 dBc/Hz   |
+| VCO with V-I converter, L(1 MHz)    | -99.5 dBc/Hz   | -97.5 dBc/Hz   |
 | plan for the VCO, L(1 MHz)          | -103 dBc/Hz    | -100 dBc/Hz    |
-| pump current at the trim in lock    | 13.18 uA (6)   | 20.92 uA (7)   |
+| pump current at the trim in lock    | 14.00 uA (7)   | 20.99 uA (7)   |
+
+The converter now adds 0.5 dB to the ring's own phase noise at 1 MHz, where it added about 12 dB before, and the VCO misses the plan's figures by 3.5 dB (384 MHz) and 2.5 dB (576 MHz) through the ring alone.
+The ring's figure rose from 8.00 to 9.60 ps with the split header and the stages' power switch (section 3), and it is now the largest source.
+A `.noise` run of the ring deck with per-device contributions at four bias points (384 MHz, tt) puts 77 % of the noise into outp0 at 3 MHz in the pull-down M5 of the stage, mostly flicker noise of a 0.13 um device, 12 % in the fixed header and 4 % in the controlled header.
 
 The prescaler's figures from the same run follow, all on its extracted layout.
-The split of its free-running noise between the ring and the supply current was computed afterwards from the run's own noise tables and waveforms.
 
 | figure                                              | 384 MHz                | 576 MHz                |
 | --------------------------------------------------- | ---------------------- | ---------------------- |
-| centred cap and current code                        | 1, 37                  | 1, 35                  |
-| free-running, injectors held on (model's curve)     | 210.6 MHz (212.6 MHz)  | 320.6 MHz (320.8 MHz)  |
-| detuning of the lock, fraction of the input         | -1.26 %                | -0.13 %                |
-| half lock range (`pre_lock_*_pct`)                  | 18.5 %                 | 18.5 %                 |
-| locking corner                                      | 70.8 MHz               | 106.5 MHz              |
-| ISF of ap, mean and rms                             | 1.02e13, 1.77e13 rad/C | 0.84e13, 1.55e13 rad/C |
-| frequency against current into vring                | 3.22 MHz/uA            | 2.67 MHz/uA            |
-| free-running L(1 MHz), ring devices alone           | -89.7 dBc/Hz           | -87.7 dBc/Hz           |
-| free-running L(1 MHz), with the supply current      | -80.2 dBc/Hz           | -77.4 dBc/Hz           |
-| locked, own L(1 MHz) at its output                  | -117.2 dBc/Hz          | -117.9 dBc/Hz          |
-| own additive jitter at its output, 10 kHz to 20 MHz | 4.84 ps rms            | 2.90 ps rms            |
-| the supply current alone                            | 4.56 ps rms            | 2.76 ps rms            |
-| at the VCO's output through H                       | 3.11 ps rms            | 1.86 ps rms            |
+| centred cap and current code                        | 1, 37                  | 1, 36                  |
+| free-running, injectors held on (model's curve)     | 211.2 MHz (213.2 MHz)  | 323.9 MHz (324.3 MHz)  |
+| detuning of the lock, fraction of the input         | -1.26 %                | -0.12 %                |
+| half lock range (`pre_lock_*_pct`)                  | 18.7 %                 | 19.8 %                 |
+| locking corner                                      | 71.6 MHz               | 113.9 MHz              |
+| free-running L(1 MHz), with the supply current      | -80.1 dBc/Hz           | -77.3 dBc/Hz           |
+| own additive jitter at its output, 10 kHz to 20 MHz | 4.80 ps rms            | 2.73 ps rms            |
+| at the VCO's output through H                       | 3.11 ps rms            | 1.77 ps rms            |
 
-The prescaler's free-running noise is set by the flicker noise of the current that feeds vring (the current DAC, its mirror and the bias's ipre output), 9 to 10 dB above that of its own ring devices at 1 MHz.
-The lock turns this frequency noise into a phase error that falls as 1/f, and the loop passes it below its bandwidth of about 1.5 MHz.
-The prescaler is then the third source at 384 MHz, after the V-I converter and the ring, and it adds about 0.1 ps to the total there.
-The standalone run `python3 -m cqc.noise --corner tt` at the same commit, with the model's typical parameters, centres the prescaler on the schematic's curves, which leaves it detuned by +3.9 % and +4.3 % on the extraction, and gives 3.72 and 1.79 ps at the output and 5.78 and 2.79 ps at its own output.
+The prescaler's free-running noise is set by the flicker noise of the current that feeds vring (the current DAC, its mirror and the bias's ipre output), about 9 dB above that of its own ring devices at 1 MHz.
 
-The ring alone comes within 1.1 dB of the plan's phase noise, but the V-I converter still adds about 12 dB at 1 MHz and sets the total.
-The vbp diode M28 gives 42 % of the converter's remaining noise power, mostly as flicker noise, and the rest is spread over the gain path, the legs and the filter resistors (a `.noise` run with per-device contributions at the 384 MHz setting, `build/run/vconoise/dev`, tt).
-The cause and the changes made so far are in the failure note on the converter's noise (cqc_vco_vi: converter noise sets the jitter).
-`doc/img/phase_noise.png` shows the closed-loop phase noise by source in both modes, from the standalone run with the model's typical parameters.
+The converter's control path from vctrl to the controlled gate vbc is one pole at the model's lag of 1.99 ns (384 MHz) and 2.20 ns (576 MHz) at tt, that is near 80 and 72 MHz, and 2.80 ns (57 MHz) at worst (ss, 576 MHz), more than ten times the loop bandwidth at every corner (model bench block runs).
 
-The converter's control path from vctrl to vbp has a gain of 0.132 V/V at the 384 MHz setting and 0.097 V/V at the 576 MHz setting, and its first pole lies at the gain mirror's gate node.
-An AC run of the noise deck (tt, schematic) puts the -3 dB point at 16.2 MHz and 16.0 MHz, against 10.8 MHz and 10.4 MHz before the changes, and the phase lag at 1.5 MHz is 8 degrees (11 degrees before).
-The pole is still below the 30 MHz that would leave the loop's phase margin untouched.
-The model's open loop and its plant hold it as one pole with the same phase lag at 1.5 MHz, which the model's block runs measure at every corner (loop model, section 1).
+### 2.1 Converter by device
+
+The next table splits the converter's 3.75 ps (384 MHz, tt) by device, from a `.noise` run of the model bench's converter deck at commit 50538d2 with per-device contributions, each weighted by Kvco, the loop's high-pass and the integration like the estimate.
+
+| devices                                                     | share of the converter's noise power | flicker share |
+| ----------------------------------------------------------- | ------------------------------------ | ------------- |
+| controlled diode M59 (240 um / 1 um)                        | 66 %                                 | 26 %          |
+| gate filter resistor R3 (1.6 MOhm rhigh, its kT/C)          | 16 %                                 | 0             |
+| transconductor degeneration R5 and R6 to R9                 | 7 %                                  | 0             |
+| level-shift sink M60 and its bias filter R2                 | 7 %                                  | 15 % (M60)    |
+| transconductor NMOS M62 and the gain legs                   | 1 %                                  | 41 % (M62)    |
+| everything else (level shift R4, band reference, cqc_bias)  | 3 %                                  |               |
+
+Most of the converter's noise is now thermal noise of the controlled path, which only a lower Kvco or a smaller controlled current can lower further.
+Before this change 56 % of the converter's noise power was thermal, and only the vbp diode M28's share was mostly flicker noise.
 
 Not counted are the D2S buffers, the TSPC and monitor dividers, the prescaler's injecting inverters and output inverters, the PFD's own timing noise and the reference.
 
 ## 3 Attempts
 
-Each attempt was run on the schematic at tt for the estimate and with the vco bench at tt, ss and ff.
-The jitter columns give ring, V-I converter, pump, filter and total in ps rms, and every row of the vco bench (range, overlap, mid-band, step, drift, cold start, power) held at all three corners in every attempt.
+Each attempt was run on the schematic at tt.
+Attempts 1 to 3 changed the earlier converter, and the jitter columns give ring, V-I converter, pump, filter and total in ps rms from `python3 -m cqc.noise`.
 
 | attempt | change                                                                                                                                  | 384 MHz, ps rms                    | 576 MHz, ps rms                    | run                        |
 | ------- | --------------------------------------------------------------------------------------------------------------------------------------- | ---------------------------------- | ---------------------------------- | -------------------------- |
@@ -138,23 +142,24 @@ The jitter columns give ring, V-I converter, pump, filter and total in ps rms, a
 | 2       | as 1, with the transconductor, replica, offset and gain diode at four times their current and the legs and summing diode at twice       | 7.97 / 33.09 / 1.30 / 2.58 / 34.16 | 6.96 / 27.22 / 0.94 / 1.63 / 28.16 | `build/run/vconoise/plot`  |
 | 3       | as 2, with the filter resistors at 65 kOhm (160 kHz), so that vbp settles after pd within the sequencer's reset wait                    | 7.96 / 36.51 / 1.30 / 2.58 / 37.48 | 6.94 / 30.25 / 0.94 / 1.63 / 31.09 | `build/run/vconoise/plot3` |
 
-The vco bench's figures of the three attempts follow (`python3 -m cqc.benches.vco --corner NAME`, schematic). Power is that of the ring with the V-I converter near 576 MHz, and CPU is that of the whole bench.
+The split header was prototyped on the converter's noise deck alone, at 384 MHz and tt, as the one bench at one corner.
+The deck held the ring nodes at a settled transient's last edge and read the ring current that the two gates set, and the figure is the converter's jitter with the model's typical loop (development runs under `build/proto`, outside the project's benches).
+On the same deck the earlier converter (attempt 3) gave 38.98 ps at its local Kvco of 366 MHz/V, which is the reference for the gains below.
 
-| attempt | corner | f_min, MHz | f_max, MHz | overlap | band 0 at vdd/2, MHz | band 15 at vdd/2, MHz | largest step | drift  | Kvco, MHz/V | power, mW | cold start | CPU   |
-| ------- | ------ | ---------- | ---------- | ------- | -------------------- | --------------------- | ------------ | ------ | ----------- | --------- | ---------- | ----- |
-| 1       | tt     | 208.4      | 797.5      | 28.3 %  | 318.7                | 694.9                 | 5.52 %       | 0.44 % | 338 to 364  | 1.31      | yes        | 131 s |
-| 1       | ss     | 196.5      | 652.5      | 18.7 %  | 271.8                | 590.1                 | 5.64 %       | 0.09 % | 234 to 272  | 1.02      | yes        | 123 s |
-| 1       | ff     | 218.6      | 964.0      | 37.3 %  | 378.6                | 817.2                 | 5.45 %       | 1.13 % | 442 to 475  | 1.58      | yes        | 154 s |
-| 2       | tt     | 209.3      | 796.6      | 28.0 %  | 318.7                | 694.8                 | 5.52 %       | 0.46 % | 336 to 361  | 1.48      | yes        | 162 s |
-| 2       | ss     | 197.1      | 652.0      | 18.5 %  | 271.8                | 590.1                 | 5.64 %       | 0.09 % | 233 to 270  | 1.15      | yes        | 134 s |
-| 2       | ff     | 220.0      | 962.1      | 37.0 %  | 378.7                | 817.0                 | 5.43 %       | 1.14 % | 438 to 471  | 1.77      | yes        | 174 s |
-| 3       | tt     | 209.5      | 796.8      | 28.0 %  | 318.9                | 694.9                 | 5.51 %       | 0.43 % | 336 to 361  | 1.48      | yes        | 131 s |
-| 3       | ss     | 197.2      | 652.0      | 18.5 %  | 271.9                | 590.1                 | 5.62 %       | 0.05 % | 233 to 270  | 1.15      | yes        | 116 s |
-| 3       | ff     | 220.2      | 962.5      | 36.9 %  | 378.9                | 816.8                 | 5.47 %       | 1.13 % | 438 to 471  | 1.77      | yes        | 150 s |
+| attempt | change                                                                                                                                                       | Kvco, MHz/V | converter, ps rms | gain    | largest share                          |
+| ------- | ------------------------------------------------------------------------------------------------------------------------------------------------------------ | ----------- | ----------------- | ------- | -------------------------------------- |
+| 4       | split header: fixed share through a 10 kHz rppd filter, controlled diode 1 to 2 with headers of 20 um / 0.5 um driven by the transconductor                  | 191         | 5.50              | -17.0 dB | controlled diode 50 % (63 % flicker)   |
+| 5       | controlled diode 1 to 1 at 1 um, drain lifted by a 37 kOhm resistor and a 9 uA sink, gate filter resistor 1.6 MOhm rhigh (2.6 kHz), Kvco restored             | 344         | 5.46              | -17.1 dB | controlled diode 52 % (25 % flicker)   |
+| 6       | Kvco lowered to 288 MHz/V (transconductor resistors 1.31 times longer), controlled headers 60 um / 1 um and diode 240 um / 1 um                              | 288         | 4.58              | -18.6 dB | controlled diode 48 %                  |
+| 7       | 10 pF across the lift resistor, fixed legs and temperature mix placed again, Kvco 260 MHz/V with the loop filter scaled (model bench at commit 50538d2)     | 254         | 3.75              | -19.7 dB | controlled diode 66 % (26 % flicker)   |
 
-Attempt 3 is the committed design.
-After a 20 us pd its vbp is back within 1 mV of its final value 8.4 us after release, where attempt 2 took 29.5 us, longer than the 21.3 us that the sequencer waits before the band search (a transient of the noise deck with the ring nodes held, 384 MHz setting, tt, `build/run/vconoise/dev/pd_a3.sp`).
-Its power at ff leaves 0.13 mW of the 1.9 mW budget, which is not enough to widen the vbp diode again, and a longer diode would break the drift row (see the failure note).
+The gain of attempt 7 is taken against the model bench's 36.42 ps of CI run c3e87fa, since it comes from the model bench.
+Attempt 7's capacitor was needed for the transient, not the noise. Without it the ring's start pulled vbc down through the headers' gate-drain capacitance, and the lifted diode recovered through its 37 kOhm resistor in about 30 ns, so the vco bench read the band curves 3 % fast and the estimate's reference run fell short of its kicks (failure note, cqc_vco_vi: the lifted diode recovered slowly).
+
+The split header costs the ring's own figure 1.6 ps (8.00 to 9.60 ps at 384 MHz).
+Two stage variants were run on the ring's part of the estimate at 384 MHz, tt, each with vctrl set so that the ring runs at 384 MHz: the power switch shorted gave 8.89 ps (at vctrl 0.786 V, since the ring then needs more current), and pull-downs of 8 um / 0.26 um gave 9.96 ps. Neither was kept, since the switch holds the filtered bias through standby and the longer pull-downs gained nothing.
+
+The vco bench's figures of the split-header converter at every corner and crossing are in VCO band steps and drift, section 5.
 
 ## 4 Runs
 

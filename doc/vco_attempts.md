@@ -2,13 +2,18 @@
 
 ## 1 Design
 
-The V-I converter of cqc_vco sets the ring's current from two parts.
-The transconductor (M3 and R1) follows vctrl, and a replica of it (M43 and R5), driven from an rppd divider at vdd/2, takes its own current back out of the transconductor's diode, so at vdd/2 the gain legs carry only a fixed offset current.
-Every current that sets a band's frequency at vdd/2 therefore comes from one band reference, which mixes a share that rises with temperature (mirrored from ivco) with a share that falls with it (the Vgs/R reference).
-The mix is chosen so that the ring's frequency at a fixed control voltage stays flat from -40 to 125 C, since at a fixed current the starved ring runs about 21 % faster at 125 C than at -40 C (estimated from the first cut's drift and converter currents at tt).
-The gain legs fall with the band code like the capacitors they follow, so Kvco stays near 340 MHz/V, and the band legs rise with it, which makes the steps even.
-The binary legs are drawn as 1, 2, 4 and 8 equal fingers, and the band capacitors are 3.6 fF units (1.5 um square cap_cmim).
-The mirrors are 3 um long with fingers of at most 8 um, and the band reference's NMOS mirror is cascoded.
+The V-I converter of cqc_vco splits the ring's current between two headers in each stage.
+The fixed header (64 um / 0.5 um) carries about 80 % of it from its own diode, whose gate reaches the headers through a 1.6 MOhm rhigh resistor into 38 pF of cap_cmim to vdd, a corner near 2.6 kHz.
+The controlled header (60 um / 1 um) is mirrored 1 to 1 from a diode that the transconductor drives directly, so vctrl moves the ring's current through one device and no mirror or summing node.
+The fixed share comes from one band reference, which mixes a share that rises with temperature (mirrored from ivco) with a share that falls with it (the Vgs/R reference), and binary legs that rise with the band code.
+The mix holds the ring's frequency at a fixed control voltage within 3.5 % from -40 to 125 C at every corner and crossing.
+The transconductor's base leg and its four binary gain legs, which are in circuit when their band bit is 0, fall with the band code like the capacitors they follow, so Kvco stays within ±5 % of its mean across the bands at tt.
+The controlled diode's drain is lifted by 0.25 V through an rppd resistor carrying a 9 uA sink, so the transconductor stays out of triode at the top of the window, and a 10 pF capacitor across that resistor keeps the diode connected for fast signals.
+The filter is bypassed by a transmission gate while the logic's settle output is high (reset wait, band search and gain check), because each band change would otherwise take the filter hundreds of microseconds to follow.
+In power-down the filter is isolated from its diode and a switch in each stage cuts the ring from its headers, so the fixed gate keeps its charge for a relock.
+
+The band capacitors are 3.6 fF units (1.5 um square cap_cmim), drawn as binary banks in each stage.
+Kvco was lowered from about 340 to about 260 MHz/V, which keeps the controlled share near a fifth of the ring current at 384 MHz, and the loop filter was scaled with it (R times 1.3, both capacitors divided by 1.3) so that the loop's dynamics are unchanged.
 
 ## 2 What the steps need
 
@@ -22,8 +27,9 @@ At vdd/2 the first cut's current fell to 0.815 of tt at ss and rose to 1.248 at 
 At a fixed current the ring itself ran about 10 % faster at ss and 9 % slower at ff than at tt, mostly through the temperatures of those corners, which partly offsets the current.
 A converter current whose value at vdd/2 does not follow process therefore shrinks the spread. The replica removes the transconductor's part, and what remains is the band reference's own process spread (0.91 at ss and 1.09 at ff) and the ring's.
 
-## 3 Attempts
+## 3 Attempts on the replica converter
 
+The first cut and the four attempts below used the earlier converter, whose replica at vdd/2 took the transconductor's current back out of its diode.
 Each attempt was run on the schematic with the vco bench's sweeps at tt, ss and ff.
 The table gives band 0 and band 15 at vdd/2, the ratio R that the two mid-band rows would need with that spread, the largest step and the drift of band 8 at vdd/2 (tt) over -40 to 125 C.
 Attempts 1 to 3 sampled bands 0, 1, 7, 8, 14 and 15 only, so their largest step is of those samples.
@@ -38,7 +44,7 @@ Attempts 1 to 3 sampled bands 0, 1, 7, 8, 14 and 15 only, so their largest step 
 
 Attempt 3 had the smallest spread, but at ss band 15 reached only 581 MHz at vdd - 0.30 V, below range_high, because the cascoded header reference left the legs too little headroom at 1.14 V.
 
-## 4 Result
+## 4 Result on the replica converter
 
 The band currents of attempt 4 were then placed (band-leg base and unit) so that both mid-band rows keep at least 1 % of margin at every corner and crossing.
 Steps of 5 % are not reached. With the spread of attempt 4 the mid-band rows need R of at least 2.10, above the 2.079 that 5 % steps allow even when every step is equal, and the steps at ss and ff are not exactly those of tt.
@@ -56,3 +62,26 @@ The following table gives the vco bench's figures on the schematic at each corne
 | ff_hot  | 248.6      | 892.1      | 24.7 %  | 373.0                | 790.5                 | 5.38 %       | 0.32 % | 386 to 438  | 1.15 and 1.19 | yes        | 125 s |
 | ss_bcs  | 266.3      | 771.9      | 13.7 %  | 351.7                | 714.2                 | 5.10 %       | 0.13 % | 222 to 302  | 1.09 and 0.87 | yes        | 126 s |
 | ff_wcs  | 161.7      | 787.6      | 41.6 %  | 293.1                | 659.0                 | 5.73 %       | 0.91 % | 385 to 390  | 1.30 and 1.75 | yes        | 130 s |
+
+## 5 Split-header converter
+
+The split header (section 1) was then placed with the same targets.
+Its mid-band spread is 0.854 (ss) and 1.197 (ff) against tt, and the ss_cold crossing (1.14 V, -40 C) lowers band 15 by a further 2.1 %, so the band span at tt was widened to 310.7 and 722.8 MHz to keep both mid-band rows at every corner and crossing.
+That span needs steps of 5.8 % on average, and the largest step, between the top bands, is 5.1 to 7.4 % over the corners and crossings.
+The binary band legs cannot make the steps even, because the capacitor bank's share of each step grows with the band code while the legs' share shrinks.
+The temperature ramp is unaffected, since the model keeps at least 161 mV of window margin at every corner (model bench at ss).
+
+The following table gives the vco bench's figures on the schematic at each corner and crossing, at commit 50538d2 (`python3 -m cqc.benches.vco --corner NAME`).
+Power is that of the ring with the V-I converter and of the eight D2S buffers near 576 MHz, and CPU is that of the whole bench with other benches sharing the machine.
+
+| corner  | f_min, MHz | f_max, MHz | overlap | band 0 at vdd/2, MHz | band 15 at vdd/2, MHz | largest step | drift  | Kvco, MHz/V | power, mW     | cold start | CPU   |
+| ------- | ---------- | ---------- | ------- | -------------------- | --------------------- | ------------ | ------ | ----------- | ------------- | ---------- | ----- |
+| tt      | 240.3      | 801.6      | 17.1 %  | 310.7                | 722.8                 | 6.53 %       | 0.66 % | 252 to 267  | 1.29 and 1.17 | yes        | 173 s |
+| ss      | 210.9      | 647.7      | 13.1 %  | 265.3                | 597.0                 | 6.18 %       | 3.42 % | 191 to 212  | 1.00 and 0.89 | yes        | 156 s |
+| ff      | 281.4      | 938.4      | 17.0 %  | 371.9                | 842.6                 | 6.26 %       | 2.42 % | 270 to 299  | 1.55 and 1.65 | yes        | 210 s |
+| ss_cold | 203.1      | 645.8      | 16.8 %  | 252.7                | 584.2                 | 6.66 %       | 3.42 % | 205 to 231  | 0.94 and 0.91 | yes        | 180 s |
+| ff_hot  | 293.7      | 824.8      | 15.2 %  | 369.3                | 754.4                 | 5.86 %       | 3.50 % | 258 to 292  | 1.19 and 1.19 | yes        | 164 s |
+| ss_bcs  | 286.6      | 771.4      | 10.5 %  | 357.1                | 724.7                 | 5.05 %       | 2.18 % | 190 to 246  | 1.15 and 0.86 | yes        | 167 s |
+| ff_wcs  | 209.7      | 727.2      | 17.2 %  | 276.6                | 651.7                 | 7.43 %       | 0.57 % | 210 to 227  | 1.39 and 1.69 | yes        | 185 s |
+
+Every row holds at every corner and crossing: range_low at most 293.7 MHz against 370 MHz, range_high at least 645.8 MHz against 590 MHz, band overlap at least 10.5 % against the 3 % of the specification and the 5 % kept as margin, band 0 at vdd/2 at most 371.9 MHz against 384 MHz (3.2 % margin) and band 15 at least 584.2 MHz against 576 MHz (1.4 % margin, ss_cold).

@@ -23,6 +23,11 @@ The filters first had 260 kOhm (41 kHz), which gave 34.2 ps, but their capacitor
 After a 20 us pd, vbp came back within 1 mV of its final value only 29.5 us after release, while the sequencer's reset step waits 1024 reference cycles (21.3 us) before the band search (a transient of the noise deck with the ring nodes held, 384 MHz setting, tt, `build/run/vconoise/dev/pd384.sp`).
 With 65 kOhm vbp is within 1 mV after 8.4 us and within 0.3 mV after 10.1 us (the same deck on the committed netlist, `pd_a3.sp`). The vco bench's pd pulse of 4 ns is too short to show this.
 
-The jitter rows stay open.
-The vbp diode M28 now gives 42 % of the converter's noise power, and its noise is mostly flicker noise of a 0.26 um device on the header gate, which no filter can reach without filtering vctrl.
-A diode of twice the length was tried in operating-point runs with the ring nodes held (tt process at -40 and 125 C, `build/run/vconoise/dev`) and changed the header-to-diode current ratio by 17 % between -40 and 125 C (against 4 % at 0.26 um), which would break the drift row, so its length stays matched to the headers.
+The jitter rows stayed open after this fix.
+The vbp diode M28 then gave 42 % of the converter's noise power, mostly flicker noise of a 0.26 um device on the header gate, and the rest was spread over the gain path, the legs and the filter resistors, 56 % of it thermal.
+A diode of twice the length was tried in operating-point runs with the ring nodes held (tt process at -40 and 125 C, `build/run/vconoise/dev`) and changed the header-to-diode current ratio by 17 % between -40 and 125 C (against 4 % at 0.26 um), which would break the drift row, so its length stayed matched to the headers.
+
+The converter's structure was the deeper cause: at the lock setting only 2.2 uA of the 60.9 uA it summed was controlled by vctrl, and the whole current passed the summing mirrors and M28 unfiltered.
+The converter was therefore rebuilt as a split header.
+About 80 % of the ring current now comes from a fixed header whose gate hangs on a 2.6 kHz rhigh and cap_cmim filter, and the rest from a controlled header mirrored 1 to 1 from a diode that the transconductor drives directly.
+The converter's part of the estimate fell to 3.75 ps at 384 MHz and 3.19 ps at 576 MHz, and the total to 11.10 ps and 9.10 ps, so both jitter rows are met (model bench at commit 50538d2, tt; the attempts are in Jitter estimate, section 3).
