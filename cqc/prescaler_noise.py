@@ -157,7 +157,8 @@ def supply_gain(bench, setting, reference_anchors):
     cancels.
     """
     label = _label(setting)
-    run = _transient(bench, setting, f"prenoise_supply_{label}", ("ap", "an"), SUPPLY_CYCLES,
+    # Two cycles more than are read, since the model's free-running frequency runs up to 10 % fast at ss
+    run = _transient(bench, setting, f"prenoise_supply_{label}", ("ap", "an"), SUPPLY_CYCLES + 2,
                      [f"isupply 0 {INSTANCE}.vring dc {SUPPLY_STEP_A:g}"])
     stepped = frequency_over(_anchors(run, f"prenoise_supply_{label}"), SUPPLY_CYCLES)
     unstepped = frequency_over(reference_anchors, SUPPLY_CYCLES)

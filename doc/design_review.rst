@@ -275,7 +275,7 @@ is not built yet and stands in the pending list.
        about 23 ps.
      - serious
      - Split header. A fixed share of about 80 % comes from its own diode
-       behind a 2.6 kHz rhigh and cap_cmim gate filter, bypassed while the
+       behind a 10 kHz rppd and cap_cmim gate filter, bypassed while the
        sequencer settles and isolated in power-down, and a controlled share
        is mirrored 1 to 1 from a diode that the transconductor drives
        directly. Kvco is lowered to about 260 MHz/V and the loop filter

@@ -264,7 +264,7 @@ C {lab_pin.sym} 7020 -30 0 0 {name=l177 lab=filtered_mixb}
 C {lab_pin.sym} 7020 30 0 0 {name=l178 lab=vss}
 T {15 pF} 7040 -10 0 0 0.2 0.2 {}
 T {Fixed share: legs into the fixed diode} 7300 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7400 -200 0 0 {name=M44 l=3u w=61.16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7400 -200 0 0 {name=M44 l=3u w=63.34u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7420 -230 0 0 {name=l179 lab=fbase}
 C {lab_pin.sym} 7420 -170 0 0 {name=l180 lab=vss}
 C {lab_pin.sym} 7380 -200 0 0 {name=l181 lab=filtered_mixb}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 7420 30 0 0 {name=l184 lab=fbase}
 C {lab_pin.sym} 7380 0 0 0 {name=l185 lab=pdb}
 C {lab_pin.sym} 7420 0 0 0 {name=l186 lab=vss}
 T {switch} 7440 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7700 -200 0 0 {name=M46 l=3u w=3.96u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7700 -200 0 0 {name=M46 l=3u w=3.928u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7720 -230 0 0 {name=l187 lab=fleg0}
 C {lab_pin.sym} 7720 -170 0 0 {name=l188 lab=vss}
 C {lab_pin.sym} 7680 -200 0 0 {name=l189 lab=filtered_mixb}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 7720 -30 0 0 {name=l191 lab=vfd}
 C {lab_pin.sym} 7720 30 0 0 {name=l192 lab=fleg0}
 C {lab_pin.sym} 7680 0 0 0 {name=l193 lab=band0}
 C {lab_pin.sym} 7720 0 0 0 {name=l194 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8000 -200 0 0 {name=M48 l=3u w=7.92u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8000 -200 0 0 {name=M48 l=3u w=7.856u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8020 -230 0 0 {name=l195 lab=fleg1}
 C {lab_pin.sym} 8020 -170 0 0 {name=l196 lab=vss}
 C {lab_pin.sym} 7980 -200 0 0 {name=l197 lab=filtered_mixb}
@@ -297,7 +297,7 @@ C {lab_pin.sym} 8020 -30 0 0 {name=l199 lab=vfd}
 C {lab_pin.sym} 8020 30 0 0 {name=l200 lab=fleg1}
 C {lab_pin.sym} 7980 0 0 0 {name=l201 lab=band1}
 C {lab_pin.sym} 8020 0 0 0 {name=l202 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8300 -200 0 0 {name=M50 l=3u w=15.84u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8300 -200 0 0 {name=M50 l=3u w=15.71u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8320 -230 0 0 {name=l203 lab=fleg2}
 C {lab_pin.sym} 8320 -170 0 0 {name=l204 lab=vss}
 C {lab_pin.sym} 8280 -200 0 0 {name=l205 lab=filtered_mixb}
@@ -307,7 +307,7 @@ C {lab_pin.sym} 8320 -30 0 0 {name=l207 lab=vfd}
 C {lab_pin.sym} 8320 30 0 0 {name=l208 lab=fleg2}
 C {lab_pin.sym} 8280 0 0 0 {name=l209 lab=band2}
 C {lab_pin.sym} 8320 0 0 0 {name=l210 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8600 -200 0 0 {name=M52 l=3u w=31.68u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8600 -200 0 0 {name=M52 l=3u w=31.42u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 8620 -230 0 0 {name=l211 lab=fleg3}
 C {lab_pin.sym} 8620 -170 0 0 {name=l212 lab=vss}
 C {lab_pin.sym} 8580 -200 0 0 {name=l213 lab=filtered_mixb}
@@ -354,106 +354,92 @@ C {lab_pin.sym} 9920 -30 0 0 {name=l239 lab=vbf}
 C {lab_pin.sym} 9920 30 0 0 {name=l240 lab=vfd}
 C {lab_pin.sym} 9880 0 0 0 {name=l241 lab=fastb}
 C {lab_pin.sym} 9920 0 0 0 {name=l242 lab=vdd}
-T {Controlled diode, drain lifted for the transconductor} 10200 -320 0 0 0.3 0.3 {}
+T {Controlled diode} 10200 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 10300 -200 0 0 {name=M59 l=1u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 10320 -230 0 0 {name=l243 lab=vdd}
-C {lab_pin.sym} 10320 -170 0 0 {name=l244 lab=x}
+C {lab_pin.sym} 10320 -170 0 0 {name=l244 lab=vbc}
 C {lab_pin.sym} 10280 -200 0 0 {name=l245 lab=vbc}
 C {lab_pin.sym} 10320 -200 0 0 {name=l246 lab=vdd}
-T {1:1 with the controlled headers} 10340 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 10320 0 0 0 {name=R4 w=0.5e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 10320 -30 0 0 {name=l247 lab=x}
+T {1:1 with the controlled headers, wide: vbc high for the legs} 10340 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10300 0 0 0 {name=M60 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10320 -30 0 0 {name=l247 lab=vdd}
 C {lab_pin.sym} 10320 30 0 0 {name=l248 lab=vbc}
-T {37 kOhm: lifts x by 0.25 V} 10340 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 10620 -200 0 0 {name=C3 model=cap_cmim w=80e-6 l=83e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 10620 -230 0 0 {name=l249 lab=x}
-C {lab_pin.sym} 10620 -170 0 0 {name=l250 lab=vbc}
-T {10 pF: diode-connected above 0.4 MHz} 10640 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10600 0 0 0 {name=M60 l=3u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 10620 -30 0 0 {name=l251 lab=vbc}
-C {lab_pin.sym} 10620 30 0 0 {name=l252 lab=vss}
-C {lab_pin.sym} 10580 0 0 0 {name=l253 lab=filtered_mixb}
-C {lab_pin.sym} 10620 0 0 0 {name=l254 lab=vss}
-T {9 uA level shift} 10640 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10900 -200 0 0 {name=M61 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 10920 -230 0 0 {name=l255 lab=vdd}
-C {lab_pin.sym} 10920 -170 0 0 {name=l256 lab=vbc}
-C {lab_pin.sym} 10880 -200 0 0 {name=l257 lab=pdb}
-C {lab_pin.sym} 10920 -200 0 0 {name=l258 lab=vdd}
-T {headers off in pd} 10940 -210 0 0 0.2 0.2 {}
-T {Transconductor: base and gain legs, in circuit when the band bit is 0} 11200 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11300 -200 0 0 {name=M62 l=0.5u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11320 -230 0 0 {name=l259 lab=x}
-C {lab_pin.sym} 11320 -170 0 0 {name=l260 lab=tbase}
-C {lab_pin.sym} 11280 -200 0 0 {name=l261 lab=vctrl}
-C {lab_pin.sym} 11320 -200 0 0 {name=l262 lab=vss}
-T {base: Kvco of band 15} 11340 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 11320 0 0 0 {name=R5 w=4e-6 l=37.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 11320 -30 0 0 {name=l263 lab=tbase}
-C {lab_pin.sym} 11320 30 0 0 {name=l264 lab=sbase}
-T {2.6 kOhm sets the gain} 11340 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11300 200 0 0 {name=M63 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11320 170 0 0 {name=l265 lab=sbase}
-C {lab_pin.sym} 11320 230 0 0 {name=l266 lab=vss}
-C {lab_pin.sym} 11280 200 0 0 {name=l267 lab=pdb}
-C {lab_pin.sym} 11320 200 0 0 {name=l268 lab=vss}
-T {switch below R: full drive} 11340 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11600 -200 0 0 {name=M64 l=0.5u w=8.88u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11620 -230 0 0 {name=l269 lab=x}
-C {lab_pin.sym} 11620 -170 0 0 {name=l270 lab=tleg0}
-C {lab_pin.sym} 11580 -200 0 0 {name=l271 lab=vctrl}
-C {lab_pin.sym} 11620 -200 0 0 {name=l272 lab=vss}
-T {1/11 of base, binary: Kvco flat} 11640 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 11620 0 0 0 {name=R6 w=0.5e-6 l=51.09e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 11620 -30 0 0 {name=l273 lab=tleg0}
-C {lab_pin.sym} 11620 30 0 0 {name=l274 lab=sleg0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11600 200 0 0 {name=M65 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11620 170 0 0 {name=l275 lab=sleg0}
-C {lab_pin.sym} 11620 230 0 0 {name=l276 lab=vss}
-C {lab_pin.sym} 11580 200 0 0 {name=l277 lab=en0}
-C {lab_pin.sym} 11620 200 0 0 {name=l278 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11900 -200 0 0 {name=M66 l=0.5u w=17.76u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11920 -230 0 0 {name=l279 lab=x}
-C {lab_pin.sym} 11920 -170 0 0 {name=l280 lab=tleg1}
-C {lab_pin.sym} 11880 -200 0 0 {name=l281 lab=vctrl}
-C {lab_pin.sym} 11920 -200 0 0 {name=l282 lab=vss}
-C {sg13g2_pr/rppd.sym} 11920 0 0 0 {name=R7 w=1e-6 l=51.09e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 11920 -30 0 0 {name=l283 lab=tleg1}
-C {lab_pin.sym} 11920 30 0 0 {name=l284 lab=sleg1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11900 200 0 0 {name=M67 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11920 170 0 0 {name=l285 lab=sleg1}
-C {lab_pin.sym} 11920 230 0 0 {name=l286 lab=vss}
-C {lab_pin.sym} 11880 200 0 0 {name=l287 lab=en1}
-C {lab_pin.sym} 11920 200 0 0 {name=l288 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 12200 -200 0 0 {name=M68 l=0.5u w=35.52u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 12220 -230 0 0 {name=l289 lab=x}
-C {lab_pin.sym} 12220 -170 0 0 {name=l290 lab=tleg2}
-C {lab_pin.sym} 12180 -200 0 0 {name=l291 lab=vctrl}
-C {lab_pin.sym} 12220 -200 0 0 {name=l292 lab=vss}
-C {sg13g2_pr/rppd.sym} 12220 0 0 0 {name=R8 w=2e-6 l=51.09e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 12220 -30 0 0 {name=l293 lab=tleg2}
-C {lab_pin.sym} 12220 30 0 0 {name=l294 lab=sleg2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 12200 200 0 0 {name=M69 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 12220 170 0 0 {name=l295 lab=sleg2}
-C {lab_pin.sym} 12220 230 0 0 {name=l296 lab=vss}
-C {lab_pin.sym} 12180 200 0 0 {name=l297 lab=en2}
-C {lab_pin.sym} 12220 200 0 0 {name=l298 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 12500 -200 0 0 {name=M70 l=0.5u w=71.04u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 12520 -230 0 0 {name=l299 lab=x}
-C {lab_pin.sym} 12520 -170 0 0 {name=l300 lab=tleg3}
-C {lab_pin.sym} 12480 -200 0 0 {name=l301 lab=vctrl}
-C {lab_pin.sym} 12520 -200 0 0 {name=l302 lab=vss}
-C {sg13g2_pr/rppd.sym} 12520 0 0 0 {name=R9 w=4e-6 l=51.09e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 12520 -30 0 0 {name=l303 lab=tleg3}
-C {lab_pin.sym} 12520 30 0 0 {name=l304 lab=sleg3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 12500 200 0 0 {name=M71 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 12520 170 0 0 {name=l305 lab=sleg3}
-C {lab_pin.sym} 12520 230 0 0 {name=l306 lab=vss}
-C {lab_pin.sym} 12480 200 0 0 {name=l307 lab=en3}
-C {lab_pin.sym} 12520 200 0 0 {name=l308 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 12800 -200 0 0 {name=M72 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 12820 -230 0 0 {name=l309 lab=vctrl}
-C {lab_pin.sym} 12820 -170 0 0 {name=l310 lab=vss}
-C {lab_pin.sym} 12780 -200 0 0 {name=l311 lab=pd}
-C {lab_pin.sym} 12820 -200 0 0 {name=l312 lab=vss}
-T {weak pull-down in pd} 12840 -210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 10280 0 0 0 {name=l249 lab=pdb}
+C {lab_pin.sym} 10320 0 0 0 {name=l250 lab=vdd}
+T {headers off in pd} 10340 -10 0 0 0.2 0.2 {}
+T {Transconductor: base and gain legs, in circuit when the band bit is 0} 10600 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10700 -200 0 0 {name=M61 l=0.5u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10720 -230 0 0 {name=l251 lab=vbc}
+C {lab_pin.sym} 10720 -170 0 0 {name=l252 lab=tbase}
+C {lab_pin.sym} 10680 -200 0 0 {name=l253 lab=vctrl}
+C {lab_pin.sym} 10720 -200 0 0 {name=l254 lab=vss}
+T {base: Kvco of band 15} 10740 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 10720 0 0 0 {name=R5 w=4e-6 l=37.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 10720 -30 0 0 {name=l255 lab=tbase}
+C {lab_pin.sym} 10720 30 0 0 {name=l256 lab=sbase}
+T {2.6 kOhm sets the gain} 10740 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10700 200 0 0 {name=M62 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10720 170 0 0 {name=l257 lab=sbase}
+C {lab_pin.sym} 10720 230 0 0 {name=l258 lab=vss}
+C {lab_pin.sym} 10680 200 0 0 {name=l259 lab=pdb}
+C {lab_pin.sym} 10720 200 0 0 {name=l260 lab=vss}
+T {switch below R: full drive} 10740 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11000 -200 0 0 {name=M63 l=0.5u w=8.88u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11020 -230 0 0 {name=l261 lab=vbc}
+C {lab_pin.sym} 11020 -170 0 0 {name=l262 lab=tleg0}
+C {lab_pin.sym} 10980 -200 0 0 {name=l263 lab=vctrl}
+C {lab_pin.sym} 11020 -200 0 0 {name=l264 lab=vss}
+T {1/11 of base, binary: Kvco flat} 11040 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 11020 0 0 0 {name=R6 w=0.5e-6 l=51.09e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 11020 -30 0 0 {name=l265 lab=tleg0}
+C {lab_pin.sym} 11020 30 0 0 {name=l266 lab=sleg0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11000 200 0 0 {name=M64 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11020 170 0 0 {name=l267 lab=sleg0}
+C {lab_pin.sym} 11020 230 0 0 {name=l268 lab=vss}
+C {lab_pin.sym} 10980 200 0 0 {name=l269 lab=en0}
+C {lab_pin.sym} 11020 200 0 0 {name=l270 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11300 -200 0 0 {name=M65 l=0.5u w=17.76u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11320 -230 0 0 {name=l271 lab=vbc}
+C {lab_pin.sym} 11320 -170 0 0 {name=l272 lab=tleg1}
+C {lab_pin.sym} 11280 -200 0 0 {name=l273 lab=vctrl}
+C {lab_pin.sym} 11320 -200 0 0 {name=l274 lab=vss}
+C {sg13g2_pr/rppd.sym} 11320 0 0 0 {name=R7 w=1e-6 l=51.09e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 11320 -30 0 0 {name=l275 lab=tleg1}
+C {lab_pin.sym} 11320 30 0 0 {name=l276 lab=sleg1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11300 200 0 0 {name=M66 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11320 170 0 0 {name=l277 lab=sleg1}
+C {lab_pin.sym} 11320 230 0 0 {name=l278 lab=vss}
+C {lab_pin.sym} 11280 200 0 0 {name=l279 lab=en1}
+C {lab_pin.sym} 11320 200 0 0 {name=l280 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11600 -200 0 0 {name=M67 l=0.5u w=35.52u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11620 -230 0 0 {name=l281 lab=vbc}
+C {lab_pin.sym} 11620 -170 0 0 {name=l282 lab=tleg2}
+C {lab_pin.sym} 11580 -200 0 0 {name=l283 lab=vctrl}
+C {lab_pin.sym} 11620 -200 0 0 {name=l284 lab=vss}
+C {sg13g2_pr/rppd.sym} 11620 0 0 0 {name=R8 w=2e-6 l=51.09e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 11620 -30 0 0 {name=l285 lab=tleg2}
+C {lab_pin.sym} 11620 30 0 0 {name=l286 lab=sleg2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11600 200 0 0 {name=M68 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11620 170 0 0 {name=l287 lab=sleg2}
+C {lab_pin.sym} 11620 230 0 0 {name=l288 lab=vss}
+C {lab_pin.sym} 11580 200 0 0 {name=l289 lab=en2}
+C {lab_pin.sym} 11620 200 0 0 {name=l290 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11900 -200 0 0 {name=M69 l=0.5u w=71.04u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11920 -230 0 0 {name=l291 lab=vbc}
+C {lab_pin.sym} 11920 -170 0 0 {name=l292 lab=tleg3}
+C {lab_pin.sym} 11880 -200 0 0 {name=l293 lab=vctrl}
+C {lab_pin.sym} 11920 -200 0 0 {name=l294 lab=vss}
+C {sg13g2_pr/rppd.sym} 11920 0 0 0 {name=R9 w=4e-6 l=51.09e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 11920 -30 0 0 {name=l295 lab=tleg3}
+C {lab_pin.sym} 11920 30 0 0 {name=l296 lab=sleg3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11900 200 0 0 {name=M70 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11920 170 0 0 {name=l297 lab=sleg3}
+C {lab_pin.sym} 11920 230 0 0 {name=l298 lab=vss}
+C {lab_pin.sym} 11880 200 0 0 {name=l299 lab=en3}
+C {lab_pin.sym} 11920 200 0 0 {name=l300 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12200 -200 0 0 {name=M71 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 12220 -230 0 0 {name=l301 lab=vctrl}
+C {lab_pin.sym} 12220 -170 0 0 {name=l302 lab=vss}
+C {lab_pin.sym} 12180 -200 0 0 {name=l303 lab=pd}
+C {lab_pin.sym} 12220 -200 0 0 {name=l304 lab=vss}
+T {weak pull-down in pd} 12240 -210 0 0 0.2 0.2 {}

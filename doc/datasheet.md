@@ -7,7 +7,8 @@ From a 48 MHz reference it delivers four phases (0, 90, 180 and 270 degrees) at 
 
 The loop is an integer-N charge-pump PLL.
 A tri-state PFD drives a current-steering pump whose current scales with N, into a second-order filter of rppd and cap_cmim, and a beta multiplier biases the blocks.
-The VCO is a four-stage differential ring with cross-coupled loads, starved through a V-I converter and tuned in 16 bands by switched cap_cmim.
+The VCO is a four-stage differential ring with cross-coupled loads, tuned in 16 bands by switched cap_cmim.
+Its V-I converter splits each stage's header: about 80 % of the ring current comes from a fixed header whose gate is filtered at 10 kHz, and the rest from a controlled header that the transconductor drives through one diode, so that the converter adds little noise.
 Stages 0 and 2 drive the four differential-to-CMOS buffers (D2S), and stage 1 drives the injecting tap.
 The feedback prescaler is an injection-locked two-stage ring, injected at its tail nodes, that divides by 2. A TSPC divider by 4 or 6 follows it.
 The prescaler's free-running frequency is set by a 2-bit capacitor DAC and a 7-bit current DAC.

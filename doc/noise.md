@@ -67,33 +67,36 @@ The injecting inverters and gate drivers, whose timing noise the lock passes to 
 
 ## 2 Results
 
-The following table gives the estimate at tt by source and mode from the model bench at commit 50538d2 (`signoff sim signoff/customquadclock.toml model --corner tt`, model parameters from its own block runs).
+The following table gives the estimate at tt by source and mode from the model bench at commit cd82d5a (`signoff sim signoff/customquadclock.toml model --corner tt`, model parameters from its own block runs).
 The VCO, pump and filter are simulated from their schematics and the prescaler from its extraction.
-The worse mode is 384 MHz, so `jitter_ps` is 11.10 ps rms against the limit of 15 ps and the stretch row of 12 ps, and the V-I converter gives 3.75 ps of it against its budget of 7.9 ps.
+The worse mode is 384 MHz, so `jitter_ps` is 10.55 ps rms against the limit of 15 ps and the stretch row of 12 ps, and the V-I converter gives 4.34 ps of it against its budget of 7.9 ps.
 
 | source                                   | 384 MHz (ps rms) | 576 MHz (ps rms) |
 | ---------------------------------------- | ---------------- | ---------------- |
-| ring                                     | 9.60             | 8.12             |
-| V-I converter and its bias               | 3.75             | 3.19             |
-| pump                                     | 1.62             | 1.21             |
-| filter resistor                          | 2.16             | 1.45             |
-| prescaler, at the output (feedback path) | 3.11             | 1.77             |
-| total                                    | 11.10            | 9.10             |
+| ring                                     | 8.69             | 8.24             |
+| V-I converter and its bias               | 4.34             | 4.44             |
+| pump                                     | 1.62             | 1.22             |
+| filter resistor                          | 2.17             | 1.47             |
+| prescaler, at the output (feedback path) | 3.11             | 1.78             |
+| total                                    | 10.55            | 9.72             |
+
+The model bench prints the same estimate at ss and ff, where the rows are not judged, so that the datasheet can give jitter over the corners.
+At ff it is 9.05 ps (384 MHz) and 8.50 ps (576 MHz) in the same development run, and the figures of the sign-off run of CI are in the datasheet.
 
 The free-running figures at 1 MHz offset come from the same run and are compared with the plan in the next table.
 
 | figure                              | 384 MHz        | 576 MHz        |
 | ----------------------------------- | -------------- | -------------- |
-| lock setting (band, vctrl)          | 4, 0.607 V     | 11, 0.640 V    |
-| ring frequency in the reference run | 382.2 MHz      | 575.4 MHz      |
-| ring alone, L(1 MHz)                | -100.0 dBc/Hz  | -98.0 dBc/Hz   |
-| VCO with V-I converter, L(1 MHz)    | -99.5 dBc/Hz   | -97.5 dBc/Hz   |
+| lock setting (band, vctrl)          | 4, 0.609 V     | 11, 0.642 V    |
+| ring frequency in the reference run | 383.1 MHz      | 576.1 MHz      |
+| ring alone, L(1 MHz)                | -100.9 dBc/Hz  | -97.8 dBc/Hz   |
+| VCO with V-I converter, L(1 MHz)    | -100.3 dBc/Hz  | -97.2 dBc/Hz   |
 | plan for the VCO, L(1 MHz)          | -103 dBc/Hz    | -100 dBc/Hz    |
 | pump current at the trim in lock    | 14.00 uA (7)   | 20.99 uA (7)   |
 
-The converter now adds 0.5 dB to the ring's own phase noise at 1 MHz, where it added about 12 dB before, and the VCO misses the plan's figures by 3.5 dB (384 MHz) and 2.5 dB (576 MHz) through the ring alone.
-The ring's figure rose from 8.00 to 9.60 ps with the split header and the stages' power switch (section 3), and it is now the largest source.
-A `.noise` run of the ring deck with per-device contributions at four bias points (384 MHz, tt) puts 77 % of the noise into outp0 at 3 MHz in the pull-down M5 of the stage, mostly flicker noise of a 0.13 um device, 12 % in the fixed header and 4 % in the controlled header.
+The converter now adds 0.6 dB to the ring's own phase noise at 1 MHz, where it added about 12 dB before, and the VCO misses the plan's figures by 2.7 dB (384 MHz) and 2.8 dB (576 MHz) through the ring alone.
+The ring is now the largest source. Its figure rose from 8.00 to 8.69 ps at 384 MHz with the split header and the stages' power switch (section 3).
+A `.noise` run of the ring deck with per-device contributions at four bias points (384 MHz, tt, drain-side switch of attempt 7) put 77 % of the noise into outp0 at 3 MHz in the pull-down M5 of the stage, mostly flicker noise of a 0.13 um device, 12 % in the fixed header and 4 % in the controlled header.
 
 The prescaler's figures from the same run follow, all on its extracted layout.
 
@@ -106,26 +109,26 @@ The prescaler's figures from the same run follow, all on its extracted layout.
 | locking corner                                      | 71.6 MHz               | 113.9 MHz              |
 | free-running L(1 MHz), with the supply current      | -80.1 dBc/Hz           | -77.3 dBc/Hz           |
 | own additive jitter at its output, 10 kHz to 20 MHz | 4.80 ps rms            | 2.73 ps rms            |
-| at the VCO's output through H                       | 3.11 ps rms            | 1.77 ps rms            |
+| at the VCO's output through H                       | 3.11 ps rms            | 1.78 ps rms            |
 
 The prescaler's free-running noise is set by the flicker noise of the current that feeds vring (the current DAC, its mirror and the bias's ipre output), about 9 dB above that of its own ring devices at 1 MHz.
 
-The converter's control path from vctrl to the controlled gate vbc is one pole at the model's lag of 1.99 ns (384 MHz) and 2.20 ns (576 MHz) at tt, that is near 80 and 72 MHz, and 2.80 ns (57 MHz) at worst (ss, 576 MHz), more than ten times the loop bandwidth at every corner (model bench block runs).
+The converter's control path from vctrl to the controlled gate vbc is one pole at the model's lag of 1.88 ns (384 MHz) and 2.14 ns (576 MHz) at tt, near 85 and 74 MHz, and 1.55 to 1.86 ns at ff, more than ten times the loop bandwidth (model bench block runs).
 
 ### 2.1 Converter by device
 
-The next table splits the converter's 3.75 ps (384 MHz, tt) by device, from a `.noise` run of the model bench's converter deck at commit 50538d2 with per-device contributions, each weighted by Kvco, the loop's high-pass and the integration like the estimate.
+The next table splits the converter's part (384 MHz, tt) by device, from a `.noise` run of the model bench's converter deck at commit cd82d5a with per-device contributions, each weighted by the window Kvco of 262 MHz/V, the loop's high-pass and the integration like the estimate, which gives 4.52 ps against the bench's 4.34 ps at the local Kvco.
 
-| devices                                                     | share of the converter's noise power | flicker share |
-| ----------------------------------------------------------- | ------------------------------------ | ------------- |
-| controlled diode M59 (240 um / 1 um)                        | 66 %                                 | 26 %          |
-| gate filter resistor R3 (1.6 MOhm rhigh, its kT/C)          | 16 %                                 | 0             |
-| transconductor degeneration R5 and R6 to R9                 | 7 %                                  | 0             |
-| level-shift sink M60 and its bias filter R2                 | 7 %                                  | 15 % (M60)    |
-| transconductor NMOS M62 and the gain legs                   | 1 %                                  | 41 % (M62)    |
-| everything else (level shift R4, band reference, cqc_bias)  | 3 %                                  |               |
+| devices                                                         | share of the converter's noise power | flicker share |
+| --------------------------------------------------------------- | ------------------------------------ | ------------- |
+| gate filter resistor R3 (400 kOhm rppd, above its corner)       | 40 %                                 | 0             |
+| controlled diode M59 (240 um / 1 um)                            | 38 %                                 | 29 %          |
+| level-shift sink M60 and its bias filter R2                     | 7 %                                  | 16 % (M60)    |
+| transconductor degeneration R5 to R9                            | 4 %                                  | 0             |
+| fixed diode M54 and the isolation switches M55 and M56          | 4 %                                  | 91 % (M54)    |
+| band reference, cqc_bias and everything else                    | 7 %                                  |               |
 
-Most of the converter's noise is now thermal noise of the controlled path, which only a lower Kvco or a smaller controlled current can lower further.
+Most of the converter's noise is now thermal noise, of the gate filter's resistor above its corner and of the controlled path. A larger filter resistor lowers the first but moves vbf further under leakage (failure note, cqc_vco_vi: the fixed gate filter read the solver's shunts), and only a lower Kvco or a smaller controlled current lowers the second.
 Before this change 56 % of the converter's noise power was thermal, and only the vbp diode M28's share was mostly flicker noise.
 
 Not counted are the D2S buffers, the TSPC and monitor dividers, the prescaler's injecting inverters and output inverters, the PFD's own timing noise and the reference.
@@ -152,12 +155,13 @@ On the same deck the earlier converter (attempt 3) gave 38.98 ps at its local Kv
 | 5       | controlled diode 1 to 1 at 1 um, drain lifted by a 37 kOhm resistor and a 9 uA sink, gate filter resistor 1.6 MOhm rhigh (2.6 kHz), Kvco restored             | 344         | 5.46              | -17.1 dB | controlled diode 52 % (25 % flicker)   |
 | 6       | Kvco lowered to 288 MHz/V (transconductor resistors 1.31 times longer), controlled headers 60 um / 1 um and diode 240 um / 1 um                              | 288         | 4.58              | -18.6 dB | controlled diode 48 %                  |
 | 7       | 10 pF across the lift resistor, fixed legs and temperature mix placed again, Kvco 260 MHz/V with the loop filter scaled (model bench at commit 50538d2)     | 254         | 3.75              | -19.7 dB | controlled diode 66 % (26 % flicker)   |
+| 8       | power switch moved to the headers' sources, gain legs at 1/11 of the base for a flat Kvco, gate filter 400 kOhm rppd (10 kHz), fixed legs placed again (model bench at commit cd82d5a) | 262         | 4.34              | -18.5 dB | gate filter resistor 40 %, controlled diode 38 % |
 
-The gain of attempt 7 is taken against the model bench's 36.42 ps of CI run c3e87fa, since it comes from the model bench.
+The gains of attempts 7 and 8 are taken against the model bench's 36.42 ps of CI run c3e87fa, since they come from the model bench. Attempt 8 is the committed design; it gives up 0.6 ps of the converter's figure for a gate filter that leakage moves little, and gains 0.9 ps on the ring.
 Attempt 7's capacitor was needed for the transient, not the noise. Without it the ring's start pulled vbc down through the headers' gate-drain capacitance, and the lifted diode recovered through its 37 kOhm resistor in about 30 ns, so the vco bench read the band curves 3 % fast and the estimate's reference run fell short of its kicks (failure note, cqc_vco_vi: the lifted diode recovered slowly).
 
-The split header costs the ring's own figure 1.6 ps (8.00 to 9.60 ps at 384 MHz).
-Two stage variants were run on the ring's part of the estimate at 384 MHz, tt, each with vctrl set so that the ring runs at 384 MHz: the power switch shorted gave 8.89 ps (at vctrl 0.786 V, since the ring then needs more current), and pull-downs of 8 um / 0.26 um gave 9.96 ps. Neither was kept, since the switch holds the filtered bias through standby and the longer pull-downs gained nothing.
+With the power switch between the headers and vring (attempt 7), the split header cost the ring's own figure 1.6 ps (8.00 to 9.60 ps at 384 MHz), and with the switch at the sources (attempt 8) 0.7 ps (8.69 ps).
+Two stage variants were run on the ring's part of the estimate at 384 MHz, tt, each with vctrl set so that the ring runs at 384 MHz: the power switch shorted gave 8.89 ps (at vctrl 0.786 V, since the ring then needs more current), and pull-downs of 8 um / 0.26 um gave 9.96 ps. The longer pull-downs were not kept, since they gained nothing, and the switch was moved to the headers' sources for the quadrature (failure note, cqc_vco_stage: the power switch between headers and vring cost quadrature).
 
 The vco bench's figures of the split-header converter at every corner and crossing are in VCO band steps and drift, section 5.
 

@@ -3,14 +3,14 @@
 ## 1 Design
 
 The V-I converter of cqc_vco splits the ring's current between two headers in each stage.
-The fixed header (64 um / 0.5 um) carries about 80 % of it from its own diode, whose gate reaches the headers through a 1.6 MOhm rhigh resistor into 38 pF of cap_cmim to vdd, a corner near 2.6 kHz.
+The fixed header (64 um / 0.5 um) carries about 80 % of it from its own diode, whose gate reaches the headers through a 400 kOhm rppd resistor into 38 pF of cap_cmim to vdd, a corner near 10 kHz.
 The controlled header (60 um / 1 um) is mirrored 1 to 1 from a diode that the transconductor drives directly, so vctrl moves the ring's current through one device and no mirror or summing node.
 The fixed share comes from one band reference, which mixes a share that rises with temperature (mirrored from ivco) with a share that falls with it (the Vgs/R reference), and binary legs that rise with the band code.
 The mix holds the ring's frequency at a fixed control voltage within 3.5 % from -40 to 125 C at every corner and crossing.
 The transconductor's base leg and its four binary gain legs, which are in circuit when their band bit is 0, fall with the band code like the capacitors they follow, so Kvco stays within ±5 % of its mean across the bands at tt.
 The controlled diode's drain is lifted by 0.25 V through an rppd resistor carrying a 9 uA sink, so the transconductor stays out of triode at the top of the window, and a 10 pF capacitor across that resistor keeps the diode connected for fast signals.
 The filter is bypassed by a transmission gate while the logic's settle output is high (reset wait, band search and gain check), because each band change would otherwise take the filter hundreds of microseconds to follow.
-In power-down the filter is isolated from its diode and a switch in each stage cuts the ring from its headers, so the fixed gate keeps its charge for a relock.
+In power-down the filter is isolated from its diode and a switch at the headers' sources in each stage turns the ring off, so the fixed gate keeps its charge for a relock. At the sources the switch leaves vring on the headers' drain capacitance, which the quadrature needs (failure note, cqc_vco_stage: the power switch between headers and vring cost quadrature).
 
 The band capacitors are 3.6 fF units (1.5 um square cap_cmim), drawn as binary banks in each stage.
 Kvco was lowered from about 340 to about 260 MHz/V, which keeps the controlled share near a fifth of the ring current at 384 MHz, and the loop filter was scaled with it (R times 1.3, both capacitors divided by 1.3) so that the loop's dynamics are unchanged.
@@ -66,22 +66,22 @@ The following table gives the vco bench's figures on the schematic at each corne
 ## 5 Split-header converter
 
 The split header (section 1) was then placed with the same targets.
-Its mid-band spread is 0.854 (ss) and 1.197 (ff) against tt, and the ss_cold crossing (1.14 V, -40 C) lowers band 15 by a further 2.1 %, so the band span at tt was widened to 310.7 and 722.8 MHz to keep both mid-band rows at every corner and crossing.
-That span needs steps of 5.8 % on average, and the largest step, between the top bands, is 5.1 to 7.4 % over the corners and crossings.
+Its mid-band spread is 0.858 (ss) and 1.210 (ff) against tt, and the ss_cold crossing (1.14 V, -40 C) lowers band 15 by a further 1.3 %, so the band span at tt was widened to 310.0 and 724.8 MHz to keep both mid-band rows at every corner and crossing.
+That span needs steps of 5.8 % on average, and the largest step, between the top bands, is 5.5 to 6.8 % over the corners and crossings.
 The binary band legs cannot make the steps even, because the capacitor bank's share of each step grows with the band code while the legs' share shrinks.
-The temperature ramp is unaffected, since the model keeps at least 161 mV of window margin at every corner (model bench at ss).
+The temperature ramp is unaffected, since the model keeps at least 208 mV of window margin at tt, ss and ff (model bench, development runs at commit cd82d5a).
 
-The following table gives the vco bench's figures on the schematic at each corner and crossing, at commit 50538d2 (`python3 -m cqc.benches.vco --corner NAME`).
+The following table gives the vco bench's figures on the schematic at each corner and crossing, at commit cd82d5a (`python3 -m cqc.benches.vco --corner NAME`).
 Power is that of the ring with the V-I converter and of the eight D2S buffers near 576 MHz, and CPU is that of the whole bench with other benches sharing the machine.
 
 | corner  | f_min, MHz | f_max, MHz | overlap | band 0 at vdd/2, MHz | band 15 at vdd/2, MHz | largest step | drift  | Kvco, MHz/V | power, mW     | cold start | CPU   |
 | ------- | ---------- | ---------- | ------- | -------------------- | --------------------- | ------------ | ------ | ----------- | ------------- | ---------- | ----- |
-| tt      | 240.3      | 801.6      | 17.1 %  | 310.7                | 722.8                 | 6.53 %       | 0.66 % | 252 to 267  | 1.29 and 1.17 | yes        | 173 s |
-| ss      | 210.9      | 647.7      | 13.1 %  | 265.3                | 597.0                 | 6.18 %       | 3.42 % | 191 to 212  | 1.00 and 0.89 | yes        | 156 s |
-| ff      | 281.4      | 938.4      | 17.0 %  | 371.9                | 842.6                 | 6.26 %       | 2.42 % | 270 to 299  | 1.55 and 1.65 | yes        | 210 s |
-| ss_cold | 203.1      | 645.8      | 16.8 %  | 252.7                | 584.2                 | 6.66 %       | 3.42 % | 205 to 231  | 0.94 and 0.91 | yes        | 180 s |
-| ff_hot  | 293.7      | 824.8      | 15.2 %  | 369.3                | 754.4                 | 5.86 %       | 3.50 % | 258 to 292  | 1.19 and 1.19 | yes        | 164 s |
-| ss_bcs  | 286.6      | 771.4      | 10.5 %  | 357.1                | 724.7                 | 5.05 %       | 2.18 % | 190 to 246  | 1.15 and 0.86 | yes        | 167 s |
-| ff_wcs  | 209.7      | 727.2      | 17.2 %  | 276.6                | 651.7                 | 7.43 %       | 0.57 % | 210 to 227  | 1.39 and 1.69 | yes        | 185 s |
+| tt      | 238.6      | 807.3      | 17.5 %  | 310.0                | 724.8                 | 6.70 %       | 0.57 % | 260 to 268  | 1.41 and 1.17 | yes        | 222 s |
+| ss      | 208.2      | 675.2      | 14.3 %  | 266.0                | 618.2                 | 6.42 %       | 2.75 % | 210 to 236  | 1.04 and 0.89 | yes        | 189 s |
+| ff      | 281.8      | 922.2      | 16.5 %  | 375.0                | 831.3                 | 6.41 %       | 1.70 % | 260 to 299  | 1.70 and 1.65 | yes        | 253 s |
+| ss_cold | 202.5      | 675.6      | 16.5 %  | 253.3                | 609.9                 | 6.84 %       | 2.75 % | 216 to 235  | 1.06 and 0.90 | yes        | 222 s |
+| ff_hot  | 292.3      | 830.1      | 14.9 %  | 374.3                | 759.5                 | 5.82 %       | 2.81 % | 255 to 317  | 1.30 and 1.18 | yes        | 205 s |
+| ss_bcs  | 278.2      | 829.0      | 12.2 %  | 358.3                | 771.7                 | 5.45 %       | 2.29 % | 223 to 296  | 1.27 and 0.86 | yes        | 203 s |
+| ff_wcs  | 215.9      | 703.2      | 14.9 %  | 287.7                | 637.0                 | 6.52 %       | 1.76 % | 188 to 223  | 1.54 and 1.69 | yes        | 224 s |
 
-Every row holds at every corner and crossing: range_low at most 293.7 MHz against 370 MHz, range_high at least 645.8 MHz against 590 MHz, band overlap at least 10.5 % against the 3 % of the specification and the 5 % kept as margin, band 0 at vdd/2 at most 371.9 MHz against 384 MHz (3.2 % margin) and band 15 at least 584.2 MHz against 576 MHz (1.4 % margin, ss_cold).
+Every row holds at every corner and crossing: range_low at most 292.3 MHz against 370 MHz, range_high at least 675.2 MHz against 590 MHz, band overlap at least 12.2 % against the 3 % of the specification and the 5 % kept as margin, band 0 at vdd/2 at most 375.0 MHz against 384 MHz (2.3 % margin, ff) and band 15 at least 609.9 MHz against 576 MHz (5.9 % margin, ss_cold), and the drift at a fixed control voltage at most 2.8 % against the plan's 6 %.

@@ -29,5 +29,5 @@ A diode of twice the length was tried in operating-point runs with the ring node
 
 The converter's structure was the deeper cause: at the lock setting only 2.2 uA of the 60.9 uA it summed was controlled by vctrl, and the whole current passed the summing mirrors and M28 unfiltered.
 The converter was therefore rebuilt as a split header.
-About 80 % of the ring current now comes from a fixed header whose gate hangs on a 2.6 kHz rhigh and cap_cmim filter, and the rest from a controlled header mirrored 1 to 1 from a diode that the transconductor drives directly.
-The converter's part of the estimate fell to 3.75 ps at 384 MHz and 3.19 ps at 576 MHz, and the total to 11.10 ps and 9.10 ps, so both jitter rows are met (model bench at commit 50538d2, tt; the attempts are in Jitter estimate, section 3).
+About 80 % of the ring current now comes from a fixed header whose gate hangs on a 10 kHz rppd and cap_cmim filter, and the rest from a controlled header mirrored 1 to 1 from a diode that the transconductor drives directly.
+The converter's part of the estimate fell to 4.34 ps at 384 MHz and 4.44 ps at 576 MHz, and the total to 10.55 ps and 9.72 ps, so both jitter rows are met (model bench at commit cd82d5a, tt; the attempts are in Jitter estimate, section 3).
