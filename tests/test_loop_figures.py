@@ -251,16 +251,3 @@ def test_the_model_with_doubled_pump_current_fails(mode):
     error_pct, ours, theirs, ok = loop.compare(model_step(1.0, mode), model_step(2.0, mode), STEP)
     assert error_pct > 20
     assert not ok
-
-
-def test_snapshot_puts_the_fixed_gate_at_its_diode():
-    state = {"xcore.xvco.xvi.vfd": 0.66, "xcore.xvco.vbf": 0.668, "xcore.xvco.xvi.isolated": 0.664,
-             "xcore.xvco.outp0": 0.9}
-    settled = loop.settled_gate(state)
-    assert settled["xcore.xvco.vbf"] == 0.66 and settled["xcore.xvco.xvi.isolated"] == 0.66
-    assert settled["xcore.xvco.outp0"] == 0.9 and state["xcore.xvco.vbf"] == 0.668
-
-
-def test_snapshot_without_the_fixed_diode_fails():
-    with pytest.raises(SimulationError):
-        loop.settled_gate({"xcore.xvco.vbf": 0.668, "xcore.xvco.xvi.isolated": 0.664})

@@ -338,21 +338,6 @@ def snapshot(vectors, index, driven):
 
 VCTRL_NODES = re.compile(r"^xcore\.(vctrl$|xfilter\.|xwire_vctrl\.)")
 
-# The VCO's fixed header gate follows its diode through a 10 kHz filter, tens of microseconds after
-# the ring's start from the operating point moved it, while in operation the sequencer holds the
-# filter's bypass closed for hundreds of microseconds before the loop closes. A snapshot therefore
-# puts the gate at its diode's voltage, where it sits in operation, so that it does not drift
-# through the judged cycles.
-FIXED_DIODE = "xcore.xvco.xvi.vfd"
-FIXED_GATE  = ("xcore.xvco.vbf", "xcore.xvco.xvi.isolated")
-
-
-def settled_gate(state):
-    """The snapshot with the VCO's fixed header gate at its diode's voltage."""
-    if FIXED_DIODE not in state or any(node not in state for node in FIXED_GATE):
-        raise SimulationError(f"the snapshot holds no {FIXED_DIODE} and {', '.join(FIXED_GATE)}")
-    return {**state, **{node: state[FIXED_DIODE] for node in FIXED_GATE}}
-
 
 def snapshot_lines(state, vctrl, held):
     """.ic lines for a snapshot, with the filter reset to vctrl, and vctrl too unless a source holds it."""
@@ -447,7 +432,7 @@ class TransistorRun:
                                   f"{held / 1e6:.1f} MHz, at the end of the first pre-run (code {setting.pre_code}, "
                                   f"cap {setting.pre_cap})")
         corrected = start + (setting.target - held) / setting.kvco
-        state = settled_gate(snapshot(vectors, index, driven))
+        state = snapshot(vectors, index, driven)
 
         # From that snapshot, vctrl corrected. At ss the oscillator takes tens of ns to follow a
         # step of vctrl, so this pre-run lasts SECOND_CYCLES fb cycles and its last one is measured.
@@ -469,7 +454,7 @@ class TransistorRun:
         last = fb[fb < moment][-1]
         measured = n / (last - fb[fb < moment][-2])
         self.vctrl = corrected + (setting.target - measured) / setting.kvco
-        self.state = settled_gate(snapshot(vectors, index, driven))
+        self.state = snapshot(vectors, index, driven)
 
         # The next fb edge: the cycles left at the measured rate, then at the target.
         left = n - measured * (moment - last)
