@@ -57,9 +57,9 @@ def test_gain_spread(gain, expected):
     assert model.minus_3db_hz(closed(gain * NOMINAL)) == pytest.approx(expected, rel=0.005)
 
 
-# The VCO's control lag of about 2 ns raises the bandwidth from 1.50 to 1.51 MHz (384 MHz) and
-# from 1.54 to 1.56 MHz (576 MHz).
-@pytest.mark.parametrize("mode, trim, lagged, prompt", [(0, 7, 1.51, 1.50), (1, 7, 1.56, 1.54)])
+# The VCO's control lag of about 2 ns raises the bandwidth from 1.51 to 1.53 MHz (384 MHz) and
+# from 1.56 to 1.57 MHz (576 MHz).
+@pytest.mark.parametrize("mode, trim, lagged, prompt", [(0, 8, 1.53, 1.51), (1, 8, 1.57, 1.56)])
 def test_typical_parameters_give_the_nominal_bandwidth(mode, trim, lagged, prompt):
     params = model.typical()
     assert model.model_trim(params, mode) == trim

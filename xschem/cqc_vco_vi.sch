@@ -335,14 +335,14 @@ C {lab_pin.sym} 9320 -30 0 0 {name=l227 lab=isolated}
 C {lab_pin.sym} 9320 30 0 0 {name=l228 lab=vfd}
 C {lab_pin.sym} 9280 0 0 0 {name=l229 lab=pd}
 C {lab_pin.sym} 9320 0 0 0 {name=l230 lab=vdd}
-C {sg13g2_pr/rppd.sym} 9620 -200 0 0 {name=R3 w=0.5e-6 l=778e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 9620 -200 0 0 {name=R3 w=0.5e-6 l=389e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 9620 -230 0 0 {name=l231 lab=isolated}
 C {lab_pin.sym} 9620 -170 0 0 {name=l232 lab=vbf}
-T {400 kOhm: 10 kHz, and 2 mV at 5 nA of leakage} 9640 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 9620 0 0 0 {name=C2 model=cap_cmim w=80e-6 l=80e-6 m=4 spiceprefix=X}
+T {200 kOhm: 10 kHz, and 1 mV at 5 nA of leakage} 9640 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 9620 0 0 0 {name=C2 model=cap_cmim w=80e-6 l=80e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 9620 -30 0 0 {name=l233 lab=vbf}
 C {lab_pin.sym} 9620 30 0 0 {name=l234 lab=vdd}
-T {38 pF to vdd: rejects supply} 9640 -10 0 0 0.2 0.2 {}
+T {77 pF to vdd: small kicks from the headers, rejects supply} 9640 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 9900 -200 0 0 {name=M57 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 9920 -230 0 0 {name=l235 lab=vfd}
 C {lab_pin.sym} 9920 -170 0 0 {name=l236 lab=vbf}

@@ -12,9 +12,9 @@ from cqc import model  # noqa: E402
 
 # VCO figures of the vco bench at each corner (schematic, split-header converter), against tt:
 # the lowest and highest band at vdd/2, and the midpoint of the smallest and largest window Kvco.
-MID_LOW_MHZ  = {"tt": 310.0, "ss": 266.0, "ff": 375.0}
-MID_HIGH_MHZ = {"tt": 724.8, "ss": 618.2, "ff": 831.3}
-KVCO_SCALE   = {"ss": 223.0 / 264.0, "ff": 279.5 / 264.0}
+MID_LOW_MHZ  = {"tt": 309.8, "ss": 265.0, "ff": 374.5}
+MID_HIGH_MHZ = {"tt": 723.5, "ss": 615.3, "ff": 831.4}
+KVCO_SCALE   = {"ss": 214.0 / 250.0, "ff": 262.5 / 250.0}
 
 # Smaller side of the prescaler's lock range (prescaler bench, schematic), both modes
 LOCK_HALF = {"ss": [0.22, 0.23], "ff": [0.09, 0.09]}

@@ -3,12 +3,12 @@
 ## 1 Design
 
 The V-I converter of cqc_vco splits the ring's current between two headers in each stage.
-The fixed header (64 um / 0.5 um) carries about 80 % of it from its own diode, whose gate reaches the headers through a 400 kOhm rppd resistor into 38 pF of cap_cmim to vdd, a corner near 10 kHz.
+The fixed header (64 um / 0.5 um) carries about 80 % of it from its own diode, whose gate reaches the headers through a 200 kOhm rppd resistor into 77 pF of cap_cmim to vdd, a corner near 10 kHz.
 The controlled header (60 um / 1 um) is mirrored 1 to 1 from a diode that the transconductor drives directly, so vctrl moves the ring's current through one device and no mirror or summing node.
 The fixed share comes from one band reference, which mixes a share that rises with temperature (mirrored from ivco) with a share that falls with it (the Vgs/R reference), and binary legs that rise with the band code.
 The mix holds the ring's frequency at a fixed control voltage within 3.5 % from -40 to 125 C at every corner and crossing.
 The transconductor's base leg and its four binary gain legs, which are in circuit when their band bit is 0, fall with the band code like the capacitors they follow, so Kvco stays within ±5 % of its mean across the bands at tt.
-The controlled diode's drain is lifted by 0.25 V through an rppd resistor carrying a 9 uA sink, so the transconductor stays out of triode at the top of the window, and a 10 pF capacitor across that resistor keeps the diode connected for fast signals.
+The controlled diode is 240 um / 1 um, wide enough that its gate stays within about 0.5 V of vdd, so the transconductor keeps about 0.15 V of drain voltage at the top of the window, and the legs' band and power-down switches sit below their degeneration resistors.
 The filter is bypassed by a transmission gate while the logic's settle output is high (reset wait, band search and gain check), because each band change would otherwise take the filter hundreds of microseconds to follow.
 In power-down the filter is isolated from its diode and a switch at the headers' sources in each stage turns the ring off, so the fixed gate keeps its charge for a relock. At the sources the switch leaves vring on the headers' drain capacitance, which the quadrature needs (failure note, cqc_vco_stage: the power switch between headers and vring cost quadrature).
 
@@ -66,22 +66,24 @@ The following table gives the vco bench's figures on the schematic at each corne
 ## 5 Split-header converter
 
 The split header (section 1) was then placed with the same targets.
-Its mid-band spread is 0.858 (ss) and 1.210 (ff) against tt, and the ss_cold crossing (1.14 V, -40 C) lowers band 15 by a further 1.3 %, so the band span at tt was widened to 310.0 and 724.8 MHz to keep both mid-band rows at every corner and crossing.
-That span needs steps of 5.8 % on average, and the largest step, between the top bands, is 5.5 to 6.8 % over the corners and crossings.
+Its mid-band spread is 0.855 (ss) and 1.209 (ff) against tt, and the ss_cold crossing (1.14 V, -40 C) lowers band 15 by a further 1.0 %, so the band span at tt was widened to 309.8 and 723.5 MHz to keep both mid-band rows at every corner and crossing.
+That span needs steps of 5.8 % on average, and the largest step, between the top bands, is 5.4 to 6.8 % over the corners and crossings.
 The binary band legs cannot make the steps even, because the capacitor bank's share of each step grows with the band code while the legs' share shrinks.
-The temperature ramp is unaffected, since the model keeps at least 208 mV of window margin at tt, ss and ff (model bench, development runs at commit cd82d5a).
+The temperature ramp is unaffected, since the model keeps at least 205 mV of window margin at tt, ss and ff (model bench, development runs at commit b1bbf62).
 
-The following table gives the vco bench's figures on the schematic at each corner and crossing, at commit cd82d5a (`python3 -m cqc.benches.vco --corner NAME`).
+The following table gives the vco bench's figures on the schematic at each corner and crossing, on the revision with the gate filter at 200 kOhm and 77 pF (tt, ss and ff from `signoff sim signoff/customquadclock.toml vco`, the crossings from `python3 -m cqc.benches.vco --corner NAME`, development runs before its commit).
 Power is that of the ring with the V-I converter and of the eight D2S buffers near 576 MHz, and CPU is that of the whole bench with other benches sharing the machine.
 
 | corner  | f_min, MHz | f_max, MHz | overlap | band 0 at vdd/2, MHz | band 15 at vdd/2, MHz | largest step | drift  | Kvco, MHz/V | power, mW     | cold start | CPU   |
 | ------- | ---------- | ---------- | ------- | -------------------- | --------------------- | ------------ | ------ | ----------- | ------------- | ---------- | ----- |
-| tt      | 238.6      | 807.3      | 17.5 %  | 310.0                | 724.8                 | 6.70 %       | 0.57 % | 260 to 268  | 1.41 and 1.17 | yes        | 222 s |
-| ss      | 208.2      | 675.2      | 14.3 %  | 266.0                | 618.2                 | 6.42 %       | 2.75 % | 210 to 236  | 1.04 and 0.89 | yes        | 189 s |
-| ff      | 281.8      | 922.2      | 16.5 %  | 375.0                | 831.3                 | 6.41 %       | 1.70 % | 260 to 299  | 1.70 and 1.65 | yes        | 253 s |
-| ss_cold | 202.5      | 675.6      | 16.5 %  | 253.3                | 609.9                 | 6.84 %       | 2.75 % | 216 to 235  | 1.06 and 0.90 | yes        | 222 s |
-| ff_hot  | 292.3      | 830.1      | 14.9 %  | 374.3                | 759.5                 | 5.82 %       | 2.81 % | 255 to 317  | 1.30 and 1.18 | yes        | 205 s |
-| ss_bcs  | 278.2      | 829.0      | 12.2 %  | 358.3                | 771.7                 | 5.45 %       | 2.29 % | 223 to 296  | 1.27 and 0.86 | yes        | 203 s |
-| ff_wcs  | 215.9      | 703.2      | 14.9 %  | 287.7                | 637.0                 | 6.52 %       | 1.76 % | 188 to 223  | 1.54 and 1.69 | yes        | 224 s |
+| tt      | 240.7      | 798.6      | 16.2 %  | 308.5                | 720.0                 | 6.71 %       | 0.10 % | 247 to 253  | 1.41 and 1.17 | yes        | 134 s |
+| ss      | 209.2      | 668.9      | 13.7 %  | 264.2                | 613.5                 | 6.39 %       | 2.10 % | 203 to 226  | 1.04 and 0.89 | yes        | 115 s |
+| ff      | 284.0      | 911.7      | 15.1 %  | 372.2                | 825.7                 | 6.40 %       | 1.93 % | 243 to 284  | 1.70 and 1.66 | yes        | 150 s |
+| ss_cold | 206.7      | 669.4      | 15.3 %  | 253.8                | 607.0                 | 6.73 %       | 2.10 % | 203 to 221  | 1.06 and 0.91 | yes        | 164 s |
+| ff_hot  | 291.3      | 825.4      | 14.2 %  | 370.5                | 753.7                 | 5.86 %       | 3.13 % | 253 to 302  | 1.30 and 1.18 | yes        | 151 s |
+| ss_bcs  | 278.9      | 822.0      | 12.1 %  | 355.0                | 765.4                 | 5.45 %       | 1.91 % | 220 to 283  | 1.27 and 0.86 | yes        | 153 s |
+| ff_wcs  | 217.8      | 696.7      | 13.5 %  | 285.9                | 634.7                 | 6.53 %       | 2.03 % | 176 to 213  | 1.54 and 1.69 | yes        | 167 s |
 
-Every row holds at every corner and crossing: range_low at most 292.3 MHz against 370 MHz, range_high at least 675.2 MHz against 590 MHz, band overlap at least 12.2 % against the 3 % of the specification and the 5 % kept as margin, band 0 at vdd/2 at most 375.0 MHz against 384 MHz (2.3 % margin, ff) and band 15 at least 609.9 MHz against 576 MHz (5.9 % margin, ss_cold), and the drift at a fixed control voltage at most 2.8 % against the plan's 6 %.
+Every row holds at every corner and crossing: range_low at most 291.3 MHz against 370 MHz, range_high at least 668.9 MHz against 590 MHz, band overlap at least 12.1 % against the 3 % of the specification and the 5 % kept as margin, band 0 at vdd/2 at most 372.2 MHz against 384 MHz (3.1 % margin, ff) and band 15 at least 607.0 MHz against 576 MHz (5.4 % margin, ss_cold), and the drift at a fixed control voltage at most 3.1 % against the plan's 6 %.
+The drift at tt reads 0.10 % because -40 C and 125 C give nearly the same frequency, and the frequency at 27 C lies about 1.3 % above both.
+The fixed legs were placed on the revision with the 400 kOhm filter (commit b1bbf62); the 200 kOhm filter moves the band curves by at most 0.7 % and was not placed again, since every row keeps its margin.
