@@ -226,6 +226,34 @@ The following table gives its figures by corner (mode 0 / mode 1 where two are g
 model_agreement is met at every corner.
 The 384 MHz correction misses at tt and ff, as in the replays of section 6.4, and the 576 MHz correction now misses at ff (+21.8 %), where the replay of section 6.4 on the judged run before the revised blocks met it (+1.1 %). The judged runs with the revised blocks were not examined further.
 
+### 6.6 On the split-header converter
+
+The split-header converter (VCO band steps and drift, section 1) lowered Kvco to about 250 MHz/V and scaled the loop filter with it, and each of its revisions was run through the loop bench at tt, ss and ff (`signoff sim signoff/customquadclock.toml loop`, development runs with the model's rounds unchanged).
+The following table gives model_agreement, the worse mode's model error, for each revision.
+
+| revision | change to the converter | tt | ss | ff |
+|----------|-------------------------|----|----|----|
+| 50538d2 | first split header, gate filter 1.6 MOhm rhigh | | | 26.6 % |
+| cd82d5a | power switch at the headers' sources, gate filter 400 kOhm rppd | 22.4 % | | 44.2 % |
+| b1bbf62 | lifted diode removed | 4.4 % | 12.7 % | 31.2 % |
+| b1a0d4c (reverted) | the transistor runs' snapshots put vbf at its diode's voltage | 29.6 % | 30.8 % | 57.4 % |
+| 49df7b2 | gate filter 200 kOhm into 77 pF | 14.6 % | 10.8 % | 23.8 % |
+
+The causes found on the way are in the failure notes "the fixed gate filter read the solver's shunts" and "the lifted diode recovered slowly".
+At commit 49df7b2 the transistor runs correct more than the model in every 384 MHz run and at ff in both modes, as the next table gives (mode 0 / mode 1, ten cycles after the 300 ps step).
+
+| figure | tt | ss | ff |
+|--------|----|----|----|
+| model_error_pct | 14.6 / 6.4 % | 10.8 / 2.5 % | 23.8 / 17.6 % |
+| transistor correction over ten cycles | 268.7 / 264.5 ps | 272.6 / 248.7 ps | 276.1 / 292.5 ps |
+| model's correction | 243.6 / 267.7 ps | 246.4 / 242.7 ps | 218.4 / 229.5 ps |
+| correction against the model's | +10.3 / -1.2 % | +10.6 / +2.5 % | +26.4 / +27.5 % |
+
+The VCO alone does not account for the ff miss.
+On the vco bench's circuit at ff (band 1, 0.616 V, the run's lock setting) a 5 mV step of vctrl moves the frequency by 257 MHz/V after 5 ns and 249 MHz/V after 340 ns, at or below the band curve's local slope, so the model's oscillator is not too slow to respond.
+The core's oscillator at ff runs 0.7 % slow against the band curve at the same vctrl (381.15 against 384 MHz in the 384 MHz run's first pre-run), as in section 6.4, where the older converter's core ran 1.3 % slow; that difference between the core and the vco bench is open finding 22 of the design review, which the acquisition runs take up.
+model_agreement at ff and both correction rows therefore stay in `signoff/pending` with these figures.
+
 ## 7 Bring-up
 
 The loop was first closed with every block behavioural, and the blocks were then replaced by their transistor leaves one group at a time, keeping the loop locking at tt after each step.

@@ -67,35 +67,35 @@ The injecting inverters and gate drivers, whose timing noise the lock passes to 
 
 ## 2 Results
 
-The following table gives the estimate at tt by source and mode from the model bench at commit cd82d5a (`signoff sim signoff/customquadclock.toml model --corner tt`, model parameters from its own block runs).
+The following table gives the estimate at tt by source and mode from the model bench at commit 49df7b2 (`signoff sim signoff/customquadclock.toml model --corner tt,ss,ff`, development run, model parameters from its own block runs).
 The VCO, pump and filter are simulated from their schematics and the prescaler from its extraction.
-The worse mode is 384 MHz, so `jitter_ps` is 10.55 ps rms against the limit of 15 ps and the stretch row of 12 ps, and the V-I converter gives 4.34 ps of it against its budget of 7.9 ps.
+The worse mode is 384 MHz, so `jitter_ps` is 10.17 ps rms against the limit of 15 ps and the stretch row of 12 ps, and the V-I converter gives 3.59 ps of it against its budget of 7.9 ps.
 
 | source                                   | 384 MHz (ps rms) | 576 MHz (ps rms) |
 | ---------------------------------------- | ---------------- | ---------------- |
-| ring                                     | 8.69             | 8.24             |
-| V-I converter and its bias               | 4.34             | 4.44             |
-| pump                                     | 1.62             | 1.22             |
-| filter resistor                          | 2.17             | 1.47             |
-| prescaler, at the output (feedback path) | 3.11             | 1.78             |
-| total                                    | 10.55            | 9.72             |
+| ring                                     | 8.62             | 8.10             |
+| V-I converter and its bias               | 3.59             | 3.61             |
+| pump                                     | 1.55             | 1.17             |
+| filter resistor                          | 2.05             | 1.39             |
+| prescaler, at the output (feedback path) | 3.12             | 1.78             |
+| total                                    | 10.17            | 9.22             |
 
 The model bench prints the same estimate at ss and ff, where the rows are not judged, so that the datasheet can give jitter over the corners.
-At ff it is 9.05 ps (384 MHz) and 8.50 ps (576 MHz) in the same development run, and the figures of the sign-off run of CI are in the datasheet.
+In the same development run it is 11.18 ps (384 MHz) and 9.35 ps (576 MHz) at ss and 8.86 and 8.08 ps at ff, and the figures of the sign-off run of CI are in the datasheet.
 
 The free-running figures at 1 MHz offset come from the same run and are compared with the plan in the next table.
 
 | figure                              | 384 MHz        | 576 MHz        |
 | ----------------------------------- | -------------- | -------------- |
-| lock setting (band, vctrl)          | 4, 0.609 V     | 11, 0.642 V    |
-| ring frequency in the reference run | 383.1 MHz      | 576.1 MHz      |
+| lock setting (band, vctrl)          | 4, 0.618 V     | 11, 0.658 V    |
+| ring frequency in the reference run | 383.2 MHz      | 576.4 MHz      |
 | ring alone, L(1 MHz)                | -100.9 dBc/Hz  | -97.8 dBc/Hz   |
-| VCO with V-I converter, L(1 MHz)    | -100.3 dBc/Hz  | -97.2 dBc/Hz   |
+| VCO with V-I converter, L(1 MHz)    | -100.4 dBc/Hz  | -97.4 dBc/Hz   |
 | plan for the VCO, L(1 MHz)          | -103 dBc/Hz    | -100 dBc/Hz    |
-| pump current at the trim in lock    | 14.00 uA (7)   | 20.99 uA (7)   |
+| pump current at the trim in lock    | 14.89 uA (8)   | 22.33 uA (8)   |
 
-The converter now adds 0.6 dB to the ring's own phase noise at 1 MHz, where it added about 12 dB before, and the VCO misses the plan's figures by 2.7 dB (384 MHz) and 2.8 dB (576 MHz) through the ring alone.
-The ring is now the largest source. Its figure rose from 8.00 to 8.69 ps at 384 MHz with the split header and the stages' power switch (section 3).
+The converter now adds 0.5 dB to the ring's own phase noise at 1 MHz, where it added about 12 dB before, and the VCO misses the plan's figures by 2.6 dB (384 MHz and 576 MHz) through the ring alone.
+The ring is now the largest source. Its figure rose from 8.00 to 8.62 ps at 384 MHz with the split header and the stages' power switch (section 3).
 A `.noise` run of the ring deck with per-device contributions at four bias points (384 MHz, tt, drain-side switch of attempt 7) put 77 % of the noise into outp0 at 3 MHz in the pull-down M5 of the stage, mostly flicker noise of a 0.13 um device, 12 % in the fixed header and 4 % in the controlled header.
 
 The prescaler's figures from the same run follow, all on its extracted layout.
@@ -113,23 +113,23 @@ The prescaler's figures from the same run follow, all on its extracted layout.
 
 The prescaler's free-running noise is set by the flicker noise of the current that feeds vring (the current DAC, its mirror and the bias's ipre output), about 9 dB above that of its own ring devices at 1 MHz.
 
-The converter's control path from vctrl to the controlled gate vbc is one pole at the model's lag of 1.88 ns (384 MHz) and 2.14 ns (576 MHz) at tt, near 85 and 74 MHz, and 1.55 to 1.86 ns at ff, more than ten times the loop bandwidth (model bench block runs).
+The converter's control path from vctrl to the controlled gate vbc is one pole at the model's lag of 1.59 ns (384 MHz) and 1.87 ns (576 MHz) at tt, near 100 and 85 MHz, and 1.18 to 1.46 ns at ff, more than ten times the loop bandwidth (model bench block runs at commit 49df7b2).
 
 ### 2.1 Converter by device
 
-The next table splits the converter's part (384 MHz, tt) by device, from a `.noise` run of the model bench's converter deck at commit cd82d5a with per-device contributions, each weighted by the window Kvco of 262 MHz/V, the loop's high-pass and the integration like the estimate, which gives 4.52 ps against the bench's 4.34 ps at the local Kvco.
+The next table splits the converter's part (384 MHz, tt) by device, from a `.noise` run of the model bench's converter deck at commit 49df7b2 with per-device contributions, each weighted by a window Kvco of 250 MHz/V, the loop's high-pass at trim 8 and the integration like the estimate, which gives 3.57 ps against the bench's 3.59 ps at the local Kvco (development script `build/proto/devshare.py`, outside the project's benches).
 
 | devices                                                         | share of the converter's noise power | flicker share |
 | --------------------------------------------------------------- | ------------------------------------ | ------------- |
-| gate filter resistor R3 (400 kOhm rppd, above its corner)       | 40 %                                 | 0             |
-| controlled diode M59 (240 um / 1 um)                            | 38 %                                 | 29 %          |
-| level-shift sink M60 and its bias filter R2                     | 7 %                                  | 16 % (M60)    |
-| transconductor degeneration R5 to R9                            | 4 %                                  | 0             |
-| fixed diode M54 and the isolation switches M55 and M56          | 4 %                                  | 91 % (M54)    |
-| band reference, cqc_bias and everything else                    | 7 %                                  |               |
+| controlled diode M59 (240 um / 1 um)                            | 52 %                                 | 28 %          |
+| gate filter resistor R3 (200 kOhm rppd, above its corner)       | 27 %                                 | 0             |
+| band reference filter resistor R2 (65 kOhm)                     | 4 %                                  | 0             |
+| transconductor degeneration R5 to R9                            | 6 %                                  | 0             |
+| fixed diode M54 and the isolation switches M55 and M56          | 5 %                                  | 48 %          |
+| band reference M34, cqc_bias and everything else                | 6 %                                  |               |
 
-Most of the converter's noise is now thermal noise, of the gate filter's resistor above its corner and of the controlled path. A larger filter resistor lowers the first but moves vbf further under leakage (failure note, cqc_vco_vi: the fixed gate filter read the solver's shunts), and only a lower Kvco or a smaller controlled current lowers the second.
-Before this change 56 % of the converter's noise power was thermal, and only the vbp diode M28's share was mostly flicker noise.
+Most of the converter's noise is thermal noise, of the controlled path and of the gate filter's resistor above its corner. Halving the resistor and doubling the capacitor (attempt 10) took the resistor's share from 46 % to 27 %, and a smaller resistor moves vbf less under leakage (failure note, cqc_vco_vi: the fixed gate filter read the solver's shunts); only a lower Kvco or a smaller controlled current lowers the controlled diode's share.
+Before the split header 56 % of the converter's noise power was thermal, and only the vbp diode M28's share was mostly flicker noise.
 
 Not counted are the D2S buffers, the TSPC and monitor dividers, the prescaler's injecting inverters and output inverters, the PFD's own timing noise and the reference.
 
@@ -156,8 +156,10 @@ On the same deck the earlier converter (attempt 3) gave 38.98 ps at its local Kv
 | 6       | Kvco lowered to 288 MHz/V (transconductor resistors 1.31 times longer), controlled headers 60 um / 1 um and diode 240 um / 1 um                              | 288         | 4.58              | -18.6 dB | controlled diode 48 %                  |
 | 7       | 10 pF across the lift resistor, fixed legs and temperature mix placed again, Kvco 260 MHz/V with the loop filter scaled (model bench at commit 50538d2)     | 254         | 3.75              | -19.7 dB | controlled diode 66 % (26 % flicker)   |
 | 8       | power switch moved to the headers' sources, gain legs at 1/11 of the base for a flat Kvco, gate filter 400 kOhm rppd (10 kHz), fixed legs placed again (model bench at commit cd82d5a) | 262         | 4.34              | -18.5 dB | gate filter resistor 40 %, controlled diode 38 % |
+| 9       | lifted diode removed (its 370 ns recovery read as loop gain), controlled diode a plain 240 um / 1 um diode, fixed legs placed again (model bench at commit b1bbf62) | 250         | 4.08              | -19.0 dB | gate filter resistor 46 %, controlled diode 37 % |
+| 10      | gate filter 200 kOhm into 77 pF, the same corner near 10 kHz (model bench at commit 49df7b2)                                                                  | 250         | 3.59              | -20.1 dB | controlled diode 52 %, gate filter resistor 27 % |
 
-The gains of attempts 7 and 8 are taken against the model bench's 36.42 ps of CI run c3e87fa, since they come from the model bench. Attempt 8 is the committed design; it gives up 0.6 ps of the converter's figure for a gate filter that leakage moves little, and gains 0.9 ps on the ring.
+The gains of attempts 7 to 10 are taken against the model bench's 36.42 ps of CI run c3e87fa, since they come from the model bench. Attempt 8 gave up 0.6 ps of the converter's figure for a gate filter that leakage moves little, and gained 0.9 ps on the ring. Attempt 10 is the committed design.
 Attempt 7's capacitor was needed for the transient, not the noise. Without it the ring's start pulled vbc down through the headers' gate-drain capacitance, and the lifted diode recovered through its 37 kOhm resistor in about 30 ns, so the vco bench read the band curves 3 % fast and the estimate's reference run fell short of its kicks (failure note, cqc_vco_vi: the lifted diode recovered slowly).
 
 With the power switch between the headers and vring (attempt 7), the split header cost the ring's own figure 1.6 ps (8.00 to 9.60 ps at 384 MHz), and with the switch at the sources (attempt 8) 0.7 ps (8.69 ps).
