@@ -23,51 +23,51 @@ Benches are Python command benches in `cqc/benches/`, which write plain ngspice 
 ## 2 Results
 
 The following table gives every row of the specification, binding and stretch, and the project's own rows, with their limits and their figures at tt, ss and ff.
-CI run c3e87fa is the sign-off run of CI (`.ci/run` on a fresh clone of main at commit c3e87fa). In it the loop's configuration ended in SIGNOFF OPEN, with every missed row in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS.
+CI run 7b57ab3 is the sign-off run of CI (`.ci/run` on a fresh clone of main at commit 7b57ab3). In it the loop's configuration ended in SIGNOFF OPEN, with every missed row in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS.
 Only the prescaler is drawn among the analog blocks, and every bench that holds it simulates its extracted layout. Every other block is simulated from its schematic, the model takes its parameters from block runs at the same corner in the same run, and the flow's figures come from the logic's routed layout.
 A row judged at tt alone leaves ss and ff empty, and a figure printed at a corner where the row is not judged stands in parentheses.
 
 | row                                                                     | limit                             | tt                  | ss                 | ff                | source and run                                                                                                        |
 |-------------------------------------------------------------------------|-----------------------------------|---------------------|--------------------|-------------------|-----------------------------------------------------------------------------------------------------------------------|
-| range_low, lowest band at 0.30 V                                        | at most 370 MHz                   | 209.5 MHz           | 197.2 MHz          | 220.2 MHz         | vco bench, schematic, CI run c3e87fa                                                                                  |
-| range_high, highest band at vdd - 0.30 V                                | at least 590 MHz                  | 796.8 MHz           | 652.1 MHz          | 962.3 MHz         | vco bench, schematic, CI run c3e87fa                                                                                  |
-| band_overlap                                                            | at least 3 %                      | 28.0 %              | 18.5 %             | 36.9 %            | vco bench, schematic, CI run c3e87fa                                                                                  |
-| prescaler_lock_384, smaller side                                        | at least 5 %                      | 12 %                | 15 %               | 11 %              | prescaler bench, extracted layout, CI run c3e87fa                                                                     |
-| prescaler_lock_576, smaller side                                        | at least 5 %                      | 14 %                | 24 %               | 12 %              | prescaler bench, extracted layout, CI run c3e87fa                                                                     |
-| prescaler_lock_drawn, smaller side of the worse mode                    | at least 5 %                      | 12 %                | 15 %               | 11 %              | prescaler_drawn bench (signoff/prescaler.toml), extracted layout, CI run c3e87fa                                      |
-| temperature_ramp_slips, -40 to 125 C in 10 ms                           | 0 cycles                          | 0                   | 0                  | 0                 | model bench, model, CI run c3e87fa                                                                                    |
-| quadrature_error, 20 mismatch samples, both modes                       | at most 4 deg                     | 2.53 deg            | 2.82 deg           | 2.76 deg          | buffer bench, schematic, CI run c3e87fa                                                                               |
-| duty_cycle, the same samples                                            | at most 2.5 % from 50 %           | 1.37 %              | 1.87 %             | 1.47 %            | buffer bench, schematic, CI run c3e87fa                                                                               |
-| jitter, 10 kHz to 20 MHz, worse mode                                    | at most 15 ps rms at tt           | 39.2 ps rms, missed |                    |                   | model bench (`cqc.noise`), model, CI run c3e87fa, an estimate from simulated sensitivities and device noise           |
-| power, locked at 576 MHz, outputs loaded                                | at most 10 mW at tt               | 3.30 mW             | (2.66 mW)          | (4.18 mW)         | loop bench, transistor run of mode 1 (extracted prescaler, schematics), CI run c3e87fa                                |
-| bandwidth_384, with the pump trim picked                                | 1.2 to 1.8 MHz                    | 1.577 MHz, trim 6   | 1.610 MHz, trim 13 | 1.600 MHz, trim 1 | model bench, model, CI run c3e87fa                                                                                    |
-| bandwidth_576, with the pump trim picked                                | 1.2 to 1.8 MHz                    | 1.600 MHz, trim 7   | 1.665 MHz, trim 15 | 1.551 MHz, trim 1 | model bench, model, CI run c3e87fa                                                                                    |
-| model_agreement, after a 300 ps step                                    | at most 20 %                      | 18.0 %              | 10.7 %             | 16.3 %            | loop bench, model against transistor runs, CI run c3e87fa                                                             |
-| lock_typical, lock error over the last 20 cycles                        | at most 100 ps at tt              | 57.7 ps             |                    |                   | loop bench, settling run (behavioural oscillator and dividers, the rest on schematics), CI run c3e87fa                |
-| lock_corners, the same                                                  | at most 100 ps                    | 57.7 ps             | 68.0 ps            | 10.0 ps           | the same                                                                                                              |
-| the same on the whole 2 us transistor loop                              | at most 100 ps                    | 55.9 ps             | 25.6 ps            | not finished      | `make lock`, `make lock-corners`, development runs on schematics before the prescaler's extraction                    |
-| reference_spur (stretch)                                                | at most -40 dBc                   | -88.3 dBc           | -85.6 dBc          | -86.2 dBc         | loop bench, transistor run of mode 1 (extracted prescaler, schematics), CI run c3e87fa, an estimate from vctrl ripple |
-| jitter_stretch (stretch)                                                | at most 12 ps rms at tt           | 39.2 ps rms, missed |                    |                   | model bench (`cqc.noise`), model, CI run c3e87fa, an estimate from simulated sensitivities and device noise           |
-| logic_bench, failed checks                                              | 0                                 | 0 in 21 cases       |                    |                   | logic bench, RTL against the model, CI run c3e87fa                                                                    |
-| logic_reset, unknown outputs after reset                                | 0                                 | 0                   |                    |                   | logic bench, RTL in Icarus, CI run c3e87fa                                                                            |
-| flow_routing, violations after routing                                  | 0                                 | 0                   |                    |                   | flow bench, the flow's routed layout, CI run c3e87fa                                                                  |
-| flow_setup, worst slack, slow and fast, 5 % derate                      | at least 0 ns                     | 1.405 ns            |                    |                   | the same                                                                                                              |
-| flow_hold, worst slack, slow and fast, 5 % derate                       | at least 0 ns                     | 0.104 ns            |                    |                   | the same                                                                                                              |
-| mid_low_band, band 0 at vdd/2 (project row)                             | at most 384 MHz                   | 318.8 MHz           | 271.9 MHz          | 378.9 MHz         | vco bench, schematic, CI run c3e87fa                                                                                  |
-| mid_high_band, band 15 at vdd/2 (project row)                           | at least 576 MHz                  | 694.9 MHz           | 590.2 MHz          | 816.9 MHz         | vco bench, schematic, CI run c3e87fa                                                                                  |
-| vco_cold_start, prescaler_cold_start, prescaler_low_code (project rows) | oscillates                        | yes                 | yes                | yes               | vco bench (schematic) and prescaler bench (extracted layout), CI run c3e87fa                                          |
-| mode0_quiet, mode1_quiet (project rows)                                 | three cycles within 30 ps         | 7.3 and 5.1 ps      | 10.0 and 0.8 ps    | 3.7 and 1.4 ps    | loop bench, transistor runs, CI run c3e87fa                                                                           |
-| mode0_count, mode1_count (project rows)                                 | exactly N VCO cycles per fb cycle | 8 and 12            | 8 and 12           | 8 and 12          | loop bench, transistor runs, CI run c3e87fa                                                                           |
-| mode0_sign, mode1_sign (project rows)                                   | correction of the right sign      | yes                 | yes                | yes               | loop bench, transistor runs, CI run c3e87fa                                                                           |
-| mode0_correction (project row)                                          | within 10 % of the model's        | +18.1 %, missed     | +9.6 %             | +17.3 %, missed   | loop bench, transistor run against the model, CI run c3e87fa                                                          |
-| mode1_correction (project row)                                          | within 10 % of the model's        | -3.7 %              | -3.5 %             | +21.8 %, missed   | loop bench, transistor run against the model, CI run c3e87fa                                                          |
-| slip_state_constant (project row)                                       | constant in lock                  | yes                 | yes                | yes               | loop bench, transistor runs, CI run c3e87fa                                                                           |
-| pfd_dead_zone (project row), largest lag not followed                   | at most 10 ps                     | 0 ps                | 0 ps               | 0 ps              | pfd bench, schematic, CI run c3e87fa                                                                                  |
-| standby (project row), supply current with pd set                       | at most 10 uA                     | 0.24 uA             | 3.11 uA            | 0.07 uA           | loop bench, operating point of the core (extracted prescaler, schematics), CI run c3e87fa                             |
+| range_low, lowest band at 0.30 V                                        | at most 370 MHz                   | 240.7 MHz           | 209.2 MHz          | 284.0 MHz         | vco bench, schematic, CI run 7b57ab3 |
+| range_high, highest band at vdd - 0.30 V                                | at least 590 MHz                  | 798.6 MHz           | 668.9 MHz          | 911.7 MHz         | vco bench, schematic, CI run 7b57ab3 |
+| band_overlap                                                            | at least 3 %                      | 16.2 %              | 13.7 %             | 15.1 %            | vco bench, schematic, CI run 7b57ab3 |
+| prescaler_lock_384, smaller side                                        | at least 5 %                      | 12 %                | 15 %               | 11 %              | prescaler bench, extracted layout, CI run 7b57ab3 |
+| prescaler_lock_576, smaller side                                        | at least 5 %                      | 14 %                | 24 %               | 12 %              | prescaler bench, extracted layout, CI run 7b57ab3 |
+| prescaler_lock_drawn, smaller side of the worse mode                    | at least 5 %                      | 12 %                | 15 %               | 11 %              | prescaler_drawn bench (signoff/prescaler.toml), extracted layout, CI run 7b57ab3 |
+| temperature_ramp_slips, -40 to 125 C in 10 ms                          | 0 cycles                          | 0                   | 0                  | 0                 | model bench, model, CI run 7b57ab3 |
+| quadrature_error, 20 mismatch samples, both modes                       | at most 4 deg                     | 3.35 deg            | 3.33 deg           | 3.03 deg          | buffer bench, schematic, CI run 7b57ab3 |
+| duty_cycle, the same samples                                            | at most 2.5 % from 50 %           | 1.21 %              | 1.61 %             | 1.39 %            | buffer bench, schematic, CI run 7b57ab3 |
+| jitter, 10 kHz to 20 MHz, worse mode                                    | at most 15 ps rms at tt           | 10.17 ps rms        | (11.18 ps rms)     | (8.86 ps rms)     | model bench (`cqc.noise`), model, CI run 7b57ab3, an estimate from simulated sensitivities and device noise |
+| power, locked at 576 MHz, outputs loaded                                | at most 10 mW at tt               | 3.19 mW             | (2.52 mW)          | (4.08 mW)         | loop bench, transistor run of mode 1 (extracted prescaler, schematics), CI run 7b57ab3 |
+| bandwidth_384, with the pump trim picked                                | 1.2 to 1.8 MHz                    | 1.534 MHz, trim 8   | 1.538 MHz, trim 11 | 1.487 MHz, trim 5 | model bench, model, CI run 7b57ab3 |
+| bandwidth_576, with the pump trim picked                                | 1.2 to 1.8 MHz                    | 1.585 MHz, trim 8   | 1.492 MHz, trim 12 | 1.465 MHz, trim 6 | model bench, model, CI run 7b57ab3 |
+| model_agreement, after a 300 ps step                                    | at most 20 %                      | 14.6 %              | 10.8 %             | 23.8 %, missed    | loop bench, model against transistor runs, CI run 7b57ab3 |
+| lock_typical, lock error over the last 20 cycles                        | at most 100 ps at tt              | 59.8 ps             |                    |                   | loop bench, settling run (behavioural oscillator and dividers, the rest on schematics), CI run 7b57ab3 |
+| lock_corners, the same                                                  | at most 100 ps                    | 59.8 ps             | 76.9 ps            | 10.6 ps           | the same |
+| the same on the whole 2 us transistor loop                              | at most 100 ps                    | 55.9 ps             | 25.6 ps            | not finished      | `make lock`, `make lock-corners`, development runs on schematics with the earlier V-I converter, before the prescaler's extraction |
+| reference_spur (stretch)                                                | at most -40 dBc                   | -88.9 dBc           | -86.1 dBc          | -90.2 dBc         | loop bench, transistor run of mode 1 (extracted prescaler, schematics), CI run 7b57ab3, an estimate from vctrl ripple |
+| jitter_stretch (stretch)                                                | at most 12 ps rms at tt           | 10.17 ps rms        |                    |                   | model bench (`cqc.noise`), model, CI run 7b57ab3, an estimate from simulated sensitivities and device noise |
+| logic_bench, failed checks                                              | 0                                 | 0 in 21 cases       |                    |                   | logic bench, RTL against the model, CI run 7b57ab3 |
+| logic_reset, unknown outputs after reset                                | 0                                 | 0                   |                    |                   | logic bench, RTL in Icarus, CI run 7b57ab3 |
+| flow_routing, violations after routing                                  | 0                                 | 0                   |                    |                   | flow bench, the flow's routed layout, CI run 7b57ab3 |
+| flow_setup, worst slack, slow and fast, 5 % derate                      | at least 0 ns                     | 1.237 ns            |                    |                   | the same |
+| flow_hold, worst slack, slow and fast, 5 % derate                       | at least 0 ns                     | 0.108 ns            |                    |                   | the same |
+| mid_low_band, band 0 at vdd/2 (project row)                             | at most 384 MHz                   | 308.4 MHz           | 264.2 MHz          | 372.2 MHz         | vco bench, schematic, CI run 7b57ab3 |
+| mid_high_band, band 15 at vdd/2 (project row)                           | at least 576 MHz                  | 720.0 MHz           | 613.5 MHz          | 825.7 MHz         | vco bench, schematic, CI run 7b57ab3 |
+| vco_cold_start, prescaler_cold_start, prescaler_low_code (project rows) | oscillates                        | yes                 | yes                | yes               | vco bench (schematic) and prescaler bench (extracted layout), CI run 7b57ab3 |
+| mode0_quiet, mode1_quiet (project rows)                                 | three cycles within 30 ps         | 13.0 and 3.3 ps     | 8.5 and 2.0 ps     | 13.1 and 9.5 ps   | loop bench, transistor runs, CI run 7b57ab3 |
+| mode0_count, mode1_count (project rows)                                 | exactly N VCO cycles per fb cycle | 8 and 12            | 8 and 12           | 8 and 12          | loop bench, transistor runs, CI run 7b57ab3 |
+| mode0_sign, mode1_sign (project rows)                                   | correction of the right sign      | yes                 | yes                | yes               | loop bench, transistor runs, CI run 7b57ab3 |
+| mode0_correction (project row)                                          | within 10 % of the model's        | +10.3 %, missed     | +10.6 %, missed    | +26.4 %, missed   | loop bench, transistor run against the model, CI run 7b57ab3 |
+| mode1_correction (project row)                                          | within 10 % of the model's        | -1.2 %              | +2.5 %             | +27.5 %, missed   | loop bench, transistor run against the model, CI run 7b57ab3 |
+| slip_state_constant (project row)                                       | constant in lock                  | yes                 | yes                | yes               | loop bench, transistor runs, CI run 7b57ab3 |
+| pfd_dead_zone (project row), largest lag not followed                   | at most 10 ps                     | 0 ps                | 0 ps               | 0 ps              | pfd bench, schematic, CI run 7b57ab3 |
+| standby (project row), supply current with pd set                       | at least 0, at most 10 uA         | 0.19 uA             | 2.37 uA            | 0.06 uA           | loop bench, operating point of the core (extracted prescaler, schematics), CI run 7b57ab3 |
 
-At tt the IP draws 3.95 mW in lock at 576 MHz. That is the sum of the core's 3.30 mW from the loop bench's transistor run and the logic's 0.65 mW at the typical Liberty corner from the flow bench, with activity simulated in RTL over a window in lock, both in CI run c3e87fa.
-The jitter estimate is dominated by the V-I converter's noise on the ring's header bias.
-With the PFD's reset charge and the VCO's control lag in the model, the model agrees with the transistor runs within 20 % at every corner, and the ten-cycle corrections miss in the 384 MHz mode at tt and ff (+18.1 and +17.3 %) and in the 576 MHz mode at ff (+21.8 %).
+At tt the IP draws 3.85 mW in lock at 576 MHz. That is the sum of the core's 3.19 mW from the loop bench's transistor run and the logic's 0.65 mW at the typical Liberty corner from the flow bench, with activity simulated in RTL over a window in lock, both in CI run 7b57ab3.
+The jitter estimate meets both jitter rows: the V-I converter's split header takes about 80 % of the ring current from a fixed bias behind a 10 kHz filter, so the converter gives 3.6 ps of the 10.2 ps and the ring's own devices 8.6 ps.
+model_agreement misses at ff (23.8 %), where the transistor runs correct 26 to 28 % more than the model in both modes, and the ten-cycle corrections miss in the 384 MHz mode at every corner and in the 576 MHz mode at ff; all three stand in `signoff/pending`.
 The *customquadclock datasheet* gives the pins, registers, operating conditions and calibration sequence, every figure with its source, the loop's settings, the PFD near lock, the prescaler's power, lock range, jitter and area, the logic's power and area, and the unmet rows and open findings.
 Runs at the crossings of the specification's ranges are recorded in *Small blocks at the crossings of the corner ranges*, *PFD and pump near lock*, *Charge pump* and *VCO band steps and drift*: the small blocks' decks and the pfd, pump, vco and buffer benches on schematics, and the prescaler bench and the slip script on the prescaler's extraction.
 

@@ -33,7 +33,7 @@ The logic is placed and routed by the stock OpenROAD flow (customquadclock logic
 
 Every figure in this datasheet comes from simulation or from the flow, and each names its source and the run that made it.
 There are four sources: the model, the schematic, the extracted layout of the prescaler (capacitance only) and the flow's routed layout of the logic, with the parasitics that the flow extracts.
-CI run c3e87fa is the sign-off run of CI, `.ci/run` on a fresh clone of main at commit c3e87fa, with the two sign-off configurations side by side (`make signoff`). It took 2281 s of wall time.
+CI run 7b57ab3 is the sign-off run of CI, `.ci/run` on a fresh clone of main at commit 7b57ab3, with the two sign-off configurations side by side (`make signoff`). It took 3249 s of wall time.
 In it the loop's configuration ended in SIGNOFF OPEN, with every missed row listed in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS.
 Every bench that holds the prescaler (the prescaler, model and loop benches, and prescaler_drawn in the prescaler's configuration) simulates its extracted layout, with identical parallel devices folded into one, and every other block is simulated from its schematic.
 The sign-off table of the loop's configuration, whose kind is models, marks every simulated row as met or missed on the schematic. Its prescaler bench nonetheless prints the extracted wiring of the prescaler's tails and injecting inputs at every corner, which shows that the extraction was simulated.
@@ -159,26 +159,25 @@ The following table gives the runs made at them outside sign-off.
 
 | bench or deck                                                         | source                           | result at the crossings                                                                                                        | run                                                                                     |
 |-----------------------------------------------------------------------|----------------------------------|--------------------------------------------------------------------------------------------------------------------------------|-----------------------------------------------------------------------------------------|
-| vco bench                                                             | schematic, earlier V-I converter | every limit of the vco bench's rows met, table below                                                                           | development runs (VCO band steps and drift, section 4)                                  |
+| vco bench                                                             | schematic                        | every limit of the vco bench's rows met, table below                                                                           | development runs at commit 49df7b2 (VCO band steps and drift, section 5)                |
 | development decks of the PFD, dividers, feedback select, bias and D2S | schematic                        | every block divides, routes, starts and switches                                                                               | development runs (Small blocks at the crossings of the corner ranges, sections 2 to 8)  |
 | pfd bench                                                             | schematic                        | dead zone 0 ps, static offset 1.4 to 35.4 ps                                                                                   | development runs (PFD and pump near lock, section 4)                                    |
 | pump bench                                                            | schematic                        | forced vctrl within 10 mV of the bias level after 1.00 to 1.26 us, against the gain check's 2 us wait                          | development runs (Charge pump, section 2)                                               |
 | pump window deck, 576 MHz mode                                        | schematic                        | up and down currents differ by at most 2.6 % (ff_wcs, 0.30 V)                                                                  | development runs (Charge pump, section 3)                                               |
 | prescaler bench                                                       | extracted layout                 | every centre in the middle half of the current DAC, smaller side of the lock range at least 10 %                               | runs with `--extracted` (Small blocks at the crossings of the corner ranges, section 9) |
-| buffer bench, seeds 1 to 5                                            | schematic                        | quadrature error at most 2.99 deg and duty error at most 1.87 %                                                                | development runs (the same page, section 10)                                            |
+| buffer bench, seeds 1 to 5                                            | schematic, earlier V-I converter | quadrature error at most 2.99 deg and duty error at most 1.87 %                                                                | development runs (the same page, section 10), not repeated on the split-header converter |
 | slip script, about 2 % inside each lock edge                          | extracted prescaler, schematics  | at least 385 ps on the early side and 407 ps on the late side, the late side at ss_cold in the 576 MHz mode known only to +3 % | runs with `--extracted` (the same page, section 11)                                     |
 
-The following table gives the vco bench at the crossings, on the schematic (development runs of `python3 -m cqc.benches.vco --corner NAME`, VCO band steps and drift, section 4).
-Those runs were made on an earlier revision of the V-I converter, whose tt figures differ slightly from those of CI run c3e87fa (208.8 against 209.5 MHz for f_min), and they were not repeated on the present one.
+The following table gives the vco bench at the crossings, on the schematic (development runs of `python3 -m cqc.benches.vco --corner NAME` at commit 49df7b2, whose circuit is that of CI run 7b57ab3, VCO band steps and drift, section 5).
 
 | figure                             | limit        | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |------------------------------------|--------------|---------|--------|--------|--------|
-| lowest band at 0.30 V (MHz)        | at most 370  | 202.8   | 248.6  | 266.3  | 161.7  |
-| highest band at vdd - 0.30 V (MHz) | at least 590 | 655.1   | 892.1  | 771.9  | 787.6  |
-| smallest band overlap (%)          | at least 3   | 20.8    | 24.7   | 13.7   | 41.6   |
-| band 0 at vdd/2 (MHz)              | at most 384  | 271.8   | 373.0  | 351.7  | 293.1  |
-| band 15 at vdd/2 (MHz)             | at least 576 | 582.4   | 790.5  | 714.2  | 659.0  |
-| largest band step (%)              |              | 5.70    | 5.38   | 5.10   | 5.73   |
+| lowest band at 0.30 V (MHz)        | at most 370  | 206.7   | 291.3  | 278.9  | 217.8  |
+| highest band at vdd - 0.30 V (MHz) | at least 590 | 669.4   | 825.4  | 822.0  | 696.7  |
+| smallest band overlap (%)          | at least 3   | 15.3    | 14.2   | 12.1   | 13.5   |
+| band 0 at vdd/2 (MHz)              | at most 384  | 253.8   | 370.5  | 355.0  | 285.9  |
+| band 15 at vdd/2 (MHz)             | at least 576 | 607.0   | 753.7  | 765.4  | 634.7  |
+| largest band step (%)              |              | 6.73    | 5.86   | 5.45   | 6.53   |
 | cold start                         | oscillates   | yes     | yes    | yes    | yes    |
 
 Both dividers fail their decks' own speed checks at ss_cold far above the frequencies that they meet in the loop, the bypass divider between 3 and 4 GHz against a VCO tap of at most 1.09 GHz, and the monitor at 3 GHz against at most 288 MHz.
@@ -249,7 +248,7 @@ The following table gives the sequencer's timing at 48 MHz from the logic bench,
 ## 5 Electrical characteristics
 
 The tables of this section give every row of the specification and every row of the project with its limit and its figure at tt, ss and ff.
-Unless another run is named, the figures are from CI run c3e87fa, read from its table of values and from each bench's log.
+Unless another run is named, the figures are from CI run 7b57ab3, read from its table of values and from each bench's log.
 A row judged at tt alone leaves ss and ff empty, and a figure that the bench prints at a corner where the row is not judged is given in parentheses.
 
 ### 5.1 Binding rows of the specification
@@ -258,22 +257,23 @@ The following table gives the binding rows, which hold at every corner unless a 
 
 | row                                                            | limit             | tt                  | ss                 | ff                | source and run                                                                                                                                                              |
 |----------------------------------------------------------------|-------------------|---------------------|--------------------|-------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| range_low, lowest band at 0.30 V                               | at most 370 MHz   | 209.5 MHz           | 197.2 MHz          | 220.2 MHz         | vco bench, schematic, CI run c3e87fa                                                                                                                                        |
-| range_high, highest band at vdd - 0.30 V                       | at least 590 MHz  | 796.8 MHz           | 652.1 MHz          | 962.3 MHz         | vco bench, schematic, CI run c3e87fa                                                                                                                                        |
-| band_overlap, smallest between neighbouring bands              | at least 3 %      | 28.0 %              | 18.5 %             | 36.9 %            | vco bench, schematic, CI run c3e87fa                                                                                                                                        |
-| prescaler_lock_384, smaller side about the centred input       | at least 5 %      | 12 %                | 15 %               | 11 %              | prescaler bench, extracted layout, CI run c3e87fa                                                                                                                           |
-| prescaler_lock_576, smaller side about the centred input       | at least 5 %      | 14 %                | 24 %               | 12 %              | prescaler bench, extracted layout, CI run c3e87fa                                                                                                                           |
-| prescaler_lock_drawn, smaller side of the worse mode           | at least 5 %      | 12 %                | 15 %               | 11 %              | prescaler_drawn bench, extracted layout, CI run c3e87fa (signoff/prescaler.toml)                                                                                            |
-| temperature_ramp_slips, -40 to 125 C in 10 ms, tracking on     | 0 cycles          | 0                   | 0                  | 0                 | model bench, model, CI run c3e87fa                                                                                                                                          |
-| quadrature_error, 20 mismatch samples, both modes, untrimmed   | at most 4 deg     | 2.53 deg            | 2.82 deg           | 2.76 deg          | buffer bench, schematic, CI run c3e87fa                                                                                                                                     |
-| duty_cycle, worst distance of duty from 50 %, the same samples | at most 2.5 %     | 1.37 %              | 1.87 %             | 1.47 %            | buffer bench, schematic, CI run c3e87fa                                                                                                                                     |
-| jitter, 10 kHz to 20 MHz, worse mode, at tt                    | at most 15 ps rms | 39.2 ps rms, missed |                    |                   | model bench (`cqc.noise`), model on schematic sensitivities and the prescaler's extracted layout, CI run c3e87fa, an estimate from simulated sensitivities and device noise |
-| power, locked at 576 MHz, outputs loaded, at tt                | at most 10 mW     | 3.30 mW             | (2.66 mW)          | (4.18 mW)         | loop bench, transistor run of mode 1, extracted prescaler and schematics, CI run c3e87fa                                                                                    |
-| bandwidth_384, closed-loop -3 dB, with the pump trim picked    | 1.2 to 1.8 MHz    | 1.577 MHz, trim 6   | 1.610 MHz, trim 13 | 1.600 MHz, trim 1 | model bench, model, CI run c3e87fa                                                                                                                                          |
-| bandwidth_576, closed-loop -3 dB, with the pump trim picked    | 1.2 to 1.8 MHz    | 1.600 MHz, trim 7   | 1.665 MHz, trim 15 | 1.551 MHz, trim 1 | model bench, model, CI run c3e87fa                                                                                                                                          |
+| range_low, lowest band at 0.30 V                               | at most 370 MHz   | 240.7 MHz           | 209.2 MHz          | 284.0 MHz         | vco bench, schematic, CI run 7b57ab3 |
+| range_high, highest band at vdd - 0.30 V                       | at least 590 MHz  | 798.6 MHz           | 668.9 MHz          | 911.7 MHz         | vco bench, schematic, CI run 7b57ab3 |
+| band_overlap, smallest between neighbouring bands              | at least 3 %      | 16.2 %              | 13.7 %             | 15.1 %            | vco bench, schematic, CI run 7b57ab3 |
+| prescaler_lock_384, smaller side about the centred input       | at least 5 %      | 12 %                | 15 %               | 11 %              | prescaler bench, extracted layout, CI run 7b57ab3 |
+| prescaler_lock_576, smaller side about the centred input       | at least 5 %      | 14 %                | 24 %               | 12 %              | prescaler bench, extracted layout, CI run 7b57ab3 |
+| prescaler_lock_drawn, smaller side of the worse mode           | at least 5 %      | 12 %                | 15 %               | 11 %              | prescaler_drawn bench, extracted layout, CI run 7b57ab3 (signoff/prescaler.toml) |
+| temperature_ramp_slips, -40 to 125 C in 10 ms, tracking on     | 0 cycles          | 0                   | 0                  | 0                 | model bench, model, CI run 7b57ab3 |
+| quadrature_error, 20 mismatch samples, both modes, untrimmed   | at most 4 deg     | 3.35 deg            | 3.33 deg           | 3.03 deg          | buffer bench, schematic, CI run 7b57ab3 |
+| duty_cycle, worst distance of duty from 50 %, the same samples | at most 2.5 %     | 1.21 %              | 1.61 %             | 1.39 %            | buffer bench, schematic, CI run 7b57ab3 |
+| jitter, 10 kHz to 20 MHz, worse mode, at tt                    | at most 15 ps rms | 10.17 ps rms        | (11.18 ps rms)     | (8.86 ps rms)     | model bench (`cqc.noise`), model on schematic sensitivities and the prescaler's extracted layout, CI run 7b57ab3, an estimate from simulated sensitivities and device noise |
+| power, locked at 576 MHz, outputs loaded, at tt                | at most 10 mW     | 3.19 mW             | (2.52 mW)          | (4.08 mW)         | loop bench, transistor run of mode 1, extracted prescaler and schematics, CI run 7b57ab3 |
+| bandwidth_384, closed-loop -3 dB, with the pump trim picked    | 1.2 to 1.8 MHz    | 1.534 MHz, trim 8   | 1.538 MHz, trim 11 | 1.487 MHz, trim 5 | model bench, model, CI run 7b57ab3 |
+| bandwidth_576, closed-loop -3 dB, with the pump trim picked    | 1.2 to 1.8 MHz    | 1.585 MHz, trim 8   | 1.492 MHz, trim 12 | 1.465 MHz, trim 6 | model bench, model, CI run 7b57ab3 |
 
-The quadrature and duty figures are the worst of 20 samples and both modes (samples 8, 2 and 3 for quadrature, and 4, 17 and 4 for duty, at tt, ss and ff).
-The ramp held no slip of the loop or of the prescaler in either mode, and its smallest margin of vctrl to the control window was 268, 209 and 319 mV at tt, ss and ff.
+The quadrature and duty figures are the worst of 20 samples and both modes (samples 17, 16 and 17 for quadrature, and 6, 6 and 18 for duty, at tt, ss and ff).
+The ramp held no slip of the loop or of the prescaler in either mode, and its smallest margin of vctrl to the control window was 217, 223 and 297 mV at tt, ss and ff.
+The jitter row is judged at tt alone; the model bench prints the same estimate at ss and ff, given in parentheses.
 The bandwidths hold the VCO's control lag, which the model takes from a block run at each mode's lock point (section 5.7).
 The power row counts the core's supply with the four outputs loaded by the serializer's input, whose own supply is not counted, and the logic's power is added in section 7.
 
@@ -283,8 +283,8 @@ The stretch rows below are printed and gate nothing.
 
 | row                                           | limit             | tt                  | ss        | ff        | source and run                                                                                                                                                              |
 |-----------------------------------------------|-------------------|---------------------|-----------|-----------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| reference_spur, from the vctrl ripple in lock | at most -40 dBc   | -88.3 dBc           | -85.6 dBc | -86.2 dBc | loop bench, transistor run of mode 1, extracted prescaler and schematics, CI run c3e87fa, an estimate from the vctrl ripple                                                 |
-| jitter_stretch, 10 kHz to 20 MHz, at tt       | at most 12 ps rms | 39.2 ps rms, missed |           |           | model bench (`cqc.noise`), model on schematic sensitivities and the prescaler's extracted layout, CI run c3e87fa, an estimate from simulated sensitivities and device noise |
+| reference_spur, from the vctrl ripple in lock | at most -40 dBc   | -88.9 dBc           | -86.1 dBc | -90.2 dBc | loop bench, transistor run of mode 1, extracted prescaler and schematics, CI run 7b57ab3, an estimate from the vctrl ripple |
+| jitter_stretch, 10 kHz to 20 MHz, at tt       | at most 12 ps rms | 10.17 ps rms        |           |           | model bench (`cqc.noise`), model on schematic sensitivities and the prescaler's extracted layout, CI run 7b57ab3, an estimate from simulated sensitivities and device noise |
 
 ### 5.3 Lock on transistors and model agreement
 
@@ -296,17 +296,17 @@ The following table gives the lock and agreement rows.
 
 | row                                                   | limit          | tt      | ss      | ff           | source and run                                                                                                                                                 |
 |-------------------------------------------------------|----------------|---------|---------|--------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| lock_typical, largest ref - fb offset, last 20 cycles | at most 100 ps | 57.7 ps |         |              | loop bench, settling run at 576 MHz, schematics with behavioural oscillator and dividers, CI run c3e87fa                                                       |
-| lock_corners, the same at every corner                | at most 100 ps | 57.7 ps | 68.0 ps | 10.0 ps      | the same                                                                                                                                                       |
-| model_agreement, largest model error after the step   | at most 20 %   | 18.0 %  | 10.7 %  | 16.3 %       | loop bench, model against the transistor runs (extracted prescaler and schematics), CI run c3e87fa                                                             |
-| the same on the whole 2 us transistor loop            | at most 100 ps | 55.9 ps | 25.6 ps | not finished | `make lock` and `make lock-corners`, development runs, schematics with the prescaler's schematic before its extraction (Closed loop on transistors, section 6) |
+| lock_typical, largest ref - fb offset, last 20 cycles | at most 100 ps | 59.8 ps |         |              | loop bench, settling run at 576 MHz, schematics with behavioural oscillator and dividers, CI run 7b57ab3 |
+| lock_corners, the same at every corner                | at most 100 ps | 59.8 ps | 76.9 ps | 10.6 ps      | the same |
+| model_agreement, largest model error after the step   | at most 20 %   | 14.6 %  | 10.8 %  | 23.8 %, missed | loop bench, model against the transistor runs (extracted prescaler and schematics), CI run 7b57ab3 |
+| the same on the whole 2 us transistor loop            | at most 100 ps | 55.9 ps | 25.6 ps | not finished | `make lock` and `make lock-corners`, development runs on the earlier V-I converter, schematics with the prescaler's schematic before its extraction (Closed loop on transistors, section 6) |
 
-The model error is the worse mode's. By mode it is 18.0 and 7.0 % at tt, 10.7 and 3.3 % at ss, and 14.5 and 16.3 % at ff (mode 0 and mode 1).
-The settling run came within 100 ps after 1.38, 1.38 and 1.24 us at tt, ss and ff.
+The model error is the worse mode's. By mode it is 14.6 and 6.4 % at tt, 10.8 and 2.5 % at ss, and 23.8 and 17.6 % at ff (mode 0 and mode 1), so the row misses at ff (section 8.1).
+The settling run came within 100 ps after 1.36, 1.47 and 1.24 us at tt, ss and ff.
 
 ![Lock transient of the whole transistor loop at tt](img/lock_transient.png)
 
-The plot shows the whole 2 us transistor loop of `make lock` at tt, locking at 576 MHz from a 2 ns phase error (schematics, with the prescaler's schematic before its extraction, Closed loop on transistors, section 6).
+The plot shows the whole 2 us transistor loop of `make lock` at tt, locking at 576 MHz from a 2 ns phase error (schematics, with the earlier V-I converter and the prescaler's schematic before its extraction, Closed loop on transistors, section 6). It was not run again on the split-header converter.
 
 ### 5.4 Logic and flow rows
 
@@ -315,11 +315,11 @@ The following table gives its rows.
 
 | row                                                      | limit         | tt            | ss | ff | source and run                                       |
 |----------------------------------------------------------|---------------|---------------|----|----|------------------------------------------------------|
-| logic_bench, failed checks of the cocotb bench           | 0             | 0 in 21 cases |    |    | logic bench, RTL against the model, CI run c3e87fa   |
-| logic_reset, outputs unknown after reset in Icarus       | 0             | 0             |    |    | logic bench, RTL, CI run c3e87fa                     |
-| flow_routing, violations after detailed routing          | 0             | 0             |    |    | flow bench, the flow's routed layout, CI run c3e87fa |
-| flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 1.405 ns      |    |    | the same                                             |
-| flow_hold, worst hold slack, slow and fast, 5 % derate   | at least 0 ns | 0.104 ns      |    |    | the same                                             |
+| logic_bench, failed checks of the cocotb bench           | 0             | 0 in 21 cases |    |    | logic bench, RTL against the model, CI run 7b57ab3   |
+| logic_reset, outputs unknown after reset in Icarus       | 0             | 0             |    |    | logic bench, RTL, CI run 7b57ab3                     |
+| flow_routing, violations after detailed routing          | 0             | 0             |    |    | flow bench, the flow's routed layout, CI run 7b57ab3 |
+| flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 1.237 ns      |    |    | the same                                             |
+| flow_hold, worst hold slack, slow and fast, 5 % derate   | at least 0 ns | 0.108 ns      |    |    | the same                                             |
 
 The cocotb cases include a VCO that cannot reach its target and a prescaler that cannot lock, which end in failure codes 1 and 4 without lock.
 
@@ -328,15 +328,15 @@ The power is that of the logic in lock, with the activity of an 85.3 us window i
 
 | figure                            | slow corner | typical corner | fast corner | source and run                                       |
 |-----------------------------------|-------------|----------------|-------------|------------------------------------------------------|
-| worst setup slack                 | 1.405 ns    |                | 3.748 ns    | flow bench, the flow's routed layout, CI run c3e87fa |
-| worst hold slack                  | 0.319 ns    |                | 0.104 ns    | the same                                             |
-| power in lock, simulated activity | 0.525 mW    | 0.650 mW       | 0.806 mW    | the same                                             |
-| cells, fillers excluded           | 4933        |                |             | the same                                             |
-| area of those cells               | 61964 um2   |                |             | the same                                             |
+| worst setup slack                 | 1.237 ns    |                | 3.733 ns    | flow bench, the flow's routed layout, CI run 7b57ab3 |
+| worst hold slack                  | 0.337 ns    |                | 0.108 ns    | the same                                             |
+| power in lock, simulated activity | 0.526 mW    | 0.651 mW       | 0.806 mW    | the same                                             |
+| cells, fillers excluded           | 4945        |                |             | the same                                             |
+| area of those cells               | 62111 um2   |                |             | the same                                             |
 
 The slow and fast corners are the kit's Liberty corners of section 3.2, and the typical one is the kit's typical Liberty corner, at which the plan sets a budget of 0.3 mW for the logic.
 Clock gates on the idle register groups and a clock tree of sg13g2_buf_4 cells brought the typical figure down from 2.70 mW in the flow's run flow-1 at commit 86db02e to 0.65 mW here.
-With OpenSTA's default activity in place of the simulated one the flow gives 2.42 mW at its worse corner.
+With OpenSTA's default activity in place of the simulated one the flow gives 2.33 mW at its worse corner.
 The counters and the fb synchroniser run in every cycle of lock by design, so the rest stays above the budget (customquadclock logic flow, section 5).
 Layout DRC and LVS of the logic are not run, because the flow's `make lvs` fails as installed.
 
@@ -346,61 +346,62 @@ The project adds the rows below to guard the control window, the starts, the tra
 
 | row                                                                | limit                             | tt              | ss              | ff              | source and run                                                                  |
 |--------------------------------------------------------------------|-----------------------------------|-----------------|-----------------|-----------------|---------------------------------------------------------------------------------|
-| mid_low_band, band 0 at vdd/2                                      | at most 384 MHz                   | 318.8 MHz       | 271.9 MHz       | 378.9 MHz       | vco bench, schematic, CI run c3e87fa                                            |
-| mid_high_band, band 15 at vdd/2                                    | at least 576 MHz                  | 694.9 MHz       | 590.2 MHz       | 816.9 MHz       | vco bench, schematic, CI run c3e87fa                                            |
-| vco_cold_start, from the common-mode state                         | oscillates                        | yes             | yes             | yes             | vco bench, schematic, CI run c3e87fa                                            |
-| prescaler_cold_start, from the common-mode state                   | oscillates                        | yes             | yes             | yes             | prescaler bench, extracted layout, CI run c3e87fa                               |
-| prescaler_low_code, current code 0, injection held, every cap code | output toggles                    | yes             | yes             | yes             | prescaler bench, extracted layout, CI run c3e87fa                               |
-| mode0_quiet, mode1_quiet, worst of three quiet cycles              | within 30 ps                      | 7.3 and 5.1 ps  | 10.0 and 0.8 ps | 3.7 and 1.4 ps  | loop bench, transistor runs, CI run c3e87fa                                     |
-| mode0_count, mode1_count, VCO cycles per fb cycle                  | exactly 8 and 12                  | 8 and 12        | 8 and 12        | 8 and 12        | loop bench, transistor runs, CI run c3e87fa                                     |
-| mode0_sign, mode1_sign, correction after the step                  | vctrl falls and the error shrinks | yes             | yes             | yes             | loop bench, transistor runs, CI run c3e87fa                                     |
-| mode0_correction, ten-cycle correction against the model's         | within 10 %                       | +18.1 %, missed | +9.6 %          | +17.3 %, missed | loop bench, transistor run of mode 0 against the model, CI run c3e87fa          |
-| mode1_correction, the same in mode 1                               | within 10 %                       | -3.7 %          | -3.5 %          | +21.8 %, missed | loop bench, transistor run of mode 1 against the model, CI run c3e87fa          |
-| slip_state_constant, through both transistor runs                  | constant                          | yes             | yes             | yes             | loop bench, transistor runs, CI run c3e87fa                                     |
-| pfd_dead_zone, largest lag of the sweep not followed               | at most 10 ps                     | 0 ps            | 0 ps            | 0 ps            | pfd bench, schematic, CI run c3e87fa                                            |
-| standby, supply current of the core with pd set                    | at most 10 uA                     | 0.24 uA         | 3.11 uA         | 0.07 uA         | loop bench, operating point, extracted prescaler and schematics, CI run c3e87fa |
+| mid_low_band, band 0 at vdd/2                                      | at most 384 MHz                   | 308.4 MHz       | 264.2 MHz       | 372.2 MHz       | vco bench, schematic, CI run 7b57ab3 |
+| mid_high_band, band 15 at vdd/2                                    | at least 576 MHz                  | 720.0 MHz       | 613.5 MHz       | 825.7 MHz       | vco bench, schematic, CI run 7b57ab3 |
+| vco_cold_start, from the common-mode state                         | oscillates                        | yes             | yes             | yes             | vco bench, schematic, CI run 7b57ab3 |
+| prescaler_cold_start, from the common-mode state                   | oscillates                        | yes             | yes             | yes             | prescaler bench, extracted layout, CI run 7b57ab3 |
+| prescaler_low_code, current code 0, injection held, every cap code | output toggles                    | yes             | yes             | yes             | prescaler bench, extracted layout, CI run 7b57ab3 |
+| mode0_quiet, mode1_quiet, worst of three quiet cycles              | within 30 ps                      | 13.0 and 3.3 ps | 8.5 and 2.0 ps  | 13.1 and 9.5 ps | loop bench, transistor runs, CI run 7b57ab3 |
+| mode0_count, mode1_count, VCO cycles per fb cycle                  | exactly 8 and 12                  | 8 and 12        | 8 and 12        | 8 and 12        | loop bench, transistor runs, CI run 7b57ab3 |
+| mode0_sign, mode1_sign, correction after the step                  | vctrl falls and the error shrinks | yes             | yes             | yes             | loop bench, transistor runs, CI run 7b57ab3 |
+| mode0_correction, ten-cycle correction against the model's         | within 10 %                       | +10.3 %, missed | +10.6 %, missed | +26.4 %, missed | loop bench, transistor run of mode 0 against the model, CI run 7b57ab3 |
+| mode1_correction, the same in mode 1                               | within 10 %                       | -1.2 %          | +2.5 %          | +27.5 %, missed | loop bench, transistor run of mode 1 against the model, CI run 7b57ab3 |
+| slip_state_constant, through both transistor runs                 | constant                          | yes             | yes             | yes             | loop bench, transistor runs, CI run 7b57ab3 |
+| pfd_dead_zone, largest lag of the sweep not followed               | at most 10 ps                     | 0 ps            | 0 ps            | 0 ps            | pfd bench, schematic, CI run 7b57ab3 |
+| standby, supply current of the core with pd set                    | at least 0, at most 10 uA         | 0.19 uA         | 2.37 uA         | 0.06 uA         | loop bench, operating point, extracted prescaler and schematics, CI run 7b57ab3 |
 
-The transistor runs corrected 279.6, 254.5 and 240.3 ps over ten cycles in mode 0 against the model's 236.7, 232.3 and 204.8 ps, and 232.4, 228.8 and 257.3 ps in mode 1 against 241.3, 237.2 and 211.2 ps (tt, ss and ff).
-The 576 MHz correction is met at tt and ss and the 384 MHz one at ss, and the misses stand in section 8.1.
-The loop notes examine them on the judged runs of CI run df6f643, where the 384 MHz run at tt drifted by 6 to 12 ps a cycle before the step and the 384 MHz run at ff moved its oscillator by only 0.71 of what the band curve and the lag give on its own vctrl (Closed loop on transistors, section 6.4).
-The slip detector's smallest timing margin in those runs was 558, 746 and 466 ps.
+The transistor runs corrected 268.7, 272.6 and 276.1 ps over ten cycles in mode 0 against the model's 243.6, 246.4 and 218.4 ps, and 264.5, 248.7 and 292.5 ps in mode 1 against 267.7, 242.7 and 229.5 ps (tt, ss and ff).
+The 576 MHz correction is met at tt and ss, and the misses stand in section 8.1.
+The loop notes give them for each revision of the split-header converter, and show that the VCO alone does not account for the ff miss (Closed loop on transistors, section 6.6).
+The slip detector's smallest timing margin in those runs was 556, 740 and 466 ps.
 The standby current is taken at the logic's reset codes with the reference low, and at most 8.8 nA of it flows through the solver's shunts.
-After CI run c3e87fa the bench was changed to take an operating point only with every node within 10 mV of the rails and with vdd's current returned by the other sources, the metered ground and the shunts.
+The bench takes an operating point only with every node within 10 mV of the rails and with vdd's current returned by the other sources, the metered ground and the shunts.
 A point that fails is solved again from itself with every node set inside the rails (failure note "false operating points of the core in power-down").
-On the prescaler's schematic outside signoff, the checked points give 0.242, 3.112 and 0.0704 uA at tt, ss and ff.
+On the prescaler's schematic outside signoff, the checked points gave 0.242, 3.112 and 0.0704 uA at tt, ss and ff on the earlier V-I converter.
 
 ### 5.6 VCO
 
-The following table gives further figures of the vco bench on the schematic in CI run c3e87fa. They are not rows of the specification.
+The following table gives further figures of the vco bench on the schematic in CI run 7b57ab3. They are not rows of the specification.
 
 | figure                                         | design aim  | tt               | ss               | ff               | source and run                       |
 |------------------------------------------------|-------------|------------------|------------------|------------------|--------------------------------------|
-| Kvco over the control window                   |             | 336 to 361 MHz/V | 233 to 270 MHz/V | 438 to 471 MHz/V | vco bench, schematic, CI run c3e87fa |
-| largest band step at vdd/2                     | at most 5 % | 5.53 %           | 5.64 %           | 5.48 %           | vco bench, schematic, CI run c3e87fa |
-| drift at a fixed control voltage, -40 to 125 C | at most 6 % | 0.44 %           | 0.07 %           | 1.15 %           | vco bench, schematic, CI run c3e87fa |
+| Kvco over the control window                   |             | 247 to 253 MHz/V | 203 to 226 MHz/V | 243 to 284 MHz/V | vco bench, schematic, CI run 7b57ab3 |
+| largest band step at vdd/2                     | at most 5 % | 6.71 %           | 6.39 %           | 6.40 %           | vco bench, schematic, CI run 7b57ab3 |
+| drift at a fixed control voltage, -40 to 125 C | at most 6 % | 0.10 %           | 2.10 %           | 1.92 %           | vco bench, schematic, CI run 7b57ab3 |
 
 ![VCO tuning curves at tt](img/vco_tuning.png)
 
-The tuning curves show all 16 bands at tt, each measured at 0.30 V, vdd/2 and vdd - 0.30 V and joined by straight lines, with 384 and 576 MHz dashed (vco bench, schematic, run `python3 -m cqc.benches.vco --corner tt` at commit 9a1caf7, 131 s of CPU).
-That run came before the power-down changes of the ring and the V-I converter, and its range figures of 209.5 and 796.8 MHz equal those of CI run c3e87fa at tt to the digits given.
+The band steps exceed the plan's 5 % because the split-header converter's mid-band rows need a wider band span at tt (VCO band steps and drift, section 5, and section 8.2).
+
+The tuning curves show all 16 bands at tt, each measured at 0.30 V, vdd/2 and vdd - 0.30 V and joined by straight lines, with 384 and 576 MHz dashed (vco bench, schematic, `make plots` at commit 49df7b2, whose circuit is that of CI run 7b57ab3; its range figures of 240.7 and 798.6 MHz equal those of CI run 7b57ab3 at tt).
 
 ### 5.7 Loop
 
-The following table gives the loop's settings and dynamics at each corner, from the block runs and the model of the model bench in CI run c3e87fa.
+The following table gives the loop's settings and dynamics at each corner, from the block runs and the model of the model bench in CI run 7b57ab3.
 The reset charge is the net charge that one PFD reset leaves on vctrl, over the pump current, and the lag is the V-I converter's, held as one pole with the phase lag at 1.5 MHz (Loop model, section 2).
 
 | figure                                                                    | tt                           | ss                           | ff                          | source and run                                        |
 |---------------------------------------------------------------------------|------------------------------|------------------------------|-----------------------------|-------------------------------------------------------|
 | pump current at trim 7, mode 0 / mode 1                                   | 14.00 / 21.00 uA             | 12.03 / 18.03 uA             | 16.21 / 24.31 uA            | model bench, block runs, schematic                    |
 | worst pump trim error against its table                                   | 0.60 %                       | 0.82 %                       | 0.28 %                      | model bench, block runs, schematic                    |
-| filter R, C1, C2                                                          | 10.00 kOhm, 60.1 pF, 5.01 pF | 11.21 kOhm, 66.2 pF, 5.51 pF | 8.93 kOhm, 54.1 pF, 4.51 pF | model bench, block runs, schematic                    |
+| filter R, C1, C2                                                          | 12.98 kOhm, 46.2 pF, 3.85 pF | 14.56 kOhm, 50.8 pF, 4.24 pF | 11.58 kOhm, 41.6 pF, 3.47 pF | model bench, block runs, schematic                    |
 | force levels low, mid, high                                               | 0.301, 0.599, 0.897 V        | 0.286, 0.569, 0.852 V        | 0.316, 0.630, 0.943 V       | model bench, block runs, schematic                    |
-| reset charge over the pump current, mode 0 / mode 1                       | -17.5 / -21.9 ps             | -26.5 / -25.4 ps             | 18.1 / 6.5 ps               | model bench, block runs at the lock points, schematic |
-| VCO control lag, mode 0 / mode 1                                          | 15.5 / 15.4 ns               | 20.5 / 21.1 ns               | 13.3 / 13.3 ns              | model bench, block runs at the lock points, schematic |
-| crossover, mode 0 / mode 1                                                | 0.872 / 0.883 MHz            | 0.869 / 0.894 MHz            | 0.901 / 0.878 MHz           | model bench, model                                    |
-| phase margin, mode 0 / mode 1                                             | 50.8 / 50.7 deg              | 49.2 / 48.6 deg              | 50.4 / 50.4 deg             | model bench, model                                    |
-| peaking, mode 0 / mode 1                                                  | 2.29 / 2.27 dB               | 2.13 / 2.14 dB               | 2.57 / 2.60 dB              | model bench, model                                    |
-| band held in the ramp, mode 0 / mode 1                                    | 4 / 11                       | 7 / 15                       | 0 / 8                       | model bench, model                                    |
+| reset charge over the pump current, mode 0 / mode 1                       | -19.1 / -28.4 ps             | -29.6 / -32.8 ps             | 14.8 / 2.3 ps               | model bench, block runs at the lock points, schematic |
+| VCO control lag, mode 0 / mode 1                                          | 1.59 / 1.87 ns               | 2.19 / 2.81 ns               | 1.18 / 1.46 ns              | model bench, block runs at the lock points, schematic |
+| crossover, mode 0 / mode 1                                                | 0.906 / 0.931 MHz            | 0.893 / 0.867 MHz            | 0.897 / 0.884 MHz           | model bench, model                                    |
+| phase margin, mode 0 / mode 1                                             | 55.0 / 54.9 deg              | 54.7 / 54.7 deg              | 54.2 / 54.1 deg             | model bench, model                                    |
+| peaking, mode 0 / mode 1                                                  | 2.01 / 1.98 dB               | 1.78 / 1.82 dB               | 2.35 / 2.37 dB              | model bench, model                                    |
+| band held in the ramp, mode 0 / mode 1                                    | 4 / 12                       | 7 / 14                       | 1 / 9                       | model bench, model                                    |
 | sampler window, mean over the trims                                       | 127 ps                       | 122 ps                       | 115 ps                      | model bench, block runs, schematic                    |
 | sampler trim step, mean                                                   | 60.1 ps                      | 72.5 ps                      | 44.6 ps                     | model bench, block runs, schematic                    |
 | centred locked phase against the window at the best trim, mode 0 / mode 1 | 36 ps inside / 43 ps inside  | 41 ps inside / 27 ps inside  | 43 ps inside / 52 ps inside | model bench, model                                    |
@@ -412,36 +413,42 @@ The sampler's window is an rhigh resistor into an NMOS gate capacitor, whose spr
 The jitter is an estimate from simulated sensitivities and device noise, made at tt on the schematics and, for the prescaler, on its extracted layout.
 The ring's impulse sensitivity comes from charge kicks in one transient, and the device noise from `.noise` at the cycle's bias points (Jitter estimate, section 1).
 The two VCO sources are shaped by the loop's high-pass, the pump, the filter and the prescaler by its low-pass, and the spectra are integrated from 10 kHz to 20 MHz.
-The following table gives the estimate by source in both modes from the model bench at tt in CI run c3e87fa, at the lock settings that the model gives from the run's own block runs.
+The following table gives the estimate by source in both modes from the model bench at tt in CI run 7b57ab3, at the lock settings that the model gives from the run's own block runs.
 
 | source                            | 384 MHz       | 576 MHz      | source and run                                                                                                                                        |
 |-----------------------------------|---------------|--------------|-------------------------------------------------------------------------------------------------------------------------------------------------------|
-| ring                              | 8.45 ps rms   | 7.32 ps rms  | model bench (`cqc.noise`), model on schematic sensitivities, CI run c3e87fa, an estimate from simulated sensitivities and device noise                |
-| V-I converter and its bias        | 38.06 ps rms  | 31.53 ps rms | the same                                                                                                                                              |
-| pump                              | 1.77 ps rms   | 1.24 ps rms  | the same                                                                                                                                              |
-| filter resistor                   | 2.70 ps rms   | 1.71 ps rms  | the same                                                                                                                                              |
-| prescaler, at the output          | 3.18 ps rms   | 1.81 ps rms  | the same run, model on the sensitivities of the prescaler's extracted layout, an estimate from simulated sensitivities and device noise (section 6.3) |
-| total                             | 39.25 ps rms  | 32.49 ps rms | the same run, an estimate from simulated sensitivities and device noise                                                                               |
-| free-running VCO, L(1 MHz)        | -89.3 dBc/Hz  | -87.5 dBc/Hz | the same run, schematic, an estimate from simulated sensitivities and device noise                                                                    |
-| free-running ring alone, L(1 MHz) | -101.9 dBc/Hz | -99.6 dBc/Hz | the same                                                                                                                                              |
+| ring                              | 8.62 ps rms   | 8.10 ps rms  | model bench (`cqc.noise`), model on schematic sensitivities, CI run 7b57ab3, an estimate from simulated sensitivities and device noise                |
+| V-I converter and its bias        | 3.59 ps rms   | 3.61 ps rms  | the same                                                                                                                                              |
+| pump                              | 1.55 ps rms   | 1.17 ps rms  | the same                                                                                                                                              |
+| filter resistor                   | 2.05 ps rms   | 1.39 ps rms  | the same                                                                                                                                              |
+| prescaler, at the output          | 3.12 ps rms   | 1.78 ps rms  | the same run, model on the sensitivities of the prescaler's extracted layout, an estimate from simulated sensitivities and device noise (section 6.3) |
+| total                             | 10.17 ps rms  | 9.22 ps rms  | the same run, an estimate from simulated sensitivities and device noise                                                                               |
+| free-running VCO, L(1 MHz)        | -100.4 dBc/Hz | -97.4 dBc/Hz | the same run, schematic, an estimate from simulated sensitivities and device noise                                                                    |
+| free-running ring alone, L(1 MHz) | -100.9 dBc/Hz | -97.8 dBc/Hz | the same                                                                                                                                              |
 
+The plan's figures for the VCO are -103 and -100 dBc/Hz at 1 MHz, which the ring alone misses by 2.1 and 2.2 dB; the V-I converter adds 0.5 dB to it.
 The estimate leaves out the D2S buffers, the TSPC and monitor dividers, the prescaler's injecting and output inverters, the PFD's own timing noise and the reference.
-The V-I converter sets the total, and most of its noise is flicker noise of the vbp diode (Jitter estimate, section 2).
-The model bench at commit 2e3860a, whose model did not yet hold the VCO's control lag, gave 37.52 and 31.13 ps rms (Jitter estimate, section 2).
-The lag takes 4 to 7 degrees of phase margin and raises the peaking (Loop model, section 4), and every source of the estimate comes out higher in CI run c3e87fa.
+The ring is now the largest source, and most of the converter's part is the controlled diode's and the gate filter resistor's noise (Jitter estimate, section 2.1).
+
+The following table gives the total by corner, from the same run; the rows are judged at tt alone.
+
+| mode    | tt           | ss           | ff          | source and run |
+|---------|--------------|--------------|-------------|----------------|
+| 384 MHz | 10.17 ps rms | 11.18 ps rms | 8.86 ps rms | model bench (`cqc.noise`), model on schematic sensitivities and the prescaler's extracted layout, CI run 7b57ab3, an estimate from simulated sensitivities and device noise |
+| 576 MHz | 9.22 ps rms  | 9.35 ps rms  | 8.08 ps rms | the same |
 
 ![Phase noise by source at tt](img/phase_noise.png)
 
-The plot shows the closed-loop phase noise by source in both modes, an estimate from simulated sensitivities and device noise (run `python3 -m cqc.noise --corner tt` at commit 2e3860a with the model's typical parameters, schematics and the prescaler's extracted layout, Jitter estimate, section 2). Its totals of 37.67 and 31.14 ps rms are estimates of that earlier revision, before the model held the VCO's control lag and the reset charge, and with the model's typical parameters in place of the block runs of the model bench.
+The plot shows the closed-loop phase noise by source in both modes, an estimate from simulated sensitivities and device noise (`make plots` at commit 49df7b2, `python3 -m cqc.noise --corner tt` with the model's typical parameters, schematics and the prescaler's extracted layout, Jitter estimate, section 4). Its totals of 10.37 and 9.32 ps rms differ from the model bench's by the typical parameters in place of the block runs.
 
 ### 5.9 PFD near lock
 
 The pfd bench drives the PFD and pump on transistors with vctrl held at vdd/2, trim 7 in the 576 MHz mode, and steps the fb lag from cycle to cycle (PFD and pump near lock, section 2).
-The following table gives its figures in CI run c3e87fa.
+The following table gives its figures in CI run 7b57ab3.
 
 | figure                               | tt      | ss      | ff      | source and run                       |
 |--------------------------------------|---------|---------|---------|--------------------------------------|
-| up and dn pulse at zero error        | 574 ps  | 811 ps  | 418 ps  | pfd bench, schematic, CI run c3e87fa |
+| up and dn pulse at zero error        | 574 ps  | 811 ps  | 418 ps  | pfd bench, schematic, CI run 7b57ab3 |
 | gain, charge per lag at +-50 ps      | 21.9 uA | 19.0 uA | 25.0 uA | the same                             |
 | gain at +-5 ps, share of that gain   | 99.2 %  | 100.9 % | 101.8 % | the same                             |
 | static offset, fb lag at zero charge | 5.9 ps  | 22.2 ps | -7.0 ps | the same                             |
@@ -451,11 +458,11 @@ A lag is followed when its charge, taken from the zero cycle's, has the lag's si
 
 ### 5.10 Faults
 
-Each configuration applies its deliberate faults to a copy of the tree and must see the named row fail. The following table gives what CI run c3e87fa found.
+Each configuration applies its deliberate faults to a copy of the tree and must see the named row fail. The following table gives what CI run 7b57ab3 found.
 
-| fault                    | what it breaks                                           | caught by, in CI run c3e87fa                                                  |
+| fault                    | what it breaks                                           | caught by, in CI run 7b57ab3                                                  |
 |--------------------------|----------------------------------------------------------|-------------------------------------------------------------------------------|
-| filter-resistor-width    | filter resistor drawn 2 um wide, about 5 kOhm            | bandwidth_576, 0.953 to 1.000 MHz at the three corners against 1.2 to 1.8 MHz |
+| filter-resistor-width    | filter resistor drawn 2 um wide, about 6.5 kOhm          | bandwidth_576, 0.882 to 0.979 MHz at the three corners against 1.2 to 1.8 MHz |
 | logic-slip-state-ignored | the slip_state compare of the lock detector              | logic_bench, 3 failed checks against 0                                        |
 | pfd-inputs-crossed       | the PFD's flip-flops clocked by each other's input       | pfd_dead_zone, 50 ps at the three corners against at most 10 ps               |
 | layout-cap-bits-swapped  | two capacitor DAC bits swapped in the prescaler's layout | the lvs check, which finds the capacitors' areas swapped                      |
@@ -469,17 +476,17 @@ Every figure of this section comes from its extracted layout, unless the schemat
 
 ### 6.1 Lock range
 
-The following table gives the prescaler bench's centring and lock range on the extracted layout in CI run c3e87fa.
+The following table gives the prescaler bench's centring and lock range on the extracted layout in CI run 7b57ab3.
 The edges are found in steps of 1 %, and an edge that still locks at 25 % is given as 25 %.
 The prescaler_drawn bench of the prescaler's configuration found the same centres and edges in the same run.
 
 | figure                                  | limit             | tt        | ss        | ff        | source and run                                    |
 |-----------------------------------------|-------------------|-----------|-----------|-----------|---------------------------------------------------|
-| centre at 384 MHz, cap and current code |                   | 1, 36     | 1, 50     | 2, 63     | prescaler bench, extracted layout, CI run c3e87fa |
-| lock range at 384 MHz, low / high       | at least 5 % each | 12 / 16 % | 15 / 25 % | 11 / 14 % | prescaler bench, extracted layout, CI run c3e87fa |
-| centre at 576 MHz, cap and current code |                   | 1, 39     | 1, 76     | 2, 67     | prescaler bench, extracted layout, CI run c3e87fa |
-| lock range at 576 MHz, low / high       | at least 5 % each | 14 / 22 % | 25 / 24 % | 12 / 21 % | prescaler bench, extracted layout, CI run c3e87fa |
-| current DAC step (LSB)                  |                   | 0.79 %    | 0.68 %    | 0.65 %    | prescaler bench, extracted layout, CI run c3e87fa |
+| centre at 384 MHz, cap and current code |                   | 1, 36     | 1, 50     | 2, 63     | prescaler bench, extracted layout, CI run 7b57ab3 |
+| lock range at 384 MHz, low / high       | at least 5 % each | 12 / 16 % | 15 / 25 % | 11 / 14 % | prescaler bench, extracted layout, CI run 7b57ab3 |
+| centre at 576 MHz, cap and current code |                   | 1, 39     | 1, 76     | 2, 67     | prescaler bench, extracted layout, CI run 7b57ab3 |
+| lock range at 576 MHz, low / high       | at least 5 % each | 14 / 22 % | 25 / 24 % | 12 / 21 % | prescaler bench, extracted layout, CI run 7b57ab3 |
+| current DAC step (LSB)                  |                   | 0.79 %    | 0.68 %    | 0.65 %    | prescaler bench, extracted layout, CI run 7b57ab3 |
 
 Every centre lies in the middle half of the current DAC, and every corner keeps a capacitor code in reserve on each side of its centre (Prescaler layout, section 6).
 
@@ -489,7 +496,7 @@ The following table gives the prescaler's supply power, locked at 576 MHz.
 
 | figure                   | tt     | ss     | ff     | source and run                                    |
 |--------------------------|--------|--------|--------|---------------------------------------------------|
-| power, locked at 576 MHz | 175 uW | 170 uW | 222 uW | prescaler bench, extracted layout, CI run c3e87fa |
+| power, locked at 576 MHz | 175 uW | 170 uW | 222 uW | prescaler bench, extracted layout, CI run 7b57ab3 |
 
 ### 6.3 Jitter
 
@@ -500,32 +507,32 @@ The following table gives the figures at tt.
 
 | figure                                                        | 384 MHz           | 576 MHz            | source and run                                                                                                         |
 |---------------------------------------------------------------|-------------------|--------------------|------------------------------------------------------------------------------------------------------------------------|
-| additive jitter at the prescaler's output, 10 kHz to 20 MHz   | 4.80 ps rms       | 2.73 ps rms        | model bench (`cqc.noise`), extracted layout, CI run c3e87fa, an estimate from simulated sensitivities and device noise |
-| jitter at the VCO's output through the loop, 10 kHz to 20 MHz | 3.18 ps rms       | 1.81 ps rms        | the same                                                                                                               |
+| additive jitter at the prescaler's output, 10 kHz to 20 MHz   | 4.80 ps rms       | 2.73 ps rms        | model bench (`cqc.noise`), extracted layout, CI run 7b57ab3, an estimate from simulated sensitivities and device noise |
+| jitter at the VCO's output through the loop, 10 kHz to 20 MHz | 3.12 ps rms       | 1.78 ps rms        | the same                                                                                                               |
 | free-running L(1 MHz) at its output, injectors held on        | -80.1 dBc/Hz      | -77.3 dBc/Hz       | the same                                                                                                               |
 | centred cap and current code                                  | 1, 37             | 1, 36              | the same, centred by the model on the block runs' curves                                                               |
 | detuning of the lock, fraction of the input                   | -1.26 %           | -0.12 %            | the same                                                                                                               |
 | locking corner, from the block runs' half lock range          | 71.6 MHz (18.7 %) | 113.9 MHz (19.8 %) | the same, half lock range from the block runs on the extracted layout                                                  |
 
-The worse mode is 384 MHz, where `prescaler_jitter_ps` is 3.18 ps rms at the output and `prescaler_own_jitter_ps` 4.80 ps rms at the prescaler's output, both estimates from simulated sensitivities and device noise.
+The worse mode is 384 MHz, where `prescaler_jitter_ps` is 3.12 ps rms at the output and `prescaler_own_jitter_ps` 4.80 ps rms at the prescaler's output, both estimates from simulated sensitivities and device noise.
 Most of it is flicker noise of the current that feeds the ring's supply node, from the current DAC, its mirror and the bias.
 The block runs' locked phase moves about half as far with detuning as Adler's equation predicts (-0.50 and -0.48 of the ideal slope at tt), which points to a stiffer lock and would halve these figures, so the Adler corner gives the larger estimate.
 Only tt was run.
 
 ### 6.4 Layout, checks and area
 
-The following table gives the checks of the prescaler's configuration and its extracted figures in CI run c3e87fa.
+The following table gives the checks of the prescaler's configuration and its extracted figures in CI run 7b57ab3.
 
 | check or figure                                | result                         | source and run                                             |
 |------------------------------------------------|--------------------------------|------------------------------------------------------------|
-| DRC, the kit's KLayout deck                    | no violation                   | drc check, layout, CI run c3e87fa (signoff/prescaler.toml) |
-| LVS against the xschem netlist                 | 116 devices and 18 ports match | lvs check, layout, CI run c3e87fa                          |
-| extracted wiring, whole block                  | 504.5 fF, capacitance only     | pex check, extracted layout, CI run c3e87fa                |
-| area                                           | 6396.9 um2                     | lvs check (cqc_prescaler.area_um2), layout, CI run c3e87fa |
+| DRC, the kit's KLayout deck                    | no violation                   | drc check, layout, CI run 7b57ab3 (signoff/prescaler.toml) |
+| LVS against the xschem netlist                 | 116 devices and 18 ports match | lvs check, layout, CI run 7b57ab3                          |
+| extracted wiring, whole block                  | 504.5 fF, capacitance only     | pex check, extracted layout, CI run 7b57ab3                |
+| area                                           | 6396.9 um2                     | lvs check (cqc_prescaler.area_um2), layout, CI run 7b57ab3 |
 | bounding box                                   | 94.65 um by 67.58 um           | layout of commit bb15046 (Prescaler layout, section 4)     |
-| wiring of tail_a and tail_b                    | 2.33 and 2.30 fF               | prescaler bench, extracted layout, CI run c3e87fa          |
-| wiring of the injector gates gate_a and gate_b | 3.46 and 3.98 fF               | prescaler bench, extracted layout, CI run c3e87fa          |
-| layout fault (capacitor bits swapped)          | caught by LVS                  | faults check, CI run c3e87fa (section 5.10)                |
+| wiring of tail_a and tail_b                    | 2.33 and 2.30 fF               | prescaler bench, extracted layout, CI run 7b57ab3          |
+| wiring of the injector gates gate_a and gate_b | 3.46 and 3.98 fF               | prescaler bench, extracted layout, CI run 7b57ab3          |
+| layout fault (capacitor bits swapped)          | caught by LVS                  | faults check, CI run 7b57ab3 (section 5.10)                |
 
 The density and antenna rules of the kit are not run (Prescaler layout, section 3).
 The tails' wiring matters because the injection efficiency falls as each tail node's capacitance grows.
@@ -537,13 +544,13 @@ The picture is drawn by KLayout with the kit's layer colours from the GDS that t
 ### 6.5 Schematic against extraction
 
 CI runs the prescaler bench on the extraction alone. `make prescaler-twin` runs it at tt with `--twin`, which also centres the schematic netlist, whose ring holds no wire loads, so that the two stand side by side.
-The following table gives that comparison from the development run under `signoff sim` at commit bb15046 (Prescaler layout, section 7), with the extraction of CI run c3e87fa below it.
+The following table gives that comparison from the development run under `signoff sim` at commit bb15046 (Prescaler layout, section 7), with the extraction of CI run 7b57ab3 below it.
 
 | netlist                            | 384 MHz centre (cap, code) | 384 MHz lock, low / high | 576 MHz centre (cap, code) | 576 MHz lock, low / high | source and run                                      |
 |------------------------------------|----------------------------|--------------------------|----------------------------|--------------------------|-----------------------------------------------------|
 | schematic                          | 2, 38                      | 11 / 16 %                | 2, 41                      | 13 / 22 %                | prescaler bench with `--twin` at tt, commit bb15046 |
 | extracted layout                   | 1, 36                      | 12 / 15 %                | 1, 39                      | 14 / 21 %                | the same run                                        |
-| extracted layout, present revision | 1, 36                      | 12 / 16 %                | 1, 39                      | 14 / 22 %                | prescaler bench at tt, CI run c3e87fa               |
+| extracted layout, present revision | 1, 36                      | 12 / 16 %                | 1, 39                      | 14 / 22 %                | prescaler bench at tt, CI run 7b57ab3               |
 
 The extracted ring wiring takes the place of about one capacitor step, so the extracted ring centres one capacitor code faster at nearly the same current code, and its lock range moves by at most 1 % on either side.
 The schematic was not run beside the present extraction.
@@ -556,18 +563,18 @@ The logic's figures are those of the kit's typical, slow and fast Liberty corner
 
 | row                                           | limit               | tt       | ss       | ff       | source and run                                                                                               |
 |-----------------------------------------------|---------------------|----------|----------|----------|--------------------------------------------------------------------------------------------------------------|
-| power, core locked at 576 MHz, outputs loaded | at most 10 mW at tt | 3.30 mW  | 2.66 mW  | 4.18 mW  | loop bench, transistor run of mode 1, extracted prescaler and schematics, CI run c3e87fa                     |
-| VCO ring and V-I converter near 576 MHz       |                     | 1.48 mW  | 1.15 mW  | 1.77 mW  | vco bench, schematic, CI run c3e87fa                                                                         |
-| eight D2S buffers near 576 MHz                |                     | 1.21 mW  | 0.90 mW  | 1.70 mW  | vco bench, schematic, CI run c3e87fa                                                                         |
-| prescaler, locked at 576 MHz                  |                     | 0.175 mW | 0.170 mW | 0.222 mW | prescaler bench, extracted layout, CI run c3e87fa                                                            |
+| power, core locked at 576 MHz, outputs loaded | at most 10 mW at tt | 3.19 mW  | 2.52 mW  | 4.08 mW  | loop bench, transistor run of mode 1, extracted prescaler and schematics, CI run 7b57ab3 |
+| VCO ring and V-I converter near 576 MHz       |                     | 1.41 mW  | 1.04 mW  | 1.70 mW  | vco bench, schematic, CI run 7b57ab3 |
+| eight D2S buffers near 576 MHz                |                     | 1.17 mW  | 0.89 mW  | 1.66 mW  | vco bench, schematic, CI run 7b57ab3 |
+| prescaler, locked at 576 MHz                  |                     | 0.175 mW | 0.170 mW | 0.222 mW | prescaler bench, extracted layout, CI run 7b57ab3                                                            |
 | PFD                                           |                     | 0.018 mW | not run  | not run  | development deck of the PFD at tt, schematic (Small blocks at the crossings of the corner ranges, section 2) |
 | bypass divider at 576 MHz                     |                     | 0.026 mW | not run  | not run  | development deck of the divider at tt, schematic (the same page, section 4)                                  |
 | bias                                          |                     | 0.031 mW | not run  | not run  | development deck of the bias at tt, schematic (the same page, section 7)                                     |
-| logic in lock at 48 MHz, simulated activity   |                     | 0.650 mW | 0.525 mW | 0.806 mW | flow bench, the flow's routed layout, CI run c3e87fa                                                         |
-| IP in lock at 576 MHz, core and logic         |                     | 3.95 mW  |          |          | sum of the core's row (loop bench) and the logic's typical corner (flow bench), CI run c3e87fa               |
-| standby supply current of the core, pd set    | at most 10 uA       | 0.24 uA  | 3.11 uA  | 0.07 uA  | loop bench, operating point, extracted prescaler and schematics, CI run c3e87fa                              |
+| logic in lock at 48 MHz, simulated activity   |                     | 0.651 mW | 0.526 mW | 0.806 mW | flow bench, the flow's routed layout, CI run 7b57ab3 |
+| IP in lock at 576 MHz, core and logic         |                     | 3.85 mW  |          |          | sum of the core's row (loop bench) and the logic's typical corner (flow bench), CI run 7b57ab3 |
+| standby supply current of the core, pd set    | at least 0, at most 10 uA | 0.19 uA  | 2.37 uA  | 0.06 uA  | loop bench, operating point, extracted prescaler and schematics, CI run 7b57ab3 |
 
-At tt the IP draws 3.95 mW in lock at 576 MHz: the core's 3.30 mW from the transistor run of the loop bench and the logic's 0.65 mW at the typical Liberty corner from the flow bench, both in CI run c3e87fa.
+At tt the IP draws 3.85 mW in lock at 576 MHz: the core's 3.19 mW from the transistor run of the loop bench and the logic's 0.65 mW at the typical Liberty corner from the flow bench, both in CI run 7b57ab3.
 The core's row counts neither the logic nor the serializer's input, and the standby row counts the core alone, without the logic's leakage.
 
 The following table gives the area that is known.
@@ -575,10 +582,11 @@ Only the prescaler and the logic have a layout, so the IP's area is not known ye
 
 | row                                 | value      | source and run                                                                                           |
 |-------------------------------------|------------|----------------------------------------------------------------------------------------------------------|
-| prescaler                           | 6396.9 um2 | lvs check, layout, CI run c3e87fa (signoff/prescaler.toml)                                               |
-| loop filter capacitors, device area | 43,330 um2 | schematic of cqc_lf, C1 of 16 cap_cmim of 50 um by 50 um and C2 of 50 um by 66.6 um, spacing not counted |
-| logic cells, fillers excluded       | 4933       | flow bench, the flow's routed layout, CI run c3e87fa                                                     |
-| area of the logic's cells           | 61964 um2  | flow bench, the flow's routed layout, CI run c3e87fa                                                     |
+| prescaler                           | 6396.9 um2 | lvs check, layout, CI run 7b57ab3 (signoff/prescaler.toml)                                               |
+| loop filter capacitors, device area | 33,280 um2 | schematic of cqc_lf, C1 of 12 cap_cmim of 50 um by 51.2 um, C2 of 50 um by 51.2 um, spacing not counted |
+| VCO gate filter capacitor, device area | 51,200 um2 | schematic of cqc_vco_vi, C2 of 8 cap_cmim of 80 um by 80 um (77 pF), spacing not counted |
+| logic cells, fillers excluded       | 4945       | flow bench, the flow's routed layout, CI run 7b57ab3 |
+| area of the logic's cells           | 62111 um2  | flow bench, the flow's routed layout, CI run 7b57ab3 |
 
 The flow places the logic's cells at a core utilisation of 40 % to leave room for pin access, so its block is larger than the area of its cells (customquadclock logic flow, section 3).
 
@@ -588,29 +596,32 @@ The flow places the logic's cells at a core utilisation of 40 % to leave room fo
 
 The rows below are not met. Each stands in `signoff/pending` with its best figure, and each still runs and prints in CI.
 
-| row              | limit                      | best figure                                                                                                                                                                                         | source and run                                                                                                         | attempts recorded in                                                               |
-|------------------|----------------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|------------------------------------------------------------------------------------------------------------------------|------------------------------------------------------------------------------------|
-| jitter           | at most 15 ps rms at tt    | 39.2 ps rms at 384 MHz, of which the V-I converter 38.1 ps, the ring 8.5 ps, the prescaler 3.2 ps, the filter 2.7 ps and the pump 1.8 ps, an estimate from simulated sensitivities and device noise | model bench (`cqc.noise`) at tt, model on schematic sensitivities and the prescaler's extracted layout, CI run c3e87fa | Jitter estimate, section 3, and the failure note "converter noise sets the jitter" |
-| mode0_correction | within 10 % of the model's | the 384 MHz run corrects 279.6 / 254.5 / 240.3 ps over ten cycles against the model's 236.7 / 232.3 / 204.8 ps at tt / ss / ff (+18.1 / +9.6 / +17.3 %), so the row misses at tt and ff             | loop bench, transistor run of mode 0 against the model, CI run c3e87fa                                                 | Closed loop on transistors, sections 6.2 to 6.4, rounds 1 to 8                     |
-| mode1_correction | within 10 % of the model's | the 576 MHz run corrects 257.3 ps against the model's 211.2 ps at ff (+21.8 %), and meets the row at tt (-3.7 %) and ss (-3.5 %)                                                                    | loop bench, transistor run of mode 1 against the model, CI run c3e87fa                                                 | the same                                                                           |
+| row              | limit                      | best figure | source and run | attempts recorded in |
+|------------------|----------------------------|-------------|----------------|----------------------|
+| model_agreement  | at most 20 %               | 23.8 % at ff (384 MHz; 17.6 % at 576 MHz), met at tt (14.6 %) and ss (10.8 %); the ff runs correct 26 to 28 % more than the model | loop bench, model against the transistor runs (extracted prescaler and schematics), CI run 7b57ab3 | Closed loop on transistors, section 6.6, five revisions of the split-header converter |
+| mode0_correction | within 10 % of the model's | the 384 MHz run corrects 268.7 / 272.6 / 276.1 ps over ten cycles against the model's 243.6 / 246.4 / 218.4 ps at tt / ss / ff (+10.3 / +10.6 / +26.4 %), so the row misses at every corner | loop bench, transistor run of mode 0 against the model, CI run 7b57ab3 | Closed loop on transistors, sections 6.2 to 6.4 (rounds 1 to 8) and 6.6 |
+| mode1_correction | within 10 % of the model's | the 576 MHz run corrects 292.5 ps against the model's 229.5 ps at ff (+27.5 %), and meets the row at tt (-1.2 %) and ss (+2.5 %) | loop bench, transistor run of mode 1 against the model, CI run 7b57ab3 | the same |
 
-The stretch row jitter_stretch (at most 12 ps rms) is missed by the same estimate and gates nothing.
-The jitter's best recorded estimate on a converter that was not kept is 34.16 ps rms at 384 MHz (attempt 2, Jitter estimate, section 3), whose vbp settled too slowly after pd for the sequencer's reset wait.
-Round 7 of the loop notes, which added the PFD's reset charge and the VCO's control lag to the model, is the model of CI run c3e87fa, in which model_agreement is met at every corner and the corrections miss as above (Closed loop on transistors, section 6.4).
-On the judged runs of CI run df6f643 the 384 MHz run at tt drifted by 6 to 12 ps a cycle before the step, which the model cannot hold, and the 384 MHz run at ff moved its oscillator by only 0.71 of the model's response to its own vctrl, a state whose cause is not found.
+The jitter rows are met since the split-header converter: 10.17 ps rms at tt against 15 ps and the stretch row's 12 ps (section 5.1), where CI run c3e87fa gave 39.2 ps rms on the earlier converter.
+At ff the transistor runs correct more than the model in both modes. The VCO alone, stepped at the run's lock setting, follows the band curve's slope, while the core's oscillator at ff runs 0.7 % slow against the band curve at the same vctrl, as the earlier converter's did (1.3 %); that difference is open finding core_band_curve below, and its cause is not found.
 
 ### 8.2 Open findings
 
 The items below stand in `signoff/pending` as parts not built yet or open findings. None of them breaks a row of the specification, but each bears on the figures of this datasheet.
 
-| item                    | figure                                                                                                                                                                                                                                                                                                                                                                     | source and run                                                                                                                                          |
-|-------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------|
-| prescaler_drawn_time    | the prescaler bench takes 214 / 324 / 213 s of CPU at tt / ss / ff and the drawn bench 178 / 297 / 181 s against 5 minutes; the prescaler bench exceeds it at ss alone, where the 384 MHz mode measures its lock range three times and the 576 MHz mode twice                                                                                                                           | CI run c3e87fa, three recorded attempts in Run times, section 11                                                                                        |
-| vco_vi_noise            | the V-I converter's noise gives 31.5 and 38.1 ps rms of jitter at 576 and 384 MHz, an estimate from simulated sensitivities and device noise, and the vbp diode M28 carries 42 % of its noise power, so the control path needs a new structure                                                                                                                             | model bench at tt, CI run c3e87fa, and the share of M28 from a `.noise` run with per-device contributions at tt, schematic (Jitter estimate, section 2) |
-| vco_band_step           | the largest band step at vdd/2 is 5.53 / 5.64 / 5.48 % at tt / ss / ff and 5.10 to 5.73 % at the crossings against the plan's 5 %, out of reach with the mid-band rows after four recorded attempts, and the model's ramp keeps at least 209 mV of window margin instead                                                                                                   | vco bench and model bench, CI run c3e87fa, and development runs at the crossings (VCO band steps and drift, sections 3 and 4)                           |
-| loop_bench_time         | the loop bench takes 1840 / 1559 / 2065 s of CPU at tt / ss / ff against 20 minutes, of which the settling run 142 to 144 s and each transistor run with its frequency and pre-runs 677 to 997 s                                                                                                                                                                           | CI run c3e87fa, three recorded attempts in Run times, section 12                                                                                        |
-| model_bench_time        | the model bench takes 568 / 341 / 407 s of CPU at tt / ss / ff against 6 minutes, with block runs of 349 s and model figures of 220 s at tt, 219 s of them the jitter estimate                                                                                                                                                                                             | CI run c3e87fa, three recorded attempts in Run times, section 12                                                                                        |
-| prescaler_crossing_time | on the extracted layout the prescaler bench took 380 s at ss_cold, 357 s at ff_hot and 385 s at ss_bcs against 300 s, each mode measuring its lock range twice, and 209 s at ff_wcs                                                                                                                                                                                        | runs with `--extracted` outside sign-off at commits 7eef6fc and adbfda1 (Small blocks at the crossings of the corner ranges, section 9)                 |
-| slip_margin_corners     | on the extracted prescaler the slip flip-flop keeps at least 359 ps on the early side (ff, 576 MHz, -10 %) and 247 ps on the late side (ss, 576 MHz, +21 %) about 2 % inside the lock edges at tt, ss, ff and the four crossings, and at ss_cold in the 576 MHz mode the slip deck did not lock at +16 or +19 %, so the late side there is known only up to +3 % (1000 ps) | slip script with `--extracted` at commits 0e8a422 to e00019f (the same page, section 11)                                                                |
+| item                    | figure | source and run |
+|-------------------------|--------|----------------|
+| prescaler_drawn_time    | the prescaler bench takes 335 / 512 / 335 s of CPU at tt / ss / ff and the drawn bench 280 / 469 / 307 s against 5 minutes; in CI run c3e87fa, on a less loaded machine, the same benches took 214 / 324 / 213 s and 178 / 297 / 181 s | CI run 7b57ab3, three recorded attempts in Run times, section 11 |
+| buffer_bench_time       | one mismatch sample of the buffer bench takes 34 to 54 s of CPU against 30 s; the same bench took 20 to 28 s a sample in CI run c3e87fa | CI run 7b57ab3 (Run times, section 14) |
+| vco_band_step           | the largest band step at vdd/2 is 6.71 / 6.39 / 6.40 % at tt / ss / ff and 5.45 to 6.73 % at the crossings against the plan's 5 %, out of reach with the mid-band rows, and the model's ramp keeps at least 217 mV of window margin instead | vco bench and model bench, CI run 7b57ab3, and development runs at the crossings (VCO band steps and drift, sections 4 and 5) |
+| loop_bench_time         | the loop bench takes 2380 / 2006 / 2506 s of CPU at tt / ss / ff against 20 minutes, of which the settling run 211 to 223 s and each transistor run with its pre-runs 872 to 1151 s | CI run 7b57ab3, three recorded attempts in Run times, section 12 |
+| model_bench_time        | the model bench takes 917 / 889 / 995 s of CPU at tt / ss / ff against 6 minutes, block runs of 532 to 618 s and model figures of 356 to 377 s, most of them the jitter estimate, which now runs at every corner | CI run 7b57ab3, three recorded attempts in Run times, section 12 |
+| prescaler_crossing_time | on the extracted layout the prescaler bench took 380 s at ss_cold, 357 s at ff_hot and 385 s at ss_bcs against 300 s, each mode measuring its lock range twice, and 209 s at ff_wcs | runs with `--extracted` outside sign-off at commits 7eef6fc and adbfda1 (Small blocks at the crossings of the corner ranges, section 9) |
+| slip_margin_corners     | on the extracted prescaler the slip flip-flop keeps at least 359 ps on the early side (ff, 576 MHz, -10 %) and 247 ps on the late side (ss, 576 MHz, +21 %) about 2 % inside the lock edges at tt, ss, ff and the four crossings, and at ss_cold in the 576 MHz mode the slip deck did not lock at +16 or +19 %, so the late side there is known only up to +3 % (1000 ps) | slip script with `--extracted` at commits 0e8a422 to e00019f (the same page, section 11) |
+| lock_acquisition        | lock_typical and lock_corners come from the settling run with a behavioural oscillator and dividers in the 576 MHz mode, and every transistor run starts in lock; acquisition runs of the whole core from a frequency error are not built yet | design review, finding 19 |
+| model_second_step       | the model is compared on the one 300 ps step that its rounds were scored on; a second step never used to choose it is not built yet | design review, finding 21 |
+| core_band_curve         | the core's oscillator at ff runs 0.7 % slow against the vco bench's band curve at the same vctrl (381.15 against 384 MHz in the 384 MHz run's first pre-run) | loop bench, CI run 7b57ab3; design review, finding 22 |
+| spur_from_spectrum      | reference_spur is estimated from vctrl ripple through Kvco, not read from an output spectrum | design review, finding 23 |
+| standby_relock          | the fast relock from standby that keeps the band and centring codes, the specification's later work, is not built; pd leads back through the full calibration of 215 to 328 us | specification, later work |
 
 In the transistor runs of the loop bench, which hold the prescaler at its centred code, the slip detector kept 466 ps or more at every corner (section 5.5).

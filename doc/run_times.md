@@ -238,3 +238,27 @@ The machine carried no other load, so the CPU figures below lie under those of s
 
 The wall time is set by the loop bench, which signoff starts only after the vco, prescaler and buffer benches have taken their slots, and by the faults that follow the spec group, where the filter fault reruns the model bench with its block runs and the jitter estimate at every corner.
 The loop bench's own wall time, 20 to 22 minutes at each corner, starting 7 minutes into the run, already comes near the aim of 30 minutes, so the aim stays out of reach as long as the transistor runs are those of section 12.1.
+
+## 14 Sign-off run of CI on the split-header converter
+
+The `.ci/run` of record at commit 087b0ad ended in SIGNOFF FAIL after 2563 s (exit 2): its spec group failed, and the part of its log on record does not name the row; the development run of that circuit missed model_agreement at ff (31.2 %), which was not yet in `signoff/pending`.
+
+The `.ci/run` on a fresh clone of main at commit 7b57ab3, with an empty HOME, took 3249 s of wall time, against CI's limit of 120 minutes and the aim of 30 minutes, which it misses.
+The loop's configuration ended in SIGNOFF OPEN (spec group 2413 s, faults 791 s), with its three misses (model_agreement at ff, mode0_correction, mode1_correction at ff) in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS (spec group 711 s, DRC 349 s), side by side.
+The machine was more loaded than in the run of section 13: the vco bench, whose circuit changed little, took 1.4 to 1.6 times its CPU there.
+
+| bench | budget a corner | tt | ss | ff |
+|-------|-----------------|----|----|----|
+| vco | 5 min | 214 s | 184 s | 245 s |
+| prescaler, folded extraction | 5 min | 335 s | 512 s | 335 s |
+| buffer, one mismatch sample, both modes | 30 s | 34 to 44 s, median 38 s | 36 to 48 s, median 43 s | 37 to 54 s, median 40 s |
+| model, block runs and model (jitter estimate at every corner) | 6 min | 559 + 358 s | 532 + 356 s | 618 + 377 s |
+| loop, settling run and both transistor runs (block runs read from the model bench) | 20 min | 2380 s | 2006 s | 2506 s |
+| pfd | | 26 s | 27 s | 32 s |
+| logic, no corner | 5 min | 83 s | | |
+| flow, no corner (two threads) | 10 min | 735 s | | |
+| prescaler_drawn, folded extraction | 5 min | 280 s | 469 s | 307 s |
+
+The model bench now runs the jitter estimate at ss and ff as well, so that the datasheet gives jitter over the corners, which adds about 350 s of CPU at each of those corners and to each rerun of the filter fault, and the faults group grew from 508 to 791 s.
+The loop bench's transistor runs took 872 to 1151 s each with their pre-runs, and its settling run 211 to 223 s.
+The buffer bench, on the same buffers as in section 13, exceeded its 30 s a sample at every corner in this run, and stands in `signoff/pending` with no attempt on it yet.

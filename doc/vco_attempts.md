@@ -71,7 +71,7 @@ That span needs steps of 5.8 % on average, and the largest step, between the top
 The binary band legs cannot make the steps even, because the capacitor bank's share of each step grows with the band code while the legs' share shrinks.
 The temperature ramp is unaffected, since the model keeps at least 205 mV of window margin at tt, ss and ff (model bench, development runs at commit b1bbf62).
 
-The following table gives the vco bench's figures on the schematic at each corner and crossing, on the revision with the gate filter at 200 kOhm and 77 pF (tt, ss and ff from `signoff sim signoff/customquadclock.toml vco`, the crossings from `python3 -m cqc.benches.vco --corner NAME`, development runs before its commit).
+The following table gives the vco bench's figures on the schematic at each corner and crossing, on the revision with the gate filter at 200 kOhm and 77 pF (tt, ss and ff from `signoff sim signoff/customquadclock.toml vco`, the crossings from `python3 -m cqc.benches.vco --corner NAME`, development runs on the circuit of commit 49df7b2, whose tt, ss and ff figures CI run 7b57ab3 repeats).
 Power is that of the ring with the V-I converter and of the eight D2S buffers near 576 MHz, and CPU is that of the whole bench with other benches sharing the machine.
 
 | corner  | f_min, MHz | f_max, MHz | overlap | band 0 at vdd/2, MHz | band 15 at vdd/2, MHz | largest step | drift  | Kvco, MHz/V | power, mW     | cold start | CPU   |

@@ -15,4 +15,4 @@ Real leakage on vbf is far below the solver's: both switches on it have no drain
 At 400 kOhm the loop bench's ff corner still missed model_agreement (31.2 % at commit b1bbf62). The suspect left was the ring's start, which kicks vbf by about 2 to 2.5 mV through the fixed headers' gate-drain capacitance, a kick that relaxes with the filter's 15 us through the judged cycles.
 The filter is now 200 kOhm into 77 pF, the same corner near 10 kHz: the same charge moves vbf half as far, the shunts' drop is 0.7 mV, and the resistor's noise voltage above the corner falls by 3 dB.
 On the vco bench's circuit at tt the free-running frequency then moves by 0.01 % over 440 ns after the start, and at ff the response to a 5 mV step of vctrl stays at 249 to 257 MHz/V from 5 ns to 340 ns after the step (development decks at band 4, 0.609 V at tt and band 1, 0.616 V at ff).
-model_agreement at ff came to 23.8 % with it (`signoff sim signoff/customquadclock.toml loop --corner ff`, development run before the commit), still above its limit, so the kick was only part of the miss; the rest is listed in pending with its attempts.
+model_agreement at ff came to 23.8 % with it (`signoff sim signoff/customquadclock.toml loop --corner ff`, development run on the circuit of commit 49df7b2, which CI run 7b57ab3 repeats), still above its limit, so the kick was only part of the miss; the rest is listed in pending with its attempts.
