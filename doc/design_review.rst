@@ -42,7 +42,7 @@ not built yet and stands in the pending list of the sign-off configuration.
      - serious
      - The pump's unit current is a fixed fraction of vdd across an rppd
        matched to the filter resistor, so Icp R follows vdd alone.
-     - rows ``bandwidth_384`` and ``bandwidth_576`` (model bench, pending)
+     - rows ``bandwidth_384`` and ``bandwidth_576`` (model bench)
    * - 3
      - Temperature ramp at ss in the 576 MHz mode with the band held. Half a
        9 % band step plus 10 % drift needs 14.5 % of range, and 240 MHz/V
@@ -51,7 +51,7 @@ not built yet and stands in the pending list of the sign-off configuration.
      - Sixteen bands with steps of at most 5 %, Kvco near 340 MHz/V in every
        band, drift at a fixed control voltage of at most 6 % (PTAT share in
        the V-I converter).
-     - row ``temperature_ramp_slips`` (model, pending); the vco bench prints
+     - row ``temperature_ramp_slips`` (model); the vco bench prints
        ``drift_pct``
    * - 4
      - With the first filter (17 kOhm, 22.5 pF, 1.9 pF) the crossover is
@@ -60,7 +60,7 @@ not built yet and stands in the pending list of the sign-off configuration.
      - serious
      - Bandwidth is the closed-loop -3 dB point of the jitter transfer. The
        filter is 10 kOhm, 60 pF and 5 pF, giving 1.49 MHz.
-     - rows ``bandwidth_384`` and ``bandwidth_576`` (pending); pytest of
+     - rows ``bandwidth_384`` and ``bandwidth_576``; pytest of
        ``bandwidth_3db`` on a transfer function with a known -3 dB point
    * - 5
      - Centring with injection off. Turning injection on shifts the
@@ -69,7 +69,7 @@ not built yet and stands in the pending list of the sign-off configuration.
      - serious
      - The loop first locks through a TSPC bypass divider, the prescaler is
        centred with injection on, and only then is it swapped into the loop.
-     - cocotb cold-start cases (pending); the loop bench locks through the
+     - cocotb cold-start cases; the loop bench locks through the
        prescaler
    * - 6
      - One count in 256 is 0.39 % while a 1 % LSB is 2.56 counts, so an exit
@@ -78,22 +78,22 @@ not built yet and stands in the pending list of the sign-off configuration.
      - Counters run in the fb and mon domains with synchronized start and
        stop. Searches compare the last code with its neighbour. The current
        DAC has 7 bits with an LSB of 0.5 to 0.8 %.
-     - cocotb cases with asynchronous fb and mon; flow constraints (pending)
+     - cocotb cases with asynchronous fb and mon; flow constraints
    * - 7
      - Tracking on a bare sign dithers the code every 1024 cycles, a 23 kHz
        square wave of 28 to 42 ps in the feedback.
      - serious
      - The sampler has two latches 120 ps apart with a 3-bit delay trim, and
        tracking steps only outside the window.
-     - cocotb case with constant codes over 100 updates (pending); row
-       ``temperature_ramp_slips`` (pending)
+     - cocotb case with constant codes over 100 updates; row
+       ``temperature_ramp_slips``
    * - 8
      - A band search that fails at an end band rejects good parts at ff in
        the 384 MHz mode and at ss in the 576 MHz mode.
      - serious
      - An end band fails only when its low and high counts do not bracket
        the target.
-     - cocotb cases with the target in both end bands (pending)
+     - cocotb cases with the target in both end bands
    * - 9
      - With 16 kit flip-flops as serializer loads the loop has about
        1,150 MOS, and 3.5 us takes about 67 minutes a corner.
@@ -107,20 +107,20 @@ not built yet and stands in the pending list of the sign-off configuration.
      - moderate
      - The figure is the worst deviation of the four adjacent spacings from
        90 degrees, with 3.5 ps one-sigma of random skew per phase.
-     - rows ``quadrature_error`` and ``duty_cycle`` (buffer bench, pending)
+     - rows ``quadrature_error`` and ``duty_cycle`` (buffer bench)
    * - 11
      - At 384 MHz the same -95 dBc/Hz at 1 MHz gives 12.4 ps, and pump
        jitter grows with N, for 14.5 to 15.1 ps against 15 ps.
      - moderate
      - VCO limits of -100 dBc/Hz (576 MHz) and -103 dBc/Hz (384 MHz) at
        1 MHz, and the jitter row takes the worse mode.
-     - rows ``jitter`` and ``jitter_stretch`` (model, pending)
+     - rows ``jitter`` and ``jitter_stretch`` (model)
    * - 12
      - With the monitor gated off after lock, a prescaler that has lost
        lock but free-runs near the target still gives about 256 fb counts.
      - moderate
      - The monitor stays on, and lock needs both counts.
-     - cocotb case of an unlocked prescaler at the target (pending)
+     - cocotb case of an unlocked prescaler at the target
 
 2 Cases from a second reading
 =============================
@@ -148,7 +148,7 @@ exists.
        the lowest band at or below 384 MHz and the highest at or above
        576 MHz. The temperature ramp runs in both modes.
      - rows ``mid_low_band`` and ``mid_high_band``; ramp in both modes
-       (model, pending)
+       (model)
    * - B
      - An even ring of pseudo-differential stages can settle at 11, 00, 11,
        00, where every forward inverter agrees with its input. The VCO and
@@ -167,7 +167,7 @@ exists.
      - Counters keep running and a safe snapshot (Gray code) is taken every
        256 cycles. The total since lock is compared with its expected value
        within one count, so boundary errors never accumulate but slips do.
-     - logic and its cocotb bench (pending)
+     - logic and its cocotb bench
    * - D
      - The 384 MHz loop never runs on transistors, so a TSPC that divides by
        5 in mode 0 passes every row.
@@ -278,7 +278,7 @@ is not built yet and stands in the pending list.
        behind a 10 kHz rppd and cap_cmim gate filter, bypassed while the
        sequencer settles and isolated in power-down, and a controlled share
        is mirrored 1 to 1 from a diode that the transconductor drives
-       directly. Kvco is lowered to about 260 MHz/V and the loop filter
+       directly. Kvco is lowered to about 250 MHz/V and the loop filter
        scaled with it.
      - rows ``jitter`` and ``jitter_stretch``; the converter's table by
        device in the jitter estimate's page
