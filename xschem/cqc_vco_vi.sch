@@ -348,7 +348,7 @@ C {lab_pin.sym} 9920 -230 0 0 {name=l235 lab=vfd}
 C {lab_pin.sym} 9920 -170 0 0 {name=l236 lab=vbf}
 C {lab_pin.sym} 9880 -200 0 0 {name=l237 lab=fast}
 C {lab_pin.sym} 9920 -200 0 0 {name=l238 lab=vss}
-T {bypass: settles in 0.2 us, long for low leakage} 9940 -210 0 0 0.2 0.2 {}
+T {bypass: vbf within 1 mV in 3.9 us from vdd (ss), long for low leakage} 9940 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 9900 0 0 0 {name=M58 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 9920 -30 0 0 {name=l239 lab=vbf}
 C {lab_pin.sym} 9920 30 0 0 {name=l240 lab=vfd}

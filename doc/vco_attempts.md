@@ -10,6 +10,7 @@ The mix holds the ring's frequency at a fixed control voltage within 3.5 % from 
 The transconductor's base leg and its four binary gain legs, which are in circuit when their band bit is 0, fall with the band code like the capacitors they follow, so Kvco stays within ±5 % of its mean across the bands at tt.
 The controlled diode is 240 um / 1 um, wide enough that its gate stays within about 0.5 V of vdd, so the transconductor keeps about 0.15 V of drain voltage at the top of the window, and the legs' band and power-down switches sit below their degeneration resistors.
 The filter is bypassed by a transmission gate while the logic's settle output is high (reset wait, band search and gain check), because each band change would otherwise take the filter hundreds of microseconds to follow.
+From a discharged capacitor, with vbf started at vdd, the bypass brings vbf within 1 mV of its diode's voltage in 3.9 us at ss and 3.0 us at ss_cold, against the sequencer's reset wait of 21.3 us (development decks of the vco bench's circuit at band 4 and vdd/2, 5 us transients, commit 7be4e01).
 In power-down the filter is isolated from its diode and a switch at the headers' sources in each stage turns the ring off, so the fixed gate keeps its charge for a relock. At the sources the switch leaves vring on the headers' drain capacitance, which the quadrature needs (failure note, cqc_vco_stage: the power switch between headers and vring cost quadrature).
 
 The band capacitors are 3.6 fF units (1.5 um square cap_cmim), drawn as binary banks in each stage.
