@@ -96,8 +96,9 @@ def typical():
     """tt figures of the model bench's block runs (cqc.benches.blocks at tt, schematic), typed in.
 
     The VCO, pump, filter, lag and reset-charge figures come from the block runs on the split-header
-    V-I converter, and the prescaler's and sampler's from the block runs before it, which that
-    change does not touch.
+    V-I converter at commit b1bbf62 (gate filter 400 kOhm / 38 pF); the 200 kOhm / 77 pF filter of
+    commit 49df7b2 moves the band curves by at most 0.7 % and was not typed in again. The prescaler's
+    and sampler's figures come from the block runs before the split header, which it does not touch.
     """
     trim = (0.6524, 0.6961, 0.7398, 0.7837, 0.8333, 0.8888, 0.9443, 1.0000,
             1.0638, 1.1343, 1.2050, 1.2757, 1.3267, 1.4146, 1.5025, 1.5904)

@@ -10,7 +10,7 @@ sys.path.insert(0, str(HERE.parent.parent))
 
 from cqc import model  # noqa: E402
 
-# VCO figures of the vco bench at each corner (schematic, split-header converter), against tt:
+# VCO figures of the vco bench at each corner (schematic, split-header converter at commit b1bbf62), against tt:
 # the lowest and highest band at vdd/2, and the midpoint of the smallest and largest window Kvco.
 MID_LOW_MHZ  = {"tt": 309.8, "ss": 265.0, "ff": 374.5}
 MID_HIGH_MHZ = {"tt": 723.5, "ss": 615.3, "ff": 831.4}
