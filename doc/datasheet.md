@@ -35,6 +35,7 @@ Every figure in this datasheet comes from simulation or from the flow, and each 
 There are four sources: the model, the schematic, the extracted layout of the prescaler (capacitance only) and the flow's routed layout of the logic, with the parasitics that the flow extracts.
 CI run 7b57ab3 is the sign-off run of CI, `.ci/run` on a fresh clone of main at commit 7b57ab3, with the two sign-off configurations side by side (`make signoff`). It took 3249 s of wall time.
 In it the loop's configuration ended in SIGNOFF OPEN, with every missed row listed in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS.
+The final `.ci/run` at commit 78d5dcb, whose changes since 7b57ab3 are comments only, gave the same table of values in 3761 s, with both lock checks passed (Run times, section 14.1).
 Every bench that holds the prescaler (the prescaler, model and loop benches, and prescaler_drawn in the prescaler's configuration) simulates its extracted layout, with identical parallel devices folded into one, and every other block is simulated from its schematic.
 The sign-off table of the loop's configuration, whose kind is models, marks every simulated row as met or missed on the schematic. Its prescaler bench nonetheless prints the extracted wiring of the prescaler's tails and injecting inputs at every corner, which shows that the extraction was simulated.
 The model's figures come from the sampled z-domain model, whose parameters are block runs at the same corner in the same run.

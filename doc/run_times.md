@@ -262,3 +262,20 @@ The machine was more loaded than in the run of section 13: the vco bench, whose 
 The model bench now runs the jitter estimate at ss and ff as well, so that the datasheet gives jitter over the corners, which adds about 350 s of CPU at each of those corners and to each rerun of the filter fault, and the faults group grew from 508 to 791 s.
 The loop bench's transistor runs took 872 to 1151 s each with their pre-runs, and its settling run 211 to 223 s.
 The buffer bench, on the same buffers as in section 13, exceeded its 30 s a sample at every corner in this run, and stands in `signoff/pending` with no attempt on it yet.
+
+### 14.1 Final run beside the shared lock
+
+The run above was made from a clone in /tmp, away from the shared folder, so its lock check stood as not applicable.
+The final `.ci/run` on a fresh clone of main at commit 78d5dcb (comments only since 7b57ab3), made beside the shared folder as in CI, took 3761 s of wall time, against CI's limit of 120 minutes and the aim of 30 minutes, which it misses.
+Both configurations passed their lock check. The loop's configuration ended in SIGNOFF OPEN (spec group 2611 s, faults 1095 s), and the prescaler's in SIGNOFF PASS (spec group 746 s).
+Its table of values equals that of CI run 7b57ab3 in every row and corner.
+The CPU of its benches a corner (tt / ss / ff) was as follows, under the same load:
+- vco: 254 / 217 / 283 s
+- prescaler: 380 / 567 / 376 s
+- buffer: a sample 37 to 45, 39 to 48 and 36 to 60 s
+- model: 536 + 324 / 514 + 318 / 611 + 346 s
+- loop: 2500 / 2064 / 2763 s
+- pfd: 29 / 28 / 31 s
+- prescaler_drawn: 311 / 504 / 313 s
+- logic: 74 s
+- flow: 658 s
