@@ -61,13 +61,24 @@ doc/img/prescaler_layout.png: layout/cqc_prescaler.py
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-lock: install netlist
-	$(PYTHON) -m cqc.benches.loop --stage whole --corner tt --dir build/run/lock/tt --plot doc/img/lock_transient.png
+# Acquisition runs of the whole core on transistors (cqc.benches.acquisition), outside sign-off,
+# on the prescaler's extraction: both modes side by side at tt with the lock transient's PNG, or
+# tt, ss and ff side by side (six ngspice runs) with each corner's PNG in its run folder. Each
+# mode and corner takes about an hour of CPU.
+build/extracted/cqc_prescaler.spice: build/layout/cqc_prescaler.gds
+	signoff extract signoff/prescaler.toml cqc_prescaler --out build/run/lock/extract --to build/extracted
 
-# About an hour of CPU a corner
-lock-corners: install netlist
-	for corner in tt ss ff; do \
-	  $(PYTHON) -m cqc.benches.loop --stage whole --corner $$corner --dir build/run/lock/$$corner || exit 1; done
+lock: install netlist build/extracted/cqc_prescaler.spice
+	$(PYTHON) -m cqc.benches.acquisition --corner tt --dir build/run/lock/tt \
+	  --extracted build/extracted/cqc_prescaler.spice --plot doc/img/lock_transient.png
+
+lock-corners: install netlist build/extracted/cqc_prescaler.spice
+	@mkdir -p build/run/lock; pids=""; for corner in tt ss ff; do \
+	  $(PYTHON) -m cqc.benches.acquisition --corner $$corner --dir build/run/lock/$$corner \
+	    --extracted build/extracted/cqc_prescaler.spice --plot build/run/lock/$$corner/lock_transient.png \
+	    > build/run/lock/$$corner.log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in tt ss ff; do echo "---- $$corner"; cat build/run/lock/$$corner.log; done; exit $$status
 
 # ----------------------------------------------------------------------------
 # OpenROAD flow of the logic

@@ -362,6 +362,42 @@ def spur_dbc(time, vctrl, f_ref, kvco_hz_per_v, start, stop):
     return 20 * math.log10(kvco * amplitude / (2 * f_ref))
 
 
+def output_spur_dbc(time, wave, f_ref, harmonic, start, stop, points=64):
+    """Reference spur (dBc) from the spectrum of an output over whole reference periods.
+
+    The window [start, stop] must span a whole number of reference periods, so that the carrier,
+    harmonic x f_ref in lock, and the sidebands at (harmonic +- 1) x f_ref each fall on a bin.
+    The output is resampled at points a carrier period on a uniform midpoint grid, its mean
+    removed, and weighted by a Hann window, whose leakage one reference offset (count bins) from
+    the carrier lies far below any spur of interest. Each tone is the largest bin within one bin
+    of its frequency, and the larger sideband is taken against the carrier.
+    """
+    time, wave = waveform(time, wave, "time", "wave")
+    f_ref = number(f_ref, "f_ref", positive=True)
+    harmonic = _count(harmonic, "harmonic")
+    start, stop = _window(time, start, stop)
+    periods = (stop - start) * f_ref
+    count = round(periods)
+    if count < 2 or abs(periods - count) > 1e-6 * count:
+        raise MeasureError(f"window of {periods:.6g} reference periods; a whole number of at least 2 is needed")
+
+    samples = points * harmonic * count
+    grid = start + (np.arange(samples) + 0.5) * ((stop - start) / samples)
+    signal = np.interp(grid, time, wave)
+    signal = (signal - signal.mean()) * np.hanning(samples)
+    spectrum = np.abs(np.fft.rfft(signal))
+
+    def tone(index):
+        return float(np.max(spectrum[index - 1:index + 2]))
+
+    carrier = tone(harmonic * count)
+    band = spectrum[harmonic * count - count // 2:harmonic * count + count // 2 + 1]
+    if carrier <= 0 or carrier < float(np.max(band)):
+        raise MeasureError(f"no carrier at {harmonic} x f_ref in the output's spectrum")
+    sideband = max(tone((harmonic - 1) * count), tone((harmonic + 1) * count))
+    return 20 * math.log10(max(sideband, 1e-300) / carrier)
+
+
 # ----------------------------------------------------------------------------
 # Transfer functions and worst cases
 # ----------------------------------------------------------------------------

@@ -293,7 +293,7 @@ is not built yet and stands in the pending list.
        the extracted prescaler, started 1.5 % off in frequency and 2 ns off
        in phase, judges the lock and transistor rows.
      - rows ``lock_typical``, ``lock_corners`` and the mode rows from the
-       acquisition runs (*pending*)
+       acquisition runs (Closed loop on transistors, sections 2 to 4)
    * - 20
      - The standby operating point on the prescaler's schematic at tt reads
        -11.8 uA. The solver accepted a point with a node inside the PFD's
@@ -314,22 +314,28 @@ is not built yet and stands in the pending list.
      - A second step of the other sign and a different size in the same
        transient is compared with the model left unchanged, a comparison
        never used to choose the model.
-     - row ``model_agreement`` on both steps (*pending*)
+     - row ``model_agreement`` on both steps, the second as
+       ``modeM_model_error2_pct`` (Closed loop on transistors, section 4)
    * - 22
      - The oscillator in the core at ff runs 1.3 % slow against the vco
        bench's curve at the same vctrl, so the model's band curve is not the
        core's there.
      - moderate
-     - The cause is found and the vco bench loads and supplies the VCO as
-       the core does.
-     - failure note and ``model_agreement`` at ff (*pending*)
+     - The cause was the solver, not the load or the supply: the transistor
+       runs integrated with Gear's second order and a 1e9 ohm shunt, the vco
+       bench with the trapezoidal rule and a 1e10 ohm shunt. The transistor
+       runs now integrate as the vco bench does.
+     - failure note "the transistor runs integrated the ring with another
+       method than the vco bench"; ``modeM_core_curve_pct`` of the loop
+       bench
    * - 23
      - The reference spur is read from vctrl ripple through Kvco, which
        leaves out the VCO's control lag and the output path.
      - minor
      - The spur is read from the spectrum of a differential output over
        the locked cycles.
-     - row ``reference_spur`` (*pending*)
+     - row ``reference_spur``, with the ripple estimate printed beside it
+       as a cross-check
 
 Checked and found consistent: the jitter estimate's chain from input-referred
 noise through Kvco, the loop's high-pass and the integration; every model

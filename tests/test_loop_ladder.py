@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from cqc.benches import loop
+from cqc import model
+from cqc.benches import acquisition, loop
 from cqc import core, run
 from cqc.run import SimulationError, SimulationStopped
 
@@ -44,18 +45,29 @@ def test_every_transistor_deck_bounds_the_transient_operating_point(tmp_path):
     assert bench.decks[0].index(core.OPTRAN) < bench.decks[0].index("\nrun")
 
 
-def test_a_transient_operating_point_moves_to_the_next_setting(tmp_path):
+def acquisition_once(bench):
+    setting = loop.setting_from(model.typical(), 1)
+    return acquisition.AcquisitionRun(bench, setting, None, "mode1")._run("mode1_pre0", [], [], 0.6, 20e-9,
+                                                                          saved=["v(clk0)"])
+
+
+RUNNERS = [(run_once, loop.SOLVER_LADDER), (acquisition_once, acquisition.SOLVER_LADDER)]
+
+
+@pytest.mark.parametrize("runner, ladder", RUNNERS)
+def test_a_transient_operating_point_moves_to_the_next_setting(tmp_path, runner, ladder):
     bench = FakeBench(tmp_path, ["Warning: source stepping failed\nNote: Transient op started\n",
                                  "Note: Simulation executed"])
-    _, label = run_once(bench)
+    _, label = runner(bench)
     assert label == "mode1_pre0_s1"
-    assert loop.SOLVER_LADDER[1] in bench.decks[1]
+    assert ladder[1] in bench.decks[1]
 
 
-def test_a_transient_operating_point_at_every_setting_fails(tmp_path):
-    bench = FakeBench(tmp_path, ["Note: Transient op started\n"] * len(loop.SOLVER_LADDER))
+@pytest.mark.parametrize("runner, ladder", RUNNERS)
+def test_a_transient_operating_point_at_every_setting_fails(tmp_path, runner, ladder):
+    bench = FakeBench(tmp_path, ["Note: Transient op started\n"] * len(ladder))
     with pytest.raises(SimulationError, match="no operating point at any setting"):
-        run_once(bench)
+        runner(bench)
 
 
 def test_an_error_other_than_convergence_is_not_retried(tmp_path):
@@ -63,6 +75,18 @@ def test_an_error_other_than_convergence_is_not_retried(tmp_path):
     with pytest.raises(SimulationError):
         run_once(bench)
     assert len(bench.decks) == 1
+
+
+# ----------------------------------------------------------------------------
+# Ladder of the acquisition runs
+# ----------------------------------------------------------------------------
+
+def test_a_timestep_too_small_runs_again_with_gear_at_the_same_shunts(tmp_path):
+    bench = FakeBench(tmp_path, ["Error: Timestep too small at 995 ns\n", "Note: Simulation executed"])
+    _, label = acquisition_once(bench)
+    assert label == "mode1_pre0_s1"
+    assert "method=trap" in bench.decks[0]
+    assert acquisition.SOLVER_LADDER[0].replace(*acquisition.DAMPED) in bench.decks[1]
 
 
 # ----------------------------------------------------------------------------

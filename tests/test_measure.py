@@ -342,6 +342,32 @@ def test_spur_window_and_flat_control_raise():
         measure.spur_dbc(time, vctrl, F_REF, -KVCO, 0.2e-6, 0.8e-6)
 
 
+def modulated_clock(time, beta, harmonic=12):
+    """A limited clock at harmonic x F_REF, phase-modulated by beta rad at F_REF."""
+    return 0.6 + 0.6 * np.tanh(3 * np.sin(2 * np.pi * harmonic * F_REF * time + beta * np.sin(2 * np.pi * F_REF * time)))
+
+
+@pytest.mark.parametrize("beta", [2e-3, 2e-2])
+def test_output_spur_is_the_phase_modulation_sideband(beta):
+    time = np.linspace(0, 21 * T_REF, 400001)
+    spur = measure.output_spur_dbc(time, modulated_clock(time, beta), F_REF, 12, T_REF, 21 * T_REF)
+    assert spur == pytest.approx(20 * math.log10(beta / 2), abs=0.1)
+
+
+def test_an_unmodulated_clock_has_no_spur():
+    time = np.linspace(0, 20 * T_REF, 400001)
+    assert measure.output_spur_dbc(time, modulated_clock(time, 0.0), F_REF, 12, 0, 20 * T_REF) < -100
+
+
+def test_output_spur_needs_whole_periods_and_a_carrier():
+    time = np.linspace(0, 20 * T_REF, 400001)
+    clock = modulated_clock(time, 2e-3)
+    with pytest.raises(ValueError):
+        measure.output_spur_dbc(time, clock, F_REF, 12, 0, 19.5 * T_REF)
+    with pytest.raises(ValueError):
+        measure.output_spur_dbc(time, clock, F_REF, 8, 0, 20 * T_REF)
+
+
 # ----------------------------------------------------------------------------
 # Closed-loop bandwidth
 # ----------------------------------------------------------------------------

@@ -52,9 +52,6 @@ CORRECTION     = 0.10
 SECOND_CYCLES  = 3
 PRESCALER_LOCK = 1e-3
 
-# Whole loop
-WHOLE_STOP     = 2e-6
-
 
 # The trapezoidal rule rang step to step on ref_pad, 50 ohm into a buffer's gate,
 # until the whole loop stopped at ff with "Timestep too small", and xmu=0.45 only
@@ -609,6 +606,29 @@ def step_figures(bench, setting, table, rises):
     return figures
 
 
+def report_mode_rows(bench, mode, setting, figures, source, counted=""):
+    """The quiet, count and sign rows of one mode's transistor run."""
+    counts = figures["counts"]
+    bench.report(f"mode{mode}_quiet_ok", int(figures["quiet"] * 1e12 <= QUIET_PS), f"{source}, 1 = within {QUIET_PS} ps")
+    bench.report(f"mode{mode}_count_ok", int(all(c == setting.n for c in counts)),
+                 f"{source}, clk0 cycles per fb cycle {min(counts)} to {max(counts)}{counted}")
+    bench.report(f"mode{mode}_sign_ok", int(figures["sign_ok"]),
+                 f"{source}, vctrl step {figures['vctrl_step'] * 1e3:.3g} mV, error "
+                 f"{figures['after'][0] * 1e12:.0f} to {figures['after'][-1] * 1e12:.0f} ps")
+
+
+def model_step(params, setting, figures, vctrl, plate, step):
+    """The model's errors at AFTER + 1 edges after a step, from a transistor run's vctrl and plate.
+
+    The core's lock point sits a few mV from the model's, since the VCO bench loads the ring
+    differently, so the model starts from the run's vctrl and plate relative to each lock point.
+    """
+    from .. import model
+    shift = setting.vctrl - figures["lock_vctrl"]
+    return np.asarray(model.step_response(params, setting.mode, setting.trim, vctrl + shift, plate + shift, step,
+                                          AFTER + 1), dtype=float)
+
+
 def time_mean(time, values, start, stop):
     inside = (time > start) & (time < stop)
     times = np.concatenate([[start], time[inside], [stop]])
@@ -623,28 +643,6 @@ def write_csv(path, times, errors, table):
         writer.writerow(["ref_ns", "fb_ns", "phase_error_ps", "vctrl_v"])
         for time, error, level in zip(times, errors, vctrl):
             writer.writerow([f"{time * 1e9:.4f}", f"{time * 1e9 + error * 1e-3:.4f}", f"{error:.2f}", f"{level:.5f}"])
-
-
-def plot(path, times, errors, table, lock_ps):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.2), sharex=True)
-    top.plot(times * 1e6, errors, ".-", markersize=3, linewidth=0.8)
-    top.axhspan(-100, 100, color="0.9")
-    top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"Lock from a 2 ns phase error, last 20 cycles within {lock_ps:.0f} ps", fontsize=9)
-    keep = slice(None, None, max(1, table["time"].size // 4000))
-    bottom.plot(table["time"][keep] * 1e6, table["vctrl"][keep], linewidth=0.8)
-    bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("time (us)")
-    for axis in (top, bottom):
-        axis.grid(True, linewidth=0.3)
-        axis.tick_params(labelsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
 
 
 def children_cpu():
@@ -673,8 +671,6 @@ def model_stage(bench):
 
 
 def loop_stage(bench, saved=None):
-    from .. import model
-
     params, settings = block_runs(bench, saved)
     bench.report("cpu_blocks_s", getattr(bench, "blocks_cpu_s", 0.0), "s, block runs")
     start = children_cpu()
@@ -705,23 +701,12 @@ def loop_stage(bench, saved=None):
         (run, table, rises), cpu = results[mode]
         figures = step_figures(bench, setting, table, rises)
         source = f"transistor run mode {mode}"
-        counts = figures["counts"]
         bench.report(f"mode{mode}_start_mhz", run.start_mhz[2], f"MHz, {source}, held pre-run before the "
                      f"judged run ({run.start_mhz[0]:.2f} MHz at the band curve's vctrl, "
                      f"{run.start_mhz[1]:.2f} MHz after the first correction)")
         bench.report(f"mode{mode}_quiet_ps", figures["quiet"] * 1e12, f"ps, {source}, worst of {QUIET} quiet cycles")
-        bench.report(f"mode{mode}_quiet_ok", int(figures["quiet"] * 1e12 <= QUIET_PS), f"{source}, 1 = within {QUIET_PS} ps")
-        bench.report(f"mode{mode}_count_ok", int(all(c == setting.n for c in counts)),
-                     f"{source}, clk0 cycles per fb cycle {min(counts)} to {max(counts)}")
-        bench.report(f"mode{mode}_sign_ok", int(figures["sign_ok"]),
-                     f"{source}, vctrl step {figures['vctrl_step'] * 1e3:.3g} mV, error "
-                     f"{figures['after'][0] * 1e12:.0f} to {figures['after'][-1] * 1e12:.0f} ps")
-
-        # The core's lock point sits a few mV from the model's, since the VCO bench loads the ring
-        # differently, so the model starts from the run's vctrl and plate relative to each lock point.
-        shift = setting.vctrl - figures["lock_vctrl"]
-        predicted = np.asarray(model.step_response(params, mode, setting.trim, figures["vctrl"] + shift,
-                                                   figures["plate"] + shift, STEP, AFTER + 1), dtype=float)
+        report_mode_rows(bench, mode, setting, figures, source)
+        predicted = model_step(params, setting, figures, figures["vctrl"], figures["plate"], STEP)
         error_pct, ours, theirs, ok = compare(predicted, figures["after"], STEP)
         worst_model = max(worst_model, error_pct)
         bench.report(f"mode{mode}_model_error_pct", error_pct, f"% of the step, model against {source}, "
@@ -746,59 +731,13 @@ def loop_stage(bench, saved=None):
                  "s, whole bench, Python workers of the transistor runs included")
 
 
-def whole_stage(bench, plot_path, saved=None):
-    _, settings = block_runs(bench, saved)
-    setting = settings[1]
-    bench.report("cpu_blocks_s", getattr(bench, "blocks_cpu_s", 0.0), "s, block runs")
-    start = children_cpu()
-
-    middle = children_cpu()
-    run = TransistorRun(bench, setting, "whole")
-    run.prepare()
-    rises = whole_rises(run.next_fb)
-    table = run.judged("whole", rises, WHOLE_STOP, WHOLE_SAVED)
-    whole_figures(bench, setting, table, plot_path)
-    bench.report("cpu_whole_s", children_cpu() - middle, "s, whole loop with its pre-runs")
-    bench.report("cpu_s", getattr(bench, "blocks_cpu_s", 0.0) + children_cpu() - start,
-                 "s, whole bench, Python workers of the transistor runs included")
-
-
-WHOLE_SAVED = ["v(ref)", "v(fb)", "v(xcore.vctrl)", "i(vdd)"]
-
-
-def whole_rises(next_fb):
-    """Reference edges at the PFD, LAG behind the fb edges of the locked start, until WHOLE_STOP."""
-    count = int((WHOLE_STOP - next_fb - LAG) / PERIOD) + 1
-    return [next_fb + LAG + k * PERIOD for k in range(count)]
-
-
-def whole_figures(bench, setting, table, plot_path):
-    ref, fb = judged_edges(table, bench.vdd, WHOLE_STOP)
-    times, errors = measure.phase_error_ps(ref, fb)
-    write_csv(bench.folder / "lock.csv", times, errors, table)
-    lock = measure.lock_error_ps(ref, fb, JUDGED)
-    if plot_path:
-        plot(plot_path, times, errors, table, lock)
-    stop = table["time"][-1]
-    begin = stop - JUDGED / F_REF
-    source = f"whole transistor loop, 576 MHz, pump trim {setting.trim}"
-    bench.report("lock_ps", lock, f"ps, {source}")
-    bench.report("start_ps", errors[0], f"ps, {source}, first reference edge")
-    bench.report("settled_us", settled_time(times, errors) * 1e6, f"us to within 100 ps, {source}")
-    bench.report("power_mw", measure.power_mw(table["time"], table["i_vdd"], bench.vdd, begin, stop),
-                 f"mW, {source}, serializer loads excluded")
-    bench.report("spur_dbc", measure.spur_dbc(table["time"], table["vctrl"], F_REF, setting.kvco, begin, stop),
-                 f"dBc, {source}, estimate from vctrl ripple")
-
-
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cqc.benches.loop")
-    parser.add_argument("--stage", choices=("model", "loop", "whole"), default="loop")
-    parser.add_argument("--plot", help="write the whole loop's lock transient as a PNG here")
+    parser.add_argument("--stage", choices=("model", "loop"), default="loop")
     parser.add_argument("--parameters", help="block figures as JSON from an earlier run, for runs outside sign-off")
     args, _ = parser.parse_known_args(argv)
     try:
@@ -808,10 +747,8 @@ def main(argv=None):
         bench.write()
         if args.stage == "model":
             model_stage(bench)
-        elif args.stage == "loop":
-            loop_stage(bench, args.parameters)
         else:
-            whole_stage(bench, args.plot, args.parameters)
+            loop_stage(bench, args.parameters)
     except (SimulationError, MeasureError, ImportError, ValueError, OSError) as error:
         sys.exit(f"loop: {error}")
 

@@ -174,16 +174,7 @@ def make_bench(argv=None):
     parser = argparse.ArgumentParser(prog="cqc.benches.prescaler")
     parser.add_argument("--extracted", help="netlist holding the extracted cqc_prescaler (signoff extract)")
     args, _ = parser.parse_known_args(argv)
-    extracted = None
-    if args.extracted:
-        if "SIGNOFF_DIR" in os.environ:
-            raise SimulationError("--extracted is for runs outside signoff, which hands over its own netlist")
-        path = Path(args.extracted)
-        if not path.is_file():
-            raise SimulationError(f"{path} is missing")
-        extracted = subckt(path.read_text(), "cqc_prescaler")
-        if not is_extracted(extracted):
-            raise SimulationError(f"the cqc_prescaler of {path} holds no extracted capacitance")
+    extracted = extracted_prescaler(args.extracted) if args.extracted else None
     cells = CELLS if (ROOT / "xschem" / "cqc_sampler.sch").exists() else CELLS[:-1]
     bench = Bench("prescaler", cells, argv)
     if extracted:
@@ -191,6 +182,19 @@ def make_bench(argv=None):
     bench.netlist = fold_parallel(bench.netlist)
     bench.write()
     return prepare(bench)
+
+
+def extracted_prescaler(path):
+    """The extracted cqc_prescaler of a netlist that signoff extract wrote, for runs outside signoff."""
+    if "SIGNOFF_DIR" in os.environ:
+        raise SimulationError("--extracted is for runs outside signoff, which hands over its own netlist")
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    extracted = subckt(path.read_text(), "cqc_prescaler")
+    if not is_extracted(extracted):
+        raise SimulationError(f"the cqc_prescaler of {path} holds no extracted capacitance")
+    return extracted
 
 
 def make_drawn_bench(argv=None):

@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# vco_integration.py   The ring's frequency under the vco bench's and the loop bench's solver settings
+# ----------------------------------------------------------------------------
+# Runs the vco bench's sweep deck at two points (band 4 at 0.60 V and band 11 at 0.65 V, near
+# the two lock settings at tt) with 20 ns of settling and five cycles measured, under the
+# trapezoidal rule with a 1e10 ohm shunt (the vco bench) and under Gear's second order with a
+# 1e9 ohm shunt and gmin of 1e-11 (the loop bench's earlier first setting), each at 50 and at
+# 400 points a period. Development script, outside sign-off:
+#
+#   python3 benches/dev/vco_integration.py --corner ff
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from cqc.bench import Bench                               # noqa: E402
+from cqc.benches import vco                               # noqa: E402
+from cqc.run import SimulationError                       # noqa: E402
+
+POINTS = [(4, 0.60), (11, 0.65)]
+SETTINGS = {
+    "trap, 1e10 ohm": ".option method=trap rshunt=1e10",
+    "gear 2, 1e9 ohm, gmin 1e-11": ".option method=gear maxord=2 rshunt=1e9 gmin=1e-11",
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="vco_integration")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", help="run folder (default build/run/vco_integration/CORNER)")
+    args, _ = parser.parse_known_args(argv)
+    folder = Path(args.dir or Path(__file__).resolve().parents[2] / "build" / "run" / "vco_integration" / args.corner)
+    vco.CYCLES = 5
+    rows = {}
+    for steps in (50, 400):
+        vco.STEPS = steps
+        for label, options in SETTINGS.items():
+            vco.OPTIONS = options
+            bench = Bench("vco", vco.CELLS, ["--corner", args.corner, "--dir", str(folder)])
+            tag = f"{'trap' if 'trap' in options else 'gear'}_{steps}"
+            rows[(label, steps)] = vco.sweep(bench, POINTS, tag, settle=20e-9)
+    for (label, steps), freqs in rows.items():
+        print(f"{args.corner}  {label:<28} {steps:>3} points a period  " +
+              "  ".join(f"band {b} at {v:.2f} V {f:8.3f} MHz" for (b, v), f in freqs.items()))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        sys.exit(f"vco_integration: {error}")

@@ -77,7 +77,7 @@ Two commands on a fresh machine, from the repository's root:
 
 | command     | what it does                                                                                                                                                                                                                               |
 |-------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `make lock` | installs the Python packages, netlists every leaf from its schematic, runs the whole 2 us transistor loop at the typical corner, prints its figures and writes `doc/img/lock_transient.png` (`make lock-corners` runs it at tt, ss and ff) |
+| `make lock` | installs the Python packages, netlists every leaf, draws and extracts the prescaler, runs the loop bench at the typical corner (its two acquisition runs of the whole core on transistors, one a mode, each started at least 1.5 % off in frequency and 2 ns off in phase), prints its figures and writes `doc/img/lock_transient.png` (`make lock-corners` runs it at tt, ss and ff) |
 | `make test` | netlists every leaf, builds the prescaler's GDS, runs pytest, then `signoff run` whole on each configuration in `signoff/` (what `.ci/run` calls)                                                                                          |
 
 The project needs these tools on the machine: the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, KLayout, Icarus Verilog, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 with the packages of `requirements.txt` (cocotb among them), and `signoff`, the sign-off command of this workplace.
@@ -91,7 +91,7 @@ A missing tool or kit stops `make` with an error.
 |---------------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------|
 | `doc/datasheet.md`        | the customquadclock datasheet: pins, registers, conditions, calibration, figures by source, prescaler, power and area, unmet rows and open findings |
 | `doc/design_review.rst`   | the review of the plan: failing cases, fixes and the runs that cover them                                                                           |
-| `doc/loop_bringup.md`     | the loop bench's settling and transistor runs, the rounds on the step rows and the order of the bring-up                                            |
+| `doc/loop_bringup.md`     | the loop bench's acquisition runs, the model's comparison on both steps, the earlier runs and rounds, and the order of the bring-up                  |
 | `doc/logic.md`            | the calibration logic: ports, registers, sequencer steps, failure codes and the cocotb cases                                                        |
 | `doc/model.md`            | the sampled z-domain model, its parameters from block runs and its figures                                                                          |
 | `doc/noise.md`            | the jitter estimate by source, with its attempts                                                                                                    |
