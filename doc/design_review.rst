@@ -292,8 +292,11 @@ is not built yet and stands in the pending list.
      - One transistor transient a mode and corner on the whole core with
        the extracted prescaler, started 1.5 % off in frequency and 2 ns off
        in phase, judges the lock and transistor rows.
-     - rows ``lock_typical``, ``lock_corners`` and the mode rows from the
-       acquisition runs (Closed loop on transistors, sections 2 to 4)
+     - built as ``cqc.benches.acquisition`` (``make lock``,
+       ``make lock-corners``; Closed loop on transistors, section 8) and run
+       at tt, ss and ff outside sign-off; CI's rows still come from the
+       settling run, since the acquisition runs would bring CI near its two
+       hours (*pending*, ``lock_acquisition``)
    * - 20
      - The standby operating point on the prescaler's schematic at tt reads
        -11.8 uA. The solver accepted a point with a node inside the PFD's
@@ -314,8 +317,9 @@ is not built yet and stands in the pending list.
      - A second step of the other sign and a different size in the same
        transient is compared with the model left unchanged, a comparison
        never used to choose the model.
-     - row ``model_agreement`` on both steps, the second as
-       ``modeM_model_error2_pct`` (Closed loop on transistors, section 4)
+     - ``modeM_model_error2_pct`` of the acquisition runs, outside
+       sign-off (Closed loop on transistors, section 8.3; *pending*,
+       ``model_second_step``)
    * - 22
      - The oscillator in the core at ff runs 1.3 % slow against the vco
        bench's curve at the same vctrl, so the model's band curve is not the
@@ -323,19 +327,22 @@ is not built yet and stands in the pending list.
      - moderate
      - The cause was the solver, not the load or the supply: the transistor
        runs integrated with Gear's second order and a 1e9 ohm shunt, the vco
-       bench with the trapezoidal rule and a 1e10 ohm shunt. The transistor
-       runs now integrate as the vco bench does.
+       bench with the trapezoidal rule and a 1e10 ohm shunt. The acquisition
+       runs integrate as the vco bench does.
      - failure note "the transistor runs integrated the ring with another
-       method than the vco bench"; ``modeM_core_curve_pct`` of the loop
-       bench
+       method than the vco bench"; ``modeM_core_curve_pct`` of the
+       acquisition runs, which integrate as the vco bench does; CI's loop
+       bench still integrates with Gear's method (*pending*,
+       ``core_band_curve``)
    * - 23
      - The reference spur is read from vctrl ripple through Kvco, which
        leaves out the VCO's control lag and the output path.
      - minor
      - The spur is read from the spectrum of a differential output over
        the locked cycles.
-     - row ``reference_spur``, with the ripple estimate printed beside it
-       as a cross-check
+     - ``spur_dbc`` of the acquisition runs, outside sign-off, with the
+       ripple estimate beside it; CI's row still reads the ripple
+       (*pending*, ``spur_from_spectrum``)
 
 Checked and found consistent: the jitter estimate's chain from input-referred
 noise through Kvco, the loop's high-pass and the integration; every model

@@ -327,20 +327,27 @@ def plot(path, records):
 
 
 def replot(folder, path, vdd):
-    """Draw plot() again from the acquisition tables that an acquisition run left in folder."""
+    """Draw plot() again from the acquisition tables that an acquisition run left in folder, for
+    each mode whose table holds the whole acquisition and both steps."""
     records = {}
     for mode in (0, 1):
         tables = sorted(Path(folder).glob(f"mode{mode}.txt")) + sorted(Path(folder).glob(f"mode{mode}_s*.txt"))
         if not tables:
-            raise SimulationError(f"{folder} holds no acquisition table of mode {mode}")
+            print(f"# mode {mode}: no acquisition table in {folder}")
+            continue
         table = measure.read_wrdata(tables[-1], [label_of(node) for node in ACQUIRE_SAVED])
         ref = measure.edges(table["time"], table["ref"], vdd / 2)
         fb = measure.edges(table["time"], table["fb"], vdd / 2)
-        errors = edge_offsets(ref, fb)
         count = ref.size - 2 * (AFTER + 1)
-        if count < JUDGED:
-            raise MeasureError(f"{tables[-1]}: {ref.size} reference edges, too few for an acquisition")
+        spacing = np.diff(ref)
+        if count < JUDGED or abs(spacing[count - 1] - PERIOD - STEP) > 5e-12 or \
+                abs(spacing[count + AFTER] - PERIOD - SECOND_STEP) > 5e-12:
+            print(f"# mode {mode}: {tables[-1].name} stops before the end of its acquisition and steps")
+            continue
+        errors = edge_offsets(ref, fb)
         records[mode] = (ref, errors, table, 1e12 * float(np.max(np.abs(errors[count - JUDGED:count]))), count)
+    if not records:
+        raise SimulationError(f"{folder} holds no whole acquisition table")
     plot(path, records)
 
 

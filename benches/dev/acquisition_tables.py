@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------------
+# acquisition_tables.py   Figures of acquisition runs from the tables that a run folder holds
+# ----------------------------------------------------------------------------
+# For a run of cqc.benches.acquisition (or of the loop bench's stage that it came from) that
+# stopped before it printed, this script takes each mode whose acquisition table is complete,
+# runs the start step again on its recorded pre-runs (no simulation), and prints the figures that
+# the stage prints, with the same functions. Development script, outside sign-off:
+#
+#   python3 benches/dev/acquisition_tables.py FOLDER --corner ss
+import argparse
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from cqc import kit, measure, model                      # noqa: E402
+from cqc.benches import acquisition, loop                # noqa: E402
+from cqc.run import SimulationError                       # noqa: E402
+
+
+def recorded(folder):
+    """A stand-in for AcquisitionRun._run that hands back the last recorded run of each name."""
+    def run(name, reference, initial, hold, stop, saved=None):
+        found = sorted(folder.glob(f"{name}.{'txt' if saved else 'raw'}")) + \
+            sorted(folder.glob(f"{name}_s*.{'txt' if saved else 'raw'}"))
+        if not found:
+            raise SimulationError(f"{folder} holds no run {name}")
+        return set(), found[-1].stem
+    return run
+
+
+def mode_figures(folder, params, setting, vdd):
+    table_path = sorted(folder.glob(f"mode{setting.mode}.txt")) + sorted(folder.glob(f"mode{setting.mode}_s*.txt"))
+    if not table_path:
+        return None
+    bench = SimpleNamespace(folder=folder, vdd=vdd, corner="")
+    run = acquisition.AcquisitionRun(bench, setting, params, f"mode{setting.mode}")
+    run._run = recorded(folder)
+    run.prepare()
+    count, predicted = run.count()
+    table = measure.read_wrdata(table_path[-1], [loop.label_of(node) for node in acquisition.ACQUIRE_SAVED])
+    figures = acquisition.acquisition_figures(bench, setting, table, count)
+    first = loop.model_step(params, setting, figures, figures["first_vctrl"], figures["first_plate"], loop.STEP)
+    error_pct, ours, theirs, ok = loop.compare(first, figures["after"], loop.STEP)
+    begin = float(figures["again"][0])
+    second = loop.model_step(params, setting, figures, figures["second_vctrl"], figures["second_plate"], -begin)
+    error2_pct, ours2, theirs2, _ = loop.compare(second, figures["again"], abs(acquisition.SECOND_STEP))
+    begin_s, end_s = figures["window"]
+    c0, c1, c2 = setting.curve
+    x = run.first - params.vdd / 2
+    curve = c0 + c1 * x + c2 * x * x
+    return {
+        "table": table_path[-1].name,
+        "start_pct": 100 * run.start_error,
+        "start_mv": 1e3 * (run.start - figures["lock_vctrl"]),
+        "start_ps": figures["start"] * 1e12,
+        "core_curve_pct": 100 * (run.free_mhz * 1e6 / curve - 1),
+        "acquire_cycles": count,
+        "model_lock_ps": 1e12 * float(np.max(np.abs(predicted[count - loop.JUDGED:count]))),
+        "lock_ps": figures["lock"] * 1e12,
+        "settled_us": figures["settled"] * 1e6,
+        "quiet_ps": figures["quiet"] * 1e12,
+        "count": f"{min(figures['counts'])} to {max(figures['counts'])}",
+        "sign_ok": int(figures["sign_ok"]),
+        "model_error_pct": error_pct,
+        "correction_ps": f"{ours * 1e12:.1f} against the model's {theirs * 1e12:.1f}",
+        "correction_ok": int(ok),
+        "model_error2_pct": error2_pct,
+        "correction2_ps": f"{ours2 * 1e12:.1f} against the model's {theirs2 * 1e12:.1f}",
+        "power_mw": measure.power_mw(table["time"], table["i_vdd"], vdd, begin_s, end_s),
+        "spur_dbc": measure.output_spur_dbc(table["time"], table["clk0"] - table["clk180"], loop.F_REF, setting.n,
+                                            begin_s, end_s),
+        "spur_ripple_dbc": measure.spur_dbc(table["time"], table["vctrl"], loop.F_REF, setting.kvco, begin_s, end_s),
+        "slip_margin_ps": 1e12 * min(figures["setup"], figures["hold"]),
+        "slip_constant": int(figures["slip_constant"]),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="acquisition_tables")
+    parser.add_argument("folder")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    params = model.Parameters.load(folder / "parameters.json")
+    vdd = float(kit.corner(args.corner)["vdd"])
+    for mode in (0, 1):
+        try:
+            figures = mode_figures(folder, params, loop.setting_from(params, mode), vdd)
+        except ValueError as error:
+            print(f"{args.corner} mode{mode}: the table is not a whole acquisition ({error})")
+            continue
+        if figures is None:
+            print(f"{args.corner} mode{mode}: no complete acquisition table in {folder}")
+            continue
+        for name, value in figures.items():
+            print(f"{args.corner} mode{mode}_{name} = {value:.6g}" if isinstance(value, float)
+                  else f"{args.corner} mode{mode}_{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as error:
+        sys.exit(f"acquisition_tables: {error}")

@@ -3,7 +3,7 @@
 The whole loop on transistors takes 52 to 63 minutes of CPU for 2 us, so the loop bench uses the specification's two-run alternative at every corner.
 A settling run keeps the bias, PFD, pump and filter on transistors and replaces the oscillator and dividers by behavioural blocks on the model's band curve at that corner.
 Two transistor runs, one in each mode, start in lock and show the quiet cycles, the count and the sign of the correction after a reference step, and the model is compared with them cycle by cycle.
-The whole 2 us loop stays a make target.
+The acquisition runs of section 8, one a mode from a real frequency and phase error, run outside sign-off (`make lock`, `make lock-corners`).
 
 Both the `model` bench and the `loop` bench are `cqc/benches/loop.py` (`--stage model` and `--stage loop`), and `--stage whole` runs the whole loop.
 Each stage first makes the block runs of `cqc.benches.blocks.parameters` at its corner, so under sign-off each bench simulates what it reports.
@@ -66,9 +66,8 @@ A test (`tests/test_loop_figures.py`) shows that a doubled or halved loop gain f
 
 ## 5 Whole loop
 
-`make lock` runs the whole loop at tt and writes `doc/img/lock_transient.png`.
-It starts from the same two pre-runs as the transistor runs, with every reference edge 2 ns after the predicted fb edge, and lasts 2 us in mode 1.
-It prints `lock_ps`, `power_mw` and `spur_dbc` over the last 20 reference cycles.
+Until commit 6144535, `make lock` ran the whole loop for 2 us in mode 1 from the transistor runs' pre-runs, with every reference edge 2 ns after the predicted fb edge; section 6 gives its figures.
+`make lock` and `make lock-corners` now run the acquisition runs of section 8.
 
 ## 6 Results
 
@@ -273,3 +272,104 @@ The XSPICE controlled oscillator (`d_osc`) samples its control input too coarsel
 A behavioural fb that crosses vdd/2 at the operating point makes the PFD miss the first edge, so the first fb edge comes later.
 A start with `uic` left the cap_cmim's internal node at 0 V, which discharged vctrl, so every run starts from an operating point with `.ic`.
 The tail after the first overshoot decays with the filter zero (about 0.6 us), so at 2 us the loop is still 15 to 45 ps from its final phase.
+
+## 8 Acquisition runs
+
+`cqc.benches.acquisition` runs the whole core on transistors, with the prescaler from its extraction, in each mode from a real error (design review, finding 19): the loop acquires lock from at least 1.5 % in frequency and 2 ns in phase, and in the same transient the reference then steps by 300 ps and, eleven edges later, by -150 ps.
+It prints the rows of the loop bench from these runs, the lock rows among them, and `make lock` and `make lock-corners` run it.
+It is not a bench of sign-off: each mode and corner takes about an hour of CPU, and with the rest of CI the run would come near CI's two hours (Run times, section 15).
+CI's loop bench therefore still judges the lock rows on its settling run and the step rows on transistor runs started in lock (sections 2 to 4), and `signoff/pending` lists that.
+Its runs integrate with the trapezoidal rule and a 1e10 ohm shunt, as the vco bench does, where CI's loop bench integrates with Gear's second order (failure note "the transistor runs integrated the ring with another method than the vco bench").
+
+### 8.1 Start
+
+The start follows the design review's finding 19: vctrl at least 30 mV from the lock point, a frequency error of at least 1.5 % inside the prescaler's measured lock range, and a phase error of 2 ns.
+The first start level lies above the model's lock voltage by 10 % more than the larger of 30 mV and 1.5 % of the target over the model's Kvco, so that the oscillator runs fast, and the first reference edge comes 2 ns after the next fb edge, so that fb is early.
+Where the frequency run finds the core less than 1.65 % fast at that level, the level is raised by half as much again as the shortfall over the model's Kvco, since the core's Kvco lay about a fifth below the model's at ss (failure note "the first acquisition runs stopped before their start").
+Both errors push fb early. Of the four sign choices the model settles soonest from this one: on its typical parameters (`cqc.model.typical`), from the smallest start that the finding allows, its first 20-cycle window within 100 ps begins at reference cycle 72 at 384 MHz and 64 at 576 MHz, against 78 to 88 and 74 to 87 from the other three.
+The loop's tail after the first overshoot decays with the filter zero, about 16 reference cycles a time constant, so the acquisition takes 80 to 100 cycles, not the 50 or so that 1.5 us a mode would allow.
+
+| run | start | vctrl | reference | length |
+|-----|-------|-------|-----------|--------|
+| frequency run | operating point | held at the first start level | a copy of fb | 20 ns, clk0 frequency over the last 12 ns |
+| pre-run | operating point | held at the start level | a copy of fb, so the PFD stays idle while the prescaler pulls in | 100 ns (mode 0), 60 ns (mode 1) |
+| acquisition run | snapshot of the pre-run | free from the start level, the filter plate with it | count edges from 2 ns after fb, then 11 edges 300 ps later, then 11 edges 150 ps earlier than those | 3 ns + the edges + 2 ns |
+
+The pre-run checks that the prescaler's mean frequency is half the VCO's over the same window (48 ns at 384 MHz, 24 ns at 576 MHz), within 0.1 %, and that the oscillator runs at least 1.5 % fast, before its snapshot, which is taken 3 ns before an fb edge, where the PFD is idle and the reference is low.
+The same pre-run times the reference buffer on the copy of fb that it carries.
+The acquisition's count of reference cycles comes from the model (`cqc.model.step_response` from the vctrl where its band curve runs as fast as the pre-run measured, plate with it, and fb 2 ns early): the model's first 20-cycle window within 70 ps, plus those 20 cycles.
+The aim lies below the row's 100 ps, since the transistor runs and the model differ by up to about a quarter in their ten-cycle corrections, and the run length is a count of cycles, never a time.
+
+### 8.2 Figures of an acquisition run
+
+| figure | rule |
+|--------|------|
+| `modeM_start_pct`, `modeM_start_mv`, `modeM_start_ps`, `modeM_core_curve_pct` | the start: frequency error held in the pre-run, vctrl above the run's mean over its judged cycles, fb - ref at the first edge; the core's frequency in the frequency run against the model's band curve |
+| `modeM_lock_ps`, `lock_ps` | largest \|fb - ref\| over the 20 reference cycles before the first step; `lock_ps` is the worse mode's |
+| `modeM_settled_us` | the first reference edge after which every error before the steps stays within 100 ps |
+| `modeM_quiet_ok` | largest \|fb - ref\| over the last three edges before the step at most 30 ps |
+| `modeM_count_ok` | exactly N clk0 cycles in every fb cycle from the judged cycles on |
+| `modeM_sign_ok` | after the 300 ps step, vctrl falls and the error shrinks to at most half |
+| `slip_margin_ps` | smallest time between a rising edge of the slip flip-flop's clock (the prescaler output after a kit delay gate, `xsampler.slip_clock`) and a transition of the bypass divider, from the judged cycles on, worse side and mode |
+| `slip_state_ok` | slip_state keeps one level from the judged cycles on in both runs |
+| `power_mw` | supply power of the core over the 20 judged cycles at 576 MHz, serializer loads excluded (`modeM_power_mw` for each mode) |
+| `spur_dbc` | the larger reference sideband of clk0 - clk180 against its carrier, worse mode (stretch row) |
+
+The spur is read from the spectrum of the differential output clk0 - clk180 over the 20 judged cycles, a whole number of reference periods, so that the carrier (N x 48 MHz in lock) and the sidebands at (N +- 1) x 48 MHz fall on bins 20 apart (`cqc.measure.output_spur_dbc`).
+The record is resampled at 64 points a carrier period, its mean removed, and weighted by a Hann window, whose leakage 20 bins from the carrier lies below -100 dBc.
+The vctrl ripple through Kvco over the same cycles is printed beside it as `modeM_spur_ripple_dbc`, a cross-check that judges nothing.
+
+### 8.3 Model comparison
+
+`cqc.model.step_response` starts from the transistor run's vctrl and filter plate at the stepped edge, each taken relative to the run's lock point (the mean vctrl over the judged cycles) and added to the model's lock point.
+Without that shift the few millivolts between the core's lock point and the VCO bench's would show as a frequency error.
+The transistor record is taken from its locked offset, the mean of the last three errors before the step.
+For the 300 ps step both records hold the error at the stepped edge and the ten edges after it; `modeM_model_error_pct` is the largest |model - transistor| difference as a share of the 300 ps step, and `modeM_correction_ok` holds when the change of error over the ten cycles is within 10 % of the model's.
+For the -150 ps step the model starts from the transistor run's error at the stepped edge, with its vctrl and plate there, and `modeM_model_error2_pct` is the largest difference over the same eleven edges as a share of 150 ps.
+`model_error_pct` is the worst of both steps and both modes.
+The second step was added after the model's structure was chosen, in rounds scored on the 300 ps step of CI run df6f643 (section 6.4), and was never used to choose or tune the model.
+The comparison is the loop bench's (`cqc.benches.loop.compare` and `model_step`, section 4).
+
+### 8.4 Results
+
+The acquisition runs were run once at tt, ss and ff, side by side, as the loop bench's stage of the work tree of 22:29 UTC on 2026-12-23 (`signoff sim signoff/customquadclock.toml loop --corner tt,ss,ff`, the same decks as `cqc.benches.acquisition`, with signoff's extraction of the prescaler).
+The bench's 100-minute time-out stopped that run at every corner at about 00:10 UTC, after each 384 MHz run had written its whole table and before any 576 MHz run had.
+At ff the 576 MHz run had stopped at 995 ns with "Timestep too small" on ref_pad, and its run again with Gear's method was cut by the time-out (failure note "timestep too small at ff in the whole loop").
+The figures below were computed from the 384 MHz tables with the stage's own functions, after the start step had been run again on the recorded pre-runs, by `benches/dev/acquisition_tables.py` (development runs, extracted prescaler and schematics).
+No 576 MHz acquisition has finished yet.
+
+| figure, 384 MHz | limit | tt | ss | ff |
+|-----------------|-------|----|----|----|
+| start, frequency error held in the pre-run | at least 1.5 % | 2.07 % fast | 1.77 % fast | 2.29 % fast |
+| start, vctrl above the run's mean over its judged cycles | at least 30 mV | 30.5 mV | 29.2 mV, missed | 31.8 mV |
+| start, fb - ref at the first edge | 2 ns | -1985 ps | -1981 ps | -2000 ps |
+| core against the model's band curve at the first start level | | -0.12 % | -0.47 % | -0.09 % |
+| acquisition, reference cycles (the model's count) | | 97 | 117 | 80 |
+| lock error over the 20 cycles before the steps | at most 100 ps | 37.2 ps | 52.1 ps | 61.1 ps |
+| the model's, from the same start | | 69.6 ps | 67.9 ps | 59.9 ps |
+| settled to within 100 ps | | 1.40 us | 1.84 us | 1.13 us |
+| worst of the last three cycles before the step (quiet row) | at most 30 ps | 17.9 ps | 5.4 ps | 61.1 ps, missed |
+| clk0 cycles per fb cycle from the judged cycles on | 8 | 8 | 8 | 8 |
+| sign of the correction after the 300 ps step | right | right | right | right |
+| model error, 300 ps step | at most 20 % | 4.1 % | 6.9 % | 3.4 % |
+| correction over ten cycles, transistors against the model | within 10 % | 242.6 / 237.8 ps (+2.0 %) | 235.6 / 221.4 ps (+6.4 %) | 233.3 / 229.5 ps (+1.7 %) |
+| model error, -150 ps step, never used to choose the model | at most 20 % | 22.9 %, missed | 24.8 %, missed | 8.6 % |
+| change over ten cycles after the -150 ps step, transistors against the model | | -6.7 / -39.7 ps | +2.5 / -33.1 ps | -40.1 / -37.0 ps |
+| power over the judged cycles, serializer loads excluded | | 2.82 mW | 2.21 mW | 3.66 mW |
+| reference spur, clk0 - clk180 spectrum, Hann window (stretch row) | at most -40 dBc | -72.0 dBc | -74.5 dBc | -58.8 dBc |
+| the same from the vctrl ripple, a cross-check | | -82.2 dBc | -77.0 dBc | -77.5 dBc |
+| slip timing margin, smaller side | | 764 ps | 820 ps | 678 ps |
+| slip_state constant from the judged cycles on | constant | yes | yes | yes |
+
+With both runs integrating as the vco bench does, the core ran within 0.5 % of the model's band curve, against 0.7 % slow at ff before, and the 300 ps step's corrections agreed with the model's within 2 to 6 %, against +10.3, +10.6 and +26.4 % in CI's transistor runs integrated with Gear's method (CI run 7b57ab3).
+At ss the pre-runs found their operating point only at the ladder's third setting, a 1e9 ohm shunt and gmin of 1e-11, which moves the ring about 0.5 % fast (failure note on the integration method); that is the -0.47 % there.
+The start's vctrl offset at ss came out 0.8 mV short of 30 mV, because the core's lock point lay higher than the frequency run's level predicted, and the quiet row misses at ff, where the model's count of 80 cycles left the loop still 61 ps from lock at the step.
+After the -150 ps step the model keeps correcting where the transistor runs at tt and ss hardly move; the cause is not examined yet.
+The acquisition at ss takes 117 cycles, since the start's frequency error there was raised to 1.77 % and the loop's tail decays more slowly.
+
+### 8.5 Time
+
+Each 384 MHz run took about 75 minutes of CPU with its pre-runs (69 minutes by ngspice's count at 00:00 UTC, and they ended 4 to 8 minutes later), side by side with five others and, from 23:36 UTC, with a `.ci/run`.
+The six runs of three corners thus need about eight CPU-hours, against about three and a half for the rest of CI with its faults (Run times, section 14.1).
+On 8 cores that is at least 85 minutes of work, and the critical path, the block runs, then an acquisition run slowed by the other benches, then the faults' 18 minutes, comes to about 110 minutes, against CI's 120 and the issue's 80.
+The acquisition therefore stays outside sign-off (`make lock`, `make lock-corners`).

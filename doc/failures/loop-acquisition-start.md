@@ -1,6 +1,6 @@
 # Loop bench: the first acquisition runs stopped before their start
 
-The first development run of the acquisition runs (`signoff sim signoff/customquadclock.toml loop --corner tt,ss,ff`, work tree of 22:08 UTC on 2026-12-23) stopped in the pre-runs at every corner, for three causes.
+The first development run of the acquisition runs (`signoff sim signoff/customquadclock.toml loop --corner tt,ss,ff` on the work tree of 22:08 UTC on 2026-12-23, in which the loop bench's stage was the acquisition, now `cqc.benches.acquisition`) stopped in the pre-runs at every corner, for three causes.
 
 1. At ss the start ran 1.49 % fast at 384 MHz and 1.31 % at 576 MHz, against at least 1.5 %.
    The start level was the core's lock point, estimated from the frequency run at the model's lock voltage, plus 10 % more than 1.5 % of the target over the model's Kvco, and the core's local Kvco at ss lay about a fifth below the model's there.
@@ -13,4 +13,4 @@ The first development run of the acquisition runs (`signoff sim signoff/customqu
 3. At tt the 576 MHz pre-run, 60 ns long, held two fb edges before its snapshot, and the next fb edge was taken from the spacing of three.
    Fix: the next fb edge is N cycles of the held VCO frequency after the last one.
 
-The second and third fixes were checked by running the bench's pre-run step again on the recorded pre-runs of that run at tt and ff; the first is checked by the next development run, section 6.7 of Closed loop on transistors.
+The second and third fixes were checked by running the bench's pre-run step again on the recorded pre-runs of that run at tt and ff; the first by the next development run (Closed loop on transistors, section 8.4).

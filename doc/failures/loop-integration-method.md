@@ -18,6 +18,7 @@ The shunt and gmin of the loop bench's first setting moved it a further 0.5 % fa
 At ff near the 384 MHz setting the two together put the loop bench's ring 0.9 % below the vco bench's (438.6 against 442.5 MHz), the size and sign of the core's difference there; near the 576 MHz setting they put it 1.2 to 1.6 % above.
 Neither the load nor the supply of the VCO differs between the two benches in a way these runs needed; the difference was the solver's.
 
-Fix: the loop bench's transistor runs now integrate with the trapezoidal rule and a 1e10 ohm shunt, as the vco bench does, and go to Gear's method only for a run that stops in its transient with "Timestep too small".
-The trapezoidal rule had been dropped because it rang on the reference pad at ff (failure note "timestep too small at ff in the whole loop"); the 200 fF of pad capacitance added since then resolves the reference edges, and a 60 ns run of the whole core at ff with reference edges went through under it (development run of the same work tree).
-The trapezoidal rule also took about a quarter less CPU than Gear's method on the same 120 ns of the whole core at tt (245 against 309 s, development runs of a deck of the whole core from its operating point with the prescaler's schematic).
+Fix: the acquisition runs (`cqc.benches.acquisition`, Closed loop on transistors, section 8) integrate with the trapezoidal rule and a 1e10 ohm shunt, as the vco bench does, and go to Gear's method at the same shunts only for a run that stops in its transient with "Timestep too small".
+The trapezoidal rule had been dropped because it rang on the reference pad at ff (failure note "timestep too small at ff in the whole loop"), and it still does: with the pad's 200 fF the 576 MHz acquisition run at ff stopped so at 995 ns, on node ref_pad, and ran again with Gear's method (development run of section 8.4 there).
+CI's loop bench keeps Gear's method for its transistor runs started in lock, so their core still runs off the band curve at ff, which `signoff/pending` lists as core_band_curve.
+The trapezoidal rule took about a quarter less CPU than Gear's method on the same 120 ns of the whole core at tt (245 against 309 s, development runs of a deck of the whole core from its operating point with the prescaler's schematic).

@@ -5,6 +5,7 @@ The node is the bench's 50 ohm reference source into the gate of the kit buffer,
 With `xmu=0.45`, which mixes a little backward Euler into the rule, the same run went on to 660 ns and stopped there in the same way (`build/run/lock/ff_xmu`).
 Every deck of the loop bench now uses Gear integration of second order, which damps such a node at any step.
 
-The run's cause, found again for the acquisition runs: the node had no capacitance but the buffer's gate, so its time constant with the 50 ohm source lay far below the step, and the trapezoidal rule, which does not damp such a node, rang until Newton failed; the cold corner's fast gate made it stiffest.
-The reference pad later got 200 fF of pad and trace capacitance (10 ps with the source), and the acquisition runs integrate with the trapezoidal rule again, as the vco bench does (failure note "the transistor runs integrated the ring with another method than the vco bench").
-A run that stops in its transient with "Timestep too small" is run again with Gear's method at the same shunts.
+The run's cause, found again for the acquisition runs: the node had no capacitance but the buffer's gate, so its time constant with the 50 ohm source lay far below the step, and the trapezoidal rule, which does not damp such a node, rang until Newton failed.
+The reference pad later got 200 fF of pad and trace capacitance (10 ps with the source), which is still below the 35 ps step at 576 MHz.
+The acquisition runs integrate with the trapezoidal rule again, as the vco bench does (failure note "the transistor runs integrated the ring with another method than the vco bench"), and at ff the 576 MHz run stopped at 995 ns on ref_pad in the same way; it ran again with Gear's method, which took about an hour more.
+Not done yet: a reference drive whose pad node the trapezoidal rule resolves at its step, for example an ideal source at the buffer's input or a pad capacitance whose time constant with the source exceeds the step.
