@@ -293,10 +293,11 @@ is not built yet and stands in the pending list.
        the extracted prescaler, started 1.5 % off in frequency and 2 ns off
        in phase, judges the lock and transistor rows.
      - built as ``cqc.benches.acquisition`` (``make lock``,
-       ``make lock-corners``; Closed loop on transistors, section 8) and run
-       at tt, ss and ff outside sign-off; CI's rows still come from the
-       settling run, since the acquisition runs would bring CI near its two
-       hours (*pending*, ``lock_acquisition``)
+       ``make lock-corners``; Closed loop on transistors, section 8); its
+       384 MHz runs locked within 37, 52 and 61 ps at tt, ss and ff outside
+       sign-off, and no 576 MHz run has finished yet. CI's rows still come
+       from the settling run, since the acquisition runs would bring CI near
+       its two hours (*pending*, ``lock_acquisition``)
    * - 20
      - The standby operating point on the prescaler's schematic at tt reads
        -11.8 uA. The solver accepted a point with a node inside the PFD's
@@ -318,7 +319,9 @@ is not built yet and stands in the pending list.
        transient is compared with the model left unchanged, a comparison
        never used to choose the model.
      - ``modeM_model_error2_pct`` of the acquisition runs, outside
-       sign-off (Closed loop on transistors, section 8.3; *pending*,
+       sign-off: 22.9, 24.8 and 8.6 % at tt, ss and ff at 384 MHz, so the
+       model misses on the step it was never scored on at tt and ss
+       (Closed loop on transistors, section 8.4; *pending*,
        ``model_second_step``)
    * - 22
      - The oscillator in the core at ff runs 1.3 % slow against the vco
@@ -331,9 +334,9 @@ is not built yet and stands in the pending list.
        runs integrate as the vco bench does.
      - failure note "the transistor runs integrated the ring with another
        method than the vco bench"; ``modeM_core_curve_pct`` of the
-       acquisition runs, which integrate as the vco bench does; CI's loop
-       bench still integrates with Gear's method (*pending*,
-       ``core_band_curve``)
+       acquisition runs, which integrate as the vco bench does (-0.12,
+       -0.47 and -0.09 % at 384 MHz); CI's loop bench still integrates with
+       Gear's method (*pending*, ``core_band_curve``)
    * - 23
      - The reference spur is read from vctrl ripple through Kvco, which
        leaves out the VCO's control lag and the output path.

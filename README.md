@@ -45,7 +45,7 @@ A row judged at tt alone leaves ss and ff empty, and a figure printed at a corne
 | model_agreement, after a 300 ps step                                    | at most 20 %                      | 14.6 %              | 10.8 %             | 23.8 %, missed    | loop bench, model against transistor runs, CI run 7b57ab3 |
 | lock_typical, lock error over the last 20 cycles                        | at most 100 ps at tt              | 59.8 ps             |                    |                   | loop bench, settling run (behavioural oscillator and dividers, the rest on schematics), CI run 7b57ab3 |
 | lock_corners, the same                                                  | at most 100 ps                    | 59.8 ps             | 76.9 ps            | 10.6 ps           | the same |
-| the same on the whole 2 us transistor loop                              | at most 100 ps                    | 55.9 ps             | 25.6 ps            | not finished      | `make lock`, `make lock-corners`, development runs on schematics with the earlier V-I converter, before the prescaler's extraction |
+| lock error of the acquisition runs, 384 MHz (whole core on transistors, started 1.8 to 2.3 % off in frequency and 2 ns in phase) | at most 100 ps | 37.2 ps | 52.1 ps | 61.1 ps | `cqc.benches.acquisition` (`make lock`, `make lock-corners`), extracted prescaler and schematics, development run of 2026-12-23 outside sign-off; no 576 MHz run has finished yet |
 | reference_spur (stretch)                                                | at most -40 dBc                   | -88.9 dBc           | -86.1 dBc          | -90.2 dBc         | loop bench, transistor run of mode 1 (extracted prescaler, schematics), CI run 7b57ab3, an estimate from vctrl ripple |
 | jitter_stretch (stretch)                                                | at most 12 ps rms at tt           | 10.17 ps rms        |                    |                   | model bench (`cqc.noise`), model, CI run 7b57ab3, an estimate from simulated sensitivities and device noise |
 | logic_bench, failed checks                                              | 0                                 | 0 in 21 cases       |                    |                   | logic bench, RTL against the model, CI run 7b57ab3 |
@@ -68,6 +68,7 @@ A row judged at tt alone leaves ss and ff empty, and a figure printed at a corne
 At tt the IP draws 3.85 mW in lock at 576 MHz. That is the sum of the core's 3.19 mW from the loop bench's transistor run and the logic's 0.65 mW at the typical Liberty corner from the flow bench, with activity simulated in RTL over a window in lock, both in CI run 7b57ab3.
 The jitter estimate meets both jitter rows: the V-I converter's split header takes about 80 % of the ring current from a fixed bias behind a 10 kHz filter, so the converter gives 3.6 ps of the 10.2 ps and the ring's own devices 8.6 ps.
 model_agreement misses at ff (23.8 %), where the transistor runs correct 26 to 28 % more than the model in both modes, and the ten-cycle corrections miss in the 384 MHz mode at every corner and in the 576 MHz mode at ff; all three stand in `signoff/pending`.
+The cause is the solver: CI's transistor runs integrate with Gear's method, which moves the ring's frequency by up to 1.5 % against the trapezoidal rule of the vco bench whose band curves the model takes. The acquisition runs, which integrate as the vco bench does, start the whole core on transistors at least 1.5 % off in frequency and 2 ns off in phase, and at 384 MHz they lock within 37 to 61 ps and correct within 2 to 6 % of the model after the 300 ps step at tt, ss and ff. They take about 75 minutes of CPU a mode and corner, so they run outside sign-off, and CI's lock rows still come from the settling run; `signoff/pending` lists that (lock_acquisition), the -150 ps step that the model misses at tt and ss (model_second_step), and the unfinished 576 MHz runs.
 The *customquadclock datasheet* gives the pins, registers, operating conditions and calibration sequence, every figure with its source, the loop's settings, the PFD near lock, the prescaler's power, lock range, jitter and area, the logic's power and area, and the unmet rows and open findings.
 Runs at the crossings of the specification's ranges are recorded in *Small blocks at the crossings of the corner ranges*, *PFD and pump near lock*, *Charge pump* and *VCO band steps and drift*: the small blocks' decks and the pfd, pump, vco and buffer benches on schematics, and the prescaler bench and the slip script on the prescaler's extraction.
 
@@ -77,7 +78,7 @@ Two commands on a fresh machine, from the repository's root:
 
 | command     | what it does                                                                                                                                                                                                                               |
 |-------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `make lock` | installs the Python packages, netlists every leaf, draws and extracts the prescaler, runs the loop bench at the typical corner (its two acquisition runs of the whole core on transistors, one a mode, each started at least 1.5 % off in frequency and 2 ns off in phase), prints its figures and writes `doc/img/lock_transient.png` (`make lock-corners` runs it at tt, ss and ff) |
+| `make lock` | installs the Python packages, netlists every leaf, draws and extracts the prescaler, runs the two acquisition runs of the whole core on transistors at the typical corner (`cqc.benches.acquisition`, one a mode, each started at least 1.5 % off in frequency and 2 ns off in phase, about 75 minutes of CPU each, side by side), prints their figures and writes `doc/img/lock_transient.png` (`make lock-corners` runs tt, ss and ff side by side) |
 | `make test` | netlists every leaf, builds the prescaler's GDS, runs pytest, then `signoff run` whole on each configuration in `signoff/` (what `.ci/run` calls)                                                                                          |
 
 The project needs these tools on the machine: the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, KLayout, Icarus Verilog, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 with the packages of `requirements.txt` (cocotb among them), and `signoff`, the sign-off command of this workplace.
@@ -91,7 +92,7 @@ A missing tool or kit stops `make` with an error.
 |---------------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------|
 | `doc/datasheet.md`        | the customquadclock datasheet: pins, registers, conditions, calibration, figures by source, prescaler, power and area, unmet rows and open findings |
 | `doc/design_review.rst`   | the review of the plan: failing cases, fixes and the runs that cover them                                                                           |
-| `doc/loop_bringup.md`     | the loop bench's acquisition runs, the model's comparison on both steps, the earlier runs and rounds, and the order of the bring-up                  |
+| `doc/loop_bringup.md`     | the loop bench's settling and transistor runs, the rounds on the step rows, the bring-up, and the acquisition runs outside sign-off                  |
 | `doc/logic.md`            | the calibration logic: ports, registers, sequencer steps, failure codes and the cocotb cases                                                        |
 | `doc/model.md`            | the sampled z-domain model, its parameters from block runs and its figures                                                                          |
 | `doc/noise.md`            | the jitter estimate by source, with its attempts                                                                                                    |

@@ -300,14 +300,31 @@ The following table gives the lock and agreement rows.
 | lock_typical, largest ref - fb offset, last 20 cycles | at most 100 ps | 59.8 ps |         |              | loop bench, settling run at 576 MHz, schematics with behavioural oscillator and dividers, CI run 7b57ab3 |
 | lock_corners, the same at every corner                | at most 100 ps | 59.8 ps | 76.9 ps | 10.6 ps      | the same |
 | model_agreement, largest model error after the step   | at most 20 %   | 14.6 %  | 10.8 %  | 23.8 %, missed | loop bench, model against the transistor runs (extracted prescaler and schematics), CI run 7b57ab3 |
-| the same on the whole 2 us transistor loop            | at most 100 ps | 55.9 ps | 25.6 ps | not finished | `make lock` and `make lock-corners`, development runs on the earlier V-I converter, schematics with the prescaler's schematic before its extraction (Closed loop on transistors, section 6) |
+| lock error of the acquisition runs, 384 MHz, 20 cycles before the steps | at most 100 ps | 37.2 ps | 52.1 ps | 61.1 ps | `cqc.benches.acquisition` (whole core on transistors, extracted prescaler, started 1.8 to 2.3 % off in frequency and 2 ns in phase), development run of 2026-12-23 outside sign-off; no 576 MHz run finished (Closed loop on transistors, section 8.4) |
 
 The model error is the worse mode's. By mode it is 14.6 and 6.4 % at tt, 10.8 and 2.5 % at ss, and 23.8 and 17.6 % at ff (mode 0 and mode 1), so the row misses at ff (section 8.1).
 The settling run came within 100 ps after 1.36, 1.47 and 1.24 us at tt, ss and ff.
 
-![Lock transient of the whole transistor loop at tt](img/lock_transient.png)
+The acquisition runs start the whole core on transistors, with the prescaler's extraction and the model's codes as DC levels, at least 1.5 % fast and with fb 2 ns early. They acquire lock, and in the same transient the reference steps by 300 ps and then by -150 ps.
+They run outside sign-off (`make lock`, `make lock-corners`), since at about 75 minutes of CPU a mode and corner they would bring `.ci/run` near its two hours (Closed loop on transistors, section 8.5).
+Their 384 MHz runs at tt, ss and ff gave the figures below, and no 576 MHz run has finished yet.
 
-The plot shows the whole 2 us transistor loop of `make lock` at tt, locking at 576 MHz from a 2 ns phase error (schematics, with the earlier V-I converter and the prescaler's schematic before its extraction, Closed loop on transistors, section 6). It was not run again on the split-header converter.
+| figure, 384 MHz, acquisition runs | limit | tt | ss | ff |
+|-----------------------------------|-------|----|----|----|
+| start, frequency error / vctrl above the lock point | at least 1.5 % / 30 mV | 2.07 % / 30.5 mV | 1.77 % / 29.2 mV, missed | 2.29 % / 31.8 mV |
+| lock error over the 20 cycles before the steps | at most 100 ps | 37.2 ps | 52.1 ps | 61.1 ps |
+| worst of the last three cycles before the step | at most 30 ps | 17.9 ps | 5.4 ps | 61.1 ps, missed |
+| model error, 300 ps step | at most 20 % | 4.1 % | 6.9 % | 3.4 % |
+| ten-cycle correction against the model's, 300 ps step | within 10 % | +2.0 % | +6.4 % | +1.7 % |
+| model error, -150 ps step, never used to choose the model | at most 20 % | 22.9 %, missed | 24.8 %, missed | 8.6 % |
+| reference spur, spectrum of clk0 - clk180, Hann window | at most -40 dBc | -72.0 dBc | -74.5 dBc | -58.8 dBc |
+| power over the judged cycles | | 2.82 mW | 2.21 mW | 3.66 mW |
+
+All figures in this table come from the schematics with the prescaler's extracted layout, from the development run of 2026-12-23 (Closed loop on transistors, section 8.4).
+
+![Lock transient of the 384 MHz acquisition run at tt](img/lock_transient.png)
+
+The plot shows the 384 MHz acquisition run at tt: the phase error at each reference edge and vctrl, from 2.07 % fast and fb 2 ns early through lock to the 300 ps and -150 ps steps. It uses the schematics with the prescaler's extraction and was drawn by `python3 -m cqc.benches.acquisition --replot` from the tables of the development run of 2026-12-23. That run's 576 MHz run at tt did not finish, so it is not drawn.
 
 ### 5.4 Logic and flow rows
 
@@ -604,7 +621,7 @@ The rows below are not met. Each stands in `signoff/pending` with its best figur
 | mode1_correction | within 10 % of the model's | the 576 MHz run corrects 292.5 ps against the model's 229.5 ps at ff (+27.5 %), and meets the row at tt (-1.2 %) and ss (+2.5 %) | loop bench, transistor run of mode 1 against the model, CI run 7b57ab3 | the same |
 
 The jitter rows are met since the split-header converter: 10.17 ps rms at tt against 15 ps and the stretch row's 12 ps (section 5.1), where CI run c3e87fa gave 39.2 ps rms on the earlier converter.
-At ff the transistor runs correct more than the model in both modes. The VCO alone, stepped at the run's lock setting, follows the band curve's slope, while the core's oscillator at ff runs 0.7 % slow against the band curve at the same vctrl, as the earlier converter's did (1.3 %); that difference is open finding core_band_curve below, and its cause is not found.
+At ff the transistor runs correct more than the model in both modes. Their cause is now known: CI's transistor runs integrate with Gear's second order at 50 points a period, which moves the ring's frequency by -1.5 to +0.9 % by band and corner, where the vco bench, whose band curves the model takes, integrates with the trapezoidal rule (failure note "the transistor runs integrated the ring with another method than the vco bench"). The acquisition runs, which integrate as the vco bench does, correct within 2 to 6 % of the model after the 300 ps step at 384 MHz at every corner (Closed loop on transistors, section 8.4), but they run outside sign-off, so the rows stay missed in CI.
 
 ### 8.2 Open findings
 
@@ -619,10 +636,13 @@ The items below stand in `signoff/pending` as parts not built yet or open findin
 | model_bench_time        | the model bench takes 917 / 889 / 995 s of CPU at tt / ss / ff against 6 minutes, block runs of 532 to 618 s and model figures of 356 to 377 s, most of them the jitter estimate, which now runs at every corner | CI run 7b57ab3, three recorded attempts in Run times, section 12 |
 | prescaler_crossing_time | on the extracted layout the prescaler bench took 380 s at ss_cold, 357 s at ff_hot and 385 s at ss_bcs against 300 s, each mode measuring its lock range twice, and 209 s at ff_wcs | runs with `--extracted` outside sign-off at commits 7eef6fc and adbfda1 (Small blocks at the crossings of the corner ranges, section 9) |
 | slip_margin_corners     | on the extracted prescaler the slip flip-flop keeps at least 359 ps on the early side (ff, 576 MHz, -10 %) and 247 ps on the late side (ss, 576 MHz, +21 %) about 2 % inside the lock edges at tt, ss, ff and the four crossings, and at ss_cold in the 576 MHz mode the slip deck did not lock at +16 or +19 %, so the late side there is known only up to +3 % (1000 ps) | slip script with `--extracted` at commits 0e8a422 to e00019f (the same page, section 11) |
-| lock_acquisition        | lock_typical and lock_corners come from the settling run with a behavioural oscillator and dividers in the 576 MHz mode, and every transistor run starts in lock; acquisition runs of the whole core from a frequency error are not built yet | design review, finding 19 |
-| model_second_step       | the model is compared on the one 300 ps step that its rounds were scored on; a second step never used to choose it is not built yet | design review, finding 21 |
-| core_band_curve         | the core's oscillator at ff runs 0.7 % slow against the vco bench's band curve at the same vctrl (381.15 against 384 MHz in the 384 MHz run's first pre-run) | loop bench, CI run 7b57ab3; design review, finding 22 |
-| spur_from_spectrum      | reference_spur is estimated from vctrl ripple through Kvco, not read from an output spectrum | design review, finding 23 |
+| lock_acquisition        | lock_typical and lock_corners still come from the settling run; the acquisition runs of the whole core, started at least 1.5 % off in frequency and 2 ns in phase, are built outside sign-off and their 384 MHz runs locked within 37.2 / 52.1 / 61.1 ps at tt / ss / ff, while no 576 MHz run has finished yet; at about 75 min of CPU a mode and corner they would bring `.ci/run` to about 110 minutes | `cqc.benches.acquisition`, development run of 2026-12-23 (Closed loop on transistors, sections 8.4 and 8.5); design review, finding 19 |
+| model_second_step       | on the -150 ps step, never used to choose the model, the model misses at 384 MHz by 22.9 % at tt and 24.8 % at ss and meets at ff (8.6 %); CI's model_agreement still judges the 300 ps step alone | the same development run; design review, finding 21 |
+| core_band_curve         | cause found: the transistor runs integrated with Gear's method and a 1e9 ohm shunt, the vco bench with the trapezoidal rule and a 1e10 ohm shunt; integrated as the vco bench, the acquisition runs' core lies -0.12 / -0.47 / -0.09 % from the band curve at 384 MHz and their 300 ps corrections agree with the model within 2 to 6 %, while CI's loop bench still integrates with Gear's method | failure note "the transistor runs integrated the ring with another method than the vco bench"; the same development run; design review, finding 22 |
+| spur_from_spectrum      | read from the spectrum of clk0 - clk180 in the acquisition runs, the spur is -72.0 / -74.5 / -58.8 dBc at 384 MHz at tt / ss / ff; CI's row still reads the vctrl ripple | the same development run; design review, finding 23 |
+| acquisition_ff_ringing  | at ff the 576 MHz acquisition run stopped at 995 ns with "Timestep too small" on the reference pad under the trapezoidal rule, and its run again with Gear's method costs about an hour | the same development run (failure note "timestep too small at ff in the whole loop") |
+| acquisition_start_ss    | the 384 MHz acquisition run at ss started 29.2 mV above its lock point, against at least 30 mV | the same development run |
+| operating_points_27     | the model bench's block runs at the 27 combinations of process, supply and temperature are not run yet | |
 | standby_relock          | the fast relock from standby that keeps the band and centring codes, the specification's later work, is not built; pd leads back through the full calibration of 215 to 328 us | specification, later work |
 
 In the transistor runs of the loop bench, which hold the prescaler at its centred code, the slip detector kept 466 ps or more at every corner (section 5.5).

@@ -279,3 +279,25 @@ The CPU of its benches a corner (tt / ss / ff) was as follows, under the same lo
 - prescaler_drawn: 311 / 504 / 313 s
 - logic: 74 s
 - flow: 658 s
+
+## 15 Acquisition runs and CI's time
+
+The acquisition runs of the whole core (`cqc.benches.acquisition`, Closed loop on transistors, section 8) ran once at tt, ss and ff side by side, six ngspice runs on the 8 cores, as the loop bench's stage of the work tree of 22:29 UTC on 2026-12-23 under `signoff sim`.
+Each 384 MHz run took about 75 minutes of CPU with its frequency run and pre-run, for 97, 117 and 80 reference cycles of acquisition and 22 of steps, about 2.5 us of the whole core.
+At ss each of the pre-runs first spent two settings of the solver ladder on an operating point found only by transient, about a minute each.
+The bench's 100-minute time-out stopped the run at every corner before any 576 MHz run had written its table; at ff the 576 MHz run had stopped at 995 ns under the trapezoidal rule and was running again with Gear's method.
+
+The following estimate shows why CI does not run them.
+- Per mode and corner, about 75 minutes of CPU, at about 1.7 to 2 s of CPU a nanosecond of the whole core.
+- Per CI run, six of them: about eight CPU-hours, against about three and a half for all the rest of CI with its faults (section 14.1).
+- On 8 cores that is at least 85 minutes of work. The critical path is the block runs, then an acquisition run slowed by the other benches, then the faults' 18 minutes, about 110 minutes in all.
+- That is against CI's 120 minutes and the issue's 80.
+
+The acquisition is set by the loop itself: its tail after the first overshoot decays with the filter zero, about 16 reference cycles a time constant, so 80 to 120 cycles pass before 20 are within 100 ps, where the issue reckoned with about 1.5 us a mode.
+Two measures that would cut the CPU were tried only on short decks and not taken up:
+- chgtol = 1e-13 cut the time points of 30 ns of the whole core from 1443 to 874 and the CPU by about a fifth, with its accuracy not checked.
+- reltol = 2e-3 cut the CPU by about a tenth.
+
+While the acquisition ran, a `.ci/run` at commit 6144535 was started beside it. Its prescaler configuration failed: the drawn bench at ss did not finish within its 20-minute time-out on the overloaded machine. That run was stopped.
+Every bench's time-out was then raised (loop 100, model and prescaler 40, drawn 40, vco 30, flow 45, logic 20, pfd 10, buffer 8 minutes), since a time-out is not a limit of the specification.
+The `.ci/run` of record is given below.
