@@ -277,7 +277,7 @@ The tail after the first overshoot decays with the filter zero (about 0.6 us), s
 
 `cqc.benches.acquisition` runs the whole core on transistors, with the prescaler from its extraction, in each mode from a real error (design review, finding 19): the loop acquires lock from at least 1.5 % in frequency and 2 ns in phase, and in the same transient the reference then steps by 300 ps and, eleven edges later, by -150 ps.
 It prints the rows of the loop bench from these runs, the lock rows among them, and `make lock` and `make lock-corners` run it.
-It is not a bench of sign-off: each mode and corner takes about an hour of CPU, and with the rest of CI the run would come near CI's two hours (Run times, section 15).
+It is not a bench of sign-off: each mode and corner takes about 75 minutes of CPU, and with the rest of CI the run would come near CI's two hours (Run times, section 15).
 CI's loop bench therefore still judges the lock rows on its settling run and the step rows on transistor runs started in lock (sections 2 to 4), and `signoff/pending` lists that.
 Its runs integrate with the trapezoidal rule and a 1e10 ohm shunt, as the vco bench does, where CI's loop bench integrates with Gear's second order (failure note "the transistor runs integrated the ring with another method than the vco bench").
 
@@ -287,7 +287,7 @@ The start follows the design review's finding 19: vctrl at least 30 mV from the 
 The first start level lies above the model's lock voltage by 10 % more than the larger of 30 mV and 1.5 % of the target over the model's Kvco, so that the oscillator runs fast, and the first reference edge comes 2 ns after the next fb edge, so that fb is early.
 Where the frequency run finds the core less than 1.65 % fast at that level, the level is raised by half as much again as the shortfall over the model's Kvco, since the core's Kvco lay about a fifth below the model's at ss (failure note "the first acquisition runs stopped before their start").
 Both errors push fb early. Of the four sign choices the model settles soonest from this one: on its typical parameters (`cqc.model.typical`), from the smallest start that the finding allows, its first 20-cycle window within 100 ps begins at reference cycle 72 at 384 MHz and 64 at 576 MHz, against 78 to 88 and 74 to 87 from the other three.
-The loop's tail after the first overshoot decays with the filter zero, about 16 reference cycles a time constant, so the acquisition takes 80 to 100 cycles, not the 50 or so that 1.5 us a mode would allow.
+The loop's tail after the first overshoot decays with the filter zero, about 16 reference cycles a time constant, so the acquisition takes 80 to 120 cycles, not the 50 or so that 1.5 us a mode would allow.
 
 | run | start | vctrl | reference | length |
 |-----|-------|-------|-----------|--------|
@@ -295,8 +295,9 @@ The loop's tail after the first overshoot decays with the filter zero, about 16 
 | pre-run | operating point | held at the start level | a copy of fb, so the PFD stays idle while the prescaler pulls in | 100 ns (mode 0), 60 ns (mode 1) |
 | acquisition run | snapshot of the pre-run | free from the start level, the filter plate with it | count edges from 2 ns after fb, then 11 edges 300 ps later, then 11 edges 150 ps earlier than those | 3 ns + the edges + 2 ns |
 
-The pre-run checks that the prescaler's mean frequency is half the VCO's over the same window (48 ns at 384 MHz, 24 ns at 576 MHz), within 0.1 %, and that the oscillator runs at least 1.5 % fast, before its snapshot, which is taken 3 ns before an fb edge, where the PFD is idle and the reference is low.
+The pre-run checks that the prescaler's mean frequency is half the VCO's over the same window (48 ns at 384 MHz, 24 ns at 576 MHz), within 0.1 %, and refuses a start less than 1.5 % fast, before its snapshot, which is taken 3 ns before an fb edge, where the PFD is idle and the reference is low.
 The same pre-run times the reference buffer on the copy of fb that it carries.
+The vctrl offset from the lock point is printed (`modeM_start_mv`, against the run's own mean vctrl over its judged cycles) and not enforced, since the lock point is known only at the end of the run.
 The acquisition's count of reference cycles comes from the model (`cqc.model.step_response` from the vctrl where its band curve runs as fast as the pre-run measured, plate with it, and fb 2 ns early): the model's first 20-cycle window within 70 ps, plus those 20 cycles.
 The aim lies below the row's 100 ps, since the transistor runs and the model differ by up to about a quarter in their ten-cycle corrections, and the run length is a count of cycles, never a time.
 
