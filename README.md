@@ -23,7 +23,7 @@ Benches are Python command benches in `cqc/benches/`, which write plain ngspice 
 ## 2 Results
 
 The following table gives every row of the specification, binding and stretch, and the project's own rows, with their limits and their figures at tt, ss and ff.
-CI run 7b57ab3 is the sign-off run of CI (`.ci/run` on a fresh clone of main at commit 7b57ab3). The final `.ci/run` at commit 78d5dcb (comments only since) gave the same table of values in 3761 s. In it the loop's configuration ended in SIGNOFF OPEN, with every missed row in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS.
+CI run 7b57ab3 is the sign-off run of CI (`.ci/run` on a fresh clone of main at commit 7b57ab3). The final `.ci/run` at commit 78d5dcb (comments only since) gave the same table of values in 3761 s, and the `.ci/run` at commit ee9c943, which adds the acquisition runs outside sign-off, ended the same way in 4931 s with the same missed rows. In it the loop's configuration ended in SIGNOFF OPEN, with every missed row in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS.
 Only the prescaler is drawn among the analog blocks, and every bench that holds it simulates its extracted layout. Every other block is simulated from its schematic, the model takes its parameters from block runs at the same corner in the same run, and the flow's figures come from the logic's routed layout.
 A row judged at tt alone leaves ss and ff empty, and a figure printed at a corner where the row is not judged stands in parentheses.
 

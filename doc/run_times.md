@@ -301,3 +301,17 @@ Two measures that would cut the CPU were tried only on short decks and not taken
 While the acquisition ran, a `.ci/run` at commit 6144535 was started beside it. Its prescaler configuration failed: the drawn bench at ss did not finish within its 20-minute time-out on the overloaded machine. That run was stopped.
 Every bench's time-out was then raised (loop 100, model and prescaler 40, drawn 40, vco 30, flow 45, logic 20, pfd 10, buffer 8 minutes), since a time-out is not a limit of the specification.
 The `.ci/run` of record is given below.
+
+### 15.1 The run of record
+
+The `.ci/run` on a fresh clone of main at commit ee9c943, beside the shared folder with an empty HOME and the machine otherwise idle, exited 0 after 4931 s (82 minutes), against CI's 120 minutes, the issue's 80 and the aim of 30.
+Both lock checks passed. The loop's configuration ended in SIGNOFF OPEN (spec group 3398 s, faults 1438 s), with the same three missed rows as CI run 7b57ab3, all in `signoff/pending` (model_agreement 23.79 % at ff, read from its log). The prescaler's configuration ended in SIGNOFF PASS (spec group 1052 s).
+The benches printed the CPU below, a corner (tt / ss / ff), 1.3 to 1.4 times that of section 14.1 on the same circuits and decks:
+- vco: 348 / 294 / 378 s
+- prescaler: 509 / 751 / 508 s
+- model: 709 + 468 / 681 + 464 / 759 + 538 s
+- loop: 3291 / 2721 / 3579 s
+- pfd: 43 / 44 / 52 s
+- logic: 115 s
+- flow: 960 s
+The wall time grew by about 20 minutes over section 14.1 with the same work, so the estimate of section 15 for the acquisition runs in CI, about 110 minutes, is if anything low.
