@@ -7,7 +7,6 @@
 # about two hours (Run times, section 15), so CI's loop bench keeps its settling run and its
 # transistor runs started in lock.
 import argparse
-import os
 import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -20,8 +19,8 @@ from ..bench import Bench
 from ..core import CELLS, OPTRAN_USED, core_ports
 from ..measure import MeasureError
 from ..run import SimulationError, SimulationStopped
-from .loop import (AFTER, CONVERGENCE, F_REF, JUDGED, LEAD, N_BY_MODE, PERIOD, PRE_RUN, PRE_ZERO, PRESCALER_LOCK, QUIET,
-                   QUIET_PS, STEP, STEPS, TAIL, WINDOW_CLK, _edges, _frequency, _snapshot_time, block_runs,
+from .loop import (AFTER, CONVERGENCE, F_REF, JUDGED, N_BY_MODE, PERIOD, PRE_RUN, PRE_ZERO, PRESCALER_LOCK, QUIET,
+                   STEP, STEPS, TAIL, WINDOW_CLK, _edges, _frequency, _snapshot_time, block_runs,
                    children_cpu, compare, core_deck, correction_sign_ok, edge_offsets, fresh_state, label_of,
                    model_step, read_raw, report_mode_rows, settled_time, slip_margin, snapshot, snapshot_lines,
                    time_mean, timed, write_csv)
