@@ -5,7 +5,9 @@
 # the two lock settings at tt) with 20 ns of settling and five cycles measured, under the
 # trapezoidal rule with a 1e10 ohm shunt (the vco bench) and under Gear's second order with a
 # 1e9 ohm shunt and gmin of 1e-11 (the loop bench's earlier first setting), each at 50 and at
-# 400 points a period. Development script, outside sign-off:
+# 400 points a period, and under the trapezoidal rule with the acquisition runs' looser charge and
+# current tolerances (chgtol 1e-13, abstol 1e-10) at 25, 50 and 400 points a period.
+# Development script, outside sign-off:
 #
 #   python3 benches/dev/vco_integration.py --corner ff
 import argparse
@@ -22,7 +24,10 @@ POINTS = [(4, 0.60), (11, 0.65)]
 SETTINGS = {
     "trap, 1e10 ohm": ".option method=trap rshunt=1e10",
     "gear 2, 1e9 ohm, gmin 1e-11": ".option method=gear maxord=2 rshunt=1e9 gmin=1e-11",
+    "trap, 1e10 ohm, loose": ".option method=trap rshunt=1e10 chgtol=1e-13 abstol=1e-10",
 }
+# Points a period at which each setting runs
+STEPS = {"trap, 1e10 ohm": (50, 400), "gear 2, 1e9 ohm, gmin 1e-11": (50, 400), "trap, 1e10 ohm, loose": (25, 50, 400)}
 
 
 def main(argv=None):
@@ -33,12 +38,12 @@ def main(argv=None):
     folder = Path(args.dir or Path(__file__).resolve().parents[2] / "build" / "run" / "vco_integration" / args.corner)
     vco.CYCLES = 5
     rows = {}
-    for steps in (50, 400):
-        vco.STEPS = steps
-        for label, options in SETTINGS.items():
+    for label, options in SETTINGS.items():
+        for steps in STEPS[label]:
+            vco.STEPS = steps
             vco.OPTIONS = options
             bench = Bench("vco", vco.CELLS, ["--corner", args.corner, "--dir", str(folder)])
-            tag = f"{'trap' if 'trap' in options else 'gear'}_{steps}"
+            tag = f"{'trap' if 'trap' in options else 'gear'}{'_loose' if 'loose' in label else ''}_{steps}"
             rows[(label, steps)] = vco.sweep(bench, POINTS, tag, settle=20e-9)
     for (label, steps), freqs in rows.items():
         print(f"{args.corner}  {label:<28} {steps:>3} points a period  " +

@@ -20,7 +20,7 @@ from ..core import CELLS, OPTRAN_USED, core_ports
 from ..measure import MeasureError
 from ..run import SimulationError, SimulationStopped
 from .loop import (AFTER, CONVERGENCE, F_REF, JUDGED, N_BY_MODE, PERIOD, PRE_RUN, PRE_ZERO, PRESCALER_LOCK, QUIET,
-                   STEP, STEPS, TAIL, WINDOW_CLK, _edges, _frequency, _snapshot_time, block_runs,
+                   STEP, TAIL, WINDOW_CLK, _edges, _frequency, _snapshot_time, block_runs,
                    children_cpu, compare, core_deck, correction_sign_ok, edge_offsets, fresh_state, label_of,
                    model_step, read_raw, report_mode_rows, settled_time, slip_margin, snapshot, snapshot_lines,
                    time_mean, timed, write_csv)
@@ -44,7 +44,11 @@ START_PHASE    = 2e-9
 # 100 ps because the transistor runs and the model differ by up to about a quarter in their
 # ten-cycle corrections.
 LOCK_AIM_PS    = 70
-ACQUIRE_MAX    = 160
+# The quiet row asks the last three cycles before the step within 30 ps; the count also waits
+# until the model's last three are within a third less, 20 ps. At ff the model's count of 80
+# cycles without this aim left the transistor run 61 ps out at the step.
+QUIET_AIM_PS   = 20
+ACQUIRE_MAX    = 200
 
 # The pre-run's prescaler check compares the prescaler's and the VCO's mean frequencies over
 # the same window before the snapshot.
@@ -60,18 +64,27 @@ SECOND_STEP    = -150e-12
 # step, 50 points a period, the ring ran 1.5 % slow to 0.9 % fast against the same deck at 400
 # points a period, by band and corner, where the trapezoidal rule stayed within 0.24 %; a 1e9 ohm
 # shunt and gmin of 1e-11 moved it 0.5 % fast again (failure note "the transistor runs integrated
-# the ring with another method than the vco bench"). The trapezoidal rule can ring on ref_pad, 50
-# ohm into 200 fF and a buffer's gate: at ff the 576 MHz run stopped so at 995 ns, so Gear's
-# method takes over a run that stops in its transient.
+# the ring with another method than the vco bench").
+# Time: model evaluation is 90 % of the CPU (about 1050 PSP transistors, 9 ms a Newton
+# iteration). At 50 points a period a fifth of the time points were rejected by the charge
+# tolerance; chgtol 1e-13 (a tenth of a small node's charge swing) and 25 points a period cut the
+# CPU of a 30 ns stretch at tt from 49 s to 31 s, and abstol 1e-10 (a hundred-thousandth of the
+# pump's 12 uA) keeps Newton from chasing leakage currents. The ring's frequency under these
+# settings lies within the figures of benches/dev/vco_integration.py (Closed loop on
+# transistors, section 8.6).
+# The reference drives the kit buffer's gate straight from its 100 ps edges: the trapezoidal
+# rule rang on the pad's node, 50 ohm into 200 fF, until the 576 MHz run at ff stopped at 995 ns.
 # The whole core's operating point is fragile: under the earlier ladder of shunts each setting
 # failed in at least one pre-run where another went through. A transistor run that finds no
 # operating point is run again with the next shunt setting, and one that stops in its transient
 # with "Timestep too small" again with Gear's method at the same shunts. A 1e10 ohm shunt leaks
 # at most 0.12 nA a node.
+POINTS         = 25
+TOLERANCES     = "chgtol=1e-13 abstol=1e-10"
 SOLVER_LADDER = (
-    ".options method=trap rshunt=1e10",
-    ".options method=trap rshunt=1e10 gmin=1e-11",
-    ".options method=trap rshunt=1e9 gmin=1e-11",
+    f".options method=trap rshunt=1e10 {TOLERANCES}",
+    f".options method=trap rshunt=1e10 gmin=1e-11 {TOLERANCES}",
+    f".options method=trap rshunt=1e9 gmin=1e-11 {TOLERANCES}",
 )
 DAMPED = ("method=trap", "method=gear maxord=2")
 TIMESTEP = re.compile(r"Timestep too small")
@@ -88,7 +101,7 @@ class AcquisitionRun:
     def __init__(self, bench, setting, params, tag):
         self.bench, self.setting, self.params, self.tag = bench, setting, params, tag
         self.ports = core_ports()
-        self.step = 1 / (setting.target * STEPS)
+        self.step = 1 / (setting.target * POINTS)
 
     def _run(self, name, reference, initial, hold, stop, saved=None):
         """One run, repeated with the next shunt setting while it finds no operating point, and with
@@ -102,7 +115,7 @@ class AcquisitionRun:
             tried += 1
             output = f"{label}.txt" if saved else f"{label}.raw"
             body, driven = core_deck(self.bench, self.ports, self.setting, reference, initial, hold, stop,
-                                     self.step, saved, output, options)
+                                     self.step, saved, output, options, pad=False)
             last = attempt + 2 >= len(settings)
             try:
                 self.bench.simulate(f"customquadclock transistor loop {label}, {self.bench.corner}", body, label,
@@ -146,6 +159,12 @@ class AcquisitionRun:
         free = _frequency(_edges(table, "clk0", vdd), PRE_ZERO - WINDOW_CLK, PRE_ZERO)
         if free / setting.target - 1 < aim:
             level += 1.5 * (aim - (free / setting.target - 1)) * setting.target / setting.kvco
+        # The core's own lock point, from its frequency at the first level and the model's Kvco,
+        # may lie above the model's (at ss the start came 29.2 mV above it), so the start also
+        # keeps START_MARGIN x START_VCTRL above that estimate. Where the core's Kvco lies below
+        # the model's, as at ss, the estimate lies above the true lock point.
+        self.lock_guess = self.first - (free / setting.target - 1) * setting.target / setting.kvco
+        level = max(level, self.lock_guess + START_MARGIN * START_VCTRL)
         self.start = level
 
         # The start level held from the operating point, the reference following fb, so that the
@@ -198,10 +217,13 @@ class AcquisitionRun:
         errors = np.asarray(model.step_response(self.params, setting.mode, setting.trim, level, level,
                                                 START_PHASE, ACQUIRE_MAX), dtype=float)
         for first in range(errors.size - JUDGED + 1):
-            if np.max(np.abs(errors[first:first + JUDGED])) <= LOCK_AIM_PS * 1e-12:
-                return first + JUDGED, errors
+            end = first + JUDGED
+            if np.max(np.abs(errors[first:end])) <= LOCK_AIM_PS * 1e-12 and \
+                    np.max(np.abs(errors[end - QUIET:end])) <= QUIET_AIM_PS * 1e-12:
+                return end, errors
         raise SimulationError(f"mode {setting.mode}: the model does not settle within {LOCK_AIM_PS} ps for "
-                              f"{JUDGED} cycles in {ACQUIRE_MAX} reference cycles")
+                              f"{JUDGED} cycles, the last {QUIET} within {QUIET_AIM_PS} ps, in {ACQUIRE_MAX} "
+                              f"reference cycles")
 
     def acquire(self, count):
         """The acquisition of count reference cycles and both steps, from the pre-run's state."""

@@ -254,21 +254,29 @@ def reference_lines(vdd, reference):
     return [f"vref ref_source 0 pwl({body})"]
 
 
-def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved, output, options=INTEGRATION):
-    """One run of the whole core with its serializer loads; output is a raw file or a wrdata table."""
+def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved, output, options=INTEGRATION,
+              pad=True):
+    """One run of the whole core with its serializer loads; output is a raw file or a wrdata table.
+    With pad false the source's 100 ps edges drive the kit buffer's gate directly."""
     vdd = bench.vdd
     levels = code_levels(ports, setting.codes())
+    drive = ["* reference: 50 ohm source, 100 ps edges, kit buffer",
+             *reference_lines(vdd, reference),
+             "rref ref_source ref_pad 50",
+             "cpad ref_pad 0 200f",
+             "xref ref ref_pad bench 0 sg13g2_buf_2"]
+    if not pad:
+        drive = ["* reference: 100 ps edges straight into the kit buffer; the pad's 50 ohm and",
+                 "* 200 fF (10 ps) are left out, since the trapezoidal rule rings on that node",
+                 *reference_lines(vdd, reference),
+                 "xref ref ref_source bench 0 sg13g2_buf_2"]
     lines = [
         *core_supplies(vdd),
         "* The codes are DC sources standing for register outputs. No logic output",
         "* changes within the run, so the logic itself is not simulated.",
         *[f"v{net:<11} {net:<11} 0 {level * vdd:g}" for net, level in levels.items()],
         "",
-        "* reference: 50 ohm source, 100 ps edges, kit buffer",
-        *reference_lines(vdd, reference),
-        "rref ref_source ref_pad 50",
-        "cpad ref_pad 0 200f",
-        "xref ref ref_pad bench 0 sg13g2_buf_2",
+        *drive,
         "",
         core_line(ports),
         "",
