@@ -51,7 +51,7 @@ def acquisition_once(bench):
                                                                           saved=["v(clk0)"])
 
 
-RUNNERS = [(run_once, loop.SOLVER_LADDER), (acquisition_once, acquisition.SOLVER_LADDER)]
+RUNNERS = [(run_once, loop.SOLVER_LADDER), (acquisition_once, loop.SOLVER_LADDER)]
 
 
 @pytest.mark.parametrize("runner, ladder", RUNNERS)
@@ -68,6 +68,15 @@ def test_a_transient_operating_point_at_every_setting_fails(tmp_path, runner, la
     bench = FakeBench(tmp_path, ["Note: Transient op started\n"] * len(ladder))
     with pytest.raises(SimulationError, match="no operating point at any setting"):
         runner(bench)
+    assert len(bench.decks) == len(ladder)
+
+
+@pytest.mark.parametrize("runner, ladder", RUNNERS)
+def test_a_convergence_failure_at_every_setting_fails(tmp_path, runner, ladder):
+    bench = FakeBench(tmp_path, ["Error: gmin stepping failed\n"] * len(ladder))
+    with pytest.raises(SimulationError):
+        runner(bench)
+    assert len(bench.decks) == len(ladder)
 
 
 def test_an_error_other_than_convergence_is_not_retried(tmp_path):
@@ -77,16 +86,21 @@ def test_an_error_other_than_convergence_is_not_retried(tmp_path):
     assert len(bench.decks) == 1
 
 
-# ----------------------------------------------------------------------------
-# Ladder of the acquisition runs
-# ----------------------------------------------------------------------------
-
-def test_a_timestep_too_small_runs_again_with_gear_at_the_same_shunts(tmp_path):
+@pytest.mark.parametrize("runner, ladder", RUNNERS)
+def test_a_timestep_too_small_runs_again_with_gear_at_the_same_shunts(tmp_path, runner, ladder):
     bench = FakeBench(tmp_path, ["Error: Timestep too small at 995 ns\n", "Note: Simulation executed"])
-    _, label = acquisition_once(bench)
+    _, label = runner(bench)
     assert label == "mode1_pre0_s1"
     assert "method=trap" in bench.decks[0]
-    assert acquisition.SOLVER_LADDER[0].replace(*acquisition.DAMPED) in bench.decks[1]
+    assert ladder[0].replace(*loop.DAMPED) in bench.decks[1]
+
+
+def test_the_reference_drives_the_buffer_without_the_pad(tmp_path):
+    bench = FakeBench(tmp_path, ["Note: Simulation executed"])
+    run_once(bench)
+    assert "ref_pad" not in bench.decks[0]
+    assert "xref ref ref_source bench 0 sg13g2_buf_2" in bench.decks[0]
+    assert "croute ref 0 50f" in bench.decks[0]
 
 
 # ----------------------------------------------------------------------------

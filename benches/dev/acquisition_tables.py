@@ -4,10 +4,13 @@
 # For a run of cqc.benches.acquisition (or of the loop bench's stage that it came from) that
 # stopped before it printed, this script takes each mode whose acquisition table is complete,
 # runs the start step again on its recorded pre-runs (no simulation), and prints the figures that
-# the stage prints, with the same functions. Development script, outside sign-off:
+# the stage prints, with the same functions. It adds both model comparisons with the lock point
+# moved by the judged cycles' drift through the model's Kvco, a diagnosis that judges nothing.
+# Development script, outside sign-off:
 #
 #   python3 benches/dev/acquisition_tables.py FOLDER --corner ss
 import argparse
+import re
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -40,14 +43,32 @@ def mode_figures(folder, params, setting, vdd):
     run = acquisition.AcquisitionRun(bench, setting, params, f"mode{setting.mode}")
     run._run = recorded(folder)
     run.prepare()
-    count, predicted = run.count()
+
+    # The start level and the count as the run used them, from its deck and its table, since the
+    # start and count rules may have changed since
+    decks = sorted(folder.glob(f"mode{setting.mode}_pre1.sp")) + sorted(folder.glob(f"mode{setting.mode}_pre1_s*.sp"))
+    held = re.search(r"(?m)^vhold xcore\.vctrl 0 (\S+)", decks[-1].read_text()) if decks else None
+    if not held:
+        raise SimulationError(f"{folder} holds no pre-run deck with vctrl held for mode {setting.mode}")
+    run.start = float(held.group(1))
     table = measure.read_wrdata(table_path[-1], [loop.label_of(node) for node in acquisition.ACQUIRE_SAVED])
+    count = measure.edges(table["time"], table["ref"], vdd / 2).size - 2 * (loop.AFTER + 1)
+    _, predicted = run.count()
     figures = acquisition.acquisition_figures(bench, setting, table, count)
     first = loop.model_step(params, setting, figures, figures["first_vctrl"], figures["first_plate"], loop.STEP)
     error_pct, ours, theirs, ok = loop.compare(first, figures["after"], loop.STEP)
     begin = float(figures["again"][0])
     second = loop.model_step(params, setting, figures, figures["second_vctrl"], figures["second_plate"], -begin)
     error2_pct, ours2, theirs2, _ = loop.compare(second, figures["again"], abs(acquisition.SECOND_STEP))
+
+    # The lock point less the drift of the judged cycles through the model's Kvco, a diagnosis of
+    # the comparisons' sensitivity to it, which judges nothing
+    judged = figures["errors"][count - loop.JUDGED:count]
+    slope = np.polyfit(np.arange(judged.size), judged, 1)[0]
+    drift_v = -slope / loop.PERIOD * setting.target / setting.kvco
+    moved = dict(figures, lock_vctrl=figures["lock_vctrl"] - drift_v)
+    first_moved = loop.model_step(params, setting, moved, moved["first_vctrl"], moved["first_plate"], loop.STEP)
+    second_moved = loop.model_step(params, setting, moved, moved["second_vctrl"], moved["second_plate"], -begin)
     begin_s, end_s = figures["window"]
     c0, c1, c2 = setting.curve
     x = run.first - params.vdd / 2
@@ -70,6 +91,10 @@ def mode_figures(folder, params, setting, vdd):
         "correction_ok": int(ok),
         "model_error2_pct": error2_pct,
         "correction2_ps": f"{ours2 * 1e12:.1f} against the model's {theirs2 * 1e12:.1f}",
+        "judged_drift_ps": slope * 1e12,
+        "drift_mv": drift_v * 1e3,
+        "model_error_drift_pct": loop.compare(first_moved, figures["after"], loop.STEP)[0],
+        "model_error2_drift_pct": loop.compare(second_moved, figures["again"], abs(acquisition.SECOND_STEP))[0],
         "power_mw": measure.power_mw(table["time"], table["i_vdd"], vdd, begin_s, end_s),
         "spur_dbc": measure.output_spur_dbc(table["time"], table["clk0"] - table["clk180"], loop.F_REF, setting.n,
                                             begin_s, end_s),

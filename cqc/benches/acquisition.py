@@ -7,7 +7,6 @@
 # about two hours (Run times, section 15), so CI's loop bench keeps its settling run and its
 # transistor runs started in lock.
 import argparse
-import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -16,14 +15,14 @@ import numpy as np
 
 from .. import measure
 from ..bench import Bench
-from ..core import CELLS, OPTRAN_USED, core_ports
+from ..core import CELLS
 from ..measure import MeasureError
-from ..run import SimulationError, SimulationStopped
-from .loop import (AFTER, CONVERGENCE, F_REF, JUDGED, N_BY_MODE, PERIOD, PRE_RUN, PRE_ZERO, PRESCALER_LOCK, QUIET,
-                   STEP, TAIL, WINDOW_CLK, _edges, _frequency, _snapshot_time, block_runs,
-                   children_cpu, compare, core_deck, correction_sign_ok, edge_offsets, fresh_state, label_of,
-                   model_step, read_raw, report_mode_rows, settled_time, slip_margin, snapshot, snapshot_lines,
-                   time_mean, timed, write_csv)
+from ..run import SimulationError
+from .loop import (AFTER, F_REF, JUDGED, N_BY_MODE, PERIOD, PRE_RUN, PRE_ZERO, PRESCALER_LOCK, QUIET, STEP, TAIL,
+                   WINDOW_CLK, TransistorRun, _edges, _frequency, _snapshot_time, block_runs, children_cpu, compare,
+                   correction_sign_ok, edge_offsets, fresh_state, label_of, model_step, read_raw,
+                   report_mode_rows, settled_time, slip_margin, snapshot, snapshot_lines, time_mean, timed,
+                   write_csv)
 from .standby import standby_figures
 
 # Start, count and steps
@@ -59,88 +58,18 @@ WINDOW_PRE     = {0: 48e-9, 1: 24e-9}
 # chosen and was never used to choose it.
 SECOND_STEP    = -150e-12
 
-# The vco bench, whose band curves the model takes, integrates with the trapezoidal rule and a
-# 1e10 ohm shunt, and the acquisition runs do the same. With Gear's second order at the same
-# step, 50 points a period, the ring ran 1.5 % slow to 0.9 % fast against the same deck at 400
-# points a period, by band and corner, where the trapezoidal rule stayed within 0.24 %; a 1e9 ohm
-# shunt and gmin of 1e-11 moved it 0.5 % fast again (failure note "the transistor runs integrated
-# the ring with another method than the vco bench").
-# Time: model evaluation is 90 % of the CPU (about 1050 PSP transistors, 9 ms a Newton
-# iteration). At 50 points a period a fifth of the time points were rejected by the charge
-# tolerance; chgtol 1e-13 (a tenth of a small node's charge swing) and 25 points a period cut the
-# CPU of a 30 ns stretch at tt from 49 s to 31 s, and abstol 1e-10 (a hundred-thousandth of the
-# pump's 12 uA) keeps Newton from chasing leakage currents. The ring's frequency under these
-# settings lies within the figures of benches/dev/vco_integration.py (Closed loop on
-# transistors, section 8.6).
-# The reference drives the kit buffer's gate straight from its 100 ps edges: the trapezoidal
-# rule rang on the pad's node, 50 ohm into 200 fF, until the 576 MHz run at ff stopped at 995 ns.
-# The whole core's operating point is fragile: under the earlier ladder of shunts each setting
-# failed in at least one pre-run where another went through. A transistor run that finds no
-# operating point is run again with the next shunt setting, and one that stops in its transient
-# with "Timestep too small" again with Gear's method at the same shunts. A 1e10 ohm shunt leaks
-# at most 0.12 nA a node.
-POINTS         = 25
-TOLERANCES     = "chgtol=1e-13 abstol=1e-10"
-SOLVER_LADDER = (
-    f".options method=trap rshunt=1e10 {TOLERANCES}",
-    f".options method=trap rshunt=1e10 gmin=1e-11 {TOLERANCES}",
-    f".options method=trap rshunt=1e9 gmin=1e-11 {TOLERANCES}",
-)
-DAMPED = ("method=trap", "method=gear maxord=2")
-TIMESTEP = re.compile(r"Timestep too small")
-
-
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-class AcquisitionRun:
+class AcquisitionRun(TransistorRun):
     """One mode of the whole core: pre-runs with vctrl held, then the acquisition and the two
-    steps in one transient from the last pre-run's state."""
+    steps in one transient from the last pre-run's state. Its runs integrate as the loop bench's
+    transistor runs do (loop.SOLVER_LADDER)."""
 
     def __init__(self, bench, setting, params, tag):
-        self.bench, self.setting, self.params, self.tag = bench, setting, params, tag
-        self.ports = core_ports()
-        self.step = 1 / (setting.target * POINTS)
-
-    def _run(self, name, reference, initial, hold, stop, saved=None):
-        """One run, repeated with the next shunt setting while it finds no operating point, and with
-        Gear's method once it stops in its transient; the name of the run that finished, whose output
-        is NAME.raw or NAME.txt."""
-        settings = [options for line in SOLVER_LADDER for options in (line, line.replace(*DAMPED))]
-        attempt, tried = 0, 0
-        while True:
-            options = settings[attempt]
-            label = name if tried == 0 else f"{name}_s{tried}"
-            tried += 1
-            output = f"{label}.txt" if saved else f"{label}.raw"
-            body, driven = core_deck(self.bench, self.ports, self.setting, reference, initial, hold, stop,
-                                     self.step, saved, output, options, pad=False)
-            last = attempt + 2 >= len(settings)
-            try:
-                self.bench.simulate(f"customquadclock transistor loop {label}, {self.bench.corner}", body, label,
-                                    stop_on=OPTRAN_USED)
-            except SimulationStopped:
-                if last:
-                    raise SimulationError(f"{name}: no operating point at any setting of the solver ladder; "
-                                          f"see {self.bench.folder / (label + '.log')}") from None
-                print(f"# {label}: operating point only by transient, stopped there, next setting", flush=True)
-                attempt += 2 - attempt % 2
-                continue
-            except SimulationError:
-                log = self.bench.folder / f"{label}.log"
-                text = log.read_text() if log.exists() else ""
-                if TIMESTEP.search(text) and attempt % 2 == 0:
-                    print(f"# {label}: timestep too small in the transient, again with Gear's method", flush=True)
-                    attempt += 1
-                    continue
-                if not CONVERGENCE.search(text) or last:
-                    raise
-                attempt += 2 - attempt % 2
-                continue
-            if tried > 1:
-                print(f"# {name}: converged with {options.removeprefix('.options ')} (run {tried})")
-            return driven, label
+        super().__init__(bench, setting, tag)
+        self.params = params
 
     def prepare(self):
         """The start: a short run at a first start level above the model's lock voltage, raised if
@@ -376,7 +305,7 @@ def replot(folder, path, vdd):
 # Stage and command
 # ----------------------------------------------------------------------------
 
-def acquisition_stage(bench, saved=None, plot_path=None):
+def acquisition_stage(bench, saved=None, plot_path=None, modes=(0, 1)):
     params, settings = block_runs(bench, saved)
     bench.report("cpu_blocks_s", getattr(bench, "blocks_cpu_s", 0.0), "s, block runs")
     start = children_cpu()
@@ -384,12 +313,12 @@ def acquisition_stage(bench, saved=None, plot_path=None):
 
     # The two modes' acquisition runs each have a worker process running one ngspice at a time,
     # so that each mode's CPU time is its own.
-    with ProcessPoolExecutor(2) as pool:
-        jobs = {mode: pool.submit(timed, acquisition_run, bench, settings[mode], params) for mode in (1, 0)}
-        results = {mode: jobs[mode].result() for mode in (0, 1)}
+    with ProcessPoolExecutor(len(modes)) as pool:
+        jobs = {mode: pool.submit(timed, acquisition_run, bench, settings[mode], params) for mode in sorted(modes)[::-1]}
+        results = {mode: jobs[mode].result() for mode in sorted(modes)}
 
     worst_lock, worst_model, worst_spur, margins, constant, records = 0.0, 0.0, -np.inf, [], True, {}
-    for mode in (0, 1):
+    for mode in sorted(modes):
         setting = settings[mode]
         (run, count, predicted, table), cpu = results[mode]
         figures = acquisition_figures(bench, setting, table, count)
@@ -476,6 +405,7 @@ def main(argv=None):
     parser.add_argument("--extracted", help="netlist holding the extracted cqc_prescaler (signoff extract), "
                                             "for runs outside sign-off")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--modes", default="0,1", help="modes to run, comma-separated (default 0,1)")
     parser.add_argument("--replot", help="with --plot, draw the PNG again from the acquisition tables of this "
                                          "run folder, at the corner's vdd, and run nothing")
     args, _ = parser.parse_known_args(argv)
@@ -493,7 +423,10 @@ def main(argv=None):
             bench.netlist = bench.netlist.replace(subckt(bench.netlist, "cqc_prescaler"), extracted)
         bench.netlist = fold_parallel(bench.netlist)
         bench.write()
-        acquisition_stage(bench, args.parameters, args.plot)
+        modes = tuple(sorted({int(mode) for mode in args.modes.split(",")}))
+        if not modes or not set(modes) <= {0, 1}:
+            raise ValueError(f"--modes {args.modes}: modes are 0 and 1")
+        acquisition_stage(bench, args.parameters, args.plot, modes)
     except (SimulationError, MeasureError, ImportError, ValueError, OSError) as error:
         sys.exit(f"acquisition: {error}")
 

@@ -23,7 +23,6 @@ F_REF          = 48e6
 PERIOD         = 1 / F_REF
 N_BY_MODE      = {0: 8, 1: 12}
 EDGE           = 100e-12
-STEPS          = 50
 SAMP_TRIM      = 4
 JUDGED         = 20
 
@@ -45,6 +44,7 @@ TAIL           = 2e-9
 WINDOW_CLK     = 12e-9
 WINDOW_PRE     = 24e-9
 QUIET          = 3
+IN_LOCK        = 20
 STEP           = 300e-12
 AFTER          = 10
 QUIET_PS       = 30
@@ -53,23 +53,35 @@ SECOND_CYCLES  = 3
 PRESCALER_LOCK = 1e-3
 
 
-# The trapezoidal rule rang step to step on ref_pad, 50 ohm into a buffer's gate,
-# until the whole loop stopped at ff with "Timestep too small", and xmu=0.45 only
-# moved the stop from 15 ns to 660 ns. Gear's second order damps that ringing.
-# The reference pad also carries 200 fF of pad and trace capacitance (10 ps with the
-# 50 ohm source); with the buffer's gate alone the step still collapsed there at ff.
-# The whole core's operating point and first steps are fragile: every setting below has
-# failed in at least one of the first pre-runs tried (tt, ss, ff, both modes, with and
-# without the pad capacitance) where another went through.
-# A transistor run that stops on convergence is run again with the next setting. The
-# shunt leaks at most 1.2 nA a node, about 1 ps of static offset against the 12 uA pump.
-SOLVER_LADDER = (
-    ".options method=gear maxord=2 rshunt=1e9 gmin=1e-11",
-    ".options method=gear maxord=2 rshunt=1e10",
-    ".options method=gear maxord=2 rshunt=1e9",
-    ".options method=gear maxord=2 rshunt=3e9",
+# The vco bench, whose band curves the model takes, integrates with the trapezoidal rule and a
+# 1e10 ohm shunt, and the transistor runs do the same. With Gear's second order at 50 points a
+# period the ring ran 1.5 % slow to 0.9 % fast against the same deck at 400 points a period, by
+# band and corner, where the trapezoidal rule stayed within 0.24 % (failure note "the transistor
+# runs integrated the ring with another method than the vco bench").
+# Model evaluation is 90 % of the CPU (about 1050 PSP transistors, 9 ms a Newton iteration). At
+# 50 points a period a fifth of the time points were rejected by the charge tolerance; chgtol
+# 1e-13 and 25 points a period cut a 30 ns stretch at tt from 49 s to 31 s of CPU, and abstol
+# 1e-10 keeps Newton from chasing leakage currents. Under these settings the ring runs 0.1 to
+# 0.6 % slow against the vco bench's deck at 400 points a period (benches/dev/vco_integration.py).
+# The trapezoidal rule rang on the reference pad's node, 50 ohm into 200 fF and a buffer's gate,
+# until a run at ff stopped with "Timestep too small", so the source's 100 ps edges drive the kit
+# buffer directly (core_deck).
+# The whole core's operating point is fragile: each shunt setting below failed in at least one
+# pre-run where another went through. A run that finds no operating point is run again with the
+# next shunt setting, and one that stops in its transient with "Timestep too small" again with
+# Gear's method at the same shunts. A 1e10 ohm shunt leaks at most 0.12 nA a node.
+POINTS         = 25
+TOLERANCES     = "chgtol=1e-13 abstol=1e-10"
+SOLVER_LADDER  = (
+    f".options method=trap rshunt=1e10 {TOLERANCES}",
+    f".options method=trap rshunt=1e10 gmin=1e-11 {TOLERANCES}",
+    f".options method=trap rshunt=1e9 gmin=1e-11 {TOLERANCES}",
 )
-INTEGRATION = SOLVER_LADDER[0]
+DAMPED         = ("method=trap", "method=gear maxord=2")
+TIMESTEP       = re.compile(r"Timestep too small")
+
+# The settling run's behavioural oscillator has no ring to resolve
+SETTLE_OPTIONS = ".options method=gear maxord=2 rshunt=1e9 gmin=1e-11"
 CONVERGENCE = re.compile(r"Timestep too small|stepping failed|operating point could not")
 
 
@@ -201,7 +213,7 @@ def settling_deck(bench, setting, table):
         "xfb fb fb_pad bench 0 sg13g2_buf_2",
         "",
         f".ic v(vctrl)={setting.vctrl:.6g} v(xfilter.plate)={setting.vctrl:.6g} v(xoscillator.excess)=0",
-        INTEGRATION,
+        SETTLE_OPTIONS,
         ".save v(ref) v(fb) v(vctrl)",
         f".tran {SETTLE_STEP:.4g} {SETTLE_STOP:.6e} 0 {SETTLE_STEP:.4g}",
         ".control",
@@ -254,10 +266,9 @@ def reference_lines(vdd, reference):
     return [f"vref ref_source 0 pwl({body})"]
 
 
-def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved, output, options=INTEGRATION,
-              pad=True):
+def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved, output, options, pad=False):
     """One run of the whole core with its serializer loads; output is a raw file or a wrdata table.
-    With pad false the source's 100 ps edges drive the kit buffer's gate directly."""
+    Without the pad the source's 100 ps edges drive the kit buffer's gate directly."""
     vdd = bench.vdd
     levels = code_levels(ports, setting.codes())
     drive = ["* reference: 50 ohm source, 100 ps edges, kit buffer",
@@ -269,7 +280,10 @@ def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved
         drive = ["* reference: 100 ps edges straight into the kit buffer; the pad's 50 ohm and",
                  "* 200 fF (10 ps) are left out, since the trapezoidal rule rings on that node",
                  *reference_lines(vdd, reference),
-                 "xref ref ref_source bench 0 sg13g2_buf_2"]
+                 "xref ref ref_source bench 0 sg13g2_buf_2",
+                 "* route from the buffer to the core's ref pin; with the buffer's output alone",
+                 "* the trapezoidal rule failed on node ref at ff",
+                 "croute ref 0 50f"]
     lines = [
         *core_supplies(vdd),
         "* The codes are DC sources standing for register outputs. No logic output",
@@ -379,32 +393,45 @@ class TransistorRun:
     def __init__(self, bench, setting, tag):
         self.bench, self.setting, self.tag = bench, setting, tag
         self.ports = core_ports()
-        self.step = 1 / (setting.target * STEPS)
+        self.step = 1 / (setting.target * POINTS)
 
     def _run(self, name, reference, initial, hold, stop, saved=None):
-        """One run, repeated with the next solver setting while it stops on convergence; the
-        name of the run that finished, whose output is NAME.raw or NAME.txt."""
-        for attempt, options in enumerate(SOLVER_LADDER):
-            label = name if attempt == 0 else f"{name}_s{attempt}"
+        """One run, repeated with the next shunt setting while it finds no operating point, and with
+        Gear's method once it stops in its transient; the name of the run that finished, whose output
+        is NAME.raw or NAME.txt."""
+        settings = [options for line in SOLVER_LADDER for options in (line, line.replace(*DAMPED))]
+        attempt, tried = 0, 0
+        while True:
+            options = settings[attempt]
+            label = name if tried == 0 else f"{name}_s{tried}"
+            tried += 1
             output = f"{label}.txt" if saved else f"{label}.raw"
             body, driven = core_deck(self.bench, self.ports, self.setting, reference, initial, hold, stop,
                                      self.step, saved, output, options)
+            last = attempt + 2 >= len(settings)
             try:
                 self.bench.simulate(f"customquadclock transistor loop {label}, {self.bench.corner}", body, label,
                                     stop_on=OPTRAN_USED)
             except SimulationStopped:
-                if attempt + 1 == len(SOLVER_LADDER):
+                if last:
                     raise SimulationError(f"{name}: no operating point at any setting of the solver ladder; "
                                           f"see {self.bench.folder / (label + '.log')}") from None
                 print(f"# {label}: operating point only by transient, stopped there, next setting", flush=True)
+                attempt += 2 - attempt % 2
                 continue
             except SimulationError:
                 log = self.bench.folder / f"{label}.log"
-                if not (log.exists() and CONVERGENCE.search(log.read_text())) or attempt + 1 == len(SOLVER_LADDER):
+                text = log.read_text() if log.exists() else ""
+                if TIMESTEP.search(text) and attempt % 2 == 0:
+                    print(f"# {label}: timestep too small in the transient, again with Gear's method", flush=True)
+                    attempt += 1
+                    continue
+                if not CONVERGENCE.search(text) or last:
                     raise
+                attempt += 2 - attempt % 2
                 continue
-            if attempt:
-                print(f"# {name}: converged with setting {attempt + 1} of the solver ladder ({options.removeprefix('.options ')})")
+            if tried > 1:
+                print(f"# {name}: converged with {options.removeprefix('.options ')} (run {tried})")
             return driven, label
 
     def prepare(self):
@@ -478,13 +505,14 @@ def label_of(node):
     return node.replace("v(xcore.xfilter.", "v(").replace("v(xcore.", "").replace("v(", "").replace("i(", "i_").rstrip(")")
 
 
-STEP_SAVED = ["v(ref)", "v(fb)", "v(clk0)", "v(xcore.vctrl)", "v(xcore.xfilter.plate)", "v(xcore.pre)",
+STEP_SAVED = ["v(ref)", "v(fb)", "v(clk0)", "v(clk180)", "v(xcore.vctrl)", "v(xcore.xfilter.plate)", "v(xcore.pre)",
               "v(xcore.xsampler.slip_clock)", "v(xcore.bypass)", "v(slip_state)", "i(vdd)"]
 
 
 def step_rises(next_fb):
-    """Reference edges at the PFD: QUIET in lock, then AFTER + 1 delayed by STEP."""
-    return [next_fb + k * PERIOD + (STEP if k >= QUIET else 0.0) for k in range(QUIET + AFTER + 1)]
+    """Reference edges at the PFD: IN_LOCK in lock, then AFTER + 1 delayed by STEP. The cycles in
+    lock are a whole number of reference periods for the output spectrum."""
+    return [next_fb + k * PERIOD + (STEP if k >= IN_LOCK else 0.0) for k in range(IN_LOCK + AFTER + 1)]
 
 
 def step_run(bench, setting):
@@ -583,16 +611,17 @@ def step_figures(bench, setting, table, rises):
     if ref.size != len(rises):
         raise MeasureError(f"mode {setting.mode}: {ref.size} reference edges, {len(rises)} were placed")
     errors = edge_offsets(ref, fb)
-    quiet = float(np.max(np.abs(errors[:QUIET])))
+    quiet = float(np.max(np.abs(errors[IN_LOCK - QUIET:IN_LOCK])))
 
     # The step response is taken from the locked offset, which the model does not hold.
-    offset = float(np.mean(errors[:QUIET]))
-    after = errors[QUIET:] - offset
+    offset = float(np.mean(errors[IN_LOCK - QUIET:IN_LOCK]))
+    after = errors[IN_LOCK:] - offset
     counts = cycle_counts(table, vdd)
-    moment = ref[QUIET]
+    moment = ref[IN_LOCK]
     before = float(np.interp(moment - 1e-9, table["time"], table["vctrl"]))
-    later = float(np.interp(ref[QUIET + 1] - 1e-9, table["time"], table["vctrl"]))
+    later = float(np.interp(ref[IN_LOCK + 1] - 1e-9, table["time"], table["vctrl"]))
     figures = {
+        "in_lock": float(np.max(np.abs(errors[:IN_LOCK]))),
         "quiet": quiet,
         "offset": offset,
         "counts": counts,
@@ -601,8 +630,8 @@ def step_figures(bench, setting, table, rises):
         "vctrl_step": later - before,
         "vctrl": float(np.interp(moment, table["time"], table["vctrl"])),
         "plate": float(np.interp(moment, table["time"], table["plate"])),
-        "lock_vctrl": time_mean(table["time"], table["vctrl"], ref[0], ref[QUIET]),
-        "settled": (ref[0], ref[QUIET]),
+        "lock_vctrl": time_mean(table["time"], table["vctrl"], ref[0], ref[IN_LOCK]),
+        "settled": (ref[0], ref[IN_LOCK]),
     }
     # The slip flip-flop is clocked through a kit delay gate after the prescaler output
     clock = measure.edges(table["time"], table["xsampler.slip_clock"], vdd / 2)
@@ -703,7 +732,7 @@ def loop_stage(bench, saved=None):
     # ------------------------------------------------------------------------
     # Transistor runs and the model
     # ------------------------------------------------------------------------
-    worst_model, margins, constant = 0.0, [], True
+    worst_model, worst_spur, margins, constant = 0.0, -np.inf, [], True
     for mode in (0, 1):
         setting = settings[mode]
         (run, table, rises), cpu = results[mode]
@@ -712,7 +741,10 @@ def loop_stage(bench, saved=None):
         bench.report(f"mode{mode}_start_mhz", run.start_mhz[2], f"MHz, {source}, held pre-run before the "
                      f"judged run ({run.start_mhz[0]:.2f} MHz at the band curve's vctrl, "
                      f"{run.start_mhz[1]:.2f} MHz after the first correction)")
-        bench.report(f"mode{mode}_quiet_ps", figures["quiet"] * 1e12, f"ps, {source}, worst of {QUIET} quiet cycles")
+        bench.report(f"mode{mode}_in_lock_ps", figures["in_lock"] * 1e12, f"ps, {source}, worst of the {IN_LOCK} "
+                     f"cycles before the step")
+        bench.report(f"mode{mode}_quiet_ps", figures["quiet"] * 1e12, f"ps, {source}, worst of the last {QUIET} "
+                     f"cycles before the step")
         report_mode_rows(bench, mode, setting, figures, source)
         predicted = model_step(params, setting, figures, figures["vctrl"], figures["plate"], STEP)
         error_pct, ours, theirs, ok = compare(predicted, figures["after"], STEP)
@@ -725,16 +757,24 @@ def loop_stage(bench, saved=None):
         margins.append(min(figures["setup"], figures["hold"]))
         constant = constant and figures["slip_constant"]
         print(f"# {source}: slip setup {figures['setup'] * 1e12:.0f} ps, hold {figures['hold'] * 1e12:.0f} ps")
+
+        # Power and the spur over the cycles in lock, a whole number of reference periods
+        start, stop = figures["settled"]
+        spur = measure.output_spur_dbc(table["time"], table["clk0"] - table["clk180"], F_REF, setting.n, start, stop)
+        ripple = measure.spur_dbc(table["time"], table["vctrl"], F_REF, setting.kvco, start, stop)
+        bench.report(f"mode{mode}_spur_dbc", spur, f"dBc, {source}, spectrum of clk0 - clk180 over the {IN_LOCK} "
+                     f"cycles before the step, Hann window")
+        bench.report(f"mode{mode}_spur_ripple_dbc", ripple, "dBc, the same cycles, vctrl ripple through Kvco, "
+                     "a cross-check, not judged")
+        worst_spur = max(worst_spur, spur)
         if mode == 1:
-            start, stop = figures["settled"]
             power = measure.power_mw(table["time"], table["i_vdd"], bench.vdd, start, stop)
-            spur = measure.spur_dbc(table["time"], table["vctrl"], F_REF, setting.kvco, start, stop)
 
     bench.report("model_error_pct", worst_model, "%, model against transistor runs, worse mode")
     bench.report("slip_margin_ps", min(margins) * 1e12, "ps, transistor runs, worse side and mode")
     bench.report("slip_state_ok", int(constant), "transistor runs, 1 = slip_state constant in lock")
     bench.report("power_mw", power, "mW, transistor run mode 1, locked at 576 MHz, serializer loads excluded")
-    bench.report("spur_dbc", spur, "dBc, transistor run mode 1, estimate from vctrl ripple")
+    bench.report("spur_dbc", worst_spur, "dBc, transistor runs, worse mode, output spectrum")
     bench.report("cpu_s", getattr(bench, "blocks_cpu_s", 0.0) + children_cpu() - start,
                  "s, whole bench, Python workers of the transistor runs included")
 

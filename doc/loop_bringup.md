@@ -22,7 +22,7 @@ It integrates the excess phase against the target from the band's quadratic, so 
 Reference and fb each drive the PFD through 50 ohm and a kit buffer (`sg13g2_buf_2`), so the PFD sees real gate edges on both inputs.
 The run starts with vctrl and the filter plate at the control voltage, and the reference's first edge 2 ns after fb's.
 It lasts 2 us with steps of at most 50 ps, and `lock_ps` is the largest |ref - fb| offset over the last 20 reference cycles.
-Every deck of the bench uses Gear integration of second order, because the trapezoidal rule rang on the reference input at ff.
+The settling run integrates with Gear's second order, because the trapezoidal rule rang on the reference input at ff, and its behavioural oscillator has no ring whose frequency that method would move.
 
 ## 3 Transistor runs
 
@@ -35,31 +35,38 @@ Each run therefore starts from the node voltages of two short pre-runs, written 
 | frequency run | operating point | held at the model's control voltage | a copy of fb | 20 ns, clk0 frequency over the last 12 ns |
 | first pre-run | operating point | held, corrected by the frequency run | a copy of fb, so the PFD stays idle | 100 ns (mode 0), 60 ns (mode 1) |
 | second pre-run | snapshot of the first | held, corrected by the measured frequency | one edge on the expected fb edge, which times the reference buffer | three fb cycles |
-| judged run | snapshot of the second | free, corrected again | 14 edges at the PFD, the fourth and later ones 300 ps late | 3 ns + 13 reference cycles |
+| judged run | snapshot of the second | free, corrected again | 31 edges at the PFD, the 21st and later ones 300 ps late | 3 ns + 30 reference cycles |
 
 A snapshot is taken 3 ns before an fb edge, where the PFD is idle and the reference is low, and the device models' internal nodes are left to the operating point.
 The first pre-run checks that the prescaler output runs at exactly half the VCO frequency, within 0.1 %, before the snapshot.
 The first pre-run starts from its own operating point rather than from a step of vctrl, because the V-I converter follows such a step over tens of nanoseconds.
 Every correction to vctrl uses the band curve's Kvco, and the last one takes the frequency over the last fb cycle of the second pre-run, since at ss the oscillator follows a step of vctrl over tens of nanoseconds.
 The judged run places its first reference edge on the fb edge predicted from the second pre-run, less the buffer's delay measured there.
+Its 20 cycles in lock before the step are a whole number of reference periods, over which the output spectrum, the power and the lock point are taken.
+
+The transistor runs integrate as the vco bench does, with the trapezoidal rule and a 1e10 ohm shunt, so that the ring runs on the band curves that the model takes (failure note "the transistor runs integrated the ring with another method than the vco bench").
+The charge tolerance is raised to 1e-13 C and the current tolerance to 1e-10 A, and the step is at most 1/25 of the VCO period, which cut the CPU of a 30 ns stretch of the 384 MHz run at tt from 49 s to 31 s (section 8.6).
+The reference source's 100 ps edges drive the kit buffer's gate directly, since the trapezoidal rule rang on the pad's 50 ohm and 200 fF.
+A run that finds no operating point runs again with the next shunt setting (1e10 ohm, then with gmin at 1e-11 S, then 1e9 ohm with gmin at 1e-11 S), and one that stops in its transient with "Timestep too small" runs again with Gear's second order at the same shunts.
 
 The judged run gives the following figures.
 
 | figure | rule |
 |--------|------|
-| `modeM_quiet_ok` | largest \|fb - ref\| over the three quiet edges at most 30 ps |
+| `modeM_in_lock_ps` | largest \|fb - ref\| over the 20 edges before the step (printed, not a row) |
+| `modeM_quiet_ok` | largest \|fb - ref\| over the last three edges before the step at most 30 ps |
 | `modeM_count_ok` | exactly N clk0 cycles in every fb cycle of the run |
 | `modeM_sign_ok` | after the step, vctrl falls and the error shrinks to at most half |
 | `slip_margin_ps` | smallest time between a rising edge of the slip flip-flop's clock (the prescaler output after a kit delay gate, `xsampler.slip_clock`) and a transition of the bypass divider, worse side and mode |
 | `slip_state_ok` | slip_state keeps one level through both runs |
-| `power_mw` | supply power of the core over the quiet cycles at 576 MHz, serializer loads excluded |
-| `spur_dbc` | reference spur estimated from the vctrl ripple over the quiet cycles (stretch row) |
+| `power_mw` | supply power of the core over the 20 cycles in lock at 576 MHz, serializer loads excluded |
+| `spur_dbc` | the larger reference sideband of clk0 - clk180 against its carrier over the 20 cycles in lock, worse mode (stretch row), as in section 8.2, with the vctrl ripple through Kvco printed beside it as `modeM_spur_ripple_dbc` |
 
 ## 4 Model comparison
 
-`cqc.model.step_response` starts from the transistor run's vctrl and filter plate at the stepped edge, each taken relative to the run's lock point (the mean vctrl over the quiet cycles) and added to the model's lock point.
+`cqc.model.step_response` starts from the transistor run's vctrl and filter plate at the stepped edge, each taken relative to the run's lock point (the mean vctrl over the 20 cycles in lock) and added to the model's lock point.
 Without that shift the few millivolts between the core's lock point and the VCO bench's would show as a frequency error.
-The transistor record is taken from its locked offset, the mean of the quiet errors.
+The transistor record is taken from its locked offset, the mean of the last three errors before the step.
 Both records hold the error at the stepped edge and the ten edges after it.
 `model_error_pct` is the largest |model - transistor| difference as a share of the 300 ps step, worse mode, and `modeM_correction_ok` holds when the change of error over the ten cycles is within 10 % of the model's.
 A test (`tests/test_loop_figures.py`) shows that a doubled or halved loop gain fails both figures, while a gain 10 % off passes.

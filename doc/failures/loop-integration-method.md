@@ -20,5 +20,5 @@ Neither the load nor the supply of the VCO differs between the two benches in a 
 
 Fix: the acquisition runs (`cqc.benches.acquisition`, Closed loop on transistors, section 8) integrate with the trapezoidal rule and a 1e10 ohm shunt, as the vco bench does, and go to Gear's method at the same shunts only for a run that stops in its transient with "Timestep too small".
 The trapezoidal rule had been dropped because it rang on the reference pad at ff (failure note "timestep too small at ff in the whole loop"), and it still does: with the pad's 200 fF the 576 MHz acquisition run at ff stopped so at 995 ns, on node ref_pad, and ran again with Gear's method (development run of section 8.4 there).
-CI's loop bench keeps Gear's method for its transistor runs started in lock, so their core still runs off the band curve at ff, which `signoff/pending` lists as core_band_curve.
+CI's loop bench now integrates its transistor runs started in lock in the same way, with the reference straight into the kit buffer (failure note "timestep too small at ff in the whole loop"), so its core runs on the vco bench's curves as well.
 The trapezoidal rule took about a quarter less CPU than Gear's method on the same 120 ns of the whole core at tt (245 against 309 s, development runs of a deck of the whole core from its operating point with the prescaler's schematic).

@@ -8,4 +8,6 @@ Every deck of the loop bench now uses Gear integration of second order, which da
 The run's cause, found again for the acquisition runs: the node had no capacitance but the buffer's gate, so its time constant with the 50 ohm source lay far below the step, and the trapezoidal rule, which does not damp such a node, rang until Newton failed.
 The reference pad later got 200 fF of pad and trace capacitance (10 ps with the source), which is still below the 35 ps step at 576 MHz.
 The acquisition runs integrate with the trapezoidal rule again, as the vco bench does (failure note "the transistor runs integrated the ring with another method than the vco bench"), and at ff the 576 MHz run stopped at 995 ns on ref_pad in the same way; it ran again with Gear's method, which took about an hour more.
-Not done yet: a reference drive whose pad node the trapezoidal rule resolves at its step, for example an ideal source at the buffer's input or a pad capacitance whose time constant with the source exceeds the step.
+Fix: the transistor runs of the loop bench and the acquisition runs drive the kit buffer's gate straight from the source's 100 ps edges, with no pad node (`cqc.benches.loop.core_deck`).
+The pad's 10 ps would only round edges that the buffer sharpens again, and the node that rang no longer exists.
+The settling run keeps its pad and Gear's method.
