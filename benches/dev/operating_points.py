@@ -5,7 +5,9 @@
 # the extracted prescaler at each combination of process (tt, ss, ff), supply (1.14, 1.20 and
 # 1.26 V) and temperature (-40, 27 and 125 C), with res, cap and hbt following the process as in
 # the sign-off corners. Each combination is a corner of its own, such as ss_1v14_m40, in
-# build/run/operating_points/NAME, where result.json, figures.txt and parameters.json are left.
+# build/run/operating_points/NAME, where result.json, figures.txt and parameters.json are left, and
+# a combination run again moves its earlier folder to build/run/operating_points/earlier/NAME.
+# A deck that falls back to ngspice's transient operating point fails its combination.
 # Development script, outside sign-off:
 #
 #   python3 benches/dev/operating_points.py --workers 2
@@ -43,6 +45,10 @@ FIRST = ["ff_1v14_125", "ss_1v14_125", "ss_1v14_m40", "ff_1v20_125", "ff_1v26_12
 # Lines of an ngspice log that say why a run stopped
 STOPPED = re.compile(r"(?im)^.*(error|failed|too small|singular|aborted|no convergence).*$")
 FIGURE  = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)")
+
+# A deck whose gmin and source stepping both fail may still run on from ngspice's transient
+# operating point, which is no true operating point and counts as a failure here.
+FALLBACK = re.compile(r"Transient op started")
 
 
 # ----------------------------------------------------------------------------
@@ -86,16 +92,25 @@ def stop_line(message):
     return None, message.strip().splitlines()[0] if message.strip() else "no message"
 
 
+def fallbacks(folder):
+    """Logs of the folder and its temperature subfolders that fell back to the transient operating point."""
+    return sorted(str(log.relative_to(folder)) for log in folder.rglob("*.log")
+                  if FALLBACK.search(log.read_text(errors="replace")))
+
+
 def figures(text):
     return {label: float(value) for label, value in FIGURE.findall(text)}
 
 
 def run_one(label, extracted):
+    # Earlier run of the combination kept aside
     folder = RUNS / label
-    earlier = folder / "figures.txt"
-    if earlier.exists():
-        shutil.copy(earlier, folder / "figures_earlier.txt")
-    folder.mkdir(parents=True, exist_ok=True)
+    earlier = RUNS / "earlier" / label
+    if folder.exists():
+        shutil.rmtree(earlier, ignore_errors=True)
+        earlier.parent.mkdir(parents=True, exist_ok=True)
+        folder.rename(earlier)
+    folder.mkdir(parents=True)
     result = {"name": label, "corner": kit.CROSSINGS[label], "workers": blocks.BLOCK_WORKERS,
               "started": time.strftime("%Y-%m-%d %H:%M:%S UTC", time.gmtime())}
     start, wall = children_cpu(), time.time()
@@ -105,6 +120,9 @@ def run_one(label, extracted):
     bench.netlist = bench.netlist.replace(subckt(bench.netlist, "cqc_prescaler"), extracted)
     bench.netlist = fold_parallel(bench.netlist)
     bench.write()
+
+    # Every combination runs its decks, rather than reading an earlier result from the store
+    (kit.ROOT / "build" / "blocks" / f"{blocks._store_key(bench)}.json").unlink(missing_ok=True)
 
     printed = folder / "figures.txt"
     try:
@@ -118,17 +136,20 @@ def run_one(label, extracted):
         result.update(result="failed", error=f"{type(error).__name__}: {error}", log=log, line=line)
     result["children_cpu_s"] = children_cpu() - start
     result["wall_s"] = time.time() - wall
-    result["store_read"] = "block runs read from" in printed.read_text()
+    result["fallbacks"] = fallbacks(folder)
+    if result["result"] == "completed" and result["fallbacks"]:
+        log = folder / result["fallbacks"][0]
+        result.update(result="transient op", log=str(log), line=FALLBACK.pattern)
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
 
 def changes(label):
-    """(figure, earlier, now) of the figure that moved most against figures_earlier.txt, else None."""
-    folder = RUNS / label
-    if not (folder / "figures_earlier.txt").exists() or not (folder / "figures.txt").exists():
+    """(figure, earlier, now) of the figure that moved most against the earlier run, else None."""
+    now, then = RUNS / label / "figures.txt", RUNS / "earlier" / label / "figures.txt"
+    if not now.exists() or not then.exists():
         return None
-    before, after = figures((folder / "figures_earlier.txt").read_text()), figures((folder / "figures.txt").read_text())
+    before, after = figures(then.read_text()), figures(now.read_text())
     common = [key for key in before if key in after]
     if not common:
         return None
@@ -142,28 +163,33 @@ def changes(label):
 
 def line_of(result):
     if result["result"] == "completed":
-        cpu = "read from the store" if result.get("store_read") else f"{result['ngspice_cpu_s']:.0f} s of ngspice"
-        return f"{result['name']:<12} completed   {cpu}"
+        return f"{result['name']:<12} completed     {result['ngspice_cpu_s']:.0f} s of ngspice"
+    if result["result"] == "transient op":
+        return (f"{result['name']:<12} TRANSIENT OP  {', '.join(result['fallbacks'])}   "
+                f"({result['ngspice_cpu_s']:.0f} s of ngspice)")
     deck = Path(result["log"]).stem if result.get("log") else "no log"
-    return (f"{result['name']:<12} FAILED      {deck}: {result['line']}   "
+    return (f"{result['name']:<12} FAILED        {deck}: {result['line']}   "
             f"({result['children_cpu_s']:.0f} s of CPU to the failure)")
 
 
 def table(labels):
-    print(f"{'combination':<12} {'process':<7} {'vdd':>6} {'temp':>6}  {'result':<10} {'CPU (s)':>8}  deck")
+    print(f"{'combination':<12} {'process':<7} {'vdd':>6} {'temp':>6}  {'result':<12} {'CPU (s)':>8}  deck")
     failed = 0
     for label in labels:
         path = RUNS / label / "result.json"
         if not path.exists():
-            print(f"{label:<12} {'':<7} {'':>6} {'':>6}  {'not run':<10}")
+            print(f"{label:<12} {'':<7} {'':>6} {'':>6}  {'not run':<12}")
             failed += 1
             continue
         result = json.loads(path.read_text())
+        result["fallbacks"] = fallbacks(RUNS / label)
+        if result["result"] == "completed" and result["fallbacks"]:
+            result["result"] = "transient op"
         entry = result["corner"]
         cpu = result.get("ngspice_cpu_s", result["children_cpu_s"])
-        deck = Path(result["log"]).stem if result.get("log") else ""
+        decks = ", ".join(result.get("fallbacks", [])) or (Path(result["log"]).stem if result.get("log") else "")
         print(f"{label:<12} {entry['process']:<7} {entry['vdd']:>6.2f} {entry['temp']:>6}  "
-              f"{result['result']:<10} {cpu:>8.0f}  {deck}")
+              f"{result['result']:<12} {cpu:>8.0f}  {decks}")
         failed += result["result"] != "completed"
     return failed
 

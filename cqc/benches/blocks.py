@@ -120,15 +120,18 @@ def force_levels(bench):
 def filter_figures(bench):
     """R, C1 and C2 of cqc_lf at the corner, from its admittance at two frequencies."""
     low, high = FILTER_HZ
+    # The filter is driven by a voltage, since driven by a current its capacitors leave the
+    # operating point without a solution and ngspice falls back to a transient one. The source's
+    # current flows out of vctrl, so the admittance is its negative.
     body = "\n".join([
-        "iprobe 0 vctrl dc 0 ac 1",
+        "vprobe vctrl 0 dc 0 ac 1",
         "xfilter vctrl 0 cqc_lf",
         ".control",
         f"ac lin 1 {high:g} {high:g}",
-        "let y_high = 1/v(vctrl)",
+        "let y_high = -i(vprobe)",
         "print real(y_high) imag(y_high)",
         f"ac lin 1 {low:g} {low:g}",
-        "let y_low = 1/v(vctrl)",
+        "let y_low = -i(vprobe)",
         "print real(y_low) imag(y_low)",
         ".endc",
     ])

@@ -130,14 +130,16 @@ OUT_WIRE = "xout_wire out 0 cparasitic C=10f\n"
 INJECTION_NETS = ("tail_a", "tail_b", "gate_a", "gate_b")
 
 
-# The whole sampler's slip flip-flop, clocked through a delay gate from out at its mid-rail rest
-# level, has no operating point at ss_cold without a shunt on every node (as in the loop bench).
-SAMPLER_SHUNT = ".options rshunt=1e12\n"
+# Every session deck carries a shunt on every node, as the vco and loop benches do. Without one the
+# whole sampler had no operating point at ss_cold (its slip flip-flop rests half open), and at ss,
+# 1.14 V and -40 C neither had a search run with injection on, where several nodes are held by off
+# devices' leakage alone.
+SHUNT = ".options rshunt=1e10"
 
 
 def fixed(sampler):
     """Supplies, bias, injectors and prescaler, out loaded by the sampler or its clock input stage."""
-    deck = FIXED + SAMPLER_SHUNT if sampler else (
+    deck = FIXED if sampler else (
         "\n".join(line for line in FIXED.splitlines() if not line.startswith("xsampler")) + SAMPLER_INPUT)
     return deck + OUT_WIRE
 
@@ -323,7 +325,7 @@ class Session:
             fixed(self.sampler), controls(0, 0, 0, 1, 0),
             TAP.format(frequency=INPUT_MHZ[0], amplitude=TAP_AMP, ohm=TAP_OHM), initial,
             ".save v(out) v(inj) i(vpre)",
-            ".options method=trap",
+            ".options method=trap", SHUNT,
         ])
         title = f"customquadclock prescaler session {name}"
         deck = "\n".join([title, ".include models.spice", ".include cells.spice", body.strip(), ".end", ""])
