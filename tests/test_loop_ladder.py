@@ -87,12 +87,29 @@ def test_an_error_other_than_convergence_is_not_retried(tmp_path):
 
 
 @pytest.mark.parametrize("runner, ladder", RUNNERS)
-def test_a_timestep_too_small_runs_again_with_gear_at_the_same_shunts(tmp_path, runner, ladder):
+def test_a_timestep_too_small_runs_again_with_the_default_tolerances(tmp_path, runner, ladder):
     bench = FakeBench(tmp_path, ["Error: Timestep too small at 995 ns\n", "Note: Simulation executed"])
     _, label = runner(bench)
     assert label == "mode1_pre0_s1"
-    assert "method=trap" in bench.decks[0]
-    assert ladder[0].replace(*loop.DAMPED) in bench.decks[1]
+    assert loop.TOLERANCES in bench.decks[0]
+    assert ladder[0].replace(*loop.PRECISE) in bench.decks[1]
+    assert loop.TOLERANCES not in bench.decks[1] and "method=trap" in bench.decks[1]
+
+
+@pytest.mark.parametrize("runner, ladder", RUNNERS)
+def test_a_second_timestep_too_small_runs_again_with_gear_at_the_same_shunts(tmp_path, runner, ladder):
+    bench = FakeBench(tmp_path, ["Error: Timestep too small at 995 ns\n"] * 2 + ["Note: Simulation executed"])
+    _, label = runner(bench)
+    assert label == "mode1_pre0_s2"
+    assert ladder[0].replace(*loop.DAMPED) in bench.decks[2]
+
+
+@pytest.mark.parametrize("runner, ladder", RUNNERS)
+def test_a_timestep_too_small_under_gear_moves_to_the_next_shunt(tmp_path, runner, ladder):
+    bench = FakeBench(tmp_path, ["Error: Timestep too small at 995 ns\n"] * 3 + ["Note: Simulation executed"])
+    _, label = runner(bench)
+    assert label == "mode1_pre0_s3"
+    assert ladder[1] in bench.decks[3]
 
 
 def test_the_reference_drives_the_buffer_without_the_pad(tmp_path):

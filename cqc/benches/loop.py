@@ -59,25 +59,32 @@ PRESCALER_LOCK = 1e-3
 # band and corner, where the trapezoidal rule stayed within 0.24 % (failure note "the transistor
 # runs integrated the ring with another method than the vco bench").
 # Model evaluation is 90 % of the CPU (about 1050 PSP transistors, 9 ms a Newton iteration). At
-# 50 points a period a fifth of the time points were rejected by the charge tolerance; chgtol
-# 1e-13 and 25 points a period cut a 30 ns stretch at tt from 49 s to 31 s of CPU, and abstol
-# 1e-10 keeps Newton from chasing leakage currents. Under these settings the ring runs 0.1 to
-# 0.6 % slow against the vco bench's deck at 400 points a period (benches/dev/vco_integration.py).
+# the default tolerances a fifth of the time points were rejected by the charge tolerance; chgtol
+# 1e-13 cut a 30 ns stretch at tt from 49 s to 39 s of CPU at 50 points a period, and abstol
+# 1e-10 keeps Newton from chasing leakage currents. At 25 points a period the 384 MHz acquisition
+# runs at tt and ff stopped with "Timestep too small" on the digital nodes fb and xref.net1 within
+# 160 ns, so the step stays at 1/50 of the VCO period. Under the looser tolerances the ring runs
+# 0.15 % slow in band 4 and 0.01 % fast in band 11 at tt against the vco bench's own setting
+# (benches/dev/vco_integration.py).
 # The trapezoidal rule rang on the reference pad's node, 50 ohm into 200 fF and a buffer's gate,
 # until a run at ff stopped with "Timestep too small", so the source's 100 ps edges drive the kit
 # buffer directly (core_deck).
 # The whole core's operating point is fragile: each shunt setting below failed in at least one
 # pre-run where another went through. A run that finds no operating point is run again with the
-# next shunt setting, and one that stops in its transient with "Timestep too small" again with
-# Gear's method at the same shunts. A 1e10 ohm shunt leaks at most 0.12 nA a node.
-POINTS         = 25
+# next shunt setting. One that stops in its transient with "Timestep too small" is run again at
+# the same shunts first with the default tolerances (PRECISE), which ran every 384 MHz
+# acquisition of 2026-12-23 through, and then with Gear's method. A 1e10 ohm shunt leaks at most
+# 0.12 nA a node.
+POINTS         = 50
 TOLERANCES     = "chgtol=1e-13 abstol=1e-10"
 SOLVER_LADDER  = (
     f".options method=trap rshunt=1e10 {TOLERANCES}",
     f".options method=trap rshunt=1e10 gmin=1e-11 {TOLERANCES}",
     f".options method=trap rshunt=1e9 gmin=1e-11 {TOLERANCES}",
 )
+PRECISE        = (f" {TOLERANCES}", "")
 DAMPED         = ("method=trap", "method=gear maxord=2")
+RUNGS          = 3
 TIMESTEP       = re.compile(r"Timestep too small")
 
 # The settling run's behavioural oscillator has no ring to resolve
@@ -396,10 +403,11 @@ class TransistorRun:
         self.step = 1 / (setting.target * POINTS)
 
     def _run(self, name, reference, initial, hold, stop, saved=None):
-        """One run, repeated with the next shunt setting while it finds no operating point, and with
-        Gear's method once it stops in its transient; the name of the run that finished, whose output
-        is NAME.raw or NAME.txt."""
-        settings = [options for line in SOLVER_LADDER for options in (line, line.replace(*DAMPED))]
+        """One run, repeated with the next shunt setting while it finds no operating point, and at the
+        same shunts with the default tolerances and then with Gear's method while it stops in its
+        transient; the name of the run that finished, whose output is NAME.raw or NAME.txt."""
+        settings = [options for line in SOLVER_LADDER
+                    for options in (line, line.replace(*PRECISE), line.replace(*DAMPED))]
         attempt, tried = 0, 0
         while True:
             options = settings[attempt]
@@ -408,7 +416,7 @@ class TransistorRun:
             output = f"{label}.txt" if saved else f"{label}.raw"
             body, driven = core_deck(self.bench, self.ports, self.setting, reference, initial, hold, stop,
                                      self.step, saved, output, options)
-            last = attempt + 2 >= len(settings)
+            last = attempt + RUNGS >= len(settings)
             try:
                 self.bench.simulate(f"customquadclock transistor loop {label}, {self.bench.corner}", body, label,
                                     stop_on=OPTRAN_USED)
@@ -417,18 +425,19 @@ class TransistorRun:
                     raise SimulationError(f"{name}: no operating point at any setting of the solver ladder; "
                                           f"see {self.bench.folder / (label + '.log')}") from None
                 print(f"# {label}: operating point only by transient, stopped there, next setting", flush=True)
-                attempt += 2 - attempt % 2
+                attempt += RUNGS - attempt % RUNGS
                 continue
             except SimulationError:
                 log = self.bench.folder / f"{label}.log"
                 text = log.read_text() if log.exists() else ""
-                if TIMESTEP.search(text) and attempt % 2 == 0:
-                    print(f"# {label}: timestep too small in the transient, again with Gear's method", flush=True)
+                if TIMESTEP.search(text) and attempt % RUNGS < RUNGS - 1:
+                    again = "the default tolerances" if attempt % RUNGS == 0 else "Gear's method"
+                    print(f"# {label}: timestep too small in the transient, again with {again}", flush=True)
                     attempt += 1
                     continue
                 if not CONVERGENCE.search(text) or last:
                     raise
-                attempt += 2 - attempt % 2
+                attempt += RUNGS - attempt % RUNGS
                 continue
             if tried > 1:
                 print(f"# {name}: converged with {options.removeprefix('.options ')} (run {tried})")

@@ -11,3 +11,7 @@ The acquisition runs integrate with the trapezoidal rule again, as the vco bench
 Fix: the transistor runs of the loop bench and the acquisition runs drive the kit buffer's gate straight from the source's 100 ps edges, with no pad node (`cqc.benches.loop.core_deck`).
 The pad's 10 ps would only round edges that the buffer sharpens again, and the node that rang no longer exists.
 The settling run keeps its pad and Gear's method.
+A first 24 ns test of that drive at ff in the 576 MHz mode stopped at 22 ns with "Timestep too small" on node ref, the buffer's output, which then carried only the core's PFD gate (development run in build/run/prof_ff of 2026-12-23).
+The same test passed with 50 fF on that node, with `xmu=0.3`, or at 50 points a VCO period.
+Fix of that second stop: a 50 fF route from the buffer to the core's ref pin (`croute` in `cqc.benches.loop.core_deck`), the order of a few tens of micrometres of wire, which keeps the trapezoidal rule and 25 points a period.
+
