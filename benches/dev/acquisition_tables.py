@@ -46,7 +46,8 @@ def mode_figures(folder, params, setting, vdd):
 
     # The start level and the count as the run used them, from its deck and its table, since the
     # start and count rules may have changed since
-    decks = sorted(folder.glob(f"mode{setting.mode}_pre1.sp")) + sorted(folder.glob(f"mode{setting.mode}_pre1_s*.sp"))
+    # the last pre-run written, after any run again at another setting or a raised level
+    decks = sorted(folder.glob(f"mode{setting.mode}_pre1*.sp"), key=lambda path: path.stat().st_mtime)
     held = re.search(r"(?m)^vhold xcore\.vctrl 0 (\S+)", decks[-1].read_text()) if decks else None
     if not held:
         raise SimulationError(f"{folder} holds no pre-run deck with vctrl held for mode {setting.mode}")

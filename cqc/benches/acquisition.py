@@ -37,6 +37,12 @@ START_VCTRL    = 30e-3
 START_FREQ     = 0.015
 START_MARGIN   = 1.10
 START_PHASE    = 2e-9
+# The frequency run and the pre-run may find their operating points at different shunt settings
+# of the solver ladder, which move the ring by up to about 0.5 % (at ss the frequency run needed
+# the 1e9 ohm shunt and the pre-run did not, and the pre-run then ran 1.44 % fast). A pre-run
+# that finds the start less than START_FREQ fast is run again with the level raised by half as
+# much again as its shortfall against START_MARGIN x START_FREQ, at most START_RUNS pre-runs.
+START_RUNS     = 3
 
 # The acquisition's count of reference cycles: the model's first 20-cycle window within
 # LOCK_AIM_PS from the same start, plus those 20 judged cycles. The aim lies below the row's
@@ -98,23 +104,31 @@ class AcquisitionRun(TransistorRun):
 
         # The start level held from the operating point, the reference following fb, so that the
         # PFD stays idle while the prescaler pulls in.
-        first = f"{self.tag}_pre1"
-        driven, label = self._run(first, "follow", fresh_state(self.start, vdd), self.start, PRE_RUN[setting.mode])
-        vectors = read_raw(self.bench.folder / f"{label}.raw")
-        fb, clock = _edges(vectors, "v(fb)", vdd), _edges(vectors, "v(clk0)", vdd)
-        index = _snapshot_time(vectors, fb, n / setting.target, PRE_RUN[setting.mode])
-        moment = vectors["time"][index]
-        held = _frequency(clock, moment - WINDOW_CLK, moment)
-        window = WINDOW_PRE[setting.mode]
-        divided = _frequency(_edges(vectors, "v(xcore.pre)", vdd), moment - window, moment)
-        if abs(2 * divided / _frequency(clock, moment - window, moment) - 1) > PRESCALER_LOCK:
-            raise SimulationError(f"mode {setting.mode}: the prescaler runs at {divided / 1e6:.1f} MHz, not half of "
-                                  f"{held / 1e6:.1f} MHz, at the end of the pre-run (code {setting.pre_code}, "
-                                  f"cap {setting.pre_cap})")
-        self.start_error = held / setting.target - 1
-        if self.start_error < START_FREQ:
-            raise MeasureError(f"mode {setting.mode}: the start runs {100 * self.start_error:.2f} % from the "
-                               f"target, not at least {100 * START_FREQ:g} %")
+        for attempt in range(START_RUNS):
+            first = f"{self.tag}_pre1" if attempt == 0 else f"{self.tag}_pre1_r{attempt}"
+            driven, label = self._run(first, "follow", fresh_state(self.start, vdd), self.start,
+                                      PRE_RUN[setting.mode])
+            vectors = read_raw(self.bench.folder / f"{label}.raw")
+            fb, clock = _edges(vectors, "v(fb)", vdd), _edges(vectors, "v(clk0)", vdd)
+            index = _snapshot_time(vectors, fb, n / setting.target, PRE_RUN[setting.mode])
+            moment = vectors["time"][index]
+            held = _frequency(clock, moment - WINDOW_CLK, moment)
+            window = WINDOW_PRE[setting.mode]
+            divided = _frequency(_edges(vectors, "v(xcore.pre)", vdd), moment - window, moment)
+            if abs(2 * divided / _frequency(clock, moment - window, moment) - 1) > PRESCALER_LOCK:
+                raise SimulationError(f"mode {setting.mode}: the prescaler runs at {divided / 1e6:.1f} MHz, not "
+                                      f"half of {held / 1e6:.1f} MHz, at the end of the pre-run (code "
+                                      f"{setting.pre_code}, cap {setting.pre_cap})")
+            self.start_error = held / setting.target - 1
+            if self.start_error >= START_FREQ:
+                break
+            if attempt + 1 == START_RUNS:
+                raise MeasureError(f"mode {setting.mode}: the start runs {100 * self.start_error:.2f} % from the "
+                                   f"target after {START_RUNS} pre-runs, not at least {100 * START_FREQ:g} %")
+            raise_v = 1.5 * (aim - self.start_error) * setting.target / setting.kvco
+            print(f"# {first}: the start runs {100 * self.start_error:.2f} % from the target, not at least "
+                  f"{100 * START_FREQ:g} %; level raised by {1e3 * raise_v:.1f} mV", flush=True)
+            self.start += raise_v
 
         # The reference buffer's delay, from the copy of fb that it carries here
         ref = _edges(vectors, "v(ref)", vdd)

@@ -45,9 +45,9 @@ The judged run places its first reference edge on the fb edge predicted from the
 Its 20 cycles in lock before the step are a whole number of reference periods, over which the output spectrum, the power and the lock point are taken.
 
 The transistor runs integrate as the vco bench does, with the trapezoidal rule and a 1e10 ohm shunt, so that the ring runs on the band curves that the model takes (failure note "the transistor runs integrated the ring with another method than the vco bench").
-The charge tolerance is raised to 1e-13 C and the current tolerance to 1e-10 A, and the step is at most 1/25 of the VCO period, which cut the CPU of a 30 ns stretch of the 384 MHz run at tt from 49 s to 35 s (section 8.6).
+The charge tolerance is raised to 1e-13 C and the current tolerance to 1e-10 A, and the step is at most 1/50 of the VCO period; chgtol alone cut the CPU of a 30 ns stretch of the 384 MHz run at tt from 49 s to 39 s (section 8.6).
 The reference source's 100 ps edges drive the kit buffer's gate directly, since the trapezoidal rule rang on the pad's 50 ohm and 200 fF.
-A run that finds no operating point runs again with the next shunt setting (1e10 ohm, then with gmin at 1e-11 S, then 1e9 ohm with gmin at 1e-11 S), and one that stops in its transient with "Timestep too small" runs again with Gear's second order at the same shunts.
+A run that finds no operating point runs again with the next shunt setting (1e10 ohm, then with gmin at 1e-11 S, then 1e9 ohm with gmin at 1e-11 S), and one that stops in its transient with "Timestep too small" runs again at the same shunts with the default tolerances and then with Gear's second order.
 
 The judged run gives the following figures.
 
@@ -396,11 +396,13 @@ The deck has 3871 equations and about 1050 PSP transistors, and 90 % of the CPU 
 | the same with chgtol 1e-13 | 38.7 s | 4 rejected |
 | reltol 2e-3 and chgtol 1e-13 | 39.2 s | |
 | reltol 2e-3, chgtol 1e-13, 1/25 of the period | 31.1 s | |
-| chgtol 1e-13, abstol 1e-10, 1/25 of the period (the setting taken) | 35.3 s | |
+| chgtol 1e-13, abstol 1e-10, 1/25 of the period | 35.3 s | |
 | the same with an ideal reference edge at the PFD | 31.8 s | |
 
 Most rejected steps came from the charge tolerance at the default 1e-14 C, which is below the charge that a 10 fF route moves in a millivolt.
 reltol stays at its default, since the frequency of the ring is what the model is compared with.
+The acquisition runs were first started with chgtol 1e-13, abstol 1e-10 and 1/25 of the period at tt, ss and ff on 2026-12-24 (commit 2879f6e), and within 160 ns the 384 MHz runs at tt and ff stopped with "Timestep too small" on the digital nodes fb (at 160.8 ns) and xref.net1 (at 45.7 ns), where 1/25 of the period is a step of 104 ps across edges of about 30 ps.
+Those runs were stopped, and the runs of record keep the looser tolerances at 1/50 of the period, a setting that was not profiled on its own (chgtol alone at 1/50 took 38.7 s); a run that stops so is run again at the same shunts with the default tolerances, and only then with Gear's method (`cqc.benches.loop.SOLVER_LADDER`, `PRECISE`, `DAMPED`).
 The vco bench's decks were run at tt, ss and ff with the setting taken at 25 and 50 points a period, and with the trapezoidal rule at 400 points a period as a reference (`benches/dev/vco_integration.py`, build/run/vco_integration, development runs on schematics).
 Against 400 points the setting taken runs 0.17 % slow in band 4 and 0.31 % slow in band 11 at tt, 0.11 and 0.23 % at ss, and 0.22 and 0.58 % at ff, and 50 points give the same figures as 25 in band 4.
 The vco bench keeps its own setting (the trapezoidal rule at 1/50 of the period with the default tolerances), so the acquisition runs' ring may run up to that much slower than the band curve that the model takes.
