@@ -86,30 +86,76 @@ def test_an_error_other_than_convergence_is_not_retried(tmp_path):
     assert len(bench.decks) == 1
 
 
-@pytest.mark.parametrize("runner, ladder", RUNNERS)
-def test_a_timestep_too_small_runs_again_with_the_default_tolerances(tmp_path, runner, ladder):
+def acquisition_run(bench):
+    return acquisition.AcquisitionRun(bench, loop.setting_from(model.typical(), 1), None, "mode1")
+
+
+MAKERS = [transistor_run, acquisition_run]
+
+
+def pre_zero(run):
+    return run._run("mode1_pre0", [], [], 0.6, 20e-9, saved=["v(clk0)"])
+
+
+@pytest.mark.parametrize("make", MAKERS)
+def test_a_timestep_too_small_moves_every_run_of_the_mode_to_the_default_tolerances(tmp_path, make):
     bench = FakeBench(tmp_path, ["Error: Timestep too small at 995 ns\n", "Note: Simulation executed"])
-    _, label = runner(bench)
-    assert label == "mode1_pre0_s1"
+    run = make(bench)
+    with pytest.raises(loop.RungChanged):
+        pre_zero(run)
+    assert run.rung == 1
     assert loop.TOLERANCES in bench.decks[0]
-    assert ladder[0].replace(*loop.PRECISE) in bench.decks[1]
+    _, label = pre_zero(run)
+    assert label == "mode1_pre0_s1"
+    assert loop.SOLVER_LADDER[0].replace(*loop.PRECISE) in bench.decks[1]
     assert loop.TOLERANCES not in bench.decks[1] and "method=trap" in bench.decks[1]
 
 
-@pytest.mark.parametrize("runner, ladder", RUNNERS)
-def test_a_second_timestep_too_small_runs_again_with_gear_at_the_same_shunts(tmp_path, runner, ladder):
+@pytest.mark.parametrize("make", MAKERS)
+def test_a_second_timestep_too_small_moves_the_mode_to_gear_at_the_same_shunts(tmp_path, make):
     bench = FakeBench(tmp_path, ["Error: Timestep too small at 995 ns\n"] * 2 + ["Note: Simulation executed"])
-    _, label = runner(bench)
+    run = make(bench)
+    for _ in range(2):
+        with pytest.raises(loop.RungChanged):
+            pre_zero(run)
+    _, label = pre_zero(run)
     assert label == "mode1_pre0_s2"
-    assert ladder[0].replace(*loop.DAMPED) in bench.decks[2]
+    assert loop.SOLVER_LADDER[0].replace(*loop.DAMPED) in bench.decks[2]
 
 
-@pytest.mark.parametrize("runner, ladder", RUNNERS)
-def test_a_timestep_too_small_under_gear_moves_to_the_next_shunt(tmp_path, runner, ladder):
+@pytest.mark.parametrize("make", MAKERS)
+def test_a_timestep_too_small_under_gear_moves_to_the_next_shunt_under_gear(tmp_path, make):
     bench = FakeBench(tmp_path, ["Error: Timestep too small at 995 ns\n"] * 3 + ["Note: Simulation executed"])
-    _, label = runner(bench)
+    run = make(bench)
+    for _ in range(2):
+        with pytest.raises(loop.RungChanged):
+            pre_zero(run)
+    _, label = pre_zero(run)
     assert label == "mode1_pre0_s3"
-    assert ladder[1] in bench.decks[3]
+    assert loop.SOLVER_LADDER[1].replace(*loop.DAMPED) in bench.decks[3]
+
+
+def test_a_step_run_makes_every_run_again_when_the_setting_changes(monkeypatch):
+    calls = []
+
+    class Run:
+        def __init__(self, *args):
+            self.next_fb, self.rung = 1e-9, 0
+
+        def prepare(self):
+            calls.append(("prepare", self.rung))
+
+        def judged(self, *args):
+            calls.append(("judged", self.rung))
+            if self.rung == 0:
+                self.rung = 1
+                raise loop.RungChanged("mode1")
+            return "table"
+
+    monkeypatch.setattr(loop, "TransistorRun", Run)
+    _, table, _ = loop.step_run(None, SETTING)
+    assert table == "table"
+    assert calls == [("prepare", 0), ("judged", 0), ("prepare", 1), ("judged", 1)]
 
 
 def test_the_reference_drives_the_buffer_without_the_pad(tmp_path):

@@ -19,7 +19,7 @@ from ..core import CELLS
 from ..measure import MeasureError
 from ..run import SimulationError
 from .loop import (AFTER, F_REF, JUDGED, N_BY_MODE, PERIOD, PRE_RUN, PRE_ZERO, PRESCALER_LOCK, QUIET, STEP, TAIL,
-                   WINDOW_CLK, TransistorRun, _edges, _frequency, _snapshot_time, block_runs, children_cpu, compare,
+                   RUNGS, WINDOW_CLK, RungChanged, TransistorRun, _edges, _frequency, _snapshot_time, block_runs, children_cpu, compare,
                    correction_sign_ok, edge_offsets, fresh_state, label_of, model_step, read_raw,
                    report_mode_rows, settled_time, slip_margin, snapshot, snapshot_lines, time_mean, timed,
                    write_csv)
@@ -190,13 +190,19 @@ def acquisition_rises(next_fb, count):
     return [first + k * PERIOD + shift for k, shift in enumerate(shifts)]
 
 
-def acquisition_run(bench, setting, params):
-    """Transistor run of one mode: its pre-runs, its count and its record."""
+def acquisition_run(bench, setting, params, rung=0):
+    """Transistor run of one mode: its pre-runs, its count and its record, every run from the
+    solver ladder's integration setting rung on."""
     run = AcquisitionRun(bench, setting, params, f"mode{setting.mode}")
-    run.prepare()
-    count, predicted = run.count()
-    table = run.acquire(count)
-    return run, count, predicted, table
+    run.rung = rung
+    while True:
+        try:
+            run.prepare()
+            count, predicted = run.count()
+            table = run.acquire(count)
+            return run, count, predicted, table
+        except RungChanged:
+            continue
 
 
 # ----------------------------------------------------------------------------
@@ -319,7 +325,7 @@ def replot(folder, path, vdd):
 # Stage and command
 # ----------------------------------------------------------------------------
 
-def acquisition_stage(bench, saved=None, plot_path=None, modes=(0, 1)):
+def acquisition_stage(bench, saved=None, plot_path=None, modes=(0, 1), rung=0):
     params, settings = block_runs(bench, saved)
     bench.report("cpu_blocks_s", getattr(bench, "blocks_cpu_s", 0.0), "s, block runs")
     start = children_cpu()
@@ -328,7 +334,8 @@ def acquisition_stage(bench, saved=None, plot_path=None, modes=(0, 1)):
     # The two modes' acquisition runs each have a worker process running one ngspice at a time,
     # so that each mode's CPU time is its own.
     with ProcessPoolExecutor(len(modes)) as pool:
-        jobs = {mode: pool.submit(timed, acquisition_run, bench, settings[mode], params) for mode in sorted(modes)[::-1]}
+        jobs = {mode: pool.submit(timed, acquisition_run, bench, settings[mode], params, rung)
+                for mode in sorted(modes)[::-1]}
         results = {mode: jobs[mode].result() for mode in sorted(modes)}
 
     worst_lock, worst_model, worst_spur, margins, constant, records = 0.0, 0.0, -np.inf, [], True, {}
@@ -420,10 +427,16 @@ def main(argv=None):
                                             "for runs outside sign-off")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--modes", default="0,1", help="modes to run, comma-separated (default 0,1)")
+    parser.add_argument("--rung", type=int, default=0,
+                        help="integration setting to start every run from: 0 the looser tolerances (default), 1 the "
+                             "default tolerances, 2 Gear's method; for a mode whose earlier runs recorded stops at "
+                             "the lower settings")
     parser.add_argument("--replot", help="with --plot, draw the PNG again from the acquisition tables of this "
                                          "run folder, at the corner's vdd, and run nothing")
     args, _ = parser.parse_known_args(argv)
     try:
+        if args.rung not in range(RUNGS):
+            raise ValueError(f"--rung {args.rung}: the settings are 0 to {RUNGS - 1}")
         if args.replot:
             if not args.plot:
                 raise SimulationError("--replot needs --plot")
@@ -440,7 +453,7 @@ def main(argv=None):
         modes = tuple(sorted({int(mode) for mode in args.modes.split(",")}))
         if not modes or not set(modes) <= {0, 1}:
             raise ValueError(f"--modes {args.modes}: modes are 0 and 1")
-        acquisition_stage(bench, args.parameters, args.plot, modes)
+        acquisition_stage(bench, args.parameters, args.plot, modes, args.rung)
     except (SimulationError, MeasureError, ImportError, ValueError, OSError) as error:
         sys.exit(f"acquisition: {error}")
 

@@ -64,17 +64,19 @@ PRESCALER_LOCK = 1e-3
 # 1e-10 keeps Newton from chasing leakage currents. At 25 points a period the 384 MHz acquisition
 # runs at tt and ff stopped with "Timestep too small" on the digital nodes fb and xref.net1 within
 # 160 ns, so the step stays at 1/50 of the VCO period. Under the looser tolerances the ring runs
-# 0.15 % slow in band 4 and 0.01 % fast in band 11 at tt against the vco bench's own setting
-# (benches/dev/vco_integration.py).
+# 0.36 % slow to 0.02 % fast against the vco bench's own setting at tt, ss and ff, in bands 4 and
+# 11 (benches/dev/vco_integration.py).
 # The trapezoidal rule rang on the reference pad's node, 50 ohm into 200 fF and a buffer's gate,
 # until a run at ff stopped with "Timestep too small", so the source's 100 ps edges drive the kit
 # buffer directly (core_deck).
 # The whole core's operating point is fragile: each shunt setting below failed in at least one
 # pre-run where another went through. A run that finds no operating point is run again with the
-# next shunt setting. One that stops in its transient with "Timestep too small" is run again at
-# the same shunts first with the default tolerances (PRECISE), which ran every 384 MHz
-# acquisition of 2026-12-23 through, and then with Gear's method. A 1e10 ohm shunt leaks at most
-# 0.12 nA a node.
+# next shunt setting. One that stops in its transient with "Timestep too small" moves the mode to
+# the default tolerances (PRECISE), which ran every 384 MHz acquisition of 2026-12-23 through, and
+# a second such stop to Gear's method, and every run of the mode is made again there: the looser
+# tolerances move the ring by up to 0.36 %, so a judged run on another setting than its pre-runs
+# started off lock (at ff it drifted to 110 ps over its 20 cycles in lock). A 1e10 ohm shunt leaks
+# at most 0.12 nA a node.
 POINTS         = 50
 TOLERANCES     = "chgtol=1e-13 abstol=1e-10"
 SOLVER_LADDER  = (
@@ -394,6 +396,11 @@ def _snapshot_time(vectors, fb, period, stop):
     return min(index, vectors["time"].size - 1)
 
 
+class RungChanged(Exception):
+    """A run stopped in its transient and the mode moves to the ladder's next integration setting;
+    every run of the mode is made again there, so that pre-runs and judged run share one setting."""
+
+
 class TransistorRun:
     """Pre-runs that bring one mode into lock, then the judged run from their last state."""
 
@@ -401,18 +408,23 @@ class TransistorRun:
         self.bench, self.setting, self.tag = bench, setting, tag
         self.ports = core_ports()
         self.step = 1 / (setting.target * POINTS)
+        # Integration setting of every run of the mode: 0 the looser tolerances, 1 the default
+        # ones (PRECISE), 2 Gear's method (DAMPED); and the runs made of each name so far
+        self.rung, self.tries = 0, {}
 
     def _run(self, name, reference, initial, hold, stop, saved=None):
-        """One run, repeated with the next shunt setting while it finds no operating point, and at the
-        same shunts with the default tolerances and then with Gear's method while it stops in its
-        transient; the name of the run that finished, whose output is NAME.raw or NAME.txt."""
+        """One run at the mode's integration setting, repeated with the next shunt setting while it
+        finds no operating point; the name of the run that finished, whose output is NAME.raw or
+        NAME.txt. A run that stops in its transient with "Timestep too small" moves the mode to the
+        next integration setting and raises RungChanged, unless it ran under Gear's method."""
         settings = [options for line in SOLVER_LADDER
                     for options in (line, line.replace(*PRECISE), line.replace(*DAMPED))]
-        attempt, tried = 0, 0
+        attempt = self.rung
         while True:
             options = settings[attempt]
+            tried = self.tries.get(name, 0)
+            self.tries[name] = tried + 1
             label = name if tried == 0 else f"{name}_s{tried}"
-            tried += 1
             output = f"{label}.txt" if saved else f"{label}.raw"
             body, driven = core_deck(self.bench, self.ports, self.setting, reference, initial, hold, stop,
                                      self.step, saved, output, options)
@@ -425,22 +437,23 @@ class TransistorRun:
                     raise SimulationError(f"{name}: no operating point at any setting of the solver ladder; "
                                           f"see {self.bench.folder / (label + '.log')}") from None
                 print(f"# {label}: operating point only by transient, stopped there, next setting", flush=True)
-                attempt += RUNGS - attempt % RUNGS
+                attempt += RUNGS
                 continue
             except SimulationError:
                 log = self.bench.folder / f"{label}.log"
                 text = log.read_text() if log.exists() else ""
-                if TIMESTEP.search(text) and attempt % RUNGS < RUNGS - 1:
-                    again = "the default tolerances" if attempt % RUNGS == 0 else "Gear's method"
-                    print(f"# {label}: timestep too small in the transient, again with {again}", flush=True)
-                    attempt += 1
-                    continue
+                if TIMESTEP.search(text) and self.rung < RUNGS - 1:
+                    self.rung += 1
+                    again = "the default tolerances" if self.rung == 1 else "Gear's method"
+                    print(f"# {label}: timestep too small in the transient; every run of {self.tag} again "
+                          f"with {again}", flush=True)
+                    raise RungChanged(label) from None
                 if not CONVERGENCE.search(text) or last:
                     raise
-                attempt += RUNGS - attempt % RUNGS
+                attempt += RUNGS
                 continue
-            if tried > 1:
-                print(f"# {name}: converged with {options.removeprefix('.options ')} (run {tried})")
+            if tried > 0:
+                print(f"# {name}: converged with {options.removeprefix('.options ')} (run {tried + 1})")
             return driven, label
 
     def prepare(self):
@@ -527,10 +540,14 @@ def step_rises(next_fb):
 def step_run(bench, setting):
     """Transistor run of one mode: quiet cycles, then a reference step; its record."""
     run = TransistorRun(bench, setting, f"mode{setting.mode}")
-    run.prepare()
-    rises = step_rises(run.next_fb)
-    table = run.judged(f"mode{setting.mode}", rises, rises[-1] + TAIL, STEP_SAVED)
-    return run, table, rises
+    while True:
+        try:
+            run.prepare()
+            rises = step_rises(run.next_fb)
+            table = run.judged(f"mode{setting.mode}", rises, rises[-1] + TAIL, STEP_SAVED)
+            return run, table, rises
+        except RungChanged:
+            continue
 
 
 # ----------------------------------------------------------------------------
@@ -640,7 +657,7 @@ def step_figures(bench, setting, table, rises):
         "vctrl": float(np.interp(moment, table["time"], table["vctrl"])),
         "plate": float(np.interp(moment, table["time"], table["plate"])),
         "lock_vctrl": time_mean(table["time"], table["vctrl"], ref[0], ref[IN_LOCK]),
-        "settled": (ref[0], ref[IN_LOCK]),
+        "settled": (ref[0], ref[0] + IN_LOCK * PERIOD),
     }
     # The slip flip-flop is clocked through a kit delay gate after the prescaler output
     clock = measure.edges(table["time"], table["xsampler.slip_clock"], vdd / 2)

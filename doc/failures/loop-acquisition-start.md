@@ -14,3 +14,9 @@ The first development run of the acquisition runs (`signoff sim signoff/customqu
    Fix: the next fb edge is N cycles of the held VCO frequency after the last one.
 
 The second and third fixes were checked by running the bench's pre-run step again on the recorded pre-runs of that run at tt and ff; the first by the next development run (Closed loop on transistors, section 8.4).
+
+A later run stopped in the same way at ss (acquisition runs of 2026-12-24 at commit b24b7f1, build/run/lock/old/ss_1): the 384 MHz pre-run found its start 1.44 % fast, against at least 1.5 %.
+
+4. The frequency run found its operating point only at the solver ladder's third setting, a 1e9 ohm shunt with gmin of 1e-11, and the pre-run at the first, a 1e10 ohm shunt, which runs the ring about 0.5 % slower (failure note "the transistor runs integrated the ring with another method than the vco bench").
+   The level set from the frequency run's figure therefore came out short in the pre-run.
+   Fix: a pre-run that finds the start less than 1.5 % fast runs again from its operating point with the level raised by half as much again as its shortfall against 1.65 % over the model's Kvco, at most three pre-runs (`START_RUNS` in `cqc.benches.acquisition`), and each raise is printed.
