@@ -85,7 +85,7 @@ def test_a_missing_reference_edge_is_refused():
 COUNT = 40
 
 
-def fake_run(_, setting, __):
+def fake_run(_, setting, __, rung=0):
     """Stands in for the acquisition run of one mode (module level, so the bench's pool can pickle it)."""
     table, _ = record(COUNT, setting.mode)
     run = SimpleNamespace(start_error=0.02, held_mhz=setting.target * 1.02 / 1e6, free_mhz=setting.target / 1e6,
