@@ -98,41 +98,27 @@ def pre_zero(run):
 
 
 @pytest.mark.parametrize("make", MAKERS)
-def test_a_timestep_too_small_moves_every_run_of_the_mode_to_the_default_tolerances(tmp_path, make):
+def test_a_timestep_too_small_moves_every_run_of_the_mode_to_gear_at_the_same_shunts(tmp_path, make):
     bench = FakeBench(tmp_path, ["Error: Timestep too small at 995 ns\n", "Note: Simulation executed"])
     run = make(bench)
     with pytest.raises(loop.RungChanged):
         pre_zero(run)
     assert run.rung == 1
-    assert loop.TOLERANCES in bench.decks[0]
+    assert loop.SOLVER_LADDER[0] in bench.decks[0]
     _, label = pre_zero(run)
     assert label == "mode1_pre0_s1"
-    assert loop.SOLVER_LADDER[0].replace(*loop.PRECISE) in bench.decks[1]
-    assert loop.TOLERANCES not in bench.decks[1] and "method=trap" in bench.decks[1]
-
-
-@pytest.mark.parametrize("make", MAKERS)
-def test_a_second_timestep_too_small_moves_the_mode_to_gear_at_the_same_shunts(tmp_path, make):
-    bench = FakeBench(tmp_path, ["Error: Timestep too small at 995 ns\n"] * 2 + ["Note: Simulation executed"])
-    run = make(bench)
-    for _ in range(2):
-        with pytest.raises(loop.RungChanged):
-            pre_zero(run)
-    _, label = pre_zero(run)
-    assert label == "mode1_pre0_s2"
-    assert loop.SOLVER_LADDER[0].replace(*loop.DAMPED) in bench.decks[2]
+    assert loop.SOLVER_LADDER[0].replace(*loop.DAMPED) in bench.decks[1]
 
 
 @pytest.mark.parametrize("make", MAKERS)
 def test_a_timestep_too_small_under_gear_moves_to_the_next_shunt_under_gear(tmp_path, make):
-    bench = FakeBench(tmp_path, ["Error: Timestep too small at 995 ns\n"] * 3 + ["Note: Simulation executed"])
+    bench = FakeBench(tmp_path, ["Error: Timestep too small at 995 ns\n"] * 2 + ["Note: Simulation executed"])
     run = make(bench)
-    for _ in range(2):
-        with pytest.raises(loop.RungChanged):
-            pre_zero(run)
+    with pytest.raises(loop.RungChanged):
+        pre_zero(run)
     _, label = pre_zero(run)
-    assert label == "mode1_pre0_s3"
-    assert loop.SOLVER_LADDER[1].replace(*loop.DAMPED) in bench.decks[3]
+    assert label == "mode1_pre0_s2"
+    assert loop.SOLVER_LADDER[1].replace(*loop.DAMPED) in bench.decks[2]
 
 
 def test_a_step_run_makes_every_run_again_when_the_setting_changes(monkeypatch):

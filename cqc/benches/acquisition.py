@@ -428,9 +428,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--modes", default="0,1", help="modes to run, comma-separated (default 0,1)")
     parser.add_argument("--rung", type=int, default=0,
-                        help="integration setting to start every run from: 0 the looser tolerances (default), 1 the "
-                             "default tolerances, 2 Gear's method; for a mode whose earlier runs recorded stops at "
-                             "the lower settings")
+                        help="integration setting to start every run from: 0 the trapezoidal rule (default), 1 "
+                             "Gear's method, for a mode whose earlier runs recorded a stop under the rule")
     parser.add_argument("--replot", help="with --plot, draw the PNG again from the acquisition tables of this "
                                          "run folder, at the corner's vdd, and run nothing")
     args, _ = parser.parse_known_args(argv)

@@ -58,35 +58,30 @@ PRESCALER_LOCK = 1e-3
 # period the ring ran 1.5 % slow to 0.9 % fast against the same deck at 400 points a period, by
 # band and corner, where the trapezoidal rule stayed within 0.24 % (failure note "the transistor
 # runs integrated the ring with another method than the vco bench").
-# Model evaluation is 90 % of the CPU (about 1050 PSP transistors, 9 ms a Newton iteration). At
-# the default tolerances a fifth of the time points were rejected by the charge tolerance; chgtol
-# 1e-13 cut a 30 ns stretch at tt from 49 s to 39 s of CPU at 50 points a period, and abstol
-# 1e-10 keeps Newton from chasing leakage currents. At 25 points a period the 384 MHz acquisition
-# runs at tt and ff stopped with "Timestep too small" on the digital nodes fb and xref.net1 within
-# 160 ns, so the step stays at 1/50 of the VCO period. Under the looser tolerances the ring runs
-# 0.36 % slow to 0.02 % fast against the vco bench's own setting at tt, ss and ff, in bands 4 and
-# 11 (benches/dev/vco_integration.py).
+# Model evaluation is 90 % of the CPU (about 1050 PSP transistors, 9 ms a Newton iteration), and
+# a fifth of the time points are rejected by the charge tolerance. chgtol 1e-13 cut a 30 ns
+# stretch at tt from 49 s to 39 s of CPU, but it lies far above the few fC that the pump moves in
+# a cycle: the acquisition runs under it (with abstol 1e-10) settled to a static phase offset of
+# 77 ps at 384 MHz and 45 ps at 576 MHz at tt, where the runs at the default tolerances had come
+# within 18 ps (Closed loop on transistors, section 8.6), so the tolerances stay at ngspice's
+# defaults, as in the vco bench, at 1/50 of the VCO period.
 # The trapezoidal rule rang on the reference pad's node, 50 ohm into 200 fF and a buffer's gate,
 # until a run at ff stopped with "Timestep too small", so the source's 100 ps edges drive the kit
 # buffer directly (core_deck).
 # The whole core's operating point is fragile: each shunt setting below failed in at least one
 # pre-run where another went through. A run that finds no operating point is run again with the
 # next shunt setting. One that stops in its transient with "Timestep too small" moves the mode to
-# the default tolerances (PRECISE), which ran every 384 MHz acquisition of 2026-12-23 through, and
-# a second such stop to Gear's method, and every run of the mode is made again there: the looser
-# tolerances move the ring by up to 0.36 %, so a judged run on another setting than its pre-runs
-# started off lock (at ff it drifted to 110 ps over its 20 cycles in lock). A 1e10 ohm shunt leaks
-# at most 0.12 nA a node.
+# Gear's method at the same shunts, and every run of the mode, pre-runs included, is made again
+# there, since the two methods put the ring up to 1.5 % apart and a judged run on another setting
+# than its pre-runs starts off lock. A 1e10 ohm shunt leaks at most 0.12 nA a node.
 POINTS         = 50
-TOLERANCES     = "chgtol=1e-13 abstol=1e-10"
 SOLVER_LADDER  = (
-    f".options method=trap rshunt=1e10 {TOLERANCES}",
-    f".options method=trap rshunt=1e10 gmin=1e-11 {TOLERANCES}",
-    f".options method=trap rshunt=1e9 gmin=1e-11 {TOLERANCES}",
+    ".options method=trap rshunt=1e10",
+    ".options method=trap rshunt=1e10 gmin=1e-11",
+    ".options method=trap rshunt=1e9 gmin=1e-11",
 )
-PRECISE        = (f" {TOLERANCES}", "")
 DAMPED         = ("method=trap", "method=gear maxord=2")
-RUNGS          = 3
+RUNGS          = 2
 TIMESTEP       = re.compile(r"Timestep too small")
 
 # The settling run's behavioural oscillator has no ring to resolve
@@ -408,8 +403,8 @@ class TransistorRun:
         self.bench, self.setting, self.tag = bench, setting, tag
         self.ports = core_ports()
         self.step = 1 / (setting.target * POINTS)
-        # Integration setting of every run of the mode: 0 the looser tolerances, 1 the default
-        # ones (PRECISE), 2 Gear's method (DAMPED); and the runs made of each name so far
+        # Integration setting of every run of the mode: 0 the trapezoidal rule, 1 Gear's method
+        # (DAMPED); and the runs made of each name so far
         self.rung, self.tries = 0, {}
 
     def _run(self, name, reference, initial, hold, stop, saved=None):
@@ -417,8 +412,7 @@ class TransistorRun:
         finds no operating point; the name of the run that finished, whose output is NAME.raw or
         NAME.txt. A run that stops in its transient with "Timestep too small" moves the mode to the
         next integration setting and raises RungChanged, unless it ran under Gear's method."""
-        settings = [options for line in SOLVER_LADDER
-                    for options in (line, line.replace(*PRECISE), line.replace(*DAMPED))]
+        settings = [options for line in SOLVER_LADDER for options in (line, line.replace(*DAMPED))]
         attempt = self.rung
         while True:
             options = settings[attempt]
@@ -444,9 +438,8 @@ class TransistorRun:
                 text = log.read_text() if log.exists() else ""
                 if TIMESTEP.search(text) and self.rung < RUNGS - 1:
                     self.rung += 1
-                    again = "the default tolerances" if self.rung == 1 else "Gear's method"
                     print(f"# {label}: timestep too small in the transient; every run of {self.tag} again "
-                          f"with {again}", flush=True)
+                          f"with Gear's method", flush=True)
                     raise RungChanged(label) from None
                 if not CONVERGENCE.search(text) or last:
                     raise
