@@ -240,3 +240,18 @@ The following table gives the CPU time of each run (Python and ngspice, user and
 
 The buffer's row gives the range over its five samples at each crossing, and the prescaler's at ss_cold and ff_wcs is that of the whole command (`/usr/bin/time`), where the bench itself reports 380 and 209 s for its ngspice runs.
 The slip script's CPU is given in section 11.
+
+## 13 Model bench block runs at 27 combinations
+
+The model bench's block runs (`cqc.benches.blocks.parameters`, without the model figures), with the prescaler's extraction, were run once outside sign-off at each of the 27 combinations of process (tt, ss, ff), supply (1.14, 1.20 and 1.26 V) and temperature (-40, 27 and 125 C), with res, cap and hbt following the process as in the sign-off corners (typ, wcs, bcs):
+
+    python3 benches/dev/operating_points.py --workers 2
+
+Each combination is a corner of its own, such as ss_1v14_m40, with its run folder in build/run/operating_points/NAME; `--table` prints the table below from the recorded results.
+A combination passes when every deck ends normally and no deck's log holds "Transient op started", since ngspice's transient operating point is no true operating point; the same decks serve every combination, with no setting chosen by corner.
+The runs were made on 2026-12-24 at commits 2879f6e to 47f288d, whose block-run code (`cqc/benches/blocks.py`, `cqc/benches/prescaler.py` and the decks that they write) is the same, side by side with the acquisition runs, with two blocks run at a time.
+
+Before the fixes, the run of ss_1v14_m40 in a work tree with the two files as they stood at commit b6b23f4 failed after 940 s of CPU: both modes' prescaler beat decks fell back to the transient operating point, which failed at 384 MHz on node pd, and the filter's admittance deck ran from a transient operating point as well (failure notes "no operating point of the prescaler's session decks at ss, 1.14 V and -40 C" and "the filter's admittance deck had no operating point").
+With the fixes, every session deck of the prescaler carries the 1e10 ohm shunt and the filter is driven by a voltage, and the results are as follows.
+
+TABLE27

@@ -45,9 +45,9 @@ The judged run places its first reference edge on the fb edge predicted from the
 Its 20 cycles in lock before the step are a whole number of reference periods, over which the output spectrum, the power and the lock point are taken.
 
 The transistor runs integrate as the vco bench does, with the trapezoidal rule and a 1e10 ohm shunt, so that the ring runs on the band curves that the model takes (failure note "the transistor runs integrated the ring with another method than the vco bench").
-The charge tolerance is raised to 1e-13 C and the current tolerance to 1e-10 A, and the step is at most 1/50 of the VCO period; chgtol alone cut the CPU of a 30 ns stretch of the 384 MHz run at tt from 49 s to 39 s (section 8.6).
+The tolerances are ngspice's defaults, as in the vco bench, and the step is at most 1/50 of the VCO period; a looser charge tolerance cut the CPU by a fifth but left the runs at a phase offset that the loop did not correct (section 8.6).
 The reference source's 100 ps edges drive the kit buffer's gate directly, since the trapezoidal rule rang on the pad's 50 ohm and 200 fF.
-A run that finds no operating point runs again with the next shunt setting (1e10 ohm, then with gmin at 1e-11 S, then 1e9 ohm with gmin at 1e-11 S), and one that stops in its transient with "Timestep too small" moves its mode to the default tolerances, and a second such stop to Gear's second order, at the same shunts; every run of the mode, pre-runs included, is then made again at that setting, since the looser tolerances move the ring by up to 0.36 % (section 8.6) and a judged run on another setting than its pre-runs starts off lock.
+A run that finds no operating point runs again with the next shunt setting (1e10 ohm, then with gmin at 1e-11 S, then 1e9 ohm with gmin at 1e-11 S), and one that stops in its transient with "Timestep too small" moves its mode to Gear's second order at the same shunts; every run of the mode, pre-runs included, is then made again under that method, since the two methods put the ring up to 1.5 % apart and a judged run on another setting than its pre-runs starts off lock.
 
 The judged run gives the following figures.
 
@@ -401,13 +401,11 @@ The deck has 3871 equations and about 1050 PSP transistors, and 90 % of the CPU 
 
 Most rejected steps came from the charge tolerance at the default 1e-14 C, which is below the charge that a 10 fF route moves in a millivolt.
 reltol stays at its default, since the frequency of the ring is what the model is compared with.
-The acquisition runs were first started with chgtol 1e-13, abstol 1e-10 and 1/25 of the period at tt, ss and ff on 2026-12-24 (commit 2879f6e), and within 160 ns the 384 MHz runs at tt and ff stopped with "Timestep too small" on the digital nodes fb (at 160.8 ns) and xref.net1 (at 45.7 ns), where 1/25 of the period is a step of 104 ps across edges of about 30 ps.
-Those runs were stopped, and the runs of record keep the looser tolerances at 1/50 of the period, a setting that was not profiled on its own (chgtol alone at 1/50 took 38.7 s); a run that stops so moves its mode to the default tolerances, and a second stop to Gear's method, and every run of the mode is made again there (`cqc.benches.loop.SOLVER_LADDER`, `PRECISE`, `DAMPED`, `RungChanged`).
-The first version of that rule ran only the stopped run again. In a development run of CI's loop bench at ff (`signoff sim signoff/customquadclock.toml loop --corner ff` at commit b24b7f1, build/run/loopdev/ff) the 384 MHz judged run stopped at 438 ns on node vdd and ran through again with the default tolerances, while its pre-runs had run with the looser ones; the judged run then drifted to 110 ps over its 20 cycles in lock (quiet 100 ps, model error 34.7 %), and the bench stopped on the spectrum's window, which ended on the stepped edge rather than 20 reference periods after the first (fixed in `step_figures`).
-The vco bench's sweep deck was run at two points a corner under the looser tolerances at 25 and 50 points a period, beside the vco bench's own setting (the trapezoidal rule at 50 points with the default tolerances) and the trapezoidal rule at 400 points as a reference (`benches/dev/vco_integration.py`, build/run/vco_integration, development runs on schematics of 2026-12-24).
 
-| corner, point | vco bench's setting | looser tolerances, 50 points (the setting taken) | looser tolerances, 25 points | 400 points |
-|---------------|---------------------|--------------------------------------------------|------------------------------|------------|
+The vco bench's sweep deck was run at two points a corner under the looser tolerances (chgtol 1e-13, abstol 1e-10) at 25 and 50 points a period, beside the vco bench's own setting (the trapezoidal rule at 50 points with the default tolerances) and the trapezoidal rule at 400 points as a reference (`benches/dev/vco_integration.py`, build/run/vco_integration, development runs on schematics of 2026-12-24).
+
+| corner, point | vco bench's setting | looser tolerances, 50 points | looser tolerances, 25 points | 400 points |
+|---------------|---------------------|------------------------------|------------------------------|------------|
 | tt, band 4 at 0.60 V | 378.652 MHz | 378.070 MHz (-0.15 %) | 378.070 MHz | 378.711 MHz |
 | tt, band 11 at 0.65 V | 572.704 MHz | 572.762 MHz (+0.01 %) | 572.287 MHz | 574.062 MHz |
 | ss, band 4 at 0.60 V | 332.629 MHz | 332.438 MHz (-0.06 %) | 332.438 MHz | 332.791 MHz |
@@ -415,5 +413,22 @@ The vco bench's sweep deck was run at two points a corner under the looser toler
 | ff, band 4 at 0.60 V | 442.491 MHz | 441.963 MHz (-0.12 %) | 441.963 MHz | 442.942 MHz |
 | ff, band 11 at 0.65 V | 655.641 MHz | 653.284 MHz (-0.36 %) | 652.276 MHz | 656.103 MHz |
 
-Against the vco bench's own setting, whose band curves the model takes, the setting taken moves the ring by -0.36 to +0.02 %, against -1.5 to +0.9 % for Gear's method (failure note "the transistor runs integrated the ring with another method than the vco bench").
+On the ring alone the looser tolerances stay within 0.4 % of the vco bench's setting, against -1.5 to +0.9 % for Gear's method (failure note "the transistor runs integrated the ring with another method than the vco bench").
+The acquisition runs were then run with them in three steps on 2026-12-24, each stopped or rejected:
 
+1. At 1/25 of the period (commit 2879f6e), within 160 ns the 384 MHz runs at tt and ff stopped with "Timestep too small" on the digital nodes fb (at 160.8 ns) and xref.net1 (at 45.7 ns), where 1/25 of the period is a step of 104 ps across edges of about 30 ps. The runs were stopped.
+2. At 1/50 of the period (commit b24b7f1, build/run/lock/loose), the 384 MHz run at ff stopped on xref.net1 at 253 ns, and again at 531 ns with the default tolerances from the same pre-runs; at ss the pre-run found the start 1.44 % fast (failure note "the first acquisition runs stopped before their start", cause 4). Both modes at tt and the 576 MHz run at ff ran through, about 39, 47 and 45 minutes of CPU with their pre-runs.
+3. Those runs locked within the row, but each settled to a phase offset that the loop did not correct. At tt in the 384 MHz mode the error rose from 54 to 77 ps in two cycles and then held at 76 to 77 ps for the last eleven cycles before the step; at 576 MHz it crept from 28 to 47 ps, and at ff at 576 MHz the last three stood at 69 ps. The acquisition runs of 2026-12-23 at the default tolerances had come within 17.9 and 5.4 ps at tt and ss.
+
+| loose-tolerance run, development run at commit b24b7f1 | tt, 384 MHz | tt, 576 MHz | ff, 576 MHz |
+|--------------------------------------------------------|-------------|-------------|-------------|
+| start, frequency error / vctrl above the lock point | 2.25 % / 32.2 mV | 1.73 % / 36.3 mV | 1.92 % / 40.2 mV |
+| lock error over the 20 cycles before the steps | 77.4 ps | 46.5 ps | 74.4 ps |
+| worst of the last three cycles | 77.1 ps | 46.5 ps | 69.1 ps |
+| model error, 300 ps / -150 ps step | 11.9 / 15.6 % | 5.6 / 26.8 % | 8.0 / 7.1 % |
+| CPU with the pre-runs | 2314 s | 2835 s | |
+
+Cause, as far as these runs show: a charge tolerance of 1e-13 C lies far above the few fC that the pump moves in a cycle near lock (20 uA for 100 ps is 2 fC), so the truncation-error control no longer resolves the pump's short pulses, and a pulse that the integration loses is a phase error that the loop does not see.
+The looser tolerances were therefore dropped: the runs of record (section 8.4) and CI's loop bench integrate at ngspice's default tolerances, as the vco bench does, at 1/50 of the period.
+A run that stops in its transient with "Timestep too small" moves its mode to Gear's method at the same shunts, and every run of the mode, pre-runs included, is made again there (`cqc.benches.loop.SOLVER_LADDER`, `DAMPED`, `RungChanged`; failure note "a judged run on another integration setting than its pre-runs started off lock").
+So the second attempt on the acquisition's CPU gained nothing that could be kept.
