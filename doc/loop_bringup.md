@@ -432,3 +432,42 @@ Cause, as far as these runs show: a charge tolerance of 1e-13 C lies far above t
 The looser tolerances were therefore dropped: the runs of record (section 8.4) and CI's loop bench integrate at ngspice's default tolerances, as the vco bench does, at 1/50 of the period.
 A run that stops in its transient with "Timestep too small" moves its mode to Gear's method at the same shunts, and every run of the mode, pre-runs included, is made again there (`cqc.benches.loop.SOLVER_LADDER`, `DAMPED`, `RungChanged`; failure note "a judged run on another integration setting than its pre-runs started off lock").
 So the second attempt on the acquisition's CPU gained nothing that could be kept.
+
+### 8.7 CI's transistor runs with 20 cycles in lock
+
+CI's loop bench keeps its transistor runs started in lock (sections 3 and 4), now integrated as the vco bench does and with 20 cycles in lock before the 300 ps step, over which the output spectrum, the power and the lock point are taken.
+It was run once at each corner as a development run before the sign-off run (`signoff sim signoff/customquadclock.toml loop --corner C` at commit 47f288d, build/run/loopdev/{tt,ss,ff_3}, extracted prescaler and schematics), side by side with the acquisition runs.
+
+| figure, CI's loop bench | limit | tt | ss | ff |
+|-------------------------|-------|----|----|----|
+| core at the band curve's vctrl, 384 MHz | | 383.52 MHz | 383.85 MHz | 383.59 MHz |
+| core at the band curve's vctrl, 576 MHz | | 575.15 MHz | 573.04 MHz | 574.81 MHz |
+| worst of the last three cycles in lock, 384 / 576 MHz (quiet rows) | at most 30 ps | 108.9 / 70.3 ps, missed | 98.3 / 107.2 ps, missed | 45.2 / 47.1 ps, missed |
+| model error, 384 / 576 MHz (model_agreement, worse mode) | at most 20 % | 13.2 / 2.8 % | 2.1 / 4.4 % | 13.9 / 11.0 % |
+| ten-cycle correction against the model's, 384 MHz | within 10 % | 214.9 / 253.2 ps (-15.1 %), missed | 238.5 / 235.8 ps (+1.1 %) | 257.5 / 219.7 ps (+17.2 %), missed |
+| the same, 576 MHz | within 10 % | 250.2 / 255.8 ps (-2.2 %) | 244.7 / 236.7 ps (+3.4 %) | 258.1 / 231.1 ps (+11.7 %), missed |
+| reference spur, clk0 - clk180 spectrum, worse mode (stretch row) | at most -40 dBc | -61.1 dBc | -80.5 dBc | -62.4 dBc |
+| the same from the vctrl ripple, worse mode, a cross-check | | -81.9 dBc | -83.1 dBc | -83.1 dBc |
+| power at 576 MHz, serializer loads excluded | at most 10 mW at tt | 3.21 mW | 2.51 mW | 4.08 mW |
+| CPU of the bench, block runs and settling run included | | 3540 s | 3177 s | 3962 s |
+
+With the ring integrated as in the vco bench, the core runs within 0.13 % of the band curve at 384 MHz and within 0.52 % at 576 MHz, and model_agreement now holds at every corner, where CI run 7b57ab3 missed it at ff (23.8 %) with Gear's method.
+
+The quiet rows miss at every corner.
+The judged run starts from the second pre-run's snapshot, with vctrl and the filter plate set to the vctrl corrected for the measured frequency, and over its 20 cycles in lock the error drifts away from zero rather than staying there.
+At ss in the 384 MHz mode the error reads 5, 6, 11, 22, 28, 37 ps over the first six edges and 96 to 98 ps over the last three, while vctrl falls by 0.55 mV over the first four cycles and then climbs back by 0.50 mV; a 5 to 25 ps error would move vctrl by about a tenth of that (the 300 ps step moves it by 0.70 mV in one cycle).
+So the start is not a locked state: something other than the phase error pulls vctrl in the first cycles after the snapshot, and the loop then follows with its 16-cycle time constant.
+With 3 cycles in lock (CI run 7b57ab3) the same start read 2 to 13 ps, which hid the drift.
+The cause is not found yet; candidates are the pump's and the PFD's internal nodes, which the snapshot takes from a pre-run whose reference is a copy of fb and whose vctrl is held by a source, and the converter's settling to the corrected vctrl.
+The drift also leaves the 300 ps step starting from a loop still in motion (the locked offset at tt at 384 MHz was 105 ps), which is the likeliest reason why the ten-cycle correction there misses by -15 %.
+Both quiet rows stand in `signoff/pending` with these figures.
+
+The spur read from the output spectrum lies 20 to 24 dB above the vctrl ripple's figure at tt and ff in the 384 MHz mode, so the output carries reference-rate energy that does not pass through vctrl; the stretch row holds by at least 21 dB either way.
+
+### 8.8 The second step
+
+On the tables of the acquisition runs of 2026-12-23 (section 8.4 of that revision), `benches/dev/acquisition_tables.py` printed the drift of the judged cycles before the steps, a diagnosis that judges nothing.
+The judged cycles still drifted by about +3 ps a cycle, so the lock point taken as their mean vctrl lay about 0.22 mV below the loop's true one.
+After the 300 ps step the loop carries momentum: when the -150 ps step comes eleven edges later, vctrl still lies about 0.7 mV below lock, about 10 ps a cycle, and the model started from the run's vctrl and plate relative to that lock point moves by about 12 points of the second comparison for each 0.2 mV of lock-point error.
+With the lock point moved by the judged drift through the model's Kvco, the second-step error went from 22.9 to 10.9 % at tt and from 24.8 to 11.8 % at ss, but from 8.6 to 20.4 % at ff, and the first step's from 4.1 to 4.5, 6.9 to 2.6 and 3.4 to 7.8 %.
+So the second comparison is set mostly by how well the lock point is known when the loop is not yet settled from the first step, not by the model's structure, which was left exactly as it is; the comparison was never used to choose the model.

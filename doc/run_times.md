@@ -315,3 +315,23 @@ The benches printed the CPU below, a corner (tt / ss / ff), 1.3 to 1.4 times tha
 - logic: 115 s
 - flow: 960 s
 The wall time grew by about 20 minutes over section 14.1 with the same work, so the estimate of section 15 for the acquisition runs in CI, about 110 minutes, is if anything low.
+
+## 16 Acquisition runs and CI's loop bench at the trapezoidal rule
+
+This section records the runs of 2026-12-24 for the acquisition issue (Closed loop on transistors, sections 8.4 to 8.7).
+All ran side by side on the 8 cores with 10 to 17 ngspice processes at a time, so each run's CPU is that of its own process while its wall time is longer.
+
+The looser tolerances of the second attempt (chgtol 1e-13, abstol 1e-10, at 1/50 of the VCO period) gave these CPU times, with the pre-runs, before they were dropped for the phase offset that they left (failure note "a loose charge tolerance left the loop at a phase offset"): 2314 s at tt at 384 MHz and 2835 s at tt at 576 MHz (the 576 MHz run at ff ran through as well, but its CPU was not printed, since its bench stopped on the 384 MHz run before it reported).
+On 2026-12-23, at the default tolerances and with the reference pad, the 384 MHz runs had taken about 75 minutes each on a more loaded machine (section 15).
+
+CI's loop bench, with its transistor runs at the trapezoidal rule, the default tolerances and 20 cycles in lock (development runs at commit 47f288d under `signoff sim`), took the following CPU a corner.
+
+| part | tt | ss | ff |
+|------|----|----|----|
+| block runs | 465 s | 440 s | 526 s |
+| settling run | 173 s | 168 s | 183 s |
+| transistor run, 384 MHz, with its pre-runs | 1115 s | 1050 s | 1268 s |
+| transistor run, 576 MHz, with its pre-runs | 1309 s | 1047 s | 1444 s |
+| whole bench | 3540 s | 3177 s | 3962 s |
+
+Against section 15.1, where the same bench with Gear's method and 3 cycles in lock took 3291 / 2721 / 3579 s in CI, the bench takes about a tenth more, for 17 more cycles of each transistor run.
