@@ -60,11 +60,10 @@ PRESCALER_LOCK = 1e-3
 # runs integrated the ring with another method than the vco bench").
 # Model evaluation is 90 % of the CPU (about 1050 PSP transistors, 9 ms a Newton iteration), and
 # a fifth of the time points are rejected by the charge tolerance. chgtol 1e-13 cut a 30 ns
-# stretch at tt from 49 s to 39 s of CPU, but it lies far above the few fC that the pump moves in
-# a cycle: the acquisition runs under it (with abstol 1e-10) settled to a static phase offset of
-# 77 ps at 384 MHz and 45 ps at 576 MHz at tt, where the runs at the default tolerances had come
-# within 18 ps (Closed loop on transistors, section 8.6), so the tolerances stay at ngspice's
-# defaults, as in the vco bench, at 1/50 of the VCO period.
+# stretch at tt from 49 s to 39 s of CPU, but the acquisition runs under it settled to phase
+# offsets of 47 to 77 ps, and although CI's runs at the default tolerances later showed the same
+# (failure note "the transistor runs of 2026-12-24 settled to a phase offset"), the tolerances
+# stay at ngspice's defaults, as in the vco bench, at 1/50 of the VCO period.
 # The trapezoidal rule rang on the reference pad's node, 50 ohm into 200 fF and a buffer's gate,
 # until a run at ff stopped with "Timestep too small", so the source's 100 ps edges drive the kit
 # buffer directly (core_deck).

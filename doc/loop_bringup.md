@@ -418,7 +418,7 @@ The acquisition runs were then run with them in three steps on 2026-12-24, each 
 
 1. At 1/25 of the period (commit 2879f6e), within 160 ns the 384 MHz runs at tt and ff stopped with "Timestep too small" on the digital nodes fb (at 160.8 ns) and xref.net1 (at 45.7 ns), where 1/25 of the period is a step of 104 ps across edges of about 30 ps. The runs were stopped.
 2. At 1/50 of the period (commit b24b7f1, build/run/lock/loose), the 384 MHz run at ff stopped on xref.net1 at 253 ns, and again at 531 ns with the default tolerances from the same pre-runs; at ss the pre-run found the start 1.44 % fast (failure note "the first acquisition runs stopped before their start", cause 4). Both modes at tt and the 576 MHz run at ff ran through, about 39, 47 and 45 minutes of CPU with their pre-runs.
-3. Those runs locked within the row, but each settled to a phase offset that the loop did not correct. At tt in the 384 MHz mode the error rose from 54 to 77 ps in two cycles and then held at 76 to 77 ps for the last eleven cycles before the step; at 576 MHz it crept from 28 to 47 ps, and at ff at 576 MHz the last three stood at 69 ps. The acquisition runs of 2026-12-23 at the default tolerances had come within 17.9 and 5.4 ps at tt and ss.
+3. Those runs locked within the row, but each settled to a phase offset. At tt in the 384 MHz mode the error rose from 54 to 77 ps in two cycles and then held at 76 to 77 ps for the last eleven cycles before the step; at 576 MHz it crept from 28 to 47 ps, and at ff at 576 MHz the last three stood at 69 ps. The acquisition runs of 2026-12-23 at the default tolerances had come within 17.9 and 5.4 ps at tt and ss.
 
 | loose-tolerance run, development run at commit b24b7f1 | tt, 384 MHz | tt, 576 MHz | ff, 576 MHz |
 |--------------------------------------------------------|-------------|-------------|-------------|
@@ -428,10 +428,10 @@ The acquisition runs were then run with them in three steps on 2026-12-24, each 
 | model error, 300 ps / -150 ps step | 11.9 / 15.6 % | 5.6 / 26.8 % | 8.0 / 7.1 % |
 | CPU with the pre-runs | 2314 s | 2835 s | |
 
-Cause, as far as these runs show: a charge tolerance of 1e-13 C lies far above the few fC that the pump moves in a cycle near lock (20 uA for 100 ps is 2 fC), so the truncation-error control no longer resolves the pump's short pulses, and a pulse that the integration loses is a phase error that the loop does not see.
-The looser tolerances were therefore dropped: the runs of record (section 8.4) and CI's loop bench integrate at ngspice's default tolerances, as the vco bench does, at 1/50 of the period.
+The charge tolerance was suspected first, since 1e-13 C lies far above the few fC that the pump moves in a cycle near lock (20 uA for 100 ps is 2 fC), and the tolerances went back to ngspice's defaults for the runs of record (section 8.4) and for CI's loop bench, as in the vco bench, at 1/50 of the period.
+CI's loop bench at the default tolerances then drifted to offsets of 45 to 109 ps as well (section 8.7), so the tolerances were not the cause, or not the only one; the likelier cause is the reference's slow edge at the PFD (failure note "the transistor runs of 2026-12-24 settled to a phase offset").
 A run that stops in its transient with "Timestep too small" moves its mode to Gear's method at the same shunts, and every run of the mode, pre-runs included, is made again there (`cqc.benches.loop.SOLVER_LADDER`, `DAMPED`, `RungChanged`; failure note "a judged run on another integration setting than its pre-runs started off lock").
-So the second attempt on the acquisition's CPU gained nothing that could be kept.
+So the second attempt on the acquisition's CPU kept nothing: the looser tolerances were dropped before their own effect on the loop was known apart from the reference's edge.
 
 ### 8.7 CI's transistor runs with 20 cycles in lock
 
@@ -456,9 +456,10 @@ With the ring integrated as in the vco bench, the core runs within 0.13 % of the
 The quiet rows miss at every corner.
 The judged run starts from the second pre-run's snapshot, with vctrl and the filter plate set to the vctrl corrected for the measured frequency, and over its 20 cycles in lock the error drifts away from zero rather than staying there.
 At ss in the 384 MHz mode the error reads 5, 6, 11, 22, 28, 37 ps over the first six edges and 96 to 98 ps over the last three, while vctrl falls by 0.55 mV over the first four cycles and then climbs back by 0.50 mV; a 5 to 25 ps error would move vctrl by about a tenth of that (the 300 ps step moves it by 0.70 mV in one cycle).
-So the start is not a locked state: something other than the phase error pulls vctrl in the first cycles after the snapshot, and the loop then follows with its 16-cycle time constant.
-With 3 cycles in lock (CI run 7b57ab3) the same start read 2 to 13 ps, which hid the drift.
-The cause is not found yet; candidates are the pump's and the PFD's internal nodes, which the snapshot takes from a pre-run whose reference is a copy of fb and whose vctrl is held by a source, and the converter's settling to the corrected vctrl.
+So the start is not a locked state: something other than the measured phase error pulls vctrl in the first cycles after the snapshot, and the loop then follows with its 16-cycle time constant.
+CI run 7b57ab3, with the reference pad and no route and 3 cycles in lock, read 2 to 13 ps.
+The likelier cause is the reference's edge: the 50 fF route that the kit buffer drives into the core (added for a stop of the trapezoidal rule, failure note "timestep too small at ff in the whole loop") slows it to 254 to 256 ps from 10 to 90 % at tt, 353 ps at ss and 176 to 177 ps at ff, against fb's 69 to 143 ps, so the PFD resolves the reference away from the vdd/2 crossing at which the bench measures and places the start.
+vctrl steps by -0.22 to -0.42 mV across the first reference edge at tt and ss while the measured error is about 5 ps, and the offset is largest at ss and smallest at ff, as the edge is; no run with a faster reference edge has been made yet (failure note "the transistor runs of 2026-12-24 settled to a phase offset").
 The drift also leaves the 300 ps step starting from a loop still in motion (the locked offset at tt at 384 MHz was 105 ps), which is the likeliest reason why the ten-cycle correction there misses by -15 %.
 Both quiet rows stand in `signoff/pending` with these figures.
 

@@ -14,4 +14,4 @@ The settling run keeps its pad and Gear's method.
 A first 24 ns test of that drive at ff in the 576 MHz mode stopped at 22 ns with "Timestep too small" on node ref, the buffer's output, which then carried only the core's PFD gate (development run in build/run/prof_ff of 2026-12-23).
 The same test passed with 50 fF on that node, with `xmu=0.3`, or at 50 points a VCO period.
 Fix of that second stop: a 50 fF route from the buffer to the core's ref pin (`croute` in `cqc.benches.loop.core_deck`), the order of a few tens of micrometres of wire, which keeps the trapezoidal rule and 25 points a period.
-
+That route slows the reference's edge at the PFD to 176 to 353 ps from 10 to 90 % by corner, which is the likelier cause of the phase offsets of 45 to 109 ps in every run of 2026-12-24 (failure note "the transistor runs of 2026-12-24 settled to a phase offset"), so the route is itself still open.
