@@ -429,9 +429,9 @@ The acquisition runs were then run with them in three steps on 2026-12-24, each 
 | CPU with the pre-runs | 2314 s | 2835 s | |
 
 The charge tolerance was suspected first, since 1e-13 C lies far above the few fC that the pump moves in a cycle near lock (20 uA for 100 ps is 2 fC), and the tolerances went back to ngspice's defaults for the runs of record (section 8.4) and for CI's loop bench, as in the vco bench, at 1/50 of the period.
-CI's loop bench at the default tolerances then drifted to offsets of 45 to 109 ps as well (section 8.7), so the tolerances were not the cause, or not the only one; the likelier cause is the reference's slow edge at the PFD (failure note "the transistor runs of 2026-12-24 settled to a phase offset").
+CI's loop bench at the default tolerances then drifted to offsets of 45 to 109 ps as well (section 8.7), and the acquisition run at ff at 576 MHz at the default tolerances held its last three cycles at 66.4 ps against 69.1 ps under the looser ones, so the tolerances were not the cause; the likelier cause is the reference's slow edge at the PFD (failure note "the transistor runs of 2026-12-24 settled to a phase offset").
 A run that stops in its transient with "Timestep too small" moves its mode to Gear's method at the same shunts, and every run of the mode, pre-runs included, is made again there (`cqc.benches.loop.SOLVER_LADDER`, `DAMPED`, `RungChanged`; failure note "a judged run on another integration setting than its pre-runs started off lock").
-So the second attempt on the acquisition's CPU kept nothing: the looser tolerances were dropped before their own effect on the loop was known apart from the reference's edge.
+So the second attempt on the acquisition's CPU kept nothing: the looser tolerances, which cut the CPU of an acquisition run by about a third (2835 against 4092 s at 576 MHz, section 8.4), were dropped on a suspicion that the runs of record do not bear out, and may be taken up again once the reference's edge is mended.
 
 ### 8.7 CI's transistor runs with 20 cycles in lock
 

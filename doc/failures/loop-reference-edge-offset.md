@@ -4,10 +4,10 @@ Every transistor run of the whole core made on 2026-12-24 settled to a phase err
 
 1. The acquisition runs under looser tolerances (chgtol 1e-13, abstol 1e-10, commit b24b7f1, build/run/lock/loose) held their last three cycles before the step at 77 ps at tt at 384 MHz, 47 ps at tt at 576 MHz and 69 ps at ff at 576 MHz; at tt at 384 MHz the error rose from 54 to 77 ps in two cycles and then held at 76 to 77 ps for eleven cycles.
    The charge tolerance was suspected first, since 1e-13 C lies far above the few fC that the pump moves in a cycle, and the tolerances went back to ngspice's defaults (commit 47f288d).
-2. CI's loop bench at the default tolerances then showed the same (development runs at commit 47f288d, build/run/loopdev): its runs started in lock from the pre-runs' snapshot drifted over their 20 cycles in lock to 108.9 / 98.3 / 45.2 ps at 384 MHz and 70.3 / 107.2 / 47.1 ps at 576 MHz at tt / ss / ff. So the tolerances were not the cause, or not the only one.
+2. CI's loop bench at the default tolerances then showed the same (development runs at commit 47f288d, build/run/loopdev): its runs started in lock from the pre-runs' snapshot drifted over their 20 cycles in lock to 108.9 / 98.3 / 45.2 ps at 384 MHz and 70.3 / 107.2 / 47.1 ps at 576 MHz at tt / ss / ff. The acquisition run at ff at 576 MHz at the default tolerances (build/run/lock/ff) held its last three cycles at 66.4 ps, against 69.1 ps under the looser ones. So the tolerances were not the cause.
 
 Likelier cause: both sets of runs drive the reference into the core through the kit buffer `sg13g2_buf_2` loaded by a 50 fF route (added for a stop of the trapezoidal rule on node ref, failure note "timestep too small at ff in the whole loop"), which slows the reference's edge at the PFD to 254 to 256 ps from 10 to 90 % at tt, 353 ps at ss and 176 to 177 ps at ff, against fb's 97 to 103, 138 to 143 and 69 to 71 ps.
 The PFD then resolves the reference's edge away from the vdd/2 crossing at which the bench measures, so a start with both crossings together is not in lock: at tt and ss vctrl steps by -0.22 to -0.42 mV across the first reference edge while the measured error is about 5 ps, and the loop then drifts to its own lock point.
 The offset follows the edge by corner (largest at ss, smallest at ff), which fits this cause; it is not yet shown by a run with a faster reference edge.
 
-Not fixed yet. The next runs should drive the route with a stronger kit buffer or take the core's own 10 fF route estimate, and check again the stop of the trapezoidal rule at ff that the route was added for. The tolerances stay at the defaults, as in the vco bench. The quiet rows stand in `signoff/pending` until then.
+Not fixed yet. The next runs should drive the route with a stronger kit buffer or take the core's own 10 fF route estimate, and check again the stop of the trapezoidal rule at ff that the route was added for. The tolerances stay at the defaults, as in the vco bench, though the looser ones, which cut the CPU of an acquisition run by about a third, were dropped on a suspicion that these runs do not bear out. The quiet rows stand in `signoff/pending` until then.
