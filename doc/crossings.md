@@ -254,4 +254,35 @@ The runs were made on 2026-12-24 at commits 2879f6e to 47f288d, whose block-run 
 Before the fixes, the run of ss_1v14_m40 in a work tree with the two files as they stood at commit b6b23f4 failed after 940 s of CPU: both modes' prescaler beat decks fell back to the transient operating point, which failed at 384 MHz on node pd, and the filter's admittance deck ran from a transient operating point as well (failure notes "no operating point of the prescaler's session decks at ss, 1.14 V and -40 C" and "the filter's admittance deck had no operating point").
 With the fixes, every session deck of the prescaler carries the 1e10 ohm shunt and the filter is driven by a voltage, and the results are as follows.
 
-TABLE27
+| combination | process | vdd | temp | result | CPU of ngspice |
+|-------------|---------|-----|------|--------|----------------|
+| ff_1v14_125 | ff | 1.14 V | 125 C | completed | 469 s |
+| ss_1v14_125 | ss | 1.14 V | 125 C | completed | 443 s |
+| ss_1v14_m40 | ss | 1.14 V | -40 C | completed | 525 s |
+| ff_1v20_125 | ff | 1.20 V | 125 C | completed | 466 s |
+| ff_1v26_125 | ff | 1.26 V | 125 C | completed | 501 s |
+| tt_1v14_125 | tt | 1.14 V | 125 C | completed | 582 s |
+| ss_1v20_m40 | ss | 1.20 V | -40 C | completed | 523 s |
+| tt_1v14_m40 | tt | 1.14 V | -40 C | completed | 432 s |
+| ss_1v20_125 | ss | 1.20 V | 125 C | completed | 418 s |
+| ff_1v14_m40 | ff | 1.14 V | -40 C | completed | 467 s |
+| tt_1v14_27 | tt | 1.14 V | 27 C | completed | 450 s |
+| tt_1v20_m40 | tt | 1.20 V | -40 C | completed | 468 s |
+| tt_1v20_27 | tt | 1.20 V | 27 C | completed | 445 s |
+| tt_1v20_125 | tt | 1.20 V | 125 C | completed | 440 s |
+| tt_1v26_m40 | tt | 1.26 V | -40 C | completed | 434 s |
+| tt_1v26_27 | tt | 1.26 V | 27 C | completed | 394 s |
+| tt_1v26_125 | tt | 1.26 V | 125 C | completed | 487 s |
+| ss_1v14_27 | ss | 1.14 V | 27 C | completed | 466 s |
+| ss_1v20_27 | ss | 1.20 V | 27 C | completed | 456 s |
+| ss_1v26_m40 | ss | 1.26 V | -40 C | completed | 511 s |
+| ss_1v26_27 | ss | 1.26 V | 27 C | completed | 511 s |
+| ss_1v26_125 | ss | 1.26 V | 125 C | completed | 469 s |
+| ff_1v14_27 | ff | 1.14 V | 27 C | completed | 502 s |
+| ff_1v20_m40 | ff | 1.20 V | -40 C | completed | 563 s |
+| ff_1v20_27 | ff | 1.20 V | 27 C | completed | 499 s |
+| ff_1v26_m40 | ff | 1.26 V | -40 C | completed | 508 s |
+| ff_1v26_27 | ff | 1.26 V | 27 C | completed | 461 s |
+
+All 27 combinations completed with every deck at a true operating point, in 12890 s of ngspice CPU in all (394 to 582 s a combination).
+The block figures of each combination are left in its run folder (figures.txt, parameters.json); the sweep judges the operating points only, and no row of the specification is judged at these combinations.

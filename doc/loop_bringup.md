@@ -458,8 +458,9 @@ The judged run starts from the second pre-run's snapshot, with vctrl and the fil
 At ss in the 384 MHz mode the error reads 5, 6, 11, 22, 28, 37 ps over the first six edges and 96 to 98 ps over the last three, while vctrl falls by 0.55 mV over the first four cycles and then climbs back by 0.50 mV; a 5 to 25 ps error would move vctrl by about a tenth of that (the 300 ps step moves it by 0.70 mV in one cycle).
 So the start is not a locked state: something other than the measured phase error pulls vctrl in the first cycles after the snapshot, and the loop then follows with its 16-cycle time constant.
 CI run 7b57ab3, with the reference pad and no route and 3 cycles in lock, read 2 to 13 ps.
-The likelier cause is the reference's edge: the 50 fF route that the kit buffer drives into the core (added for a stop of the trapezoidal rule, failure note "timestep too small at ff in the whole loop") slows it to 254 to 256 ps from 10 to 90 % at tt, 353 ps at ss and 176 to 177 ps at ff, against fb's 69 to 143 ps, so the PFD resolves the reference away from the vdd/2 crossing at which the bench measures and places the start.
-vctrl steps by -0.22 to -0.42 mV across the first reference edge at tt and ss while the measured error is about 5 ps, and the offset is largest at ss and smallest at ff, as the edge is; no run with a faster reference edge has been made yet (failure note "the transistor runs of 2026-12-24 settled to a phase offset").
+The cause is the reference's edge: the 50 fF route that the kit buffer drives into the core (added for a stop of the trapezoidal rule, failure note "timestep too small at ff in the whole loop") slows it to 254 to 256 ps from 10 to 90 % at tt, 353 ps at ss and 176 to 177 ps at ff, against fb's 69 to 143 ps, so the PFD resolves the reference away from the vdd/2 crossing at which the bench measures and places the start.
+vctrl steps by -0.22 to -0.42 mV across the first reference edge at tt and ss while the measured error is about 5 ps, and the offset is largest at ss and smallest at ff, as the edge is.
+The judged deck at ss at 384 MHz run again with `sg13g2_buf_8` driving the same route (105 ps edge) settled from 117 ps toward 10 ps over its 20 cycles, where the bench's drive drifted from 5 to 98 ps, so the slow edge is the cause; the bench's drive is not changed yet, since the fix came while the sign-off run of CI was running (failure note "the transistor runs of 2026-12-24 settled to a phase offset").
 The drift also leaves the 300 ps step starting from a loop still in motion (the locked offset at tt at 384 MHz was 105 ps), which is the likeliest reason why the ten-cycle correction there misses by -15 %.
 Both quiet rows stand in `signoff/pending` with these figures.
 

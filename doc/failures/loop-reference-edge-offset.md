@@ -6,8 +6,18 @@ Every transistor run of the whole core made on 2026-12-24 settled to a phase err
    The charge tolerance was suspected first, since 1e-13 C lies far above the few fC that the pump moves in a cycle, and the tolerances went back to ngspice's defaults (commit 47f288d).
 2. CI's loop bench at the default tolerances then showed the same (development runs at commit 47f288d, build/run/loopdev): its runs started in lock from the pre-runs' snapshot drifted over their 20 cycles in lock to 108.9 / 98.3 / 45.2 ps at 384 MHz and 70.3 / 107.2 / 47.1 ps at 576 MHz at tt / ss / ff. The acquisition run at ff at 576 MHz at the default tolerances (build/run/lock/ff) held its last three cycles at 66.4 ps, against 69.1 ps under the looser ones. So the tolerances were not the cause.
 
-Likelier cause: both sets of runs drive the reference into the core through the kit buffer `sg13g2_buf_2` loaded by a 50 fF route (added for a stop of the trapezoidal rule on node ref, failure note "timestep too small at ff in the whole loop"), which slows the reference's edge at the PFD to 254 to 256 ps from 10 to 90 % at tt, 353 ps at ss and 176 to 177 ps at ff, against fb's 97 to 103, 138 to 143 and 69 to 71 ps.
+Cause: both sets of runs drive the reference into the core through the kit buffer `sg13g2_buf_2` loaded by a 50 fF route (added for a stop of the trapezoidal rule on node ref, failure note "timestep too small at ff in the whole loop"), which slows the reference's edge at the PFD to 254 to 256 ps from 10 to 90 % at tt, 353 ps at ss and 176 to 177 ps at ff, against fb's 97 to 103, 138 to 143 and 69 to 71 ps.
 The PFD then resolves the reference's edge away from the vdd/2 crossing at which the bench measures, so a start with both crossings together is not in lock: at tt and ss vctrl steps by -0.22 to -0.42 mV across the first reference edge while the measured error is about 5 ps, and the loop then drifts to its own lock point.
-The offset follows the edge by corner (largest at ss, smallest at ff), which fits this cause; it is not yet shown by a run with a faster reference edge.
+The offset follows the edge by corner (largest at ss, smallest at ff), which fits this cause.
 
-Not fixed yet. The next runs should drive the route with a stronger kit buffer or take the core's own 10 fF route estimate, and check again the stop of the trapezoidal rule at ff that the route was added for. The tolerances stay at the defaults, as in the vco bench, though the looser ones, which cut the CPU of an acquisition run by about a third, were dropped on a suspicion that these runs do not bear out. The quiet rows stand in `signoff/pending` until then.
+A check on the judged deck of CI's loop bench at ss at 384 MHz (build/run/loopdev/ss, mode0.sp, run again by hand in build/run/refedge with only the reference drive changed, the reference edges still placed for the buffer's delay of the original) gave:
+
+| reference drive | reference edge, 10 to 90 % | vctrl across the first edge | error at the 1st, 10th and 20th edge in lock |
+|-----------------|----------------------------|-----------------------------|----------------------------------------------|
+| `sg13g2_buf_2` into 50 fF (the bench) | 353 ps | -0.24 mV | 5, 68, 98 ps |
+| `sg13g2_buf_8` into 50 fF | 105 ps | +0.35 mV | 117, 59, 10 ps |
+| `sg13g2_buf_2` into 10 fF | 193 ps | +0.19 mV | 82, 75, 50 ps |
+
+With the faster edges the error starts where the faster buffer puts it, about 110 ps early for `sg13g2_buf_8`, and settles toward a lock point near zero rather than drifting away to 100 ps, so the slow edge is the cause of the offset.
+
+Fix found, not yet applied: the bench's reference should drive the 50 fF route with `sg13g2_buf_8`. It was found while the sign-off run of CI was running, and a change to the bench needs a run of its own at every corner, including the check of the trapezoidal rule's stop at ff that the route was added for. The tolerances stay at the defaults, as in the vco bench, though the looser ones, which cut the CPU of an acquisition run by about a third, were dropped on a suspicion that these runs do not bear out. The quiet rows stand in `signoff/pending` until the fix is in.
