@@ -2,7 +2,8 @@
 # acquisition_tables.py   Figures of acquisition runs from the tables that a run folder holds
 # ----------------------------------------------------------------------------
 # For a run of cqc.benches.acquisition (or of the loop bench's stage that it came from) that
-# stopped before it printed, this script takes each mode whose acquisition table is complete,
+# stopped before it printed, this script takes each mode whose acquisition table is complete (or
+# holds at least the acquisition and the first step, whose figures alone it then prints),
 # runs the start step again on its recorded pre-runs (no simulation), and prints the figures that
 # the stage prints, with the same functions. It adds both model comparisons with the lock point
 # moved by the judged cycles' drift through the model's Kvco, a diagnosis that judges nothing.
@@ -53,8 +54,11 @@ def mode_figures(folder, params, setting, vdd):
         raise SimulationError(f"{folder} holds no pre-run deck with vctrl held for mode {setting.mode}")
     run.start = float(held.group(1))
     table = measure.read_wrdata(table_path[-1], [loop.label_of(node) for node in acquisition.ACQUIRE_SAVED])
-    count = measure.edges(table["time"], table["ref"], vdd / 2).size - 2 * (loop.AFTER + 1)
+    placed = placed_rises(folder, table_path[-1].stem)
+    count = placed - 2 * (loop.AFTER + 1)
     _, predicted = run.count()
+    if measure.edges(table["time"], table["ref"], vdd / 2).size < placed:
+        return partial_figures(bench, params, setting, run, table, table_path[-1], count, predicted)
     figures = acquisition.acquisition_figures(bench, setting, table, count)
     first = loop.model_step(params, setting, figures, figures["first_vctrl"], figures["first_plate"], loop.STEP)
     error_pct, ours, theirs, ok = loop.compare(first, figures["after"], loop.STEP)
@@ -102,6 +106,57 @@ def mode_figures(folder, params, setting, vdd):
         "spur_ripple_dbc": measure.spur_dbc(table["time"], table["vctrl"], loop.F_REF, setting.kvco, begin_s, end_s),
         "slip_margin_ps": 1e12 * min(figures["setup"], figures["hold"]),
         "slip_constant": int(figures["slip_constant"]),
+    }
+
+
+def placed_rises(folder, name):
+    """Reference edges that the run's deck placed, from its PWL source."""
+    deck = (folder / f"{name}.sp").read_text()
+    found = re.search(r"vref ref_source 0 pwl\((.*?)\)", deck, re.S)
+    if not found:
+        raise SimulationError(f"{folder / name}.sp holds no PWL reference")
+    values = [float(value) for value in re.sub(r"\n\+", " ", found.group(1)).split()]
+    levels = values[1::2]
+    return sum(1 for a, b in zip(levels, levels[1:]) if a < 0.5 * max(levels) <= b)
+
+
+def partial_figures(bench, params, setting, run, table, path, count, predicted):
+    """The lock and first-step figures of a run that stopped after its first step's AFTER + 1
+    edges, as acquisition.acquisition_figures takes them; the second step is not reached."""
+    vdd = bench.vdd
+    ref = measure.edges(table["time"], table["ref"], vdd / 2)
+    fb = measure.edges(table["time"], table["fb"], vdd / 2)
+    if ref.size < count + loop.AFTER + 1:
+        raise ValueError(f"{ref.size} reference edges, fewer than the acquisition and the first step")
+    errors = loop.edge_offsets(ref, fb)
+    first = count
+    offset = float(np.mean(errors[count - loop.QUIET:count]))
+    after = errors[first:first + loop.AFTER + 1] - offset
+    locked = ref[count - loop.JUDGED]
+    figures = {"offset": offset, "after": after,
+               "lock_vctrl": loop.time_mean(table["time"], table["vctrl"], locked, locked + loop.JUDGED * loop.PERIOD)}
+    vctrl = float(np.interp(ref[first], table["time"], table["vctrl"]))
+    plate = float(np.interp(ref[first], table["time"], table["plate"]))
+    model_run = loop.model_step(params, setting, figures, vctrl, plate, loop.STEP)
+    error_pct, ours, theirs, ok = loop.compare(model_run, after, loop.STEP)
+    begin_s, end_s = locked, locked + loop.JUDGED * loop.PERIOD
+    return {
+        "table": f"{path.name}, stopped at {table['time'][-1] * 1e9:.1f} ns after {ref.size} of {count + 2 * (loop.AFTER + 1)} edges",
+        "start_pct": 100 * run.start_error,
+        "start_mv": 1e3 * (run.start - figures["lock_vctrl"]),
+        "start_ps": float(errors[0]) * 1e12,
+        "acquire_cycles": count,
+        "model_lock_ps": 1e12 * float(np.max(np.abs(predicted[count - loop.JUDGED:count]))),
+        "lock_ps": 1e12 * float(np.max(np.abs(errors[count - loop.JUDGED:count]))),
+        "quiet_ps": 1e12 * float(np.max(np.abs(errors[count - loop.QUIET:count]))),
+        "model_error_pct": error_pct,
+        "correction_ps": f"{ours * 1e12:.1f} against the model's {theirs * 1e12:.1f}",
+        "correction_ok": int(ok),
+        "model_error2_pct": "not reached",
+        "power_mw": measure.power_mw(table["time"], table["i_vdd"], vdd, begin_s, end_s),
+        "spur_dbc": measure.output_spur_dbc(table["time"], table["clk0"] - table["clk180"], loop.F_REF, setting.n,
+                                            begin_s, end_s),
+        "spur_ripple_dbc": measure.spur_dbc(table["time"], table["vctrl"], loop.F_REF, setting.kvco, begin_s, end_s),
     }
 
 
