@@ -249,7 +249,7 @@ The following table gives the sequencer's timing at 48 MHz from the logic bench,
 ## 5 Electrical characteristics
 
 The tables of this section give every row of the specification and every row of the project with its limit and its figure at tt, ss and ff.
-Unless another run is named, the figures are from CI run 7b57ab3, read from its table of values and from each bench's log.
+The rows are from CI run 672cbb3, the sign-off run of CI at commit 672cbb3, read from its table of values and from each bench's log. Every row outside the loop bench gave the same value there as in CI run 7b57ab3, and the further figures of sections 5.6 onwards that name CI run 7b57ab3 come from that run's bench logs, whose benches have not changed since except for the prescaler's solver shunt (Small blocks at the crossings of the corner ranges, section 13).
 A row judged at tt alone leaves ss and ff empty, and a figure that the bench prints at a corner where the row is not judged is given in parentheses.
 
 ### 5.1 Binding rows of the specification
@@ -258,19 +258,19 @@ The following table gives the binding rows, which hold at every corner unless a 
 
 | row                                                            | limit             | tt                  | ss                 | ff                | source and run                                                                                                                                                              |
 |----------------------------------------------------------------|-------------------|---------------------|--------------------|-------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| range_low, lowest band at 0.30 V                               | at most 370 MHz   | 240.7 MHz           | 209.2 MHz          | 284.0 MHz         | vco bench, schematic, CI run 7b57ab3 |
-| range_high, highest band at vdd - 0.30 V                       | at least 590 MHz  | 798.6 MHz           | 668.9 MHz          | 911.7 MHz         | vco bench, schematic, CI run 7b57ab3 |
-| band_overlap, smallest between neighbouring bands              | at least 3 %      | 16.2 %              | 13.7 %             | 15.1 %            | vco bench, schematic, CI run 7b57ab3 |
-| prescaler_lock_384, smaller side about the centred input       | at least 5 %      | 12 %                | 15 %               | 11 %              | prescaler bench, extracted layout, CI run 7b57ab3 |
-| prescaler_lock_576, smaller side about the centred input       | at least 5 %      | 14 %                | 24 %               | 12 %              | prescaler bench, extracted layout, CI run 7b57ab3 |
-| prescaler_lock_drawn, smaller side of the worse mode           | at least 5 %      | 12 %                | 15 %               | 11 %              | prescaler_drawn bench, extracted layout, CI run 7b57ab3 (signoff/prescaler.toml) |
-| temperature_ramp_slips, -40 to 125 C in 10 ms, tracking on     | 0 cycles          | 0                   | 0                  | 0                 | model bench, model, CI run 7b57ab3 |
-| quadrature_error, 20 mismatch samples, both modes, untrimmed   | at most 4 deg     | 3.35 deg            | 3.33 deg           | 3.03 deg          | buffer bench, schematic, CI run 7b57ab3 |
-| duty_cycle, worst distance of duty from 50 %, the same samples | at most 2.5 %     | 1.21 %              | 1.61 %             | 1.39 %            | buffer bench, schematic, CI run 7b57ab3 |
-| jitter, 10 kHz to 20 MHz, worse mode, at tt                    | at most 15 ps rms | 10.17 ps rms        | (11.18 ps rms)     | (8.86 ps rms)     | model bench (`cqc.noise`), model on schematic sensitivities and the prescaler's extracted layout, CI run 7b57ab3, an estimate from simulated sensitivities and device noise |
-| power, locked at 576 MHz, outputs loaded, at tt                | at most 10 mW     | 3.19 mW             | (2.52 mW)          | (4.08 mW)         | loop bench, transistor run of mode 1, extracted prescaler and schematics, CI run 7b57ab3 |
-| bandwidth_384, closed-loop -3 dB, with the pump trim picked    | 1.2 to 1.8 MHz    | 1.534 MHz, trim 8   | 1.538 MHz, trim 11 | 1.487 MHz, trim 5 | model bench, model, CI run 7b57ab3 |
-| bandwidth_576, closed-loop -3 dB, with the pump trim picked    | 1.2 to 1.8 MHz    | 1.585 MHz, trim 8   | 1.492 MHz, trim 12 | 1.465 MHz, trim 6 | model bench, model, CI run 7b57ab3 |
+| range_low, lowest band at 0.30 V                               | at most 370 MHz   | 240.7 MHz           | 209.2 MHz          | 284.0 MHz         | vco bench, schematic, CI run 672cbb3 |
+| range_high, highest band at vdd - 0.30 V                       | at least 590 MHz  | 798.6 MHz           | 668.9 MHz          | 911.7 MHz         | vco bench, schematic, CI run 672cbb3 |
+| band_overlap, smallest between neighbouring bands              | at least 3 %      | 16.2 %              | 13.7 %             | 15.1 %            | vco bench, schematic, CI run 672cbb3 |
+| prescaler_lock_384, smaller side about the centred input       | at least 5 %      | 12 %                | 15 %               | 11 %              | prescaler bench, extracted layout, CI run 672cbb3 |
+| prescaler_lock_576, smaller side about the centred input       | at least 5 %      | 14 %                | 24 %               | 12 %              | prescaler bench, extracted layout, CI run 672cbb3 |
+| prescaler_lock_drawn, smaller side of the worse mode           | at least 5 %      | 12 %                | 15 %               | 11 %              | prescaler_drawn bench, extracted layout, CI run 672cbb3 (signoff/prescaler.toml) |
+| temperature_ramp_slips, -40 to 125 C in 10 ms, tracking on     | 0 cycles          | 0                   | 0                  | 0                 | model bench, model, CI run 672cbb3 |
+| quadrature_error, 20 mismatch samples, both modes, untrimmed   | at most 4 deg     | 3.35 deg            | 3.33 deg           | 3.03 deg          | buffer bench, schematic, CI run 672cbb3 |
+| duty_cycle, worst distance of duty from 50 %, the same samples | at most 2.5 %     | 1.21 %              | 1.61 %             | 1.39 %            | buffer bench, schematic, CI run 672cbb3 |
+| jitter, 10 kHz to 20 MHz, worse mode, at tt                    | at most 15 ps rms | 10.17 ps rms        | (11.18 ps rms)     | (8.86 ps rms)     | model bench (`cqc.noise`), model on schematic sensitivities and the prescaler's extracted layout, CI run 672cbb3, an estimate from simulated sensitivities and device noise |
+| power, locked at 576 MHz, outputs loaded, at tt                | at most 10 mW     | 3.21 mW             | (2.51 mW)          | (4.08 mW)         | loop bench, transistor run of mode 1, extracted prescaler and schematics, CI run 672cbb3 |
+| bandwidth_384, closed-loop -3 dB, with the pump trim picked    | 1.2 to 1.8 MHz    | 1.534 MHz, trim 8   | 1.538 MHz, trim 11 | 1.487 MHz, trim 5 | model bench, model, CI run 672cbb3 |
+| bandwidth_576, closed-loop -3 dB, with the pump trim picked    | 1.2 to 1.8 MHz    | 1.585 MHz, trim 8   | 1.492 MHz, trim 12 | 1.465 MHz, trim 6 | model bench, model, CI run 672cbb3 |
 
 The quadrature and duty figures are the worst of 20 samples and both modes (samples 17, 16 and 17 for quadrature, and 6, 6 and 18 for duty, at tt, ss and ff).
 The ramp held no slip of the loop or of the prescaler in either mode, and its smallest margin of vctrl to the control window was 217, 223 and 297 mV at tt, ss and ff.
@@ -281,50 +281,53 @@ The power row counts the core's supply with the four outputs loaded by the seria
 ### 5.2 Stretch rows
 
 The stretch rows below are printed and gate nothing.
+The reference spur is read from the spectrum of the differential output, not from the vctrl ripple through Kvco, which the bench prints beside it as a cross-check (-81.9, -83.1 and -83.1 dBc, worse mode); the locked text of the row still names the ripple.
 
 | row                                           | limit             | tt                  | ss        | ff        | source and run                                                                                                                                                              |
 |-----------------------------------------------|-------------------|---------------------|-----------|-----------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| reference_spur, from the vctrl ripple in lock | at most -40 dBc   | -88.9 dBc           | -86.1 dBc | -90.2 dBc | loop bench, transistor run of mode 1, extracted prescaler and schematics, CI run 7b57ab3, an estimate from the vctrl ripple |
-| jitter_stretch, 10 kHz to 20 MHz, at tt       | at most 12 ps rms | 10.17 ps rms        |           |           | model bench (`cqc.noise`), model on schematic sensitivities and the prescaler's extracted layout, CI run 7b57ab3, an estimate from simulated sensitivities and device noise |
+| reference_spur, from the output spectrum in lock | at most -40 dBc   | -61.1 dBc           | -80.5 dBc | -62.4 dBc | loop bench, transistor runs of both modes, extracted prescaler and schematics, CI run 672cbb3, from the spectrum of clk0 - clk180 over the 20 cycles in lock (a whole number of reference periods, Hann window), worse mode |
+| jitter_stretch, 10 kHz to 20 MHz, at tt       | at most 12 ps rms | 10.17 ps rms        |           |           | model bench (`cqc.noise`), model on schematic sensitivities and the prescaler's extracted layout, CI run 672cbb3, an estimate from simulated sensitivities and device noise |
 
 ### 5.3 Lock on transistors and model agreement
 
-The loop bench uses the specification's two-run alternative at every corner, since the whole loop on transistors takes about an hour of CPU a corner.
-The settling run keeps the bias, PFD, pump and filter on transistors and replaces the oscillator and dividers by behavioural blocks fitted to the bench's own block runs at that corner.
-Two transistor runs, one in each mode, start in lock with every block on transistors, and after three quiet cycles the reference steps by 300 ps.
-The model is started from each run's vctrl and filter plate at the step and compared with it cycle by cycle (Closed loop on transistors, section 4).
+CI's loop bench uses the specification's two-run alternative at every corner, since the whole loop acquiring lock on transistors takes more than an hour of CPU a mode and corner.
+The settling run keeps the bias, PFD, pump and filter on transistors and replaces the oscillator and dividers by behavioural blocks fitted to the bench's own block runs at that corner; it gives the lock rows.
+Two transistor runs, one in each mode, start from their pre-runs' snapshot with every block on transistors and the prescaler from its extraction, hold 20 reference cycles, and then the reference steps by 300 ps.
+They integrate as the vco bench does (the trapezoidal rule, a 1e10 ohm shunt and ngspice's default tolerances at 1/50 of the VCO period), so the core runs on the band curves that the model takes, within 0.13 % at 384 MHz and 0.52 % at 576 MHz at the three corners.
+The model is started from each run's vctrl and filter plate at the step and compared with it cycle by cycle (Closed loop on transistors, sections 3, 4 and 8.7).
 The following table gives the lock and agreement rows.
 
-| row                                                   | limit          | tt      | ss      | ff           | source and run                                                                                                                                                 |
-|-------------------------------------------------------|----------------|---------|---------|--------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| lock_typical, largest ref - fb offset, last 20 cycles | at most 100 ps | 59.8 ps |         |              | loop bench, settling run at 576 MHz, schematics with behavioural oscillator and dividers, CI run 7b57ab3 |
-| lock_corners, the same at every corner                | at most 100 ps | 59.8 ps | 76.9 ps | 10.6 ps      | the same |
-| model_agreement, largest model error after the step   | at most 20 %   | 14.6 %  | 10.8 %  | 23.8 %, missed | loop bench, model against the transistor runs (extracted prescaler and schematics), CI run 7b57ab3 |
-| lock error of the acquisition runs, 384 MHz, 20 cycles before the steps | at most 100 ps | 37.2 ps | 52.1 ps | 61.1 ps | `cqc.benches.acquisition` (whole core on transistors, extracted prescaler, started 1.8 to 2.3 % off in frequency and 2 ns in phase), development run of 2026-12-23 outside sign-off; no 576 MHz run finished (Closed loop on transistors, section 8.4) |
+| row                                                   | limit          | tt      | ss      | ff      | source and run                                                                                                                                                 |
+|-------------------------------------------------------|----------------|---------|---------|---------|----------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| lock_typical, largest ref - fb offset, last 20 cycles | at most 100 ps | 59.8 ps   |         |         | loop bench, settling run at 576 MHz, schematics with behavioural oscillator and dividers, CI run 672cbb3 |
+| lock_corners, the same at every corner                | at most 100 ps | 59.8 ps   | 76.9 ps   | 10.6 ps   | the same |
+| model_agreement, largest model error after the step   | at most 20 %   | 13.2 %   | 4.4 %   | 13.9 %   | loop bench, model against the transistor runs (extracted prescaler and schematics), CI run 672cbb3 |
 
-The model error is the worse mode's. By mode it is 14.6 and 6.4 % at tt, 10.8 and 2.5 % at ss, and 23.8 and 17.6 % at ff (mode 0 and mode 1), so the row misses at ff (section 8.1).
-The settling run came within 100 ps after 1.36, 1.47 and 1.24 us at tt, ss and ff.
+The model error is the worse mode's. By mode it is 13.2 and 2.8 % at tt, 2.1 and 4.4 % at ss, and 13.9 and 11.0 % at ff (mode 0 and mode 1), so the row now holds at every corner, where CI run 7b57ab3, whose transistor runs integrated with Gear's method, missed it at ff with 23.8 %.
+The transistor runs' quiet rows miss at every corner (section 5.5): over their 20 cycles in lock they drift to 45 to 109 ps, since the bench's reference buffer drives a 50 fF route with an edge of 176 to 353 ps, and the PFD resolves it away from the vdd/2 crossing at which the bench places and measures it (section 8.1).
 
-The acquisition runs start the whole core on transistors, with the prescaler's extraction and the model's codes as DC levels, at least 1.5 % fast and with fb 2 ns early. They acquire lock, and in the same transient the reference steps by 300 ps and then by -150 ps.
-They run outside sign-off (`make lock`, `make lock-corners`), since at about 75 minutes of CPU a mode and corner they would bring `.ci/run` near its two hours (Closed loop on transistors, section 8.5).
-Their 384 MHz runs at tt, ss and ff gave the figures below, and no 576 MHz run has finished yet.
+The acquisition runs (`cqc.benches.acquisition`, `make lock` and `make lock-corners`) start the whole core on transistors, with the prescaler's extraction and the model's codes as DC levels, at least 1.5 % fast, at least 30 mV above the lock point and with fb 2 ns early. They acquire lock, and in the same transient the reference steps by 300 ps and then by -150 ps.
+They run outside sign-off, since at 50 to 74 minutes of CPU a mode and corner they would bring `.ci/run` past the 80 minutes aimed at (Closed loop on transistors, section 8.5), so CI's lock rows still come from the settling run (section 8.2, lock_acquisition).
+Their runs of 2026-12-24 gave the figures below (development runs, extracted prescaler and schematics, Closed loop on transistors, section 8.4).
 
-| figure, 384 MHz, acquisition runs | limit | tt | ss | ff |
-|-----------------------------------|-------|----|----|----|
-| start, frequency error / vctrl above the lock point | at least 1.5 % / 30 mV | 2.07 % / 30.5 mV | 1.77 % / 29.2 mV, missed | 2.29 % / 31.8 mV |
-| lock error over the 20 cycles before the steps | at most 100 ps | 37.2 ps | 52.1 ps | 61.1 ps |
-| worst of the last three cycles before the step | at most 30 ps | 17.9 ps | 5.4 ps | 61.1 ps, missed |
-| model error, 300 ps step | at most 20 % | 4.1 % | 6.9 % | 3.4 % |
-| ten-cycle correction against the model's, 300 ps step | within 10 % | +2.0 % | +6.4 % | +1.7 % |
-| model error, -150 ps step, never used to choose the model | at most 20 % | 22.9 %, missed | 24.8 %, missed | 8.6 % |
-| reference spur, spectrum of clk0 - clk180, Hann window | at most -40 dBc | -72.0 dBc | -74.5 dBc | -58.8 dBc |
-| power over the judged cycles | | 2.82 mW | 2.21 mW | 3.66 mW |
+| figure, acquisition runs | limit | tt, 576 MHz | ss, 384 MHz | ss, 576 MHz | ff, 384 MHz (Gear's method) | ff, 576 MHz |
+|--------------------------|-------|-------------|-------------|-------------|-----------------------------|-------------|
+| start, frequency error / vctrl above the lock point | at least 1.5 % / 30 mV | 1.73 % / 35.4 mV | 1.93 % / 30.7 mV | 2.20 % / 57.9 mV | 2.34 % / 32.0 mV | 1.70 % / 36.0 mV |
+| lock error over the 20 cycles before the steps | at most 100 ps | 49.9 ps | 67.5 ps | 70.9 ps | 67.7 ps | 74.1 ps |
+| worst of the last three cycles before the step | at most 30 ps | 49.9 ps, missed | 67.5 ps, missed | 70.9 ps, missed | 67.7 ps, missed | 66.4 ps, missed |
+| model error, 300 ps step | at most 20 % | 3.9 % | 3.8 % | 5.7 % | 7.8 % | 5.3 % |
+| ten-cycle correction against the model's, 300 ps step | within 10 % | +1.8 % | +4.5 % | +5.9 % | +9.6 % | -5.5 % |
+| model error, -150 ps step, never used to choose the model | at most 20 % | 22.3 %, missed | 20.9 %, missed | 22.2 %, missed | not reached | 4.0 % |
+| reference spur, spectrum of clk0 - clk180, Hann window | at most -40 dBc | -76.7 dBc | -78.5 dBc | -80.4 dBc | -51.3 dBc | -65.9 dBc |
+| power over the judged cycles | | 3.22 mW | 2.21 mW | 2.51 mW | 3.68 mW | 4.08 mW |
 
-All figures in this table come from the schematics with the prescaler's extracted layout, from the development run of 2026-12-23 (Closed loop on transistors, section 8.4).
+All figures in this table come from the schematics with the prescaler's extracted layout, from the development runs of 2026-12-24 (Closed loop on transistors, section 8.4).
+The run at tt at 384 MHz stopped with "Timestep too small" on the reference buffer's nodes under both the trapezoidal rule and Gear's method, and the run at ff at 384 MHz, under Gear's method from the start, stopped after its 300 ps step, so its -150 ps step was not reached (section 8.2, acquisition_reference_drive).
+The quiet row misses in every run by the phase offset that the bench's slow reference edge leaves (section 8.1).
 
-![Lock transient of the 384 MHz acquisition run at tt](img/lock_transient.png)
+![Lock transient of the acquisition runs at tt](img/lock_transient.png)
 
-The plot shows the 384 MHz acquisition run at tt: the phase error at each reference edge and vctrl, from 2.07 % fast and fb 2 ns early through lock to the 300 ps and -150 ps steps. It uses the schematics with the prescaler's extraction and was drawn by `python3 -m cqc.benches.acquisition --replot` from the tables of the development run of 2026-12-23. That run's 576 MHz run at tt did not finish, so it is not drawn.
+The plot shows the 576 MHz acquisition run at tt: the phase error at each reference edge and vctrl, from 1.73 % fast and fb 2 ns early through lock to the 300 ps and -150 ps steps. It uses the schematics with the prescaler's extraction and was drawn by `python3 -m cqc.benches.acquisition --replot build/run/lock/tt --plot doc/img/lock_transient.png` from the tables of the development run of 2026-12-24; the 384 MHz run at tt did not finish, so it is not drawn.
 
 ### 5.4 Logic and flow rows
 
@@ -333,9 +336,9 @@ The following table gives its rows.
 
 | row                                                      | limit         | tt            | ss | ff | source and run                                       |
 |----------------------------------------------------------|---------------|---------------|----|----|------------------------------------------------------|
-| logic_bench, failed checks of the cocotb bench           | 0             | 0 in 21 cases |    |    | logic bench, RTL against the model, CI run 7b57ab3   |
-| logic_reset, outputs unknown after reset in Icarus       | 0             | 0             |    |    | logic bench, RTL, CI run 7b57ab3                     |
-| flow_routing, violations after detailed routing          | 0             | 0             |    |    | flow bench, the flow's routed layout, CI run 7b57ab3 |
+| logic_bench, failed checks of the cocotb bench           | 0             | 0 in 21 cases |    |    | logic bench, RTL against the model, CI run 672cbb3   |
+| logic_reset, outputs unknown after reset in Icarus       | 0             | 0             |    |    | logic bench, RTL, CI run 672cbb3                     |
+| flow_routing, violations after detailed routing          | 0             | 0             |    |    | flow bench, the flow's routed layout, CI run 672cbb3 |
 | flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 1.237 ns      |    |    | the same                                             |
 | flow_hold, worst hold slack, slow and fast, 5 % derate   | at least 0 ns | 0.108 ns      |    |    | the same                                             |
 
@@ -346,7 +349,7 @@ The power is that of the logic in lock, with the activity of an 85.3 us window i
 
 | figure                            | slow corner | typical corner | fast corner | source and run                                       |
 |-----------------------------------|-------------|----------------|-------------|------------------------------------------------------|
-| worst setup slack                 | 1.237 ns    |                | 3.733 ns    | flow bench, the flow's routed layout, CI run 7b57ab3 |
+| worst setup slack                 | 1.237 ns    |                | 3.733 ns    | flow bench, the flow's routed layout, CI run 672cbb3 |
 | worst hold slack                  | 0.337 ns    |                | 0.108 ns    | the same                                             |
 | power in lock, simulated activity | 0.526 mW    | 0.651 mW       | 0.806 mW    | the same                                             |
 | cells, fillers excluded           | 4945        |                |             | the same                                             |
@@ -364,24 +367,23 @@ The project adds the rows below to guard the control window, the starts, the tra
 
 | row                                                                | limit                             | tt              | ss              | ff              | source and run                                                                  |
 |--------------------------------------------------------------------|-----------------------------------|-----------------|-----------------|-----------------|---------------------------------------------------------------------------------|
-| mid_low_band, band 0 at vdd/2                                      | at most 384 MHz                   | 308.4 MHz       | 264.2 MHz       | 372.2 MHz       | vco bench, schematic, CI run 7b57ab3 |
-| mid_high_band, band 15 at vdd/2                                    | at least 576 MHz                  | 720.0 MHz       | 613.5 MHz       | 825.7 MHz       | vco bench, schematic, CI run 7b57ab3 |
-| vco_cold_start, from the common-mode state                         | oscillates                        | yes             | yes             | yes             | vco bench, schematic, CI run 7b57ab3 |
-| prescaler_cold_start, from the common-mode state                   | oscillates                        | yes             | yes             | yes             | prescaler bench, extracted layout, CI run 7b57ab3 |
-| prescaler_low_code, current code 0, injection held, every cap code | output toggles                    | yes             | yes             | yes             | prescaler bench, extracted layout, CI run 7b57ab3 |
-| mode0_quiet, mode1_quiet, worst of three quiet cycles              | within 30 ps                      | 13.0 and 3.3 ps | 8.5 and 2.0 ps  | 13.1 and 9.5 ps | loop bench, transistor runs, CI run 7b57ab3 |
-| mode0_count, mode1_count, VCO cycles per fb cycle                  | exactly 8 and 12                  | 8 and 12        | 8 and 12        | 8 and 12        | loop bench, transistor runs, CI run 7b57ab3 |
-| mode0_sign, mode1_sign, correction after the step                  | vctrl falls and the error shrinks | yes             | yes             | yes             | loop bench, transistor runs, CI run 7b57ab3 |
-| mode0_correction, ten-cycle correction against the model's         | within 10 %                       | +10.3 %, missed | +10.6 %, missed | +26.4 %, missed | loop bench, transistor run of mode 0 against the model, CI run 7b57ab3 |
-| mode1_correction, the same in mode 1                               | within 10 %                       | -1.2 %          | +2.5 %          | +27.5 %, missed | loop bench, transistor run of mode 1 against the model, CI run 7b57ab3 |
-| slip_state_constant, through both transistor runs                 | constant                          | yes             | yes             | yes             | loop bench, transistor runs, CI run 7b57ab3 |
-| pfd_dead_zone, largest lag of the sweep not followed               | at most 10 ps                     | 0 ps            | 0 ps            | 0 ps            | pfd bench, schematic, CI run 7b57ab3 |
-| standby, supply current of the core with pd set                    | at least 0, at most 10 uA         | 0.19 uA         | 2.37 uA         | 0.06 uA         | loop bench, operating point, extracted prescaler and schematics, CI run 7b57ab3 |
+| mid_low_band, band 0 at vdd/2                                      | at most 384 MHz                   | 308.4 MHz       | 264.2 MHz       | 372.2 MHz       | vco bench, schematic, CI run 672cbb3 |
+| mid_high_band, band 15 at vdd/2                                    | at least 576 MHz                  | 720.0 MHz       | 613.5 MHz       | 825.7 MHz       | vco bench, schematic, CI run 672cbb3 |
+| vco_cold_start, from the common-mode state                         | oscillates                        | yes             | yes             | yes             | vco bench, schematic, CI run 672cbb3 |
+| prescaler_cold_start, from the common-mode state                   | oscillates                        | yes             | yes             | yes             | prescaler bench, extracted layout, CI run 672cbb3 |
+| prescaler_low_code, current code 0, injection held, every cap code | output toggles                    | yes             | yes             | yes             | prescaler bench, extracted layout, CI run 672cbb3 |
+| mode0_quiet, mode1_quiet, worst of the last three cycles in lock   | within 30 ps                      | 108.9 and 70.3 ps, missed | 98.3 and 107.2 ps, missed | 45.2 and 47.1 ps, missed | loop bench, transistor runs, CI run 672cbb3 |
+| mode0_count, mode1_count, VCO cycles per fb cycle                  | exactly 8 and 12                  | 8 and 12        | 8 and 12        | 8 and 12        | loop bench, transistor runs, CI run 672cbb3 |
+| mode0_sign, mode1_sign, correction after the step                  | vctrl falls and the error shrinks | yes             | yes             | yes             | loop bench, transistor runs, CI run 672cbb3 |
+| mode0_correction, ten-cycle correction against the model's         | within 10 %                       | -15.1 %, missed | +1.1 %          | +17.2 %, missed | loop bench, transistor run of mode 0 against the model, CI run 672cbb3 |
+| mode1_correction, the same in mode 1                               | within 10 %                       | -2.2 %          | +3.4 %          | +11.7 %, missed | loop bench, transistor run of mode 1 against the model, CI run 672cbb3 |
+| slip_state_constant, through both transistor runs                 | constant                          | yes             | yes             | yes             | loop bench, transistor runs, CI run 672cbb3 |
+| pfd_dead_zone, largest lag of the sweep not followed               | at most 10 ps                     | 0 ps            | 0 ps            | 0 ps            | pfd bench, schematic, CI run 672cbb3 |
+| standby, supply current of the core with pd set                    | at least 0, at most 10 uA         | 0.19 uA         | 2.37 uA         | 0.06 uA         | loop bench, operating point, extracted prescaler and schematics, CI run 672cbb3 |
 
-The transistor runs corrected 268.7, 272.6 and 276.1 ps over ten cycles in mode 0 against the model's 243.6, 246.4 and 218.4 ps, and 264.5, 248.7 and 292.5 ps in mode 1 against 267.7, 242.7 and 229.5 ps (tt, ss and ff).
-The 576 MHz correction is met at tt and ss, and the misses stand in section 8.1.
-The loop notes give them for each revision of the split-header converter, and show that the VCO alone does not account for the ff miss (Closed loop on transistors, section 6.6).
-The slip detector's smallest timing margin in those runs was 556, 740 and 466 ps.
+The transistor runs corrected 214.9, 238.5 and 257.5 ps over ten cycles in mode 0 against the model's 253.2, 235.8 and 219.7 ps, and 250.2, 244.7 and 258.1 ps in mode 1 against 255.8, 236.7 and 231.1 ps (tt, ss and ff).
+The quiet rows miss because the runs, started from their pre-runs' snapshot, drift over their 20 cycles in lock to the phase offset that the bench's slow reference edge leaves at the PFD, and the corrections at tt and ff start from that moving loop (section 8.1, and Closed loop on transistors, section 8.7).
+The slip detector's smallest timing margin in those runs was 555, 742 and 469 ps.
 The standby current is taken at the logic's reset codes with the reference low, and at most 8.8 nA of it flows through the solver's shunts.
 The bench takes an operating point only with every node within 10 mV of the rails and with vdd's current returned by the other sources, the metered ground and the shunts.
 A point that fails is solved again from itself with every node set inside the rails (failure note "false operating points of the core in power-down").
@@ -581,18 +583,18 @@ The logic's figures are those of the kit's typical, slow and fast Liberty corner
 
 | row                                           | limit               | tt       | ss       | ff       | source and run                                                                                               |
 |-----------------------------------------------|---------------------|----------|----------|----------|--------------------------------------------------------------------------------------------------------------|
-| power, core locked at 576 MHz, outputs loaded | at most 10 mW at tt | 3.19 mW  | 2.52 mW  | 4.08 mW  | loop bench, transistor run of mode 1, extracted prescaler and schematics, CI run 7b57ab3 |
+| power, core locked at 576 MHz, outputs loaded | at most 10 mW at tt | 3.21 mW  | 2.51 mW  | 4.08 mW  | loop bench, transistor run of mode 1, extracted prescaler and schematics, CI run 672cbb3 |
 | VCO ring and V-I converter near 576 MHz       |                     | 1.41 mW  | 1.04 mW  | 1.70 mW  | vco bench, schematic, CI run 7b57ab3 |
 | eight D2S buffers near 576 MHz                |                     | 1.17 mW  | 0.89 mW  | 1.66 mW  | vco bench, schematic, CI run 7b57ab3 |
 | prescaler, locked at 576 MHz                  |                     | 0.175 mW | 0.170 mW | 0.222 mW | prescaler bench, extracted layout, CI run 7b57ab3                                                            |
 | PFD                                           |                     | 0.018 mW | not run  | not run  | development deck of the PFD at tt, schematic (Small blocks at the crossings of the corner ranges, section 2) |
 | bypass divider at 576 MHz                     |                     | 0.026 mW | not run  | not run  | development deck of the divider at tt, schematic (the same page, section 4)                                  |
 | bias                                          |                     | 0.031 mW | not run  | not run  | development deck of the bias at tt, schematic (the same page, section 7)                                     |
-| logic in lock at 48 MHz, simulated activity   |                     | 0.651 mW | 0.526 mW | 0.806 mW | flow bench, the flow's routed layout, CI run 7b57ab3 |
-| IP in lock at 576 MHz, core and logic         |                     | 3.85 mW  |          |          | sum of the core's row (loop bench) and the logic's typical corner (flow bench), CI run 7b57ab3 |
-| standby supply current of the core, pd set    | at least 0, at most 10 uA | 0.19 uA  | 2.37 uA  | 0.06 uA  | loop bench, operating point, extracted prescaler and schematics, CI run 7b57ab3 |
+| logic in lock at 48 MHz, simulated activity   |                     | 0.651 mW | 0.526 mW | 0.806 mW | flow bench, the flow's routed layout, CI run 672cbb3 |
+| IP in lock at 576 MHz, core and logic         |                     | 3.87 mW  |          |          | sum of the core's row (loop bench) and the logic's typical corner (flow bench), CI run 672cbb3 |
+| standby supply current of the core, pd set    | at least 0, at most 10 uA | 0.19 uA  | 2.37 uA  | 0.06 uA  | loop bench, operating point, extracted prescaler and schematics, CI run 672cbb3 |
 
-At tt the IP draws 3.85 mW in lock at 576 MHz: the core's 3.19 mW from the transistor run of the loop bench and the logic's 0.65 mW at the typical Liberty corner from the flow bench, both in CI run 7b57ab3.
+At tt the IP draws 3.87 mW in lock at 576 MHz: the core's 3.21 mW from the transistor run of the loop bench and the logic's 0.65 mW at the typical Liberty corner from the flow bench, both in CI run 672cbb3.
 The core's row counts neither the logic nor the serializer's input, and the standby row counts the core alone, without the logic's leakage.
 
 The following table gives the area that is known.
@@ -616,12 +618,14 @@ The rows below are not met. Each stands in `signoff/pending` with its best figur
 
 | row              | limit                      | best figure | source and run | attempts recorded in |
 |------------------|----------------------------|-------------|----------------|----------------------|
-| model_agreement  | at most 20 %               | 23.8 % at ff (384 MHz; 17.6 % at 576 MHz), met at tt (14.6 %) and ss (10.8 %); the ff runs correct 26 to 28 % more than the model | loop bench, model against the transistor runs (extracted prescaler and schematics), CI run 7b57ab3 | Closed loop on transistors, section 6.6, five revisions of the split-header converter |
-| mode0_correction | within 10 % of the model's | the 384 MHz run corrects 268.7 / 272.6 / 276.1 ps over ten cycles against the model's 243.6 / 246.4 / 218.4 ps at tt / ss / ff (+10.3 / +10.6 / +26.4 %), so the row misses at every corner | loop bench, transistor run of mode 0 against the model, CI run 7b57ab3 | Closed loop on transistors, sections 6.2 to 6.4 (rounds 1 to 8) and 6.6 |
-| mode1_correction | within 10 % of the model's | the 576 MHz run corrects 292.5 ps against the model's 229.5 ps at ff (+27.5 %), and meets the row at tt (-1.2 %) and ss (+2.5 %) | loop bench, transistor run of mode 1 against the model, CI run 7b57ab3 | the same |
+| mode0_quiet      | three cycles within 30 ps  | 108.9 / 98.3 / 45.2 ps at tt / ss / ff over the last three of 20 cycles in lock; 13.0 / 8.5 / 13.1 ps with 3 cycles in lock in CI run 7b57ab3 | loop bench, transistor run of mode 0, CI run 672cbb3 | failure note "the transistor runs of 2026-12-24 settled to a phase offset"; Closed loop on transistors, section 8.7 |
+| mode1_quiet      | three cycles within 30 ps  | 70.3 / 107.2 / 47.1 ps; 3.3 / 2.0 / 9.5 ps with 3 cycles in lock in CI run 7b57ab3 | loop bench, transistor run of mode 1, CI run 672cbb3 | the same |
+| mode0_correction | within 10 % of the model's | the 384 MHz run corrects 214.9 / 238.5 / 257.5 ps over ten cycles against the model's 253.2 / 235.8 / 219.7 ps at tt / ss / ff (-15.1 / +1.1 / +17.2 %), so the row misses at tt and ff | loop bench, transistor run of mode 0 against the model, CI run 672cbb3 | Closed loop on transistors, sections 6.2 to 6.4 (rounds 1 to 8), 6.6 and 8.6 |
+| mode1_correction | within 10 % of the model's | the 576 MHz run corrects 258.1 ps against the model's 231.1 ps at ff (+11.7 %), and meets the row at tt (-2.2 %) and ss (+3.4 %) | loop bench, transistor run of mode 1 against the model, CI run 672cbb3 | the same |
 
 The jitter rows are met since the split-header converter: 10.17 ps rms at tt against 15 ps and the stretch row's 12 ps (section 5.1), where CI run c3e87fa gave 39.2 ps rms on the earlier converter.
-At ff the transistor runs correct more than the model in both modes. Their cause is now known: CI's transistor runs integrate with Gear's second order at 50 points a period, which moves the ring's frequency by -1.5 to +0.9 % by band and corner, where the vco bench, whose band curves the model takes, integrates with the trapezoidal rule (failure note "the transistor runs integrated the ring with another method than the vco bench"). The acquisition runs, which integrate as the vco bench does, correct within 2 to 6 % of the model after the 300 ps step at 384 MHz at every corner (Closed loop on transistors, section 8.4), but they run outside sign-off, so the rows stay missed in CI.
+model_agreement is met at every corner since CI's transistor runs integrate as the vco bench does, where CI run 7b57ab3, with Gear's method, missed it at ff.
+The quiet rows miss since the transistor runs hold 20 cycles in lock before the step, which the output spectrum needs: the bench's reference buffer, `sg13g2_buf_2` into a 50 fF route, gives the reference an edge of 176 to 353 ps at the PFD, which resolves it away from the vdd/2 crossing at which the bench places and measures it, so a start with both crossings together drifts to the loop's own lock point 45 to 109 ps away. With `sg13g2_buf_8` into the same route a development deck at ss settled toward 10 ps instead; the benches do not carry that drive yet. The corrections at tt and ff start from that moving loop.
 
 ### 8.2 Open findings
 
@@ -632,17 +636,13 @@ The items below stand in `signoff/pending` as parts not built yet or open findin
 | prescaler_drawn_time    | the prescaler bench takes 335 / 512 / 335 s of CPU at tt / ss / ff and the drawn bench 280 / 469 / 307 s against 5 minutes; in CI run c3e87fa, on a less loaded machine, the same benches took 214 / 324 / 213 s and 178 / 297 / 181 s | CI run 7b57ab3, three recorded attempts in Run times, section 11 |
 | buffer_bench_time       | one mismatch sample of the buffer bench takes 34 to 54 s of CPU against 30 s; the same bench took 20 to 28 s a sample in CI run c3e87fa | CI run 7b57ab3 (Run times, section 14) |
 | vco_band_step           | the largest band step at vdd/2 is 6.71 / 6.39 / 6.40 % at tt / ss / ff and 5.45 to 6.73 % at the crossings against the plan's 5 %, out of reach with the mid-band rows, and the model's ramp keeps at least 217 mV of window margin instead | vco bench and model bench, CI run 7b57ab3, and development runs at the crossings (VCO band steps and drift, sections 4 and 5) |
-| loop_bench_time         | the loop bench takes 2380 / 2006 / 2506 s of CPU at tt / ss / ff against 20 minutes, of which the settling run 211 to 223 s and each transistor run with its pre-runs 872 to 1151 s | CI run 7b57ab3, three recorded attempts in Run times, section 12 |
+| loop_bench_time         | the loop bench takes 3540 / 3177 / 3962 s of CPU at tt / ss / ff against 20 minutes, of which the block runs 440 to 526 s, the settling run 168 to 183 s and each transistor run with its pre-runs 1047 to 1444 s | development runs under `signoff sim` at commit 47f288d, whose decks CI run 672cbb3 ran again; three recorded attempts in Run times, section 12, and the times of section 16 |
 | model_bench_time        | the model bench takes 917 / 889 / 995 s of CPU at tt / ss / ff against 6 minutes, block runs of 532 to 618 s and model figures of 356 to 377 s, most of them the jitter estimate, which now runs at every corner | CI run 7b57ab3, three recorded attempts in Run times, section 12 |
 | prescaler_crossing_time | on the extracted layout the prescaler bench took 380 s at ss_cold, 357 s at ff_hot and 385 s at ss_bcs against 300 s, each mode measuring its lock range twice, and 209 s at ff_wcs | runs with `--extracted` outside sign-off at commits 7eef6fc and adbfda1 (Small blocks at the crossings of the corner ranges, section 9) |
 | slip_margin_corners     | on the extracted prescaler the slip flip-flop keeps at least 359 ps on the early side (ff, 576 MHz, -10 %) and 247 ps on the late side (ss, 576 MHz, +21 %) about 2 % inside the lock edges at tt, ss, ff and the four crossings, and at ss_cold in the 576 MHz mode the slip deck did not lock at +16 or +19 %, so the late side there is known only up to +3 % (1000 ps) | slip script with `--extracted` at commits 0e8a422 to e00019f (the same page, section 11) |
-| lock_acquisition        | lock_typical and lock_corners still come from the settling run; the acquisition runs of the whole core, started at least 1.5 % off in frequency and 2 ns in phase, are built outside sign-off and their 384 MHz runs locked within 37.2 / 52.1 / 61.1 ps at tt / ss / ff, while no 576 MHz run has finished yet; at about 75 min of CPU a mode and corner they would bring `.ci/run` to about 110 minutes | `cqc.benches.acquisition`, development run of 2026-12-23 (Closed loop on transistors, sections 8.4 and 8.5); design review, finding 19 |
-| model_second_step       | on the -150 ps step, never used to choose the model, the model misses at 384 MHz by 22.9 % at tt and 24.8 % at ss and meets at ff (8.6 %); CI's model_agreement still judges the 300 ps step alone | the same development run; design review, finding 21 |
-| core_band_curve         | cause found: the transistor runs integrated with Gear's method and a 1e9 ohm shunt, the vco bench with the trapezoidal rule and a 1e10 ohm shunt; integrated as the vco bench, the acquisition runs' core lies -0.12 / -0.47 / -0.09 % from the band curve at 384 MHz and their 300 ps corrections agree with the model within 2 to 6 %, while CI's loop bench still integrates with Gear's method | failure note "the transistor runs integrated the ring with another method than the vco bench"; the same development run; design review, finding 22 |
-| spur_from_spectrum      | read from the spectrum of clk0 - clk180 in the acquisition runs, the spur is -72.0 / -74.5 / -58.8 dBc at 384 MHz at tt / ss / ff; CI's row still reads the vctrl ripple | the same development run; design review, finding 23 |
-| acquisition_ff_ringing  | at ff the 576 MHz acquisition run stopped at 995 ns with "Timestep too small" on the reference pad under the trapezoidal rule, and its run again with Gear's method costs about an hour | the same development run (failure note "timestep too small at ff in the whole loop") |
-| acquisition_start_ss    | the 384 MHz acquisition run at ss started 29.2 mV above its lock point, against at least 30 mV | the same development run |
-| operating_points_27     | the model bench's block runs at the 27 combinations of process, supply and temperature are not run yet | |
+| lock_acquisition        | lock_typical and lock_corners still come from the settling run; the acquisition runs of the whole core, started at least 1.5 % fast, 30 mV above the lock point and 2 ns in phase, locked within 49.9 / 70.9 ps at tt / ss at 576 MHz, 67.5 ps at ss and 67.7 ps at ff (Gear's method) at 384 MHz and 74.1 ps at ff at 576 MHz, while the tt run at 384 MHz stopped on the reference buffer's nodes; at 50 to 74 minutes of CPU a run they would bring `.ci/run` past the 80 minutes aimed at | `cqc.benches.acquisition`, development runs of 2026-12-24 (Closed loop on transistors, sections 8.4 and 8.5); design review, finding 19 |
+| model_second_step       | on the -150 ps step, never used to choose the model, the model misses by 22.3 % at tt at 576 MHz, 20.9 % at ss at 384 MHz and 22.2 % at ss at 576 MHz, and meets it at ff at 576 MHz (4.0 %); the comparison is set mostly by the lock point's estimate while the loop still moves after the first step; CI's model_agreement judges the 300 ps step alone | the same development runs (Closed loop on transistors, section 8.8); design review, finding 21 |
+| acquisition_reference_drive | the acquisition runs at 384 MHz stop with "Timestep too small" on the reference buffer's nodes under the trapezoidal rule (tt at 1137 ns, ff at 253 and 531 ns) and under Gear's method (tt at 541 ns, ff at 2013 ns), with the reference straight into `sg13g2_buf_2` and its 50 fF route, which also leaves the quiet rows' phase offset; `sg13g2_buf_8` into the route removed the offset on a development deck | the same development runs (failure note "the transistor runs of 2026-12-24 settled to a phase offset") |
 | standby_relock          | the fast relock from standby that keeps the band and centring codes, the specification's later work, is not built; pd leads back through the full calibration of 215 to 328 us | specification, later work |
 
 In the transistor runs of the loop bench, which hold the prescaler at its centred code, the slip detector kept 466 ps or more at every corner (section 5.5).

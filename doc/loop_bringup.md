@@ -340,7 +340,41 @@ The comparison is the loop bench's (`cqc.benches.loop.compare` and `model_step`,
 
 ### 8.4 Results
 
-The acquisition runs were run once at tt, ss and ff, side by side, as the loop bench's stage of the work tree of 22:29 UTC on 2026-12-23 (`signoff sim signoff/customquadclock.toml loop --corner tt,ss,ff`, the same decks as `cqc.benches.acquisition`, with signoff's extraction of the prescaler).
+The runs of record were made on 2026-12-24 at commit 47f288d (tt and ss both modes, ff at 576 MHz, `python3 -m cqc.benches.acquisition --corner C --dir build/run/lock/C --extracted build/extracted/cqc_prescaler.spice --parameters build/run/lock/C.parameters.json`, the block runs' figures taken from a run of the same block-run code at that corner) and ff at 384 MHz in build/run/lock/ff_m0 with `--modes 0 --rung 1`, which starts every run under Gear's method, since both earlier runs of that mode at ff under the trapezoidal rule had stopped on node xref.net1 (at 253 ns and 531 ns, section 8.6).
+They integrate at the default tolerances at 1/50 of the VCO period, with the reference straight into the kit buffer and its 50 fF route, side by side with CI's loop bench and, from 06:12 UTC, with a `.ci/run`.
+Figures of runs whose bench did not print them were computed from their tables with the stage's own functions by `benches/dev/acquisition_tables.py` (development runs, extracted prescaler and schematics).
+
+| figure | limit | tt, 384 MHz | tt, 576 MHz | ss, 384 MHz | ss, 576 MHz | ff, 384 MHz (Gear's method) | ff, 576 MHz |
+|--------|-------|-------------|-------------|-------------|-------------|-----------------------------|-------------|
+| start, frequency error held in the pre-run | at least 1.5 % | no run finished | 1.73 % | 1.93 % | 2.20 % | 2.34 % | 1.70 % |
+| start, vctrl above the run's mean over its judged cycles | at least 30 mV | | 35.4 mV | 30.7 mV | 57.9 mV | 32.0 mV | 36.0 mV |
+| start, fb - ref at the first edge | 2 ns | | -1991 ps | -1969 ps | -1977 ps | -2009 ps | -2006 ps |
+| core against the model's band curve at the first start level | | | -0.11 % | -0.02 % | -0.12 % | | -0.16 % |
+| acquisition, reference cycles (the model's count) | | | 92 | 120 | 123 | 80 | 89 |
+| lock error over the 20 cycles before the steps | at most 100 ps | | 49.9 ps | 67.5 ps | 70.9 ps | 67.7 ps | 74.1 ps |
+| the model's, from the same start | | | 66.6 ps | 66.6 ps | 66.9 ps | 62.0 ps | 27.1 ps |
+| worst of the last three cycles before the step (quiet row) | at most 30 ps | | 49.9 ps, missed | 67.5 ps, missed | 70.9 ps, missed | 67.7 ps, missed | 66.4 ps, missed |
+| model error, 300 ps step | at most 20 % | | 3.9 % | 3.8 % | 5.7 % | 7.8 % | 5.3 % |
+| correction over ten cycles, transistors against the model | within 10 % | | 253.9 / 249.3 ps | 250.9 / 240.0 ps | 242.2 / 228.8 ps | 259.5 / 236.8 ps | 241.0 / 255.0 ps |
+| model error, -150 ps step, never used to choose the model | at most 20 % | | 22.3 %, missed | 20.9 %, missed | 22.2 %, missed | not reached | 4.0 % |
+| power over the judged cycles, serializer loads excluded | | | 3.22 mW | 2.21 mW | 2.51 mW | 3.68 mW | 4.08 mW |
+| reference spur, clk0 - clk180 spectrum, Hann window (stretch row) | at most -40 dBc | | -76.7 dBc | -78.5 dBc | -80.4 dBc | -51.3 dBc | -65.9 dBc |
+| the same from the vctrl ripple, a cross-check | | | -76.7 dBc | -82.9 dBc | -77.5 dBc | -76.8 dBc | -72.1 dBc |
+| CPU of the run, printed with its pre-runs, or read from the process table near its end where the bench did not print it (the pre-runs add 3 to 6 minutes) | | | about 58 min | 56 min with the pre-runs (3369 s, printed) | 66 min with the pre-runs (3985 s, printed) | about 74 min to its stop | 68 min with the pre-runs (4092 s, printed) |
+
+Every run that reached its judged cycles locked within the row's 100 ps, at least 1.5 % fast and 30 mV above its lock point at the start, and the 300 ps step's model error stayed within 7.8 %.
+The quiet row misses in every run: the last three cycles before the step stand at 50 to 74 ps, the phase offset that the reference's slow edge leaves at the PFD (failure note "the transistor runs of 2026-12-24 settled to a phase offset"), which the acquisition reaches and holds rather than a drift.
+The -150 ps step misses at tt and ss at 576 MHz and at ss at 384 MHz by up to 2.3 points, for the cause of section 8.8.
+At ss at 576 MHz the first pre-run found the start 1.27 % fast and the second, at a level raised by 15.8 mV, 2.20 % fast, which is why its start lies 57.9 mV above the lock point (failure note "the first acquisition runs stopped before their start", cause 4).
+
+Three runs did not give a whole table:
+- tt at 384 MHz stopped under the trapezoidal rule at 1137 ns on node xref.net1, the kit buffer's inner node; every run of the mode was made again under Gear's method, and that acquisition stopped at 541 ns on node ref; its run at the next shunt setting was stopped by hand, since it would not have ended within the session.
+- ff at 384 MHz under Gear's method stopped at 2013 ns, after 97 of its 102 reference edges, on node xref.net1; its figures above are those of the acquisition and the 300 ps step, and the -150 ps step was not reached.
+- The same stops on the reference's nodes at 384 MHz, where the step is 52 ps against 35 ps at 576 MHz, come with the drive that has no pad; the 2026-12-23 runs with the pad ran every 384 MHz run through. A stronger kit buffer into the route (failure note on the phase offset) is the next drive to try for both.
+
+The first runs, of 2026-12-23, are kept below.
+
+The first acquisition runs were run once at tt, ss and ff, side by side, as the loop bench's stage of the work tree of 22:29 UTC on 2026-12-23 (`signoff sim signoff/customquadclock.toml loop --corner tt,ss,ff`, the same decks as `cqc.benches.acquisition`, with signoff's extraction of the prescaler).
 The bench's 100-minute time-out stopped that run at every corner at about 00:10 UTC, after each 384 MHz run had written its whole table and before any 576 MHz run had.
 At ff the 576 MHz run had stopped at 995 ns with "Timestep too small" on ref_pad, and its run again with Gear's method was cut by the time-out (failure note "timestep too small at ff in the whole loop").
 The figures below were computed from the 384 MHz tables with the stage's own functions, after the start step had been run again on the recorded pre-runs, by `benches/dev/acquisition_tables.py` (development runs, extracted prescaler and schematics).
@@ -381,6 +415,11 @@ Each 384 MHz run took about 75 minutes of CPU with its pre-runs (69 minutes by n
 The six runs of three corners thus need about eight CPU-hours, against about three and a half for the rest of CI with its faults (Run times, section 14.1).
 On 8 cores that is at least 85 minutes of work, and the critical path, the block runs, then an acquisition run slowed by the other benches, then the faults' 18 minutes, comes to about 110 minutes, against CI's 120 and the issue's 80.
 The acquisition therefore stays outside sign-off (`make lock`, `make lock-corners`).
+
+The runs of 2026-12-24 at the default tolerances took 50 to 74 minutes of CPU for the acquisition run alone, beside CI's loop bench and a `.ci/run`, and 68 minutes with its pre-runs at ff at 576 MHz (section 8.4).
+Each is one ngspice process on one thread, so in CI each acquisition would be a critical path of its own: the block runs (8 to 9 minutes of CPU a corner), then an acquisition run of about an hour, then the faults, which run after the spec group (about 20 minutes in CI run 672cbb3).
+That is at least 90 minutes before the rest of CI is counted, against the 80 minutes aimed at and CI's 120, while CI run 672cbb3 without them took 4340 s (72 minutes) (Run times, section 16).
+Two attempts on the time are recorded: the solver and step settings of section 8.6, which found that the looser tolerances cut the CPU by about a third but were dropped on a suspicion that the runs of record do not bear out, and the count of cycles by the model with its quiet aim (section 8.1), which keeps each run near its shortest. A third, the looser tolerances again once the reference's drive is mended, is not run yet, so lock_acquisition stays in `signoff/pending` as a part not built rather than as out of reach.
 
 ### 8.6 Integration and time, second attempt
 

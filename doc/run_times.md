@@ -335,3 +335,20 @@ CI's loop bench, with its transistor runs at the trapezoidal rule, the default t
 | whole bench | 3540 s | 3177 s | 3962 s |
 
 Against section 15.1, where the same bench with Gear's method and 3 cycles in lock took 3291 / 2721 / 3579 s in CI, the bench takes about a tenth more, for 17 more cycles of each transistor run.
+
+The acquisition runs of record (Closed loop on transistors, section 8.4) took, with their pre-runs, 3369 s at ss at 384 MHz, 3985 s at ss at 576 MHz and 4092 s at ff at 576 MHz as printed, and about 62 minutes at tt at 576 MHz and about 79 minutes at ff at 384 MHz under Gear's method up to its stop, read from the process table.
+
+### 16.1 The run of record
+
+The `.ci/run` on a fresh clone of main at commit 672cbb3, beside the shared folder with an empty HOME, exited 0 after 4340 s (72 minutes), against CI's 120 minutes, the 80 aimed at and the aim of 30.
+It ran beside the acquisition runs of section 8.4 of the loop notes (two to five ngspice processes of them at a time) and, in its first minutes, CI's loop bench's development runs and the 27-combination sweep, so its wall time is longer than it would be on an idle machine.
+Both lock checks passed. The loop's configuration ended in SIGNOFF OPEN (spec group 3496 s, faults 771 s), with its four missed rows, mode0_quiet, mode1_quiet, mode0_correction and mode1_correction, all in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS (spec group 1017 s).
+Every row's value equals that of the development runs of section 16 or of CI run 7b57ab3.
+The benches printed the CPU below, a corner (tt / ss / ff):
+- vco: 195 / 160 / 215 s
+- prescaler: 282 / 434 / 279 s
+- model: 475 + 325 / 458 + 323 / 515 + 336 s (block runs and model figures)
+- loop: 2268 / 2073 / 2532 s, its block runs read from the model bench's store; transistor runs 948 and 1125 / 910 and 948 / 1087 and 1230 s, settling run 185 / 187 / 198 s
+- pfd: 24 / 22 / 27 s
+- logic: 64 s
+- flow: 573 s
