@@ -294,10 +294,11 @@ is not built yet and stands in the pending list.
        in phase, judges the lock and transistor rows.
      - built as ``cqc.benches.acquisition`` (``make lock``,
        ``make lock-corners``; Closed loop on transistors, section 8); its
-       384 MHz runs locked within 37, 52 and 61 ps at tt, ss and ff outside
-       sign-off, and no 576 MHz run has finished yet. CI's rows still come
-       from the settling run, since the acquisition runs would bring CI near
-       its two hours (*pending*, ``lock_acquisition``)
+       runs of 2026-12-24 locked within 50 to 74 ps in five of the six
+       modes and corners outside sign-off, and the tt run at 384 MHz stopped
+       on the reference buffer's nodes. CI's rows still come from the
+       settling run, since each acquisition run takes about an hour of CPU
+       on one thread (*pending*, ``lock_acquisition``)
    * - 20
      - The standby operating point on the prescaler's schematic at tt reads
        -11.8 uA. The solver accepted a point with a node inside the PFD's
@@ -319,10 +320,11 @@ is not built yet and stands in the pending list.
        transient is compared with the model left unchanged, a comparison
        never used to choose the model.
      - ``modeM_model_error2_pct`` of the acquisition runs, outside
-       sign-off: 22.9, 24.8 and 8.6 % at tt, ss and ff at 384 MHz, so the
-       model misses on the step it was never scored on at tt and ss
-       (Closed loop on transistors, section 8.4; *pending*,
-       ``model_second_step``)
+       sign-off: 22.3 and 22.2 % at tt and ss at 576 MHz, 20.9 % at ss at
+       384 MHz and 4.0 % at ff at 576 MHz in the runs of 2026-12-24, a
+       comparison set mostly by the lock point's estimate while the loop
+       still moves after the first step (Closed loop on transistors,
+       sections 8.4 and 8.8; *pending*, ``model_second_step``)
    * - 22
      - The oscillator in the core at ff runs 1.3 % slow against the vco
        bench's curve at the same vctrl, so the model's band curve is not the
@@ -333,19 +335,31 @@ is not built yet and stands in the pending list.
        bench with the trapezoidal rule and a 1e10 ohm shunt. The acquisition
        runs integrate as the vco bench does.
      - failure note "the transistor runs integrated the ring with another
-       method than the vco bench"; ``modeM_core_curve_pct`` of the
-       acquisition runs, which integrate as the vco bench does (-0.12,
-       -0.47 and -0.09 % at 384 MHz); CI's loop bench still integrates with
-       Gear's method (*pending*, ``core_band_curve``)
+       method than the vco bench"; CI's loop bench now integrates as the vco
+       bench does, and its core runs within 0.13 % of the band curve at
+       384 MHz and 0.52 % at 576 MHz; model_agreement holds at every corner
+       in CI run 672cbb3
    * - 23
      - The reference spur is read from vctrl ripple through Kvco, which
        leaves out the VCO's control lag and the output path.
      - minor
      - The spur is read from the spectrum of a differential output over
        the locked cycles.
-     - ``spur_dbc`` of the acquisition runs, outside sign-off, with the
-       ripple estimate beside it; CI's row still reads the ripple
-       (*pending*, ``spur_from_spectrum``)
+     - row ``reference_spur`` in CI run 672cbb3, from the spectrum of
+       clk0 - clk180 over the 20 cycles in lock, with the ripple estimate
+       printed beside it
+   * - 24
+     - Every transistor run of 2026-12-24 settles 45 to 109 ps from the
+       reference, against 2 to 18 ps before: the bench's reference buffer
+       drives a 50 fF route with an edge of 176 to 353 ps, and the PFD
+       resolves it away from the vdd/2 crossing at which the bench places
+       and measures it.
+     - moderate
+     - Drive the route with ``sg13g2_buf_8``, which settled a development
+       deck at ss toward 10 ps; not yet in the benches.
+     - rows ``mode0_quiet`` and ``mode1_quiet``, missed in CI run 672cbb3
+       (*pending*); failure note "the transistor runs of 2026-12-24 settled
+       to a phase offset"
 
 Checked and found consistent: the jitter estimate's chain from input-referred
 noise through Kvco, the loop's high-pass and the integration; every model

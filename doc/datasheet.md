@@ -33,9 +33,9 @@ The logic is placed and routed by the stock OpenROAD flow (customquadclock logic
 
 Every figure in this datasheet comes from simulation or from the flow, and each names its source and the run that made it.
 There are four sources: the model, the schematic, the extracted layout of the prescaler (capacitance only) and the flow's routed layout of the logic, with the parasitics that the flow extracts.
-CI run 7b57ab3 is the sign-off run of CI, `.ci/run` on a fresh clone of main at commit 7b57ab3, with the two sign-off configurations side by side (`make signoff`). It took 3249 s of wall time.
+CI run 672cbb3 is the sign-off run of CI, `.ci/run` on a fresh clone of main at commit 672cbb3, with the two sign-off configurations side by side (`make signoff`). It took 4340 s of wall time beside development runs (Run times, section 16.1).
 In it the loop's configuration ended in SIGNOFF OPEN, with every missed row listed in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS.
-The final `.ci/run` at commit 78d5dcb, whose changes since 7b57ab3 are comments only, gave the same table of values in 3761 s, with both lock checks passed (Run times, section 14.1).
+Every row outside the loop bench gave the same value as in CI run 7b57ab3, the sign-off run before it (`.ci/run` at commit 7b57ab3, 3249 s), whose bench logs give the further figures of sections 5.6 onwards that name it.
 Every bench that holds the prescaler (the prescaler, model and loop benches, and prescaler_drawn in the prescaler's configuration) simulates its extracted layout, with identical parallel devices folded into one, and every other block is simulated from its schematic.
 The sign-off table of the loop's configuration, whose kind is models, marks every simulated row as met or missed on the schematic. Its prescaler bench nonetheless prints the extracted wiring of the prescaler's tails and injecting inputs at every corner, which shows that the extraction was simulated.
 The model's figures come from the sampled z-domain model, whose parameters are block runs at the same corner in the same run.
