@@ -23,7 +23,7 @@ Benches are Python command benches in `cqc/benches/`, which write plain ngspice 
 ## 2 Results
 
 The following table gives every row of the specification, binding and stretch, and the project's own rows, with their limits and their figures at tt, ss and ff.
-CI run 672cbb3 is the sign-off run of CI (`.ci/run` on a fresh clone of main at commit 672cbb3, with an empty HOME; the commits after it change documents and the development scripts in `benches/dev/` only). It took 4340 s (72 minutes) of wall time, beside acquisition runs outside sign-off (Run times, section 16). The loop's configuration ended in SIGNOFF OPEN, with every missed row in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS. Every row outside the loop bench gave the same value as in CI run 7b57ab3, the sign-off run before it.
+CI run 672cbb3 is the sign-off run of CI (`.ci/run` on a fresh clone of main at commit 672cbb3, with an empty HOME; the commits after it change documents, a comment in `cqc/benches/loop.py` and the development scripts in `benches/dev/` only). It took 4340 s (72 minutes) of wall time, beside acquisition runs outside sign-off (Run times, section 16). The loop's configuration ended in SIGNOFF OPEN, with every missed row in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS. Every row outside the loop bench gave the same value as in CI run 7b57ab3, the sign-off run before it.
 Only the prescaler is drawn among the analog blocks, and every bench that holds it simulates its extracted layout. Every other block is simulated from its schematic, the model takes its parameters from block runs at the same corner in the same run, and the flow's figures come from the logic's routed layout.
 A row judged at tt alone leaves ss and ff empty, and a figure printed at a corner where the row is not judged stands in parentheses.
 

@@ -645,4 +645,4 @@ The items below stand in `signoff/pending` as parts not built yet or open findin
 | acquisition_reference_drive | the acquisition runs at 384 MHz stop with "Timestep too small" on the reference buffer's nodes under the trapezoidal rule (tt at 1137 ns, ff at 253 and 531 ns) and under Gear's method (tt at 541 ns, ff at 2013 ns), with the reference straight into `sg13g2_buf_2` and its 50 fF route, which also leaves the quiet rows' phase offset; `sg13g2_buf_8` into the route removed the offset on a development deck | the same development runs (failure note "the transistor runs of 2026-12-24 settled to a phase offset") |
 | standby_relock          | the fast relock from standby that keeps the band and centring codes, the specification's later work, is not built; pd leads back through the full calibration of 215 to 328 us | specification, later work |
 
-In the transistor runs of the loop bench, which hold the prescaler at its centred code, the slip detector kept 466 ps or more at every corner (section 5.5).
+In the transistor runs of the loop bench, which hold the prescaler at its centred code, the slip detector kept 469 ps or more at every corner in CI run 672cbb3 (section 5.5).
