@@ -633,11 +633,11 @@ The items below stand in `signoff/pending` as parts not built yet or open findin
 
 | item                    | figure | source and run |
 |-------------------------|--------|----------------|
-| prescaler_drawn_time    | the prescaler bench takes 335 / 512 / 335 s of CPU at tt / ss / ff and the drawn bench 280 / 469 / 307 s against 5 minutes; in CI run c3e87fa, on a less loaded machine, the same benches took 214 / 324 / 213 s and 178 / 297 / 181 s | CI run 7b57ab3, three recorded attempts in Run times, section 11 |
-| buffer_bench_time       | one mismatch sample of the buffer bench takes 34 to 54 s of CPU against 30 s; the same bench took 20 to 28 s a sample in CI run c3e87fa | CI run 7b57ab3 (Run times, section 14) |
+| prescaler_drawn_time    | the prescaler bench takes 282 / 434 / 279 s of CPU at tt / ss / ff and the drawn bench 237 / 384 / 253 s against 5 minutes, so both miss at ss; in CI run 7b57ab3 they took 335 / 512 / 335 s and 280 / 469 / 307 s | CI run 672cbb3, three recorded attempts in Run times, section 11 |
+| buffer_bench_time       | one mismatch sample of the buffer bench takes 27 to 45 s of CPU against 30 s; 34 to 54 s in CI run 7b57ab3 | CI run 672cbb3 (Run times, section 14) |
 | vco_band_step           | the largest band step at vdd/2 is 6.71 / 6.39 / 6.40 % at tt / ss / ff and 5.45 to 6.73 % at the crossings against the plan's 5 %, out of reach with the mid-band rows, and the model's ramp keeps at least 217 mV of window margin instead | vco bench and model bench, CI run 7b57ab3, and development runs at the crossings (VCO band steps and drift, sections 4 and 5) |
-| loop_bench_time         | the loop bench takes 3540 / 3177 / 3962 s of CPU at tt / ss / ff against 20 minutes, of which the block runs 440 to 526 s, the settling run 168 to 183 s and each transistor run with its pre-runs 1047 to 1444 s | development runs under `signoff sim` at commit 47f288d, whose decks CI run 672cbb3 ran again; three recorded attempts in Run times, section 12, and the times of section 16 |
-| model_bench_time        | the model bench takes 917 / 889 / 995 s of CPU at tt / ss / ff against 6 minutes, block runs of 532 to 618 s and model figures of 356 to 377 s, most of them the jitter estimate, which now runs at every corner | CI run 7b57ab3, three recorded attempts in Run times, section 12 |
+| loop_bench_time         | the loop bench takes 2268 / 2073 / 2532 s of CPU at tt / ss / ff against 20 minutes with its block runs read from the model bench's store, of which each transistor run with its pre-runs 910 to 1230 s and the settling run 185 to 198 s, and 3540 / 3177 / 3962 s with its own block runs | CI run 672cbb3 and development runs at commit 47f288d; three recorded attempts in Run times, section 12, and the times of section 16 |
+| model_bench_time        | the model bench takes 800 / 781 / 851 s of CPU at tt / ss / ff against 6 minutes, block runs of 458 to 515 s and model figures of 323 to 336 s, most of them the jitter estimate, which runs at every corner; 917 / 889 / 995 s in CI run 7b57ab3 | CI run 672cbb3, three recorded attempts in Run times, section 12 |
 | prescaler_crossing_time | on the extracted layout the prescaler bench took 380 s at ss_cold, 357 s at ff_hot and 385 s at ss_bcs against 300 s, each mode measuring its lock range twice, and 209 s at ff_wcs | runs with `--extracted` outside sign-off at commits 7eef6fc and adbfda1 (Small blocks at the crossings of the corner ranges, section 9) |
 | slip_margin_corners     | on the extracted prescaler the slip flip-flop keeps at least 359 ps on the early side (ff, 576 MHz, -10 %) and 247 ps on the late side (ss, 576 MHz, +21 %) about 2 % inside the lock edges at tt, ss, ff and the four crossings, and at ss_cold in the 576 MHz mode the slip deck did not lock at +16 or +19 %, so the late side there is known only up to +3 % (1000 ps) | slip script with `--extracted` at commits 0e8a422 to e00019f (the same page, section 11) |
 | lock_acquisition        | lock_typical and lock_corners still come from the settling run; the acquisition runs of the whole core, started at least 1.5 % fast, 30 mV above the lock point and 2 ns in phase, locked within 49.9 / 70.9 ps at tt / ss at 576 MHz, 67.5 ps at ss and 67.7 ps at ff (Gear's method) at 384 MHz and 74.1 ps at ff at 576 MHz, while the tt run at 384 MHz stopped on the reference buffer's nodes; at 50 to 74 minutes of CPU a run they would bring `.ci/run` past the 80 minutes aimed at | `cqc.benches.acquisition`, development runs of 2026-12-24 (Closed loop on transistors, sections 8.4 and 8.5); design review, finding 19 |
