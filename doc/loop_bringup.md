@@ -502,6 +502,7 @@ vctrl steps by -0.22 to -0.42 mV across the first reference edge at tt and ss wh
 The judged deck at ss at 384 MHz run again with `sg13g2_buf_8` driving the same route (105 ps edge) settled from 117 ps toward 10 ps over its 20 cycles, where the bench's drive drifted from 5 to 98 ps, so the slow edge is the cause; the bench's drive is not changed yet, since the fix came while the sign-off run of CI was running (failure note "the transistor runs of 2026-12-24 settled to a phase offset").
 The drift also leaves the 300 ps step starting from a loop still in motion (the locked offset at tt at 384 MHz was 105 ps), which is the likeliest reason why the ten-cycle correction there misses by -15 %.
 Both quiet rows stand in `signoff/pending` with these figures.
+The bench run again at tt and ss with `sg13g2_buf_8` on the route, in a work tree outside sign-off, met both quiet rows and both corrections at tt (24.1 and 17.1 ps; -3.6 and -4.9 %) and came to 36.8 and 38.9 ps at ss, where the 384 MHz correction missed by -11.5 % (failure note "the transistor runs of 2026-12-24 settled to a phase offset").
 
 The spur read from the output spectrum lies 20 to 24 dB above the vctrl ripple's figure at tt and ff in the 384 MHz mode, so the output carries reference-rate energy that does not pass through vctrl; the stretch row holds by at least 21 dB either way.
 

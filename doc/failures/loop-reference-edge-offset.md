@@ -20,4 +20,15 @@ A check on the judged deck of CI's loop bench at ss at 384 MHz (build/run/loopde
 
 With the faster edges the error starts where the faster buffer puts it, about 110 ps early for `sg13g2_buf_8`, and settles toward a lock point near zero rather than drifting away to 100 ps, so the slow edge is the cause of the offset.
 
+CI's loop bench was then run at tt and ss with that one line changed, in a separate work tree of commit 026fa82 with `sg13g2_buf_8` in `core_deck` (`signoff sim signoff/customquadclock.toml loop --corner tt` and `--corner ss`, development runs outside sign-off, not committed, since a change to the bench needs its own sign-off run):
+
+| figure, CI's loop bench with `sg13g2_buf_8` | limit | tt | ss |
+|---------------------------------------------|-------|----|----|
+| worst of the last three of 20 cycles in lock, 384 / 576 MHz | at most 30 ps | 24.1 / 17.1 ps | 36.8 / 38.9 ps, missed |
+| model error, 384 / 576 MHz | at most 20 % | 3.5 / 4.4 % | 8.6 / 8.4 % |
+| ten-cycle correction against the model's, 384 / 576 MHz | within 10 % | -3.6 / -4.9 % | -11.5 %, missed / -9.8 % |
+| reference spur, output spectrum, worse mode | at most -40 dBc | -66.8 dBc | -73.1 dBc |
+
+So the faster edge meets both quiet rows and both corrections at tt, and at ss it cuts the offset from 98 to 107 ps to 37 to 39 ps, still above 30 ps; the edge there is the slowest of the three corners, and the rest of the offset is not yet accounted for.
+
 Fix found, not yet applied: the bench's reference should drive the 50 fF route with `sg13g2_buf_8`. It was found while the sign-off run of CI was running, and a change to the bench needs a run of its own at every corner, including the check of the trapezoidal rule's stop at ff that the route was added for. The tolerances stay at the defaults, as in the vco bench, though the looser ones, which cut the CPU of an acquisition run by about a third, were dropped on a suspicion that these runs do not bear out. The quiet rows stand in `signoff/pending` until the fix is in.
