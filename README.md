@@ -69,7 +69,7 @@ At tt the IP draws 3.87 mW in lock at 576 MHz. That is the sum of the core's 3.2
 The jitter estimate meets both jitter rows: the V-I converter's split header takes about 80 % of the ring current from a fixed bias behind a 10 kHz filter, so the converter gives 3.6 ps of the 10.2 ps and the ring's own devices 8.6 ps.
 CI's transistor runs now integrate as the vco bench does, so the core runs within 0.52 % of the model's band curves, and model_agreement holds at every corner (13.2, 4.4 and 13.9 %), where it missed at ff with Gear's method before.
 They hold 20 cycles in lock before the 300 ps step, and over them the error drifts to 45 to 109 ps, so both quiet rows miss at every corner and the ten-cycle corrections miss at tt and ff in the 384 MHz mode and at ff in the 576 MHz mode; all four stand in `signoff/pending`.
-The cause of the drift is the bench's reference drive: its kit buffer drives a 50 fF route with an edge of 176 to 353 ps, and the PFD resolves it away from the vdd/2 crossing at which the bench places and measures it; a faster buffer removed the drift on a development deck, and the bench does not have it yet.
+The cause of the drift is the bench's reference drive: its kit buffer drives a 50 fF route with an edge of 176 to 353 ps, and the PFD resolves it away from the vdd/2 crossing at which the bench places and measures it; with `sg13g2_buf_8` on the route the bench, run outside sign-off, meets both quiet rows at tt (24.1 and 17.1 ps) and comes to 37 to 39 ps at ss, and the bench does not carry it yet.
 lock_typical and lock_corners still come from the settling run, whose oscillator and dividers are behavioural.
 The acquisition runs of the whole core on transistors with the extracted prescaler (`make lock`, `make lock-corners`), started at least 1.5 % fast, at least 30 mV above the lock point and with fb 2 ns early, locked within 49.9 to 74.1 ps over their 20 cycles before the steps, and the 300 ps step's model error stayed within 7.8 %. The run at tt at 384 MHz stopped on the reference buffer's nodes under both integration methods, and in every run the last three cycles before the step stand at the same phase offset as in CI's runs. They take 50 to 74 minutes of CPU a mode and corner, so they run outside sign-off, and `signoff/pending` lists that (lock_acquisition).
 The *customquadclock datasheet* gives the pins, registers, operating conditions and calibration sequence, every figure with its source, the loop's settings, the PFD near lock, the prescaler's power, lock range, jitter and area, the logic's power and area, and the unmet rows and open findings.

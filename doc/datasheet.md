@@ -625,7 +625,7 @@ The rows below are not met. Each stands in `signoff/pending` with its best figur
 
 The jitter rows are met since the split-header converter: 10.17 ps rms at tt against 15 ps and the stretch row's 12 ps (section 5.1), where CI run c3e87fa gave 39.2 ps rms on the earlier converter.
 model_agreement is met at every corner since CI's transistor runs integrate as the vco bench does, where CI run 7b57ab3, with Gear's method, missed it at ff.
-The quiet rows miss since the transistor runs hold 20 cycles in lock before the step, which the output spectrum needs: the bench's reference buffer, `sg13g2_buf_2` into a 50 fF route, gives the reference an edge of 176 to 353 ps at the PFD, which resolves it away from the vdd/2 crossing at which the bench places and measures it, so a start with both crossings together drifts to the loop's own lock point 45 to 109 ps away. With `sg13g2_buf_8` into the same route a development deck at ss settled toward 10 ps instead; the benches do not carry that drive yet. The corrections at tt and ff start from that moving loop.
+The quiet rows miss since the transistor runs hold 20 cycles in lock before the step, which the output spectrum needs: the bench's reference buffer, `sg13g2_buf_2` into a 50 fF route, gives the reference an edge of 176 to 353 ps at the PFD, which resolves it away from the vdd/2 crossing at which the bench places and measures it, so a start with both crossings together drifts to the loop's own lock point 45 to 109 ps away. With `sg13g2_buf_8` into the same route a development deck at ss settled toward 10 ps instead, and the loop bench with that drive, run outside sign-off, met both quiet rows at tt (24.1 and 17.1 ps) and came to 36.8 and 38.9 ps at ss; the benches do not carry that drive yet. The corrections at tt and ff start from that moving loop.
 
 ### 8.2 Open findings
 
