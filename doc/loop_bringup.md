@@ -370,7 +370,7 @@ At ss at 576 MHz the first pre-run found the start 1.27 % fast and the second, a
 Three runs did not give a whole table:
 - tt at 384 MHz stopped under the trapezoidal rule at 1137 ns on node xref.net1, the kit buffer's inner node; every run of the mode was made again under Gear's method, and that acquisition stopped at 541 ns on node ref; its run at the next shunt setting was stopped by hand, since it would not have ended within the session.
 - ff at 384 MHz under Gear's method stopped at 2013 ns, after 97 of its 102 reference edges, on node xref.net1; its figures above are those of the acquisition and the 300 ps step, and the -150 ps step was not reached.
-- The same stops on the reference's nodes at 384 MHz, where the step is 52 ps against 35 ps at 576 MHz, come with the drive that has no pad; the 2026-12-23 runs with the pad ran every 384 MHz run through. A stronger kit buffer into the route (failure note on the phase offset) is the next drive to try for both.
+- The same stops on the reference's nodes at 384 MHz, where the step is 52 ps against 35 ps at 576 MHz, come with the drive that has no pad; the 2026-12-23 runs with the pad ran every 384 MHz run through. With `sg13g2_buf_8` into the route the two decks that had stopped, at tt and at ff at 384 MHz, ran through under the trapezoidal rule when run again by hand, and the one at tt locked within 44.1 ps with its last three cycles within 3.5 ps (failure note "the transistor runs of 2026-12-24 settled to a phase offset"); the benches do not carry that drive yet.
 
 The first runs, of 2026-12-23, are kept below.
 

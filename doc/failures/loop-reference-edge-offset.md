@@ -31,4 +31,6 @@ CI's loop bench was then run at tt and ss with that one line changed, in a separ
 
 So the faster edge meets both quiet rows and both corrections at tt, and at ss it cuts the offset from 98 to 107 ps to 37 to 39 ps, still above 30 ps; the edge there is the slowest of the three corners, and the rest of the offset is not yet accounted for.
 
+The two 384 MHz acquisition decks that had stopped on the buffer's nodes were also run again by hand with only `sg13g2_buf_8` in place of `sg13g2_buf_2` (build/run/refedge/acq_tt and acq_ff, ngspice on the recorded decks, development runs outside sign-off): the deck at tt (the trapezoidal rule at the default tolerances, which had stopped at 1137 ns) ran through all its 120 reference edges, with a lock error of 44.1 ps over its 20 judged cycles and 3.5 ps over the last three, and the deck at ff (the default tolerances from pre-runs made under the looser ones, which had stopped at 531 ns) ran through all its 102 edges, with 62.1 and 55.3 ps. The ff deck's pre-runs and start do not match its run's setting, so only its running through is evidence here.
+
 Fix found, not yet applied: the bench's reference should drive the 50 fF route with `sg13g2_buf_8`. It was found while the sign-off run of CI was running, and a change to the bench needs a run of its own at every corner, including the check of the trapezoidal rule's stop at ff that the route was added for. The tolerances stay at the defaults, as in the vco bench, though the looser ones, which cut the CPU of an acquisition run by about a third, were dropped on a suspicion that these runs do not bear out. The quiet rows stand in `signoff/pending` until the fix is in.
