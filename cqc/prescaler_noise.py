@@ -5,9 +5,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import model, noise
+from . import model
 from .bench import read_table
 from .benches import prescaler
+from .oscillator_noise import (HOLD_PREFIX, NOISE_OPTIONS, bias_points, control_phase_density, crossings,
+                               injection_corner_hz, injection_shaped, isf, kick_plan, kick_source, noise_lines,
+                               noise_table, ring_phase_density, rising_crossings, simulate_noise)
 from .run import SimulationError
 
 INSTANCE   = "xpre"
@@ -110,14 +113,14 @@ def _anchors(table, name):
     time = table["time"]
     settled = time >= SETTLE_S
     difference = table[f"v({INSTANCE}.ap)"] - table[f"v({INSTANCE}.an)"]
-    anchors = noise.rising_crossings(time[settled], difference[settled])
+    anchors = rising_crossings(time[settled], difference[settled])
     if anchors.size < 3:
         raise PrescalerNoiseError(f"{name}: the prescaler ring did not oscillate")
     return anchors
 
 
 def _stage_edges(table):
-    found = [noise.crossings(table["time"], table[f"v({INSTANCE}.{p})"] - table[f"v({INSTANCE}.{n})"])
+    found = [crossings(table["time"], table[f"v({INSTANCE}.{p})"] - table[f"v({INSTANCE}.{n})"])
              for p, n in (("ap", "an"), ("bp", "bn"))]
     edges = np.sort(np.concatenate(found))
     return edges[edges >= SETTLE_S]
@@ -141,12 +144,12 @@ def sensitivity(bench, setting):
     reference = _transient(bench, setting, f"prenoise_reference_{label}", HELD_NODES, cycles)
     anchors = _anchors(reference, f"prenoise_reference_{label}")
     period = float(np.mean(np.diff(anchors)))
-    kicks = noise.kick_plan(anchors[SKIPPED + KICK_SPACING:], period, kicks=KICKS, spacing=KICK_SPACING)
+    kicks = kick_plan(anchors[SKIPPED + KICK_SPACING:], period, kicks=KICKS, spacing=KICK_SPACING)
 
-    source = noise.kick_source(kicks, _step(setting), f"{INSTANCE}.ap", KICK_CHARGE)
+    source = kick_source(kicks, _step(setting), f"{INSTANCE}.ap", KICK_CHARGE)
     kicked = _transient(bench, setting, f"prenoise_kicked_{label}", RING_NODES, cycles, [source])
-    phase, values, spread = noise.isf(_stage_edges(reference), _stage_edges(kicked), kicks, KICK_CHARGE,
-                                      period, anchors, stages=STAGES, settled=SETTLED)
+    phase, values, spread = isf(_stage_edges(reference), _stage_edges(kicked), kicks, KICK_CHARGE,
+                                period, anchors, stages=STAGES, settled=SETTLED)
     return phase, values, spread, reference, anchors
 
 
@@ -181,20 +184,20 @@ def device_noise(bench, setting, phase, voltages):
     nodes at the last bias point.
     """
     name = f"prenoise_devices_{_label(setting)}"
-    extra = [f"{noise.HOLD_PREFIX}{node} {INSTANCE}.{node} 0 {voltages[node][0]:.6g}" for node in HELD_NODES]
-    extra += [f"hsense sense 0 {noise.HOLD_PREFIX}ap 1", f"hsupply supply 0 {noise.HOLD_PREFIX}vring 1",
-              NOISE_INPUT, noise.NOISE_OPTIONS]
+    extra = [f"{HOLD_PREFIX}{node} {INSTANCE}.{node} 0 {voltages[node][0]:.6g}" for node in HELD_NODES]
+    extra += [f"hsense sense 0 {HOLD_PREFIX}ap 1", f"hsupply supply 0 {HOLD_PREFIX}vring 1",
+              NOISE_INPUT, NOISE_OPTIONS]
     control = []
     for m in range(len(phase)):
-        control += [f"alter {noise.HOLD_PREFIX}{node} dc={voltages[node][m]:.6g}" for node in HELD_NODES]
-        control += noise.noise_lines("v(sense)", f"{name}_{m}", "onoise_spectrum", "vnoise_input")
-    control += [f"alter {noise.HOLD_PREFIX}vring dc={np.mean(voltages['vring']):.6g}"]
-    control += noise.noise_lines("v(supply)", f"{name}_supply", "onoise_spectrum", "vnoise_input")
-    noise.simulate_noise(bench, f"customquadclock prescaler noise devices {_label(setting)}",
-                          _body(bench, setting, extra, control), name)
+        control += [f"alter {HOLD_PREFIX}{node} dc={voltages[node][m]:.6g}" for node in HELD_NODES]
+        control += noise_lines("v(sense)", f"{name}_{m}", "onoise_spectrum", "vnoise_input")
+    control += [f"alter {HOLD_PREFIX}vring dc={np.mean(voltages['vring']):.6g}"]
+    control += noise_lines("v(supply)", f"{name}_supply", "onoise_spectrum", "vnoise_input")
+    simulate_noise(bench, f"customquadclock prescaler noise devices {_label(setting)}",
+                   _body(bench, setting, extra, control), name)
 
-    rows = [noise.noise_table(bench, f"{name}_{m}") for m in range(len(phase))]
-    frequencies, supply = noise.noise_table(bench, f"{name}_supply")
+    rows = [noise_table(bench, f"{name}_{m}") for m in range(len(phase))]
+    frequencies, supply = noise_table(bench, f"{name}_supply")
     if any(not np.array_equal(row[0], frequencies) for row in rows):
         raise PrescalerNoiseError(f"{name}: the noise tables have different frequencies")
     return frequencies, np.array([row[1] for row in rows]), supply
@@ -209,20 +212,20 @@ def estimate(bench, params, mode, offsets):
     setting = lock_setting(params, mode)
     phase, values, spread, reference, anchors = sensitivity(bench, setting)
     gain = supply_gain(bench, setting, anchors)
-    bias_phase, voltages = noise.bias_points(reference, anchors, BIAS_POINTS, HELD_NODES, INSTANCE)
+    bias_phase, voltages = bias_points(reference, anchors, BIAS_POINTS, HELD_NODES, INSTANCE)
     frequencies, ring_density, supply_density = device_noise(bench, setting, bias_phase, voltages)
 
     # free-running
     free_hz = 1 / float(np.mean(np.diff(anchors)))
     offsets = np.atleast_1d(np.asarray(offsets, dtype=float))
-    ring = noise.ring_phase_density(phase, values, bias_phase, frequencies, ring_density, free_hz, offsets,
-                                    nodes=len(RING_NODES))
-    supply = noise.control_phase_density(frequencies, supply_density, gain, offsets)
+    ring = ring_phase_density(phase, values, bias_phase, frequencies, ring_density, free_hz, offsets,
+                              nodes=len(RING_NODES))
+    supply = control_phase_density(frequencies, supply_density, gain, offsets)
 
     # locked
     detuning = 2 * free_hz * (1 + setting.shift) / setting.input_hz - 1
-    corner = noise.injection_corner_hz(setting.input_hz, setting.lock_half, detuning)
-    own = noise.injection_shaped(offsets, ring + supply, corner)
+    corner = injection_corner_hz(setting.input_hz, setting.lock_half, detuning)
+    own = injection_shaped(offsets, ring + supply, corner)
     return {
         "setting": setting, "free_hz": free_hz, "isf": (phase, values), "spread_s": spread,
         "supply_hz_per_a": gain, "vring_v": float(np.mean(voltages["vring"])),

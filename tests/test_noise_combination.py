@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from cqc import noise
+from cqc import noise, oscillator_noise
 from cqc.run import SimulationError
 
 CARRIER     = 576e6
@@ -34,8 +34,8 @@ def stationary(white, flicker=0.0, points=16):
 def test_white_noise_gives_the_rms_of_the_isf():
     phase, values = cosine_isf()
     bias_phase, density = stationary(1e-22)
-    result = noise.ring_phase_density(phase, values, bias_phase, FREQUENCIES, density, CARRIER, OFFSETS,
-                                      nodes=8, grid_points=2000)
+    result = oscillator_noise.ring_phase_density(phase, values, bias_phase, FREQUENCIES, density, CARRIER,
+                                                 OFFSETS, nodes=8, grid_points=2000)
     rms_squared = AMPLITUDE ** 2 / 2 + AVERAGE ** 2
     expected = 8 * rms_squared * 1e-22 / (2 * math.pi * OFFSETS) ** 2
     assert result == pytest.approx(expected, rel=1e-3)
@@ -45,8 +45,8 @@ def test_flicker_noise_is_converted_by_the_average_of_the_isf():
     """Noise at the offset goes through the ISF's average, and the harmonics take the level at the carrier."""
     phase, values = cosine_isf()
     bias_phase, density = stationary(1e-22, 1e-15)
-    result = noise.ring_phase_density(phase, values, bias_phase, FREQUENCIES, density, CARRIER, OFFSETS,
-                                      nodes=1, grid_points=2000)
+    result = oscillator_noise.ring_phase_density(phase, values, bias_phase, FREQUENCIES, density, CARRIER,
+                                                 OFFSETS, nodes=1, grid_points=2000)
     converted = AVERAGE ** 2 * (1e-22 + 1e-15 / OFFSETS)
     harmonics = AMPLITUDE ** 2 / 2 * (1e-22 + 1e-15 / CARRIER)
     assert result == pytest.approx((converted + harmonics) / (2 * math.pi * OFFSETS) ** 2, rel=1e-3)
@@ -56,8 +56,8 @@ def test_noise_in_half_the_cycle_weights_the_isf_there():
     phase, values = cosine_isf(400)
     bias_phase = (np.arange(400) + 0.5) / 400
     density = np.outer(np.where(bias_phase < 0.5, 1e-22, 0.0), np.ones(FREQUENCIES.size))
-    result = noise.ring_phase_density(phase, values, bias_phase, FREQUENCIES, density, CARRIER, OFFSETS,
-                                      nodes=1, grid_points=4000)
+    result = oscillator_noise.ring_phase_density(phase, values, bias_phase, FREQUENCIES, density, CARRIER,
+                                                 OFFSETS, nodes=1, grid_points=4000)
     inside = AMPLITUDE ** 2 / 4 + AVERAGE ** 2 / 2
     assert result == pytest.approx(inside * 1e-22 / (2 * math.pi * OFFSETS) ** 2, rel=2e-2)
 
@@ -65,27 +65,30 @@ def test_noise_in_half_the_cycle_weights_the_isf_there():
 def test_density_rows_must_match_the_bias_points():
     phase, values = cosine_isf()
     _, density = stationary(1e-22, points=16)
-    with pytest.raises(noise.NoiseError, match="bias points"):
-        noise.ring_phase_density(phase, values, np.arange(12) / 12, FREQUENCIES, density, CARRIER, OFFSETS)
+    with pytest.raises(oscillator_noise.NoiseError, match="bias points"):
+        oscillator_noise.ring_phase_density(phase, values, np.arange(12) / 12, FREQUENCIES, density, CARRIER,
+                                            OFFSETS, nodes=8)
 
 
 def test_isf_phases_out_of_order_are_refused():
     phase, values = cosine_isf()
     bias_phase, density = stationary(1e-22)
-    with pytest.raises(noise.NoiseError, match="phases"):
-        noise.ring_phase_density(phase[::-1], values, bias_phase, FREQUENCIES, density, CARRIER, OFFSETS)
+    with pytest.raises(oscillator_noise.NoiseError, match="phases"):
+        oscillator_noise.ring_phase_density(phase[::-1], values, bias_phase, FREQUENCIES, density, CARRIER,
+                                            OFFSETS, nodes=8)
 
 
 def test_offsets_beyond_the_noise_sweep_are_refused():
     phase, values = cosine_isf()
     bias_phase, density = stationary(1e-22)
-    with pytest.raises(noise.NoiseError, match="outside"):
-        noise.ring_phase_density(phase, values, bias_phase, FREQUENCIES, density, CARRIER, [50.0])
+    with pytest.raises(oscillator_noise.NoiseError, match="outside"):
+        oscillator_noise.ring_phase_density(phase, values, bias_phase, FREQUENCIES, density, CARRIER,
+                                            [50.0], nodes=8)
 
 
 def test_periodic_interpolation_wraps_at_one():
     grid = np.array([0.0, 0.95])
-    assert noise.periodic(np.array([0.1, 0.9]), np.array([1.0, 3.0]), grid) == pytest.approx([2.0, 2.5])
+    assert oscillator_noise.periodic(np.array([0.1, 0.9]), np.array([1.0, 3.0]), grid) == pytest.approx([2.0, 2.5])
 
 
 # ----------------------------------------------------------------------------
@@ -99,7 +102,7 @@ def table_text(frequencies=FREQUENCIES, amplitude=1e-11):
 def test_a_good_noise_table_is_read_as_a_squared_density(tmp_path):
     path = tmp_path / "good.dat"
     path.write_text(table_text())
-    frequencies, density = noise.read_noise(path)
+    frequencies, density = oscillator_noise.read_noise(path)
     assert frequencies == pytest.approx(FREQUENCIES)
     assert density == pytest.approx(np.full(FREQUENCIES.size, 1e-22))
 
@@ -121,7 +124,7 @@ def test_bad_noise_tables_are_refused(tmp_path, fault):
     if fault != "missing":
         path.write_text(text)
     with pytest.raises(SimulationError):
-        noise.read_noise(path)
+        oscillator_noise.read_noise(path)
 
 
 # ----------------------------------------------------------------------------

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from cqc import noise, prescaler_noise
+from cqc import noise, oscillator_noise, prescaler_noise
 
 INPUT = 1.0
 FORCE = 0.3
@@ -97,13 +97,13 @@ def test_simulated_divider_locks_within_its_adler_range():
 def test_corner_matches_the_simulated_divider():
     """The corner from the simulated lock range places the divider's own noise correctly; half of it,
     which is the half lock range seen at the output, does not."""
-    corner = noise.injection_corner_hz(INPUT, simulated_lock_half())
+    corner = oscillator_noise.injection_corner_hz(INPUT, simulated_lock_half())
     modulations = corner * np.array([0.3, 1.0, 3.0])
     measured = simulated_response(modulations)
-    expected = noise.injection_shaped(modulations, np.ones(3), corner)
+    expected = oscillator_noise.injection_shaped(modulations, np.ones(3), corner)
     assert measured == pytest.approx(expected, rel=0.03)
 
-    halved = noise.injection_shaped(modulations, np.ones(3), corner / 2)
+    halved = oscillator_noise.injection_shaped(modulations, np.ones(3), corner / 2)
     assert np.max(np.abs(measured / halved - 1)) > 0.2
 
 
@@ -112,25 +112,25 @@ def test_corner_matches_the_simulated_divider():
 # ----------------------------------------------------------------------------
 
 def test_corner_is_the_half_lock_range_at_the_input():
-    assert noise.injection_corner_hz(576e6, 0.185) == pytest.approx(106.56e6)
+    assert oscillator_noise.injection_corner_hz(576e6, 0.185) == pytest.approx(106.56e6)
 
 
 def test_detuning_narrows_the_corner():
-    centred = noise.injection_corner_hz(384e6, 0.2)
-    assert noise.injection_corner_hz(384e6, 0.2, 0.12) == pytest.approx(0.8 * centred)
-    assert noise.injection_corner_hz(384e6, 0.2, -0.12) == pytest.approx(0.8 * centred)
+    centred = oscillator_noise.injection_corner_hz(384e6, 0.2)
+    assert oscillator_noise.injection_corner_hz(384e6, 0.2, 0.12) == pytest.approx(0.8 * centred)
+    assert oscillator_noise.injection_corner_hz(384e6, 0.2, -0.12) == pytest.approx(0.8 * centred)
 
 
 @pytest.mark.parametrize("lock_half, detuning", [(0.2, 0.2), (0.2, -0.25), (0.0, 0.0), (-0.1, 0.0),
                                                  (1.2, 0.0), (float("nan"), 0.0), (0.2, float("nan"))])
 def test_lock_outside_the_range_or_bad_figures_are_refused(lock_half, detuning):
     with pytest.raises(ValueError):
-        noise.injection_corner_hz(384e6, lock_half, detuning)
+        oscillator_noise.injection_corner_hz(384e6, lock_half, detuning)
 
 
 def test_own_noise_is_halved_at_the_corner_and_falls_as_f_squared_below():
     frequencies = np.array([1e4, 1e5, 70e6, 1e10])
-    shaped = noise.injection_shaped(frequencies, np.ones(4), 70e6)
+    shaped = oscillator_noise.injection_shaped(frequencies, np.ones(4), 70e6)
     assert shaped[2] == pytest.approx(0.5)
     assert shaped[:2] == pytest.approx((frequencies[:2] / 70e6) ** 2, rel=1e-5)
     assert shaped[3] == pytest.approx(1.0, rel=1e-4)
@@ -150,7 +150,7 @@ def test_bad_shaping_inputs_are_refused(case):
     else:
         corner = 0.0
     with pytest.raises(ValueError):
-        noise.injection_shaped(frequencies, density, corner)
+        oscillator_noise.injection_shaped(frequencies, density, corner)
 
 
 # ----------------------------------------------------------------------------

@@ -6,11 +6,13 @@ import math
 import numpy as np
 import pytest
 
-from cqc import noise
+from cqc import oscillator_noise
 
-PERIOD = 1 / 576e6
-CHARGE = 1e-15
-STEP   = PERIOD / 200
+PERIOD  = 1 / 576e6
+CHARGE  = 1e-15
+STEP    = PERIOD / 200
+STAGES  = 4
+SETTLED = 0.75
 
 
 def known_isf(phase):
@@ -23,7 +25,7 @@ def stage_signals(time, excess, stages=4):
 
 
 def edges_of(time, signals):
-    return np.sort(np.concatenate([noise.crossings(time, signal) for signal in signals.values()]))
+    return np.sort(np.concatenate([oscillator_noise.crossings(time, signal) for signal in signals.values()]))
 
 
 def runs(kicks=24, cycles=32, scale=1.0, settle=0.3, stages=4):
@@ -34,7 +36,7 @@ def runs(kicks=24, cycles=32, scale=1.0, settle=0.3, stages=4):
     """
     time = np.arange(0, cycles * PERIOD, STEP)
     anchors = np.arange(cycles) * PERIOD
-    plan = noise.kick_plan(anchors[2:], PERIOD, kicks=kicks, spacing=1)
+    plan = oscillator_noise.kick_plan(anchors[2:], PERIOD, kicks=kicks, spacing=1)
     phases = ((plan - anchors[2:kicks + 2]) / PERIOD) % 1
     steps = scale * known_isf(phases) * CHARGE
     excess = np.zeros_like(time)
@@ -52,7 +54,7 @@ def runs(kicks=24, cycles=32, scale=1.0, settle=0.3, stages=4):
 
 def test_crossings_of_a_sampled_sine_are_exact_to_femtoseconds():
     time = np.arange(0, 10 * PERIOD, STEP) + 0.37 * STEP
-    found = noise.crossings(time, np.sin(2 * math.pi * time / PERIOD + 0.3))
+    found = oscillator_noise.crossings(time, np.sin(2 * math.pi * time / PERIOD + 0.3))
     expected = (np.arange(1, 21) * math.pi - 0.3) / (2 * math.pi) * PERIOD
     assert found.size == expected.size
     assert np.max(np.abs(found - expected)) < 1e-16
@@ -60,7 +62,7 @@ def test_crossings_of_a_sampled_sine_are_exact_to_femtoseconds():
 
 def test_rising_crossings_keep_only_rising_edges():
     time = np.arange(0, 4 * PERIOD, STEP) + 0.5 * STEP
-    found = noise.rising_crossings(time, np.sin(2 * math.pi * time / PERIOD))
+    found = oscillator_noise.rising_crossings(time, np.sin(2 * math.pi * time / PERIOD))
     assert found == pytest.approx(np.arange(1, 4) * PERIOD, abs=1e-16)
 
 
@@ -69,7 +71,7 @@ def test_crossings_refuse_a_garbled_waveform():
     signal = np.sin(2 * math.pi * time / PERIOD)
     signal[100] = np.nan
     with pytest.raises(ValueError):
-        noise.crossings(time, signal)
+        oscillator_noise.crossings(time, signal)
 
 
 # ----------------------------------------------------------------------------
@@ -78,7 +80,8 @@ def test_crossings_refuse_a_garbled_waveform():
 
 def test_known_phase_steps_give_the_known_isf():
     reference, kicked, plan, anchors, phases = runs()
-    phase, values, spread = noise.isf(reference, kicked, plan, CHARGE, PERIOD, anchors)
+    phase, values, spread = oscillator_noise.isf(reference, kicked, plan, CHARGE, PERIOD, anchors,
+                                                 stages=STAGES, settled=SETTLED)
     assert phase == pytest.approx(np.sort(phases), abs=1e-9)
     assert values == pytest.approx(known_isf(phase), abs=1e-3 * 7e12)
     assert spread < 1e-16
@@ -86,47 +89,49 @@ def test_known_phase_steps_give_the_known_isf():
 
 def test_two_stage_ring_read_half_a_period_after_each_kick_gives_the_known_isf():
     reference, kicked, plan, anchors, phases = runs(kicks=8, cycles=16, stages=2)
-    phase, values, spread = noise.isf(reference, kicked, plan, CHARGE, PERIOD, anchors, stages=2, settled=0.5)
+    phase, values, spread = oscillator_noise.isf(reference, kicked, plan, CHARGE, PERIOD, anchors,
+                                                 stages=2, settled=0.5)
     assert phase == pytest.approx(np.sort(phases), abs=1e-9)
     assert values == pytest.approx(known_isf(phase), abs=1e-3 * 7e12)
 
 
 def test_kick_plan_steps_through_the_cycle():
     anchors = np.arange(30) * PERIOD
-    plan = noise.kick_plan(anchors, PERIOD, kicks=24, spacing=1)
+    plan = oscillator_noise.kick_plan(anchors, PERIOD, kicks=24, spacing=1)
     assert ((plan - anchors[:24]) / PERIOD) == pytest.approx((np.arange(24) + 0.5) / 24)
 
 
 def test_kick_plan_refuses_a_short_run():
-    with pytest.raises(noise.NoiseError, match="reference cycles"):
-        noise.kick_plan(np.arange(20) * PERIOD, PERIOD, kicks=24, spacing=1)
+    with pytest.raises(oscillator_noise.NoiseError, match="reference cycles"):
+        oscillator_noise.kick_plan(np.arange(20) * PERIOD, PERIOD, kicks=24, spacing=1)
 
 
 def test_truncated_kicked_run_is_refused():
     reference, kicked, plan, anchors, _ = runs()
-    with pytest.raises(noise.NoiseError, match="truncated"):
-        noise.isf(reference, kicked[: kicked.size * 3 // 4], plan, CHARGE, PERIOD, anchors)
+    with pytest.raises(oscillator_noise.NoiseError, match="truncated"):
+        oscillator_noise.isf(reference, kicked[: kicked.size * 3 // 4], plan, CHARGE, PERIOD, anchors,
+                             stages=STAGES, settled=SETTLED)
 
 
 def test_kick_too_large_for_a_linear_answer_is_refused():
     reference, kicked, plan, anchors, _ = runs(scale=25)
-    with pytest.raises(noise.NoiseError, match="too large"):
-        noise.isf(reference, kicked, plan, CHARGE, PERIOD, anchors)
+    with pytest.raises(oscillator_noise.NoiseError, match="too large"):
+        oscillator_noise.isf(reference, kicked, plan, CHARGE, PERIOD, anchors, stages=STAGES, settled=SETTLED)
 
 
 def test_kicks_closer_than_the_settling_time_are_refused():
     reference, kicked, plan, anchors, _ = runs()
     crowded = plan.copy()
     crowded[5] = crowded[4] + 0.5 * PERIOD
-    with pytest.raises(noise.NoiseError, match="settled"):
-        noise.isf(reference, kicked, crowded, CHARGE, PERIOD, anchors)
+    with pytest.raises(oscillator_noise.NoiseError, match="settled"):
+        oscillator_noise.isf(reference, kicked, crowded, CHARGE, PERIOD, anchors, stages=STAGES, settled=SETTLED)
 
 
 def test_kicks_beyond_the_run_are_refused():
     reference, kicked, plan, anchors, _ = runs()
     late = np.append(plan, reference[-1] - 0.5 * PERIOD)
-    with pytest.raises(noise.NoiseError, match="inside the edges"):
-        noise.isf(reference, kicked, late, CHARGE, PERIOD, anchors)
+    with pytest.raises(oscillator_noise.NoiseError, match="inside the edges"):
+        oscillator_noise.isf(reference, kicked, late, CHARGE, PERIOD, anchors, stages=STAGES, settled=SETTLED)
 
 
 def test_garbled_edge_times_are_refused():
@@ -134,4 +139,4 @@ def test_garbled_edge_times_are_refused():
     kicked = kicked.copy()
     kicked[10] = np.nan
     with pytest.raises(ValueError):
-        noise.isf(reference, kicked, plan, CHARGE, PERIOD, anchors)
+        oscillator_noise.isf(reference, kicked, plan, CHARGE, PERIOD, anchors, stages=STAGES, settled=SETTLED)

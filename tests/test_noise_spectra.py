@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from cqc import noise
+from cqc import noise, oscillator_noise
 
 CARRIER = 576e6
 
@@ -76,15 +76,15 @@ def test_bad_spectra_are_refused(case):
 
 def test_interpolation_refuses_to_extrapolate():
     frequencies = np.geomspace(1e3, 1e9, 61)
-    with pytest.raises(noise.NoiseError, match="outside"):
-        noise.log_interpolate(frequencies, np.ones(61), [10e9])
+    with pytest.raises(oscillator_noise.NoiseError, match="outside"):
+        oscillator_noise.log_interpolate(frequencies, np.ones(61), [10e9])
 
 
 def test_interpolation_is_exact_for_power_laws():
     frequencies = np.geomspace(1e2, 1e10, 81)
     density = 1e-20 * 1e6 / frequencies
     at = np.array([3.3e3, 1.7e6, 4.2e8])
-    assert noise.log_interpolate(frequencies, density, at) == pytest.approx(1e-14 / at, rel=1e-9)
+    assert oscillator_noise.log_interpolate(frequencies, density, at) == pytest.approx(1e-14 / at, rel=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -93,7 +93,7 @@ def test_interpolation_is_exact_for_power_laws():
 
 def test_control_noise_is_turned_into_phase_by_kvco():
     frequencies = np.geomspace(1e2, 1e10, 81)
-    density = noise.control_phase_density(frequencies, np.full(81, 1e-16), 340e6, [1e6])
+    density = oscillator_noise.control_phase_density(frequencies, np.full(81, 1e-16), 340e6, [1e6])
     assert density[0] == pytest.approx(1e-16 * 340 ** 2)
 
 
@@ -107,7 +107,7 @@ def test_switched_flicker_scales_with_duty_squared():
     frequencies = np.geomspace(1e2, 1e10, 81)
     density = 1e-24 + 1e-18 / frequencies
     gated = noise.switched_density(frequencies, density, 0.03, 480e6)
-    flicker = gated - 0.03 * (1 - 0.03) * noise.log_interpolate(frequencies, density, [480e6])[0]
+    flicker = gated - 0.03 * (1 - 0.03) * oscillator_noise.log_interpolate(frequencies, density, [480e6])[0]
     assert flicker == pytest.approx(0.03 ** 2 * density, rel=1e-6)
 
 
