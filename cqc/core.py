@@ -8,7 +8,7 @@ from .run import SimulationError
 
 CELLS = [
     "cqc_bias", "cqc_pfd", "cqc_cp", "cqc_lf", "cqc_vco_vi", "cqc_vco_stage", "cqc_d2s",
-    "cqc_prescaler", "cqc_div2", "cqc_fbsel", "cqc_tspc", "cqc_mondiv", "cqc_sampler",
+    "cqc_prescaler", "cqc_div2", "cqc_fbsel", "cqc_tspc", "cqc_mondiv", "cqc_sampler", "cqc_refbuf",
 ]
 
 # Where Newton, gmin and source stepping all fail, ngspice falls back to an operating point by
@@ -23,6 +23,10 @@ OPTRAN_USED = re.compile(r"Transient op started")
 # ----------------------------------------------------------------------------
 # Core instance and code levels
 # ----------------------------------------------------------------------------
+
+# The core's receivers' outputs at the PFD's clock inputs, where the loop compares ref and fb
+PFD_REF  = "xcore.ref_pfd"
+PFD_FB   = "xcore.fb_pfd"
 
 OUTPUTS  = ("clk0", "clk90", "clk180", "clk270", "fb", "mon", "early", "late", "slip_state")
 CLOCKS   = ("clk0", "clk90", "clk180", "clk270")
@@ -97,6 +101,25 @@ def core_supplies(vdd):
         f"vdd    vdd   0 {vdd:g}",
         f"vbench bench 0 {vdd:g}",
         "",
+    ]
+
+
+def receivers(ref, fb, ground="0", supply="vdd", pd="pd"):
+    """The core's two receivers in front of a lone PFD, whose clock inputs are ref_pfd and fb_pfd.
+    The sampler is not in such a deck, so the reference receiver's second output is unloaded."""
+    return [
+        f"xref_receiver {supply} {ground} {pd} {ref} ref_pfd ref_sampler cqc_refbuf",
+        f"xfb_receiver  {supply} {ground} {pd} {fb} fb_pfd fb_spare cqc_refbuf",
+    ]
+
+
+def reference_drive(source, ground="0"):
+    """The chip's reference at the core's ref pin: a kit clock buffer and its route."""
+    return [
+        "* reference: the chip's clock buffer and 50 fF of route, about 250 um of Metal2,",
+        "* to the core's ref pin, an edge of 180 to 350 ps that the core's receiver takes",
+        f"xref ref {source} bench {ground} sg13g2_buf_2",
+        f"croute ref {ground} 50f",
     ]
 
 

@@ -13,9 +13,16 @@
 xbias      vdd vss pd vlo vmid vhi icp ivco ipre cqc_bias
 
 * ----------------------------------------------------------------------------
+* Receivers: ref to the PFD and the sampler, fb to the PFD through a twin
+* ----------------------------------------------------------------------------
+xref_receiver vdd vss pd ref ref_pfd ref_sampler cqc_refbuf
+xfb_receiver  vdd vss pd fb fb_pfd fb_spare cqc_refbuf
+xwire_spare   fb_spare vss cparasitic C=10f
+
+* ----------------------------------------------------------------------------
 * PFD, pump and filter
 * ----------------------------------------------------------------------------
-xpfd       vdd vss pd ref fb up upb dn dnb cqc_pfd
+xpfd       vdd vss pd ref_pfd fb_pfd up upb dn dnb cqc_pfd
 xpump      vdd vss pd up upb dn dnb mode pump_trim0 pump_trim1 pump_trim2 pump_trim3 force0 force1
 +          icp vlo vmid vhi vctrl cqc_cp
 xfilter    vctrl vss cqc_lf
@@ -39,7 +46,7 @@ xmonitor   vdd vss pd monitor_in mon cqc_mondiv
 * ----------------------------------------------------------------------------
 * Prescaler phase sampler
 * ----------------------------------------------------------------------------
-xsampler   vdd vss pd pre inj ref bypass samp_trim0 samp_trim1 samp_trim2 early late slip_state
+xsampler   vdd vss pd pre inj ref_sampler bypass samp_trim0 samp_trim1 samp_trim2 early late slip_state
 +          cqc_sampler
 
 * ----------------------------------------------------------------------------

@@ -12,6 +12,10 @@ from cqc.benches import acquisition, loop
 VDD = 1.2
 GRID = 10e-12
 
+# Receiver delays from the pins to the PFD, unequal so that the pin delay differs from the error
+REF_RECEIVER = 150e-12
+FB_RECEIVER = 100e-12
+
 
 def square(time, rises, half):
     """0 to VDD with 20 ps linear edges, rising at rises and falling half later."""
@@ -40,8 +44,10 @@ def record(count, mode=1, lock_ps=40.0, quiet_ps=10.0):
     vctrl = 0.60 + 0.03 * np.exp(-time / 400e-9) - 2e-3 * (time > rises[count])
     return {
         "time": time,
-        "ref": square(time, rises, loop.PERIOD / 2),
-        "fb": square(time, fb, loop.PERIOD / 2),
+        "ref": square(time, rises - REF_RECEIVER, loop.PERIOD / 2),
+        "fb": square(time, fb - FB_RECEIVER, loop.PERIOD / 2),
+        "ref_pfd": square(time, rises, loop.PERIOD / 2),
+        "fb_pfd": square(time, fb, loop.PERIOD / 2),
         "clk0": square(time, vco_edges, vco_half),
         "clk180": square(time, vco_edges + vco_half, vco_half),
         "vctrl": vctrl,
@@ -72,6 +78,21 @@ def test_figures_read_the_lock_window_and_both_steps():
     assert figures["again"][0] == pytest.approx(-0.6 * acquisition.SECOND_STEP - figures["offset"], abs=2e-12)
     assert figures["slip_constant"]
     assert figures["window"][1] - figures["window"][0] == pytest.approx(loop.JUDGED * loop.PERIOD, rel=1e-9)
+
+
+def test_the_error_is_read_at_the_pfd_and_the_pin_delay_beside_it():
+    count = 40
+    table, errors = record(count, quiet_ps=10.0)
+    setting = loop.setting_from(model.typical(), 1)
+    figures = acquisition.acquisition_figures(bench(), setting, table, count)
+    mean = float(np.mean(errors[count - loop.QUIET:count]))
+    assert figures["offset"] == pytest.approx(mean, abs=2e-12)
+    assert figures["pin_delay"] == pytest.approx(mean + REF_RECEIVER - FB_RECEIVER, abs=2e-12)
+
+    # the pins swapped with the PFD's inputs move the error by the receivers' difference
+    swapped = dict(table, ref_pfd=table["ref"], fb_pfd=table["fb"], ref=table["ref_pfd"], fb=table["fb_pfd"])
+    moved = acquisition.acquisition_figures(bench(), setting, swapped, count)
+    assert moved["offset"] == pytest.approx(mean + REF_RECEIVER - FB_RECEIVER, abs=2e-12)
 
 
 def test_a_missing_reference_edge_is_refused():

@@ -15,11 +15,12 @@ import numpy as np
 
 from .. import measure
 from ..bench import Bench
-from ..core import CELLS
+from ..core import CELLS, PFD_FB, PFD_REF
 from ..measure import MeasureError
 from ..run import SimulationError
 from .loop import (AFTER, F_REF, JUDGED, N_BY_MODE, PERIOD, PRE_RUN, PRE_ZERO, PRESCALER_LOCK, QUIET, STEP, TAIL,
-                   RUNGS, WINDOW_CLK, RungChanged, TransistorRun, _edges, _frequency, _snapshot_time, block_runs, children_cpu, compare,
+                   RUNGS, WINDOW_CLK, RungChanged, TransistorRun, _edges, _frequency, _snapshot_time, block_runs,
+                   children_cpu, compare, compared_edges, pin_delay,
                    correction_sign_ok, edge_offsets, fresh_state, label_of, model_step, read_raw,
                    report_mode_rows, settled_time, slip_margin, snapshot, snapshot_lines, time_mean, timed,
                    write_csv)
@@ -109,7 +110,7 @@ class AcquisitionRun(TransistorRun):
             driven, label = self._run(first, "follow", fresh_state(self.start, vdd), self.start,
                                       PRE_RUN[setting.mode])
             vectors = read_raw(self.bench.folder / f"{label}.raw")
-            fb, clock = _edges(vectors, "v(fb)", vdd), _edges(vectors, "v(clk0)", vdd)
+            fb, clock = _edges(vectors, f"v({PFD_FB})", vdd), _edges(vectors, "v(clk0)", vdd)
             index = _snapshot_time(vectors, fb, n / setting.target, PRE_RUN[setting.mode])
             moment = vectors["time"][index]
             held = _frequency(clock, moment - WINDOW_CLK, moment)
@@ -130,12 +131,13 @@ class AcquisitionRun(TransistorRun):
                   f"{100 * START_FREQ:g} %; level raised by {1e3 * raise_v:.1f} mV", flush=True)
             self.start += raise_v
 
-        # The reference buffer's delay, from the copy of fb that it carries here
-        ref = _edges(vectors, "v(ref)", vdd)
-        delays = [float(ref[np.searchsorted(ref, edge)] - edge) for edge in fb
+        # The reference's delay from the source to the PFD, from the copy of the fb pin that the
+        # source carries here
+        ref, source = _edges(vectors, f"v({PFD_REF})", vdd), _edges(vectors, "v(fb)", vdd)
+        delays = [float(ref[np.searchsorted(ref, edge)] - edge) for edge in source
                   if edge < moment and np.searchsorted(ref, edge) < ref.size]
         if not delays:
-            raise MeasureError(f"{first}: no reference edge after an fb edge to time the buffer")
+            raise MeasureError(f"{first}: no reference edge after an fb edge to time the reference's path")
         self.delay = delays[-1]
 
         # The next fb edge, N cycles of the held frequency after the last one
@@ -178,7 +180,7 @@ class AcquisitionRun(TransistorRun):
         return measure.read_wrdata(self.bench.folder / f"{label}.txt", [label_of(node) for node in ACQUIRE_SAVED])
 
 
-ACQUIRE_SAVED = ["v(ref)", "v(fb)", "v(clk0)", "v(clk180)", "v(xcore.vctrl)", "v(xcore.xfilter.plate)",
+ACQUIRE_SAVED = ["v(ref)", "v(fb)", f"v({PFD_REF})", f"v({PFD_FB})", "v(clk0)", "v(clk180)", "v(xcore.vctrl)", "v(xcore.xfilter.plate)",
                  "v(xcore.pre)", "v(xcore.xsampler.slip_clock)", "v(xcore.bypass)", "v(slip_state)", "i(vdd)"]
 
 
@@ -223,8 +225,7 @@ def acquisition_figures(bench, setting, table, count):
     """Lock, quiet, count, sign and slip figures of one mode's acquisition run, and the records
     after each step, from the locked offset."""
     vdd = bench.vdd
-    ref = measure.edges(table["time"], table["ref"], vdd / 2)
-    fb = measure.edges(table["time"], table["fb"], vdd / 2)
+    ref, fb = compared_edges(table, vdd)
     expected = count + 2 * (AFTER + 1)
     if ref.size != expected:
         raise MeasureError(f"mode {setting.mode}: {ref.size} reference edges, {expected} were placed")
@@ -252,6 +253,7 @@ def acquisition_figures(bench, setting, table, count):
         "vctrl_step": later - before,
         "lock_vctrl": time_mean(table["time"], table["vctrl"], locked, locked + JUDGED * PERIOD),
         "window": (locked, locked + JUDGED * PERIOD),
+        "pin_delay": pin_delay(table, vdd, ref[count - QUIET] - 1e-9, ref[first] - 1e-9),
     }
     for name, edge in (("first", ref[first]), ("second", ref[second])):
         figures[f"{name}_vctrl"] = float(np.interp(edge, table["time"], table["vctrl"]))
@@ -306,8 +308,7 @@ def replot(folder, path, vdd):
             print(f"# mode {mode}: no acquisition table in {folder}")
             continue
         table = measure.read_wrdata(tables[-1], [label_of(node) for node in ACQUIRE_SAVED])
-        ref = measure.edges(table["time"], table["ref"], vdd / 2)
-        fb = measure.edges(table["time"], table["fb"], vdd / 2)
+        ref, fb = compared_edges(table, vdd)
         count = ref.size - 2 * (AFTER + 1)
         spacing = np.diff(ref)
         if count < JUDGED or abs(spacing[count - 1] - PERIOD - STEP) > 5e-12 or \
@@ -369,6 +370,8 @@ def acquisition_stage(bench, saved=None, plot_path=None, modes=(0, 1), rung=0):
         # Lock and the first step
         bench.report(f"mode{mode}_quiet_ps", figures["quiet"] * 1e12, f"ps, {source}, worst of the last {QUIET} "
                      f"cycles before the step")
+        bench.report(f"mode{mode}_pin_delay_ps", figures["pin_delay"] * 1e12, f"ps, {source}, fb pin after ref pin "
+                     f"over the last {QUIET} cycles before the step")
         report_mode_rows(bench, mode, setting, figures, source, " from the judged cycles on")
         model_first = model_step(params, setting, figures, figures["first_vctrl"], figures["first_plate"], STEP)
         error_pct, ours, theirs, ok = compare(model_first, figures["after"], STEP)

@@ -25,7 +25,7 @@ from ..run import SimulationError
 
 CELLS = [
     "cqc_bias", "cqc_pfd", "cqc_cp", "cqc_lf", "cqc_vco_vi", "cqc_vco_stage", "cqc_d2s",
-    "cqc_prescaler", "cqc_div2", "cqc_fbsel", "cqc_tspc", "cqc_mondiv", "cqc_sampler",
+    "cqc_prescaler", "cqc_div2", "cqc_fbsel", "cqc_tspc", "cqc_mondiv", "cqc_sampler", "cqc_refbuf",
 ]
 
 TEMPS        = (-40.0, 27.0, 125.0)

@@ -13,8 +13,8 @@ import numpy as np
 
 from .. import measure
 from ..bench import Bench
-from ..core import (CELLS, OPTRAN, OPTRAN_USED, SUPPLIES, bus_widths, code_levels, core_line, core_ports,
-                    core_supplies, serializer_loads, subckt_ports)
+from ..core import (CELLS, OPTRAN, OPTRAN_USED, PFD_FB, PFD_REF, SUPPLIES, bus_widths, code_levels, core_line,
+                    core_ports, core_supplies, receivers, reference_drive, serializer_loads, subckt_ports)
 from ..measure import MeasureError
 from ..run import SimulationError, SimulationStopped
 from .standby import standby_figures
@@ -188,7 +188,8 @@ def settling_deck(bench, setting, table):
         "* Bias, PFD, pump and filter on transistors",
         "* ----------------------------------------------------------------------------",
         "xbias   vdd 0 pd vlo vmid vhi icp ivco ipre cqc_bias",
-        "xpfd    vdd 0 pd ref fb up upb dn dnb cqc_pfd",
+        *receivers("ref", "fb"),
+        "xpfd    vdd 0 pd ref_pfd fb_pfd up upb dn dnb cqc_pfd",
         "xpump   " + " ".join(pump_nets) + " cqc_cp",
         "xfilter vctrl 0 cqc_lf",
         "xwire_ref   ref   0 cparasitic C=10f",
@@ -206,22 +207,20 @@ def settling_deck(bench, setting, table):
         f"c1={c1:.9e} c2={c2:.9e} target={setting.target:.9e} n={setting.n} offset={offset:.9f} "
         f"sharpness={sharpness:.4g}",
         "",
-        "* reference and fb: 50 ohm sources, kit buffers",
         f"vref ref_source 0 pulse(0 {vdd:g} {FIRST_FB + LAG - EDGE / 2:.6e} {EDGE:g} {EDGE:g} "
         f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
-        "rref ref_source ref_pad 50",
-        "cpad ref_pad 0 200f",
-        "xref ref ref_pad bench 0 sg13g2_buf_2",
+        *reference_drive("ref_source"),
+        "* fb: the stand-in divider's output through a kit buffer, as the TSPC's edge",
         "rfb fb_source fb_pad 50",
         "xfb fb fb_pad bench 0 sg13g2_buf_2",
         "",
         f".ic v(vctrl)={setting.vctrl:.6g} v(xfilter.plate)={setting.vctrl:.6g} v(xoscillator.excess)=0",
         SETTLE_OPTIONS,
-        ".save v(ref) v(fb) v(vctrl)",
+        ".save v(ref_pfd) v(fb_pfd) v(vctrl)",
         f".tran {SETTLE_STEP:.4g} {SETTLE_STOP:.6e} 0 {SETTLE_STEP:.4g}",
         ".control",
         "run",
-        f"wrdata {table} v(ref) v(fb) v(vctrl)",
+        f"wrdata {table} v(ref_pfd) v(fb_pfd) v(vctrl)",
         ".endc",
     ])
 
@@ -269,24 +268,11 @@ def reference_lines(vdd, reference):
     return [f"vref ref_source 0 pwl({body})"]
 
 
-def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved, output, options, pad=False):
-    """One run of the whole core with its serializer loads; output is a raw file or a wrdata table.
-    Without the pad the source's 100 ps edges drive the kit buffer's gate directly."""
+def core_deck(bench, ports, setting, reference, initial, hold, stop, step, saved, output, options):
+    """One run of the whole core with its serializer loads; output is a raw file or a wrdata table."""
     vdd = bench.vdd
     levels = code_levels(ports, setting.codes())
-    drive = ["* reference: 50 ohm source, 100 ps edges, kit buffer",
-             *reference_lines(vdd, reference),
-             "rref ref_source ref_pad 50",
-             "cpad ref_pad 0 200f",
-             "xref ref ref_pad bench 0 sg13g2_buf_2"]
-    if not pad:
-        drive = ["* reference: 100 ps edges straight into the kit buffer; the pad's 50 ohm and",
-                 "* 200 fF (10 ps) are left out, since the trapezoidal rule rings on that node",
-                 *reference_lines(vdd, reference),
-                 "xref ref ref_source bench 0 sg13g2_buf_2",
-                 "* route from the buffer to the core's ref pin; with the buffer's output alone",
-                 "* the trapezoidal rule failed on node ref at ff",
-                 "croute ref 0 50f"]
+    drive = [*reference_lines(vdd, reference), *reference_drive("ref_source")]
     lines = [
         *core_supplies(vdd),
         "* The codes are DC sources standing for register outputs. No logic output",
@@ -468,7 +454,7 @@ class TransistorRun:
         first = f"{self.tag}_pre1"
         driven, label = self._run(first, "follow", fresh_state(start, vdd), start, PRE_RUN[setting.mode])
         vectors = read_raw(self.bench.folder / f"{label}.raw")
-        fb, clock = _edges(vectors, "v(fb)", vdd), _edges(vectors, "v(clk0)", vdd)
+        fb, clock = _edges(vectors, f"v({PFD_FB})", vdd), _edges(vectors, "v(clk0)", vdd)
         index = _snapshot_time(vectors, fb, n / setting.target, PRE_RUN[setting.mode])
         moment = vectors["time"][index]
         held = _frequency(clock, moment - WINDOW_CLK, moment)
@@ -490,8 +476,8 @@ class TransistorRun:
         stop = ahead + SECOND_CYCLES * n / setting.target + 1e-9
         _, label = self._run(second, sources, snapshot_lines(state, corrected, True), corrected, stop)
         vectors = read_raw(self.bench.folder / f"{label}.raw")
-        fb, clock = _edges(vectors, "v(fb)", vdd), _edges(vectors, "v(clk0)", vdd)
-        buffered = _edges(vectors, "v(ref)", vdd)
+        fb, clock = _edges(vectors, f"v({PFD_FB})", vdd), _edges(vectors, "v(clk0)", vdd)
+        buffered = _edges(vectors, f"v({PFD_REF})", vdd)
         if fb.size < SECOND_CYCLES or buffered.size != SECOND_CYCLES:
             raise MeasureError(f"{second}: {fb.size} fb edges and {buffered.size} reference edges")
         self.delay = buffered[0] - sources[0]
@@ -519,7 +505,7 @@ def label_of(node):
     return node.replace("v(xcore.xfilter.", "v(").replace("v(xcore.", "").replace("v(", "").replace("i(", "i_").rstrip(")")
 
 
-STEP_SAVED = ["v(ref)", "v(fb)", "v(clk0)", "v(clk180)", "v(xcore.vctrl)", "v(xcore.xfilter.plate)", "v(xcore.pre)",
+STEP_SAVED = ["v(ref)", "v(fb)", f"v({PFD_REF})", f"v({PFD_FB})", "v(clk0)", "v(clk180)", "v(xcore.vctrl)", "v(xcore.xfilter.plate)", "v(xcore.pre)",
               "v(xcore.xsampler.slip_clock)", "v(xcore.bypass)", "v(slip_state)", "i(vdd)"]
 
 
@@ -545,6 +531,22 @@ def step_run(bench, setting):
 # ----------------------------------------------------------------------------
 # Figures of the runs
 # ----------------------------------------------------------------------------
+
+def compared_edges(table, vdd):
+    """Rising edges of the reference and fb where the loop compares them, at the PFD's inputs."""
+    return (measure.edges(table["time"], table[label_of(f"v({PFD_REF})")], vdd / 2),
+            measure.edges(table["time"], table[label_of(f"v({PFD_FB})")], vdd / 2))
+
+
+def pin_delay(table, vdd, start, stop):
+    """Mean delay (s) from the ref pin's rising edges to the fb pin's nearest ones between start and stop."""
+    ref = measure.edges(table["time"], table["ref"], vdd / 2)
+    fb = measure.edges(table["time"], table["fb"], vdd / 2)
+    ref = ref[(ref >= start) & (ref <= stop)]
+    if ref.size < 1:
+        raise MeasureError(f"no ref pin edge between {start:.4g} and {stop:.4g} s")
+    return float(np.mean(edge_offsets(ref, fb)))
+
 
 def judged_edges(table, vdd, stop):
     """Reference edges with a full feedback window after them, and every fb edge."""
@@ -624,8 +626,7 @@ def slip_margin(pre, bypass):
 def step_figures(bench, setting, table, rises):
     """Quiet, count and sign figures of one mode's transistor run, and its record after the step."""
     vdd = bench.vdd
-    ref = measure.edges(table["time"], table["ref"], vdd / 2)
-    fb = measure.edges(table["time"], table["fb"], vdd / 2)
+    ref, fb = compared_edges(table, vdd)
     if ref.size != len(rises):
         raise MeasureError(f"mode {setting.mode}: {ref.size} reference edges, {len(rises)} were placed")
     errors = edge_offsets(ref, fb)
@@ -650,6 +651,7 @@ def step_figures(bench, setting, table, rises):
         "plate": float(np.interp(moment, table["time"], table["plate"])),
         "lock_vctrl": time_mean(table["time"], table["vctrl"], ref[0], ref[IN_LOCK]),
         "settled": (ref[0], ref[0] + IN_LOCK * PERIOD),
+        "pin_delay": pin_delay(table, vdd, ref[IN_LOCK - QUIET] - 1e-9, moment - 1e-9),
     }
     # The slip flip-flop is clocked through a kit delay gate after the prescaler output
     clock = measure.edges(table["time"], table["xsampler.slip_clock"], vdd / 2)
@@ -763,6 +765,8 @@ def loop_stage(bench, saved=None):
                      f"cycles before the step")
         bench.report(f"mode{mode}_quiet_ps", figures["quiet"] * 1e12, f"ps, {source}, worst of the last {QUIET} "
                      f"cycles before the step")
+        bench.report(f"mode{mode}_pin_delay_ps", figures["pin_delay"] * 1e12, f"ps, {source}, fb pin after ref pin "
+                     f"over the last {QUIET} cycles before the step")
         report_mode_rows(bench, mode, setting, figures, source)
         predicted = model_step(params, setting, figures, figures["vctrl"], figures["plate"], STEP)
         error_pct, ours, theirs, ok = compare(predicted, figures["after"], STEP)

@@ -6,7 +6,8 @@ import resource
 import sys
 
 from ..bench import Bench, measures
-from ..core import CELLS, OPTRAN, OPTRAN_USED, code_levels, core_line, core_ports, core_supplies, serializer_loads
+from ..core import (CELLS, OPTRAN, OPTRAN_USED, code_levels, core_line, core_ports, core_supplies, reference_drive,
+                    serializer_loads)
 from ..run import SimulationError
 
 # The logic's reset codes, which hold while enable is clear and pd is set
@@ -46,9 +47,9 @@ def standby_deck(bench, shunt, nodes, nodeset=None):
         "* register outputs",
         *[f"v{net:<11} {net:<11} 0 {level * vdd:g}" for net, level in levels.items()],
         "",
-        "* reference held low through the kit buffer",
-        "vref ref_pad 0 0",
-        "xref ref ref_pad bench vss sg13g2_buf_2",
+        "* reference held low",
+        "vref ref_source 0 0",
+        *reference_drive("ref_source", "vss"),
         "",
         core_line(ports, SUPPLIES),
         "",
