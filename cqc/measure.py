@@ -117,6 +117,33 @@ def edges(time, volts, level, rising=True):
     return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
 
 
+def transitions(time, volts, low, high, rising=True):
+    """Start times and durations (s) of the full swings from low to high (or high to low).
+
+    A rising swing starts at the last upward crossing of low before an upward crossing of high,
+    and no crossing of high ends more than one swing. A wave that turns back between the two
+    levels, or rings across the far level, therefore adds no swing.
+    """
+    low = number(low, "low")
+    high = number(high, "high")
+    if not high > low:
+        raise MeasureError(f"high level {high:.6g} must lie above low level {low:.6g}")
+    if rising:
+        starts, ends = edges(time, volts, low, rising=True), edges(time, volts, high, rising=True)
+    else:
+        starts, ends = edges(time, volts, high, rising=False), edges(time, volts, low, rising=False)
+
+    found, lengths = [], []
+    previous = -math.inf
+    for end in ends:
+        before = starts[(starts > previous) & (starts < end)]
+        if before.size:
+            found.append(before[-1])
+            lengths.append(end - before[-1])
+        previous = end
+    return np.array(found), np.array(lengths)
+
+
 def period(time, volts, level, cycles=None):
     """Mean period over the last cycles whole periods (all of them if None)."""
     rising = edges(time, volts, level)
