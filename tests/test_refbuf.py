@@ -8,7 +8,8 @@ import pytest
 
 from cqc import measure
 from cqc.benches import refbuf
-from cqc.benches.refbuf import FigureError, delays, edge_match_pct, fb_figures, reference_figures, single
+from cqc.benches.refbuf import (FigureError, delays, edge_match_pct, fb_figures, mean_current,
+                                reference_figures, single)
 
 VDD = 1.2
 
@@ -130,6 +131,24 @@ def test_delays_known_answer_and_faults():
         delays([1.0], [1.2, 1.4], 1.0)
     with pytest.raises(measure.MeasureError):
         delays([3.0, 1.0], [1.25, 3.5], 1.0)
+
+
+def test_mean_current_of_a_pulse_train():
+    time = np.linspace(0, 4e-9, 4001)
+
+    # 2 uA drawn, with 30 uA for 0.1 ns in each of two nanoseconds
+    current = -2e-6 - 30e-6 * ((np.mod(time, 1e-9) > 0.45e-9) & (np.mod(time, 1e-9) < 0.55e-9))
+    assert mean_current({"time": time, "supply": current}, "supply", 1e-9, 3e-9) == pytest.approx(5e-6, rel=1e-2)
+
+
+def test_mean_current_refuses_a_negated_or_garbled_current():
+    time = np.linspace(0, 4e-9, 41)
+    with pytest.raises(measure.MeasureError):
+        mean_current({"time": time, "supply": np.full_like(time, 2e-6)}, "supply", 1e-9, 3e-9)
+    with pytest.raises(measure.MeasureError):
+        mean_current({"time": time, "supply": np.full(40, -2e-6)}, "supply", 1e-9, 3e-9)
+    with pytest.raises(measure.MeasureError):
+        mean_current({"time": time, "supply": np.full_like(time, -2e-6)}, "supply", 1e-9, 5e-9)
 
 
 # ----------------------------------------------------------------------------
