@@ -135,7 +135,7 @@ The bench was also run at the crossings of the corner ranges with the same comma
 | CPU (s)                                 | 165     | 123    | 120    | 153    |
 
 The output edge does not follow the input edge, so the edge match stays within 1.6 % everywhere.
-The 500 ps cycle draws 0.1 to 1.7 % more supply current than the 100 ps cycle (0.5 % at tt), which bounds the cost of the slow edge's crowbar current.
+The 500 ps cycle draws 0.1 to 2.5 % more supply current than the 100 ps cycle (0.5 % at tt, 2.5 % at ff_hot), which bounds the cost of the slow edge's crowbar current.
 At 11.4 uA at most, the two receivers take 14 uW at 1.26 V.
 Their standby current adds at most 6.4 nA at the sign-off corners to the core's standby row.
 
