@@ -39,7 +39,7 @@ START_ERROR    = 100e-12
 PRE_ZERO       = 20e-9
 PRE_RUN        = {0: 100e-9, 1: 60e-9}
 LEAD           = 3e-9
-BUFFER_GUESS   = 40e-12
+REFERENCE_PATH = 300e-12
 TAIL           = 2e-9
 WINDOW_CLK     = 12e-9
 WINDOW_PRE     = 24e-9
@@ -49,7 +49,8 @@ STEP           = 300e-12
 AFTER          = 10
 QUIET_PS       = 30
 CORRECTION     = 0.10
-SECOND_CYCLES  = 3
+SECOND_CYCLES  = 4
+MEASURED       = 2
 PRESCALER_LOCK = 1e-3
 
 
@@ -467,12 +468,14 @@ class TransistorRun:
         state = snapshot(vectors, index, driven)
 
         # From that snapshot, vctrl corrected. At ss the oscillator takes tens of ns to follow a
-        # step of vctrl, so this pre-run lasts SECOND_CYCLES fb cycles and its last one is measured.
-        # Each fb edge gets a reference edge, so the PFD is idle at the snapshot, and the first
-        # one times the reference buffer.
+        # step of vctrl, so this pre-run lasts SECOND_CYCLES fb cycles and its last MEASURED are
+        # measured together: single fb periods scatter by about 0.03 %, which left a judged run
+        # at tt 0.03 % slow and 62 ps off after its 20 cycles in lock. Each fb edge gets a
+        # reference edge, so the PFD is idle at the snapshot, and the first one times the
+        # reference's path from the source to the PFD.
         second = f"{self.tag}_pre2"
         ahead = LEAD * held / setting.target
-        sources = [ahead - BUFFER_GUESS + k * PERIOD for k in range(SECOND_CYCLES)]
+        sources = [ahead - REFERENCE_PATH + k * PERIOD for k in range(SECOND_CYCLES)]
         stop = ahead + SECOND_CYCLES * n / setting.target + 1e-9
         _, label = self._run(second, sources, snapshot_lines(state, corrected, True), corrected, stop)
         vectors = read_raw(self.bench.folder / f"{label}.raw")
@@ -483,8 +486,11 @@ class TransistorRun:
         self.delay = buffered[0] - sources[0]
         index = _snapshot_time(vectors, fb, n / setting.target, stop)
         moment = vectors["time"][index]
-        last = fb[fb < moment][-1]
-        measured = n / (last - fb[fb < moment][-2])
+        before = fb[fb < moment]
+        if before.size < MEASURED + 1:
+            raise MeasureError(f"{second}: {before.size} fb edges before the snapshot, {MEASURED + 1} are needed")
+        last = before[-1]
+        measured = MEASURED * n / (last - before[-1 - MEASURED])
         self.vctrl = corrected + (setting.target - measured) / setting.kvco
         self.state = snapshot(vectors, index, driven)
 
