@@ -17,7 +17,13 @@ xbias      vdd vss pd vlo vmid vhi icp ivco ipre cqc_bias
 * ----------------------------------------------------------------------------
 xref_receiver vdd vss pd ref ref_pfd ref_sampler cqc_refbuf
 xfb_receiver  vdd vss pd fb fb_pfd fb_spare cqc_refbuf
-xwire_spare   fb_spare vss cparasitic C=10f
+
+* The sampler's four clock pins, copied on the twin's spare output so that
+* both receivers carry the same load on every node; held cleared
+xspare1    spare_q1 spare_qn1 fb_spare vss vss vdd vss sg13g2_dfrbp_1
+xspare2    spare_q2 spare_qn2 fb_spare vss vss vdd vss sg13g2_dfrbp_1
+xspare3    spare_q3 spare_qn3 fb_spare vss vss vdd vss sg13g2_dfrbp_1
+xspare4    spare_q4 spare_qn4 fb_spare vss vss vdd vss sg13g2_dfrbp_1
 
 * ----------------------------------------------------------------------------
 * PFD, pump and filter
