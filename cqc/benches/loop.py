@@ -42,6 +42,8 @@ LEAD           = 3e-9
 REFERENCE_PATH = 300e-12
 TAIL           = 2e-9
 WINDOW_CLK     = 12e-9
+WINDOW_HELD    = 40e-9
+HELD_FROM      = 15e-9
 WINDOW_PRE     = 24e-9
 QUIET          = 3
 IN_LOCK        = 20
@@ -51,6 +53,8 @@ QUIET_PS       = 30
 CORRECTION     = 0.10
 SECOND_CYCLES  = 4
 MEASURED       = 2
+SLOPE_STEP     = 0.3e-3
+SLOPE_RANGE    = (0.5, 2.0)
 PRESCALER_LOCK = 1e-3
 
 
@@ -464,6 +468,10 @@ class TransistorRun:
             raise SimulationError(f"mode {setting.mode}: the prescaler runs at {divided / 1e6:.1f} MHz, not half of "
                                   f"{held / 1e6:.1f} MHz, at the end of the first pre-run (code {setting.pre_code}, "
                                   f"cap {setting.pre_cap})")
+        # The correction and the slope take a longer window than the prescaler's check, since
+        # 20 ns windows of the held ring scatter by about 0.02 %; it leaves out the ring's first
+        # HELD_FROM, over which it still settles from its start.
+        held = _frequency(clock, max(moment - WINDOW_HELD, HELD_FROM), moment)
         corrected = start + (setting.target - held) / setting.kvco
         state = snapshot(vectors, index, driven)
 
@@ -491,13 +499,24 @@ class TransistorRun:
             raise MeasureError(f"{second}: {before.size} fb edges before the snapshot, {MEASURED + 1} are needed")
         last = before[-1]
         measured = MEASURED * n / (last - before[-1 - MEASURED])
-        self.vctrl = corrected + (setting.target - measured) / setting.kvco
+
+        # The last correction takes the core's own slope between the two held pre-runs, since
+        # the model's Kvco at the target lay 30 % below it at tt at 384 MHz and left the judged
+        # run 0.025 % slow. A step too small to time, or a slope far from the model's, falls back
+        # to the model's.
+        step = corrected - start
+        slope = (measured - held) / step if abs(step) >= SLOPE_STEP else 0.0
+        self.kvco = slope if SLOPE_RANGE[0] <= slope / setting.kvco <= SLOPE_RANGE[1] else setting.kvco
+        self.vctrl = corrected + (setting.target - measured) / self.kvco
         self.state = snapshot(vectors, index, driven)
 
         # The next fb edge: the cycles left at the measured rate, then at the target.
         left = n - measured * (moment - last)
         self.next_fb = left / setting.target
         self.start_mhz = (free / 1e6, held / 1e6, measured / 1e6)
+        print(f"# {self.tag}: core's slope {self.kvco / 1e6:.1f} MHz/V between the held pre-runs "
+              f"({slope / 1e6:.1f} MHz/V measured over {step * 1e3:.2f} mV, model {setting.kvco / 1e6:.1f} MHz/V)",
+              flush=True)
 
     def judged(self, name, rises, stop, saved):
         """The judged run from the last snapshot, with reference edges rises (at the PFD input)."""
