@@ -457,36 +457,36 @@ C {lab_pin.sym} 2220 800 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 2220 830 0 0 {name=l164 lab=vss}
 T {one switch a unit} 2240 790 0 0 0.2 0.2 {}
 T {---- Up sources ----} 840 1050 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1280 0 0 {name=M42 l=4u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1280 0 0 {name=M42 l=4u w=8u ng=2 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 1250 0 0 {name=l165 lab=phead}
 C {lab_pin.sym} 1300 1280 0 0 {name=l166 lab=pbias}
 C {lab_pin.sym} 1340 1280 0 0 {name=l167 lab=vdd}
 C {lab_pin.sym} 1340 1310 0 0 {name=l168 lab=pbias}
-T {2 units, diode of the up side, W/L 2: headroom at code 15} 1360 1270 0 0 0.2 0.2 {}
+T {2 units, diode of the up side, W/L 2: headroom at code 15, 2 fingers as the units} 1360 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1320 1120 0 0 {name=M43 l=0.13u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 1090 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 1300 1120 0 0 {name=l170 lab=pd}
 C {lab_pin.sym} 1340 1120 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 1340 1150 0 0 {name=l172 lab=phead}
 T {matches the unit switches} 1360 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1280 0 0 {name=M44 l=4u w=8u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1280 0 0 {name=M44 l=4u w=8u ng=2 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 1250 0 0 {name=l173 lab=pheada}
 C {lab_pin.sym} 1740 1280 0 0 {name=l174 lab=pbias}
 C {lab_pin.sym} 1780 1280 0 0 {name=l175 lab=vdd}
 C {lab_pin.sym} 1780 1310 0 0 {name=l176 lab=pdrain}
-T {8 units, always on} 1800 1270 0 0 0.2 0.2 {}
+T {8 units, always on, 2 fingers: shared drain, less pdrain} 1800 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1120 0 0 {name=M45 l=0.13u w=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 1090 0 0 {name=l177 lab=vdd}
 C {lab_pin.sym} 1740 1120 0 0 {name=l178 lab=pd}
 C {lab_pin.sym} 1780 1120 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 1780 1150 0 0 {name=l180 lab=pheada}
 T {one switch a unit} 1800 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1280 0 0 {name=M46 l=4u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1280 0 0 {name=M46 l=4u w=8u ng=2 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1250 0 0 {name=l181 lab=pheadb}
 C {lab_pin.sym} 2180 1280 0 0 {name=l182 lab=pbias}
 C {lab_pin.sym} 2220 1280 0 0 {name=l183 lab=vdd}
 C {lab_pin.sym} 2220 1310 0 0 {name=l184 lab=pdrain}
-T {4 more units at N = 12} 2240 1270 0 0 0.2 0.2 {}
+T {4 more units at N = 12, 2 fingers} 2240 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1120 0 0 {name=M47 l=0.13u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1090 0 0 {name=l185 lab=vdd}
 C {lab_pin.sym} 2180 1120 0 0 {name=l186 lab=modeb}
@@ -494,25 +494,25 @@ C {lab_pin.sym} 2220 1120 0 0 {name=l187 lab=vdd}
 C {lab_pin.sym} 2220 1150 0 0 {name=l188 lab=pheadb}
 T {one switch a unit} 2240 1110 0 0 0.2 0.2 {}
 T {---- Steering ----} 3040 410 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3080 480 0 0 {name=M48 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 480 0 0 {name=M48 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3100 450 0 0 {name=l189 lab=pdrain}
 C {lab_pin.sym} 3060 480 0 0 {name=l190 lab=upb}
 C {lab_pin.sym} 3100 480 0 0 {name=l191 lab=vdd}
 C {lab_pin.sym} 3100 510 0 0 {name=l192 lab=vctrl}
-T {min L: short edges, 6u: 10 mV at code 15} 3120 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3520 480 0 0 {name=M49 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {min L: short edges, 12u: pdrain settles within the pulse} 3120 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3520 480 0 0 {name=M49 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3540 450 0 0 {name=l193 lab=pdrain}
 C {lab_pin.sym} 3500 480 0 0 {name=l194 lab=up}
 C {lab_pin.sym} 3540 480 0 0 {name=l195 lab=vdd}
 C {lab_pin.sym} 3540 510 0 0 {name=l196 lab=dump}
 T {matches M48} 3560 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3080 640 0 0 {name=M50 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 640 0 0 {name=M50 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3100 610 0 0 {name=l197 lab=vctrl}
 C {lab_pin.sym} 3060 640 0 0 {name=l198 lab=dn}
 C {lab_pin.sym} 3100 640 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 3100 670 0 0 {name=l200 lab=ndrain}
-T {min L: short edges, 6u: matches M48} 3120 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3520 640 0 0 {name=M51 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {min L: short edges, 12u: same charge injection as M48} 3120 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 640 0 0 {name=M51 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3540 610 0 0 {name=l201 lab=dump}
 C {lab_pin.sym} 3500 640 0 0 {name=l202 lab=dnb}
 C {lab_pin.sym} 3540 640 0 0 {name=l203 lab=vss}
@@ -624,13 +624,13 @@ C {lab_pin.sym} 5740 320 0 0 {name=l271 lab=vdd}
 C {lab_pin.sym} 5740 350 0 0 {name=l272 lab=dump}
 T {6x output: Gm and drive} 5760 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5280 640 0 0 {name=M68 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5300 610 0 0 {name=l273 lab=sinkdiode}
+C {lab_pin.sym} 5300 610 0 0 {name=l273 lab=sink}
 C {lab_pin.sym} 5260 640 0 0 {name=l274 lab=sink}
 C {lab_pin.sym} 5300 640 0 0 {name=l275 lab=vss}
 C {lab_pin.sym} 5300 670 0 0 {name=l276 lab=vss}
-T {diode under M120, input down to 0.3 V} 5320 630 0 0 0.2 0.2 {}
+T {diode, input down to 0.3 V} 5320 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4840 640 0 0 {name=M69 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4860 610 0 0 {name=l277 lab=folddiode}
+C {lab_pin.sym} 4860 610 0 0 {name=l277 lab=fold}
 C {lab_pin.sym} 4820 640 0 0 {name=l278 lab=fold}
 C {lab_pin.sym} 4860 640 0 0 {name=l279 lab=vss}
 C {lab_pin.sym} 4860 670 0 0 {name=l280 lab=vss}
@@ -643,34 +643,52 @@ C {lab_pin.sym} 4420 670 0 0 {name=l284 lab=vss}
 T {1:1, folds the p-pair right side} 4440 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5720 480 0 0 {name=M71 l=1u w=16u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5740 450 0 0 {name=l285 lab=dump}
-C {lab_pin.sym} 5700 480 0 0 {name=l286 lab=ncas}
+C {lab_pin.sym} 5700 480 0 0 {name=l286 lab=mcas}
 C {lab_pin.sym} 5740 480 0 0 {name=l287 lab=vss}
 C {lab_pin.sym} 5740 510 0 0 {name=l288 lab=sinkmid}
-T {cascode: matches M120 under M68} 5760 470 0 0 0.2 0.2 {}
+T {cascode on mcas: M72 at the Vds of M68} 5760 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5720 640 0 0 {name=M72 l=2u w=8u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5740 610 0 0 {name=l289 lab=sinkmid}
 C {lab_pin.sym} 5700 640 0 0 {name=l290 lab=sink}
 C {lab_pin.sym} 5740 640 0 0 {name=l291 lab=vss}
 C {lab_pin.sym} 5740 670 0 0 {name=l292 lab=vss}
 T {6x output: Gm and drive} 5760 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5280 480 0 0 {name=M120 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5300 450 0 0 {name=l509 lab=sink}
-C {lab_pin.sym} 5260 480 0 0 {name=l510 lab=ncas}
-C {lab_pin.sym} 5300 480 0 0 {name=l511 lab=vss}
-C {lab_pin.sym} 5300 510 0 0 {name=l512 lab=sinkdiode}
-T {cascode: M68 at the Vds of M72} 5320 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4840 480 0 0 {name=M121 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4860 450 0 0 {name=l513 lab=fold}
-C {lab_pin.sym} 4820 480 0 0 {name=l514 lab=ncas}
-C {lab_pin.sym} 4860 480 0 0 {name=l515 lab=vss}
-C {lab_pin.sym} 4860 510 0 0 {name=l516 lab=folddiode}
-T {cascode: M69 at the Vds of M70} 4880 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 480 0 0 {name=M122 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 480 0 0 {name=M122 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 450 0 0 {name=l517 lab=source}
-C {lab_pin.sym} 4380 480 0 0 {name=l518 lab=ncas}
+C {lab_pin.sym} 4380 480 0 0 {name=l518 lab=mcas}
 C {lab_pin.sym} 4420 480 0 0 {name=l519 lab=vss}
 C {lab_pin.sym} 4420 510 0 0 {name=l520 lab=foldmid}
-T {matches M121} 4440 470 0 0 0.2 0.2 {}
+T {cascode on mcas, 8u: least dump offset} 4440 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5280 800 0 0 {name=M123 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5300 770 0 0 {name=l521 lab=mcopy}
+C {lab_pin.sym} 5260 800 0 0 {name=l522 lab=sink}
+C {lab_pin.sym} 5300 800 0 0 {name=l523 lab=vss}
+C {lab_pin.sym} 5300 830 0 0 {name=l524 lab=vss}
+T {half copy of M68: follows its current} 5320 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5280 960 0 0 {name=M124 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5300 930 0 0 {name=l525 lab=vdd}
+C {lab_pin.sym} 5260 960 0 0 {name=l526 lab=mcopy}
+C {lab_pin.sym} 5300 960 0 0 {name=l527 lab=vdd}
+C {lab_pin.sym} 5300 990 0 0 {name=l528 lab=mcopy}
+T {mirror into the mcas diodes} 5320 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5720 800 0 0 {name=M125 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5740 770 0 0 {name=l529 lab=vdd}
+C {lab_pin.sym} 5700 800 0 0 {name=l530 lab=mcopy}
+C {lab_pin.sym} 5740 800 0 0 {name=l531 lab=vdd}
+C {lab_pin.sym} 5740 830 0 0 {name=l532 lab=mcas}
+T {matches M124} 5760 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5280 1120 0 0 {name=M126 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5300 1090 0 0 {name=l533 lab=mcas}
+C {lab_pin.sym} 5260 1120 0 0 {name=l534 lab=mcas}
+C {lab_pin.sym} 5300 1120 0 0 {name=l535 lab=vss}
+C {lab_pin.sym} 5300 1150 0 0 {name=l536 lab=mcasm}
+T {M71's density: one Vgs above} 5320 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5720 1120 0 0 {name=M127 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5740 1090 0 0 {name=l537 lab=mcasm}
+C {lab_pin.sym} 5700 1120 0 0 {name=l538 lab=mcasm}
+C {lab_pin.sym} 5740 1120 0 0 {name=l539 lab=vss}
+C {lab_pin.sym} 5740 1150 0 0 {name=l540 lab=vss}
+T {M68's density: its Vds} 5760 1110 0 0 0.2 0.2 {}
 T {---- Force ----} 6120 -70 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6160 0 0 0 {name=M73 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6180 -30 0 0 {name=l293 lab=low}
