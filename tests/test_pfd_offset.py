@@ -114,3 +114,18 @@ def test_deficit_needs_rising_widths():
         offset.deficit([400, 300, 800], [0.0, 0.1, 0.2])
     with pytest.raises(offset.StudyError):
         offset.deficit([300, 800], [0.1, 0.2])
+
+
+def test_shift_shares_of_a_known_response():
+    current = {"up": 20.0, "dn": 10.0}
+    charges = [0.0, 1.0, 1.0 - 0.3, 1.0 + 0.3, 1.0 + 0.02, 1.0 - 0.02]
+    shares = offset.shift_shares(charges, current, 20)
+    assert shares["up"] == pytest.approx(75.0)
+    assert shares["upb"] == pytest.approx(75.0)
+    assert shares["dn"] == pytest.approx(10.0)
+    assert shares["dnb"] == pytest.approx(10.0)
+
+
+def test_shift_shares_need_every_cycle():
+    with pytest.raises(offset.StudyError):
+        offset.shift_shares([0.0, 1.0, 1.1], {"up": 20.0, "dn": 20.0}, 20)

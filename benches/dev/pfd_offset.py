@@ -7,6 +7,8 @@
 #   python3 benches/dev/pfd_offset.py sides --corner tt                 charge of each side
 #   python3 benches/dev/pfd_offset.py sides --corner tt --tie-dump      dump held at vdd/2
 #   python3 benches/dev/pfd_offset.py widths --corner ss_cold --ramp 75 pump on ideal drives
+#   python3 benches/dev/pfd_offset.py shifts --corner tt                one drive delayed at a time
+#   python3 benches/dev/pfd_offset.py node --corner tt --node pdrain    node capacitance and conductance
 #   python3 benches/dev/pfd_offset.py stages --corner ss --stages 2     reset delay of 2 inverters
 import argparse
 import math
@@ -17,7 +19,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from cqc.bench import Bench, measures                     # noqa: E402
-from cqc.benches import pfd                               # noqa: E402
+from cqc.benches import pfd, pump                         # noqa: E402
 from cqc.run import SimulationError                       # noqa: E402
 
 CELLS = pfd.CELLS
@@ -26,6 +28,9 @@ CELLS = pfd.CELLS
 SWITCHES = {"up": ("upb", "vctrl"), "up_dump": ("up", "dump"), "dn": ("dn", "vctrl"), "dn_dump": ("dnb", "dump")}
 
 WIDTHS_PS = (400, 150, 200, 300, 400, 500, 600, 800, 1200)
+SHIFTED   = ("", "", "up", "upb", "dn", "dnb")
+SHIFT     = 20e-12
+SHIFT_PS  = 600
 START     = 0.4e-9
 QUIET     = (10e-9, 1e-9)
 
@@ -124,6 +129,20 @@ def deficit(widths_ps, charges_fc):
     return [charges_fc[-1] + slope * (width - widths_ps[-1]) - charge for width, charge in zip(widths_ps, charges_fc)]
 
 
+def shift_shares(charges_fc, current_ua, shift_ps):
+    """{net: change of the side's charge over current times shift, in %} for the cycles of SHIFTED."""
+    if len(charges_fc) != len(SHIFTED):
+        raise StudyError(f"{len(charges_fc)} charges for {len(SHIFTED)} cycles")
+    side = {"up": current_ua["up"], "upb": current_ua["up"], "dn": current_ua["dn"], "dnb": current_ua["dn"]}
+    base = charges_fc[1]
+    result = {}
+    for net, charge in zip(SHIFTED[2:], charges_fc[2:]):
+        if not side[net] > 0:
+            raise StudyError(f"the {net} current is not positive")
+        result[net] = 100 * abs(charge - base) / (1e-3 * side[net] * shift_ps)
+    return result
+
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
@@ -162,32 +181,44 @@ def sides_deck(vdd):
     return body.replace(".endc", "\n".join(control) + "\n.endc")
 
 
-def _drive(net, refs, widths_ps, ramp, vdd):
+def _drive(net, refs, widths_ps, ramp, vdd, shifted=()):
     low, high = (vdd, 0) if net.endswith("b") else (0, vdd)
     points = [f"0 {low:g}"]
-    for rise, width in zip(refs, widths_ps):
-        start, end = rise + START, rise + START + 1e-12 * width
+    for k, (rise, width) in enumerate(zip(refs, widths_ps)):
+        delay = SHIFT if k < len(shifted) and shifted[k] == net else 0
+        start, end = rise + START + delay, rise + START + delay + 1e-12 * width
         points += [f"{start:.6e} {low:g}", f"{start + ramp:.6e} {high:g}", f"{end:.6e} {high:g}", f"{end + ramp:.6e} {low:g}"]
     return f"vdrive_{net} {net} 0 pwl({' '.join(points)})"
 
 
-def widths_deck(vdd, ramp, widths_ps=WIDTHS_PS):
-    """The pump of the pfd bench on ideal complementary drives, one pulse width a cycle."""
+def widths_deck(vdd, ramp, widths_ps=WIDTHS_PS, shifted=()):
+    """The pump of the pfd bench on ideal complementary drives, one pulse width a cycle.
+
+    shifted names, cycle by cycle, one drive that is delayed by SHIFT at both its edges.
+    """
     count = len(widths_ps)
     refs = [pfd.FIRST + k * pfd.PERIOD for k in range(count)]
     body = pfd.deck(vdd, tuple([0] * count))
-    sources = [_drive(net, refs, widths_ps, ramp, vdd) for net in ("up", "upb", "dn", "dnb")]
+    sources = [_drive(net, refs, widths_ps, ramp, vdd, shifted) for net in ("up", "upb", "dn", "dnb")]
     return body.replace("xpfd vdd 0 pd ref fb up upb dn dnb cqc_pfd", "\n".join(sources))
+
+
+def node_deck(vdd, net):
+    """The pump bench's static pump with vctrl at vdd/2, an AC current into one node."""
+    return "\n".join([pump.controls(vdd), pump.CELLS_BODY, "vctrl vctrl 0 {vdd/2}",
+                      f"iprobe 0 xpump.{net} dc 0 ac 1", ".control", "ac dec 10 1e6 1e11",
+                      f"meas ac z_low find vm(xpump.{net}) at=1e6", f"meas ac z_high find vm(xpump.{net}) at=1e10",
+                      ".endc"])
 
 
 # ----------------------------------------------------------------------------
 # Studies
 # ----------------------------------------------------------------------------
 
-def netlists(tree):
+def netlists(tree, cells):
     folder = Path(tree) / "build" / "xschem"
     parts = []
-    for cell in CELLS:
+    for cell in cells:
         path = folder / f"{cell}.spice"
         if not path.exists():
             raise SimulationError(f"{path} is missing; run 'make netlist' in {tree}")
@@ -224,6 +255,34 @@ def study_widths(bench, ramp):
         bench.report(f"deficit_{width}_fc", short, "fC below the long-pulse line")
 
 
+def study_shifts(bench, ramp):
+    widths = tuple([SHIFT_PS] * len(SHIFTED))
+    body = widths_deck(bench.vdd, ramp, widths, SHIFTED)
+    values = measures(bench.simulate("customquadclock pump with one drive delayed", body, "pfd_offset_shifts"))
+    found = pfd.charges(values, len(SHIFTED))
+    currents = {"up": 1e6 * bench_current(bench, "up"), "dn": 1e6 * bench_current(bench, "dn")}
+    for net, share in shift_shares(found, currents, 1e12 * SHIFT).items():
+        bench.report(f"{net}_shift_pct", share, f"% of current times {1e12 * SHIFT:.0f} ps, {net} delayed")
+
+
+def bench_current(bench, side):
+    """Pump current (A) of one side into vctrl at vdd/2, from the pump bench's DC deck."""
+    up, down = pump.pump_current(bench, pfd.MODE)
+    return 1e-6 * (up if side == "up" else down)
+
+
+def study_node(bench, net):
+    values = measures(bench.simulate(f"customquadclock pump node {net}", node_deck(bench.vdd, net), "pfd_offset_node"))
+    for key in ("z_low", "z_high"):
+        if key not in values or not values[key] > 0:
+            raise StudyError(f"no impedance {key} at {net}")
+    capacitance = 1 / (2 * math.pi * 1e10 * values["z_high"])
+    conductance = 1 / values["z_low"]
+    bench.report(f"{net}_ff", 1e15 * capacitance, "fF, from the impedance at 10 GHz")
+    bench.report(f"{net}_ms", 1e3 * conductance, "mS, from the impedance at 1 MHz")
+    bench.report(f"{net}_tau_ps", 1e12 * capacitance / conductance, "ps")
+
+
 def study_stages(bench):
     values = measures(bench.simulate("customquadclock PFD with a changed reset delay", pfd.deck(bench.vdd), "pfd_offset_stages"))
     found = pfd.charges(values, len(pfd.OFFSETS_PS))
@@ -238,15 +297,16 @@ def study_stages(bench):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pfd_offset.py")
-    parser.add_argument("study", choices=("sides", "widths", "stages"))
+    parser.add_argument("study", choices=("sides", "widths", "shifts", "node", "stages"))
     parser.add_argument("--tree", default=str(Path(__file__).resolve().parents[2]), help="tree whose build/xschem is run")
     parser.add_argument("--tie-dump", action="store_true", help="hold dump at vdd/2")
     parser.add_argument("--ramp", type=float, default=75, help="ideal drive edge, ps from rail to rail")
     parser.add_argument("--stages", type=int, default=4, help="reset inverters of the PFD")
+    parser.add_argument("--node", default="pdrain", help="pump node of the node study")
     args, rest = parser.parse_known_args(argv)
     try:
-        bench = Bench(f"pfd_offset_{args.study}", CELLS, rest)
-        netlist = netlists(args.tree)
+        bench = Bench(f"pfd_offset_{args.study}", pump.CELLS if args.study == "node" else CELLS, rest)
+        netlist = netlists(args.tree, pump.CELLS if args.study == "node" else CELLS)
         if args.study == "sides":
             netlist = probe_switches(netlist)
         if args.tie_dump:
@@ -259,6 +319,10 @@ def main(argv=None):
             study_sides(bench)
         elif args.study == "widths":
             study_widths(bench, 1e-12 * args.ramp)
+        elif args.study == "shifts":
+            study_shifts(bench, 1e-12 * args.ramp)
+        elif args.study == "node":
+            study_node(bench, args.node)
         else:
             study_stages(bench)
     except (SimulationError, StudyError, pfd.FigureError) as error:
