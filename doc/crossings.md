@@ -23,18 +23,8 @@ The prescaler locks, the whole sampler finds its operating point and the buffer 
 
 ## 2 PFD
 
-The following table gives the PFD figures from `benches/dev/pfd_reset.sp`, where the deck requires complement skews within 8 ps and net pulse widths within 5 ps of 20 ps and within 20 ps of 1 ns.
-
-| figure                               | tt     | ss_cold | ff_hot | ss_bcs | ff_wcs |
-|--------------------------------------|--------|---------|--------|--------|--------|
-| ref to up delay (ps)                 | 319    | 439     | 283    | 437    | 234    |
-| reset pulse, up (ps)                 | 575    | 766     | 546    | 811    | 420    |
-| worst complement skew (ps)           | 4.9    | 4.3     | 5.0    | 5.5    | 3.3    |
-| net width, fb 20 ps late (ps)        | 22.4   | 22.5    | 22.3   | 22.5   | 22.1   |
-| net width, fb 20 ps early (ps)       | -19.8  | -20.0   | -19.5  | -19.6  | -19.7  |
-| net width, fb 1 ns late (ps)         | 1005.7 | 1007.9  | 1005.1 | 1007.7 | 1004.1 |
-| power (uW)                           | 18.1   | 16.0    | 17.5   | 16.0   | 20.7   |
-| deck's checks                        | pass   | pass    | pass   | pass   | pass   |
+The PFD was redesigned after these runs, with flip-flops of its own and a shorter reset.
+Its development deck `benches/dev/pfd_reset.sp` was run again at tt, the sign-off corners and the four crossings, and its figures are in PFD and pump near lock, section 8 (commit ddc485f, schematic), where every check of the deck passes.
 
 ## 3 TSPC loop divider
 
@@ -227,7 +217,7 @@ The following table gives the CPU time of each run (Python and ngspice, user and
 
 | deck         | tt     | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |--------------|--------|---------|--------|--------|--------|
-| pfd_reset    | 29.8 s | 37.5 s  | 28.3 s | 29.9 s | 34.6 s |
+| pfd_reset, earlier PFD | 29.8 s | 37.5 s | 28.3 s | 29.9 s | 34.6 s |
 | tspc_fmax    | 23.2 s | 20.6 s  | 21.3 s | 21.9 s | 23.2 s |
 | div2_speed   | 57.4 s | 59.3 s  | 63.0 s | 58.0 s | 60.8 s |
 | mondiv_fmax  | 11.3 s | 12.2 s  | 9.9 s  | 10.5 s | 13.0 s |
