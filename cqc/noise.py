@@ -14,13 +14,14 @@ import numpy as np
 
 from . import kit, measure, model, prescaler_noise
 from .bench import Bench, measures, read_table
+from .core import receivers
 from .benches import vco
 from .oscillator_noise import (HOLD_PREFIX, NOISE_OPTIONS, NoiseError, bias_points, checked_spectrum,
                                control_phase_density, crossings, isf, kick_plan, kick_source, log_interpolate,
                                noise_lines, noise_table, ring_phase_density, rising_crossings, simulate_noise)
 from .run import SimulationError
 
-CELLS = ["cqc_bias", "cqc_vco_vi", "cqc_vco_stage", "cqc_d2s", "cqc_cp", "cqc_lf", "cqc_pfd"]
+CELLS = ["cqc_bias", "cqc_vco_vi", "cqc_vco_stage", "cqc_d2s", "cqc_cp", "cqc_lf", "cqc_pfd", "cqc_refbuf"]
 
 # Outside signoff, written by signoff extract from the GDS of make layout
 EXTRACTED = kit.ROOT / "build" / "extracted" / "cqc_prescaler.spice"
@@ -347,7 +348,8 @@ def reset_pulse(bench):
         "vclk clk 0 pulse(0 {vdd} 2n 100p 100p 10.3n 20.83n)",
         "xrefbuf ref clk pvdd 0 sg13g2_buf_1",
         "xfbbuf fb clk pvdd 0 sg13g2_buf_1",
-        "xpfd pvdd 0 ppd ref fb up upb dn dnb cqc_pfd",
+        *receivers("ref", "fb", supply="pvdd", pd="ppd"),
+        "xpfd pvdd 0 ppd ref_pfd fb_pfd up upb dn dnb cqc_pfd",
         *pump_lines(bench, 1, model.TRIM_RESET, "pctrl"),
         f"vpctrl pctrl 0 {half:g}",
         vco.OPTIONS,

@@ -21,6 +21,7 @@ import numpy as np
 
 from .. import kit, model
 from ..bench import Bench, measures
+from ..core import receivers
 from ..run import SimulationError
 
 CELLS = [
@@ -164,8 +165,8 @@ def filter_figures(bench):
 def reset_charge(bench, mode, trim, vctrl):
     """Net charge (C) into vctrl over one reference cycle with ref and fb edges together, vctrl held.
 
-    Both edges reach the PFD through a kit buffer from 50 ohm, as in the settling run, and each
-    cycle's charge is taken from 5 ns before its pair of edges to 5 ns before the next pair.
+    Both edges reach the PFD through a kit buffer from 50 ohm and the core's two receivers, and
+    each cycle's charge is taken from 5 ns before its pair of edges to 5 ns before the next pair.
     """
     pump = "vdd vss pd up upb dn dnb mode trim0 trim1 trim2 trim3 force0 force1 icp vlo vmid vhi vctrl"
     pfd = "vdd vss pd ref fb up upb dn dnb"
@@ -174,10 +175,8 @@ def reset_charge(bench, mode, trim, vctrl):
             raise SimulationError(f"reset charge: {cell} has ports {' '.join(_ports(bench.netlist, cell))}, not {ports}")
     vdd = bench.vdd
     period = 1 / model.F_REF
-    # The PFD's flip-flops take any state at the operating point. At ss in the 576 MHz mode dn
-    # started on, and the pump's charge then swung from -8.4 to +4.9 fC over the next four
-    # cycles, so both flip-flops start cleared, as in lock. The charges of the cycles after the
-    # first pair of edges must then agree, and the last is taken.
+    # The PFD's flip-flops store their state low at the operating point, as in lock. The charges
+    # of the cycles after the first pair of edges must agree, and the last is taken.
     points = [(0.0, 0.0)]
     rises = [RESET_START + k * period for k in range(RESET_CYCLES + 1)]
     for rise in rises:
@@ -192,10 +191,10 @@ def reset_charge(bench, mode, trim, vctrl):
         f"vbench bench 0 {vdd:g}",
         *[f"v{net:<6} {net:<6} 0 {level * vdd:g}" for net, level in levels.items()],
         "xbias   vdd 0 pd vlo vmid vhi icp ivco ipre cqc_bias",
-        "xpfd    vdd 0 pd ref fb up upb dn dnb cqc_pfd",
+        *receivers("ref", "fb"),
+        "xpfd    vdd 0 pd ref_pfd fb_pfd up upb dn dnb cqc_pfd",
         "xpump   vdd 0 pd up upb dn dnb mode trim0 trim1 trim2 trim3 force0 force1 icp vlo vmid vhi vctrl cqc_cp",
         f"vhold   vctrl 0 {vctrl:.6g}",
-        f".ic v(xpfd.up_q)=0 v(xpfd.dn_q)=0 v(xpfd.up_q_n)={vdd:g} v(xpfd.dn_q_n)={vdd:g}",
         "xwire_ref   ref   0 cparasitic C=10f",
         "xwire_fb    fb    0 cparasitic C=10f",
         "xwire_vctrl vctrl 0 cparasitic C=10f",

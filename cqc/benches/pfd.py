@@ -6,10 +6,11 @@ import resource
 import sys
 
 from ..bench import Bench, measures
+from ..core import receivers
 from ..run import SimulationError
 from . import pump
 
-CELLS = ["cqc_bias", "cqc_pfd", "cqc_cp"]
+CELLS = ["cqc_bias", "cqc_pfd", "cqc_cp", "cqc_refbuf"]
 
 F_REF      = 48e6
 PERIOD     = 1 / F_REF
@@ -108,7 +109,7 @@ def deck(vdd, offsets_ps=OFFSETS_PS):
         "* codes",
         *[pump.control(net, level, vdd) for net, level in levels.items()],
         pump.CELLS_BODY,
-        "* reference and fb: 50 ohm sources, kit buffers",
+        "* reference and fb: 50 ohm sources, kit buffers, the core's receivers",
         f"vref ref_source 0 {_edges(refs, vdd)}",
         "rref ref_source ref_pad 50",
         "xref ref ref_pad load 0 sg13g2_buf_2",
@@ -118,7 +119,8 @@ def deck(vdd, offsets_ps=OFFSETS_PS):
         "xwire_ref ref 0 cparasitic C=10f",
         "xwire_fb  fb  0 cparasitic C=10f",
         "",
-        "xpfd vdd 0 pd ref fb up upb dn dnb cqc_pfd",
+        *receivers("ref", "fb"),
+        "xpfd vdd 0 pd ref_pfd fb_pfd up upb dn dnb cqc_pfd",
         "vctrl vctrl 0 {vdd/2}",
         "",
         "* The pump's charge is copied onto 1 fF, so that it is integrated by the",
