@@ -355,13 +355,90 @@ is not built yet and stands in the pending list.
        resolves it away from the vdd/2 crossing at which the bench places
        and measures it.
      - moderate
-     - Drive the route with ``sg13g2_buf_8``, which settled a development
-       deck at ss toward 10 ps; not yet in the benches.
-     - rows ``mode0_quiet`` and ``mode1_quiet``, missed in CI run 672cbb3
-       (*pending*); failure note "the transistor runs of 2026-12-24 settled
-       to a phase offset"
+     - ``sg13g2_buf_8`` on the route settled a development deck at ss
+       toward 10 ps, so the edge was confirmed as a cause. The fix went into
+       the IP instead (finding 25), and the benches keep the kit buffer and
+       route as the chip's drive.
+     - rows ``mode0_quiet`` and ``mode1_quiet``; failure note "the
+       transistor runs of 2026-12-24 settled to a phase offset"
 
 Checked and found consistent: the jitter estimate's chain from input-referred
 noise through Kvco, the loop's high-pass and the integration; every model
 parameter comes from block runs at the same corner; the four planted faults
 and their first lines.
+
+5 Review of the locked loop's edges and margins
+===============================================
+
+The locked loop was read again after the sign-off run of CI at commit
+867d8a3: the reference's path into the core, the PFD and pump at zero
+error, and two held-out runs of the model and the VCO that no row asked for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The core has no reference receiver. The ref pin clocks the PFD's
+       flip-flop and the sampler's retiming directly, so their timing
+       follows the edge that a chip's route delivers (176 to 353 ps
+       through a kit buffer and 50 fF), while fb reaches the PFD from the
+       TSPC divider with 69 to 143 ps. A larger buffer in the bench only
+       hides it for one driver.
+     - serious
+     - A receiver leaf ``cqc_refbuf`` (pd-gated input stage with weak
+       feedback, restoring stage, driver, separate outputs for the PFD and
+       the sampler) between the ref pin and everything that ref clocks, and
+       a twin on fb with the sampler's clock pins as its spare load. The
+       loop benches read the lock error at the PFD's inputs and print the
+       delay from the ref pin to the fb pin beside it.
+     - row ``refbuf_edge_match`` (refbuf bench, input edges of 100 to
+       500 ps); the loop bench's quiet rows
+   * - 26
+     - The PFD's overlap at zero error is 575 / 812 / 418 ps at tt / ss /
+       ff, set by the kit flip-flops' reset path and a delay cell, and the
+       pfd bench's static offset reaches 24.5 ps at ss_bcs. The offset
+       hardly follows the overlap: most of it is the PMOS steering pair
+       timing its charge at the foot of its gate edges and the charge left
+       on its uncascoded drain node, with the dump buffer's mirror offset
+       next.
+     - moderate
+     - The PFD's own static flip-flops with a reset through a NAND and
+       four inverters (331 / 467 / 239 ps), equal drive chains for each
+       switch pair, 12 um switches on both sides, split up sources and a
+       dump buffer whose mirror cascodes stay in saturation.
+     - row ``pfd_static_offset`` (at most 10 ps either way, pfd bench at
+       every corner, and at the four crossings outside sign-off); row
+       ``pfd_dead_zone``
+   * - 27
+     - A part calibrated at 125 C and then cooled to -40 C in 10 ms asks
+       the tracking for a prescaler current code past 127 (model, 576 MHz,
+       the logic bench's ff parameters). The logic's locked state treats
+       that as a loss of lock and, with auto-relock on, runs the full
+       calibration again, where the model's ramp clamps the code and counts
+       no slip.
+     - serious
+     - Not built yet: a carry from the current code into the capacitor
+       code, in the logic and in the model's ramp alike.
+     - *pending*, ``tracking_cooling``
+   * - 28
+     - With vctrl held, the VCO runs faster when vdd falls: about -340
+       MHz/V at 576 MHz at tt for a fast step, so a 30 mV step of vdd moves
+       fb by 2.2 to 2.6 ns on the locked core. No row holds the pushing.
+     - moderate
+     - Not built yet: a pushing row on the vco bench, and a design that
+       stiffens the ring's supply against vdd.
+     - *pending*, ``vco_supply_pushing``
+   * - 29
+     - 60 further mismatch samples a corner put the worst quadrature error
+       at 4.11 deg at tt against 4 deg, with a sigma of 0.83 deg. The 20
+       fixed samples of sign-off pass at 3.35 deg, about 2.7 sigma from the
+       limit.
+     - moderate
+     - Not built yet: a margin of 3.5 sigma on the quadrature row.
+     - *pending*, ``quadrature_tail``
