@@ -513,3 +513,27 @@ The judged cycles still drifted by about +3 ps a cycle, so the lock point taken 
 After the 300 ps step the loop carries momentum: when the -150 ps step comes eleven edges later, vctrl still lies about 0.7 mV below lock, about 10 ps a cycle, and the model started from the run's vctrl and plate relative to that lock point moves by about 12 points of the second comparison for each 0.2 mV of lock-point error.
 With the lock point moved by the judged drift through the model's Kvco, the second-step error went from 22.9 to 10.9 % at tt and from 24.8 to 11.8 % at ss, but from 8.6 to 20.4 % at ff, and the first step's from 4.1 to 4.5, 6.9 to 2.6 and 3.4 to 7.8 %.
 So the second comparison is set mostly by how well the lock point is known when the loop is not yet settled from the first step, not by the model's structure, which was left exactly as it is; the comparison was never used to choose the model.
+
+### 8.9 With the core's receivers, and the looser tolerances again
+
+The core now carries its own receivers (`cqc_refbuf`), one between the ref pin and the PFD and sampler and a twin between the divider's fb and the PFD, and the loop, acquisition, settling and standby decks drive the ref pin as a chip would, with the kit's `sg13g2_buf_2` and 50 fF of route (`cqc.core.reference_drive`).
+Every lock, quiet and step figure is read at the PFD's inputs (`xcore.ref_pfd` and `xcore.fb_pfd`), and the delay from the ref pin to the fb pin over the last three cycles before the step is printed beside it (`modeN_pin_delay_ps`).
+The PFD is the one of the PFD page, section 1, with its reset pulse of 331 ps at tt.
+
+The runs then still drifted from their start, and three attempts on the start are in the failure note "judged runs with the receivers still drifted from a slow start".
+The third, on which CI runs, measures the first held pre-run's frequency over up to 40 ns, the second's over its last two fb periods, and takes the last correction on the core's own slope between the two held pre-runs where that slope lies within half to twice the model's.
+
+The third attempt on the acquisition's CPU named in section 8.5 was made on that code: the looser tolerances (chgtol 1e-13, abstol 1e-10) against ngspice's defaults, the judged run of the 384 MHz mode made twice from the same pre-runs at the default tolerances (`benches/dev/loop_tolerances.py`, development runs at commit 2b48919 on the extracted prescaler, build/run/loop_tolerances).
+
+| 384 MHz, judged run | tt, default | tt, looser | ss, default | ss, looser | ff, default | ff, looser |
+|---------------------|-------------|------------|-------------|------------|-------------|------------|
+| worst of the 20 cycles in lock | 61.9 ps | stopped | 15.8 ps | 90.9 ps | 64.3 ps | 293.4 ps |
+| worst of the last three | 61.9 ps | stopped | 14.0 ps | 88.1 ps | 64.3 ps | 293.4 ps |
+| ten-cycle correction, model's | 221.3 ps, 258.1 ps | | 229.3 ps, 240.2 ps | 235.1 ps, 260.7 ps | 217.7 ps, 220.7 ps | 159.3 ps, 282.6 ps |
+| model error | 13.9 % | | 4.8 % | 11.4 % | 5.1 % | 46.7 % |
+| ring at the band curve's vctrl, against the vco bench | | | -0.50 % | -0.60 % | -0.10 % | -0.16 % |
+| CPU of the judged run | | | 796 s | 585 s | 1066 s | 762 s |
+
+At tt the run under the looser tolerances stopped at 412 ns with "Timestep too small" on the receiver's output to the sampler, so its figures are missing.
+The two settings put the ring 0.05 to 0.10 % apart at the same vctrl, so a judged run at the looser tolerances starts off the lock that the pre-runs found, and it drifted by 74 and 229 ps more than the run at the defaults.
+They do not agree within 5 ps and 2 points, so the loop bench and the acquisition keep ngspice's default tolerances; the looser ones would save 26 to 29 % of the judged run's CPU.
