@@ -215,9 +215,10 @@ def settling_deck(bench, setting, table):
         f"vref ref_source 0 pulse(0 {vdd:g} {FIRST_FB + LAG - EDGE / 2:.6e} {EDGE:g} {EDGE:g} "
         f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
         *reference_drive("ref_source"),
-        "* fb: the stand-in divider's output through a kit buffer, as the TSPC's edge",
-        "rfb fb_source fb_pad 50",
-        "xfb fb fb_pad bench 0 sg13g2_buf_2",
+        "* fb: the stand-in divider's output through the same buffer and route as the reference,",
+        "* so that the run starts LAG apart at the PFD",
+        "xfb fb fb_source bench 0 sg13g2_buf_2",
+        "cfbroute fb 0 50f",
         "",
         f".ic v(vctrl)={setting.vctrl:.6g} v(xfilter.plate)={setting.vctrl:.6g} v(xoscillator.excess)=0",
         SETTLE_OPTIONS,
