@@ -8,9 +8,9 @@ A sampler compares the prescaler's phase with the injecting edge, so that backgr
 ## 1 Block diagram
 
 ```
- ref 48 MHz --->[ PFD ]--up/dn-->[ CP ]-->[ LF ]--vctrl-->[ VCO: V-I, 4-stage ring, 16 bands ]--> 4 x D2S --> clk0/90/180/270
-            fb ^                   ^ mode, trim, force                 | stage 1 (inj, injb)   | stage 3
-               |                                                       v                       v
+ ref 48 MHz -->[ RX ]-->[ PFD ]--up/dn-->[ CP ]-->[ LF ]--vctrl-->[ VCO: V-I, 4-stage ring, 16 bands ]--> 4 x D2S --> clk0/90/180/270
+                 |  fb -->[ RX ]-^        ^ mode, trim, force          | stage 1 (inj, injb)   | stage 3
+                 v (to the sampler)                                    v                       v
           [ TSPC /4 or /6 ]<--[ feedback select ]<--[ prescaler /2 (ILFD, DACs) ]     [ TSPC /2 bypass ]
                                [  (2 x mux2)    ]<-----------------------------------------------+
           [ monitor /4 ]<------[                ]      prescaler out --> [ sampler: early, late ] (retimed to ref)
@@ -101,6 +101,7 @@ A missing tool or kit stops `make` with an error.
 | `doc/noise.md`            | the jitter estimate by source, with its attempts                                                                                                    |
 | `doc/prescaler_layout.md` | the prescaler's layout: floorplan, ports, checks, extracted figures and lock range                                                                  |
 | `doc/pump.md`             | the charge pump: unit cells, trim, force path and its settling, matching over the window                                                            |
+| `doc/refbuf.md`           | the reference receiver and its twin on fb: circuit, edges, input capacitance, current and standby                                                 |
 | `doc/pfd.md`              | the PFD and pump near lock: reset pulse, dead zone row, static offset and the fault                                                                 |
 | `doc/flow.md`             | the OpenROAD flow of the logic: clocks, crossings, settings, figures and run times                                                                  |
 | `doc/crossings.md`        | the small blocks at the crossings of the corner ranges                                                                                              |

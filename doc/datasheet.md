@@ -62,6 +62,21 @@ No cell joins the two yet, so the pins below are those that the pair presents on
 | reg_rdata[7:0]              | output    | read data of reg_addr, combinational                          | cqc_logic |
 | locked                      | output    | lock indicator                                                | cqc_logic |
 
+In the core, ref drives only the reference receiver (`cqc_refbuf`), which restores its edge before the PFD and the sampler, and a matched receiver carries fb from the loop divider to the PFD.
+The following table gives the core's side of the ref pin, from the refbuf bench on the schematic (`python3 -m cqc.benches.refbuf`, runs at commit 252e23a, Reference receiver, section 5); the logic's clock input on the same pin adds its own load.
+
+| figure of the core's ref pin                         | tt        | ss        | ff        |
+|------------------------------------------------------|-----------|-----------|-----------|
+| input capacitance                                    | 3.00 fF   | 2.87 fF   | 3.14 fF   |
+| input edge accepted, 10 to 90 %                      | 100 to 500 ps | 100 to 500 ps | 100 to 500 ps |
+| receiver's output edge against fb's, worst           | 0.48 %    | 0.23 %    | 1.16 %    |
+| delay to the PFD, 100 / 500 ps input edge            | 178 / 272 ps | 237 / 347 ps | 137 / 215 ps |
+| input hysteresis                                     | 90 mV     | 82 mV     | 88 mV     |
+| current of both receivers at 48 MHz                  | 10.2 uA   | 9.5 uA    | 11.0 uA   |
+| current of both receivers with pd set                | 1.2 nA    | 6.4 nA    | 1.8 nA    |
+
+The receivers' current is part of the core's power and, with pd set, of its standby current, which the loop bench measures on the whole core.
+
 ### 2.2 Signals between core and logic
 
 The core and the logic meet at the signals below.
@@ -162,7 +177,7 @@ The following table gives the runs made at them outside sign-off.
 |-----------------------------------------------------------------------|----------------------------------|--------------------------------------------------------------------------------------------------------------------------------|-----------------------------------------------------------------------------------------|
 | vco bench                                                             | schematic                        | every limit of the vco bench's rows met, table below                                                                           | development runs at commit 49df7b2 (VCO band steps and drift, section 5)                |
 | development decks of the PFD, dividers, feedback select, bias and D2S | schematic                        | every block divides, routes, starts and switches                                                                               | development runs (Small blocks at the crossings of the corner ranges, sections 2 to 8)  |
-| pfd bench                                                             | schematic                        | dead zone 0 ps, static offset 1.4 to 35.4 ps                                                                                   | development runs (PFD and pump near lock, section 4)                                    |
+| pfd bench                                                             | schematic                        | dead zone 0 ps, static offset -2.80 to 0.55 ps                                                                                 | runs at commit d403942 (section 5.9)                                                    |
 | pump bench                                                            | schematic                        | forced vctrl within 10 mV of the bias level after 1.00 to 1.26 us, against the gain check's 2 us wait                          | development runs (Charge pump, section 2)                                               |
 | pump window deck, 576 MHz mode                                        | schematic                        | up and down currents differ by at most 2.6 % (ff_wcs, 0.30 V)                                                                  | development runs (Charge pump, section 3)                                               |
 | prescaler bench                                                       | extracted layout                 | every centre in the middle half of the current DAC, smaller side of the lock range at least 10 %                               | runs with `--extracted` (Small blocks at the crossings of the corner ranges, section 9) |
@@ -463,18 +478,21 @@ The plot shows the closed-loop phase noise by source in both modes, an estimate 
 
 ### 5.9 PFD near lock
 
-The pfd bench drives the PFD and pump on transistors with vctrl held at vdd/2, trim 7 in the 576 MHz mode, and steps the fb lag from cycle to cycle (PFD and pump near lock, section 2).
-The following table gives its figures in CI run 7b57ab3.
+The pfd bench drives the PFD and pump on transistors through the core's two receivers, with vctrl held at vdd/2, trim 7 in the 576 MHz mode, and steps the fb lag from cycle to cycle (PFD and pump near lock, section 2).
+The PFD is built of its own static flip-flops, whose reset passes a NAND and four inverters, and each pump switch pair is driven through equal chains.
+The following table gives its figures at the sign-off corners and, outside sign-off, at the crossings (`python3 -m cqc.benches.pfd --corner C`, schematic, runs at commit d403942).
 
-| figure                               | tt      | ss      | ff      | source and run                       |
-|--------------------------------------|---------|---------|---------|--------------------------------------|
-| up and dn pulse at zero error        | 574 ps  | 811 ps  | 418 ps  | pfd bench, schematic, CI run 7b57ab3 |
-| gain, charge per lag at +-50 ps      | 21.9 uA | 19.0 uA | 25.0 uA | the same                             |
-| gain at +-5 ps, share of that gain   | 99.2 %  | 100.9 % | 101.8 % | the same                             |
-| static offset, fb lag at zero charge | 5.9 ps  | 22.2 ps | -7.0 ps | the same                             |
-| dead zone                            | 0 ps    | 0 ps    | 0 ps    | the same                             |
+| figure                               | tt      | ss      | ff      | ss_cold | ff_hot  | ss_bcs  | ff_wcs  |
+|--------------------------------------|---------|---------|---------|---------|---------|---------|---------|
+| up and dn pulse at zero error        | 331 ps  | 466 ps  | 239 ps  | 450 ps  | 305 ps  | 466 ps  | 239 ps  |
+| gain, charge per lag at +-50 ps      | 23.0 uA | 19.6 uA | 26.8 uA | 19.5 uA | 24.4 uA | 23.7 uA | 22.3 uA |
+| gain at +-5 ps, share of that gain   | 98.3 %  | 98.1 %  | 98.6 %  | 101.0 % | 99.7 %  | 97.7 %  | 97.8 %  |
+| static offset, fb lag at zero charge | 0.71 ps | 0.77 ps | -0.24 ps | -2.80 ps | -2.17 ps | 0.55 ps | -0.17 ps |
+| dead zone                            | 0 ps    | 0 ps    | 0 ps    | 0 ps    | 0 ps    | 0 ps    | 0 ps    |
 
 A lag is followed when its charge, taken from the zero cycle's, has the lag's sign and at least half the gain times the lag, and the dead zone's resolution is the 5 ps of the smallest lag.
+The project row pfd_static_offset holds the static offset within 10 ps either way at every corner.
+The gain lies 8 to 10 % above the pump's DC current, about 3 points of it from the PFD's faster reset after a late second edge (PFD and pump near lock, section 6).
 
 ### 5.10 Faults
 

@@ -537,3 +537,21 @@ The third attempt on the acquisition's CPU named in section 8.5 was made on that
 At tt the run under the looser tolerances stopped at 412 ns with "Timestep too small" on the receiver's output to the sampler, so its figures are missing.
 The two settings put the ring 0.05 to 0.10 % apart at the same vctrl, so a judged run at the looser tolerances starts off the lock that the pre-runs found, and it drifted by 74 and 229 ps more than the run at the defaults.
 They do not agree within 5 ps and 2 points, so the loop bench and the acquisition keep ngspice's default tolerances; the looser ones would save 26 to 29 % of the judged run's CPU.
+
+The acquisition runs at tt were then made again on the same code (`make lock` at commit 2b48919, extracted prescaler and schematics, default tolerances), and both modes ran through under the trapezoidal rule, where the 384 MHz run had stopped on the reference buffer's nodes before the receivers.
+
+| acquisition at tt, commit 2b48919 | 384 MHz | 576 MHz |
+|-----------------------------------|---------|---------|
+| start: fast / above the lock point / fb - ref | 2.13 % / 31.5 mV / -1978 ps | 1.79 % / 36.8 mV / -1988 ps |
+| reference cycles before the steps | 98 | 95 |
+| lock error over the 20 cycles before the steps (row at most 100 ps) | 47.1 ps | 42.6 ps |
+| worst of the last three | 23.5 ps | 4.1 ps |
+| fb pin after ref pin over those three | 41.5 ps | 26.0 ps |
+| model error, 300 ps step / -150 ps step | 10.2 / 17.5 % | 12.7 / 20.3 % |
+| ten-cycle correction, model's | 240.9 ps, 223.5 ps (+7.8 %) | 267.4 ps, 225.0 ps (+18.8 %) |
+| power in lock, serializer loads excluded | 2.84 mW | 3.24 mW |
+| spur, output spectrum | -67.1 dBc | -81.9 dBc |
+| CPU with the pre-runs | 3407 s | 4183 s |
+
+Settled from a real error, the 384 MHz loop holds its last three cycles within 23.5 ps, where CI's judged run started in lock at tt reads 61.9 ps, so the quiet rows' misses belong to the judged run's start rather than to the loop's lock point.
+`doc/img/lock_transient.png` is drawn from these two runs.

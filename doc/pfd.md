@@ -119,7 +119,7 @@ The dump buffer then adds its part, for dump 0.31, 0.53, 0.06, 0.49 mV below, 0.
 
 The bench `python3 -m cqc.benches.pfd` simulates the bias, the PFD and the pump on transistors from their schematics.
 The pump runs at trim 7 in the 576 MHz mode, and vctrl is held at vdd/2 by a bench source.
-The ref and fb sources have 100 ps edges and 50 ohm outputs, and each feeds a kit buffer (sg13g2_buf_2) with 10 fF of wire at the PFD.
+The ref and fb sources have 100 ps edges and 50 ohm outputs, and each feeds a kit buffer (sg13g2_buf_2) with 10 fF of wire, then one of the core's two receivers (`cqc_refbuf`, Reference receiver), whose outputs clock the PFD as in the core.
 One transient holds ten reference cycles at 48 MHz, and fb lags ref by a different amount in each (0, 0, 5, -5, 10, -10, 20, -20, 50 and -50 ps).
 The first cycle only moves the circuit away from its operating point, and the second is the zero that the others are compared with.
 
@@ -177,7 +177,19 @@ The following table gives the same figures at the crossings of the corner ranges
 The gain lies 8 to 10 % above the pump's DC current at trim 7 (21.1, 18.1 and 24.4 uA at tt, ss and ff from `cqc.benches.pump`), where it lay 3 to 6 % above before.
 About 3 % of it comes from the PFD: when one side is set well before the other, the reset follows the later side faster, so the two pulses differ by 103 ps over the lags of +50 and -50 ps at tt rather than 100 ps (development run of the bench's deck with each cycle's pulses measured).
 The rest comes from the pump, whose charge per lag near equal pulses exceeds its current on ideal drives as well (25.9 uA at +-5 ps and 20.8 uA at +-50 ps on 330 ps pulses at tt, development run on ideal drives), since up and dn no longer switch together and the dump node is kicked by one pair's gate edges while the other switches.
-The model takes the pump's DC current, so the loop's transistor runs can show a slightly higher loop gain than the model with this PFD; the loop and model benches were not run with it.
+The model takes the pump's DC current, so the loop's transistor runs can show a slightly higher loop gain than the model with this PFD.
+
+With the receivers in front of the PFD (commit d403942, same command) the figures move by at most 0.1 ps of offset and 0.6 % of gain:
+
+| figure             | tt    | ss    | ff    | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|--------------------|-------|-------|-------|---------|--------|--------|--------|
+| pulse (ps)         | 331   | 466   | 239   | 450     | 305    | 466    | 239    |
+| gain (uA)          | 23.0  | 19.6  | 26.8  | 19.5    | 24.4   | 23.7   | 22.3   |
+| static offset (ps) | 0.71  | 0.77  | -0.24 | -2.80   | -2.17  | 0.55   | -0.17  |
+| dead zone (ps)     | 0     | 0     | 0     | 0       | 0      | 0      | 0      |
+| CPU (s)            | 25.6  | 25.8  | 27.6  | 27.7    | 24.4   | 26.4   | 26.4   |
+
+The project row pfd_static_offset holds the static offset within 10 ps either way at every sign-off corner.
 
 ## 7 Fault
 
