@@ -23,57 +23,60 @@ Benches are Python command benches in `cqc/benches/`, which write plain ngspice 
 ## 2 Results
 
 The following table gives every row of the specification, binding and stretch, and the project's own rows, with their limits and their figures at tt, ss and ff.
-CI run 672cbb3 is the sign-off run of CI (`.ci/run` on a fresh clone of main at commit 672cbb3, with an empty HOME; the commits after it change documents, a comment in `cqc/benches/loop.py` and the development scripts in `benches/dev/` only). It took 4340 s (72 minutes) of wall time, beside acquisition runs outside sign-off (Run times, section 16). The loop's configuration ended in SIGNOFF OPEN, with every missed row in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS. Every row outside the loop bench gave the same value as in CI run 7b57ab3, the sign-off run before it.
+CI run c39ac13 is the sign-off run of CI (`.ci/run` on a fresh clone of main at commit c39ac13, with an empty HOME; the commits after it change documents and `signoff/pending`'s rows without a colon only). It took 3794 s (63 minutes) of wall time, its first quarter beside the acquisition runs at tt (Run times, section 17). The loop's configuration ended in SIGNOFF OPEN, with every missed row in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS. The VCO, prescaler, buffer, logic and flow rows gave the same values as in CI run 672cbb3, the sign-off run before it, whose circuits they share.
 Only the prescaler is drawn among the analog blocks, and every bench that holds it simulates its extracted layout. Every other block is simulated from its schematic, the model takes its parameters from block runs at the same corner in the same run, and the flow's figures come from the logic's routed layout.
 A row judged at tt alone leaves ss and ff empty, and a figure printed at a corner where the row is not judged stands in parentheses.
 
 | row                                                                     | limit                             | tt                  | ss                 | ff                | source and run                                                                                                        |
 |-------------------------------------------------------------------------|-----------------------------------|---------------------|--------------------|-------------------|-----------------------------------------------------------------------------------------------------------------------|
-| range_low, lowest band at 0.30 V                                        | at most 370 MHz                   | 240.7 MHz           | 209.2 MHz          | 284.0 MHz         | vco bench, schematic, CI run 672cbb3 |
-| range_high, highest band at vdd - 0.30 V                                | at least 590 MHz                  | 798.6 MHz           | 668.9 MHz          | 911.7 MHz         | vco bench, schematic, CI run 672cbb3 |
-| band_overlap                                                            | at least 3 %                      | 16.2 %              | 13.7 %             | 15.1 %            | vco bench, schematic, CI run 672cbb3 |
-| prescaler_lock_384, smaller side                                        | at least 5 %                      | 12 %                | 15 %               | 11 %              | prescaler bench, extracted layout, CI run 672cbb3 |
-| prescaler_lock_576, smaller side                                        | at least 5 %                      | 14 %                | 24 %               | 12 %              | prescaler bench, extracted layout, CI run 672cbb3 |
-| prescaler_lock_drawn, smaller side of the worse mode                    | at least 5 %                      | 12 %                | 15 %               | 11 %              | prescaler_drawn bench (signoff/prescaler.toml), extracted layout, CI run 672cbb3 |
-| temperature_ramp_slips, -40 to 125 C in 10 ms                          | 0 cycles                          | 0                   | 0                  | 0                 | model bench, model, CI run 672cbb3 |
-| quadrature_error, 20 mismatch samples, both modes                       | at most 4 deg                     | 3.35 deg            | 3.33 deg           | 3.03 deg          | buffer bench, schematic, CI run 672cbb3 |
-| duty_cycle, the same samples                                            | at most 2.5 % from 50 %           | 1.21 %              | 1.61 %             | 1.39 %            | buffer bench, schematic, CI run 672cbb3 |
-| jitter, 10 kHz to 20 MHz, worse mode                                    | at most 15 ps rms at tt           | 10.17 ps rms        | (11.18 ps rms)     | (8.86 ps rms)     | model bench (`cqc.noise`), model, CI run 672cbb3, an estimate from simulated sensitivities and device noise |
-| power, locked at 576 MHz, outputs loaded                                | at most 10 mW at tt               | 3.21 mW | (2.51 mW) | (4.08 mW) | loop bench, transistor run of mode 1 (extracted prescaler, schematics), CI run 672cbb3 |
-| bandwidth_384, with the pump trim picked                                | 1.2 to 1.8 MHz                    | 1.534 MHz, trim 8   | 1.538 MHz, trim 11 | 1.487 MHz, trim 5 | model bench, model, CI run 672cbb3 |
-| bandwidth_576, with the pump trim picked                                | 1.2 to 1.8 MHz                    | 1.585 MHz, trim 8   | 1.492 MHz, trim 12 | 1.465 MHz, trim 6 | model bench, model, CI run 672cbb3 |
-| model_agreement, after a 300 ps step                                    | at most 20 %                      | 13.2 % | 4.4 % | 13.9 % | loop bench, model against transistor runs, CI run 672cbb3 |
-| lock_typical, lock error over the last 20 cycles                        | at most 100 ps at tt              | 59.8 ps             |                    |                   | loop bench, settling run (behavioural oscillator and dividers, the rest on schematics), CI run 672cbb3 |
-| lock_corners, the same                                                  | at most 100 ps                    | 59.8 ps             | 76.9 ps            | 10.6 ps           | the same |
-| lock error of the acquisition runs, 384 / 576 MHz (whole core on transistors with the extracted prescaler, started at least 1.5 % fast, 30 mV above the lock point and 2 ns in phase) | at most 100 ps | not finished / 49.9 ps | 67.5 / 70.9 ps | 67.7 ps (Gear's method) / 74.1 ps | `cqc.benches.acquisition` (`make lock`, `make lock-corners`), extracted prescaler and schematics, development runs of 2026-12-24 outside sign-off; the tt run at 384 MHz stopped on the reference buffer's nodes |
-| reference_spur (stretch)                                                | at most -40 dBc                   | -61.1 dBc | -80.5 dBc | -62.4 dBc | loop bench, transistor runs of both modes (extracted prescaler, schematics), CI run 672cbb3, from the spectrum of clk0 - clk180 over the 20 cycles in lock, Hann window |
-| jitter_stretch (stretch)                                                | at most 12 ps rms at tt           | 10.17 ps rms        |                    |                   | model bench (`cqc.noise`), model, CI run 672cbb3, an estimate from simulated sensitivities and device noise |
-| logic_bench, failed checks                                              | 0                                 | 0 in 21 cases       |                    |                   | logic bench, RTL against the model, CI run 672cbb3 |
-| logic_reset, unknown outputs after reset                                | 0                                 | 0                   |                    |                   | logic bench, RTL in Icarus, CI run 672cbb3 |
-| flow_routing, violations after routing                                  | 0                                 | 0                   |                    |                   | flow bench, the flow's routed layout, CI run 672cbb3 |
+| range_low, lowest band at 0.30 V                                        | at most 370 MHz                   | 240.7 MHz           | 209.2 MHz          | 284.0 MHz         | vco bench, schematic, CI run c39ac13 |
+| range_high, highest band at vdd - 0.30 V                                | at least 590 MHz                  | 798.6 MHz           | 668.9 MHz          | 911.7 MHz         | vco bench, schematic, CI run c39ac13 |
+| band_overlap                                                            | at least 3 %                      | 16.2 %              | 13.7 %             | 15.1 %            | vco bench, schematic, CI run c39ac13 |
+| prescaler_lock_384, smaller side                                        | at least 5 %                      | 12 %                | 15 %               | 11 %              | prescaler bench, extracted layout, CI run c39ac13 |
+| prescaler_lock_576, smaller side                                        | at least 5 %                      | 14 %                | 24 %               | 12 %              | prescaler bench, extracted layout, CI run c39ac13 |
+| prescaler_lock_drawn, smaller side of the worse mode                    | at least 5 %                      | 12 %                | 15 %               | 11 %              | prescaler_drawn bench (signoff/prescaler.toml), extracted layout, CI run c39ac13 |
+| temperature_ramp_slips, -40 to 125 C in 10 ms                          | 0 cycles                          | 0                   | 0                  | 0                 | model bench, model, CI run c39ac13 |
+| quadrature_error, 20 mismatch samples, both modes                       | at most 4 deg                     | 3.35 deg            | 3.33 deg           | 3.03 deg          | buffer bench, schematic, CI run c39ac13 |
+| duty_cycle, the same samples                                            | at most 2.5 % from 50 %           | 1.21 %              | 1.61 %             | 1.39 %            | buffer bench, schematic, CI run c39ac13 |
+| jitter, 10 kHz to 20 MHz, worse mode                                    | at most 15 ps rms at tt           | 10.12 ps rms        | (11.12 ps rms)     | (8.82 ps rms)     | model bench (`cqc.noise`), model, CI run c39ac13, an estimate from simulated sensitivities and device noise |
+| power, locked at 576 MHz, outputs loaded                                | at most 10 mW at tt               | 3.24 mW | (2.53 mW) | (4.10 mW) | loop bench, transistor run of mode 1 (extracted prescaler, schematics, receivers included), CI run c39ac13 |
+| bandwidth_384, with the pump trim picked                                | 1.2 to 1.8 MHz                    | 1.534 MHz, trim 8   | 1.538 MHz, trim 11 | 1.487 MHz, trim 5 | model bench, model, CI run c39ac13 |
+| bandwidth_576, with the pump trim picked                                | 1.2 to 1.8 MHz                    | 1.585 MHz, trim 8   | 1.492 MHz, trim 12 | 1.465 MHz, trim 6 | model bench, model, CI run c39ac13 |
+| model_agreement, after a 300 ps step                                    | at most 20 %                      | 13.9 % | 4.8 % | 12.1 % | loop bench, model against transistor runs, CI run c39ac13 |
+| lock_typical, lock error over the last 20 cycles                        | at most 100 ps at tt              | 39.5 ps             |                    |                   | loop bench, settling run (behavioural oscillator and dividers, the rest on schematics), CI run c39ac13 |
+| lock_corners, the same                                                  | at most 100 ps                    | 39.5 ps             | 54.8 ps            | 15.6 ps           | the same |
+| lock error of the acquisition runs at the PFD, 384 / 576 MHz (whole core on transistors with the extracted prescaler, started at least 1.5 % fast, 30 mV above the lock point and 2 ns in phase) | at most 100 ps | 47.1 / 42.6 ps | not run with the receivers | not run with the receivers | `cqc.benches.acquisition` (`make lock` at commit 2b48919), extracted prescaler and schematics, development runs outside sign-off |
+| reference_spur (stretch)                                                | at most -40 dBc                   | -70.5 dBc | -73.1 dBc | -65.4 dBc | loop bench, transistor runs of both modes (extracted prescaler, schematics), CI run c39ac13, from the spectrum of clk0 - clk180 over the 20 cycles in lock, Hann window |
+| jitter_stretch (stretch)                                                | at most 12 ps rms at tt           | 10.12 ps rms        |                    |                   | model bench (`cqc.noise`), model, CI run c39ac13, an estimate from simulated sensitivities and device noise |
+| logic_bench, failed checks                                              | 0                                 | 0 in 21 cases       |                    |                   | logic bench, RTL against the model, CI run c39ac13 |
+| logic_reset, unknown outputs after reset                                | 0                                 | 0                   |                    |                   | logic bench, RTL in Icarus, CI run c39ac13 |
+| flow_routing, violations after routing                                  | 0                                 | 0                   |                    |                   | flow bench, the flow's routed layout, CI run c39ac13 |
 | flow_setup, worst slack, slow and fast, 5 % derate                      | at least 0 ns                     | 1.237 ns            |                    |                   | the same |
 | flow_hold, worst slack, slow and fast, 5 % derate                       | at least 0 ns                     | 0.108 ns            |                    |                   | the same |
-| mid_low_band, band 0 at vdd/2 (project row)                             | at most 384 MHz                   | 308.4 MHz           | 264.2 MHz          | 372.2 MHz         | vco bench, schematic, CI run 672cbb3 |
-| mid_high_band, band 15 at vdd/2 (project row)                           | at least 576 MHz                  | 720.0 MHz           | 613.5 MHz          | 825.7 MHz         | vco bench, schematic, CI run 672cbb3 |
-| vco_cold_start, prescaler_cold_start, prescaler_low_code (project rows) | oscillates                        | yes                 | yes                | yes               | vco bench (schematic) and prescaler bench (extracted layout), CI run 672cbb3 |
-| mode0_quiet, mode1_quiet (project rows)                                 | three cycles within 30 ps         | 108.9 and 70.3 ps, missed | 98.3 and 107.2 ps, missed | 45.2 and 47.1 ps, missed | loop bench, transistor runs, CI run 672cbb3 |
-| mode0_count, mode1_count (project rows)                                 | exactly N VCO cycles per fb cycle | 8 and 12            | 8 and 12           | 8 and 12          | loop bench, transistor runs, CI run 672cbb3 |
-| mode0_sign, mode1_sign (project rows)                                   | correction of the right sign      | yes                 | yes                | yes               | loop bench, transistor runs, CI run 672cbb3 |
-| mode0_correction (project row)                                          | within 10 % of the model's        | -15.1 %, missed | +1.1 % | +17.2 %, missed | loop bench, transistor run against the model, CI run 672cbb3 |
-| mode1_correction (project row)                                          | within 10 % of the model's        | -2.2 % | +3.4 % | +11.7 %, missed | loop bench, transistor run against the model, CI run 672cbb3 |
-| slip_state_constant (project row)                                       | constant in lock                  | yes                 | yes                | yes               | loop bench, transistor runs, CI run 672cbb3 |
-| pfd_dead_zone (project row), largest lag not followed                   | at most 10 ps                     | 0 ps                | 0 ps               | 0 ps              | pfd bench, schematic, CI run 672cbb3 |
-| standby (project row), supply current with pd set                       | at least 0, at most 10 uA         | 0.19 uA             | 2.37 uA            | 0.06 uA           | loop bench, operating point of the core (extracted prescaler, schematics), CI run 672cbb3 |
+| mid_low_band, band 0 at vdd/2 (project row)                             | at most 384 MHz                   | 308.4 MHz           | 264.2 MHz          | 372.2 MHz         | vco bench, schematic, CI run c39ac13 |
+| mid_high_band, band 15 at vdd/2 (project row)                           | at least 576 MHz                  | 720.0 MHz           | 613.5 MHz          | 825.7 MHz         | vco bench, schematic, CI run c39ac13 |
+| vco_cold_start, prescaler_cold_start, prescaler_low_code (project rows) | oscillates                        | yes                 | yes                | yes               | vco bench (schematic) and prescaler bench (extracted layout), CI run c39ac13 |
+| mode0_quiet, mode1_quiet (project rows), at the PFD                     | three cycles within 30 ps         | 61.9 ps, missed, and 16.7 ps | 14.0 and 4.2 ps | 64.3 ps, missed, and 34.8 ps, missed | loop bench, transistor runs, CI run c39ac13 |
+| mode0_count, mode1_count (project rows)                                 | exactly N VCO cycles per fb cycle | 8 and 12            | 8 and 12           | 8 and 12          | loop bench, transistor runs, CI run c39ac13 |
+| mode0_sign, mode1_sign (project rows)                                   | correction of the right sign      | yes                 | yes                | yes               | loop bench, transistor runs, CI run c39ac13 |
+| mode0_correction (project row)                                          | within 10 % of the model's        | -14.3 %, missed | -4.5 % | -1.4 % | loop bench, transistor run against the model, CI run c39ac13 |
+| mode1_correction (project row)                                          | within 10 % of the model's        | +5.9 % | -2.0 % | +15.7 %, missed | loop bench, transistor run against the model, CI run c39ac13 |
+| slip_state_constant (project row)                                       | constant in lock                  | yes                 | yes                | yes               | loop bench, transistor runs, CI run c39ac13 |
+| pfd_dead_zone (project row), largest lag not followed                   | at most 10 ps                     | 0 ps                | 0 ps               | 0 ps              | pfd bench, schematic, CI run c39ac13 |
+| pfd_static_offset (project row), fb lag at zero charge                 | within 10 ps either way           | 0.71 ps             | 0.77 ps            | -0.24 ps          | pfd bench, schematic, through the core's receivers, CI run c39ac13 |
+| refbuf_edge_match (project row), receiver's edge against fb's         | at most 20 %                      | 1.05 %              | 0.28 %             | 1.23 %            | refbuf bench, schematic, ref edges of 100 to 500 ps, CI run c39ac13 |
+| standby (project row), supply current with pd set                       | at least 0, at most 10 uA         | 0.19 uA             | 2.41 uA            | 0.07 uA           | loop bench, operating point of the core (extracted prescaler, schematics, receivers included), CI run c39ac13 |
 
-At tt the IP draws 3.87 mW in lock at 576 MHz. That is the sum of the core's 3.21 mW from the loop bench's transistor run and the logic's 0.65 mW at the typical Liberty corner from the flow bench, with activity simulated in RTL over a window in lock, both in CI run 672cbb3.
-The jitter estimate meets both jitter rows: the V-I converter's split header takes about 80 % of the ring current from a fixed bias behind a 10 kHz filter, so the converter gives 3.6 ps of the 10.2 ps and the ring's own devices 8.6 ps.
-CI's transistor runs now integrate as the vco bench does, so the core runs within 0.52 % of the model's band curves, and model_agreement holds at every corner (13.2, 4.4 and 13.9 %), where it missed at ff with Gear's method before.
-They hold 20 cycles in lock before the 300 ps step, and over them the error drifts to 45 to 109 ps, so both quiet rows miss at every corner and the ten-cycle corrections miss at tt and ff in the 384 MHz mode and at ff in the 576 MHz mode; all four stand in `signoff/pending`.
-The cause of the drift is the bench's reference drive: its kit buffer drives a 50 fF route with an edge of 176 to 353 ps, and the PFD resolves it away from the vdd/2 crossing at which the bench places and measures it; with `sg13g2_buf_8` on the route the bench, run outside sign-off, meets both quiet rows at tt (24.1 and 17.1 ps) and comes to 37 to 39 ps at ss, and the bench does not carry it yet.
+At tt the IP draws 3.89 mW in lock at 576 MHz. That is the sum of the core's 3.24 mW from the loop bench's transistor run and the logic's 0.65 mW at the typical Liberty corner from the flow bench, with activity simulated in RTL over a window in lock, both in CI run c39ac13.
+The jitter estimate meets both jitter rows: the V-I converter's split header takes about 80 % of the ring current from a fixed bias behind a 10 kHz filter, so the converter gives 3.6 ps of the 10.1 ps and the ring's own devices 8.6 ps; the shorter PFD pulse (333 ps at tt) takes the pump's part from 1.5 to 1.2 ps.
+The core has its own reference receiver (`cqc_refbuf`) between the ref pin and the PFD and sampler, and a twin on fb, so both PFD clocks see the same edge whatever edge the chip's route delivers (100 to 500 ps accepted); the benches drive the ref pin as a chip would, with a kit `sg13g2_buf_2` and 50 fF of route, and read the lock error at the PFD's inputs.
+The PFD is built of its own flip-flops with a reset of 331 ps at tt, and its static offset with the pump lies within -2.8 to +0.8 ps at every corner and crossing, against up to 24.5 ps before (PFD and pump near lock).
+CI's transistor runs start in lock from held pre-runs and hold 20 cycles before the 300 ps step. Their start still carries a frequency error of about 0.02 %, and the 384 MHz mode's clock wanders by about 0.015 % with vctrl held, so the quiet rows miss at tt and ff at 384 MHz and at ff at 576 MHz, and the ten-cycle corrections at tt at 384 MHz and at ff at 576 MHz; all four stand in `signoff/pending` with three recorded attempts.
+Started from a real error, the acquisition runs at tt settle within 23.5 and 4.1 ps over their last three cycles, so the misses belong to the judged runs' start, not to the loop's lock point.
 lock_typical and lock_corners still come from the settling run, whose oscillator and dividers are behavioural.
-The acquisition runs of the whole core on transistors with the extracted prescaler (`make lock`, `make lock-corners`), started at least 1.5 % fast, at least 30 mV above the lock point and with fb 2 ns early, locked within 49.9 to 74.1 ps over their 20 cycles before the steps, and the 300 ps step's model error stayed within 7.8 %. The run at tt at 384 MHz stopped on the reference buffer's nodes under both integration methods, and in every run the last three cycles before the step stand at the same phase offset as in CI's runs. They take 50 to 74 minutes of CPU a mode and corner, so they run outside sign-off, and `signoff/pending` lists that (lock_acquisition).
+The acquisition runs of the whole core on transistors with the extracted prescaler (`make lock`, `make lock-corners`), started at least 1.5 % fast, at least 30 mV above the lock point and with fb 2 ns early, ran through in both modes at tt under the trapezoidal rule and locked within 47.1 and 42.6 ps, with the 300 ps step's model error at 10.2 and 12.7 %. They take 57 and 70 minutes of CPU, so they run outside sign-off, and `signoff/pending` lists that (lock_acquisition); ss and ff were not run again since the receivers went in.
 The *customquadclock datasheet* gives the pins, registers, operating conditions and calibration sequence, every figure with its source, the loop's settings, the PFD near lock, the prescaler's power, lock range, jitter and area, the logic's power and area, and the unmet rows and open findings.
-Runs at the crossings of the specification's ranges are recorded in *Small blocks at the crossings of the corner ranges*, *PFD and pump near lock*, *Charge pump* and *VCO band steps and drift*: the small blocks' decks and the pfd, pump, vco and buffer benches on schematics, and the prescaler bench and the slip script on the prescaler's extraction.
+Runs at the crossings of the specification's ranges are recorded in *Small blocks at the crossings of the corner ranges*, *PFD and pump near lock*, *Reference receiver*, *Charge pump* and *VCO band steps and drift*: the small blocks' decks and the pfd, refbuf, pump, vco and buffer benches on schematics, and the prescaler bench and the slip script on the prescaler's extraction.
 
 ## 3 Set-up
 
