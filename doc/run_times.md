@@ -352,3 +352,53 @@ The benches printed the CPU below, a corner (tt / ss / ff):
 - pfd: 24 / 22 / 27 s
 - logic: 64 s
 - flow: 573 s
+
+## 17 The receivers and the new PFD
+
+This section records the runs of 2026-12-24 for the reference receiver and the shorter PFD reset (Closed loop on transistors, section 8.9; Reference receiver; PFD and pump near lock).
+
+### 17.1 Development runs
+
+The following table gives the CPU of the development runs, each one ngspice process on one thread, side by side with two to eleven others.
+
+| run | tt | ss | ff |
+|-----|----|----|----|
+| refbuf bench (`cqc.benches.refbuf`, commit 252e23a) | 130 s | 126 s | 128 s |
+| pfd bench through the receivers (commit d403942) | 26 s | 26 s | 28 s |
+| loop bench, whole (`signoff sim ... loop`), receivers with the old PFD, working tree after 8b5ab17 | 4119 s | | |
+| the same at commit 2c3568e | 3848 s | | |
+| the same, new PFD and the start on the core's slope (merge of ddc485f into 6c3d304) | 3805 s | | |
+| loop bench at commit 2b48919, block runs read from the store | | 2465 s | 3370 s |
+| acquisition at tt (`make lock`, commit 2b48919), 384 / 576 MHz with pre-runs | 3407 / 4183 s | | |
+
+The third attempt on the transistor runs' CPU, the looser tolerances (chgtol 1e-13, abstol 1e-10) against the defaults from the same pre-runs of the 384 MHz mode (`benches/dev/loop_tolerances.py`, commit 2b48919), gave the following CPU of the judged run and of the 20 ns frequency run.
+
+| run | tt | ss | ff |
+|-----|----|----|----|
+| judged run, default tolerances | not printed, since the script stopped on the looser run | 796 s | 1066 s |
+| judged run, looser tolerances | stopped at 412 ns | 585 s | 762 s |
+| frequency run, default / looser | | 39 / 32 s | 57 / 42 s |
+
+The looser tolerances saved 26 to 29 % of the judged run, but the two settings did not agree (quiet 14.0 against 88.1 ps at ss, 64.3 against 293.4 ps at ff), so the benches keep the defaults (Closed loop on transistors, section 8.9).
+
+### 17.2 The run of record
+
+The `.ci/run` on a fresh clone of main at commit c39ac13 with an empty HOME exited 0 after 3794 s (63 minutes), against CI's 120 minutes and the 80 aimed at.
+Its first quarter ran beside the two acquisition runs at tt, so its wall time is longer than on an idle machine.
+The loop's configuration ended in SIGNOFF OPEN (spec group 2900 s, faults 825 s) with its four missed rows in `signoff/pending`, and the prescaler's in SIGNOFF PASS (DRC 327 s, spec group 661 s).
+The benches printed the CPU below, a corner (tt / ss / ff).
+
+| bench | tt | ss | ff |
+|-------|----|----|----|
+| vco | 180 s | 153 s | 199 s |
+| prescaler, extracted layout | 278 s | 434 s | 270 s |
+| prescaler_drawn, extracted layout | 233 s | 379 s | 242 s |
+| buffer, one mismatch sample, both modes | 26 to 35 s, median 29 s | 26 to 40 s, median 33 s | 32 to 43 s, median 34 s |
+| model, block runs and model figures | 504 + 308 s | 446 + 295 s | 551 + 338 s |
+| loop, block runs read from the model bench's store | 2807 s | 2465 s | 3370 s |
+| of which the transistor runs, 384 / 576 MHz, with pre-runs | 1183 / 1406 s | 1064 / 1162 s | 1405 / 1744 s |
+| of which the settling run | 207 s | 197 s | 212 s |
+| pfd | 32 s | 31 s | 30 s |
+| refbuf | 117 s | 120 s | 120 s |
+| logic, no corner | 71 s | | |
+| flow, no corner | 606 s | | |
