@@ -34,3 +34,6 @@ So the faster edge meets both quiet rows and both corrections at tt, and at ss i
 The two 384 MHz acquisition decks that had stopped on the buffer's nodes were also run again by hand with only `sg13g2_buf_8` in place of `sg13g2_buf_2` (build/run/refedge/acq_tt and acq_ff, ngspice on the recorded decks, development runs outside sign-off): the deck at tt (the trapezoidal rule at the default tolerances, which had stopped at 1137 ns) ran through all its 120 reference edges, with a lock error of 44.1 ps over its 20 judged cycles and 3.5 ps over the last three, and the deck at ff (the default tolerances from pre-runs made under the looser ones, which had stopped at 531 ns) ran through all its 102 edges, with 62.1 and 55.3 ps. The ff deck's pre-runs and start do not match its run's setting, so only its running through is evidence here.
 
 Fix found, not yet applied: the bench's reference should drive the 50 fF route with `sg13g2_buf_8`. It was found while the sign-off run of CI was running, and a change to the bench needs a run of its own at every corner, including the check of the trapezoidal rule's stop at ff that the route was added for. The tolerances stay at the defaults, as in the vco bench, though the looser ones, which cut the CPU of an acquisition run by about a third, were dropped on a suspicion that these runs do not bear out. The quiet rows stand in `signoff/pending` until the fix is in.
+
+Later fix: the cause was taken into the IP rather than the bench's driver. The core now has its own reference receiver and a twin on fb (Reference receiver), so both PFD clocks reach the PFD with the same 45 ps edge at tt whatever edge the chip's route delivers, and the benches keep `sg13g2_buf_2` and the 50 fF route as the chip's drive and read the error at the PFD's inputs.
+With the receivers the runs still drifted from their start, for a second cause (failure note "judged runs with the receivers still drifted from a slow start").
