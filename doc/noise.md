@@ -31,7 +31,7 @@ A rerun with 32 bias points moved L(1 MHz) by 0.02 dB, and the ISF of a developm
 
 The V-I converter's noise is `.noise` of the ring current that its two header gates set, each gate's voltage times the four stages' header transconductance on it (from an operating point at the first bias point), referred to vctrl through the controlled gate's gain and turned into phase by the model's Kvco.
 The headers' own channel noise stays in the ring's figure, since the sum is formed by a noiseless source from the gate voltages.
-The pump's noise is its output current noise into a held vctrl with up and dn both on. It reaches vctrl only during the PFD's reset pulse, which a short PFD transient driving the pump measures at 580 ps (a duty of 0.028 of the reference cycle). Its low-frequency part is therefore scaled by the duty squared, and the white part folded down from the reference harmonics adds the duty times one minus the duty of the white level.
+The pump's noise is its output current noise into a held vctrl with up and dn both on. It reaches vctrl only during the PFD's reset pulse, which a short PFD transient driving the pump measures (580 ps, a duty of 0.028 of the reference cycle, with the PFD of the runs in this section's tables, and 333 ps, a duty of 0.016, with the PFD of its own flip-flops, section 2). Its low-frequency part is therefore scaled by the duty squared, and the white part folded down from the reference harmonics adds the duty times one minus the duty of the white level.
 The filter's noise is the short-circuit current of cqc_lf into a held vctrl, which is the resistor's noise through C1.
 Both currents become output phase through 2 pi N / Icp, with Icp measured in the same deck.
 
@@ -83,7 +83,9 @@ The worse mode is 384 MHz, so `jitter_ps` is 10.17 ps rms against the limit of 1
 The model bench prints the same estimate at ss and ff, where the rows are not judged, so that the datasheet can give jitter over the corners.
 In the same development run it is 11.18 ps (384 MHz) and 9.35 ps (576 MHz) at ss and 8.86 and 8.08 ps at ff, and the figures of the sign-off run of CI are in the datasheet.
 
-The free-running figures at 1 MHz offset come from the same run and are compared with the plan in the next table.
+With the PFD of its own flip-flops and the core's receivers in front of it (PFD and pump near lock), the reset pulse in lock falls to 333 / 468 / 241 ps at tt / ss / ff, and the sign-off run of CI at commit c39ac13 (model bench, schematics and the extracted prescaler) gives the pump 1.19 and 0.88 ps at tt at 384 and 576 MHz, with totals of 10.12 and 9.19 ps; every other source moved by less than 0.01 ps. The totals are 11.12 and 9.30 ps at ss and 8.82 and 8.06 ps at ff in the same run.
+
+The free-running figures at 1 MHz offset come from the development run of the table above and are compared with the plan in the next table.
 
 | figure                              | 384 MHz        | 576 MHz        |
 | ----------------------------------- | -------------- | -------------- |
