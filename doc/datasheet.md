@@ -7,6 +7,7 @@ From a 48 MHz reference it delivers four phases (0, 90, 180 and 270 degrees) at 
 
 The loop is an integer-N charge-pump PLL.
 A tri-state PFD drives a current-steering pump whose current scales with N, into a second-order filter of rppd and cap_cmim, and a beta multiplier biases the blocks.
+The reference and fb each reach the PFD through a receiver of their own, and the two receivers are matched, so both PFD clocks carry the same edge whatever edge the chip's route delivers to the ref pin.
 The VCO is a four-stage differential ring with cross-coupled loads, tuned in 16 bands by switched cap_cmim.
 Its V-I converter splits each stage's header: about 80 % of the ring current comes from a fixed header whose gate is filtered at 10 kHz, and the rest from a controlled header that the transconductor drives through one diode, so that the converter adds little noise.
 Stages 0 and 2 drive the four differential-to-CMOS buffers (D2S), and stage 1 drives the injecting tap.
@@ -17,12 +18,12 @@ The logic runs on the reference and holds the start-up sequencer, the band searc
 In lock the logic's idle register groups are clocked through clock gates, and with pd set every block of the core is switched off (standby current in section 7).
 
 ```
- ref 48 MHz --->[ PFD ]--up/dn-->[ CP ]-->[ LF ]--vctrl-->[ VCO: V-I, 4-stage ring, 16 bands ]--> 4 x D2S --> clk0/90/180/270
-            fb ^                   ^ mode, trim, force                 | stage 1 (inj, injb)   | stage 3
-               |                                                       v                       v
-          [ TSPC /4 or /6 ]<--[ feedback select ]<--[ prescaler /2 (ILFD, DACs) ]     [ TSPC /2 bypass ]
-                               [  (2 x mux2)    ]<-----------------------------------------------+
-          [ monitor /4 ]<------[                ]      prescaler out --> [ sampler: early, late ] (retimed to ref)
+ ref 48 MHz -->[ RX ]-->[ PFD ]--up/dn-->[ CP ]-->[ LF ]--vctrl-->[ VCO: V-I, 4-stage ring, 16 bands ]--> 4 x D2S --> clk0/90/180/270
+                    fb ^                   ^ mode, trim, force                 | stage 1 (inj, injb)   | stage 3
+                    [ RX ]                                                     v                       v
+                  [ TSPC /4 or /6 ]<--[ feedback select ]<--[ prescaler /2 (ILFD, DACs) ]     [ TSPC /2 bypass ]
+                                       [  (2 x mux2)    ]<-----------------------------------------------+
+                  [ monitor /4 ]<------[                ]      prescaler out --> [ sampler: early, late ] (retimed to ref)
 ```
 
 The leaf cells are xschem schematics, the levels above them (cqc_vco, cqc_core) are hand-written SPICE, and the logic (cqc_logic) is synthesisable SystemVerilog.
@@ -33,9 +34,13 @@ The logic is placed and routed by the stock OpenROAD flow (customquadclock logic
 
 Every figure in this datasheet comes from simulation or from the flow, and each names its source and the run that made it.
 There are four sources: the model, the schematic, the extracted layout of the prescaler (capacitance only) and the flow's routed layout of the logic, with the parasitics that the flow extracts.
-CI run 672cbb3 is the sign-off run of CI, `.ci/run` on a fresh clone of main at commit 672cbb3, with the two sign-off configurations side by side (`make signoff`). It took 4340 s of wall time beside development runs (Run times, section 16.1).
-In it the loop's configuration ended in SIGNOFF OPEN, with every missed row listed in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS.
-Every row outside the loop bench gave the same value as in CI run 7b57ab3, the sign-off run before it (`.ci/run` at commit 7b57ab3, 3249 s), whose bench logs give the further figures of sections 5.6 onwards that name it.
+CI run c39ac13 is the sign-off run of CI, `.ci/run` on a fresh clone of main at commit c39ac13 with an empty HOME, with the two sign-off configurations side by side (`make signoff`).
+It exited 0 after 3794 s (63 minutes) of wall time, its first quarter beside the acquisition runs at tt (Run times, section 17.2).
+In it the loop's configuration ended in SIGNOFF OPEN, with its four missed rows (mode0_quiet, mode1_quiet, mode0_correction and mode1_correction) listed in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS.
+The loop's spec group took 2900 s and its three faults 825 s.
+The vco, prescaler, buffer, logic and flow benches, whose circuits did not change, gave the same values as in CI run 672cbb3, the sign-off run before it.
+The loop, model and pfd benches hold the new PFD and pump, the loop and pfd benches also hold the core's two receivers, and the refbuf bench is new, so their figures are new in CI run c39ac13.
+Earlier sign-off runs of CI are named by their commit in the same way (CI run 672cbb3, CI run 7b57ab3, CI run c3e87fa) where a figure is compared with them.
 Every bench that holds the prescaler (the prescaler, model and loop benches, and prescaler_drawn in the prescaler's configuration) simulates its extracted layout, with identical parallel devices folded into one, and every other block is simulated from its schematic.
 The sign-off table of the loop's configuration, whose kind is models, marks every simulated row as met or missed on the schematic. Its prescaler bench nonetheless prints the extracted wiring of the prescaler's tails and injecting inputs at every corner, which shows that the extraction was simulated.
 The model's figures come from the sampled z-domain model, whose parameters are block runs at the same corner in the same run.
@@ -140,7 +145,7 @@ The IP is specified and simulated under the conditions below.
 |--------------------------|------|------|------------|------|--------------------------------------------------------------------------------------------------------------------|
 | supply vdd               | 1.14 | 1.20 | 1.26       | V    | 1.2 V +-5 %                                                                                                        |
 | temperature              | -40  | 27   | 125        | C    |                                                                                                                    |
-| reference frequency      |      | 48   |            | MHz  | CMOS, driven in the loop bench from 50 ohm with 100 ps edges and 200 fF of pad through a kit buffer (sg13g2_buf_2) |
+| reference frequency      |      | 48   |            | MHz  | CMOS, edges of 100 to 500 ps accepted, driven in the loop bench by a kit buffer (sg13g2_buf_2) into 50 fF of route |
 | output frequency, mode 0 |      | 384  |            | MHz  | N = 8                                                                                                              |
 | output frequency, mode 1 |      | 576  |            | MHz  | N = 12                                                                                                             |
 | output load, each clock  |      |      |            |      | the serializer's clock input, two kit inverters (sg13g2_inv_2) and 30 fF of wire on a supply of their own          |
@@ -180,11 +185,12 @@ The following table gives the runs made at them outside sign-off.
 | pfd bench                                                             | schematic                        | dead zone 0 ps, static offset -2.80 to 0.55 ps                                                                                 | runs at commit d403942 (section 5.9)                                                    |
 | pump bench                                                            | schematic                        | forced vctrl within 10 mV of the bias level after 1.00 to 1.26 us, against the gain check's 2 us wait                          | development runs (Charge pump, section 2)                                               |
 | pump window deck, 576 MHz mode                                        | schematic                        | up and down currents differ by at most 2.6 % (ff_wcs, 0.30 V)                                                                  | development runs (Charge pump, section 3)                                               |
+| refbuf bench                                                          | schematic                        | edge match at most 1.51 %, hysteresis 48 to 205 mV, standby current of both receivers up to 174.8 nA (ff_hot)                  | runs at commit 252e23a (Reference receiver, section 5)                                  |
 | prescaler bench                                                       | extracted layout                 | every centre in the middle half of the current DAC, smaller side of the lock range at least 10 %                               | runs with `--extracted` (Small blocks at the crossings of the corner ranges, section 9) |
 | buffer bench, seeds 1 to 5                                            | schematic, earlier V-I converter | quadrature error at most 2.99 deg and duty error at most 1.87 %                                                                | development runs (the same page, section 10), not repeated on the split-header converter |
 | slip script, about 2 % inside each lock edge                          | extracted prescaler, schematics  | at least 385 ps on the early side and 407 ps on the late side, the late side at ss_cold in the 576 MHz mode known only to +3 % | runs with `--extracted` (the same page, section 11)                                     |
 
-The following table gives the vco bench at the crossings, on the schematic (development runs of `python3 -m cqc.benches.vco --corner NAME` at commit 49df7b2, whose circuit is that of CI run 7b57ab3, VCO band steps and drift, section 5).
+The following table gives the vco bench at the crossings, on the schematic (development runs of `python3 -m cqc.benches.vco --corner NAME` at commit 49df7b2, whose circuit is that of CI run c39ac13, VCO band steps and drift, section 5).
 
 | figure                             | limit        | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |------------------------------------|--------------|---------|--------|--------|--------|
@@ -264,85 +270,106 @@ The following table gives the sequencer's timing at 48 MHz from the logic bench,
 ## 5 Electrical characteristics
 
 The tables of this section give every row of the specification and every row of the project with its limit and its figure at tt, ss and ff.
-The rows are from CI run 672cbb3, the sign-off run of CI at commit 672cbb3, read from its table of values and from each bench's log. Every row outside the loop bench gave the same value there as in CI run 7b57ab3, and the further figures of sections 5.6 onwards that name CI run 7b57ab3 come from that run's bench logs, whose benches have not changed since except for the prescaler's solver shunt (Small blocks at the crossings of the corner ranges, section 13).
+The rows are from CI run c39ac13, the sign-off run of CI at commit c39ac13, read from its table of values and from each bench's log.
+The vco, prescaler, buffer, logic and flow benches gave the same values there as in CI run 672cbb3, and the further figures of sections 5.6 onwards that name CI run c39ac13 come from the same run's bench logs.
 A row judged at tt alone leaves ss and ff empty, and a figure that the bench prints at a corner where the row is not judged is given in parentheses.
 
 ### 5.1 Binding rows of the specification
 
 The following table gives the binding rows, which hold at every corner unless a single corner is stated.
 
-| row                                                            | limit             | tt                  | ss                 | ff                | source and run                                                                                                                                                              |
-|----------------------------------------------------------------|-------------------|---------------------|--------------------|-------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| range_low, lowest band at 0.30 V                               | at most 370 MHz   | 240.7 MHz           | 209.2 MHz          | 284.0 MHz         | vco bench, schematic, CI run 672cbb3 |
-| range_high, highest band at vdd - 0.30 V                       | at least 590 MHz  | 798.6 MHz           | 668.9 MHz          | 911.7 MHz         | vco bench, schematic, CI run 672cbb3 |
-| band_overlap, smallest between neighbouring bands              | at least 3 %      | 16.2 %              | 13.7 %             | 15.1 %            | vco bench, schematic, CI run 672cbb3 |
-| prescaler_lock_384, smaller side about the centred input       | at least 5 %      | 12 %                | 15 %               | 11 %              | prescaler bench, extracted layout, CI run 672cbb3 |
-| prescaler_lock_576, smaller side about the centred input       | at least 5 %      | 14 %                | 24 %               | 12 %              | prescaler bench, extracted layout, CI run 672cbb3 |
-| prescaler_lock_drawn, smaller side of the worse mode           | at least 5 %      | 12 %                | 15 %               | 11 %              | prescaler_drawn bench, extracted layout, CI run 672cbb3 (signoff/prescaler.toml) |
-| temperature_ramp_slips, -40 to 125 C in 10 ms, tracking on     | 0 cycles          | 0                   | 0                  | 0                 | model bench, model, CI run 672cbb3 |
-| quadrature_error, 20 mismatch samples, both modes, untrimmed   | at most 4 deg     | 3.35 deg            | 3.33 deg           | 3.03 deg          | buffer bench, schematic, CI run 672cbb3 |
-| duty_cycle, worst distance of duty from 50 %, the same samples | at most 2.5 %     | 1.21 %              | 1.61 %             | 1.39 %            | buffer bench, schematic, CI run 672cbb3 |
-| jitter, 10 kHz to 20 MHz, worse mode, at tt                    | at most 15 ps rms | 10.17 ps rms        | (11.18 ps rms)     | (8.86 ps rms)     | model bench (`cqc.noise`), model on schematic sensitivities and the prescaler's extracted layout, CI run 672cbb3, an estimate from simulated sensitivities and device noise |
-| power, locked at 576 MHz, outputs loaded, at tt                | at most 10 mW     | 3.21 mW             | (2.51 mW)          | (4.08 mW)         | loop bench, transistor run of mode 1, extracted prescaler and schematics, CI run 672cbb3 |
-| bandwidth_384, closed-loop -3 dB, with the pump trim picked    | 1.2 to 1.8 MHz    | 1.534 MHz, trim 8   | 1.538 MHz, trim 11 | 1.487 MHz, trim 5 | model bench, model, CI run 672cbb3 |
-| bandwidth_576, closed-loop -3 dB, with the pump trim picked    | 1.2 to 1.8 MHz    | 1.585 MHz, trim 8   | 1.492 MHz, trim 12 | 1.465 MHz, trim 6 | model bench, model, CI run 672cbb3 |
+| row                                                            | limit             | tt                | ss                 | ff                | source and run                                                                                                                                                              |
+|----------------------------------------------------------------|-------------------|-------------------|--------------------|-------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| range_low, lowest band at 0.30 V                               | at most 370 MHz   | 240.7 MHz         | 209.2 MHz          | 284.0 MHz         | vco bench, schematic, CI run c39ac13                                                                                                                                        |
+| range_high, highest band at vdd - 0.30 V                       | at least 590 MHz  | 798.6 MHz         | 668.9 MHz          | 911.7 MHz         | vco bench, schematic, CI run c39ac13                                                                                                                                        |
+| band_overlap, smallest between neighbouring bands              | at least 3 %      | 16.2 %            | 13.7 %             | 15.1 %            | vco bench, schematic, CI run c39ac13                                                                                                                                        |
+| prescaler_lock_384, smaller side about the centred input       | at least 5 %      | 12 %              | 15 %               | 11 %              | prescaler bench, extracted layout, CI run c39ac13                                                                                                                           |
+| prescaler_lock_576, smaller side about the centred input       | at least 5 %      | 14 %              | 24 %               | 12 %              | prescaler bench, extracted layout, CI run c39ac13                                                                                                                           |
+| prescaler_lock_drawn, smaller side of the worse mode           | at least 5 %      | 12 %              | 15 %               | 11 %              | prescaler_drawn bench, extracted layout, CI run c39ac13 (signoff/prescaler.toml)                                                                                            |
+| temperature_ramp_slips, -40 to 125 C in 10 ms, tracking on     | 0 cycles          | 0                 | 0                  | 0                 | model bench, model, CI run c39ac13                                                                                                                                          |
+| quadrature_error, 20 mismatch samples, both modes, untrimmed   | at most 4 deg     | 3.35 deg          | 3.33 deg           | 3.03 deg          | buffer bench, schematic, CI run c39ac13                                                                                                                                     |
+| duty_cycle, worst distance of duty from 50 %, the same samples | at most 2.5 %     | 1.21 %            | 1.61 %             | 1.39 %            | buffer bench, schematic, CI run c39ac13                                                                                                                                     |
+| jitter, 10 kHz to 20 MHz, worse mode, at tt                    | at most 15 ps rms | 10.12 ps rms      | (11.12 ps rms)     | (8.82 ps rms)     | model bench (`cqc.noise`), model on schematic sensitivities and the prescaler's extracted layout, CI run c39ac13, an estimate from simulated sensitivities and device noise |
+| power, locked at 576 MHz, outputs loaded, at tt                | at most 10 mW     | 3.24 mW           | (2.53 mW)          | (4.10 mW)         | loop bench, transistor run of mode 1, extracted prescaler and schematics, receivers included, CI run c39ac13                                                                |
+| bandwidth_384, closed-loop -3 dB, with the pump trim picked    | 1.2 to 1.8 MHz    | 1.535 MHz, trim 8 | 1.539 MHz, trim 11 | 1.488 MHz, trim 5 | model bench, model, CI run c39ac13                                                                                                                                          |
+| bandwidth_576, closed-loop -3 dB, with the pump trim picked    | 1.2 to 1.8 MHz    | 1.586 MHz, trim 8 | 1.493 MHz, trim 12 | 1.466 MHz, trim 6 | model bench, model, CI run c39ac13                                                                                                                                          |
 
 The quadrature and duty figures are the worst of 20 samples and both modes (samples 17, 16 and 17 for quadrature, and 6, 6 and 18 for duty, at tt, ss and ff).
 The ramp held no slip of the loop or of the prescaler in either mode, and its smallest margin of vctrl to the control window was 217, 223 and 297 mV at tt, ss and ff.
-The jitter row is judged at tt alone; the model bench prints the same estimate at ss and ff, given in parentheses.
+The jitter row is judged at tt alone, and the model bench prints the same estimate at ss and ff, given in parentheses.
 The bandwidths hold the VCO's control lag, which the model takes from a block run at each mode's lock point (section 5.7).
-The power row counts the core's supply with the four outputs loaded by the serializer's input, whose own supply is not counted, and the logic's power is added in section 7.
+The power row counts the core's supply, the two receivers included, with the four outputs loaded by the serializer's input, whose own supply is not counted, and the logic's power is added in section 7.
 
 ### 5.2 Stretch rows
 
 The stretch rows below are printed and gate nothing.
-The reference spur is read from the spectrum of the differential output, not from the vctrl ripple through Kvco, which the bench prints beside it as a cross-check (-81.9, -83.1 and -83.1 dBc, worse mode); the locked text of the row still names the ripple.
+The reference spur is read from the spectrum of the differential output, not from the vctrl ripple through Kvco, which the bench prints beside it as a cross-check (-82.7, -92.5 and -83.9 dBc at tt, ss and ff, the larger of the two modes). The locked text of the row still names the ripple.
 
-| row                                           | limit             | tt                  | ss        | ff        | source and run                                                                                                                                                              |
-|-----------------------------------------------|-------------------|---------------------|-----------|-----------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| reference_spur, from the output spectrum in lock | at most -40 dBc   | -61.1 dBc           | -80.5 dBc | -62.4 dBc | loop bench, transistor runs of both modes, extracted prescaler and schematics, CI run 672cbb3, from the spectrum of clk0 - clk180 over the 20 cycles in lock (a whole number of reference periods, Hann window), worse mode |
-| jitter_stretch, 10 kHz to 20 MHz, at tt       | at most 12 ps rms | 10.17 ps rms        |           |           | model bench (`cqc.noise`), model on schematic sensitivities and the prescaler's extracted layout, CI run 672cbb3, an estimate from simulated sensitivities and device noise |
+| row                                              | limit             | tt           | ss        | ff        | source and run                                                                                                                                                                                                              |
+|--------------------------------------------------|-------------------|--------------|-----------|-----------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| reference_spur, from the output spectrum in lock | at most -40 dBc   | -70.5 dBc    | -73.1 dBc | -65.4 dBc | loop bench, transistor runs of both modes, extracted prescaler and schematics, CI run c39ac13, from the spectrum of clk0 - clk180 over the 20 cycles in lock (a whole number of reference periods, Hann window), worse mode |
+| jitter_stretch, 10 kHz to 20 MHz, at tt          | at most 12 ps rms | 10.12 ps rms |           |           | model bench (`cqc.noise`), model on schematic sensitivities and the prescaler's extracted layout, CI run c39ac13, an estimate from simulated sensitivities and device noise                                                 |
 
 ### 5.3 Lock on transistors and model agreement
 
-CI's loop bench uses the specification's two-run alternative at every corner, since the whole loop acquiring lock on transistors takes more than an hour of CPU a mode and corner.
-The settling run keeps the bias, PFD, pump and filter on transistors and replaces the oscillator and dividers by behavioural blocks fitted to the bench's own block runs at that corner; it gives the lock rows.
-Two transistor runs, one in each mode, start from their pre-runs' snapshot with every block on transistors and the prescaler from its extraction, hold 20 reference cycles, and then the reference steps by 300 ps.
-They integrate as the vco bench does (the trapezoidal rule, a 1e10 ohm shunt and ngspice's default tolerances at 1/50 of the VCO period), so the core runs on the band curves that the model takes, within 0.13 % at 384 MHz and 0.52 % at 576 MHz at the three corners.
-The model is started from each run's vctrl and filter plate at the step and compared with it cycle by cycle (Closed loop on transistors, sections 3, 4 and 8.7).
+CI's loop bench uses the specification's two-run alternative at every corner, since the whole loop acquiring lock on transistors takes about an hour of CPU a mode and corner.
+The settling run keeps the bias, the two receivers, the PFD, the pump and the filter on transistors and replaces the oscillator and dividers by behavioural blocks fitted to the bench's own block runs at that corner, and it gives the lock rows.
+Its reference and its behavioural fb each reach their receiver through a kit buffer (sg13g2_buf_2) and 50 fF of route, so the run starts with the two edges 2 ns apart at the PFD.
+Two transistor runs, one in each mode, start from their pre-runs' snapshot with every block on transistors, the receivers included, and the prescaler from its extraction, hold 20 reference cycles, and then the reference steps by 300 ps.
+Their ref pin is driven as a chip would drive it, by a kit buffer (sg13g2_buf_2) into 50 fF of route, and every lock, quiet and step figure is read at the PFD's inputs, behind the receivers.
+They integrate as the vco bench does (the trapezoidal rule, a 1e10 ohm shunt and ngspice's default tolerances at 1/50 of the VCO period), so the core runs on the band curves that the model takes, within 0.50 % at 384 MHz and 0.51 % at 576 MHz at the three corners.
+The model is started from each run's vctrl and filter plate at the step and compared with it cycle by cycle (Closed loop on transistors, sections 3, 4 and 8.9).
 The following table gives the lock and agreement rows.
 
-| row                                                   | limit          | tt      | ss      | ff      | source and run                                                                                                                                                 |
-|-------------------------------------------------------|----------------|---------|---------|---------|----------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| lock_typical, largest ref - fb offset, last 20 cycles | at most 100 ps | 59.8 ps   |         |         | loop bench, settling run at 576 MHz, schematics with behavioural oscillator and dividers, CI run 672cbb3 |
-| lock_corners, the same at every corner                | at most 100 ps | 59.8 ps   | 76.9 ps   | 10.6 ps   | the same |
-| model_agreement, largest model error after the step   | at most 20 %   | 13.2 %   | 4.4 %   | 13.9 %   | loop bench, model against the transistor runs (extracted prescaler and schematics), CI run 672cbb3 |
+| row                                                              | limit          | tt      | ss      | ff      | source and run                                                                                                                                    |
+|------------------------------------------------------------------|----------------|---------|---------|---------|---------------------------------------------------------------------------------------------------------------------------------------------------|
+| lock_typical, largest ref - fb offset at the PFD, last 20 cycles | at most 100 ps | 39.5 ps |         |         | loop bench, settling run at 576 MHz, bias, receivers, PFD, pump and filter on schematics with behavioural oscillator and dividers, CI run c39ac13 |
+| lock_corners, the same at every corner                           | at most 100 ps | 39.5 ps | 54.8 ps | 15.6 ps | the same                                                                                                                                          |
+| model_agreement, largest model error after the step              | at most 20 %   | 13.9 %  | 4.8 %   | 12.1 %  | loop bench, model against the transistor runs (extracted prescaler and schematics), CI run c39ac13                                                |
 
-The model error is the worse mode's. By mode it is 13.2 and 2.8 % at tt, 2.1 and 4.4 % at ss, and 13.9 and 11.0 % at ff (mode 0 and mode 1), so the row now holds at every corner, where CI run 7b57ab3, whose transistor runs integrated with Gear's method, missed it at ff with 23.8 %.
-The transistor runs' quiet rows miss at every corner (section 5.5): over their 20 cycles in lock they drift to 45 to 109 ps, since the bench's reference buffer drives a 50 fF route with an edge of 176 to 353 ps, and the PFD resolves it away from the vdd/2 crossing at which the bench places and measures it (section 8.1).
+The model error is the worse mode's.
+The following table gives the two transistor runs' figures by mode in the same run, on the extracted prescaler and the schematics.
 
-The acquisition runs (`cqc.benches.acquisition`, `make lock` and `make lock-corners`) start the whole core on transistors, with the prescaler's extraction and the model's codes as DC levels, at least 1.5 % fast, at least 30 mV above the lock point and with fb 2 ns early. They acquire lock, and in the same transient the reference steps by 300 ps and then by -150 ps.
-They run outside sign-off, since at 50 to 74 minutes of CPU a mode and corner they would bring `.ci/run` past the 80 minutes aimed at (Closed loop on transistors, section 8.5), so CI's lock rows still come from the settling run (section 8.2, lock_acquisition).
-Their runs of 2026-12-24 gave the figures below (development runs, extracted prescaler and schematics, Closed loop on transistors, section 8.4).
+| figure, transistor runs, 384 / 576 MHz             | tt                  | ss                  | ff                  |
+|----------------------------------------------------|---------------------|---------------------|---------------------|
+| core at the band curve's vctrl, vctrl held         | 383.47 / 575.12 MHz | 382.09 / 573.04 MHz | 383.60 / 575.06 MHz |
+| clk0 in the held pre-run before the judged run     | 384.13 / 576.04 MHz | 384.04 / 575.99 MHz | 384.14 / 575.97 MHz |
+| worst of the 20 cycles before the step, at the PFD | 61.9 / 16.7 ps      | 15.8 / 4.2 ps       | 64.3 / 34.8 ps      |
+| worst of the last three of them (quiet rows)       | 61.9 / 16.7 ps      | 14.0 / 4.2 ps       | 64.3 / 34.8 ps      |
+| fb pin after ref pin over the last three cycles    | 89.7 / 49.2 ps      | 58.8 / 50.5 ps      | 82.0 / 52.5 ps      |
+| model error after the 300 ps step                  | 13.9 / 6.3 %        | 4.8 / 3.0 %         | 5.1 / 12.1 %        |
 
-| figure, acquisition runs | limit | tt, 576 MHz | ss, 384 MHz | ss, 576 MHz | ff, 384 MHz (Gear's method) | ff, 576 MHz |
-|--------------------------|-------|-------------|-------------|-------------|-----------------------------|-------------|
-| start, frequency error / vctrl above the lock point | at least 1.5 % / 30 mV | 1.73 % / 35.4 mV | 1.93 % / 30.7 mV | 2.20 % / 57.9 mV | 2.34 % / 32.0 mV | 1.70 % / 36.0 mV |
-| lock error over the 20 cycles before the steps | at most 100 ps | 49.9 ps | 67.5 ps | 70.9 ps | 67.7 ps | 74.1 ps |
-| worst of the last three cycles before the step | at most 30 ps | 49.9 ps, missed | 67.5 ps, missed | 70.9 ps, missed | 67.7 ps, missed | 66.4 ps, missed |
-| model error, 300 ps step | at most 20 % | 3.9 % | 3.8 % | 5.7 % | 7.8 % | 5.3 % |
-| ten-cycle correction against the model's, 300 ps step | within 10 % | +1.8 % | +4.5 % | +5.9 % | +9.6 % | -5.5 % |
-| model error, -150 ps step, never used to choose the model | at most 20 % | 22.3 %, missed | 20.9 %, missed | 22.2 %, missed | not reached | 4.0 % |
-| reference spur, spectrum of clk0 - clk180, Hann window | at most -40 dBc | -76.7 dBc | -78.5 dBc | -80.4 dBc | -51.3 dBc | -65.9 dBc |
-| power over the judged cycles | | 3.22 mW | 2.21 mW | 2.51 mW | 3.68 mW | 4.08 mW |
+The delay from the ref pin to the fb pin is printed beside the quiet figure, and Reference receiver, section 3, gives the part of it that the two receivers' delays set.
+The quiet rows miss at tt and ff at 384 MHz and at ff at 576 MHz (section 5.5).
+The judged runs still pull in a start error of about 0.02 %, and at 384 MHz clk0 wanders by about 0.015 % between 40 ns windows with vctrl held, whose source is not found (section 8.1).
 
-All figures in this table come from the schematics with the prescaler's extracted layout, from the development runs of 2026-12-24 (Closed loop on transistors, section 8.4).
-The run at tt at 384 MHz stopped with "Timestep too small" on the reference buffer's nodes under both the trapezoidal rule and Gear's method, and the run at ff at 384 MHz, under Gear's method from the start, stopped after its 300 ps step, so its -150 ps step was not reached (section 8.2, acquisition_reference_drive).
-The quiet row misses in every run by the phase offset that the bench's slow reference edge leaves (section 8.1).
+The acquisition runs (`cqc.benches.acquisition`, `make lock` and `make lock-corners`) start the whole core on transistors, receivers included, with the prescaler's extraction and the model's codes as DC levels, at least 1.5 % fast, at least 30 mV above the lock point and with fb 2 ns early. They acquire lock, and in the same transient the reference steps by 300 ps and then by -150 ps.
+They run outside sign-off, since at 3407 and 4183 s of CPU at tt with their pre-runs they would bring `.ci/run` past the 80 minutes aimed at, so CI's lock rows still come from the settling run (section 8.2, lock_acquisition).
+With the receivers and the new PFD they were run at tt alone (`make lock` at commit 2b48919, development runs, extracted prescaler and schematics, ngspice's default tolerances), and both modes ran through under the trapezoidal rule.
+The corners ss and ff were not run again since the receivers went in, and the runs of 2026-12-24 at those corners, before the receivers, are recorded in Closed loop on transistors, section 8.4.
+The following table gives the runs at tt (Closed loop on transistors, section 8.9).
+
+| figure, acquisition runs at tt                                 | limit                  | 384 MHz                     | 576 MHz                            |
+|----------------------------------------------------------------|------------------------|-----------------------------|------------------------------------|
+| start, frequency error / vctrl above the lock point / fb - ref | at least 1.5 % / 30 mV | 2.13 % / 31.5 mV / -1978 ps | 1.79 % / 36.8 mV / -1988 ps        |
+| reference cycles before the steps                              |                        | 98                          | 95                                 |
+| lock error over the 20 cycles before the steps, at the PFD     | at most 100 ps         | 47.1 ps                     | 42.6 ps                            |
+| worst of the last three cycles before the step                 | at most 30 ps          | 23.5 ps                     | 4.1 ps                             |
+| fb pin after ref pin over those three cycles                   |                        | 41.5 ps                     | 26.0 ps                            |
+| model error, 300 ps step                                       | at most 20 %           | 10.2 %                      | 12.7 %                             |
+| ten-cycle correction against the model's, 300 ps step          | within 10 %            | 240.9 / 223.5 ps (+7.8 %)   | 267.4 / 225.0 ps (+18.8 %), missed |
+| model error, -150 ps step, never used to choose the model      | at most 20 %           | 17.5 %                      | 20.3 %, missed                     |
+| reference spur, spectrum of clk0 - clk180, Hann window         | at most -40 dBc        | -67.1 dBc                   | -81.9 dBc                          |
+| power in lock, serializer loads excluded                       |                        | 2.84 mW                     | 3.24 mW                            |
+| CPU with the pre-runs                                          |                        | 3407 s                      | 4183 s                             |
+
+The limits are those of the rows that judge CI's runs, and these runs are judged by none of them.
+Settled from a real error, the 384 MHz run at tt holds its last three cycles within 23.5 ps, where CI's judged run, started in lock, reads 61.9 ps, so the misses of the quiet rows belong to the judged runs' start rather than to the loop's lock point.
 
 ![Lock transient of the acquisition runs at tt](img/lock_transient.png)
 
-The plot shows the 576 MHz acquisition run at tt: the phase error at each reference edge and vctrl, from 1.73 % fast and fb 2 ns early through lock to the 300 ps and -150 ps steps. It uses the schematics with the prescaler's extraction and was drawn by `python3 -m cqc.benches.acquisition --replot build/run/lock/tt --plot doc/img/lock_transient.png` from the tables of the development run of 2026-12-24; the 384 MHz run at tt did not finish, so it is not drawn.
+The plot shows both acquisition runs at tt: the phase error at each reference edge and vctrl, from about 2 % fast and fb 2 ns early through lock to the 300 ps and -150 ps steps.
+It uses the schematics with the prescaler's extraction and is drawn from the tables of the development runs at commit 2b48919 (`make lock`).
 
 ### 5.4 Logic and flow rows
 
@@ -351,9 +378,9 @@ The following table gives its rows.
 
 | row                                                      | limit         | tt            | ss | ff | source and run                                       |
 |----------------------------------------------------------|---------------|---------------|----|----|------------------------------------------------------|
-| logic_bench, failed checks of the cocotb bench           | 0             | 0 in 21 cases |    |    | logic bench, RTL against the model, CI run 672cbb3   |
-| logic_reset, outputs unknown after reset in Icarus       | 0             | 0             |    |    | logic bench, RTL, CI run 672cbb3                     |
-| flow_routing, violations after detailed routing          | 0             | 0             |    |    | flow bench, the flow's routed layout, CI run 672cbb3 |
+| logic_bench, failed checks of the cocotb bench           | 0             | 0 in 21 cases |    |    | logic bench, RTL against the model, CI run c39ac13   |
+| logic_reset, outputs unknown after reset in Icarus       | 0             | 0             |    |    | logic bench, RTL, CI run c39ac13                     |
+| flow_routing, violations after detailed routing          | 0             | 0             |    |    | flow bench, the flow's routed layout, CI run c39ac13 |
 | flow_setup, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 1.237 ns      |    |    | the same                                             |
 | flow_hold, worst hold slack, slow and fast, 5 % derate   | at least 0 ns | 0.108 ns      |    |    | the same                                             |
 
@@ -364,7 +391,7 @@ The power is that of the logic in lock, with the activity of an 85.3 us window i
 
 | figure                            | slow corner | typical corner | fast corner | source and run                                       |
 |-----------------------------------|-------------|----------------|-------------|------------------------------------------------------|
-| worst setup slack                 | 1.237 ns    |                | 3.733 ns    | flow bench, the flow's routed layout, CI run 672cbb3 |
+| worst setup slack                 | 1.237 ns    |                | 3.733 ns    | flow bench, the flow's routed layout, CI run c39ac13 |
 | worst hold slack                  | 0.337 ns    |                | 0.108 ns    | the same                                             |
 | power in lock, simulated activity | 0.526 mW    | 0.651 mW       | 0.806 mW    | the same                                             |
 | cells, fillers excluded           | 4945        |                |             | the same                                             |
@@ -378,69 +405,76 @@ Layout DRC and LVS of the logic are not run, because the flow's `make lvs` fails
 
 ### 5.5 Project rows
 
-The project adds the rows below to guard the control window, the starts, the transistor runs of both modes, the PFD near lock and the standby current.
+The project adds the rows below to guard the control window, the starts, the transistor runs of both modes, the PFD near lock, the reference receiver and the standby current.
 
-| row                                                                | limit                             | tt              | ss              | ff              | source and run                                                                  |
-|--------------------------------------------------------------------|-----------------------------------|-----------------|-----------------|-----------------|---------------------------------------------------------------------------------|
-| mid_low_band, band 0 at vdd/2                                      | at most 384 MHz                   | 308.4 MHz       | 264.2 MHz       | 372.2 MHz       | vco bench, schematic, CI run 672cbb3 |
-| mid_high_band, band 15 at vdd/2                                    | at least 576 MHz                  | 720.0 MHz       | 613.5 MHz       | 825.7 MHz       | vco bench, schematic, CI run 672cbb3 |
-| vco_cold_start, from the common-mode state                         | oscillates                        | yes             | yes             | yes             | vco bench, schematic, CI run 672cbb3 |
-| prescaler_cold_start, from the common-mode state                   | oscillates                        | yes             | yes             | yes             | prescaler bench, extracted layout, CI run 672cbb3 |
-| prescaler_low_code, current code 0, injection held, every cap code | output toggles                    | yes             | yes             | yes             | prescaler bench, extracted layout, CI run 672cbb3 |
-| mode0_quiet, mode1_quiet, worst of the last three cycles in lock   | within 30 ps                      | 108.9 and 70.3 ps, missed | 98.3 and 107.2 ps, missed | 45.2 and 47.1 ps, missed | loop bench, transistor runs, CI run 672cbb3 |
-| mode0_count, mode1_count, VCO cycles per fb cycle                  | exactly 8 and 12                  | 8 and 12        | 8 and 12        | 8 and 12        | loop bench, transistor runs, CI run 672cbb3 |
-| mode0_sign, mode1_sign, correction after the step                  | vctrl falls and the error shrinks | yes             | yes             | yes             | loop bench, transistor runs, CI run 672cbb3 |
-| mode0_correction, ten-cycle correction against the model's         | within 10 %                       | -15.1 %, missed | +1.1 %          | +17.2 %, missed | loop bench, transistor run of mode 0 against the model, CI run 672cbb3 |
-| mode1_correction, the same in mode 1                               | within 10 %                       | -2.2 %          | +3.4 %          | +11.7 %, missed | loop bench, transistor run of mode 1 against the model, CI run 672cbb3 |
-| slip_state_constant, through both transistor runs                 | constant                          | yes             | yes             | yes             | loop bench, transistor runs, CI run 672cbb3 |
-| pfd_dead_zone, largest lag of the sweep not followed               | at most 10 ps                     | 0 ps            | 0 ps            | 0 ps            | pfd bench, schematic, CI run 672cbb3 |
-| standby, supply current of the core with pd set                    | at least 0, at most 10 uA         | 0.19 uA         | 2.37 uA         | 0.06 uA         | loop bench, operating point, extracted prescaler and schematics, CI run 672cbb3 |
+| row                                                                                          | limit                             | tt                           | ss              | ff                                   | source and run                                                                                      |
+|----------------------------------------------------------------------------------------------|-----------------------------------|------------------------------|-----------------|--------------------------------------|-----------------------------------------------------------------------------------------------------|
+| mid_low_band, band 0 at vdd/2                                                                | at most 384 MHz                   | 308.4 MHz                    | 264.2 MHz       | 372.2 MHz                            | vco bench, schematic, CI run c39ac13                                                                |
+| mid_high_band, band 15 at vdd/2                                                              | at least 576 MHz                  | 720.0 MHz                    | 613.5 MHz       | 825.7 MHz                            | vco bench, schematic, CI run c39ac13                                                                |
+| vco_cold_start, from the common-mode state                                                   | oscillates                        | yes                          | yes             | yes                                  | vco bench, schematic, CI run c39ac13                                                                |
+| prescaler_cold_start, from the common-mode state                                             | oscillates                        | yes                          | yes             | yes                                  | prescaler bench, extracted layout, CI run c39ac13                                                   |
+| prescaler_low_code, current code 0, injection held, every cap code                           | output toggles                    | yes                          | yes             | yes                                  | prescaler bench, extracted layout, CI run c39ac13                                                   |
+| mode0_quiet, mode1_quiet, worst of the last three cycles in lock, at the PFD                 | within 30 ps                      | 61.9 ps, missed, and 16.7 ps | 14.0 and 4.2 ps | 64.3 ps, missed, and 34.8 ps, missed | loop bench, transistor runs, extracted prescaler and schematics, CI run c39ac13                     |
+| mode0_count, mode1_count, VCO cycles per fb cycle                                            | exactly 8 and 12                  | 8 and 12                     | 8 and 12        | 8 and 12                             | loop bench, transistor runs, CI run c39ac13                                                         |
+| mode0_sign, mode1_sign, correction after the step                                            | vctrl falls and the error shrinks | yes                          | yes             | yes                                  | loop bench, transistor runs, CI run c39ac13                                                         |
+| mode0_correction, ten-cycle correction against the model's                                   | within 10 %                       | -14.3 %, missed              | -4.5 %          | -1.4 %                               | loop bench, transistor run of mode 0 against the model, CI run c39ac13                              |
+| mode1_correction, the same in mode 1                                                         | within 10 %                       | +5.9 %                       | -2.0 %          | +15.7 %, missed                      | loop bench, transistor run of mode 1 against the model, CI run c39ac13                              |
+| slip_state_constant, through both transistor runs                                            | constant                          | yes                          | yes             | yes                                  | loop bench, transistor runs, CI run c39ac13                                                         |
+| pfd_dead_zone, largest lag of the sweep not followed                                         | at most 10 ps                     | 0 ps                         | 0 ps            | 0 ps                                 | pfd bench, schematic, through the core's receivers, CI run c39ac13                                  |
+| pfd_static_offset, fb lag at which the PFD and pump give no charge                           | within 10 ps either way           | 0.71 ps                      | 0.77 ps         | -0.24 ps                             | pfd bench, schematic, through the core's receivers, CI run c39ac13                                  |
+| refbuf_edge_match, reference receiver's output edge against fb's, ref edges of 100 to 500 ps | at most 20 %                      | 1.05 %                       | 0.28 %          | 1.23 %                               | refbuf bench, schematic, CI run c39ac13                                                             |
+| standby, supply current of the core with pd set                                              | at least 0, at most 10 uA         | 0.19 uA                      | 2.41 uA         | 0.07 uA                              | loop bench, operating point, extracted prescaler and schematics, receivers included, CI run c39ac13 |
 
-The transistor runs corrected 214.9, 238.5 and 257.5 ps over ten cycles in mode 0 against the model's 253.2, 235.8 and 219.7 ps, and 250.2, 244.7 and 258.1 ps in mode 1 against 255.8, 236.7 and 231.1 ps (tt, ss and ff).
-The quiet rows miss because the runs, started from their pre-runs' snapshot, drift over their 20 cycles in lock to the phase offset that the bench's slow reference edge leaves at the PFD, and the corrections at tt and ff start from that moving loop (section 8.1, and Closed loop on transistors, section 8.7).
-The slip detector's smallest timing margin in those runs was 555, 742 and 469 ps.
-The standby current is taken at the logic's reset codes with the reference low, and at most 8.8 nA of it flows through the solver's shunts.
+The transistor runs corrected 221.3, 229.3 and 217.7 ps over ten cycles in mode 0 against the model's 258.1, 240.2 and 220.7 ps, and 261.3, 229.4 and 268.6 ps in mode 1 against 246.8, 234.1 and 232.2 ps (tt, ss and ff).
+The quiet rows miss at tt and ff in mode 0 and at ff in mode 1, because the judged runs, started from their pre-runs' snapshot, still pull in a start error of about 0.02 %, and in mode 0 clk0 also wanders by about 0.015 % with vctrl held.
+The corrections that miss, at tt in mode 0 and at ff in mode 1, start from those loops still pulling in (section 8.1, and failure note "judged runs with the receivers still drifted from a slow start").
+The slip detector's smallest timing margin in those runs was 555, 739 and 468 ps.
+The pfd bench printed the same figures in CI run c39ac13 as in the runs of section 5.9.
+The refbuf bench loads the receivers with the new PFD, and its edge match of 1.05, 0.28 and 1.23 % differs from the 0.48, 0.23 and 1.16 % of the runs at commit 252e23a in section 2.1, which loaded them with the earlier PFD.
+The standby current is taken at the logic's reset codes with the reference low, and at most 10.0 nA of it flows through the solver's shunts.
 The bench takes an operating point only with every node within 10 mV of the rails and with vdd's current returned by the other sources, the metered ground and the shunts.
 A point that fails is solved again from itself with every node set inside the rails (failure note "false operating points of the core in power-down").
 On the prescaler's schematic outside signoff, the checked points gave 0.242, 3.112 and 0.0704 uA at tt, ss and ff on the earlier V-I converter.
 
 ### 5.6 VCO
 
-The following table gives further figures of the vco bench on the schematic in CI run 7b57ab3. They are not rows of the specification.
+The following table gives further figures of the vco bench on the schematic in CI run c39ac13, the same as in CI run 7b57ab3. They are not rows of the specification.
 
 | figure                                         | design aim  | tt               | ss               | ff               | source and run                       |
 |------------------------------------------------|-------------|------------------|------------------|------------------|--------------------------------------|
-| Kvco over the control window                   |             | 247 to 253 MHz/V | 203 to 226 MHz/V | 243 to 284 MHz/V | vco bench, schematic, CI run 7b57ab3 |
-| largest band step at vdd/2                     | at most 5 % | 6.71 %           | 6.39 %           | 6.40 %           | vco bench, schematic, CI run 7b57ab3 |
-| drift at a fixed control voltage, -40 to 125 C | at most 6 % | 0.10 %           | 2.10 %           | 1.92 %           | vco bench, schematic, CI run 7b57ab3 |
+| Kvco over the control window                   |             | 247 to 253 MHz/V | 203 to 226 MHz/V | 243 to 284 MHz/V | vco bench, schematic, CI run c39ac13 |
+| largest band step at vdd/2                     | at most 5 % | 6.71 %           | 6.39 %           | 6.40 %           | vco bench, schematic, CI run c39ac13 |
+| drift at a fixed control voltage, -40 to 125 C | at most 6 % | 0.10 %           | 2.10 %           | 1.92 %           | vco bench, schematic, CI run c39ac13 |
 
 ![VCO tuning curves at tt](img/vco_tuning.png)
 
 The band steps exceed the plan's 5 % because the split-header converter's mid-band rows need a wider band span at tt (VCO band steps and drift, section 5, and section 8.2).
 
-The tuning curves show all 16 bands at tt, each measured at 0.30 V, vdd/2 and vdd - 0.30 V and joined by straight lines, with 384 and 576 MHz dashed (vco bench, schematic, `make plots` at commit 49df7b2, whose circuit is that of CI run 7b57ab3; its range figures of 240.7 and 798.6 MHz equal those of CI run 7b57ab3 at tt).
+The tuning curves show all 16 bands at tt, each measured at 0.30 V, vdd/2 and vdd - 0.30 V and joined by straight lines, with 384 and 576 MHz dashed (vco bench, schematic, `make plots` at commit 49df7b2, whose VCO is that of CI run c39ac13).
+Its range figures of 240.7 and 798.6 MHz equal those of CI run c39ac13 at tt.
 
 ### 5.7 Loop
 
-The following table gives the loop's settings and dynamics at each corner, from the block runs and the model of the model bench in CI run 7b57ab3.
-The reset charge is the net charge that one PFD reset leaves on vctrl, over the pump current, and the lag is the V-I converter's, held as one pole with the phase lag at 1.5 MHz (Loop model, section 2).
+The following table gives the loop's settings and dynamics at each corner, from the block runs and the model of the model bench in CI run c39ac13, with the new PFD and pump.
+The reset charge is the net charge that one PFD reset leaves on vctrl, over the pump current, with the PFD driven through the core's receivers, and the lag is the V-I converter's, held as one pole with the phase lag at 1.5 MHz (Loop model, section 2).
 
-| figure                                                                    | tt                           | ss                           | ff                          | source and run                                        |
-|---------------------------------------------------------------------------|------------------------------|------------------------------|-----------------------------|-------------------------------------------------------|
-| pump current at trim 7, mode 0 / mode 1                                   | 14.00 / 21.00 uA             | 12.03 / 18.03 uA             | 16.21 / 24.31 uA            | model bench, block runs, schematic                    |
-| worst pump trim error against its table                                   | 0.60 %                       | 0.82 %                       | 0.28 %                      | model bench, block runs, schematic                    |
+| figure                                                                    | tt                           | ss                           | ff                           | source and run                                        |
+|---------------------------------------------------------------------------|------------------------------|------------------------------|------------------------------|-------------------------------------------------------|
+| pump current at trim 7, mode 0 / mode 1                                   | 14.01 / 21.01 uA             | 12.03 / 18.04 uA             | 16.22 / 24.32 uA             | model bench, block runs, schematic                    |
+| worst pump trim error against its table                                   | 0.58 %                       | 0.81 %                       | 0.27 %                       | model bench, block runs, schematic                    |
 | filter R, C1, C2                                                          | 12.98 kOhm, 46.2 pF, 3.85 pF | 14.56 kOhm, 50.8 pF, 4.24 pF | 11.58 kOhm, 41.6 pF, 3.47 pF | model bench, block runs, schematic                    |
-| force levels low, mid, high                                               | 0.301, 0.599, 0.897 V        | 0.286, 0.569, 0.852 V        | 0.316, 0.630, 0.943 V       | model bench, block runs, schematic                    |
-| reset charge over the pump current, mode 0 / mode 1                       | -19.1 / -28.4 ps             | -29.6 / -32.8 ps             | 14.8 / 2.3 ps               | model bench, block runs at the lock points, schematic |
-| VCO control lag, mode 0 / mode 1                                          | 1.59 / 1.87 ns               | 2.19 / 2.81 ns               | 1.18 / 1.46 ns              | model bench, block runs at the lock points, schematic |
-| crossover, mode 0 / mode 1                                                | 0.906 / 0.931 MHz            | 0.893 / 0.867 MHz            | 0.897 / 0.884 MHz           | model bench, model                                    |
-| phase margin, mode 0 / mode 1                                             | 55.0 / 54.9 deg              | 54.7 / 54.7 deg              | 54.2 / 54.1 deg             | model bench, model                                    |
-| peaking, mode 0 / mode 1                                                  | 2.01 / 1.98 dB               | 1.78 / 1.82 dB               | 2.35 / 2.37 dB              | model bench, model                                    |
-| band held in the ramp, mode 0 / mode 1                                    | 4 / 12                       | 7 / 14                       | 1 / 9                       | model bench, model                                    |
-| sampler window, mean over the trims                                       | 127 ps                       | 122 ps                       | 115 ps                      | model bench, block runs, schematic                    |
-| sampler trim step, mean                                                   | 60.1 ps                      | 72.5 ps                      | 44.6 ps                     | model bench, block runs, schematic                    |
-| centred locked phase against the window at the best trim, mode 0 / mode 1 | 36 ps inside / 43 ps inside  | 41 ps inside / 27 ps inside  | 43 ps inside / 52 ps inside | model bench, model                                    |
+| force levels low, mid, high                                               | 0.301, 0.599, 0.897 V        | 0.286, 0.569, 0.852 V        | 0.316, 0.630, 0.943 V        | model bench, block runs, schematic                    |
+| reset charge over the pump current, mode 0 / mode 1                       | -18.2 / -14.3 ps             | -9.6 / -7.5 ps               | -16.4 / -11.7 ps             | model bench, block runs at the lock points, schematic |
+| VCO control lag, mode 0 / mode 1                                          | 1.59 / 1.87 ns               | 2.19 / 2.81 ns               | 1.18 / 1.46 ns               | model bench, block runs at the lock points, schematic |
+| crossover, mode 0 / mode 1                                                | 0.906 / 0.931 MHz            | 0.894 / 0.868 MHz            | 0.897 / 0.884 MHz            | model bench, model                                    |
+| phase margin, mode 0 / mode 1                                             | 55.0 / 54.9 deg              | 54.7 / 54.7 deg              | 54.2 / 54.1 deg              | model bench, model                                    |
+| peaking, mode 0 / mode 1                                                  | 2.01 / 1.98 dB               | 1.78 / 1.82 dB               | 2.35 / 2.37 dB               | model bench, model                                    |
+| band held in the ramp, mode 0 / mode 1                                    | 4 / 12                       | 7 / 14                       | 1 / 9                        | model bench, model                                    |
+| sampler window, mean over the trims                                       | 127 ps                       | 122 ps                       | 115 ps                       | model bench, block runs, schematic                    |
+| sampler trim step, mean                                                   | 60.1 ps                      | 72.5 ps                      | 44.6 ps                      | model bench, block runs, schematic                    |
+| centred locked phase against the window at the best trim, mode 0 / mode 1 | 36 ps inside / 42 ps inside  | 40 ps inside / 27 ps inside  | 45 ps inside / 52 ps inside  | model bench, model                                    |
 
+With the earlier PFD and pump, CI run 7b57ab3 gave a reset charge of -19.1 / -28.4, -29.6 / -32.8 and 14.8 / 2.3 ps at tt, ss and ff.
 The sampler's window is an rhigh resistor into an NMOS gate capacitor, whose spreads run against each other, so it stays within the 96 to 144 ps that the design sets at every corner (failure note "window spread over the corners").
 
 ### 5.8 Jitter and phase noise
@@ -448,33 +482,35 @@ The sampler's window is an rhigh resistor into an NMOS gate capacitor, whose spr
 The jitter is an estimate from simulated sensitivities and device noise, made at tt on the schematics and, for the prescaler, on its extracted layout.
 The ring's impulse sensitivity comes from charge kicks in one transient, and the device noise from `.noise` at the cycle's bias points (Jitter estimate, section 1).
 The two VCO sources are shaped by the loop's high-pass, the pump, the filter and the prescaler by its low-pass, and the spectra are integrated from 10 kHz to 20 MHz.
-The following table gives the estimate by source in both modes from the model bench at tt in CI run 7b57ab3, at the lock settings that the model gives from the run's own block runs.
+The following table gives the estimate by source in both modes from the model bench at tt in CI run c39ac13, at the lock settings that the model gives from the run's own block runs.
 
 | source                            | 384 MHz       | 576 MHz      | source and run                                                                                                                                        |
 |-----------------------------------|---------------|--------------|-------------------------------------------------------------------------------------------------------------------------------------------------------|
-| ring                              | 8.62 ps rms   | 8.10 ps rms  | model bench (`cqc.noise`), model on schematic sensitivities, CI run 7b57ab3, an estimate from simulated sensitivities and device noise                |
-| V-I converter and its bias        | 3.59 ps rms   | 3.61 ps rms  | the same                                                                                                                                              |
-| pump                              | 1.55 ps rms   | 1.17 ps rms  | the same                                                                                                                                              |
+| ring                              | 8.62 ps rms   | 8.10 ps rms  | model bench (`cqc.noise`), model on schematic sensitivities, CI run c39ac13, an estimate from simulated sensitivities and device noise                |
+| V-I converter and its bias        | 3.59 ps rms   | 3.60 ps rms  | the same                                                                                                                                              |
+| pump                              | 1.19 ps rms   | 0.88 ps rms  | the same                                                                                                                                              |
 | filter resistor                   | 2.05 ps rms   | 1.39 ps rms  | the same                                                                                                                                              |
 | prescaler, at the output          | 3.12 ps rms   | 1.78 ps rms  | the same run, model on the sensitivities of the prescaler's extracted layout, an estimate from simulated sensitivities and device noise (section 6.3) |
-| total                             | 10.17 ps rms  | 9.22 ps rms  | the same run, an estimate from simulated sensitivities and device noise                                                                               |
+| total                             | 10.12 ps rms  | 9.19 ps rms  | the same run, an estimate from simulated sensitivities and device noise                                                                               |
 | free-running VCO, L(1 MHz)        | -100.4 dBc/Hz | -97.4 dBc/Hz | the same run, schematic, an estimate from simulated sensitivities and device noise                                                                    |
 | free-running ring alone, L(1 MHz) | -100.9 dBc/Hz | -97.8 dBc/Hz | the same                                                                                                                                              |
 
-The plan's figures for the VCO are -103 and -100 dBc/Hz at 1 MHz, which the ring alone misses by 2.1 and 2.2 dB; the V-I converter adds 0.5 dB to it.
-The estimate leaves out the D2S buffers, the TSPC and monitor dividers, the prescaler's injecting and output inverters, the PFD's own timing noise and the reference.
+The plan's figures for the VCO are -103 and -100 dBc/Hz at 1 MHz, which the ring alone misses by 2.1 and 2.2 dB, and the V-I converter adds 0.5 dB to it.
+The pump's part follows the PFD's up and dn pulse in lock, which the model bench puts at 333 ps at tt in the same run. The earlier PFD's longer pulse gave 1.55 and 1.17 ps rms in CI run 7b57ab3.
+The estimate leaves out the receivers, the D2S buffers, the TSPC and monitor dividers, the prescaler's injecting and output inverters, the PFD's own timing noise and the reference.
 The ring is now the largest source, and most of the converter's part is the controlled diode's and the gate filter resistor's noise (Jitter estimate, section 2.1).
 
-The following table gives the total by corner, from the same run; the rows are judged at tt alone.
+The following table gives the total by corner from the same run. The rows are judged at tt alone.
 
-| mode    | tt           | ss           | ff          | source and run |
-|---------|--------------|--------------|-------------|----------------|
-| 384 MHz | 10.17 ps rms | 11.18 ps rms | 8.86 ps rms | model bench (`cqc.noise`), model on schematic sensitivities and the prescaler's extracted layout, CI run 7b57ab3, an estimate from simulated sensitivities and device noise |
-| 576 MHz | 9.22 ps rms  | 9.35 ps rms  | 8.08 ps rms | the same |
+| mode    | tt           | ss           | ff          | source and run                                                                                                                                                              |
+|---------|--------------|--------------|-------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| 384 MHz | 10.12 ps rms | 11.12 ps rms | 8.82 ps rms | model bench (`cqc.noise`), model on schematic sensitivities and the prescaler's extracted layout, CI run c39ac13, an estimate from simulated sensitivities and device noise |
+| 576 MHz | 9.19 ps rms  | 9.30 ps rms  | 8.06 ps rms | the same                                                                                                                                                                    |
 
 ![Phase noise by source at tt](img/phase_noise.png)
 
-The plot shows the closed-loop phase noise by source in both modes, an estimate from simulated sensitivities and device noise (`make plots` at commit 49df7b2, `python3 -m cqc.noise --corner tt` with the model's typical parameters, schematics and the prescaler's extracted layout, Jitter estimate, section 4). Its totals of 10.37 and 9.32 ps rms differ from the model bench's by the typical parameters in place of the block runs.
+The plot shows the closed-loop phase noise by source in both modes, an estimate from simulated sensitivities and device noise (`make plots` at commit 49df7b2, `python3 -m cqc.noise --corner tt` with the model's typical parameters, schematics with the earlier PFD and the prescaler's extracted layout, Jitter estimate, section 4).
+Its totals of 10.37 and 9.32 ps rms differ from the model bench's by the typical parameters in place of the block runs and by the earlier PFD's pulse.
 
 ### 5.9 PFD near lock
 
@@ -496,14 +532,16 @@ The gain lies 8 to 10 % above the pump's DC current, about 3 points of it from t
 
 ### 5.10 Faults
 
-Each configuration applies its deliberate faults to a copy of the tree and must see the named row fail. The following table gives what CI run 7b57ab3 found.
+Each configuration applies its deliberate faults to a copy of the tree and must see the named row fail. The following table gives what CI run c39ac13 found, the same as CI run 7b57ab3.
 
-| fault                    | what it breaks                                           | caught by, in CI run 7b57ab3                                                  |
-|--------------------------|----------------------------------------------------------|-------------------------------------------------------------------------------|
-| filter-resistor-width    | filter resistor drawn 2 um wide, about 6.5 kOhm          | bandwidth_576, 0.882 to 0.979 MHz at the three corners against 1.2 to 1.8 MHz |
-| logic-slip-state-ignored | the slip_state compare of the lock detector              | logic_bench, 3 failed checks against 0                                        |
-| pfd-inputs-crossed       | the PFD's flip-flops clocked by each other's input       | pfd_dead_zone, 50 ps at the three corners against at most 10 ps               |
-| layout-cap-bits-swapped  | two capacitor DAC bits swapped in the prescaler's layout | the lvs check, which finds the capacitors' areas swapped                      |
+| fault                    | what it breaks                                                         | caught by, in CI run c39ac13                                                  |
+|--------------------------|------------------------------------------------------------------------|-------------------------------------------------------------------------------|
+| filter-resistor-width    | filter resistor drawn 2 um wide, about 6.5 kOhm                        | bandwidth_576, 0.882 to 0.979 MHz at the three corners against 1.2 to 1.8 MHz |
+| logic-slip-state-ignored | the slip_state compare of the lock detector                            | logic_bench, 3 failed checks against 0                                        |
+| pfd-inputs-crossed       | the PFD's input inverters swapped, so up follows fb and dn follows ref | pfd_dead_zone, 50 ps at the three corners against at most 10 ps               |
+| layout-cap-bits-swapped  | two capacitor DAC bits swapped in the prescaler's layout               | the lvs check, which finds the capacitors' areas swapped                      |
+
+The faults took 825 s of the loop's configuration and 10 s of the prescaler's.
 
 ## 6 Prescaler
 
@@ -514,17 +552,17 @@ Every figure of this section comes from its extracted layout, unless the schemat
 
 ### 6.1 Lock range
 
-The following table gives the prescaler bench's centring and lock range on the extracted layout in CI run 7b57ab3.
+The following table gives the prescaler bench's centring and lock range on the extracted layout in CI run c39ac13, the same as in CI run 7b57ab3.
 The edges are found in steps of 1 %, and an edge that still locks at 25 % is given as 25 %.
 The prescaler_drawn bench of the prescaler's configuration found the same centres and edges in the same run.
 
 | figure                                  | limit             | tt        | ss        | ff        | source and run                                    |
 |-----------------------------------------|-------------------|-----------|-----------|-----------|---------------------------------------------------|
-| centre at 384 MHz, cap and current code |                   | 1, 36     | 1, 50     | 2, 63     | prescaler bench, extracted layout, CI run 7b57ab3 |
-| lock range at 384 MHz, low / high       | at least 5 % each | 12 / 16 % | 15 / 25 % | 11 / 14 % | prescaler bench, extracted layout, CI run 7b57ab3 |
-| centre at 576 MHz, cap and current code |                   | 1, 39     | 1, 76     | 2, 67     | prescaler bench, extracted layout, CI run 7b57ab3 |
-| lock range at 576 MHz, low / high       | at least 5 % each | 14 / 22 % | 25 / 24 % | 12 / 21 % | prescaler bench, extracted layout, CI run 7b57ab3 |
-| current DAC step (LSB)                  |                   | 0.79 %    | 0.68 %    | 0.65 %    | prescaler bench, extracted layout, CI run 7b57ab3 |
+| centre at 384 MHz, cap and current code |                   | 1, 36     | 1, 50     | 2, 63     | prescaler bench, extracted layout, CI run c39ac13 |
+| lock range at 384 MHz, low / high       | at least 5 % each | 12 / 16 % | 15 / 25 % | 11 / 14 % | prescaler bench, extracted layout, CI run c39ac13 |
+| centre at 576 MHz, cap and current code |                   | 1, 39     | 1, 76     | 2, 67     | prescaler bench, extracted layout, CI run c39ac13 |
+| lock range at 576 MHz, low / high       | at least 5 % each | 14 / 22 % | 25 / 24 % | 12 / 21 % | prescaler bench, extracted layout, CI run c39ac13 |
+| current DAC step (LSB)                  |                   | 0.79 %    | 0.68 %    | 0.65 %    | prescaler bench, extracted layout, CI run c39ac13 |
 
 Every centre lies in the middle half of the current DAC, and every corner keeps a capacitor code in reserve on each side of its centre (Prescaler layout, section 6).
 
@@ -534,7 +572,7 @@ The following table gives the prescaler's supply power, locked at 576 MHz.
 
 | figure                   | tt     | ss     | ff     | source and run                                    |
 |--------------------------|--------|--------|--------|---------------------------------------------------|
-| power, locked at 576 MHz | 175 uW | 170 uW | 222 uW | prescaler bench, extracted layout, CI run 7b57ab3 |
+| power, locked at 576 MHz | 175 uW | 170 uW | 222 uW | prescaler bench, extracted layout, CI run c39ac13 |
 
 ### 6.3 Jitter
 
@@ -545,12 +583,12 @@ The following table gives the figures at tt.
 
 | figure                                                        | 384 MHz           | 576 MHz            | source and run                                                                                                         |
 |---------------------------------------------------------------|-------------------|--------------------|------------------------------------------------------------------------------------------------------------------------|
-| additive jitter at the prescaler's output, 10 kHz to 20 MHz   | 4.80 ps rms       | 2.73 ps rms        | model bench (`cqc.noise`), extracted layout, CI run 7b57ab3, an estimate from simulated sensitivities and device noise |
+| additive jitter at the prescaler's output, 10 kHz to 20 MHz   | 4.80 ps rms       | 2.73 ps rms        | model bench (`cqc.noise`), extracted layout, CI run c39ac13, an estimate from simulated sensitivities and device noise |
 | jitter at the VCO's output through the loop, 10 kHz to 20 MHz | 3.12 ps rms       | 1.78 ps rms        | the same                                                                                                               |
 | free-running L(1 MHz) at its output, injectors held on        | -80.1 dBc/Hz      | -77.3 dBc/Hz       | the same                                                                                                               |
 | centred cap and current code                                  | 1, 37             | 1, 36              | the same, centred by the model on the block runs' curves                                                               |
-| detuning of the lock, fraction of the input                   | -1.26 %           | -0.12 %            | the same                                                                                                               |
-| locking corner, from the block runs' half lock range          | 71.6 MHz (18.7 %) | 113.9 MHz (19.8 %) | the same, half lock range from the block runs on the extracted layout                                                  |
+| detuning of the lock, fraction of the input                   | -1.27 %           | -0.10 %            | the same                                                                                                               |
+| locking corner, from the block runs' half lock range          | 71.6 MHz (18.7 %) | 113.8 MHz (19.7 %) | the same, half lock range from the block runs on the extracted layout                                                  |
 
 The worse mode is 384 MHz, where `prescaler_jitter_ps` is 3.12 ps rms at the output and `prescaler_own_jitter_ps` 4.80 ps rms at the prescaler's output, both estimates from simulated sensitivities and device noise.
 Most of it is flicker noise of the current that feeds the ring's supply node, from the current DAC, its mirror and the bias.
@@ -559,18 +597,18 @@ Only tt was run.
 
 ### 6.4 Layout, checks and area
 
-The following table gives the checks of the prescaler's configuration and its extracted figures in CI run 7b57ab3.
+The following table gives the checks of the prescaler's configuration and its extracted figures in CI run c39ac13, the same as in CI run 7b57ab3.
 
 | check or figure                                | result                         | source and run                                             |
 |------------------------------------------------|--------------------------------|------------------------------------------------------------|
-| DRC, the kit's KLayout deck                    | no violation                   | drc check, layout, CI run 7b57ab3 (signoff/prescaler.toml) |
-| LVS against the xschem netlist                 | 116 devices and 18 ports match | lvs check, layout, CI run 7b57ab3                          |
-| extracted wiring, whole block                  | 504.5 fF, capacitance only     | pex check, extracted layout, CI run 7b57ab3                |
-| area                                           | 6396.9 um2                     | lvs check (cqc_prescaler.area_um2), layout, CI run 7b57ab3 |
+| DRC, the kit's KLayout deck                    | no violation                   | drc check, layout, CI run c39ac13 (signoff/prescaler.toml) |
+| LVS against the xschem netlist                 | 116 devices and 18 ports match | lvs check, layout, CI run c39ac13                          |
+| extracted wiring, whole block                  | 504.5 fF, capacitance only     | pex check, extracted layout, CI run c39ac13                |
+| area                                           | 6396.9 um2                     | lvs check (cqc_prescaler.area_um2), layout, CI run c39ac13 |
 | bounding box                                   | 94.65 um by 67.58 um           | layout of commit bb15046 (Prescaler layout, section 4)     |
-| wiring of tail_a and tail_b                    | 2.33 and 2.30 fF               | prescaler bench, extracted layout, CI run 7b57ab3          |
-| wiring of the injector gates gate_a and gate_b | 3.46 and 3.98 fF               | prescaler bench, extracted layout, CI run 7b57ab3          |
-| layout fault (capacitor bits swapped)          | caught by LVS                  | faults check, CI run 7b57ab3 (section 5.10)                |
+| wiring of tail_a and tail_b                    | 2.33 and 2.30 fF               | prescaler bench, extracted layout, CI run c39ac13          |
+| wiring of the injector gates gate_a and gate_b | 3.46 and 3.98 fF               | prescaler bench, extracted layout, CI run c39ac13          |
+| layout fault (capacitor bits swapped)          | caught by LVS                  | faults check, CI run c39ac13 (section 5.10)                |
 
 The density and antenna rules of the kit are not run (Prescaler layout, section 3).
 The tails' wiring matters because the injection efficiency falls as each tail node's capacitance grows.
@@ -582,13 +620,13 @@ The picture is drawn by KLayout with the kit's layer colours from the GDS that t
 ### 6.5 Schematic against extraction
 
 CI runs the prescaler bench on the extraction alone. `make prescaler-twin` runs it at tt with `--twin`, which also centres the schematic netlist, whose ring holds no wire loads, so that the two stand side by side.
-The following table gives that comparison from the development run under `signoff sim` at commit bb15046 (Prescaler layout, section 7), with the extraction of CI run 7b57ab3 below it.
+The following table gives that comparison from the development run under `signoff sim` at commit bb15046 (Prescaler layout, section 7), with the extraction of CI run c39ac13 below it.
 
 | netlist                            | 384 MHz centre (cap, code) | 384 MHz lock, low / high | 576 MHz centre (cap, code) | 576 MHz lock, low / high | source and run                                      |
 |------------------------------------|----------------------------|--------------------------|----------------------------|--------------------------|-----------------------------------------------------|
 | schematic                          | 2, 38                      | 11 / 16 %                | 2, 41                      | 13 / 22 %                | prescaler bench with `--twin` at tt, commit bb15046 |
 | extracted layout                   | 1, 36                      | 12 / 15 %                | 1, 39                      | 14 / 21 %                | the same run                                        |
-| extracted layout, present revision | 1, 36                      | 12 / 16 %                | 1, 39                      | 14 / 22 %                | prescaler bench at tt, CI run 7b57ab3               |
+| extracted layout, present revision | 1, 36                      | 12 / 16 %                | 1, 39                      | 14 / 22 %                | prescaler bench at tt, CI run c39ac13               |
 
 The extracted ring wiring takes the place of about one capacitor step, so the extracted ring centres one capacitor code faster at nearly the same current code, and its lock range moves by at most 1 % on either side.
 The schematic was not run beside the present extraction.
@@ -599,32 +637,33 @@ The following table gives the supply power at 576 MHz, as a whole and by block, 
 The block figures come from separate benches, so they do not add up to the core's figure exactly.
 The logic's figures are those of the kit's typical, slow and fast Liberty corners, given in the tt, ss and ff columns.
 
-| row                                           | limit               | tt       | ss       | ff       | source and run                                                                                               |
-|-----------------------------------------------|---------------------|----------|----------|----------|--------------------------------------------------------------------------------------------------------------|
-| power, core locked at 576 MHz, outputs loaded | at most 10 mW at tt | 3.21 mW  | 2.51 mW  | 4.08 mW  | loop bench, transistor run of mode 1, extracted prescaler and schematics, CI run 672cbb3 |
-| VCO ring and V-I converter near 576 MHz       |                     | 1.41 mW  | 1.04 mW  | 1.70 mW  | vco bench, schematic, CI run 7b57ab3 |
-| eight D2S buffers near 576 MHz                |                     | 1.17 mW  | 0.89 mW  | 1.66 mW  | vco bench, schematic, CI run 7b57ab3 |
-| prescaler, locked at 576 MHz                  |                     | 0.175 mW | 0.170 mW | 0.222 mW | prescaler bench, extracted layout, CI run 7b57ab3                                                            |
-| PFD                                           |                     | 0.018 mW | not run  | not run  | development deck of the PFD at tt, schematic (Small blocks at the crossings of the corner ranges, section 2) |
-| bypass divider at 576 MHz                     |                     | 0.026 mW | not run  | not run  | development deck of the divider at tt, schematic (the same page, section 4)                                  |
-| bias                                          |                     | 0.031 mW | not run  | not run  | development deck of the bias at tt, schematic (the same page, section 7)                                     |
-| logic in lock at 48 MHz, simulated activity   |                     | 0.651 mW | 0.526 mW | 0.806 mW | flow bench, the flow's routed layout, CI run 672cbb3 |
-| IP in lock at 576 MHz, core and logic         |                     | 3.87 mW  |          |          | sum of the core's row (loop bench) and the logic's typical corner (flow bench), CI run 672cbb3 |
-| standby supply current of the core, pd set    | at least 0, at most 10 uA | 0.19 uA  | 2.37 uA  | 0.06 uA  | loop bench, operating point, extracted prescaler and schematics, CI run 672cbb3 |
+| row                                           | limit                     | tt       | ss       | ff       | source and run                                                                                                   |
+|-----------------------------------------------|---------------------------|----------|----------|----------|------------------------------------------------------------------------------------------------------------------|
+| power, core locked at 576 MHz, outputs loaded | at most 10 mW at tt       | 3.24 mW  | 2.53 mW  | 4.10 mW  | loop bench, transistor run of mode 1, extracted prescaler and schematics, receivers included, CI run c39ac13     |
+| VCO ring and V-I converter near 576 MHz       |                           | 1.41 mW  | 1.04 mW  | 1.70 mW  | vco bench, schematic, CI run c39ac13                                                                             |
+| eight D2S buffers near 576 MHz                |                           | 1.17 mW  | 0.89 mW  | 1.66 mW  | vco bench, schematic, CI run c39ac13                                                                             |
+| prescaler, locked at 576 MHz                  |                           | 0.175 mW | 0.170 mW | 0.222 mW | prescaler bench, extracted layout, CI run c39ac13                                                                |
+| two receivers at 48 MHz                       |                           | 0.012 mW | 0.011 mW | 0.014 mW | refbuf bench, schematic, CI run c39ac13, supply current (10.1, 9.5 and 10.9 uA) times vdd                        |
+| PFD at 48 MHz, fb aligned                     |                           | 0.023 mW | 0.020 mW | 0.026 mW | development deck of the PFD, schematic, commit ddc485f (PFD and pump near lock, section 8)                       |
+| bypass divider at 576 MHz                     |                           | 0.026 mW | not run  | not run  | development deck of the divider at tt, schematic (Small blocks at the crossings of the corner ranges, section 4) |
+| bias                                          |                           | 0.031 mW | not run  | not run  | development deck of the bias at tt, schematic (the same page, section 7)                                         |
+| logic in lock at 48 MHz, simulated activity   |                           | 0.651 mW | 0.526 mW | 0.806 mW | flow bench, the flow's routed layout, CI run c39ac13                                                             |
+| IP in lock at 576 MHz, core and logic         |                           | 3.89 mW  |          |          | sum of the core's row (loop bench) and the logic's typical corner (flow bench), CI run c39ac13                   |
+| standby supply current of the core, pd set    | at least 0, at most 10 uA | 0.19 uA  | 2.41 uA  | 0.07 uA  | loop bench, operating point, extracted prescaler and schematics, receivers included, CI run c39ac13              |
 
-At tt the IP draws 3.87 mW in lock at 576 MHz: the core's 3.21 mW from the transistor run of the loop bench and the logic's 0.65 mW at the typical Liberty corner from the flow bench, both in CI run 672cbb3.
-The core's row counts neither the logic nor the serializer's input, and the standby row counts the core alone, without the logic's leakage.
+At tt the IP draws 3.89 mW in lock at 576 MHz. That is the core's 3.24 mW from the transistor run of the loop bench and the logic's 0.65 mW at the typical Liberty corner from the flow bench, both in CI run c39ac13.
+The core's row counts the two receivers but neither the logic nor the serializer's input, and the standby row counts the core alone, without the logic's leakage.
 
 The following table gives the area that is known.
 Only the prescaler and the logic have a layout, so the IP's area is not known yet.
 
 | row                                 | value      | source and run                                                                                           |
 |-------------------------------------|------------|----------------------------------------------------------------------------------------------------------|
-| prescaler                           | 6396.9 um2 | lvs check, layout, CI run 7b57ab3 (signoff/prescaler.toml)                                               |
+| prescaler                           | 6396.9 um2 | lvs check, layout, CI run c39ac13 (signoff/prescaler.toml)                                               |
 | loop filter capacitors, device area | 33,280 um2 | schematic of cqc_lf, C1 of 12 cap_cmim of 50 um by 51.2 um, C2 of 50 um by 51.2 um, spacing not counted |
 | VCO gate filter capacitor, device area | 51,200 um2 | schematic of cqc_vco_vi, C2 of 8 cap_cmim of 80 um by 80 um (77 pF), spacing not counted |
-| logic cells, fillers excluded       | 4945       | flow bench, the flow's routed layout, CI run 7b57ab3 |
-| area of the logic's cells           | 62111 um2  | flow bench, the flow's routed layout, CI run 7b57ab3 |
+| logic cells, fillers excluded       | 4945       | flow bench, the flow's routed layout, CI run c39ac13 |
+| area of the logic's cells           | 62111 um2  | flow bench, the flow's routed layout, CI run c39ac13 |
 
 The flow places the logic's cells at a core utilisation of 40 % to leave room for pin access, so its block is larger than the area of its cells (customquadclock logic flow, section 3).
 
@@ -634,33 +673,38 @@ The flow places the logic's cells at a core utilisation of 40 % to leave room fo
 
 The rows below are not met. Each stands in `signoff/pending` with its best figure, and each still runs and prints in CI.
 
-| row              | limit                      | best figure | source and run | attempts recorded in |
-|------------------|----------------------------|-------------|----------------|----------------------|
-| mode0_quiet      | three cycles within 30 ps  | 108.9 / 98.3 / 45.2 ps at tt / ss / ff over the last three of 20 cycles in lock; 13.0 / 8.5 / 13.1 ps with 3 cycles in lock in CI run 7b57ab3 | loop bench, transistor run of mode 0, CI run 672cbb3 | failure note "the transistor runs of 2026-12-24 settled to a phase offset"; Closed loop on transistors, section 8.7 |
-| mode1_quiet      | three cycles within 30 ps  | 70.3 / 107.2 / 47.1 ps; 3.3 / 2.0 / 9.5 ps with 3 cycles in lock in CI run 7b57ab3 | loop bench, transistor run of mode 1, CI run 672cbb3 | the same |
-| mode0_correction | within 10 % of the model's | the 384 MHz run corrects 214.9 / 238.5 / 257.5 ps over ten cycles against the model's 253.2 / 235.8 / 219.7 ps at tt / ss / ff (-15.1 / +1.1 / +17.2 %), so the row misses at tt and ff | loop bench, transistor run of mode 0 against the model, CI run 672cbb3 | Closed loop on transistors, sections 6.2 to 6.4 (rounds 1 to 8), 6.6 and 8.6 |
-| mode1_correction | within 10 % of the model's | the 576 MHz run corrects 258.1 ps against the model's 231.1 ps at ff (+11.7 %), and meets the row at tt (-2.2 %) and ss (+3.4 %) | loop bench, transistor run of mode 1 against the model, CI run 672cbb3 | the same |
+| row              | limit                      | best figure                                                                                                                                          | source and run                                                                           | attempts recorded in                                                                                                                                |
+|------------------|----------------------------|------------------------------------------------------------------------------------------------------------------------------------------------------|------------------------------------------------------------------------------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------|
+| mode0_quiet      | three cycles within 30 ps  | 61.9 / 14.0 / 64.3 ps at tt / ss / ff over the last three of 20 cycles in lock, read at the PFD behind the receivers, so the row misses at tt and ff | loop bench, transistor run of mode 0, extracted prescaler and schematics, CI run c39ac13 | failure note "judged runs with the receivers still drifted from a slow start", three attempts on the start; Closed loop on transistors, section 8.9 |
+| mode1_quiet      | three cycles within 30 ps  | 16.7 / 4.2 / 34.8 ps, so the row misses at ff alone                                                                                                  | loop bench, transistor run of mode 1, extracted prescaler and schematics, CI run c39ac13 | the same                                                                                                                                            |
+| mode0_correction | within 10 % of the model's | the 384 MHz run corrects 221.3 ps over ten cycles against the model's 258.1 ps at tt (-14.3 %), and meets the row at ss (-4.5 %) and ff (-1.4 %)     | loop bench, transistor run of mode 0 against the model, CI run c39ac13                   | failure note "judged runs with the receivers still drifted from a slow start", three attempts on the start                                          |
+| mode1_correction | within 10 % of the model's | the 576 MHz run corrects 268.6 ps against the model's 232.2 ps at ff (+15.7 %), and meets the row at tt (+5.9 %) and ss (-2.0 %)                     | loop bench, transistor run of mode 1 against the model, CI run c39ac13                   | Closed loop on transistors, sections 6.2 to 6.4 (eight earlier rounds), and the three attempts of that failure note                                 |
 
-The jitter rows are met since the split-header converter: 10.17 ps rms at tt against 15 ps and the stretch row's 12 ps (section 5.1), where CI run c3e87fa gave 39.2 ps rms on the earlier converter.
-model_agreement is met at every corner since CI's transistor runs integrate as the vco bench does, where CI run 7b57ab3, with Gear's method, missed it at ff.
-The quiet rows miss since the transistor runs hold 20 cycles in lock before the step, which the output spectrum needs: the bench's reference buffer, `sg13g2_buf_2` into a 50 fF route, gives the reference an edge of 176 to 353 ps at the PFD, which resolves it away from the vdd/2 crossing at which the bench places and measures it, so a start with both crossings together drifts to the loop's own lock point 45 to 109 ps away. With `sg13g2_buf_8` into the same route a development deck at ss settled toward 10 ps instead, and the loop bench with that drive, run outside sign-off, met both quiet rows at tt (24.1 and 17.1 ps) and came to 36.8 and 38.9 ps at ss; the benches do not carry that drive yet. The corrections at tt and ff start from that moving loop.
+The jitter rows are met since the split-header converter: 10.12 ps rms at tt against 15 ps and the stretch row's 12 ps (section 5.1), where CI run c3e87fa gave 39.2 ps rms on the earlier converter.
+model_agreement is met at every corner, at 13.9 % at worst (section 5.3).
+The quiet rows are read at the PFD's inputs, behind the core's receivers, so the reference's slow edge from the chip's route no longer reaches the PFD.
+They miss because the judged runs, started from their pre-runs' snapshot, still pull in a start error of about 0.02 %, and the 384 MHz run's clk0 wanders by about 0.015 % between 40 ns windows with vctrl held, whose source in the core is not found yet.
+The corrections miss where the 300 ps step starts from a loop still pulling in, at tt at 384 MHz and at ff at 576 MHz.
+Started from a real error, the acquisition run at tt at 384 MHz holds its last three cycles within 23.5 ps, so the misses belong to the judged runs' start rather than to the loop's lock point (section 5.3).
 
 ### 8.2 Open findings
 
-The items below stand in `signoff/pending` as parts not built yet or open findings. None of them breaks a row of the specification, but each bears on the figures of this datasheet.
+The items below stand in `signoff/pending` as parts not built yet or open findings. None of them is a row that CI misses, but each bears on the figures of this datasheet or on the IP's use.
 
-| item                    | figure | source and run |
-|-------------------------|--------|----------------|
-| prescaler_drawn_time    | the prescaler bench takes 282 / 434 / 279 s of CPU at tt / ss / ff and the drawn bench 237 / 384 / 253 s against 5 minutes, so both miss at ss; in CI run 7b57ab3 they took 335 / 512 / 335 s and 280 / 469 / 307 s | CI run 672cbb3, three recorded attempts in Run times, section 11 |
-| buffer_bench_time       | one mismatch sample of the buffer bench takes 27 to 45 s of CPU against 30 s; 34 to 54 s in CI run 7b57ab3 | CI run 672cbb3 (Run times, section 14) |
-| vco_band_step           | the largest band step at vdd/2 is 6.71 / 6.39 / 6.40 % at tt / ss / ff and 5.45 to 6.73 % at the crossings against the plan's 5 %, out of reach with the mid-band rows, and the model's ramp keeps at least 217 mV of window margin instead | vco bench and model bench, CI run 7b57ab3, and development runs at the crossings (VCO band steps and drift, sections 4 and 5) |
-| loop_bench_time         | the loop bench takes 2268 / 2073 / 2532 s of CPU at tt / ss / ff against 20 minutes with its block runs read from the model bench's store, of which each transistor run with its pre-runs 910 to 1230 s and the settling run 185 to 198 s, and 3540 / 3177 / 3962 s with its own block runs | CI run 672cbb3 and development runs at commit 47f288d; three recorded attempts in Run times, section 12, and the times of section 16 |
-| model_bench_time        | the model bench takes 800 / 781 / 851 s of CPU at tt / ss / ff against 6 minutes, block runs of 458 to 515 s and model figures of 323 to 336 s, most of them the jitter estimate, which runs at every corner; 917 / 889 / 995 s in CI run 7b57ab3 | CI run 672cbb3, three recorded attempts in Run times, section 12 |
-| prescaler_crossing_time | on the extracted layout the prescaler bench took 380 s at ss_cold, 357 s at ff_hot and 385 s at ss_bcs against 300 s, each mode measuring its lock range twice, and 209 s at ff_wcs | runs with `--extracted` outside sign-off at commits 7eef6fc and adbfda1 (Small blocks at the crossings of the corner ranges, section 9) |
-| slip_margin_corners     | on the extracted prescaler the slip flip-flop keeps at least 359 ps on the early side (ff, 576 MHz, -10 %) and 247 ps on the late side (ss, 576 MHz, +21 %) about 2 % inside the lock edges at tt, ss, ff and the four crossings, and at ss_cold in the 576 MHz mode the slip deck did not lock at +16 or +19 %, so the late side there is known only up to +3 % (1000 ps) | slip script with `--extracted` at commits 0e8a422 to e00019f (the same page, section 11) |
-| lock_acquisition        | lock_typical and lock_corners still come from the settling run; the acquisition runs of the whole core, started at least 1.5 % fast, 30 mV above the lock point and 2 ns in phase, locked within 49.9 / 70.9 ps at tt / ss at 576 MHz, 67.5 ps at ss and 67.7 ps at ff (Gear's method) at 384 MHz and 74.1 ps at ff at 576 MHz, while the tt run at 384 MHz stopped on the reference buffer's nodes; at 50 to 74 minutes of CPU a run they would bring `.ci/run` past the 80 minutes aimed at | `cqc.benches.acquisition`, development runs of 2026-12-24 (Closed loop on transistors, sections 8.4 and 8.5); design review, finding 19 |
-| model_second_step       | on the -150 ps step, never used to choose the model, the model misses by 22.3 % at tt at 576 MHz, 20.9 % at ss at 384 MHz and 22.2 % at ss at 576 MHz, and meets it at ff at 576 MHz (4.0 %); the comparison is set mostly by the lock point's estimate while the loop still moves after the first step; CI's model_agreement judges the 300 ps step alone | the same development runs (Closed loop on transistors, section 8.8); design review, finding 21 |
-| acquisition_reference_drive | the acquisition runs at 384 MHz stop with "Timestep too small" on the reference buffer's nodes under the trapezoidal rule (tt at 1137 ns, ff at 253 and 531 ns) and under Gear's method (tt at 541 ns, ff at 2013 ns), with the reference straight into `sg13g2_buf_2` and its 50 fF route, which also leaves the quiet rows' phase offset; `sg13g2_buf_8` into the route removed the offset on a development deck | the same development runs (failure note "the transistor runs of 2026-12-24 settled to a phase offset") |
-| standby_relock          | the fast relock from standby that keeps the band and centring codes, the specification's later work, is not built; pd leads back through the full calibration of 215 to 328 us | specification, later work |
+| item                    | figure                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                      | source and run                                                                                                                                                                                |
+|-------------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| prescaler_drawn_time    | the prescaler bench takes 278 / 434 / 270 s of CPU at tt / ss / ff and the drawn bench 233 / 379 / 242 s against 5 minutes, so both miss at ss                                                                                                                                                                                                                                                                                                                                                                                                                                                                              | CI run c39ac13, three recorded attempts in Run times, section 11                                                                                                                              |
+| buffer_bench_time       | one mismatch sample of the buffer bench takes 26 to 43 s of CPU against 30 s, 27 to 45 s in CI run 672cbb3 and 20 to 28 s in CI run c3e87fa on a less loaded machine, with no attempt on it yet                                                                                                                                                                                                                                                                                                                                                                                                                             | CI run c39ac13 (Run times, sections 14 and 17)                                                                                                                                                |
+| vco_band_step           | the largest band step at vdd/2 is 6.71 / 6.39 / 6.40 % at tt / ss / ff and 5.45 to 6.73 % at the crossings against the plan's 5 %, since the mid-band rows need a band span of 309.8 to 723.5 MHz at tt, out of reach with the mid-band rows after four recorded attempts, and the model's ramp keeps at least 217 mV of window margin instead                                                                                                                                                                                                                                                                              | vco bench and model bench, CI run c39ac13, and development runs at the crossings (VCO band steps and drift, sections 4 and 5)                                                                 |
+| loop_bench_time         | the loop bench takes 2807 / 2465 / 3370 s of CPU at tt / ss / ff against 20 minutes with its block runs read from the model bench's store, two transistor runs of 1064 to 1744 s each with their pre-runs and the settling run of 197 to 212 s                                                                                                                                                                                                                                                                                                                                                                              | CI run c39ac13, three recorded attempts in Run times, section 12, and the looser tolerances, which did not agree, in section 17                                                               |
+| model_bench_time        | the model bench takes 812 / 741 / 889 s of CPU at tt / ss / ff against 6 minutes, block runs of 446 to 551 s and model figures of 295 to 338 s, most of them the jitter estimate, which runs at every corner                                                                                                                                                                                                                                                                                                                                                                                                                | CI run c39ac13, three recorded attempts in Run times, section 12                                                                                                                              |
+| prescaler_crossing_time | on the extracted layout the prescaler bench took 380 s at ss_cold, 357 s at ff_hot and 385 s at ss_bcs against 300 s, each mode measuring its lock range twice, and 209 s at ff_wcs                                                                                                                                                                                                                                                                                                                                                                                                                                         | runs with `--extracted` outside sign-off at commits 7eef6fc and adbfda1 (Small blocks at the crossings of the corner ranges, section 9)                                                       |
+| slip_margin_corners     | on the extracted prescaler the slip flip-flop keeps at least 359 ps on the early side (ff, 576 MHz, -10 %) and 247 ps on the late side (ss, 576 MHz, +21 %) about 2 % inside the lock edges at tt, ss, ff and the four crossings, and at ss_cold in the 576 MHz mode the slip deck did not lock at +16 or +19 %, so the late side there is known only up to +3 % (1000 ps)                                                                                                                                                                                                                                                  | slip script with `--extracted` at commits 0e8a422 to e00019f (the same page, section 11)                                                                                                      |
+| lock_acquisition        | lock_typical and lock_corners still come from the settling run, with a behavioural oscillator and dividers in the 576 MHz mode, and with the receivers and the new PFD the acquisition runs of the whole core at tt, started 2.1 / 1.8 % fast, 32 / 37 mV above the lock point and 2 ns in phase, ran through in both modes under the trapezoidal rule and locked within 47.1 / 42.6 ps at 384 / 576 MHz, the last three cycles within 23.5 / 4.1 ps, but at 3407 / 4183 s of CPU with their pre-runs they would bring `.ci/run` past the 80 minutes aimed at, and ss and ff were not run again since the receivers went in | `make lock` at commit 2b48919, development runs (Closed loop on transistors, sections 8.5 and 8.9), three recorded attempts on the time, the third the looser tolerances, which did not agree |
+| model_second_step       | on the -150 ps step, never used to choose the model, the model misses the acquisition run at tt at 576 MHz by 20.3 % and meets the one at 384 MHz (17.5 %), where the runs of 2026-12-24 before the receivers missed by 22.3 % at tt at 576 MHz and 20.9 / 22.2 % at ss, since the comparison is set mostly by how well the lock point is known while the loop still moves after the first step, and CI's model_agreement judges the 300 ps step alone                                                                                                                                                                      | the same runs, and the runs of 2026-12-24 (Closed loop on transistors, section 8.8)                                                                                                           |
+| standby_relock          | the fast relock from standby that keeps the band and centring codes, the specification's later work, is not built, and pd leads back through the full calibration of 215 to 328 us                                                                                                                                                                                                                                                                                                                                                                                                                                          | specification, later work                                                                                                                                                                     |
+| tracking_cooling        | a part calibrated at 125 C and cooled to -40 C in 10 ms asks the tracking for a prescaler current code past 127 (model, 576 MHz, the logic bench's ff parameters), which the logic's locked state reports as a loss of lock, and the carry into the capacitor code is not built yet                                                                                                                                                                                                                                                                                                                                         | design review, finding 27                                                                                                                                                                     |
+| vco_supply_pushing      | the VCO's supply pushing, about -340 MHz/V at 576 MHz at tt for a fast step, has no row and no design against it yet                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                        | design review, finding 28                                                                                                                                                                     |
+| quadrature_tail         | the quadrature row holds at about 2.7 sigma over mismatch (4.11 deg worst at tt in 60 further samples against 4 deg), and the 3.5-sigma margin is not built yet                                                                                                                                                                                                                                                                                                                                                                                                                                                             | design review, finding 29                                                                                                                                                                     |
 
-In the transistor runs of the loop bench, which hold the prescaler at its centred code, the slip detector kept 469 ps or more at every corner in CI run 672cbb3 (section 5.5).
+In the transistor runs of the loop bench, which hold the prescaler at its centred code, the slip detector kept 468 ps or more at every corner in CI run c39ac13 (section 5.5).
