@@ -40,8 +40,8 @@ A row judged at tt alone leaves ss and ff empty, and a figure printed at a corne
 | duty_cycle, the same samples                                            | at most 2.5 % from 50 %           | 1.21 %              | 1.61 %             | 1.39 %            | buffer bench, schematic, CI run c39ac13 |
 | jitter, 10 kHz to 20 MHz, worse mode                                    | at most 15 ps rms at tt           | 10.12 ps rms        | (11.12 ps rms)     | (8.82 ps rms)     | model bench (`cqc.noise`), model, CI run c39ac13, an estimate from simulated sensitivities and device noise |
 | power, locked at 576 MHz, outputs loaded                                | at most 10 mW at tt               | 3.24 mW | (2.53 mW) | (4.10 mW) | loop bench, transistor run of mode 1 (extracted prescaler, schematics, receivers included), CI run c39ac13 |
-| bandwidth_384, with the pump trim picked                                | 1.2 to 1.8 MHz                    | 1.534 MHz, trim 8   | 1.538 MHz, trim 11 | 1.487 MHz, trim 5 | model bench, model, CI run c39ac13 |
-| bandwidth_576, with the pump trim picked                                | 1.2 to 1.8 MHz                    | 1.585 MHz, trim 8   | 1.492 MHz, trim 12 | 1.465 MHz, trim 6 | model bench, model, CI run c39ac13 |
+| bandwidth_384, with the pump trim picked                                | 1.2 to 1.8 MHz                    | 1.535 MHz, trim 8   | 1.539 MHz, trim 11 | 1.488 MHz, trim 5 | model bench, model, CI run c39ac13 |
+| bandwidth_576, with the pump trim picked                                | 1.2 to 1.8 MHz                    | 1.586 MHz, trim 8   | 1.493 MHz, trim 12 | 1.466 MHz, trim 6 | model bench, model, CI run c39ac13 |
 | model_agreement, after a 300 ps step                                    | at most 20 %                      | 13.9 % | 4.8 % | 12.1 % | loop bench, model against transistor runs, CI run c39ac13 |
 | lock_typical, lock error over the last 20 cycles                        | at most 100 ps at tt              | 39.5 ps             |                    |                   | loop bench, settling run (behavioural oscillator and dividers, the rest on schematics), CI run c39ac13 |
 | lock_corners, the same                                                  | at most 100 ps                    | 39.5 ps             | 54.8 ps            | 15.6 ps           | the same |

@@ -68,16 +68,16 @@ No cell joins the two yet, so the pins below are those that the pair presents on
 | locked                      | output    | lock indicator                                                | cqc_logic |
 
 In the core, ref drives only the reference receiver (`cqc_refbuf`), which restores its edge before the PFD and the sampler, and a matched receiver carries fb from the loop divider to the PFD.
-The following table gives the core's side of the ref pin, from the refbuf bench on the schematic (`python3 -m cqc.benches.refbuf`, runs at commit 252e23a, Reference receiver, section 5); the logic's clock input on the same pin adds its own load.
+The following table gives the core's side of the ref pin, from the refbuf bench on the schematic (`python3 -m cqc.benches.refbuf`, CI run c39ac13, Reference receiver, section 4); the logic's clock input on the same pin adds its own load.
 
 | figure of the core's ref pin                         | tt        | ss        | ff        |
 |------------------------------------------------------|-----------|-----------|-----------|
 | input capacitance                                    | 3.00 fF   | 2.87 fF   | 3.14 fF   |
 | input edge accepted, 10 to 90 %                      | 100 to 500 ps | 100 to 500 ps | 100 to 500 ps |
-| receiver's output edge against fb's, worst           | 0.48 %    | 0.23 %    | 1.16 %    |
-| delay to the PFD, 100 / 500 ps input edge            | 178 / 272 ps | 237 / 347 ps | 137 / 215 ps |
+| receiver's output edge against fb's, worst           | 1.05 %    | 0.28 %    | 1.23 %    |
+| delay to the PFD, 100 / 500 ps input edge            | 177 / 271 ps | 236 / 346 ps | 136 / 215 ps |
 | input hysteresis                                     | 90 mV     | 82 mV     | 88 mV     |
-| current of both receivers at 48 MHz                  | 10.2 uA   | 9.5 uA    | 11.0 uA   |
+| current of both receivers at 48 MHz                  | 10.1 uA   | 9.5 uA    | 10.9 uA   |
 | current of both receivers with pd set                | 1.2 nA    | 6.4 nA    | 1.8 nA    |
 
 The receivers' current is part of the core's power and, with pd set, of its standby current, which the loop bench measures on the whole core.
@@ -430,7 +430,7 @@ The quiet rows miss at tt and ff in mode 0 and at ff in mode 1, because the judg
 The corrections that miss, at tt in mode 0 and at ff in mode 1, start from those loops still pulling in (section 8.1, and failure note "judged runs with the receivers still drifted from a slow start").
 The slip detector's smallest timing margin in those runs was 555, 739 and 468 ps.
 The pfd bench printed the same figures in CI run c39ac13 as in the runs of section 5.9.
-The refbuf bench loads the receivers with the new PFD, and its edge match of 1.05, 0.28 and 1.23 % differs from the 0.48, 0.23 and 1.16 % of the runs at commit 252e23a in section 2.1, which loaded them with the earlier PFD.
+The refbuf bench loads the receivers with the PFD of its own flip-flops, and its edge match of 1.05, 0.28 and 1.23 % differs from the 0.48, 0.23 and 1.16 % of the runs at commit 252e23a (Reference receiver, section 5), which loaded them with the earlier PFD of kit flip-flops.
 The standby current is taken at the logic's reset codes with the reference low, and at most 10.0 nA of it flows through the solver's shunts.
 The bench takes an operating point only with every node within 10 mV of the rails and with vdd's current returned by the other sources, the metered ground and the shunts.
 A point that fails is solved again from itself with every node set inside the rails (failure note "false operating points of the core in power-down").
