@@ -444,7 +444,8 @@ class TransistorRun:
         """A short run from the operating point at the band curve's vctrl for the oscillator's
         frequency, then two pre-runs with vctrl held, from the operating point at the corrected
         vctrl and then from its snapshot at a vctrl corrected again, each giving the oscillator's
-        frequency; the last also gives the snapshot of the judged run and the reference buffer's delay."""
+        frequency; the last also gives the snapshot of the judged run and the reference's delay from the
+        source to the PFD."""
         setting, vdd, n = self.setting, self.bench.vdd, self.setting.n
 
         # Frequency at the band curve's vctrl. The long pre-run then starts from the operating
