@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------------------
 # The whole core, every leaf on transistors and the prescaler from its extraction, acquires lock
 # from a frequency and a phase error, and the reference then steps twice in the same transient.
-# It runs outside sign-off (make lock, make lock-corners): with the rest of CI it would take
-# about two hours (Run times, section 15), so CI's loop bench keeps its settling run and its
-# transistor runs started in lock.
+# These runs are the loop bench's (python3 -m cqc.benches.loop --stage loop, under sign-off, where
+# signoff hands the bench the prescaler's extraction) and judge its rows at every corner; this
+# module's own command runs them outside sign-off (make lock, make lock-corners) with the
+# extraction given by --extracted.
 import argparse
 import sys
 from concurrent.futures import ProcessPoolExecutor
