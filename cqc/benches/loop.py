@@ -63,15 +63,17 @@ PRESCALER_LOCK = 1e-3
 # Gear's method at the same shunts, and every run of the mode, pre-runs included, is made again
 # there, since the two methods put the ring up to 1.5 % apart and a judged run on another setting
 # than its pre-runs starts off lock. A 1e10 ohm shunt leaks at most 0.12 nA a node.
-# The runs solve their matrix with KLU: on 30 ns of the 576 MHz acquisition at tt it took the
-# same 1259 time points and 6123 Newton iterations as the default sparse solver, put every edge
-# within 1e-17 s of it, and cut the CPU by 8 % (47.8 against 52.0 s); reltol 2e-3 would have
-# cut it by 30 %, but moved fb by 4 ps in those 30 ns, so the tolerances stay.
+# The runs keep ngspice's default sparse solver. KLU took the same 1259 time points and 6123
+# Newton iterations over 30 ns of the 576 MHz acquisition at tt, put every edge within 1e-17 s
+# of it and cut the CPU by 8 %, but with it the 384 MHz frequency run at ff found no operating
+# point at any shunt setting, where the sparse solver's dynamic gmin stepping finds one at the
+# first. reltol 2e-3 cut that CPU by 30 %, but moved fb by 4 ps in the 30 ns, so the tolerances
+# stay too.
 POINTS         = 50
 SOLVER_LADDER  = (
-    ".options method=trap rshunt=1e10 klu",
-    ".options method=trap rshunt=1e10 gmin=1e-11 klu",
-    ".options method=trap rshunt=1e9 gmin=1e-11 klu",
+    ".options method=trap rshunt=1e10",
+    ".options method=trap rshunt=1e10 gmin=1e-11",
+    ".options method=trap rshunt=1e9 gmin=1e-11",
 )
 DAMPED         = ("method=trap", "method=gear maxord=2")
 RUNGS          = 2
