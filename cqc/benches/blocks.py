@@ -592,6 +592,7 @@ def prescaler_figures(bench, mode):
 # ----------------------------------------------------------------------------
 
 BLOCK_WORKERS = 4
+JITTER_CORNERS = ("tt",)
 SOURCES = ["cqc/*.py", "cqc/benches/*.py", "spice/*.spice"]
 
 
@@ -754,12 +755,19 @@ def model_figures(bench, params):
                      f"{margin * 1e3:.0f} mV, model")
         bench.report("ramp_margin_mv", margin * 1e3, f"mV, both modes, model (aim {MARGIN_AIM_V * 1e3:.0f} mV)")
 
-    # The jitter rows are judged at tt alone, and the other corners' figures go to the datasheet.
-    try:
-        from .. import noise
-    except ImportError as error:
-        raise SimulationError(f"cqc.noise is missing, so no jitter estimate: {error}") from None
-    noise.jitter(bench, params)
+    # The jitter rows are judged at tt alone, since the specification states typical, so the
+    # estimate runs there. At ss and ff it took about 270 s of CPU a corner in the model bench
+    # and in the filter fault's runs after it, for figures that no row judges; there it is made
+    # outside sign-off (python3 -m cqc.noise --corner ss --parameters <the corner's parameters.json>).
+    if bench.corner in JITTER_CORNERS:
+        try:
+            from .. import noise
+        except ImportError as error:
+            raise SimulationError(f"cqc.noise is missing, so no jitter estimate: {error}") from None
+        noise.jitter(bench, params)
+    else:
+        print(f"# no jitter estimate at {bench.corner}: the jitter rows are judged at "
+              f"{', '.join(JITTER_CORNERS)} alone", flush=True)
 
     if failures:
         raise SimulationError("; ".join(failures))
