@@ -79,6 +79,20 @@ def test_a_convergence_failure_at_every_setting_fails(tmp_path, runner, ladder):
     assert len(bench.decks) == len(ladder)
 
 
+def test_a_fresh_run_starts_where_the_last_fresh_run_found_its_operating_point(tmp_path):
+    stopped = "Note: Transient op started\n"
+    bench = FakeBench(tmp_path, [stopped, stopped, "Note: Simulation executed"] + ["Note: Simulation executed"] * 2)
+    run = transistor_run(bench)
+    run._run("mode1_pre0", [], [], 0.6, 20e-9, saved=["v(clk0)"], fresh=True)
+    assert loop.SOLVER_LADDER[2] in bench.decks[2]
+    _, label = run._run("mode1_pre1", [], [], 0.6, 60e-9, fresh=True)
+    assert label == "mode1_pre1"
+    assert loop.SOLVER_LADDER[2] in bench.decks[3]
+    # a run from a snapshot starts at the first setting again
+    run._run("mode1", [], [], None, 2e-6, saved=["v(clk0)"])
+    assert loop.SOLVER_LADDER[0] + "\n" in bench.decks[4]
+
+
 def test_an_error_other_than_convergence_is_not_retried(tmp_path):
     bench = FakeBench(tmp_path, ["Error: unknown subckt cqc_core\n", "Note: Simulation executed"])
     with pytest.raises(SimulationError):

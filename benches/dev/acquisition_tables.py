@@ -27,7 +27,7 @@ from cqc.run import SimulationError                       # noqa: E402
 
 def recorded(folder):
     """A stand-in for AcquisitionRun._run that hands back the last recorded run of each name."""
-    def run(name, reference, initial, hold, stop, saved=None):
+    def run(name, reference, initial, hold, stop, saved=None, fresh=False):
         found = sorted(folder.glob(f"{name}.{'txt' if saved else 'raw'}")) + \
             sorted(folder.glob(f"{name}_s*.{'txt' if saved else 'raw'}"))
         if not found:

@@ -91,7 +91,7 @@ class AcquisitionRun(TransistorRun):
         level = setting.vctrl + START_MARGIN * max(START_VCTRL, START_FREQ * setting.target / setting.kvco)
         self.first = level
         zero = f"{self.tag}_pre0"
-        _, label = self._run(zero, "follow", fresh_state(level, vdd), level, PRE_ZERO, ["v(clk0)"])
+        _, label = self._run(zero, "follow", fresh_state(level, vdd), level, PRE_ZERO, ["v(clk0)"], fresh=True)
         table = measure.read_wrdata(self.bench.folder / f"{label}.txt", ["clk0"])
         free = _frequency(_edges(table, "clk0", vdd), PRE_ZERO - WINDOW_CLK, PRE_ZERO)
         if free / setting.target - 1 < aim:
@@ -109,7 +109,7 @@ class AcquisitionRun(TransistorRun):
         for attempt in range(START_RUNS):
             first = f"{self.tag}_pre1" if attempt == 0 else f"{self.tag}_pre1_r{attempt}"
             driven, label = self._run(first, "follow", fresh_state(self.start, vdd), self.start,
-                                      PRE_RUN[setting.mode])
+                                      PRE_RUN[setting.mode], fresh=True)
             vectors = read_raw(self.bench.folder / f"{label}.raw")
             fb, clock = _edges(vectors, f"v({PFD_FB})", vdd), _edges(vectors, "v(clk0)", vdd)
             index = _snapshot_time(vectors, fb, n / setting.target, PRE_RUN[setting.mode])

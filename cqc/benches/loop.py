@@ -302,14 +302,20 @@ class TransistorRun:
         # Integration setting of every run of the mode: 0 the trapezoidal rule, 1 Gear's method
         # (DAMPED); and the runs made of each name so far
         self.rung, self.tries = 0, {}
+        # Shunt setting, as an offset into the ladder, at which the mode's last run from a fresh
+        # operating point found one. The next such run starts there, since at ff each failed
+        # search costs about 40 s of CPU and a later pre-run failed where the earlier one had.
+        self.fresh_from = 0
 
-    def _run(self, name, reference, initial, hold, stop, saved=None):
+    def _run(self, name, reference, initial, hold, stop, saved=None, fresh=False):
         """One run at the mode's integration setting, repeated with the next shunt setting while it
         finds no operating point; the name of the run that finished, whose output is NAME.raw or
-        NAME.txt. A run that stops in its transient with "Timestep too small" moves the mode to the
-        next integration setting and raises RungChanged, unless it ran under Gear's method."""
+        NAME.txt. A run from a fresh operating point (fresh) starts at the shunt setting where the
+        mode's last such run found one. A run that stops in its transient with "Timestep too small"
+        moves the mode to the next integration setting and raises RungChanged, unless it ran under
+        Gear's method."""
         settings = [options for line in SOLVER_LADDER for options in (line, line.replace(*DAMPED))]
-        attempt = self.rung
+        attempt = self.rung + (self.fresh_from if fresh else 0)
         while True:
             options = settings[attempt]
             tried = self.tries.get(name, 0)
@@ -341,7 +347,9 @@ class TransistorRun:
                     raise
                 attempt += RUNGS
                 continue
-            if tried > 0:
+            if fresh:
+                self.fresh_from = attempt - self.rung
+            if tried > 0 or attempt > self.rung:
                 print(f"# {name}: converged with {options.removeprefix('.options ')} (run {tried + 1})")
             return driven, label
 

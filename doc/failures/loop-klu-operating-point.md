@@ -5,4 +5,4 @@ At ff its 384 MHz frequency run found no DC operating point at any of the three 
 
 Cause: the same deck with the sparse solver (the `klu` option taken out, nothing else changed) reached its operating point by dynamic gmin stepping at the first setting. The two solvers pivot differently, and on the whole core's poorly conditioned DC matrix at ff, with its 1e10 ohm shunts and its cold, fast devices, KLU's factorisation lost the homotopy that the sparse solver follows.
 
-Fix: the transistor runs keep the default sparse solver (`cqc.benches.loop.SOLVER_LADDER`), and the 8 % stays unsaved. The run was stopped and made again at commit 14e3702's successor.
+Fix: the transistor runs keep the default sparse solver (`cqc.benches.loop.SOLVER_LADDER`), and the 8 % stays unsaved. The run was stopped and made again at commit c33cf72.
