@@ -221,6 +221,14 @@ def test_a_failed_gain_check_is_an_error():
         loop.setting_from(params, 1)
 
 
+def test_reference_edges_step_once():
+    rises = loop.step_rises(5e-9)
+    steps = np.diff(rises)
+    assert len(rises) == loop.IN_LOCK + loop.AFTER + 1
+    assert steps[loop.IN_LOCK - 1] == pytest.approx(PERIOD + STEP)
+    assert np.delete(steps, loop.IN_LOCK - 1) == pytest.approx(np.full(steps.size - 1, PERIOD))
+
+
 # ----------------------------------------------------------------------------
 # Comparison on the model's own step response
 # ----------------------------------------------------------------------------

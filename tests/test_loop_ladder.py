@@ -135,30 +135,27 @@ def test_a_timestep_too_small_under_gear_moves_to_the_next_shunt_under_gear(tmp_
     assert loop.SOLVER_LADDER[1].replace(*loop.DAMPED) in bench.decks[2]
 
 
-def test_an_acquisition_run_makes_every_run_again_when_the_setting_changes(monkeypatch):
+def test_a_step_run_makes_every_run_again_when_the_setting_changes(monkeypatch):
     calls = []
 
     class Run:
         def __init__(self, *args):
-            self.rung = 0
+            self.next_fb, self.rung = 1e-9, 0
 
         def prepare(self):
             calls.append(("prepare", self.rung))
 
-        def count(self):
-            return 40, None
-
-        def acquire(self, count):
-            calls.append(("acquire", self.rung))
+        def judged(self, *args):
+            calls.append(("judged", self.rung))
             if self.rung == 0:
                 self.rung = 1
                 raise loop.RungChanged("mode1")
             return "table"
 
-    monkeypatch.setattr(acquisition, "AcquisitionRun", Run)
-    _, count, _, table = acquisition.acquisition_run(None, SETTING, None)
-    assert (count, table) == (40, "table")
-    assert calls == [("prepare", 0), ("acquire", 0), ("prepare", 1), ("acquire", 1)]
+    monkeypatch.setattr(loop, "TransistorRun", Run)
+    _, table, _ = loop.step_run(None, SETTING)
+    assert table == "table"
+    assert calls == [("prepare", 0), ("judged", 0), ("prepare", 1), ("judged", 1)]
 
 
 def test_the_reference_drives_the_buffer_without_the_pad(tmp_path):

@@ -3,10 +3,10 @@
 # ----------------------------------------------------------------------------
 # The whole core, every leaf on transistors and the prescaler from its extraction, acquires lock
 # from a frequency and a phase error, and the reference then steps twice in the same transient.
-# These runs are the loop bench's (python3 -m cqc.benches.loop --stage loop, under sign-off, where
-# signoff hands the bench the prescaler's extraction) and judge its rows at every corner; this
-# module's own command runs them outside sign-off (make lock, make lock-corners) with the
-# extraction given by --extracted.
+# It runs outside sign-off (make lock, make lock-corners): at ss each mode needs about 133
+# reference cycles before its steps, since the filter's zero lies lowest there, and its 576 MHz
+# run about 100 minutes of CPU, so with the rest of CI it would pass CI's two hours (Run times,
+# section 18). CI's loop bench keeps its settling run and its transistor runs started in lock.
 import argparse
 import sys
 from concurrent.futures import ProcessPoolExecutor

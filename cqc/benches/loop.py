@@ -1,25 +1,23 @@
 # ----------------------------------------------------------------------------
 # loop.py   Model and loop benches of the closed loop
 # ----------------------------------------------------------------------------
-# One script for two benches: the block runs of a corner, then the model's figures (--stage
-# model), or then the acquisition runs of the whole core on transistors and the model against
-# them (--stage loop, cqc.benches.acquisition). This module holds the runs' decks, solver
-# ladder and the figures that both stages read.
 import argparse
 import csv
 import re
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
 
 from .. import measure
 from ..bench import Bench
-from ..core import (CELLS, OPTRAN, OPTRAN_USED, PFD_FB, PFD_REF, code_levels, core_line, core_ports, core_supplies,
-                    reference_drive, serializer_loads)
+from ..core import (CELLS, OPTRAN, OPTRAN_USED, PFD_FB, PFD_REF, SUPPLIES, bus_widths, code_levels, core_line,
+                    core_ports, core_supplies, receivers, reference_drive, serializer_loads, subckt_ports)
 from ..measure import MeasureError
 from ..run import SimulationError, SimulationStopped
+from .standby import standby_figures
 
 F_REF          = 48e6
 PERIOD         = 1 / F_REF
@@ -28,18 +26,35 @@ EDGE           = 100e-12
 SAMP_TRIM      = 4
 JUDGED         = 20
 
+# Settling run
+LAG            = 2e-9
+FIRST_FB       = 5e-9
+SETTLE_STOP    = 2e-6
+SETTLE_STEP    = 50e-12
+FB_EDGE        = 100e-12
+START_ERROR    = 100e-12
+
 # Transistor runs. The 384 MHz prescaler pulls in with a time constant of about
-# 20 ns at tt, so its pre-run is the longer one.
+# 20 ns at tt, so its first pre-run is the longer one.
 PRE_ZERO       = 20e-9
 PRE_RUN        = {0: 100e-9, 1: 60e-9}
 LEAD           = 3e-9
+REFERENCE_PATH = 300e-12
 TAIL           = 2e-9
 WINDOW_CLK     = 12e-9
+WINDOW_HELD    = 40e-9
+HELD_FROM      = 15e-9
+WINDOW_PRE     = 24e-9
 QUIET          = 3
+IN_LOCK        = 20
 STEP           = 300e-12
 AFTER          = 10
 QUIET_PS       = 30
 CORRECTION     = 0.10
+SECOND_CYCLES  = 4
+MEASURED       = 2
+SLOPE_STEP     = 0.3e-3
+SLOPE_RANGE    = (0.5, 2.0)
 PRESCALER_LOCK = 1e-3
 
 
@@ -67,8 +82,8 @@ PRESCALER_LOCK = 1e-3
 # Newton iterations over 30 ns of the 576 MHz acquisition at tt, put every edge within 1e-17 s
 # of it and cut the CPU by 8 %, but with it the 384 MHz frequency run at ff found no operating
 # point at any shunt setting, where the sparse solver's dynamic gmin stepping finds one at the
-# first. reltol 2e-3 cut that CPU by 30 %, but moved fb by 4 ps in the 30 ns, so the tolerances
-# stay too.
+# first (failure note "no operating point at ff with the KLU solver"). reltol 2e-3 cut that CPU
+# by 30 %, but moved fb by 4 ps in the 30 ns, so the tolerances stay too.
 POINTS         = 50
 SOLVER_LADDER  = (
     ".options method=trap rshunt=1e10",
@@ -78,7 +93,10 @@ SOLVER_LADDER  = (
 DAMPED         = ("method=trap", "method=gear maxord=2")
 RUNGS          = 2
 TIMESTEP       = re.compile(r"Timestep too small")
-CONVERGENCE    = re.compile(r"Timestep too small|stepping failed|operating point could not")
+
+# The settling run's behavioural oscillator has no ring to resolve
+SETTLE_OPTIONS = ".options method=gear maxord=2 rshunt=1e9 gmin=1e-11"
+CONVERGENCE = re.compile(r"Timestep too small|stepping failed|operating point could not")
 
 
 # ----------------------------------------------------------------------------
@@ -147,6 +165,90 @@ def block_runs(bench, saved=None):
         bench.report(f"loop_code_{label}", setting.pre_code, f"prescaler current code of the runs, cap code "
                      f"{setting.pre_cap}, model's centred code")
     return params, settings
+
+
+# ----------------------------------------------------------------------------
+# Settling run: bias, PFD, pump and filter on transistors
+# ----------------------------------------------------------------------------
+
+def settling_deck(bench, setting, table):
+    vdd = bench.vdd
+    pump_ports = subckt_ports(bench.netlist, "cqc_cp")
+    trims = bus_widths(pump_ports).get("trim", 0)
+    if not 0 <= setting.trim < 2 ** trims:
+        raise SimulationError(f"pump trim {setting.trim} does not fit the pump's {trims} trim bits")
+    pump_nets = [SUPPLIES.get(port, re.sub(r"^trim(\d+)$", r"pump_trim\1", port)) for port in pump_ports]
+    levels = {"pd": 0, "mode": setting.mode, "force0": 0, "force1": 0}
+    levels.update({f"pump_trim{k}": (setting.trim >> k) & 1 for k in range(trims)})
+
+    # The fb edge is sharpened so that its 10-90 % time matches the reference source's.
+    sharpness = 2.2 / (2 * np.pi * F_REF * FB_EDGE)
+    offset = (setting.target * FIRST_FB / setting.n) % 1
+    c0, c1, c2 = setting.curve
+    return "\n".join([
+        ".include $ROOT/spice/loop_behavioural.spice",
+        "",
+        "* supplies: the IP's own, and the bench's for the edge buffers and stand-ins",
+        f"vdd    vdd   0 {vdd:g}",
+        f"vbench bench 0 {vdd:g}",
+        "",
+        "* codes",
+        *[f"v{net:<11} {net:<11} 0 {level * vdd:g}" for net, level in levels.items()],
+        "",
+        "* ----------------------------------------------------------------------------",
+        "* Bias, PFD, pump and filter on transistors",
+        "* ----------------------------------------------------------------------------",
+        "xbias   vdd 0 pd vlo vmid vhi icp ivco ipre cqc_bias",
+        *receivers("ref", "fb"),
+        "xpfd    vdd 0 pd ref_pfd fb_pfd up upb dn dnb cqc_pfd",
+        "xpump   " + " ".join(pump_nets) + " cqc_cp",
+        "xfilter vctrl 0 cqc_lf",
+        "xwire_ref   ref   0 cparasitic C=10f",
+        "xwire_fb    fb    0 cparasitic C=10f",
+        "xwire_vctrl vctrl 0 cparasitic C=10f",
+        "",
+        "* The oscillator's and prescaler's bias inputs are stand-in diodes.",
+        "xivco ivco ivco bench bench sg13_lv_pmos w=4u l=1u ng=1 m=1",
+        "xipre ipre ipre bench bench sg13_lv_pmos w=4u l=1u ng=1 m=1",
+        "",
+        "* ----------------------------------------------------------------------------",
+        "* Behavioural oscillator and dividers, on the model's band curve at this corner",
+        "* ----------------------------------------------------------------------------",
+        f"xoscillator vctrl fb_source cqc_loop_behavioural vdd={vdd:g} vmid={vdd / 2:g} c0={c0:.9e} "
+        f"c1={c1:.9e} c2={c2:.9e} target={setting.target:.9e} n={setting.n} offset={offset:.9f} "
+        f"sharpness={sharpness:.4g}",
+        "",
+        f"vref ref_source 0 pulse(0 {vdd:g} {FIRST_FB + LAG - EDGE / 2:.6e} {EDGE:g} {EDGE:g} "
+        f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+        *reference_drive("ref_source"),
+        "* fb: the stand-in divider's output through the same buffer and route as the reference,",
+        "* so that the run starts LAG apart at the PFD",
+        "xfb fb fb_source bench 0 sg13g2_buf_2",
+        "cfbroute fb 0 50f",
+        "",
+        f".ic v(vctrl)={setting.vctrl:.6g} v(xfilter.plate)={setting.vctrl:.6g} v(xoscillator.excess)=0",
+        SETTLE_OPTIONS,
+        ".save v(ref_pfd) v(fb_pfd) v(vctrl)",
+        f".tran {SETTLE_STEP:.4g} {SETTLE_STOP:.6e} 0 {SETTLE_STEP:.4g}",
+        ".control",
+        "run",
+        f"wrdata {table} v(ref_pfd) v(fb_pfd) v(vctrl)",
+        ".endc",
+    ])
+
+
+def settling_run(bench, setting):
+    """lock_ps of the settling run and the time it settles to within 100 ps."""
+    name = "settling"
+    bench.simulate(f"customquadclock settling run, {bench.corner}", settling_deck(bench, setting, f"{name}.txt"), name)
+    table = measure.read_wrdata(bench.folder / f"{name}.txt", ["ref", "fb", "vctrl"])
+    ref, fb = judged_edges(table, bench.vdd, SETTLE_STOP)
+    times, errors = measure.phase_error_ps(ref, fb)
+    if abs(errors[0] + LAG * 1e12) > START_ERROR * 1e12:
+        raise MeasureError(f"the settling run starts from {errors[0]:.0f} ps, not {-LAG * 1e12:.0f} ps")
+    lock = measure.lock_error_ps(ref, fb, JUDGED)
+    write_csv(bench.folder / f"{name}.csv", times, errors, table)
+    return lock, settled_time(times, errors)
 
 
 def settled_time(times, errors, band_ps=100.0):
@@ -292,8 +394,7 @@ class RungChanged(Exception):
 
 
 class TransistorRun:
-    """The runs of one mode of the whole core on transistors, each at the mode's integration
-    setting (cqc.benches.acquisition.AcquisitionRun makes them)."""
+    """Pre-runs that bring one mode into lock, then the judged run from their last state."""
 
     def __init__(self, bench, setting, tag):
         self.bench, self.setting, self.tag = bench, setting, tag
@@ -303,8 +404,9 @@ class TransistorRun:
         # (DAMPED); and the runs made of each name so far
         self.rung, self.tries = 0, {}
         # Shunt setting, as an offset into the ladder, at which the mode's last run from a fresh
-        # operating point found one. The next such run starts there, since at ff each failed
-        # search costs about 40 s of CPU and a later pre-run failed where the earlier one had.
+        # operating point found one (runs made with fresh=True, the acquisition's pre-runs). The
+        # next such run starts there, since at ff each failed search costs about 40 s of CPU and a
+        # later pre-run failed where the earlier one had.
         self.fresh_from = 0
 
     def _run(self, name, reference, initial, hold, stop, saved=None, fresh=False):
@@ -353,9 +455,119 @@ class TransistorRun:
                 print(f"# {name}: converged with {options.removeprefix('.options ')} (run {tried + 1})")
             return driven, label
 
+    def prepare(self):
+        """A short run from the operating point at the band curve's vctrl for the oscillator's
+        frequency, then two pre-runs with vctrl held, from the operating point at the corrected
+        vctrl and then from its snapshot at a vctrl corrected again, each giving the oscillator's
+        frequency; the last also gives the snapshot of the judged run and the reference's delay from the
+        source to the PFD."""
+        setting, vdd, n = self.setting, self.bench.vdd, self.setting.n
+
+        # Frequency at the band curve's vctrl. The long pre-run then starts from the operating
+        # point at the corrected vctrl, because a step of vctrl held in a pre-run is followed over
+        # tens of ns by the V-I converter, which left the judged runs at ff off lock.
+        zero = f"{self.tag}_pre0"
+        _, label = self._run(zero, "follow", fresh_state(setting.vctrl, vdd), setting.vctrl, PRE_ZERO, ["v(clk0)"])
+        table = measure.read_wrdata(self.bench.folder / f"{label}.txt", ["clk0"])
+        free = _frequency(_edges(table, "clk0", vdd), PRE_ZERO - WINDOW_CLK, PRE_ZERO)
+        start = setting.vctrl + (setting.target - free) / setting.kvco
+
+        # from the operating point
+        first = f"{self.tag}_pre1"
+        driven, label = self._run(first, "follow", fresh_state(start, vdd), start, PRE_RUN[setting.mode])
+        vectors = read_raw(self.bench.folder / f"{label}.raw")
+        fb, clock = _edges(vectors, f"v({PFD_FB})", vdd), _edges(vectors, "v(clk0)", vdd)
+        index = _snapshot_time(vectors, fb, n / setting.target, PRE_RUN[setting.mode])
+        moment = vectors["time"][index]
+        held = _frequency(clock, moment - WINDOW_CLK, moment)
+        divided = _frequency(_edges(vectors, "v(xcore.pre)", vdd), moment - WINDOW_PRE, moment)
+        if abs(2 * divided / held - 1) > PRESCALER_LOCK:
+            raise SimulationError(f"mode {setting.mode}: the prescaler runs at {divided / 1e6:.1f} MHz, not half of "
+                                  f"{held / 1e6:.1f} MHz, at the end of the first pre-run (code {setting.pre_code}, "
+                                  f"cap {setting.pre_cap})")
+        # The correction and the slope take a longer window than the prescaler's check, since
+        # 20 ns windows of the held ring scatter by about 0.02 %; it leaves out the ring's first
+        # HELD_FROM, over which it still settles from its start.
+        held = _frequency(clock, max(moment - WINDOW_HELD, HELD_FROM), moment)
+        corrected = start + (setting.target - held) / setting.kvco
+        state = snapshot(vectors, index, driven)
+
+        # From that snapshot, vctrl corrected. At ss the oscillator takes tens of ns to follow a
+        # step of vctrl, so this pre-run lasts SECOND_CYCLES fb cycles and its last MEASURED are
+        # measured together: single fb periods scatter by about 0.03 %, which left a judged run
+        # at tt 0.03 % slow and 62 ps off after its 20 cycles in lock. Each fb edge gets a
+        # reference edge, so the PFD is idle at the snapshot, and the first one times the
+        # reference's path from the source to the PFD.
+        second = f"{self.tag}_pre2"
+        ahead = LEAD * held / setting.target
+        sources = [ahead - REFERENCE_PATH + k * PERIOD for k in range(SECOND_CYCLES)]
+        stop = ahead + SECOND_CYCLES * n / setting.target + 1e-9
+        _, label = self._run(second, sources, snapshot_lines(state, corrected, True), corrected, stop)
+        vectors = read_raw(self.bench.folder / f"{label}.raw")
+        fb, clock = _edges(vectors, f"v({PFD_FB})", vdd), _edges(vectors, "v(clk0)", vdd)
+        buffered = _edges(vectors, f"v({PFD_REF})", vdd)
+        if fb.size < SECOND_CYCLES or buffered.size != SECOND_CYCLES:
+            raise MeasureError(f"{second}: {fb.size} fb edges and {buffered.size} reference edges")
+        self.delay = buffered[0] - sources[0]
+        index = _snapshot_time(vectors, fb, n / setting.target, stop)
+        moment = vectors["time"][index]
+        before = fb[fb < moment]
+        if before.size < MEASURED + 1:
+            raise MeasureError(f"{second}: {before.size} fb edges before the snapshot, {MEASURED + 1} are needed")
+        last = before[-1]
+        measured = MEASURED * n / (last - before[-1 - MEASURED])
+
+        # The last correction takes the core's own slope between the two held pre-runs, since
+        # the model's Kvco at the target lay 30 % below it at tt at 384 MHz and left the judged
+        # run 0.025 % slow. A step too small to time, or a slope far from the model's, falls back
+        # to the model's.
+        step = corrected - start
+        slope = (measured - held) / step if abs(step) >= SLOPE_STEP else 0.0
+        self.kvco = slope if SLOPE_RANGE[0] <= slope / setting.kvco <= SLOPE_RANGE[1] else setting.kvco
+        self.vctrl = corrected + (setting.target - measured) / self.kvco
+        self.state = snapshot(vectors, index, driven)
+
+        # The next fb edge: the cycles left at the measured rate, then at the target.
+        left = n - measured * (moment - last)
+        self.next_fb = left / setting.target
+        self.start_mhz = (free / 1e6, held / 1e6, measured / 1e6)
+        print(f"# {self.tag}: core's slope {self.kvco / 1e6:.1f} MHz/V between the held pre-runs "
+              f"({slope / 1e6:.1f} MHz/V measured over {step * 1e3:.2f} mV, model {setting.kvco / 1e6:.1f} MHz/V)",
+              flush=True)
+
+    def judged(self, name, rises, stop, saved):
+        """The judged run from the last snapshot, with reference edges rises (at the PFD input)."""
+        edges = [rise - self.delay for rise in rises]
+        _, label = self._run(name, edges, snapshot_lines(self.state, self.vctrl, False), None, stop, saved)
+        labels = [label_of(node) for node in saved]
+        return measure.read_wrdata(self.bench.folder / f"{label}.txt", labels)
+
 
 def label_of(node):
     return node.replace("v(xcore.xfilter.", "v(").replace("v(xcore.", "").replace("v(", "").replace("i(", "i_").rstrip(")")
+
+
+STEP_SAVED = ["v(ref)", "v(fb)", f"v({PFD_REF})", f"v({PFD_FB})", "v(clk0)", "v(clk180)", "v(xcore.vctrl)", "v(xcore.xfilter.plate)", "v(xcore.pre)",
+              "v(xcore.xsampler.slip_clock)", "v(xcore.bypass)", "v(slip_state)", "i(vdd)"]
+
+
+def step_rises(next_fb):
+    """Reference edges at the PFD: IN_LOCK in lock, then AFTER + 1 delayed by STEP. The cycles in
+    lock are a whole number of reference periods for the output spectrum."""
+    return [next_fb + k * PERIOD + (STEP if k >= IN_LOCK else 0.0) for k in range(IN_LOCK + AFTER + 1)]
+
+
+def step_run(bench, setting):
+    """Transistor run of one mode: quiet cycles, then a reference step; its record."""
+    run = TransistorRun(bench, setting, f"mode{setting.mode}")
+    while True:
+        try:
+            run.prepare()
+            rises = step_rises(run.next_fb)
+            table = run.judged(f"mode{setting.mode}", rises, rises[-1] + TAIL, STEP_SAVED)
+            return run, table, rises
+        except RungChanged:
+            continue
 
 
 # ----------------------------------------------------------------------------
@@ -376,6 +588,14 @@ def pin_delay(table, vdd, start, stop):
     if ref.size < 1:
         raise MeasureError(f"no ref pin edge between {start:.4g} and {stop:.4g} s")
     return float(np.mean(edge_offsets(ref, fb)))
+
+
+def judged_edges(table, vdd, stop):
+    """Reference edges with a full feedback window after them, and every fb edge."""
+    ref = measure.edges(table["time"], table["ref"], vdd / 2)
+    fb = measure.edges(table["time"], table["fb"], vdd / 2)
+    ref = ref[ref < stop - 0.5 / F_REF]
+    return ref, fb
 
 
 def edge_offsets(ref, fb):
@@ -445,6 +665,46 @@ def slip_margin(pre, bypass):
     return float(np.min(inside - bypass[index - 1])), float(np.min(bypass[index] - inside))
 
 
+def step_figures(bench, setting, table, rises):
+    """Quiet, count and sign figures of one mode's transistor run, and its record after the step."""
+    vdd = bench.vdd
+    ref, fb = compared_edges(table, vdd)
+    if ref.size != len(rises):
+        raise MeasureError(f"mode {setting.mode}: {ref.size} reference edges, {len(rises)} were placed")
+    errors = edge_offsets(ref, fb)
+    quiet = float(np.max(np.abs(errors[IN_LOCK - QUIET:IN_LOCK])))
+
+    # The step response is taken from the locked offset, which the model does not hold.
+    offset = float(np.mean(errors[IN_LOCK - QUIET:IN_LOCK]))
+    after = errors[IN_LOCK:] - offset
+    counts = cycle_counts(table, vdd)
+    moment = ref[IN_LOCK]
+    before = float(np.interp(moment - 1e-9, table["time"], table["vctrl"]))
+    later = float(np.interp(ref[IN_LOCK + 1] - 1e-9, table["time"], table["vctrl"]))
+    figures = {
+        "in_lock": float(np.max(np.abs(errors[:IN_LOCK]))),
+        "quiet": quiet,
+        "offset": offset,
+        "counts": counts,
+        "after": after,
+        "sign_ok": correction_sign_ok(after, before, later),
+        "vctrl_step": later - before,
+        "vctrl": float(np.interp(moment, table["time"], table["vctrl"])),
+        "plate": float(np.interp(moment, table["time"], table["plate"])),
+        "lock_vctrl": time_mean(table["time"], table["vctrl"], ref[0], ref[IN_LOCK]),
+        "settled": (ref[0], ref[0] + IN_LOCK * PERIOD),
+        "pin_delay": pin_delay(table, vdd, ref[IN_LOCK - QUIET] - 1e-9, moment - 1e-9),
+    }
+    # The slip flip-flop is clocked through a kit delay gate after the prescaler output
+    clock = measure.edges(table["time"], table["xsampler.slip_clock"], vdd / 2)
+    bypass = np.sort(np.concatenate([measure.edges(table["time"], table["bypass"], vdd / 2, rising)
+                                     for rising in (True, False)]))
+    figures["setup"], figures["hold"] = slip_margin(clock[clock > ref[0]], bypass)
+    state = table["slip_state"][table["time"] > ref[0]]
+    figures["slip_constant"] = bool(np.all(state > vdd / 2) or np.all(state < vdd / 2))
+    return figures
+
+
 def report_mode_rows(bench, mode, setting, figures, source, counted=""):
     """The quiet, count and sign rows of one mode's transistor run."""
     counts = figures["counts"]
@@ -509,6 +769,80 @@ def model_stage(bench):
     bench.report("cpu_model_s", children_cpu() - middle, "s, model figures")
 
 
+def loop_stage(bench, saved=None):
+    params, settings = block_runs(bench, saved)
+    bench.report("cpu_blocks_s", getattr(bench, "blocks_cpu_s", 0.0), "s, block runs")
+    start = children_cpu()
+    standby_figures(bench)
+
+    # The two transistor runs and the settling run each have a worker process running one
+    # ngspice at a time, so that each part's CPU time is its own.
+    with ProcessPoolExecutor(3) as pool:
+        jobs = {mode: pool.submit(timed, step_run, bench, settings[mode]) for mode in (1, 0)}
+        settling = pool.submit(timed, settling_run, bench, settings[1])
+        results = {mode: jobs[mode].result() for mode in (0, 1)}
+        (lock, settled), settling_cpu = settling.result()
+
+    # ------------------------------------------------------------------------
+    # Settling run
+    # ------------------------------------------------------------------------
+    bench.report("lock_ps", lock, f"ps, settling run, 576 MHz, pump trim {settings[1].trim}, "
+                 f"behavioural oscillator and dividers")
+    bench.report("settled_us", settled * 1e6, "us to within 100 ps, settling run")
+    bench.report("cpu_settling_s", settling_cpu, "s, settling run")
+
+    # ------------------------------------------------------------------------
+    # Transistor runs and the model
+    # ------------------------------------------------------------------------
+    worst_model, worst_spur, margins, constant = 0.0, -np.inf, [], True
+    for mode in (0, 1):
+        setting = settings[mode]
+        (run, table, rises), cpu = results[mode]
+        figures = step_figures(bench, setting, table, rises)
+        source = f"transistor run mode {mode}"
+        bench.report(f"mode{mode}_start_mhz", run.start_mhz[2], f"MHz, {source}, held pre-run before the "
+                     f"judged run ({run.start_mhz[0]:.2f} MHz at the band curve's vctrl, "
+                     f"{run.start_mhz[1]:.2f} MHz after the first correction)")
+        bench.report(f"mode{mode}_in_lock_ps", figures["in_lock"] * 1e12, f"ps, {source}, worst of the {IN_LOCK} "
+                     f"cycles before the step")
+        bench.report(f"mode{mode}_quiet_ps", figures["quiet"] * 1e12, f"ps, {source}, worst of the last {QUIET} "
+                     f"cycles before the step")
+        bench.report(f"mode{mode}_pin_delay_ps", figures["pin_delay"] * 1e12, f"ps, {source}, fb pin after ref pin "
+                     f"over the last {QUIET} cycles before the step")
+        report_mode_rows(bench, mode, setting, figures, source)
+        predicted = model_step(params, setting, figures, figures["vctrl"], figures["plate"], STEP)
+        error_pct, ours, theirs, ok = compare(predicted, figures["after"], STEP)
+        worst_model = max(worst_model, error_pct)
+        bench.report(f"mode{mode}_model_error_pct", error_pct, f"% of the step, model against {source}, "
+                     f"from its locked offset of {figures['offset'] * 1e12:.1f} ps")
+        bench.report(f"mode{mode}_correction_ok", int(ok), f"{source} corrects {ours * 1e12:.1f} ps in "
+                     f"{AFTER} cycles, model {theirs * 1e12:.1f} ps")
+        bench.report(f"mode{mode}_cpu_s", cpu, f"s, {source} with its pre-runs")
+        margins.append(min(figures["setup"], figures["hold"]))
+        constant = constant and figures["slip_constant"]
+        print(f"# {source}: slip setup {figures['setup'] * 1e12:.0f} ps, hold {figures['hold'] * 1e12:.0f} ps")
+
+        # Power and the spur over the cycles in lock, a whole number of reference periods
+        start, stop = figures["settled"]
+        spur = measure.output_spur_dbc(table["time"], table["clk0"] - table["clk180"], F_REF, setting.n, start, stop)
+        ripple = measure.spur_dbc(table["time"], table["vctrl"], F_REF, setting.kvco, start, stop)
+        bench.report(f"mode{mode}_spur_dbc", spur, f"dBc, {source}, spectrum of clk0 - clk180 over the {IN_LOCK} "
+                     f"cycles before the step, Hann window")
+        bench.report(f"mode{mode}_spur_ripple_dbc", ripple, "dBc, the same cycles, vctrl ripple through Kvco, "
+                     "a cross-check, not judged")
+        worst_spur = max(worst_spur, spur)
+        if mode == 1:
+            power = measure.power_mw(table["time"], table["i_vdd"], bench.vdd, start, stop)
+
+    bench.report("model_error_pct", worst_model, "%, model against transistor runs, worse mode")
+    bench.report("slip_margin_ps", min(margins) * 1e12, "ps, transistor runs, worse side and mode")
+    bench.report("slip_state_ok", int(constant), "transistor runs, 1 = slip_state constant in lock")
+    bench.report("power_mw", power, "mW, transistor run mode 1, locked at 576 MHz, serializer loads excluded")
+    bench.report("spur_dbc", worst_spur, "dBc, transistor runs, worse mode, output spectrum")
+    bench.report("cpu_s", getattr(bench, "blocks_cpu_s", 0.0) + children_cpu() - start,
+                 "s, whole bench, Python workers of the transistor runs included")
+
+
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
@@ -526,8 +860,7 @@ def main(argv=None):
         if args.stage == "model":
             model_stage(bench)
         else:
-            from .acquisition import acquisition_stage
-            acquisition_stage(bench, args.parameters)
+            loop_stage(bench, args.parameters)
     except (SimulationError, MeasureError, ImportError, ValueError, OSError) as error:
         sys.exit(f"loop: {error}")
 

@@ -1,12 +1,12 @@
 # Closed loop on transistors
 
-The loop bench (`cqc/benches/loop.py --stage loop`) judges the loop's rows on the acquisition runs of section 8: one transient a mode and corner of the whole core on transistors, with the prescaler from its extraction, started at least 1.5 % off in frequency, at least 30 mV off in vctrl and 2 ns off in phase, which acquires lock, holds it for the 20 judged cycles and then follows two reference steps.
-Section 8.10 gives how CI runs them and their figures.
-Up to commit 6a44e60 the bench used the specification's two-run alternative instead: a settling run with the bias, PFD, pump and filter on transistors and a behavioural oscillator and dividers on the model's band curve, which judged the lock rows, and two transistor runs, one a mode, started in lock from held pre-runs, which judged the step rows; sections 2, 3 and 6 describe those runs, which the bench no longer makes, and the acquisition runs then ran outside sign-off only.
-`make lock` and `make lock-corners` run the same acquisition outside sign-off, at tt or at tt, ss and ff.
+The whole loop on transistors takes 52 to 63 minutes of CPU for 2 us, so the loop bench uses the specification's two-run alternative at every corner.
+A settling run keeps the bias, PFD, pump and filter on transistors and replaces the oscillator and dividers by behavioural blocks on the model's band curve at that corner.
+Two transistor runs, one in each mode, start in lock and show the quiet cycles, the count and the sign of the correction after a reference step, and the model is compared with them cycle by cycle.
+The acquisition runs of section 8, one a mode from a real frequency and phase error, run outside sign-off (`make lock`, `make lock-corners`).
 
-Both the `model` bench and the `loop` bench are `cqc/benches/loop.py` (`--stage model` and `--stage loop`).
-Each stage first takes the block runs of `cqc.benches.blocks.parameters` at its corner, which the first of the two benches to reach them makes and the other reads from the store under `build/blocks`.
+Both the `model` bench and the `loop` bench are `cqc/benches/loop.py` (`--stage model` and `--stage loop`), and `--stage whole` runs the whole loop.
+Each stage first makes the block runs of `cqc.benches.blocks.parameters` at its corner, so under sign-off each bench simulates what it reports.
 
 ## 1 Setting of each run
 
@@ -284,8 +284,9 @@ The tail after the first overshoot decays with the filter zero (about 0.6 us), s
 
 `cqc.benches.acquisition` runs the whole core on transistors, with the prescaler from its extraction, in each mode from a real error (design review, finding 19): the loop acquires lock from at least 1.5 % in frequency and 2 ns in phase, and in the same transient the reference then steps by 300 ps and, eleven edges later, by -150 ps.
 It prints the rows of the loop bench from these runs, the lock rows among them, and `make lock` and `make lock-corners` run it.
-Since commit 14e3702 these runs are CI's loop bench at every corner (section 8.10); sections 8.1 to 8.9 record them while they ran outside sign-off, when each mode and corner took about 75 minutes of CPU and CI's loop bench still judged the lock rows on its settling run (Run times, section 15).
-Its runs integrate with the trapezoidal rule and a 1e10 ohm shunt, as the vco bench does (failure note "the transistor runs integrated the ring with another method than the vco bench").
+It is not a bench of sign-off: each mode and corner takes about 75 minutes of CPU, and with the rest of CI the run would come near CI's two hours (Run times, section 15).
+CI's loop bench therefore still judges the lock rows on its settling run and the step rows on transistor runs started in lock (sections 2 to 4), and `signoff/pending` lists that.
+Its runs integrate with the trapezoidal rule and a 1e10 ohm shunt, as the vco bench does, where CI's loop bench integrates with Gear's second order (failure note "the transistor runs integrated the ring with another method than the vco bench").
 
 ### 8.1 Start
 
