@@ -293,12 +293,14 @@ is not built yet and stands in the pending list.
        the extracted prescaler, started 1.5 % off in frequency and 2 ns off
        in phase, judges the lock and transistor rows.
      - built as ``cqc.benches.acquisition`` (``make lock``,
-       ``make lock-corners``; Closed loop on transistors, section 8); its
-       runs of 2026-12-24 locked within 50 to 74 ps in five of the six
-       modes and corners outside sign-off, and the tt run at 384 MHz stopped
-       on the reference buffer's nodes. CI's rows still come from the
-       settling run, since each acquisition run takes about an hour of CPU
-       on one thread (*pending*, ``lock_acquisition``)
+       ``make lock-corners``; Closed loop on transistors, section 8); with
+       the receivers, run as the loop bench outside sign-off, it locked
+       within 31 to 47 ps at tt and ss in both modes and 107.8 ps at ff at
+       384 MHz, a slow tail under study, and the 576 MHz run at ff did not
+       end within 100 minutes. CI's rows still come from the settling run,
+       since as CI's loop bench the runs would take ``.ci/run`` to about
+       110 minutes or more (Run times, section 18; *pending*,
+       ``lock_acquisition``)
    * - 20
      - The standby operating point on the prescaler's schematic at tt reads
        -11.8 uA. The solver accepted a point with a node inside the PFD's
@@ -320,11 +322,11 @@ is not built yet and stands in the pending list.
        transient is compared with the model left unchanged, a comparison
        never used to choose the model.
      - ``modeM_model_error2_pct`` of the acquisition runs, outside
-       sign-off: 22.3 and 22.2 % at tt and ss at 576 MHz, 20.9 % at ss at
-       384 MHz and 4.0 % at ff at 576 MHz in the runs of 2026-12-24, a
+       sign-off: with the receivers 20.3 and 22.4 % at tt and ss at
+       576 MHz, and 17.5, 14.7 and 19.96 % at tt, ss and ff at 384 MHz, a
        comparison set mostly by the lock point's estimate while the loop
        still moves after the first step (Closed loop on transistors,
-       sections 8.4 and 8.8; *pending*, ``model_second_step``)
+       sections 8.8 and 8.10; *pending*, ``model_second_step``)
    * - 22
      - The oscillator in the core at ff runs 1.3 % slow against the vco
        bench's curve at the same vctrl, so the model's band curve is not the

@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 # The whole core, every leaf on transistors and the prescaler from its extraction, acquires lock
 # from a frequency and a phase error, and the reference then steps twice in the same transient.
-# It runs outside sign-off (make lock, make lock-corners): at ss each mode needs about 133
-# reference cycles before its steps, since the filter's zero lies lowest there, and its 576 MHz
-# run about 100 minutes of CPU, so with the rest of CI it would pass CI's two hours (Run times,
-# section 18). CI's loop bench keeps its settling run and its transistor runs started in lock.
+# It runs outside sign-off (make lock, make lock-corners). Run as the loop bench at tt, ss and ff
+# side by side (commit c33cf72), each mode took 64 to about 84 minutes of CPU, 95 to 134 reference
+# cycles before its steps, and the 576 MHz run at ff had not ended when the bench's 100-minute
+# time-out stopped it, so with the rest of CI the loop bench would pass CI's two hours (Run
+# times, section 18). CI's loop bench keeps its settling run and its runs started in lock.
 import argparse
 import sys
 from concurrent.futures import ProcessPoolExecutor

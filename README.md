@@ -23,7 +23,7 @@ Benches are Python command benches in `cqc/benches/`, which write plain ngspice 
 ## 2 Results
 
 The following table gives every row of the specification, binding and stretch, and the project's own rows, with their limits and their figures at tt, ss and ff.
-CI run c39ac13 is the sign-off run of CI (`.ci/run` on a fresh clone of main at commit c39ac13, with an empty HOME; the commits after it change documents and `signoff/pending`'s rows without a colon only). It took 3794 s (63 minutes) of wall time, its first quarter beside the acquisition runs at tt (Run times, section 17). The loop's configuration ended in SIGNOFF OPEN, with every missed row in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS. The VCO, prescaler, buffer, logic and flow rows gave the same values as in CI run 672cbb3, the sign-off run before it, whose circuits they share.
+CI run 6e51318 is the latest sign-off run of CI (`.ci/run` on a fresh clone of main at commit 6e51318, beside the shared folder, with an empty HOME; the commits after it change documents, comments and `signoff/pending`'s rows without a colon only). It took 3903 s (65 minutes) of wall time, its first 20 minutes beside the last acquisition runs (Run times, section 18.3). The loop's configuration ended in SIGNOFF OPEN, with every missed row in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS. Every judged value in it equals that of CI run c39ac13, the sign-off run before it, whose circuits and loop bench it shares, so the tables cite CI run c39ac13 (3794 s of wall time, Run times, section 17.2); the jitter estimate at ss and ff, in parentheses, comes from that run alone, since the model bench now makes it at tt only.
 Only the prescaler is drawn among the analog blocks, and every bench that holds it simulates its extracted layout. Every other block is simulated from its schematic, the model takes its parameters from block runs at the same corner in the same run, and the flow's figures come from the logic's routed layout.
 A row judged at tt alone leaves ss and ff empty, and a figure printed at a corner where the row is not judged stands in parentheses.
 
@@ -45,7 +45,7 @@ A row judged at tt alone leaves ss and ff empty, and a figure printed at a corne
 | model_agreement, after a 300 ps step                                    | at most 20 %                      | 13.9 % | 4.8 % | 12.1 % | loop bench, model against transistor runs, CI run c39ac13 |
 | lock_typical, lock error over the last 20 cycles                        | at most 100 ps at tt              | 39.5 ps             |                    |                   | loop bench, settling run (behavioural oscillator and dividers, the rest on schematics), CI run c39ac13 |
 | lock_corners, the same                                                  | at most 100 ps                    | 39.5 ps             | 54.8 ps            | 15.6 ps           | the same |
-| lock error of the acquisition runs at the PFD, 384 / 576 MHz (whole core on transistors with the extracted prescaler, started at least 1.5 % fast, 30 mV above the lock point and 2 ns in phase) | at most 100 ps | 47.1 / 42.6 ps | not run with the receivers | not run with the receivers | `cqc.benches.acquisition` (`make lock` at commit 2b48919), extracted prescaler and schematics, development runs outside sign-off |
+| lock error of the acquisition runs at the PFD, 384 / 576 MHz (whole core on transistors with the extracted prescaler, started at least 1.5 % fast, 30 mV above the lock point and 2 ns in phase) | at most 100 ps | 47.1 / 42.6 ps | 31.4 / 39.0 ps | 107.8 ps, missed / did not end within 100 minutes | the acquisition as the loop bench's stage (`signoff sim` at commit c33cf72), extracted prescaler and schematics, development runs outside sign-off |
 | reference_spur (stretch)                                                | at most -40 dBc                   | -70.5 dBc | -73.1 dBc | -65.4 dBc | loop bench, transistor runs of both modes (extracted prescaler, schematics), CI run c39ac13, from the spectrum of clk0 - clk180 over the 20 cycles in lock, Hann window |
 | jitter_stretch (stretch)                                                | at most 12 ps rms at tt           | 10.12 ps rms        |                    |                   | model bench (`cqc.noise`), model, CI run c39ac13, an estimate from simulated sensitivities and device noise |
 | logic_bench, failed checks                                              | 0                                 | 0 in 21 cases       |                    |                   | logic bench, RTL against the model, CI run c39ac13 |
@@ -72,9 +72,9 @@ The jitter estimate meets both jitter rows: the V-I converter's split header tak
 The core has its own reference receiver (`cqc_refbuf`) between the ref pin and the PFD and sampler, and a twin on fb, so both PFD clocks see the same edge whatever edge the chip's route delivers (100 to 500 ps accepted); the benches drive the ref pin as a chip would, with a kit `sg13g2_buf_2` and 50 fF of route, and read the lock error at the PFD's inputs.
 The PFD is built of its own flip-flops with a reset of 331 ps at tt, and its static offset with the pump lies within -2.8 to +0.8 ps at every corner and crossing, against up to 24.5 ps before (PFD and pump near lock).
 CI's transistor runs start in lock from held pre-runs and hold 20 cycles before the 300 ps step. Their start still carries a frequency error of about 0.02 %, and the 384 MHz mode's clock wanders by about 0.015 % with vctrl held, so the quiet rows miss at tt and ff at 384 MHz and at ff at 576 MHz, and the ten-cycle corrections at tt at 384 MHz and at ff at 576 MHz; all four stand in `signoff/pending` with three recorded attempts.
-Started from a real error, the acquisition runs at tt settle within 23.5 and 4.1 ps over their last three cycles, so the misses belong to the judged runs' start, not to the loop's lock point.
 lock_typical and lock_corners still come from the settling run, whose oscillator and dividers are behavioural.
-The acquisition runs of the whole core on transistors with the extracted prescaler (`make lock`, `make lock-corners`), started at least 1.5 % fast, at least 30 mV above the lock point and with fb 2 ns early, ran through in both modes at tt under the trapezoidal rule and locked within 47.1 and 42.6 ps, with the 300 ps step's model error at 10.2 and 12.7 %. They take 57 and 70 minutes of CPU, so they run outside sign-off, and `signoff/pending` lists that (lock_acquisition); ss and ff were not run again since the receivers went in.
+The acquisition runs of the whole core on transistors with the extracted prescaler (`make lock`, `make lock-corners`), started at least 1.5 % fast, at least 30 mV above the lock point and with fb 2 ns early, ran as the loop bench's stage at tt, ss and ff outside sign-off (commit c33cf72). They locked within 47.1 and 42.6 ps at tt and 31.4 and 39.0 ps at ss, with their last three cycles within 23.5 ps or less, so started from a real error the loop meets the quiet rows there. At ff the 384 MHz run locked within 107.8 ps only, held off by a slow tail whose likely cause is the split header's filtered gate relaxing after the run's start (failure note "a slow tail left the lock error at 107.8 ps"), and the 576 MHz run did not end within the bench's 100 minutes.
+Each takes 64 to 84 minutes of CPU, and ss needs about 135 cycles before its steps since its filter zero lies lowest, so as CI's loop bench they would bring `.ci/run` to about 110 minutes or more against CI's 120; CI keeps the settling run, and `signoff/pending` lists the acquisition (lock_acquisition) with the attempts on the time (Run times, section 18).
 The *customquadclock datasheet* gives the pins, registers, operating conditions and calibration sequence, every figure with its source, the loop's settings, the PFD near lock, the prescaler's power, lock range, jitter and area, the logic's power and area, and the unmet rows and open findings.
 Runs at the crossings of the specification's ranges are recorded in *Small blocks at the crossings of the corner ranges*, *PFD and pump near lock*, *Reference receiver*, *Charge pump* and *VCO band steps and drift*: the small blocks' decks and the pfd, refbuf, pump, vco and buffer benches on schematics, and the prescaler bench and the slip script on the prescaler's extraction.
 

@@ -38,6 +38,7 @@ CI run c39ac13 is the sign-off run of CI, `.ci/run` on a fresh clone of main at 
 It exited 0 after 3794 s (63 minutes) of wall time, its first quarter beside the acquisition runs at tt (Run times, section 17.2).
 In it the loop's configuration ended in SIGNOFF OPEN, with its four missed rows (mode0_quiet, mode1_quiet, mode0_correction and mode1_correction) listed in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS.
 The loop's spec group took 2900 s and its three faults 825 s.
+CI run 6e51318, the latest sign-off run (`.ci/run` on a fresh clone of main at commit 6e51318, beside the shared folder, with an empty HOME), exited 0 after 3903 s (65 minutes), its first 20 minutes beside the last acquisition runs, and gave every judged value of CI run c39ac13, with the same verdicts (spec group 3256 s, faults 573 s; Run times, section 18.3). The figures below therefore still cite CI run c39ac13; the jitter estimates at ss and ff come from that run alone.
 The vco, prescaler, buffer, logic and flow benches, whose circuits did not change, gave the same values as in CI run 672cbb3, the sign-off run before it.
 The loop, model and pfd benches hold the new PFD and pump, the loop and pfd benches also hold the core's two receivers, and the refbuf bench is new, so their figures are new in CI run c39ac13.
 Earlier sign-off runs of CI are named by their commit in the same way (CI run 672cbb3, CI run 7b57ab3, CI run c3e87fa) where a figure is compared with them.
@@ -296,7 +297,7 @@ The following table gives the binding rows, which hold at every corner unless a 
 
 The quadrature and duty figures are the worst of 20 samples and both modes (samples 17, 16 and 17 for quadrature, and 6, 6 and 18 for duty, at tt, ss and ff).
 The ramp held no slip of the loop or of the prescaler in either mode, and its smallest margin of vctrl to the control window was 217, 223 and 297 mV at tt, ss and ff.
-The jitter row is judged at tt alone, and the model bench prints the same estimate at ss and ff, given in parentheses.
+The jitter row is judged at tt alone. The figures at ss and ff, in parentheses, are the same estimate from the model bench of CI run c39ac13, on the same circuits; since commit d88617c the model bench makes the estimate at tt alone, where the rows judge it, and `python3 -m cqc.noise --corner ss --parameters FILE` makes it at another corner from that corner's block-run parameters.
 The bandwidths hold the VCO's control lag, which the model takes from a block run at each mode's lock point (section 5.7).
 The power row counts the core's supply, the two receivers included, with the four outputs loaded by the serializer's input, whose own supply is not counted, and the logic's power is added in section 7.
 
@@ -344,27 +345,26 @@ The quiet rows miss at tt and ff at 384 MHz and at ff at 576 MHz (section 5.5).
 The judged runs still pull in a start error of about 0.02 %, and at 384 MHz clk0 wanders by about 0.015 % between 40 ns windows with vctrl held, whose source is not found (section 8.1).
 
 The acquisition runs (`cqc.benches.acquisition`, `make lock` and `make lock-corners`) start the whole core on transistors, receivers included, with the prescaler's extraction and the model's codes as DC levels, at least 1.5 % fast, at least 30 mV above the lock point and with fb 2 ns early. They acquire lock, and in the same transient the reference steps by 300 ps and then by -150 ps.
-They run outside sign-off, since at 3407 and 4183 s of CPU at tt with their pre-runs they would bring `.ci/run` past the 80 minutes aimed at, so CI's lock rows still come from the settling run (section 8.2, lock_acquisition).
-With the receivers and the new PFD they were run at tt alone (`make lock` at commit 2b48919, development runs, extracted prescaler and schematics, ngspice's default tolerances), and both modes ran through under the trapezoidal rule.
-The corners ss and ff were not run again since the receivers went in, and the runs of 2026-12-24 at those corners, before the receivers, are recorded in Closed loop on transistors, section 8.4.
-The following table gives the runs at tt (Closed loop on transistors, section 8.9).
+They ran at tt, ss and ff as the loop bench's stage, outside sign-off (`signoff sim` at commit c33cf72, development runs, extracted prescaler and schematics, ngspice's default tolerances, the trapezoidal rule), and the table below gives their figures (Closed loop on transistors, section 8.10).
+As CI's loop bench they would bring `.ci/run` to about 110 minutes or more against CI's 120 (Run times, section 18), so CI's lock rows still come from the settling run (section 8.2, lock_acquisition).
 
-| figure, acquisition runs at tt                                 | limit                  | 384 MHz                     | 576 MHz                            |
-|----------------------------------------------------------------|------------------------|-----------------------------|------------------------------------|
-| start, frequency error / vctrl above the lock point / fb - ref | at least 1.5 % / 30 mV | 2.13 % / 31.5 mV / -1978 ps | 1.79 % / 36.8 mV / -1988 ps        |
-| reference cycles before the steps                              |                        | 98                          | 95                                 |
-| lock error over the 20 cycles before the steps, at the PFD     | at most 100 ps         | 47.1 ps                     | 42.6 ps                            |
-| worst of the last three cycles before the step                 | at most 30 ps          | 23.5 ps                     | 4.1 ps                             |
-| fb pin after ref pin over those three cycles                   |                        | 41.5 ps                     | 26.0 ps                            |
-| model error, 300 ps step                                       | at most 20 %           | 10.2 %                      | 12.7 %                             |
-| ten-cycle correction against the model's, 300 ps step          | within 10 %            | 240.9 / 223.5 ps (+7.8 %)   | 267.4 / 225.0 ps (+18.8 %), missed |
-| model error, -150 ps step, never used to choose the model      | at most 20 %           | 17.5 %                      | 20.3 %, missed                     |
-| reference spur, spectrum of clk0 - clk180, Hann window         | at most -40 dBc        | -67.1 dBc                   | -81.9 dBc                          |
-| power in lock, serializer loads excluded                       |                        | 2.84 mW                     | 3.24 mW                            |
-| CPU with the pre-runs                                          |                        | 3407 s                      | 4183 s                             |
+| figure, acquisition runs, 384 / 576 MHz                    | limit                  | tt                | ss                | ff                                           |
+|------------------------------------------------------------|------------------------|-------------------|-------------------|----------------------------------------------|
+| start, frequency error                                     | at least 1.5 %         | 2.13 / 1.79 %     | 1.97 / 1.88 %     | 2.85 % / not finished                        |
+| start, vctrl above the lock point                          | at least 30 mV         | 31.5 / 36.8 mV    | 31.6 / 50.2 mV    | 38.2 mV /                                    |
+| reference cycles before the steps                          |                        | 98 / 95           | 134 / 133         | 122 / 108                                    |
+| lock error over the 20 cycles before the steps, at the PFD | at most 100 ps         | 47.1 / 42.6 ps    | 31.4 / 39.0 ps    | 107.8 ps, missed / did not end in 100 minutes |
+| worst of the last three cycles before the step             | at most 30 ps          | 23.5 / 4.1 ps     | 3.5 / 18.9 ps     | 87.6 ps, missed /                            |
+| model error, 300 ps step                                   | at most 20 %           | 10.2 / 12.7 %     | 3.2 / 9.9 %       | 5.3 % /                                      |
+| ten-cycle correction against the model's, 300 ps step      | within 10 %            | +7.8 / +18.8 %, missed | +2.2 / +12.6 %, missed | +7.2 % /                           |
+| model error, -150 ps step, never used to choose the model  | at most 20 %           | 17.5 / 20.3 %, missed | 14.7 / 22.4 %, missed | 19.96 % /                          |
+| reference spur, spectrum of clk0 - clk180, Hann window     | at most -40 dBc        | -67.1 / -81.9 dBc | -76.3 / -79.6 dBc | -54.7 dBc /                                  |
+| power in lock, serializer loads excluded                   |                        | 2.84 / 3.24 mW    | 2.23 / 2.53 mW    | 3.68 mW /                                    |
+| CPU with the pre-runs                                      |                        | 3846 / 4519 s     | 4139 / 4619 s     | about 5050 s / stopped after about 5000 s    |
 
 The limits are those of the rows that judge CI's runs, and these runs are judged by none of them.
-Settled from a real error, the 384 MHz run at tt holds its last three cycles within 23.5 ps, where CI's judged run, started in lock, reads 61.9 ps, so the misses of the quiet rows belong to the judged runs' start rather than to the loop's lock point.
+Settled from a real error, the runs at tt and ss hold their last three cycles within 23.5 ps, where CI's judged runs, started in lock, read up to 61.9 ps, so those misses of the quiet rows belong to the judged runs' start rather than to the loop's lock point.
+At ff the 384 MHz run overshot to about +125 ps and then held about +100 ps while vctrl crept up by 4.5 mV over 2 us; the likely cause, the split header's filtered gate relaxing after the run's start, is in the failure note "a slow tail left the lock error at 107.8 ps", and it is not fixed yet.
 
 ![Lock transient of the acquisition runs at tt](img/lock_transient.png)
 
@@ -700,8 +700,8 @@ The items below stand in `signoff/pending` as parts not built yet or open findin
 | model_bench_time        | the model bench takes 812 / 741 / 889 s of CPU at tt / ss / ff against 6 minutes, block runs of 446 to 551 s and model figures of 295 to 338 s, most of them the jitter estimate, which runs at every corner                                                                                                                                                                                                                                                                                                                                                                                                                | CI run c39ac13, three recorded attempts in Run times, section 12                                                                                                                              |
 | prescaler_crossing_time | on the extracted layout the prescaler bench took 380 s at ss_cold, 357 s at ff_hot and 385 s at ss_bcs against 300 s, each mode measuring its lock range twice, and 209 s at ff_wcs                                                                                                                                                                                                                                                                                                                                                                                                                                         | runs with `--extracted` outside sign-off at commits 7eef6fc and adbfda1 (Small blocks at the crossings of the corner ranges, section 9)                                                       |
 | slip_margin_corners     | on the extracted prescaler the slip flip-flop keeps at least 359 ps on the early side (ff, 576 MHz, -10 %) and 247 ps on the late side (ss, 576 MHz, +21 %) about 2 % inside the lock edges at tt, ss, ff and the four crossings, and at ss_cold in the 576 MHz mode the slip deck did not lock at +16 or +19 %, so the late side there is known only up to +3 % (1000 ps)                                                                                                                                                                                                                                                  | slip script with `--extracted` at commits 0e8a422 to e00019f (the same page, section 11)                                                                                                      |
-| lock_acquisition        | lock_typical and lock_corners still come from the settling run, with a behavioural oscillator and dividers in the 576 MHz mode, and with the receivers and the new PFD the acquisition runs of the whole core at tt, started 2.1 / 1.8 % fast, 32 / 37 mV above the lock point and 2 ns in phase, ran through in both modes under the trapezoidal rule and locked within 47.1 / 42.6 ps at 384 / 576 MHz, the last three cycles within 23.5 / 4.1 ps, but at 3407 / 4183 s of CPU with their pre-runs they would bring `.ci/run` past the 80 minutes aimed at, and ss and ff were not run again since the receivers went in | `make lock` at commit 2b48919, development runs (Closed loop on transistors, sections 8.5 and 8.9), three recorded attempts on the time, the third the looser tolerances, which did not agree |
-| model_second_step       | on the -150 ps step, never used to choose the model, the model misses the acquisition run at tt at 576 MHz by 20.3 % and meets the one at 384 MHz (17.5 %), where the runs of 2026-12-24 before the receivers missed by 22.3 % at tt at 576 MHz and 20.9 / 22.2 % at ss, since the comparison is set mostly by how well the lock point is known while the loop still moves after the first step, and CI's model_agreement judges the 300 ps step alone                                                                                                                                                                      | the same runs, and the runs of 2026-12-24 (Closed loop on transistors, section 8.8)                                                                                                           |
+| lock_acquisition        | lock_typical and lock_corners still come from the settling run, with a behavioural oscillator and dividers in the 576 MHz mode; the acquisition runs of the whole core with the receivers locked within 47.1 / 42.6 ps at tt and 31.4 / 39.0 ps at ss at 384 / 576 MHz and 107.8 ps at ff at 384 MHz (a slow tail, not fixed yet), the 576 MHz run at ff did not end within 100 minutes, and as CI's loop bench they would bring `.ci/run` to about 110 minutes or more against CI's 120 | the acquisition as the loop bench's stage (`signoff sim` at commit c33cf72), development runs (Closed loop on transistors, section 8.10), attempts on the time in Run times, section 18.2 |
+| model_second_step       | on the -150 ps step, never used to choose the model, the model misses the acquisition runs at 576 MHz by 20.3 % at tt and 22.4 % at ss and meets the 384 MHz runs at 17.5 / 14.7 / 19.96 % at tt / ss / ff, since the comparison is set mostly by how well the lock point is known while the loop still moves after the first step; CI's model_agreement judges the 300 ps step of the runs started in lock alone | the same runs (Closed loop on transistors, sections 8.8 and 8.10) |
 | standby_relock          | the fast relock from standby that keeps the band and centring codes, the specification's later work, is not built, and pd leads back through the full calibration of 215 to 328 us                                                                                                                                                                                                                                                                                                                                                                                                                                          | specification, later work                                                                                                                                                                     |
 | tracking_cooling        | a part calibrated at 125 C and cooled to -40 C in 10 ms asks the tracking for a prescaler current code past 127 (model, 576 MHz, the logic bench's ff parameters), which the logic's locked state reports as a loss of lock, and the carry into the capacitor code is not built yet                                                                                                                                                                                                                                                                                                                                         | design review, finding 27                                                                                                                                                                     |
 | vco_supply_pushing      | the VCO's supply pushing, about -340 MHz/V at 576 MHz at tt for a fast step, has no row and no design against it yet                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                        | design review, finding 28                                                                                                                                                                     |

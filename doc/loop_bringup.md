@@ -555,3 +555,33 @@ The acquisition runs at tt were then made again on the same code (`make lock` at
 
 Settled from a real error, the 384 MHz loop holds its last three cycles within 23.5 ps, where CI's judged run started in lock at tt reads 61.9 ps, so the quiet rows' misses belong to the judged run's start rather than to the loop's lock point.
 `doc/img/lock_transient.png` is drawn from these two runs.
+
+### 8.10 At every corner with the receivers, as the loop bench
+
+The acquisition runs were made at tt, ss and ff side by side as the loop bench's stage (`signoff sim signoff/customquadclock.toml loop --corner C` at commit c33cf72, in which the loop bench's stage was the acquisition; extracted prescaler and schematics, ngspice's default tolerances, the trapezoidal rule, six ngspice processes on the 8 cores and, in their last 20 minutes, a `.ci/run`).
+The block runs and the runs' code are those of the runs at tt of section 8.9, so the tt figures equal them.
+At ff the three pre-runs that start from an operating point each needed the ladder's third shunt setting (1e9 ohm with gmin at 1e-11 S).
+The 576 MHz run at ff had not ended when the bench's 100-minute time-out stopped the bench, 100 minutes after its start with the block runs, so it gave no figure; the 384 MHz run at ff had written its table, and its figures were computed from it with the stage's own functions by `benches/dev/acquisition_tables.py`.
+
+| figure | limit | tt, 384 MHz | tt, 576 MHz | ss, 384 MHz | ss, 576 MHz | ff, 384 MHz | ff, 576 MHz |
+|--------|-------|-------------|-------------|-------------|-------------|-------------|-------------|
+| start: fast / above the lock point / fb - ref | at least 1.5 % / 30 mV / 2 ns | 2.13 % / 31.5 mV / -1978 ps | 1.79 % / 36.8 mV / -1988 ps | 1.97 % / 31.6 mV / -1971 ps | 1.88 % / 50.2 mV / -1976 ps | 2.85 % / 38.2 mV / -2007 ps | not finished |
+| reference cycles before the steps (the model's count) | | 98 | 95 | 134 | 133 | 122 | 108 |
+| lock error over the 20 cycles before the steps | at most 100 ps | 47.1 ps | 42.6 ps | 31.4 ps | 39.0 ps | 107.8 ps, missed | |
+| the model's, from the same start | | 68.6 ps | 69.7 ps | 47.0 ps | 47.4 ps | 30.8 ps | |
+| worst of the last three (quiet rows) | at most 30 ps | 23.5 ps | 4.1 ps | 3.5 ps | 18.9 ps | 87.6 ps, missed | |
+| model error, 300 ps step | at most 20 % | 10.2 % | 12.7 % | 3.2 % | 9.9 % | 5.3 % | |
+| ten-cycle correction, transistors / model | within 10 % | 240.9 / 223.5 ps | 267.4 / 225.0 ps, missed | 235.0 / 230.0 ps | 243.2 / 216.0 ps, missed | 272.8 / 254.4 ps | |
+| model error, -150 ps step, never used to choose the model | at most 20 % | 17.5 % | 20.3 %, missed | 14.7 % | 22.4 %, missed | 19.96 % | |
+| power over the judged cycles, serializer loads excluded | | 2.84 mW | 3.24 mW | 2.23 mW | 2.53 mW | 3.68 mW | |
+| spur, spectrum of clk0 - clk180 | at most -40 dBc | -67.1 dBc | -81.9 dBc | -76.3 dBc | -79.6 dBc | -54.7 dBc | |
+| CPU with the pre-runs | | 3846 s | 4519 s | 4139 s | 4619 s | about 5050 s, from the process table | stopped unfinished after about 5000 s |
+
+The ss runs need about 135 cycles before their steps, where tt needs about 97, because the filter's zero lies lowest at ss: R C1 is 740 ns there against 599 ns at tt and 481 ns at ff (the block runs' figures), and the model's count waits for its slower tail.
+At ff at 384 MHz the run overshot to about +125 ps and then held about +100 ps while vctrl crept up by 4.5 mV over 2 us, so the oscillator drifted slow at a fixed vctrl; the likely cause, the split header's fixed gate relaxing after the pre-run's start, and the next attempt are in the failure note "a slow tail left the lock error at 107.8 ps".
+The figures above judge no row: they are development runs outside sign-off.
+
+On CI's time these runs settle the question of section 8.5.
+As the loop bench, each corner's bench began its acquisitions 6 to 10 minutes after its start, and its longer run then took 75 minutes of CPU at tt, 77 at ss and more than 83 at ff, where the 576 MHz run was stopped unfinished; in CI the loop bench starts about 11 minutes after `.ci/run`, waits about 5 minutes for the model bench's block runs, and the faults follow the spec group, so the acquisition at every corner brings `.ci/run` to about 110 minutes or more, where CI stops at 120 and the aim is 80.
+Commit 6e51318 therefore put CI's loop bench back to its settling run and its transistor runs started in lock, and the acquisition stays outside sign-off (`make lock`, `make lock-corners`), with lock_acquisition in `signoff/pending`.
+The attempts on the time are in Run times, section 18.

@@ -402,3 +402,59 @@ The benches printed the CPU below, a corner (tt / ss / ff).
 | refbuf | 117 s | 120 s | 120 s |
 | logic, no corner | 71 s | | |
 | flow, no corner | 606 s | | |
+
+## 18 The acquisition runs as CI's loop bench
+
+This section records the runs of 2026-12-24 for the acquisition issue's time: the acquisition runs of the whole core as CI's loop bench at every corner (Closed loop on transistors, section 8.10).
+
+### 18.1 Development runs
+
+Commit c33cf72 made the acquisition runs the loop bench's stage, and the bench ran at tt, ss and ff side by side under `signoff sim` (six ngspice processes on the 8 cores, with a `.ci/run` beside them in their last 20 minutes).
+Each bench made its own block runs (430 / 414 / 489 s of CPU at tt / ss / ff, about 4 minutes of wall time with four workers).
+
+| part | tt | ss | ff |
+|------|----|----|----|
+| start of the acquisitions after the bench's start | 6 min | 6 min | 10 min |
+| acquisition, 384 MHz, with its pre-runs | 3846 s | 4139 s | about 5050 s, from the process table |
+| acquisition, 576 MHz, with its pre-runs | 4519 s | 4619 s | stopped unfinished after about 5000 s |
+| reference cycles before the steps, 384 / 576 MHz | 98 / 95 | 134 / 133 | 122 / 108 |
+| whole bench | 8804 s | 9206 s | stopped by its 100-minute time-out |
+
+Side by side, the runs at tt took 1.13 and 1.08 times the CPU of the same runs made with one other beside them (3407 and 4183 s, section 17.1).
+At ff each pre-run that starts from an operating point needed the ladder's third shunt setting, after two searches of about 40 s each had failed, so the acquisitions there began four minutes after those at tt.
+
+### 18.2 CI's time with the acquisition
+
+In CI the loop bench starts about 11 minutes after `.ci/run`, since signoff starts the benches of the specification's rows in their order and the vco, prescaler and buffer rows come first; it then waits about 5 minutes for the model bench's block runs, and the faults run after the spec group (14 minutes in CI run c39ac13).
+With the acquisition as the loop bench, its longer run at ff, more than 83 minutes of CPU, brings `.ci/run` to about 110 minutes or more, against CI's 120 and the 80 aimed at.
+These attempts on the time are recorded:
+
+1. The KLU solver (commit 14e3702): the same time points and Newton iterations as the sparse solver on 30 ns of the 576 MHz run at tt, 8 % less CPU, but the 384 MHz frequency run at ff then found no operating point at any shunt setting (failure note "no operating point at ff with the KLU solver"), so it was dropped.
+2. The tolerances, measured on the same 30 ns (`.options` on a copy of the run's deck, one ngspice each, 2026-12-24): abstol 1e-10 and vntol 1e-5 left the time points and Newton iterations within 2 % and saved no more CPU than the scatter between runs; reltol 2e-3 took 26 % fewer time points and 30 % less CPU (33.8 against 47.8 s) but moved fb by 3 to 4 ps in the 30 ns, where the looser charge tolerance of section 17.1 had already left runs off lock, so no tolerance was changed.
+3. The count: the model's acquisition from the run's start (`benches/dev/acquisition_count.py` on the block runs' parameters at tt) needs 95 and 96 cycles with the lock and quiet aims of 70 and 20 ps, and still 91 with the rows' own 100 and 30 ps; halving the filter's C1 cuts it to 85 and 83 at 42 degrees of phase margin and 3.9 dB of peaking, and at ss, where the filter's zero lies lowest, even the rows' own aims leave 117 cycles. The loop's tail, not the aims, sets the length.
+4. Two changes that keep every figure: the model bench makes the jitter estimate at tt alone, where its rows are judged (commit d88617c), which takes about 270 s of CPU a corner out of the model bench at ss and ff and out of the filter fault's runs after the spec group; and a pre-run from a fresh operating point starts at the shunt setting where the mode's last one found its point (commit 524a922), which spares two failed searches at ff.
+
+The acquisition therefore stays outside sign-off, and commit 6e51318 put CI's loop bench back to its settling run and its runs started in lock (lock_acquisition in `signoff/pending`).
+
+### 18.3 The run of record
+
+The `.ci/run` on a fresh clone of main at commit 6e51318, beside the shared folder with an empty HOME, exited 0 after 3903 s (65 minutes), against CI's 120 minutes and the 80 aimed at.
+Its first 20 minutes ran beside the last acquisition runs of section 18.1 (two to four ngspice processes of them), so its wall time is longer than on an idle machine.
+The loop's configuration ended in SIGNOFF OPEN (spec group 3256 s, faults 573 s against 825 s in CI run c39ac13, since the filter fault's model benches at ss and ff no longer make the jitter estimate) with the same four missed rows as CI run c39ac13, all in `signoff/pending`, and every judged value equal to that run's; the prescaler's configuration ended in SIGNOFF PASS (spec group 924 s).
+The benches printed the CPU below, a corner (tt / ss / ff).
+
+| bench | tt | ss | ff |
+|-------|----|----|----|
+| vco | 236 s | 180 s | 254 s |
+| prescaler, extracted layout | 333 s | 520 s | 331 s |
+| buffer, one mismatch sample, both modes | 25 to 60 s over the 60 samples, median 44 s | | |
+| model, block runs and model figures | 520 + 403 s | 502 + 0 s | 575 + 0 s |
+| loop, block runs read from the model bench's store | 3119 s | 2662 s | 3605 s |
+| of which the transistor runs, 384 / 576 MHz, with pre-runs | 1332 / 1511 s | 1158 / 1220 s | 1472 / 1850 s |
+| of which the settling run | 267 s | 254 s | 272 s |
+| pfd | 36 s | 33 s | 43 s |
+| refbuf | 160 s | 166 s | 150 s |
+| logic, no corner | 69 s | | |
+| flow, no corner | 708 s | | |
+
+The model figures at ss and ff take no ngspice time now, since the bandwidths and the ramp are the model's own arithmetic.
