@@ -73,7 +73,7 @@ The core has its own reference receiver (`cqc_refbuf`) between the ref pin and t
 The PFD is built of its own flip-flops with a reset of 331 ps at tt, and its static offset with the pump lies within -2.8 to +0.8 ps at every corner and crossing, against up to 24.5 ps before (PFD and pump near lock).
 CI's transistor runs start in lock from held pre-runs and hold 20 cycles before the 300 ps step. Their start still carries a frequency error of about 0.02 %, and the 384 MHz mode's clock wanders by about 0.015 % with vctrl held, so the quiet rows miss at tt and ff at 384 MHz and at ff at 576 MHz, and the ten-cycle corrections at tt at 384 MHz and at ff at 576 MHz; all four stand in `signoff/pending` with three recorded attempts.
 lock_typical and lock_corners still come from the settling run, whose oscillator and dividers are behavioural.
-The acquisition runs of the whole core on transistors with the extracted prescaler (`make lock`, `make lock-corners`), started at least 1.5 % fast, at least 30 mV above the lock point and with fb 2 ns early, ran as the loop bench's stage at tt, ss and ff outside sign-off (commit c33cf72). They locked within 47.1 and 42.6 ps at tt and 31.4 and 39.0 ps at ss, with their last three cycles within 23.5 ps or less, so started from a real error the loop meets the quiet rows there. At ff the 384 MHz run locked within 107.8 ps only, held off by a slow tail whose likely cause is the split header's filtered gate relaxing after the run's start (failure note "a slow tail left the lock error at 107.8 ps"), and the 576 MHz run did not end within the bench's 100 minutes.
+The acquisition runs of the whole core on transistors with the extracted prescaler (`make lock`, `make lock-corners`), started at least 1.5 % fast, at least 30 mV above the lock point and with fb 2 ns early, ran as the loop bench's stage at tt, ss and ff outside sign-off (commit c33cf72). They locked within 47.1 and 42.6 ps at tt and 31.4 and 39.0 ps at ss, with their last three cycles within 23.5 ps or less, so started from a real error the loop meets the quiet rows there. At ff the 384 MHz run locked within 107.8 ps only, held off by a slow tail of about 75 to 100 ps whose cause is not found yet; the split header's filtered gate was ruled out by a run that held it still (failure note "a slow tail left the lock error at 107.8 ps"), and the 576 MHz run did not end within the bench's 100 minutes.
 Each takes 64 to 84 minutes of CPU, and ss needs about 135 cycles before its steps since its filter zero lies lowest, so as CI's loop bench they would bring `.ci/run` to about 110 minutes or more against CI's 120; CI keeps the settling run, and `signoff/pending` lists the acquisition (lock_acquisition) with the attempts on the time (Run times, section 18).
 The *customquadclock datasheet* gives the pins, registers, operating conditions and calibration sequence, every figure with its source, the loop's settings, the PFD near lock, the prescaler's power, lock range, jitter and area, the logic's power and area, and the unmet rows and open findings.
 Runs at the crossings of the specification's ranges are recorded in *Small blocks at the crossings of the corner ranges*, *PFD and pump near lock*, *Reference receiver*, *Charge pump* and *VCO band steps and drift*: the small blocks' decks and the pfd, refbuf, pump, vco and buffer benches on schematics, and the prescaler bench and the slip script on the prescaler's extraction.

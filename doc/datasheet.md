@@ -364,7 +364,7 @@ As CI's loop bench they would bring `.ci/run` to about 110 minutes or more again
 
 The limits are those of the rows that judge CI's runs, and these runs are judged by none of them.
 Settled from a real error, the runs at tt and ss hold their last three cycles within 23.5 ps, where CI's judged runs, started in lock, read up to 61.9 ps, so those misses of the quiet rows belong to the judged runs' start rather than to the loop's lock point.
-At ff the 384 MHz run overshot to about +125 ps and then held about +100 ps while vctrl crept up by 4.5 mV over 2 us; the likely cause, the split header's filtered gate relaxing after the run's start, is in the failure note "a slow tail left the lock error at 107.8 ps", and it is not fixed yet.
+At ff the 384 MHz run overshot to about +125 ps and then held about +100 ps while vctrl crept up by 4.5 mV over 2 us; a run that held the split header's filtered gate still within 0.2 mV kept about 75 ps, so the cause is not found yet and not fixed (failure note "a slow tail left the lock error at 107.8 ps").
 
 ![Lock transient of the acquisition runs at tt](img/lock_transient.png)
 

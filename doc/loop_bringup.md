@@ -578,7 +578,7 @@ The 576 MHz run at ff had not ended when the bench's 100-minute time-out stopped
 | CPU with the pre-runs | | 3846 s | 4519 s | 4139 s | 4619 s | about 5050 s, from the process table | stopped unfinished after about 5000 s |
 
 The ss runs need about 135 cycles before their steps, where tt needs about 97, because the filter's zero lies lowest at ss: R C1 is 740 ns there against 599 ns at tt and 481 ns at ff (the block runs' figures), and the model's count waits for its slower tail.
-At ff at 384 MHz the run overshot to about +125 ps and then held about +100 ps while vctrl crept up by 4.5 mV over 2 us, so the oscillator drifted slow at a fixed vctrl; the likely cause, the split header's fixed gate relaxing after the pre-run's start, and the next attempt are in the failure note "a slow tail left the lock error at 107.8 ps".
+At ff at 384 MHz the run overshot to about +125 ps and then held about +100 ps while vctrl crept up by 4.5 mV over 2 us, so the oscillator drifted slow at a fixed vctrl; a run with the converter's settle input set in the pre-runs kept the split header's fixed gate within 0.2 mV and still held about 75 ps, so that gate is not the cause, which is not found yet (failure note "a slow tail left the lock error at 107.8 ps").
 The figures above judge no row: they are development runs outside sign-off.
 
 On CI's time these runs settle the question of section 8.5.
