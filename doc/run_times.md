@@ -438,7 +438,7 @@ The acquisition therefore stays outside sign-off, and commit 6e51318 put CI's lo
 
 ### 18.3 The run of record
 
-The `.ci/run` on a fresh clone of main at commit 6e51318, beside the shared folder with an empty HOME, exited 0 after 3903 s (65 minutes), against CI's 120 minutes and the 80 aimed at.
+The `.ci/run` on a fresh clone of main at commit 6e51318, beside the shared folder with an empty HOME, exited 0 after 3903 s (65 minutes), against CI's 120 minutes, the issue's 80 and the aim of 30 on 8 cores, which it misses.
 Its first 20 minutes ran beside the last acquisition runs of section 18.1 (two to four ngspice processes of them), so its wall time is longer than on an idle machine.
 The loop's configuration ended in SIGNOFF OPEN (spec group 3256 s, faults 573 s against 825 s in CI run c39ac13, since the filter fault's model benches at ss and ff no longer make the jitter estimate) with the same four missed rows as CI run c39ac13, all in `signoff/pending`, and every judged value equal to that run's; the prescaler's configuration ended in SIGNOFF PASS (spec group 924 s).
 The benches printed the CPU below, a corner (tt / ss / ff).
