@@ -444,3 +444,21 @@ error, and two held-out runs of the model and the VCO that no row asked for.
      - moderate
      - Not built yet: a margin of 3.5 sigma on the quadrature row.
      - *pending*, ``quadrature_tail``
+   * - 30
+     - With vctrl held, the ring's simulated frequency drifts by 310 to
+       1134 ppm in 2 us and wanders by 100 to 300 ppm rms between windows
+       of four reference periods under ngspice's default truncation
+       tolerance (trtol 7), which the loop's transistor runs used and the
+       vco bench uses, also with the fixed gate vbf held by a source.
+       Through the loop's natural frequency that drift is worth about 60 ps
+       of held phase error at ff, the size of the ff acquisition's slow
+       tail and of the quiet rows' misses.
+     - serious
+     - The loop's transistor runs integrate at trtol 1, at about 1.8 times
+       their CPU: at tt the quiet rows read 25.5 and 9.1 ps and both
+       corrections hold; at ff the 576 MHz quiet row misses and the core
+       corrects about 15 % more than the model in both modes. At trtol 1 the ring alone still follows vbf, which moves
+       by up to 60 uV in 2 us (6.6 ppm a uV), and the vco bench still
+       integrates at trtol 7.
+     - failure note "the ring's frequency at a held vctrl moved with the
+       solver's step control"; *pending*, ``ring_step_control``

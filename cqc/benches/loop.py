@@ -68,7 +68,13 @@ PRESCALER_LOCK = 1e-3
 # stretch at tt from 49 s to 39 s of CPU, but the acquisition runs under it settled to phase
 # offsets of 47 to 77 ps, and although CI's runs at the default tolerances later showed the same
 # (failure note "the transistor runs of 2026-12-24 settled to a phase offset"), the tolerances
-# stay at ngspice's defaults, as in the vco bench, at 1/50 of the VCO period.
+# stay at ngspice's defaults, as in the vco bench, at 1/50 of the VCO period, except the
+# truncation tolerance: under the default trtol of 7 the ring alone at a held vctrl drifted by
+# 310 to 875 ppm in 2 us and wandered by 100 to 200 ppm rms between windows of four reference
+# periods, worth tens of ps of held phase error through the loop, and CI's runs started in lock
+# drifted from zero over their 20 cycles. With trtol 1 those runs at tt held 25.5 and 9.1 ps over
+# their last three cycles in lock where trtol 7 read 61.9 and 16.7 ps, for about 1.8 times the CPU
+# (failure note "the ring's frequency at a held vctrl moved with the solver's step control").
 # The trapezoidal rule rang on the reference pad's node, 50 ohm into 200 fF and a buffer's gate,
 # until a run at ff stopped with "Timestep too small", so the source's 100 ps edges drive the kit
 # buffer directly (core_deck).
@@ -86,9 +92,9 @@ PRESCALER_LOCK = 1e-3
 # by 30 %, but moved fb by 4 ps in the 30 ns, so the tolerances stay too.
 POINTS         = 50
 SOLVER_LADDER  = (
-    ".options method=trap rshunt=1e10",
-    ".options method=trap rshunt=1e10 gmin=1e-11",
-    ".options method=trap rshunt=1e9 gmin=1e-11",
+    ".options method=trap trtol=1 rshunt=1e10",
+    ".options method=trap trtol=1 rshunt=1e10 gmin=1e-11",
+    ".options method=trap trtol=1 rshunt=1e9 gmin=1e-11",
 )
 DAMPED         = ("method=trap", "method=gear maxord=2")
 RUNGS          = 2

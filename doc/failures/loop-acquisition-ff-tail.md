@@ -12,6 +12,8 @@ A run ruled it out. The same run at ff at 384 MHz was made with the converter's 
 vbf then stayed within 750.2 to 750.4 mV through the whole transient, and still the error rose to about +80 ps after the overshoot and held 65 to 90 ps for 60 cycles, while vctrl crept from 607.7 to 610.0 mV.
 That run started 2.21 % fast and 29.7 mV above its lock point, a smaller start than the first run's, and locked within 78.8 ps over its 20 judged cycles, all of them within 79 ps of each other; its last three cycles sat at 78.8 ps, and the model, from the same start, gave 30.0 ps. Both pre-runs found their operating point at the ladder's first shunt setting with the settle input set, where the runs without it needed the third.
 
-Cause: not found. vbf is not it. What is left is a nearly constant offset of about 70 to 85 ps at the PFD in the 384 MHz mode at ff, which the pfd bench (at most 0.8 ps at ff through the receivers) does not show, together with a creep of vctrl of about 2 mV over 2 us.
+That run did not rule vbf out, as this note first said: held 0.1 mV higher by a source, vbf puts the ring 6.6 ppm a uV slower (failure note "the ring's frequency at a held vctrl moved with the solver's step control"), so a movement of 0.2 mV is worth up to 0.13 %.
 
-Fix: not made yet. Next, record the pump's net charge per cycle and the receivers' delays through the judged cycles of this run, and run the same start at ff at 576 MHz, which did not end within the bench's time-out. The miss is recorded with the part in `signoff/pending` (lock_acquisition).
+Cause, found later: the solver's step control. Under ngspice's default truncation tolerance, at which these runs were made, the ring alone at ff at this run's lock vctrl drifted by 875 ppm in 2 us, and by 1134 ppm with vbf held by a source, which through the loop's natural frequency of 0.45 MHz holds about 60 ps of phase error (that failure note).
+
+Fix: the loop's transistor runs integrate at trtol 1. CI's runs started in lock at ff at 384 MHz then held 26.7 ps over their last three cycles, where trtol 7 had read 64.3 ps. The acquisition at ff was not run again to its end at trtol 1 (a run of it was stopped after 60 minutes of CPU, since it needs about three hours), so the miss is still recorded with the part in `signoff/pending` (lock_acquisition).
