@@ -39,6 +39,8 @@ It exited 0 after 3794 s (63 minutes) of wall time, its first quarter beside the
 In it the loop's configuration ended in SIGNOFF OPEN, with its four missed rows (mode0_quiet, mode1_quiet, mode0_correction and mode1_correction) listed in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS.
 The loop's spec group took 2900 s and its three faults 825 s.
 CI run 6e51318, the latest sign-off run (`.ci/run` on a fresh clone of main at commit 6e51318, beside the shared folder, with an empty HOME), exited 0 after 3903 s (65 minutes), its first 20 minutes beside the last acquisition runs, and gave every judged value of CI run c39ac13, with the same verdicts (spec group 3256 s, faults 573 s; Run times, section 18.3). The figures below therefore still cite CI run c39ac13; the jitter estimates at ss and ff come from that run alone.
+CI run eeaf226, the latest sign-off run (`.ci/run` on a fresh clone of main at commit eeaf226, beside the shared folder, with an empty HOME), exited 0 after 5073 s (85 minutes; spec group 4584 s, faults 416 s; Run times, section 19.3).
+Its loop bench's transistor runs integrate at trtol 1, and the loop's rows and transistor figures in this datasheet that name it come from it; it ended in SIGNOFF OPEN with three missed rows (mode1_quiet, mode0_correction and mode1_correction), all in `signoff/pending`, and every other row gave the value of CI run c39ac13.
 The vco, prescaler, buffer, logic and flow benches, whose circuits did not change, gave the same values as in CI run 672cbb3, the sign-off run before it.
 The loop, model and pfd benches hold the new PFD and pump, the loop and pfd benches also hold the core's two receivers, and the refbuf bench is new, so their figures are new in CI run c39ac13.
 Earlier sign-off runs of CI are named by their commit in the same way (CI run 672cbb3, CI run 7b57ab3, CI run c3e87fa) where a figure is compared with them.
@@ -291,7 +293,7 @@ The following table gives the binding rows, which hold at every corner unless a 
 | quadrature_error, 20 mismatch samples, both modes, untrimmed   | at most 4 deg     | 3.35 deg          | 3.33 deg           | 3.03 deg          | buffer bench, schematic, CI run c39ac13                                                                                                                                     |
 | duty_cycle, worst distance of duty from 50 %, the same samples | at most 2.5 %     | 1.21 %            | 1.61 %             | 1.39 %            | buffer bench, schematic, CI run c39ac13                                                                                                                                     |
 | jitter, 10 kHz to 20 MHz, worse mode, at tt                    | at most 15 ps rms | 10.12 ps rms      | (11.12 ps rms)     | (8.82 ps rms)     | model bench (`cqc.noise`), model on schematic sensitivities and the prescaler's extracted layout, CI run c39ac13, an estimate from simulated sensitivities and device noise |
-| power, locked at 576 MHz, outputs loaded, at tt                | at most 10 mW     | 3.24 mW           | (2.53 mW)          | (4.10 mW)         | loop bench, transistor run of mode 1, extracted prescaler and schematics, receivers included, CI run c39ac13                                                                |
+| power, locked at 576 MHz, outputs loaded, at tt                | at most 10 mW     | 3.23 mW           | (2.53 mW)          | (4.10 mW)         | loop bench, transistor run of mode 1, extracted prescaler and schematics, receivers included, CI run eeaf226                                                                |
 | bandwidth_384, closed-loop -3 dB, with the pump trim picked    | 1.2 to 1.8 MHz    | 1.535 MHz, trim 8 | 1.539 MHz, trim 11 | 1.488 MHz, trim 5 | model bench, model, CI run c39ac13                                                                                                                                          |
 | bandwidth_576, closed-loop -3 dB, with the pump trim picked    | 1.2 to 1.8 MHz    | 1.586 MHz, trim 8 | 1.493 MHz, trim 12 | 1.466 MHz, trim 6 | model bench, model, CI run c39ac13                                                                                                                                          |
 
@@ -308,44 +310,46 @@ The reference spur is read from the spectrum of the differential output, not fro
 
 | row                                              | limit             | tt           | ss        | ff        | source and run                                                                                                                                                                                                              |
 |--------------------------------------------------|-------------------|--------------|-----------|-----------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| reference_spur, from the output spectrum in lock | at most -40 dBc   | -70.5 dBc    | -73.1 dBc | -65.4 dBc | loop bench, transistor runs of both modes, extracted prescaler and schematics, CI run c39ac13, from the spectrum of clk0 - clk180 over the 20 cycles in lock (a whole number of reference periods, Hann window), worse mode |
+| reference_spur, from the output spectrum in lock | at most -40 dBc   | -71.9 dBc    | -75.2 dBc | -66.7 dBc | loop bench, transistor runs of both modes, extracted prescaler and schematics, CI run eeaf226, from the spectrum of clk0 - clk180 over the 20 cycles in lock (a whole number of reference periods, Hann window), worse mode |
 | jitter_stretch, 10 kHz to 20 MHz, at tt          | at most 12 ps rms | 10.12 ps rms |           |           | model bench (`cqc.noise`), model on schematic sensitivities and the prescaler's extracted layout, CI run c39ac13, an estimate from simulated sensitivities and device noise                                                 |
 
 ### 5.3 Lock on transistors and model agreement
 
-CI's loop bench uses the specification's two-run alternative at every corner, since the whole loop acquiring lock on transistors takes about an hour of CPU a mode and corner.
+CI's loop bench uses the specification's two-run alternative at every corner, since the whole loop acquiring lock on transistors takes about an hour of CPU a mode and corner at ngspice's default truncation tolerance, and about twice that at the tolerance of CI's runs.
 The settling run keeps the bias, the two receivers, the PFD, the pump and the filter on transistors and replaces the oscillator and dividers by behavioural blocks fitted to the bench's own block runs at that corner, and it gives the lock rows.
 Its reference and its behavioural fb each reach their receiver through a kit buffer (sg13g2_buf_2) and 50 fF of route, so the run starts with the two edges 2 ns apart at the PFD.
 Two transistor runs, one in each mode, start from their pre-runs' snapshot with every block on transistors, the receivers included, and the prescaler from its extraction, hold 20 reference cycles, and then the reference steps by 300 ps.
 Their ref pin is driven as a chip would drive it, by a kit buffer (sg13g2_buf_2) into 50 fF of route, and every lock, quiet and step figure is read at the PFD's inputs, behind the receivers.
-They integrate as the vco bench does (the trapezoidal rule, a 1e10 ohm shunt and ngspice's default tolerances at 1/50 of the VCO period), so the core runs on the band curves that the model takes, within 0.50 % at 384 MHz and 0.51 % at 576 MHz at the three corners.
+They integrate with the trapezoidal rule and a 1e10 ohm shunt, as the vco bench does, but with a truncation tolerance of 1 (trtol 1) where the vco bench keeps ngspice's default of 7, since under the default the simulated ring drifted by up to 1134 ppm in 2 us at a held vctrl, worth tens of ps of held phase error (failure note "the ring's frequency at a held vctrl moved with the solver's step control"); the core runs within 0.28 % at 384 MHz and 0.30 % at 576 MHz of the band curves that the model takes, at the three corners.
 The model is started from each run's vctrl and filter plate at the step and compared with it cycle by cycle (Closed loop on transistors, sections 3, 4 and 8.9).
 The following table gives the lock and agreement rows.
 
 | row                                                              | limit          | tt      | ss      | ff      | source and run                                                                                                                                    |
 |------------------------------------------------------------------|----------------|---------|---------|---------|---------------------------------------------------------------------------------------------------------------------------------------------------|
-| lock_typical, largest ref - fb offset at the PFD, last 20 cycles | at most 100 ps | 39.5 ps |         |         | loop bench, settling run at 576 MHz, bias, receivers, PFD, pump and filter on schematics with behavioural oscillator and dividers, CI run c39ac13 |
+| lock_typical, largest ref - fb offset at the PFD, last 20 cycles | at most 100 ps | 39.5 ps |         |         | loop bench, settling run at 576 MHz, bias, receivers, PFD, pump and filter on schematics with behavioural oscillator and dividers, CI run eeaf226 |
 | lock_corners, the same at every corner                           | at most 100 ps | 39.5 ps | 54.8 ps | 15.6 ps | the same                                                                                                                                          |
-| model_agreement, largest model error after the step              | at most 20 %   | 13.9 %  | 4.8 %   | 12.1 %  | loop bench, model against the transistor runs (extracted prescaler and schematics), CI run c39ac13                                                |
+| model_agreement, largest model error after the step              | at most 20 %   | 3.7 %   | 5.2 %   | 12.4 %  | loop bench, model against the transistor runs (extracted prescaler and schematics), CI run eeaf226                                                |
 
 The model error is the worse mode's.
 The following table gives the two transistor runs' figures by mode in the same run, on the extracted prescaler and the schematics.
 
 | figure, transistor runs, 384 / 576 MHz             | tt                  | ss                  | ff                  |
 |----------------------------------------------------|---------------------|---------------------|---------------------|
-| core at the band curve's vctrl, vctrl held         | 383.47 / 575.12 MHz | 382.09 / 573.04 MHz | 383.60 / 575.06 MHz |
-| clk0 in the held pre-run before the judged run     | 384.13 / 576.04 MHz | 384.04 / 575.99 MHz | 384.14 / 575.97 MHz |
-| worst of the 20 cycles before the step, at the PFD | 61.9 / 16.7 ps      | 15.8 / 4.2 ps       | 64.3 / 34.8 ps      |
-| worst of the last three of them (quiet rows)       | 61.9 / 16.7 ps      | 14.0 / 4.2 ps       | 64.3 / 34.8 ps      |
-| fb pin after ref pin over the last three cycles    | 89.7 / 49.2 ps      | 58.8 / 50.5 ps      | 82.0 / 52.5 ps      |
-| model error after the 300 ps step                  | 13.9 / 6.3 %        | 4.8 / 3.0 %         | 5.1 / 12.1 %        |
+| core at the band curve's vctrl, vctrl held         | 382.98 / 577.14 MHz | 382.93 / 574.29 MHz | 383.49 / 574.29 MHz |
+| clk0 in the held pre-run before the judged run     | 383.99 / 575.99 MHz | 384.00 / 575.99 MHz | 383.96 / 575.83 MHz |
+| worst of the 20 cycles before the step, at the PFD | 25.5 / 9.1 ps       | 6.6 / 3.5 ps        | 26.7 / 41.4 ps      |
+| worst of the last three of them (quiet rows)       | 25.5 / 9.1 ps       | 6.6 / 3.1 ps        | 26.7 / 41.4 ps      |
+| fb pin after ref pin over the last three cycles    | 57.0 / 40.7 ps      | 50.7 / 47.1 ps      | 46.6 / 60.6 ps      |
+| model error after the 300 ps step                  | 2.7 / 3.7 %         | 1.9 / 5.2 %         | 10.0 / 12.4 %       |
+| ten-cycle correction against the model's           | +2.3 / +4.3 %       | +0.3 / -5.8 %       | +14.7 / +16.5 %, both missed |
 
 The delay from the ref pin to the fb pin is printed beside the quiet figure, and Reference receiver, section 3, gives the part of it that the two receivers' delays set.
-The quiet rows miss at tt and ff at 384 MHz and at ff at 576 MHz (section 5.5).
-The judged runs still pull in a start error of about 0.02 %, and at 384 MHz clk0 wanders by about 0.015 % between 40 ns windows with vctrl held, whose source is not found (section 8.1).
+The figures are from CI run eeaf226, the first at trtol 1; at trtol 7 (CI run c39ac13) the quiet rows read 61.9 / 16.7, 14.0 / 4.2 and 64.3 / 34.8 ps at tt, ss and ff.
+The 576 MHz quiet row misses at ff alone: that run's first correction put the ring at 579.08 MHz, so its judged run starts off lock and still pulls in over its 20 cycles.
+At ff the core corrects about 15 % more than the model in both modes, so both correction rows miss there (section 5.5); the model's structure was chosen on runs at trtol 7, and its band curves and Kvco come from the vco bench, which still integrates at trtol 7.
 
 The acquisition runs (`cqc.benches.acquisition`, `make lock` and `make lock-corners`) start the whole core on transistors, receivers included, with the prescaler's extraction and the model's codes as DC levels, at least 1.5 % fast, at least 30 mV above the lock point and with fb 2 ns early. They acquire lock, and in the same transient the reference steps by 300 ps and then by -150 ps.
-They ran at tt, ss and ff as the loop bench's stage, outside sign-off (`signoff sim` at commit c33cf72, development runs, extracted prescaler and schematics, ngspice's default tolerances, the trapezoidal rule), and the table below gives their figures (Closed loop on transistors, section 8.10).
+They ran at tt, ss and ff as the loop bench's stage, outside sign-off (`signoff sim` at commit c33cf72, development runs, extracted prescaler and schematics, ngspice's default tolerances, the trapezoidal rule), and the table below gives their figures (Closed loop on transistors, section 8.10); they have not been run again at trtol 1.
 As CI's loop bench they would bring `.ci/run` to about 110 minutes or more against CI's 120 (Run times, section 18), so CI's lock rows still come from the settling run (section 8.2, lock_acquisition).
 
 | figure, acquisition runs, 384 / 576 MHz                    | limit                  | tt                | ss                | ff                                           |
@@ -364,7 +368,7 @@ As CI's loop bench they would bring `.ci/run` to about 110 minutes or more again
 
 The limits are those of the rows that judge CI's runs, and these runs are judged by none of them.
 Settled from a real error, the runs at tt and ss hold their last three cycles within 23.5 ps, where CI's judged runs, started in lock, read up to 61.9 ps, so those misses of the quiet rows belong to the judged runs' start rather than to the loop's lock point.
-At ff the 384 MHz run overshot to about +125 ps and then held about +100 ps while vctrl crept up by 4.5 mV over 2 us; a run that held the split header's filtered gate still within 0.2 mV kept about 75 ps, so the cause is not found yet and not fixed (failure note "a slow tail left the lock error at 107.8 ps").
+At ff the 384 MHz run overshot to about +125 ps and then held about +100 ps while vctrl crept up by 4.5 mV over 2 us, the size of hold that the ring's numerical drift at the default truncation tolerance explains (failure notes "a slow tail left the lock error at 107.8 ps" and "the ring's frequency at a held vctrl moved with the solver's step control").
 
 ![Lock transient of the acquisition runs at tt](img/lock_transient.png)
 
@@ -414,11 +418,11 @@ The project adds the rows below to guard the control window, the starts, the tra
 | vco_cold_start, from the common-mode state                                                   | oscillates                        | yes                          | yes             | yes                                  | vco bench, schematic, CI run c39ac13                                                                |
 | prescaler_cold_start, from the common-mode state                                             | oscillates                        | yes                          | yes             | yes                                  | prescaler bench, extracted layout, CI run c39ac13                                                   |
 | prescaler_low_code, current code 0, injection held, every cap code                           | output toggles                    | yes                          | yes             | yes                                  | prescaler bench, extracted layout, CI run c39ac13                                                   |
-| mode0_quiet, mode1_quiet, worst of the last three cycles in lock, at the PFD                 | within 30 ps                      | 61.9 ps, missed, and 16.7 ps | 14.0 and 4.2 ps | 64.3 ps, missed, and 34.8 ps, missed | loop bench, transistor runs, extracted prescaler and schematics, CI run c39ac13                     |
+| mode0_quiet, mode1_quiet, worst of the last three cycles in lock, at the PFD                 | within 30 ps                      | 25.5 and 9.1 ps              | 6.6 and 3.1 ps  | 26.7 ps, and 41.4 ps, missed         | loop bench, transistor runs, extracted prescaler and schematics, CI run eeaf226                     |
 | mode0_count, mode1_count, VCO cycles per fb cycle                                            | exactly 8 and 12                  | 8 and 12                     | 8 and 12        | 8 and 12                             | loop bench, transistor runs, CI run c39ac13                                                         |
 | mode0_sign, mode1_sign, correction after the step                                            | vctrl falls and the error shrinks | yes                          | yes             | yes                                  | loop bench, transistor runs, CI run c39ac13                                                         |
-| mode0_correction, ten-cycle correction against the model's                                   | within 10 %                       | -14.3 %, missed              | -4.5 %          | -1.4 %                               | loop bench, transistor run of mode 0 against the model, CI run c39ac13                              |
-| mode1_correction, the same in mode 1                                                         | within 10 %                       | +5.9 %                       | -2.0 %          | +15.7 %, missed                      | loop bench, transistor run of mode 1 against the model, CI run c39ac13                              |
+| mode0_correction, ten-cycle correction against the model's                                   | within 10 %                       | +2.3 %                       | +0.3 %          | +14.7 %, missed                      | loop bench, transistor run of mode 0 against the model, CI run eeaf226                              |
+| mode1_correction, the same in mode 1                                                         | within 10 %                       | +4.3 %                       | -5.8 %          | +16.5 %, missed                      | loop bench, transistor run of mode 1 against the model, CI run eeaf226                              |
 | slip_state_constant, through both transistor runs                                            | constant                          | yes                          | yes             | yes                                  | loop bench, transistor runs, CI run c39ac13                                                         |
 | pfd_dead_zone, largest lag of the sweep not followed                                         | at most 10 ps                     | 0 ps                         | 0 ps            | 0 ps                                 | pfd bench, schematic, through the core's receivers, CI run c39ac13                                  |
 | pfd_static_offset, fb lag at which the PFD and pump give no charge                           | within 10 ps either way           | 0.71 ps                      | 0.77 ps         | -0.24 ps                             | pfd bench, schematic, through the core's receivers, CI run c39ac13                                  |
@@ -639,7 +643,7 @@ The logic's figures are those of the kit's typical, slow and fast Liberty corner
 
 | row                                           | limit                     | tt       | ss       | ff       | source and run                                                                                                   |
 |-----------------------------------------------|---------------------------|----------|----------|----------|------------------------------------------------------------------------------------------------------------------|
-| power, core locked at 576 MHz, outputs loaded | at most 10 mW at tt       | 3.24 mW  | 2.53 mW  | 4.10 mW  | loop bench, transistor run of mode 1, extracted prescaler and schematics, receivers included, CI run c39ac13     |
+| power, core locked at 576 MHz, outputs loaded | at most 10 mW at tt       | 3.23 mW  | 2.53 mW  | 4.10 mW  | loop bench, transistor run of mode 1, extracted prescaler and schematics, receivers included, CI run eeaf226     |
 | VCO ring and V-I converter near 576 MHz       |                           | 1.41 mW  | 1.04 mW  | 1.70 mW  | vco bench, schematic, CI run c39ac13                                                                             |
 | eight D2S buffers near 576 MHz                |                           | 1.17 mW  | 0.89 mW  | 1.66 mW  | vco bench, schematic, CI run c39ac13                                                                             |
 | prescaler, locked at 576 MHz                  |                           | 0.175 mW | 0.170 mW | 0.222 mW | prescaler bench, extracted layout, CI run c39ac13                                                                |
@@ -648,10 +652,10 @@ The logic's figures are those of the kit's typical, slow and fast Liberty corner
 | bypass divider at 576 MHz                     |                           | 0.026 mW | not run  | not run  | development deck of the divider at tt, schematic (Small blocks at the crossings of the corner ranges, section 4) |
 | bias                                          |                           | 0.031 mW | not run  | not run  | development deck of the bias at tt, schematic (the same page, section 7)                                         |
 | logic in lock at 48 MHz, simulated activity   |                           | 0.651 mW | 0.526 mW | 0.806 mW | flow bench, the flow's routed layout, CI run c39ac13                                                             |
-| IP in lock at 576 MHz, core and logic         |                           | 3.89 mW  |          |          | sum of the core's row (loop bench) and the logic's typical corner (flow bench), CI run c39ac13                   |
+| IP in lock at 576 MHz, core and logic         |                           | 3.88 mW  |          |          | sum of the core's row (loop bench, CI run eeaf226) and the logic's typical corner (flow bench, CI run c39ac13)   |
 | standby supply current of the core, pd set    | at least 0, at most 10 uA | 0.19 uA  | 2.41 uA  | 0.07 uA  | loop bench, operating point, extracted prescaler and schematics, receivers included, CI run c39ac13              |
 
-At tt the IP draws 3.89 mW in lock at 576 MHz. That is the core's 3.24 mW from the transistor run of the loop bench and the logic's 0.65 mW at the typical Liberty corner from the flow bench, both in CI run c39ac13.
+At tt the IP draws 3.88 mW in lock at 576 MHz. That is the core's 3.23 mW from the transistor run of the loop bench in CI run eeaf226 and the logic's 0.65 mW at the typical Liberty corner from the flow bench in CI run c39ac13.
 The core's row counts the two receivers but neither the logic nor the serializer's input, and the standby row counts the core alone, without the logic's leakage.
 
 The following table gives the area that is known.
@@ -675,17 +679,16 @@ The rows below are not met. Each stands in `signoff/pending` with its best figur
 
 | row              | limit                      | best figure                                                                                                                                          | source and run                                                                           | attempts recorded in                                                                                                                                |
 |------------------|----------------------------|------------------------------------------------------------------------------------------------------------------------------------------------------|------------------------------------------------------------------------------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------|
-| mode0_quiet      | three cycles within 30 ps  | 61.9 / 14.0 / 64.3 ps at tt / ss / ff over the last three of 20 cycles in lock, read at the PFD behind the receivers, so the row misses at tt and ff | loop bench, transistor run of mode 0, extracted prescaler and schematics, CI run c39ac13 | failure note "judged runs with the receivers still drifted from a slow start", three attempts on the start; Closed loop on transistors, section 8.9 |
-| mode1_quiet      | three cycles within 30 ps  | 16.7 / 4.2 / 34.8 ps, so the row misses at ff alone                                                                                                  | loop bench, transistor run of mode 1, extracted prescaler and schematics, CI run c39ac13 | the same                                                                                                                                            |
-| mode0_correction | within 10 % of the model's | the 384 MHz run corrects 221.3 ps over ten cycles against the model's 258.1 ps at tt (-14.3 %), and meets the row at ss (-4.5 %) and ff (-1.4 %)     | loop bench, transistor run of mode 0 against the model, CI run c39ac13                   | failure note "judged runs with the receivers still drifted from a slow start", three attempts on the start                                          |
-| mode1_correction | within 10 % of the model's | the 576 MHz run corrects 268.6 ps against the model's 232.2 ps at ff (+15.7 %), and meets the row at tt (+5.9 %) and ss (-2.0 %)                     | loop bench, transistor run of mode 1 against the model, CI run c39ac13                   | Closed loop on transistors, sections 6.2 to 6.4 (eight earlier rounds), and the three attempts of that failure note                                 |
+| mode1_quiet      | three cycles within 30 ps  | 9.1 / 3.1 / 41.4 ps at tt / ss / ff over the last three of 20 cycles in lock, read at the PFD behind the receivers, so the row misses at ff alone | loop bench, transistor run of mode 1, extracted prescaler and schematics, CI run eeaf226 |
+| mode0_correction | within 10 % of the model's | the 384 MHz run corrects 253.9 ps over ten cycles against the model's 221.4 ps at ff (+14.7 %), and meets the row at tt (+2.3 %) and ss (+0.3 %) | loop bench, transistor run of mode 0 against the model, CI run eeaf226 |
+| mode1_correction | within 10 % of the model's | the 576 MHz run corrects 271.3 ps against the model's 232.8 ps at ff (+16.5 %), and meets the row at tt (+4.3 %) and ss (-5.8 %) | loop bench, transistor run of mode 1 against the model, CI run eeaf226 |
 
 The jitter rows are met since the split-header converter: 10.12 ps rms at tt against 15 ps and the stretch row's 12 ps (section 5.1), where CI run c3e87fa gave 39.2 ps rms on the earlier converter.
-model_agreement is met at every corner, at 13.9 % at worst (section 5.3).
+model_agreement is met at every corner, at 12.4 % at worst (section 5.3).
 The quiet rows are read at the PFD's inputs, behind the core's receivers, so the reference's slow edge from the chip's route no longer reaches the PFD.
-They miss because the judged runs, started from their pre-runs' snapshot, still pull in a start error of about 0.02 %, and the 384 MHz run's clk0 wanders by about 0.015 % between 40 ns windows with vctrl held, whose source in the core is not found yet.
-The corrections miss where the 300 ps step starts from a loop still pulling in, at tt at 384 MHz and at ff at 576 MHz.
-Started from a real error, the acquisition run at tt at 384 MHz holds its last three cycles within 23.5 ps, so the misses belong to the judged runs' start rather than to the loop's lock point (section 5.3).
+Since commit eeaf226 the transistor runs integrate at trtol 1: under ngspice's default truncation tolerance the simulated ring drifted by up to 1134 ppm in 2 us at a held vctrl, and with it the judged runs drifted from zero over their 20 cycles in lock (failure note "the ring's frequency at a held vctrl moved with the solver's step control"); mode0_quiet and the corrections at tt are now met.
+The 576 MHz quiet row misses at ff because that run's first correction put the ring at 579.08 MHz, so the judged run starts off lock and still pulls in.
+Both corrections miss at ff, where the core corrects about 15 % more than the model; the model's structure was chosen on runs at trtol 7, and its band curves and Kvco come from the vco bench, which still integrates at trtol 7 (ring_step_control in section 8.2).
 
 ### 8.2 Open findings
 
@@ -696,13 +699,14 @@ The items below stand in `signoff/pending` as parts not built yet or open findin
 | prescaler_drawn_time    | the prescaler bench takes 278 / 434 / 270 s of CPU at tt / ss / ff and the drawn bench 233 / 379 / 242 s against 5 minutes, so both miss at ss                                                                                                                                                                                                                                                                                                                                                                                                                                                                              | CI run c39ac13, three recorded attempts in Run times, section 11                                                                                                                              |
 | buffer_bench_time       | one mismatch sample of the buffer bench takes 26 to 43 s of CPU against 30 s, 27 to 45 s in CI run 672cbb3 and 20 to 28 s in CI run c3e87fa on a less loaded machine, with no attempt on it yet                                                                                                                                                                                                                                                                                                                                                                                                                             | CI run c39ac13 (Run times, sections 14 and 17)                                                                                                                                                |
 | vco_band_step           | the largest band step at vdd/2 is 6.71 / 6.39 / 6.40 % at tt / ss / ff and 5.45 to 6.73 % at the crossings against the plan's 5 %, since the mid-band rows need a band span of 309.8 to 723.5 MHz at tt, out of reach with the mid-band rows after four recorded attempts, and the model's ramp keeps at least 217 mV of window margin instead                                                                                                                                                                                                                                                                              | vco bench and model bench, CI run c39ac13, and development runs at the crossings (VCO band steps and drift, sections 4 and 5)                                                                 |
-| loop_bench_time         | the loop bench takes 2807 / 2465 / 3370 s of CPU at tt / ss / ff against 20 minutes with its block runs read from the model bench's store, two transistor runs of 1064 to 1744 s each with their pre-runs and the settling run of 197 to 212 s                                                                                                                                                                                                                                                                                                                                                                              | CI run c39ac13, three recorded attempts in Run times, section 12, and the looser tolerances, which did not agree, in section 17                                                               |
+| loop_bench_time         | the loop bench takes 5970 / 5166 / 6964 s of CPU at tt / ss / ff against 20 minutes with its block runs read from the model bench's store, two transistor runs of 2335 to 3627 s each with their pre-runs at trtol 1, and the settling run of 199 to 222 s | CI run eeaf226, three recorded attempts in Run times, section 12, the looser tolerances, which did not agree, in section 17, and trtol 1 in section 19 |
 | model_bench_time        | the model bench takes 812 / 741 / 889 s of CPU at tt / ss / ff against 6 minutes, block runs of 446 to 551 s and model figures of 295 to 338 s, most of them the jitter estimate, which runs at every corner                                                                                                                                                                                                                                                                                                                                                                                                                | CI run c39ac13, three recorded attempts in Run times, section 12                                                                                                                              |
 | prescaler_crossing_time | on the extracted layout the prescaler bench took 380 s at ss_cold, 357 s at ff_hot and 385 s at ss_bcs against 300 s, each mode measuring its lock range twice, and 209 s at ff_wcs                                                                                                                                                                                                                                                                                                                                                                                                                                         | runs with `--extracted` outside sign-off at commits 7eef6fc and adbfda1 (Small blocks at the crossings of the corner ranges, section 9)                                                       |
 | slip_margin_corners     | on the extracted prescaler the slip flip-flop keeps at least 359 ps on the early side (ff, 576 MHz, -10 %) and 247 ps on the late side (ss, 576 MHz, +21 %) about 2 % inside the lock edges at tt, ss, ff and the four crossings, and at ss_cold in the 576 MHz mode the slip deck did not lock at +16 or +19 %, so the late side there is known only up to +3 % (1000 ps)                                                                                                                                                                                                                                                  | slip script with `--extracted` at commits 0e8a422 to e00019f (the same page, section 11)                                                                                                      |
 | lock_acquisition        | lock_typical and lock_corners still come from the settling run, with a behavioural oscillator and dividers in the 576 MHz mode; the acquisition runs of the whole core with the receivers locked within 47.1 / 42.6 ps at tt and 31.4 / 39.0 ps at ss at 384 / 576 MHz and 107.8 ps at ff at 384 MHz (a slow tail, not fixed yet), the 576 MHz run at ff did not end within 100 minutes, and as CI's loop bench they would bring `.ci/run` to about 110 minutes or more against CI's 120 | the acquisition as the loop bench's stage (`signoff sim` at commit c33cf72), development runs (Closed loop on transistors, section 8.10), attempts on the time in Run times, section 18.2 |
 | model_second_step       | on the -150 ps step, never used to choose the model, the model misses the acquisition runs at 576 MHz by 20.3 % at tt and 22.4 % at ss and meets the 384 MHz runs at 17.5 / 14.7 / 19.96 % at tt / ss / ff, since the comparison is set mostly by how well the lock point is known while the loop still moves after the first step; CI's model_agreement judges the 300 ps step of the runs started in lock alone | the same runs (Closed loop on transistors, sections 8.8 and 8.10) |
 | standby_relock          | the fast relock from standby that keeps the band and centring codes, the specification's later work, is not built, and pd leads back through the full calibration of 215 to 328 us                                                                                                                                                                                                                                                                                                                                                                                                                                          | specification, later work                                                                                                                                                                     |
+| ring_step_control       | under ngspice's default truncation tolerance the ring alone at a held vctrl drifted by 310 to 1134 ppm in 2 us, also with vbf held by a source; the loop's transistor runs integrate at trtol 1 since commit eeaf226, where the ring still follows vbf's own movement (+483 ppm in 2 us at tt at 576 MHz as vbf fell by 60 uV, 6.6 ppm a uV), and the vco bench, whose band curves the model takes, still integrates at trtol 7 | failure note "the ring's frequency at a held vctrl moved with the solver's step control", development runs of 2026-12-25 (`benches/dev/ring_step_control.py`) |
 | tracking_cooling        | a part calibrated at 125 C and cooled to -40 C in 10 ms asks the tracking for a prescaler current code past 127 (model, 576 MHz, the logic bench's ff parameters), which the logic's locked state reports as a loss of lock, and the carry into the capacitor code is not built yet                                                                                                                                                                                                                                                                                                                                         | design review, finding 27                                                                                                                                                                     |
 | vco_supply_pushing      | the VCO's supply pushing, about -340 MHz/V at 576 MHz at tt for a fast step, has no row and no design against it yet                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                        | design review, finding 28                                                                                                                                                                     |
 | quadrature_tail         | the quadrature row holds at about 2.7 sigma over mismatch (4.11 deg worst at tt in 60 further samples against 4 deg), and the 3.5-sigma margin is not built yet                                                                                                                                                                                                                                                                                                                                                                                                                                                             | design review, finding 29                                                                                                                                                                     |

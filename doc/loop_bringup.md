@@ -578,10 +578,35 @@ The 576 MHz run at ff had not ended when the bench's 100-minute time-out stopped
 | CPU with the pre-runs | | 3846 s | 4519 s | 4139 s | 4619 s | about 5050 s, from the process table | stopped unfinished after about 5000 s |
 
 The ss runs need about 135 cycles before their steps, where tt needs about 97, because the filter's zero lies lowest at ss: R C1 is 740 ns there against 599 ns at tt and 481 ns at ff (the block runs' figures), and the model's count waits for its slower tail.
-At ff at 384 MHz the run overshot to about +125 ps and then held about +100 ps while vctrl crept up by 4.5 mV over 2 us, so the oscillator drifted slow at a fixed vctrl; a run with the converter's settle input set in the pre-runs kept the split header's fixed gate within 0.2 mV and still held about 75 ps, so that gate is not the cause, which is not found yet (failure note "a slow tail left the lock error at 107.8 ps").
+At ff at 384 MHz the run overshot to about +125 ps and then held about +100 ps while vctrl crept up by 4.5 mV over 2 us, so the oscillator drifted slow at a fixed vctrl; a run with the converter's settle input set in the pre-runs kept the split header's fixed gate within 0.2 mV and still held about 75 ps (failure note "a slow tail left the lock error at 107.8 ps"); section 8.11 finds the cause in the solver's step control.
 The figures above judge no row: they are development runs outside sign-off.
 
 On CI's time these runs settle the question of section 8.5.
 As the loop bench, each corner's bench began its acquisitions 6 to 10 minutes after its start, and its longer run then took 75 minutes of CPU at tt, 77 at ss and more than 83 at ff, where the 576 MHz run was stopped unfinished; in CI the loop bench starts about 11 minutes after `.ci/run`, waits about 5 minutes for the model bench's block runs, and the faults follow the spec group, so the acquisition at every corner brings `.ci/run` to about 110 minutes or more, where CI stops at 120 and the aim is 80.
 Commit 6e51318 therefore put CI's loop bench back to its settling run and its transistor runs started in lock, and the acquisition stays outside sign-off (`make lock`, `make lock-corners`), with lock_acquisition in `signoff/pending`.
 The attempts on the time are in Run times, section 18.
+
+### 8.11 The ring's frequency and the step control
+
+The ff tail of section 8.10 and the drift of CI's runs started in lock (section 8.7) both read as a ring whose frequency moves at a fixed vctrl.
+In the ff acquisition's table the fb path's delay from clk0 held within 5 ps through the tail, so the ring itself was the moving part.
+The ring alone (the core's VCO and bias with the core's loads, vctrl held by a source; `benches/dev/ring_step_control.py`) shows that under ngspice's default truncation tolerance, trtol 7, its simulated frequency drifts by 310 to 1134 ppm in 2 us and wanders by 100 to 300 ppm rms between windows of four reference periods, also with the split header's fixed gate vbf held by a source, where nothing in the circuit moves; through the loop's natural frequency of about 0.45 MHz at ff in the 384 MHz mode, a drift of 875 ppm in 1.8 us holds about 60 ps of phase error.
+Of seven settings on the ring alone at ff, trtol 1 held it within 4 ppm; at tt at 576 MHz trtol 1 still drifted by 483 ppm as vbf fell by 60 uV, and vbf moves the ring by 6.6 ppm a uV (failure note "the ring's frequency at a held vctrl moved with the solver's step control", with the table of settings and their Newton iterations).
+
+The loop's transistor runs now integrate at trtol 1 (commit eeaf226), CI's runs started in lock and the acquisition runs alike.
+CI's loop bench with that change, as development runs at tt and ff before CI's run (`signoff sim signoff/customquadclock.toml loop --corner C` on a work tree of commit 275a7f8 with the change, 2026-12-25, extracted prescaler and schematics):
+
+| figure | limit | tt, 384 MHz | tt, 576 MHz | ff, 384 MHz | ff, 576 MHz |
+|--------|-------|-------------|-------------|-------------|-------------|
+| held pre-run before the judged run | | 383.99 MHz | 575.99 MHz | 383.96 MHz | 575.83 MHz |
+| worst of the 20 cycles in lock before the step | | 25.5 ps | 9.1 ps | 26.7 ps | 41.4 ps |
+| worst of the last three (quiet rows) | at most 30 ps | 25.5 ps | 9.1 ps | 26.7 ps | 41.4 ps, missed |
+| model error, from the locked offset | at most 20 % | 2.7 % | 3.7 % | 10.0 % | 12.4 % |
+| ten-cycle correction, transistors / model | within 10 % | 247.0 / 241.5 ps | 252.2 / 241.7 ps | 253.9 / 221.4 ps, missed | 271.3 / 232.8 ps, missed |
+| CPU with the pre-runs | | 2409 s | 2679 s | 2782 s | 3322 s |
+
+At tt every quiet and correction row is met where trtol 7 missed two of them (section 8.7 and CI run c39ac13), and the 384 MHz run at ff holds 26.7 ps where it held 64.3 ps.
+At ff the 576 MHz run's first correction put the ring at 579.08 MHz, so its held pre-run and judged run start off lock and it still pulls in over the 20 cycles; and in both modes the core corrects about 15 % more than the model, whose structure was chosen on runs at trtol 7 (section 6.4) and whose band curves and Kvco come from the vco bench, which still integrates at trtol 7.
+CI run eeaf226 gave the same figures at tt and ff, and at ss, which was not run before it at trtol 1, 6.6 / 3.1 ps over the last three cycles in lock, model errors of 1.9 / 5.2 % and ten-cycle corrections of 241.0 / 240.2 ps (+0.3 %) and 219.9 / 233.5 ps (-5.8 %), all within their rows.
+The transistor runs take about 1.8 times their CPU at trtol 7 (Run times, section 19).
+The acquisition at trtol 1 was not run to its end: a run at ff at 384 MHz was stopped after about an hour of CPU, since at 1.8 to 2.2 times the 5050 s of its run at trtol 7 it would need about three hours.

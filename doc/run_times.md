@@ -458,3 +458,59 @@ The benches printed the CPU below, a corner (tt / ss / ff).
 | flow, no corner | 708 s | | |
 
 The model figures at ss and ff take no ngspice time now, since the bandwidths and the ramp are the model's own arithmetic.
+
+## 19 The transistor runs at trtol 1
+
+This section records the runs of 2026-12-25 for the step-control finding (failure note "the ring's frequency at a held vctrl moved with the solver's step control"; Closed loop on transistors, section 8.11).
+
+### 19.1 The settings on 60 ns of the whole core
+
+The first 60 ns of the 576 MHz acquisition deck at tt (build/run/dev14_tt, commit c33cf72), one ngspice each, with two to five other ngspice processes on the machine, so the CPU figures scatter by about 15 %:
+
+| setting | Newton iterations | time points | rejected | CPU of the analysis |
+|---------|-------------------|-------------|----------|---------------------|
+| trapezoidal, trtol 14 | 9 448 | 1 849 | 55 | 80 s |
+| trtol 7, ngspice's default (the runs until commit eeaf226) | 12 105 | 2 497 | 457 | 93 to 107 s |
+| the same with a fixed step of 1/100 period | 14 701 | 3 501 | 0 | 120 s |
+| Gear's second order, trtol 7 | 19 133 | 4 371 | 1 362 | 141 s |
+| trtol 3 | 18 734 | 4 342 | 1 410 | 152 s |
+| trtol 1 (the runs from commit eeaf226) | 26 912 | 6 980 | 2 257 | 211 s |
+
+The maximum step of 1/50 period binds at none of them: the same deck without it took the same 2 497 points.
+Model evaluation is about 88 % of the CPU (`rusage` on 20 ns: 27.2 s of 30.9 s in loading the matrix, 4.85 Newton iterations a time point).
+
+### 19.2 CI's loop bench at trtol 1
+
+Development runs of CI's loop bench at tt and ff with the change (`signoff sim signoff/customquadclock.toml loop --corner C` on a work tree of commit 275a7f8, 2026-12-25, the two corners side by side with four to six other ngspice processes), each with its own block runs:
+
+| part | tt | ff |
+|------|----|----|
+| block runs | 403 s | 460 s |
+| settling run | 167 s | 186 s |
+| transistor runs with pre-runs, 384 / 576 MHz | 2409 / 2679 s | 2782 / 3322 s |
+| whole bench | 6070 s | 7219 s |
+
+Against CI run 6e51318 at trtol 7 (1332 / 1511 s at tt and 1472 / 1850 s at ff) the transistor runs take 1.77 to 1.89 times the CPU.
+
+### 19.3 The run of record
+
+The `.ci/run` on a fresh clone of main at commit eeaf226, beside the shared folder with an empty HOME, exited 0 after 5073 s (85 minutes), against CI's 120 minutes and the aim of 80, which it misses by 5 minutes; nothing else ran on the machine beside it after its first 6 minutes, when the last of the ring-alone runs of that failure note ended.
+The loop's configuration ended in SIGNOFF OPEN (spec group 4584 s, 35 of 38 items, against 3256 s in CI run 6e51318; faults 416 s) with three missed rows, mode1_quiet, mode0_correction and mode1_correction, all in `signoff/pending`; the prescaler's configuration ended in SIGNOFF PASS (spec group 514 s).
+The loop bench's figures at tt and ff equal those of the development runs of section 19.2.
+The benches printed the CPU below, a corner (tt / ss / ff).
+
+| bench | tt | ss | ff |
+|-------|----|----|----|
+| vco | 168 s | 149 s | 193 s |
+| prescaler, extracted layout | 256 s | 384 s | 258 s |
+| buffer, one mismatch sample, both modes | 23 to 38 s over the 60 samples, median 28 s | | |
+| model, block runs and model figures | 474 + 322 s | 461 + 0 s | 523 + 0 s |
+| loop, block runs read from the model bench's store | 5970 s | 5166 s | 6964 s |
+| of which the transistor runs, 384 / 576 MHz, with pre-runs | 2731 / 3026 s | 2335 / 2592 s | 3105 / 3627 s |
+| of which the settling run | 199 s | 200 s | 222 s |
+| pfd | 29 s | 28 s | 31 s |
+| refbuf | 137 s | 141 s | 128 s |
+| logic, no corner | 65 s | | |
+| flow, no corner | 621 s | | |
+
+The loop bench at ff, whose 576 MHz run is the longest at 3627 s, sets the end of the spec group; the trtol-1 runs added about 22 minutes to `.ci/run` against CI run 6e51318.

@@ -16,6 +16,7 @@ At ff, band 1, vctrl 0.601 V (the ff 384 MHz run's lock point), development runs
 | trtol 3 | 378.033 MHz | 378.127 MHz | +249 ppm | 75 ppm | -21.4 uV | 458 605 |
 | trtol 2 | 378.273 MHz | 378.426 MHz | +405 ppm | 136 ppm | -25.6 uV | 563 013 |
 | trtol 1 | 378.505 MHz | 378.504 MHz | -4 ppm | 58 ppm | -6.9 uV | 722 217 |
+| trtol 1, vbf held by a source at its operating point | 378.048 MHz | 378.039 MHz | -23 ppm | 45 ppm | held | 720 789 |
 | reltol 1e-4 | 379.142 MHz | 379.032 MHz | -289 ppm | 85 ppm | +12.0 uV | 868 997 |
 | maximum step of 1/100 period | 380.346 MHz | 380.470 MHz | +325 ppm | 126 ppm | -10.7 uV | 360 735 |
 | maximum step of 1/200 period | 380.690 MHz | 380.830 MHz | +367 ppm | 112 ppm | -49.7 uV | 569 449 |
@@ -30,7 +31,7 @@ On the whole core (the tt 576 MHz acquisition deck of the same run, its first 60
 
 Under ngspice's default truncation tolerance the step control alone moves the ring's simulated frequency: with vbf held by a source it still drifted by 1134 ppm in 2 us, and it wanders by 100 to 200 ppm rms between windows of 83 ns.
 A type-II loop holds a constant phase error while it tracks a frequency ramp, the ramp's rate over the square of the loop's natural frequency: at ff in the 384 MHz mode (14.4 uA, 0.20 MHz/mV, N = 8 and 45 pF, a natural frequency of 0.45 MHz) a drift of 875 ppm in 1.8 us gives about 60 ps, the size of the ff tail's offset and twice the quiet rows' 30 ps.
-At tighter settings what is left follows vbf, whose charge moves by a few to 60 uV in 2 us by a different amount under each setting; how much of that is the circuit and how much the integration of the charge on its 77 pF is not separated yet.
+At trtol 1 with vbf held the ring stayed within 23 ppm, so at that setting what is left follows vbf, whose charge moves by a few to 60 uV in 2 us by a different amount under each setting; how much of that is the circuit and how much the integration of the charge on its 77 pF is not separated yet. (Held by an ideal source, vbf also loses its ripple at the ring's rate, which put the ring 0.12 % lower than the free run at the same setting.)
 
 ## Fix
 
@@ -45,5 +46,6 @@ CI's loop bench run with that change at tt and ff (`signoff sim signoff/customqu
 | model error, worse mode | 20 % | | 3.7 % | | 12.4 % |
 | CPU of the transistor runs with pre-runs, 384 / 576 MHz | | 1332 / 1511 s (CI run 6e51318) | 2409 / 2679 s | 1472 / 1850 s (CI run 6e51318) | 2782 / 3322 s |
 
+CI run eeaf226 gave the same figures at tt and ff, and at ss 6.6 / 3.1 ps, +0.3 / -5.8 % and a model error of 5.2 %, all met.
 At tt every quiet and correction row is now met; at ff the 384 MHz quiet row is met, the 576 MHz run still starts off lock (its first correction overshot to 579.08 MHz), and the core now corrects about 15 % more than the model in both modes, whose structure was chosen on runs at trtol 7.
 Open: the vco bench, whose band curves and Kvco the model takes, still integrates at trtol 7, and the ring at trtol 1 still follows vbf's movement (`signoff/pending`, ring_step_control).
