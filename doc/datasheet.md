@@ -429,10 +429,9 @@ The project adds the rows below to guard the control window, the starts, the tra
 | refbuf_edge_match, reference receiver's output edge against fb's, ref edges of 100 to 500 ps | at most 20 %                      | 1.05 %                       | 0.28 %          | 1.23 %                               | refbuf bench, schematic, CI run c39ac13                                                             |
 | standby, supply current of the core with pd set                                              | at least 0, at most 10 uA         | 0.19 uA                      | 2.41 uA         | 0.07 uA                              | loop bench, operating point, extracted prescaler and schematics, receivers included, CI run c39ac13 |
 
-The transistor runs corrected 221.3, 229.3 and 217.7 ps over ten cycles in mode 0 against the model's 258.1, 240.2 and 220.7 ps, and 261.3, 229.4 and 268.6 ps in mode 1 against 246.8, 234.1 and 232.2 ps (tt, ss and ff).
-The quiet rows miss at tt and ff in mode 0 and at ff in mode 1, because the judged runs, started from their pre-runs' snapshot, still pull in a start error of about 0.02 %, and in mode 0 clk0 also wanders by about 0.015 % with vctrl held.
-The corrections that miss, at tt in mode 0 and at ff in mode 1, start from those loops still pulling in (section 8.1, and failure note "judged runs with the receivers still drifted from a slow start").
-The slip detector's smallest timing margin in those runs was 555, 739 and 468 ps.
+In CI run eeaf226, at trtol 1, the transistor runs corrected 247.0, 241.0 and 253.9 ps over ten cycles in mode 0 against the model's 241.5, 240.2 and 221.4 ps, and 252.2, 219.9 and 271.3 ps in mode 1 against 241.7, 233.5 and 232.8 ps (tt, ss and ff).
+The quiet row of mode 1 misses at ff, where that run starts off lock after its first correction overshot to 579.08 MHz, and both corrections miss at ff, where the core corrects about 15 % more than the model (section 8.1, and failure note "the ring's frequency at a held vctrl moved with the solver's step control").
+The slip detector's smallest timing margin in those runs was 558, 741 and 470 ps.
 The pfd bench printed the same figures in CI run c39ac13 as in the runs of section 5.9.
 The refbuf bench loads the receivers with the PFD of its own flip-flops, and its edge match of 1.05, 0.28 and 1.23 % differs from the 0.48, 0.23 and 1.16 % of the runs at commit 252e23a (Reference receiver, section 5), which loaded them with the earlier PFD of kit flip-flops.
 The standby current is taken at the logic's reset codes with the reference low, and at most 10.0 nA of it flows through the solver's shunts.
