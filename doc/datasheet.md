@@ -686,7 +686,7 @@ The jitter rows are met since the split-header converter: 10.12 ps rms at tt aga
 model_agreement is met at every corner, at 12.4 % at worst (section 5.3).
 The quiet rows are read at the PFD's inputs, behind the core's receivers, so the reference's slow edge from the chip's route no longer reaches the PFD.
 Since commit eeaf226 the transistor runs integrate at trtol 1: under ngspice's default truncation tolerance the simulated ring drifted by up to 1134 ppm in 2 us at a held vctrl, and with it the judged runs drifted from zero over their 20 cycles in lock (failure note "the ring's frequency at a held vctrl moved with the solver's step control"); mode0_quiet and the corrections at tt are now met.
-The 576 MHz quiet row misses at ff because that run's first correction put the ring at 579.08 MHz, so the judged run starts off lock and still pulls in.
+The 576 MHz quiet row misses at ff because that run's first correction put the ring at 579.08 MHz, so the judged run starts off lock and still pulls in: that pre-run found its operating point only at the solver ladder's third shunt setting, and the runs from its snapshot ran at the first (failure note "a pre-run on another shunt setting than the judged run left the 576 MHz run at ff off lock", not fixed yet).
 Both corrections miss at ff, where the core corrects about 15 % more than the model; the model's structure was chosen on runs at trtol 7, and its band curves and Kvco come from the vco bench, which still integrates at trtol 7 (ring_step_control in section 8.2).
 
 ### 8.2 Open findings

@@ -607,6 +607,7 @@ CI's loop bench with that change, as development runs at tt and ff before CI's r
 
 At tt every quiet and correction row is met where trtol 7 missed two of them (section 8.7 and CI run c39ac13), and the 384 MHz run at ff holds 26.7 ps where it held 64.3 ps.
 At ff the 576 MHz run's first correction put the ring at 579.08 MHz, so its held pre-run and judged run start off lock and it still pulls in over the 20 cycles; and in both modes the core corrects about 15 % more than the model, whose structure was chosen on runs at trtol 7 (section 6.4) and whose band curves and Kvco come from the vco bench, which still integrates at trtol 7.
+The 576 MHz run at ff owes its overshoot to its second pre-run, which found an operating point only at the ladder's third shunt setting while the runs from its snapshot ran at the first (failure note "a pre-run on another shunt setting than the judged run left the 576 MHz run at ff off lock"; not fixed yet).
 CI run eeaf226 gave the same figures at tt and ff, and at ss, which was not run before it at trtol 1, 6.6 / 3.1 ps over the last three cycles in lock, model errors of 1.9 / 5.2 % and ten-cycle corrections of 241.0 / 240.2 ps (+0.3 %) and 219.9 / 233.5 ps (-5.8 %), all within their rows.
 The transistor runs take about 1.8 times their CPU at trtol 7 (Run times, section 19).
 The acquisition at trtol 1 was not run to its end: a run at ff at 384 MHz was stopped after about an hour of CPU, since at 1.8 to 2.2 times the 5050 s of its run at trtol 7 it would need about three hours.
