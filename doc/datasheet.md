@@ -346,7 +346,7 @@ The following table gives the two transistor runs' figures by mode in the same r
 The delay from the ref pin to the fb pin is printed beside the quiet figure, and Reference receiver, section 3, gives the part of it that the two receivers' delays set.
 The figures are from CI run eeaf226, the first at trtol 1; at trtol 7 (CI run c39ac13) the quiet rows read 61.9 / 16.7, 14.0 / 4.2 and 64.3 / 34.8 ps at tt, ss and ff.
 The 576 MHz quiet row misses at ff alone: that run's first correction put the ring at 579.08 MHz, so its judged run starts off lock and still pulls in over its 20 cycles.
-At ff the core corrects about 15 % more than the model in both modes, so both correction rows miss there (section 5.5); the model's structure was chosen on runs at trtol 7, and its band curves and Kvco come from the vco bench, which still integrates at trtol 7.
+At ff the core corrects about 15 % more than the model in both modes, so both correction rows miss there (section 8.1); the model's structure was chosen on runs at trtol 7, and its band curves and Kvco come from the vco bench, which still integrates at trtol 7, though at trtol 1 its Kvco at ff moves by only -0.5 and +1.6 % (development runs).
 
 The acquisition runs (`cqc.benches.acquisition`, `make lock` and `make lock-corners`) start the whole core on transistors, receivers included, with the prescaler's extraction and the model's codes as DC levels, at least 1.5 % fast, at least 30 mV above the lock point and with fb 2 ns early. They acquire lock, and in the same transient the reference steps by 300 ps and then by -150 ps.
 They ran at tt, ss and ff as the loop bench's stage, outside sign-off (`signoff sim` at commit c33cf72, development runs, extracted prescaler and schematics, ngspice's default tolerances, the trapezoidal rule), and the table below gives their figures (Closed loop on transistors, section 8.10); they have not been run again at trtol 1.
@@ -687,7 +687,7 @@ model_agreement is met at every corner, at 12.4 % at worst (section 5.3).
 The quiet rows are read at the PFD's inputs, behind the core's receivers, so the reference's slow edge from the chip's route no longer reaches the PFD.
 Since commit eeaf226 the transistor runs integrate at trtol 1: under ngspice's default truncation tolerance the simulated ring drifted by up to 1134 ppm in 2 us at a held vctrl, and with it the judged runs drifted from zero over their 20 cycles in lock (failure note "the ring's frequency at a held vctrl moved with the solver's step control"); mode0_quiet and the corrections at tt are now met.
 The 576 MHz quiet row misses at ff because that run's first correction put the ring at 579.08 MHz, so the judged run starts off lock and still pulls in: that pre-run found its operating point only at the solver ladder's third shunt setting, and the runs from its snapshot ran at the first (failure note "a pre-run on another shunt setting than the judged run left the 576 MHz run at ff off lock", not fixed yet).
-Both corrections miss at ff, where the core corrects about 15 % more than the model; the model's structure was chosen on runs at trtol 7, and its band curves and Kvco come from the vco bench, which still integrates at trtol 7 (ring_step_control in section 8.2).
+Both corrections miss at ff, where the core corrects about 15 % more than the model; the model's structure was chosen on runs at trtol 7; its band curves and Kvco come from the vco bench, which still integrates at trtol 7, but at trtol 1 the vco bench's Kvco at ff moves by only -0.5 and +1.6 % (development runs), too little to explain the 15 % (ring_step_control in section 8.2).
 
 ### 8.2 Open findings
 

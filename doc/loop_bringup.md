@@ -606,7 +606,7 @@ CI's loop bench with that change, as development runs at tt and ff before CI's r
 | CPU with the pre-runs | | 2409 s | 2679 s | 2782 s | 3322 s |
 
 At tt every quiet and correction row is met where trtol 7 missed two of them (section 8.7 and CI run c39ac13), and the 384 MHz run at ff holds 26.7 ps where it held 64.3 ps.
-At ff the 576 MHz run's first correction put the ring at 579.08 MHz, so its held pre-run and judged run start off lock and it still pulls in over the 20 cycles; and in both modes the core corrects about 15 % more than the model, whose structure was chosen on runs at trtol 7 (section 6.4) and whose band curves and Kvco come from the vco bench, which still integrates at trtol 7.
+At ff the 576 MHz run's first correction put the ring at 579.08 MHz, so its held pre-run and judged run start off lock and it still pulls in over the 20 cycles; and in both modes the core corrects about 15 % more than the model, whose structure was chosen on runs at trtol 7 (section 6.4) and whose band curves and Kvco come from the vco bench, which still integrates at trtol 7. The vco bench's own run at trtol 1 at ff (`kvco_at` on bands 1 and 9, development runs of 2026-12-25) moved Kvco by -0.5 % and +1.6 % and the frequency at vdd/2 by -0.2 % against trtol 7, too little to explain the 15 %.
 The 576 MHz run at ff owes its overshoot to its second pre-run, which found an operating point only at the ladder's third shunt setting while the runs from its snapshot ran at the first (failure note "a pre-run on another shunt setting than the judged run left the 576 MHz run at ff off lock"; not fixed yet).
 CI run eeaf226 gave the same figures at tt and ff, and at ss, which was not run before it at trtol 1, 6.6 / 3.1 ps over the last three cycles in lock, model errors of 1.9 / 5.2 % and ten-cycle corrections of 241.0 / 240.2 ps (+0.3 %) and 219.9 / 233.5 ps (-5.8 %), all within their rows.
 The transistor runs take about 1.8 times their CPU at trtol 7 (Run times, section 19).

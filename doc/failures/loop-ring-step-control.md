@@ -49,3 +49,4 @@ CI's loop bench run with that change at tt and ff (`signoff sim signoff/customqu
 CI run eeaf226 gave the same figures at tt and ff, and at ss 6.6 / 3.1 ps, +0.3 / -5.8 % and a model error of 5.2 %, all met.
 At tt every quiet and correction row is now met; at ff the 384 MHz quiet row is met, the 576 MHz run still starts off lock (its first correction overshot to 579.08 MHz), and the core now corrects about 15 % more than the model in both modes, whose structure was chosen on runs at trtol 7.
 Open: the vco bench, whose band curves and Kvco the model takes, still integrates at trtol 7, and the ring at trtol 1 still follows vbf's movement (`signoff/pending`, ring_step_control).
+The vco bench's own run at trtol 1 at ff (`kvco_at` on bands 1 and 9, development runs of 2026-12-25) moved Kvco by -0.5 % and +1.6 % and the frequency at vdd/2 by -0.2 % against trtol 7, too little to explain the 15 %.
