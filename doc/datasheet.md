@@ -38,7 +38,7 @@ CI run c39ac13 is the sign-off run of CI, `.ci/run` on a fresh clone of main at 
 It exited 0 after 3794 s (63 minutes) of wall time, its first quarter beside the acquisition runs at tt (Run times, section 17.2).
 In it the loop's configuration ended in SIGNOFF OPEN, with its four missed rows (mode0_quiet, mode1_quiet, mode0_correction and mode1_correction) listed in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS.
 The loop's spec group took 2900 s and its three faults 825 s.
-CI run 6e51318, the latest sign-off run (`.ci/run` on a fresh clone of main at commit 6e51318, beside the shared folder, with an empty HOME), exited 0 after 3903 s (65 minutes), its first 20 minutes beside the last acquisition runs, and gave every judged value of CI run c39ac13, with the same verdicts (spec group 3256 s, faults 573 s; Run times, section 18.3). The figures below therefore still cite CI run c39ac13; the jitter estimates at ss and ff come from that run alone.
+CI run 6e51318, a later sign-off run (`.ci/run` on a fresh clone of main at commit 6e51318, beside the shared folder, with an empty HOME), exited 0 after 3903 s (65 minutes), its first 20 minutes beside the last acquisition runs, and gave every judged value of CI run c39ac13, with the same verdicts (spec group 3256 s, faults 573 s; Run times, section 18.3). The figures below therefore still cite CI run c39ac13; the jitter estimates at ss and ff come from that run alone.
 CI run eeaf226, the latest sign-off run (`.ci/run` on a fresh clone of main at commit eeaf226, beside the shared folder, with an empty HOME), exited 0 after 5073 s (85 minutes; spec group 4584 s, faults 416 s; Run times, section 19.3).
 Its loop bench's transistor runs integrate at trtol 1, and the loop's rows and transistor figures in this datasheet that name it come from it; it ended in SIGNOFF OPEN with three missed rows (mode1_quiet, mode0_correction and mode1_correction), all in `signoff/pending`, and every other row gave the value of CI run c39ac13.
 The vco, prescaler, buffer, logic and flow benches, whose circuits did not change, gave the same values as in CI run 672cbb3, the sign-off run before it.

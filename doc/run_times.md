@@ -494,7 +494,7 @@ Against CI run 6e51318 at trtol 7 (1332 / 1511 s at tt and 1472 / 1850 s at ff) 
 
 ### 19.3 The run of record
 
-The `.ci/run` on a fresh clone of main at commit eeaf226, beside the shared folder with an empty HOME, exited 0 after 5073 s (85 minutes), against CI's 120 minutes and the aim of 80, which it misses by 5 minutes; nothing else ran on the machine beside it after its first 6 minutes, when the last of the ring-alone runs of that failure note ended.
+The `.ci/run` on a fresh clone of main at commit eeaf226, beside the shared folder with an empty HOME, exited 0 after 5073 s (85 minutes), against CI's 120 minutes, the issue's aim of 80, which it misses by 5 minutes, and the aim of 30 on 8 cores, which it misses by 55; nothing else ran on the machine beside it after its first 6 minutes, when the last of the ring-alone runs of that failure note ended.
 The loop's configuration ended in SIGNOFF OPEN (spec group 4584 s, 35 of 38 items, against 3256 s in CI run 6e51318; faults 416 s) with three missed rows, mode1_quiet, mode0_correction and mode1_correction, all in `signoff/pending`; the prescaler's configuration ended in SIGNOFF PASS (spec group 514 s).
 The loop bench's figures at tt and ff equal those of the development runs of section 19.2.
 The benches printed the CPU below, a corner (tt / ss / ff).

@@ -7,7 +7,7 @@ In the ff run's table (build/run/dev14_ff, `signoff sim` at commit c33cf72), clk
 ## The ring alone at a held vctrl
 
 `benches/dev/ring_step_control.py` runs the core's VCO and bias alone, with the core's loads, from their operating point with vctrl held by a source, and reads clk0's frequency over windows of four reference periods from 100 ns to 2 us.
-At ff, band 1, vctrl 0.601 V (the ff 384 MHz run's lock point), development runs of 2026-12-25 (decks in /work/dev/tail, each on one core; the script's settings of the same names):
+At ff, band 1, vctrl 0.601 V (the ff 384 MHz run's lock point), development runs of 2026-12-25, each on one core. These ff runs were hand-written decks of the same circuit, loads and settings as the script, made before it and saving more nodes; they are not committed, and the script repeats them under the settings of the same names (its trtol7 setting read 380.05 MHz in the first window of a 350 ns check run, against 380.01 MHz here). The runs with vbf held used a copy of the VCO's subcircuit with vbf brought out to a port, which the script does not hold:
 
 | setting | first window | last window | drift | spread (rms) | vbf's drift | Newton iterations |
 |---------|--------------|-------------|-------|--------------|-------------|-------------------|
