@@ -55,7 +55,7 @@ class Parameters:
     temp:            float
     band_mhz:        list    # [band] frequency at 0.30 V, vdd/2 and vdd - 0.30 V
     drift_temps:     list    # C
-    drift_ratio:     list    # frequency at a fixed vctrl against the corner temperature
+    drift_ratio:     list    # frequency at a fixed vctrl against the corner temperature; band 8's at vdd/2, for every band
     vco_lag_s:       list    # [mode] time constant of vctrl to the ring's bias at the loop's band
     pump_ua:         list    # [mode][trim] mean of up and down
     pump_offset_s:   list    # [mode] net charge of one PFD reset in lock over the pump current, + up

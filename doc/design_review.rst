@@ -462,3 +462,10 @@ error, and two held-out runs of the model and the VCO that no row asked for.
        integrates at trtol 7.
      - failure note "the ring's frequency at a held vctrl moved with the
        solver's step control"; *pending*, ``ring_step_control``
+   * - 31
+     - The datasheet's DAC step was the free-running slope over a run's
+       first 30 ns, before the ring's supply settles; its VCO drift row
+       named no band.
+     - minor
+     - Step withdrawn; drift row names band 8.
+     - documents only

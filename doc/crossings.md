@@ -117,7 +117,7 @@ The buffer bench's mismatch samples at the crossings are in section 10.
 The prescaler bench was run at the four crossings on the prescaler's extraction, with the other leaves on their schematics, as `python3 -m cqc.benches.prescaler --corner CROSSING --dir DIR --extracted NETLIST`, where NETLIST is the cell's netlist written by `signoff extract signoff/prescaler.toml cqc_prescaler`.
 ff_hot and ss_bcs were run at commit 7eef6fc.
 ss_cold and ff_wcs were run at commit adbfda1, which holds the sampler with its RC window and the shunt of the whole-sampler run, in `crossings-pre-ss_cold` and `crossings-pre-ff_wcs` on the netlist of `signoff extract signoff/prescaler.toml cqc_prescaler --out crossings-extract --to crossings-extracted`.
-The following table gives its figures, where the DAC step of each mode is taken at its centred code from the free-running curve.
+The following table gives its figures, where the DAC step of each mode is the slope of the free-running frequency at its centred code over the first 30 ns of a run, before the ring's supply settles, not the settled step of one code.
 
 | figure                               | ss_cold     | ff_hot      | ss_bcs      | ff_wcs      |
 |--------------------------------------|-------------|-------------|-------------|-------------|
@@ -133,10 +133,10 @@ The following table gives its figures, where the DAC step of each mode is taken 
 
 Every centre lies in the middle half of the current DAC and every lock range is at least 10 % on its smaller side, against 5 %.
 At ss_cold both modes centre at the fastest capacitor code, so no capacitor code is left in reserve on the fast side there, and the current DAC keeps its upper half.
-The current DAC still compresses at the hot crossings on the extraction, to 0.45 % a code in mode 0 and 0.31 % in mode 1 at ss_bcs and to 0.29 % in mode 1 at ff_hot, though less than the schematic's 0.15 % in mode 1 at ss_bcs (failure note on the prescaler's header headroom).
+In that slope the current DAC still compresses at the hot crossings on the extraction, to 0.45 % a code in mode 0 and 0.31 % in mode 1 at ss_bcs and to 0.29 % in mode 1 at ff_hot, though less than the schematic's 0.15 % in mode 1 at ss_bcs (failure note on the prescaler's header headroom).
 The cold crossings keep 0.66 to 0.80 % a code.
 A smaller step is finer, not coarser, and the compressed DAC still centres both modes in the middle half at those crossings.
-Tracking moves one code every 1024 reference cycles (21.3 us), so 0.29 % a code still follows 13.6 % a millisecond, against the prescaler's drift of at most 1.5 % a millisecond during the temperature ramp, and the sampler's window is then wider still than one code's phase step.
+Tracking moves one code every 1024 reference cycles (21.3 us), so a step of 0.29 % a code would follow 13.6 % a millisecond, nine times the prescaler's drift of at most 1.5 % a millisecond during the temperature ramp, and the sampler's window is then wider still than one code's phase step.
 The compression therefore costs neither reach nor tracking, and it is described here rather than listed as open.
 
 The whole sampler now finds its operating point at ss_cold in the 576 MHz centre run, with the shunt on every node that the sampler's cold operating point note describes (run `centre_m1_c48_k0_sampler` in `crossings-pre-ss_cold`, 44 s of CPU), so the bench no longer falls back to the sampler's input stage there.

@@ -206,7 +206,7 @@ The following table gives the vco bench at the crossings, on the schematic (deve
 | cold start                         | oscillates   | yes     | yes    | yes    | yes    |
 
 Both dividers fail their decks' own speed checks at ss_cold far above the frequencies that they meet in the loop, the bypass divider between 3 and 4 GHz against a VCO tap of at most 1.09 GHz, and the monitor at 3 GHz against at most 288 MHz.
-The current DAC of the extracted prescaler compresses at the hot crossings, to 0.29 % a code in the 576 MHz mode at ff_hot, which still centres both modes and follows the temperature ramp's drift, and at ss_cold both modes centre at the fastest capacitor code.
+At ss_cold both modes of the extracted prescaler centre at the fastest capacitor code.
 The loop, model and logic benches and the standby current were not run at the crossings.
 The prescaler bench's CPU there is listed in section 8.2.
 
@@ -298,7 +298,7 @@ The following table gives the binding rows, which hold at every corner unless a 
 | bandwidth_576, closed-loop -3 dB, with the pump trim picked    | 1.2 to 1.8 MHz    | 1.586 MHz, trim 8 | 1.493 MHz, trim 12 | 1.466 MHz, trim 6 | model bench, model, CI run c39ac13                                                                                                                                          |
 
 The quadrature and duty figures are the worst of 20 samples and both modes (samples 17, 16 and 17 for quadrature, and 6, 6 and 18 for duty, at tt, ss and ff).
-The ramp held no slip of the loop or of the prescaler in either mode, and its smallest margin of vctrl to the control window was 217, 223 and 297 mV at tt, ss and ff.
+The ramp held no slip of the loop or of the prescaler in either mode, and its smallest margin of vctrl to the control window was 217, 223 and 297 mV at tt, ss and ff; the model takes the drift of band 8 at vdd/2 for every band.
 The jitter row is judged at tt alone. The figures at ss and ff, in parentheses, are the same estimate from the model bench of CI run c39ac13, on the same circuits; since commit d88617c the model bench makes the estimate at tt alone, where the rows judge it, and `python3 -m cqc.noise --corner ss --parameters FILE` makes it at another corner from that corner's block-run parameters.
 The bandwidths hold the VCO's control lag, which the model takes from a block run at each mode's lock point (section 5.7).
 The power row counts the core's supply, the two receivers included, with the four outputs loaded by the serializer's input, whose own supply is not counted, and the logic's power is added in section 7.
@@ -443,11 +443,11 @@ On the prescaler's schematic outside signoff, the checked points gave 0.242, 3.1
 
 The following table gives further figures of the vco bench on the schematic in CI run c39ac13, the same as in CI run 7b57ab3. They are not rows of the specification.
 
-| figure                                         | design aim  | tt               | ss               | ff               | source and run                       |
-|------------------------------------------------|-------------|------------------|------------------|------------------|--------------------------------------|
-| Kvco over the control window                   |             | 247 to 253 MHz/V | 203 to 226 MHz/V | 243 to 284 MHz/V | vco bench, schematic, CI run c39ac13 |
-| largest band step at vdd/2                     | at most 5 % | 6.71 %           | 6.39 %           | 6.40 %           | vco bench, schematic, CI run c39ac13 |
-| drift at a fixed control voltage, -40 to 125 C | at most 6 % | 0.10 %           | 2.10 %           | 1.92 %           | vco bench, schematic, CI run c39ac13 |
+| figure                                                          | design aim  | tt               | ss               | ff               | source and run                       |
+|-----------------------------------------------------------------|-------------|------------------|------------------|------------------|--------------------------------------|
+| Kvco over the control window                                    |             | 247 to 253 MHz/V | 203 to 226 MHz/V | 243 to 284 MHz/V | vco bench, schematic, CI run c39ac13 |
+| largest band step at vdd/2                                      | at most 5 % | 6.71 %           | 6.39 %           | 6.40 %           | vco bench, schematic, CI run c39ac13 |
+| drift at a fixed control voltage, band 8 at vdd/2, -40 to 125 C | at most 6 % | 0.10 %           | 2.10 %           | 1.92 %           | vco bench, schematic, CI run c39ac13 |
 
 ![VCO tuning curves at tt](img/vco_tuning.png)
 
@@ -565,7 +565,6 @@ The prescaler_drawn bench of the prescaler's configuration found the same centre
 | lock range at 384 MHz, low / high       | at least 5 % each | 12 / 16 % | 15 / 25 % | 11 / 14 % | prescaler bench, extracted layout, CI run c39ac13 |
 | centre at 576 MHz, cap and current code |                   | 1, 39     | 1, 76     | 2, 67     | prescaler bench, extracted layout, CI run c39ac13 |
 | lock range at 576 MHz, low / high       | at least 5 % each | 14 / 22 % | 25 / 24 % | 12 / 21 % | prescaler bench, extracted layout, CI run c39ac13 |
-| current DAC step (LSB)                  |                   | 0.79 %    | 0.68 %    | 0.65 %    | prescaler bench, extracted layout, CI run c39ac13 |
 
 Every centre lies in the middle half of the current DAC, and every corner keeps a capacitor code in reserve on each side of its centre (Prescaler layout, section 6).
 

@@ -16,7 +16,7 @@ The force levels drive vctrl with a time constant of 0.55 us while the plate fol
 
 The ring follows vctrl through the V-I converter, whose output vbp lags it.
 The model holds that lag as one pole, so the ring's control u obeys τv·du/dt = vctrl − u.
-The VCO runs at f = fb(u)·D(T)·s, where fb is the quadratic through the band's frequencies at 0.30 V, vdd/2 and vdd − 0.30 V, D(T) is the drift at a fixed control voltage against the corner's temperature, and s is the test hook `vco_scale`.
+The VCO runs at f = fb(u)·D(T)·s, where fb is the quadratic through the band's frequencies at 0.30 V, vdd/2 and vdd − 0.30 V, D(T) is the drift at a fixed control voltage against the corner's temperature, read on band 8 at vdd/2 and taken for every band, and s is the test hook `vco_scale`.
 Over an interval of constant pump current vctrl is a constant plus a ramp plus the filter's decay, so u has a closed form of the same kind.
 The VCO phase over an interval is the integral of f, linearised about u at the interval's start.
 

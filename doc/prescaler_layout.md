@@ -102,13 +102,14 @@ CW9 stood for the wire from out to the feedback select and the sampler, outside 
 Both configurations simulate the extraction: prescaler_drawn in the prescaler's own, and the prescaler bench, the model bench's and the loop bench's block runs and the loop bench's transistor runs in the loop's.
 The figures below are from the extracted layout, where the specification's limit is at least 5 % on the smaller side of each mode.
 
-| corner | 384 MHz centre (cap, code) | 384 MHz lock, low / high | 576 MHz centre (cap, code) | 576 MHz lock, low / high | prescaler power at 576 MHz | DAC step (LSB) | CPU of prescaler_drawn / prescaler |
-|--------|----------------------------|--------------------------|----------------------------|--------------------------|----------------------------|----------------|------------------------------------|
+| corner | 384 MHz centre (cap, code) | 384 MHz lock, low / high | 576 MHz centre (cap, code) | 576 MHz lock, low / high | prescaler power at 576 MHz | DAC slope, first 30 ns | CPU of prescaler_drawn / prescaler |
+|--------|----------------------------|--------------------------|----------------------------|--------------------------|----------------------------|------------------------|------------------------------------|
 | tt | 1, 36 | 12 / 15 % | 1, 39 | 14 / 21 % | 175 uW | 0.79 % | 400 s / 591 s |
 | ss | 1, 48 | 16 / 25 % | 1, 76 | 25 / 23 % | 170 uW | 0.68 % | 583 s / 575 s |
 | ff | 2, 64 | 10 / 15 % | 2, 68 | 12 / 21 % | 223 uW | 0.59 % | 402 s / 423 s |
 
-The centres and lock ranges are from prescaler_drawn in the sign-off run of section 3, and the prescaler bench's development runs under `signoff sim signoff/customquadclock.toml prescaler` at commit bb15046 gave the same codes and edges, with the power and the DAC step.
+The centres and lock ranges are from prescaler_drawn in the sign-off run of section 3, and the prescaler bench's development runs under `signoff sim signoff/customquadclock.toml prescaler` at commit bb15046 gave the same codes and edges, with the power and the DAC slope.
+The DAC slope is the slope of the free-running frequency a code at the centred code, where each frequency is the mean period over the output edges of the first 30 ns of a run, before the ring's supply settles; it is not the settled step of one code.
 The edges are found in steps of 1 %, and an edge that still locks at 25 % is given as 25 %.
 Every centre lies in the middle half of the current DAC (codes 32 to 96), and every corner keeps a capacitor code in reserve on each side of its centre.
 At tt the prescaler bench's CPU in this table holds its second run on the schematic (section 7), which the bench now makes only with `--twin`.
