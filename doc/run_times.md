@@ -514,3 +514,27 @@ The benches printed the CPU below, a corner (tt / ss / ff).
 | flow, no corner | 621 s | | |
 
 The loop bench at ff, whose 576 MHz run is the longest at 3627 s, sets the end of the spec group; the trtol-1 runs added about 22 minutes to `.ci/run` against CI run 6e51318.
+
+## 20 Sign-off run of CI on documents-only changes
+
+The `.ci/run` on a fresh clone of main at commit b071f4b, beside the shared folder with an empty HOME, exited 0 after 4920 s (82 minutes), against CI's 120 minutes, the aim of 80, which it misses by 2 minutes, and the aim of 30 on 8 cores, which it misses by 52; nothing else ran on the machine beside it.
+Its circuits and benches are those of CI run eeaf226, and the commits between change documents, comments and pending reasons only.
+The loop's configuration ended in SIGNOFF OPEN (spec group 4380 s, 35 of 38 items; faults 465 s) with the same three missed rows, mode1_quiet, mode0_correction and mode1_correction, all in `signoff/pending`, and the loop bench's quiet, correction, power and standby figures equal those of CI run eeaf226 to the printed digit; the prescaler's configuration ended in SIGNOFF PASS (spec group 599 s).
+The benches printed the CPU below, a corner (tt / ss / ff).
+
+| bench | tt | ss | ff |
+|-------|----|----|----|
+| vco | 207 s | 192 s | 225 s |
+| prescaler, extracted layout | 313 s | 438 s | 292 s |
+| prescaler_drawn, extracted layout | 270 s | 404 s | 214 s |
+| buffer, one mismatch sample, both modes | 26 to 43 s over the 60 samples, median 31 s | | |
+| model, block runs and model figures | 445 + 241 s | 419 + 0 s | 474 + 0 s |
+| loop, block runs read from the model bench's store | 5327 s | 4736 s | 6377 s |
+| of which the transistor runs, 384 / 576 MHz, with pre-runs | 2452 / 2712 s | 2107 / 2449 s | 2790 / 3419 s |
+| of which the settling run | 154 s | 151 s | 160 s |
+| pfd | 23 s | 25 s | 25 s |
+| refbuf | 103 s | 103 s | 97 s |
+| logic, no corner | 61 s | | |
+| flow, no corner | 490 s | | |
+
+The loop bench at ff, whose 576 MHz run is the longest at 3419 s, again sets the end of the spec group.
