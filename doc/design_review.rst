@@ -463,9 +463,9 @@ error, and two held-out runs of the model and the VCO that no row asked for.
      - failure note "the ring's frequency at a held vctrl moved with the
        solver's step control"; *pending*, ``ring_step_control``
    * - 31
-     - The datasheet's DAC step was the free-running slope over a run's
-       first 30 ns, before the ring's supply settles; its VCO drift row
-       named no band.
+     - The datasheet's DAC step was a run's first-30-ns slope, before the
+       ring's supply settles; the VCO drift row named no band.
      - minor
-     - Step withdrawn; drift row names band 8.
+     - Withdrawn from the datasheet, named a 30 ns slope elsewhere; drift
+       row names band 8.
      - documents only

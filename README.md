@@ -23,7 +23,7 @@ Benches are Python command benches in `cqc/benches/`, which write plain ngspice 
 ## 2 Results
 
 The following table gives every row of the specification, binding and stretch, and the project's own rows, with their limits and their figures at tt, ss and ff.
-CI run eeaf226 is the latest sign-off run of CI (`.ci/run` on a fresh clone of main at commit eeaf226, beside the shared folder, with an empty HOME; the commits after it change documents, comments and the reasons in `signoff/pending` only). It took 5073 s (85 minutes) of wall time (Run times, section 19.3). CI run b071f4b, made on those commits, took 4920 s (82 minutes) and gave the same loop-bench figures (Run times, section 20). The loop's configuration ended in SIGNOFF OPEN, with its three missed rows in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS. Its loop bench's transistor runs integrate at trtol 1, and the rows that they judge (power, model_agreement, reference_spur, the quiet and correction rows) cite it; every other judged value in it equals that of CI run c39ac13, whose circuits and other benches it shares, so the other rows cite CI run c39ac13 (3794 s of wall time, Run times, section 17.2); the jitter estimate at ss and ff, in parentheses, comes from that run alone, since the model bench now makes it at tt only.
+CI run eeaf226 is the sign-off run of CI that the rows below cite (`.ci/run` on a fresh clone of main at commit eeaf226, beside the shared folder, with an empty HOME; the commits after it change documents, comments and the reasons in `signoff/pending` only). It took 5073 s (85 minutes) of wall time (Run times, section 19.3). The latest, CI run b071f4b on those commits, took 4920 s (82 minutes) and gave the same loop-bench figures (Run times, section 20). The loop's configuration ended in SIGNOFF OPEN, with its three missed rows in `signoff/pending`, and the prescaler's configuration in SIGNOFF PASS. Its loop bench's transistor runs integrate at trtol 1, and the rows that they judge (power, model_agreement, reference_spur, the quiet and correction rows) cite it; every other judged value in it equals that of CI run c39ac13, whose circuits and other benches it shares, so the other rows cite CI run c39ac13 (3794 s of wall time, Run times, section 17.2); the jitter estimate at ss and ff, in parentheses, comes from that run alone, since the model bench now makes it at tt only.
 Only the prescaler is drawn among the analog blocks, and every bench that holds it simulates its extracted layout. Every other block is simulated from its schematic, the model takes its parameters from block runs at the same corner in the same run, and the flow's figures come from the logic's routed layout.
 A row judged at tt alone leaves ss and ff empty, and a figure printed at a corner where the row is not judged stands in parentheses.
 

@@ -117,19 +117,19 @@ The buffer bench's mismatch samples at the crossings are in section 10.
 The prescaler bench was run at the four crossings on the prescaler's extraction, with the other leaves on their schematics, as `python3 -m cqc.benches.prescaler --corner CROSSING --dir DIR --extracted NETLIST`, where NETLIST is the cell's netlist written by `signoff extract signoff/prescaler.toml cqc_prescaler`.
 ff_hot and ss_bcs were run at commit 7eef6fc.
 ss_cold and ff_wcs were run at commit adbfda1, which holds the sampler with its RC window and the shunt of the whole-sampler run, in `crossings-pre-ss_cold` and `crossings-pre-ff_wcs` on the netlist of `signoff extract signoff/prescaler.toml cqc_prescaler --out crossings-extract --to crossings-extracted`.
-The following table gives its figures, where the DAC step of each mode is the slope of the free-running frequency at its centred code over the first 30 ns of a run, before the ring's supply settles, not the settled step of one code.
+The following table gives its figures, where the DAC slope of each mode is read as in Prescaler layout, section 6: at its centred code, over the first 30 ns of a run, before the ring's supply settles, so it is not the settled step of one code.
 
-| figure                               | ss_cold     | ff_hot      | ss_bcs      | ff_wcs      |
-|--------------------------------------|-------------|-------------|-------------|-------------|
-| 384 MHz centre (cap, code)           | 0, 46       | 3, 43       | 2, 64       | 1, 56       |
-| 384 MHz lock, low / high             | 11 / 14 %   | 15 / 24 %   | 20 / 25 %   | 10 / 12 %   |
-| 576 MHz centre (cap, code)           | 0, 48       | 3, 74       | 1, 58       | 1, 58       |
-| 576 MHz lock, low / high             | 14 / 21 %   | 23 / 25 %   | 24 / 25 %   | 11 / 19 %   |
-| DAC step, 384 / 576 MHz (%)          | 0.80 / 0.71 | 0.66 / 0.29 | 0.45 / 0.31 | 0.70 / 0.66 |
-| power locked at 576 MHz (uW)         | 123         | 240         | 175         | 182         |
-| 576 MHz centre run's load            | whole sampler | whole sampler | whole sampler | whole sampler |
-| low-code and start checks            | pass        | pass        | pass        | pass        |
-| CPU                                  | 380 s       | 357 s       | 385 s       | 209 s       |
+| figure                                    | ss_cold     | ff_hot      | ss_bcs      | ff_wcs      |
+|-------------------------------------------|-------------|-------------|-------------|-------------|
+| 384 MHz centre (cap, code)                | 0, 46       | 3, 43       | 2, 64       | 1, 56       |
+| 384 MHz lock, low / high                  | 11 / 14 %   | 15 / 24 %   | 20 / 25 %   | 10 / 12 %   |
+| 576 MHz centre (cap, code)                | 0, 48       | 3, 74       | 1, 58       | 1, 58       |
+| 576 MHz lock, low / high                  | 14 / 21 %   | 23 / 25 %   | 24 / 25 %   | 11 / 19 %   |
+| DAC slope, first 30 ns, 384 / 576 MHz (%) | 0.80 / 0.71 | 0.66 / 0.29 | 0.45 / 0.31 | 0.70 / 0.66 |
+| power locked at 576 MHz (uW)              | 123         | 240         | 175         | 182         |
+| 576 MHz centre run's load                 | whole sampler | whole sampler | whole sampler | whole sampler |
+| low-code and start checks                 | pass        | pass        | pass        | pass        |
+| CPU                                       | 380 s       | 357 s       | 385 s       | 209 s       |
 
 Every centre lies in the middle half of the current DAC and every lock range is at least 10 % on its smaller side, against 5 %.
 At ss_cold both modes centre at the fastest capacitor code, so no capacitor code is left in reserve on the fast side there, and the current DAC keeps its upper half.
